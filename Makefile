@@ -1,0 +1,26 @@
+# Dhape build and benches
+PYTHON ?= python3
+CORNER ?= tt
+CELLS := $(patsubst cells/%.sch,build/cells/%.sp,$(wildcard cells/*.sch))
+KIT_CELLS := build/kit/BUFx2_ASAP7_75t_R.sp
+
+.PHONY: all cells kit test signoff clean
+all: cells kit
+
+cells: $(CELLS)
+
+build/cells/%.sp: cells/%.sch cells/%.sym tools/netlist_cell.py cells/xschemrc cells/asap7_nfet.sym cells/asap7_pfet.sym
+	@mkdir -p $(@D)
+	$(PYTHON) tools/netlist_cell.py $< $@
+
+kit: $(KIT_CELLS)
+
+build/kit/%.sp: tools/kit_cell.py
+	@mkdir -p $(@D)
+	$(PYTHON) tools/kit_cell.py $* $@
+
+# BLOCKS AND BENCHES
+-include mk/*.mk
+
+clean:
+	rm -rf build
