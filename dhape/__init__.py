@@ -1,0 +1,1 @@
+"""Dhape measurement and model code."""
