@@ -24,3 +24,25 @@ build/kit/%.sp: tools/kit_cell.py
 
 clean:
 	rm -rf build
+
+# RTL
+RTL_LANE := rtl/prbs7_gen.sv rtl/ser16to8.sv rtl/lane_source.sv
+build/rtl/lane_source.vvp: $(RTL_LANE)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(RTL_LANE)
+all: build/rtl/lane_source.vvp
+
+# LANE
+.PHONY: lane
+lane: all
+	$(PYTHON) bench/lane.py --corner $(CORNER)
+
+# TESTS AND SIGN-OFF
+test: all
+	$(PYTHON) -m pytest -q
+	signoff run signoff/dhape.toml
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+signoff: all
+	signoff run signoff/dhape.toml

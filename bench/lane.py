@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Whole-lane bench: PRBS7 through every data-path block on transistors, pads and channel."""
+import argparse
+import glob
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path[:0] = [ROOT, os.path.join(ROOT, "tools")]
+
+import code_nets  # noqa: E402
+import corner as corner_setup  # noqa: E402
+from dhape import measure, prbs  # noqa: E402
+
+UI = 62.5e-12
+FIRST_EDGE = 100e-12        # first rising edge of the bench clocks
+SETTLE = 2.0e-9             # far-end settling after the first PRBS bit arrives
+LAGS = range(0, 127)        # one PRBS7 period of latency, in UI
+
+# REGISTER CODES
+# deemph from the first link budget of the 14 dB channel; weights at zero; trim codes from the
+# driver DC sweep at tt (code nearest 50 ohm at the driver's operating point)
+CODES = dict(deemph=3, w0=0, w1=0, w2=0, zp=39, zn=39)
+
+LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp",
+          "channel/channel.sp"]
+SUPPLIES = ["i(vclk)", "i(vbuf)", "i(vser)", "i(vpe)", "i(vdrv)"]
+
+
+def prepare(rundir):
+    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+        handle.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    with open(os.path.join(rundir, "levels.spice"), "w") as handle:
+        for level in LEVELS:
+            path = os.path.join(ROOT, level)
+            if not os.path.exists(path):
+                raise SystemExit(f"missing level: {level}")
+            handle.write(f'.include "{path}"\n')
+    with open(os.path.join(rundir, "codes.spice"), "w") as handle:
+        handle.write(code_nets.wrappers(**CODES))
+    sources = [os.path.join(ROOT, "rtl", name) for name in ("prbs7_gen.sv", "ser16to8.sv", "lane_source.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", os.path.join(rundir, "lane_source.vvp"), *sources], check=True)
+
+
+def simulate(rundir):
+    log = os.path.join(rundir, "lane.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", os.path.join(ROOT, "bench", "lane.sp")], cwd=rundir,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = open(log).read()
+    for marker in ("Error", "error:", "simulation interrupted", "Simulation interrupted", "Timestep too small",
+                   "doAnalyses: TRAN"):
+        if marker in text:
+            raise SystemExit(f"lane simulation failed ({marker!r} in {log})")
+    if result.returncode != 0:
+        raise SystemExit(f"ngspice exited with {result.returncode}, see {log}")
+
+
+def measure_lane(rundir, vdd):
+    wave = measure.read_wrdata(os.path.join(rundir, "lane.txt"), ["vdiff", *SUPPLIES])
+    time, vdiff = wave["time"], wave["vdiff"]
+    if time[-1] < 17.5e-9:
+        raise SystemExit(f"lane simulation stopped at {time[-1]:.3e} s")
+
+    # far-end window: from the first bit that can have settled to the end
+    stop = time[-1] - UI
+    start = FIRST_EDGE + SETTLE + 40 * UI
+    opening = measure.eye(time, vdiff, UI, start, stop)
+
+    # decisions at the eye centre, aligned with the bits sent
+    first = int(round((start - opening.centre) / UI))
+    count = int((stop - (opening.centre + first * UI)) / UI)
+    received = measure.sample(time, vdiff, UI, opening.centre, opening.centre + first * UI, count)
+    sent = prbs.bits(len(received) + max(LAGS))
+    lag, errors, compared, first_compared = measure.align(received, sent, LAGS)
+
+    supply = sum(-wave[name] for name in SUPPLIES)
+    energy = measure.energy_per_bit(time, supply, vdd, UI, start, stop)
+    return {
+        "errors": errors,
+        "bits_checked": compared,
+        "first_checked_bit": first + first_compared,
+        "latency_ui": lag,
+        "eye_width_ui": opening.width_ui,
+        "eye_height_mv": opening.height * 1e3,
+        "ddj_pp_ps": opening.pp * 1e12,
+        "energy_pj_per_bit": energy * 1e12,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="run outside sign-off at this corner")
+    args = parser.parse_args()
+    if args.corner:
+        rundir = os.path.join(ROOT, "build", "run", f"lane-{args.corner}")
+        os.environ.update({k: str(v) for k, v in corner_setup.setup(args.corner, rundir).items()})
+    rundir = os.environ["SIGNOFF_DIR"]
+    if not os.path.exists(os.path.join(rundir, "header.spice")):
+        os.symlink(os.environ["SIGNOFF_HEADER"], os.path.join(rundir, "header.spice"))
+    if not os.path.exists(os.path.join(rundir, "cells.spice")):
+        os.symlink(os.environ["SIGNOFF_NETLIST"], os.path.join(rundir, "cells.spice"))
+    prepare(rundir)
+    simulate(rundir)
+    for name, value in measure_lane(rundir, float(os.environ["SIGNOFF_VDD"])).items():
+        print(f"lane.{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
