@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Whole-lane bench: PRBS7 through every data-path block on transistors, pads and channel."""
 import argparse
-import glob
+import math
 import os
 import subprocess
 import sys
@@ -15,8 +15,9 @@ from dhape import measure, prbs  # noqa: E402
 
 UI = 62.5e-12
 FIRST_EDGE = 100e-12        # first rising edge of the bench clocks
-SETTLE = 2.0e-9             # far-end settling after the first PRBS bit arrives
-LAGS = range(0, 127)        # one PRBS7 period of latency, in UI
+SAMPLE_FROM = 1.0e-9        # decisions start once the reset is released
+RESET_BITS = 200            # reset zeros ahead of the PRBS, at least the lane's latency in UI
+EYE_SKIP = 8                # UI after the first PRBS bit before the eye window opens
 
 # REGISTER CODES
 # deemph from the first link budget of the 14 dB channel; weights at zero; trim codes from the
@@ -63,26 +64,30 @@ def measure_lane(rundir, vdd):
     time, vdiff = wave["time"], wave["vdiff"]
     if time[-1] < 17.5e-9:
         raise SystemExit(f"lane simulation stopped at {time[-1]:.3e} s")
-
-    # far-end window: from the first bit that can have settled to the end
     stop = time[-1] - UI
-    start = FIRST_EDGE + SETTLE + 40 * UI
-    opening = measure.eye(time, vdiff, UI, start, stop)
 
-    # decisions at the eye centre, aligned with the bits sent
-    first = int(round((start - opening.centre) / UI))
-    count = int((stop - (opening.centre + first * UI)) / UI)
-    received = measure.sample(time, vdiff, UI, opening.centre, opening.centre + first * UI, count)
-    sent = prbs.bits(len(received) + max(LAGS))
-    lag, errors, compared, first_compared = measure.align(received, sent, LAGS)
+    # sampling phase from the tail, where the PRBS has surely arrived
+    centre = measure.eye(time, vdiff, UI, stop - 100 * UI, stop).centre
 
+    # decisions from the reset on, aligned with the reset zeros and the PRBS behind them
+    count = int((stop - SAMPLE_FROM) / UI)
+    received = measure.sample(time, vdiff, UI, centre, SAMPLE_FROM, count)
+    sent = [0] * RESET_BITS + prbs.bits(count)
+    lag = measure.align(received, sent, range(-RESET_BITS, 1)).lag
+    arrival = lag + RESET_BITS
+    checked = received[arrival:]
+    errors = int(sum(int(a) != b for a, b in zip(checked, prbs.bits(len(checked)))))
+    first_sample = math.ceil((SAMPLE_FROM - centre) / UI - 1e-6)
+
+    # eye and energy over the PRBS
+    window_start = SAMPLE_FROM + (arrival + EYE_SKIP) * UI
+    opening = measure.eye(time, vdiff, UI, window_start, stop)
     supply = sum(-wave[name] for name in SUPPLIES)
-    energy = measure.energy_per_bit(time, supply, vdd, UI, start, stop)
+    energy = measure.energy_per_bit(time, supply, vdd, UI, window_start, stop)
     return {
         "errors": errors,
-        "bits_checked": compared,
-        "first_checked_bit": first + first_compared,
-        "latency_ui": lag,
+        "bits_checked": len(checked),
+        "first_checked_bit": first_sample + arrival,
         "eye_width_ui": opening.width_ui,
         "eye_height_mv": opening.height * 1e3,
         "ddj_pp_ps": opening.pp * 1e12,
