@@ -1,5 +1,6 @@
 import math
 import os
+import subprocess
 
 import numpy as np
 import pytest
@@ -10,6 +11,15 @@ UI = 62.5e-12
 PS = 1e-12
 FJ = 1e-15
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+@pytest.fixture(scope="module")
+def supply_case(tmp_path_factory):
+    """Output of tests/cases/supply.sp, simulated afresh."""
+    folder = tmp_path_factory.mktemp("supply")
+    subprocess.run(["ngspice", "-b", os.path.join(CASES, "supply.sp")], cwd=folder, check=True,
+                   capture_output=True)
+    return str(folder / "supply.txt")
 
 
 def nrz(bits, offsets=(0.0,), shift=0.0, ones=(0.1,), zeros=(0.1,), rise=10 * PS, step=0.1 * PS):
@@ -60,8 +70,8 @@ def write(path, text):
     return str(path)
 
 
-def test_read_ngspice_case():
-    wave = measure.read_wrdata(os.path.join(CASES, "supply.txt"), ["vdiff", "i(vdd)"])
+def test_read_ngspice_case(supply_case):
+    wave = measure.read_wrdata(supply_case, ["vdiff", "i(vdd)"])
     assert set(wave) == {"time", "vdiff", "i(vdd)"}
     assert wave["time"][0] == 0.0 and wave["time"][-1] / PS == pytest.approx(300.0)
     assert wave["vdiff"][0] == pytest.approx(-0.2)
@@ -69,8 +79,8 @@ def test_read_ngspice_case():
     assert len(wave["time"]) == len(wave["vdiff"]) == len(wave["i(vdd)"])
 
 
-def test_read_names_ignore_case():
-    wave = measure.read_wrdata(os.path.join(CASES, "supply.txt"), ["VDIFF", "I(Vdd)"])
+def test_read_names_ignore_case(supply_case):
+    wave = measure.read_wrdata(supply_case, ["VDIFF", "I(Vdd)"])
     assert wave["I(Vdd)"][0] == pytest.approx(-1.0e-3)
 
 
@@ -319,8 +329,8 @@ def test_energy_window_edges_and_supply_waveform():
     assert energy / FJ == pytest.approx((0.8 * 1e-3 + 0.6 * 2e-3) / 2 * UI / FJ, rel=1e-2)
 
 
-def test_energy_ngspice_sign():
-    wave = measure.read_wrdata(os.path.join(CASES, "supply.txt"), ["vdiff", "i(vdd)"])
+def test_energy_ngspice_sign(supply_case):
+    wave = measure.read_wrdata(supply_case, ["vdiff", "i(vdd)"])
     energy = measure.energy_per_bit(wave["time"], -wave["i(vdd)"], 0.7, UI, 50 * PS, 300 * PS)
     assert energy / FJ == pytest.approx(43.75, rel=1e-4)  # 0.7 V x 1 mA x 62.5 ps
     with pytest.raises(ValueError):
