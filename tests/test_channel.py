@@ -1,0 +1,209 @@
+import numpy as np
+import pytest
+
+from dhape import channel
+
+# 62.5 ps at half height with 20 ps ramps, starting at 100 ps
+PULSE_TIME = np.array([0, 100, 120, 162.5, 182.5, 400]) * 1e-12
+PULSE_VALUE = np.array([0, 0, 1, 1, 0, 0], float)
+SPACING = 20e6
+FREQUENCY = np.arange(4001) * SPACING
+
+
+def trapezoid(time, delay=0.0):
+    return np.interp(time - delay, PULSE_TIME, PULSE_VALUE, left=0, right=0)
+
+
+def one_pole_pulse(time, tau):
+    """Closed-form response of 1 / (1 + s tau) to the PWL pulse: a sum of delayed ramp responses."""
+    slopes = np.diff(PULSE_VALUE) / np.diff(PULSE_TIME)
+    steps = np.diff(np.concatenate([[0], slopes, [0]]))
+    total = np.zeros_like(time)
+    for step, start in zip(steps, PULSE_TIME):
+        late = np.clip(time - start, 0, None)
+        total += step * (late - tau * (1 - np.exp(-late / tau)))
+    return total
+
+
+def write_wrdata(path, names, scale, columns):
+    header = " ".join(["scale"] + [name for name, column in zip(names, columns)
+                                   for _ in range(2 if np.iscomplexobj(column) else 1)])
+    rows = []
+    for index, value in enumerate(scale):
+        cells = [value]
+        for column in columns:
+            cells += [column[index].real, column[index].imag] if np.iscomplexobj(column) else [column[index]]
+        rows.append(" ".join(f"{cell:.10e}" for cell in cells))
+    path.write_text(header + "\n" + "\n".join(rows) + "\n")
+
+
+# SPECTRUM OF THE SOURCE
+
+def test_spectrum_of_trapezoid_matches_closed_form():
+    frequency = np.array([0, 1e9, 5e9, 13e9, 31e9])
+    centre = (100e-12 + 182.5e-12) / 2
+    expected = 62.5e-12 * np.sinc(frequency * 62.5e-12) * np.sinc(frequency * 20e-12)
+    expected = expected * np.exp(-2j * np.pi * frequency * centre)
+    got = channel.pwl_spectrum(PULSE_TIME, PULSE_VALUE, frequency)
+    assert np.allclose(got, expected, rtol=1e-9, atol=1e-9 * 62.5e-12)
+
+
+def test_spectrum_needs_a_source_that_returns_to_zero():
+    with pytest.raises(ValueError):
+        channel.pwl_spectrum(PULSE_TIME, np.array([0, 0, 1, 1, 1, 1.0]), FREQUENCY)
+    with pytest.raises(ValueError):
+        channel.pwl_spectrum(PULSE_TIME[::-1], PULSE_VALUE, FREQUENCY)
+
+
+# PULSE FROM S21
+
+def test_ideal_delay_moves_and_halves_the_pulse():
+    delay, gain = 300e-12, 0.8
+    s21 = gain * np.exp(-2j * np.pi * FREQUENCY * delay)
+    time, pulse = channel.predicted_pulse(FREQUENCY, s21, PULSE_TIME, PULSE_VALUE)
+    expected = gain / 2 * trapezoid(time, delay)
+    span = time < 2e-9
+
+    # The sweep ends at 80 GHz with no channel roll-off, so the ramp corners ring by about 3%.
+    assert np.max(np.abs(pulse[span] - expected[span])) < 0.02
+    assert np.sqrt(np.mean((pulse[span] - expected[span]) ** 2)) < 2e-3
+    value, when = channel.peak(time, pulse)
+    assert value == pytest.approx(0.4, abs=0.01)
+    assert 300e-12 + 120e-12 <= when <= 300e-12 + 162.5e-12
+
+
+def test_one_pole_matches_closed_form():
+    tau = 1 / (2 * np.pi * 5e9)
+    s21 = 1 / (1 + 2j * np.pi * FREQUENCY * tau)
+    time, pulse = channel.predicted_pulse(FREQUENCY, s21, PULSE_TIME, PULSE_VALUE)
+    expected = one_pole_pulse(time, tau) / 2
+    span = time < 2e-9
+    assert np.max(np.abs(pulse[span] - expected[span])) < 2e-3 * np.max(expected)
+    assert pulse[np.argmin(np.abs(time - 90e-12))] == pytest.approx(0, abs=1e-3)
+    assert channel.peak(time, pulse)[1] > 162.5e-12
+
+
+def test_sweep_must_start_at_dc_in_equal_steps():
+    s21 = np.ones(FREQUENCY.size)
+    with pytest.raises(ValueError):
+        channel.predicted_pulse(FREQUENCY + SPACING, s21, PULSE_TIME, PULSE_VALUE)
+    uneven = FREQUENCY.copy()
+    uneven[10] += SPACING / 3
+    with pytest.raises(ValueError):
+        channel.predicted_pulse(uneven, s21, PULSE_TIME, PULSE_VALUE)
+
+
+# COMPARISON
+
+def test_peak_picks_the_larger_bump_in_either_order():
+    time = np.arange(0, 1e-9, 1e-12)
+    small = np.exp(-((time - 200e-12) / 30e-12) ** 2) * 0.6
+    large = np.exp(-((time - 600e-12) / 30e-12) ** 2)
+    assert channel.peak(time, small + large)[1] == pytest.approx(600e-12, abs=0.1e-12)
+    assert channel.peak(time, small[::-1] + large[::-1])[1] == pytest.approx(400e-12, abs=0.1e-12)
+    assert channel.peak(time, small + large)[0] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_compare_reports_scale_and_shift_with_sign():
+    time = np.arange(0, 3e-9, 1e-12)
+    reference = 0.2 * trapezoid(time, 1e-9)
+    same = channel.compare(time, reference, time, reference)
+    assert same["peak_error_pct"] == 0 and same["rms_error_pct"] == 0
+
+    halved = channel.compare(time, reference, time, reference / 2)
+    assert halved["peak_error_pct"] == pytest.approx(-50, abs=0.1)
+    doubled = channel.compare(time, reference, time, 2 * reference)
+    assert doubled["peak_error_pct"] == pytest.approx(100, abs=0.1)
+
+    late = channel.compare(time, reference, time + 5e-12, reference)
+    assert late["peak_time_error_ps"] == pytest.approx(5, abs=0.5)
+    early = channel.compare(time, reference, time - 5e-12, reference)
+    assert early["peak_time_error_ps"] == pytest.approx(-5, abs=0.5)
+    assert late["rms_error_pct"] > 5
+
+
+def test_compare_fails_when_the_run_misses_the_pulse():
+    time = np.arange(0, 3e-9, 1e-12)
+    reference = trapezoid(time, 2e-9)
+    with pytest.raises(ValueError):
+        channel.compare(time, reference, time[:500], reference[:500])
+
+
+# FILES
+
+def test_s_parameters_of_a_matched_attenuator(tmp_path):
+    frequency = np.arange(1, 101) * SPACING
+    source = np.ones(frequency.size, complex)
+    near = 0.5 * source
+    far = 0.25 * np.exp(-2j * np.pi * frequency * 100e-12)
+    write_wrdata(tmp_path / "dc.txt", ["v(source)", "v(inp)", "v(outp)"], [1.0], [[1.0], [0.5], [0.25]])
+    write_wrdata(tmp_path / "ac.txt", ["v(source)", "v(inp)", "v(outp)"], frequency, [source, near, far])
+    got, s21, s11 = channel.read_s_parameters(tmp_path / "dc.txt", tmp_path / "ac.txt")
+    assert got[0] == 0 and got[1] == SPACING
+    assert np.allclose(np.abs(s21), 0.5) and np.allclose(s11, 0)
+    assert channel.loss_db(got, s21, 1e9) == pytest.approx(6.02, abs=0.01)
+    assert np.angle(s21[1]) < 0
+
+
+def test_missing_or_garbled_files_raise(tmp_path):
+    with pytest.raises(OSError):
+        channel.read_table(tmp_path / "absent.txt", ["v(outp)"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(source) v(outp)\n0 0 0\n1e-12 0.1 nan?\n")
+    with pytest.raises(ValueError):
+        channel.read_table(garbled, ["v(outp)"])
+    short = tmp_path / "short.txt"
+    short.write_text("time v(source) v(outp)\n0 0 0\n1e-12 0.1\n")
+    with pytest.raises(ValueError):
+        channel.read_table(short, ["v(outp)"])
+    other = tmp_path / "other.txt"
+    other.write_text("time v(source) v(out)\n0 0 0\n1e-12 0.1 0\n")
+    with pytest.raises(ValueError):
+        channel.read_table(other, ["v(outp)"])
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(ValueError):
+        channel.read_table(empty, ["v(outp)"])
+
+
+def test_failed_runs_show_in_the_log():
+    assert channel.log_problems("Note: Simulation executed from .control section\n") == []
+    log = "doAnalyses: TRAN:  Timestep too small; time = 1e-9\nrun simulation(s) aborted\n"
+    assert len(channel.log_problems(log)) == 2
+
+
+def test_analysis_time_from_log():
+    log = "Total analysis time (seconds) = 0.4\nTransient analysis time = 0.339596\nAC analysis time = 0\n"
+    assert channel.analysis_seconds(log) == pytest.approx(0.339596)
+    with pytest.raises(ValueError):
+        channel.analysis_seconds("Total analysis time (seconds) = 0.4\n")
+
+
+def test_main_passes_a_matching_line_and_fails_a_wrong_one(tmp_path, capsys):
+    delay, gain, tau = 500e-12, 10 ** (-14 / 20), 1 / (2 * np.pi * 4e9)
+    loss = f"{14 + 10 * np.log10(5):.2f}"
+    frequency = np.arange(1, 4001) * 10e6
+    s21 = gain * np.exp(-2j * np.pi * frequency * delay) / (1 + 2j * np.pi * frequency * tau)
+    ones = np.ones(frequency.size, complex)
+    write_wrdata(tmp_path / "dc.txt", ["v(source)", "v(inp)", "v(outp)"], [1.0], [[1.0], [0.5], [gain / 2]])
+    write_wrdata(tmp_path / "ac.txt", ["v(source)", "v(inp)", "v(outp)"], frequency, [ones, ones / 2, s21 / 2])
+    time = np.arange(0, 2e-9, 1e-12)
+
+    def run(far, *options):
+        write_wrdata(tmp_path / "pulse.txt", ["v(source)", "v(outp)"], time, [trapezoid(time), far])
+        return channel.main(["--dc", str(tmp_path / "dc.txt"), "--ac", str(tmp_path / "ac.txt"),
+                             "--pulse", str(tmp_path / "pulse.txt"), "--loss-db", loss, *options])
+
+    assert run(gain / 2 * one_pole_pulse(time - delay, tau)) == 0
+    assert "channel.loss_db_8g = 20.99\n" in capsys.readouterr().out
+    assert run(gain / 2 * one_pole_pulse(time - delay, tau), "--loss-db", "14") == 1
+    assert run(gain * one_pole_pulse(time - delay, tau)) == 1
+    late = gain / 2 * one_pole_pulse(time - delay - 3e-12, tau)
+    assert run(late, "--max-error-pct", "50") == 1
+    assert run(late, "--max-error-pct", "50", "--max-time-error-ps", "5") == 0
+
+    log = tmp_path / "pulse.log"
+    log.write_text("run simulation(s) aborted\n")
+    assert run(gain / 2 * one_pole_pulse(time - delay, tau), "--log", str(log)) == 1
+    with pytest.raises(OSError):
+        run(gain / 2 * one_pole_pulse(time - delay, tau), "--cost-log", str(tmp_path / "absent.log"))
