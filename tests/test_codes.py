@@ -1,0 +1,91 @@
+import pytest
+
+import codes
+
+
+def test_bitrev4():
+    assert [codes.bitrev4(v) for v in (0, 1, 2, 3, 8, 15)] == [0, 8, 4, 12, 1, 15]
+
+
+def test_unit_place_fills_segments_in_bit_reversed_order():
+    assert codes.unit_place(0) == (0, 0)
+    assert codes.unit_place(1) == (8, 0)
+    assert codes.unit_place(2) == (4, 0)
+    assert codes.unit_place(16) == (0, 1)
+    assert codes.unit_place(127) == (15, 7)
+    places = {codes.unit_place(u) for u in range(codes.TRIM_UNITS)}
+    assert places == {(s, k) for s in range(16) for k in range(8)}
+
+
+def test_trim_enables():
+    assert sum(codes.trim_enables(0)) == 0
+    assert codes.trim_enables(3)[:4] == [1, 1, 1, 0]
+    assert sum(codes.trim_enables(127)) == 127
+    assert codes.trim_enables(127)[127] == 0
+
+
+@pytest.mark.parametrize("code", [-1, 128, 200])
+def test_trim_code_out_of_range(code):
+    with pytest.raises(ValueError):
+        codes.trim_enables(code)
+
+
+def test_segment_units():
+    assert [codes.segment_units(s, 8) for s in range(16)] == [1, 0] * 8
+    assert codes.segment_units(8, 2) == 1 and codes.segment_units(4, 2) == 0
+    assert sum(codes.segment_units(s, 100) for s in range(16)) == 100
+    with pytest.raises(ValueError):
+        codes.segment_units(16, 5)
+
+
+def test_weight_enables():
+    assert codes.weight_enables(7, 0, 3) == ([1] * 7, [0] * 3, [1] * 3)
+    with pytest.raises(ValueError):
+        codes.weight_enables(8, 0, 0)
+    with pytest.raises(ValueError):
+        codes.weight_enables(0, 4, 0)
+
+
+@pytest.mark.parametrize("deemph", range(8))
+def test_post_segment_count(deemph):
+    post = codes.post_segments(deemph)
+    assert len(post) == 16 and sum(post) == deemph
+
+
+# best reachable worst level error over all 128 codes for each deemph, from an exhaustive search
+BEST_DB = [0.0, 0.137, 0.169, 0.191, 0.259, 0.316, 0.496, 0.915]
+
+
+@pytest.mark.parametrize("deemph", range(8))
+def test_post_segments_reach_the_best_level(deemph):
+    post = codes.post_segments(deemph)
+    worst = max(abs(codes.level_error_db(post, code)) for code in range(128))
+    assert worst <= BEST_DB[deemph] + 0.001
+
+
+def test_post_segments_beat_a_contiguous_choice():
+    # the first three segments hold ranks 0, 8 and 4, so they gain units early and sag the level
+    contiguous = [1, 1, 1] + [0] * 13
+    chosen = codes.post_segments(3)
+    assert max(abs(codes.level_error_db(contiguous, c)) for c in range(128)) > 0.4
+    assert max(abs(codes.level_error_db(chosen, c)) for c in range(128)) < 0.2
+
+
+def test_level_error_sign():
+    # a post segment with an extra unit takes more than its share, so the level drops
+    heavy = [1] + [0] * 15
+    light = [0] * 15 + [1]
+    assert codes.level_error_db(heavy, 1) < 0 < codes.level_error_db(light, 1)
+
+
+@pytest.mark.parametrize("deemph", [-1, 8])
+def test_post_segments_out_of_range(deemph):
+    with pytest.raises(ValueError):
+        codes.post_segments(deemph)
+
+
+def test_level_error_garbled_select():
+    with pytest.raises(ValueError):
+        codes.level_error_db([1, 0, 2] + [0] * 13, 5)
+    with pytest.raises(ValueError):
+        codes.level_error_db([1] * 15, 5)
