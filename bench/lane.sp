@@ -5,11 +5,12 @@ Dhape lane: PRBS7 words through the whole data path on transistors, pads, channe
 .include codes.spice
 
 * SUPPLIES
-Vclk vdd_clk 0 {vdd}
-Vbuf vdd_buf 0 {vdd}
-Vser vdd_ser 0 {vdd}
-Vpe vdd_pe 0 {vdd}
-Vdrv vdd_drv 0 {vdd}
+* ramped from zero, because the latch loops and kit buffers give no operating point at ff
+Vclk vdd_clk 0 pwl(0 0 50p {vdd})
+Vbuf vdd_buf 0 pwl(0 0 50p {vdd})
+Vser vdd_ser 0 pwl(0 0 50p {vdd})
+Vpe vdd_pe 0 pwl(0 0 50p {vdd})
+Vdrv vdd_drv 0 pwl(0 0 50p {vdd})
 
 * BENCH CLOCKS
 * 20 ps linear ramps give the 12 ps 20-80% edges; rising edges aligned at the source
@@ -93,6 +94,9 @@ Cw_postb postb 0 {cwire*cfac}
 Cw_padp padp 0 {cwire*cfac}
 Cw_padn padn 0 {cwire*cfac}
 
+* the kit buffers' micro-ohm parasitics need a looser current tolerance to converge in a few iterations,
+* and KLU solves the lane several times faster than the default sparse solver
+.option abstol=1e-11 klu
 * 280 UI after the first clock edge
 .tran 0.5p 17.6n 0 1p
 .control

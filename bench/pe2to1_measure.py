@@ -1,0 +1,103 @@
+"""Edge and bit measurements on the 2:1 stage waveforms."""
+import numpy as np
+
+UI = 62.5e-12
+
+
+def crossings(time, volts, level):
+    """Times and directions (+1 rising, -1 falling) where volts crosses level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.shape != volts.shape or time.size < 2:
+        raise ValueError("time and volts must be equal 1-D arrays of two samples or more")
+    if not np.all(np.isfinite(volts)) or np.any(np.diff(time) <= 0):
+        raise ValueError("waveform has a non-finite value or time does not increase")
+    above = volts > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    return times, np.where(above[index + 1], 1, -1)
+
+
+def sample(time, volts, instants, level):
+    return (np.interp(instants, time, volts) > level).astype(int)
+
+
+def bit_errors(time, volts, bits, nominal, offset, level, first):
+    """Errors of volts against bits sampled at nominal + offset, from bit index first on."""
+    got = sample(time, volts, np.asarray(nominal[first:]) + offset, level)
+    return int(np.sum(got != np.asarray(bits[first:])))
+
+
+def best_offset(time, volts, bits, nominal, level, first, span=(0.0, 4 * UI), step=0.5e-12):
+    """Sampling offset at the middle of the widest error-free range, and its error count.
+
+    When no offset is error-free, the offset with the fewest errors is returned.
+    """
+    offsets = np.arange(span[0], span[1], step)
+    errors = np.array([bit_errors(time, volts, bits, nominal, o, level, first) for o in offsets])
+    good = errors == 0
+    if not good.any():
+        k = int(np.argmin(errors))
+        return offsets[k], int(errors[k])
+    best, run, start = (0, 0), 0, 0
+    for k, flag in enumerate(good):
+        if flag:
+            if run == 0:
+                start = k
+            run += 1
+            if run > best[1]:
+                best = (start, run)
+        else:
+            run = 0
+    return offsets[best[0] + best[1] // 2], 0
+
+
+def edge_delays(time, volts, bits, nominal, offset, level, first):
+    """Crossing time less nominal time of every bit that differs from the one before.
+
+    The crossing of bit j must lie between the sampling instants of bits j-1 and j. Returns a dict
+    j -> delay and the count of slots with a missing, extra or wrong-way crossing.
+    """
+    times, directions = crossings(time, volts, level)
+    delays, faults = {}, 0
+    for j in range(max(first, 1), len(bits)):
+        lo, hi = nominal[j - 1] + offset, nominal[j] + offset
+        inside = (times > lo) & (times <= hi)
+        want = bits[j] - bits[j - 1]
+        if want == 0:
+            faults += int(inside.sum() > 0)
+            continue
+        if inside.sum() != 1 or directions[inside][0] != want:
+            faults += 1
+            continue
+        delays[j] = float(times[inside][0] - nominal[j])
+    return delays, faults
+
+
+def tck(bits, j):
+    """TCK[0..2] of bit j: set on a transition where D[0] equals D[-2], D[-3], D[-4]."""
+    if j < 4:
+        raise ValueError("TCK needs four bits of history")
+    if bits[j] == bits[j - 1]:
+        return (0, 0, 0)
+    return tuple(int(bits[j] == bits[j - n - 2]) for n in range(3))
+
+
+def steps(shifts):
+    """Per-code steps of a shift list, code 0 first."""
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.ndim != 1 or shifts.size < 2 or not np.all(np.isfinite(shifts)):
+        raise ValueError("need two finite shifts or more")
+    return np.diff(shifts)
+
+
+def step_extremes(rows):
+    """Largest and smallest code step over a table of shifts (codes down, edge kinds across)."""
+    table = np.asarray(rows, dtype=float)
+    if table.ndim == 1:
+        table = table[:, None]
+    if table.ndim != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise ValueError("need a finite table of two codes or more")
+    step = np.diff(table, axis=0)
+    return float(np.max(step)), float(np.min(step))

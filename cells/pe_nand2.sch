@@ -1,0 +1,51 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {asap7_pfet.sym} 0 0 0 0 {name=Npa model=pmos_lvt l=20n nfin=\{np\}}
+N 20 -30 20 -60 {lab=vdd}
+C {devices/lab_pin.sym} 20 -60 0 0 {name=l_Npa_20_-60 lab=vdd}
+N 20 30 20 60 {lab=y}
+C {devices/lab_pin.sym} 20 60 0 0 {name=l_Npa_20_60 lab=y}
+N -20 0 -50 0 {lab=a}
+C {devices/lab_pin.sym} -50 0 0 0 {name=l_Npa_-50_0 lab=a}
+N 20 0 50 0 {lab=vdd}
+C {devices/lab_pin.sym} 50 0 0 1 {name=l_Npa_50_0 lab=vdd}
+T {pull-up, np from parent} -40 75 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 240 0 0 0 {name=Npb model=pmos_lvt l=20n nfin=\{np\}}
+N 260 -30 260 -60 {lab=vdd}
+C {devices/lab_pin.sym} 260 -60 0 0 {name=l_Npb_260_-60 lab=vdd}
+N 260 30 260 60 {lab=y}
+C {devices/lab_pin.sym} 260 60 0 0 {name=l_Npb_260_60 lab=y}
+N 220 0 190 0 {lab=b}
+C {devices/lab_pin.sym} 190 0 0 0 {name=l_Npb_190_0 lab=b}
+N 260 0 290 0 {lab=vdd}
+C {devices/lab_pin.sym} 290 0 0 1 {name=l_Npb_290_0 lab=vdd}
+T {pull-up, np from parent} 200 75 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 480 0 0 0 {name=Nna model=nmos_lvt l=20n nfin=\{nn\}}
+N 500 -30 500 -60 {lab=y}
+C {devices/lab_pin.sym} 500 -60 0 0 {name=l_Nna_500_-60 lab=y}
+N 500 30 500 60 {lab=stack}
+C {devices/lab_pin.sym} 500 60 0 0 {name=l_Nna_500_60 lab=stack}
+N 460 0 430 0 {lab=a}
+C {devices/lab_pin.sym} 430 0 0 0 {name=l_Nna_430_0 lab=a}
+N 500 0 530 0 {lab=vss}
+C {devices/lab_pin.sym} 530 0 0 1 {name=l_Nna_530_0 lab=vss}
+T {stack of two, nn from parent} 440 75 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 720 0 0 0 {name=Nnb model=nmos_lvt l=20n nfin=\{nn\}}
+N 740 -30 740 -60 {lab=stack}
+C {devices/lab_pin.sym} 740 -60 0 0 {name=l_Nnb_740_-60 lab=stack}
+N 740 30 740 60 {lab=vss}
+C {devices/lab_pin.sym} 740 60 0 0 {name=l_Nnb_740_60 lab=vss}
+N 700 0 670 0 {lab=b}
+C {devices/lab_pin.sym} 670 0 0 0 {name=l_Nnb_670_0 lab=b}
+N 740 0 770 0 {lab=vss}
+C {devices/lab_pin.sym} 770 0 0 1 {name=l_Nnb_770_0 lab=vss}
+T {stack of two, nn from parent} 680 75 0 0 0.15 0.15 {}
+C {devices/ipin.sym} 0 -200 0 0 {name=p1 lab=a}
+C {devices/ipin.sym} 120 -200 0 0 {name=p2 lab=b}
+C {devices/opin.sym} 240 -200 0 0 {name=p3 lab=y}
+C {devices/iopin.sym} 360 -200 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} 480 -200 0 0 {name=p5 lab=vss}

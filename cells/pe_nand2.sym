@@ -1,0 +1,24 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname np=@np nn=@nn"
+template="name=x1 np=1 nn=2"}
+V {}
+S {}
+E {}
+B 4 -40 -20 40 40 {}
+L 4 -60 0 -40 0 {}
+T {a} -35 -5 0 0 0.15 0.15 {}
+L 4 -60 20 -40 20 {}
+T {b} -35 15 0 0 0.15 0.15 {}
+L 4 40 0 60 0 {}
+T {y} 35 -5 0 1 0.15 0.15 {}
+L 4 -20 -40 -20 -20 {}
+L 4 20 60 20 40 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=a dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=b dir=in}
+B 5 57.5 -2.5 62.5 2.5 {name=y dir=out}
+B 5 -22.5 -42.5 -17.5 -37.5 {name=vdd dir=inout}
+B 5 17.5 57.5 22.5 62.5 {name=vss dir=inout}
+T {@name} -40 -35 0 0 0.2 0.2 {}
+T {@symname} -40 65 0 0 0.15 0.15 {}
