@@ -40,9 +40,21 @@ lane: all
 # TESTS AND SIGN-OFF
 test: all
 	$(PYTHON) -m pytest -q
+	$(MAKE) channel
 	signoff run signoff/dhape.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 signoff: all
 	signoff run signoff/dhape.toml
+
+# LINK BUDGET
+.PHONY: link-budget
+link-budget:
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) model/link_budget.py
+
+# PLOTS
+.PHONY: plots
+plots: plots-channel doc/plots/eye_tt.png
+doc/plots/eye_tt.png: bench/plot_lane_eye.py
+	$(PYTHON) bench/plot_lane_eye.py build/run/lane-tt $@ --corner tt

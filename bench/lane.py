@@ -2,6 +2,7 @@
 """Whole-lane bench: PRBS7 through every data-path block on transistors, pads and channel."""
 import argparse
 import math
+import resource
 import os
 import subprocess
 import sys
@@ -20,9 +21,9 @@ RESET_BITS = 200            # reset zeros ahead of the PRBS, at least the lane's
 EYE_SKIP = 8                # UI after the first PRBS bit before the eye window opens
 
 # REGISTER CODES
-# deemph from the first link budget of the 14 dB channel; weights at zero; trim codes from the
-# driver DC sweep at tt (code nearest 50 ohm at the driver's operating point)
-CODES = dict(deemph=3, w0=0, w1=0, w2=0, zp=39, zn=39)
+# deemph from the first link budget (python3 model/link_budget.py: code 5 gives the widest eye); weights at
+# zero; trim codes from the driver DC sweep at tt (code nearest 50 ohm at the operating point)
+CODES = dict(deemph=5, w0=0, w1=0, w2=0, zp=39, zn=39)
 
 LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp",
           "channel/channel.sp"]
@@ -84,7 +85,7 @@ def measure_lane(rundir, vdd):
     opening = measure.eye(time, vdiff, UI, window_start, stop)
     supply = sum(-wave[name] for name in SUPPLIES)
     energy = measure.energy_per_bit(time, supply, vdd, UI, window_start, stop)
-    return {
+    figures = {
         "errors": errors,
         "bits_checked": len(checked),
         "first_checked_bit": first_sample + arrival,
@@ -93,6 +94,7 @@ def measure_lane(rundir, vdd):
         "ddj_pp_ps": opening.pp * 1e12,
         "energy_pj_per_bit": energy * 1e12,
     }
+    return figures, (time, vdiff, opening.centre, window_start, stop)
 
 
 def main():
@@ -108,8 +110,12 @@ def main():
     if not os.path.exists(os.path.join(rundir, "cells.spice")):
         os.symlink(os.environ["SIGNOFF_NETLIST"], os.path.join(rundir, "cells.spice"))
     prepare(rundir)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     simulate(rundir)
-    for name, value in measure_lane(rundir, float(os.environ["SIGNOFF_VDD"])).items():
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures, _ = measure_lane(rundir, float(os.environ["SIGNOFF_VDD"]))
+    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    for name, value in figures.items():
         print(f"lane.{name} = {value:.6g}")
 
 

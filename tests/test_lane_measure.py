@@ -1,0 +1,82 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+
+import lane  # noqa: E402
+from dhape import prbs  # noqa: E402
+
+UI = lane.UI
+PS = 1e-12
+ARRIVAL = 90            # UI index of the first PRBS bit at the far end
+OFFSET = 20 * PS        # bit boundaries sit this far after each multiple of the UI
+CURRENTS = {"i(vclk)": 1e-3, "i(vbuf)": 0.5e-3, "i(vser)": 0.25e-3, "i(vpe)": 2e-3, "i(vdrv)": 4e-3}
+
+
+def far_end(bits, step=0.5 * PS, stop=17.6e-9, swing=0.1, edge=10 * PS):
+    """NRZ at the far end: slot k holds bits[k] from OFFSET + k*UI, with linear edges."""
+    time = np.arange(0.0, stop + step / 2, step)
+    slots = np.clip(np.floor((time - OFFSET) / UI).astype(int), 0, len(bits) - 1)
+    level = np.where(np.asarray(bits)[slots] > 0, swing, -swing)
+    kernel = np.ones(int(edge / step)) / int(edge / step)
+    return time, np.convolve(np.pad(level, (len(kernel), 0), mode="edge"), kernel, mode="valid")[:len(time)]
+
+
+def write_run(folder, vdiff_time, vdiff):
+    names = ["vdiff", *CURRENTS]
+    columns = []
+    for name in names:
+        values = vdiff if name == "vdiff" else np.full_like(vdiff, -CURRENTS[name])
+        columns += [vdiff_time, values]
+    with open(folder / "lane.txt", "w") as handle:
+        handle.write(" ".join(f"time {name}" for name in names) + "\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="%.10e")
+    return str(folder)
+
+
+def stream(count=300):
+    return [0] * ARRIVAL + prbs.bits(count - ARRIVAL)
+
+
+def test_clean_stream(tmp_path):
+    figures, _ = lane.measure_lane(write_run(tmp_path, *far_end(stream())), 0.7)
+    assert figures["errors"] == 0
+    assert figures["first_checked_bit"] == ARRIVAL
+    assert figures["bits_checked"] == pytest.approx(280 - 1 - ARRIVAL, abs=2)
+    assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
+    assert figures["eye_height_mv"] == pytest.approx(200.0, rel=1e-3)
+    energy_fj = figures["energy_pj_per_bit"] * 1e3
+    assert energy_fj == pytest.approx(0.7 * sum(CURRENTS.values()) * UI * 1e15, rel=1e-3)
+
+
+def test_one_flipped_bit(tmp_path):
+    bits = stream()
+    bits[ARRIVAL + 100] ^= 1
+    figures, _ = lane.measure_lane(write_run(tmp_path, *far_end(bits)), 0.7)
+    assert figures["errors"] == 1
+    assert figures["first_checked_bit"] == ARRIVAL
+
+
+def test_later_arrival_moves_the_first_checked_bit(tmp_path):
+    bits = [0] * 7 + stream()
+    figures, _ = lane.measure_lane(write_run(tmp_path, *far_end(bits)), 0.7)
+    assert figures["first_checked_bit"] == ARRIVAL + 7
+    assert figures["errors"] == 0
+
+
+def test_inverted_stream_is_all_wrong(tmp_path):
+    bits = [1 - bit for bit in stream()]
+    figures, _ = lane.measure_lane(write_run(tmp_path, *far_end(bits)), 0.7)
+    assert figures["errors"] == figures["bits_checked"]
+
+
+def test_short_or_missing_run_fails(tmp_path):
+    time, vdiff = far_end(stream(), stop=10e-9)
+    with pytest.raises(SystemExit):
+        lane.measure_lane(write_run(tmp_path, time, vdiff), 0.7)
+    with pytest.raises(FileNotFoundError):
+        lane.measure_lane(str(tmp_path / "none"), 0.7)

@@ -1,0 +1,81 @@
+# Design notes
+
+Each entry is a failure met while building the lane, with its cause and the fix. Figures are from
+the schematic unless a line says otherwise.
+
+## Channel
+
+- **Lumped loss between lossless lines.** A ladder of lossless T lines with lumped loss elements
+  between them was rejected before simulation. Each lump is slightly mismatched, and with 16 lumps the
+  reflections add up near 7 GHz (|S11| about 0.28 by hand). The loss is now in constant-resistance
+  bridged-T stages, which are matched at every frequency, so the line reflects only at its connectors.
+- **First fit off by 14 dB.** The T-line delay was taken from the phase at 10 MHz, which left tens of
+  radians of phase at 40 GHz for the rational fit. The delay is now taken near 40 GHz and scanned from
+  0.97 to 1.01 of that value.
+- **Fit ran on six cores.** numpy's BLAS threads took 18 s of CPU in 3 s of wall time. Every channel
+  target sets OPENBLAS_NUM_THREADS=1.
+
+## Clock buffer and 8:2 serialiser
+
+- **Bench took 9.5 minutes at tt.** The kit's BUFx2 netlist holds parasitic resistors of a few
+  micro-ohms, and with the default abstol of 1 pA Newton needed about 20 iterations a step.
+  `.option abstol=1e-11` brings the bench to under a minute. The lane deck carries the same option.
+- **No operating point at ff.** The latch loops together with the kit buffers at −40 °C did not
+  converge ("timestep too small" on ck8_in). The bench supplies now ramp from zero over 50 ps, and so
+  do the lane's.
+- **ck4 to ck8 skew of −4.4 ps at tt.** The chains were equal, but ck4 carried about 1.3 fF against
+  8 fF on ck8. Dummy gates of about 6 fF on each ck4 and ck2 phase bring the skew to −0.4 ps at every
+  corner.
+- **Bench skew read −126 ps.** A power-up edge on ck8b shifted the edge count. Every skew is now
+  measured from its own ck8 edge.
+
+## Measurement code
+
+- **Tolerances that passed anything.** `pytest.approx` keeps an absolute tolerance of 1e-12 even when
+  a relative one is given, so checks of joules or seconds passed for any answer, half the right one
+  included. Energy and time are compared in fJ and ps.
+- **Sampling grid rounding.** A start time exactly on the grid sometimes moved the first sample one UI
+  later (k = 15, 30, 60 for 62.5 ps). A tolerance of 1e-6 UI fixes it, and the test covers k = 0 to 199.
+
+## 2:1 stage with phase emphasis
+
+- **No operating point.** The set-reset latch and the TSPC loops did not converge in DC. The stage bench
+  starts with `uic`, and the lane ramps its supplies from zero.
+- **Bit errors at tt with the first data latch on the odd select.** The delay-line latency was about the
+  flip-flop's clock-to-q, so the capture landed on the edge of the data window. That latch was dropped:
+  the even data latch now takes E[k−1] in the middle of its window, and odd data passes a half-period
+  latch first.
+- **Mid-rail shelf and a 7 ps rise-fall offset.** The transmission-gate output mux saw sel and selb about
+  6 ps apart. Clocked-inverter muxes, a cross-coupled pair on the select and balanced select buffers
+  bring the offset to 1 to 2 ps.
+- **Weak, noisy weight unit.** A MOS gate load with source and drain on the enable acted only past Vt on
+  the launch edge and coupled the enable onto the node. It needed 6-fin slvt devices, which swallowed
+  the launch pulse. Each unit is now a switch in series with an inverted gate load.
+- **Code-dependent load without TCK.** With code and TCK switches in series, half of each unit's load
+  followed the code whatever TCK was. One switch now takes the NAND (or NOR) of TCK and the code line.
+- **Launch pulse narrowed at full reach.** The launch edge is loaded more than the reset edge. The pulse
+  is now made by five inverters, about 45 ps wide.
+- **ISI at zero weights.** The mux PMOS stack did not reach the rail within one UI. It was widened to
+  6 fins (PMOS) and 4 fins (NMOS).
+- **Unequal unit steps.** Units on the third loaded node gave about twice the step of the others. The
+  gate loads are now 5, 4 and 8 fins on the three nodes.
+- **Odd line used the previous TCK at ss.** Registering the odd TCK on the ck8 rising edge left the
+  XNOR logic half a period to settle. The odd TCK is now computed before the history shift and held in a
+  latch open while ck8 is high.
+- **Slow runs.** The stage bench ran at about 50 s per simulated ns. `.option klu` and a 1 ps step bring
+  it to about 13 s per ns, and the lane uses KLU too.
+
+## Driver
+
+- **Supply renamed on a long line.** On an instance line of about 100 nodes or more, ngspice rewrote a
+  node named like a `.param` (vdd) into `{vdd}`, so the driver's supply floated and the pads sat at
+  0 V, in the driver benches and in the first lane run. The benches call the supply `vdrv`, and the
+  wrappers that tie the static code lines name their rails rail_hi and rail_lo.
+- **De-emphasis level short of nominal (R6).** With deemph 3 the steady level came out −3.02 dB
+  against −4.08 dB, and the level error grew by about 0.37 dB a deemph step. On steady bits the post
+  legs carry a larger drop, so their transistors conduct less. With bit-reversed unit placement the
+  best post-segment choice alone still misses 0.3 dB at deemph 5 to 7 (0.32, 0.50 and 0.92 dB).
+- **Bench sampled the wrong bit at ss.** The driver delay at ss is 73 ps, over one UI. The bench finds
+  the whole-UI offset from the pattern, and a test covers delays of 20, 80 and 140 ps.
+- **DC runs slow.** ngspice fell back to gmin stepping at nearly every operating point of the
+  3000-device driver. The DC bench uses KLU and walks the codes in one sweep from the last point.
