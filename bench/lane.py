@@ -21,9 +21,11 @@ RESET_BITS = 200            # reset zeros ahead of the PRBS, at least the lane's
 EYE_SKIP = 8                # UI after the first PRBS bit before the eye window opens
 
 # REGISTER CODES
-# deemph from the first link budget (python3 model/link_budget.py: code 5 gives the widest eye); weights at
-# zero; trim codes from the driver DC sweep at tt (code nearest 50 ohm at the operating point)
-CODES = dict(deemph=5, w0=0, w1=0, w2=0, zp=39, zn=39)
+# deemph from the first link budget (python3 model/link_budget.py: code 5 gives the widest eye) and
+# weights at zero. Until the calibration logic runs, the trim codes are the pull-up and pull-down
+# codes nearest 50 ohm at each corner from make driver-dc CORNER=...
+CODES = dict(deemph=5, w0=0, w1=0, w2=0)
+TRIM = {"tt": dict(zp=39, zn=39), "ss": dict(zp=77, zn=71), "ff": dict(zp=13, zn=16)}
 
 LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp",
           "channel/channel.sp"]
@@ -41,7 +43,7 @@ def prepare(rundir):
                 raise SystemExit(f"missing level: {level}")
             handle.write(f'.include "{path}"\n')
     with open(os.path.join(rundir, "codes.spice"), "w") as handle:
-        handle.write(code_nets.wrappers(**CODES))
+        handle.write(code_nets.wrappers(**CODES, **TRIM[os.environ["SIGNOFF_CORNER"]]))
     sources = [os.path.join(ROOT, "rtl", name) for name in ("prbs7_gen.sv", "ser16to8.sv", "lane_source.sv")]
     subprocess.run(["iverilog", "-g2012", "-o", os.path.join(rundir, "lane_source.vvp"), *sources], check=True)
 

@@ -19,6 +19,5 @@ if __name__ == "__main__":
     args = parser.parse_args()
     figures, (time, vdiff, centre, start, stop) = lane.measure_lane(args.rundir, args.vdd)
     keep = (time >= start) & (time <= stop)
-    title = (f"far-end eye, schematic, make lane CORNER={args.corner}: "
-             f"{figures['eye_width_ui']:.2f} UI, {figures['eye_height_mv']:.0f} mVppd")
+    title = f"far-end eye at {args.corner}, schematic (make lane CORNER={args.corner})"
     eyeplot.plot_eye(time[keep], vdiff[keep], lane.UI, centre, args.png, title)
