@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification, the limits and
-the plan, and who worked concrete cases through it by hand. A second reading of the plan added three
-cases (S1 to S3). The table keeps each finding, what was done about it and the run that covers it.
-Figures are from the schematic. A run named "not built yet" stands on signoff/pending.
+Before design work, concrete cases were worked through the plan by hand, from the specification, the
+limits and the plan alone, without simulation. A second reading of the plan added three cases (S1 to
+S3). The table keeps each finding, what was done about it and the run that covers it. Figures are
+from the schematic. A run named "not built yet" stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
