@@ -10,6 +10,8 @@ import codes  # noqa: E402
 import corner  # noqa: E402
 import driver_measure as measure  # noqa: E402
 
+NETLIST = os.path.abspath(os.environ.get("DRIVER_NETLIST", os.path.join(ROOT, "spice", "sst_driver.sp")))
+
 LOAD = 100.0  # bench receiver, nominal
 LEVEL_CODES = (0, 8, 56, 104, 127)
 RAMP_STEPS = 3
@@ -23,7 +25,7 @@ def ports():
 
 def deck(vdd):
     lines = ["* driver dc sweep", ".include header.spice", ".include cells.spice", ".options klu",
-             f".include {ROOT}/spice/sst_driver.sp", "",
+             f".include {NETLIST}", "",
              "* ngspice turns a node on a long instance line into {vdd} when it shares the name of a parameter,",
              "* so the driver supply is called vdrv here.",
              "Vdrv vdrv 0 {vdd}", "Vss vss 0 0", "Vin vddin 0 {vdd}", ""]

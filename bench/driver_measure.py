@@ -160,3 +160,51 @@ def first_centre(times, values, bits, start, delay, ui, reach=3):
     if best is None or best_swing <= 0:
         raise ValueError("no bit alignment gives a positive swing")
     return best
+
+
+def subcircuits(text):
+    """Body lines of every .subckt in a SPICE text, by lower-case name, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    blocks, name = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1].lower()
+            blocks[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name is not None:
+            blocks[name].append(words)
+    return blocks
+
+
+def device_count(text, top):
+    """Transistors (N), resistors (R) and capacitors (C) of one subcircuit, its instances flattened."""
+    blocks = subcircuits(text)
+    totals = {}
+
+    def walk(name):
+        if name not in blocks:
+            raise ValueError(f"subcircuit {name} not defined")
+        if name not in totals:
+            count = {"N": 0, "R": 0, "C": 0}
+            for words in blocks[name]:
+                kind = words[0][0].upper()
+                if kind == "X":
+                    child = [w for w in words[1:] if "=" not in w][-1].lower()
+                    for key, value in walk(child).items():
+                        count[key] += value
+                elif kind in count:
+                    count[kind] += 1
+            totals[name] = count
+        return totals[name]
+
+    return dict(walk(top.lower()))

@@ -11,6 +11,8 @@ import codes  # noqa: E402
 import corner  # noqa: E402
 import driver_measure as measure  # noqa: E402
 
+NETLIST = os.path.abspath(os.environ.get("DRIVER_NETLIST", os.path.join(ROOT, "spice", "sst_driver.sp")))
+
 UI = 62.5e-12
 RAMP = 20e-12  # 0 to 100 %, so 12 ps from 20 to 80 %
 BITS = 72
@@ -50,7 +52,7 @@ def instance(code, post, main_port):
 
 def header(title):
     return [f"* {title}", ".include header.spice", ".include cells.spice", ".options klu",
-            f".include {ROOT}/spice/sst_driver.sp", "",
+            f".include {NETLIST}", "",
             "* ngspice turns a node on a long instance line into {vdd} when it shares the name of a parameter,",
             "* so the driver supply is called vdrv here.",
             "Vdrv vdrv 0 {vdd}", "Vss vss 0 0", ""]
@@ -148,6 +150,17 @@ def figures(vdd, bits, wave):
             "energy_pj_per_bit": energy * 1e12}
 
 
+def driver_devices(rundir):
+    texts = [open(NETLIST).read()]
+    with open(os.path.join(rundir, "cells.spice")) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".include":
+                with open(words[1].strip('"')) as cell:
+                    texts.append(cell.read())
+    return measure.device_count("\n".join(texts), "sst_driver")
+
+
 def main():
     corner_name = sys.argv[1] if len(sys.argv) > 1 else "tt"
     code = int(sys.argv[2]) if len(sys.argv) > 2 else CODE["tt"]
@@ -174,6 +187,11 @@ def main():
     for key, value in result.items():
         print(f"{key} = {value:.4g}")
     print(f"tran_cpu_s = {tran_cpu:.1f}")
+    print(f"tran_cpu_s_per_bit = {tran_cpu / BITS:.3g}")
+    devices = driver_devices(rundir)
+    print(f"transistors = {devices['N']}")
+    print(f"resistors = {devices['R']}")
+    print(f"wire_capacitors = {devices['C']}")
 
 
 if __name__ == "__main__":

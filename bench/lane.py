@@ -25,7 +25,7 @@ EYE_SKIP = 8                # UI after the first PRBS bit before the eye window 
 # weights at zero. Until the calibration logic runs, the trim codes are the pull-up and pull-down
 # codes nearest 50 ohm at each corner from make driver-dc CORNER=...
 CODES = dict(deemph=5, w0=0, w1=0, w2=0)
-TRIM = {"tt": dict(zp=39, zn=39), "ss": dict(zp=77, zn=71), "ff": dict(zp=13, zn=16)}
+TRIM = {"tt": dict(zp=38, zn=39), "ss": dict(zp=67, zn=67), "ff": dict(zp=14, zn=17)}
 
 LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp",
           "channel/channel.sp"]

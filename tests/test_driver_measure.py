@@ -137,3 +137,30 @@ def test_first_centre_resolves_whole_uis():
         assert centre == pytest.approx(delay + 5e-12 + UI / 2, abs=1e-12)
     with pytest.raises(ValueError):
         measure.first_centre(times, [0.0] * len(times), bits, 0.0, 0.0, UI)
+
+
+NETLIST = """* two levels
+.subckt leg a b vdd vss
+Nup a g y vdd pmos_slvt l=20n nfin=3
+Rup y vdd {2000*rfac}
+Cw_0 y vss {cwire*cfac}
+.ends
+.subckt top a b
++ vdd vss
+X1 a b vdd vss leg
+X2 b a vdd vss leg rup=3000
+Ndn a b vss vss nmos_slvt l=20n nfin=2
+.ends
+"""
+
+
+def test_device_count_flattens_instances():
+    assert measure.device_count(NETLIST, "top") == {"N": 3, "R": 2, "C": 2}
+    assert measure.device_count(NETLIST, "LEG") == {"N": 1, "R": 1, "C": 1}
+
+
+def test_device_count_missing_subcircuit():
+    with pytest.raises(ValueError):
+        measure.device_count(NETLIST.replace(".subckt leg", ".subckt log"), "top")
+    with pytest.raises(ValueError):
+        measure.device_count(NETLIST, "driver")

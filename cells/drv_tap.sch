@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 800 -30 0 1 {name=l13 lab=mp}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=ap}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l16 lab=vss}
-T {drives 2.8 fF of unit gates through the mux} 810 40 0 0 0.15 0.15 {}
+T {drives eight unit drivers and the base inverter through the mux} 810 40 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1040 0 0 0 {name=Nbufbpp model=pmos_lvt l=20n nfin=5}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l17 lab=qp}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 lab=bp}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l25 lab=dp}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 lab=psb}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l27 lab=mp}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l28 lab=vss}
-T {4 fins: 1.5 ps against the unit gates} 30 240 0 0 0.15 0.15 {}
+T {4 fins: 1.5 ps against the unit drivers} 30 240 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 260 200 0 0 {name=Nmuxapp model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 280 230 0 1 {name=l29 lab=dp}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l30 lab=ps}
@@ -75,29 +75,29 @@ C {devices/lab_pin.sym} 760 200 0 0 {name=l38 lab=psb}
 C {devices/lab_pin.sym} 800 170 0 1 {name=l39 lab=qp}
 C {devices/lab_pin.sym} 800 200 0 1 {name=l40 lab=vdd}
 T {pass gate, post tap} 810 240 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 1040 200 0 0 {name=Ngbpp model=pmos_lvt l=20n nfin=3}
+C {asap7_pfet.sym} 1040 200 0 0 {name=Ngbpp model=pmos_lvt l=20n nfin=6}
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l41 lab=gbp}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l42 lab=dp}
 C {devices/lab_pin.sym} 1060 170 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1060 200 0 1 {name=l44 lab=vdd}
-T {base gates are 3.2x a unit gate, so 3x the nand} 1070 240 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 1300 200 0 0 {name=Ngbnp model=nmos_lvt l=20n nfin=3}
+T {base gates are four leg gates, so about 3x a unit driver} 1070 240 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1300 200 0 0 {name=Ngbnp model=nmos_lvt l=20n nfin=6}
 C {devices/lab_pin.sym} 1320 170 0 1 {name=l45 lab=gbp}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l46 lab=dp}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l48 lab=vss}
-T {1.5x the nand stack} 1330 240 0 0 0.15 0.15 {}
+T {equal to the pull-up for even edges} 1330 240 0 0 0.15 0.15 {}
 C {devices/res.sym} 0 400 0 0 {name=Rbup value=\{rup/4*rfac\} m=1}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l50 lab=yup}
 T {base leg is four units} 30 440 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 260 400 0 0 {name=Nbup model=pmos_slvt l=20n nfin=12}
+C {asap7_pfet.sym} 260 400 0 0 {name=Nbup model=pmos_slvt l=20n nfin=\{4*np\}}
 C {devices/lab_pin.sym} 280 430 0 1 {name=l51 lab=padp}
 C {devices/lab_pin.sym} 240 400 0 0 {name=l52 lab=gbp}
 C {devices/lab_pin.sym} 280 370 0 1 {name=l53 lab=yup}
 C {devices/lab_pin.sym} 280 400 0 1 {name=l54 lab=vdd}
 T {four units in the unit ratio} 290 440 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 520 400 0 0 {name=Nbdp model=nmos_slvt l=20n nfin=8}
+C {asap7_nfet.sym} 520 400 0 0 {name=Nbdp model=nmos_slvt l=20n nfin=\{4*nn\}}
 C {devices/lab_pin.sym} 540 370 0 1 {name=l55 lab=padp}
 C {devices/lab_pin.sym} 500 400 0 0 {name=l56 lab=gbp}
 C {devices/lab_pin.sym} 540 430 0 1 {name=l57 lab=ydp}
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 1320 370 0 1 {name=l65 lab=mn}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l66 lab=an}
 C {devices/lab_pin.sym} 1320 430 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1320 400 0 1 {name=l68 lab=vss}
-T {drives 2.8 fF of unit gates through the mux} 1330 440 0 0 0.15 0.15 {}
+T {drives eight unit drivers and the base inverter through the mux} 1330 440 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 0 600 0 0 {name=Nbufbpn model=pmos_lvt l=20n nfin=5}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l69 lab=qn}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l70 lab=bn}
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 540 570 0 1 {name=l77 lab=dn}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l78 lab=psb}
 C {devices/lab_pin.sym} 540 630 0 1 {name=l79 lab=mn}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l80 lab=vss}
-T {4 fins: 1.5 ps against the unit gates} 550 640 0 0 0.15 0.15 {}
+T {4 fins: 1.5 ps against the unit drivers} 550 640 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 780 600 0 0 {name=Nmuxapn model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l81 lab=dn}
 C {devices/lab_pin.sym} 760 600 0 0 {name=l82 lab=ps}
@@ -155,29 +155,29 @@ C {devices/lab_pin.sym} 1280 600 0 0 {name=l90 lab=psb}
 C {devices/lab_pin.sym} 1320 570 0 1 {name=l91 lab=qn}
 C {devices/lab_pin.sym} 1320 600 0 1 {name=l92 lab=vdd}
 T {pass gate, post tap} 1330 640 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 0 800 0 0 {name=Ngbpn model=pmos_lvt l=20n nfin=3}
+C {asap7_pfet.sym} 0 800 0 0 {name=Ngbpn model=pmos_lvt l=20n nfin=6}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l93 lab=gbn}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l94 lab=dn}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l96 lab=vdd}
-T {base gates are 3.2x a unit gate, so 3x the nand} 30 840 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 260 800 0 0 {name=Ngbnn model=nmos_lvt l=20n nfin=3}
+T {base gates are four leg gates, so about 3x a unit driver} 30 840 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 260 800 0 0 {name=Ngbnn model=nmos_lvt l=20n nfin=6}
 C {devices/lab_pin.sym} 280 770 0 1 {name=l97 lab=gbn}
 C {devices/lab_pin.sym} 240 800 0 0 {name=l98 lab=dn}
 C {devices/lab_pin.sym} 280 830 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 280 800 0 1 {name=l100 lab=vss}
-T {1.5x the nand stack} 290 840 0 0 0.15 0.15 {}
+T {equal to the pull-up for even edges} 290 840 0 0 0.15 0.15 {}
 C {devices/res.sym} 520 800 0 0 {name=Rbun value=\{rup/4*rfac\} m=1}
 C {devices/lab_pin.sym} 520 770 0 1 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l102 lab=yun}
 T {base leg is four units} 550 840 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 780 800 0 0 {name=Nbun model=pmos_slvt l=20n nfin=12}
+C {asap7_pfet.sym} 780 800 0 0 {name=Nbun model=pmos_slvt l=20n nfin=\{4*np\}}
 C {devices/lab_pin.sym} 800 830 0 1 {name=l103 lab=padn}
 C {devices/lab_pin.sym} 760 800 0 0 {name=l104 lab=gbn}
 C {devices/lab_pin.sym} 800 770 0 1 {name=l105 lab=yun}
 C {devices/lab_pin.sym} 800 800 0 1 {name=l106 lab=vdd}
 T {four units in the unit ratio} 810 840 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 1040 800 0 0 {name=Nbdn model=nmos_slvt l=20n nfin=8}
+C {asap7_nfet.sym} 1040 800 0 0 {name=Nbdn model=nmos_slvt l=20n nfin=\{4*nn\}}
 C {devices/lab_pin.sym} 1060 770 0 1 {name=l107 lab=padn}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l108 lab=gbn}
 C {devices/lab_pin.sym} 1060 830 0 1 {name=l109 lab=ydn}
