@@ -6,10 +6,11 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path[:0] = [os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
+sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
 import codes  # noqa: E402
 import corner  # noqa: E402
 import driver_measure as measure  # noqa: E402
+from dhape import prbs  # noqa: E402
 
 NETLIST = os.path.abspath(os.environ.get("DRIVER_NETLIST", os.path.join(ROOT, "spice", "sst_driver.sp")))
 
@@ -21,15 +22,6 @@ DEEMPH = 3
 CODE = {"tt": 39}  # nearest 50 ohm in the tt DC bench
 INPUTS = ("main", "mainb", "post", "postb")
 FREQUENCY = 8e9
-
-
-def prbs7(count, state=0x7F):
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
 
 
 def pwl(levels, high):
@@ -167,7 +159,7 @@ def main():
     rundir = os.path.join(ROOT, "build", "run", f"driver_tran_{corner_name}")
     corner.setup(corner_name, rundir)
     vdd = corner.corner(corner_name)["vdd"]
-    bits = prbs7(BITS)
+    bits = prbs.bits(BITS)
     if os.path.exists(os.path.join(rundir, "tran.txt")):
         os.remove(os.path.join(rundir, "tran.txt"))
     _, tran_cpu = simulate(rundir, "driver_tran", tran_deck(vdd, code, bits))

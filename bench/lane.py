@@ -118,7 +118,7 @@ def main():
     figures, _ = measure_lane(rundir, float(os.environ["SIGNOFF_VDD"]))
     figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     for name, value in figures.items():
-        print(f"lane.{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

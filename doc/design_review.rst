@@ -44,8 +44,8 @@ from the schematic. A run named "not built yet" stands on signoff/pending.
      - breaks leg_impedance rows and prbs_all at ff
      - Eight units per segment leg (codes 0 to 127), code 0 at least 80 Ω and code 127 at most 27 Ω at
        tt, reference resistor not scaled, a rail code sets cal_error.
-     - ``make driver-dc CORNER=tt``: 83 Ω at code 0, 26 Ω at code 127, 50 Ω at code 39. The zcal bench
-       and its seeds are not built yet.
+     - ``make driver-dc CORNER=tt``: 80.9 Ω at code 0, 26.1 Ω at code 127, 50 Ω at code 38 (pull-up)
+       and 39 (pull-down), largest step 1.60%. The zcal bench and its seeds are not built yet.
    * - R5
      - The arithmetic mean of the swapped codes reads up to 5% low on the pull-down at a 30 mV offset.
      - degrades margin on leg_impedance_low
@@ -55,14 +55,15 @@ from the schematic. A run named "not built yet" stands on signoff/pending.
      - Units spread evenly make some segments heavier, and the non-transition level wanders with the code.
      - degrades margin (eye at ss, model agreement)
      - Bit-reversed unit fill and a post-segment choice searched over every code.
-     - ``make driver-dc``: still open. At tt the level misses (16 − 2·deemph)/16 by up to 1.68 dB at
-       deemph 5, because the post legs carry a larger drop on steady bits. Listed on signoff/pending.
+     - ``make driver-dc``: still open. At tt the level misses (16 − 2·deemph)/16 by up to 1.37 dB at
+       deemph 5 (1.68 dB before the leg rework), because the post legs carry a larger drop on steady
+       bits. Listed on signoff/pending.
    * - R7
      - At ss the driver's pad-side nets reach 64 to 94 fF, and return loss falls below 10 dB.
      - breaks return_loss
      - Resistors on the rail side, transistors on the pad side, 60 fF budget per pad at ss.
-     - ``make driver-tran CORNER=ss``: 22.5 fF per pad from an 8 GHz AC run, without junction areas.
-       The rl bench is not built yet.
+     - ``make driver-tran CORNER=ss``: 45.9 fF per pad at code 67 (48 fF at code 77) from an 8 GHz AC
+       run, without junction areas. The rl bench is not built yet.
    * - R8
      - A weight unit on an ideal capacitor grows past 2 ps at ss.
      - breaks weight_step
@@ -82,11 +83,13 @@ from the schematic. A run named "not built yet" stands on signoff/pending.
      - ``make lane CORNER=tt`` prints bits_checked and the index of the first checked bit.
    * - S1
      - Legs calibrated with the replica node at vdd/2 work near vdd/4 in the driver, where the transistor
-       has more gate drive. A single trim unit at ss reads 8.2 kΩ at a vdd/2 drop and 7.0 kΩ at vdd/4,
-       so a leg set to 50 Ω at vdd/2 gives about 43 Ω in the driver.
+       has more gate drive. One pull-up trim unit at ss (3750 Ω and a 6-fin pmos_slvt) reads 7.3 kΩ at
+       a vdd/2 drop and 6.6 kΩ at vdd/4, so a leg set to 50 Ω at vdd/2 gives about 45 Ω in the driver,
+       on the edge of the row. The first unit (2520 Ω, 3 fins) gave 8.2 and 7.0 kΩ, about 43 Ω.
      - breaks leg_impedance_low at ss
      - Calibrate and judge the legs at the driver's operating drop (about vdd/4), on the driver's own legs.
-     - One-unit DC sweep at ss (above). zcal is not built yet; the rule is in the calibration note.
+     - One-unit DC sweep of the pad voltage at ss, run by hand in a scratch deck. zcal is not built
+       yet; the rule is in the calibration note.
    * - S2
      - The plan's logic section ends in ERROR at code 112, while the driver section makes 0 and 127 the
        rails. A reference stuck low then passes, and a slow part with offset that needs 112 fails.

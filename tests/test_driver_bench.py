@@ -3,15 +3,6 @@ import pytest
 from bench import driver_tran
 
 
-def test_prbs7_period_and_balance():
-    bits = driver_tran.prbs7(254)
-    assert bits[:127] == bits[127:]
-    assert sum(bits[:127]) == 64
-    runs = "".join(map(str, bits[:127] * 2))
-    assert "1" * 7 in runs and "1" * 8 not in runs
-    assert "0" * 6 in runs and "0" * 7 not in runs
-
-
 def test_pwl_edges_follow_the_levels():
     text = driver_tran.pwl([0, 1, 1, 0], 0.7)
     assert text == "pwl(0.000p 0 62.500p 0 82.500p 0.7 187.500p 0.7 207.500p 0)"

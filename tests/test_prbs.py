@@ -43,3 +43,12 @@ def test_bad_state(state):
 def test_negative_count():
     with pytest.raises(ValueError):
         prbs.bits(-1)
+
+
+def test_prbs7_period_and_balance():
+    bits = prbs.bits(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    runs = "".join(map(str, bits[:127] * 2))
+    assert "1" * 7 in runs and "1" * 8 not in runs
+    assert "0" * 6 in runs and "0" * 7 not in runs

@@ -6,7 +6,8 @@ each stays on signoff/pending until the part that it governs is built and simula
 
 ## Structure
 
-`zcal` holds three full-size replica legs, each the same segment leg and trim units as the driver.
+`zcal` holds three full-size replica legs, each the same segment leg and trim units as the driver
+(per unit 3750 Ω with a 6-fin pmos_slvt for pull-up, 3750 Ω with a 4-fin nmos_slvt for pull-down).
 The pull-up replica is compared with the off-chip 50 Ω reference resistor, which is precise and so
 is not scaled by rfac. The pull-down replica is then compared with a second pull-up replica at the
 code just found. A StrongARM comparator (lvt or slvt input pair) compares the divider node with a
@@ -19,8 +20,8 @@ calibration.
 
 - **Measuring point.** A leg is calibrated and judged at the drop that it carries in the driver, about
   vdd/4 (each leg carries about 3.5 mA into the 100 Ω load), not at vdd/2. At vdd/2 the transistor
-  part of the leg has less gate drive, so a leg set to 50 Ω there reads about 20% low in the driver at
-  ss. The reference divider of the comparator is therefore sized for a leg drop of vdd/4, and the leg
+  part of the leg has less gate drive, so a leg set to 50 Ω there reads about 10% low in the driver at
+  ss (one trim unit: 7.3 kΩ at a vdd/2 drop, 6.6 kΩ at vdd/4). The reference divider of the comparator is therefore sized for a leg drop of vdd/4, and the leg
   impedance rows are measured on the driver's own legs at that drop.
 - **Rail codes.** A search that ends on code 0 or code 127 sets cal_error and ends in ERROR. Code 112
   is a valid result: with K = 64, 50 Ω needs K + c of about 102 at tt, and a slow part with a 30 mV

@@ -79,3 +79,43 @@ the schematic unless a line says otherwise.
   the whole-UI offset from the pattern, and a test covers delays of 20, 80 and 140 ps.
 - **DC runs slow.** ngspice fell back to gmin stepping at nearly every operating point of the
   3000-device driver. The DC bench uses KLU and walks the codes in one sweep from the last point.
+- **Lane run time.** The first driver (2984 transistors, a NAND or NOR per unit) cost about 3.9 s of
+  CPU per bit, and the whole lane took 27 minutes at tt. Each unit's leg gates are now driven by a
+  two-transistor inverter whose low rail is the enable line, which brings the driver to 2216
+  transistors and 2.3 s per bit.
+- **Series enable transistors broke the pad budget.** With the enable on the rail side, every unit's
+  data transistor switched whether enabled or not, and the pad saw the inner nets of all 144 legs
+  (147 fF at ss). With the enable on the pad side the resistor did not hide the nets behind it at
+  8 GHz (84 fF at ss). Both were dropped.
+- **Level error reduced, not closed.** The transistor is now about a quarter of each leg (3750 Ω with
+  6 fins pull-up, 4 fins pull-down) instead of a half. The level error at deemph 5 fell from 1.68 to
+  1.37 dB at tt, and pad capacitance rose to 45.9 fF at ss. Doubling the fins again would cut the
+  error by only about 20% and break the 60 fF budget. A compensating device in each leg is the next
+  step.
+
+## 2:1 stage bench figures
+
+`make pe2to1 CORNER=tt` on the final 2:1 stage (schematic, 14 minutes of CPU). Delays are from the
+ck8 edge to the main crossing at vdd/2 and hold a fixed latency of about 65 ps. Zero weights are
+(0, 0, 0) and full weights (7, 3, 3).
+
+| Pattern | Edge | Zero weights (ps) | Full weights (ps) |
+|---|---|---|---|
+| R1 000100 | rise / fall | 66.97 / 67.03 | 67.02 / 78.98 |
+| R1 000101 | rise / fall | 66.97 / 66.97 | 67.02 / 78.96 |
+| R1 111011 | fall / rise | 68.14 / 65.45 | 68.20 / 77.42 |
+| R1 111010 | fall / rise | 68.13 / 65.38 | 68.19 / 77.39 |
+| R2 000010 | rise / fall | 66.97 / 67.00 | 67.01 / 78.96 |
+| R2 111010 | rise / fall | 65.38 / 67.12 | 77.39 / 72.92 |
+| R2 111101 | fall / rise | 68.12 / 65.45 | 68.19 / 77.42 |
+| R2 000101 | fall / rise | 66.97 / 65.55 | 78.96 / 71.39 |
+
+- The D[1] edge of 000100 and 000101 (and complements) agrees within 0.08 ps, so R1 holds at tt. At
+  ss and ff the quick run (`python3 bench/pe2to1.py ss --quick`) gave 0.19 and 0.10 ps.
+- Every edge takes the delay of its own TCK (R2). The falling edge of 000010 gets the full reach
+  (TCK 111) and its rising edge none, and the two parities of each edge agree within 0.1 ps.
+- Weight steps at tt: largest 1.18 ps, smallest 0.70 ps, span 11.9 ps (w0 6.08 ps, w1 2.48 ps,
+  w2 2.41 ps). At ss, on the netlist before the last fix to the odd TCK latch, the largest step was
+  1.65 ps and the span 17.5 ps. There is no mismatch run yet.
+- At zero weights the edges still spread by 1.2 to 1.7 ps with history, and rising and falling edges
+  differ by 1 to 2 ps.
