@@ -16,7 +16,33 @@ TCK[n] = D[0] XNOR D[−(n+2)], n = 0 to 2, to cancel the data-dependent jitter 
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (transistors, ideal resistors and capacitors, estimated wire
+loads, no layout), from `make lane CORNER=...` on 280 simulated bits. A run this short proves no low
+error rate: zero errors means none in the bits checked.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| PRBS7 errors on transistors (prbs_tt, prbs_all) | 0 | 0 | 0 | 0 | met |
+| Bits checked after settling (prbs_bits_tt, prbs_bits_all) | ≥ 127 | 191 | 190 | 191 | met |
+| First checked bit (UI from the first clock edge) | | 89 | 90 | 89 | |
+| Far-end eye width (eye_width, at ss) | ≥ 0.35 UI | 0.79 | 0.71 | 0.78 | met |
+| Far-end eye height (eye_height, at ss) | ≥ 50 mVppd | 141 | 108 | 151 | met |
+| Energy per bit (energy, at tt) | ≤ 0.6 pJ | 0.31 | 0.29 | 0.33 | met |
+| Eye width with wire loads doubled (stretch) | ≥ 0.30 UI | | printed by `signoff run` | | |
+| CPU seconds of the lane run | | 1345 | 1302 | 1522 | |
+
+The lane ran with de-emphasis code 5 (from `make link-budget`), phase-emphasis weights at zero, and
+the trim codes nearest 50 Ω from `make driver-dc` at each corner (pull-up/pull-down 38/39 at tt,
+67/67 at ss, 14/17 at ff). Trained weights and calibrated codes need the logic and the model, which
+are not built yet. Every other row of the specification (phase emphasis, weight steps, calibration,
+return loss, model, logic and flow) is open and listed with its reason on signoff/pending, as are the
+blocks and faults not built yet.
+
+![far-end eye at tt](doc/plots/eye_tt.png)
+![channel loss](doc/plots/channel_loss.png)
+
+The channel loses 14.0 dB at 8 GHz without pads (`make channel`), and its transient pulse agrees
+with the inverse FFT of its S21 within 0.01% of the peak.
 
 ## Tools
 
