@@ -22,4 +22,5 @@ C {devices/iopin.sym} 20 -160 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 20 160 0 0 {name=p4 lab=vss}
 C {devices/lab_pin.sym} 60 -90 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 60 90 0 1 {name=l2 lab=vss}
-T {np, nn set by the parent} 80 -130 0 0 0.2 0.2 {}
+T {np fins, set by the parent for its load} 40 -130 0 0 0.2 0.2 {}
+T {nn fins, set by the parent for its load} 40 110 0 0 0.2 0.2 {}
