@@ -17,7 +17,8 @@ TCK[n] = D[0] XNOR D[−(n+2)], n = 0 to 2, to cancel the data-dependent jitter 
 ## Results
 
 All figures are from the schematic (transistors, ideal resistors and capacitors, estimated wire
-loads, no layout), from `make lane CORNER=...` on 280 simulated bits. A run this short proves no low
+loads, no layout), from `make lane CORNER=...` on 280 simulated bits; `signoff run
+signoff/dhape.toml` gave the same figures, and the doubled-wire eye. A run this short proves no low
 error rate: zero errors means none in the bits checked.
 
 | Row | Limit | tt | ss | ff | Status |
@@ -28,7 +29,7 @@ error rate: zero errors means none in the bits checked.
 | Far-end eye width (eye_width, at ss) | ≥ 0.35 UI | 0.79 | 0.71 | 0.78 | met |
 | Far-end eye height (eye_height, at ss) | ≥ 50 mVppd | 141 | 108 | 151 | met |
 | Energy per bit (energy, at tt) | ≤ 0.6 pJ | 0.31 | 0.29 | 0.33 | met |
-| Eye width with wire loads doubled (stretch) | ≥ 0.30 UI | | printed by `signoff run` | | |
+| Eye width with wire loads doubled (stretch, at ss) | ≥ 0.30 UI | | 0.61 | | met |
 | CPU seconds of the lane run | | 1345 | 1302 | 1522 | |
 
 The lane ran with de-emphasis code 5 (from `make link-budget`), phase-emphasis weights at zero, and
