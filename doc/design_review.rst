@@ -75,7 +75,9 @@ from the schematic. A run named "not built yet" stands on signoff/pending.
      - breaks CI's limit on a two-core machine
      - zcal clocks its comparator at 1 GHz from the bench (see S3 for the change), faults aimed at short
        benches, CPU time recorded per bench.
-     - The lane prints its CPU seconds at every corner. The two-worker run is not recorded yet.
+     - The lane prints its CPU seconds at every corner: 1082 to 1402 s in one run of .ci/run on eight
+       cores, which took 24 minutes of wall time and 82 of CPU. That is three to four times the plan's
+       lane budget. The two-worker run is not recorded yet.
    * - R10
      - 200 lane bits leave too few checked bits after latency, flight and settling.
      - breaks prbs_bits_tt and prbs_bits_all
