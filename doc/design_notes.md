@@ -28,6 +28,20 @@ the schematic unless a line says otherwise.
   corner.
 - **Bench skew read −126 ps.** A power-up edge on ck8b shifted the edge count. Every skew is now
   measured from its own ck8 edge.
+- **Bench check without unit tests.** The bit-order and timing-window check of `make ser8to2` is
+  written in the deck's control language and has no pytest test. It was tried on two planted faults in
+  scratch copies at tt (d0 and d2 swapped gave 14 wrong bits, data 30 ps late gave input-window
+  misses) and caught both.
+
+## Lane
+
+- **No operating point.** The first whole-lane run spent 12 minutes in gmin and source stepping and
+  ended with every node at NaN. The supplies now ramp from zero over 50 ps, so the operating point is
+  the trivial all-zero one and the latches settle in the transient.
+- **Driver dead in the lane.** The first run with every block gave 182 errors in 191 bits, with the
+  driver drawing no current. Its supply was the node renamed on the long instance line (see Driver).
+- **Run time.** The lane takes 1100 to 1500 s of CPU per corner against a plan of 370 s. The driver
+  dominates, and KLU helped by about a fifth.
 
 ## Measurement code
 
