@@ -145,25 +145,22 @@ def test_s_parameters_of_a_matched_attenuator(tmp_path):
     assert np.angle(s21[1]) < 0
 
 
-def test_missing_or_garbled_files_raise(tmp_path):
+def test_missing_file_raises(tmp_path):
     with pytest.raises(OSError):
         channel.read_table(tmp_path / "absent.txt", ["v(outp)"])
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("time v(source) v(outp)\n0 0 0\n1e-12 0.1 nan?\n")
+
+
+@pytest.mark.parametrize("text", [
+    "time v(source) v(outp)\n0 0 0\n1e-12 0.1 nan?\n",  # garbled value
+    "time v(source) v(outp)\n0 0 0\n1e-12 0.1\n",  # short row
+    "time v(source) v(out)\n0 0 0\n1e-12 0.1 0\n",  # other column
+    "",  # empty
+])
+def test_garbled_files_raise(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
     with pytest.raises(ValueError):
-        channel.read_table(garbled, ["v(outp)"])
-    short = tmp_path / "short.txt"
-    short.write_text("time v(source) v(outp)\n0 0 0\n1e-12 0.1\n")
-    with pytest.raises(ValueError):
-        channel.read_table(short, ["v(outp)"])
-    other = tmp_path / "other.txt"
-    other.write_text("time v(source) v(out)\n0 0 0\n1e-12 0.1 0\n")
-    with pytest.raises(ValueError):
-        channel.read_table(other, ["v(outp)"])
-    empty = tmp_path / "empty.txt"
-    empty.write_text("")
-    with pytest.raises(ValueError):
-        channel.read_table(empty, ["v(outp)"])
+        channel.read_table(path, ["v(outp)"])
 
 
 def test_failed_runs_show_in_the_log():
