@@ -1,8 +1,7 @@
 clkbuf and ser8to2 on transistors
 .include header.spice
 .include cells.spice
-.include ../spice/clkbuf.sp
-.include ../spice/ser8to2.sp
+.include levels.spice
 
 * SUPPLIES
 * Each block has its own source so that its energy can be read from its current. The supplies
