@@ -1,6 +1,7 @@
 # Dhape build and benches
 PYTHON ?= python3
 CORNER ?= tt
+PLOTS ?= doc/plots
 CELLS := $(patsubst cells/%.sch,build/cells/%.sp,$(wildcard cells/*.sch))
 KIT_CELLS := build/kit/BUFx2_ASAP7_75t_R.sp
 
@@ -54,7 +55,15 @@ link-budget:
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) model/link_budget.py
 
 # PLOTS
+# By hand they go to doc/plots, in CI to build/plots. The eye comes from the lane's sign-off run at tt.
 .PHONY: plots
-plots: plots-channel doc/plots/eye_tt.png
-doc/plots/eye_tt.png: bench/plot_lane_eye.py
-	$(PYTHON) bench/plot_lane_eye.py build/run/lane-tt $@ --corner tt
+LANE_TT_RUN ?= build/signoff/dhape/spec/lane/tt
+
+plots: plots-channel $(PLOTS)/eye_tt.png
+
+$(PLOTS)/eye_tt.png: bench/plot_lane_eye.py dhape/eyeplot.py $(LANE_TT_RUN)/lane.txt
+	@mkdir -p $(@D)
+	$(PYTHON) bench/plot_lane_eye.py $(LANE_TT_RUN) $@ --corner tt
+
+$(LANE_TT_RUN)/lane.txt:
+	@echo "no lane run at tt in $(LANE_TT_RUN): run signoff run signoff/dhape.toml first"; exit 1

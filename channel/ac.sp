@@ -1,4 +1,6 @@
 Channel S21 and S11 of one line between 50 ohm ports
+.include header.spice
+.include cells.spice
 .include channel.sp
 
 Vsource source 0 dc 1 ac 1

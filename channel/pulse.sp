@@ -1,4 +1,6 @@
 Channel pulse response of one line to a 62.5 ps pulse through 50 ohm
+.include header.spice
+.include cells.spice
 .include channel.sp
 
 * 20 ps ramps give 12 ps from 20 to 80 percent, and 62.5 ps at half height

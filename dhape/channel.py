@@ -194,7 +194,7 @@ def main(argv=None):
             figures["tran_cpu_s"] = analysis_seconds(handle.read())
     for name, value in figures.items():
         digits = 2 if name.endswith(("_db_8g", "_db_16g", "_cpu_s", "_window_ps")) else 4
-        print(f"channel.{name} = {value:.{digits}f}")
+        print(f"{name} = {value:.{digits}f}")
 
     if abs(loss - args.loss_db) > args.loss_tolerance_db:
         failures.append(f"loss {loss:.2f} dB is not {args.loss_db} +- {args.loss_tolerance_db} dB")

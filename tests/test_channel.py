@@ -192,7 +192,7 @@ def test_main_passes_a_matching_line_and_fails_a_wrong_one(tmp_path, capsys):
                              "--pulse", str(tmp_path / "pulse.txt"), "--loss-db", loss, *options])
 
     assert run(gain / 2 * one_pole_pulse(time - delay, tau)) == 0
-    assert "channel.loss_db_8g = 20.99\n" in capsys.readouterr().out
+    assert "loss_db_8g = 20.99" in capsys.readouterr().out.splitlines()
     assert run(gain / 2 * one_pole_pulse(time - delay, tau), "--loss-db", "14") == 1
     assert run(gain * one_pole_pulse(time - delay, tau)) == 1
     late = gain / 2 * one_pole_pulse(time - delay - 3e-12, tau)

@@ -352,7 +352,6 @@ def test_energy_bad_input():
 
 
 def test_plot_eye_writes_small_png(tmp_path):
-    pytest.importorskip("matplotlib")
     from dhape import eyeplot
 
     t, v, _ = one_pole(BITS, 30 * PS, step=0.5 * PS)

@@ -45,15 +45,16 @@ Board and cable values stay nominal at every corner, so the channel is the same 
 | ac.sp | .op and .ac (10 MHz steps to 40 GHz) of one line between 50 Ω ports |
 | pulse.sp | transient of one line, 62.5 ps pulse with 12 ps (20 to 80%) edges through 50 Ω, 1 ps step |
 | cost.sp | generated transient, differential PRBS7 at 16 Gb/s on both lines for 18 ns |
-| plot_loss.py | loss plot for doc/plots/channel_loss.png |
+| plot_loss.py | loss plot, channel_loss.png of `make plots` |
 
 ## Check
 
-`make channel` runs the three decks in build/run/channel and then `python3 -m dhape.channel`. It
-takes S21 from the .ac run, multiplies it by the spectrum of the recorded source pulse and returns
-to time by an inverse FFT. The result is compared with the transient far-end voltage. The target
-fails when the loss at 8 GHz is off by more than 0.5 dB, when the peak or the RMS difference over
-the pulse (relative to the peak) exceeds 2%, or when the peak time differs by more than 1 ps.
+`make channel` runs the channel bench, `signoff sim signoff/dhape.toml channel`, which runs the three
+decks in its run folder and then the check in dhape/channel.py. The check takes S21 from the .ac run,
+multiplies it by the spectrum of the recorded source pulse and returns to time by an inverse FFT. The
+result is compared with the transient far-end voltage. The bench fails when the loss at 8 GHz is off
+by more than 0.5 dB, when the peak or the RMS difference over the pulse (relative to the peak)
+exceeds 2%, or when the peak time differs by more than 1 ps.
 
 | Figure (schematic, `make channel`, any corner) | Value |
 |---|---|
@@ -65,6 +66,7 @@ the pulse (relative to the peak) exceeds 2%, or when the peak time differs by mo
 | channel.pulse_peak_time_error_ps | -0.02 ps |
 | channel.pulse_rms_error_pct | 0.006% |
 | channel.tran_cpu_s (18 ns, both lines) | about 1 s |
+| channel.cpu_s (all three decks) | about 1.5 s |
 
 The pulse peaks 1.71 ns after the source pulse. Its cursors at one UI spacing are 0.08 before the
 peak and 0.43, 0.21, 0.12 and 0.08 after it.
