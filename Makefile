@@ -39,12 +39,16 @@ lane: all
 	$(PYTHON) bench/lane.py --corner $(CORNER)
 
 # TESTS AND SIGN-OFF
+# The open items, the CPU table and the plots follow sign-off even when it fails, so the log keeps them.
 test: all
 	$(PYTHON) -m pytest -q
 	$(MAKE) channel
-	signoff run signoff/dhape.toml
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	status=0; \
+	signoff run signoff/dhape.toml || status=1; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	$(PYTHON) tools/bench_cpu.py build/signoff/dhape/spec || status=1; \
+	$(MAKE) plots PLOTS=build/plots || status=1; \
+	exit $$status
 
 signoff: all
 	signoff run signoff/dhape.toml
