@@ -1,16 +1,14 @@
 #!/usr/bin/env python3
-"""Bench of ser2to1_pe: review patterns at zero and full weights, weight steps, bit and post checks."""
 import argparse
 import os
+import resource
 import subprocess
 import sys
-import time as clock
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
-import corner as corners  # noqa: E402
 import codes  # noqa: E402
 from pe2to1_measure import UI, best_offset, bit_errors, crossings, edge_delays, step_extremes, tck  # noqa: E402
 
@@ -24,6 +22,7 @@ PRBS = "1000001000011000"
 STEP_BLOCK = "111010001000011110"  # TCK 111 rise and fall, then TCK 000 rise and fall
 FULL = (7, 3, 3)
 ZERO = (0, 0, 0)
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
 def main_sequence():
@@ -67,12 +66,22 @@ def write_run(rundir, bits, weights, tdata):
     return stop
 
 
+def prepare(rundir):
+    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
+        if not os.path.exists(os.path.join(rundir, name)):
+            os.symlink(os.environ[variable], os.path.join(rundir, name))
+    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+        handle.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
+    with open(os.path.join(rundir, "levels.spice"), "w") as handle:
+        handle.write(f'.include "{os.path.join(ROOT, "spice", "ser2to1_pe.sp")}"\n')
+    with open(os.path.join(ROOT, "bench", "pe2to1.sp")) as source:
+        open(os.path.join(rundir, "pe2to1.sp"), "w").write(source.read())
+
+
 def simulate(rundir, bits, weights, tdata):
     stop = write_run(rundir, bits, weights, tdata)
-    start = clock.time()
-    before = os.times()
     result = subprocess.run(["ngspice", "-b", "pe2to1.sp"], cwd=rundir, capture_output=True, text=True)
-    after = os.times()
     log = result.stdout + result.stderr
     tag = "_".join(map(str, weights))
     open(os.path.join(rundir, f"ngspice_{tag}.log"), "w").write(log)
@@ -85,8 +94,7 @@ def simulate(rundir, bits, weights, tdata):
     names = ["ck8", "even", "odd", "main", "mainb", "post", "postb", "idd"]
     waves = {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
     waves["time"] = data[:, 0]
-    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    return waves, cpu, clock.time() - start
+    return waves
 
 
 def analyse(waves, bits, vdd):
@@ -135,28 +143,29 @@ def edge_table(delays, bits, start, positions):
     return table
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corner", nargs="?", default="tt")
-    parser.add_argument("--rundir")
+    parser = argparse.ArgumentParser(description="2:1 stage bench, run by signoff sim")
     parser.add_argument("--tdata", type=float, default=25.0, help="data change after the ck8 source edge, ps")
     parser.add_argument("--quick", action="store_true", help="zero and full weights only")
     args = parser.parse_args()
-    rundir = os.path.abspath(args.rundir or os.path.join(ROOT, "build", "run", f"pe2to1_{args.corner}"))
-    exports = corners.setup(args.corner, rundir)
-    vdd = float(exports["SIGNOFF_VDD"])
-    with open(os.path.join(ROOT, "bench", "pe2to1.sp")) as source:
-        open(os.path.join(rundir, "pe2to1.sp"), "w").write(source.read())
+    rundir = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    prepare(rundir)
     tdata = args.tdata * 1e-12
-    figures, cpu_total = {}, 0.0
+    figures = {}
 
     # REVIEW PATTERNS
     bits, marks = main_sequence()
     results = {}
     for label, weights in (("w0", ZERO), ("wfull", FULL)):
-        waves, cpu, _ = simulate(rundir, bits, weights, tdata)
-        cpu_total += cpu
-        figures[f"cpu_{label}_s"] = cpu
+        before = children_cpu()
+        waves = simulate(rundir, bits, weights, tdata)
+        figures[f"cpu_{label}_s"] = children_cpu() - before
         result = analyse(waves, bits, vdd)
         results[label] = result
         figures[f"errors_{label}"] = result["errors"] + result["faults"]
@@ -207,8 +216,7 @@ def main():
         runs.append(FULL)
         shift, latency = {}, {}
         for weights in runs:
-            waves, cpu, _ = simulate(rundir, sbits, weights, tdata)
-            cpu_total += cpu
+            waves = simulate(rundir, sbits, weights, tdata)
             result = analyse(waves, sbits, vdd)
             if result["errors"] or result["faults"]:
                 figures[f"errors_step_{'_'.join(map(str, weights))}"] = result["errors"] + result["faults"]
@@ -234,7 +242,7 @@ def main():
         figures["code_latency_ps"] = float(latency[FULL] - latency[ZERO]) * 1e12
         model = [abs(s - sum(FULL[n] * unit[n] * tck(stream, j)[n] for n in range(3))) for j, s in shifts.items()]
         figures["tck_model_err_ps"] = max(model) * 1e12
-    figures["cpu_s"] = cpu_total
+    figures["cpu_s"] = children_cpu()
 
     with open(os.path.join(rundir, "edges.txt"), "w") as handle:
         handle.write("index bit tck delay_w0_ps delay_wfull_ps\n")
@@ -243,7 +251,12 @@ def main():
             handle.write(f"{j} {bits[j]} {''.join(map(str, tck(stream, j)))} "
                          f"{results['w0']['delays'][j] * 1e12:.2f} {full * 1e12:.2f}\n")
     for name, value in figures.items():
-        print(f"pe2to1.{name} = {value:.4g}")
+        print(f"{name} = {value:.4g}")
+
+    # BIT AND POST CHECKS
+    failed = [name for name, value in figures.items() if name.startswith(("errors_", "post_errors_")) and value != 0]
+    if failed:
+        raise SystemExit(f"2:1 stage check failed: {', '.join(failed)}")
 
 
 if __name__ == "__main__":

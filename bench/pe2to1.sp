@@ -1,7 +1,7 @@
 2:1 serialiser with phase emphasis, ser2to1_pe
 .include header.spice
 .include cells.spice
-.include ../../../spice/ser2to1_pe.sp
+.include levels.spice
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

@@ -1,10 +1,8 @@
-# 2:1 stage with phase emphasis
+# 2:1 STAGE WITH PHASE EMPHASIS
 .PHONY: pe2to1 pe2to1-quick
 
 pe2to1: cells kit
-	@mkdir -p build/run/pe2to1_$(CORNER)
-	$(PYTHON) bench/pe2to1.py $(CORNER) | tee build/run/pe2to1_$(CORNER)/figures.txt
+	signoff sim signoff/dhape.toml pe2to1 --corner $(CORNER) $(foreach at,$(AT),--at $(at))
 
 pe2to1-quick: cells kit
-	@mkdir -p build/run/pe2to1_$(CORNER)
-	$(PYTHON) bench/pe2to1.py $(CORNER) --quick
+	signoff sim signoff/dhape.toml pe2to1_quick --corner $(CORNER) $(foreach at,$(AT),--at $(at))
