@@ -133,3 +133,46 @@ ck8 edge to the main crossing at vdd/2 and hold a fixed latency of about 65 ps. 
   1.65 ps and the span 17.5 ps. There is no mismatch run yet.
 - At zero weights the edges still spread by 1.2 to 1.7 ps with history, and rising and falling edges
   differ by 1 to 2 ps.
+
+## Block benches under signoff sim
+
+- **Clean ser8to2 runs print ngspice errors.** Each slot searches for a second crossing, and near the
+  end of the run there is none, so ngspice prints `Error: measure edge2 when(WHEN) : out of interval`
+  twice in a good run (tt, ss and ff). The deck presets every crossing search to 1 s, past the stop
+  time, so the missing crossing reads correctly. The bench lets only the edge1 and edge2 searches
+  fail and fails on any other error line, an early stop or a non-zero exit.
+- **Bench check still partly untested.** The Python side of the ser8to2 bench, which reads the log and
+  fails on a wrong bit count, a bit error, a window miss or a missing figure, has pytest tests. The
+  check written in the deck's control language still has none. A planted swap of d0 and d2 at tt gave
+  14 wrong bits and 14 window misses and failed `make ser8to2`.
+
+## 2:1 stage at ff with full weights
+
+`make pe2to1 CORNER=ff`, that is `signoff sim signoff/dhape.toml pe2to1 --corner ff`, ran the whole
+bench once on the schematic: the R1 and R2 patterns at zero weights and at full weights (7, 3, 3),
+then the weight steps. It took 1607 s of CPU. The netlists of this run carry no junction areas,
+because the device symbols gain them on another branch, so every figure below is from netlists
+without them and must be run again on the new symbols. Delays run from the ck8 edge to the main
+crossing at vdd/2, as in the tt table above.
+
+| Pattern | Edge | Zero weights (ps) | Full weights (ps) |
+|---|---|---|---|
+| R1 000100 | rise / fall | 50.36 / 50.81 | 50.35 / 60.30 |
+| R1 000101 | rise / fall | 50.36 / 50.75 | 50.35 / 60.27 |
+| R1 111011 | fall / rise | 51.45 / 49.36 | 51.49 / 58.94 |
+| R1 111010 | fall / rise | 51.46 / 49.34 | 51.48 / 58.89 |
+| R2 000010 | rise / fall | 50.33 / 50.79 | 50.38 / 60.28 |
+| R2 111010 | rise / fall | 49.34 / 50.83 | 58.89 / 55.53 |
+| R2 111101 | fall / rise | 51.47 / 49.36 | 51.48 / 58.95 |
+| R2 000101 | fall / rise | 50.75 / 49.45 | 60.27 / 54.15 |
+
+- The D[1] edge of 000100 and 000101 (and of the complements) agrees within 0.10 ps at zero and at
+  full weights (r1_delta_ps 0.095), so R1 holds at ff.
+- No bit errors. main and mainb match the pattern at zero and at full weights, and so do post and
+  postb, with every edge inside its own slot. The 15 weight-step runs show no error on main either.
+- Hold holds at ff in this run. At full weights no bit is wrong and no edge leaves its slot, and
+  each delayed edge lands where its TCK puts it (the falling edge of 000010 moves by 9.5 ps, its
+  rising edge by 0.05 ps). The bench does not probe the latch inputs, so it gives no hold margin.
+- The full reach is shorter than the 11.9 ps at tt. The span is 9.5 ps (w0 4.86 ps, w1 1.96 ps,
+  w2 1.90 ps), the steps run from 0.50 to 1.08 ps, and the largest gap between an edge's shift and
+  its TCK prediction is 0.88 ps.
