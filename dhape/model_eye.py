@@ -1,0 +1,85 @@
+import numpy as np
+
+from dhape import measure
+
+GRID = 0.1e-12
+
+
+def read_steps(path):
+    """Pad level steps dumped by lane_model (+steps=FILE): times in seconds and sizes in volts."""
+    times, sizes = [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split("#", 1)[0].split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise ValueError(f"{path}:{number}: expected time and step, got {line.strip()!r}")
+            try:
+                time_ps, size = float(words[0]), float(words[1])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            times.append(time_ps * 1e-12)
+            sizes.append(size)
+    times, sizes = np.array(times), np.array(sizes)
+    if times.size == 0:
+        raise ValueError(f"{path}: no steps")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(sizes))):
+        raise ValueError(f"{path}: a value is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError(f"{path}: step times do not increase")
+    return times, sizes
+
+
+def far_end(step_times, step_sizes, response_time, rise, fall, start, stop, grid=GRID):
+    """v(t) = sum of size_k * s(t - t_k) on a uniform grid from start to stop.
+
+    Rising steps take the rise response and falling steps the fall response, each read by linear
+    interpolation and held at its last value beyond its end. Each step is shared between its two
+    neighbouring grid points, and the sum is one FFT convolution per direction.
+    """
+    step_times = np.asarray(step_times, float)
+    step_sizes = np.asarray(step_sizes, float)
+    if step_times.shape != step_sizes.shape or step_times.ndim != 1:
+        raise ValueError("step times and sizes differ in shape")
+    if not stop > start:
+        raise ValueError("empty window")
+    response_time = np.asarray(response_time, float)
+    if response_time[0] != 0 or np.any(np.diff(response_time) <= 0):
+        raise ValueError("step response must start at time zero and rise")
+    length = response_time[-1]
+    origin = start - length
+    count = int(np.ceil((stop - origin) / grid)) + 2
+    time = origin + grid * np.arange(count)
+    kernel_time = grid * np.arange(int(np.ceil(length / grid)) + 1)
+    total = np.zeros(count)
+    settled = 0.0
+    for response, chosen in ((np.asarray(rise, float), step_sizes > 0), (np.asarray(fall, float), step_sizes < 0)):
+        old = chosen & (step_times < origin)
+        settled += np.sum(step_sizes[old]) * response[-1]
+        recent = chosen & (step_times >= origin) & (step_times <= stop)
+        position = (step_times[recent] - origin) / grid
+        index = np.floor(position).astype(int)
+        fraction = position - index
+        impulses = np.zeros(count + 1)
+        np.add.at(impulses, index, step_sizes[recent] * (1 - fraction))
+        np.add.at(impulses, index + 1, step_sizes[recent] * fraction)
+        kernel = np.interp(kernel_time, response_time, response)
+        size = 1 << int(np.ceil(np.log2(count + kernel.size)))
+        convolved = np.fft.irfft(np.fft.rfft(impulses[:count], size) * np.fft.rfft(kernel, size), size)[:count]
+        total += convolved + _held(np.cumsum(impulses[:count]), kernel, count)
+    inside = (time >= start - grid / 2) & (time <= stop + grid / 2)
+    return time[inside], total[inside] + settled
+
+
+def _held(steps_so_far, kernel, count):
+    """Steps older than the kernel hold its last value."""
+    if count <= kernel.size:
+        return np.zeros(count)
+    return np.concatenate([np.zeros(kernel.size), steps_so_far[:count - kernel.size]]) * kernel[-1]
+
+
+def eye(step_times, step_sizes, response_time, rise, fall, ui, start, stop, grid=GRID):
+    """Eye of the rebuilt far end over the window, by the lane's own measurement."""
+    time, value = far_end(step_times, step_sizes, response_time, rise, fall, start - ui, stop + ui, grid)
+    return measure.eye(time, value, ui, start, stop)

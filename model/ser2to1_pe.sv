@@ -1,0 +1,83 @@
+// 2:1 serialiser with phase emphasis: each transition edge is delayed by the weights its TCK selects.
+`timescale 1ps/1fs
+module ser2to1_pe (
+  input  logic       even,
+  input  logic       odd,
+  input  logic       ck8,
+  input  logic       ck8b,
+  input  logic [6:0] w0e,
+  input  logic [2:0] w1e,
+  input  logic [2:0] w2e,
+  output logic       main,
+  output logic       mainb,
+  output logic       post,
+  output logic       postb
+);
+
+  real latency_rise, latency_fall;  // ck8 edge to main at vdd/2, TCK all zero
+  real shift0 [0:7];                // edge delay at each code of w0, taken when TCK[0] is set
+  real shift1 [0:3];
+  real shift2 [0:3];
+  logic [1:0] pair0 = 2'b00, pair1 = 2'b00;  // {odd, even} taken at the last two ck8 falling edges
+  logic [3:0] history = 4'b0000;             // D[-1] in bit 0 up to D[-4]
+
+  // PARAMETERS
+  initial begin
+    int fd, index, code;
+    string line, word;
+    real delay;
+    logic [15:0] seen;
+    seen = '0;
+    latency_rise = model_file::value("pe_latency_rise") * 1e12;
+    latency_fall = model_file::value("pe_latency_fall") * 1e12;
+    fd = model_file::open();
+    while (!$feof(fd)) begin
+      line = "";
+      if ($fgets(line, fd) > 0 && $sscanf(line, "%s %d %d %f", word, index, code, delay) == 4
+          && word == "weight") begin
+        if (index == 0 && code >= 0 && code < 8) begin shift0[code] = delay * 1e12; seen[code] = 1'b1; end
+        else if (index == 1 && code >= 0 && code < 4) begin shift1[code] = delay * 1e12; seen[8 + code] = 1'b1; end
+        else if (index == 2 && code >= 0 && code < 4) begin shift2[code] = delay * 1e12; seen[12 + code] = 1'b1; end
+        else $fatal(1, "ser2to1_pe: weight row out of range: %s", line);
+      end
+    end
+    $fclose(fd);
+    if (seen !== 16'hffff) $fatal(1, "ser2to1_pe: weight rows missing (found %b)", seen);
+    main = 1'b0;
+    mainb = 1'b1;
+    post = 1'b0;
+    postb = 1'b1;
+  end
+
+  // LAUNCH
+  // The delay covers the whole launch, so post moves with main on the same select edge.
+  task automatic launch(input logic bit_in);
+    logic d0, rising;
+    logic [2:0] tck;
+    real delay;
+    d0 = bit_in === 1'b1;
+    tck = 3'b000;
+    if (d0 != history[0])
+      tck = {d0 == history[3], d0 == history[2], d0 == history[1]};
+    rising = d0 != history[0] ? d0 : history[0];
+    delay = rising ? latency_rise : latency_fall;
+    delay += (tck[0] ? shift0[$countones(w0e)] : 0.0) + (tck[1] ? shift1[$countones(w1e)] : 0.0)
+           + (tck[2] ? shift2[$countones(w2e)] : 0.0);
+    main  <= #(delay) d0;
+    mainb <= #(delay) !d0;
+    post  <= #(delay) history[0];
+    postb <= #(delay) !history[0];
+    history = {history[2:0], d0};
+  endtask
+
+  // EVEN ON CK8 RISING, ODD ON CK8 FALLING
+  // Each bit leaves one and a half (even) or two (odd) periods after ck8 falling took it in.
+  always @(posedge ck8) launch(pair1[0]);
+
+  always @(posedge ck8b) begin
+    launch(pair1[1]);
+    pair1 = pair0;
+    pair0 = {odd === 1'b1, even === 1'b1};
+  end
+
+endmodule

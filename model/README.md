@@ -1,0 +1,69 @@
+# Real-number model
+
+The model is SystemVerilog with real-valued ports, written for Icarus Verilog (`iverilog -g2012`).
+It has one module per analog block with the block's ports, plus the channel and the bench
+receiver. `lane_model` joins them around the RTL `ser16to8` and the bench clocks, with the ports of
+`dhape_ctrl`'s analog side. Compile it from the project root with
+`iverilog -g2012 -c model/lane_model.f YOUR_BENCH.sv`.
+
+## How it works
+
+The far-end differential voltage is a sum of step responses, v(t) = Σ Δa_k·s(t − t_k).
+
+- `ser2to1_pe` launches D[0] and D[−1] (main and post) on each ck8 edge after the stage latency of
+  its direction. On a transition it adds w_n's per-code delay for every TCK[n] = D[0] XNOR
+  D[−(n+2)] that is set. Post moves with main, because both taps switch on the same select edge.
+- `sst_driver` turns (main, post) into the pad level: the transition level when they differ and the
+  steady level when they agree, at the deemph code (count of post segments) and the trim codes in
+  use (mean of the pull-up and pull-down counts). The levels are the driver DC bench's.
+- `channel` records each change of the pad level as a step Δa_k at time t_k and evaluates v(t) at
+  any instant the receiver asks for, with the rising or falling response s. Up to 1.6 ns past the
+  response's 1% point every step is summed from the table. Older steps fold into eight exponential
+  states (time constants 0.1 to 12.8 ns) fitted to the settling tail when the file is read.
+- `rx` slices v once a UI, finds each crossing between two samples of opposite sign by a bracketing
+  search, and re-centres itself on the mean crossing of every eight-word window. It reports the
+  window's eye width as `rx_margin` (1/256 UI), words of decided bits (first bit in bit 0), and bit
+  errors against PRBS7 once its check has locked. Its figure window gives the eye as
+  dhape/measure.py defines it: width (UI − crossing spread)/UI and height at the centre phase.
+- `zcal` solves the bridge (pull-up replica, Rref, pull-down replica between the rails) and its
+  `strongarm` compares X with (2·vdd + Z)/3 (cal_leg = 0) or X/3 with Z (cal_leg = 1). cmp_out = 1
+  means the leg under search is too strong, inverted when cal_swap = 1. The decision is taken on
+  cmp_clk rising and held while it is high; cmp_out is x while cmp_clk or cal_en is low.
+- `clkbuf` gates the branches to ser8to2 and ser2to1_pe with lane_en, retimed on each domain's own
+  rising edge and passed by a latch open while that clock is low. CK2 into ser16to8 (and so the word
+  clock) is never gated. The transistor clock buffer has no gate yet, so this gate is the planned
+  one and exists only in the model.
+
+## Bench settings
+
+| Setting | Parameter of lane_model | Plusarg | Default |
+|---|---|---|---|
+| Parameter file | | `+params=FILE` | required |
+| Reference resistor | `RREF_OHM` | `+rref_ohm=` | 100 |
+| Comparator offset (volts, added to its positive input) | `CMP_OFFSET_V` | `+cmp_offset_v=` | 0 |
+| Stuck comparator (−1 working, 0 or 1 stuck) | `CMP_STUCK` | `+cmp_stuck=` | −1 |
+| Dump of the pad level steps (time in ps, step in volts) | | `+steps=FILE` | none |
+
+## Parameter file
+
+Plain text, one item a line, `#` starts a comment. Times are in seconds, levels in volts.
+
+| Line | Meaning |
+|---|---|
+| `vdd V` | supply of the corner |
+| `clkbuf_delay S`, `ser8to2_delay S` | clock buffer delay, 8:2 output delay after its ck4 edge |
+| `pe_latency_rise S`, `pe_latency_fall S` | ck8 edge to main at vdd/2, all TCK zero |
+| `weight N CODE S` | extra delay of an edge with TCK[N] set, at that code of wN (8, 4 and 4 codes) |
+| `z CODE UP DOWN` | replica leg impedance at the operating drop, codes 0 to 127 |
+| `level DEEMPH CODE TRANSITION STEADY` | differential pad level into 100 Ω for D[0] = 1, codes 0 to 127 |
+| `step_file NAME` | step response file, beside the parameter file |
+
+The step response file has rows `time rise fall` from time zero in equal steps, time zero being
+main's crossing at the driver input. The values are far-end volts per volt of pad level step. It
+must run until the response has settled, because its last row is taken as the final value. A
+user's own channel (with driver and pads) is modelled by replacing this file.
+
+`python3 bench/model.py --nominal DIR` writes both files from typed-in tt figures and a passive
+channel run, with a 50 Ω source in place of the driver. That pair serves the logic bench and holds
+no figure of the design. The model bench `python3 bench/model.py` writes them from this corner's
+block benches.
