@@ -1,5 +1,6 @@
 import pytest
 
+import code_nets
 import codes
 
 
@@ -89,3 +90,31 @@ def test_level_error_garbled_select():
         codes.level_error_db([1, 0, 2] + [0] * 13, 5)
     with pytest.raises(ValueError):
         codes.level_error_db([1] * 15, 5)
+
+
+# RTL DECODERS AGAINST THE REFERENCE
+@pytest.fixture(scope="module")
+def rtl():
+    sets = [dict(deemph=c % 8, w0=c % 8, w1=c % 4, w2=(c // 4) % 4, zp=c, zn=(c + 64) % 128) for c in range(128)]
+    return list(zip(sets, code_nets.decode(sets)))
+
+
+def test_rtl_trim_decode_over_every_code(rtl):
+    assert sorted(values["zp"] for values, _ in rtl) == list(range(128))
+    assert sorted(values["zn"] for values, _ in rtl) == list(range(128))
+    for values, lines in rtl:
+        assert lines["pu"] == codes.trim_enables(values["zp"])
+        assert lines["pd"] == codes.trim_enables(values["zn"])
+
+
+def test_rtl_post_select_over_every_code(rtl):
+    for values, lines in rtl:
+        assert lines["ps"] == codes.post_segments(values["deemph"])
+
+
+def test_rtl_weight_decode_over_every_code(rtl):
+    for name, top in (("w0", 7), ("w1", 3), ("w2", 3)):
+        assert {values[name] for values, _ in rtl} == set(range(top + 1))
+    for values, lines in rtl:
+        assert (lines["w0e"], lines["w1e"], lines["w2e"]) == codes.weight_enables(values["w0"], values["w1"],
+                                                                                   values["w2"])

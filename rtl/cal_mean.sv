@@ -1,0 +1,80 @@
+// Kept trim code from the two swapped searches, the geometric mean in conductance.
+module cal_mean #(
+  parameter int K = 60
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic [6:0] first,
+  input  logic [6:0] second,
+  output logic       done,
+  output logic [6:0] code
+);
+
+  localparam int AW = $clog2(K + 128);  // bits of K + code
+  localparam int PW = 2 * AW;
+
+  typedef enum logic [1:0] {WAIT, MULTIPLY, ROOT, ROUND} phase_t;
+
+  phase_t        phase;
+  logic [AW-1:0] multiplier;
+  logic [PW-1:0] shifted;      // multiplicand, then the trial bit of the root
+  logic [PW-1:0] accumulator;  // product, then the remainder
+  logic [PW-1:0] root;
+  logic [PW-1:0] trial;
+
+  assign trial = root + shifted;
+
+  // SHIFT-AND-ADD PRODUCT, THEN DIGIT-BY-DIGIT ROOT
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase       <= WAIT;
+      multiplier  <= '0;
+      shifted     <= '0;
+      accumulator <= '0;
+      root        <= '0;
+      done        <= 1'b0;
+      code        <= '0;
+    end else begin
+      done <= 1'b0;
+      case (phase)
+        WAIT: if (start) begin
+          shifted     <= PW'(K + first);
+          multiplier  <= AW'(K + second);
+          accumulator <= '0;
+          phase       <= MULTIPLY;
+        end
+
+        MULTIPLY: begin
+          if (multiplier[0]) accumulator <= accumulator + shifted;
+          shifted    <= shifted << 1;
+          multiplier <= multiplier >> 1;
+          if (multiplier <= 1) begin
+            shifted <= PW'(1) << (PW - 2);
+            root    <= '0;
+            phase   <= ROOT;
+          end
+        end
+
+        ROOT: begin
+          if (accumulator >= trial) begin
+            accumulator <= accumulator - trial;
+            root        <= (root >> 1) + shifted;
+          end else begin
+            root <= root >> 1;
+          end
+          shifted <= shifted >> 2;
+          if (shifted == 1) phase <= ROUND;
+        end
+
+        // The remainder P - r*r exceeds r exactly when sqrt(P) is above r + 0.5, so it rounds the root.
+        ROUND: begin
+          code  <= 7'(root + PW'(accumulator > root) - PW'(K));
+          done  <= 1'b1;
+          phase <= WAIT;
+        end
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,368 @@
+// Calibration, weight training, PRBS and register control of the lane, on the word clock.
+module dhape_ctrl #(
+  parameter int CMP_DIV       = 8,             // word clocks per comparator clock, even
+  parameter int K             = 60,            // base leg in trim units
+  parameter int CAL_TIMEOUT   = 32 * CMP_DIV,  // word clocks in CAL_UP or CAL_DOWN
+  parameter int TRAIN_TIMEOUT = 512            // word clocks without a margin in TRAIN
+) (
+  input  logic         clk,
+  input  logic         rst_n,
+
+  input  logic         psel,
+  input  logic         penable,
+  input  logic         pwrite,
+  input  logic [3:0]   paddr,
+  input  logic [15:0]  pwdata,
+  output logic [15:0]  prdata,
+
+  output logic [15:0]  word,
+  input  logic [15:0]  rx_word,
+  input  logic         rx_valid,
+  input  logic [7:0]   rx_margin,
+  input  logic         margin_valid,
+
+  input  logic         cmp_out,
+  output logic         cmp_clk,
+  output logic         cal_en,
+  output logic         cal_leg,
+  output logic         cal_swap,
+  output logic [127:0] cal_pu,
+  output logic [127:0] cal_pd,
+
+  output logic [15:0]  ps,
+  output logic [127:0] pu,
+  output logic [127:0] pd,
+  output logic [6:0]   w0e,
+  output logic [2:0]   w1e,
+  output logic [2:0]   w2e,
+  output logic         lane_en
+);
+
+  localparam int HALF       = CMP_DIV / 2;
+  localparam int DIV_BITS   = $clog2(CMP_DIV);
+  localparam int WAIT_LIMIT = CAL_TIMEOUT > TRAIN_TIMEOUT ? CAL_TIMEOUT : TRAIN_TIMEOUT;
+  localparam int WAIT_BITS  = $clog2(WAIT_LIMIT + 1);
+  localparam logic [6:0] MID_CODE = 7'd64;
+
+  typedef enum logic [2:0] {
+    RESET    = 3'd0,
+    CAL_UP   = 3'd1,
+    CAL_DOWN = 3'd2,
+    TRAIN    = 3'd3,
+    RUN      = 3'd4,
+    IDLE     = 3'd5,
+    ERROR    = 3'd6
+  } state_t;
+
+  // RESET RELEASE
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
+  // REGISTERS
+  logic       enable, start, idle_request, prbs_en, force_codes;  // CTRL
+  logic [2:0] deemph;
+  logic [2:0] w0;
+  logic [1:0] w1, w2;
+  logic [6:0] zp, zn;
+  logic       cal_done, cal_error, train_done, timeout;
+  logic       write;
+
+  // SEQUENCER AND LOOPS
+  state_t                 state, state_next;
+  logic                   enter;
+  logic [WAIT_BITS-1:0]   wait_count;
+  logic                   wait_over;
+
+  logic [DIV_BITS-1:0]    div_count;
+  logic                   searching, tick, too_strong, search_end, rail;
+  logic [6:0]             search_code, trial_mask, decided, first_code;
+  logic                   mean_start, mean_done, mean_pending, kept;
+  logic [6:0]             kept_code;
+
+  logic [1:0]             axis;
+  logic [2:0]             trial, best_code, axis_last, chosen;
+  logic [7:0]             best_margin;
+  logic                   drop, better, train_end;
+
+  logic [15:0]            prbs_word;
+  logic                   in_sync;
+  logic [7:0]             rx_errors;
+  logic [6:0]             cal_up_code, cal_down_code;
+
+  assign write = psel & penable & pwrite;
+
+  // COMPARATOR DECISION
+  assign tick       = searching && div_count == DIV_BITS'(HALF - 1);
+  assign too_strong = cmp_out ^ cal_swap;
+  assign search_end = tick && trial_mask[0];
+  assign kept       = mean_done && mean_pending;
+  assign rail       = search_end && (decided == 7'd0 || decided == 7'd127);
+
+  always_comb begin
+    decided = search_code;
+    if (too_strong) decided = decided & ~trial_mask;
+  end
+
+  // TRAINING DECISION
+  assign axis_last = axis == 2'd0 ? 3'd7 : 3'd3;
+  assign better    = trial == 3'd0 || rx_margin > best_margin;
+  assign chosen    = better ? trial : best_code;
+  assign train_end = state == TRAIN && margin_valid && !drop && axis == 2'd2 && trial == axis_last;
+
+  // TIME-OUT
+  always_comb begin
+    case (state)
+      CAL_UP, CAL_DOWN: wait_over = wait_count >= WAIT_BITS'(CAL_TIMEOUT);
+      TRAIN:            wait_over = wait_count >= WAIT_BITS'(TRAIN_TIMEOUT);
+      default:          wait_over = 1'b0;
+    endcase
+  end
+
+  // NEXT STATE
+  always_comb begin
+    state_next = state;
+    if (!enable) begin
+      state_next = RESET;
+    end else if (start) begin
+      if (force_codes) state_next = RUN;
+      else             state_next = CAL_UP;
+    end else begin
+      case (state)
+        CAL_UP:
+          if (rail || wait_over)   state_next = ERROR;
+          else if (kept)           state_next = CAL_DOWN;
+        CAL_DOWN:
+          if (rail || wait_over)   state_next = ERROR;
+          else if (kept)           state_next = TRAIN;
+        TRAIN:
+          if (wait_over)           state_next = ERROR;
+          else if (train_end)      state_next = RUN;
+        RUN:  if (idle_request)    state_next = IDLE;
+        IDLE: if (!idle_request)   state_next = RUN;
+        default: ;
+      endcase
+    end
+  end
+
+  assign enter = state_next != state || (enable && start);
+
+  // CONTROL AND SEQUENCER
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      enable       <= 1'b0;
+      start        <= 1'b0;
+      idle_request <= 1'b0;
+      prbs_en      <= 1'b0;
+      force_codes  <= 1'b0;
+      deemph       <= '0;
+      w0           <= '0;
+      w1           <= '0;
+      w2           <= '0;
+      zp           <= MID_CODE;
+      zn           <= MID_CODE;
+      cal_done     <= 1'b0;
+      cal_error    <= 1'b0;
+      train_done   <= 1'b0;
+      timeout      <= 1'b0;
+      state        <= RESET;
+      wait_count   <= '0;
+      lane_en      <= 1'b0;
+      cal_en       <= 1'b0;
+      cal_leg      <= 1'b0;
+      cal_swap     <= 1'b0;
+      cmp_clk      <= 1'b0;
+      div_count    <= DIV_BITS'(HALF);
+      searching    <= 1'b0;
+      search_code  <= MID_CODE;
+      trial_mask   <= MID_CODE;
+      first_code   <= '0;
+      mean_start   <= 1'b0;
+      mean_pending <= 1'b0;
+      axis         <= '0;
+      trial        <= '0;
+      best_code    <= '0;
+      best_margin  <= '0;
+      drop         <= 1'b0;
+      word         <= '0;
+    end else begin
+      start      <= 1'b0;
+      mean_start <= 1'b0;
+
+      // register writes
+      if (write) begin
+        case (paddr)
+          4'd0: {force_codes, prbs_en, idle_request, start, enable} <= pwdata[4:0];
+          4'd1: deemph <= pwdata[2:0];
+          4'd2: if (state != TRAIN) {w2, w1, w0} <= pwdata[6:0];
+          4'd3: if (state != CAL_UP && state != CAL_DOWN) {zn, zp} <= {pwdata[14:8], pwdata[6:0]};
+          default: ;
+        endcase
+      end
+
+      // state and flags
+      state <= state_next;
+      if (enable && start) begin
+        cal_done   <= 1'b0;
+        cal_error  <= 1'b0;
+        train_done <= 1'b0;
+        timeout    <= 1'b0;
+      end else begin
+        if (rail)                                     cal_error  <= 1'b1;
+        if (wait_over && state_next == ERROR)         timeout    <= 1'b1;
+        if (state == CAL_DOWN && state_next == TRAIN) cal_done   <= 1'b1;
+        if (state == TRAIN && state_next == RUN)      train_done <= 1'b1;
+      end
+
+      if (enter || (state == TRAIN && margin_valid))                  wait_count <= '0;
+      else if ((state == CAL_UP || state == CAL_DOWN || state == TRAIN) && !wait_over) wait_count <= wait_count + 1'b1;
+
+      lane_en <= state_next == TRAIN || state_next == RUN;
+      cal_en  <= state_next == CAL_UP || state_next == CAL_DOWN;
+      cal_leg <= state_next == CAL_DOWN;
+
+      // comparator clock, running only while a search does
+      if (searching) begin
+        div_count <= div_count == DIV_BITS'(CMP_DIV - 1) ? '0 : div_count + 1'b1;
+        cmp_clk   <= div_count == DIV_BITS'(CMP_DIV - 1) || div_count < DIV_BITS'(HALF - 1);
+      end else begin
+        div_count <= DIV_BITS'(HALF);
+        cmp_clk   <= 1'b0;
+      end
+
+      // binary search, swapped and unswapped
+      if (enter && (state_next == CAL_UP || state_next == CAL_DOWN)) begin
+        searching   <= 1'b1;
+        search_code <= MID_CODE;
+        trial_mask  <= MID_CODE;
+        cal_swap    <= 1'b0;
+        div_count   <= DIV_BITS'(HALF);
+        cmp_clk     <= 1'b0;
+      end else if (state_next != CAL_UP && state_next != CAL_DOWN) begin
+        searching <= 1'b0;
+        cal_swap  <= 1'b0;
+      end else if (tick) begin
+        if (!search_end) begin
+          search_code <= decided | (trial_mask >> 1);
+          trial_mask  <= trial_mask >> 1;
+        end else if (!cal_swap) begin
+          first_code  <= decided;
+          search_code <= MID_CODE;
+          trial_mask  <= MID_CODE;
+          cal_swap    <= 1'b1;
+        end else begin
+          search_code  <= decided;
+          searching    <= 1'b0;
+          mean_start   <= 1'b1;
+          mean_pending <= 1'b1;
+        end
+      end
+
+      // kept codes
+      // A restart during the mean leaves its result unclaimed, so only a pending mean is kept.
+      if (enter || mean_done) mean_pending <= 1'b0;
+      if (state == CAL_UP && state_next == CAL_DOWN) zp <= kept_code;
+      if (state == CAL_DOWN && state_next == TRAIN)  zn <= kept_code;
+
+      // coordinate search of the phase weights
+      if (enter && state_next == TRAIN) begin
+        {w2, w1, w0} <= '0;
+        axis         <= '0;
+        trial        <= '0;
+        best_code    <= '0;
+        best_margin  <= '0;
+        drop         <= 1'b1;
+      end else if (state == TRAIN && state_next == TRAIN && margin_valid) begin
+        if (drop) begin
+          drop <= 1'b0;
+        end else if (trial == axis_last) begin
+          case (axis)
+            2'd0:    w0 <= chosen;
+            2'd1:    w1 <= chosen[1:0];
+            default: w2 <= chosen[1:0];
+          endcase
+          axis        <= axis + 1'b1;
+          trial       <= '0;
+          best_code   <= '0;
+          best_margin <= '0;
+          drop        <= 1'b1;
+        end else begin
+          case (axis)
+            2'd0:    w0 <= trial + 1'b1;
+            2'd1:    w1 <= 2'(trial + 1'b1);
+            default: w2 <= 2'(trial + 1'b1);
+          endcase
+          trial       <= trial + 1'b1;
+          best_code   <= chosen;
+          best_margin <= better ? rx_margin : best_margin;
+          drop        <= 1'b1;
+        end
+      end else if (train_end && state_next == RUN) begin
+        w2 <= chosen[1:0];
+      end
+
+      // words to the serialiser
+      word <= prbs_en || state_next == TRAIN ? prbs_word : '0;
+    end
+  end
+
+  // KEPT CODE
+  cal_mean #(.K(K)) mean (
+    .clk    (clk),
+    .rst_n  (reset_n),
+    .start  (mean_start),
+    .first  (first_code),
+    .second (search_code),
+    .done   (mean_done),
+    .code   (kept_code)
+  );
+
+  // PRBS7 SOURCE AND CHECKER
+  prbs7_gen source (
+    .clk   (clk),
+    .rst_n (reset_n),
+    .word  (prbs_word)
+  );
+
+  prbs7_check rx_check (
+    .clk      (clk),
+    .rst_n    (reset_n),
+    .clear    (state == IDLE),
+    .rx_word  (rx_word),
+    .rx_valid (rx_valid),
+    .in_sync  (in_sync),
+    .errors   (rx_errors)
+  );
+
+  // REGISTER READ
+  always_comb begin
+    case (paddr)
+      4'd0:    prdata = {11'd0, force_codes, prbs_en, idle_request, start, enable};
+      4'd1:    prdata = {13'd0, deemph};
+      4'd2:    prdata = {9'd0, w2, w1, w0};
+      4'd3:    prdata = {1'b0, zn, 1'b0, zp};
+      4'd4:    prdata = {rx_errors, in_sync, timeout, train_done, cal_error, cal_done, state};
+      default: prdata = '0;
+    endcase
+  end
+
+  // CODE DECODERS
+  assign cal_up_code   = state == CAL_UP ? search_code : zp;
+  assign cal_down_code = state == CAL_UP ? MID_CODE : search_code;
+
+  thermometer #(.CODE_BITS(7), .UNITS(128)) pull_up       (.code(zp), .units(pu));
+  thermometer #(.CODE_BITS(7), .UNITS(128)) pull_down     (.code(zn), .units(pd));
+  thermometer #(.CODE_BITS(7), .UNITS(128)) replica_up    (.code(cal_en ? cal_up_code : 7'd0), .units(cal_pu));
+  thermometer #(.CODE_BITS(7), .UNITS(128)) replica_down  (.code(cal_en ? cal_down_code : 7'd0), .units(cal_pd));
+  thermometer #(.CODE_BITS(3), .UNITS(7))   weight_zero   (.code(w0), .units(w0e));
+  thermometer #(.CODE_BITS(2), .UNITS(3))   weight_one    (.code(w1), .units(w1e));
+  thermometer #(.CODE_BITS(2), .UNITS(3))   weight_two    (.code(w2), .units(w2e));
+  post_select post (.deemph(deemph), .ps(ps));
+
+endmodule
