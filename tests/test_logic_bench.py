@@ -1,0 +1,78 @@
+import importlib.util
+import os
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+spec = importlib.util.spec_from_file_location("logic_bench", os.path.join(ROOT, "bench", "logic.py"))
+logic_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic_bench)
+
+RUN = """figure reset_unknown_outputs = 0
+check pass reset: 0 outputs unknown
+check fail rail_127_error: state 3, cal_error 0
+check pass wake: in sync after 21 clocks
+figure wake_cycles = 21
+end of run
+"""
+
+
+def test_parse_counts_passes_and_failures():
+    checks, figures, errors = logic_bench.parse_run(RUN)
+    assert [(name, passed) for name, passed, _ in checks] == [("reset", True), ("rail_127_error", False),
+                                                              ("wake", True)]
+    assert figures == {"reset_unknown_outputs": 0.0, "wake_cycles": 21.0}
+    assert errors == []
+
+
+def test_parse_keeps_simulator_errors():
+    _, _, errors = logic_bench.parse_run(RUN.replace("end of run", "ERROR: lane_model.sv:12: late word\nend of run"))
+    assert errors == ["ERROR: lane_model.sv:12: late word"]
+
+
+@pytest.mark.parametrize("text", [
+    RUN.replace("end of run\n", ""),                                   # cut short
+    RUN.replace("check pass reset:", "check passed reset:"),          # garbled check
+    RUN.replace("figure wake_cycles = 21", "figure wake_cycles = x"),  # garbled figure
+    RUN + "figure wake_cycles = 22\n",                                 # figure twice
+    "end of run\n",                                                    # no check at all
+    "",
+])
+def test_parse_garbled_run_fails(text):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_run(text)
+
+
+def result(checks=(), figures=None, errors=()):
+    return ([(name, passed, "") for name, passed in checks], dict(figures or {}), list(errors))
+
+
+def complete():
+    return {
+        "script": result([("a", True), ("b", False)], {"reset_unknown_outputs": 0}),
+        "script_k67": result([("c", False)], {"reset_unknown_outputs": 2}),
+        "model_rref_low": result([("d", True)], {"cal_failure_flagged": 1}, ["ERROR: x"]),
+        "model_normal": result([("e", True)], {"wake_cycles": 23}),
+    }
+
+
+def test_summary_adds_failures_and_errors_over_runs():
+    figures = logic_bench.summarise(complete())
+    assert figures == {"failures": 3, "cal_failure_flagged": 1, "reset_unknown_outputs": 2, "wake_cycles": 23}
+
+
+def test_summary_takes_the_worst_reset_in_either_order():
+    results = complete()
+    results["script"][1]["reset_unknown_outputs"], results["script_k67"][1]["reset_unknown_outputs"] = 2, 0
+    assert logic_bench.summarise(results)["reset_unknown_outputs"] == 2
+
+
+@pytest.mark.parametrize("run, figure", [("model_normal", "wake_cycles"), ("model_rref_low", "cal_failure_flagged"),
+                                         ("script", "reset_unknown_outputs")])
+def test_summary_missing_figure_fails(run, figure):
+    results = complete()
+    del results[run][1][figure]
+    if run == "script":
+        del results["script_k67"][1][figure]
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.summarise(results)
