@@ -23,6 +23,7 @@ RUNS = {name: (name, []) for name in BUILDS}
 CHECK = re.compile(r"check (pass|fail) (\w+): (.*)$")
 FIGURE = re.compile(r"figure (\w+) = (-?\d+(?:\.\d+)?)$")
 END = "end of run"
+SIMULATOR_ERROR = re.compile(r"(ERROR|FATAL|VVP ERROR|%\S+ error)")
 
 
 class BenchError(Exception):
@@ -46,7 +47,7 @@ def parse_run(text):
             if match.group(1) in figures:
                 raise BenchError(f"figure {match.group(1)} printed twice")
             figures[match.group(1)] = float(match.group(2))
-        elif line.startswith(("ERROR", "FATAL")):
+        elif SIMULATOR_ERROR.match(line):
             errors.append(line)
         elif line == END:
             ended = True
@@ -97,7 +98,7 @@ def run(rundir, binaries, name):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"vvp exited with {result.returncode} on {name}, see {log}")
-    return parse_run(result.stdout)
+    return parse_run(result.stdout + result.stderr)
 
 
 def main():

@@ -25,9 +25,11 @@ def test_parse_counts_passes_and_failures():
     assert errors == []
 
 
-def test_parse_keeps_simulator_errors():
-    _, _, errors = logic_bench.parse_run(RUN.replace("end of run", "ERROR: lane_model.sv:12: late word\nend of run"))
-    assert errors == ["ERROR: lane_model.sv:12: late word"]
+@pytest.mark.parametrize("line", ["ERROR: lane_model.sv:12: late word", "VVP ERROR: %cmp/u operand width mismatch",
+                                  "%load/v error: Net arg not a signal?"])
+def test_parse_keeps_simulator_errors(line):
+    _, _, errors = logic_bench.parse_run(RUN.replace("end of run", f"{line}\nend of run"))
+    assert errors == [line]
 
 
 @pytest.mark.parametrize("text", [
