@@ -10,15 +10,22 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = ["rtl/thermometer.sv", "rtl/post_select.sv", "rtl/cal_mean.sv", "rtl/prbs7_check.sv", "rtl/prbs7_gen.sv",
        "rtl/dhape_ctrl.sv"]
 
-# BUILDS AND RUNS
-# Each build is (sources, top, parameters); each run is (build, plusargs).
+MODEL = ["-c", "model/lane_model.f"]
+
+# BUILDS
+# Each build is (sources, top, parameters). The scripted builds close the loops on a scripted comparator,
+# receiver and word loop; the model build closes them on the real-number lane model.
 BUILDS = {
     "script": (["bench/logic_script_tb.sv"], "logic_script_tb", {}),
     "script_k67": (["bench/logic_script_tb.sv"], "logic_script_tb", {"K": 67}),
     "script_div2": (["bench/logic_script_tb.sv"], "logic_script_tb", {"CMP_DIV": 2}),
     "script_short_cal": (["bench/logic_script_tb.sv"], "logic_script_tb", {"CAL_TIMEOUT": 40}),
+    "model": (MODEL + ["bench/logic_tb.sv"], "logic_tb", {}),
 }
-RUNS = {name: (name, []) for name in BUILDS}
+
+# MODEL SETTINGS
+OFFSET_V = 0.008     # comparator offset that moves each search by a few codes
+UNREACHABLE = 0.8    # reference half as a fraction of the strongest leg
 
 CHECK = re.compile(r"check (pass|fail) (\w+): (.*)$")
 FIGURE = re.compile(r"figure (\w+) = (-?\d+(?:\.\d+)?)$")
@@ -69,7 +76,8 @@ def summarise(results):
             raise BenchError(f"run {run} printed no figure {name}")
         return results[run][1][name]
 
-    unknown = max(figure(run, "reset_unknown_outputs") for run in results if run.startswith("script"))
+    unknown = max(figure(run, "reset_unknown_outputs") for run in results if run.startswith("script") or
+                  "reset_unknown_outputs" in results[run][1])
     return {
         "failures": failures,
         "cal_failure_flagged": figure("model_rref_low", "cal_failure_flagged"),
@@ -78,22 +86,53 @@ def summarise(results):
     }
 
 
+def read_impedances(path):
+    """Replica leg impedances by code from a model parameter file, as (pull-up, pull-down) lists."""
+    up, down = {}, {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0] != "z":
+                continue
+            try:
+                code, ohm_up, ohm_down = int(words[1]), float(words[2]), float(words[3])
+            except (IndexError, ValueError):
+                raise BenchError(f"{path}: unreadable impedance line {line.strip()!r}") from None
+            if len(words) != 4 or not 0 <= code <= 127 or ohm_up <= 0 or ohm_down <= 0 or code in up:
+                raise BenchError(f"{path}: bad impedance line {line.strip()!r}")
+            up[code], down[code] = ohm_up, ohm_down
+    if sorted(up) != list(range(128)):
+        raise BenchError(f"{path}: impedance lines missing for {128 - len(up)} codes")
+    return [up[c] for c in range(128)], [down[c] for c in range(128)]
+
+
+def references(up, down):
+    """Reference resistors that the strongest legs can't reach, and that put the pull-up search on code 112."""
+    for table in (up, down):
+        if any(later >= earlier for earlier, later in zip(table, table[1:])):
+            raise BenchError("replica impedance does not fall with code")
+    unreachable = 2 * UNREACHABLE * min(up[127], down[127])
+    # A search keeps the largest code whose leg is at least half the reference.
+    code_112 = up[112] + up[113]
+    return unreachable, code_112
+
+
 def compile_build(rundir, name):
     sources, top, parameters = BUILDS[name]
     binary = os.path.join(rundir, f"{name}.vvp")
     command = ["iverilog", "-g2012", "-s", top, "-o", binary]
     command += [f"-P{top}.{key}={value}" for key, value in parameters.items()]
-    command += [os.path.join(ROOT, path) for path in RTL + sources]
-    result = subprocess.run(command, capture_output=True, text=True, cwd=rundir)
+    command += [path if path.startswith("-") else os.path.join(ROOT, path) for path in RTL]
+    command += [path for path in sources]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed on {name}:\n{result.stderr}")
     return binary
 
 
-def run(rundir, binaries, name):
-    build, plusargs = RUNS[name]
+def run(rundir, binary, name, plusargs=()):
     log = os.path.join(rundir, f"{name}.log")
-    result = subprocess.run(["vvp", "-n", binaries[build], *plusargs], capture_output=True, text=True, cwd=rundir)
+    result = subprocess.run(["vvp", "-n", binary, *plusargs], capture_output=True, text=True, cwd=rundir)
     with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -113,7 +152,35 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         binaries = {name: compile_build(rundir, name) for name in BUILDS}
-        results = {name: run(rundir, binaries, name) for name in RUNS}
+        results = {name: run(rundir, binaries[name], name) for name in BUILDS if name.startswith("script")}
+
+        # model on nominal figures
+        nominal = os.path.join(rundir, "nominal")
+        os.makedirs(nominal, exist_ok=True)
+        with open(os.path.join(nominal, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\n")
+        made = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "model.py"), "--nominal", nominal],
+                              capture_output=True, text=True, cwd=ROOT)
+        if made.returncode != 0:
+            raise BenchError(f"bench/model.py --nominal failed:\n{made.stdout}{made.stderr}")
+        params = os.path.join(nominal, "params.txt")
+        unreachable, code_112 = references(*read_impedances(params))
+        cases = {
+            "model_normal": ["+case=normal"],
+            "model_rref_low": ["+case=rref_low", f"+rref_ohm={unreachable:.4f}"],
+            "model_stuck_high": ["+case=stuck", "+cmp_stuck=1"],
+            "model_stuck_low": ["+case=stuck", "+cmp_stuck=0"],
+            "model_code_112": ["+case=code_112", f"+rref_ohm={code_112:.4f}"],
+            "model_silent": ["+case=silent"],
+        }
+        for name, plusargs in cases.items():
+            results[name] = run(rundir, binaries["model"], name, [f"+params={params}", *plusargs])
+        right = results["model_normal"][1]
+        if "zp" not in right or "zn" not in right:
+            raise BenchError("the normal model run printed no kept codes")
+        results["model_offset"] = run(rundir, binaries["model"], "model_offset",
+                                      [f"+params={params}", "+case=offset", f"+cmp_offset_v={OFFSET_V}",
+                                       f"+right_zp={right['zp']:.0f}", f"+right_zn={right['zn']:.0f}"])
         figures = summarise(results)
     except BenchError as error:
         sys.exit(f"logic bench failed: {error}")

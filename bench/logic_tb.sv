@@ -12,7 +12,7 @@ module logic_tb;
   localparam int REGISTER_DEEMPH = 5;  // de-emphasis code of the link budget for this channel
 
   // LOGIC AND MODEL
-  logic         clk, rst_n = 1'b0;
+  logic         clk, rst_n;
   logic         psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [3:0]   paddr = STATUS;
   logic [15:0]  pwdata = '0, prdata;
@@ -79,6 +79,16 @@ module logic_tb;
     return int'($floor($sqrt(real'((K + first) * (K + second))) + 0.5)) - K;
   endfunction
 
+  function automatic int unknown_outputs();
+    int count = 0;
+    count += $isunknown(prdata);   count += $isunknown(word);     count += $isunknown(cmp_clk);
+    count += $isunknown(cal_en);   count += $isunknown(cal_leg);  count += $isunknown(cal_swap);
+    count += $isunknown(cal_pu);   count += $isunknown(cal_pd);   count += $isunknown(ps);
+    count += $isunknown(pu);       count += $isunknown(pd);       count += $isunknown(w0e);
+    count += $isunknown(w1e);      count += $isunknown(w2e);      count += $isunknown(lane_en);
+    return count;
+  endfunction
+
   // SEARCH WATCH
   // The decision that the logic reads is cmp_out just before the clk edge that lowers cmp_clk.
   int   result[2][2] = '{'{-1, -1}, '{-1, -1}};
@@ -122,8 +132,11 @@ module logic_tb;
 
   // CASES
   task automatic start_and_wait(input int limit, output logic [15:0] status);
+    // The word clock comes from ser16to8, which holds it while rst_n is low, so the reset is timed. rst_n
+    // starts unknown, so that its step to low is the edge that the asynchronous reset of dhape_ctrl needs.
     rst_n = 1'b0;
-    repeat (4) @(negedge clk);
+    #2000;
+    $display("figure reset_unknown_outputs = %0d", unknown_outputs());
     rst_n = 1'b1;
     repeat (4) @(negedge clk);
     write_reg(DEEMPH, 16'(REGISTER_DEEMPH));
@@ -212,7 +225,7 @@ module logic_tb;
     check(status[2:0] == S_ERROR && status[4] && !status[6], name,
           $sformatf("state %0d cal_error %b timeout %b, searches %0d, %0d and %0d, %0d", status[2:0], status[4],
                     status[6], result[0][0], result[0][1], result[1][0], result[1][1]));
-    $display("figure cal_failure_flagged = %0d", status[2:0] == S_ERROR && status[4]);
+    if (name == "rref_low_error") $display("figure cal_failure_flagged = %0d", status[2:0] == S_ERROR && status[4]);
   endtask
 
   task automatic code_112_case();

@@ -78,3 +78,48 @@ def test_summary_missing_figure_fails(run, figure):
         del results["script_k67"][1][figure]
     with pytest.raises(logic_bench.BenchError):
         logic_bench.summarise(results)
+
+
+# REFERENCE RESISTORS FROM THE IMPEDANCE TABLE
+def table(tmp_path, lines):
+    path = tmp_path / "params.txt"
+    path.write_text("vdd 0.7\n# comment\n" + "".join(lines))
+    return str(path)
+
+
+def falling(code):
+    return 100.0 * 102 / (60 + code)
+
+
+def test_impedances_read_and_references(tmp_path):
+    lines = [f"z {c} {falling(c):.5f} {1.1 * falling(c):.5f}\n" for c in range(128)]
+    up, down = logic_bench.read_impedances(table(tmp_path, lines))
+    assert up[0] == pytest.approx(170.0, rel=1e-6) and down[127] == pytest.approx(1.1 * 10200 / 187, rel=1e-6)
+    unreachable, code_112 = logic_bench.references(up, down)
+    assert unreachable == pytest.approx(2 * 0.8 * 10200 / 187, rel=1e-6)   # the lower of the two strongest legs sets it
+    assert falling(113) < code_112 / 2 < falling(112)
+    assert code_112 == pytest.approx(falling(112) + falling(113), rel=1e-6)
+
+
+def test_unreachable_reference_takes_the_lower_strongest_leg_in_either_order(tmp_path):
+    up = [falling(c) for c in range(128)]
+    down = [1.2 * value for value in up]
+    assert logic_bench.references(up, down)[0] == logic_bench.references(down, up)[0] == \
+        pytest.approx(1.6 * up[127], rel=1e-9)
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled", "twice", "rising", "negative"])
+def test_bad_impedance_table_fails(tmp_path, change):
+    lines = [f"z {c} {falling(c):.5f} {falling(c):.5f}\n" for c in range(128)]
+    if change == "missing":
+        del lines[40]
+    elif change == "garbled":
+        lines[40] = "z 40 fifty 50.0\n"
+    elif change == "twice":
+        lines.append(lines[3])
+    elif change == "rising":
+        lines[41] = f"z 41 {falling(39):.5f} {falling(41):.5f}\n"
+    elif change == "negative":
+        lines[5] = "z 5 -3.0 40.0\n"
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.references(*logic_bench.read_impedances(table(tmp_path, lines)))
