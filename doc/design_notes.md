@@ -133,3 +133,16 @@ ck8 edge to the main crossing at vdd/2 and hold a fixed latency of about 65 ps. 
   1.65 ps and the span 17.5 ps. There is no mismatch run yet.
 - At zero weights the edges still spread by 1.2 to 1.7 ps with history, and rising and falling edges
   differ by 1 to 2 ps.
+
+## Logic
+
+Figures here are from the logic bench (`signoff sim signoff/dhape.toml logic`), with dhape_ctrl in
+Icarus around scripted parts and around the real-number model on nominal figures.
+
+- **Registers unknown after reset on the model.** The first closed-loop run hung, and once the reset
+  was timed it ended in ERROR with every code unknown. The word clock comes from ser16to8, which holds
+  it while rst_n is low, and the bench set rst_n low in its declaration. The asynchronous reset of
+  dhape_ctrl then saw neither an edge nor a clock, and its reset synchroniser shifted in ones over
+  registers that had never been reset. Silicon resets on the level, so only simulation is exposed. The
+  bench now holds the reset for a fixed time, drives rst_n from unknown to low, and counts unknown
+  outputs after reset on the model as well as on its own clock.
