@@ -123,3 +123,15 @@ def test_bad_impedance_table_fails(tmp_path, change):
         lines[5] = "z 5 -3.0 40.0\n"
     with pytest.raises(logic_bench.BenchError):
         logic_bench.references(*logic_bench.read_impedances(table(tmp_path, lines)))
+
+
+# CRASHES
+def test_failed_compile_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic_bench, "RTL", logic_bench.RTL + ["rtl/nothing_here.sv"])
+    with pytest.raises(logic_bench.BenchError, match="iverilog"):
+        logic_bench.compile_build(str(tmp_path), "script")
+
+
+def test_failed_simulation_fails(tmp_path):
+    with pytest.raises(logic_bench.BenchError, match="vvp exited"):
+        logic_bench.run(str(tmp_path), str(tmp_path / "missing.vvp"), "script")
