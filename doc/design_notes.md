@@ -176,3 +176,16 @@ crossing at vdd/2, as in the tt table above.
 - The full reach is shorter than the 11.9 ps at tt. The span is 9.5 ps (w0 4.86 ps, w1 1.96 ps,
   w2 1.90 ps), the steps run from 0.50 to 1.08 ps, and the largest gap between an edge's shift and
   its TCK prediction is 0.88 ps.
+
+## Logic
+
+Figures here are from the logic bench (`signoff sim signoff/dhape.toml logic`), with dhape_ctrl in
+Icarus around scripted parts and around the real-number model on nominal figures.
+
+- **Registers unknown after reset on the model.** The first closed-loop run hung, and once the reset
+  was timed it ended in ERROR with every code unknown. The word clock comes from ser16to8, which holds
+  it while rst_n is low, and the bench set rst_n low in its declaration. The asynchronous reset of
+  dhape_ctrl then saw neither an edge nor a clock, and its reset synchroniser shifted in ones over
+  registers that had never been reset. Silicon resets on the level, so only simulation is exposed. The
+  bench now holds the reset for a fixed time, drives rst_n from unknown to low, and counts unknown
+  outputs after reset on the model as well as on its own clock.
