@@ -94,14 +94,21 @@ Cw_postb postb 0 {cwire*cfac}
 Cw_padp padp 0 {cwire*cfac}
 Cw_padn padn 0 {cwire*cfac}
 
+* SOLVER AND OUTPUT
 * the kit buffers' micro-ohm parasitics need a looser current tolerance to converge in a few iterations,
 * and KLU solves the lane several times faster than the default sparse solver
 .option abstol=1e-11 klu
-* 280 UI after the first clock edge
-.tran 0.5p 17.6n 0 1p
+* vectors the bench reads
+.save v(rxp) v(rxn) i(vclk) i(vbuf) i(vser) i(vpe) i(vdrv)
+
+* 280 UI after the first clock edge. The step sits at its maximum most of the time, so the maximum
+* sets the run time. 2 ps holds the lane figures within 1% of 1 ps steps, and longer steps moved the
+* DDJ or aborted.
+.tran 0.5p 17.6n 0 2p
 .control
 set wr_vecnames
 run
+rusage all
 let vdiff = v(rxp) - v(rxn)
 wrdata lane.txt vdiff i(vclk) i(vbuf) i(vser) i(vpe) i(vdrv)
 .endc

@@ -133,3 +133,72 @@ ck8 edge to the main crossing at vdd/2 and hold a fixed latency of about 65 ps. 
   1.65 ps and the span 17.5 ps. There is no mismatch run yet.
 - At zero weights the edges still spread by 1.2 to 1.7 ps with history, and rising and falling edges
   differ by 1 to 2 ps.
+
+## Lane run time
+
+The lane's transistor run was cut from a 1 ps to a 2 ps maximum step, and the deck now saves only
+the vectors the bench reads. The circuit, the 280 bits and the measurement are unchanged. Every
+figure below is from the schematic at tt on this branch's netlists, which carry no junction areas
+yet, from `python3 bench/lane.py --corner tt`, each run in its own copy of the worktree. The chosen
+deck gave the same figures from `signoff sim signoff/dhape.toml lane --corner tt` (1127 CPU s).
+
+| Deck | Max step | Timepoints | Iterations | CPU s | Errors | Bits checked | Eye width (UI) | Eye height (mV) | DDJ (ps) | Energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Baseline, every vector saved | 1 ps | 19293 | 70282 | 1782, 1828 | 0 | 191 | 0.78956 | 141.18 | 13.153 | 0.30585 |
+| Chosen, seven vectors saved | 2 ps | 10537 | 42394 | 1075, 1141 | 0 | 191 | 0.79027 | 141.02 | 13.108 | 0.30595 |
+| Change | | −45% | −40% | −38 to −40% | equal | equal | +0.09% | −0.12% | −0.34% | +0.03% |
+
+The baseline deck prints no counts, so its timepoints and iterations are those of the run with
+only the save list added, which gave identical figures and the same 19293 output rows. The two CPU
+figures of each deck come from two pairs of runs, each pair started together on a machine shared
+with up to nine other ngspice runs, which raises every figure against the 1345 s of the results
+table. By the ratios of 0.60 and 0.62 the chosen deck costs about 810 to 840 s on that basis.
+
+The load of the BSIM-CMG devices takes 92% of the analysis time and KLU's factor and solve 4%, so
+the solver has nothing left to give, and the step sits at its maximum for most of the run. The
+iterations per timepoint (about four) did not move with any tolerance tried. The deck now ends
+with `rusage all`, so the lane log carries these counts.
+
+The other full runs at tt are below.
+
+| Deck | Timepoints | Iterations | CPU s | Errors, bits | Width (UI) | Height (mV) | DDJ (ps) | Energy (pJ/bit) | Why not |
+|---|---|---|---|---|---|---|---|---|---|
+| Save list only, 1 ps | 19293 | 70282 | 1767 | 0, 191 | 0.78956 | 141.18 | 13.153 | 0.30585 | kept, in the chosen deck |
+| 2 ps, `set xtrtol=7` | 10520 | 42468 | 1040 | 0, 191 | 0.78923 | 140.98 | 13.173 | 0.30595 | same iterations |
+| 2.5 ps | 8891 | 38499 | 984 | 0, 191 | 0.78759 | 140.98 | 13.276 | 0.30600 | DDJ +0.94%, no margin |
+| 3 ps | 7901 | 34854 | 930 | 0, 191 | 0.78558 | 140.53 | 13.401 | 0.30610 | DDJ +1.89% |
+| 4 ps | | | | | | | | | aborted at 0.90 ns |
+| 4 ps, `set xtrtol=7` | | | | | | | | | aborted at 5.77 ns |
+
+The save list changes no figure and little CPU, but it keeps ngspice at 60 MB against 1.44 GB
+(maximum resident size), which matters with four lanes on one machine. ngspice sets trtol to 1
+whenever XSPICE devices are present, and `set xtrtol` lifts that, but at a 2 ps cap the step is
+not limited by truncation error, so it bought nothing. Both 4 ps runs stopped with only "run
+simulation(s) aborted" in the log, and the bench caught them by the "Error" line that follows.
+
+The screens below cover only the first 1.2 ns (clocks and reset, no data at the driver yet), all
+with the save list.
+
+| Deck | Timepoints | Iterations |
+|---|---|---|
+| 1 ps | 1313 | 4505 |
+| 2 ps | 717 | 2766 |
+| 2 ps, `set xtrtol=7` | 717 | 2766 |
+| 2 ps, abstol 1e-10 | 717 | 2766 |
+| 2 ps, vntol 1e-5 | 719 | 2832 |
+| 2 ps, reltol 2e-3 | 717 | 2727 |
+| 2 ps, method gear | 724 | 3097 |
+| 3 ps | 536 | 2619 |
+| 4 ps, `set xtrtol=7` | 428 | 1861 |
+
+The chosen deck also ran at ss and ff and at tt with doubled wires. There is no 1 ps rerun at those
+settings. The ss and ff figures agree with the results table at its rounding, which has no tt run
+with doubled wires.
+
+| Run | Errors | Bits checked | Eye width (UI) | Eye height (mV) | DDJ (ps) | Energy (pJ/bit) | CPU s |
+|---|---|---|---|---|---|---|---|
+| ss, `python3 bench/lane.py --corner ss` | 0 | 190 | 0.71244 | 108.01 | 17.972 | 0.29231 | 994 |
+| ff, `python3 bench/lane.py --corner ff` | 0 | 191 | 0.77797 | 150.52 | 13.877 | 0.33307 | 1365 |
+| tt, cwire 0.30 fF, from the signoff sim run above | 0 | 190 | 0.78112 | 135.72 | 13.680 | 0.31548 | 998 |
+
+The 1% check has not been repeated on netlists with junction areas.
