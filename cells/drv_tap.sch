@@ -80,33 +80,33 @@ C {devices/lab_pin.sym} 1060 230 0 1 {name=l41 lab=gbp}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l42 lab=dp}
 C {devices/lab_pin.sym} 1060 170 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1060 200 0 1 {name=l44 lab=vdd}
-T {base gates are four leg gates, so about 3x a unit driver} 1070 240 0 0 0.15 0.15 {}
+T {base gates are 3.75 leg gates, so about 3x a unit driver} 1070 240 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1300 200 0 0 {name=Ngbnp model=nmos_lvt l=20n nfin=6}
 C {devices/lab_pin.sym} 1320 170 0 1 {name=l45 lab=gbp}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l46 lab=dp}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l48 lab=vss}
 T {equal to the pull-up for even edges} 1330 240 0 0 0.15 0.15 {}
-C {devices/res.sym} 0 400 0 0 {name=Rbup value=\{rup/4*rfac\} m=1}
+C {devices/res.sym} 0 400 0 0 {name=Rbup value=\{rup/3.78*rfac\} m=1}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l50 lab=yup}
-T {base leg is four units} 30 440 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 260 400 0 0 {name=Nbup model=pmos_slvt l=20n nfin=\{4*np\}}
+T {rup/3.78 with the 22-fin device gives 3.75 units at the vdd/4 drop (3.745 to 3.753 over corners)} 30 440 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 260 400 0 0 {name=Nbup model=pmos_slvt l=20n nfin=22}
 C {devices/lab_pin.sym} 280 430 0 1 {name=l51 lab=padp}
 C {devices/lab_pin.sym} 240 400 0 0 {name=l52 lab=gbp}
 C {devices/lab_pin.sym} 280 370 0 1 {name=l53 lab=yup}
 C {devices/lab_pin.sym} 280 400 0 1 {name=l54 lab=vdd}
-T {four units in the unit ratio} 290 440 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 520 400 0 0 {name=Nbdp model=nmos_slvt l=20n nfin=\{4*nn\}}
+T {22 fins, as 3.75 units of 6 would be 22.5 and the resistor makes up the rest} 290 440 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 520 400 0 0 {name=Nbdp model=nmos_slvt l=20n nfin=15}
 C {devices/lab_pin.sym} 540 370 0 1 {name=l55 lab=padp}
 C {devices/lab_pin.sym} 500 400 0 0 {name=l56 lab=gbp}
 C {devices/lab_pin.sym} 540 430 0 1 {name=l57 lab=ydp}
 C {devices/lab_pin.sym} 540 400 0 1 {name=l58 lab=vss}
-T {four units in the unit ratio} 550 440 0 0 0.15 0.15 {}
-C {devices/res.sym} 780 400 0 0 {name=Rbdp value=\{rdn/4*rfac\} m=1}
+T {3.75 units of 4 fins} 550 440 0 0 0.15 0.15 {}
+C {devices/res.sym} 780 400 0 0 {name=Rbdp value=\{rdn/3.75*rfac\} m=1}
 C {devices/lab_pin.sym} 780 370 0 1 {name=l59 lab=ydp}
 C {devices/lab_pin.sym} 780 430 0 1 {name=l60 lab=vss}
-T {base leg is four units} 810 440 0 0 0.15 0.15 {}
+T {base leg is 3.75 units} 810 440 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1040 400 0 0 {name=Nbufapn model=pmos_lvt l=20n nfin=5}
 C {devices/lab_pin.sym} 1060 430 0 1 {name=l61 lab=mn}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l62 lab=an}
@@ -160,30 +160,30 @@ C {devices/lab_pin.sym} 20 830 0 1 {name=l93 lab=gbn}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l94 lab=dn}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l96 lab=vdd}
-T {base gates are four leg gates, so about 3x a unit driver} 30 840 0 0 0.15 0.15 {}
+T {base gates are 3.75 leg gates, so about 3x a unit driver} 30 840 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 260 800 0 0 {name=Ngbnn model=nmos_lvt l=20n nfin=6}
 C {devices/lab_pin.sym} 280 770 0 1 {name=l97 lab=gbn}
 C {devices/lab_pin.sym} 240 800 0 0 {name=l98 lab=dn}
 C {devices/lab_pin.sym} 280 830 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 280 800 0 1 {name=l100 lab=vss}
 T {equal to the pull-up for even edges} 290 840 0 0 0.15 0.15 {}
-C {devices/res.sym} 520 800 0 0 {name=Rbun value=\{rup/4*rfac\} m=1}
+C {devices/res.sym} 520 800 0 0 {name=Rbun value=\{rup/3.78*rfac\} m=1}
 C {devices/lab_pin.sym} 520 770 0 1 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 520 830 0 1 {name=l102 lab=yun}
-T {base leg is four units} 550 840 0 0 0.15 0.15 {}
-C {asap7_pfet.sym} 780 800 0 0 {name=Nbun model=pmos_slvt l=20n nfin=\{4*np\}}
+T {rup/3.78 with the 22-fin device gives 3.75 units at the vdd/4 drop (3.745 to 3.753 over corners)} 550 840 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 780 800 0 0 {name=Nbun model=pmos_slvt l=20n nfin=22}
 C {devices/lab_pin.sym} 800 830 0 1 {name=l103 lab=padn}
 C {devices/lab_pin.sym} 760 800 0 0 {name=l104 lab=gbn}
 C {devices/lab_pin.sym} 800 770 0 1 {name=l105 lab=yun}
 C {devices/lab_pin.sym} 800 800 0 1 {name=l106 lab=vdd}
-T {four units in the unit ratio} 810 840 0 0 0.15 0.15 {}
-C {asap7_nfet.sym} 1040 800 0 0 {name=Nbdn model=nmos_slvt l=20n nfin=\{4*nn\}}
+T {22 fins, as 3.75 units of 6 would be 22.5 and the resistor makes up the rest} 810 840 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 1040 800 0 0 {name=Nbdn model=nmos_slvt l=20n nfin=15}
 C {devices/lab_pin.sym} 1060 770 0 1 {name=l107 lab=padn}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l108 lab=gbn}
 C {devices/lab_pin.sym} 1060 830 0 1 {name=l109 lab=ydn}
 C {devices/lab_pin.sym} 1060 800 0 1 {name=l110 lab=vss}
-T {four units in the unit ratio} 1070 840 0 0 0.15 0.15 {}
-C {devices/res.sym} 1300 800 0 0 {name=Rbdn value=\{rdn/4*rfac\} m=1}
+T {3.75 units of 4 fins} 1070 840 0 0 0.15 0.15 {}
+C {devices/res.sym} 1300 800 0 0 {name=Rbdn value=\{rdn/3.75*rfac\} m=1}
 C {devices/lab_pin.sym} 1300 770 0 1 {name=l111 lab=ydn}
 C {devices/lab_pin.sym} 1300 830 0 1 {name=l112 lab=vss}
-T {base leg is four units} 1330 840 0 0 0.15 0.15 {}
+T {base leg is 3.75 units} 1330 840 0 0 0.15 0.15 {}

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Register codes to the static enable lines of the 2:1 stage and the driver."""
 import functools
 import itertools
 import math
@@ -36,7 +35,7 @@ def weight_enables(w0, w1, w2):
     return thermometer(w0, 7), thermometer(w1, 3), thermometer(w2, 3)
 
 
-BASE_UNITS = 4  # base leg of one segment, in trim units
+BASE_UNITS = 3.75  # base leg of one segment, in trim units
 
 
 def segment_units(segment, code):
