@@ -1,4 +1,3 @@
-"""Figures of the driver benches, from ngspice prints and waveforms."""
 import math
 import re
 
@@ -24,6 +23,37 @@ def parse_points(text):
     return points
 
 
+# Warnings such as "singular matrix" or "gmin stepping failed" are left out, since ngspice goes on to
+# its next method and may succeed. A run that fails in the end prints an error or an abort.
+FAILURES = ("error", "aborted", "interrupted", "timestep too small", "iteration limit")
+
+
+def check_log(text, returncode, name="ngspice"):
+    """Raise when an ngspice run failed: a non-zero exit or a failure line, since an aborted run can exit 0."""
+    if returncode != 0:
+        raise RuntimeError(f"{name}: ngspice exited with {returncode}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if any(marker in lowered for marker in FAILURES):
+            raise RuntimeError(f"{name}: {line.strip()}")
+
+
+def read_pads(path, rows):
+    """Pad voltages from a wrdata file of v(padp) and v(padn): columns x, padp, x, padn."""
+    table = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 4:
+                raise ValueError(f"{path}:{number}: expected 4 columns, found {len(words)}")
+            table.append((float(words[1]), float(words[3])))
+    if len(table) != rows:
+        raise ValueError(f"{path}: {len(table)} rows, expected {rows}")
+    return table
+
+
 def leg_impedance(vdd, v_high, v_low, load):
     """Pull-up and pull-down impedance of one side each, from the two pad voltages across the load."""
     current = (v_high - v_low) / load
@@ -43,6 +73,25 @@ def nearest_code(values, target):
     if not values:
         raise ValueError("no codes")
     return min(range(len(values)), key=lambda code: (abs(values[code] - target), code))
+
+
+def trim_reach_pct(values, centre):
+    """Impedance reach of the trim above and below the centre code, in percent of the centre impedance.
+
+    values runs from code 0 (highest impedance) to the last code."""
+    if not 0 <= centre < len(values) or len(values) < 2:
+        raise ValueError(f"centre code {centre} outside 0..{len(values) - 1}")
+    if min(values) <= 0:
+        raise ValueError("impedances must be positive")
+    middle = values[centre]
+    return (values[0] - middle) / middle * 100, (middle - values[-1]) / middle * 100
+
+
+def main_post(v_transition, v_steady, v_reference):
+    """Main and post cursor levels, as fractions of the deemph-0 level."""
+    if v_reference <= 0 or v_transition <= 0:
+        raise ValueError("reference and transition levels must be positive differential voltages")
+    return (v_transition + v_steady) / 2 / v_reference, (v_transition - v_steady) / 2 / v_reference
 
 
 def level_error_db(v_steady, v_transition, deemph):

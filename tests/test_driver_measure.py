@@ -164,3 +164,76 @@ def test_device_count_missing_subcircuit():
         measure.device_count(NETLIST.replace(".subckt leg", ".subckt log"), "top")
     with pytest.raises(ValueError):
         measure.device_count(NETLIST, "driver")
+
+
+CLEAN_LOG = """Circuit: * driver dc levels
+Warning: singular matrix:  check node x1.xunit27.gdp
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+No. of Data Rows : 51
+"""
+
+
+def test_check_log_passes_a_clean_run():
+    measure.check_log(CLEAN_LOG, 0)
+
+
+@pytest.mark.parametrize("line", ["Error: unknown subckt: sst_driver", "doAnalyses: TRAN:  Timestep too small",
+                                  "dc simulation(s) aborted", "Error: Transient op failed, timestep too small",
+                                  "Error: iteration limit reached"])
+def test_check_log_catches_failures(line):
+    with pytest.raises(RuntimeError):
+        measure.check_log(CLEAN_LOG + line + "\n", 0)
+
+
+def test_check_log_catches_exit_code():
+    with pytest.raises(RuntimeError):
+        measure.check_log(CLEAN_LOG, 1)
+
+
+def test_read_pads(tmp_path):
+    path = tmp_path / "levels.txt"
+    path.write_text(" 0 0.50 0 0.20\n 1 0.55 1 0.15\n\n")
+    assert measure.read_pads(path, 2) == [(0.50, 0.20), (0.55, 0.15)]
+    with pytest.raises(ValueError):
+        measure.read_pads(path, 3)
+    path.write_text(" 0 0.50 0 0.20\n 1 0.55 1\n")
+    with pytest.raises(ValueError):
+        measure.read_pads(path, 2)
+    path.write_text(" 0 0.50 0 nope\n")
+    with pytest.raises(ValueError):
+        measure.read_pads(path, 1)
+    with pytest.raises(FileNotFoundError):
+        measure.read_pads(tmp_path / "missing.txt", 1)
+
+
+def test_trim_reach():
+    up, down = measure.trim_reach_pct([80.0, 60.0, 50.0, 40.0, 35.0], 2)
+    assert up == pytest.approx(60.0)
+    assert down == pytest.approx(30.0)
+    with pytest.raises(ValueError):
+        measure.trim_reach_pct([80.0, 60.0, 50.0], 3)
+    with pytest.raises(ValueError):
+        measure.trim_reach_pct([80.0, 0.0, 50.0], 1)
+
+
+def test_main_post_known_levels():
+    # deemph 5 by the book: transition 0.30 V, steady 0.30 * 6/16
+    main, post = measure.main_post(0.30, 0.1125, 0.30)
+    assert main == pytest.approx(11 / 16)
+    assert post == pytest.approx(5 / 16)
+    # a transition level below the deemph-0 level scales both
+    main, post = measure.main_post(0.15, 0.05, 0.30)
+    assert (main, post) == (pytest.approx(1 / 3), pytest.approx(1 / 6))
+
+
+def test_main_post_keeps_the_sign_of_a_reversed_tap():
+    main, post = measure.main_post(0.1125, 0.30, 0.30)
+    assert main == pytest.approx(11 / 16)
+    assert post == pytest.approx(-5 / 16)
+    with pytest.raises(ValueError):
+        measure.main_post(0.30, 0.1, 0.0)
+    with pytest.raises(ValueError):
+        measure.main_post(-0.30, 0.1, 0.30)
