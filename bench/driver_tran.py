@@ -1,25 +1,26 @@
 #!/usr/bin/env python3
-"""Driver transient bench at 16 Gb/s with pads and a 100 ohm load, and the pad and input capacitance at 8 GHz."""
+import argparse
 import math
 import os
+import resource
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
 import codes  # noqa: E402
-import corner  # noqa: E402
+import driver_dc  # noqa: E402
 import driver_measure as measure  # noqa: E402
 from dhape import prbs  # noqa: E402
 
-NETLIST = os.path.abspath(os.environ.get("DRIVER_NETLIST", os.path.join(ROOT, "spice", "sst_driver.sp")))
+NETLIST = os.path.join(ROOT, "spice", "sst_driver.sp")
 
 UI = 62.5e-12
 RAMP = 20e-12  # 0 to 100 %, so 12 ps from 20 to 80 %
 BITS = 72
 SETTLE = 8  # bits left out of every figure
 DEEMPH = 3
-CODE = {"tt": 39}  # nearest 50 ohm in the tt DC bench
+CODE = {"tt": 42, "ss": 71, "ff": 18}  # level codes of the driver DC bench
 INPUTS = ("main", "mainb", "post", "postb")
 FREQUENCY = 8e9
 
@@ -44,7 +45,7 @@ def instance(code, post, main_port):
 
 def header(title):
     return [f"* {title}", ".include header.spice", ".include cells.spice", ".options klu",
-            f".include {NETLIST}", "",
+            f'.include "{NETLIST}"', "",
             "* ngspice turns a node on a long instance line into {vdd} when it shares the name of a parameter,",
             "* so the driver supply is called vdrv here.",
             "Vdrv vdrv 0 {vdd}", "Vss vss 0 0", ""]
@@ -97,15 +98,12 @@ def ac_deck(vdd, code):
 def simulate(rundir, name, text):
     with open(os.path.join(rundir, name + ".sp"), "w") as handle:
         handle.write(text)
-    before = os.times()
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=rundir, capture_output=True, text=True)
-    after = os.times()
-    log = result.stdout + result.stderr
-    with open(os.path.join(rundir, name + ".log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or "aborted" in log or "timestep too small" in log.lower():
-        raise SystemExit(f"ngspice failed, see {rundir}/{name}.log")
-    return log, after.children_user + after.children_system - before.children_user - before.children_system
+    log = os.path.join(rundir, name + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=rundir, stdout=handle, stderr=subprocess.STDOUT)
+    text = open(log).read()
+    measure.check_log(text, result.returncode, log)
+    return text
 
 
 def read_wave(path):
@@ -153,37 +151,53 @@ def driver_devices(rundir):
     return measure.device_count("\n".join(texts), "sst_driver")
 
 
+def capacitances(log):
+    """Pad capacitance of each pad (largest over the data states) and the largest input capacitance."""
+    points = measure.parse_points(log)
+    pads = {"padp": [], "padn": []}
+    inputs = []
+    for point in points:
+        for key, value in point.items():
+            if point["kind"] == "pad" and key.startswith("imag"):
+                pads["padn" if "padn" in key else "padp"].append(value)
+            elif point["kind"] == "input" and key.startswith("-imag"):
+                inputs.append(value)
+    if len(pads["padp"]) != 2 or len(pads["padn"]) != 2 or len(inputs) != 8:
+        raise ValueError("capacitance points missing")
+    return {"pad_cap_padp_ff": max(pads["padp"]) * 1e15, "pad_cap_padn_ff": max(pads["padn"]) * 1e15,
+            "pad_cap_max_ff": max(pads["padp"] + pads["padn"]) * 1e15, "input_cap_max_ff": max(inputs) * 1e15}
+
+
 def main():
-    corner_name = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    code = int(sys.argv[2]) if len(sys.argv) > 2 else CODE["tt"]
-    rundir = os.path.join(ROOT, "build", "run", f"driver_tran_{corner_name}")
-    corner.setup(corner_name, rundir)
-    vdd = corner.corner(corner_name)["vdd"]
+    parser = argparse.ArgumentParser(description="Driver transient bench at 16 Gb/s into pads and 100 ohm, "
+                                     "with the pad and input capacitance at 8 GHz.")
+    parser.parse_args()
+    rundir = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    code = CODE[os.environ["SIGNOFF_CORNER"]]
+    driver_dc.prepare(rundir)
     bits = prbs.bits(BITS)
     if os.path.exists(os.path.join(rundir, "tran.txt")):
         os.remove(os.path.join(rundir, "tran.txt"))
-    _, tran_cpu = simulate(rundir, "driver_tran", tran_deck(vdd, code, bits))
-    result = figures(vdd, bits, read_wave(os.path.join(rundir, "tran.txt")))
-    log, _ = simulate(rundir, "driver_ac", ac_deck(vdd, code))
-    points = measure.parse_points(log)
-    pads = [v for p in points if p["kind"] == "pad" for k, v in p.items() if k.startswith("imag")]
-    inputs = [v for p in points if p["kind"] == "input" for k, v in p.items() if k.startswith("-imag")]
-    if len(pads) != 4 or len(inputs) != 8:
-        raise ValueError("capacitance points missing")
-    result["pad_cap_max_ff"] = max(pads) * 1e15
-    result["input_cap_max_ff"] = max(inputs) * 1e15
-    print(f"corner = {corner_name}")
-    print(f"code = {code}")
-    print(f"deemph = {DEEMPH}")
-    print(f"bits = {BITS - SETTLE}")
-    for key, value in result.items():
-        print(f"{key} = {value:.4g}")
-    print(f"tran_cpu_s = {tran_cpu:.1f}")
-    print(f"tran_cpu_s_per_bit = {tran_cpu / BITS:.3g}")
+
+    # TRANSIENT
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    simulate(rundir, "driver_tran", tran_deck(vdd, code, bits))
+    middle = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = {"code": code, "deemph": DEEMPH, "bits": BITS - SETTLE}
+    result.update(figures(vdd, bits, read_wave(os.path.join(rundir, "tran.txt"))))
+
+    # CAPACITANCE AT 8 GHZ
+    result.update(capacitances(simulate(rundir, "driver_ac", ac_deck(vdd, code))))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    tran_cpu = middle.ru_utime + middle.ru_stime - before.ru_utime - before.ru_stime
+    result["tran_cpu_s_per_bit"] = tran_cpu / BITS
     devices = driver_devices(rundir)
-    print(f"transistors = {devices['N']}")
-    print(f"resistors = {devices['R']}")
-    print(f"wire_capacitors = {devices['C']}")
+    result.update(transistors=devices["N"], resistors=devices["R"], wire_capacitors=devices["C"])
+    result["cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,8 @@
 # SST DRIVER
 .PHONY: driver-dc driver-tran
-DRIVER_CODE ?=
 
 driver-dc: cells kit
-	$(PYTHON) bench/driver_dc.py $(CORNER)
+	signoff sim signoff/dhape.toml driver_dc --corner $(CORNER)
 
 driver-tran: cells kit
-	$(PYTHON) bench/driver_tran.py $(CORNER) $(DRIVER_CODE)
+	signoff sim signoff/dhape.toml driver_tran --corner $(CORNER)
