@@ -15,9 +15,21 @@ from codes import TRIM_UNITS  # noqa: E402
 NETLIST = os.path.join(ROOT, "spice", "sst_driver.sp")
 LOAD = 100.0  # bench receiver, nominal
 R6_CODES = (0, 8, 56, 104, 127)
-CODE_STEPS = 4  # sweep steps from one code to the next
-SELECT_STEPS = 1  # from one post-segment select to the next
+SELECT_STEPS = 1  # sweep steps from one post-segment select to the next
+
+# NEWTON RECIPES
+# ngspice with BSIM-CMG reaches NaN now and then where a step switches inverter chains, and gmin and
+# source stepping can then fail too. Which step fails changes with the corner and the recipe, so a
+# failed deck runs again with the next recipe and the figures come from the first that completes.
+# rshunt puts 1 Tohm from every node to ground and moves the levels at ss by under 1 uV. The inputs
+# come through 50 ohm from a rail or from a source inverter, which give the same levels. Ramping a
+# trim unit over four steps costs Newton about 20 iterations at ss against about 150 for a jump.
+RECIPES = ({"options": "klu", "inputs": "inverter", "code_steps": 4},
+           {"options": "klu rshunt=1e12", "inputs": "rail", "code_steps": 4},
+           {"options": "klu rshunt=1e12", "inputs": "rail", "code_steps": 1})
+CODE_STEPS = RECIPES[0]["code_steps"]
 OUTPUTS = {False: "transition.txt", True: "steady.txt"}
+FAILED_RUNS = []  # ngspice runs that failed and were run again with another recipe
 INPUTS = ("main", "mainb", "post", "postb")
 
 
@@ -26,7 +38,7 @@ def ports():
             + [f"pu{u}" for u in range(128)] + [f"pd{u}" for u in range(128)] + ["vdrv", "vss"])
 
 
-def schedule(code_list, deemph_list):
+def schedule(code_list, deemph_list, code_steps=CODE_STEPS):
     """Sweep steps and states of the dc sweeps, one with D[-1] = 0 and one with D[-1] = 1.
 
     A state is (code, select): the trim code and the deemph code whose post segments are on the post
@@ -40,12 +52,12 @@ def schedule(code_list, deemph_list):
         states.append((code, select))
 
     for code in code_list[1:]:
-        move(code, 0, CODE_STEPS)
+        move(code, 0, code_steps)
     order = code_list[::-1]
     for deemph in (d for d in deemph_list if d):
         move(order[0], deemph, SELECT_STEPS)
         for code in order[1:]:
-            move(code, deemph, CODE_STEPS)
+            move(code, deemph, code_steps)
         order = order[::-1]
 
     transition = [("z", code) if select == 0 else (select, code, False) for code, select in states]
@@ -73,28 +85,30 @@ def sweeps(deemph_list):
     return [False, True] if any(deemph_list) else [False]
 
 
-def deck(vdd, code_list, deemph_list):
-    steps, states, _ = schedule(code_list, deemph_list)
-
-    # rshunt puts 1 Tohm from every node to ground. Without it Newton reached NaN at -40 C, and with it
-    # the levels at ss move by under 1 uV.
-    lines = ["* driver dc levels", ".include header.spice", ".include cells.spice", ".options klu rshunt=1e12",
+def deck(vdd, code_list, deemph_list, recipe=RECIPES[0]):
+    steps, states, _ = schedule(code_list, deemph_list, recipe["code_steps"])
+    lines = ["* driver dc levels", ".include header.spice", ".include cells.spice", f".options {recipe['options']}",
              f'.include "{NETLIST}"', "",
              "* ngspice turns a node on a long instance line into {vdd} when it shares the name of a parameter,",
              "* so the driver supply is called vdrv here.",
              "Vdrv vdrv 0 {vdd}", "Vss vss 0 0", ""]
 
     # DRIVER INPUTS
-    # Each input is held at a rail through 50 ohm, D[0] = 1 throughout. A source inverter as in the
-    # transient bench would set the same levels, but at -40 C Newton ran its nodes to NaN.
-    lines += ["Vsmain smain 0 {vdd}", "Vsmainb smainb 0 0", "Vspost spost 0 0",
+    # D[0] = 1 throughout. A source inverter turns its input over, so its source sits at the other rail.
+    inverted = recipe["inputs"] == "inverter"
+    high, low = ("0", "{vdd}") if inverted else ("{vdd}", "0")
+    lines += [f"Vsmain smain 0 {high}", f"Vsmainb smainb 0 {low}", f"Vspost spost 0 {low}",
               "Bspostb spostb 0 V = v(vdrv, vss) - v(spost)"]
-    lines += [f"Rs{name} s{name} {name} 50" for name in INPUTS]
+    if inverted:
+        lines.append("Vin vddin 0 {vdd}")
+        for name in INPUTS:
+            lines += [f"Rs{name} s{name} i{name} 50", f"Xd{name} i{name} {name} vddin 0 inv np=4 nn=3"]
+    else:
+        lines += [f"Rs{name} s{name} {name} 50" for name in INPUTS]
 
     # CODE LINES
     # Every code line follows one swept voltage, so one dc sweep visits every state and starts each point
-    # from the last. A trim unit ramps on over several steps, since a full-swing jump of an enable line
-    # costs Newton about 150 iterations and a ramp of four steps about 20.
+    # from the last.
     lines += ["", "Vsweep sweep 0 0"]
     for unit in range(codes.TRIM_UNITS):
         enable = pwl(steps, [1 if unit < code else 0 for code, _ in states])
@@ -106,11 +120,11 @@ def deck(vdd, code_list, deemph_list):
     lines += ["X1 " + " ".join(ports()) + " sst_driver", f"Rload padp padn {LOAD:g}", ""]
 
     # SWEEPS
-    # D[-1] is set before each sweep and never flipped within one, since at -40 C a flip of the post
-    # inputs sent Newton to NaN in the inverter chains. Each sweep starts from an operating point of its own.
+    # D[-1] is set before each sweep and never flipped within one, since at -40 C every flip of the post
+    # inputs that was tried sent Newton to NaN. Each sweep starts from an operating point of its own.
     lines.append(".control")
     for steady in sweeps(deemph_list):
-        lines += [f"alter vspost dc {vdd if steady else 0}", f"dc vsweep 0 {steps[-1]} 1",
+        lines += [f"alter vspost dc {vdd if steady != inverted else 0}", f"dc vsweep 0 {steps[-1]} 1",
                   f"wrdata {OUTPUTS[steady]} v(padp) v(padn)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -130,7 +144,8 @@ def measure(rundir, vdd, codes, deemphs):
 
     rundir must hold header.spice, cells.spice and .spiceinit. Returns {"z_up": {code: ohm},
     "z_down": {code: ohm}, "levels": {deemph: {code: (v_transition, v_steady)}}} for D[0] = 1, where the
-    transition level has D[-1] = 0 and the steady level D[-1] = 1. Raises on any failed run."""
+    transition level has D[-1] = 0 and the steady level D[-1] = 1. A run that fails is run again with
+    the next Newton recipe, and when none completes this raises."""
     code_list = whole_numbers(codes, 0, TRIM_UNITS - 1, "trim codes")
     deemph_list = whole_numbers(deemphs, 0, 7, "deemph codes")
     if not code_list:
@@ -140,24 +155,40 @@ def measure(rundir, vdd, codes, deemphs):
     for name in ("header.spice", "cells.spice", ".spiceinit"):
         if not os.path.exists(os.path.join(rundir, name)):
             raise FileNotFoundError(f"{rundir} has no {name}")
+    failures = []
+    for attempt, recipe in enumerate(RECIPES):
+        try:
+            at = run_deck(rundir, vdd, code_list, deemph_list, recipe)
+        except RuntimeError as error:
+            os.replace(os.path.join(rundir, "driver_dc.log"), os.path.join(rundir, f"driver_dc.failed{attempt}.log"))
+            failures.append(str(error))
+            continue
+        FAILED_RUNS.extend(failures)
+        return collect(vdd, code_list, deemph_list, at)
+    FAILED_RUNS.extend(failures)
+    raise RuntimeError("every recipe failed: " + "; ".join(failures))
+
+
+def run_deck(rundir, vdd, code_list, deemph_list, recipe):
+    """Pad voltages of every recorded state from one ngspice run."""
     outputs = [os.path.join(rundir, OUTPUTS[steady]) for steady in sweeps(deemph_list)]
     for path in outputs:
         if os.path.exists(path):
             os.remove(path)
     with open(os.path.join(rundir, "driver_dc.sp"), "w") as handle:
-        handle.write(deck(vdd, code_list, deemph_list))
+        handle.write(deck(vdd, code_list, deemph_list, recipe))
 
     log = os.path.join(rundir, "driver_dc.log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", "driver_dc.sp"], cwd=rundir, stdout=handle,
                                 stderr=subprocess.STDOUT)
     driver_measure.check_log(open(log).read(), result.returncode, log)
-    steps, _, keys = schedule(code_list, deemph_list)
+    steps, _, keys = schedule(code_list, deemph_list, recipe["code_steps"])
     at = {}
     for steady, path in zip(sweeps(deemph_list), outputs):
         rows = driver_measure.read_pads(path, steps[-1] + 1)
         at.update((key, rows[step]) for step, key in zip(steps, keys[steady]) if key)
-    return collect(vdd, code_list, deemph_list, at)
+    return at
 
 
 def collect(vdd, code_list, deemph_list, at):
@@ -254,6 +285,7 @@ def main():
     figures.update(r6_figures(found["levels"]))
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["failed_runs"] = len(FAILED_RUNS)
     figures["cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     with open(os.path.join(rundir, "impedance.txt"), "w") as handle:
         handle.write("code z_up_ohm z_down_ohm\n")

@@ -24,12 +24,22 @@ def pads(code, select, steady):
     return high, low
 
 
-def fake_ngspice(code_list, deemph_list, log_text="No. of Data Rows : 1\n", drop_rows=0, driver=pads):
+def fake_ngspice(code_list, deemph_list, log_text="No. of Data Rows : 1\n", drop_rows=0, driver=pads,
+                 fails=lambda deck: False):
     """Stands in for ngspice: writes the pad voltages of the fake driver at every step of each sweep."""
     def run(command, cwd, stdout, stderr):
         deck = open(os.path.join(cwd, "driver_dc.sp")).read()
-        steps, states, _ = driver_dc.schedule(code_list, deemph_list)
+        last = int(re.search(r"dc vsweep 0 (\d+) 1", deck).group(1))
+        for recipe in driver_dc.RECIPES:
+            steps, states, _ = driver_dc.schedule(code_list, deemph_list, recipe["code_steps"])
+            if steps[-1] == last:
+                break
         assert deck.count(f"dc vsweep 0 {steps[-1]} 1") == len(driver_dc.sweeps(deemph_list))
+        if fails(deck):
+            stdout.write("doAnalyses: DC:  Timestep too small;  vsweep = 2\n")
+            log_text_now = ""
+        else:
+            log_text_now = log_text
         at = dict(zip(steps, states))
         for steady in driver_dc.sweeps(deemph_list):
             rows = []
@@ -38,9 +48,10 @@ def fake_ngspice(code_list, deemph_list, log_text="No. of Data Rows : 1\n", drop
                 state = at.get(step, state)
                 high, low = driver(*state, steady)
                 rows.append(f" {step} {high:.9f} {step} {low:.9f}\n")
-            with open(os.path.join(cwd, driver_dc.OUTPUTS[steady]), "w") as handle:
-                handle.writelines(rows[:len(rows) - drop_rows])
-        stdout.write(log_text)
+            if not fails(deck):
+                with open(os.path.join(cwd, driver_dc.OUTPUTS[steady]), "w") as handle:
+                    handle.writelines(rows[:len(rows) - drop_rows])
+        stdout.write(log_text_now)
 
         class Done:
             returncode = 0
@@ -90,6 +101,25 @@ def test_measure_fails_on_a_failed_run(rundir, monkeypatch):
     monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice([42], [5], drop_rows=1))
     with pytest.raises(ValueError):
         driver_dc.measure(rundir, VDD, [42], [5])
+
+
+def test_measure_runs_again_with_the_next_recipe(rundir, monkeypatch):
+    driver_dc.FAILED_RUNS.clear()
+    monkeypatch.setattr(driver_dc.subprocess, "run",
+                        fake_ngspice([18, 42], [5], fails=lambda deck: "inv np=4" in deck))
+    found = driver_dc.measure(rundir, VDD, [18, 42], [5])
+    assert found["z_up"][42] == pytest.approx(50.0)
+    assert len(driver_dc.FAILED_RUNS) == 1
+    assert os.path.exists(os.path.join(rundir, "driver_dc.failed0.log"))
+
+    # the last recipe ramps no unit, so its sweep is shorter
+    driver_dc.FAILED_RUNS.clear()
+    monkeypatch.setattr(driver_dc.subprocess, "run",
+                        fake_ngspice([18, 42], [5], fails=lambda deck: "pwl(v(sweep), 0,0, 4,1," in deck))
+    found = driver_dc.measure(rundir, VDD, [42, 18], [5])
+    assert found["levels"][5][18][1] / found["levels"][5][18][0] == pytest.approx(6 / 16 - 0.05)
+    assert len(driver_dc.FAILED_RUNS) == 2
+    driver_dc.FAILED_RUNS.clear()
 
 
 def test_measure_needs_its_run_folder(rundir, tmp_path):
@@ -198,3 +228,17 @@ def test_measure_takes_any_iterable_of_codes(rundir, monkeypatch):
         driver_dc.measure(rundir, 0.0, [42], [5])
     with pytest.raises(ValueError):
         driver_dc.measure(rundir, VDD, [True], [5])
+
+
+@pytest.mark.parametrize("recipe", driver_dc.RECIPES)
+def test_every_recipe_sets_the_same_data(recipe):
+    # D[0] = 1 and D[-1] = 0, then 1: the driver's main input high, post low, then high
+    text = driver_dc.deck(VDD, [42], [5], recipe)
+    sources = dict(re.findall(r"^V(smain|smainb|spost) \w+ 0 (\S+)$", text, re.M))
+    alters = re.findall(r"^alter vspost dc (\S+)$", text, re.M)
+    if recipe["inputs"] == "inverter":
+        assert sources == {"smain": "0", "smainb": "{vdd}", "spost": "{vdd}"}
+        assert alters == [f"{VDD}", "0"]
+    else:
+        assert sources == {"smain": "{vdd}", "smainb": "0", "spost": "0"}
+        assert alters == ["0", f"{VDD}"]
