@@ -24,10 +24,14 @@ SELECT_STEPS = 1  # sweep steps from one post-segment select to the next
 # rshunt puts 1 Tohm from every node to ground and moves the levels at ss by under 1 uV. The inputs
 # come through 50 ohm from a rail or from a source inverter, which give the same levels. Ramping a
 # trim unit over four steps costs Newton about 20 iterations at ss against about 150 for a jump.
-RECIPES = ({"options": "klu", "inputs": "inverter", "code_steps": 4},
-           {"options": "klu rshunt=1e12", "inputs": "rail", "code_steps": 4},
+RECIPES = ({"options": "klu rshunt=1e12", "inputs": "rail", "code_steps": 4},
+           {"options": "klu", "inputs": "inverter", "code_steps": 4},
            {"options": "klu rshunt=1e12", "inputs": "rail", "code_steps": 1})
 CODE_STEPS = RECIPES[0]["code_steps"]
+
+# The first recipe fails late in the sweep of all 128 codes at tt (about 900 s lost), the second fails
+# early at ff and late with five codes at ff (about 120 s lost), so the whole bench tries the second first.
+BENCH_RECIPES = (RECIPES[1], RECIPES[0], RECIPES[2])
 OUTPUTS = {False: "transition.txt", True: "steady.txt"}
 FAILED_RUNS = []  # ngspice runs that failed and were run again with another recipe
 INPUTS = ("main", "mainb", "post", "postb")
@@ -139,13 +143,13 @@ def whole_numbers(values, low, high, name):
     return sorted({int(value) for value in values})
 
 
-def measure(rundir, vdd, codes, deemphs):
+def measure(rundir, vdd, codes, deemphs, recipes=RECIPES):
     """Leg impedances and differential pad levels at the trim codes and deemph codes given.
 
     rundir must hold header.spice, cells.spice and .spiceinit. Returns {"z_up": {code: ohm},
     "z_down": {code: ohm}, "levels": {deemph: {code: (v_transition, v_steady)}}} for D[0] = 1, where the
     transition level has D[-1] = 0 and the steady level D[-1] = 1. A run that fails is run again with
-    the next Newton recipe, and when none completes this raises."""
+    the next of the Newton recipes, and when none completes this raises."""
     code_list = whole_numbers(codes, 0, TRIM_UNITS - 1, "trim codes")
     deemph_list = whole_numbers(deemphs, 0, 7, "deemph codes")
     if not code_list:
@@ -156,7 +160,7 @@ def measure(rundir, vdd, codes, deemphs):
         if not os.path.exists(os.path.join(rundir, name)):
             raise FileNotFoundError(f"{rundir} has no {name}")
     failures = []
-    for attempt, recipe in enumerate(RECIPES):
+    for attempt, recipe in enumerate(recipes):
         try:
             at = run_deck(rundir, vdd, code_list, deemph_list, recipe)
         except RuntimeError as error:
@@ -273,14 +277,14 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # IMPEDANCE OVER EVERY CODE
-    sweep = measure(rundir, vdd, range(codes.TRIM_UNITS), [])
+    sweep = measure(rundir, vdd, range(codes.TRIM_UNITS), [], BENCH_RECIPES)
     figures = impedance_figures(sweep["z_up"], sweep["z_down"])
     mean = [(sweep["z_up"][c] + sweep["z_down"][c]) / 2 for c in range(codes.TRIM_UNITS)]
     level_code = driver_measure.nearest_code(mean, 50.0)
     figures["level_code"] = level_code
 
     # LEVELS AT THE 50 OHM CODE AND THE R6 CODES
-    found = measure(rundir, vdd, sorted({level_code, *R6_CODES}), range(8))
+    found = measure(rundir, vdd, sorted({level_code, *R6_CODES}), range(8), BENCH_RECIPES)
     figures.update(level_figures(found["levels"], level_code))
     figures.update(r6_figures(found["levels"]))
 

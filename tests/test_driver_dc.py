@@ -106,7 +106,7 @@ def test_measure_fails_on_a_failed_run(rundir, monkeypatch):
 def test_measure_runs_again_with_the_next_recipe(rundir, monkeypatch):
     driver_dc.FAILED_RUNS.clear()
     monkeypatch.setattr(driver_dc.subprocess, "run",
-                        fake_ngspice([18, 42], [5], fails=lambda deck: "inv np=4" in deck))
+                        fake_ngspice([18, 42], [5], fails=lambda deck: "rshunt" in deck))
     found = driver_dc.measure(rundir, VDD, [18, 42], [5])
     assert found["z_up"][42] == pytest.approx(50.0)
     assert len(driver_dc.FAILED_RUNS) == 1
