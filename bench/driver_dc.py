@@ -29,8 +29,8 @@ RECIPES = ({"options": "klu rshunt=1e12", "inputs": "rail", "code_steps": 4},
            {"options": "klu rshunt=1e12", "inputs": "rail", "code_steps": 1})
 CODE_STEPS = RECIPES[0]["code_steps"]
 
-# The first recipe fails late in the sweep of all 128 codes at tt (about 900 s lost), the second fails
-# early at ff and late with five codes at ff (about 120 s lost), so the whole bench tries the second first.
+# The first recipe fails late in the sweep of all 128 codes at tt, about 900 s lost. The second fails
+# with five codes at ff, about 120 s lost, so measure() tries the first first and the whole bench the second.
 BENCH_RECIPES = (RECIPES[1], RECIPES[0], RECIPES[2])
 OUTPUTS = {False: "transition.txt", True: "steady.txt"}
 FAILED_RUNS = []  # ngspice runs that failed and were run again with another recipe

@@ -133,3 +133,86 @@ ck8 edge to the main crossing at vdd/2 and hold a fixed latency of about 65 ps. 
   1.65 ps and the span 17.5 ps. There is no mismatch run yet.
 - At zero weights the edges still spread by 1.2 to 1.7 ps with history, and rising and falling edges
   differ by 1 to 2 ps.
+
+## Driver with junction areas and a re-centred trim
+
+- **Device format wrote broken lines.** The first format with junction areas, `asej={@nfin*27n*34n}`,
+  came out as `asej={` with nothing after it, because xschem read `nfin*27n*34n}` as one attribute
+  name. An nfin given as an expression such as `{4*np}` would also have nested braces. The format now
+  goes through tcl, which ends the token at a space and strips the braces of an expression, so each
+  device reads `nfin={4*np} asej={(4*np)*27n*34n}`. All 127 devices of the 15 cells were checked in
+  ngspice, and a 4-fin nmos_slvt drain at ss shows 0.173 fF through the symbol against 0.042 fF
+  without areas (0.192 fF with a fin-foot geometry).
+- **Pad capacitance more than doubled.** With junction areas the driver puts 108.9 fF on each pad at
+  ss (102.1 fF with the pad low), against 45.9 fF before and a budget of 60 fF. The driver has 1872
+  pad-side fins on each pad, 48 fewer than with four-unit base legs, and each adds about 0.034 fF of
+  junction capacitance, most of it sidewall. This is open and goes with the return-loss work.
+- **50 Ω code near the bottom of the range at ff (R14).** With base legs of four units the 50 Ω codes
+  were 14 and 17 at ff. The base legs are now 3.75 units (22 and 15 fins, resistors rup/3.78 and
+  rdn/3.75), so the codes are 18 and 21 at ff, 42 and 43 at tt and 71 at ss. The 22-fin pull-up is a
+  half fin short, and its resistor makes it 3.745 to 3.753 units at the vdd/4 drop over the corners.
+- **DC bench took 11 minutes at ss.** A jump of one enable line cost Newton about 150 iterations and a
+  gmin stepping, at 24 ms an iteration. Each unit now ramps on over four sweep steps (about 20
+  iterations at ss), the de-emphasis select changes without touching the data, and D[−1] is set once
+  for each of two sweeps. The whole bench takes 136 s at ss, and five codes at one deemph 12 s.
+- **No operating point at ff.** At −40 °C Newton ran the nodes of inverter chains to NaN after a flip
+  of D[−1] and in some operating points from cold, and gmin stepping, source stepping and the
+  transient operating point all failed. Three bare inverters in a chain already need gmin stepping
+  with this model in ngspice 45. No flip of D[−1] is left in a sweep, and a deck that fails runs again
+  with the next of three Newton recipes (inputs from source inverters, inputs from the rails with
+  1 TΩ rshunt, the same with unramped units). The recipes agree within 1 µV at ss. At tt the
+  rail-driven recipe failed between codes 71 and 72 of the full sweep after 876 s, so the whole bench
+  tries the inverter-driven recipe first, while measure() keeps the rail-driven one first, which is
+  the quicker over the three corners.
+- **A recovered run read as failed.** The log check took "Dynamic gmin stepping failed" for a failure,
+  though ngspice went on to source stepping and finished. It now looks for errors and aborts, and
+  every table must have its full row count.
+- **Singular matrix at disabled units.** The gate of a disabled unit's pad-side transistor floats
+  whenever the data would turn that unit on, and only leakage holds it, which ngspice reports as a
+  singular matrix before gmin stepping. The gate can only move towards off, so the leg stays off.
+  The circuit is unchanged, but the coupling of the pad swing onto such a gate has not been checked.
+
+## Driver bench figures
+
+Schematic figures from `signoff sim signoff/dhape.toml driver_dc --corner C` at each corner, with
+junction areas and 3.75-unit base legs. The 50 Ω code is the code nearest 50 Ω at the leg's
+operating drop into the 100 Ω load, and the reach is the impedance of code 0 above it and of code 127
+below it. The levels are taken at the level code, the code whose mean of pull-up and pull-down is
+nearest 50 Ω.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| 50 Ω code, pull-up / pull-down | 42 / 43 | 71 / 71 | 18 / 21 |
+| Leg at the 50 Ω code (Ω), pull-up / pull-down | 49.84 / 50.22 | 50.15 / 50.08 | 50.23 / 50.13 |
+| Reach above / below, pull-up (%) | 73.7 / 46.5 | 125.7 / 30.9 | 31.0 / 59.0 |
+| Reach above / below, pull-down (%) | 74.9 / 45.8 | 126.8 / 30.9 | 36.0 / 57.3 |
+| Largest step of one code (%) | 1.71 | 1.73 | 1.69 |
+| Level code | 43 | 71 | 20 |
+| Worst R6 level error over codes 0, 8, 56, 104, 127 (dB) | +1.87 | +1.58 | +2.01 |
+| Failed runs run again | 0 | 0 | 1 |
+| CPU (s) | 965 | 136 | 918 |
+
+Main and post levels at the level code are fractions of the deemph-0 level, main being the mean and
+post half the difference of the transition and steady levels. The error is that of the steady level
+against (16 − 2·deemph)/16. Every error is positive, so the steady level is high and the post tap
+weaker than nominal.
+
+| deemph | tt main | tt post | tt error (dB) | ss main | ss post | ss error (dB) | ff main | ff post | ff error (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.000 | 0.000 | 0.00 | 1.000 | 0.000 | 0.00 | 1.000 | 0.000 | 0.00 |
+| 1 | 0.945 | 0.055 | +0.15 | 0.950 | 0.050 | +0.25 | 0.950 | 0.050 | +0.25 |
+| 2 | 0.895 | 0.105 | +0.46 | 0.891 | 0.109 | +0.35 | 0.897 | 0.103 | +0.50 |
+| 3 | 0.834 | 0.166 | +0.58 | 0.835 | 0.165 | +0.60 | 0.830 | 0.170 | +0.47 |
+| 4 | 0.769 | 0.231 | +0.64 | 0.769 | 0.231 | +0.62 | 0.771 | 0.229 | +0.69 |
+| 5 | 0.711 | 0.289 | +1.03 | 0.707 | 0.293 | +0.87 | 0.709 | 0.291 | +0.95 |
+| 6 | 0.641 | 0.359 | +1.03 | 0.635 | 0.365 | +0.70 | 0.645 | 0.355 | +1.32 |
+| 7 | 0.568 | 0.432 | +0.75 | 0.570 | 0.430 | +1.02 | 0.566 | 0.434 | +0.51 |
+
+`signoff sim signoff/dhape.toml driver_tran --corner ss` (schematic, code 71, deemph 3, 64 bits after
+settling, 266 s of CPU) gives 108.9 fF on each pad at 8 GHz, 1.0 fF on each input, 613 mVppd on
+transition bits and 451 mVppd on steady bits (−2.66 dB), a delay of 88 ps, 19.0 ps rise and 18.4 ps
+fall (20 to 80%) and 0.251 pJ/bit.
+
+measure() with five codes about the level code at one deemph took 12 s of CPU at ss, 96 s at tt and
+45 s at ff. With the inverter-driven recipe first it took 33 s, 56 s and 168 s, the ff run losing
+its first recipe.
