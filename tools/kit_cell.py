@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Copy one standard cell of the kit's SPICE netlist into a form ngspice runs (BSIM-CMG by OSDI)."""
 import os
 import re
 import sys
@@ -23,11 +22,23 @@ def read_subckts(path):
     return blocks
 
 
+def junctions(line):
+    # same geometry as the device symbols: a 27 nm by 34 nm source and drain footprint per fin
+    nfin = re.search(r"\snfin=(\d+)", line, re.IGNORECASE)
+    if not nfin:
+        raise SystemExit(f"no nfin on kit device line: {line}")
+    fins = int(nfin.group(1))
+    area = f"{fins}*27n*34n"
+    perimeter = f"2*({fins}*27n+34n)"
+    return f"{line} asej={{{area}}} adej={{{area}}} psej={{{perimeter}}} pdej={{{perimeter}}}"
+
+
 def convert(line):
     line = re.sub(r"\s\$\S+", "", line)
     if line[:1] in "Mm":
         line = "N" + line
         line = re.sub(r"\s[Ww]=\S+", "", line)
+        line = junctions(line)
     return line
 
 
