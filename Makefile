@@ -34,9 +34,16 @@ build/rtl/lane_source.vvp: $(RTL_LANE)
 all: build/rtl/lane_source.vvp
 
 # LANE
-.PHONY: lane
+# The lane row with doubled wire loads makes signoff sim start a second lane, so the target pins the
+# wire load to the corner's own unless AT names another (AT=cwire=0.30e-15).
+.PHONY: lane model
+LANE_AT ?= cwire=0.15e-15
+
 lane: all
-	$(PYTHON) bench/lane.py --corner $(CORNER)
+	signoff sim signoff/dhape.toml lane --corner $(CORNER) $(foreach at,$(or $(AT),$(LANE_AT)),--at $(at))
+
+model: all
+	signoff sim signoff/dhape.toml model --corner $(CORNER) $(foreach at,$(or $(AT),$(LANE_AT)),--at $(at))
 
 # TESTS AND SIGN-OFF
 # The open items, the CPU table and the plots follow sign-off even when it fails, so the log keeps them.

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Whole-lane bench: PRBS7 through every data-path block on transistors, pads and channel."""
-import argparse
 import math
 import resource
 import os
@@ -8,10 +6,10 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path[:0] = [ROOT, os.path.join(ROOT, "tools")]
+sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
 
 import code_nets  # noqa: E402
-import corner as corner_setup  # noqa: E402
+import model  # noqa: E402
 from dhape import measure, prbs  # noqa: E402
 
 UI = 62.5e-12
@@ -20,19 +18,12 @@ SAMPLE_FROM = 1.0e-9        # decisions start once the reset is released
 RESET_BITS = 200            # reset zeros ahead of the PRBS, at least the lane's latency in UI
 EYE_SKIP = 8                # UI after the first PRBS bit before the eye window opens
 
-# REGISTER CODES
-# deemph from the first link budget (python3 model/link_budget.py: code 5 gives the widest eye) and
-# weights at zero. Until the calibration logic runs, the trim codes are the pull-up and pull-down
-# codes nearest 50 ohm at each corner from make driver-dc CORNER=...
-CODES = dict(deemph=5, w0=0, w1=0, w2=0)
-TRIM = {"tt": dict(zp=38, zn=39), "ss": dict(zp=67, zn=67), "ff": dict(zp=14, zn=17)}
-
 LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp",
           "channel/channel.sp"]
 SUPPLIES = ["i(vclk)", "i(vbuf)", "i(vser)", "i(vpe)", "i(vdrv)"]
 
 
-def prepare(rundir):
+def prepare(rundir, codes):
     with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
         handle.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
@@ -43,7 +34,7 @@ def prepare(rundir):
                 raise SystemExit(f"missing level: {level}")
             handle.write(f'.include "{path}"\n')
     with open(os.path.join(rundir, "codes.spice"), "w") as handle:
-        handle.write(code_nets.wrappers(**CODES, **TRIM[os.environ["SIGNOFF_CORNER"]]))
+        handle.write(code_nets.wrappers(**codes))
     sources = [os.path.join(ROOT, "rtl", name) for name in ("prbs7_gen.sv", "ser16to8.sv", "lane_source.sv")]
     subprocess.run(["iverilog", "-g2012", "-o", os.path.join(rundir, "lane_source.vvp"), *sources], check=True)
 
@@ -99,24 +90,38 @@ def measure_lane(rundir, vdd):
     return figures, (time, vdiff, opening.centre, window_start, stop)
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run outside sign-off at this corner")
-    args = parser.parse_args()
-    if args.corner:
-        rundir = os.path.join(ROOT, "build", "run", f"lane-{args.corner}")
-        os.environ.update({k: str(v) for k, v in corner_setup.setup(args.corner, rundir).items()})
     rundir = os.environ["SIGNOFF_DIR"]
-    if not os.path.exists(os.path.join(rundir, "header.spice")):
-        os.symlink(os.environ["SIGNOFF_HEADER"], os.path.join(rundir, "header.spice"))
-    if not os.path.exists(os.path.join(rundir, "cells.spice")):
-        os.symlink(os.environ["SIGNOFF_NETLIST"], os.path.join(rundir, "cells.spice"))
-    prepare(rundir)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
+        if not os.path.exists(os.path.join(rundir, name)):
+            os.symlink(os.environ[variable], os.path.join(rundir, name))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    start = cpu_seconds()
+
+    # MODEL PART
+    # The logic calibrates and trains on the model at this corner, and the transistors run its codes.
+    found = model.run(rundir, vdd, float(os.environ["SIGNOFF_CFAC"]), float(os.environ["SIGNOFF_CWIRE"]))
+    codes = found["codes"]
+    model_width = found["figures"]["eye_width_ui"]
+    middle = cpu_seconds()
+
+    # TRANSISTOR LANE
+    prepare(rundir, codes)
     simulate(rundir)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures, _ = measure_lane(rundir, float(os.environ["SIGNOFF_VDD"]))
-    figures["cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    figures, _ = measure_lane(rundir, vdd)
+
+    figures.update(codes)
+    figures["model_eye_width_ui"] = model_width
+    figures["model_eye_height_mv"] = found["figures"]["eye_height_mv"]
+    figures["model_eye_width_error_pct"] = measure.relative_error_pct(model_width, figures["eye_width_ui"])
+    figures["cpu_model_s"] = middle - start
+    figures["cpu_transistor_s"] = cpu_seconds() - middle
+    figures["cpu_s"] = cpu_seconds() - start
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

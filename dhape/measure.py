@@ -221,6 +221,16 @@ def ddj_cut_pct(pp_zero, pp_trained):
     return 100.0 * (1.0 - pp_trained / pp_zero)
 
 
+def relative_error_pct(value, reference):
+    """Distance of a value from a reference, in percent of the reference."""
+    for name, number in (("value", value), ("reference", reference)):
+        if not math.isfinite(number):
+            raise ValueError(f"{name} {number} is not finite")
+    if not reference > 0:
+        raise ValueError(f"reference {reference} is not positive")
+    return 100.0 * abs(value - reference) / reference
+
+
 # DECISIONS
 
 

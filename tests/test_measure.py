@@ -365,3 +365,22 @@ def test_plot_eye_writes_small_png(tmp_path):
 
     with pytest.raises(ValueError):
         eyeplot.plot_eye(t[:10], v[:10], UI, opening.centre, str(tmp_path / "short.png"), "too short")
+
+
+# MODEL AGREEMENT
+
+
+def test_relative_error_against_the_reference():
+    assert measure.relative_error_pct(0.60, 0.50) == pytest.approx(20.0, abs=1e-9)
+    assert measure.relative_error_pct(0.40, 0.50) == pytest.approx(20.0, abs=1e-9)
+
+
+def test_relative_error_order_matters():
+    # the transistor figure is the reference, so swapping the two changes the answer
+    assert measure.relative_error_pct(0.50, 0.60) == pytest.approx(100 / 6, abs=1e-9)
+
+
+@pytest.mark.parametrize("value, reference", [(0.5, 0.0), (0.5, -0.5), (float("nan"), 0.5), (0.5, float("inf"))])
+def test_relative_error_refuses_bad_figures(value, reference):
+    with pytest.raises(ValueError):
+        measure.relative_error_pct(value, reference)
