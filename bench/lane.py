@@ -24,9 +24,6 @@ SUPPLIES = ["i(vclk)", "i(vbuf)", "i(vser)", "i(vpe)", "i(vdrv)"]
 
 
 def prepare(rundir, codes):
-    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-        handle.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
     with open(os.path.join(rundir, "levels.spice"), "w") as handle:
         for level in LEVELS:
             path = os.path.join(ROOT, level)
@@ -100,6 +97,9 @@ def main():
     for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
         if not os.path.exists(os.path.join(rundir, name)):
             os.symlink(os.environ[variable], os.path.join(rundir, name))
+    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+        handle.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
     vdd = float(os.environ["SIGNOFF_VDD"])
     start = cpu_seconds()
 
