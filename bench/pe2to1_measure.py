@@ -1,4 +1,3 @@
-"""Edge and bit measurements on the 2:1 stage waveforms."""
 import numpy as np
 
 UI = 62.5e-12

@@ -1,1 +1,0 @@
-"""Dhape measurement and model code."""

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Netlist one xschem leaf cell into build/cells/NAME.sp with its wire loads."""
 import os
 import re
 import subprocess
