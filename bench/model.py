@@ -8,19 +8,28 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path[:0] = [ROOT, os.path.join(ROOT, "tools")]
+sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench"), os.path.join(ROOT, "model")]
 
 import codes  # noqa: E402
+import link_budget  # noqa: E402
+import model_blocks  # noqa: E402
 from dhape import channel as channel_check  # noqa: E402
-from dhape import model_params  # noqa: E402
+from dhape import model_eye, model_params  # noqa: E402
+from model_blocks import RX_OHMS, passive_run  # noqa: E402
 
 UI = 62.5e-12
 STEP_LENGTH = 40e-9         # step response record, long enough for the channel tail to settle
-PASSIVE_MAX_STEP = 2e-12
-RX_PAD = 150e-15            # bench receiver, nominal at every corner
-RX_OHMS = 100.0
-PAD = 150e-15               # driver pad before cfac
 MODEL_SOURCES = os.path.join(ROOT, "model", "lane_model.f")
+LOGIC_SOURCES = ["rtl/thermometer.sv", "rtl/post_select.sv", "rtl/cal_mean.sv", "rtl/prbs7_check.sv",
+                 "rtl/prbs7_gen.sv", "rtl/dhape_ctrl.sv"]
+
+# REGISTER AND BENCH SETTINGS
+# deemph is the register code chosen by the link budget for this channel; it is not trained.
+DEEMPH = 5
+DC_CODES = (0, 32, 64, 96, 127)
+FIGURE_WORDS = 160          # 2560 bits, about twenty PRBS7 periods, for the eye and error rate
+EYE_CHECK_UI = 0.01         # receiver's eye against the one rebuilt from the dumped steps
+LEVEL_CHECK = 0.05          # driver window level against the DC bench
 
 # NOMINAL FIGURES
 # Typed in from the schematic benches at tt: 2:1 stage delays and weight spans from the 2:1 stage
@@ -30,8 +39,8 @@ NOMINAL = {
     "vdd": 0.7,
     "clkbuf_delay": 20e-12,
     "ser8to2_delay": 25e-12,
-    "pe_latency_rise": 66.97e-12,
-    "pe_latency_fall": 67.03e-12,
+    "latency_rise": 66.97e-12,
+    "latency_fall": 67.03e-12,
     "weight_span": (6.08e-12, 2.48e-12, 2.41e-12),
     "code_50_ohm": 42,
     "driver_delay": 30e-12,
@@ -41,57 +50,6 @@ NOMINAL = {
 
 def base_units():
     return codes.SEGMENTS * codes.BASE_UNITS
-
-
-# PASSIVE CHANNEL RUN
-
-
-def _pwl(points):
-    return " ".join(f"{t * 1e12:.4f}p {v:.9e}" for t, v in points)
-
-
-def passive_run(rundir, name, source_p, source_n, ohms_p, ohms_n, stop, cfac=1.0, cwire=0.15e-15):
-    """Far-end differential voltage of pads, channel and bench receiver driven from two Thevenin
-    sources (lists of time, volts) behind ohms_p and ohms_n, starting at rest."""
-    deck = os.path.join(rundir, f"{name}.sp")
-    table = os.path.join(rundir, f"{name}.txt")
-    lines = [f"passive {name}: Thevenin sources into pads, channel and bench receiver",
-             f".param cfac={cfac} cwire={cwire}",
-             f".include {os.path.join(ROOT, 'channel', 'channel.sp')}",
-             f"Vp srcp 0 pwl({_pwl(source_p)})",
-             f"Vn srcn 0 pwl({_pwl(source_n)})",
-             f"Rp srcp padp {ohms_p:.6g}",
-             f"Rn srcn padn {ohms_n:.6g}",
-             f"Cpadp padp 0 {PAD * cfac:.6g}",
-             f"Cpadn padn 0 {PAD * cfac:.6g}",
-             "Cw_padp padp 0 {cwire*cfac}",
-             "Cw_padn padn 0 {cwire*cfac}",
-             "Xch padp padn rxp rxn channel",
-             f"Rterm rxp rxn {RX_OHMS:g}",
-             f"Crxp rxp 0 {RX_PAD:g}",
-             f"Crxn rxn 0 {RX_PAD:g}",
-             f".tran 1p {stop * 1e12:.1f}p 0 {PASSIVE_MAX_STEP * 1e12:g}p uic",
-             ".control", "set wr_vecnames", "set wr_singlescale", "run",
-             "let vfar = v(rxp) - v(rxn)", f"wrdata {name}.txt vfar", ".endc", ".end"]
-    with open(deck, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    if os.path.exists(table):
-        os.remove(table)
-    log = ngspice(rundir, f"{name}.sp")
-    time, (far,) = channel_check.read_table(table, ["vfar"])
-    if time[-1] < 0.999 * stop:
-        raise SystemExit(f"{name}: ngspice stopped at {time[-1]:.4g} s, see {log}")
-    return time, far
-
-
-def ngspice(rundir, deck):
-    log = os.path.join(rundir, os.path.splitext(deck)[0] + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=handle, stderr=subprocess.STDOUT)
-    problems = channel_check.log_problems(open(log).read())
-    if result.returncode != 0 or problems:
-        raise SystemExit(f"ngspice failed on {deck} ({'; '.join(problems[:3]) or result.returncode}), see {log}")
-    return log
 
 
 # NOMINAL MODE
@@ -106,7 +64,9 @@ def nominal_values():
     weights = [[span * c / (count - 1) for c in range(count)]
                for span, count in zip(NOMINAL["weight_span"], model_params.WEIGHT_CODES)]
     values = {name: NOMINAL[name] for name in model_params.SCALARS}
-    values.update(weights=weights, z_up=z, z_down=z, levels=levels, step_file="step.txt")
+    latency = {(d, p): NOMINAL["latency_rise"] if d else NOMINAL["latency_fall"]
+               for d in (0, 1) for p in range(model_params.PATTERNS)}
+    values.update(latency=latency, weights=weights, z_up=z, z_down=z, levels=levels, step_file="step.txt")
     return values
 
 
@@ -162,6 +122,147 @@ def figures_of(text, source):
     return figures
 
 
+# MODEL BENCH
+
+
+def params_lines(source):
+    return [f"generated by bench/model.py at corner {os.environ.get('SIGNOFF_CORNER', '?')} from {source}"]
+
+
+def code_tables(dc):
+    """Impedance and level tables over every trim code from the driver DC bench's few codes."""
+    levels = {}
+    for deemph, by_code in dc["levels"].items():
+        transition = model_params.level_table({c: v[0] for c, v in by_code.items()}, base_units())
+        steady = model_params.level_table({c: v[1] for c, v in by_code.items()}, base_units())
+        levels[deemph] = (transition, steady)
+    return model_params.impedance_table(dc["z_up"]), model_params.impedance_table(dc["z_down"]), levels
+
+
+def stage_run(rundir, vdd):
+    bits, survey, blocks = model_blocks.stage_bits()
+    deck, stop = model_blocks.stage_deck(bits, blocks)
+    with open(os.path.join(rundir, "stage.sp"), "w") as handle:
+        handle.write(deck)
+    table = os.path.join(rundir, "stage.txt")
+    if os.path.exists(table):
+        os.remove(table)
+    log = model_blocks.ngspice(rundir, "stage.sp")
+    time, (ck8, main, post) = channel_check.read_table(table, ["v(ck8)", "v(main)", "v(post)"])
+    if time[-1] < 0.999 * stop:
+        raise SystemExit(f"2:1 stage run stopped at {time[-1]:.4g} s, see {log}")
+    try:
+        return model_blocks.stage_figures(time, ck8, main, post, vdd, bits, survey, blocks)
+    except ValueError as error:
+        raise SystemExit(f"2:1 stage run: {error}, see {log}") from None
+
+
+def logic_run(rundir, params, plusargs, name):
+    binary = compile_model(rundir, os.path.join(ROOT, "bench", "model_tb.sv"),
+                           [os.path.join(ROOT, source) for source in LOGIC_SOURCES])
+    figures = simulate(rundir, binary, [f"+params={params}", f"+deemph={DEEMPH}", *plusargs], name)
+    if figures.get("bench_failure"):
+        raise SystemExit(f"model bench {name} failed, see {os.path.join(rundir, name + '.log')}")
+    return figures
+
+
+def run(rundir, vdd, cfac, cwire):
+    """The whole model part at one corner in rundir, which holds header.spice, cells.spice and
+    .spiceinit: block benches on transistors, then dhape_ctrl on lane_model in Icarus.
+
+    Returns {"codes": {zp, zn, w0, w1, w2, deemph}, "figures": {...}, "params": parameter file,
+    "steps": dumped pad level steps, "window": (start, stop) of the eye in seconds}.
+    """
+    import driver_dc
+
+    cpu = {}
+    figures = {}
+    mark = cpu_seconds()
+
+    # DRIVER DC
+    dc = driver_dc.measure(rundir, vdd, list(DC_CODES), sorted({0, DEEMPH}))
+    z_up, z_down, levels = code_tables(dc)
+    cpu["driver_dc"], mark = cpu_seconds() - mark, cpu_seconds()
+
+    # 2:1 STAGE
+    stage = stage_run(rundir, vdd)
+    figures["pe_additivity_ps"] = stage["additivity"] * 1e12
+    figures["pe_post_skew_ps"] = stage["post_skew"] * 1e12
+    figures["pe_latency_spread_ps"] = (max(stage["latency"].values()) - min(stage["latency"].values())) * 1e12
+    cpu["stage"], mark = cpu_seconds() - mark, cpu_seconds()
+
+    values = {"vdd": vdd, "clkbuf_delay": NOMINAL["clkbuf_delay"], "ser8to2_delay": NOMINAL["ser8to2_delay"],
+              "latency": stage["latency"], "weights": stage["weights"], "z_up": z_up, "z_down": z_down,
+              "levels": levels, "step_file": "step.txt"}
+
+    # CALIBRATION
+    # The data path is gated while the legs are searched, so the passive step of a 50 ohm source
+    # serves this first run; its codes set the driver step below.
+    edge, delay = NOMINAL["driver_edge"], NOMINAL["driver_delay"]
+    ramp = [(0.0, 0.0), (100e-12, 0.0), (100e-12 + edge, 0.5)]
+    origin = 100e-12 + edge / 2 - delay
+    time, far = passive_run(rundir, "passive_step", ramp, [(t, -v) for t, v in ramp], 50.0, 50.0,
+                            origin + STEP_LENGTH + 50e-12, cfac, cwire)
+    grid, step = model_params.normalise_step(time, far, origin, 0.5, STEP_LENGTH)
+    model_params.write_step(os.path.join(rundir, "step.txt"), grid, step, step,
+                            ["passive channel step of a 50 ohm source, for the calibration run only"])
+    params = os.path.join(rundir, "params.txt")
+    model_params.write_params(params, values, params_lines("its block benches, with a passive step"))
+    calibration = logic_run(rundir, params, ["+cal_only"], "calibration")
+    zp, zn = int(calibration["zp"]), int(calibration["zn"])
+    cpu["calibration"], mark = cpu_seconds() - mark, cpu_seconds()
+
+    # DRIVER STEP
+    grid, rise, fall, window_level = model_blocks.driver_step(
+        rundir, vdd, zp, zn, z_up[zp], z_down[zn], 0.5 * (levels[0][0][zp] + levels[0][0][zn]), STEP_LENGTH,
+        cfac, cwire)
+    level = 0.5 * (levels[0][0][zp] + levels[0][0][zn])
+    figures["step_level_error_pct"] = 100 * (window_level / level - 1)
+    if abs(window_level / level - 1) > LEVEL_CHECK:
+        raise SystemExit(f"driver step window reached {window_level:.4f} V against {level:.4f} V from the DC bench")
+    model_params.write_step(os.path.join(rundir, "step.txt"), grid, rise, fall,
+                            [f"driver step on transistors at zp={zp} zn={zn}, deemph 0, with pads, channel and "
+                             "bench receiver"])
+    model_params.write_params(params, values, params_lines("its block benches"))
+    cpu["driver_step"], mark = cpu_seconds() - mark, cpu_seconds()
+
+    # LOGIC ON THE MODEL
+    steps = os.path.join(rundir, "steps.txt")
+    result = logic_run(rundir, params, [f"+steps={steps}", f"+figure_words={FIGURE_WORDS}"], "model")
+    if (int(result["zp"]), int(result["zn"])) != (zp, zn):
+        raise SystemExit(f"calibration found {result['zp']:.0f}/{result['zn']:.0f}, the step was run at {zp}/{zn}")
+    cpu["icarus"], mark = cpu_seconds() - mark, cpu_seconds()
+
+    # EYE CHECK AND ERROR RATE
+    window = (result["window_start_s"], result["window_stop_s"])
+    step_times, step_sizes = model_eye.read_steps(steps)
+    response_time, rise, fall = model_params.read_step(os.path.join(rundir, "step.txt"))
+    time, value = model_eye.far_end(step_times, step_sizes, response_time, rise, fall, window[0] - 2 * UI,
+                                    window[1] + 2 * UI)
+    rebuilt = model_eye.eye(step_times, step_sizes, response_time, rise, fall, UI, *window)
+    if abs(rebuilt.width_ui - result["eye_width_ui"]) > EYE_CHECK_UI:
+        raise SystemExit(f"receiver eye {result['eye_width_ui']:.4f} UI against {rebuilt.width_ui:.4f} UI rebuilt")
+    ber, _ = link_budget.error_rate(time, value, UI, *window)
+    cpu["python"] = cpu_seconds() - mark
+
+    codes_found = {name: int(result[name]) for name in ("zp", "zn", "w0", "w1", "w2", "deemph")}
+    figures.update({
+        "eye_width_ui": result["eye_width_ui"],
+        "eye_height_mv": result["eye_height_mv"],
+        "ddj_pp_ps": result["ddj_pp_ps"],
+        "eye_width_rebuilt_ui": rebuilt.width_ui,
+        "wake_cycles": result["wake_cycles"],
+        "ber_log10": ber,
+        "rj_ps": link_budget.RJ * 1e12,
+        "noise_mv": link_budget.NOISE * 1e3,
+        "bits": result["bits"],
+        "errors": result["errors"],
+        **codes_found,
+    })
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
+    return {"codes": codes_found, "figures": figures, "params": params, "steps": steps, "window": window}
+
+
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -177,7 +278,19 @@ def main():
         print(f"params = {path}")
         print(f"cpu_s = {cpu_seconds() - before:.1f}")
         return
-    raise SystemExit("the corner bench is not built yet")
+    rundir = os.environ["SIGNOFF_DIR"]
+    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
+        if not os.path.exists(os.path.join(rundir, name)):
+            os.symlink(os.environ[variable], os.path.join(rundir, name))
+    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+        handle.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    before = cpu_seconds()
+    result = run(rundir, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_CFAC"]),
+                 float(os.environ["SIGNOFF_CWIRE"]))
+    for name, value in result["figures"].items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds() - before:.1f}")
 
 
 if __name__ == "__main__":

@@ -12,20 +12,17 @@ module model_codes_tb;
   logic [2:0] w1e, w2e;
   int zp, zn, deemph, w0, w1, w2, settle, words, margins, margin_sum;
 
-  // contract table of post segments, segment 0 in bit 0
-  function automatic logic [15:0] post_segments(input int code);
-    logic [15:0] table_bits [0:7];
-    logic [15:0] value;
-    int s;
-    table_bits = '{16'b0000000000000000, 16'b0100000000000000, 16'b0011000000000000, 16'b0100100000010000,
-                   16'b0000111100000000, 16'b0110000110000100, 16'b0011001111000000, 16'b0101010110101000};
-    for (s = 0; s < 16; s++) value[s] = table_bits[code][15 - s];
-    return value;
-  endfunction
-
-  function automatic logic [127:0] thermometer(input int code);
-    return (128'd1 << code) - 128'd1;
-  endfunction
+  // CODE LINES
+  // from the decoders of dhape_ctrl, so the bench holds no copy of the decode
+  logic [6:0] zp_code, zn_code;
+  logic [2:0] deemph_code, w0_code;
+  logic [1:0] w1_code, w2_code;
+  post_select post (.deemph(deemph_code), .ps(ps));
+  thermometer #(.CODE_BITS(7), .UNITS(128)) pull_up (.code(zp_code), .units(pu));
+  thermometer #(.CODE_BITS(7), .UNITS(128)) pull_down (.code(zn_code), .units(pd));
+  thermometer #(.CODE_BITS(3), .UNITS(7)) weight_zero (.code(w0_code), .units(w0e));
+  thermometer #(.CODE_BITS(2), .UNITS(3)) weight_one (.code(w1_code), .units(w1e));
+  thermometer #(.CODE_BITS(2), .UNITS(3)) weight_two (.code(w2_code), .units(w2e));
 
   initial begin
     if (!$value$plusargs("zp=%d", zp)) zp = 42;
@@ -36,12 +33,12 @@ module model_codes_tb;
     if (!$value$plusargs("w2=%d", w2)) w2 = 0;
     if (!$value$plusargs("settle=%d", settle)) settle = 64;
     if (!$value$plusargs("words=%d", words)) words = 64;
-    ps = post_segments(deemph);
-    pu = thermometer(zp);
-    pd = thermometer(zn);
-    w0e = thermometer(w0);
-    w1e = thermometer(w1);
-    w2e = thermometer(w2);
+    zp_code = 7'(zp);
+    zn_code = 7'(zn);
+    deemph_code = 3'(deemph);
+    w0_code = 3'(w0);
+    w1_code = 2'(w1);
+    w2_code = 2'(w2);
   end
 
   lane_model dut (

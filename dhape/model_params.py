@@ -7,7 +7,8 @@ UI = 62.5e-12
 CODES = 128
 WEIGHT_CODES = (8, 4, 4)
 STEP_GRID = 1e-12
-SCALARS = ("vdd", "clkbuf_delay", "ser8to2_delay", "pe_latency_rise", "pe_latency_fall")
+SCALARS = ("vdd", "clkbuf_delay", "ser8to2_delay")
+PATTERNS = 8  # TCK patterns, TCK[n] in bit n
 
 
 def _finite(values, name):
@@ -123,35 +124,48 @@ def match_edges(launches, bits, times, directions, first=4, span=(0.0, 3 * UI), 
     return found
 
 
-def stage_delays(delays, bits, blocks):
-    """Latencies and per-code weight delays from the edges of the 2:1 stage run.
+def tck_index(pattern):
+    return sum(bit << n for n, bit in enumerate(pattern))
 
-    blocks is a list of (first bit, last bit, (w0, w1, w2)). In each block the TCK 000 edges give the
-    rising and falling latency, and an edge with a single TCK bit n set gives the delay of weight n
-    at its code against the latency of its direction. Returns latency_rise, latency_fall, the three
-    per-code tables and the largest error of the edges with several TCK bits against the sum.
+
+def stage_delays(delays, bits, survey, blocks):
+    """Latency table and per-code weight delays from the edges of the 2:1 stage run.
+
+    survey is (first bit, last bit) of a stretch at zero weights whose edges cover every TCK pattern
+    in both directions; they give the latency of each (direction, pattern), the stage's own history
+    dependence. blocks is a list of (first bit, last bit, (w0, w1, w2)) over equal bodies, the first
+    at zero weights. An edge with a single TCK bit n gives the delay of weight n at its code, as its
+    delay less that of the same edge in the first block. Returns the latency table
+    {(direction, pattern index): seconds}, the three per-code tables and the largest error of the
+    edges with several TCK bits set against the sum of their weights' delays.
     """
     bits = [int(b) for b in bits]
-    rise, fall = [], []
+    latency = {}
+    for j in delays:
+        if survey[0] <= j < survey[1]:
+            latency.setdefault((bits[j], tck_index(tck(bits, j))), []).append(delays[j])
+    missing = [(d, p) for d in (0, 1) for p in range(PATTERNS) if (d, p) not in latency]
+    if missing:
+        raise ValueError(f"survey has no edge of (direction, TCK) {missing}")
+    latency = {key: float(np.mean(values)) for key, values in latency.items()}
+
+    lengths = {stop - start for start, stop, _ in blocks}
+    if len(lengths) != 1 or tuple(blocks[0][2]) != (0, 0, 0):
+        raise ValueError("blocks must be equal and the first at zero weights")
+    reference = {j - blocks[0][0]: delays[j] for j in delays if blocks[0][0] <= j < blocks[0][1]}
     shifts = [dict() for _ in WEIGHT_CODES]
     combined = []
     for start, stop, weights in blocks:
-        edges = [j for j in delays if start <= j < stop]
-        base = {}
-        for direction in (0, 1):
-            values = [delays[j] for j in edges if tck(bits, j) == (0, 0, 0) and bits[j] == direction]
-            if not values:
-                raise ValueError(f"block at bit {start} has no {'rising' if direction else 'falling'} TCK 000 edge")
-            base[direction] = float(np.mean(values))
-        rise.append(base[1])
-        fall.append(base[0])
-        for j in edges:
-            pattern = tck(bits, j)
+        for offset, zero_delay in reference.items():
+            if start + offset not in delays:
+                raise ValueError(f"edge {start + offset} of the block at bit {start} was not measured")
+            pattern = tck(bits, start + offset)
+            shift = delays[start + offset] - zero_delay
             if sum(pattern) == 1:
                 n = pattern.index(1)
-                shifts[n].setdefault(weights[n], []).append(delays[j] - base[bits[j]])
+                shifts[n].setdefault(weights[n], []).append(shift)
             elif sum(pattern) > 1:
-                combined.append((j, pattern, weights, delays[j] - base[bits[j]]))
+                combined.append((pattern, weights, shift))
     tables = []
     for n, count in enumerate(WEIGHT_CODES):
         missing = [code for code in range(count) if code not in shifts[n]]
@@ -159,10 +173,10 @@ def stage_delays(delays, bits, blocks):
             raise ValueError(f"weight {n} codes {missing} not measured")
         tables.append([float(np.mean(shifts[n][code])) for code in range(count)])
     additivity = 0.0
-    for _, pattern, weights, shift in combined:
+    for pattern, weights, shift in combined:
         predicted = sum(tables[n][weights[n]] for n in range(3) if pattern[n])
         additivity = max(additivity, abs(shift - predicted))
-    return float(np.mean(rise)), float(np.mean(fall)), tables, additivity
+    return latency, tables, additivity
 
 
 # STEP RESPONSE
@@ -254,10 +268,15 @@ def read_step(path):
 
 
 def write_params(path, values, lines=()):
-    """Parameter file of lane_model. values holds the scalars, step_file, weights (three per-code
-    lists), z_up and z_down (128 ohms each) and levels {deemph: (transition[128], steady[128])}."""
+    """Parameter file of lane_model. values holds the scalars, step_file, latency {(rising, TCK
+    pattern): seconds}, weights (three per-code lists), z_up and z_down (128 ohms each) and levels
+    {deemph: (transition[128], steady[128])}."""
     for name in SCALARS:
         _finite([values[name]], name)
+    latency = values["latency"]
+    if sorted(latency) != [(d, p) for d in (0, 1) for p in range(PATTERNS)]:
+        raise ValueError("latency needs both directions at every TCK pattern")
+    _finite(list(latency.values()), "latency")
     for n, count in enumerate(WEIGHT_CODES):
         if len(values["weights"][n]) != count:
             raise ValueError(f"weight {n} needs {count} codes")
@@ -281,6 +300,9 @@ def write_params(path, values, lines=()):
         for name in SCALARS:
             handle.write(f"{name} {values[name]:.6e}\n")
         handle.write(f"step_file {step_file}\n")
+        handle.write("# latency rising tck seconds (tck = TCK[0] + 2 TCK[1] + 4 TCK[2])\n")
+        for (direction, pattern), delay in sorted(latency.items()):
+            handle.write(f"latency {direction} {pattern} {delay:.6e}\n")
         handle.write("# weight n code seconds\n")
         for n, table in enumerate(values["weights"]):
             for code, delay in enumerate(table):
@@ -296,7 +318,7 @@ def write_params(path, values, lines=()):
 
 
 def read_params(path):
-    values = {"weights": [[None] * count for count in WEIGHT_CODES], "z_up": [None] * CODES,
+    values = {"latency": {}, "weights": [[None] * count for count in WEIGHT_CODES], "z_up": [None] * CODES,
               "z_down": [None] * CODES, "levels": {}}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -309,6 +331,11 @@ def read_params(path):
                     values[key] = float(rest[0])
                 elif key == "step_file" and len(rest) == 1:
                     values[key] = rest[0]
+                elif key == "latency" and len(rest) == 3:
+                    direction, pattern = int(rest[0]), int(rest[1])
+                    if direction not in (0, 1) or not 0 <= pattern < PATTERNS:
+                        raise ValueError
+                    values["latency"][direction, pattern] = float(rest[2])
                 elif key == "weight" and len(rest) == 3:
                     values["weights"][int(rest[0])][int(rest[1])] = float(rest[2])
                 elif key == "z" and len(rest) == 3:
@@ -325,6 +352,8 @@ def read_params(path):
     missing = [name for name in SCALARS + ("step_file",) if name not in values]
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
+    if len(values["latency"]) != 2 * PATTERNS:
+        raise ValueError(f"{path}: latency incomplete")
     for name in ("weights", "z_up", "z_down"):
         flat = sum(values[name], []) if name == "weights" else values[name]
         if any(value is None for value in flat):

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""First link budget: loss with pads, pulse cursors and the de-emphasis code."""
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -16,6 +16,15 @@ from dhape import channel, measure, prbs  # noqa: E402
 UI = 62.5e-12
 EDGE = 20e-12           # 12 ps 20-80% as a linear ramp
 SEGMENTS = 16
+
+# ERROR-RATE ASSUMPTIONS
+# ngspice's devices are silent in transient and the bench clocks are clean, so the estimate adds
+# random jitter and noise. 0.5 ps rms covers a clock source and the CMOS clock path at 16 Gb/s, and
+# 1 mV rms a bench receiver's input noise, well above the 0.04 mV of 50 ohm over 16 GHz.
+RJ = 0.5e-12
+NOISE = 1.0e-3
+JITTER_NODES = 16
+PHASES = 64
 
 
 def nrz_pulse(ui=UI, edge=EDGE):
@@ -36,13 +45,29 @@ def cursors(time, pulse, ui=UI, pre=2, post=8):
     return dict(zip(offsets.tolist(), np.interp(instants, time, pulse).tolist()))
 
 
-def with_deemphasis(taps, code):
-    """Cursors after the 2-tap driver: main weight (16 - code)/16, post weight -code/16."""
+def ideal_levels(code):
+    """Transition and steady levels of an ideal driver, per unit of the deemph 0 level."""
     if not 0 <= code <= 7:
         raise ValueError(f"deemph code {code} outside 0..7")
-    main, post = (SEGMENTS - code) / SEGMENTS, -code / SEGMENTS
+    return 1.0, (SEGMENTS - 2 * code) / SEGMENTS
+
+
+def with_levels(taps, transition, steady):
+    """Cursors after a 2-tap driver whose level is transition after a change and steady after a repeat.
+
+    As a FIR on +-1 symbols the main tap is (transition + steady)/2 and the post tap
+    (steady - transition)/2.
+    """
+    if not (math.isfinite(transition) and math.isfinite(steady)) or transition <= 0:
+        raise ValueError(f"levels {transition}, {steady} are not a positive transition level")
+    main, post = (transition + steady) / 2, (steady - transition) / 2
     indices = range(min(taps), max(taps) + 2)
     return {k: main * taps.get(k, 0.0) + post * taps.get(k - 1, 0.0) for k in indices}
+
+
+def with_deemphasis(taps, code):
+    """Cursors after the ideal 2-tap driver: main weight (16 - code)/16, post weight -code/16."""
+    return with_levels(taps, *ideal_levels(code))
 
 
 def worst_eye(taps):
@@ -52,10 +77,90 @@ def worst_eye(taps):
     return taps[0] - sum(abs(value) for k, value in taps.items() if k != 0)
 
 
-def choose_deemph(taps):
-    """De-emphasis code with the largest worst-case eye, and the eye of every code."""
-    eyes = {code: worst_eye(with_deemphasis(taps, code)) for code in range(8)}
-    return max(eyes, key=eyes.get), eyes
+def choose_deemph(taps, levels=None):
+    """De-emphasis code with the largest worst-case eye, and the eye of every code.
+
+    levels maps each code to its measured (transition, steady) levels; without it the ideal levels
+    are used. Ties go to the smaller code.
+    """
+    if levels is None:
+        levels = {code: ideal_levels(code) for code in range(8)}
+    if not levels:
+        raise ValueError("no levels to choose from")
+    eyes = {code: worst_eye(with_levels(taps, *levels[code])) for code in sorted(levels)}
+    best = max(eyes.values())
+    return min(code for code, eye in eyes.items() if eye == best), eyes
+
+
+def read_levels(path):
+    """Measured levels as rows of deemph, transition and steady volts (the model bench writes them)."""
+    levels = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split("#", 1)[0].split()
+            if not words:
+                continue
+            try:
+                code, transition, steady = int(words[0]), float(words[1]), float(words[2])
+            except (ValueError, IndexError):
+                raise ValueError(f"{path}:{number}: expected deemph, transition and steady") from None
+            if len(words) != 3 or not 0 <= code <= 7 or code in levels:
+                raise ValueError(f"{path}:{number}: bad or repeated row {line.strip()!r}")
+            levels[code] = (transition, steady)
+    if not levels:
+        raise ValueError(f"{path}: no levels")
+    return levels
+
+
+# ERROR RATE
+
+
+def log10_q(x):
+    """log10 of the Gaussian tail Q(x), without underflow for large x."""
+    x = np.asarray(x, float)
+    result = np.empty_like(x)
+    small = x < 8
+    result[small] = np.log10(0.5 * np.vectorize(math.erfc, otypes=[float])(x[small] / math.sqrt(2)))
+    large = x[~small]
+    result[~small] = (-large ** 2 / 2 - np.log(large * math.sqrt(2 * math.pi))
+                      + np.log1p(-1 / large ** 2 + 3 / large ** 4)) / math.log(10)
+    return result
+
+
+def _log10_mean(logs, axis):
+    top = np.max(logs, axis=axis, keepdims=True)
+    return np.squeeze(top, axis=axis) + np.log10(np.mean(10 ** (logs - top), axis=axis))
+
+
+def error_rate(time, value, ui, start, stop, rj=RJ, noise=NOISE, phases=PHASES):
+    """Estimated bit error rate (log10) of a far-end waveform with random jitter and noise.
+
+    Each bit's sign is its sign at the eye centre. At each sampling phase over the UI the rate is the
+    mean over the bits in the window of Q(sign * v / noise), with the sampling instant spread by a
+    Gaussian of rms rj; the estimate is the rate at the best phase. Returns log10 of the rate and
+    that phase in seconds from t = 0 modulo the UI.
+    """
+    if not (rj >= 0 and noise > 0):
+        raise ValueError(f"jitter {rj} and noise {noise} must be positive")
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    opening = measure.eye(time, value, ui, start, stop)
+    centres = opening.centre + ui * np.arange(np.ceil((start - opening.centre) / ui - 1e-6),
+                                              np.floor((stop - opening.centre) / ui + 1e-6) + 1)
+    signs = np.where(np.interp(centres, time, value) > 0, 1.0, -1.0)
+    nodes, weights = np.polynomial.hermite_e.hermegauss(JITTER_NODES)
+    weights = weights / weights.sum()
+    offsets = (np.arange(phases) / phases - 0.5) * ui
+    rates = []
+    for offset in offsets:
+        instants = centres[:, None] + offset + rj * nodes[None, :]
+        if instants.min() < time[0] or instants.max() > time[-1]:
+            raise ValueError("the window leaves no room for the jitter at its ends")
+        margin = signs[:, None] * np.interp(instants, time, value) / noise
+        logs = log10_q(margin) + np.log10(weights)[None, :]
+        per_bit = np.log10(np.sum(10 ** (logs - logs.max(axis=1, keepdims=True)), axis=1)) + logs.max(axis=1)
+        rates.append(_log10_mean(per_bit, axis=0))
+    best = int(np.argmin(rates))
+    return float(rates[best]), float(np.mod(opening.centre + offsets[best], ui))
 
 
 def prbs_eye(time, pulse, code, ui=UI):
@@ -78,8 +183,9 @@ def prbs_eye(time, pulse, code, ui=UI):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Link budget: loss with pads, cursors and the de-emphasis code")
     parser.add_argument("--vdd", type=float, default=0.7)
+    parser.add_argument("--levels", help="measured driver levels (deemph, transition and steady volts a row)")
     args = parser.parse_args()
     with tempfile.TemporaryDirectory() as run:
         os.symlink(os.path.join(ROOT, "channel", "channel.sp"), os.path.join(run, "channel.sp"))
@@ -91,6 +197,7 @@ def main():
     time, pulse = channel.predicted_pulse(frequency, s21, source_time, source)
     taps = cursors(time, pulse)
     code, eyes = choose_deemph(taps)
+    measured = read_levels(args.levels) if args.levels else None
 
     # differential swing: each side moves between 0 and vdd, so a bit is +-vdd differential at the source
     print(f"budget.loss_db_8g = {channel.loss_db(frequency, s21, 8e9):.2f}")
@@ -103,6 +210,16 @@ def main():
         print(f"budget.prbs_eye_width_ui_deemph{value} = {opening.width_ui:.3f}")
         print(f"budget.prbs_eye_height_mvppd_deemph{value} = {args.vdd * opening.height * 1e3:.1f}")
     print(f"budget.deemph_code = {code}")
+    if measured:
+        # a differential pad level L drives each line from a source of +-L behind 50 ohm, so the
+        # far end swings by 4 L per unit cursor from one to zero
+        chosen, measured_eyes = choose_deemph(taps, measured)
+        for value in sorted(measured):
+            transition, steady = measured[value]
+            print(f"budget.level_transition_mv_deemph{value} = {transition * 1e3:.1f}")
+            print(f"budget.level_steady_mv_deemph{value} = {steady * 1e3:.1f}")
+            print(f"budget.eye_mvppd_measured_deemph{value} = {4 * measured_eyes[value] * 1e3:.1f}")
+        print(f"budget.deemph_code_measured = {chosen}")
 
 
 if __name__ == "__main__":

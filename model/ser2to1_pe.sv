@@ -14,8 +14,8 @@ module ser2to1_pe (
   output logic       postb
 );
 
-  real latency_rise, latency_fall;  // ck8 edge to main at vdd/2, TCK all zero
-  real shift0 [0:7];                // edge delay at each code of w0, taken when TCK[0] is set
+  real latency [0:15];              // ck8 edge to main at vdd/2 at zero weights, by 8 * rising + TCK
+  real shift0 [0:7];                // added delay at each code of w0 when TCK[0] is set
   real shift1 [0:3];
   real shift2 [0:3];
   logic [1:0] pair0 = 2'b00, pair1 = 2'b00;  // {odd, even} taken at the last two ck8 falling edges
@@ -26,15 +26,18 @@ module ser2to1_pe (
     int fd, index, code;
     string line, word;
     real delay;
-    logic [15:0] seen;
+    logic [15:0] seen, timed;
     seen = '0;
-    latency_rise = model_file::value("pe_latency_rise") * 1e12;
-    latency_fall = model_file::value("pe_latency_fall") * 1e12;
+    timed = '0;
     fd = model_file::open();
     while (!$feof(fd)) begin
       line = "";
       if ($fgets(line, fd) > 0 && $sscanf(line, "%s %d %d %f", word, index, code, delay) == 4
-          && word == "weight") begin
+          && word == "latency") begin
+        if (index < 0 || index > 1 || code < 0 || code > 7) $fatal(1, "ser2to1_pe: latency row out of range: %s", line);
+        latency[8 * index + code] = delay * 1e12;
+        timed[8 * index + code] = 1'b1;
+      end else if (word == "weight") begin
         if (index == 0 && code >= 0 && code < 8) begin shift0[code] = delay * 1e12; seen[code] = 1'b1; end
         else if (index == 1 && code >= 0 && code < 4) begin shift1[code] = delay * 1e12; seen[8 + code] = 1'b1; end
         else if (index == 2 && code >= 0 && code < 4) begin shift2[code] = delay * 1e12; seen[12 + code] = 1'b1; end
@@ -43,6 +46,7 @@ module ser2to1_pe (
     end
     $fclose(fd);
     if (seen !== 16'hffff) $fatal(1, "ser2to1_pe: weight rows missing (found %b)", seen);
+    if (timed !== 16'hffff) $fatal(1, "ser2to1_pe: latency rows missing (found %b)", timed);
     main = 1'b0;
     mainb = 1'b1;
     post = 1'b0;
@@ -50,7 +54,8 @@ module ser2to1_pe (
   end
 
   // LAUNCH
-  // The delay covers the whole launch, so post moves with main on the same select edge.
+  // The delay covers the whole launch, so post moves with main on the same select edge. The latency
+  // at zero weights depends on the history through TCK too, as the stage's own ISI does.
   task automatic launch(input logic bit_in);
     logic d0, rising;
     logic [2:0] tck;
@@ -58,9 +63,9 @@ module ser2to1_pe (
     d0 = bit_in === 1'b1;
     tck = 3'b000;
     if (d0 != history[0])
-      tck = {d0 == history[3], d0 == history[2], d0 == history[1]};
+      tck = {d0 == history[3], d0 == history[2], d0 == history[1]};  // TCK[2:0]
     rising = d0 != history[0] ? d0 : history[0];
-    delay = rising ? latency_rise : latency_fall;
+    delay = latency[8 * rising + tck];
     delay += (tck[0] ? shift0[$countones(w0e)] : 0.0) + (tck[1] ? shift1[$countones(w1e)] : 0.0)
            + (tck[2] ? shift2[$countones(w2e)] : 0.0);
     main  <= #(delay) d0;

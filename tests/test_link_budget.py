@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -59,3 +60,103 @@ def test_bad_inputs_raise():
     time, pulse = triangle(50e-12, 1.0, length=200e-12)
     with pytest.raises(ValueError):
         link_budget.cursors(time, pulse, pre=1, post=8)
+
+
+# MEASURED LEVELS
+
+
+def test_with_levels_of_the_ideal_driver_match_with_deemphasis():
+    taps = {0: 1.0, 1: 0.5, 2: 0.25}
+    assert link_budget.with_levels(taps, 1.0, 10 / 16) == pytest.approx(link_budget.with_deemphasis(taps, 3))
+
+
+def test_measured_levels_move_the_chosen_code():
+    # post-cursors 0.5, 0.25, 0.125: ideal levels pick code 5; a driver whose steady level sits 0.12
+    # above the ideal one makes at code 6 nearly the taps of the ideal code 5
+    taps = {0: 1.0, 1: 0.5, 2: 0.25, 3: 0.125}
+    weak = {code: (1.0, min(1.0, (16 - 2 * code) / 16 + 0.12)) for code in range(8)}
+    assert link_budget.choose_deemph(taps)[0] == 5
+    assert link_budget.choose_deemph(taps, weak)[0] == 6
+
+
+def test_choose_deemph_ties_go_to_the_smaller_code():
+    taps = {0: 1.0}
+    levels = {3: (1.0, 1.0), 2: (1.0, 1.0)}
+    assert link_budget.choose_deemph(taps, levels)[0] == 2
+
+
+def test_read_levels(tmp_path):
+    path = tmp_path / "levels.txt"
+    path.write_text("# deemph transition steady\n0 0.33 0.33\n5 0.33 0.16\n")
+    assert link_budget.read_levels(str(path)) == {0: (0.33, 0.33), 5: (0.33, 0.16)}
+    for text in ("", "0 0.33\n", "9 0.3 0.3\n", "1 0.3 0.3\n1 0.3 0.2\n", "1 a 0.3\n"):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            link_budget.read_levels(str(path))
+
+
+# ERROR RATE
+
+
+def test_log10_q_known_values():
+    values = link_budget.log10_q(np.array([0.0, 5.0, 8.0, 10.0, 20.0]))
+    assert values == pytest.approx([-0.30103, -6.54266, -15.20613, -23.11805, -88.56006], abs=2e-4)
+
+
+def square_wave(amplitude, edge=20e-12, count=254, step=0.25e-12):
+    from dhape import prbs
+    bits = prbs.bits(count)
+    time = np.arange(0.0, count * UI, step)
+    points_t, points_v = [0.0], [amplitude if bits[0] else -amplitude]
+    for k in range(1, count):
+        if bits[k] != bits[k - 1]:
+            points_t += [k * UI - edge / 2, k * UI + edge / 2]
+            points_v += [points_v[-1], amplitude if bits[k] else -amplitude]
+    points_t.append(count * UI)
+    points_v.append(points_v[-1])
+    return time, np.interp(time, points_t, points_v)
+
+
+def test_error_rate_of_a_flat_eye_is_q_of_its_level():
+    time, value = square_wave(5e-3)
+    rate, phase = link_budget.error_rate(time, value, UI, 4 * UI, 250 * UI, rj=0.5e-12, noise=1e-3)
+    assert rate == pytest.approx(-6.5427, abs=0.01)
+    assert 11 < phase / 1e-12 < 51
+    rate, _ = link_budget.error_rate(time, value, UI, 4 * UI, 250 * UI, rj=0.5e-12, noise=2e-3)
+    assert rate == pytest.approx(np.log10(0.5 * math.erfc(2.5 / math.sqrt(2))), abs=0.01)
+    time, value = square_wave(10e-3)
+    rate, _ = link_budget.error_rate(time, value, UI, 4 * UI, 250 * UI, rj=0.5e-12, noise=1e-3)
+    assert rate == pytest.approx(-23.118, abs=0.02)
+
+
+def test_jitter_into_the_edges_raises_the_rate():
+    time, value = square_wave(10e-3)
+    quiet, _ = link_budget.error_rate(time, value, UI, 4 * UI, 250 * UI, rj=0.5e-12, noise=1e-3)
+    shaky, _ = link_budget.error_rate(time, value, UI, 4 * UI, 250 * UI, rj=8e-12, noise=1e-3)
+    assert shaky > quiet + 3
+
+
+def test_error_rate_takes_the_best_phase_either_way():
+    # a triangular eye peaks at its centre only, so the best phase follows the waveform's delay
+    time, value = square_wave(10e-3, edge=UI)
+    late = np.interp(time - 6e-12, time, value)
+    rates, phases = [], []
+    for wave in (value, late):
+        rate, phase = link_budget.error_rate(time, wave, UI, 4 * UI, 250 * UI, rj=0.5e-12, noise=1e-3)
+        rates.append(rate)
+        phases.append(phase)
+    assert rates[0] == pytest.approx(rates[1], abs=0.5)
+    assert rates[0] == pytest.approx(-23.118, abs=1.0)
+    assert (phases[1] - phases[0]) / 1e-12 == pytest.approx(6.0, abs=1.5)
+
+
+def test_error_rate_rejects_bad_input():
+    time, value = square_wave(5e-3)
+    with pytest.raises(ValueError):
+        link_budget.error_rate(time, value, UI, 4 * UI, 250 * UI, noise=0.0)
+    with pytest.raises(ValueError):
+        link_budget.error_rate(time, value, UI, 0.0, 254 * UI)
+    broken = value.copy()
+    broken[1000] = np.nan
+    with pytest.raises(ValueError):
+        link_budget.error_rate(time, broken, UI, 4 * UI, 250 * UI)

@@ -1,0 +1,310 @@
+import os
+import subprocess
+
+import numpy as np
+
+import code_nets
+from dhape import channel as channel_check
+from dhape import measure, model_params
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+UI = model_params.UI
+PERIOD = 2 * UI
+RAMP = 20e-12               # 0 to 100%, so 12 ps from 20 to 80%
+PASSIVE_MAX_STEP = 2e-12
+RX_PAD = 150e-15            # bench receiver, nominal at every corner
+RX_OHMS = 100.0
+PAD = 150e-15               # driver pad before cfac
+
+# PASSIVE CHANNEL RUN
+
+
+def _volts(points):
+    return " ".join(f"{t * 1e12:.4f}p {v:.9e}" for t, v in points)
+
+
+def passive_run(rundir, name, source_p, source_n, ohms_p, ohms_n, stop, cfac=1.0, cwire=0.15e-15):
+    """Far-end differential voltage of pads, channel and bench receiver driven from two Thevenin
+    sources (lists of time, volts) behind ohms_p and ohms_n, starting at rest."""
+    deck = os.path.join(rundir, f"{name}.sp")
+    table = os.path.join(rundir, f"{name}.txt")
+    lines = [f"passive {name}: Thevenin sources into pads, channel and bench receiver",
+             f".param cfac={cfac} cwire={cwire}",
+             f".include {os.path.join(ROOT, 'channel', 'channel.sp')}",
+             f"Vp srcp 0 pwl({_volts(source_p)})",
+             f"Vn srcn 0 pwl({_volts(source_n)})",
+             f"Rp srcp padp {ohms_p:.6g}",
+             f"Rn srcn padn {ohms_n:.6g}",
+             f"Cpadp padp 0 {PAD * cfac:.6g}",
+             f"Cpadn padn 0 {PAD * cfac:.6g}",
+             "Cw_padp padp 0 {cwire*cfac}",
+             "Cw_padn padn 0 {cwire*cfac}",
+             "Xch padp padn rxp rxn channel",
+             f"Rterm rxp rxn {RX_OHMS:g}",
+             f"Crxp rxp 0 {RX_PAD:g}",
+             f"Crxn rxn 0 {RX_PAD:g}",
+             f".tran 1p {stop * 1e12:.1f}p 0 {PASSIVE_MAX_STEP * 1e12:g}p uic",
+             ".control", "set wr_vecnames", "set wr_singlescale", "run",
+             "let vfar = v(rxp) - v(rxn)", f"wrdata {name}.txt vfar", ".endc", ".end"]
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    if os.path.exists(table):
+        os.remove(table)
+    log = ngspice(rundir, f"{name}.sp")
+    time, (far,) = channel_check.read_table(table, ["vfar"])
+    if time[-1] < 0.999 * stop:
+        raise SystemExit(f"{name}: ngspice stopped at {time[-1]:.4g} s, see {log}")
+    return time, far
+
+
+def ngspice(rundir, deck):
+    log = os.path.join(rundir, os.path.splitext(deck)[0] + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=handle, stderr=subprocess.STDOUT)
+    problems = channel_check.log_problems(open(log).read())
+    if result.returncode != 0 or problems:
+        raise SystemExit(f"ngspice failed on {deck} ({'; '.join(problems[:3]) or result.returncode}), see {log}")
+    return log
+
+
+# 2:1 STAGE RUN
+# One transient of ser2to1_pe with the driver's inputs as its load. Each block holds a rest of four
+# equal bits, while the weight enables change, and a body whose edges have TCK 000 both ways and
+# each single TCK bit once, so a block measures the latencies and one code of every weight.
+CLOCK_EDGE = 100e-12        # mid-rail of the first ck8 source edge
+DATA_AFTER_CLOCK = 25e-12   # data change after its ck8 source edge
+PIPELINE = 2                # ck8 periods from a data pair's own edge to its launching edge
+WARM = "01011100"
+REST = "1111"
+SURVEY = "011100110101100010100100001"  # every TCK pattern in both directions after REST
+BODY = "000010110001"
+BLOCK_CODES = [(k, k % 4, k % 4) for k in range(8)]
+TAIL = "111"
+
+
+def stage_bits():
+    bits = WARM + REST
+    survey = (len(bits), len(bits) + len(SURVEY))
+    bits += SURVEY
+    blocks = []
+    for weights in BLOCK_CODES:
+        start = len(bits)
+        bits += REST + BODY
+        blocks.append((start, len(bits), weights))
+    return bits + TAIL, survey, blocks
+
+
+def _pwl(points, scale="vdd"):
+    return " ".join(f"{t * 1e12:.3f}p {{{value}*{scale}}}" for t, value in points)
+
+
+def _data_source(values):
+    points = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            t = CLOCK_EDGE + k * PERIOD + DATA_AFTER_CLOCK
+            points += [(t - RAMP / 2, values[k - 1]), (t + RAMP / 2, values[k])]
+    return _pwl(points)
+
+
+def _launch_time(j):
+    """Nominal launch edge of bit j at the ck8 source, even bits on rising and odd on falling edges."""
+    return CLOCK_EDGE + (j // 2 + PIPELINE) * PERIOD + (j % 2) * UI
+
+
+def stage_deck(bits, blocks):
+    even = [int(b) for b in bits[0::2]]
+    odd = [int(b) for b in bits[1::2]]
+    decoded = code_nets.decode([dict(deemph=0, w0=w[0], w1=w[1], w2=w[2], zp=64, zn=64) for _, _, w in blocks])
+    enables = []
+    for name, width in (("w0e", 7), ("w1e", 3), ("w2e", 3)):
+        for unit in range(width):
+            points = [(0.0, decoded[0][name][unit])]
+            for (start, _, _), previous, lines in zip(blocks[1:], decoded, decoded[1:]):
+                if lines[name][unit] != previous[name][unit]:
+                    # mid-rest, two bits after the previous block's last edge has left
+                    t = _launch_time(start + 1) + UI / 2
+                    points += [(t - RAMP / 2, previous[name][unit]), (t + RAMP / 2, lines[name][unit])]
+            enables.append((f"{name}{unit}", points))
+    stop = _launch_time(len(bits)) + 2 * PERIOD
+    lines = ["2:1 stage run of the model bench: latencies and weight delays",
+             ".include header.spice", ".include cells.spice",
+             f".include {os.path.join(ROOT, 'spice', 'clkbuf.sp')}",
+             f".include {os.path.join(ROOT, 'spice', 'ser2to1_pe.sp')}",
+             "Vdd vddd 0 {vdd}", "Vss vss 0 0", "",
+             "* CLOCK",
+             "* the ck8 branch of the clock buffer, from a 50 ohm source with 12 ps edges",
+             f"Vck8 ck8_src 0 pulse(0 {{vdd}} {(CLOCK_EDGE - RAMP / 2) * 1e12:.1f}p 20p 20p 42.5p 125p)",
+             "Rck8 ck8_src ck8_in 50",
+             "Xck ck8_in ck8 ck8b vddd vss clkbuf_phases", "",
+             "* DATA",
+             f"Veven even_src 0 pwl({_data_source(even)})",
+             f"Vodd odd_src 0 pwl({_data_source(odd)})",
+             "Reven even_src even_in 50", "Rodd odd_src odd_in 50",
+             "Xbeven vss vddd even_in even BUFx2_ASAP7_75t_R",
+             "Xbodd vss vddd odd_in odd BUFx2_ASAP7_75t_R", "",
+             "* WEIGHT ENABLES",
+             *[f"V{name} {name} 0 pwl({_pwl(points)})" for name, points in enables], "",
+             "Xdut even odd ck8 ck8b " + " ".join(name for name, _ in enables)
+             + " main mainb post postb vddd vss ser2to1_pe", "",
+             "* DRIVER INPUTS AS THE LOAD",
+             "* each input inverter of sst_driver, and the 16 segment buffers it drives (5 + 4 fins each)"]
+    for name in ("main", "mainb", "post", "postb"):
+        lines += [f"Xin_{name} {name} g{name} vddd vss inv np=14 nn=12",
+                  f"Xfan_{name} g{name} f{name} vddd vss inv np=80 nn=64",
+                  f"Cw_{name} {name} vss {{cwire*cfac}}", f"Cw_g{name} g{name} vss {{cwire*cfac}}"]
+    lines += ["Cw_ck8_in ck8_in vss {cwire*cfac}", "Cw_ck8 ck8 vss {cwire*cfac}", "Cw_ck8b ck8b vss {cwire*cfac}",
+              "Cw_even_in even_in vss {cwire*cfac}", "Cw_odd_in odd_in vss {cwire*cfac}",
+              "Cw_even even vss {cwire*cfac}", "Cw_odd odd vss {cwire*cfac}", "",
+              ".option klu abstol=1e-11",
+              f".tran 0.5p {stop * 1e12:.1f}p 0 1p uic",
+              ".control", "set wr_vecnames", "set wr_singlescale", "run",
+              "wrdata stage.txt v(ck8) v(main) v(post)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def stage_figures(time, ck8, main, post, vdd, bits, survey, blocks):
+    """Latency table and per-code weight delays from the waveforms of the stage run."""
+    level = vdd / 2
+    clock_times, clock_directions = measure.crossings(time, ck8, level)
+    rises = clock_times[(clock_directions > 0) & (clock_times > CLOCK_EDGE - UI)]
+    falls = clock_times[(clock_directions < 0) & (clock_times > CLOCK_EDGE - UI)]
+    stream = [int(b) for b in bits]
+    need = len(stream) // 2 + PIPELINE + 1
+    if rises.size < need or falls.size < need:
+        raise ValueError("ck8 has fewer edges than the run needs")
+    falls = np.array([falls[falls > rise][0] for rise in rises[:need]])
+    launches = [rises[j // 2 + PIPELINE] if j % 2 == 0 else falls[j // 2 + PIPELINE] for j in range(len(stream))]
+    times, directions = measure.crossings(time, main, level)
+    delays = model_params.match_edges(launches, stream, times, directions, first=len(WARM))
+    latency, tables, additivity = model_params.stage_delays(delays, stream, survey, blocks)
+
+    # post carries D[-1] with the same delay
+    post_times, post_directions = measure.crossings(time, post, level)
+    post_delays = model_params.match_edges(launches[1:], stream[:-1], post_times, post_directions, first=len(WARM))
+    skew = max(abs(post_delays[j - 1] - delays[j]) for j in delays if j - 1 in post_delays and j < len(stream) - 1)
+    return {"latency": latency, "weights": tables, "additivity": additivity, "post_skew": skew,
+            "edges": len(delays)}
+
+
+# DRIVER STEP
+# The driver on transistors, with pads, channel and bench receiver, is run for a short window with a
+# rising and a falling input edge. Each pad is turned into a Thevenin source behind the leg
+# impedance of its new state; the change of that source from just before the edge is replayed into
+# the linear pads, channel and receiver for the long settling tail.
+STEP_RISE = 300e-12         # source edges, complement of main at the inverter input
+STEP_FALL = 700e-12
+STEP_STOP = 1100e-12
+HOLD = 100e-12              # the Thevenin change is taken from this long before each source edge
+
+
+def step_deck(vdd, zp, zn):
+    wrapper = code_nets.wrappers(deemph=0, w0=0, w1=0, w2=0, zp=zp, zn=zn)
+    high = "{vdd}"
+
+    def source(rising):
+        first, second = ("{vdd}", "0") if rising else ("0", "{vdd}")
+        return (f"pwl(0 {first} {(STEP_RISE - RAMP / 2) * 1e12:.1f}p {first} {(STEP_RISE + RAMP / 2) * 1e12:.1f}p "
+                f"{second} {(STEP_FALL - RAMP / 2) * 1e12:.1f}p {second} {(STEP_FALL + RAMP / 2) * 1e12:.1f}p {first})")
+
+    lines = ["driver step window of the model bench: deemph 0, calibrated trim codes",
+             ".include header.spice", ".include cells.spice",
+             f".include {os.path.join(ROOT, 'spice', 'sst_driver.sp')}",
+             f".include {os.path.join(ROOT, 'channel', 'channel.sp')}",
+             ".include step_codes.spice", "",
+             "* SUPPLIES",
+             "* ramped from zero as in the lane, so the operating point is the trivial one",
+             "Vdrv vdrv 0 pwl(0 0 50p {vdd})", "Vin vin 0 pwl(0 0 50p {vdd})", "",
+             "* INPUTS",
+             "* sources carry the complement through 50 ohm into inverters sized as the 2:1 stage's outputs",
+             f"Vsmain smain 0 {source(True)}", f"Vsmainb smainb 0 {source(False)}",
+             f"Vspost spost 0 {high}", "Vspostb spostb 0 0"]
+    for name in ("main", "mainb", "post", "postb"):
+        lines += [f"Rs{name} s{name} i{name} 50", f"Xd{name} i{name} {name} vin 0 inv np=4 nn=3",
+                  f"Cw_{name} {name} 0 {{cwire*cfac}}"]
+    lines += ["", "Xdrv main mainb post postb drvp drvn vdrv 0 sst_driver_coded",
+              "* zero-volt sources carry the port current into pad and channel",
+              "Vsensep drvp padp 0", "Vsensen drvn padn 0",
+              "Xpadp padp 0 pad", "Xpadn padn 0 pad",
+              "Cw_padp padp 0 {cwire*cfac}", "Cw_padn padn 0 {cwire*cfac}",
+              "Xch padp padn rxp rxn channel",
+              "Rterm rxp rxn 100", "Crxp rxp 0 150f", "Crxn rxn 0 150f", "",
+              ".option abstol=1e-11 klu",
+              f".tran 0.5p {STEP_STOP * 1e12:.1f}p 0 1p",
+              ".control", "set wr_vecnames", "set wr_singlescale", "run",
+              "wrdata window.txt v(main) v(padp) v(padn) i(vsensep) i(vsensen)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", wrapper
+
+
+def thevenin_changes(time, padp, padn, current_p, current_n, ohms):
+    """Per-side Thevenin source changes of the two edges, each from HOLD before its source edge.
+
+    ohms maps 'rise' and 'fall' to the (p, n) source resistances of the state after that edge.
+    Returns {edge: (times, delta_p, delta_n)} on the record's own times from the hold point on.
+    """
+    changes = {}
+    for edge, source_edge, end in (("rise", STEP_RISE, STEP_FALL - HOLD), ("fall", STEP_FALL, STEP_STOP)):
+        ohms_p, ohms_n = ohms[edge]
+        hold = source_edge - HOLD
+        inside = (time >= hold) & (time <= end)
+        source_p = model_params.thevenin(padp[inside], current_p[inside], ohms_p)
+        source_n = model_params.thevenin(padn[inside], current_n[inside], ohms_n)
+        start_p = np.interp(hold, time, model_params.thevenin(padp, current_p, ohms_p))
+        start_n = np.interp(hold, time, model_params.thevenin(padn, current_n, ohms_n))
+        changes[edge] = (time[inside], source_p - start_p, source_n - start_n)
+    return changes
+
+
+def decimate(time, value, step=2e-12):
+    """Samples no closer than step, keeping the first and last, for a short PWL source."""
+    kept = [0]
+    for k in range(1, len(time) - 1):
+        if time[k] - time[kept[-1]] >= step:
+            kept.append(k)
+    kept.append(len(time) - 1)
+    return time[kept], value[kept]
+
+
+def read_window(path):
+    time, columns = channel_check.read_table(path, ["v(main)", "v(padp)", "v(padn)", "i(vsensep)", "i(vsensen)"])
+    return time, columns
+
+
+def driver_step(rundir, vdd, zp, zn, z_up, z_down, level, length, cfac, cwire):
+    """Rising and falling step responses per volt of pad level at the trim codes zp and zn.
+
+    z_up and z_down are the leg impedances at those codes and level the deemph 0 pad level into
+    100 ohm, all from the driver DC bench. Returns the grid, both responses and the pad level that
+    the window reached before its falling edge.
+    """
+    deck, wrapper = step_deck(vdd, zp, zn)
+    with open(os.path.join(rundir, "step_codes.spice"), "w") as handle:
+        handle.write(wrapper)
+    with open(os.path.join(rundir, "step_window.sp"), "w") as handle:
+        handle.write(deck)
+    table = os.path.join(rundir, "window.txt")
+    if os.path.exists(table):
+        os.remove(table)
+    log = ngspice(rundir, "step_window.sp")
+    time, (main, padp, padn, current_p, current_n) = read_window(table)
+    if time[-1] < 0.999 * STEP_STOP:
+        raise SystemExit(f"driver step window stopped at {time[-1]:.4g} s, see {log}")
+
+    # each edge's time zero is main at vdd/2
+    origins = {"rise": model_params.crossing_time(time, main, vdd / 2, +1),
+               "fall": model_params.crossing_time(time, main, vdd / 2, -1)}
+    window_level = float(np.interp(STEP_FALL - HOLD, time, padp - padn))
+    changes = thevenin_changes(time, padp, padn, current_p, current_n,
+                               {"rise": (z_up, z_down), "fall": (z_down, z_up)})
+    responses = {}
+    for edge, sign in (("rise", 1.0), ("fall", -1.0)):
+        change_time, delta_p, delta_n = changes[edge]
+        stop = origins[edge] + length + 50e-12
+        source_p = list(zip(*decimate(change_time, delta_p)))
+        source_n = list(zip(*decimate(change_time, delta_n)))
+        source_p = [(0.0, 0.0)] + source_p + [(stop, source_p[-1][1])]
+        source_n = [(0.0, 0.0)] + source_n + [(stop, source_n[-1][1])]
+        far_time, far = passive_run(rundir, f"step_{edge}", source_p, source_n, *(
+            (z_up, z_down) if edge == "rise" else (z_down, z_up)), stop, cfac, cwire)
+        grid, responses[edge] = model_params.normalise_step(far_time, far, origins[edge], sign * 2 * level, length)
+    return grid, responses["rise"], responses["fall"], window_level

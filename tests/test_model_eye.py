@@ -1,0 +1,99 @@
+import numpy as np
+import pytest
+
+from dhape import model_eye
+
+UI = 62.5e-12
+PS = 1e-12
+
+
+def ramp_response(delay=1000 * PS, edge=20 * PS, length=3000 * PS, final=1.0):
+    time = np.arange(0, int(round(length / PS)) + 1) * PS
+    return time, final * np.clip((time - delay) / edge, 0, 1)
+
+
+def direct(step_times, step_sizes, time, response_time, rise, fall, at):
+    total = np.zeros_like(at)
+    for t, size in zip(step_times, step_sizes):
+        response = rise if size > 0 else fall
+        total += size * np.interp(at - t, response_time, response, left=0.0, right=response[-1])
+    return total
+
+
+def test_far_end_matches_the_direct_sum():
+    response_time, rise = ramp_response()
+    fall = rise * 0.9
+    step_times = np.array([100.3, 162.8, 225.0, 300.1, 2900.0]) * PS
+    step_sizes = np.array([0.4, -0.8, 0.8, -0.5, 0.2])
+    time, value = model_eye.far_end(step_times, step_sizes, response_time, rise, fall, 1000 * PS, 4200 * PS)
+    expected = direct(step_times, step_sizes, time, response_time, rise, fall, time)
+    assert np.max(np.abs(value - expected)) < 1e-3
+
+
+def test_far_end_holds_old_steps_at_their_final_value():
+    response_time, rise = ramp_response(final=0.9)
+    time, value = model_eye.far_end([0.0, 50 * PS], [1.0, -0.5], response_time, rise, rise, 20000 * PS, 21000 * PS)
+    assert value == pytest.approx(np.full_like(value, 0.45))
+
+
+def prbs_steps(shift_every=0, shift=0.0):
+    """Level steps of a bit pattern at +-0.3 V from a settled start, every shift_every-th edge late."""
+    bits = [int(b) for b in "0000111011001010000110101001111010000010"]
+    levels = np.where(np.array(bits) > 0, 0.3, -0.3)
+    sizes = np.diff(levels)
+    keep = np.flatnonzero(sizes)
+    step_times = np.arange(1, len(bits))[keep] * UI
+    if shift_every:
+        step_times[::shift_every] += shift
+    return np.concatenate([[-1e-8], step_times]), np.concatenate([[levels[0]], sizes[keep]]), len(bits)
+
+
+def test_eye_of_a_clean_prbs_has_the_slope_width():
+    # a ramp response gives crossings exactly one UI apart, so the eye is a full UI wide and as high
+    # as the level steps
+    step_times, sizes, count = prbs_steps()
+    response_time, rise = ramp_response()
+    opening = model_eye.eye(step_times, sizes, response_time, rise, rise, UI, 1000 * PS + 8 * UI,
+                            1000 * PS + (count - 2) * UI)
+    assert opening.width_ui == pytest.approx(1.0, abs=1e-6)
+    assert opening.height == pytest.approx(0.6, abs=1e-9)
+
+
+def test_eye_sees_an_edge_delay():
+    step_times, sizes, count = prbs_steps(3, 4 * PS)
+    response_time, rise = ramp_response()
+    opening = model_eye.eye(step_times, sizes, response_time, rise, rise, UI, 1000 * PS + 8 * UI,
+                            1000 * PS + (count - 2) * UI)
+    assert opening.pp / PS == pytest.approx(4.0, abs=0.01)
+    assert opening.width_ui == pytest.approx((62.5 - 4) / 62.5, abs=2e-4)
+
+
+def test_rising_and_falling_responses_are_not_swapped():
+    response_time, rise = ramp_response()
+    fall = rise * 0.5
+    time, value = model_eye.far_end([0.0], [-1.0], response_time, rise, fall, 2000 * PS, 2100 * PS)
+    assert value[0] == pytest.approx(-0.5)
+    time, value = model_eye.far_end([0.0], [1.0], response_time, rise, fall, 2000 * PS, 2100 * PS)
+    assert value[0] == pytest.approx(1.0)
+
+
+def test_read_steps(tmp_path):
+    path = tmp_path / "steps.txt"
+    path.write_text("# pad level steps\n100.000000 3.0e-01\n162.500000 -6.0e-01\n")
+    times, sizes = model_eye.read_steps(str(path))
+    assert times / PS == pytest.approx([100, 162.5])
+    assert sizes == pytest.approx([0.3, -0.6])
+
+
+@pytest.mark.parametrize("text", ["", "# only a comment\n", "100 0.3\n90 0.2\n", "100 0.3 7\n", "100 x\n",
+                                  "100 nan\n"])
+def test_read_steps_rejects_bad_dumps(tmp_path, text):
+    path = tmp_path / "steps.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        model_eye.read_steps(str(path))
+
+
+def test_read_steps_needs_the_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model_eye.read_steps(str(tmp_path / "none.txt"))

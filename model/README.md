@@ -11,8 +11,9 @@ receiver. `lane_model` joins them around the RTL `ser16to8` and the bench clocks
 The far-end differential voltage is a sum of step responses, v(t) = Σ Δa_k·s(t − t_k).
 
 - `ser2to1_pe` launches D[0] and D[−1] (main and post) on each ck8 edge after the stage latency of
-  its direction. On a transition it adds w_n's per-code delay for every TCK[n] = D[0] XNOR
-  D[−(n+2)] that is set. Post moves with main, because both taps switch on the same select edge.
+  its direction and TCK pattern at zero weights, which holds the stage's own history dependence. On a
+  transition it adds w_n's per-code delay for every TCK[n] = D[0] XNOR D[−(n+2)] that is set. Post
+  moves with main, because both taps switch on the same select edge.
 - `sst_driver` turns (main, post) into the pad level: the transition level when they differ and the
   steady level when they agree, at the deemph code (count of post segments) and the trim codes in
   use (mean of the pull-up and pull-down counts). The levels are the driver DC bench's.
@@ -52,8 +53,8 @@ Plain text, one item a line, `#` starts a comment. Times are in seconds, levels 
 |---|---|
 | `vdd V` | supply of the corner |
 | `clkbuf_delay S`, `ser8to2_delay S` | clock buffer delay, 8:2 output delay after its ck4 edge |
-| `pe_latency_rise S`, `pe_latency_fall S` | ck8 edge to main at vdd/2, all TCK zero |
-| `weight N CODE S` | extra delay of an edge with TCK[N] set, at that code of wN (8, 4 and 4 codes) |
+| `latency RISING TCK S` | ck8 edge to main at vdd/2 at zero weights, for rising (1) or falling (0) main and TCK = TCK[0] + 2·TCK[1] + 4·TCK[2] |
+| `weight N CODE S` | added delay of an edge with TCK[N] set, at that code of wN against code 0 (8, 4 and 4 codes) |
 | `z CODE UP DOWN` | replica leg impedance at the operating drop, codes 0 to 127 |
 | `level DEEMPH CODE TRANSITION STEADY` | differential pad level into 100 Ω for D[0] = 1, codes 0 to 127 |
 | `step_file NAME` | step response file, beside the parameter file |
