@@ -30,6 +30,8 @@ module lane_model #(
 
   localparam real FIRST_EDGE = 100.0;  // ps, first rising edge of every bench clock
 
+  logic power_on_n = 1'b0;
+
   logic ck8_in = 1'b0, ck4_in = 1'b0, ck2_in = 1'b0;
   logic ck8, ck8b, ck4, ck4b, ck2, ck2b, ck2_word;
   logic [7:0] data;
@@ -51,13 +53,19 @@ module lane_model #(
     forever begin ck2_in = 1'b1; #250.0; ck2_in = 1'b0; #250.0; end
   end
 
+  // POWER-ON RESET
+  // ser16to8 divides the word clock from CK2, so it is reset once at power-up only: the word clock
+  // then runs through every later reset of the logic, as a clock that is never gated must. The reset
+  // is held over the first CK2 edge, because a level set at time zero is no edge.
+  initial #(FIRST_EDGE + 200.0) power_on_n = 1'b1;
+
   // DATA PATH
   clkbuf clocks (
     .ck8_in(ck8_in), .ck4_in(ck4_in), .ck2_in(ck2_in), .lane_en(lane_en),
     .ck8(ck8), .ck8b(ck8b), .ck4(ck4), .ck4b(ck4b), .ck2(ck2), .ck2b(ck2b), .ck2_word(ck2_word)
   );
 
-  ser16to8 ser16 (.clk2(ck2_word), .rst_n(rst_n), .word(word), .data(data), .clk_word(clk));
+  ser16to8 ser16 (.clk2(ck2_word), .rst_n(power_on_n), .word(word), .data(data), .clk_word(clk));
 
   ser8to2 ser8 (.d(data), .ck2(ck2), .ck2b(ck2b), .ck4(ck4), .ck4b(ck4b), .even(even), .odd(odd));
 
@@ -76,7 +84,7 @@ module lane_model #(
   channel link (.inp(padp), .inn(padn));
 
   rx receiver (
-    .clk(clk), .rx_word(rx_word), .rx_valid(rx_valid), .rx_margin(rx_margin), .margin_valid(margin_valid)
+    .clk(clk), .rst_n(rst_n), .rx_word(rx_word), .rx_valid(rx_valid), .rx_margin(rx_margin), .margin_valid(margin_valid)
   );
 
   // CALIBRATION

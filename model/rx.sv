@@ -2,6 +2,7 @@
 `timescale 1ps/1fs
 module rx (
   input  logic        clk,
+  input  logic        rst_n,     // holds rx_valid and margin_valid low
   output logic [15:0] rx_word,
   output logic        rx_valid,
   output logic [7:0]  rx_margin,
@@ -210,18 +211,24 @@ module rx (
   endtask
 
   // WORD CLOCK OUTPUTS
-  always @(posedge clk) begin
-    if (queued >= 16) begin
-      rx_word <= queue[15:0];
-      rx_valid <= 1'b1;
-      queue = queue >> 16;
-      queued -= 16;
-    end else rx_valid <= 1'b0;
-    if (margin_ready) begin
-      rx_margin <= margin_next;
-      margin_valid <= 1'b1;
+  always @(posedge clk or negedge rst_n) begin
+    if (rst_n !== 1'b1) begin
+      rx_valid <= 1'b0;
+      margin_valid <= 1'b0;
       margin_ready = 1'b0;
-    end else margin_valid <= 1'b0;
+    end else begin
+      if (queued >= 16) begin
+        rx_word <= queue[15:0];
+        rx_valid <= 1'b1;
+        queue = queue >> 16;
+        queued -= 16;
+      end else rx_valid <= 1'b0;
+      if (margin_ready) begin
+        rx_margin <= margin_next;
+        margin_valid <= 1'b1;
+        margin_ready = 1'b0;
+      end else margin_valid <= 1'b0;
+    end
   end
 
   // FIGURE WINDOW

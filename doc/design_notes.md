@@ -133,3 +133,25 @@ ck8 edge to the main crossing at vdd/2 and hold a fixed latency of about 65 ps. 
   1.65 ps and the span 17.5 ps. There is no mismatch run yet.
 - At zero weights the edges still spread by 1.2 to 1.7 ps with history, and rising and falling edges
   differ by 1 to 2 ps.
+
+## Model
+
+- **Driver step too slow on transistors.** A 10 ns step of the driver into pads, channel and receiver
+  cost 345 s of CPU at ss, most of the model bench's budget, and the channel's tail still moved by
+  15% between 3 and 7 ns. The driver now runs on transistors for a 1.1 ns window with one rising and
+  one falling edge. Each pad becomes a Thevenin source behind the leg impedance of its new state,
+  and the change of that source is replayed into the linear pads, channel and receiver for 40 ns. On
+  a 4.5 ns transistor run at ss (code 71, one rising edge) the replay stayed within 0.25 mV of the
+  transistor far end on a 560 mV step, whether the source resistance was 50, 56 or 62 Ω.
+- **Tail too long for Icarus.** The far end settles to 0.1 mV only 20 ns after a step, and a step
+  term costs about 4 µs in Icarus, so summing 320 steps at every evaluation would take over a
+  millisecond. Steps older than 1.6 ns past the response's 1% point now fold into eight exponential
+  states (0.1 to 12.8 ns) fitted to the settling tail when the file is read. On the passive step the
+  fit is within 0.15 mV per volt, and a run of 2000 UI costs about 2 s.
+- **History at zero weights.** The first extraction took each weight's code-0 delay from edges with
+  one TCK bit set against the TCK 000 edges, and found −2.3 ps at code 0 of w0 and w2 at ss. That was
+  the stage's own history dependence, which spans 6.5 ps over the TCK patterns at ss. The 2:1 stage
+  run now starts with a survey of every TCK pattern in both directions at zero weights, which gives a
+  latency table, and each weight's delay is taken against the same edge of a block at zero weights.
+- **Icarus traps.** `solve` is a SystemVerilog keyword and gave a bare syntax error as a task name,
+  and Icarus has no string `getc()`, so the model indexes strings instead.

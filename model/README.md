@@ -30,6 +30,8 @@ The far-end differential voltage is a sum of step responses, v(t) = Σ Δa_k·s(
   `strongarm` compares X with (2·vdd + Z)/3 (cal_leg = 0) or X/3 with Z (cal_leg = 1). cmp_out = 1
   means the leg under search is too strong, inverted when cal_swap = 1. The decision is taken on
   cmp_clk rising and held while it is high; cmp_out is x while cmp_clk or cal_en is low.
+- `lane_model` resets `ser16to8` once at power-up, so the word clock runs through any later rst_n.
+  Its rst_n holds the receiver's rx_valid and margin_valid low.
 - `clkbuf` gates the branches to ser8to2 and ser2to1_pe with lane_en, retimed on each domain's own
   rising edge and passed by a latch open while that clock is low. CK2 into ser16to8 (and so the word
   clock) is never gated. The transistor clock buffer has no gate yet, so this gate is the planned
