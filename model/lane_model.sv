@@ -1,4 +1,4 @@
-// Real-number model of the Dhape lane: bench clocks, serialisers, driver, channel, receiver and calibration bridge.
+// Real-number model of the Dhape lane with its bench clocks, channel, receiver and calibration bridge.
 `timescale 1ps/1fs
 module lane_model #(
   parameter real RREF_OHM = 100.0,   // off-chip reference resistor
@@ -84,7 +84,8 @@ module lane_model #(
   channel link (.inp(padp), .inn(padn));
 
   rx receiver (
-    .clk(clk), .rst_n(rst_n), .rx_word(rx_word), .rx_valid(rx_valid), .rx_margin(rx_margin), .margin_valid(margin_valid)
+    .clk(clk), .rst_n(rst_n), .rx_word(rx_word), .rx_valid(rx_valid), .rx_margin(rx_margin),
+    .margin_valid(margin_valid)
   );
 
   // CALIBRATION

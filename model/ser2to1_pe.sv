@@ -32,16 +32,19 @@ module ser2to1_pe (
     fd = model_file::open();
     while (!$feof(fd)) begin
       line = "";
-      if ($fgets(line, fd) > 0 && $sscanf(line, "%s %d %d %f", word, index, code, delay) == 4
-          && word == "latency") begin
-        if (index < 0 || index > 1 || code < 0 || code > 7) $fatal(1, "ser2to1_pe: latency row out of range: %s", line);
+      word = "";
+      if ($fgets(line, fd) <= 0 || $sscanf(line, "%s %d %d %f", word, index, code, delay) != 4) continue;
+      if (word == "latency") begin
+        if (index < 0 || index > 1 || code < 0 || code > 7)
+          $fatal(1, "ser2to1_pe: latency row out of range: %s", line);
         latency[8 * index + code] = delay * 1e12;
         timed[8 * index + code] = 1'b1;
       end else if (word == "weight") begin
-        if (index == 0 && code >= 0 && code < 8) begin shift0[code] = delay * 1e12; seen[code] = 1'b1; end
-        else if (index == 1 && code >= 0 && code < 4) begin shift1[code] = delay * 1e12; seen[8 + code] = 1'b1; end
-        else if (index == 2 && code >= 0 && code < 4) begin shift2[code] = delay * 1e12; seen[12 + code] = 1'b1; end
+        if (index == 0 && code >= 0 && code < 8) shift0[code] = delay * 1e12;
+        else if (index == 1 && code >= 0 && code < 4) shift1[code] = delay * 1e12;
+        else if (index == 2 && code >= 0 && code < 4) shift2[code] = delay * 1e12;
         else $fatal(1, "ser2to1_pe: weight row out of range: %s", line);
+        seen[index == 0 ? code : 4 * index + 4 + code] = 1'b1;
       end
     end
     $fclose(fd);
