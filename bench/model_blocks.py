@@ -259,7 +259,7 @@ def decimate(time, value, step=2e-12):
     """Samples no closer than step, keeping the first and last, for a short PWL source."""
     kept = [0]
     for k in range(1, len(time) - 1):
-        if time[k] - time[kept[-1]] >= step:
+        if time[k] - time[kept[-1]] >= step * (1 - 1e-9):
             kept.append(k)
     kept.append(len(time) - 1)
     return time[kept], value[kept]

@@ -1,0 +1,126 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+from dhape import model_params
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+
+import model  # noqa: E402
+import model_blocks  # noqa: E402
+
+PS = 1e-12
+UI = model_blocks.UI
+VDD = 0.7
+
+
+def test_figures_of_reads_name_value_lines():
+    text = "train w0 1 margin 200\neye_width_ui = 0.65\nzp = 71\nbench failed: x\n"
+    assert model.figures_of(text, "log") == {"eye_width_ui": 0.65, "zp": 71.0}
+    with pytest.raises(SystemExit):
+        model.figures_of("zp = seventy\n", "log")
+
+
+def test_code_tables_interpolate_the_driver_bench():
+    k = model.base_units()
+    z = {c: 50.0 * (k + 42) / (k + c) for c in (0, 64, 127)}
+    level = {c: 0.7 * 100 / (100 + 2 * z[c]) for c in z}
+    dc = {"z_up": z, "z_down": {c: 1.1 * v for c, v in z.items()},
+          "levels": {0: {c: (level[c], level[c]) for c in z}, 5: {c: (level[c], 0.4 * level[c]) for c in z}}}
+    up, down, levels = model.code_tables(dc)
+    assert up[42] == pytest.approx(50.0, rel=1e-3)
+    assert down[42] == pytest.approx(55.0, rel=1e-3)
+    assert levels[5][1][42] == pytest.approx(0.4 * 0.7 * 100 / 200, rel=1e-3)
+    assert sorted(levels) == [0, 5]
+
+
+def test_nominal_files(tmp_path):
+    path = model.nominal(str(tmp_path))
+    values = model_params.read_params(path)
+    assert values["z_up"][42] == pytest.approx(50.0)
+    assert values["levels"][5][1][42] == pytest.approx(0.35 * 6 / 16)
+    assert values["weights"][0][7] / PS == pytest.approx(6.08)
+    time, rise, fall = model_params.read_step(values["step_path"])
+    # a 50 ohm source into the channel settles at its DC gain, about 0.94
+    assert rise[-1] == pytest.approx(0.937, abs=0.01)
+    assert np.array_equal(rise, fall)
+
+
+def test_stage_bits_cover_every_pattern_and_code():
+    bits, survey, blocks = model_blocks.stage_bits()
+    stream = [int(b) for b in bits]
+    seen = {(stream[j], model_params.tck(stream, j)) for j in range(*survey) if stream[j] != stream[j - 1]}
+    assert len(seen) == 16
+    assert len({stop - start for start, stop, _ in blocks}) == 1
+    assert (blocks[0][1] - blocks[0][0]) % 2 == 0
+    assert [w[0] for _, _, w in blocks] == list(range(8))
+    assert {w[1] for _, _, w in blocks} == {0, 1, 2, 3} == {w[2] for _, _, w in blocks}
+
+
+def waveform(edges, levels_before, step=0.5 * PS, stop=None, ramp=10 * PS):
+    """Piecewise-linear logic waveform between 0 and VDD crossing VDD/2 at each edge time."""
+    points_t, points_v = [0.0], [VDD * levels_before]
+    level = levels_before
+    for t in edges:
+        points_t += [t - ramp / 2, t + ramp / 2]
+        points_v += [VDD * level, VDD * (1 - level)]
+        level = 1 - level
+    time = np.arange(0.0, stop, step)
+    return time, np.interp(time, points_t + [stop], points_v + [points_v[-1]])
+
+
+def test_stage_figures_recover_a_known_stage():
+    bits, survey, blocks = model_blocks.stage_bits()
+    stream = [int(b) for b in bits]
+    latency = {(d, p): (85 + 2 * d + 0.4 * p) * PS for d in (0, 1) for p in range(8)}
+    weights = [[1.1 * c * PS for c in range(8)], [1.2 * c * PS for c in range(4)], [0.9 * c * PS for c in range(4)]]
+    clock_delay = 20 * PS
+    stop = model_blocks.CLOCK_EDGE + (len(stream) // 2 + 5) * model_blocks.PERIOD
+    clock_edges = []
+    for m in range(len(stream) // 2 + 5):
+        rise = model_blocks.CLOCK_EDGE + clock_delay + m * model_blocks.PERIOD
+        clock_edges += [rise, rise + UI]
+    time, ck8 = waveform(clock_edges, 0, stop=stop)
+    launches = [clock_edges[2 * (j // 2 + model_blocks.PIPELINE) + j % 2] for j in range(len(stream))]
+    main_edges, post_edges = [], []
+    for j in range(1, len(stream)):
+        code = next((w for start, end, w in blocks if start <= j < end), (0, 0, 0))
+        pattern = model_params.tck(stream, j) if j >= 4 else (0, 0, 0)
+        if stream[j] != stream[j - 1]:
+            delay = latency[stream[j], model_params.tck_index(pattern)]
+            delay += sum(weights[n][code[n]] for n in range(3) if pattern[n])
+            main_edges.append(launches[j] + delay)
+        if j >= 2 and stream[j - 1] != stream[j - 2]:
+            post_edges.append(launches[j] + 86 * PS)
+    _, main = waveform(main_edges, stream[0], stop=stop)
+    _, post = waveform(post_edges, stream[0], stop=stop)
+    found = model_blocks.stage_figures(time, ck8, main, post, VDD, bits, survey, blocks)
+    for key, value in latency.items():
+        assert found["latency"][key] / PS == pytest.approx(value / PS, abs=0.01)
+    for table, exact in zip(found["weights"], weights):
+        assert np.array(table) / PS == pytest.approx(np.array(exact) / PS, abs=0.01)
+    assert found["additivity"] / PS == pytest.approx(0.0, abs=0.01)
+
+
+def test_thevenin_changes_of_a_known_source():
+    time = np.arange(0, 1101) * PS
+    step = np.clip((time - 320 * PS) / (20 * PS), 0, 1) - np.clip((time - 720 * PS) / (20 * PS), 0, 1)
+    source_p = 0.35 * (2 * step - 1)
+    # a 50 ohm source into 50 ohm: the pad sees half the source and carries source / 100
+    changes = model_blocks.thevenin_changes(time, source_p / 2, -source_p / 2, source_p / 100, -source_p / 100,
+                                            {"rise": (50.0, 50.0), "fall": (50.0, 50.0)})
+    change_time, delta_p, delta_n = changes["rise"]
+    assert change_time[0] / PS == pytest.approx(200)
+    assert delta_p[-1] == pytest.approx(0.7) and delta_n[-1] == pytest.approx(-0.7)
+    _, delta_p, _ = changes["fall"]
+    assert delta_p[0] == pytest.approx(0.0) and delta_p[-1] == pytest.approx(-0.7)
+
+
+def test_decimate_keeps_the_ends():
+    time = np.arange(0, 11) * PS
+    kept_time, kept = model_blocks.decimate(time, time * 2, step=3 * PS)
+    assert list(kept_time / PS) == pytest.approx([0, 3, 6, 9, 10])
+    assert list(kept / PS) == pytest.approx([0, 6, 12, 18, 20])

@@ -70,3 +70,33 @@ user's own channel (with driver and pads) is modelled by replacing this file.
 channel run, with a 50 Ω source in place of the driver. That pair serves the logic bench and holds
 no figure of the design. The model bench `python3 bench/model.py` writes them from this corner's
 block benches.
+
+## Model bench
+
+`python3 bench/model.py` is the sign-off bench `model`, run at every corner. In its run folder it
+measures the parameters on transistors, then runs `dhape_ctrl` on `lane_model` in Icarus.
+
+| Step | What runs | Gives |
+|---|---|---|
+| Driver DC | `measure()` of bench/driver_dc.py at codes 0, 32, 64, 96 and 127, deemph 0 and the register code | leg impedances and pad levels, interpolated over every code |
+| 2:1 stage | one transient of ser2to1_pe with the clock buffer's ck8 branch, loaded by the driver's input inverters and their segment fan-out | latency per direction and TCK pattern, per-code weight delays |
+| Calibration | dhape_ctrl on the model up to the end of CAL_DOWN | zp and zn |
+| Driver step | the driver on transistors for 1.1 ns at zp and zn, then its Thevenin change replayed into pads, channel and receiver for 40 ns | step.txt, rising and falling |
+| Logic on the model | calibration, training at the register deemph, 2560 bits of eye and error check, IDLE and wake | the figures below |
+
+The receiver's eye is checked against the far end rebuilt in Python from the dumped steps, and the
+error-rate estimate of model/link_budget.py runs on that rebuilt waveform. The lane bench can run
+the whole part in its own run folder with `run(rundir, vdd, cfac, cwire)` from bench/model.py, which
+returns the codes (zp, zn, w0, w1, w2, deemph), the figures, the parameter file and the eye window.
+
+| Figure | Meaning |
+|---|---|
+| eye_width_ui, eye_height_mv, ddj_pp_ps | receiver's eye over the 2560 bits at the trained codes |
+| wake_cycles | word clocks from the write that ends IDLE to the first of 64 error-free words in sync |
+| ber_log10, rj_ps, noise_mv | estimated error rate and the random jitter and noise it assumes |
+| zp, zn, w0, w1, w2, deemph | codes found by the logic and the register code |
+| bits, errors | bits the receiver checked against PRBS7 in the eye window, and its errors |
+| eye_width_rebuilt_ui | eye width of the rebuilt far end |
+| pe_latency_spread_ps, pe_additivity_ps, pe_post_skew_ps | 2:1 stage history spread at zero weights, the weights' miss of the sum on multi-TCK edges, post against main |
+| step_level_error_pct | driver window's pad level against the DC bench |
+| cpu_*_s, cpu_s | CPU seconds of each part and of the whole bench |
