@@ -307,4 +307,5 @@ def driver_step(rundir, vdd, zp, zn, z_up, z_down, level, length, cfac, cwire):
         far_time, far = passive_run(rundir, f"step_{edge}", source_p, source_n, *(
             (z_up, z_down) if edge == "rise" else (z_down, z_up)), stop, cfac, cwire)
         grid, responses[edge] = model_params.normalise_step(far_time, far, origins[edge], sign * 2 * level, length)
-    return grid, responses["rise"], responses["fall"], window_level
+    rise, fall = model_params.common_final(responses["rise"], responses["fall"])
+    return grid, rise, fall, window_level

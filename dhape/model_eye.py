@@ -35,8 +35,10 @@ def far_end(step_times, step_sizes, response_time, rise, fall, start, stop, grid
     """v(t) = sum of size_k * s(t - t_k) on a uniform grid from start to stop.
 
     Rising steps take the rise response and falling steps the fall response, each read by linear
-    interpolation and held at its last value beyond its end. Each step is shared between its two
-    neighbouring grid points, and the sum is one FFT convolution per direction.
+    interpolation. Beyond their ends both hold the mean of their last values, as in lane_model, because
+    the falling steps balance the rising ones and two final values would drift apart without bound.
+    Each step is shared between its two neighbouring grid points, and the sum is one FFT convolution
+    per direction.
     """
     step_times = np.asarray(step_times, float)
     step_sizes = np.asarray(step_sizes, float)
@@ -52,11 +54,11 @@ def far_end(step_times, step_sizes, response_time, rise, fall, start, stop, grid
     count = int(np.ceil((stop - origin) / grid)) + 2
     time = origin + grid * np.arange(count)
     kernel_time = grid * np.arange(int(np.ceil(length / grid)) + 1)
+    rise, fall = np.asarray(rise, float), np.asarray(fall, float)
+    final = 0.5 * (rise[-1] + fall[-1])
     total = np.zeros(count)
-    settled = 0.0
-    for response, chosen in ((np.asarray(rise, float), step_sizes > 0), (np.asarray(fall, float), step_sizes < 0)):
-        old = chosen & (step_times < origin)
-        settled += np.sum(step_sizes[old]) * response[-1]
+    settled = np.sum(step_sizes[step_times < origin]) * final
+    for response, chosen in ((rise, step_sizes > 0), (fall, step_sizes < 0)):
         recent = chosen & (step_times >= origin) & (step_times <= stop)
         position = (step_times[recent] - origin) / grid
         index = np.floor(position).astype(int)
@@ -67,16 +69,16 @@ def far_end(step_times, step_sizes, response_time, rise, fall, start, stop, grid
         kernel = np.interp(kernel_time, response_time, response)
         size = 1 << int(np.ceil(np.log2(count + kernel.size)))
         convolved = np.fft.irfft(np.fft.rfft(impulses[:count], size) * np.fft.rfft(kernel, size), size)[:count]
-        total += convolved + _held(np.cumsum(impulses[:count]), kernel, count)
+        total += convolved + _held(np.cumsum(impulses[:count]), kernel.size, final, count)
     inside = (time >= start - grid / 2) & (time <= stop + grid / 2)
     return time[inside], total[inside] + settled
 
 
-def _held(steps_so_far, kernel, count):
-    """Steps older than the kernel hold its last value."""
-    if count <= kernel.size:
+def _held(steps_so_far, length, final, count):
+    """Steps older than the kernel's length hold the final value."""
+    if count <= length:
         return np.zeros(count)
-    return np.concatenate([np.zeros(kernel.size), steps_so_far[:count - kernel.size]]) * kernel[-1]
+    return np.concatenate([np.zeros(length), steps_so_far[:count - length]]) * final
 
 
 def eye(step_times, step_sizes, response_time, rise, fall, ui, start, stop, grid=GRID):

@@ -225,6 +225,22 @@ def normalise_step(time, far_end, origin, level_step, length, grid=STEP_GRID):
     return grid_time, np.interp(origin + grid_time, time, far_end) / level_step
 
 
+def common_final(rise, fall, tolerance=1e-3):
+    """Rising and falling responses scaled to the mean of their final values.
+
+    A bit stream's falling steps balance its rising ones, so any difference between the two final
+    values adds up over the steps within the record into an offset that the circuit does not make.
+    A difference beyond tolerance (of the final value) is an error of the record, not rounding.
+    """
+    rise, fall = _finite(rise, "rise"), _finite(fall, "fall")
+    if rise[-1] <= 0 or fall[-1] <= 0:
+        raise ValueError("step responses must settle above zero")
+    final = 0.5 * (rise[-1] + fall[-1])
+    if abs(rise[-1] - fall[-1]) > tolerance * final:
+        raise ValueError(f"rising and falling responses settle {abs(rise[-1] - fall[-1]) / final:.3g} apart")
+    return rise * final / rise[-1], fall * final / fall[-1]
+
+
 def write_step(path, time, rise, fall, lines=()):
     time = _finite(time, "time")
     rise, fall = _finite(rise, "rise"), _finite(fall, "fall")

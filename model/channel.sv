@@ -8,8 +8,8 @@ module channel (
   localparam int  POINTS = 262144;  // samples of each step response
   localparam int  STEPS = 8192;     // level steps kept, about 500 ns at 16 Gb/s
   localparam int  MODES = 8;        // exponentials of the settling tail
-  localparam real REACH = 1600.0;   // ps after the response passes 1% summed step by step
-  localparam real FIT_LIMIT = 0.01; // tail fit error, of the final value
+  localparam real FIT_TARGET = 1e-4;  // tail fit error, of the final value
+  localparam real FIT_LIMIT = 0.01;
 
   // STEP RESPONSE
   // Far-end volts per volt of pad level step, rising and falling, from time zero at the driver input.
@@ -17,13 +17,15 @@ module channel (
   int  points;
   real rise [0:POINTS-1];
   real fall [0:POINTS-1];
-  real final_rise, final_fall;
+  real final_value;               // where every step settles, rising or falling
   real onset;                     // younger steps contribute nothing
   real tail;                      // older steps follow the fitted exponentials
   real tau [0:MODES-1];
   real weight_rise [0:MODES-1];
   real weight_fall [0:MODES-1];
   real fit_error;
+  real best_rise [0:MODES-1];
+  real best_fall [0:MODES-1];
   real normal [0:MODES*MODES-1];  // least-squares system of the tail fit
   real projection [0:MODES-1];
   real coefficient [0:MODES-1];
@@ -49,6 +51,11 @@ module channel (
         return 1'b0;
     end
     return 1'b1;
+  endfunction
+
+  // ps past the 1% point summed step by step, shortest first
+  function automatic real reach(input int choice);
+    return choice == 0 ? 1600.0 : choice == 1 ? 4000.0 : 8000.0;
   endfunction
 
   function automatic real magnitude(input real x);
@@ -101,31 +108,60 @@ module channel (
   end
 
   // TAIL FIT
-  // After the onset plus REACH the response is the final value plus fixed-time-constant exponentials,
-  // fitted by least squares on a 10 ps grid, so old steps fold into a few recursive states.
+  // Past the tail start the response is the final value plus fixed-time-constant exponentials,
+  // fitted by least squares on a 10 ps grid, so old steps fold into a few recursive states. The
+  // start is the first of the reach values past the 1% point whose fit is within FIT_TARGET, which
+  // keeps a reflection that comes back late (a round trip to the driver) in the summed part.
   task automatic fit_tail(input string file);
-    int i, start, stride, m, n, pass;
-    real e [0:MODES-1];
-    real fit, y, final_value;
-    final_rise = rise[points - 1];
-    final_fall = fall[points - 1];
-    if (final_rise <= 0.0 || final_fall <= 0.0)
+    int i, first, start, choice;
+    real best;
+
+    // One final value for both directions: the falling steps of a bit stream balance its rising ones,
+    // so a difference between their final values would build a drift without bound.
+    if (rise[points - 1] <= 0.0 || fall[points - 1] <= 0.0)
       $fatal(1, "channel: %s: a step response must settle above zero", file);
+    final_value = 0.5 * (rise[points - 1] + fall[points - 1]);
+    if (magnitude(rise[points - 1] - fall[points - 1]) > FIT_LIMIT * final_value)
+      $fatal(1, "channel: %s: rising and falling responses settle %.3g apart", file,
+             magnitude(rise[points - 1] - fall[points - 1]) / final_value);
 
     i = 0;
-    while (i < points && rise[i] < 1e-4 * final_rise && fall[i] < 1e-4 * final_fall) i++;
+    while (i < points && magnitude(rise[i]) < 1e-5 * final_value && magnitude(fall[i]) < 1e-5 * final_value) i++;
     onset = i * dt;
-    while (i < points && rise[i] < 0.01 * final_rise && fall[i] < 0.01 * final_fall) i++;
-    start = $rtoi((i * dt + REACH) / dt);
-    tail = start * dt;
-    if (tail + 1000.0 > (points - 1) * dt)
-      $fatal(1, "channel: %s: the response must run at least 1 ns past %.0f ps", file, tail);
-    for (m = 0; m < MODES; m++) tau[m] = 100.0 * (2.0 ** m);
-    stride = $rtoi(10.0 / dt) > 1 ? $rtoi(10.0 / dt) : 1;
+    while (i < points && rise[i] < 0.01 * final_value && fall[i] < 0.01 * final_value) i++;
+    first = i;
+    for (i = 0; i < MODES; i++) tau[i] = 100.0 * (2.0 ** i);
 
+    best = 1e9;
+    for (choice = 0; choice < 3 && best > FIT_TARGET; choice++) begin
+      start = $rtoi((first * dt + reach(choice)) / dt);
+      if (start * dt + 1000.0 > (points - 1) * dt) break;
+      fit_from(start);
+      if (fit_error < best) begin
+        best = fit_error;
+        tail = start * dt;
+        for (i = 0; i < MODES; i++) begin
+          best_rise[i] = weight_rise[i];
+          best_fall[i] = weight_fall[i];
+        end
+      end
+    end
+    if (best > FIT_LIMIT)
+      $fatal(1, "channel: %s: tail fit misses by %.3g of the final value, or the file is too short", file, best);
+    fit_error = best;
+    for (i = 0; i < MODES; i++) begin
+      weight_rise[i] = best_rise[i];
+      weight_fall[i] = best_fall[i];
+    end
+  endtask
+
+  task automatic fit_from(input int start);
+    int i, stride, m, n, pass;
+    real e [0:MODES-1];
+    real fit, y;
+    stride = $rtoi(10.0 / dt) > 1 ? $rtoi(10.0 / dt) : 1;
     fit_error = 0.0;
     for (pass = 0; pass < 2; pass++) begin
-      final_value = pass ? final_fall : final_rise;
       for (m = 0; m < MODES * MODES; m++) normal[m] = 0.0;
       for (m = 0; m < MODES; m++) projection[m] = 0.0;
       for (i = start; i < points; i += stride) begin
@@ -146,8 +182,6 @@ module channel (
       for (m = 0; m < MODES; m++)
         if (pass) weight_fall[m] = coefficient[m]; else weight_rise[m] = coefficient[m];
     end
-    if (fit_error > FIT_LIMIT)
-      $fatal(1, "channel: %s: tail fit misses by %.3g of the final value", file, fit_error);
   endtask
 
   // Gaussian elimination with partial pivoting of normal and projection into coefficient
@@ -226,7 +260,7 @@ module channel (
     step_time[k] = now;
     step_size[k] = size;
     step_rising[k] = size > 0.0;
-    settled[k] = previous_settled + size * (size > 0.0 ? final_rise : final_fall);
+    settled[k] = previous_settled + size * final_value;
     for (m = 0; m < MODES; m++) begin
       decay = $exp(-(now - previous_time) / tau[m]);
       state[MODES * k + m] = (last - 1 >= first ? state[MODES * previous + m] : retired_state[m]) * decay

@@ -13,16 +13,18 @@ def ramp_response(delay=1000 * PS, edge=20 * PS, length=3000 * PS, final=1.0):
 
 
 def direct(step_times, step_sizes, time, response_time, rise, fall, at):
+    """Sum of every step's response, the mean final value beyond the responses' end."""
     total = np.zeros_like(at)
+    final = 0.5 * (rise[-1] + fall[-1])
     for t, size in zip(step_times, step_sizes):
         response = rise if size > 0 else fall
-        total += size * np.interp(at - t, response_time, response, left=0.0, right=response[-1])
+        total += size * np.interp(at - t, response_time, response, left=0.0, right=final)
     return total
 
 
 def test_far_end_matches_the_direct_sum():
     response_time, rise = ramp_response()
-    fall = rise * 0.9
+    _, fall = ramp_response(delay=1005 * PS)
     step_times = np.array([100.3, 162.8, 225.0, 300.1, 2900.0]) * PS
     step_sizes = np.array([0.4, -0.8, 0.8, -0.5, 0.2])
     time, value = model_eye.far_end(step_times, step_sizes, response_time, rise, fall, 1000 * PS, 4200 * PS)
@@ -66,6 +68,17 @@ def test_eye_sees_an_edge_delay():
                             1000 * PS + (count - 2) * UI)
     assert opening.pp / PS == pytest.approx(4.0, abs=0.01)
     assert opening.width_ui == pytest.approx((62.5 - 4) / 62.5, abs=2e-4)
+
+
+def test_unequal_final_values_do_not_drift():
+    # a thousand up and down steps with finals 1.0 and 0.9 end where one step up does
+    response_time, rise = ramp_response()
+    times = np.arange(2000) * UI
+    sizes = np.where(np.arange(2000) % 2 == 0, 0.5, -0.5)
+    sizes[-1] = 0.0
+    stop = times[-1] + 5000 * PS
+    _, value = model_eye.far_end(times, sizes, response_time, rise, 0.9 * rise, stop - 100 * PS, stop)
+    assert value[-1] == pytest.approx(0.5 * 0.95, abs=1e-9)
 
 
 def test_rising_and_falling_responses_are_not_swapped():

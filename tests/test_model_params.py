@@ -193,6 +193,16 @@ def test_normalise_step_rejects_bad_requests(origin, level, length):
         model_params.normalise_step(time, np.zeros_like(time), origin, level, length)
 
 
+def test_common_final_meets_in_the_middle():
+    rise, fall = model_params.common_final(np.array([0.0, 0.5, 1.0002]), np.array([0.0, 0.4, 0.9998]))
+    assert rise[-1] == pytest.approx(1.0) and fall[-1] == pytest.approx(1.0)
+    assert rise[1] == pytest.approx(0.5 / 1.0002) and fall[1] == pytest.approx(0.4 / 0.9998)
+    with pytest.raises(ValueError):
+        model_params.common_final(np.array([0.0, 1.0]), np.array([0.0, 0.98]))
+    with pytest.raises(ValueError):
+        model_params.common_final(np.array([0.0, 1.0]), np.array([0.0, -1.0]))
+
+
 # FILES
 
 

@@ -155,3 +155,13 @@ ck8 edge to the main crossing at vdd/2 and hold a fixed latency of about 65 ps. 
   latency table, and each weight's delay is taken against the same edge of a block at zero weights.
 - **Icarus traps.** `solve` is a SystemVerilog keyword and gave a bare syntax error as a task name,
   and Icarus has no string `getc()`, so the model indexes strings instead.
+- **Eye drifting through a run.** The crossing spread grew by 0.4 ps every 256 UI, in the model and
+  in the rebuilt waveform alike. The rising and falling step responses settled 2e-5 apart, and
+  every step older than the record took its own final value, so the sum drifted with the count of
+  steps. Both now settle to the mean of the two, the bench scales the two records to it, and the
+  channel refuses records that differ by more than 1%.
+- **Receiver 0.4 mV off the rebuilt far end.** A reflection off the driver comes back 3.4 ns after
+  the first arrival, and the exponential tail from 1.6 ns on missed it by 3.7e-4 of the final value.
+  The channel now tries 1.6, 4 and 8 ns and takes the first start whose fit is within 1e-4 (4 ns for
+  this channel). The onset also takes the magnitude, because a small negative precursor was cut off.
+  Receiver and rebuilt waveform now agree within 0.02 mV at the crossings.
