@@ -109,7 +109,7 @@ module channel (
 
   // TAIL FIT
   // Past the tail start the response is the final value plus fixed-time-constant exponentials,
-  // fitted by least squares on a 10 ps grid, so old steps fold into a few recursive states. The
+  // fitted by least squares, so old steps fold into a few recursive states. The
   // start is the first of the reach values past the 1% point whose fit is within FIT_TARGET, which
   // keeps a reflection that comes back late (a round trip to the driver) in the summed part.
   task automatic fit_tail(input string file);
@@ -155,16 +155,22 @@ module channel (
     end
   endtask
 
+  // Samples of the fit: every 10 ps over the first 2 ns, where the tail still bends, then every 50 ps
+  function automatic int stride(input int offset);
+    real spacing;
+    spacing = offset * dt < 2000.0 ? 10.0 : 50.0;
+    return $rtoi(spacing / dt) > 1 ? $rtoi(spacing / dt) : 1;
+  endfunction
+
   task automatic fit_from(input int start);
-    int i, stride, m, n, pass;
+    int i, m, n, pass;
     real e [0:MODES-1];
     real fit, y;
-    stride = $rtoi(10.0 / dt) > 1 ? $rtoi(10.0 / dt) : 1;
     fit_error = 0.0;
     for (pass = 0; pass < 2; pass++) begin
       for (m = 0; m < MODES * MODES; m++) normal[m] = 0.0;
       for (m = 0; m < MODES; m++) projection[m] = 0.0;
-      for (i = start; i < points; i += stride) begin
+      for (i = start; i < points; i += stride(i - start)) begin
         y = (pass ? fall[i] : rise[i]) - final_value;
         for (m = 0; m < MODES; m++) e[m] = $exp(-(i - start) * dt / tau[m]);
         for (m = 0; m < MODES; m++) begin
@@ -173,7 +179,7 @@ module channel (
         end
       end
       eliminate();
-      for (i = start; i < points; i += stride) begin
+      for (i = start; i < points; i += stride(i - start)) begin
         fit = final_value;
         for (m = 0; m < MODES; m++) fit += coefficient[m] * $exp(-(i - start) * dt / tau[m]);
         y = pass ? fall[i] : rise[i];
