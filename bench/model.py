@@ -209,10 +209,17 @@ def run(rundir, vdd, cfac, cwire):
     zp, zn = int(calibration["zp"]), int(calibration["zn"])
     cpu["calibration"], mark = cpu_seconds() - mark, cpu_seconds()
 
+    # measured legs and levels at the codes in use, beside the register deemph
+    figures["z_up_ohm"] = z_up[zp]
+    figures["z_down_ohm"] = z_down[zn]
+    figures["level_transition_mv"] = 500 * (levels[DEEMPH][0][zp] + levels[DEEMPH][0][zn])
+    figures["level_steady_mv"] = 500 * (levels[DEEMPH][1][zp] + levels[DEEMPH][1][zn])
+
     # DRIVER STEP
     level = 0.5 * (levels[0][0][zp] + levels[0][0][zn])
-    grid, rise, fall, window_level = model_blocks.driver_step(rundir, vdd, zp, zn, z_up[zp], z_down[zn], level,
-                                                              STEP_LENGTH, cfac, cwire)
+    grid, rise, fall, window_level, mismatch = model_blocks.driver_step(
+        rundir, vdd, zp, zn, z_up[zp], z_down[zn], level, STEP_LENGTH, cfac, cwire)
+    figures["step_final_mismatch_pct"] = 100 * mismatch
     figures["step_level_error_pct"] = 100 * (window_level / level - 1)
     if abs(window_level / level - 1) > LEVEL_CHECK:
         raise SystemExit(f"driver step window reached {window_level:.4f} V against {level:.4f} V from the DC bench")
@@ -239,7 +246,6 @@ def run(rundir, vdd, cfac, cwire):
     if abs(rebuilt.width_ui - result["eye_width_ui"]) > EYE_CHECK_UI:
         raise SystemExit(f"receiver eye {result['eye_width_ui']:.4f} UI against {rebuilt.width_ui:.4f} UI rebuilt")
     ber, _ = link_budget.error_rate(time, value, UI, *window)
-    cpu["python"] = cpu_seconds() - mark
 
     codes_found = {name: int(result[name]) for name in ("zp", "zn", "w0", "w1", "w2", "deemph")}
     figures.update({

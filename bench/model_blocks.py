@@ -57,11 +57,21 @@ def passive_run(rundir, name, source_p, source_n, ohms_p, ohms_n, stop, cfac=1.0
     return time, far
 
 
+# A singular matrix in the operating point of the driver is a warning that gmin stepping then
+# resolves; a run that does not recover ends in one of the other lines.
+FAILURES = ("error", "abort", "interrupted", "timestep too small", "iteration limit", "not converge")
+
+
+def log_problems(text):
+    """Lines of an ngspice log that show a failed run, which can still exit 0."""
+    return [line.strip() for line in text.splitlines() if any(word in line.lower() for word in FAILURES)]
+
+
 def ngspice(rundir, deck):
     log = os.path.join(rundir, os.path.splitext(deck)[0] + ".log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=handle, stderr=subprocess.STDOUT)
-    problems = channel_check.log_problems(open(log).read())
+    problems = log_problems(open(log).read())
     if result.returncode != 0 or problems:
         raise SystemExit(f"ngspice failed on {deck} ({'; '.join(problems[:3]) or result.returncode}), see {log}")
     return log
@@ -213,8 +223,10 @@ def step_deck(vdd, zp, zn):
              f".include {os.path.join(ROOT, 'channel', 'channel.sp')}",
              ".include step_codes.spice", "",
              "* SUPPLIES",
-             "* ramped from zero as in the lane, so the operating point is the trivial one",
-             "Vdrv vdrv 0 pwl(0 0 50p {vdd})", "Vin vin 0 pwl(0 0 50p {vdd})", "",
+             "* The run starts from the operating point, so the pads' common mode is already settled through",
+             "* the channel and the first edge launches the level of a running lane. A ramp from zero would",
+             "* leave the ground-referenced lines at 0 V for a round trip, and the pull-up legs at twice their drop.",
+             "Vdrv vdrv 0 {vdd}", "Vin vin 0 {vdd}", "",
              "* INPUTS",
              "* sources carry the complement through 50 ohm into inverters sized as the 2:1 stage's outputs",
              f"Vsmain smain 0 {source(True)}", f"Vsmainb smainb 0 {source(False)}",
@@ -274,8 +286,10 @@ def driver_step(rundir, vdd, zp, zn, z_up, z_down, level, length, cfac, cwire):
     """Rising and falling step responses per volt of pad level at the trim codes zp and zn.
 
     z_up and z_down are the leg impedances at those codes and level the deemph 0 pad level into
-    100 ohm, all from the driver DC bench. Returns the grid, both responses and the pad level that
-    the window reached before its falling edge.
+    100 ohm, all from the driver DC bench. Returns the grid, both responses, the pad level that the
+    window reached before its falling edge, and how far apart the two responses settled before they
+    were scaled to their mean. The replay holds one source resistance for each edge, the new state's,
+    so the settled values differ by a few tenths of a percent where the pull-up and pull-down legs do.
     """
     deck, wrapper = step_deck(vdd, zp, zn)
     with open(os.path.join(rundir, "step_codes.spice"), "w") as handle:
@@ -307,5 +321,6 @@ def driver_step(rundir, vdd, zp, zn, z_up, z_down, level, length, cfac, cwire):
         far_time, far = passive_run(rundir, f"step_{edge}", source_p, source_n, *(
             (z_up, z_down) if edge == "rise" else (z_down, z_up)), stop, cfac, cwire)
         grid, responses[edge] = model_params.normalise_step(far_time, far, origins[edge], sign * 2 * level, length)
+    mismatch = responses["rise"][-1] / responses["fall"][-1] - 1
     rise, fall = model_params.common_final(responses["rise"], responses["fall"])
-    return grid, rise, fall, window_level
+    return grid, rise, fall, window_level, mismatch

@@ -124,3 +124,11 @@ def test_decimate_keeps_the_ends():
     kept_time, kept = model_blocks.decimate(time, time * 2, step=3 * PS)
     assert list(kept_time / PS) == pytest.approx([0, 3, 6, 9, 10])
     assert list(kept / PS) == pytest.approx([0, 6, 12, 18, 20])
+
+
+def test_log_problems():
+    recovered = "Warning: singular matrix:  check node x\nNote: Dynamic gmin stepping completed\n"
+    assert model_blocks.log_problems(recovered) == []
+    assert model_blocks.log_problems("doAnalyses: TRAN:  Timestep too small\n") != []
+    assert model_blocks.log_problems("Error: unknown subckt: pad\n") != []
+    assert model_blocks.log_problems("simulation aborted\n") != []

@@ -199,6 +199,7 @@ def test_common_final_meets_in_the_middle():
     assert rise[1] == pytest.approx(0.5 / 1.0002) and fall[1] == pytest.approx(0.4 / 0.9998)
     with pytest.raises(ValueError):
         model_params.common_final(np.array([0.0, 1.0]), np.array([0.0, 0.98]))
+    assert model_params.common_final(np.array([0.0, 1.0]), np.array([0.0, 0.992]))[0][-1] == pytest.approx(0.996)
     with pytest.raises(ValueError):
         model_params.common_final(np.array([0.0, 1.0]), np.array([0.0, -1.0]))
 
