@@ -167,7 +167,9 @@ def stage_deck(bits, blocks):
               "Cw_even_in even_in vss {cwire*cfac}", "Cw_odd_in odd_in vss {cwire*cfac}",
               "Cw_even even vss {cwire*cfac}", "Cw_odd odd vss {cwire*cfac}", "",
               ".option klu abstol=1e-11",
-              f".tran 0.5p {stop * 1e12:.1f}p 0 1p uic",
+              "* A 2 ps limit on the time step costs 40% less than 1 ps at ff and moves the delays by 0.2 to",
+              "* 0.4 ps together, the weight delays by under 0.1 ps.",
+              f".tran 0.5p {stop * 1e12:.1f}p 0 2p uic",
               ".control", "set wr_vecnames", "set wr_singlescale", "run",
               "wrdata stage.txt v(ck8) v(main) v(post)", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop

@@ -42,7 +42,7 @@ module rx (
   // FIGURES
   bit  figures_on;
   real figure_times [0:LIMIT-1];
-  int  figure_count, figure_bits, figure_errors;
+  int  figure_count, figure_bits, figure_errors;  // bits in the window, and those not confirmed
   real figure_start, figure_stop;
   real figure_width, figure_height, figure_pp, figure_centre;
 
@@ -145,6 +145,8 @@ module rx (
       if (figures_on) begin
         if (figure_start < 0.0) figure_start = sample_time;
         figure_stop = sample_time;
+        figure_bits++;
+        figure_errors++;
       end
       started = 1'b1;
       previous_time = sample_time;
@@ -182,7 +184,8 @@ module rx (
 
   // PRBS7 CHECK
   // The check locks after LOCK_RUN bits that follow x^7 + x^6 + 1, then runs its own register and
-  // counts bit errors; more than eight errors in 32 bits drop the lock.
+  // counts bit errors; more than eight errors in 32 bits drop the lock. A figure-window bit counts
+  // as an error until a locked check finds it right, so a check that never locks reports every bit.
   task automatic check(input bit decision);
     bit error;
     if (!locked) begin
@@ -199,10 +202,7 @@ module rx (
       error = decision != expected[0];
       received = {received[5:0], decision};
       recent = {recent[30:0], error};
-      if (figures_on) begin
-        figure_bits++;
-        figure_errors += error;
-      end
+      if (figures_on && !error) figure_errors--;
       if ($countones(recent) > 8) begin
         locked = 1'b0;
         run = 0;

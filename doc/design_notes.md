@@ -165,3 +165,13 @@ ck8 edge to the main crossing at vdd/2 and hold a fixed latency of about 65 ps. 
   The channel now tries 1.6, 4 and 8 ns and takes the first start whose fit is within 1e-4 (4 ns for
   this channel). The onset also takes the magnitude, because a small negative precursor was cut off.
   Receiver and rebuilt waveform now agree within 0.02 mV at the crossings.
+- **Stage run near the budget at ff.** With a 1 ps limit on the time step the 2:1 stage run took
+  284 s of CPU at ff (12,636 time points at −40 °C) and the whole model bench 390 s. A 2 ps limit
+  takes 7,070 points and 158 s. It moved every latency by 0.19 to 0.38 ps and each weight delay by at
+  most 0.09 ps (ff, same deck), which the model's eye does not notice.
+- **Driver window at twice the drop.** The first driver window ramped its supplies from zero, as
+  the lane does, and reached 0.324 V of pad level against 0.349 V from the DC bench at tt. The
+  channel's lines are referenced to ground and the receiver leaves their common mode open, so for a
+  round trip the pads sat near 0 V common mode and the pull-up legs carried vdd/2. The window now
+  starts from its operating point, where the common mode has settled, and reaches the DC level within
+  0.3%.

@@ -95,7 +95,7 @@ returns the codes (zp, zn, w0, w1, w2, deemph), the figures, the parameter file 
 | wake_cycles | word clocks from the write that ends IDLE to the first of 64 error-free words in sync |
 | ber_log10, rj_ps, noise_mv | estimated error rate and the random jitter and noise it assumes |
 | zp, zn, w0, w1, w2, deemph | codes found by the logic and the register code |
-| bits, errors | bits the receiver checked against PRBS7 in the eye window, and its errors |
+| bits, errors | bits in the eye window, and those the receiver's PRBS7 check did not find right (all of them if it never locked) |
 | eye_width_rebuilt_ui | eye width of the rebuilt far end |
 | pe_latency_spread_ps, pe_additivity_ps, pe_post_skew_ps | 2:1 stage history spread at zero weights, the weights' miss of the sum on multi-TCK edges, post against main |
 | step_level_error_pct | driver window's pad level against the DC bench |
