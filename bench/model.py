@@ -134,13 +134,9 @@ def params_lines(source):
 
 
 def code_tables(dc):
-    """Impedance and level tables over every trim code from the driver DC bench's few codes."""
-    levels = {}
-    for deemph, by_code in dc["levels"].items():
-        transition = model_params.level_table({c: v[0] for c, v in by_code.items()}, base_units())
-        steady = model_params.level_table({c: v[1] for c, v in by_code.items()}, base_units())
-        levels[deemph] = (transition, steady)
-    return model_params.impedance_table(dc["z_up"]), model_params.impedance_table(dc["z_down"]), levels
+    """Impedance and transition-level tables over every trim code from the driver DC bench's few codes."""
+    transition = model_params.level_table({c: v[0] for c, v in dc["levels"][0].items()}, base_units())
+    return model_params.impedance_table(dc["z_up"]), model_params.impedance_table(dc["z_down"]), transition
 
 
 def stage_run(rundir, vdd):
@@ -184,8 +180,12 @@ def run(rundir, vdd, cfac, cwire):
     mark = cpu_seconds()
 
     # DRIVER DC
-    dc = driver_dc.measure(rundir, vdd, list(DC_CODES), sorted({0, DEEMPH}))
-    z_up, z_down, levels = code_tables(dc)
+    # Leg impedances and the transition level over the trim codes first. The calibration run that
+    # follows has its data path gated, so ideal de-emphasis levels serve it until every deemph code
+    # is measured at the calibrated codes.
+    dc = driver_dc.measure(rundir, vdd, list(DC_CODES), [0])
+    z_up, z_down, transition = code_tables(dc)
+    levels = model_params.deemph_tables(transition, {d: link_budget.ideal_levels(d)[1] for d in range(8)})
     cpu["driver_dc"], mark = cpu_seconds() - mark, cpu_seconds()
 
     # 2:1 STAGE
@@ -204,16 +204,28 @@ def run(rundir, vdd, cfac, cwire):
     # serves this first run; its codes set the driver step below.
     passive_step(rundir, cfac, cwire)
     params = os.path.join(rundir, "params.txt")
-    model_params.write_params(params, values, params_lines("its block benches, with a passive step"))
+    model_params.write_params(params, values, params_lines("its block benches, a passive step and ideal levels"))
     calibration = logic_run(rundir, params, ["+cal_only"], "calibration")
     zp, zn = int(calibration["zp"]), int(calibration["zn"])
     cpu["calibration"], mark = cpu_seconds() - mark, cpu_seconds()
 
-    # measured legs and levels at the codes in use, beside the register deemph
+    # LEVELS AND THE LINK BUDGET
+    # every deemph code at the calibrated codes, and the code that the budget picks on them
+    code = int(round((zp + zn) / 2))
+    measured = driver_dc.measure(rundir, vdd, [code], list(range(8)))["levels"]
+    measured = {d: measured[d][code] for d in range(8)}
+    levels = model_params.deemph_tables(transition, {d: v[1] / v[0] for d, v in measured.items()})
+    values["levels"] = levels
+    with open(os.path.join(rundir, "levels.txt"), "w") as handle:
+        handle.write(f"# deemph transition_v steady_v, driver DC bench at trim code {code}\n")
+        handle.writelines(f"{d} {v[0]:.6f} {v[1]:.6f}\n" for d, v in sorted(measured.items()))
+    _, _, pulse_time, pulse = link_budget.channel_response(rundir)
+    figures["budget_deemph"], _ = link_budget.choose_deemph(link_budget.cursors(pulse_time, pulse), measured)
     figures["z_up_ohm"] = z_up[zp]
     figures["z_down_ohm"] = z_down[zn]
-    figures["level_transition_mv"] = 500 * (levels[DEEMPH][0][zp] + levels[DEEMPH][0][zn])
-    figures["level_steady_mv"] = 500 * (levels[DEEMPH][1][zp] + levels[DEEMPH][1][zn])
+    figures["level_transition_mv"] = 1e3 * measured[DEEMPH][0]
+    figures["level_steady_mv"] = 1e3 * measured[DEEMPH][1]
+    cpu["driver_levels"], mark = cpu_seconds() - mark, cpu_seconds()
 
     # DRIVER STEP
     level = 0.5 * (levels[0][0][zp] + levels[0][0][zn])

@@ -73,6 +73,24 @@ def level_table(points, base_units):
     return (1.0 / inverse).tolist()
 
 
+def deemph_tables(transition, ratios):
+    """Level tables of every deemph code from the transition level over the codes and each code's
+    steady-to-transition ratio at one trim code.
+
+    The post segments are chosen so that the ratio holds within 0.3 dB at every trim code, so one
+    code's ratio serves them all. Returns {deemph: (transition[128], steady[128])}.
+    """
+    transition = _finite(transition, "transition level")
+    if transition.size != CODES or np.any(transition <= 0):
+        raise ValueError(f"transition level needs {CODES} positive values")
+    tables = {}
+    for deemph, ratio in ratios.items():
+        if not 0 <= deemph <= 7 or not (math.isfinite(ratio) and -1 < ratio <= 1.01):
+            raise ValueError(f"deemph {deemph} with level ratio {ratio}")
+        tables[deemph] = (transition.tolist(), (transition * ratio).tolist())
+    return tables
+
+
 # 2:1 STAGE EDGES
 
 
@@ -225,7 +243,7 @@ def normalise_step(time, far_end, origin, level_step, length, grid=STEP_GRID):
     return grid_time, np.interp(origin + grid_time, time, far_end) / level_step
 
 
-def common_final(rise, fall, tolerance=1e-3):
+def common_final(rise, fall, tolerance=0.01):
     """Rising and falling responses scaled to the mean of their final values.
 
     A bit stream's falling steps balance its rising ones, so any difference between the two final

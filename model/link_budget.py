@@ -182,12 +182,9 @@ def prbs_eye(time, pulse, code, ui=UI):
     return measure.eye(wave_time, wave, ui, start, start + prbs.PERIOD * ui)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Link budget: loss with pads, cursors and the de-emphasis code")
-    parser.add_argument("--vdd", type=float, default=0.7)
-    parser.add_argument("--levels", help="measured driver levels (deemph, transition and steady volts a row)")
-    args = parser.parse_args()
-    with tempfile.TemporaryDirectory() as run:
+def channel_response(folder=None):
+    """S21 of one line with both pads from a passive .ac run, and its one-UI pulse."""
+    with tempfile.TemporaryDirectory(dir=folder) as run:
         os.symlink(os.path.join(ROOT, "channel", "channel.sp"), os.path.join(run, "channel.sp"))
         subprocess.run(["ngspice", "-b", os.path.join(ROOT, "model", "link_ac.sp")], cwd=run, check=True,
                        stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
@@ -195,6 +192,15 @@ def main():
                                                       os.path.join(run, "link_ac.txt"))
     source_time, source = nrz_pulse()
     time, pulse = channel.predicted_pulse(frequency, s21, source_time, source)
+    return frequency, s21, time, pulse
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Link budget: loss with pads, cursors and the de-emphasis code")
+    parser.add_argument("--vdd", type=float, default=0.7)
+    parser.add_argument("--levels", help="measured driver levels (deemph, transition and steady volts a row)")
+    args = parser.parse_args()
+    frequency, s21, time, pulse = channel_response()
     taps = cursors(time, pulse)
     code, eyes = choose_deemph(taps)
     measured = read_levels(args.levels) if args.levels else None

@@ -28,13 +28,11 @@ def test_code_tables_interpolate_the_driver_bench():
     k = model.base_units()
     z = {c: 50.0 * (k + 42) / (k + c) for c in (0, 64, 127)}
     level = {c: 0.7 * 100 / (100 + 2 * z[c]) for c in z}
-    dc = {"z_up": z, "z_down": {c: 1.1 * v for c, v in z.items()},
-          "levels": {0: {c: (level[c], level[c]) for c in z}, 5: {c: (level[c], 0.4 * level[c]) for c in z}}}
-    up, down, levels = model.code_tables(dc)
+    dc = {"z_up": z, "z_down": {c: 1.1 * v for c, v in z.items()}, "levels": {0: {c: (level[c], level[c]) for c in z}}}
+    up, down, transition = model.code_tables(dc)
     assert up[42] == pytest.approx(50.0, rel=1e-3)
     assert down[42] == pytest.approx(55.0, rel=1e-3)
-    assert levels[5][1][42] == pytest.approx(0.4 * 0.7 * 100 / 200, rel=1e-3)
-    assert sorted(levels) == [0, 5]
+    assert transition[42] == pytest.approx(0.35, rel=1e-3)
 
 
 def test_nominal_files(tmp_path):

@@ -52,6 +52,21 @@ def test_bad_tables_raise(points):
         model_params.level_table(points, 60)
 
 
+def test_deemph_tables_scale_the_transition_level():
+    transition = np.linspace(0.25, 0.45, 128)
+    tables = model_params.deemph_tables(transition, {0: 1.0, 5: 0.41, 7: 0.15})
+    assert sorted(tables) == [0, 5, 7]
+    assert tables[5][0][64] == pytest.approx(transition[64])
+    assert tables[5][1][64] == pytest.approx(0.41 * transition[64])
+    assert tables[7][1][0] == pytest.approx(0.15 * 0.25)
+    with pytest.raises(ValueError):
+        model_params.deemph_tables(transition[:100], {5: 0.4})
+    with pytest.raises(ValueError):
+        model_params.deemph_tables(transition, {9: 0.4})
+    with pytest.raises(ValueError):
+        model_params.deemph_tables(transition, {5: float("nan")})
+
+
 # 2:1 STAGE EDGES
 
 
