@@ -22,7 +22,8 @@ LOGIC_SOURCES = ["rtl/thermometer.sv", "rtl/post_select.sv", "rtl/cal_mean.sv", 
                  "rtl/prbs7_gen.sv", "rtl/dhape_ctrl.sv"]
 
 # REGISTER AND BENCH SETTINGS
-# deemph is the register code chosen by the link budget for this channel; it is not trained.
+# deemph is the register code chosen by the link budget for this channel; it is not trained, and the
+# model's driver holds levels for deemph 0, this code and its neighbours only.
 DEEMPH = 5
 DC_CODES = (0, 32, 64, 96, 127)
 FIGURE_WORDS = 160          # 2560 bits, about twenty PRBS7 periods, for the eye and error rate
@@ -210,10 +211,13 @@ def run(rundir, vdd, cfac, cwire):
     cpu["calibration"], mark = cpu_seconds() - mark, cpu_seconds()
 
     # LEVELS AND THE LINK BUDGET
-    # every deemph code at the calibrated codes, and the code that the budget picks on them
+    # The register code and its neighbours at the calibrated codes. The budget's eye has a single
+    # peak over the code, so the register code stands when it beats both neighbours on these levels.
     code = int(round((zp + zn) / 2))
-    measured = driver_dc.measure(rundir, vdd, [code], list(range(8)))["levels"]
-    measured = {d: measured[d][code] for d in range(8)}
+    neighbours = [d for d in (DEEMPH - 1, DEEMPH, DEEMPH + 1) if 0 < d <= 7]
+    measured = driver_dc.measure(rundir, vdd, [code], neighbours)["levels"]
+    measured = {d: measured[d][code] for d in neighbours}
+    measured[0] = (measured[DEEMPH][0], measured[DEEMPH][0])
     levels = model_params.deemph_tables(transition, {d: v[1] / v[0] for d, v in measured.items()})
     values["levels"] = levels
     with open(os.path.join(rundir, "levels.txt"), "w") as handle:

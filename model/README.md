@@ -78,9 +78,10 @@ measures the parameters on transistors, then runs `dhape_ctrl` on `lane_model` i
 
 | Step | What runs | Gives |
 |---|---|---|
-| Driver DC | `measure()` of bench/driver_dc.py at codes 0, 32, 64, 96 and 127, deemph 0 and the register code | leg impedances and pad levels, interpolated over every code |
+| Driver DC | `measure()` of bench/driver_dc.py at codes 0, 32, 64, 96 and 127, deemph 0 | leg impedances and the transition level, interpolated over every code |
 | 2:1 stage | one transient of ser2to1_pe with the clock buffer's ck8 branch, loaded by the driver's input inverters and their segment fan-out | latency per direction and TCK pattern, per-code weight delays |
 | Calibration | dhape_ctrl on the model up to the end of CAL_DOWN | zp and zn |
+| Levels | `measure()` at the calibrated code for the register deemph and its neighbours, then the link budget | steady levels of those codes, the budget's code on them |
 | Driver step | the driver on transistors for 1.1 ns at zp and zn, then its Thevenin change replayed into pads, channel and receiver for 40 ns | step.txt, rising and falling |
 | Logic on the model | calibration, training at the register deemph, 2560 bits of eye and error check, IDLE and wake | the figures below |
 
@@ -97,6 +98,8 @@ returns the codes (zp, zn, w0, w1, w2, deemph), the figures, the parameter file 
 | zp, zn, w0, w1, w2, deemph | codes found by the logic and the register code |
 | bits, errors | bits in the eye window, and those the receiver's PRBS7 check did not find right (all of them if it never locked) |
 | eye_width_rebuilt_ui | eye width of the rebuilt far end |
+| budget_deemph | code that the link budget picks on the measured levels (deemph 0, the register code and its neighbours) |
+| z_up_ohm, z_down_ohm, level_transition_mv, level_steady_mv | legs at the calibrated codes and the register code's levels, from the DC bench |
 | pe_latency_spread_ps, pe_additivity_ps, pe_post_skew_ps | 2:1 stage history spread at zero weights, the weights' miss of the sum on multi-TCK edges, post against main |
 | step_level_error_pct | driver window's pad level against the DC bench |
 | cpu_*_s, cpu_s | CPU seconds of each part and of the whole bench |
