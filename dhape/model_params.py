@@ -85,7 +85,8 @@ def deemph_tables(transition, ratios):
         raise ValueError(f"transition level needs {CODES} positive values")
     tables = {}
     for deemph, ratio in ratios.items():
-        if not 0 <= deemph <= 7 or not (math.isfinite(ratio) and -1 < ratio <= 1.01):
+        # a steady level above the transition level is a miswired driver, which the model must still run
+        if not 0 <= deemph <= 7 or not (math.isfinite(ratio) and -1 < ratio < 4):
             raise ValueError(f"deemph {deemph} with level ratio {ratio}")
         tables[deemph] = (transition.tolist(), (transition * ratio).tolist())
     return tables

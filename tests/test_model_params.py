@@ -65,6 +65,9 @@ def test_deemph_tables_scale_the_transition_level():
         model_params.deemph_tables(transition, {9: 0.4})
     with pytest.raises(ValueError):
         model_params.deemph_tables(transition, {5: float("nan")})
+    with pytest.raises(ValueError):
+        model_params.deemph_tables(transition, {5: 40.0})
+    assert model_params.deemph_tables(transition, {5: 2.4})[5][1][0] == pytest.approx(0.6)
 
 
 # 2:1 STAGE EDGES
