@@ -261,7 +261,8 @@ def run(rundir, vdd, cfac, cwire):
     rebuilt = model_eye.eye(step_times, step_sizes, response_time, rise, fall, UI, *window)
     if abs(rebuilt.width_ui - result["eye_width_ui"]) > EYE_CHECK_UI:
         raise SystemExit(f"receiver eye {result['eye_width_ui']:.4f} UI against {rebuilt.width_ui:.4f} UI rebuilt")
-    ber, _ = link_budget.error_rate(time, value, UI, *window)
+    sent = model_eye.sent_signs(step_times, step_sizes, model_eye.delay_of(response_time, rise))
+    ber, _ = link_budget.error_rate(time, value, UI, *window, sent=sent)
 
     codes_found = {name: int(result[name]) for name in ("zp", "zn", "w0", "w1", "w2", "deemph")}
     figures.update({

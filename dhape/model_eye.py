@@ -85,3 +85,27 @@ def eye(step_times, step_sizes, response_time, rise, fall, ui, start, stop, grid
     """Eye of the rebuilt far end over the window, by the lane's own measurement."""
     time, value = far_end(step_times, step_sizes, response_time, rise, fall, start - ui, stop + ui, grid)
     return measure.eye(time, value, ui, start, stop)
+
+
+def levels_at(step_times, step_sizes, times):
+    """Pad level at each time, the sum of the steps at or before it."""
+    step_times = np.asarray(step_times, float)
+    totals = np.concatenate([[0.0], np.cumsum(step_sizes)])
+    return totals[np.searchsorted(step_times, np.asarray(times, float), side="right")]
+
+
+def delay_of(response_time, response):
+    """Time at which a step response first reaches half its final value."""
+    response = np.asarray(response, float)
+    index = int(np.argmax(response >= 0.5 * response[-1]))
+    if index == 0 or response[-1] <= 0:
+        raise ValueError("step response does not rise to a positive final value")
+    fraction = (0.5 * response[-1] - response[index - 1]) / (response[index] - response[index - 1])
+    return float(response_time[index - 1] + fraction * (response_time[index] - response_time[index - 1]))
+
+
+def sent_signs(step_times, step_sizes, delay):
+    """The sent bit (+-1) of a far-end instant: the sign of the pad level one channel delay earlier."""
+    def signs(times):
+        return np.where(levels_at(step_times, step_sizes, np.asarray(times) - delay) > 0, 1.0, -1.0)
+    return signs

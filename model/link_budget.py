@@ -132,13 +132,14 @@ def _log10_mean(logs, axis):
     return np.squeeze(top, axis=axis) + np.log10(np.mean(10 ** (logs - top), axis=axis))
 
 
-def error_rate(time, value, ui, start, stop, rj=RJ, noise=NOISE, phases=PHASES):
+def error_rate(time, value, ui, start, stop, rj=RJ, noise=NOISE, phases=PHASES, sent=None):
     """Estimated bit error rate (log10) of a far-end waveform with random jitter and noise.
 
-    Each bit's sign is its sign at the eye centre. At each sampling phase over the UI the rate is the
-    mean over the bits in the window of Q(sign * v / noise), with the sampling instant spread by a
-    Gaussian of rms rj; the estimate is the rate at the best phase. Returns log10 of the rate and
-    that phase in seconds from t = 0 modulo the UI.
+    Each bit's sign is the sent bit, given by sent(centre times) as +-1, or without it its sign at the
+    eye centre. At each sampling phase over the UI the rate is the mean over the bits in the window
+    of Q(sign * v / noise), with the sampling instant spread by a Gaussian of rms rj; the estimate is
+    the rate at the best phase. Returns log10 of the rate and that phase in seconds from t = 0
+    modulo the UI.
     """
     if not (rj >= 0 and noise > 0):
         raise ValueError(f"jitter {rj} and noise {noise} must be positive")
@@ -146,7 +147,12 @@ def error_rate(time, value, ui, start, stop, rj=RJ, noise=NOISE, phases=PHASES):
     opening = measure.eye(time, value, ui, start, stop)
     centres = opening.centre + ui * np.arange(np.ceil((start - opening.centre) / ui - 1e-6),
                                               np.floor((stop - opening.centre) / ui + 1e-6) + 1)
-    signs = np.where(np.interp(centres, time, value) > 0, 1.0, -1.0)
+    if sent is None:
+        signs = np.where(np.interp(centres, time, value) > 0, 1.0, -1.0)
+    else:
+        signs = np.asarray(sent(centres), float)
+        if signs.shape != centres.shape or not np.all(np.abs(signs) == 1):
+            raise ValueError("sent bits must be +-1, one for each bit centre")
     nodes, weights = np.polynomial.hermite_e.hermegauss(JITTER_NODES)
     weights = weights / weights.sum()
     offsets = (np.arange(phases) / phases - 0.5) * ui

@@ -150,6 +150,24 @@ def test_error_rate_takes_the_best_phase_either_way():
     assert (phases[1] - phases[0]) / 1e-12 == pytest.approx(6.0, abs=1.5)
 
 
+def test_error_rate_counts_wrong_sent_bits():
+    # with the sent bits given, a waveform that carries their complement is wrong at its centres, and
+    # at best half right where it crosses zero
+    time, value = square_wave(10e-3)
+    from dhape import prbs
+    bits = np.array(prbs.bits(254))
+
+    def sent(centres):
+        return np.where(bits[np.floor(centres / UI).astype(int)] > 0, 1.0, -1.0)
+
+    right, _ = link_budget.error_rate(time, value, UI, 4 * UI, 250 * UI, sent=sent)
+    wrong, _ = link_budget.error_rate(time, -value, UI, 4 * UI, 250 * UI, sent=sent)
+    assert right == pytest.approx(-23.118, abs=0.02)
+    assert wrong > -0.5
+    with pytest.raises(ValueError):
+        link_budget.error_rate(time, value, UI, 4 * UI, 250 * UI, sent=lambda centres: np.zeros_like(centres))
+
+
 def test_error_rate_rejects_bad_input():
     time, value = square_wave(5e-3)
     with pytest.raises(ValueError):

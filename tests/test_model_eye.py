@@ -110,3 +110,17 @@ def test_read_steps_rejects_bad_dumps(tmp_path, text):
 def test_read_steps_needs_the_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         model_eye.read_steps(str(tmp_path / "none.txt"))
+
+
+def test_levels_and_sent_signs():
+    times, sizes = np.array([10.0, 20.0, 30.0]) * PS, np.array([0.3, -0.6, 0.6])
+    assert model_eye.levels_at(times, sizes, np.array([5, 10, 25, 40]) * PS) == pytest.approx([0.0, 0.3, -0.3, 0.3])
+    signs = model_eye.sent_signs(times, sizes, 100 * PS)
+    assert list(signs(np.array([115, 125, 135]) * PS)) == [1.0, -1.0, 1.0]
+
+
+def test_delay_of_a_ramp():
+    response_time, rise = ramp_response(delay=1000 * PS, edge=20 * PS)
+    assert model_eye.delay_of(response_time, rise) / PS == pytest.approx(1010.0)
+    with pytest.raises(ValueError):
+        model_eye.delay_of(response_time, -rise)
