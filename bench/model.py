@@ -5,6 +5,8 @@ import resource
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench"), os.path.join(ROOT, "model")]
 
@@ -261,7 +263,13 @@ def run(rundir, vdd, cfac, cwire):
     rebuilt = model_eye.eye(step_times, step_sizes, response_time, rise, fall, UI, *window)
     if abs(rebuilt.width_ui - result["eye_width_ui"]) > EYE_CHECK_UI:
         raise SystemExit(f"receiver eye {result['eye_width_ui']:.4f} UI against {rebuilt.width_ui:.4f} UI rebuilt")
-    sent = model_eye.sent_signs(step_times, step_sizes, model_eye.delay_of(response_time, rise))
+    centres = rebuilt.centre + UI * np.arange(np.ceil((window[0] - rebuilt.centre) / UI),
+                                              np.floor((window[1] - rebuilt.centre) / UI) + 1)
+    decisions = np.where(np.interp(centres, time, value) > 0, 1.0, -1.0)
+    delay = model_eye.align_delay(step_times, step_sizes, centres, decisions,
+                                  model_eye.delay_of(response_time, rise), UI)
+    sent = model_eye.sent_signs(step_times, step_sizes, delay)
+    figures["decision_errors"] = int(np.sum(sent(centres) != decisions))
     ber, _ = link_budget.error_rate(time, value, UI, *window, sent=sent)
 
     codes_found = {name: int(result[name]) for name in ("zp", "zn", "w0", "w1", "w2", "deemph")}

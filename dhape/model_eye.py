@@ -104,6 +104,24 @@ def delay_of(response_time, response):
     return float(response_time[index - 1] + fraction * (response_time[index] - response_time[index - 1]))
 
 
+def align_delay(step_times, step_sizes, centres, decisions, guess, ui):
+    """Pad-to-far-end delay that lines the sent bits up with the decisions at the bit centres.
+
+    The far end crosses zero anywhere from about 30% to 50% of its step response, so the response's
+    own delay only guesses the lag. Delays within two UI of the guess, in quarter-UI steps, are tried;
+    the most agreements win, ties to the one nearest the guess.
+    """
+    decisions = np.asarray(decisions, float)
+    best = None
+    for k in range(-8, 9):
+        delay = guess + k * ui / 4
+        agree = int(np.sum(sent_signs(step_times, step_sizes, delay)(centres) == decisions))
+        key = (agree, -abs(k))
+        if best is None or key > best[0]:
+            best = (key, delay)
+    return best[1]
+
+
 def sent_signs(step_times, step_sizes, delay):
     """The sent bit (+-1) of a far-end instant: the sign of the pad level one channel delay earlier."""
     def signs(times):

@@ -124,3 +124,16 @@ def test_delay_of_a_ramp():
     assert model_eye.delay_of(response_time, rise) / PS == pytest.approx(1010.0)
     with pytest.raises(ValueError):
         model_eye.delay_of(response_time, -rise)
+
+
+def test_align_delay_finds_the_lag_either_side_of_the_guess():
+    bits = np.array([int(b) for b in "0110100111010001101100101"])
+    levels = np.where(bits > 0, 0.3, -0.3)
+    step_times = np.concatenate([[-1e-9], np.arange(1, bits.size) * UI])
+    step_sizes = np.concatenate([[levels[0]], np.diff(levels)])
+    true_delay = 1800 * PS
+    centres = true_delay + (np.arange(2, bits.size - 2) + 0.5) * UI
+    decisions = np.where(bits[2:-2] > 0, 1.0, -1.0)
+    for guess in (true_delay + 70 * PS, true_delay - 70 * PS):
+        delay = model_eye.align_delay(step_times, step_sizes, centres, decisions, guess, UI)
+        assert np.all(model_eye.sent_signs(step_times, step_sizes, delay)(centres) == decisions)
