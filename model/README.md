@@ -103,3 +103,29 @@ returns the codes (zp, zn, w0, w1, w2, deemph), the figures, the parameter file 
 | pe_latency_spread_ps, pe_additivity_ps, pe_post_skew_ps | 2:1 stage history spread at zero weights, the weights' miss of the sum on multi-TCK edges, post against main |
 | step_level_error_pct | driver window's pad level against the DC bench |
 | cpu_*_s, cpu_s | CPU seconds of each part and of the whole bench |
+
+## Results
+
+Figures of the model, from `signoff sim signoff/dhape.toml model --corner C` at each corner, with
+the block benches on the schematic (junction areas, estimated wire loads, no layout).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Eye width (UI) | 0.881 | 0.792 | 0.915 |
+| Eye height (mVppd) | 152.3 | 137.3 | 163.3 |
+| Crossing spread, DDJ (ps) | 7.44 | 13.0 | 5.34 |
+| Wake (word clocks from the write that ends IDLE) | 9 | 9 | 9 |
+| Error-rate estimate (log10), 0.5 ps rms jitter and 1 mV rms noise | −1158 | −772 | −1339 |
+| Bits in the eye window, errors | 2560, 0 | 2560, 0 | 2560, 0 |
+| zp, zn | 41, 43 | 71, 71 | 18, 21 |
+| w0, w1, w2 (trained) | 4, 2, 2 | 6, 1, 2 | 2, 3, 2 |
+| deemph (register), and the link budget's code on measured levels | 5, 5 | 5, 5 | 5, 5 |
+| Levels at deemph 5, transition and steady (mV) | 349.0, 145.1 | 332.1, 137.7 | 368.0, 154.0 |
+| 2:1 stage latency spread over TCK patterns at zero weights (ps) | 5.9 | 10.0 | 3.6 |
+| CPU seconds of the bench | 283 | 243 | 232 |
+
+The error-rate estimate assumes Gaussian jitter and noise only, so its value far below 1e-12
+says that the eye holds many standard deviations of margin, not that such a rate is proven; 2560
+simulated bits prove none. With the driver's post tap wired to post (the fault
+tests/faults/driver_post_tap.patch) the same bench at ss gives an eye of 0.142 UI and 10.5 mVppd,
+280 wrong decisions in 2560 bits, and no wake within 1000 word clocks.
