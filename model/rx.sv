@@ -2,6 +2,7 @@
 `timescale 1ps/1fs
 module rx (
   input  logic        clk,
+  input  logic        rst_n,     // holds rx_valid and margin_valid low
   output logic [15:0] rx_word,
   output logic        rx_valid,
   output logic [7:0]  rx_margin,
@@ -41,7 +42,7 @@ module rx (
   // FIGURES
   bit  figures_on;
   real figure_times [0:LIMIT-1];
-  int  figure_count, figure_bits, figure_errors;
+  int  figure_count, figure_bits, figure_errors;  // bits in the window, and those not confirmed
   real figure_start, figure_stop;
   real figure_width, figure_height, figure_pp, figure_centre;
 
@@ -144,6 +145,8 @@ module rx (
       if (figures_on) begin
         if (figure_start < 0.0) figure_start = sample_time;
         figure_stop = sample_time;
+        figure_bits++;
+        figure_errors++;
       end
       started = 1'b1;
       previous_time = sample_time;
@@ -181,7 +184,8 @@ module rx (
 
   // PRBS7 CHECK
   // The check locks after LOCK_RUN bits that follow x^7 + x^6 + 1, then runs its own register and
-  // counts bit errors; more than eight errors in 32 bits drop the lock.
+  // counts bit errors; more than eight errors in 32 bits drop the lock. A figure-window bit counts
+  // as an error until a locked check finds it right, so a check that never locks reports every bit.
   task automatic check(input bit decision);
     bit error;
     if (!locked) begin
@@ -198,10 +202,7 @@ module rx (
       error = decision != expected[0];
       received = {received[5:0], decision};
       recent = {recent[30:0], error};
-      if (figures_on) begin
-        figure_bits++;
-        figure_errors += error;
-      end
+      if (figures_on && !error) figure_errors--;
       if ($countones(recent) > 8) begin
         locked = 1'b0;
         run = 0;
@@ -210,18 +211,24 @@ module rx (
   endtask
 
   // WORD CLOCK OUTPUTS
-  always @(posedge clk) begin
-    if (queued >= 16) begin
-      rx_word <= queue[15:0];
-      rx_valid <= 1'b1;
-      queue = queue >> 16;
-      queued -= 16;
-    end else rx_valid <= 1'b0;
-    if (margin_ready) begin
-      rx_margin <= margin_next;
-      margin_valid <= 1'b1;
+  always @(posedge clk or negedge rst_n) begin
+    if (rst_n !== 1'b1) begin
+      rx_valid <= 1'b0;
+      margin_valid <= 1'b0;
       margin_ready = 1'b0;
-    end else margin_valid <= 1'b0;
+    end else begin
+      if (queued >= 16) begin
+        rx_word <= queue[15:0];
+        rx_valid <= 1'b1;
+        queue = queue >> 16;
+        queued -= 16;
+      end else rx_valid <= 1'b0;
+      if (margin_ready) begin
+        rx_margin <= margin_next;
+        margin_valid <= 1'b1;
+        margin_ready = 1'b0;
+      end else margin_valid <= 1'b0;
+    end
   end
 
   // FIGURE WINDOW

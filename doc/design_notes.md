@@ -341,3 +341,45 @@ fall (20 to 80%) and 0.251 pJ/bit.
 measure() with five codes about the level code at one deemph took 12 s of CPU at ss, 96 s at tt and
 45 s at ff. With the inverter-driven recipe first it took 33 s, 56 s and 168 s, the ff run losing
 its first recipe.
+
+## Model
+
+- **Driver step too slow on transistors.** A 10 ns step of the driver into pads, channel and receiver
+  cost 345 s of CPU at ss, most of the model bench's budget, and the channel's tail still moved by
+  15% between 3 and 7 ns. The driver now runs on transistors for a 1.1 ns window with one rising and
+  one falling edge. Each pad becomes a Thevenin source behind the leg impedance of its new state,
+  and the change of that source is replayed into the linear pads, channel and receiver for 40 ns. On
+  a 4.5 ns transistor run at ss (code 71, one rising edge) the replay stayed within 0.25 mV of the
+  transistor far end on a 560 mV step, whether the source resistance was 50, 56 or 62 Ω.
+- **Tail too long for Icarus.** The far end settles to 0.1 mV only 20 ns after a step, and a step
+  term costs about 4 µs in Icarus, so summing 320 steps at every evaluation would take over a
+  millisecond. Steps older than 1.6 ns past the response's 1% point now fold into eight exponential
+  states (0.1 to 12.8 ns) fitted to the settling tail when the file is read. On the passive step the
+  fit is within 0.15 mV per volt, and a run of 2000 UI costs about 2 s.
+- **History at zero weights.** The first extraction took each weight's code-0 delay from edges with
+  one TCK bit set against the TCK 000 edges, and found −2.3 ps at code 0 of w0 and w2 at ss. That was
+  the stage's own history dependence, which spans 6.5 ps over the TCK patterns at ss. The 2:1 stage
+  run now starts with a survey of every TCK pattern in both directions at zero weights, which gives a
+  latency table, and each weight's delay is taken against the same edge of a block at zero weights.
+- **Icarus traps.** `solve` is a SystemVerilog keyword and gave a bare syntax error as a task name,
+  and Icarus has no string `getc()`, so the model indexes strings instead.
+- **Eye drifting through a run.** The crossing spread grew by 0.4 ps every 256 UI, in the model and
+  in the rebuilt waveform alike. The rising and falling step responses settled 2e-5 apart, and
+  every step older than the record took its own final value, so the sum drifted with the count of
+  steps. Both now settle to the mean of the two, the bench scales the two records to it, and the
+  channel refuses records that differ by more than 1%.
+- **Receiver 0.4 mV off the rebuilt far end.** A reflection off the driver comes back 3.4 ns after
+  the first arrival, and the exponential tail from 1.6 ns on missed it by 3.7e-4 of the final value.
+  The channel now tries 1.6, 4 and 8 ns and takes the first start whose fit is within 1e-4 (4 ns for
+  this channel). The onset also takes the magnitude, because a small negative precursor was cut off.
+  Receiver and rebuilt waveform now agree within 0.02 mV at the crossings.
+- **Stage run near the budget at ff.** With a 1 ps limit on the time step the 2:1 stage run took
+  284 s of CPU at ff (12,636 time points at −40 °C) and the whole model bench 390 s. A 2 ps limit
+  takes 7,070 points and 158 s. It moved every latency by 0.19 to 0.38 ps and each weight delay by at
+  most 0.09 ps (ff, same deck), which the model's eye does not notice.
+- **Driver window at twice the drop.** The first driver window ramped its supplies from zero, as
+  the lane does, and reached 0.324 V of pad level against 0.349 V from the DC bench at tt. The
+  channel's lines are referenced to ground and the receiver leaves their common mode open, so for a
+  round trip the pads sat near 0 V common mode and the pull-up legs carried vdd/2. The window now
+  starts from its operating point, where the common mode has settled, and reaches the DC level within
+  0.3%.

@@ -11,8 +11,9 @@ receiver. `lane_model` joins them around the RTL `ser16to8` and the bench clocks
 The far-end differential voltage is a sum of step responses, v(t) = Σ Δa_k·s(t − t_k).
 
 - `ser2to1_pe` launches D[0] and D[−1] (main and post) on each ck8 edge after the stage latency of
-  its direction. On a transition it adds w_n's per-code delay for every TCK[n] = D[0] XNOR
-  D[−(n+2)] that is set. Post moves with main, because both taps switch on the same select edge.
+  its direction and TCK pattern at zero weights, which holds the stage's own history dependence. On a
+  transition it adds w_n's per-code delay for every TCK[n] = D[0] XNOR D[−(n+2)] that is set. Post
+  moves with main, because both taps switch on the same select edge.
 - `sst_driver` turns (main, post) into the pad level: the transition level when they differ and the
   steady level when they agree, at the deemph code (count of post segments) and the trim codes in
   use (mean of the pull-up and pull-down counts). The levels are the driver DC bench's.
@@ -29,6 +30,8 @@ The far-end differential voltage is a sum of step responses, v(t) = Σ Δa_k·s(
   `strongarm` compares X with (2·vdd + Z)/3 (cal_leg = 0) or X/3 with Z (cal_leg = 1). cmp_out = 1
   means the leg under search is too strong, inverted when cal_swap = 1. The decision is taken on
   cmp_clk rising and held while it is high; cmp_out is x while cmp_clk or cal_en is low.
+- `lane_model` resets `ser16to8` once at power-up, so the word clock runs through any later rst_n.
+  Its rst_n holds the receiver's rx_valid and margin_valid low.
 - `clkbuf` gates the branches to ser8to2 and ser2to1_pe with lane_en, retimed on each domain's own
   rising edge and passed by a latch open while that clock is low. CK2 into ser16to8 (and so the word
   clock) is never gated. The transistor clock buffer has no gate yet, so this gate is the planned
@@ -52,8 +55,8 @@ Plain text, one item a line, `#` starts a comment. Times are in seconds, levels 
 |---|---|
 | `vdd V` | supply of the corner |
 | `clkbuf_delay S`, `ser8to2_delay S` | clock buffer delay, 8:2 output delay after its ck4 edge |
-| `pe_latency_rise S`, `pe_latency_fall S` | ck8 edge to main at vdd/2, all TCK zero |
-| `weight N CODE S` | extra delay of an edge with TCK[N] set, at that code of wN (8, 4 and 4 codes) |
+| `latency RISING TCK S` | ck8 edge to main at vdd/2 at zero weights, for rising (1) or falling (0) main and TCK = TCK[0] + 2·TCK[1] + 4·TCK[2] |
+| `weight N CODE S` | added delay of an edge with TCK[N] set, at that code of wN against code 0 (8, 4 and 4 codes) |
 | `z CODE UP DOWN` | replica leg impedance at the operating drop, codes 0 to 127 |
 | `level DEEMPH CODE TRANSITION STEADY` | differential pad level into 100 Ω for D[0] = 1, codes 0 to 127 |
 | `step_file NAME` | step response file, beside the parameter file |
@@ -67,3 +70,62 @@ user's own channel (with driver and pads) is modelled by replacing this file.
 channel run, with a 50 Ω source in place of the driver. That pair serves the logic bench and holds
 no figure of the design. The model bench `python3 bench/model.py` writes them from this corner's
 block benches.
+
+## Model bench
+
+`python3 bench/model.py` is the sign-off bench `model`, run at every corner. In its run folder it
+measures the parameters on transistors, then runs `dhape_ctrl` on `lane_model` in Icarus.
+
+| Step | What runs | Gives |
+|---|---|---|
+| Driver DC | `measure()` of bench/driver_dc.py at codes 0, 32, 64, 96 and 127, deemph 0 | leg impedances and the transition level, interpolated over every code |
+| 2:1 stage | one transient of ser2to1_pe with the clock buffer's ck8 branch, loaded by the driver's input inverters and their segment fan-out | latency per direction and TCK pattern, per-code weight delays |
+| Calibration | dhape_ctrl on the model up to the end of CAL_DOWN | zp and zn |
+| Levels | `measure()` at the calibrated code for the register deemph and its neighbours, then the link budget | steady levels of those codes, the budget's code on them |
+| Driver step | the driver on transistors for 1.1 ns at zp and zn, then its Thevenin change replayed into pads, channel and receiver for 40 ns | step.txt, rising and falling |
+| Logic on the model | calibration, training at the register deemph, 2560 bits of eye and error check, IDLE and wake | the figures below |
+
+The receiver's eye is checked against the far end rebuilt in Python from the dumped steps, and the
+error-rate estimate of model/link_budget.py runs on that rebuilt waveform. The lane bench can run
+the whole part in its own run folder with `run(rundir, vdd, cfac, cwire)` from bench/model.py, which
+returns the codes (zp, zn, w0, w1, w2, deemph), the figures, the parameter file and the eye window.
+
+| Figure | Meaning |
+|---|---|
+| eye_width_ui, eye_height_mv, ddj_pp_ps | receiver's eye over the 2560 bits at the trained codes |
+| wake_cycles | word clocks from the write that ends IDLE to the first of 64 error-free words in sync |
+| ber_log10, rj_ps, noise_mv | estimated error rate and the random jitter and noise it assumes |
+| zp, zn, w0, w1, w2, deemph | codes found by the logic and the register code |
+| bits, errors | bits in the eye window, and those the receiver's PRBS7 check did not find right (all of them if it never locked) |
+| eye_width_rebuilt_ui | eye width of the rebuilt far end |
+| budget_deemph | code that the link budget picks on the measured levels (deemph 0, the register code and its neighbours) |
+| z_up_ohm, z_down_ohm, level_transition_mv, level_steady_mv | legs at the calibrated codes and the register code's levels, from the DC bench |
+| pe_latency_spread_ps, pe_additivity_ps, pe_post_skew_ps | 2:1 stage history spread at zero weights, the weights' miss of the sum on multi-TCK edges, post against main |
+| step_level_error_pct | driver window's pad level against the DC bench |
+| cpu_*_s, cpu_s | CPU seconds of each part and of the whole bench |
+
+## Results
+
+Figures of the model, from `signoff sim signoff/dhape.toml model --corner C` at each corner, with
+the block benches on the schematic (junction areas, estimated wire loads, no layout).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Eye width (UI) | 0.881 | 0.792 | 0.915 |
+| Eye height (mVppd) | 152.3 | 137.3 | 163.3 |
+| Crossing spread, DDJ (ps) | 7.44 | 13.0 | 5.34 |
+| Wake (word clocks from the write that ends IDLE) | 9 | 9 | 9 |
+| Error-rate estimate (log10), 0.5 ps rms jitter and 1 mV rms noise | −1158 | −772 | −1339 |
+| Bits in the eye window, errors | 2560, 0 | 2560, 0 | 2560, 0 |
+| zp, zn | 41, 43 | 71, 71 | 18, 21 |
+| w0, w1, w2 (trained) | 4, 2, 2 | 6, 1, 2 | 2, 3, 2 |
+| deemph (register), and the link budget's code on measured levels | 5, 5 | 5, 5 | 5, 5 |
+| Levels at deemph 5, transition and steady (mV) | 349.0, 145.1 | 332.1, 137.7 | 368.0, 154.0 |
+| 2:1 stage latency spread over TCK patterns at zero weights (ps) | 5.9 | 10.0 | 3.6 |
+| CPU seconds of the bench | 283 | 243 | 232 |
+
+The error-rate estimate assumes Gaussian jitter and noise only, so its value far below 1e-12
+says that the eye holds many standard deviations of margin, not that such a rate is proven; 2560
+simulated bits prove none. With the driver's post tap wired to post (the fault
+tests/faults/driver_post_tap.patch) the same bench at ss gives an eye of 0.142 UI and 10.5 mVppd,
+280 wrong decisions in 2560 bits, and no wake within 1000 word clocks.
