@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 800 -30 0 1 {name=l13 lab=mp}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l14 lab=ap}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l16 lab=vss}
-T {drives eight unit drivers and the base inverter through the mux} 810 40 0 0 0.15 0.15 {}
+T {drives the repeater through the mux} 810 40 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1040 0 0 0 {name=Nbufbpp model=pmos_lvt l=20n nfin=5}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l17 lab=qp}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 lab=bp}
@@ -52,25 +52,25 @@ C {devices/lab_pin.sym} 1320 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l24 lab=vss}
 T {copy of the main buffer} 1330 40 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 0 200 0 0 {name=Nmuxanp model=nmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l25 lab=dp}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l25 lab=xp}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l26 lab=psb}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l27 lab=mp}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l28 lab=vss}
-T {4 fins: 1.5 ps against the unit drivers} 30 240 0 0 0.15 0.15 {}
+T {4 fins against the 9-fin repeater} 30 240 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 260 200 0 0 {name=Nmuxapp model=pmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 280 230 0 1 {name=l29 lab=dp}
+C {devices/lab_pin.sym} 280 230 0 1 {name=l29 lab=xp}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l30 lab=ps}
 C {devices/lab_pin.sym} 280 170 0 1 {name=l31 lab=mp}
 C {devices/lab_pin.sym} 280 200 0 1 {name=l32 lab=vdd}
 T {pass gate, main tap} 290 240 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 520 200 0 0 {name=Nmuxbnp model=nmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 540 170 0 1 {name=l33 lab=dp}
+C {devices/lab_pin.sym} 540 170 0 1 {name=l33 lab=xp}
 C {devices/lab_pin.sym} 500 200 0 0 {name=l34 lab=ps}
 C {devices/lab_pin.sym} 540 230 0 1 {name=l35 lab=qp}
 C {devices/lab_pin.sym} 540 200 0 1 {name=l36 lab=vss}
 T {pass gate, post tap} 550 240 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 780 200 0 0 {name=Nmuxbpp model=pmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 800 230 0 1 {name=l37 lab=dp}
+C {devices/lab_pin.sym} 800 230 0 1 {name=l37 lab=xp}
 C {devices/lab_pin.sym} 760 200 0 0 {name=l38 lab=psb}
 C {devices/lab_pin.sym} 800 170 0 1 {name=l39 lab=qp}
 C {devices/lab_pin.sym} 800 200 0 1 {name=l40 lab=vdd}
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 1320 370 0 1 {name=l65 lab=mn}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l66 lab=an}
 C {devices/lab_pin.sym} 1320 430 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1320 400 0 1 {name=l68 lab=vss}
-T {drives eight unit drivers and the base inverter through the mux} 1330 440 0 0 0.15 0.15 {}
+T {drives the repeater through the mux} 1330 440 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 0 600 0 0 {name=Nbufbpn model=pmos_lvt l=20n nfin=5}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l69 lab=qn}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l70 lab=bn}
@@ -132,25 +132,25 @@ C {devices/lab_pin.sym} 280 630 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 280 600 0 1 {name=l76 lab=vss}
 T {copy of the main buffer} 290 640 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 520 600 0 0 {name=Nmuxann model=nmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 540 570 0 1 {name=l77 lab=dn}
+C {devices/lab_pin.sym} 540 570 0 1 {name=l77 lab=xn}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l78 lab=psb}
 C {devices/lab_pin.sym} 540 630 0 1 {name=l79 lab=mn}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l80 lab=vss}
-T {4 fins: 1.5 ps against the unit drivers} 550 640 0 0 0.15 0.15 {}
+T {4 fins against the 9-fin repeater} 550 640 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 780 600 0 0 {name=Nmuxapn model=pmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 800 630 0 1 {name=l81 lab=dn}
+C {devices/lab_pin.sym} 800 630 0 1 {name=l81 lab=xn}
 C {devices/lab_pin.sym} 760 600 0 0 {name=l82 lab=ps}
 C {devices/lab_pin.sym} 800 570 0 1 {name=l83 lab=mn}
 C {devices/lab_pin.sym} 800 600 0 1 {name=l84 lab=vdd}
 T {pass gate, main tap} 810 640 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1040 600 0 0 {name=Nmuxbnn model=nmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 1060 570 0 1 {name=l85 lab=dn}
+C {devices/lab_pin.sym} 1060 570 0 1 {name=l85 lab=xn}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l86 lab=ps}
 C {devices/lab_pin.sym} 1060 630 0 1 {name=l87 lab=qn}
 C {devices/lab_pin.sym} 1060 600 0 1 {name=l88 lab=vss}
 T {pass gate, post tap} 1070 640 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1300 600 0 0 {name=Nmuxbpn model=pmos_lvt l=20n nfin=4}
-C {devices/lab_pin.sym} 1320 630 0 1 {name=l89 lab=dn}
+C {devices/lab_pin.sym} 1320 630 0 1 {name=l89 lab=xn}
 C {devices/lab_pin.sym} 1280 600 0 0 {name=l90 lab=psb}
 C {devices/lab_pin.sym} 1320 570 0 1 {name=l91 lab=qn}
 C {devices/lab_pin.sym} 1320 600 0 1 {name=l92 lab=vdd}
@@ -187,3 +187,51 @@ C {devices/res.sym} 1300 800 0 0 {name=Rbdn value=\{rdn/3.75*rfac\} m=1}
 C {devices/lab_pin.sym} 1300 770 0 1 {name=l111 lab=ydn}
 C {devices/lab_pin.sym} 1300 830 0 1 {name=l112 lab=vss}
 T {base leg is 3.75 units} 1330 840 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 0 1000 0 0 {name=Nrep1pp model=pmos_lvt l=20n nfin=5}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l_Nrep1pp_d lab=yp}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l_Nrep1pp_g lab=xp}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l_Nrep1pp_s lab=vdd}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l_Nrep1pp_b lab=vdd}
+T {light load on the mux, so the pass gates switch fast} 10 1040 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 260 1000 0 0 {name=Nrep1np model=nmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} 280 970 0 1 {name=l_Nrep1np_d lab=yp}
+C {devices/lab_pin.sym} 240 1000 0 0 {name=l_Nrep1np_g lab=xp}
+C {devices/lab_pin.sym} 280 1030 0 1 {name=l_Nrep1np_s lab=vss}
+C {devices/lab_pin.sym} 280 1000 0 1 {name=l_Nrep1np_b lab=vss}
+T {pair with the 5-fin pull-up} 270 1040 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 520 1000 0 0 {name=Nrep2pp model=pmos_lvt l=20n nfin=14}
+C {devices/lab_pin.sym} 540 1030 0 1 {name=l_Nrep2pp_d lab=dp}
+C {devices/lab_pin.sym} 500 1000 0 0 {name=l_Nrep2pp_g lab=yp}
+C {devices/lab_pin.sym} 540 970 0 1 {name=l_Nrep2pp_s lab=vdd}
+C {devices/lab_pin.sym} 540 1000 0 1 {name=l_Nrep2pp_b lab=vdd}
+T {drives the eight unit drivers and the base inverter (about 100 fins) at a fanout of four} 530 1040 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 780 1000 0 0 {name=Nrep2np model=nmos_lvt l=20n nfin=12}
+C {devices/lab_pin.sym} 800 970 0 1 {name=l_Nrep2np_d lab=dp}
+C {devices/lab_pin.sym} 760 1000 0 0 {name=l_Nrep2np_g lab=yp}
+C {devices/lab_pin.sym} 800 1030 0 1 {name=l_Nrep2np_s lab=vss}
+C {devices/lab_pin.sym} 800 1000 0 1 {name=l_Nrep2np_b lab=vss}
+T {pair with the 14-fin pull-up} 790 1040 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 0 1200 0 0 {name=Nrep1pn model=pmos_lvt l=20n nfin=5}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l_Nrep1pn_d lab=yn}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l_Nrep1pn_g lab=xn}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l_Nrep1pn_s lab=vdd}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l_Nrep1pn_b lab=vdd}
+T {light load on the mux, so the pass gates switch fast} 10 1240 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 260 1200 0 0 {name=Nrep1nn model=nmos_lvt l=20n nfin=4}
+C {devices/lab_pin.sym} 280 1170 0 1 {name=l_Nrep1nn_d lab=yn}
+C {devices/lab_pin.sym} 240 1200 0 0 {name=l_Nrep1nn_g lab=xn}
+C {devices/lab_pin.sym} 280 1230 0 1 {name=l_Nrep1nn_s lab=vss}
+C {devices/lab_pin.sym} 280 1200 0 1 {name=l_Nrep1nn_b lab=vss}
+T {pair with the 5-fin pull-up} 270 1240 0 0 0.15 0.15 {}
+C {asap7_pfet.sym} 520 1200 0 0 {name=Nrep2pn model=pmos_lvt l=20n nfin=14}
+C {devices/lab_pin.sym} 540 1230 0 1 {name=l_Nrep2pn_d lab=dn}
+C {devices/lab_pin.sym} 500 1200 0 0 {name=l_Nrep2pn_g lab=yn}
+C {devices/lab_pin.sym} 540 1170 0 1 {name=l_Nrep2pn_s lab=vdd}
+C {devices/lab_pin.sym} 540 1200 0 1 {name=l_Nrep2pn_b lab=vdd}
+T {drives the eight unit drivers and the base inverter (about 100 fins) at a fanout of four} 530 1240 0 0 0.15 0.15 {}
+C {asap7_nfet.sym} 780 1200 0 0 {name=Nrep2nn model=nmos_lvt l=20n nfin=12}
+C {devices/lab_pin.sym} 800 1170 0 1 {name=l_Nrep2nn_d lab=dn}
+C {devices/lab_pin.sym} 760 1200 0 0 {name=l_Nrep2nn_g lab=yn}
+C {devices/lab_pin.sym} 800 1230 0 1 {name=l_Nrep2nn_s lab=vss}
+C {devices/lab_pin.sym} 800 1200 0 1 {name=l_Nrep2nn_b lab=vss}
+T {pair with the 14-fin pull-up} 790 1240 0 0 0.15 0.15 {}
