@@ -15,24 +15,18 @@ from codes import TRIM_UNITS  # noqa: E402
 NETLIST = os.path.join(ROOT, "spice", "sst_driver.sp")
 LOAD = 100.0  # bench receiver, nominal
 R6_CODES = (0, 8, 56, 104, 127)
-SELECT_STEPS = 1  # sweep steps from one post-segment select to the next
 
 # NEWTON RECIPES
-# ngspice with BSIM-CMG reaches NaN now and then where a step switches inverter chains, and gmin and
-# source stepping can then fail too. Which step fails changes with the corner and the recipe, so a
-# failed deck runs again with the next recipe and the figures come from the first that completes.
-# rshunt puts 1 Tohm from every node to ground and moves the levels at ss by under 1 uV. The inputs
-# come through 50 ohm from a rail or from a source inverter, which give the same levels. Ramping a
-# trim unit over four steps costs Newton about 20 iterations at ss against about 150 for a jump.
-RECIPES = ({"options": "klu rshunt=1e12", "inputs": "rail", "code_steps": 4},
-           {"options": "klu", "inputs": "inverter", "code_steps": 4},
-           {"options": "klu rshunt=1e12", "inputs": "rail", "code_steps": 1})
-CODE_STEPS = RECIPES[0]["code_steps"]
-
-# The first recipe fails late in the sweep of all 128 codes at tt, about 900 s lost. The second fails
-# with five codes at ff, about 120 s lost, so measure() tries the first first and the whole bench the second.
-BENCH_RECIPES = (RECIPES[1], RECIPES[0], RECIPES[2])
-OUTPUTS = {False: "transition.txt", True: "steady.txt"}
+# Every code line, post select and input is a plain voltage source, and the deck visits the states
+# one operating point at a time, each `op` starting from the last solution. A dc sweep over
+# behavioural sources (enables as v(vdrv) times a pwl of the swept source) lost Newton at -40 C and
+# even at tt once each segment had its repeater, while the same states as plain sources converge in a
+# few seconds. A deck that fails runs again with the next recipe, and the figures come from the first
+# that completes. rshunt puts 1 Tohm from every node to ground and moves the levels at ss by under
+# 1 uV. The inputs come through 50 ohm from a rail or from a source inverter, which give the same levels.
+RECIPES = ({"options": "klu rshunt=1e12", "inputs": "rail"},
+           {"options": "klu", "inputs": "inverter"})
+BENCH_RECIPES = RECIPES
 FAILED_RUNS = []  # ngspice runs that failed and were run again with another recipe
 INPUTS = ("main", "mainb", "post", "postb")
 
@@ -42,55 +36,39 @@ def ports():
             + [f"pu{u}" for u in range(128)] + [f"pd{u}" for u in range(128)] + ["vdrv", "vss"])
 
 
-def schedule(code_list, deemph_list, code_steps=CODE_STEPS):
-    """Sweep steps and states of the dc sweeps, one with D[-1] = 0 and one with D[-1] = 1.
+def schedule(code_list, deemph_list):
+    """States of the operating points, visited once with D[-1] = 0 and once with D[-1] = 1.
 
     A state is (code, select): the trim code and the deemph code whose post segments are on the post
-    tap (0 for none). Both sweeps visit the same states. Returns the steps, the states and the keys of
-    the pad levels in each sweep: ("z", code) for the impedance and (deemph, code, steady) for a level,
-    or None where a state is only passed."""
-    steps, states = [0], [(code_list[0], 0)]
-
-    def move(code, select, width):
-        steps.append(steps[-1] + width)
-        states.append((code, select))
-
-    for code in code_list[1:]:
-        move(code, 0, code_steps)
+    tap (0 for none), and one thing changes from each state to the next. Returns the states and the
+    keys of the pad levels in each pass: ("z", code) for the impedance and (deemph, code, steady) for
+    a level, or None where a state has no figure."""
+    states = [(code, 0) for code in code_list]
     order = code_list[::-1]
     for deemph in (d for d in deemph_list if d):
-        move(order[0], deemph, SELECT_STEPS)
-        for code in order[1:]:
-            move(code, deemph, code_steps)
+        states += [(code, deemph) for code in order]
         order = order[::-1]
-
     transition = [("z", code) if select == 0 else (select, code, False) for code, select in states]
     steady = [None if select == 0 else (select, code, True) for code, select in states]
-    return steps, states, {False: transition, True: steady}
+    return states, {False: transition, True: steady}
 
 
-def pwl(steps, values):
-    """B-source expression of the sweep that takes each value at its step, linear between steps."""
-    if all(value == values[0] for value in values):
-        return f"{values[0]:g}"
-    kept = [0]
-    for index in range(1, len(values)):
-        if values[index] != values[index - 1]:
-            if kept[-1] != index - 1:
-                kept.append(index - 1)
-            kept.append(index)
-    if kept[-1] != len(values) - 1:
-        kept.append(len(values) - 1)
-    return "pwl(v(sweep), " + ", ".join(f"{steps[i]},{values[i]:g}" for i in kept) + ")"
-
-
-def sweeps(deemph_list):
-    """D[-1] of each dc sweep: steady bits only when a deemph code selects post segments."""
+def passes(deemph_list):
+    """D[-1] of each pass: steady bits only when a deemph code selects post segments."""
     return [False, True] if any(deemph_list) else [False]
 
 
+def lines_at(vdd, code, select):
+    """Voltage of every code line and post select in a state."""
+    on = codes.post_segments(select)
+    volts = {f"vpu{unit}": vdd if unit < code else 0.0 for unit in range(TRIM_UNITS)}
+    volts.update({f"vpd{unit}": vdd if unit < code else 0.0 for unit in range(TRIM_UNITS)})
+    volts.update({f"vps{segment}": vdd if on[segment] else 0.0 for segment in range(codes.SEGMENTS)})
+    return volts
+
+
 def deck(vdd, code_list, deemph_list, recipe=RECIPES[0]):
-    steps, states, _ = schedule(code_list, deemph_list, recipe["code_steps"])
+    states, _ = schedule(code_list, deemph_list)
     lines = ["* driver dc levels", ".include header.spice", ".include cells.spice", f".options {recipe['options']}",
              f'.include "{NETLIST}"', "",
              "* ngspice turns a node on a long instance line into {vdd} when it shares the name of a parameter,",
@@ -100,9 +78,9 @@ def deck(vdd, code_list, deemph_list, recipe=RECIPES[0]):
     # DRIVER INPUTS
     # D[0] = 1 throughout. A source inverter turns its input over, so its source sits at the other rail.
     inverted = recipe["inputs"] == "inverter"
-    high, low = ("0", "{vdd}") if inverted else ("{vdd}", "0")
-    lines += [f"Vsmain smain 0 {high}", f"Vsmainb smainb 0 {low}", f"Vspost spost 0 {low}",
-              "Bspostb spostb 0 V = v(vdrv, vss) - v(spost)"]
+    high, low = (0.0, vdd) if inverted else (vdd, 0.0)
+    lines += [f"Vsmain smain 0 {high:g}", f"Vsmainb smainb 0 {low:g}", f"Vspost spost 0 {low:g}",
+              f"Vspostb spostb 0 {high:g}"]
     if inverted:
         lines.append("Vin vddin 0 {vdd}")
         for name in INPUTS:
@@ -110,26 +88,26 @@ def deck(vdd, code_list, deemph_list, recipe=RECIPES[0]):
     else:
         lines += [f"Rs{name} s{name} {name} 50" for name in INPUTS]
 
-    # CODE LINES
-    # Every code line follows one swept voltage, so one dc sweep visits every state and starts each point
-    # from the last.
-    lines += ["", "Vsweep sweep 0 0"]
-    for unit in range(codes.TRIM_UNITS):
-        enable = pwl(steps, [1 if unit < code else 0 for code, _ in states])
-        lines += [f"Bpu{unit} pu{unit} vss V = v(vdrv, vss) * {enable}",
-                  f"Bpd{unit} pd{unit} vss V = v(vdrv, vss) * {enable}"]
-    for segment in range(codes.SEGMENTS):
-        select = pwl(steps, [codes.post_segments(d)[segment] for _, d in states])
-        lines.append(f"Bps{segment} ps{segment} vss V = v(vdrv, vss) * {select}")
+    # CODE LINES AND POST SELECTS
+    now = lines_at(vdd, *states[0])
+    lines.append("")
+    lines += [f"V{name[1:]} {name[1:]} 0 {volts:g}" for name, volts in now.items()]
     lines += ["X1 " + " ".join(ports()) + " sst_driver", f"Rload padp padn {LOAD:g}", ""]
 
-    # SWEEPS
-    # D[-1] is set before each sweep and never flipped within one, since at -40 C every flip of the post
-    # inputs that was tried sent Newton to NaN. Each sweep starts from an operating point of its own.
+    # OPERATING POINTS
+    # D[-1] is set before each pass and never flipped between states of one, since at -40 C every
+    # flip of the post inputs that was tried sent Newton to NaN. The second pass walks the states
+    # backwards from where the first ended. Each point is marked for the log reader.
     lines.append(".control")
-    for steady in sweeps(deemph_list):
-        lines += [f"alter vspost dc {vdd if steady != inverted else 0}", f"dc vsweep 0 {steps[-1]} 1",
-                  f"wrdata {OUTPUTS[steady]} v(padp) v(padn)"]
+    for number, steady in enumerate(passes(deemph_list)):
+        post = vdd if steady != inverted else 0.0
+        lines += [f"alter vspost dc {post:g}", f"alter vspostb dc {vdd - post:g}"]
+        order = list(enumerate(states))
+        for index, state in (order if number % 2 == 0 else order[::-1]):
+            target = lines_at(vdd, *state)
+            lines += [f"alter {name} dc {volts:g}" for name, volts in target.items() if now[name] != volts]
+            now = target
+            lines += ["op", f"echo @ pass={int(steady)} state={index}", "print v(padp) v(padn)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -175,10 +153,6 @@ def measure(rundir, vdd, codes, deemphs, recipes=RECIPES):
 
 def run_deck(rundir, vdd, code_list, deemph_list, recipe):
     """Pad voltages of every recorded state from one ngspice run."""
-    outputs = [os.path.join(rundir, OUTPUTS[steady]) for steady in sweeps(deemph_list)]
-    for path in outputs:
-        if os.path.exists(path):
-            os.remove(path)
     with open(os.path.join(rundir, "driver_dc.sp"), "w") as handle:
         handle.write(deck(vdd, code_list, deemph_list, recipe))
 
@@ -186,12 +160,22 @@ def run_deck(rundir, vdd, code_list, deemph_list, recipe):
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", "driver_dc.sp"], cwd=rundir, stdout=handle,
                                 stderr=subprocess.STDOUT)
-    driver_measure.check_log(open(log).read(), result.returncode, log)
-    steps, _, keys = schedule(code_list, deemph_list, recipe["code_steps"])
+    text = open(log).read()
+    driver_measure.check_log(text, result.returncode, log)
+    states, keys = schedule(code_list, deemph_list)
+    points = driver_measure.parse_points(text)
+    expected = [(int(steady), index) for number, steady in enumerate(passes(deemph_list))
+                for index in (range(len(states)) if number % 2 == 0 else range(len(states))[::-1])]
+    found = [(int(point.get("pass", -1)), int(point.get("state", -1))) for point in points]
+    if found != expected:
+        raise ValueError(f"{log}: {len(found)} marked points out of order or missing, expected {len(expected)}")
     at = {}
-    for steady, path in zip(sweeps(deemph_list), outputs):
-        rows = driver_measure.read_pads(path, steps[-1] + 1)
-        at.update((key, rows[step]) for step, key in zip(steps, keys[steady]) if key)
+    for point, (steady, index) in zip(points, expected):
+        if "v(padp)" not in point or "v(padn)" not in point:
+            raise ValueError(f"{log}: no pad voltages at pass {steady}, state {index}")
+        key = keys[bool(steady)][index]
+        if key:
+            at[key] = (point["v(padp)"], point["v(padn)"])
     return at
 
 

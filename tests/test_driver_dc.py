@@ -5,6 +5,7 @@ import re
 import pytest
 
 from bench import driver_dc
+from tools import codes
 
 VDD = 0.7
 
@@ -24,34 +25,36 @@ def pads(code, select, steady):
     return high, low
 
 
-def fake_ngspice(code_list, deemph_list, log_text="No. of Data Rows : 1\n", drop_rows=0, driver=pads,
-                 fails=lambda deck: False):
-    """Stands in for ngspice: writes the pad voltages of the fake driver at every step of each sweep."""
+def fake_ngspice(log_text="", driver=pads, fails=lambda deck: False, drop_points=0):
+    """Stands in for ngspice: follows the deck's sources and alters, and prints the fake driver's pad
+    voltages after each op as ngspice would."""
     def run(command, cwd, stdout, stderr):
         deck = open(os.path.join(cwd, "driver_dc.sp")).read()
-        last = int(re.search(r"dc vsweep 0 (\d+) 1", deck).group(1))
-        for recipe in driver_dc.RECIPES:
-            steps, states, _ = driver_dc.schedule(code_list, deemph_list, recipe["code_steps"])
-            if steps[-1] == last:
-                break
-        assert deck.count(f"dc vsweep 0 {steps[-1]} 1") == len(driver_dc.sweeps(deemph_list))
+        volts = {name.lower(): float(value) for name, value in
+                 re.findall(r"^(V(?:pu|pd|ps)\d+|Vspost|Vspostb) \w+ 0 (\S+)$", deck, re.M)}
+        inverted = "Xdmain" in deck
+        control = deck[deck.index(".control"):].splitlines()
+        printed = []
+        for line in control:
+            words = line.split()
+            if words[:1] == ["alter"]:
+                volts[words[1]] = float(words[3])
+            elif words[:1] == ["echo"]:
+                printed.append(line[5:] + "\n")
+            elif words[:1] == ["print"]:
+                code = sum(1 for unit in range(128) if volts[f"vpu{unit}"] > 0)
+                assert code == sum(1 for unit in range(128) if volts[f"vpd{unit}"] > 0)
+                assert all(volts[f"vpu{unit}"] > 0 for unit in range(code))
+                on = [1 if volts[f"vps{segment}"] > 0 else 0 for segment in range(16)]
+                select = [d for d in range(8) if codes.post_segments(d) == on]
+                assert len(select) == 1
+                assert volts["vspost"] + volts["vspostb"] == pytest.approx(VDD)
+                steady = (volts["vspost"] > 0) != inverted
+                high, low = driver(code, select[0], steady)
+                printed.append(f"v(padp) = {high:.10e}\nv(padn) = {low:.10e}\n")
         if fails(deck):
-            stdout.write("doAnalyses: DC:  Timestep too small;  vsweep = 2\n")
-            log_text_now = ""
-        else:
-            log_text_now = log_text
-        at = dict(zip(steps, states))
-        for steady in driver_dc.sweeps(deemph_list):
-            rows = []
-            state = states[0]
-            for step in range(steps[-1] + 1):
-                state = at.get(step, state)
-                high, low = driver(*state, steady)
-                rows.append(f" {step} {high:.9f} {step} {low:.9f}\n")
-            if not fails(deck):
-                with open(os.path.join(cwd, driver_dc.OUTPUTS[steady]), "w") as handle:
-                    handle.writelines(rows[:len(rows) - drop_rows])
-        stdout.write(log_text_now)
+            printed = printed[:3] + ["doAnalyses: op simulation(s) aborted\n"]
+        stdout.write(log_text + "".join(printed[:len(printed) - 2 * drop_points]))
 
         class Done:
             returncode = 0
@@ -67,7 +70,7 @@ def rundir(tmp_path):
 
 
 def test_measure_sorts_levels_by_code_and_deemph(rundir, monkeypatch):
-    monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice([18, 42, 71], [0, 3, 5]))
+    monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice())
     found = driver_dc.measure(rundir, VDD, [71, 18, 42], [5, 0, 3])
     assert found["z_up"][42] == pytest.approx(50.0)
     assert found["z_down"][18] == pytest.approx(5100 / 78)
@@ -87,7 +90,7 @@ def test_measure_shows_a_reversed_post_tap(rundir, monkeypatch):
     # post tap on the wrong phase: transition bits are cut and steady bits are full
     def reversed_tap(code, select, steady):
         return pads(code, select, not steady)
-    monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice([42], [0, 5], driver=reversed_tap))
+    monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice(driver=reversed_tap))
     found = driver_dc.measure(rundir, VDD, [42], [0, 5])
     transition, steady = found["levels"][5][42]
     assert transition / steady == pytest.approx(6 / 16 - 0.05)
@@ -95,30 +98,28 @@ def test_measure_shows_a_reversed_post_tap(rundir, monkeypatch):
 
 
 def test_measure_fails_on_a_failed_run(rundir, monkeypatch):
-    monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice([42], [5], "Error: no such vector\n"))
+    monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice("Error: no such vector\n"))
     with pytest.raises(RuntimeError):
         driver_dc.measure(rundir, VDD, [42], [5])
-    monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice([42], [5], drop_rows=1))
+    monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice(drop_points=1))
     with pytest.raises(ValueError):
         driver_dc.measure(rundir, VDD, [42], [5])
 
 
 def test_measure_runs_again_with_the_next_recipe(rundir, monkeypatch):
     driver_dc.FAILED_RUNS.clear()
-    monkeypatch.setattr(driver_dc.subprocess, "run",
-                        fake_ngspice([18, 42], [5], fails=lambda deck: "rshunt" in deck))
+    monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice(fails=lambda deck: "rshunt" in deck))
     found = driver_dc.measure(rundir, VDD, [18, 42], [5])
     assert found["z_up"][42] == pytest.approx(50.0)
+    assert found["levels"][5][18][1] / found["levels"][5][18][0] == pytest.approx(6 / 16 - 0.05)
     assert len(driver_dc.FAILED_RUNS) == 1
     assert os.path.exists(os.path.join(rundir, "driver_dc.failed0.log"))
 
-    # the last recipe ramps no unit, so its sweep is shorter
     driver_dc.FAILED_RUNS.clear()
-    monkeypatch.setattr(driver_dc.subprocess, "run",
-                        fake_ngspice([18, 42], [5], fails=lambda deck: "pwl(v(sweep), 0,0, 4,1," in deck))
-    found = driver_dc.measure(rundir, VDD, [42, 18], [5])
-    assert found["levels"][5][18][1] / found["levels"][5][18][0] == pytest.approx(6 / 16 - 0.05)
-    assert len(driver_dc.FAILED_RUNS) == 2
+    monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice(fails=lambda deck: True))
+    with pytest.raises(RuntimeError):
+        driver_dc.measure(rundir, VDD, [42, 18], [5])
+    assert len(driver_dc.FAILED_RUNS) == len(driver_dc.RECIPES)
     driver_dc.FAILED_RUNS.clear()
 
 
@@ -136,8 +137,7 @@ def test_measure_refuses_bad_codes(rundir, codes, deemphs):
 
 
 def test_schedule_visits_every_state_once():
-    steps, states, keys = driver_dc.schedule([8, 42, 71], [0, 2, 5])
-    assert steps == sorted(set(steps))
+    states, keys = driver_dc.schedule([8, 42, 71], [0, 2, 5])
     transition, steady = keys[False], keys[True]
     assert [k for k in transition if k[0] == "z"] == [("z", 8), ("z", 42), ("z", 71)]
     assert [k for k in steady if k] == [(d, c, True) for d, c in
@@ -145,37 +145,31 @@ def test_schedule_visits_every_state_once():
     for deemph in (2, 5):
         for code in (8, 42, 71):
             assert transition.count((deemph, code, False)) == 1
-            assert (deemph, code) in [(select, c) for c, select in states]
-
-    # one thing changes at a time, a code over CODE_STEPS steps
-    for index in range(1, len(states)):
-        before, after = states[index - 1], states[index]
-        changed = [a != b for a, b in zip(before, after)]
-        assert sum(changed) == 1
-        width = steps[index] - steps[index - 1]
-        assert width == (driver_dc.CODE_STEPS if changed[0] else driver_dc.SELECT_STEPS)
+    # one thing changes from each state to the next
+    for before, after in zip(states, states[1:]):
+        assert sum(a != b for a, b in zip(before, after)) == 1
 
 
-def test_sweeps_need_steady_bits_only_with_post_segments():
-    assert driver_dc.sweeps([]) == [False]
-    assert driver_dc.sweeps([0]) == [False]
-    assert driver_dc.sweeps([0, 3]) == [False, True]
+def test_passes_need_steady_bits_only_with_post_segments():
+    assert driver_dc.passes([]) == [False]
+    assert driver_dc.passes([0]) == [False]
+    assert driver_dc.passes([0, 3]) == [False, True]
 
 
-def test_pwl_keeps_only_the_turns():
-    assert driver_dc.pwl([0, 4, 8, 9], [1, 1, 1, 1]) == "1"
-    assert driver_dc.pwl([0, 4, 8, 9, 13], [0, 0, 1, 1, 0]) == "pwl(v(sweep), 0,0, 4,0, 8,1, 9,1, 13,0)"
-    assert driver_dc.pwl([0, 4, 8, 12], [0, 0, 0, 1]) == "pwl(v(sweep), 0,0, 8,0, 12,1)"
-
-
-def test_deck_ties_every_code_line():
+def test_deck_sets_every_code_line_and_marks_each_point():
     text = driver_dc.deck(VDD, [8, 42], [0, 5])
-    assert len(re.findall(r"^Bpu\d+ ", text, re.M)) == 128
-    assert len(re.findall(r"^Bpd\d+ ", text, re.M)) == 128
-    assert len(re.findall(r"^Bps\d+ ", text, re.M)) == 16
-    assert re.search(r"^Bpu7 pu7 vss V = v\(vdrv, vss\) \* 1$", text, re.M)
-    assert re.search(r"^Bpu42 pu42 vss V = v\(vdrv, vss\) \* 0$", text, re.M)
-    assert "{" not in "".join(line for line in text.splitlines() if line.startswith("B"))
+    assert len(re.findall(r"^Vpu\d+ pu\d+ 0 ", text, re.M)) == 128
+    assert len(re.findall(r"^Vpd\d+ pd\d+ 0 ", text, re.M)) == 128
+    assert len(re.findall(r"^Vps\d+ ps\d+ 0 ", text, re.M)) == 16
+    assert re.search(r"^Vpu7 pu7 0 0.7$", text, re.M)
+    assert re.search(r"^Vpu8 pu8 0 0$", text, re.M)
+    # code 8 to 42 turns on 34 units on each side, and the second pass walks back
+    assert text.count("\nop\n") == 2 * 4
+    assert re.findall(r"^echo @ pass=(\d) state=(\d)$", text, re.M) == [
+        ("0", "0"), ("0", "1"), ("0", "2"), ("0", "3"), ("1", "3"), ("1", "2"), ("1", "1"), ("1", "0")]
+    first = text.index("echo @ pass=0 state=0")
+    second = text.index("echo @ pass=0 state=1")
+    assert len(re.findall(r"^alter vp[ud]\d+ dc 0.7$", text[first:second], re.M)) == 68
 
 
 def synthetic_impedance():
@@ -221,7 +215,7 @@ def test_r6_figures_pick_the_worst_in_both_orders():
 
 
 def test_measure_takes_any_iterable_of_codes(rundir, monkeypatch):
-    monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice([41, 42, 43], [5]))
+    monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice())
     found = driver_dc.measure(rundir, VDD, (code for code in (43, 41, 42, 42)), iter([5]))
     assert sorted(found["z_up"]) == [41, 42, 43]
     with pytest.raises(ValueError):
@@ -234,11 +228,11 @@ def test_measure_takes_any_iterable_of_codes(rundir, monkeypatch):
 def test_every_recipe_sets_the_same_data(recipe):
     # D[0] = 1 and D[-1] = 0, then 1: the driver's main input high, post low, then high
     text = driver_dc.deck(VDD, [42], [5], recipe)
-    sources = dict(re.findall(r"^V(smain|smainb|spost) \w+ 0 (\S+)$", text, re.M))
+    sources = dict(re.findall(r"^V(smain|smainb|spost|spostb) \w+ 0 (\S+)$", text, re.M))
     alters = re.findall(r"^alter vspost dc (\S+)$", text, re.M)
     if recipe["inputs"] == "inverter":
-        assert sources == {"smain": "0", "smainb": "{vdd}", "spost": "{vdd}"}
-        assert alters == [f"{VDD}", "0"]
+        assert sources == {"smain": "0", "smainb": "0.7", "spost": "0.7", "spostb": "0"}
+        assert alters == ["0.7", "0"]
     else:
-        assert sources == {"smain": "{vdd}", "smainb": "0", "spost": "0"}
-        assert alters == ["0", f"{VDD}"]
+        assert sources == {"smain": "0.7", "smainb": "0", "spost": "0", "spostb": "0.7"}
+        assert alters == ["0", "0.7"]
