@@ -40,6 +40,9 @@ NOMINAL = {
     "vdd": 0.7,
     "clkbuf_delay": 20e-12,
     "ser8to2_delay": 25e-12,
+    "phase_offset": 0.0,
+    "post_rise_offset": 0.0,
+    "post_fall_offset": 0.0,
     "latency_rise": 66.97e-12,
     "latency_fall": 67.03e-12,
     "weight_span": (6.08e-12, 2.48e-12, 2.41e-12),
@@ -196,9 +199,14 @@ def run(rundir, vdd, cfac, cwire):
     figures["pe_additivity_ps"] = stage["additivity"] * 1e12
     figures["pe_post_skew_ps"] = stage["post_skew"] * 1e12
     figures["pe_latency_spread_ps"] = (max(stage["latency"].values()) - min(stage["latency"].values())) * 1e12
+    figures["pe_phase_offset_ps"] = stage["phase_offset"] * 1e12
+    figures["pe_post_rise_offset_ps"] = stage["post_rise_offset"] * 1e12
+    figures["pe_post_fall_offset_ps"] = stage["post_fall_offset"] * 1e12
     cpu["stage"], mark = cpu_seconds() - mark, cpu_seconds()
 
     values = {"vdd": vdd, "clkbuf_delay": NOMINAL["clkbuf_delay"], "ser8to2_delay": NOMINAL["ser8to2_delay"],
+              "phase_offset": stage["phase_offset"], "post_rise_offset": stage["post_rise_offset"],
+              "post_fall_offset": stage["post_fall_offset"],
               "latency": stage["latency"], "weights": stage["weights"], "z_up": z_up, "z_down": z_down,
               "levels": levels, "step_file": "step.txt"}
 

@@ -189,14 +189,27 @@ def stage_figures(time, ck8, main, post, vdd, bits, survey, blocks):
     launches = [rises[j // 2 + PIPELINE] if j % 2 == 0 else falls[j // 2 + PIPELINE] for j in range(len(stream))]
     times, directions = measure.crossings(time, main, level)
     delays = model_params.match_edges(launches, stream, times, directions, first=len(WARM))
-    latency, tables, additivity = model_params.stage_delays(delays, stream, survey, blocks)
+    latency, tables, additivity, phase = model_params.stage_delays(delays, stream, survey, blocks)
+    # The model's ck8 is high for exactly one UI, so the duty error of this ck8 joins the phase offset:
+    # an odd bit leaves (high - UI) late against the even bit before it.
+    high = float(np.mean(falls - rises[:need]))
+    phase_offset = phase - (high - UI)
 
-    # post carries D[-1] with the same delay
+    # POST
+    # post carries D[-1] from the same select edge. Where it leaves with a main edge, its lag behind
+    # that edge is averaged by post's own direction; the largest lag either way is the skew figure.
     post_times, post_directions = measure.crossings(time, post, level)
     post_delays = model_params.match_edges(launches[1:], stream[:-1], post_times, post_directions, first=len(WARM))
-    skew = max(abs(post_delays[j - 1] - delays[j]) for j in delays if j - 1 in post_delays and j < len(stream) - 1)
+    lags = {0: [], 1: []}
+    for j in delays:
+        if j - 1 in post_delays and j < len(stream) - 1:
+            lags[stream[j - 1]].append(post_delays[j - 1] - delays[j])
+    if not lags[0] or not lags[1]:
+        raise ValueError("no post edge of each direction left with a main edge")
+    skew = max(abs(lag) for lag in lags[0] + lags[1])
     return {"latency": latency, "weights": tables, "additivity": additivity, "post_skew": skew,
-            "edges": len(delays)}
+            "post_rise_offset": float(np.mean(lags[1])), "post_fall_offset": float(np.mean(lags[0])),
+            "phase_offset": phase_offset, "ck8_high": high, "edges": len(delays)}
 
 
 # DRIVER STEP

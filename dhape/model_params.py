@@ -7,7 +7,7 @@ UI = 62.5e-12
 CODES = 128
 WEIGHT_CODES = (8, 4, 4)
 STEP_GRID = 1e-12
-SCALARS = ("vdd", "clkbuf_delay", "ser8to2_delay")
+SCALARS = ("vdd", "clkbuf_delay", "ser8to2_delay", "phase_offset", "post_rise_offset", "post_fall_offset")
 PATTERNS = 8  # TCK patterns, TCK[n] in bit n
 
 
@@ -155,22 +155,39 @@ def stage_delays(delays, bits, survey, blocks):
     dependence. blocks is a list of (first bit, last bit, (w0, w1, w2)) over equal bodies, the first
     at zero weights. An edge with a single TCK bit n gives the delay of weight n at its code, as its
     delay less that of the same edge in the first block. Returns the latency table
-    {(direction, pattern index): seconds}, the three per-code tables and the largest error of the
-    edges with several TCK bits set against the sum of their weights' delays.
+    {(direction, pattern index): seconds}, the three per-code tables, the largest error of the
+    edges with several TCK bits set against the sum of their weights' delays, and the phase offset,
+    by which even bits (launched on ck8 rising) leave later than odd bits after their own clock edge.
     """
     bits = [int(b) for b in bits]
-    latency = {}
-    for j in delays:
-        if survey[0] <= j < survey[1]:
-            latency.setdefault((bits[j], tck_index(tck(bits, j))), []).append(delays[j])
-    missing = [(d, p) for d in (0, 1) for p in range(PATTERNS) if (d, p) not in latency]
+    seen = {(bits[j], tck_index(tck(bits, j))) for j in delays if survey[0] <= j < survey[1]}
+    missing = [(d, p) for d in (0, 1) for p in range(PATTERNS) if (d, p) not in seen]
     if missing:
         raise ValueError(f"survey has no edge of (direction, TCK) {missing}")
-    latency = {key: float(np.mean(values)) for key, values in latency.items()}
-
     lengths = {stop - start for start, stop, _ in blocks}
-    if len(lengths) != 1 or tuple(blocks[0][2]) != (0, 0, 0):
-        raise ValueError("blocks must be equal and the first at zero weights")
+    if len(lengths) != 1 or tuple(blocks[0][2]) != (0, 0, 0) or lengths.pop() % 2:
+        raise ValueError("blocks must be equal, of an even count of bits, and the first at zero weights")
+
+    # LATENCY AND PHASE
+    # Every edge at zero weights, the survey's and the first block's, is
+    #   delay_j = L[direction, TCK] + phase / 2 (even j, ck8 rising) or - phase / 2 (odd j, ck8 falling),
+    # fitted by least squares. The survey meets each (direction, TCK) once, so the phase needs some
+    # pattern met at both parities.
+    keys = [(d, p) for d in (0, 1) for p in range(PATTERNS)]
+    rows, values = [], []
+    for j in sorted(delays):
+        if survey[0] <= j < survey[1] or blocks[0][0] <= j < blocks[0][1]:
+            row = [0.0] * (len(keys) + 1)
+            row[keys.index((bits[j], tck_index(tck(bits, j))))] = 1.0
+            row[-1] = 0.5 if j % 2 == 0 else -0.5
+            rows.append(row)
+            values.append(delays[j])
+    matrix = np.array(rows)
+    if np.linalg.matrix_rank(matrix) < len(keys) + 1:
+        raise ValueError("no TCK pattern was met at both parities, so the phase offset is not determined")
+    solution = np.linalg.lstsq(matrix, np.array(values), rcond=None)[0]
+    latency = {key: float(value) for key, value in zip(keys, solution)}
+    phase = float(solution[-1])
     reference = {j - blocks[0][0]: delays[j] for j in delays if blocks[0][0] <= j < blocks[0][1]}
     shifts = [dict() for _ in WEIGHT_CODES]
     combined = []
@@ -195,7 +212,7 @@ def stage_delays(delays, bits, survey, blocks):
     for pattern, weights, shift in combined:
         predicted = sum(tables[n][weights[n]] for n in range(3) if pattern[n])
         additivity = max(additivity, abs(shift - predicted))
-    return latency, tables, additivity
+    return latency, tables, additivity, phase
 
 
 # STEP RESPONSE

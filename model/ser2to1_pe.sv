@@ -18,6 +18,8 @@ module ser2to1_pe (
   real shift0 [0:7];                // added delay at each code of w0 when TCK[0] is set
   real shift1 [0:3];
   real shift2 [0:3];
+  real phase;                       // even bits leave this much later than odd bits after their ck8 edge
+  real post_rise, post_fall;        // lag of a post edge behind the main edge it leaves with, by post's direction
   logic [1:0] pair0 = 2'b00, pair1 = 2'b00;  // {odd, even} taken at the last two ck8 falling edges
   logic [3:0] history = 4'b0000;             // D[-1] in bit 0 up to D[-4]
 
@@ -29,6 +31,9 @@ module ser2to1_pe (
     logic [15:0] seen, timed;
     seen = '0;
     timed = '0;
+    phase = model_file::value("phase_offset") * 1e12;
+    post_rise = model_file::value("post_rise_offset") * 1e12;
+    post_fall = model_file::value("post_fall_offset") * 1e12;
     fd = model_file::open();
     while (!$feof(fd)) begin
       line = "";
@@ -57,9 +62,9 @@ module ser2to1_pe (
   end
 
   // LAUNCH
-  // The delay covers the whole launch, so post moves with main on the same select edge. The latency
+  // The delay covers the whole launch, and post follows main's edge by its measured lag. The latency
   // at zero weights depends on the history through TCK too, as the stage's own ISI does.
-  task automatic launch(input logic bit_in);
+  task automatic launch(input logic bit_in, input logic even_bit);
     logic d0, rising;
     logic [2:0] tck;
     real delay;
@@ -68,22 +73,22 @@ module ser2to1_pe (
     if (d0 != history[0])
       tck = {d0 == history[3], d0 == history[2], d0 == history[1]};  // TCK[2:0]
     rising = d0 != history[0] ? d0 : history[0];
-    delay = latency[8 * rising + tck];
+    delay = latency[8 * rising + tck] + (even_bit ? phase / 2.0 : -phase / 2.0);
     delay += (tck[0] ? shift0[$countones(w0e)] : 0.0) + (tck[1] ? shift1[$countones(w1e)] : 0.0)
            + (tck[2] ? shift2[$countones(w2e)] : 0.0);
     main  <= #(delay) d0;
     mainb <= #(delay) !d0;
-    post  <= #(delay) history[0];
-    postb <= #(delay) !history[0];
+    post  <= #(delay + (history[0] ? post_rise : post_fall)) history[0];
+    postb <= #(delay + (history[0] ? post_rise : post_fall)) !history[0];
     history = {history[2:0], d0};
   endtask
 
   // EVEN ON CK8 RISING, ODD ON CK8 FALLING
   // Each bit leaves one and a half (even) or two (odd) periods after ck8 falling took it in.
-  always @(posedge ck8) launch(pair1[0]);
+  always @(posedge ck8) launch(pair1[0], 1'b1);
 
   always @(posedge ck8b) begin
-    launch(pair1[1]);
+    launch(pair1[1], 1'b0);
     pair1 = pair0;
     pair0 = {odd === 1'b1, even === 1'b1};
   end

@@ -70,7 +70,11 @@ def waveform(edges, levels_before, step=0.5 * PS, stop=None, ramp=10 * PS):
     return time, np.interp(time, points_t + [stop], points_v + [points_v[-1]])
 
 
-def test_stage_figures_recover_a_known_stage():
+@pytest.mark.parametrize("duty, parity, post_rise, post_fall", [(0.0, 0.0, 0.0, 0.0), (0.4, 1.0, 3.5, 1.2),
+                                                                 (-0.3, -0.8, -1.0, 2.5)])
+def test_stage_figures_recover_a_known_stage(duty, parity, post_rise, post_fall):
+    # ck8 is high for UI + duty; even bits leave parity later than odd bits after their own ck8 edge;
+    # a post edge that leaves with a main edge follows it by post_rise or post_fall (ps)
     bits, survey, blocks = model_blocks.stage_bits()
     stream = [int(b) for b in bits]
     latency = {(d, p): (85 + 2 * d + 0.4 * p) * PS for d in (0, 1) for p in range(8)}
@@ -80,19 +84,25 @@ def test_stage_figures_recover_a_known_stage():
     clock_edges = []
     for m in range(len(stream) // 2 + 5):
         rise = model_blocks.CLOCK_EDGE + clock_delay + m * model_blocks.PERIOD
-        clock_edges += [rise, rise + UI]
+        clock_edges += [rise, rise + UI + duty * PS]
     time, ck8 = waveform(clock_edges, 0, stop=stop)
     launches = [clock_edges[2 * (j // 2 + model_blocks.PIPELINE) + j % 2] for j in range(len(stream))]
     main_edges, post_edges = [], []
     for j in range(1, len(stream)):
         code = next((w for start, end, w in blocks if start <= j < end), (0, 0, 0))
         pattern = model_params.tck(stream, j) if j >= 4 else (0, 0, 0)
+        main_edge = None
         if stream[j] != stream[j - 1]:
             delay = latency[stream[j], model_params.tck_index(pattern)]
             delay += sum(weights[n][code[n]] for n in range(3) if pattern[n])
-            main_edges.append(launches[j] + delay)
+            delay += (parity / 2 if j % 2 == 0 else -parity / 2) * PS
+            main_edge = launches[j] + delay
+            main_edges.append(main_edge)
         if j >= 2 and stream[j - 1] != stream[j - 2]:
-            post_edges.append(launches[j] + 86 * PS)
+            if main_edge is None:
+                post_edges.append(launches[j] + 86 * PS)
+            else:
+                post_edges.append(main_edge + (post_rise if stream[j - 1] else post_fall) * PS)
     _, main = waveform(main_edges, stream[0], stop=stop)
     _, post = waveform(post_edges, stream[0], stop=stop)
     found = model_blocks.stage_figures(time, ck8, main, post, VDD, bits, survey, blocks)
@@ -101,6 +111,9 @@ def test_stage_figures_recover_a_known_stage():
     for table, exact in zip(found["weights"], weights):
         assert np.array(table) / PS == pytest.approx(np.array(exact) / PS, abs=0.01)
     assert found["additivity"] / PS == pytest.approx(0.0, abs=0.01)
+    assert found["phase_offset"] / PS == pytest.approx(parity - duty, abs=0.01)
+    assert found["post_rise_offset"] / PS == pytest.approx(post_rise, abs=0.01)
+    assert found["post_fall_offset"] / PS == pytest.approx(post_fall, abs=0.01)
 
 
 def test_thevenin_changes_of_a_known_source():

@@ -42,12 +42,14 @@ def codes_tb(tmp_path_factory):
     return build(tmp_path_factory.mktemp("build"), CODES_TB, "codes")
 
 
-def ramp_files(folder, latency_rise=70 * PS, latency_fall=70 * PS, w0_step=1 * PS):
+def ramp_files(folder, latency_rise=70 * PS, latency_fall=70 * PS, w0_step=1 * PS, phase=0.0, post=(0.0, 0.0)):
     """Parameter and step files of a lane with a clean 20 ps ramp as its step response and 0.3 V levels."""
     time = np.arange(0, 5001) * PS
     ramp = np.clip((time - 1000 * PS) / (20 * PS), 0, 1)
     model_params.write_step(os.path.join(folder, "step.txt"), time, ramp, ramp)
-    values = {"vdd": 0.7, "clkbuf_delay": 20 * PS, "ser8to2_delay": 25 * PS, "step_file": "step.txt",
+    values = {"vdd": 0.7, "clkbuf_delay": 20 * PS, "ser8to2_delay": 25 * PS, "phase_offset": phase,
+              "post_rise_offset": post[0], "post_fall_offset": post[1],
+              "step_file": "step.txt",
               "latency": {(d, p): latency_rise if d else latency_fall for d in (0, 1) for p in range(8)},
               "weights": [[c * w0_step for c in range(8)], [0.0] * 4, [0.0] * 4],
               "z_up": [50.0] * 128, "z_down": [50.0] * 128,
@@ -101,10 +103,11 @@ def test_comparator_offset_and_stuck_output(tmp_path, nominal):
 # RECEIVER ON A CLEAN RAMP
 
 
-@pytest.mark.parametrize("rise, fall, w0, spread", [(70, 70, 0, 0.0), (70, 70, 3, 3.0), (72, 70, 0, 2.0),
-                                                    (70, 72, 0, 2.0), (72, 70, 3, 5.0)])
-def test_receiver_eye_of_known_edge_spreads(tmp_path, codes_tb, rise, fall, w0, spread):
-    params = ramp_files(str(tmp_path), rise * PS, fall * PS)
+@pytest.mark.parametrize("rise, fall, w0, phase, spread", [
+    (70, 70, 0, 0, 0.0), (70, 70, 3, 0, 3.0), (72, 70, 0, 0, 2.0), (70, 72, 0, 0, 2.0), (72, 70, 3, 0, 5.0),
+    (70, 70, 0, 1.5, 1.5), (70, 70, 0, -1.5, 1.5), (72, 70, 0, 1.5, 3.5)])
+def test_receiver_eye_of_known_edge_spreads(tmp_path, codes_tb, rise, fall, w0, phase, spread):
+    params = ramp_files(str(tmp_path), rise * PS, fall * PS, phase=phase * PS)
     code, text = run(codes_tb, tmp_path, f"+params={params}", "+deemph=0", f"+w0={w0}", "+words=48")
     assert code == 0, text
     found = figures(text)
@@ -121,6 +124,16 @@ def test_receiver_sees_deemphasis_levels(tmp_path, codes_tb):
     params = ramp_files(str(tmp_path))
     _, text = run(codes_tb, tmp_path, f"+params={params}", "+deemph=5", "+words=48")
     assert figures(text)["eye_height_mv"] == pytest.approx(200.0, abs=0.01)
+
+
+@pytest.mark.parametrize("post, spread", [((0, 0), 5.0), ((0, 3), 6.0), ((3, 0), 6.0), ((6, 3), 7.0)])
+def test_post_lag_widens_the_crossing_spread(tmp_path, codes_tb, post, spread):
+    # deemph 5, levels 0.3 V after a change and 0.1 V after a repeat, 20 ps ramp: after a run a step
+    # of 0.4 V from -0.1 V crosses 5 ps in; in 1010 the main step of 0.4 V from -0.3 V and the post
+    # step of 0.2 V X later cross at 10 + X/3 ps, X being the lag of post's edge in its direction
+    params = ramp_files(str(tmp_path), post=(post[0] * PS, post[1] * PS))
+    _, text = run(codes_tb, tmp_path, f"+params={params}", "+deemph=5", "+words=48")
+    assert figures(text)["ddj_pp_ps"] == pytest.approx(spread, abs=0.01)
 
 
 # RECEIVER AGAINST THE REBUILT WAVEFORM

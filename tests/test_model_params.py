@@ -115,9 +115,10 @@ def test_match_edges_rejects_a_wrong_way_or_missing_crossing():
         model_params.match_edges(launches, bits, np.delete(times, 2), np.delete(directions, 2))
 
 
-def stage_case(latency, weights, extra=0.0):
+def stage_case(latency, weights, extra=0.0, phase=0.0):
     """Bits and edge delays of a survey and blocks from a known latency table and weight tables, with
-    extra added to the edges with several TCK bits wherever a weight is on."""
+    extra added to the edges with several TCK bits wherever a weight is on, and phase / 2 added to even
+    bits and taken from odd ones."""
     survey = "1111" + "011100110101100010100100001"
     body = "1111" + "000010110001"
     codes = [(k, k % 4, k % 4) for k in range(8)]
@@ -137,16 +138,19 @@ def stage_case(latency, weights, extra=0.0):
             delay += sum(weights[n][code[n]] for n in range(3) if pattern[n])
             if sum(pattern) > 1 and any(code):
                 delay += extra
+            delay += phase / 2 if j % 2 == 0 else -phase / 2
             delays[j] = delay
     return delays, stream, spans[0], blocks
 
 
-def test_stage_delays_recover_the_tables():
+@pytest.mark.parametrize("phase", [0.0, 2.2, -1.3])
+def test_stage_delays_recover_the_tables(phase):
     latency = {(d, p): (70 + 3 * d + 0.5 * p) * PS for d in (0, 1) for p in range(8)}
     weights = [[c * 0.9 * PS for c in range(8)], [c * 0.8 * PS for c in range(4)], [c * 1.1 * PS for c in range(4)]]
-    delays, stream, survey, blocks = stage_case(latency, weights)
-    found, tables, additivity = model_params.stage_delays(delays, stream, survey, blocks)
+    delays, stream, survey, blocks = stage_case(latency, weights, phase=phase * PS)
+    found, tables, additivity, found_phase = model_params.stage_delays(delays, stream, survey, blocks)
     assert {k: v / PS for k, v in found.items()} == pytest.approx({k: v / PS for k, v in latency.items()})
+    assert found_phase / PS == pytest.approx(phase, abs=1e-9)
     for table, exact in zip(tables, weights):
         assert np.array(table) / PS == pytest.approx(np.array(exact) / PS, abs=1e-9)
     assert additivity / PS == pytest.approx(0.0, abs=1e-9)
@@ -156,7 +160,7 @@ def test_stage_delays_report_a_missing_sum():
     latency = {(d, p): 70 * PS for d in (0, 1) for p in range(8)}
     weights = [[c * PS for c in range(8)], [c * PS for c in range(4)], [c * PS for c in range(4)]]
     delays, stream, survey, blocks = stage_case(latency, weights, extra=0.7 * PS)
-    _, _, additivity = model_params.stage_delays(delays, stream, survey, blocks)
+    _, _, additivity, _ = model_params.stage_delays(delays, stream, survey, blocks)
     assert additivity / PS == pytest.approx(0.7, abs=1e-9)
 
 
@@ -226,7 +230,7 @@ def test_common_final_meets_in_the_middle():
 
 
 def values():
-    return {"vdd": 0.665, "clkbuf_delay": 2e-11, "ser8to2_delay": 2.5e-11, "step_file": "step.txt",
+    return {"vdd": 0.665, "clkbuf_delay": 2e-11, "ser8to2_delay": 2.5e-11, "phase_offset": 1.9e-12, "post_rise_offset": 3.1e-12, "post_fall_offset": 1.2e-12, "step_file": "step.txt",
             "latency": {(d, p): (80 + d + p) * PS for d in (0, 1) for p in range(8)},
             "weights": [[c * PS for c in range(8)], [0.5 * c * PS for c in range(4)], [0.7 * c * PS for c in range(4)]],
             "z_up": [90 - 0.4 * c for c in range(128)], "z_down": [88 - 0.4 * c for c in range(128)],

@@ -11,9 +11,11 @@ receiver. `lane_model` joins them around the RTL `ser16to8` and the bench clocks
 The far-end differential voltage is a sum of step responses, v(t) = Σ Δa_k·s(t − t_k).
 
 - `ser2to1_pe` launches D[0] and D[−1] (main and post) on each ck8 edge after the stage latency of
-  its direction and TCK pattern at zero weights, which holds the stage's own history dependence. On a
-  transition it adds w_n's per-code delay for every TCK[n] = D[0] XNOR D[−(n+2)] that is set. Post
-  moves with main, because both taps switch on the same select edge.
+  its direction and TCK pattern at zero weights, which holds the stage's own history dependence, plus
+  half the phase offset on even bits (ck8 rising) and less half on odd bits (ck8 falling). On a
+  transition it adds w_n's per-code delay for every TCK[n] = D[0] XNOR D[−(n+2)] that is set:
+  t_k = t_ck8 + L[rising][TCK] ± φ/2 + Σ w_n·TCK[n]·step_n. Post leaves on the same select edge and
+  follows main's edge by the lag the stage bench measured for post's direction.
 - `sst_driver` turns (main, post) into the pad level: the transition level when they differ and the
   steady level when they agree, at the deemph code (count of post segments) and the trim codes in
   use (mean of the pull-up and pull-down counts). The levels are the driver DC bench's.
@@ -55,6 +57,8 @@ Plain text, one item a line, `#` starts a comment. Times are in seconds, levels 
 |---|---|
 | `vdd V` | supply of the corner |
 | `clkbuf_delay S`, `ser8to2_delay S` | clock buffer delay, 8:2 output delay after its ck4 edge |
+| `phase_offset S` | φ: how much later an even bit (ck8 rising) leaves than an odd bit (ck8 falling), each after its own edge of an ideal ck8, the stage's even-odd mismatch and ck8's duty error together |
+| `post_rise_offset S`, `post_fall_offset S` | lag of a rising or falling post edge behind the main edge it leaves with |
 | `latency RISING TCK S` | ck8 edge to main at vdd/2 at zero weights, for rising (1) or falling (0) main and TCK = TCK[0] + 2·TCK[1] + 4·TCK[2] |
 | `weight N CODE S` | added delay of an edge with TCK[N] set, at that code of wN against code 0 (8, 4 and 4 codes) |
 | `z CODE UP DOWN` | replica leg impedance at the operating drop, codes 0 to 127 |
@@ -79,7 +83,7 @@ measures the parameters on transistors, then runs `dhape_ctrl` on `lane_model` i
 | Step | What runs | Gives |
 |---|---|---|
 | Driver DC | `measure()` of bench/driver_dc.py at codes 0, 32, 64, 96 and 127, deemph 0 | leg impedances and the transition level, interpolated over every code |
-| 2:1 stage | one transient of ser2to1_pe with the clock buffer's ck8 branch, loaded by the driver's input inverters and their segment fan-out | latency per direction and TCK pattern, per-code weight delays |
+| 2:1 stage | one transient of ser2to1_pe with the clock buffer's ck8 branch, loaded by the driver's input inverters and their segment fan-out | latency per direction and TCK pattern and the phase offset, fitted by least squares to every edge at zero weights; per-code weight delays; post's lag by direction |
 | Calibration | dhape_ctrl on the model up to the end of CAL_DOWN | zp and zn |
 | Levels | `measure()` at the calibrated code for the register deemph and its neighbours, then the link budget | steady levels of those codes, the budget's code on them |
 | Driver step | the driver on transistors for 1.1 ns at zp and zn, then its Thevenin change replayed into pads, channel and receiver for 40 ns | step.txt, rising and falling |
@@ -101,6 +105,7 @@ returns the codes (zp, zn, w0, w1, w2, deemph), the figures, the parameter file 
 | budget_deemph | code that the link budget picks on the measured levels (deemph 0, the register code and its neighbours) |
 | z_up_ohm, z_down_ohm, level_transition_mv, level_steady_mv | legs at the calibrated codes and the register code's levels, from the DC bench |
 | pe_latency_spread_ps, pe_additivity_ps, pe_post_skew_ps | 2:1 stage history spread at zero weights, the weights' miss of the sum on multi-TCK edges, post against main |
+| pe_phase_offset_ps, pe_post_rise_offset_ps, pe_post_fall_offset_ps | phase offset φ and post lags of the parameter file |
 | step_level_error_pct | driver window's pad level against the DC bench |
 | cpu_*_s, cpu_s | CPU seconds of each part and of the whole bench |
 
