@@ -66,15 +66,20 @@ link-budget:
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) model/link_budget.py
 
 # PLOTS
-# By hand they go to doc/plots, in CI to build/plots. The eye comes from the lane's sign-off run at tt.
+# By hand they go to doc/plots, in CI to build/plots. The eye and the training trace come from the
+# lane's sign-off run at tt.
 .PHONY: plots
 LANE_TT_RUN ?= build/signoff/dhape/spec/lane/tt
 
-plots: plots-channel $(PLOTS)/eye_tt.png
+plots: plots-channel $(PLOTS)/eye_tt.png $(PLOTS)/training_tt.png
 
 $(PLOTS)/eye_tt.png: bench/plot_lane_eye.py dhape/eyeplot.py $(LANE_TT_RUN)/lane.txt
 	@mkdir -p $(@D)
 	$(PYTHON) bench/plot_lane_eye.py $(LANE_TT_RUN) $@ --corner tt
+
+$(PLOTS)/training_tt.png: bench/plot_training.py dhape/trainplot.py $(LANE_TT_RUN)/lane.txt
+	@mkdir -p $(@D)
+	$(PYTHON) bench/plot_training.py $(LANE_TT_RUN) $@ --corner tt
 
 $(LANE_TT_RUN)/lane.txt:
 	@echo "no lane run at tt in $(LANE_TT_RUN): run signoff run signoff/dhape.toml first"; exit 1
