@@ -8,20 +8,15 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 os.environ.update(OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
 from dhape import channel  # noqa: E402
+from dhape import rundir as rundir_setup  # noqa: E402
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 DECKS = ["ac", "pulse", "cost"]
 MAX_ERROR_PCT = 2.0
 MAX_TIME_ERROR_PS = 1.0
 
 
 def prepare(rundir):
-    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
-        if not os.path.exists(os.path.join(rundir, name)):
-            os.symlink(os.environ[variable], os.path.join(rundir, name))
-    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-        handle.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
+    rundir_setup.prepare(rundir)
     for name in ("channel_dc.txt", "channel_ac.txt", "channel_pulse.txt"):
         if os.path.exists(os.path.join(rundir, name)):
             os.remove(os.path.join(rundir, name))

@@ -7,10 +7,11 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path[:0] = [os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
+sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
 import codes  # noqa: E402
 import driver_measure  # noqa: E402
 from codes import TRIM_UNITS  # noqa: E402
+from dhape import rundir as rundir_setup  # noqa: E402
 
 NETLIST = os.path.join(ROOT, "spice", "sst_driver.sp")
 LOAD = 100.0  # bench receiver, nominal
@@ -197,14 +198,7 @@ def collect(vdd, code_list, deemph_list, at):
 
 
 def prepare(rundir):
-    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
-        path = os.path.join(rundir, name)
-        if not os.path.exists(path):
-            os.symlink(os.environ[variable], path)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-        handle.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    rundir_setup.prepare(rundir)
 
 
 def impedance_figures(z_up, z_down):

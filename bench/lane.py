@@ -11,6 +11,7 @@ sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
 import code_nets  # noqa: E402
 import model  # noqa: E402
 from dhape import measure, prbs  # noqa: E402
+from dhape import rundir as rundir_setup  # noqa: E402
 
 UI = 62.5e-12
 FIRST_EDGE = 100e-12        # first rising edge of the bench clocks
@@ -94,12 +95,7 @@ def cpu_seconds():
 
 def main():
     rundir = os.environ["SIGNOFF_DIR"]
-    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
-        if not os.path.exists(os.path.join(rundir, name)):
-            os.symlink(os.environ[variable], os.path.join(rundir, name))
-    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-        handle.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    rundir_setup.prepare(rundir)
     vdd = float(os.environ["SIGNOFF_VDD"])
     start = cpu_seconds()
 

@@ -15,6 +15,7 @@ import link_budget  # noqa: E402
 import model_blocks  # noqa: E402
 from dhape import channel as channel_check  # noqa: E402
 from dhape import model_eye, model_params  # noqa: E402
+from dhape import rundir as rundir_setup  # noqa: E402
 from model_blocks import RX_OHMS, passive_run  # noqa: E402
 
 UI = 62.5e-12
@@ -314,12 +315,7 @@ def main():
         print(f"cpu_s = {cpu_seconds() - before:.1f}")
         return
     rundir = os.environ["SIGNOFF_DIR"]
-    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
-        if not os.path.exists(os.path.join(rundir, name)):
-            os.symlink(os.environ[variable], os.path.join(rundir, name))
-    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-        handle.write(f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
+    rundir_setup.prepare(rundir)
     before = cpu_seconds()
     result = run(rundir, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_CFAC"]),
                  float(os.environ["SIGNOFF_CWIRE"]))

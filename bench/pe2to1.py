@@ -8,8 +8,9 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path[:0] = [os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
+sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
 import codes  # noqa: E402
+from dhape import rundir as rundir_setup  # noqa: E402
 from pe2to1_measure import UI, best_offset, bit_errors, crossings, edge_delays, step_extremes, tck  # noqa: E402
 
 PERIOD = 2 * UI
@@ -22,7 +23,6 @@ PRBS = "1000001000011000"
 STEP_BLOCK = "111010001000011110"  # TCK 111 rise and fall, then TCK 000 rise and fall
 FULL = (7, 3, 3)
 ZERO = (0, 0, 0)
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
 def main_sequence():
@@ -67,12 +67,7 @@ def write_run(rundir, bits, weights, tdata):
 
 
 def prepare(rundir):
-    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
-        if not os.path.exists(os.path.join(rundir, name)):
-            os.symlink(os.environ[variable], os.path.join(rundir, name))
-    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-        handle.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
+    rundir_setup.prepare(rundir)
     with open(os.path.join(rundir, "levels.spice"), "w") as handle:
         handle.write(f'.include "{os.path.join(ROOT, "spice", "ser2to1_pe.sp")}"\n')
     with open(os.path.join(ROOT, "bench", "pe2to1.sp")) as source:

@@ -1,5 +1,7 @@
 import numpy as np
 
+from dhape.model_params import tck  # noqa: F401  (TCK of a bit, shared with the model)
+
 UI = 62.5e-12
 
 
@@ -72,15 +74,6 @@ def edge_delays(time, volts, bits, nominal, offset, level, first):
             continue
         delays[j] = float(times[inside][0] - nominal[j])
     return delays, faults
-
-
-def tck(bits, j):
-    """TCK[0..2] of bit j: set on a transition where D[0] equals D[-2], D[-3], D[-4]."""
-    if j < 4:
-        raise ValueError("TCK needs four bits of history")
-    if bits[j] == bits[j - 1]:
-        return (0, 0, 0)
-    return tuple(int(bits[j] == bits[j - n - 2]) for n in range(3))
 
 
 def steps(shifts):

@@ -6,7 +6,9 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+sys.path.insert(0, ROOT)
+from dhape import rundir as rundir_setup  # noqa: E402
+
 DECK = os.path.join(ROOT, "bench", "clkbuf_ser8to2.sp")
 LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp"]
 BITS = 88                   # eleven checked words of eight bits
@@ -51,12 +53,7 @@ def judge(log, returncode):
 
 
 def prepare(rundir):
-    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
-        if not os.path.exists(os.path.join(rundir, name)):
-            os.symlink(os.environ[variable], os.path.join(rundir, name))
-    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
-        handle.write(f"osdi {PDK}/asap7/models/osdi/bsimcmg.osdi\n")
+    rundir_setup.prepare(rundir)
     with open(os.path.join(rundir, "levels.spice"), "w") as handle:
         handle.writelines(f'.include "{os.path.join(ROOT, level)}"\n' for level in LEVELS)
 
