@@ -20,5 +20,5 @@ if __name__ == "__main__":
         raise SystemExit(f"no lane.txt in {args.rundir}")
     figures, (time, vdiff, centre, start, stop) = lane.measure_lane(args.rundir, args.vdd)
     keep = (time >= start) & (time <= stop)
-    title = f"far-end eye at {args.corner}, schematic, lane bench ({args.run})"
+    title = f"far-end eye at {args.corner}, schematic, lane bench\n({args.run})"
     eyeplot.plot_eye(time[keep], vdiff[keep], lane.UI, centre, args.png, title)

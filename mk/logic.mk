@@ -1,0 +1,6 @@
+# LOGIC
+# dhape_ctrl around scripted parts and around the real-number model, in Icarus
+.PHONY: logic
+
+logic: all
+	signoff sim signoff/dhape.toml logic
