@@ -3,8 +3,9 @@ Design review
 
 Before design work, concrete cases were worked through the plan by hand, from the specification, the
 limits and the plan alone, without simulation. A second reading of the plan added three cases (S1 to
-S3). The table keeps each finding, what was done about it and the run that covers it. Figures are
-from the schematic. A run named "not built yet" stands on signoff/pending.
+S3), and a review of the revised plan added R11 to R19. The table keeps each finding, what was done
+about it and the run that covers it. Figures are from the schematic with junction areas unless a row
+says otherwise. A run named "not built yet" stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -44,13 +45,16 @@ from the schematic. A run named "not built yet" stands on signoff/pending.
      - breaks leg_impedance rows and prbs_all at ff
      - Eight units per segment leg (codes 0 to 127), code 0 at least 80 Ω and code 127 at most 27 Ω at
        tt, reference resistor not scaled, a rail code sets cal_error.
-     - ``make driver-dc CORNER=tt``: 80.9 Ω at code 0, 26.1 Ω at code 127, 50 Ω at code 38 (pull-up)
-       and 39 (pull-down), largest step 1.60%. The zcal bench and its seeds are not built yet.
+     - ``signoff sim signoff/dhape.toml driver_dc --corner C``: with K = 60 (R14) the 50 Ω codes are
+       42/43 (tt), 71/71 (ss) and 18/21 (ff), the largest step 1.73%, and the rail code sets cal_error
+       in the logic bench (rail_0_error, rail_127_error, rail_on_swapped_search). The zcal bench and
+       its seeds are not built yet.
    * - R5
      - The arithmetic mean of the swapped codes reads up to 5% low on the pull-down at a 30 mV offset.
      - degrades margin on leg_impedance_low
      - Geometric mean in conductance, c = round(√((K + c0)(K + c1))) − K.
-     - Logic bench case (20, 60) with K = 67 giving 38: not built yet.
+     - ``signoff sim signoff/dhape.toml logic``: the case swap_pair_20_60 keeps 38 with K = 60, not
+       the arithmetic 40; rtl/cal_mean.sv holds the mean.
    * - R6
      - Units spread evenly make some segments heavier, and the non-transition level wanders with the code.
      - degrades margin (eye at ss, model agreement)
@@ -62,8 +66,9 @@ from the schematic. A run named "not built yet" stands on signoff/pending.
      - At ss the driver's pad-side nets reach 64 to 94 fF, and return loss falls below 10 dB.
      - breaks return_loss
      - Resistors on the rail side, transistors on the pad side, 60 fF budget per pad at ss.
-     - ``make driver-tran CORNER=ss``: 45.9 fF per pad at code 67 (48 fF at code 77) from an 8 GHz AC
-       run, without junction areas. The rl bench is not built yet.
+     - ``signoff sim signoff/dhape.toml driver_tran --corner ss``: 45.9 fF per pad without junction
+       areas, 108.9 fF with them (code 71), against the 60 fF budget. Open with return loss (R11, R18);
+       the rl bench is not built yet.
    * - R8
      - A weight unit on an ideal capacitor grows past 2 ps at ss.
      - breaks weight_step
@@ -98,11 +103,93 @@ from the schematic. A run named "not built yet" stands on signoff/pending.
      - breaks logic_cal_failure_case and leg_impedance at ss
      - Only codes 0 and 127 are errors. Logic bench cases for a reference too low and for a search
        ending at 112.
-     - Not built yet; the rule is in the calibration note.
+     - ``signoff sim signoff/dhape.toml logic``: a reference too low to reach ends in ERROR
+       (logic.cal_failure_flagged = 1, row logic_cal_failure_case), and a search that ends at 112
+       passes (case code_112_valid with a scripted comparator, run model_code_112 on the model). The zcal block is not built yet.
    * - S3
      - The plan does not say when cmp_out is read. Read on the edge that raises cmp_clk, the StrongARM is
        in precharge, and the zcal bench with its own 1 GHz clock hides it.
      - breaks calibration
      - cmp_out is read, and the code changed, on the word-clock edge that lowers cmp_clk, with an output
        latch on the comparator. The zcal bench runs from the logic's own cmp_clk.
-     - Not built yet; the rule is in the calibration note.
+     - ``signoff sim signoff/dhape.toml logic``: dhape_ctrl reads cmp_out and changes the code on the
+       word-clock edge that lowers cmp_clk, with cmp_clk the word clock divided by eight (cases
+       comparator_clock and comparator_read_edge). The transistor zcal bench that would run from this
+       cmp_clk is not built yet.
+   * - R11
+     - No device carried junction areas, so drains were nearly free; the driver's pad capacitance and
+       every internal node of the serialisers would grow once they are added.
+     - breaks return_loss, can break weight_step, moves every lane row
+     - ASEJ, ADEJ, PSEJ and PDEJ on every device from nfin, a merged 27 nm by 34 nm footprint per fin
+       from the DRM's fin and gate pitches, set once in the two device symbols. The lane at ss then
+       exposed a slow tap mux in each driver segment (41 ps edges, runt pulses), now followed by a
+       two-stage repeater.
+     - ``make lane CORNER=C`` at tt, ss and ff (results in the README). With doubled wires at ss the
+       2:1 stage loses bits (open, stage_wires_doubled on signoff/pending).
+       ``signoff sim signoff/dhape.toml driver_tran --corner ss``: 108.9 fF per pad against the 60 fF
+       budget, open with return loss. The pw bench at ss is not built yet.
+   * - R12
+     - The link budget chose deemph on ideal levels while the driver's steady level misses
+       (16 − 2·deemph)/16 by up to 1.37 dB.
+     - breaks model_agreement, degrades margin
+     - The driver DC bench measures main and post levels at each code and corner; the model bench
+       measures the register code and its neighbours at the calibrated codes, and the link budget and
+       the model use those levels.
+     - ``signoff sim signoff/dhape.toml driver_dc --corner C`` prints the levels and the sign of their
+       error (all positive, up to +1.3 dB at the level code); the model bench prints budget_deemph on
+       the measured levels (5 at every corner). The level row itself stays open (driver_level).
+   * - R13
+     - The lane ran hand-set codes with the weights at zero, so no lane run launched a delayed edge.
+     - breaks prbs_all once the codes are trained
+     - The lane runs the model part first and the transistor lane on the codes the logic found there,
+       and prints them.
+     - ``make lane CORNER=C``: trained codes, trim pull-up/pull-down and w0, w1, w2, are 41/43 and
+       (3, 1, 0) at tt, 71/71 and (4, 2, 0) at ss, 18/21 and (1, 2, 2) at ff, with 0 errors at every
+       corner. The 2:1 stage at ff
+       with full weights is recorded in the design notes (before junction areas).
+   * - R14
+     - The 50 Ω code at ff sat near the bottom of the trim range, so an offset could pin a swapped
+       search at code 0.
+     - breaks leg_impedance rows and calibration at ff
+     - K = 60: base legs of 3.75 units.
+     - ``signoff sim signoff/dhape.toml driver_dc --corner C``: 50 Ω codes 18/21 (ff), 42/43 (tt) and
+       71/71 (ss), largest step 1.73%. The zcal bench with seeds and a 30 mV offset is not built yet.
+   * - R15
+     - The lane cost 1,100 to 1,500 CPU s a corner against 370 s planned, and faults aimed at it would
+       rerun it at every corner.
+     - breaks CI's limit as benches and faults are added
+     - A 2 ps step cap and a save list (1% check at tt before junction areas), faults aimed at the model
+       and logic benches, CPU seconds per bench printed by CI.
+     - CI prints a CPU table after sign-off (tools/bench_cpu.py). In the lane runs of the README the
+       lane took 1580 to 2126 CPU s a corner, 239 to 326 s of it in the model part, on a shared
+       machine. The two-worker run is not recorded yet.
+   * - R16
+     - A divider that lifts the CAL_DOWN pair's common mode shrinks the bridge signal below a 30 mV offset.
+     - breaks leg_impedance rows at ss and ff
+     - No attenuation; complementary input pairs behind the swap switch, and K = 60.
+     - Not built yet (zcal, strongarm on signoff/pending). The model's comparator takes the bridge
+       voltages directly.
+   * - R17
+     - Run-time table near 170 CPU minutes before faults; the zcal bench at the divide-by-eight
+       comparator clock would be far past its budget.
+     - breaks CI's limit on two cores
+     - Budgets restated; the lane's CPU cut by solver settings; the logic bench keeps divide-by-eight.
+     - CI's CPU table. The lane still exceeds 1200 s a corner on this machine (R15). The two-worker
+       run is not recorded yet.
+   * - R18
+     - At deemph 5 the steady legs carry more than the calibration drop, so the source is above 50 Ω,
+       and with the pad capacitance return loss falls near 9 dB.
+     - breaks return_loss
+     - rl bench about the four (D[0], D[−1]) states at the register code, with calibrated legs and at
+       45 and 55 Ω.
+     - Not built yet (return_loss on signoff/pending, with the 108.9 fF pad).
+   * - R19
+     - Gating CK2 into ser16to8 in IDLE would stop the word clock and dhape_ctrl, so wake would never
+       happen; a model with a free-running word clock would hide it.
+     - breaks wake and the idle state
+     - lane_en gates only the branches to ser8to2, ser2to1_pe and the driver; the word clock and CK2
+       into ser16to8 and dhape_ctrl run on. The model gates the same way; wake is counted from the
+       register write.
+     - ``signoff sim signoff/dhape.toml logic`` (cases idle_keeps_codes, wake_loop) and
+       ``signoff sim signoff/dhape.toml model --corner C`` (model.wake_cycles = 9 at every corner).
+       The transistor clock gate is not built yet (clock_gate on signoff/pending).

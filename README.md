@@ -16,30 +16,43 @@ TCK[n] = D[0] XNOR D[−(n+2)], n = 0 to 2, to cancel the data-dependent jitter 
 
 ## Results
 
-All figures are from the schematic (transistors, ideal resistors and capacitors, estimated wire
-loads, no layout), from `make lane CORNER=...` on 280 simulated bits; `signoff run
-signoff/dhape.toml` gave the same figures, and the doubled-wire eye. A run this short proves no low
-error rate: zero errors means none in the bits checked.
+Figures from `make lane CORNER=C` (that is `signoff sim signoff/dhape.toml lane --corner C`), each
+run in its own copy of the tree. The lane first runs the model part: short block benches on the
+schematic at the corner, then `dhape_ctrl` calibrating the legs and training the weights on the
+real-number model in Icarus. The transistor lane then runs on the schematic (transistors with
+junction areas, ideal resistors and capacitors, estimated wire loads, no layout) with the codes the
+logic found, over 280 simulated bits. A run this short proves no low error rate: zero errors means
+none in the bits checked.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | PRBS7 errors on transistors (prbs_tt, prbs_all) | 0 | 0 | 0 | 0 | met |
-| Bits checked after settling (prbs_bits_tt, prbs_bits_all) | ≥ 127 | 191 | 190 | 191 | met |
-| First checked bit (UI from the first clock edge) | | 89 | 90 | 89 | |
-| Far-end eye width (eye_width, at ss) | ≥ 0.35 UI | 0.79 | 0.71 | 0.78 | met |
-| Far-end eye height (eye_height, at ss) | ≥ 50 mVppd | 141 | 108 | 151 | met |
-| Energy per bit (energy, at tt) | ≤ 0.6 pJ | 0.31 | 0.29 | 0.33 | met |
-| Eye width with wire loads doubled (stretch, at ss) | ≥ 0.30 UI | | 0.61 | | met |
-| CPU seconds of the lane run | | 1345 | 1302 | 1522 | |
+| Bits checked after settling (prbs_bits_tt, prbs_bits_all) | ≥ 127 | 190 | 189 | 191 | met |
+| Far-end eye width (eye_width, at ss) | ≥ 0.35 UI | 0.799 | 0.769 | 0.843 | met |
+| Far-end eye height (eye_height, at ss) | ≥ 50 mVppd | 140.6 | 112.2 | 159.9 | met |
+| Energy per bit (energy, at tt) | ≤ 0.6 pJ | 0.347 | 0.329 | 0.381 | met |
+| Model eye width against the transistors (model_agreement) | ≤ 20% | 7.8 | 3.6 | 4.5 | met |
+| Eye width with wire loads doubled (stretch, at ss) | ≥ 0.30 UI | | fails | | open |
 
-The lane ran with de-emphasis code 5 (from `make link-budget`), phase-emphasis weights at zero, and
-the trim codes nearest 50 Ω from `make driver-dc` at each corner (pull-up/pull-down 38/39 at tt,
-67/67 at ss, 14/17 at ff). Trained weights and calibrated codes need the logic and the model, which
-are not built yet. Every other row of the specification (phase emphasis, weight steps, calibration,
-return loss, model, logic and flow) is open and listed with its reason on signoff/pending, as are the
-blocks and faults not built yet.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| DDJ at the far end, transistors (ps) | 12.6 | 14.4 | 9.8 |
+| Model eye width (UI) and height (mVppd) | 0.861, 144.8 | 0.797, 129.1 | 0.881, 161.0 |
+| Trim codes found by calibration, pull-up / pull-down | 41 / 43 | 71 / 71 | 18 / 21 |
+| Weights found by training, w0, w1, w2 | 3, 1, 0 | 4, 2, 0 | 1, 2, 2 |
+| De-emphasis code (register, and the link budget's on measured levels) | 5 | 5 | 5 |
+| CPU seconds: model part, transistor lane, total | 239, 1480, 1719 | 283, 1297, 1580 | 326, 1800, 2126 |
+
+The three lanes ran together with other simulations on an eight-core machine, so the CPU figures
+are above those of a quiet machine; the aim of 1200 s a corner is not reached. With every wire load
+doubled at ss the 2:1 stage loses bits (doc/design_notes.md, "Lane on trained codes"); the row is a
+stretch row and stands on signoff/pending. The model bench, the logic bench and the model's own
+figures are in model/README.md. Every other row of the specification not built yet (phase-emphasis
+and weight benches, calibration block, return loss, flow) is listed with its reason on
+signoff/pending, as are the blocks and faults not built yet.
 
 ![far-end eye at tt](doc/plots/eye_tt.png)
+![weight training at tt](doc/plots/training_tt.png)
 ![channel loss](doc/plots/channel_loss.png)
 
 The channel loses 14.0 dB at 8 GHz without pads (`make channel`), and its transient pulse agrees
@@ -47,10 +60,10 @@ with the inverse FFT of its S21 within 0.01% of the peak.
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, xschem, Icarus Verilog 13, Python 3.11 with numpy and pytest,
-the ASAP7 kit under $PDK_ROOT, and `signoff`, the project's sign-off tool. `signoff run
-signoff/dhape.toml` judges every row of the specification at the tt, ss and ff corners. Only a last
-line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
+The project needs ngspice 45 with OSDI, xschem, Icarus Verilog 13, Python 3.11 with numpy, pytest
+and matplotlib, the ASAP7 kit under $PDK_ROOT, and `signoff`, the project's sign-off tool. `signoff
+run signoff/dhape.toml` judges every row of the specification at the tt, ss and ff corners. Only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 signoff/pending, which lists each row not met yet and each block and fault not built yet, with its
 reason.
 
@@ -58,11 +71,13 @@ reason.
 
 | Command | What it does |
 |---|---|
-| `make lane CORNER=tt` | runs the whole lane on transistors at one corner and prints its figures |
-| `make test` | builds everything, runs the unit tests and the channel check, then `signoff run signoff/dhape.toml` (the command of .ci/run) |
+| `make lane CORNER=tt` | the model part and then the whole lane on transistors at one corner, with its figures (`AT=cwire=0.30e-15` for doubled wires) |
+| `make model CORNER=tt` | the model bench: block benches at the corner, then calibration, training, eye, error-rate estimate and wake on the model |
+| `make test` | builds everything, runs the unit tests and the channel check, then `signoff run signoff/dhape.toml`, the open items, each bench's CPU seconds and the plots (the command of .ci/run) |
 
 Other targets: `make channel` (loss and pulse against FFT), `make ser8to2`, `make pe2to1`,
-`make driver-dc`, `make driver-tran` (block benches at `CORNER`), `make link-budget`, `make plots`.
+`make driver-dc`, `make driver-tran` (block benches at `CORNER`), `make logic` (the logic bench),
+`make link-budget`, `make plots`.
 
 ## Layout
 
@@ -70,12 +85,12 @@ Other targets: `make channel` (loss and pulse against FFT), `make ser8to2`, `mak
 |---|---|
 | cells/ | xschem leaf cells and the ASAP7 device symbols |
 | spice/ | hand-written levels above the leaves |
-| rtl/ | SystemVerilog: PRBS7 source, 16:8 serialiser |
+| rtl/ | SystemVerilog: PRBS7 source and checker, 16:8 serialiser, dhape_ctrl and its decoders |
+| model/ | real-number model of the lane in SystemVerilog, and the link budget |
 | channel/ | channel generator, model and its decks |
-| bench/ | lane and block benches |
-| model/ | link budget |
-| dhape/ | measurement code |
-| tools/ | netlisting, corner set-up, register codes |
+| bench/ | lane, model, logic and block benches |
+| dhape/ | measurement code and the model's parameter files |
+| tools/ | netlisting, kit cells, register codes |
 | tests/ | unit tests, cases and faults |
 | signoff/ | sign-off configuration, locked limits, open items |
 | doc/ | design notes, review table, calibration rules, plots |

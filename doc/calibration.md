@@ -1,8 +1,10 @@
 # Impedance calibration
 
-The calibration block (`zcal`) and its logic are not built yet. This note fixes the rules that the
-first build must follow. Each rule came out of a review case worked through the plan by hand, and
-each stays on signoff/pending until the part that it governs is built and simulated.
+The logic (`dhape_ctrl` in rtl/) is built and closes the calibration loop on the real-number model's
+`zcal`, in the logic bench and the model bench. The transistor calibration block (`zcal` with its
+StrongARM) is not built yet. This note fixes the rules that the block must follow. Each rule came out
+of a review case worked through the plan by hand, and each stays on signoff/pending until the part
+that it governs is built and simulated.
 
 ## Structure
 
@@ -24,7 +26,7 @@ calibration.
   ss (one trim unit: 7.3 kΩ at a vdd/2 drop, 6.6 kΩ at vdd/4). The reference divider of the comparator is therefore sized for a leg drop of vdd/4, and the leg
   impedance rows are measured on the driver's own legs at that drop.
 - **Rail codes.** A search that ends on code 0 or code 127 sets cal_error and ends in ERROR. Code 112
-  is a valid result: with K = 64, 50 Ω needs K + c of about 102 at tt, and a slow part with a 30 mV
+  is a valid result: with K = 60, 50 Ω needs K + c of about 102 at tt, and a slow part with a 30 mV
   comparator offset needs about 176 on one of the two searches, which is code 112. The logic bench
   holds a case with a reference too low to reach (it must end in ERROR) and a search that ends at 112
   (it must pass).

@@ -383,3 +383,69 @@ its first recipe.
   round trip the pads sat near 0 V common mode and the pull-up legs carried vdd/2. The window now
   starts from its operating point, where the common mode has settled, and reaches the DC level within
   0.3%.
+
+## Lane on trained codes
+
+- **Trained weights closed the eye at ss.** The first lane on the codes the logic found (junction
+  areas, K = 60) gave 0 errors at every corner, but at ss the weights the model trained, (6, 1, 2),
+  took the far-end eye from 0.52 UI and 61 mVppd (zero weights, hand-set codes) to 0.36 UI and
+  32 mVppd, below the eye-height row. The model predicted 0.79 UI (117% apart). At tt and ff the
+  trained weights opened the eye (0.745 to 0.781 UI at tt, 0.792 to 0.828 UI at ff), with the model
+  within 13% and 10%.
+- **Where the model parted from the transistors.** Scratch decks at ss (not committed) split the
+  path. Edges of main taken from the transistor lane agree with the model's weight tables (w0 at
+  code 6 moves a TCK 100 edge by 7.9 ps on transistors and 7.3 ps in the model). The lane's pad
+  voltage put through the linear channel reproduces its far end exactly. The far end built by the
+  model's superposition from the lane's own main and post edges, however, stays near 0.75 UI at
+  both weight sets. So the driver did not behave as the sum of its isolated edges. With ideal input
+  edges, a 90-bit PRBS through the driver, pads and channel gave 0.72 UI on transistors against
+  0.84 UI by superposition, and an isolated bit reached the far end about 10 mV short.
+- **Cause: runt pulses inside each segment.** The tap mux of each segment (4-fin pass gates behind a
+  9-fin buffer) drove the base inverter and eight unit drivers, about 100 fins with junction areas.
+  At ss its output took 41 ps from 80 to 20% and an isolated bit peaked at 0.5 V of 0.665 V, so the
+  leg gates switched late and short on short runs. Junction areas had roughly doubled that node's
+  capacitance. A two-stage repeater (5/4 fins, then 14/12 fins) now sits between the mux and its
+  loads. At ss the node switches in 9 to 10 ps and every bit reaches the rail (same scratch deck).
+- **Disabled leg gates left at a threshold.** In a disabled unit the gated inverter of each leg
+  gate has its pull-down (pull-up) source at the rail that the enable holds, so with dp at the other
+  level the gate node is reached only through the pmos (nmos) device that cannot pull it past a
+  threshold, and otherwise floats. ngspice reported these nodes as singular before gmin stepping,
+  and by reading the cell a gate that a pmos pulls towards 0 V stops near |Vtp|, which would leave
+  an slvt pad-side nmos partly on (not simulated on its own). Each unit now has an inverter
+  of pd (1 fin each) and four 1-fin keepers, pmos on pu for the pull-up gates and nmos on the
+  inverted pd for the pull-down gates, which hold a disabled leg's gates off at the rail.
+- **Driver DC lost after the repeater.** With the repeater in each segment the DC bench's sweep
+  failed at ff in all three Newton recipes ("Timestep too small" at a code step or a post-select
+  step, with the trouble node on the driver input), and at tt in the first recipe, though gmin and
+  source stepping had been enough before. A resumed sweep passed the failed point from its own
+  operating point, but then failed at the next. The sweep drove 272 code lines as behavioural
+  sources, v(vdrv) times a pwl of the swept source. The same states with plain voltage sources
+  converge in 4 to 12 s each (one segment, then the whole driver at tt, code 42, deemph 4). The DC
+  bench now changes its sources with `alter` and runs one `op` a state. At tt, code 42, it gives
+  49.84 Ω pull-up, the driver table's figure; at ff it completed every state of the level run.
+- **Model 21% apart at ss after the repeater.** With the repeater the transistor lane at ss gave
+  0.668 UI and 90.7 mVppd at the weights the model trained, (5, 2, 2), and the model 0.812 UI,
+  21.5% apart (`make lane CORNER=ss`, schematic, in a scratch copy of the tree). Two parts of the
+  2:1 stage were missing from the model. Its survey meets each (direction, TCK) once, nine at even
+  and seven at odd bits, and even bits leave about 2.2 ps later than odd bits after their own ck8
+  edge (0.34 ps of ck8's duty error against it), so the latency table carried ±1.1 ps at random
+  instead of the alternation. And post, which the model moved with main, lags main's edge by 1.1 to
+  3.8 ps at ss depending on post's direction, which widens the crossings of 1010 runs at deemph 5.
+  The stage bench now fits the latency table and a phase offset together over every edge at zero
+  weights and measures the post lag by direction; the model adds ±φ/2 by phase and the lag to post.
+  The same lane then gave 0.769 UI against 0.797 UI (3.6%) at the new trained weights (4, 2, 0),
+  and 7.8% at tt and 4.5% at ff (README results).
+- **2:1 stage loses bits at ss with doubled wires (open).** With junction areas the lane at ss with
+  every wire load doubled fails: the model part stops in its 2:1 stage run ("31 transitions without
+  a clean crossing, 45 faults"), and the transistor lane alone on hand-set codes (71/71, deemph 5,
+  zero weights; a scratch script calling bench/lane.py's prepare, simulate and measure_lane) gave 44
+  errors in 188 checked bits, 0.235 UI and 47.8 ps of DDJ. Probes of the stage run show the cause:
+  each launch is an active-low pulse from five minimum inverters, about 20 ps long at this corner,
+  and the select latch (two 2-fin NANDs driving the select buffers and each other) does not flip
+  within it. sele_raw rose to 0.47 V and fell back once the pulse ended, so the select, and the bit,
+  stayed where they were (143 select edges where 162 were due). Nine inverters (attempt 1) gave
+  41 to 55 ps pulses and every zero-weight edge, but at full weights (7, 3, 3) bits 160 and 161 of
+  the stage run were lost, as they would be if the delayed pulse of one phase ran into the next
+  phase's pulse (the select latch was not probed in that run). The change was taken back. A latch that flips faster, or a pulse sized between those limits at every
+  corner with the full reach, is still to be designed. eye_width_wires_doubled is a stretch row, so
+  sign-off prints it and gates nothing; the miss stands on signoff/pending as stage_wires_doubled.

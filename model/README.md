@@ -111,26 +111,30 @@ returns the codes (zp, zn, w0, w1, w2, deemph), the figures, the parameter file 
 
 ## Results
 
-Figures of the model, from `signoff sim signoff/dhape.toml model --corner C` at each corner, with
-the block benches on the schematic (junction areas, estimated wire loads, no layout).
+Figures of the model, from `make model CORNER=C` (that is `signoff sim signoff/dhape.toml model
+--corner C`) at each corner, each run in its own copy of the tree, with the block benches on the
+schematic (junction areas, estimated wire loads, no layout). The lane's model part gave the same
+codes and eye at each corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Eye width (UI) | 0.881 | 0.792 | 0.915 |
-| Eye height (mVppd) | 152.3 | 137.3 | 163.3 |
-| Crossing spread, DDJ (ps) | 7.44 | 13.0 | 5.34 |
+| Eye width (UI) | 0.861 | 0.797 | 0.881 |
+| Eye height (mVppd) | 144.8 | 129.1 | 161.0 |
+| Crossing spread, DDJ (ps) | 8.69 | 12.67 | 7.45 |
 | Wake (word clocks from the write that ends IDLE) | 9 | 9 | 9 |
-| Error-rate estimate (log10), 0.5 ps rms jitter and 1 mV rms noise | −1158 | −772 | −1339 |
+| Error-rate estimate (log10), 0.5 ps rms jitter and 1 mV rms noise | −1087 | −662 | −1214 |
 | Bits in the eye window, errors | 2560, 0 | 2560, 0 | 2560, 0 |
 | zp, zn | 41, 43 | 71, 71 | 18, 21 |
-| w0, w1, w2 (trained) | 4, 2, 2 | 6, 1, 2 | 2, 3, 2 |
+| w0, w1, w2 (trained) | 3, 1, 0 | 4, 2, 0 | 1, 2, 2 |
 | deemph (register), and the link budget's code on measured levels | 5, 5 | 5, 5 | 5, 5 |
 | Levels at deemph 5, transition and steady (mV) | 349.0, 145.1 | 332.1, 137.7 | 368.0, 154.0 |
-| 2:1 stage latency spread over TCK patterns at zero weights (ps) | 5.9 | 10.0 | 3.6 |
-| CPU seconds of the bench | 283 | 243 | 232 |
+| 2:1 stage latency spread over TCK patterns at zero weights (ps) | 3.9 | 8.0 | 2.6 |
+| Phase offset φ, post lag rising and falling (ps) | 1.32, 1.32, 1.58 | 1.84, 1.15, 3.76 | 0.54, 0.96, 0.98 |
+| CPU seconds of the bench | 283 | 304 | 346 |
 
 The error-rate estimate assumes Gaussian jitter and noise only, so its value far below 1e-12
 says that the eye holds many standard deviations of margin, not that such a rate is proven; 2560
 simulated bits prove none. With the driver's post tap wired to post (the fault
-tests/faults/driver_post_tap.patch) the same bench at ss gives an eye of 0.142 UI and 10.5 mVppd,
-280 wrong decisions in 2560 bits, and no wake within 1000 word clocks.
+tests/faults/driver_post_tap.patch) the bench at ss gave an eye of 0.142 UI and 10.5 mVppd, 280
+wrong decisions in 2560 bits, and no wake within 1000 word clocks, in a run before the phase offset
+and the post lag were added; sign-off runs the fault again.
