@@ -98,7 +98,17 @@ def main():
     rundir_setup.prepare(rundir)
     vdd = float(os.environ["SIGNOFF_VDD"])
     start = cpu_seconds()
+    try:
+        figures = run_lane(rundir, vdd, start)
+    except BaseException:
+        # a run that stops still reports what it cost, so the CPU table has every run
+        print(f"cpu_s = {cpu_seconds() - start:.6g}", flush=True)
+        raise
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
+
+def run_lane(rundir, vdd, start):
     # MODEL PART
     # The logic calibrates and trains on the model at this corner, and the transistors run its codes.
     found = model.run(rundir, vdd, float(os.environ["SIGNOFF_CFAC"]), float(os.environ["SIGNOFF_CWIRE"]))
@@ -118,8 +128,7 @@ def main():
     figures["cpu_model_s"] = middle - start
     figures["cpu_transistor_s"] = cpu_seconds() - middle
     figures["cpu_s"] = cpu_seconds() - start
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":

@@ -80,3 +80,19 @@ def test_short_or_missing_run_fails(tmp_path):
         lane.measure_lane(write_run(tmp_path, time, vdiff), 0.7)
     with pytest.raises(FileNotFoundError):
         lane.measure_lane(str(tmp_path / "none"), 0.7)
+
+
+def test_a_lane_that_stops_still_prints_its_cpu(tmp_path, monkeypatch, capsys):
+    import lane
+
+    def stop(*args):
+        raise SystemExit("2:1 stage run: 31 transitions without a clean crossing")
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", "0.665"), ("SIGNOFF_CFAC", "1.2"),
+                        ("SIGNOFF_CWIRE", "3e-16"), ("SIGNOFF_HEADER", str(tmp_path / "h")),
+                        ("SIGNOFF_NETLIST", str(tmp_path / "n"))):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(lane.model, "run", stop)
+    with pytest.raises(SystemExit):
+        lane.main()
+    printed = capsys.readouterr().out.splitlines()
+    assert len(printed) == 1 and printed[0].startswith("cpu_s = ")

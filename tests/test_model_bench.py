@@ -143,3 +143,14 @@ def test_log_problems():
     assert model_blocks.log_problems("doAnalyses: TRAN:  Timestep too small\n") != []
     assert model_blocks.log_problems("Error: unknown subckt: pad\n") != []
     assert model_blocks.log_problems("simulation aborted\n") != []
+
+
+@pytest.mark.parametrize("receiver, rebuilt, stops", [
+    (0.800, 0.805, False), (0.80, 0.70, True), (0.70, 0.80, True),
+    (0.1625, 0.0693, False), (0.0693, 0.1625, False), (0.36, 0.07, True), (0.07, 0.36, True)])
+def test_receiver_eye_must_match_the_rebuilt_eye_unless_both_fail_every_row(receiver, rebuilt, stops):
+    if stops:
+        with pytest.raises(SystemExit):
+            model.check_eye(receiver, rebuilt)
+    else:
+        model.check_eye(receiver, rebuilt)

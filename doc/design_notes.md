@@ -449,3 +449,12 @@ its first recipe.
   phase's pulse (the select latch was not probed in that run). The change was taken back. A latch that flips faster, or a pulse sized between those limits at every
   corner with the full reach, is still to be designed. eye_width_wires_doubled is a stretch row, so
   sign-off prints it and gates nothing; the miss stands on signoff/pending as stage_wires_doubled.
+- **Fault run stopped by the model bench's own check.** In the first clean-clone CI on these
+  changes the driver post-tap fault was not counted as caught: the model bench at ss stopped with
+  "receiver eye 0.1625 UI against 0.0693 UI rebuilt" and gave no figure. The receiver re-centres on
+  each eight-word window while the rebuilt eye is taken over the whole window, and on an eye that
+  closed they part. The check now stops the bench only when either width reaches 0.35 UI, the
+  smallest eye a row accepts, and the fault run gives model_eye_width 0.162 UI (missed), no wake
+  within 1000 word clocks and 421 wrong decisions in 2560 bits (`make model CORNER=ss` on a patched
+  copy). The same CI run also stopped its CPU table at the doubled-wire lane, which failed before
+  printing cpu_s; the lane and model benches now print cpu_s on the way out of a failed run.

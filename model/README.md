@@ -135,6 +135,6 @@ codes and eye at each corner.
 The error-rate estimate assumes Gaussian jitter and noise only, so its value far below 1e-12
 says that the eye holds many standard deviations of margin, not that such a rate is proven; 2560
 simulated bits prove none. With the driver's post tap wired to post (the fault
-tests/faults/driver_post_tap.patch) the bench at ss gave an eye of 0.142 UI and 10.5 mVppd, 280
-wrong decisions in 2560 bits, and no wake within 1000 word clocks, in a run before the phase offset
-and the post lag were added; sign-off runs the fault again.
+tests/faults/driver_post_tap.patch, applied to a copy of the tree, then `make model CORNER=ss`) the
+receiver gives an eye of 0.162 UI and 2.1 mVppd, the rebuilt far end 0.069 UI, 421 wrong decisions
+in 2560 bits, and no wake within 1000 word clocks.
