@@ -18,16 +18,15 @@ LOAD = 100.0  # bench receiver, nominal
 R6_CODES = (0, 8, 56, 104, 127)
 
 # NEWTON RECIPES
-# Every code line, post select and input is a plain voltage source, and the deck visits the states
-# one operating point at a time, each `op` starting from the last solution. A dc sweep over
-# behavioural sources (enables as v(vdrv) times a pwl of the swept source) lost Newton at -40 C and
-# even at tt once each segment had its repeater, while the same states as plain sources converge in a
-# few seconds. A deck that fails runs again with the next recipe, and the figures come from the first
+# Every code line, post select and input is a plain voltage source, changed with alter between
+# states, and each state is solved by an op of its own (with gmin stepping where ngspice needs it).
+# A dc sweep over behavioural sources (enables as v(vdrv) times a pwl of the swept source) lost Newton
+# at -40 C and even at tt once each segment had its repeater, while the same states as plain sources
+# converge in 4 to 14 s each. A deck that fails runs again with the next recipe, and the figures come from the first
 # that completes. rshunt puts 1 Tohm from every node to ground and moves the levels at ss by under
 # 1 uV. The inputs come through 50 ohm from a rail or from a source inverter, which give the same levels.
 RECIPES = ({"options": "klu rshunt=1e12", "inputs": "rail"},
            {"options": "klu", "inputs": "inverter"})
-BENCH_RECIPES = RECIPES
 FAILED_RUNS = []  # ngspice runs that failed and were run again with another recipe
 INPUTS = ("main", "mainb", "post", "postb")
 
@@ -197,10 +196,6 @@ def collect(vdd, code_list, deemph_list, at):
     return found
 
 
-def prepare(rundir):
-    rundir_setup.prepare(rundir)
-
-
 def impedance_figures(z_up, z_down):
     result = {}
     steps = []
@@ -251,18 +246,18 @@ def main():
     parser.parse_args()
     rundir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    prepare(rundir)
+    rundir_setup.prepare(rundir)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # IMPEDANCE OVER EVERY CODE
-    sweep = measure(rundir, vdd, range(codes.TRIM_UNITS), [], BENCH_RECIPES)
+    sweep = measure(rundir, vdd, range(codes.TRIM_UNITS), [], RECIPES)
     figures = impedance_figures(sweep["z_up"], sweep["z_down"])
     mean = [(sweep["z_up"][c] + sweep["z_down"][c]) / 2 for c in range(codes.TRIM_UNITS)]
     level_code = driver_measure.nearest_code(mean, 50.0)
     figures["level_code"] = level_code
 
     # LEVELS AT THE 50 OHM CODE AND THE R6 CODES
-    found = measure(rundir, vdd, sorted({level_code, *R6_CODES}), range(8), BENCH_RECIPES)
+    found = measure(rundir, vdd, sorted({level_code, *R6_CODES}), range(8), RECIPES)
     figures.update(level_figures(found["levels"], level_code))
     figures.update(r6_figures(found["levels"]))
 

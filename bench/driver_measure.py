@@ -38,22 +38,6 @@ def check_log(text, returncode, name="ngspice"):
             raise RuntimeError(f"{name}: {line.strip()}")
 
 
-def read_pads(path, rows):
-    """Pad voltages from a wrdata file of v(padp) and v(padn): columns x, padp, x, padn."""
-    table = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 4:
-                raise ValueError(f"{path}:{number}: expected 4 columns, found {len(words)}")
-            table.append((float(words[1]), float(words[3])))
-    if len(table) != rows:
-        raise ValueError(f"{path}: {len(table)} rows, expected {rows}")
-    return table
-
-
 def leg_impedance(vdd, v_high, v_low, load):
     """Pull-up and pull-down impedance of one side each, from the two pad voltages across the load."""
     current = (v_high - v_low) / load

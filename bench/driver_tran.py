@@ -12,6 +12,7 @@ import codes  # noqa: E402
 import driver_dc  # noqa: E402
 import driver_measure as measure  # noqa: E402
 from dhape import prbs  # noqa: E402
+from dhape import rundir as rundir_setup  # noqa: E402
 
 NETLIST = os.path.join(ROOT, "spice", "sst_driver.sp")
 
@@ -175,7 +176,7 @@ def main():
     rundir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     code = CODE[os.environ["SIGNOFF_CORNER"]]
-    driver_dc.prepare(rundir)
+    rundir_setup.prepare(rundir)
     bits = prbs.bits(BITS)
     if os.path.exists(os.path.join(rundir, "tran.txt")):
         os.remove(os.path.join(rundir, "tran.txt"))

@@ -209,7 +209,7 @@ def stage_figures(time, ck8, main, post, vdd, bits, survey, blocks):
     skew = max(abs(lag) for lag in lags[0] + lags[1])
     return {"latency": latency, "weights": tables, "additivity": additivity, "post_skew": skew,
             "post_rise_offset": float(np.mean(lags[1])), "post_fall_offset": float(np.mean(lags[0])),
-            "phase_offset": phase_offset, "ck8_high": high, "edges": len(delays)}
+            "phase_offset": phase_offset, "edges": len(delays)}
 
 
 # DRIVER STEP

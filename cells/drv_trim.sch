@@ -117,34 +117,34 @@ C {devices/lab_pin.sym} 20 630 0 1 {name=l_Npdb_d lab=pdb}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l_Npdb_g lab=pd}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l_Npdb_s lab=vdd}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l_Npdb_b lab=vdd}
-T {static} 10 640 0 0 0.15 0.15 {}
+T {static, minimum size: it drives only the two 1-fin keeper gates} 10 640 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 260 600 0 0 {name=Npdbn model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 280 570 0 1 {name=l_Npdbn_d lab=pdb}
 C {devices/lab_pin.sym} 240 600 0 0 {name=l_Npdbn_g lab=pd}
 C {devices/lab_pin.sym} 280 630 0 1 {name=l_Npdbn_s lab=vss}
 C {devices/lab_pin.sym} 280 600 0 1 {name=l_Npdbn_b lab=vss}
-T {static, gate of the pull-down keepers} 270 640 0 0 0.15 0.15 {}
+T {static, minimum size; its output pdb is the gate of the pull-down keepers} 270 640 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 520 600 0 0 {name=Nkup model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 540 630 0 1 {name=l_Nkup_d lab=gup}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l_Nkup_g lab=pu}
 C {devices/lab_pin.sym} 540 570 0 1 {name=l_Nkup_s lab=vdd}
 C {devices/lab_pin.sym} 540 600 0 1 {name=l_Nkup_b lab=vdd}
-T {keeps a disabled leg gate at vdd, which the driver above leaves floating while dp is high} 530 640 0 0 0.15 0.15 {}
+T {1 fin, the least load on gup: it holds a disabled leg gate at vdd against leakage while dp is high, and is off whenever the leg is enabled} 530 640 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 780 600 0 0 {name=Nkun model=pmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l_Nkun_d lab=gun}
 C {devices/lab_pin.sym} 760 600 0 0 {name=l_Nkun_g lab=pu}
 C {devices/lab_pin.sym} 800 570 0 1 {name=l_Nkun_s lab=vdd}
 C {devices/lab_pin.sym} 800 600 0 1 {name=l_Nkun_b lab=vdd}
-T {keeper, as Nkup} 790 640 0 0 0.15 0.15 {}
+T {1 fin, as Nkup} 790 640 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1040 600 0 0 {name=Nkdp model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1060 570 0 1 {name=l_Nkdp_d lab=gdp}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l_Nkdp_g lab=pdb}
 C {devices/lab_pin.sym} 1060 630 0 1 {name=l_Nkdp_s lab=vss}
 C {devices/lab_pin.sym} 1060 600 0 1 {name=l_Nkdp_b lab=vss}
-T {keeps a disabled leg gate at 0, which the driver above leaves floating while dp is low} 1050 640 0 0 0.15 0.15 {}
+T {1 fin, the least load on gdp: it holds a disabled leg gate at 0 against leakage while dp is low, and is off whenever the leg is enabled} 1050 640 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1300 600 0 0 {name=Nkdn model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 1320 570 0 1 {name=l_Nkdn_d lab=gdn}
 C {devices/lab_pin.sym} 1280 600 0 0 {name=l_Nkdn_g lab=pdb}
 C {devices/lab_pin.sym} 1320 630 0 1 {name=l_Nkdn_s lab=vss}
 C {devices/lab_pin.sym} 1320 600 0 1 {name=l_Nkdn_b lab=vss}
-T {keeper, as Nkdp} 1310 640 0 0 0.15 0.15 {}
+T {1 fin, as Nkdp} 1310 640 0 0 0.15 0.15 {}

@@ -193,22 +193,6 @@ def test_check_log_catches_exit_code():
         measure.check_log(CLEAN_LOG, 1)
 
 
-def test_read_pads(tmp_path):
-    path = tmp_path / "levels.txt"
-    path.write_text(" 0 0.50 0 0.20\n 1 0.55 1 0.15\n\n")
-    assert measure.read_pads(path, 2) == [(0.50, 0.20), (0.55, 0.15)]
-    with pytest.raises(ValueError):
-        measure.read_pads(path, 3)
-    path.write_text(" 0 0.50 0 0.20\n 1 0.55 1\n")
-    with pytest.raises(ValueError):
-        measure.read_pads(path, 2)
-    path.write_text(" 0 0.50 0 nope\n")
-    with pytest.raises(ValueError):
-        measure.read_pads(path, 1)
-    with pytest.raises(FileNotFoundError):
-        measure.read_pads(tmp_path / "missing.txt", 1)
-
-
 def test_trim_reach():
     up, down = measure.trim_reach_pct([80.0, 60.0, 50.0, 40.0, 35.0], 2)
     assert up == pytest.approx(60.0)
