@@ -1,0 +1,24 @@
+# WIRE LOADS DOUBLED
+# Every row bench at its own corners with cwire doubled, one after another; each run's log is kept in
+# build/wires, failures too. The table compares them with the last whole sign-off run.
+.PHONY: wires wires-table
+WIRES_RUNS ?= lane:tt lane:ss lane:ff pe:tt pw:ss zcal:tt zcal:ss zcal:ff rl:ss
+WIRES_DIR ?= build/wires
+NOMINAL_SPEC ?= build/signoff/dhape/spec
+
+wires: all
+	@mkdir -p $(WIRES_DIR)
+	@for run in $(WIRES_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  echo "$$bench at $$corner, cwire=0.30e-15"; \
+	  rm -f $(WIRES_DIR)/$${bench}_$${corner}.log; \
+	  signoff sim signoff/dhape.toml $$bench --corner $$corner --at cwire=0.30e-15 \
+	    > $(WIRES_DIR)/$${bench}_$${corner}.out 2>&1; \
+	  tail -n 3 $(WIRES_DIR)/$${bench}_$${corner}.out; \
+	  for log in build/signoff/dhape.sim.$$bench/spec/$$bench/$${corner}_cwire*/command.log; do \
+	    if [ -f $$log ]; then cp $$log $(WIRES_DIR)/$${bench}_$${corner}.log; fi; \
+	  done; \
+	done
+
+wires-table:
+	$(PYTHON) tools/wires_table.py $(NOMINAL_SPEC) $(WIRES_DIR) doc/wire_loads.md
