@@ -101,19 +101,22 @@ let words = 12
 let first_word = 1
 
 * CLOCK EDGES AT THE CLKBUF OUTPUT
+* Edges are counted from 80 ps, after the supply ramp and before the first bench edge. At ss and
+* -40 C the buffer outputs ride up with the ramping supply, and ck8 touches mid-swing near 50 ps.
+let settle = 80p
 let ck8_rise = vector(60)
 let ck2_rise = vector(16)
 let k = 1
 while k <= 52
   let edge = 0
-  meas tran edge when v(ck8)=$&half rise=$&k
+  meas tran edge when v(ck8)=$&half td=$&settle rise=$&k
   let ck8_rise[k] = edge
   let k = k + 1
 end
 let k = 1
 while k <= 13
   let edge = 0
-  meas tran edge when v(ck2)=$&half rise=$&k
+  meas tran edge when v(ck2)=$&half td=$&settle rise=$&k
   let ck2_rise[k] = edge
   let k = k + 1
 end

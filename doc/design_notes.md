@@ -458,3 +458,41 @@ its first recipe.
   within 1000 word clocks and 421 wrong decisions in 2560 bits (`make model CORNER=ss` on a patched
   copy). The same CI run also stopped its CPU table at the doubled-wire lane, which failed before
   printing cpu_s; the lane and model benches now print cpu_s on the way out of a failed run.
+
+## 8:2 serialiser bench at ss and −40 °C
+
+- **Every slot one clock late at ss, −40 °C.** `signoff sim signoff/dhape.toml ser8to2 --corner ss
+  --at temp=-40` (0.665 V, rfac = cfac = 1.2) gave 48 wrong bits and 47 window misses in 88 bits,
+  and out_delay_max_ps = 160.9, which is one ck8 period on top of the usual 36 ps. The skews (1.0
+  and −2.0 ps) and the data delay (30 to 32 ps) were in range, and the block passed at the locked
+  corners and at three other crossings.
+- **Cause: a power-up crossing counted as a ck8 edge.** A scratch copy of the deck with its nodes
+  saved (not committed) showed the data path on time, with every latch and mux switching 26 to 37 ps
+  after its clock edge. The bench ramps its supplies from zero in 50 ps. Until the supply passes the
+  raised thresholds of ss at −40 °C, no stage of the clock buffer holds its output, so the outputs
+  climb with the supply, and ck8 reached 0.334 V at 49.7 ps, 1.5 mV over mid-swing, before its chain
+  pulled it low. The deck took that as the first rising edge of ck8, sampled every output slot one
+  ck8 period early and timed each change from the wrong edge. It also swapped the two ck4 skew
+  figures, whose rise and fall labels follow the parity of the edge count. The skew entry under
+  the clock buffer above met the same crossing on ck8b.
+- **Why only there.** Short scratch runs of the power-up alone put the highest ck8 level during the
+  ramp at 0.503 of vdd at ss −40 °C, 0.499 at ss −40 °C with rfac = cfac = 0.8, 0.484 at ss 125 °C,
+  0.455 at tt, 0.425 at ff 125 °C and 0.735 V, and 0.420 at ff −40 °C. Higher thresholds leave the
+  buffer undriven for more of the ramp. ck4 and ck2 came within 1 to 2% of mid-swing at ss −40 °C.
+- **Fix.** The deck counts ck8 and ck2 edges from 80 ps, after the ramp and before the first bench
+  edge reaches the buffer outputs. A real extra clock edge after that still shifts the count and
+  fails the bits. The circuit is unchanged, so its energy is too (ss −40 °C, before and after,
+  clkbuf 12.47 fJ/bit and ser8to2 1.71 fJ/bit).
+
+Figures after the fix, schematic, each from `signoff sim signoff/dhape.toml ser8to2` with the
+options in the first column. Delays and skews are in ps, energies in fJ/bit.
+
+| Options | Errors | Misses | Out delay | ck4 rise, fall skew | ck8 pair skew | clkbuf | ser8to2 | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| `--corner tt` | 0 | 0 | 22.3 to 28.9 | −0.3, 0.5 | −1.6 | 15.45 | 2.02 | 89 |
+| `--corner ss` | 0 | 0 | 31.3 to 42.2 | 1.0, 1.5 | −2.3 | 13.22 | 1.86 | 72 |
+| `--corner ff` | 0 | 0 | 16.8 to 21.0 | −0.4, 0.5 | −1.2 | 18.86 | 2.29 | 86 |
+| `--corner ss --at temp=-40` | 0 | 0 | 27.8 to 35.9 | 0.3, 1.0 | −2.0 | 12.47 | 1.71 | 78 |
+| `--corner ff --at temp=125 --at vdd=0.665` | 0 | 0 | 21.4 to 27.7 | −0.4, 0.2 | −1.4 | 15.80 | 1.97 | 63 |
+| `--corner ss --at rfac=0.8 --at cfac=0.8` | 0 | 0 | 30.2 to 40.3 | 0.8, 1.1 | −2.2 | 13.05 | 1.71 | 66 |
+| `--corner ff --at rfac=1.2 --at cfac=1.2` | 0 | 0 | 17.2 to 21.8 | −0.4, 0.5 | −1.2 | 19.06 | 2.47 | 77 |
