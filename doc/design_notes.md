@@ -458,3 +458,69 @@ its first recipe.
   within 1000 word clocks and 421 wrong decisions in 2560 bits (`make model CORNER=ss` on a patched
   copy). The same CI run also stopped its CPU table at the doubled-wire lane, which failed before
   printing cpu_s; the lane and model benches now print cpu_s on the way out of a failed run.
+
+## Return loss
+
+The rl bench (`make rl CORNER=ss`, that is `signoff sim signoff/dhape.toml rl --corner ss`) finds
+the calibrated trim codes with the driver DC bench's own solve, then runs one `.ac` at 8 GHz about
+each (D[0], D[−1]) state at deemph 5, with the pads on and the 100 Ω receiver across them. Equal and
+opposite test currents keep the common-mode current at zero, so the receiver is taken out in
+parallel and Zdd of driver and pads remains. The source resistance is that of each side, from the
+real part of 1/Zdd, and the driver's capacitance is taken from its imaginary part less a pad cell
+measured in the same run. Every figure below is from the schematic with junction areas. On the
+reviewed driver its 111.1 fF agrees with the 108.9 fF of the driver transient bench, which measures
+each pad in even mode at deemph 3.
+
+| Run at ss | Leg | Unit fins, pull-up / pull-down | 50 Ω codes | Driver on each pad (fF) | Source, transition / steady (Ω) | Sdd11, transition / steady (dB) | Worst at 45 Ω / 55 Ω (dB) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| reviewed driver | transistor at the pad | 6 / 4 | 71 / 71 | 111.1 | 53.7 / 76.4 | 8.98 / 7.14 | 7.69 / 6.63 | 167 |
+| attempt 1 | transistor at the pad | 4 / 3 | 76 / 73 | 77.4 | 55.3 / 84.7 | 9.75 / 7.11 | 7.80 / 6.52 | 257 |
+| attempt 2 | transistor at the pad | 3 / 2 | 80 / 75 | 54.6 | 58.3 / 96.2 | 10.14 / 6.68 | 7.36 / 6.09 | 260 |
+| attempt 3 | transistor at the rail | 4 / 3 | 68 / 67 | 83.0 | 50.7 / 55.6 | 10.09 / 9.57 | 10.16 / 8.98 | 265 |
+
+Each row is one run of `make rl CORNER=ss`. The row figure, rl.sdd11_db, is the steady column, the
+worst of the four states. The attempts resized the cells as follows. Attempt 1 used unit resistors
+of 3106 Ω and 3272 Ω and base legs of 15 and 11 fins with rup/3.75 and rdn/3.80. Attempt 2 used
+2468 Ω and 2287 Ω with 11 and 8 fins, rup/3.85 and rdn/3.48. Attempt 3 used 3165 Ω and 3305 Ω with 15
+and 11 fins, rup/3.75 and rdn/3.80. None of them is kept, and the cells are those of the reviewed
+driver.
+
+- **Steady bits, not capacitance, set the return loss (open).** On the reviewed driver the worst
+  states are the steady ones, (1, 1) and (0, 0), at 7.14 dB with a source of 76.4 Ω a side, while
+  the transition states give 8.98 dB at 53.7 Ω. The driver puts 111.1 fF on each pad. In a steady
+  bit at deemph 5 the post legs carry about 0.59·vdd. Each pad-side transistor has its leg resistor
+  between its source and the rail, so at that drop the resistor takes most of the gate drive and the
+  transistor saturates. The post legs then add almost nothing to the small-signal conductance, and
+  the 11 main segments alone would give 73 Ω. By hand, 76 Ω with the pad's 180 fF and no driver
+  capacitance at all gives 9.6 dB, so no cut in pad-side fins can meet the row in this leg. The
+  plan's estimate of 52.8 Ω (R18) took the legs as triode devices and left out this degeneration.
+- **Fewer pad-side fins make the steady states worse (attempts 1 and 2).** Units of 4 and 3 fins
+  (pull-up, pull-down) and then 3 and 2 fins, with the resistors cut to keep each unit's resistance
+  at the vdd/4 drop at tt and the base legs at 3.75 units, took the pad capacitance to 77.4 fF and
+  54.6 fF. The transition states rose to 9.75 dB and 10.14 dB, but the steady source rose to 84.7 Ω
+  and 96.2 Ω, so the row fell to 7.11 dB and 6.68 dB. A larger transistor share compresses the leg
+  further on the post drop. The 50 Ω codes at ss moved up to 76/73 and 80/75, which would also take
+  reach from the lower end of the trim. Both changes were taken back.
+- **Transistor at the rail (attempt 3).** With the leg reversed, the transistor's source on the rail
+  and the resistor towards the pad (units of 4 and 3 fins, as in attempt 1), every gate keeps its
+  full drive. The steady source fell to 55.6 Ω and the transition source to 50.7 Ω, and the row rose
+  to 9.57 dB. The pad now sees every leg's inner net through its resistor, on or off, so the driver
+  capacitance rose to 83.0 fF, of which about 52 fF is the wire load of the 288 inner nets on each
+  pad. `make driver-dc CORNER=ss` on this leg gave codes 68 and 67, a largest step of 1.68%, reach
+  of 115% above and 31.8% below the 50 Ω code, and a steady-level error of +0.31 dB at deemph 5
+  (+0.87 dB on the reviewed driver), but it took 2160 s of CPU against 136 s.
+  `make driver-tran CORNER=ss` at code 68 gave 628 and 425 mVppd on transition and steady bits at
+  deemph 3 (−3.39 dB against 613, 451 and −2.66 dB), a delay of 90.5 ps, 15.9 and 15.5 ps edges,
+  0.272 pJ/bit and 82.7 fF on each pad, in 509 s of CPU against 266 s. This reverses the leg order that the plan fixed in
+  R7, so it was taken back and waits for a review. tt and ff were not run on it.
+- **Next step, not built.** In a unit whose pull-up and pull-down transistors share one resistor to
+  the pad (an inverter behind a resistor, as in the usual SST leg), each pad sees 144 inner nets
+  instead of 288. By hand that leaves about 57 fF on each pad, and with the 55.6 Ω steady source of
+  attempt 3 the return loss would be about 10.4 dB at ss. It changes the leg of R7 and needs a
+  review before it is built, as does a T-coil.
+- **First bench over its CPU budget.** Each `.ac` solves its operating point from cold with gmin
+  stepping, about 9 s a state at ss. The first bench ran an `op` and one `.ac` for each pad in every
+  state and took 473 s. It now solves each state once, in a single `.ac` with equal and opposite
+  currents, and the trim search measures two codes and then a window of three codes about each
+  predicted one, so the bench takes 167 s at ss on the reviewed driver. On the cells of the three
+  attempts it took 257 to 265 s.
