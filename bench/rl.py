@@ -183,6 +183,8 @@ def deck(vdd, chosen, recipe):
               "Xpadref padref vss pad", "Rpadref padref vss 1e12", "Iacref 0 padref dc 0 ac 1", ""]
 
     # OPERATING POINTS AND AC
+    # Each .ac solves its operating point again from cold (about 9 s at ss), so a state gets a single
+    # .ac with equal and opposite test currents and no op of its own.
     lines.append(".control")
     for index, (name, state) in enumerate(points):
         target = lines_at(vdd, *chosen[name][:2], state, inverted)
