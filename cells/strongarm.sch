@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 1060 -30 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l18 lab=clkb}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l19 lab=tena}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l20 lab=vdd}
-T {series pair, sized to switch the tail within a few ps} 1050 40 0 0 0.15 0.15 {}
+T {series pair, 4 fins so the tail turns on as fast as the reset lets go} 1050 40 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1300 0 0 0 {name=Ntenpb model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l21 lab=tena}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l22 lab=leg}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 1060 170 0 1 {name=l41 lab=tpb}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l42 lab=clk}
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l43 lab=tpbs}
 C {devices/lab_pin.sym} 1060 200 0 1 {name=l44 lab=vss}
-T {series pair, sized to switch the tail within a few ps} 1050 240 0 0 0.15 0.15 {}
+T {series pair, 4 fins so the tail turns on as fast as the reset lets go} 1050 240 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1300 200 0 0 {name=Ntpbnb model=nmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1320 170 0 1 {name=l45 lab=tpbs}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l46 lab=leg}
@@ -149,19 +149,19 @@ C {devices/lab_pin.sym} 1060 570 0 1 {name=l89 lab=da}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l90 lab=inp}
 C {devices/lab_pin.sym} 1060 630 0 1 {name=l91 lab=sn}
 C {devices/lab_pin.sym} 1060 600 0 1 {name=l92 lab=vss}
-T {unit of the input device} 1050 640 0 0 0.15 0.15 {}
+T {4-fin unit of the input device} 1050 640 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1300 600 0 0 {name=Ninp2 model=nmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1320 570 0 1 {name=l93 lab=da}
 C {devices/lab_pin.sym} 1280 600 0 0 {name=l94 lab=inp}
 C {devices/lab_pin.sym} 1320 630 0 1 {name=l95 lab=sn}
 C {devices/lab_pin.sym} 1320 600 0 1 {name=l96 lab=vss}
-T {unit of the input device} 1310 640 0 0 0.15 0.15 {}
+T {4-fin unit of the input device} 1310 640 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 0 800 0 0 {name=Ninp3 model=nmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l97 lab=da}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l98 lab=inp}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l99 lab=sn}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l100 lab=vss}
-T {unit of the input device} 10 840 0 0 0.15 0.15 {}
+T {4-fin unit of the input device} 10 840 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 260 800 0 0 {name=Ninn0 model=nmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 280 770 0 1 {name=l101 lab=db}
 C {devices/lab_pin.sym} 240 800 0 0 {name=l102 lab=inn}
@@ -173,19 +173,19 @@ C {devices/lab_pin.sym} 540 770 0 1 {name=l105 lab=db}
 C {devices/lab_pin.sym} 500 800 0 0 {name=l106 lab=inn}
 C {devices/lab_pin.sym} 540 830 0 1 {name=l107 lab=sn}
 C {devices/lab_pin.sym} 540 800 0 1 {name=l108 lab=vss}
-T {unit of the input device} 530 840 0 0 0.15 0.15 {}
+T {4-fin unit of the input device} 530 840 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 780 800 0 0 {name=Ninn2 model=nmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 800 770 0 1 {name=l109 lab=db}
 C {devices/lab_pin.sym} 760 800 0 0 {name=l110 lab=inn}
 C {devices/lab_pin.sym} 800 830 0 1 {name=l111 lab=sn}
 C {devices/lab_pin.sym} 800 800 0 1 {name=l112 lab=vss}
-T {unit of the input device} 790 840 0 0 0.15 0.15 {}
+T {4-fin unit of the input device} 790 840 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1040 800 0 0 {name=Ninn3 model=nmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1060 770 0 1 {name=l113 lab=db}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l114 lab=inn}
 C {devices/lab_pin.sym} 1060 830 0 1 {name=l115 lab=sn}
 C {devices/lab_pin.sym} 1060 800 0 1 {name=l116 lab=vss}
-T {unit of the input device} 1050 840 0 0 0.15 0.15 {}
+T {4-fin unit of the input device} 1050 840 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1300 800 0 0 {name=Ntailp model=pmos_slvt l=20n nfin=8}
 C {devices/lab_pin.sym} 1320 770 0 1 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 1280 800 0 0 {name=l118 lab=tpb}
@@ -203,19 +203,19 @@ C {devices/lab_pin.sym} 280 970 0 1 {name=l125 lab=sp}
 C {devices/lab_pin.sym} 240 1000 0 0 {name=l126 lab=inn}
 C {devices/lab_pin.sym} 280 1030 0 1 {name=l127 lab=ua}
 C {devices/lab_pin.sym} 280 1000 0 1 {name=l128 lab=vdd}
-T {unit of the input device} 270 1040 0 0 0.15 0.15 {}
+T {4-fin unit of the input device} 270 1040 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 520 1000 0 0 {name=Npinn2 model=pmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 540 970 0 1 {name=l129 lab=sp}
 C {devices/lab_pin.sym} 500 1000 0 0 {name=l130 lab=inn}
 C {devices/lab_pin.sym} 540 1030 0 1 {name=l131 lab=ua}
 C {devices/lab_pin.sym} 540 1000 0 1 {name=l132 lab=vdd}
-T {unit of the input device} 530 1040 0 0 0.15 0.15 {}
+T {4-fin unit of the input device} 530 1040 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 780 1000 0 0 {name=Npinn3 model=pmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 800 970 0 1 {name=l133 lab=sp}
 C {devices/lab_pin.sym} 760 1000 0 0 {name=l134 lab=inn}
 C {devices/lab_pin.sym} 800 1030 0 1 {name=l135 lab=ua}
 C {devices/lab_pin.sym} 800 1000 0 1 {name=l136 lab=vdd}
-T {unit of the input device} 790 1040 0 0 0.15 0.15 {}
+T {4-fin unit of the input device} 790 1040 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1040 1000 0 0 {name=Npinp0 model=pmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1060 970 0 1 {name=l137 lab=sp}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l138 lab=inp}
@@ -227,19 +227,19 @@ C {devices/lab_pin.sym} 1320 970 0 1 {name=l141 lab=sp}
 C {devices/lab_pin.sym} 1280 1000 0 0 {name=l142 lab=inp}
 C {devices/lab_pin.sym} 1320 1030 0 1 {name=l143 lab=ub}
 C {devices/lab_pin.sym} 1320 1000 0 1 {name=l144 lab=vdd}
-T {unit of the input device} 1310 1040 0 0 0.15 0.15 {}
+T {4-fin unit of the input device} 1310 1040 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 0 1200 0 0 {name=Npinp2 model=pmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l145 lab=sp}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l146 lab=inp}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l147 lab=ub}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l148 lab=vdd}
-T {unit of the input device} 10 1240 0 0 0.15 0.15 {}
+T {4-fin unit of the input device} 10 1240 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 260 1200 0 0 {name=Npinp3 model=pmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 280 1170 0 1 {name=l149 lab=sp}
 C {devices/lab_pin.sym} 240 1200 0 0 {name=l150 lab=inp}
 C {devices/lab_pin.sym} 280 1230 0 1 {name=l151 lab=ub}
 C {devices/lab_pin.sym} 280 1200 0 1 {name=l152 lab=vdd}
-T {unit of the input device} 270 1240 0 0 0.15 0.15 {}
+T {4-fin unit of the input device} 270 1240 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 520 1200 0 0 {name=Nlatna model=nmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 540 1170 0 1 {name=l153 lab=ya}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l154 lab=yb}
@@ -389,49 +389,49 @@ C {devices/lab_pin.sym} 540 1970 0 1 {name=l249 lab=vdd}
 C {devices/lab_pin.sym} 500 2000 0 0 {name=l250 lab=yb}
 C {devices/lab_pin.sym} 540 2030 0 1 {name=l251 lab=ybb}
 C {devices/lab_pin.sym} 540 2000 0 1 {name=l252 lab=vdd}
-T {Matches the side a} 530 2040 0 0 0.15 0.15 {}
+T {matches side a} 530 2040 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 780 2000 0 0 {name=Nbuf1bn model=nmos_lvt l=20n nfin=1}
 C {devices/lab_pin.sym} 800 1970 0 1 {name=l253 lab=ybb}
 C {devices/lab_pin.sym} 760 2000 0 0 {name=l254 lab=yb}
 C {devices/lab_pin.sym} 800 2030 0 1 {name=l255 lab=vss}
 C {devices/lab_pin.sym} 800 2000 0 1 {name=l256 lab=vss}
-T {Matches the side a} 790 2040 0 0 0.15 0.15 {}
+T {matches side a} 790 2040 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1040 2000 0 0 {name=Nbuf2bp model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1060 1970 0 1 {name=l257 lab=vdd}
 C {devices/lab_pin.sym} 1020 2000 0 0 {name=l258 lab=ybb}
 C {devices/lab_pin.sym} 1060 2030 0 1 {name=l259 lab=ybt}
 C {devices/lab_pin.sym} 1060 2000 0 1 {name=l260 lab=vdd}
-T {Matches the side a} 1050 2040 0 0 0.15 0.15 {}
+T {matches side a} 1050 2040 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1300 2000 0 0 {name=Nbuf2bn model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1320 1970 0 1 {name=l261 lab=ybt}
 C {devices/lab_pin.sym} 1280 2000 0 0 {name=l262 lab=ybb}
 C {devices/lab_pin.sym} 1320 2030 0 1 {name=l263 lab=vss}
 C {devices/lab_pin.sym} 1320 2000 0 1 {name=l264 lab=vss}
-T {Matches the side a} 1310 2040 0 0 0.15 0.15 {}
+T {matches side a} 1310 2040 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 0 2200 0 0 {name=Nmuxtbn model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 20 2170 0 1 {name=l265 lab=sb}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l266 lab=legb}
 C {devices/lab_pin.sym} 20 2230 0 1 {name=l267 lab=ybt}
 C {devices/lab_pin.sym} 20 2200 0 1 {name=l268 lab=vss}
-T {Matches the side a} 10 2240 0 0 0.15 0.15 {}
+T {matches side a} 10 2240 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 260 2200 0 0 {name=Nmuxtbp model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 280 2170 0 1 {name=l269 lab=ybt}
 C {devices/lab_pin.sym} 240 2200 0 0 {name=l270 lab=leg}
 C {devices/lab_pin.sym} 280 2230 0 1 {name=l271 lab=sb}
 C {devices/lab_pin.sym} 280 2200 0 1 {name=l272 lab=vdd}
-T {Matches the side a} 270 2240 0 0 0.15 0.15 {}
+T {matches side a} 270 2240 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 520 2200 0 0 {name=Nmuxcbn model=nmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 540 2170 0 1 {name=l273 lab=sb}
 C {devices/lab_pin.sym} 500 2200 0 0 {name=l274 lab=leg}
 C {devices/lab_pin.sym} 540 2230 0 1 {name=l275 lab=ybb}
 C {devices/lab_pin.sym} 540 2200 0 1 {name=l276 lab=vss}
-T {Matches the side a} 530 2240 0 0 0.15 0.15 {}
+T {matches side a} 530 2240 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 780 2200 0 0 {name=Nmuxcbp model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 800 2170 0 1 {name=l277 lab=ybb}
 C {devices/lab_pin.sym} 760 2200 0 0 {name=l278 lab=legb}
 C {devices/lab_pin.sym} 800 2230 0 1 {name=l279 lab=sb}
 C {devices/lab_pin.sym} 800 2200 0 1 {name=l280 lab=vdd}
-T {Matches the side a} 790 2240 0 0 0.15 0.15 {}
+T {matches side a} 790 2240 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 1040 2200 0 0 {name=Nsrqpa model=pmos_lvt l=20n nfin=2}
 C {devices/lab_pin.sym} 1060 2170 0 1 {name=l281 lab=vdd}
 C {devices/lab_pin.sym} 1020 2200 0 0 {name=l282 lab=sa}

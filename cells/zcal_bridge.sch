@@ -37,12 +37,12 @@ C {devices/lab_pin.sym} 800 30 0 1 {name=l11 lab=rref_b}
 C {devices/lab_pin.sym} 800 0 0 1 {name=l12 lab=vss}
 T {14 fins, twice the resistance of Nupt within 5% over the corners} 790 40 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1040 0 0 0 {name=Cup1 value=\{400f*cfac\} m=1}
-C {devices/lab_pin.sym} 1040 -30 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 1040 -30 0 1 {name=l13 lab=tup}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l14 lab=tapu}
-T {twice Cup2, so the tap follows a step of Z at once} 1050 40 0 0 0.15 0.15 {}
+T {twice Cup2 and inside the switches, so the tap lands on its value when cal_en rises and follows Z at once} 1050 40 0 0 0.15 0.15 {}
 C {devices/capa.sym} 1300 0 0 0 {name=Cup2 value=\{200f*cfac\} m=1}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l15 lab=tapu}
-C {devices/lab_pin.sym} 1300 30 0 1 {name=l16 lab=rref_b}
+C {devices/lab_pin.sym} 1300 30 0 1 {name=l16 lab=sup}
 T {matches Rup1 with Cup1, and 600 fF on the tap absorbs the kickback} 1310 40 0 0 0.15 0.15 {}
 C {devices/res.sym} 0 200 0 0 {name=Rdn1 value=\{32k*rfac\} m=1}
 C {devices/lab_pin.sym} 0 170 0 1 {name=l17 lab=rref_a}

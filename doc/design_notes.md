@@ -458,3 +458,154 @@ its first recipe.
   within 1000 word clocks and 421 wrong decisions in 2560 bits (`make model CORNER=ss` on a patched
   copy). The same CI run also stopped its CPU table at the doubled-wire lane, which failed before
   printing cpu_s; the lane and model benches now print cpu_s on the way out of a failed run.
+
+## Impedance calibration block
+
+- **Comparator stuck at one answer.** In the first StrongARM every decision came out the same in the
+  nmos mode. The switches that tie the nmos half's drains to vss in the pmos mode took the inverted
+  leg, so they were on in the nmos mode and held the latch nodes near 0.36 V through reset. They now
+  take leg itself.
+- **No operating point at ff.** The comparator alone found no operating point at −40 °C ("timestep
+  too small" on the input). Its bench ramps the supply from zero over 50 ps, as the lane does.
+- **Replica drew no current.** The first DC run of zcal gave X and Z near 0 V at every code. The
+  supply name vdd on the replica's long instance line was rewritten into the parameter {vdd}, as in
+  the driver benches, so the replica floated. The level calls its supply vdrv, and the port keeps its
+  place in the port list.
+- **Tap 31 mV off at the first decision.** The first bridge had 480 kΩ dividers with 300 fF
+  compensating capacitors and 20 fF on each comparator input. The input capacitors hung on the tap
+  through the swap switch, so the capacitive ratio was wrong, and the tap crept to its value with a
+  34 ns time constant. The input capacitors are gone and the dividers are now 48 kΩ.
+- **Kickback left on the tap.** With 60 fF on each tap, every decision kicked the tap by about 5 mV
+  while X, held by the pad and the 50 Ω leg, hardly moved. Part of the kick was still there at the
+  next decision 2 ns later, and code 43 of the pull-up (+0.85 mV at DC) read too weak, straight and
+  swapped. Each tap now carries 600 fF as a compensated pair (400 fF and 200 fF across the
+  two resistors), so it still follows a code step at once, and the same decisions come out right.
+  A systematic kick does not cancel under the swap, because it follows the tap and not the input.
+- **Tap far off when cal_en rises.** The DC run with cal_en low showed the switched-off CAL_UP tap
+  floating up to 0.64 V at ss, pulled by the leakage of its pmos switch, against 0.50 V in use. With
+  the compensating capacitors tied to vdd and Z the tap would have come back with the divider's time
+  constant (about 9 ns at ss), so the first decisions of CAL_UP, at code 64 with 6.9 mV of signal at
+  ss, would have been wrong. The capacitors now sit across the two resistors inside the switches.
+  While cal_en is low no current flows in the string, so they hold no charge, and when both switches
+  close the capacitive ratio puts the tap at its value at once.
+- **Switch drop in the CAL_UP divider.** The divider from vdd to Z must stop drawing while cal_en
+  is low, and a switch at one end alone would move the tap by about 1.5 mV at 11 µA. It has a 32-fin
+  pmos at vdd and a 14-fin nmos at Z, whose resistances stay within 5% of 1:2 over the corners, so
+  their drops cancel at the tap. The CAL_DOWN divider needs no switch, because X is at 0 V while
+  cal_en is low. Both dividers stay on during both steps and draw about 0.3% of the leg current, so
+  the calibrated legs sit about 0.3% low.
+- **DC at ff did not finish.** The bridge's DC run at ff spent over 18 minutes of CPU in its
+  operating points without a result and was stopped. With rshunt=1e12, as in the driver DC bench,
+  it finished in 247 s.
+
+## Impedance calibration figures
+
+Schematic figures from scratch decks (not committed), with junction areas and wire loads, at the
+corner headers that `signoff sim` writes. Every input came through a real source impedance: the
+comparator's inputs through 1 kΩ and 5 fF, its clock from a 20 ps pulse through 50 Ω and two
+inverters, the code and control lines of zcal through 1 kΩ. The bridge runs used the 100 Ω
+reference (not scaled by rfac) and a pad from cells/pad on rref_a and rref_b.
+
+The comparator alone, at a 2 ns clock with 1 ns high, decided ±1 mV right at every corner in both
+modes, each small input following a ±300 mV input of the other sign. The delay is from the clock to
+outp at mid-rail on a 1 mV input.
+
+| Corner | nmos pair (CAL_UP, 0.5 V) | pmos pair (CAL_DOWN, 0.17 V) | CPU of 10 decisions (s) |
+|---|---|---|---|
+| tt | 10 of 10 right, 92 ps | 10 of 10 right, 87 ps | 16, 13 |
+| ss | 10 of 10 right, 132 ps | 10 of 10 right, 125 ps | 11, 19 |
+| ff | 10 of 10 right, 66 ps | 10 of 10 right, 62 ps | 14, 11 |
+
+The bridge at DC, one operating point a state, cmp_clk low and cal_swap 0. CAL_UP rows hold the
+pull-down replica at code 64, and CAL_DOWN rows hold the pull-up replica at the corner's 50 Ω code
+(42 at tt, 71 at ss, 18 at ff). The signal is v(inp) − v(inn) at the comparator, positive when the
+searched leg is too strong.
+
+| Corner | Step, code | X (V) | Z (V) | (2 vdd + Z)/3 tap (V) | X/3 tap (V) | Signal (mV) |
+|---|---|---|---|---|---|---|
+| tt | CAL_UP, 0 | 0.4286 | 0.1252 | 0.5083 | 0.1429 | −79.70 |
+| tt | CAL_UP, 64 | 0.5433 | 0.1597 | 0.5199 | 0.1811 | +23.44 |
+| tt | CAL_UP, 127 | 0.5892 | 0.1736 | 0.5246 | 0.1964 | +64.64 |
+| tt | CAL_DOWN, 0 | 0.5553 | 0.2629 | 0.5545 | 0.1851 | −77.75 |
+| tt | CAL_DOWN, 64 | 0.5168 | 0.1516 | 0.5172 | 0.1723 | +20.64 |
+| tt | CAL_DOWN, 127 | 0.5010 | 0.1072 | 0.5023 | 0.1670 | +59.80 |
+| ss | CAL_UP, 0 | 0.3738 | 0.1287 | 0.4860 | 0.1246 | −112.19 |
+| ss | CAL_UP, 64 | 0.4935 | 0.1713 | 0.5003 | 0.1645 | −6.88 |
+| ss | CAL_UP, 127 | 0.5428 | 0.1893 | 0.5065 | 0.1810 | +36.36 |
+| ss | CAL_DOWN, 0 | 0.5429 | 0.2952 | 0.5421 | 0.1810 | −114.14 |
+| ss | CAL_DOWN, 64 | 0.5008 | 0.1740 | 0.5012 | 0.1670 | −7.00 |
+| ss | CAL_DOWN, 127 | 0.4831 | 0.1242 | 0.4845 | 0.1610 | +36.85 |
+| ff | CAL_UP, 0 | 0.4880 | 0.1196 | 0.5298 | 0.1627 | −41.81 |
+| ff | CAL_UP, 64 | 0.5944 | 0.1460 | 0.5387 | 0.1981 | +55.70 |
+| ff | CAL_UP, 127 | 0.6361 | 0.1565 | 0.5422 | 0.2120 | +93.94 |
+| ff | CAL_DOWN, 0 | 0.5664 | 0.2309 | 0.5671 | 0.1888 | −42.07 |
+| ff | CAL_DOWN, 64 | 0.5315 | 0.1304 | 0.5334 | 0.1772 | +46.80 |
+| ff | CAL_DOWN, 127 | 0.5177 | 0.0913 | 0.5204 | 0.1726 | +81.24 |
+
+The signal per ohm comes from the codes on either side of the balance, with the leg taken as its
+drop over the reference current.
+
+| Corner | CAL_UP (mV/Ω) | CAL_DOWN (mV/Ω) | Balance, pull-up / pull-down code | CPU of the DC run (s) |
+|---|---|---|---|---|
+| tt | 2.42 | 2.33 | 42 to 43 / 43 to 44 | 171 |
+| ss | 2.19 | 2.21 | 71 to 72 / 71 to 72 | 204 |
+| ff | 2.66 | 2.45 | 19 to 20 / 21 to 22 | 247 |
+
+With cal_en low both pads sat within 1.2 mV of vss and nothing flowed through the reference or the
+dividers. The supply still drew 33 µA at tt, 107 µA at ss and 41 µA at ff, which is the leakage of
+the replica driver's 2216 transistors.
+
+The whole zcal ran in transient from its operating point, two decisions at one code with cal_swap
+0 and 1, then two at the next code, which changed 0.8 ns before the third clock. The signal is the
+comparator's input just before each clock edge. These runs had the CAL_UP capacitors still tied to
+vdd and Z, which leaves the DC and a settled tap as they are.
+
+| Corner | Step, codes | Signals (mV) | cmp_out | CPU of 10 ns (s) |
+|---|---|---|---|---|
+| tt | CAL_UP, 42 then 43 | −0.41, +0.48, +0.72, −0.67 | 0, 1, 1, 0 (all right) | 394 |
+| tt | CAL_DOWN, 43 then 44 | −0.87, +0.94, +0.18, −0.13 | 0, 1, 1, 0 (all right) | 344 |
+| ss | CAL_UP, 71 then 72 | −0.40, +0.44, +0.41, −0.37 | 0, 1, 1, 0 (all right) | 301 |
+| ss | CAL_DOWN, 71 then 72 | −0.45, +0.49, +0.36, −0.33 | 0, 1, 1, 0 (all right) | 267 |
+
+With the capacitors across the resistors, a run at tt started with cal_en low, raised it 2 ns before
+the first clock, and searched the pull-up at code 64 and then 42. The tap reached its DC value
+within 0.5 ns of cal_en rising, and the 22-code step left 0.24 mV on the signal at the third clock.
+
+| Corner | Step, codes | Signals (mV) | cmp_out | CPU of 10 ns (s) |
+|---|---|---|---|---|
+| tt | CAL_UP, 64 then 42, cal_en rising at 1 ns | +23.51, −23.34, −0.65, +0.67 | 1, 0, 0, 1 (all right) | 310 |
+
+Input-referred offset of the comparator alone, with delvtrand drawn for every device from a normal
+distribution of 10 mV sigma (numpy default_rng(seed)), written into a copy of the cell. The offset
+is the differential input at which outp turns to 1, found by a staircase of 4 mV and then 0.4 mV
+steps, about 23 s of CPU a figure. Each input device is four 4-fin units with a draw each, which is
+how the smaller mismatch of a larger device shows in a model that gives every device the same
+sigma. With single 16-fin input devices the pair alone would give about 14 mV.
+
+| Seed | tt nmos pair (mV) | tt pmos pair (mV) | ss nmos pair (mV) | ss pmos pair (mV) |
+|---|---|---|---|---|
+| 1 | −5.0 | −5.4 | −5.4 | −4.2 |
+| 2 | +1.4 | +2.6 | +1.0 | +4.6 |
+| 3 | −1.8 | +0.2 | −3.0 | +1.0 |
+| 4 | −5.0 | +3.8 | −4.2 | +3.4 |
+| 5 | −10.6 | −5.0 | | |
+| 6 | −1.0 | +10.2 | | |
+| 7 | −3.8 | +11.8 | | |
+| 8 | +3.8 | −3.0 | | |
+| rms | 5.0 | 6.4 | | |
+
+A delvtrand of +30 mV on all four units of one input device (Ninp0 to Ninp3, or Npinp0 to Npinp3)
+and none elsewhere gives −30.2 mV on the nmos pair and +30.2 mV on the pmos pair at tt, while the
+other pair stays within 0.2 mV. In this model a positive delvtrand strengthens the device. With a
+30 mV offset the bridge still leaves 6.4 mV of signal to code 127 at ss, the least room of any
+corner.
+
+## Impedance calibration, open items
+
+- No transient of the whole zcal ran at ff, where the operating point needs rshunt or a supply ramp.
+- The comparator offsets were not run at ff, and at ss only for four seeds.
+- After a change of cal_leg the comparator inputs swing between about 0.5 V and 0.17 V, and their
+  few femtofarads share charge with the tap of the new step. By hand that is about 2 mV, which
+  decays with the divider's time constant (6.4 ns at tt, 9 ns at ss). It has not been simulated.
+- The kick that stays on a tap is a systematic offset, which the swap does not cancel. It was not
+  measured apart from the decisions above, which came out right down to 0.13 mV.
