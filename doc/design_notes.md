@@ -582,17 +582,17 @@ steps, about 23 s of CPU a figure. Each input device is four 4-fin units with a 
 how the smaller mismatch of a larger device shows in a model that gives every device the same
 sigma. With single 16-fin input devices the pair alone would give about 14 mV.
 
-| Seed | tt nmos pair (mV) | tt pmos pair (mV) | ss nmos pair (mV) | ss pmos pair (mV) |
-|---|---|---|---|---|
-| 1 | −5.0 | −5.4 | −5.4 | −4.2 |
-| 2 | +1.4 | +2.6 | +1.0 | +4.6 |
-| 3 | −1.8 | +0.2 | −3.0 | +1.0 |
-| 4 | −5.0 | +3.8 | −4.2 | +3.4 |
-| 5 | −10.6 | −5.0 | | |
-| 6 | −1.0 | +10.2 | | |
-| 7 | −3.8 | +11.8 | | |
-| 8 | +3.8 | −3.0 | | |
-| rms | 5.0 | 6.4 | | |
+| Seed | tt nmos (mV) | tt pmos (mV) | ss nmos (mV) | ss pmos (mV) | ff nmos (mV) | ff pmos (mV) |
+|---|---|---|---|---|---|---|
+| 1 | −5.0 | −5.4 | −5.4 | −4.2 | −5.0 | −5.4 |
+| 2 | +1.4 | +2.6 | +1.0 | +4.6 | +0.6 | +1.8 |
+| 3 | −1.8 | +0.2 | −3.0 | +1.0 | −1.0 | −0.2 |
+| 4 | −5.0 | +3.8 | −4.2 | +3.4 | −5.4 | +3.8 |
+| 5 | −10.6 | −5.0 | | | | |
+| 6 | −1.0 | +10.2 | | | | |
+| 7 | −3.8 | +11.8 | | | | |
+| 8 | +3.8 | −3.0 | | | | |
+| rms | 5.0 | 6.4 | | | | |
 
 A delvtrand of +30 mV on all four units of one input device (Ninp0 to Ninp3, or Npinp0 to Npinp3)
 and none elsewhere gives −30.2 mV on the nmos pair and +30.2 mV on the pmos pair at tt, while the
@@ -603,7 +603,7 @@ corner.
 ## Impedance calibration, open items
 
 - No transient of the whole zcal ran at ff, where the operating point needs rshunt or a supply ramp.
-- The comparator offsets were not run at ff, and at ss only for four seeds.
+- Only four offset seeds ran at ss and ff, against eight at tt.
 - After a change of cal_leg the comparator inputs swing between about 0.5 V and 0.17 V, and their
   few femtofarads share charge with the tap of the new step. By hand that is about 2 mV, which
   decays with the divider's time constant (6.4 ns at tt, 9 ns at ss). It has not been simulated.
