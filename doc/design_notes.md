@@ -567,13 +567,15 @@ vdd and Z, which leaves the DC and a settled tap as they are.
 | ss | CAL_UP, 71 then 72 | −0.40, +0.44, +0.41, −0.37 | 0, 1, 1, 0 (all right) | 301 |
 | ss | CAL_DOWN, 71 then 72 | −0.45, +0.49, +0.36, −0.33 | 0, 1, 1, 0 (all right) | 267 |
 
-With the capacitors across the resistors, a run at tt started with cal_en low, raised it 2 ns before
-the first clock, and searched the pull-up at code 64 and then 42. The tap reached its DC value
-within 0.5 ns of cal_en rising, and the 22-code step left 0.24 mV on the signal at the third clock.
+With the capacitors across the resistors, runs at tt and ff started with cal_en low, raised it 2 ns
+before the first clock, and searched the pull-up at code 64 and then near the balance. At tt the tap
+reached its DC value within 0.5 ns of cal_en rising, and the 22-code step left 0.24 mV on the
+signal at the third clock.
 
 | Corner | Step, codes | Signals (mV) | cmp_out | CPU of 10 ns (s) |
 |---|---|---|---|---|
 | tt | CAL_UP, 64 then 42, cal_en rising at 1 ns | +23.51, −23.34, −0.65, +0.67 | 1, 0, 0, 1 (all right) | 310 |
+| ff | CAL_UP, 64 then 18, cal_en rising at 1 ns, rshunt=1e12 | +57.79, −56.59, −1.78, +2.01 | 1, 0, 0, 1 (all right) | 339 |
 
 Input-referred offset of the comparator alone, with delvtrand drawn for every device from a normal
 distribution of 10 mV sigma (numpy default_rng(seed)), written into a copy of the cell. The offset
@@ -602,7 +604,8 @@ corner.
 
 ## Impedance calibration, open items
 
-- No transient of the whole zcal ran at ff, where the operating point needs rshunt or a supply ramp.
+- At ff the whole zcal ran in transient only for CAL_UP and with rshunt=1e12, and no step ran
+  at a code within 1 mV of the balance there.
 - Only four offset seeds ran at ss and ff, against eight at tt.
 - After a change of cal_leg the comparator inputs swing between about 0.5 V and 0.17 V, and their
   few femtofarads share charge with the tap of the new step. By hand that is about 2 mV, which
