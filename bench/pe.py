@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+import os
+import resource
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
+
+import code_nets  # noqa: E402
+import model  # noqa: E402
+import pe_measure  # noqa: E402
+from dhape import measure, prbs  # noqa: E402
+from dhape import rundir as rundir_setup  # noqa: E402
+from model_blocks import log_problems  # noqa: E402
+from pe2to1 import LATENCY, PERIOD, T_SOURCE, pwl  # noqa: E402
+
+UI = pe_measure.UI
+
+# Crossings of the first 16 bits at the far end differed by up to 2.5 ps from the same bits one period
+# later, because the line starts idle and the channel's tail is long, so 32 bits settle first.
+SETTLE_BITS = 32
+DATA_AFTER_CLOCK = 25e-12   # data change after its ck8 source edge
+SENT_BITS = SETTLE_BITS + prbs.PERIOD + 1
+FIRST_SAMPLE = 1.5e-9       # before the first bit can reach the far end
+FLIGHT = 2.1e-9             # stage, driver and channel delay, with room for the last decision
+LEVELS = ["spice/ser2to1_pe.sp", "spice/sst_driver.sp", "channel/channel.sp"]
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def prepare(folder, codes, bits):
+    os.makedirs(folder, exist_ok=True)
+    rundir_setup.prepare(folder)
+    with open(os.path.join(folder, "levels.spice"), "w") as handle:
+        for level in LEVELS:
+            path = os.path.join(ROOT, level)
+            if not os.path.exists(path):
+                raise SystemExit(f"missing level: {level}")
+            handle.write(f'.include "{path}"\n')
+    with open(os.path.join(folder, "codes.spice"), "w") as handle:
+        handle.write(code_nets.wrappers(**codes))
+    with open(os.path.join(folder, "pattern.spice"), "w") as handle:
+        handle.write(f"Veven even_src 0 pwl({pwl(bits[0::2], DATA_AFTER_CLOCK)})\n")
+        handle.write(f"Vodd odd_src 0 pwl({pwl(bits[1::2], DATA_AFTER_CLOCK)})\n")
+    stop = T_SOURCE + (len(bits) // 2 + LATENCY) * PERIOD + FLIGHT
+    with open(os.path.join(folder, "stop.spice"), "w") as handle:
+        # A 2 ps cap on the step, as in the lane, where longer steps moved its DDJ by 1 to 2%.
+        handle.write(f".tran 0.5p {stop * 1e12:.1f}p 0 2p\n")
+    return stop
+
+
+def simulate(folder, stop):
+    log = os.path.join(folder, "pe.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", os.path.join(ROOT, "bench", "pe.sp")], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    problems = log_problems(open(log).read())
+    if result.returncode != 0 or problems:
+        raise SystemExit(f"ngspice failed in {folder} ({'; '.join(problems[:3]) or result.returncode})")
+    wave = measure.read_wrdata(os.path.join(folder, "pe.txt"), ["vdiff", "v(main)", "v(post)"])
+    if wave["time"][-1] < 0.999 * stop:
+        raise SystemExit(f"ngspice stopped at {wave['time'][-1]:.4g} s of {stop:.4g} s in {folder}")
+    return wave
+
+
+def transient(rundir, name, codes, bits):
+    folder = os.path.join(rundir, name)
+    stop = prepare(folder, codes, bits)
+    wave = simulate(folder, stop)
+    try:
+        return pe_measure.far_end(wave["time"], wave["vdiff"], bits, FIRST_SAMPLE, SETTLE_BITS,
+                                  range(prbs.PERIOD))
+    except ValueError as error:
+        raise SystemExit(f"{name} run: {error}") from None
+
+
+def main():
+    rundir = os.environ["SIGNOFF_DIR"]
+    rundir_setup.prepare(rundir)
+    start = cpu_seconds()
+    try:
+        figures = run(rundir, start)
+    except BaseException:
+        # a run that stops still reports what it cost, so the CPU table has every run
+        print(f"cpu_s = {cpu_seconds() - start:.6g}", flush=True)
+        raise
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    failed = [name for name in ("errors_zero", "errors_trained") if figures[name]]
+    if failed:
+        raise SystemExit(f"bit errors at the far end: {', '.join(failed)}")
+
+
+def run(rundir, start):
+    figures = {}
+
+    # MODEL PART
+    found = model.run(rundir, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_CFAC"]),
+                      float(os.environ["SIGNOFF_CWIRE"]))
+    trained = found["codes"]
+    zero = dict(trained, w0=0, w1=0, w2=0)
+    figures.update(trained)
+    figures["model_ddj_pp_ps"] = found["figures"]["ddj_pp_ps"]
+    figures["cpu_model_s"] = cpu_seconds() - start
+
+    # TRANSISTOR RUNS
+    bits = prbs.bits(SENT_BITS)
+    results = {}
+    for name, codes in (("zero", zero), ("trained", trained)):
+        before = cpu_seconds()
+        result = transient(rundir, name, codes, bits)
+        results[name] = result
+        figures[f"ddj_pp_{name}_ps"] = result.ddj_pp_ps
+        figures[f"bits_{name}"] = result.bits
+        figures[f"errors_{name}"] = result.errors
+        figures[f"cpu_{name}_s"] = cpu_seconds() - before
+
+    figures["ddj_cut_pct"] = measure.ddj_cut_pct(results["zero"].ddj_pp_ps, results["trained"].ddj_pp_ps)
+    figures["cpu_s"] = cpu_seconds() - start
+    return figures
+
+
+if __name__ == "__main__":
+    main()

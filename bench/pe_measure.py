@@ -1,0 +1,50 @@
+import math
+from typing import NamedTuple
+
+import numpy as np
+
+from dhape import measure, prbs
+
+UI = 62.5e-12
+
+
+class FarEnd(NamedTuple):
+    ddj_pp_ps: float
+    bits: int  # decisions compared with the bits sent
+    errors: int
+    lag: int  # far-end bit slots from the first decision to the first bit sent
+    window: tuple  # seconds, one PRBS7 period of crossings
+
+
+def far_end(time, vdiff, sent, first_sample, settle, lags):
+    """Decisions, errors and peak-to-peak DDJ over one PRBS7 period of a far-end waveform.
+
+    Decisions are taken once a UI from first_sample on, at the eye centre of the waveform's last 100 UI,
+    and aligned with the bits sent over the given lags. Bits from index settle on are compared, and
+    the DDJ window holds the crossings ahead of bits settle to settle + 126."""
+    time = np.asarray(time, dtype=float)
+    vdiff = np.asarray(vdiff, dtype=float)
+    sent = np.asarray(sent)
+    if sent.ndim != 1 or sent.size < settle + prbs.PERIOD:
+        raise ValueError(f"{sent.size} bits sent leave no PRBS7 period after {settle} settling bits")
+    if time.size < 2 or time[-1] - first_sample < 110 * UI:
+        raise ValueError("far-end waveform is shorter than 110 UI after the first decision")
+
+    # sampling phase from the tail
+    centre = measure.eye(time, vdiff, UI, time[-1] - 101 * UI, time[-1] - UI).centre
+    count = int((time[-1] - UI / 2 - first_sample) / UI)
+    received = measure.sample(time, vdiff, UI, centre, first_sample, count)
+    first_centre = centre + math.ceil((first_sample - centre) / UI - measure.GRID_TOLERANCE) * UI
+
+    # bit j sent is decision j + lag
+    lag = measure.align(received, sent, lags).lag
+    stop = min(sent.size, received.size - lag)
+    compared = stop - settle
+    if compared < prbs.PERIOD:
+        raise ValueError(f"{compared} bits reach the far end after settling, fewer than {prbs.PERIOD}")
+    errors = int(np.count_nonzero(received[settle + lag:stop + lag] != sent[settle:stop]))
+
+    # one crossing slot ahead of each bit of one period
+    start = first_centre + (settle + lag) * UI - UI
+    window = (start, start + prbs.PERIOD * UI)
+    return FarEnd(measure.ddj_pp(time, vdiff, UI, *window), compared, errors, lag, window)

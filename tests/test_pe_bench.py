@@ -1,0 +1,129 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+
+import pe_measure  # noqa: E402
+from dhape import prbs  # noqa: E402
+
+UI = pe_measure.UI
+PS = 1e-12
+FIRST_SAMPLE = 1.5e-9
+ARRIVAL = FIRST_SAMPLE + 20.3 * UI  # boundary ahead of the first bit sent
+SETTLE = 20                         # bits 18 to 20 alternate, so crossings sit on both window edges
+SENT = prbs.bits(SETTLE + prbs.PERIOD + 3)
+LAGS = range(prbs.PERIOD)
+
+
+def far_end(bits, shifts=None, flips=(), step=0.5 * PS, edge=10 * PS, swing=0.15):
+    """Far-end NRZ with linear edges, the crossing ahead of bit j at ARRIVAL + j*UI + shifts[j]."""
+    bits = list(bits)
+    for j in flips:
+        bits[j] = 1 - bits[j]
+    shifts = shifts or {}
+    time = np.arange(0.0, ARRIVAL + (len(bits) + 2) * UI, step)
+    vdiff = np.full_like(time, swing if bits[0] else -swing)
+    for j in range(1, len(bits)):
+        if bits[j] != bits[j - 1]:
+            crossing = ARRIVAL + j * UI + shifts.get(j, 0.0)
+            ramp = np.clip((time - crossing) / edge + 0.5, 0.0, 1.0)
+            vdiff += (2 * swing if bits[j] else -2 * swing) * ramp
+    return time, vdiff
+
+
+def measure(time, vdiff, sent=SENT):
+    return pe_measure.far_end(time, vdiff, sent, FIRST_SAMPLE, SETTLE, LAGS)
+
+
+def transitions(bits, first, stop):
+    return [j for j in range(first, stop) if bits[j] != bits[j - 1]]
+
+
+# KNOWN ANSWERS
+
+
+def test_clean_waveform_has_no_jitter_and_no_errors():
+    result = measure(*far_end(SENT))
+    assert result.ddj_pp_ps == pytest.approx(0.0, abs=0.05)
+    assert result.errors == 0
+    assert result.bits == len(SENT) - SETTLE
+    assert result.window[1] - result.window[0] == pytest.approx(prbs.PERIOD * UI)
+
+
+@pytest.mark.parametrize("rise, fall", [(3 * PS, -2 * PS), (-2 * PS, 3 * PS)])
+def test_rising_and_falling_offsets_give_their_spread(rise, fall):
+    shifts = {j: rise if SENT[j] else fall for j in range(1, len(SENT))}
+    result = measure(*far_end(SENT, shifts))
+    assert result.ddj_pp_ps == pytest.approx(5.0, abs=0.05)
+
+
+@pytest.mark.parametrize("shift", [4 * PS, -4 * PS])
+def test_one_late_or_early_crossing_inside_the_period(shift):
+    edge = transitions(SENT, SETTLE + 40, SETTLE + 60)[0]
+    result = measure(*far_end(SENT, {edge: shift}))
+    assert result.ddj_pp_ps == pytest.approx(4.0, abs=0.05)
+
+
+def test_window_holds_exactly_the_crossings_of_one_period():
+    ahead, behind = SETTLE - 1, SETTLE + prbs.PERIOD
+    inside = [SETTLE, SETTLE + prbs.PERIOD - 1]
+    assert all(SENT[j] != SENT[j - 1] for j in (ahead, behind, *inside))
+    assert measure(*far_end(SENT, {ahead: 9 * PS})).ddj_pp_ps == pytest.approx(0.0, abs=0.05)
+    assert measure(*far_end(SENT, {behind: 9 * PS})).ddj_pp_ps == pytest.approx(0.0, abs=0.05)
+    assert measure(*far_end(SENT, {inside[0]: 7 * PS})).ddj_pp_ps == pytest.approx(7.0, abs=0.05)
+    assert measure(*far_end(SENT, {inside[-1]: 6 * PS})).ddj_pp_ps == pytest.approx(6.0, abs=0.05)
+
+
+def test_wrong_bits_after_settling_are_counted():
+    result = measure(*far_end(SENT, flips=(SETTLE + 10, SETTLE + 90)))
+    assert result.errors == 2
+    assert result.bits == len(SENT) - SETTLE
+
+
+def test_wrong_bits_while_settling_are_not_counted():
+    assert measure(*far_end(SENT, flips=(SETTLE - 3,))).errors == 0
+
+
+def test_inverted_stream_is_all_wrong():
+    time, vdiff = far_end(SENT)
+    result = measure(time, -vdiff)
+    assert result.errors == result.bits
+
+
+# INPUTS THAT MUST FAIL
+
+
+def test_too_few_bits_sent_fails():
+    with pytest.raises(ValueError, match="PRBS7 period"):
+        measure(*far_end(SENT), sent=SENT[:SETTLE + prbs.PERIOD - 1])
+
+
+def test_waveform_ending_before_one_period_fails():
+    time, vdiff = far_end(SENT)
+    keep = time < ARRIVAL + (SETTLE + prbs.PERIOD - 5) * UI
+    with pytest.raises(ValueError, match="fewer than 127"):
+        measure(time[keep], vdiff[keep])
+
+
+def test_short_waveform_fails():
+    time, vdiff = far_end(SENT)
+    keep = time < FIRST_SAMPLE + 50 * UI
+    with pytest.raises(ValueError):
+        measure(time[keep], vdiff[keep])
+
+
+def test_garbled_waveform_fails():
+    time, vdiff = far_end(SENT)
+    vdiff[len(vdiff) // 2] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        measure(time, vdiff)
+
+
+def test_flat_waveform_fails():
+    time, vdiff = far_end(SENT)
+    with pytest.raises(ValueError):
+        measure(time, np.full_like(vdiff, 0.1))
