@@ -17,8 +17,8 @@ from pe2to1 import LATENCY, PERIOD, T_SOURCE, pwl  # noqa: E402
 
 UI = pe_measure.UI
 
-# Crossings of the first 16 bits at the far end differed by up to 2.5 ps from the same bits one period
-# later, because the line starts idle and the channel's tail is long, so 32 bits settle first.
+# The line starts idle and the channel's tail is long. At zero weights the far-end crossings ahead of
+# bits 6 to 31 differed from the same bits one period later by up to 2.5 ps (1 ps at bit 28).
 SETTLE_BITS = 32
 DATA_AFTER_CLOCK = 25e-12   # data change after its ck8 source edge
 SENT_BITS = SETTLE_BITS + prbs.PERIOD + 1
