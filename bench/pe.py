@@ -25,6 +25,7 @@ SENT_BITS = SETTLE_BITS + prbs.PERIOD + 1
 FIRST_SAMPLE = 1.5e-9       # before the first bit can reach the far end
 FLIGHT = 2.1e-9             # stage, driver and channel delay, with room for the last decision
 LEVELS = ["spice/ser2to1_pe.sp", "spice/sst_driver.sp", "channel/channel.sp"]
+R2_PATTERNS = ("000010", "111010", "111101", "000101")
 
 
 def cpu_seconds():
@@ -67,15 +68,18 @@ def simulate(folder, stop):
     return wave
 
 
-def transient(rundir, name, codes, bits):
+def transient(rundir, name, codes, bits, vdd):
     folder = os.path.join(rundir, name)
     stop = prepare(folder, codes, bits)
     wave = simulate(folder, stop)
     try:
-        return pe_measure.far_end(wave["time"], wave["vdiff"], bits, FIRST_SAMPLE, SETTLE_BITS,
-                                  range(prbs.PERIOD))
+        far = pe_measure.far_end(wave["time"], wave["vdiff"], bits, FIRST_SAMPLE, SETTLE_BITS, range(prbs.PERIOD))
+        delays, wrong = pe_measure.launch_delays(wave["time"], wave["v(main)"], bits, T_SOURCE + LATENCY * PERIOD,
+                                                 vdd / 2, SETTLE_BITS)
+        edges = {pattern: pe_measure.pattern_delays(delays, bits, pattern) for pattern in R2_PATTERNS}
     except ValueError as error:
         raise SystemExit(f"{name} run: {error}") from None
+    return far, wrong, edges
 
 
 def main():
@@ -90,17 +94,18 @@ def main():
         raise
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    failed = [name for name in ("errors_zero", "errors_trained") if figures[name]]
+    failed = [name for name in ("errors_zero", "errors_trained", "main_wrong_zero", "main_wrong_trained")
+              if figures[name]]
     if failed:
-        raise SystemExit(f"bit errors at the far end: {', '.join(failed)}")
+        raise SystemExit(f"wrong bits: {', '.join(failed)}")
 
 
 def run(rundir, start):
     figures = {}
 
     # MODEL PART
-    found = model.run(rundir, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_CFAC"]),
-                      float(os.environ["SIGNOFF_CWIRE"]))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    found = model.run(rundir, vdd, float(os.environ["SIGNOFF_CFAC"]), float(os.environ["SIGNOFF_CWIRE"]))
     trained = found["codes"]
     zero = dict(trained, w0=0, w1=0, w2=0)
     figures.update(trained)
@@ -108,15 +113,20 @@ def run(rundir, start):
     figures["cpu_model_s"] = cpu_seconds() - start
 
     # TRANSISTOR RUNS
+    # Edge delays of main are from the ck8 source edge, so they hold the clock inverters' delay.
     bits = prbs.bits(SENT_BITS)
     results = {}
     for name, codes in (("zero", zero), ("trained", trained)):
         before = cpu_seconds()
-        result = transient(rundir, name, codes, bits)
+        result, wrong, edges = transient(rundir, name, codes, bits, vdd)
         results[name] = result
         figures[f"ddj_pp_{name}_ps"] = result.ddj_pp_ps
         figures[f"bits_{name}"] = result.bits
         figures[f"errors_{name}"] = result.errors
+        figures[f"main_wrong_{name}"] = wrong
+        for pattern, delays in edges.items():
+            for direction, delay in delays.items():
+                figures[f"r2_{pattern}_{direction}_{name}_ps"] = delay * 1e12
         figures[f"cpu_{name}_s"] = cpu_seconds() - before
 
     figures["ddj_cut_pct"] = measure.ddj_cut_pct(results["zero"].ddj_pp_ps, results["trained"].ddj_pp_ps)

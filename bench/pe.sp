@@ -11,17 +11,19 @@ Vpe vdd_pe 0 pwl(0 0 50p {vdd})
 Vdrv vdd_drv 0 pwl(0 0 50p {vdd})
 
 * BENCH CLOCKS
-* 20 ps linear ramps give the 12 ps 20-80% edges; both sources cross mid-rail at 100 ps
+* 20 ps linear ramps give 12 ps from 20 to 80%, and both sources cross mid-rail at 100 ps
 Vck8 ck8_src 0 pulse(0 {vdd} 90p 20p 20p 42.5p 125p)
 Vck8b ck8b_src 0 pulse({vdd} 0 90p 20p 20p 42.5p 125p)
 Rck8 ck8_src ck8_in 50
 Rck8b ck8b_src ck8b_in 50
+* 3 + 2 fins keep the 50 ohm source's load small, and 8 + 6 fins drive the stage's clock inputs
 Xck8a ck8_in ck8_mid vdd_bench 0 inv np=3 nn=2
 Xck8b ck8_mid ck8 vdd_bench 0 inv np=8 nn=6
 Xck8ba ck8b_in ck8b_mid vdd_bench 0 inv np=3 nn=2
 Xck8bb ck8b_mid ck8b vdd_bench 0 inv np=8 nn=6
 
 * DATA
+* kit buffers stand in for the 8:2 serialiser's output stage
 .include pattern.spice
 Reven even_src even_in 50
 Rodd odd_src odd_in 50

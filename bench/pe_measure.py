@@ -4,6 +4,7 @@ from typing import NamedTuple
 import numpy as np
 
 from dhape import measure, prbs
+from pe2to1_measure import best_offset, edge_delays
 
 UI = 62.5e-12
 
@@ -48,3 +49,27 @@ def far_end(time, vdiff, sent, first_sample, settle, lags):
     start = first_centre + (settle + lag) * UI - UI
     window = (start, start + prbs.PERIOD * UI)
     return FarEnd(measure.ddj_pp(time, vdiff, UI, *window), compared, errors, lag, window)
+
+
+def launch_delays(time, main, bits, first_launch, level, first):
+    """Delay of every edge of main from the ck8 source edge that launches it, and the count of wrong
+    bits and misplaced edges. Bit j leaves on source edge first_launch + j * UI, even bits on ck8
+    rising and odd bits on ck8 falling."""
+    nominal = [first_launch + j * UI for j in range(len(bits))]
+    offset, errors = best_offset(time, main, list(bits), nominal, level, first)
+    delays, faults = edge_delays(time, main, list(bits), nominal, offset, level, first)
+    return delays, errors + faults
+
+
+def pattern_delays(delays, bits, pattern):
+    """Mean delays of the last two edges of every occurrence of pattern, by direction of the edge."""
+    found = {}
+    for end in range(len(pattern) - 1, len(bits)):
+        if "".join(map(str, bits[end - len(pattern) + 1:end + 1])) != pattern:
+            continue
+        for j in (end - 1, end):
+            if j in delays:
+                found.setdefault("rise" if bits[j] else "fall", []).append(delays[j])
+    if sorted(found) != ["fall", "rise"]:
+        raise ValueError(f"no timed rising and falling edge of {pattern} in the compared bits")
+    return {direction: float(np.mean(values)) for direction, values in found.items()}

@@ -127,3 +127,65 @@ def test_flat_waveform_fails():
     time, vdiff = far_end(SENT)
     with pytest.raises(ValueError):
         measure(time, np.full_like(vdiff, 0.1))
+
+
+# LAUNCH DELAYS AT THE STAGE OUTPUT
+
+FIRST_LAUNCH = 350 * PS
+VDD = 0.7
+
+
+def stage_output(bits, delay, step=0.5 * PS, edge=10 * PS):
+    """main at the stage output, edge j at FIRST_LAUNCH + j*UI + delay(j)."""
+    time = np.arange(0.0, FIRST_LAUNCH + (len(bits) + 4) * UI, step)
+    main = np.full_like(time, VDD if bits[0] else 0.0)
+    for j in range(1, len(bits)):
+        if bits[j] != bits[j - 1]:
+            crossing = FIRST_LAUNCH + j * UI + delay(j)
+            ramp = np.clip((time - crossing) / edge + 0.5, 0.0, 1.0)
+            main += (VDD if bits[j] else -VDD) * ramp
+    return time, main
+
+
+@pytest.mark.parametrize("rise, fall", [(100 * PS, 104 * PS), (104 * PS, 100 * PS)])
+def test_launch_delays_by_direction(rise, fall):
+    time, main = stage_output(SENT, lambda j: rise if SENT[j] else fall)
+    delays, wrong = pe_measure.launch_delays(time, main, SENT, FIRST_LAUNCH, VDD / 2, SETTLE)
+    assert wrong == 0
+    for pattern in ("000010", "111010", "111101", "000101"):
+        found = pe_measure.pattern_delays(delays, SENT, pattern)
+        assert found["rise"] * 1e12 == pytest.approx(rise / PS, abs=0.05)
+        assert found["fall"] * 1e12 == pytest.approx(fall / PS, abs=0.05)
+
+
+def test_pattern_delay_takes_only_its_own_edges():
+    late = {j for j in range(SETTLE + 5, len(SENT)) if "".join(map(str, SENT[j - 5:j + 1])) == "000010"}
+    time, main = stage_output(SENT, lambda j: 110 * PS if j in late else 100 * PS)
+    delays, wrong = pe_measure.launch_delays(time, main, SENT, FIRST_LAUNCH, VDD / 2, SETTLE)
+    assert wrong == 0
+    found = pe_measure.pattern_delays(delays, SENT, "000010")
+    assert found["rise"] * 1e12 == pytest.approx(100.0, abs=0.05)
+    assert found["fall"] * 1e12 == pytest.approx(110.0, abs=0.05)
+    assert pe_measure.pattern_delays(delays, SENT, "111101")["rise"] * 1e12 == pytest.approx(100.0, abs=0.05)
+
+
+def test_wrong_bit_at_the_stage_output_is_counted():
+    flipped = list(SENT)
+    flipped[SETTLE + 40] ^= 1
+    time, main = stage_output(flipped, lambda j: 100 * PS)
+    _, wrong = pe_measure.launch_delays(time, main, SENT, FIRST_LAUNCH, VDD / 2, SETTLE)
+    assert wrong > 0
+
+
+def test_pattern_missing_from_the_bits_fails():
+    time, main = stage_output(SENT, lambda j: 100 * PS)
+    delays, _ = pe_measure.launch_delays(time, main, SENT, FIRST_LAUNCH, VDD / 2, SETTLE)
+    with pytest.raises(ValueError, match="0000000"):
+        pe_measure.pattern_delays(delays, SENT, "0000000")
+
+
+def test_garbled_stage_output_fails():
+    time, main = stage_output(SENT, lambda j: 100 * PS)
+    main[len(main) // 3] = np.nan
+    with pytest.raises(ValueError):
+        pe_measure.launch_delays(time, main, SENT, FIRST_LAUNCH, VDD / 2, SETTLE)
