@@ -458,3 +458,101 @@ its first recipe.
   within 1000 word clocks and 421 wrong decisions in 2560 bits (`make model CORNER=ss` on a patched
   copy). The same CI run also stopped its CPU table at the doubled-wire lane, which failed before
   printing cpu_s; the lane and model benches now print cpu_s on the way out of a failed run.
+
+## Phase emphasis bench
+
+The pe bench (`make pe`, that is `signoff sim signoff/dhape.toml pe --corner tt`) first runs the
+model part of bench/model.py, which gives the calibrated trim codes and the trained weights. It then
+runs two transients on the schematic, one at zero weights and one at the trained weights, with
+deemph at its register code 5 and the code lines from the RTL decoder. Each sends 160 PRBS7 bits
+through the 2:1 stage, driver, pads, channel and bench receiver. The far end is compared from bit 32
+on, and DDJ is the crossing spread over the 127 crossings ahead of bits 32 to 158, one pattern
+period. The 2:1 stage takes its data from PWL sources through 50 Ω and kit buffers, and ck8 and ck8b
+through 50 Ω with 12 ps edges and two inverters each.
+
+| Figure at tt (schematic) | Zero weights | Trained weights |
+|---|---|---|
+| Weights w0, w1, w2 | 0, 0, 0 | 3, 1, 0 |
+| Far-end DDJ, peak to peak (ps) | 7.03 | 7.81 |
+| Bits compared, errors | 128, 0 | 128, 0 |
+| CPU s | 1003 | 924 |
+
+The specification asks for a cut of at least 20%. The bench gives −11.1%, so the trained weights
+make the far-end DDJ worse. The model part took 363 s of CPU and the whole bench 2290 s.
+
+The edges of main on the review patterns are below, timed from the ck8 source edge, so the clock
+inverters' delay is included. They were taken from the waveforms of the same run with the bench's
+own function, which the bench now prints as r2_PATTERN_EDGE_RUN_ps. Only the edges that the TCK
+table names move, and w0 = 3 with w1 = 1 gives the falling edge of 000010 its full 4.0 ps.
+
+| Pattern | Edge | Zero weights (ps) | Trained weights (ps) |
+|---|---|---|---|
+| 000010 | rise / fall | 105.27 / 103.22 | 105.28 / 107.22 |
+| 111010 | rise / fall | 101.68 / 103.30 | 105.71 / 106.18 |
+| 111101 | fall / rise | 105.58 / 101.71 | 105.61 / 105.72 |
+| 000101 | fall / rise | 103.19 / 101.83 | 107.24 / 104.72 |
+
+- **Trained weights raise DDJ (open).** The weights that the logic trains on the model, (3, 1, 0),
+  cut the DDJ of the model's far end over one period from 12.0 to 7.9 ps, but on transistors they
+  take it from 7.03 to 7.81 ps. The edges of main in the two runs and a least-squares fit of each
+  far-end crossing against the bits before it (zero weights, one period) split the crossing spread
+  into the 2:1 stage's own launch and the rest. In the table, a coefficient is the shift of a
+  crossing in ps per ±1 of "D[−k] equals D[0]", so an edge with that bit set moves by twice the
+  coefficient against one without it. Negative means early.
+
+  | k | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | 2:1 stage launch | −1.45 | −0.02 | −0.01 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+  | Driver and channel | +0.99 | −0.69 | −0.69 | −0.69 | −0.07 | −0.48 | +0.07 | −0.35 | −0.17 | −0.29 |
+  | Far end | −0.46 | −0.71 | −0.70 | −0.69 | −0.07 | −0.48 | +0.07 | −0.35 | −0.17 | −0.29 |
+
+- **Where the residual ISI sits.** After de-emphasis at code 5, cursor 2 is over-equalised at the
+  crossing, so TCK[0] edges arrive 2.0 ps late from the driver and channel alone. Cursors 3, 4 and 5
+  leave a positive tail that makes TCK[1] and TCK[2] edges (and edges with D[−5] equal to D[0])
+  1.4 ps early. The tail goes on past the reach of TCK, with 0.3 to 0.5 ps coefficients on cursors
+  7, 9 and 11. The model's step response at tt gives the same shape. With the DC bench's levels, the
+  ISI at the crossing instant is −1.0% of the main cursor for cursor 2 (−2.7% with the levels fitted
+  below) and +3.8, +3.5, +2.8, +2.2, +1.8, +1.5, +1.3, +1.1 and +1.0% for cursors 3 to 11.
+- **Which edges move.** At zero weights the 2:1 stage launches TCK[0] edges early by itself, 3.5 ps
+  for rising and 2.3 ps for falling edges, as the latency table of the model part also shows. That
+  early launch happens to cancel most of the late TCK[0] crossing that the channel makes. At w0 = 3
+  every TCK[0] edge of main leaves 2.9 ps later, and w1 = 1 moves TCK[1] edges by 0.92 ps. Post
+  follows main. The weight tables of the model part give 0.84, 0.96 and 0.91 ps for the first code
+  of w0, w1 and w2. So w0 = 3 undoes the helpful early launch, and w2 = 0 leaves the cursor 4 tail in
+  place. From the fit, the far end wants about 0.9 ps on w0 and 1.4 ps on each of w1 and w2.
+- **Why the training picks w0 = 3.** The margin that trains the weights is the receiver's eye width
+  over eight words, which tracks DDJ, so the objective itself is sound. The model's far end is not.
+  Rebuilt from the model's parameters over the same period, it has 12.0 ps of DDJ at zero weights
+  against 7.03 ps on transistors, and its earliest crossings are TCK 111 and 110 edges (3.4 and
+  1.8 ps early on average), which a large w0 delays. Two parts of the model miss this bench. The
+  steady de-emphasis level comes from the driver DC bench (0.1450 V against 0.3489 V for a
+  transition), while a least-squares fit of the model's step response to the transistor far end gives
+  0.1346 V against 0.3410 V, a ratio of 0.395 instead of 0.416. The phase offset of 1.32 ps comes from
+  the clock buffer's ck8 branch, which this bench does not have (its even and odd edges agree within
+  0.1 ps). The coordinate search also sets w0 while w1 and w2 are zero, so w0 takes a part of the tail
+  that w1 and w2 would cancel better, and w0 is not searched again.
+- **Scratch runs on the model (not committed).** With the fitted levels in a copy of the parameter
+  file, the logic in Icarus trained (2, 2, 0) instead of (3, 1, 0). On the far end rebuilt from the
+  model's steps with the fitted levels, a coordinate search over one period in the logic's order
+  gives (2, 2, 1), and a second pass over w0 gives (1, 2, 1), the best of all 128 codes there. With
+  the phase offset also removed, the rebuilt far end gives 8.4 ps at zero weights and 7.2 ps at
+  (3, 1, 0), and (1, 2, 1) is again among its best codes. Shifting each transistor crossing at zero
+  weights by the model's weight delay for its TCK predicts 8.5 ps at (3, 1, 0) (7.81 ps on
+  transistors), 6.4 ps at (2, 2, 0) and 5.4 ps at (1, 2, 1), a cut of 23%.
+  A scratch run of the same transient with the weights set by hand to (1, 2, 1) gave 5.22 ps, 128
+  bits and no error, a cut of 25.7% against the zero-weight run of the bench.
+- **Proposed fix.** The weights must be trained on a far end that matches the transistors. The model
+  should take the driver's transition and steady levels from the driver's transient window (the
+  steps it already runs) rather than from the DC bench, and its phase offset from the clock path
+  that the lane and this bench share. The coordinate search should then take a second pass over w0
+  after w1 and w2, so that w0 gives back what w1 and w2 cancel. The stage and driver need no change
+  for the row at tt, since (1, 2, 1) already cuts the DDJ by 25.7% on transistors. That margin is
+  small, because the tail beyond cursor 4 is as large as cursors 2 to 4 together and no TCK term
+  reaches it. A fourth term on D[−5], or a post tap that leaves cursor 2 less over-equalised, would
+  add margin.
+- **Run time.** The two transients cost 1003 and 924 s of CPU at a 2 ps step cap, and the model part
+  363 s, against 900 s planned for the whole bench. The zero run took 7,731 time points and 28,011
+  iterations for 12.45 ns, and device load took 93% of its analysis time, as in the lane. Every
+  source corner is a breakpoint, after which ngspice restarts with a tenth of the step, and the clock
+  and data sources set about six per ck8 period. A 2 ps step alone would take 6,225 time points, so
+  sources without corners would save up to a fifth. That is not tried yet.
