@@ -555,4 +555,8 @@ table names move, and w0 = 3 with w1 = 1 gives the falling edge of 000010 its fu
   iterations for 12.45 ns, and device load took 93% of its analysis time, as in the lane. Every
   source corner is a breakpoint, after which ngspice restarts with a tenth of the step, and the clock
   and data sources set about six per ck8 period. A 2 ps step alone would take 6,225 time points, so
-  sources without corners would save up to a fifth. That is not tried yet.
+  sources without corners would save up to a fifth. That is not tried yet. A scratch run of the
+  zero-weight transient with a 2.5 ps cap gave 7.023 ps against 7.029 ps (0.08% apart), 128 bits and
+  no error, with 6,535 time points instead of 7,731 and 713 s of CPU instead of 1003 s (the machine
+  was shared, so part of that gap is load). The trained run has not been checked at that cap, so
+  the bench keeps 2 ps.
