@@ -1,0 +1,419 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+import numpy
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
+import driver_dc  # noqa: E402
+import driver_measure  # noqa: E402
+import zcal_measure  # noqa: E402
+from dhape import rundir as rundir_setup  # noqa: E402
+
+RTL = ["rtl/thermometer.sv", "rtl/post_select.sv", "rtl/cal_mean.sv", "rtl/prbs7_check.sv", "rtl/prbs7_gen.sv",
+       "rtl/dhape_ctrl.sv", "bench/zcal_ctrl.sv"]
+LEVELS = [os.path.join(ROOT, "spice", name) for name in ("sst_driver.sp", "zcal.sp")]
+LEVEL = LEVELS[-1]
+DECK = os.path.join(ROOT, "bench", "zcal.sp")
+CMP_DIV = 2
+
+# MISMATCH SEEDS
+SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
+SIGMA_V = 0.010               # delvtrand on every device of the strongarm
+OFFSET_SEED = 1               # the offset seed carries this seed's values as well
+OFFSET_SHIFT_V = 0.030        # added to the inp device of each input pair
+
+# LINES FROM THE LOGIC
+LINE_OHM = 1000               # about the output resistance of a small standard cell
+RESET_NS = 2.5
+START_NS = 6.0                # start written two word clocks after the reset
+MEAN_CLOCKS = 24              # product, root and rounding of cal_mean, with the state change
+MARGIN_NS = 8.0
+
+# OFFSET BISECTION
+OFFSET_RANGE_V = 0.064
+OFFSET_STEPS = 7              # 1 mV resolution
+
+SUPPLY = "vdd_zcal"           # not vdd: ngspice renames a node that shares a parameter's name on a long line
+
+
+def control_lines():
+    """Analog nets of the logic's outputs in the order of its ports, each port listed MSB first."""
+    words = [[None] * 28 + ["cmp_clk", "cal_en", "cal_leg", "cal_swap"]]
+    for bus in ("cal_pu", "cal_pd"):
+        words += [[f"{bus}{32 * word + bit}" for bit in range(31, -1, -1)] for word in range(4)]
+    return [net for word in words for net in word]
+
+
+def zcal_instance(name, prefix, clock):
+    pins = ([f"{prefix}pu{u}" for u in range(128)] + [f"{prefix}pd{u}" for u in range(128)]
+            + [f"{prefix}en", f"{prefix}leg", f"{prefix}swap", clock, "cmp_out", "rref_a", "rref_b", SUPPLY, "0"])
+    return f"{name} " + " ".join(pins) + " zcal"
+
+
+def run_ngspice(rundir, deck, log):
+    with open(os.path.join(rundir, log), "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=handle, stderr=subprocess.STDOUT)
+    text = open(os.path.join(rundir, log)).read()
+    driver_measure.check_log(text, result.returncode, os.path.join(rundir, log))
+    return text
+
+
+# SEEDED STRONGARM
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def strongarm_devices(lines):
+    """Indices of the transistor lines inside .subckt strongarm, and of those whose gate is inp."""
+    inside, devices, inputs, kinds = False, [], [], set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1].lower() == "strongarm"
+            pins = [w.lower() for w in words[2:] if "=" not in w]
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "nm":
+            devices.append(index)
+            if words[2].lower() == pins[0]:
+                inputs.append(index)
+                kinds.add(words[5].lower()[:4])
+    if not devices:
+        raise SystemExit("no transistor in .subckt strongarm")
+    if kinds != {"nmos", "pmos"}:
+        raise SystemExit(f"inp of the strongarm reaches {sorted(kinds)} devices, expected an nmos and a pmos pair")
+    return devices, inputs
+
+
+def seeded_strongarm(text, seed, shift=0.0, name="strongarm"):
+    """The strongarm netlist with a delvtrand on each of its transistors from a fixed numpy seed, and shift
+    added on the inp side of each input pair (every finger). Other subcircuits of the file are left out."""
+    lines = joined_lines(text)
+    devices, inputs = strongarm_devices(lines)
+    values = numpy.random.default_rng(seed).normal(0.0, SIGMA_V, len(devices))
+    out = [f"* strongarm with mismatch seed {seed}, input shift {shift * 1e3:g} mV, written by bench/zcal.py"]
+    inside = False
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() == "strongarm":
+            inside = True
+            line = " ".join([words[0], name] + words[2:])
+        if inside:
+            if index in devices:
+                value = values[devices.index(index)] + (shift if index in inputs else 0.0)
+                line = f"{line} delvtrand={value:.6g}"
+            out.append(line)
+        if words and words[0].lower() == ".ends":
+            inside = False
+    return "\n".join(out) + "\n"
+
+
+def cells_with(rundir, strongarm_file):
+    """The bench's cell list with the strongarm include pointing at a seeded copy."""
+    text = open(os.path.join(rundir, "cells.spice")).read()
+    out, found = [], False
+    for line in text.splitlines():
+        if re.search(r"strongarm\.sp\"?\s*$", line):
+            out.append(f'.include "{strongarm_file}"')
+            found = True
+        else:
+            out.append(line)
+    if not found:
+        raise SystemExit("the strongarm cell is not in the netlist of this bench")
+    return "\n".join(out) + "\n"
+
+
+def strongarm_source(rundir):
+    for line in open(os.path.join(rundir, "cells.spice")).read().splitlines():
+        match = re.match(r'\.include\s+"?([^"]*strongarm\.sp)"?\s*$', line)
+        if match:
+            return open(match.group(1)).read()
+    raise SystemExit("the strongarm cell is not in the netlist of this bench")
+
+
+def seeds():
+    """Name, seed and input shift of every run."""
+    return [(f"s{seed}", seed, 0.0) for seed in SEEDS] + [("offset", OFFSET_SEED, OFFSET_SHIFT_V)]
+
+
+# CALIBRATION TRANSIENT
+
+def stop_ns(cmp_div):
+    return START_NS + 2 * (2 * 7 * cmp_div + MEAN_CLOCKS) + MARGIN_NS
+
+
+def write_transient(rundir, cmp_div):
+    with open(os.path.join(rundir, "zcal_levels.spice"), "w") as handle:
+        handle.writelines(f'.include "{level}"\n' for level in LEVELS)
+    order = control_lines()
+    names = [net for net in order if net]
+    digital = [f"d_{net}" if net else f"d_unused{index}" for index, net in enumerate(order)]
+    lines = ["* lines from the logic, written by bench/zcal.py",
+             '.model ctrl d_cosim simulation="ivlng" sim_args=["zcal_ctrl.vvp"]',
+             "Actrl [rst_d clk_d cmp_d] [" + " ".join(digital) + "] ctrl"]
+    for net in names:
+        lines += [f"Adac_{net} [d_{net}] [s_{net}] to_analog", f"Rline_{net} s_{net} {net} {LINE_OHM}",
+                  f"Cw_{net} {net} 0 {{cwire*cfac}}"]
+    lines.append(zcal_instance("Xzcal", "cal_", "cmp_clk"))
+    with open(os.path.join(rundir, "zcal_lines.spice"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with open(os.path.join(rundir, "zcal_run.spice"), "w") as handle:
+        handle.write("* run, written by bench/zcal.py\n.save v(cmp_out)\n"
+                     f".tran 1p {stop_ns(cmp_div):g}n 0 50p\n.control\nrun\nrusage all\n.endc\n")
+    sources = [os.path.join(ROOT, name) for name in RTL]
+    subprocess.run(["iverilog", "-g2012", "-o", os.path.join(rundir, "zcal_ctrl.vvp"), "-P",
+                    f"zcal_ctrl.CMP_DIV={cmp_div}", *sources], check=True)
+
+
+def calibrate(rundir, name):
+    text = run_ngspice(rundir, DECK, f"zcal_{name}.log")
+    try:
+        return zcal_measure.parse_calibration(text)
+    except zcal_measure.CalibrationError as error:
+        raise SystemExit(f"seed {name}: wrong comparator decision or calibration failure: {error} "
+                         f"(zcal_{name}.log)")
+
+
+# BRIDGE SIGNAL AT THE RAIL CODES
+
+def bridge_deck(vdd, points, inputs):
+    """Operating points of the zcal block on static control lines. points: (mark, leg, up code, down code)."""
+    lines = ["* zcal bridge at static codes, written by bench/zcal.py", ".include header.spice",
+             ".include cells.spice", ".include zcal_levels.spice", ".options klu", "",
+             f"Vsupply {SUPPLY} 0 {{vdd}}", "Rref rref_a rref_b 100", "Xpada rref_a 0 pad", "Xpadb rref_b 0 pad",
+             "Rcmp cmp_out 0 1g"]
+    first = points[0]
+    level = {f"l_pu{u}": vdd if u < first[2] else 0.0 for u in range(128)}
+    level.update({f"l_pd{u}": vdd if u < first[3] else 0.0 for u in range(128)})
+    level.update({"l_en": vdd, "l_leg": vdd * first[1], "l_swap": 0.0, "l_cmp_clk": 0.0})
+    lines += [f"V{net} {net} 0 {volts:g}" for net, volts in level.items()]
+    lines += [zcal_instance("Xzcal", "l_", "l_cmp_clk"), "", ".control"]
+    for mark, leg, up, down in points:
+        target = {f"l_pu{u}": vdd if u < up else 0.0 for u in range(128)}
+        target.update({f"l_pd{u}": vdd if u < down else 0.0 for u in range(128)})
+        target.update({"l_en": vdd, "l_leg": vdd * leg, "l_swap": 0.0, "l_cmp_clk": 0.0})
+        lines += [f"alter v{net} dc {volts:g}" for net, volts in target.items() if level[net] != volts]
+        level = target
+        lines += ["op", f"echo @ point={mark}", f"print v(xzcal.{inputs[0]}) v(xzcal.{inputs[1]})"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def comparator_inputs():
+    """Nets of zcal.sp on the strongarm's inp and inn."""
+    for line in joined_lines(open(LEVEL).read()):
+        words = line.split()
+        nodes = [word for word in words if "=" not in word]
+        if nodes and nodes[0][0].lower() == "x" and nodes[-1].lower() == "strongarm":
+            return nodes[1].lower(), nodes[2].lower()
+    raise SystemExit("spice/zcal.sp has no strongarm instance")
+
+
+def bridge(rundir, vdd, kept_by_seed):
+    """Comparator input (v(inp) - v(inn), cal_swap = 0) with the searched leg on each rail code, and the
+    common mode at the first seed's kept codes, for each leg."""
+    inputs = comparator_inputs()
+    first = kept_by_seed[0]
+    points = [("up_0", 0, 0, 64), ("up_127", 0, 127, 64), ("up_kept", 0, first[0], 64)]
+    for up in sorted({kept[0] for kept in kept_by_seed}):
+        points += [(f"down_0_{up}", 1, up, 0), (f"down_127_{up}", 1, up, 127)]
+    points.append(("down_kept", 1, first[0], first[1]))
+    with open(os.path.join(rundir, "zcal_bridge.sp"), "w") as handle:
+        handle.write(bridge_deck(vdd, points, inputs))
+    text = run_ngspice(rundir, "zcal_bridge.sp", "zcal_bridge.log")
+    found = {}
+    for point in driver_measure.parse_points(text):
+        positive, negative = (point.get(f"v(xzcal.{net})") for net in inputs)
+        if positive is None or negative is None:
+            raise SystemExit(f"zcal_bridge.log: no comparator inputs at point {point.get('point')}")
+        found[point["point"]] = (positive, negative)
+    if set(found) != {mark for mark, *_ in points}:
+        raise SystemExit("zcal_bridge.log: operating points missing")
+    return found
+
+
+# INPUT OFFSET
+
+def offset_deck(vdd, common, levels):
+    """One evaluation of each seeded strongarm at a static differential input. levels: (instance, leg, volts)."""
+    lines = ["* strongarm offset step, written by bench/zcal.py", ".include header.spice",
+             ".include cells.spice", ".include zcal_strongarms.spice", ".options klu", "",
+             "Vsupply vdd_cmp 0 {vdd}", "Vclk clk_src 0 pulse(0 {vdd} 500p 20p 20p 980p 2n)",
+             f"Rclk clk_src clk {LINE_OHM}", "Cw_clk clk 0 {cwire*cfac}"]
+    measures = []
+    for index, (instance, leg, volts) in enumerate(levels):
+        cm = common[leg]
+        lines += [f"Vp{index} p{index}_src 0 {cm + volts / 2:.9g}", f"Vn{index} n{index}_src 0 {cm - volts / 2:.9g}",
+                  f"Rp{index} p{index}_src p{index} {LINE_OHM}", f"Rn{index} n{index}_src n{index} {LINE_OHM}",
+                  f"Vl{index} l{index} 0 {vdd * leg:g}",
+                  f"X{index} p{index} n{index} clk l{index} o{index} ob{index} vdd_cmp 0 strongarm_{instance}",
+                  f"Xo{index} o{index} r{index} vdd_cmp 0 inv", f"Xob{index} ob{index} rb{index} vdd_cmp 0 inv"]
+        lines += [f"Cw{net}{index} {net}{index} 0 {{cwire*cfac}}" for net in ("p", "n", "o", "ob")]
+        measures += [f"meas tran o{index} find v(o{index}) at=1.45n", f"meas tran ob{index} find v(ob{index}) at=1.45n"]
+    lines += [".control", "tran 1p 1.45n 0 20p", *measures, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def decisions(rundir, vdd, common, levels, step):
+    with open(os.path.join(rundir, "zcal_offset.sp"), "w") as handle:
+        handle.write(offset_deck(vdd, common, levels))
+    text = run_ngspice(rundir, "zcal_offset.sp", f"zcal_offset{step}.log")
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^(ob?\d+)\s*=\s*(\S+)", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    taken = []
+    for index in range(len(levels)):
+        if f"o{index}" not in values or f"ob{index}" not in values:
+            raise SystemExit(f"zcal_offset{step}.log: no outputs of comparator {index}")
+        try:
+            taken.append(zcal_measure.decision(values[f"o{index}"], values[f"ob{index}"], vdd))
+        except ValueError as error:
+            raise SystemExit(f"zcal_offset{step}.log, comparator {index}: {error}")
+    return taken
+
+
+def offsets(rundir, vdd, common, runs):
+    """Trip point v(inp) - v(inn) of each seed's nmos (leg 0) and pmos (leg 1) pair."""
+    with open(os.path.join(rundir, "zcal_strongarms.spice"), "w") as handle:
+        source = strongarm_source(rundir)
+        for name, seed, shift in runs:
+            handle.write(seeded_strongarm(source, seed, shift, f"strongarm_{name}"))
+    pairs = [(name, leg) for name, _, _ in runs for leg in zcal_measure.LEGS]
+    ends = decisions(rundir, vdd, common, [(n, leg, -OFFSET_RANGE_V) for n, leg in pairs]
+                     + [(n, leg, OFFSET_RANGE_V) for n, leg in pairs], "_ends")
+    try:
+        zcal_measure.check_ends(ends[:len(pairs)], ends[len(pairs):])
+    except ValueError as error:
+        raise SystemExit(f"strongarm at +-{OFFSET_RANGE_V * 1e3:g} mV: {error}")
+    intervals = [(-OFFSET_RANGE_V, OFFSET_RANGE_V)] * len(pairs)
+    for step in range(OFFSET_STEPS):
+        levels = [(n, leg, (low + high) / 2) for (n, leg), (low, high) in zip(pairs, intervals)]
+        intervals = zcal_measure.bisect(intervals, decisions(rundir, vdd, common, levels, step))
+    return {pair: (low + high) / 2 for pair, (low, high) in zip(pairs, intervals)}
+
+
+# LEG IMPEDANCE ON THE DRIVER
+
+def driver_codes(kept_by_seed):
+    return sorted({0, 1, 127} | {kept[leg] for kept in kept_by_seed for leg in zcal_measure.LEGS})
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description="zcal bench: dhape_ctrl calibrating the transistor zcal block "
+                                     "over the strongarm's mismatch seeds, then the driver's legs at the kept codes.")
+    parser.parse_args()
+    rundir = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cmp_div = int(float(os.environ.get("SIGNOFF_CMP_DIV", CMP_DIV)))
+    rundir_setup.prepare(rundir)
+    start = cpu_seconds()
+    try:
+        figures = run(rundir, vdd, cmp_div, start)
+    except BaseException:
+        print(f"cpu_s = {cpu_seconds() - start:.6g}", flush=True)
+        raise
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def run(rundir, vdd, cmp_div, start):
+    figures = {"cmp_div": cmp_div}
+    runs = seeds()
+
+    # CALIBRATION OVER THE SEEDS
+    write_transient(rundir, cmp_div)
+    source = strongarm_source(rundir)
+    found = {}
+    for name, seed, shift in runs:
+        seeded = os.path.join(rundir, f"strongarm_{name}.sp")
+        with open(seeded, "w") as handle:
+            handle.write(seeded_strongarm(source, seed, shift))
+        with open(os.path.join(rundir, "zcal_cells.spice"), "w") as handle:
+            handle.write(cells_with(rundir, seeded))
+        found[name] = calibrate(rundir, name)
+        codes = found[name]
+        print(f"seed {name}: pull-up c0 {codes['c0'][0]} c1 {codes['c1'][0]} kept {codes['kept'][0]}, "
+              f"pull-down c0 {codes['c0'][1]} c1 {codes['c1'][1]} kept {codes['kept'][1]}", flush=True)
+    after_transient = cpu_seconds()
+    kept_by_seed = [found[name]["kept"] for name, _, _ in runs]
+
+    # ROOM TO THE RAILS
+    at = bridge(rundir, vdd, kept_by_seed)
+    common = {0: sum(at["up_kept"]) / 2, 1: sum(at["down_kept"]) / 2}
+    trip = offsets(rundir, vdd, common, runs)
+    after_comparator = cpu_seconds()
+    rooms = []
+    for name, _, _ in runs:
+        up = found[name]["kept"][0]
+        signal = {0: (at["up_0"], at["up_127"]), 1: (at[f"down_0_{up}"], at[f"down_127_{up}"])}
+        for leg in zcal_measure.LEGS:
+            low, high = (p - n for p, n in signal[leg])
+            room = zcal_measure.room_to_rails(low, high, trip[name, leg])
+            rooms += room
+            label = "up" if leg == 0 else "down"
+            print(f"seed {name} {label}: offset {trip[name, leg] * 1e3:.2f} mV, signal at code 0 {low * 1e3:.2f} mV, "
+                  f"at code 127 {high * 1e3:.2f} mV, room {room[0] * 1e3:.2f} / {room[1] * 1e3:.2f} mV", flush=True)
+            figures[f"{name}_{label}_c0"] = found[name]["c0"][leg]
+            figures[f"{name}_{label}_c1"] = found[name]["c1"][leg]
+            figures[f"{name}_{label}_kept"] = found[name]["kept"][leg]
+            figures[f"{name}_{label}_offset_mv"] = trip[name, leg] * 1e3
+            figures[f"{name}_{label}_room0_mv"] = room[0] * 1e3
+            figures[f"{name}_{label}_room127_mv"] = room[1] * 1e3
+    figures["room_min_mv"] = zcal_measure.least(rooms) * 1e3
+    figures["common_mode_up_v"] = common[0]
+    figures["common_mode_down_v"] = common[1]
+    if figures["room_min_mv"] <= 0:
+        raise SystemExit(f"a seed's offset exceeds the bridge signal to a rail by {-figures['room_min_mv']:.2f} mV")
+
+    # LEG IMPEDANCE AT THE KEPT CODES
+    codes = driver_codes(kept_by_seed)
+    legs = driver_dc.measure(rundir, vdd, codes, [0])
+    z_up, z_down = legs["z_up"], legs["z_down"]
+    figures["z_min_ohm"], figures["z_max_ohm"] = zcal_measure.impedance_extremes(kept_by_seed, z_up, z_down)
+    steps, downs, ups = [], [], []
+    for leg, table in enumerate((z_up, z_down)):
+        steps.append(driver_measure.max_step_pct([table[0], table[1]]))
+        for kept in kept_by_seed:
+            reach_up, reach_down = driver_measure.trim_reach_pct([table[0], table[kept[leg]], table[127]], 1)
+            ups.append(reach_up)
+            downs.append(reach_down)
+    figures["trim_step_max_pct"] = zcal_measure.greatest(steps)
+    figures["trim_down_pct"] = zcal_measure.least(downs)
+    figures["trim_up_pct"] = zcal_measure.least(ups)
+    for code in codes:
+        print(f"code {code}: pull-up {z_up[code]:.3f} ohm, pull-down {z_down[code]:.3f} ohm", flush=True)
+    figures["driver_failed_runs"] = len(driver_dc.FAILED_RUNS)
+
+    figures["cpu_transient_s"] = after_transient - start
+    figures["cpu_comparator_s"] = after_comparator - after_transient
+    figures["cpu_driver_s"] = cpu_seconds() - after_comparator
+    figures["cpu_s"] = cpu_seconds() - start
+    return figures
+
+
+if __name__ == "__main__":
+    main()

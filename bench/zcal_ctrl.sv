@@ -1,0 +1,91 @@
+// dhape_ctrl calibrating the replica legs of the zcal block, as one block for co-simulation in ngspice.
+`timescale 1ps/1ps
+module zcal_ctrl #(
+  // At CMP_DIV = 2 cmp_clk is high for one word clock and low for one, so the replica and the reference
+  // dividers have 1 ns to settle after each code change. Their slowest time constant is tens of
+  // picoseconds, and the bench fails on any decision that leaves a search on a rail.
+  parameter int CMP_DIV = 2
+) (
+  input  logic [2:0]  in,     // {rst_n, clk, cmp_out}
+  output logic [31:0] out0,   // {28 zeros, cmp_clk, cal_en, cal_leg, cal_swap}
+  output logic [31:0] out1,   // cal_pu[31:0]
+  output logic [31:0] out2,   // cal_pu[63:32]
+  output logic [31:0] out3,   // cal_pu[95:64]
+  output logic [31:0] out4,   // cal_pu[127:96]
+  output logic [31:0] out5,   // cal_pd[31:0]
+  output logic [31:0] out6,   // cal_pd[63:32]
+  output logic [31:0] out7,   // cal_pd[95:64]
+  output logic [31:0] out8    // cal_pd[127:96]
+);
+
+  localparam logic [3:0]  CTRL = 4'd0, STATUS = 4'd4;
+  localparam logic [15:0] ENABLE = 16'h01, START = 16'h02;
+  localparam logic [2:0]  S_CAL_UP = 3'd1, S_CAL_DOWN = 3'd2, S_ERROR = 3'd6;
+
+  logic         rst_n, clk, cmp_out;
+  logic         psel, penable, pwrite;
+  logic [3:0]   paddr;
+  logic [15:0]  pwdata, prdata, word;
+  logic         cmp_clk, cal_en, cal_leg, cal_swap, lane_en;
+  logic [127:0] cal_pu, cal_pd, pu, pd;
+  logic [15:0]  ps;
+  logic [6:0]   w0e;
+  logic [2:0]   w1e, w2e;
+
+  assign {rst_n, clk, cmp_out} = in;
+  // No port is wider than 32 bits, because d_cosim in ngspice 45 passes only the low 32 bits of a wider
+  // port and hangs when a bit above them changes. vlnggen reorders ports, so their names sort in the
+  // order of declaration.
+  assign out0 = {28'd0, cmp_clk, cal_en, cal_leg, cal_swap};
+  assign {out4, out3, out2, out1} = cal_pu;
+  assign {out8, out7, out6, out5} = cal_pd;
+
+  dhape_ctrl #(.CMP_DIV(CMP_DIV)) ctrl (
+    .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .word,
+    .rx_word ('0), .rx_valid (1'b0), .rx_margin ('0), .margin_valid (1'b0),
+    .cmp_out, .cmp_clk, .cal_en, .cal_leg, .cal_swap, .cal_pu, .cal_pd,
+    .ps, .pu, .pd, .w0e, .w1e, .w2e, .lane_en
+  );
+
+  // START WRITE
+  // CTRL gets enable and start in one write, two word clocks after the reset is released.
+  logic [2:0] cycle;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cycle   <= '0;
+      psel    <= 1'b0;
+      penable <= 1'b0;
+      pwrite  <= 1'b0;
+      paddr   <= STATUS;
+      pwdata  <= '0;
+    end else begin
+      if (cycle != 3'd7) cycle <= cycle + 1'b1;
+      psel    <= cycle == 3'd2 || cycle == 3'd3;
+      penable <= cycle == 3'd3;
+      pwrite  <= cycle == 3'd2 || cycle == 3'd3;
+      paddr   <= cycle == 3'd2 || cycle == 3'd3 ? CTRL : STATUS;
+      pwdata  <= cycle == 3'd2 || cycle == 3'd3 ? ENABLE | START : '0;
+    end
+  end
+
+  // SEARCH REPORT
+  // The bench reads these lines: each search, each kept code, then the end state with ZCODE and STATUS
+  // one word clock after calibration ends, once the registers hold the result.
+  logic leaving;
+
+  always @(posedge clk) begin
+    if (ctrl.search_end && !ctrl.rail)
+      $display("zcal search leg=%0d swap=%0d code=%0d", ctrl.cal_leg, ctrl.cal_swap, ctrl.decided);
+    if (ctrl.rail)
+      $display("zcal rail leg=%0d swap=%0d code=%0d", ctrl.cal_leg, ctrl.cal_swap, ctrl.decided);
+    if (ctrl.kept && ctrl.state_next != S_ERROR)
+      $display("zcal kept leg=%0d code=%0d", ctrl.state == S_CAL_DOWN, ctrl.kept_code);
+    if (leaving)
+      $display("zcal end state=%0d zp=%0d zn=%0d cal_error=%0d timeout=%0d", ctrl.state, ctrl.zp, ctrl.zn,
+               ctrl.cal_error, ctrl.timeout);
+    leaving <= (ctrl.state == S_CAL_UP || ctrl.state == S_CAL_DOWN) && ctrl.state_next != ctrl.state
+               && ctrl.state_next != S_CAL_DOWN;
+  end
+
+endmodule
