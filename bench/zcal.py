@@ -148,9 +148,12 @@ def strongarm_source(rundir):
     raise SystemExit("the strongarm cell is not in the netlist of this bench")
 
 
-def seeds():
-    """Name, seed and input shift of every run."""
-    return [(f"s{seed}", seed, 0.0) for seed in SEEDS] + [("offset", OFFSET_SEED, OFFSET_SHIFT_V)]
+def seeds(count=None):
+    """Name, seed and input shift of every run, the offset seed first. count keeps the first few."""
+    runs = [("offset", OFFSET_SEED, OFFSET_SHIFT_V)] + [(f"s{seed}", seed, 0.0) for seed in SEEDS]
+    if count is not None and not 1 <= count <= len(runs):
+        raise SystemExit(f"seeds = {count}: the bench has 1 to {len(runs)} seeds")
+    return runs[:count]
 
 
 # CALIBRATION TRANSIENT
@@ -175,8 +178,10 @@ def write_transient(rundir, cmp_div):
     with open(os.path.join(rundir, "zcal_lines.spice"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     with open(os.path.join(rundir, "zcal_run.spice"), "w") as handle:
+        # A 50 ps step limit lost Newton in the comparator's first decision, and the run aborted with no
+        # other message. 10 ps gets through, at about three times the CPU of the quiet stretches.
         handle.write("* run, written by bench/zcal.py\n.save v(cmp_out)\n"
-                     f".tran 1p {stop_ns(cmp_div):g}n 0 50p\n.control\nrun\nrusage all\n.endc\n")
+                     f".tran 1p {stop_ns(cmp_div):g}n 0 10p\n.control\nrun\nrusage all\n.endc\n")
     sources = [os.path.join(ROOT, name) for name in RTL]
     subprocess.run(["iverilog", "-g2012", "-o", os.path.join(rundir, "zcal_ctrl.vvp"), "-P",
                     f"zcal_ctrl.CMP_DIV={cmp_div}", *sources], check=True)
@@ -329,10 +334,11 @@ def main():
     rundir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     cmp_div = int(float(os.environ.get("SIGNOFF_CMP_DIV", CMP_DIV)))
+    count = int(float(os.environ["SIGNOFF_SEEDS"])) if "SIGNOFF_SEEDS" in os.environ else None
     rundir_setup.prepare(rundir)
     start = cpu_seconds()
     try:
-        figures = run(rundir, vdd, cmp_div, start)
+        figures = run(rundir, vdd, cmp_div, seeds(count), start)
     except BaseException:
         print(f"cpu_s = {cpu_seconds() - start:.6g}", flush=True)
         raise
@@ -340,9 +346,8 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-def run(rundir, vdd, cmp_div, start):
-    figures = {"cmp_div": cmp_div}
-    runs = seeds()
+def run(rundir, vdd, cmp_div, runs, start):
+    figures = {"cmp_div": cmp_div, "seeds": len(runs)}
 
     # CALIBRATION OVER THE SEEDS
     write_transient(rundir, cmp_div)
