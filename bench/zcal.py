@@ -36,6 +36,13 @@ START_NS = 6.0                # start written two word clocks after the reset
 MEAN_CLOCKS = 24              # product, root and rounding of cal_mean, with the state change
 MARGIN_NS = 8.0
 
+# TRANSIENT STEP LIMITS
+# A 50 ps limit lost Newton in the comparator's first decision, and the run aborted with no other
+# message. 10 ps gets through most decisions at about three times the CPU of 50 ps, and a run that
+# still stops with a time step too small runs again at 4 ps.
+STEP_LIMITS = ("10p", "4p")
+FAILED_RUNS = []
+
 # OFFSET BISECTION
 OFFSET_RANGE_V = 0.064
 OFFSET_STEPS = 7              # 1 mV resolution
@@ -177,23 +184,33 @@ def write_transient(rundir, cmp_div):
     lines.append(zcal_instance("Xzcal", "cal_", "cmp_clk"))
     with open(os.path.join(rundir, "zcal_lines.spice"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    with open(os.path.join(rundir, "zcal_run.spice"), "w") as handle:
-        # A 50 ps step limit lost Newton in the comparator's first decision, and the run aborted with no
-        # other message. 10 ps gets through, at about three times the CPU of the quiet stretches.
-        handle.write("* run, written by bench/zcal.py\n.save v(cmp_out)\n"
-                     f".tran 1p {stop_ns(cmp_div):g}n 0 10p\n.control\nrun\nrusage all\n.endc\n")
     sources = [os.path.join(ROOT, name) for name in RTL]
     subprocess.run(["iverilog", "-g2012", "-o", os.path.join(rundir, "zcal_ctrl.vvp"), "-P",
                     f"zcal_ctrl.CMP_DIV={cmp_div}", *sources], check=True)
 
 
-def calibrate(rundir, name):
-    text = run_ngspice(rundir, DECK, f"zcal_{name}.log")
-    try:
-        return zcal_measure.parse_calibration(text)
-    except zcal_measure.CalibrationError as error:
-        raise SystemExit(f"seed {name}: wrong comparator decision or calibration failure: {error} "
-                         f"(zcal_{name}.log)")
+def write_run(rundir, cmp_div, step):
+    with open(os.path.join(rundir, "zcal_run.spice"), "w") as handle:
+        handle.write("* run, written by bench/zcal.py\n.save v(cmp_out)\n"
+                     f".tran 1p {stop_ns(cmp_div):g}n 0 {step}\n.control\nrun\nrusage all\n.endc\n")
+
+
+def calibrate(rundir, name, cmp_div):
+    """Searched and kept codes of one seed. A run that loses Newton runs again with the next step limit."""
+    for attempt, step in enumerate(STEP_LIMITS):
+        write_run(rundir, cmp_div, step)
+        try:
+            text = run_ngspice(rundir, DECK, f"zcal_{name}.log")
+        except RuntimeError as error:
+            os.replace(os.path.join(rundir, f"zcal_{name}.log"), os.path.join(rundir, f"zcal_{name}.failed{attempt}.log"))
+            FAILED_RUNS.append(str(error))
+            continue
+        try:
+            return zcal_measure.parse_calibration(text)
+        except zcal_measure.CalibrationError as error:
+            raise SystemExit(f"seed {name}: wrong comparator decision or calibration failure: {error} "
+                             f"(zcal_{name}.log)")
+    raise SystemExit(f"seed {name}: every step limit failed: " + "; ".join(FAILED_RUNS[-len(STEP_LIMITS):]))
 
 
 # BRIDGE SIGNAL AT THE RAIL CODES
@@ -277,9 +294,9 @@ def offset_deck(vdd, common, levels):
 
 
 def decisions(rundir, vdd, common, levels, step):
-    with open(os.path.join(rundir, "zcal_offset.sp"), "w") as handle:
+    with open(os.path.join(rundir, "strongarm_trip.sp"), "w") as handle:
         handle.write(offset_deck(vdd, common, levels))
-    text = run_ngspice(rundir, "zcal_offset.sp", f"zcal_offset{step}.log")
+    text = run_ngspice(rundir, "strongarm_trip.sp", f"strongarm_trip{step}.log")
     values = {}
     for line in text.splitlines():
         match = re.match(r"^(ob?\d+)\s*=\s*(\S+)", line.strip())
@@ -288,11 +305,11 @@ def decisions(rundir, vdd, common, levels, step):
     taken = []
     for index in range(len(levels)):
         if f"o{index}" not in values or f"ob{index}" not in values:
-            raise SystemExit(f"zcal_offset{step}.log: no outputs of comparator {index}")
+            raise SystemExit(f"strongarm_trip{step}.log: no outputs of comparator {index}")
         try:
             taken.append(zcal_measure.decision(values[f"o{index}"], values[f"ob{index}"], vdd))
         except ValueError as error:
-            raise SystemExit(f"zcal_offset{step}.log, comparator {index}: {error}")
+            raise SystemExit(f"strongarm_trip{step}.log, comparator {index}: {error}")
     return taken
 
 
@@ -359,7 +376,7 @@ def run(rundir, vdd, cmp_div, runs, start):
             handle.write(seeded_strongarm(source, seed, shift))
         with open(os.path.join(rundir, "zcal_cells.spice"), "w") as handle:
             handle.write(cells_with(rundir, seeded))
-        found[name] = calibrate(rundir, name)
+        found[name] = calibrate(rundir, name, cmp_div)
         codes = found[name]
         print(f"seed {name}: pull-up c0 {codes['c0'][0]} c1 {codes['c1'][0]} kept {codes['kept'][0]}, "
               f"pull-down c0 {codes['c0'][1]} c1 {codes['c1'][1]} kept {codes['kept'][1]}", flush=True)
@@ -412,6 +429,7 @@ def run(rundir, vdd, cmp_div, runs, start):
     for code in codes:
         print(f"code {code}: pull-up {z_up[code]:.3f} ohm, pull-down {z_down[code]:.3f} ohm", flush=True)
     figures["driver_failed_runs"] = len(driver_dc.FAILED_RUNS)
+    figures["transient_failed_runs"] = len(FAILED_RUNS)
 
     figures["cpu_transient_s"] = after_transient - start
     figures["cpu_comparator_s"] = after_comparator - after_transient
