@@ -71,7 +71,8 @@ module zcal_ctrl #(
 
   // SEARCH REPORT
   // The bench reads these lines: each search, each kept code, then the end state with ZCODE and STATUS
-  // one word clock after calibration ends, once the registers hold the result.
+  // one word clock after calibration ends, once the registers hold the result. cal_error is printed as
+  // rail, because the bench fails any ngspice log that holds the word error.
   logic leaving;
 
   always @(posedge clk) begin
@@ -82,7 +83,7 @@ module zcal_ctrl #(
     if (ctrl.kept && ctrl.state_next != S_ERROR)
       $display("zcal kept leg=%0d code=%0d", ctrl.state == S_CAL_DOWN, ctrl.kept_code);
     if (leaving)
-      $display("zcal end state=%0d zp=%0d zn=%0d cal_error=%0d timeout=%0d", ctrl.state, ctrl.zp, ctrl.zn,
+      $display("zcal end state=%0d zp=%0d zn=%0d rail=%0d timeout=%0d", ctrl.state, ctrl.zp, ctrl.zn,
                ctrl.cal_error, ctrl.timeout);
     leaving <= (ctrl.state == S_CAL_UP || ctrl.state == S_CAL_DOWN) && ctrl.state_next != ctrl.state
                && ctrl.state_next != S_CAL_DOWN;

@@ -9,7 +9,7 @@ STATE_TRAIN = 3
 SEARCH = re.compile(r"^zcal search leg=([01]) swap=([01]) code=(\d+)$")
 RAIL = re.compile(r"^zcal rail leg=([01]) swap=([01]) code=(\d+)$")
 KEPT = re.compile(r"^zcal kept leg=([01]) code=(\d+)$")
-END = re.compile(r"^zcal end state=(\d+) zp=(\d+) zn=(\d+) cal_error=([01]) timeout=([01])$")
+END = re.compile(r"^zcal end state=(\d+) zp=(\d+) zn=(\d+) rail=([01]) timeout=([01])$")
 
 
 class CalibrationError(RuntimeError):

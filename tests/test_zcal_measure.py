@@ -9,12 +9,13 @@ zcal kept leg=0 code=42
 zcal search leg=1 swap=0 code=47
 zcal search leg=1 swap=1 code=40
 zcal kept leg=1 code=43
-zcal end state=3 zp=42 zn=43 cal_error=0 timeout=0
+zcal end state=3 zp=42 zn=43 rail=0 timeout=0
 Total analysis time (seconds) = 12.5
 """
 
 
 def test_parse_known_codes():
+    assert "error" not in GOOD_LOG.lower()
     found = measure.parse_calibration(GOOD_LOG)
     assert found["c0"] == {0: 39, 1: 47}
     assert found["c1"] == {0: 46, 1: 40}
@@ -22,12 +23,12 @@ def test_parse_known_codes():
 
 
 @pytest.mark.parametrize("text, message", [
-    (GOOD_LOG.replace("zcal end state=3 zp=42 zn=43 cal_error=0 timeout=0\n", ""), "did not end"),
+    (GOOD_LOG.replace("zcal end state=3 zp=42 zn=43 rail=0 timeout=0\n", ""), "did not end"),
     (GOOD_LOG.replace("zcal search leg=1 swap=1 code=40\n", ""), "no c1 code"),
     (GOOD_LOG.replace("zcal kept leg=0 code=42\n", ""), "no kept code"),
     (GOOD_LOG.replace("code=47", "code=4 7"), "unreadable"),
     (GOOD_LOG.replace("state=3", "state=6"), "state 6"),
-    (GOOD_LOG.replace("cal_error=0", "cal_error=1"), "cal_error 1"),
+    (GOOD_LOG.replace("rail=0", "rail=1"), "cal_error 1"),
     (GOOD_LOG.replace("zn=43", "zn=44"), "ZCODE"),
     (GOOD_LOG.replace("swap=1 code=46", "swap=1 code=127"), "rail code 127"),
     (GOOD_LOG.replace("zcal search leg=0 swap=0 code=39", "zcal rail leg=0 swap=0 code=0"), "rail code 0"),

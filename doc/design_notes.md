@@ -458,3 +458,29 @@ its first recipe.
   within 1000 word clocks and 421 wrong decisions in 2560 bits (`make model CORNER=ss` on a patched
   copy). The same CI run also stopped its CPU table at the doubled-wire lane, which failed before
   printing cpu_s; the lane and model benches now print cpu_s on the way out of a failed run.
+
+## Impedance calibration bench
+
+The zcal bench runs dhape_ctrl by d_cosim around the transistor zcal block, whose replica is the
+whole driver. Figures here are from the schematic at tt unless a line says otherwise.
+
+- **Logic outputs scrambled and runs hung.** With the 260 control lines on one output vector,
+  ngspice hung on the first change of the codes, and a walking-one test showed that d_cosim passed
+  only the low 32 bits of a port, MSB first, and hung when a bit above them changed (33, 65 and 260
+  bits hung, 32, 64, 96, 256 and 288 bits of which only the low 32 moved did not). The wrapper now has
+  nine 32-bit output ports, named so that their sorted order is their declaration order, and the deck
+  lists each port MSB first. A walking one through nine such ports landed on the expected nets.
+- **7 ns of reset took 500 s.** A `.tran` without a step limit takes the print step (1 ps) as its
+  limit, so the quiet stretches ran at 1 ps. The bench now gives the limit itself.
+- **First decision lost at a 50 ps limit.** The comparator's first decision aborted the run with only
+  "run simulation(s) aborted" in the log. A 10 ps limit gets through it.
+- **Time step too small in CAL_DOWN (open).** With 10 ps the offset seed at tt searched the pull-up
+  leg (c0 7, c1 63, kept 31) and the first pull-down search (31), and then stopped at 73.6 ns with a
+  time step too small, after 649 s of CPU. The bench now runs a seed again at a 4 ps limit when this
+  happens. The standalone strongarm at the same common modes and at inputs down to 0.3 mV decided
+  cleanly at 10 ps, so the trouble needs the block around it.
+- **Run time far over budget (open).** A seed costs about 1000 s of CPU at tt at a 10 ps limit, and
+  nine seeds about 9000 s against a budget of 400 s. The transient is dominated by the driver replica
+  (about 2,400 transistors at 30 ms a Newton iteration) and by the comparator's decisions, each of
+  which needs hundreds of iterations. Standalone strongarm runs with a 1 ps step cost 3 s a decision,
+  and the offset bisection now uses a 20 ps limit.
