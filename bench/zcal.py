@@ -218,7 +218,7 @@ def calibrate(rundir, name, cmp_div):
 def bridge_deck(vdd, points, inputs):
     """Operating points of the zcal block on static control lines. points: (mark, leg, up code, down code)."""
     lines = ["* zcal bridge at static codes, written by bench/zcal.py", ".include header.spice",
-             ".include cells.spice", ".include zcal_levels.spice", ".options klu", "",
+             ".include cells.spice", ".include zcal_levels.spice", ".options klu rshunt=1e12", "",
              f"Vsupply {SUPPLY} 0 {{vdd}}", "Rref rref_a rref_b 100", "Xpada rref_a 0 pad", "Xpadb rref_b 0 pad",
              "Rcmp cmp_out 0 1g"]
     first = points[0]
