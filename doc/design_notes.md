@@ -475,10 +475,15 @@ whole driver. Figures here are from the schematic at tt unless a line says other
 - **First decision lost at a 50 ps limit.** The comparator's first decision aborted the run with only
   "run simulation(s) aborted" in the log. A 10 ps limit gets through it.
 - **Time step too small in CAL_DOWN (open).** With 10 ps the offset seed at tt searched the pull-up
-  leg (c0 7, c1 63, kept 31) and the first pull-down search (31), and then stopped at 73.6 ns with a
-  time step too small, after 649 s of CPU. The bench now runs a seed again at a 4 ps limit when this
-  happens. The standalone strongarm at the same common modes and at inputs down to 0.3 mV decided
-  cleanly at 10 ps, so the trouble needs the block around it.
+  leg (c0 7, c1 63, kept 31) and the first pull-down search (31), and then stopped at 73.56 ns with a
+  time step too small, after 580 s of analysis. A second run stopped at the same time. The bench now
+  runs a seed again at a 4 ps limit when this happens, and no 4 ps run has finished yet. The standalone
+  strongarm at the same common modes and at inputs down to 0.3 mV decided cleanly at 10 ps, so the
+  trouble needs the block around it.
+- **Balance code below the driver's 50 ohm code.** The two pull-up searches of the offset seed at tt
+  (7 and 63) centre on about 31, where the driver DC bench puts the 50 ohm code at 42. Code 31 would
+  leave the pull-up leg near 56 ohm. This is from one seed and one leg, with no driver operating point
+  run at the kept code yet.
 - **Good runs read as failed.** The logic printed its end state with `cal_error=0`, and the log check,
   which fails on any line holding the word error, took every finished run for a failed one. The line
   now says `rail=0`, and a test keeps the word out of a good log.
