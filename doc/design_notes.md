@@ -465,9 +465,9 @@ The zcal bench runs dhape_ctrl by d_cosim around the transistor zcal block, whos
 whole driver. Figures here are from the schematic at tt unless a line says otherwise.
 
 - **Logic outputs scrambled and runs hung.** With the 260 control lines on one output vector,
-  ngspice hung on the first change of the codes, and a walking-one test showed that d_cosim passed
-  only the low 32 bits of a port, MSB first, and hung when a bit above them changed (33, 65 and 260
-  bits hung, 32, 64, 96, 256 and 288 bits of which only the low 32 moved did not). The wrapper now has
+  ngspice hung on the first change of the codes. A port of 33, 65 or 260 bits hung when it changed and
+  one of 32, 64, 96, 256 or 288 bits did not, and a walking one through a 288-bit port reached only the
+  nets of its low 32 bits, listed MSB first. The wrapper now has
   nine 32-bit output ports, named so that their sorted order is their declaration order, and the deck
   lists each port MSB first. A walking one through nine such ports landed on the expected nets.
 - **7 ns of reset took 500 s.** A `.tran` without a step limit takes the print step (1 ps) as its
