@@ -4,7 +4,7 @@
 .PHONY: zcal zcal-div8
 
 zcal: cells kit
-	signoff sim signoff/dhape.toml zcal --corner $(CORNER)
+	signoff sim signoff/dhape.toml zcal_loop --corner $(CORNER)
 
 zcal-div8: cells kit
-	signoff sim signoff/dhape.toml zcal --corner $(CORNER) --at cmp_div=8
+	signoff sim signoff/dhape.toml zcal_loop --corner $(CORNER) --at cmp_div=8
