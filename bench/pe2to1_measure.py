@@ -93,3 +93,86 @@ def step_extremes(rows):
         raise ValueError("need a finite table of two codes or more")
     step = np.diff(table, axis=0)
     return float(np.max(step)), float(np.min(step))
+
+
+# WEIGHT STEPS OVER MISMATCH SEEDS
+EDGE_KINDS = ((0, 1), (0, 0), (1, 1), (1, 0))  # (parity, bit after the edge), even and odd lines
+TOPS = (7, 3, 3)
+
+
+def line_shifts(delays, bits, first=4):
+    """Mean delay of the TCK 111 edges less that of the TCK 000 edges, for each line and direction."""
+    stream = [int(b) for b in bits]
+    groups = {}
+    for j, delay in delays.items():
+        if j < max(first, 4):
+            continue
+        kind = tck(stream, j)
+        if kind in ((1, 1, 1), (0, 0, 0)) and np.isfinite(delay):
+            groups.setdefault((j % 2, stream[j], kind[0]), []).append(delay)
+    shifts = {}
+    for parity, bit in EDGE_KINDS:
+        full, none = groups.get((parity, bit, 1)), groups.get((parity, bit, 0))
+        if not full or not none:
+            raise ValueError(f"no TCK 111 or TCK 000 edge on line {parity} with bit {bit}")
+        shifts[(parity, bit)] = float(np.mean(full) - np.mean(none))
+    return shifts
+
+
+def single_code(weight, code):
+    return tuple(code if n == weight else 0 for n in range(3))
+
+
+def weight_figures(shifts):
+    """Steps and span of one mismatch seed.
+
+    shifts maps a weight code (w0, w1, w2) to the line_shifts of its run. Every code of one weight with
+    the others at zero must be there, and the full code. Steps are taken on each line and direction.
+    """
+    needed = {single_code(n, c) for n, top in enumerate(TOPS) for c in range(top + 1)} | {TOPS}
+    missing = needed - set(shifts)
+    if missing or any(set(shifts[code]) != set(EDGE_KINDS) for code in needed):
+        raise ValueError(f"shifts miss codes {sorted(missing)} or edge kinds")
+    figures = {}
+    highs, lows = [], []
+    for n, top in enumerate(TOPS):
+        table = [[shifts[single_code(n, c)][kind] for kind in EDGE_KINDS] for c in range(top + 1)]
+        high, low = step_extremes(table)
+        figures[f"w{n}_step_max"], figures[f"w{n}_step_min"] = high, low
+        highs.append(high)
+        lows.append(low)
+    full, zero = shifts[TOPS], shifts[(0, 0, 0)]
+    spans = [full[kind] - zero[kind] for kind in EDGE_KINDS]
+    if not np.all(np.isfinite(spans)):
+        raise ValueError("span is not finite")
+    figures["step_max"], figures["step_min"], figures["span"] = max(highs), min(lows), float(min(spans))
+    return figures
+
+
+def seed_extremes(per_seed):
+    """Worst step_max, step_min and span over a list of weight_figures."""
+    if not per_seed:
+        raise ValueError("no seed")
+    for figures in per_seed:
+        if not all(np.isfinite(figures[name]) for name in ("step_max", "step_min", "span")):
+            raise ValueError("a seed has a non-finite figure")
+    return (max(f["step_max"] for f in per_seed), min(f["step_min"] for f in per_seed),
+            min(f["span"] for f in per_seed))
+
+
+def alternation_delta(alternating, constant, edge_codes):
+    """Largest gap between an edge's delay under alternating codes and under its own code held constant.
+
+    alternating maps bit index to delay, constant maps a code to such a dict, and edge_codes maps each
+    edge to be compared to the code it had in the alternating run.
+    """
+    if not edge_codes:
+        raise ValueError("no edge to compare")
+    gaps = []
+    for j, code in edge_codes.items():
+        if j not in alternating or j not in constant[code]:
+            raise ValueError(f"edge {j} missing in the alternating or the constant run")
+        gaps.append(abs(alternating[j] - constant[code][j]))
+    if not np.all(np.isfinite(gaps)):
+        raise ValueError("a delay is not finite")
+    return float(max(gaps))

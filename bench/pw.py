@@ -1,0 +1,268 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
+import code_nets  # noqa: E402
+from dhape import rundir as rundir_setup  # noqa: E402
+from pe2to1 import LATENCY, PERIOD, T_SOURCE, WARM, pwl  # noqa: E402
+from pe2to1_measure import (EDGE_KINDS, TOPS, UI, alternation_delta, best_offset, crossings, edge_delays,  # noqa: E402
+                            line_shifts, seed_extremes, single_code, tck, weight_figures)
+
+DECK_SEED = 7               # .options seed of every mismatch deck
+SEEDS = 8                   # stage instances in that deck, each its own mismatch draw
+SIGMA_VT = 0.01             # delvtrand sigma, V
+STEP_BLOCK = "0000100001011110111101"  # TCK 111 and TCK 000 edges, both lines, both directions
+ALTERNATION = "1110" * 3 + "0001" * 3 + "1010" + "0101" + "11010010"
+TAIL = "00"
+ZERO, FULL = (0, 0, 0), TOPS
+CODE_SHIFT = -UI / 2 + 10e-12  # code lines change 10 ps after the source's ck8 falling edge
+MISMATCH_CELLS = ("inv", "pe_aoi22", "pe_cmux", "pe_ff", "pe_latch", "pe_nand2", "pe_nor2", "pe_unitn", "pe_unitp")
+WEIGHT_LINES = [f"w{n}e{k}" for n, top in enumerate((7, 3, 3)) for k in range(top)]
+LOADED = ("main", "mainb", "post", "postb")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# RUN FOLDER
+def mismatch_copies(netlist_path):
+    """Copies of the stage's leaf cells and of ser2to1_pe, renamed, with delvtrand drawn on every device."""
+    text, paths = [], []
+    for line in open(netlist_path):
+        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line)
+        if match:
+            paths.append(match.group(1))
+    cells = {}
+    for path in paths:
+        name = None
+        for line in open(path):
+            words = line.split()
+            if words[:1] == [".subckt"]:
+                name = words[1]
+            if name in MISMATCH_CELLS:
+                cells.setdefault(name, []).append(line.rstrip("\n"))
+            if words[:1] == [".ends"]:
+                name = None
+    missing = set(MISMATCH_CELLS) - set(cells)
+    if missing:
+        raise SystemExit(f"cells missing from the netlist: {', '.join(sorted(missing))}")
+    for name, lines in cells.items():
+        for line in lines:
+            if line.startswith(".subckt"):
+                line = line.replace(f".subckt {name} ", f".subckt {name}_mismatch ", 1)
+            elif line[:1] in "Nn" and not line.startswith("*"):
+                line += f" delvtrand={{agauss(0,{SIGMA_VT},1)}}"
+            text.append(line)
+    for line in open(os.path.join(ROOT, "spice", "ser2to1_pe.sp")):
+        line = line.rstrip("\n")
+        words = line.split(" $ ")[0].split()
+        if words[:1] == [".subckt"]:
+            line = line.replace(".subckt ser2to1_pe ", ".subckt ser2to1_pe_mismatch ", 1)
+        elif words and words[0][0] in "xX":
+            cell = [k for k, word in enumerate(words) if "=" not in word][-1]
+            if words[cell] in MISMATCH_CELLS:
+                words[cell] += "_mismatch"
+                line = " ".join(words)
+        text.append(line)
+    return "\n".join(text) + "\n"
+
+
+def slice_subckt(stage):
+    """Bench clocks and data through 50 ohm, the stage, and the driver's input stage on each output."""
+    lines = [f".subckt pw_slice_{stage} ck8_src ck8b_src even_src odd_src {' '.join(WEIGHT_LINES)} ck8 main vdd vss",
+             "Rck8 ck8_src ck8_in 50",
+             "Rck8b ck8b_src ck8b_in 50",
+             "xck8a ck8_in ck8_mid vdd vss inv np=3 nn=2",
+             "xck8b ck8_mid ck8 vdd vss inv np=8 nn=6",
+             "xck8ba ck8b_in ck8b_mid vdd vss inv np=3 nn=2",
+             "xck8bb ck8b_mid ck8b vdd vss inv np=8 nn=6",
+             "Reven even_src even_in 50",
+             "Rodd odd_src odd_in 50",
+             "xbeven vss vdd even_in even BUFx2_ASAP7_75t_R",
+             "xbodd vss vdd odd_in odd BUFx2_ASAP7_75t_R",
+             f"xdut even odd ck8 ck8b {' '.join(WEIGHT_LINES)} main mainb post postb vdd vss {stage}"]
+    for net in LOADED:
+        lines += [f"xin{net} {net} g{net} vdd vss inv np=14 nn=12",
+                  f"xseg{net} g{net} s{net} vdd vss inv np=80 nn=64",
+                  f"Cw_g{net} g{net} vss {{cwire*cfac}}",
+                  f"Cw_s{net} s{net} vss {{16*cwire*cfac}}"]
+    for net in ("ck8_in", "ck8_mid", "ck8", "ck8b_in", "ck8b_mid", "ck8b", "even_in", "odd_in", "even", "odd",
+                *LOADED):
+        lines.append(f"Cw_{net} {net} vss {{cwire*cfac}}")
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def prepare(rundir):
+    rundir_setup.prepare(rundir)
+    with open(os.path.join(rundir, "stage_mismatch.spice"), "w") as handle:
+        handle.write(mismatch_copies(os.environ["SIGNOFF_NETLIST"]))
+    with open(os.path.join(rundir, "levels.spice"), "w") as handle:
+        handle.write(f'.include "{os.path.join(ROOT, "spice", "ser2to1_pe.sp")}"\n')
+        handle.write('.include "stage_mismatch.spice"\n')
+        handle.write(slice_subckt("ser2to1_pe") + slice_subckt("ser2to1_pe_mismatch"))
+    with open(os.path.join(ROOT, "bench", "pw.sp")) as source:
+        open(os.path.join(rundir, "pw.sp"), "w").write(source.read())
+
+
+# DECKS
+def sources(bits):
+    even = [int(b) for b in bits[0::2]]
+    odd = [int(b) for b in bits[1::2]]
+    return (f"Veven even_src 0 pwl({pwl(even, 25e-12)})\nVodd odd_src 0 pwl({pwl(odd, 25e-12)})\n",
+            T_SOURCE + (len(even) + LATENCY + 1) * PERIOD)
+
+
+def write_deck(rundir, bits, instances, seed, timestep):
+    """instances: list of (stage, weight nets); the first seed option read wins, so it goes ahead of the header."""
+    pattern, stop = sources(bits)
+    body = [pattern]
+    for i, (stage, nets) in enumerate(instances):
+        body.append(f"xs{i} ck8_src ck8b_src even_src odd_src {' '.join(nets)} ck8_{i} main_{i} vdd vss "
+                    f"pw_slice_{stage}")
+        body.append(f"Cw_ck8_{i} ck8_{i} vss {{cwire*cfac}}")
+    with open(os.path.join(rundir, "instances.spice"), "w") as handle:
+        handle.write("\n".join(body) + "\n")
+    with open(os.path.join(rundir, "seed.spice"), "w") as handle:
+        handle.write(f".options seed={seed}\n")
+    vectors = " ".join(f"v(ck8_{i}) v(main_{i})" for i in range(len(instances)))
+    with open(os.path.join(rundir, "stop.spice"), "w") as handle:
+        handle.write(f".option klu abstol=1e-11\n.tran {timestep * 1e12:g}p {stop * 1e12:.1f}p uic\n"
+                     f".control\nsave {vectors}\nrun\nwrdata waves.txt {vectors}\nrusage all\n.endc\n")
+    return stop
+
+
+def simulate(rundir, tag, count, stop):
+    result = subprocess.run(["ngspice", "-b", "pw.sp"], cwd=rundir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    path = os.path.join(rundir, f"ngspice_{tag}.log")
+    open(path, "w").write(log)
+    for word in ("Error", "error:", "aborted", "too small", "singular"):
+        if word in log:
+            raise SystemExit(f"ngspice failed ({word}) in {tag}, see {path}")
+    data = np.loadtxt(os.path.join(rundir, "waves.txt"))
+    if result.returncode != 0 or data.ndim != 2 or data.shape[1] != 4 * count or data[-1, 0] < 0.999 * stop:
+        raise SystemExit(f"ngspice stopped early in {tag}, see {path}")
+    return data[:, 0], [(data[:, 4 * i + 1], data[:, 4 * i + 3]) for i in range(count)]
+
+
+def delays_of(time, ck8, main, bits, vdd, tag):
+    level = vdd / 2
+    times, directions = crossings(time, ck8, level)
+    first_rise = times[(directions == 1) & (times > T_SOURCE - UI / 2)][0]
+    nominal = np.array([first_rise + (j // 2 + LATENCY) * PERIOD + (j % 2) * UI for j in range(len(bits))])
+    stream = [int(b) for b in bits]
+    offset, errors = best_offset(time, main, stream, nominal, level, len(WARM))
+    delays, faults = edge_delays(time, main, stream, nominal, offset, level, len(WARM))
+    if errors or faults:
+        raise SystemExit(f"{tag}: {errors} bit errors and {faults} misplaced edges on main")
+    return delays
+
+
+def static_nets(codes):
+    decoded = code_nets.decode([dict(deemph=0, w0=c[0], w1=c[1], w2=c[2], zp=64, zn=64) for c in codes])
+    return {code: ["vdd" if bit else "vss" for name in ("w0e", "w1e", "w2e") for bit in lines[name]]
+            for code, lines in zip(codes, decoded)}
+
+
+# ALTERNATING CODES
+def alternation_run(rundir, vdd, timestep):
+    """Constant zero, constant full, and codes alternating by even period in both phases, on nominal devices."""
+    bits = WARM + ALTERNATION + TAIL
+    periods = len(bits) // 2 + LATENCY + 1
+    start = len(WARM) // 2
+    schedules = {"zero": [0] * periods, "full": [1] * periods,
+                 "alternating_a": [int(m - LATENCY >= start and (m - LATENCY) % 2 == 0) for m in range(periods)],
+                 "alternating_b": [int(m - LATENCY >= start and (m - LATENCY) % 2 == 1) for m in range(periods)]}
+    instances, drivers = [], []
+    for i, (name, schedule) in enumerate(schedules.items()):
+        drivers.append(f"Vw{i} wsrc{i} 0 pwl({pwl(schedule, CODE_SHIFT)})")
+        nets = []
+        for line in WEIGHT_LINES:
+            drivers += [f"Rw{i}_{line} wsrc{i} wr{i}_{line} 50",
+                        f"xbw{i}_{line} vss vdd wr{i}_{line} w{i}_{line} BUFx2_ASAP7_75t_R",
+                        f"Cw_wr{i}_{line} wr{i}_{line} vss {{cwire*cfac}}",
+                        f"Cw_w{i}_{line} w{i}_{line} vss {{cwire*cfac}}"]
+            nets.append(f"w{i}_{line}")
+        instances.append(("ser2to1_pe", nets))
+    stop = write_deck(rundir, bits, instances, DECK_SEED, timestep)
+    with open(os.path.join(rundir, "instances.spice"), "a") as handle:
+        handle.write("\n".join(drivers) + "\n")
+    time, waves = simulate(rundir, "alternation", len(instances), stop)
+    delays = {name: delays_of(time, ck8, main, bits, vdd, f"alternation {name}")
+              for name, (ck8, main) in zip(schedules, waves)}
+    stream = [int(b) for b in bits]
+    worst, compared = 0.0, 0
+    for name in ("alternating_a", "alternating_b"):
+        edges = {j: ("full" if schedules[name][j // 2 + LATENCY] else "zero")
+                 for j in delays[name] if j % 2 == 0 and j >= len(WARM) and tck(stream, j) != (0, 0, 0)}
+        worst = max(worst, alternation_delta(delays[name], delays, edges))
+        compared += len(edges)
+    return worst, compared
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Weight steps of the 2:1 stage over mismatch seeds, run by signoff sim")
+    parser.add_argument("--timestep", type=float, default=2.0, help="largest time step, ps")
+    args = parser.parse_args()
+    rundir = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    timestep = args.timestep * 1e-12
+    figures = {}
+    try:
+        prepare(rundir)
+
+        # WEIGHT STEPS
+        codes = [single_code(n, c) for n, top in enumerate(TOPS) for c in range(top + 1)]
+        codes = list(dict.fromkeys(codes + [FULL]))
+        nets = static_nets(codes)
+        bits = WARM + STEP_BLOCK + TAIL
+        shifts = [dict() for _ in range(SEEDS)]
+        latency = []
+        for code in codes:
+            before = children_cpu()
+            stop = write_deck(rundir, bits, [("ser2to1_pe_mismatch", nets[code])] * SEEDS, DECK_SEED, timestep)
+            tag = "weights_" + "_".join(map(str, code))
+            time, waves = simulate(rundir, tag, SEEDS, stop)
+            figures[f"cpu_{tag}_s"] = children_cpu() - before
+            for seed, (ck8, main) in enumerate(waves):
+                delays = delays_of(time, ck8, main, bits, vdd, f"{tag} seed {seed + 1}")
+                shifts[seed][code] = line_shifts(delays, bits, len(WARM))
+                if code == ZERO:
+                    stream = [int(b) for b in bits]
+                    latency.append(np.mean([d for j, d in delays.items() if tck(stream, j) == (0, 0, 0)]))
+        per_seed = [weight_figures(table) for table in shifts]
+        for seed, result in enumerate(per_seed, 1):
+            for name, value in result.items():
+                figures[f"seed{seed}_{name}_ps"] = value * 1e12
+        step_max, step_min, span = seed_extremes(per_seed)
+        figures["step_max_ps"], figures["step_min_ps"], figures["span_ps"] = step_max * 1e12, step_min * 1e12, span * 1e12
+        figures["latency_spread_ps"] = (max(latency) - min(latency)) * 1e12
+        for kind in EDGE_KINDS:
+            label = f"{'even' if kind[0] == 0 else 'odd'}_{'rise' if kind[1] else 'fall'}"
+            figures[f"span_{label}_min_ps"] = min(s[FULL][kind] - s[ZERO][kind] for s in shifts) * 1e12
+
+        # ALTERNATING CODES
+        before = children_cpu()
+        delta, compared = alternation_run(rundir, vdd, timestep)
+        figures["cpu_alternation_s"] = children_cpu() - before
+        figures["r3_delta_ps"] = delta * 1e12
+        figures["r3_edges"] = compared
+
+    finally:
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
+        print(f"cpu_s = {children_cpu():.1f}")
+
+
+if __name__ == "__main__":
+    main()
