@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"}
+format="@name @pinlist @symname nd=@nd no=@no"
+template="name=x1 nd=2 no=2"}
 V {}
 S {}
 E {}

@@ -52,14 +52,15 @@ xtckoreg2 tcko_raw2 ckab tcko_early2 tcko_early2b vdd vss pe_ff
 xtckohold2 tcko_early2 cka ckab tcko2 tcko2b vdd vss pe_latch
 
 * EVEN LINE
-* The launch is an active-low pulse of about 45 ps from the ck8 rising edge. It must outlast the
-* full reach, which narrows it, and clear the loaded nodes before the TCK register changes them.
-xpd1e lck ed1 vdd vss inv np=1 nn=1
-xpd2e ed1 ed2 vdd vss inv np=1 nn=1
-xpd3e ed2 ed3 vdd vss inv np=1 nn=1
-xpd4e ed3 ed4 vdd vss inv np=1 nn=1
-xpd5e ed4 ed5 vdd vss inv np=1 nn=1
-xpge lck ed5 en0 vdd vss pe_nand2 np=6 nn=12
+* The launch is an active-low pulse from the ck8 rising edge. It must outlast the full reach, which
+* narrows it, and end before the other line's pulse and the TCK register change. The delay that sets
+* its width must also stay below the ck8 high time at every corner and wire load, or the pulse forms
+* from the previous ck8 phase and starts late and narrow. Three 2-fin inverters give 16 ps at ff,
+* 23 ps at tt, 33 ps at ss and 41 ps at ss with doubled wires, where five 1-fin ones took 70 and 92 ps.
+xpd1e lck ed1 vdd vss inv np=2 nn=2
+xpd2e ed1 ed2 vdd vss inv np=2 nn=2
+xpd3e ed2 ed3 vdd vss inv np=2 nn=2
+xpge lck ed3 en0 vdd vss pe_nand2 np=6 nn=12
 xst1e en0 en1 vdd vss inv np=10 nn=10
 xst2e en1 en2 vdd vss inv np=6 nn=6
 xuen0w00 en0 tcke0 w0e0 vdd vss pe_unitp nv=5
@@ -77,12 +78,10 @@ xuen2w12 en2 tcke1 w1e2 vdd vss pe_unitp nv=8
 xuen2w22 en2 tcke2 w2e2 vdd vss pe_unitp nv=8
 
 * ODD LINE
-xpd1o lckb od1 vdd vss inv np=1 nn=1
-xpd2o od1 od2 vdd vss inv np=1 nn=1
-xpd3o od2 od3 vdd vss inv np=1 nn=1
-xpd4o od3 od4 vdd vss inv np=1 nn=1
-xpd5o od4 od5 vdd vss inv np=1 nn=1
-xpgo lckb od5 on0 vdd vss pe_nand2 np=6 nn=12
+xpd1o lckb od1 vdd vss inv np=2 nn=2
+xpd2o od1 od2 vdd vss inv np=2 nn=2
+xpd3o od2 od3 vdd vss inv np=2 nn=2
+xpgo lckb od3 on0 vdd vss pe_nand2 np=6 nn=12
 xst1o on0 on1 vdd vss inv np=10 nn=10
 xst2o on1 on2 vdd vss inv np=6 nn=6
 xuon0w00 on0 tcko0 w0e0 vdd vss pe_unitp nv=5
@@ -100,24 +99,27 @@ xuon2w12 on2 tcko1 w1e2 vdd vss pe_unitp nv=8
 xuon2w22 on2 tcko2 w2e2 vdd vss pe_unitp nv=8
 
 * SELECT
-xsrs en2 selo_raw sele_raw vdd vss pe_nand2 np=2 nn=2
-xsrr on2 sele_raw selo_raw vdd vss pe_nand2 np=2 nn=2
-xsb1 sele_raw sel_n vdd vss inv np=2 nn=2
+* The set-reset pair must flip within a pulse that the full reach has narrowed, so it has 4 fins.
+xsrs en2 selo_raw sele_raw vdd vss pe_nand2 np=4 nn=4
+xsrr on2 sele_raw selo_raw vdd vss pe_nand2 np=4 nn=4
+xsb1 sele_raw sel_n vdd vss inv np=4 nn=4  $ twice the cross-coupled pair, so it wins quickly
 * cross-coupled pair pulls sel and selb edges together
 xsx1 sel_n selb_n vdd vss inv np=2 nn=2
 xsx2 selb_n sel_n vdd vss inv np=2 nn=2
-xsb2 sel_n sel vdd vss inv np=5 nn=5
-xsc1 selo_raw selb_n vdd vss inv np=2 nn=2
-xsc2 selb_n selb vdd vss inv np=5 nn=5
+xsb2 sel_n sel vdd vss inv np=8 nn=8  $ four muxes and four latch clocks
+xsc1 selo_raw selb_n vdd vss inv np=4 nn=4  $ as xsb1
+xsc2 selb_n selb vdd vss inv np=8 nn=8  $ as xsb2
 
 * DATA LATCHES
 * Each data latch opens on the other phase's select, so main changes only on its own select edge.
 * Odd data waits half a period in odl, so the even select takes it mid-window.
-xodl of1 cka ckab odl odlb vdd vss pe_latch
-xae ef1 selb sel ae aeb vdd vss pe_latch
-xbe ae sel selb be beb vdd vss pe_latch
-xao odl sel selb ao aob vdd vss pe_latch
-xbo ao selb sel bo bob vdd vss pe_latch
+* The window is a UI less the reach. The four select latches have 4-fin stages, because with 2 fins
+* the keeper restored the old bit at ss when the window closed before the output had flipped.
+xodl of1 cka ckab odl odlb vdd vss pe_latch nd=2 no=2
+xae ef1 selb sel ae aeb vdd vss pe_latch nd=4 no=4
+xbe ae sel selb be beb vdd vss pe_latch nd=4 no=4
+xao odl sel selb ao aob vdd vss pe_latch nd=4 no=4
+xbo ao selb sel bo bob vdd vss pe_latch nd=4 no=4
 
 * OUTPUT MUX
 xmm ao ae sel selb mux_mainb vdd vss pe_cmux
@@ -185,16 +187,12 @@ Cw_tcko2b tcko2b vss {cwire*cfac}
 Cw_ed1 ed1 vss {cwire*cfac}
 Cw_ed2 ed2 vss {cwire*cfac}
 Cw_ed3 ed3 vss {cwire*cfac}
-Cw_ed4 ed4 vss {cwire*cfac}
-Cw_ed5 ed5 vss {cwire*cfac}
 Cw_en0 en0 vss {cwire*cfac}
 Cw_en1 en1 vss {cwire*cfac}
 Cw_en2 en2 vss {cwire*cfac}
 Cw_od1 od1 vss {cwire*cfac}
 Cw_od2 od2 vss {cwire*cfac}
 Cw_od3 od3 vss {cwire*cfac}
-Cw_od4 od4 vss {cwire*cfac}
-Cw_od5 od5 vss {cwire*cfac}
 Cw_on0 on0 vss {cwire*cfac}
 Cw_on1 on1 vss {cwire*cfac}
 Cw_on2 on2 vss {cwire*cfac}

@@ -458,3 +458,50 @@ its first recipe.
   within 1000 word clocks and 421 wrong decisions in 2560 bits (`make model CORNER=ss` on a patched
   copy). The same CI run also stopped its CPU table at the doubled-wire lane, which failed before
   printing cpu_s; the lane and model benches now print cpu_s on the way out of a failed run.
+
+## 2:1 stage with full reach and doubled wires
+
+Figures in this section are from the schematic (transistors with junction areas, ideal resistors and
+capacitors, estimated wire loads). Scratch decks are copies of the pe2to1 run folder with internal
+nodes saved, and they check main only.
+
+- **Launch pulse formed from the wrong ck8 phase.** The pulse generator of each line is a NAND of lck
+  and lck delayed and inverted by a chain. The five 1-fin inverters of that chain are loaded mostly by
+  their wires, and took 70 ps at ss and 92 to 97 ps at ss with doubled wires, against a ck8 high time
+  of 60 to 63 ps. The NAND then overlapped lck with the chain's copy of the previous low phase, so at
+  ss the pulse started 10 ps after lck and ended with lck, and with doubled wires it started 34 ps late
+  and lasted 25 ps. The select latch then did not always flip (23 errors at zero weights in
+  `make pe2to1-quick CORNER=ss AT=cwire=0.30e-15`). The nine-inverter attempt worked at zero weights
+  only because its chain wrapped past a whole period. The chain is now three 2-fin inverters, and a
+  scratch deck gives 16 ps at ff, 23 ps at tt, 33 ps at ss and 41 ps at ss with doubled wires.
+- **Bits lost after a delayed edge at full weights, also at nominal wires.** In 000100 the falling
+  edge of the even bit leaves 18 ps late at ss, and the odd bit after it was read from the odd select
+  latch before that latch had taken it. The latch opens on the even select and closes on the odd
+  select, so it is open for a UI less the reach, and the 2-fin latch did not flip within that time at
+  ss. Its keeper then restored the old bit. The stage as it was gave 18 errors and 52 post errors at
+  full weights in `make pe2to1-quick CORNER=ss`, and the pw bench's alternating-code run found the same
+  bits. The lane passed at ss only because the trained weights were far from full.
+- **Fix.** The chain above, 4-fin set-reset NANDs, select buffers of 4 and 8 fins, and 4-fin clocked
+  and output stages in the four select latches (pe_latch now takes nd and no). The reach is unchanged
+  (000010 fall 18.1 ps and 111010 rise 18.6 ps at ss).
+
+The attempts, in scratch decks at ss with doubled wires and full weights (7, 3, 3), 132 bits of the
+pe2to1 pattern on main:
+
+| Attempt | Change | Errors | Misplaced edges |
+|---|---|---|---|
+| Stage as it was | none (zero weights) | 23 in the bench | |
+| A | chain of three 2-fin inverters, 4-fin set-reset NANDs | 5 (0 at zero weights) | 10 |
+| B | A, select latch outputs 4 fins | 5 | 10 |
+| C | B, select latch clocked stage 4 fins | 7 | 14 |
+| D | A, select buffers 4 and 8 fins | 5 | 10 |
+| E | D and C together | 0 | 0 |
+
+Attempt E also gave no error in the same scratch deck at ss, tt and ff with nominal wires and full
+weights. Attempt C lost more bits because the larger latches slowed the 5-fin select buffers, so the
+latches and their select had to grow together.
+
+| Run | Corner | Errors, post errors (zero / full weights) | r1_delta_ps | CPU s |
+|---|---|---|---|---|
+| `make pe2to1-quick CORNER=ss`, stage as it was | ss | 0, 0 / 18, 52 | 2.00 | 391 |
+| `make pe2to1-quick CORNER=ss`, attempt E | ss | 0, 0 / 0, 0 | 0.48 | 328 |
