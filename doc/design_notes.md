@@ -505,3 +505,19 @@ latches and their select had to grow together.
 |---|---|---|---|---|
 | `make pe2to1-quick CORNER=ss`, stage as it was | ss | 0, 0 / 18, 52 | 2.00 | 391 |
 | `make pe2to1-quick CORNER=ss`, attempt E | ss | 0, 0 / 0, 0 | 0.48 | 328 |
+| `make pe2to1-quick CORNER=ss AT=cwire=0.30e-15`, stage as it was | ss, doubled wires | 23, 32 / failed | | 392 |
+| `make pe2to1-quick CORNER=ss AT=cwire=0.30e-15`, attempt E | ss, doubled wires | 0, 0 / 0, 16 | 1.20 | 355 |
+| `make pe2to1-quick CORNER=ff`, attempt E | ff | 0, 0 / 0, 0 | 0.10 | 378 |
+| `make pe2to1-quick CORNER=tt`, attempt E | tt | 0, 0 / 0, 0 | 0.13 | 339 |
+
+The full reach (000010 fall and 111010 rise, full against zero weights) is 13.4 and 13.6 ps at tt,
+10.8 and 11.6 ps at ff, 18.1 and 18.6 ps at ss and 21.0 and 22.1 ps at ss with doubled wires.
+
+- **Post errors at full weights with doubled wires (open).** With attempt E, main and mainb keep every
+  bit at ss with doubled wires, but post and postb miss 8 bits each at full weights, every one the
+  single bit after a run of six or more (1111110 and its complement). Post shows D[-1] from the same
+  select edges as main, so the single bit sits on post between the delayed edge that follows it on
+  main and the next undelayed one, a UI less the full reach (about 41 ps). The post mux and its output
+  inverter do not reach the rail in that time into the bench's stand-in load, which is 26 + 26 fins
+  against the 14 + 12 fins of the driver's input inverter. The lane with doubled wires is the test on
+  the real load.
