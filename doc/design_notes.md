@@ -521,3 +521,20 @@ The full reach (000010 fall and 111010 rise, full against zero weights) is 13.4 
   inverter do not reach the rail in that time into the bench's stand-in load, which is 26 + 26 fins
   against the 14 + 12 fins of the driver's input inverter. The lane with doubled wires is the test on
   the real load.
+
+`make lane CORNER=ss AT=cwire=0.30e-15` on attempt E (schematic, ss with every wire load doubled)
+ran the model part and then the transistor lane on the codes that the logic found there. The model
+part's own 2:1 stage run, which stopped on the stage as it was, completed.
+
+| Figure | ss, doubled wires |
+|---|---|
+| Errors in bits checked | 0 in 189 (first checked bit 91) |
+| Far-end eye width and height | 0.617 UI, 72.1 mVppd |
+| DDJ at the far end | 23.9 ps |
+| Codes found by the logic (zp, zn, w0, w1, w2, deemph) | 71, 71, 6, 2, 0, 5 |
+| Model eye width and height, agreement | 0.687 UI, 116.6 mVppd, 11.4% |
+| Energy | 0.347 pJ/bit |
+| CPU, model part and transistors | 322 s and 1259 s, 1581 s in all |
+
+The stretch row eye_width_wires_doubled (0.30 UI) is met in this run. The stage as it was had given
+44 errors in 188 bits and 0.235 UI on hand-set codes with zero weights.
