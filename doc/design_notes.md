@@ -538,3 +538,63 @@ part's own 2:1 stage run, which stopped on the stage as it was, completed.
 
 The stretch row eye_width_wires_doubled (0.30 UI) is met in this run. The stage as it was had given
 44 errors in 188 bits and 0.235 UI on hand-set codes with zero weights.
+
+## Weight bench over mismatch seeds
+
+`make pw CORNER=ss` runs `signoff sim signoff/dhape.toml pw --corner ss`. Each deck holds eight copies
+of the 2:1 stage, each fed like the pe2to1 bench (ck8 and ck8b through 50 Ω and two inverters, even
+and odd through 50 Ω and a kit buffer, 20 ps source ramps) and each loaded on all four outputs by the
+driver's own input inverter (14 + 12 fins). That inverter carries its own fan-out, the sixteen 5 + 4
+fin segment buffers merged into one inverter of 80 + 64 fins, with the wire loads of the nets it
+stands for. The whole driver was not used, because its 2216 devices would cost more than the eight
+stages together, and past the segment buffers nothing loads the stage's outputs.
+
+Every device of each stage copy (ser2to1_pe and its pe_* and inv cells, copied into the run folder
+under new names) carries `delvtrand={agauss(0,0.01,1)}`, so each expanded device draws its own
+10 mV offset. The eight copies in one deck are the eight seeds. The deck sets `.options seed=7`, and
+the same deck text with only the weight nets changed gives the same draws, so each seed keeps its
+offsets over the fifteen weight codes. ngspice keeps the first seed option it reads and ignores later
+ones, so the bench's own seed line must come ahead of the corner header's `.option seed=1`. It was
+checked on a three-inverter deck: with the header first, seeds 5 and 6 both gave the header's draw.
+
+A seed's shift at one code is the mean delay of its TCK 111 edges less that of its TCK 000 edges, for
+each line (even, odd) and direction, in one run of 32 bits. Steps are taken between successive codes
+of one weight with the others at zero, on each line and direction, and the span is the full code
+against zero, the least over lines and directions. The bench uses a 2 ps time-step limit. On one
+stage at ss and zero weights it moved each shift by at most 0.06 ps against 1 ps and cut the CPU by
+22%.
+
+The alternating-code run has four stages on nominal devices, their weight lines driven from a source
+through 50 Ω and a kit buffer for each line, changing 10 ps after the source's ck8 falling edge, in
+the even line's idle half. Two stages alternate (0, 0, 0) and (7, 3, 3) on successive even periods in
+the two phases, and two hold each code. Every even edge with a nonzero TCK is compared with the same
+edge at its own code held constant.
+
+`make pw CORNER=ss` on the mended stage (schematic, ss) met the three weight rows. Each seed's
+figures are the worst over both lines and both directions.
+
+| Seed | Largest step (ps) | Smallest step (ps) | Span (ps) |
+|---|---|---|---|
+| 1 | 1.817 | 1.066 | 17.23 |
+| 2 | 1.841 | 1.058 | 16.82 |
+| 3 | 1.833 | 1.033 | 17.05 |
+| 4 | 1.667 | 0.972 | 16.91 |
+| 5 | 1.850 | 1.079 | 17.74 |
+| 6 | 1.842 | 1.058 | 17.69 |
+| 7 | 1.793 | 1.039 | 17.39 |
+| 8 | 1.889 | 1.023 | 17.20 |
+| Over the seeds | 1.889 | 0.972 | 16.82 |
+
+The zero-weight latency spreads by 1.44 ps over the seeds, so the offsets reach the stage.
+
+- **Alternating codes (open).** The alternating-code run gave r3_delta_ps = 2.71 ps over 20 even
+  edges, against 0.3 ps. The cause has not been looked into yet. The code lines change 25 to 30 ps
+  after ck8 falls at the stage, while the odd line's pulse runs and about 35 ps before the next even
+  launch, so a load that recharges more slowly than the plan's 10 ps would show here. On the stage as
+  it was, the same run stopped on bit errors at full weights (see above).
+- **Run time over budget.** The bench took 4159 s of CPU against the plan's 600 s (15 decks of 214 to
+  308 s, and 234 s for the alternating run). A stage costs about 35 s for 32 bits at ss, and the rows
+  need 480 TCK 111 edges (eight seeds, fifteen codes, two lines, two directions) of about five bits
+  each, so no packing of the same circuit reaches 600 s. Changing the codes inside one run would save
+  the warm-up bits, about a third. The first alternating run took 1441 s until the deck set
+  `abstol=1e-11`, as the lane does for the kit buffers, after which it took 234 s.
