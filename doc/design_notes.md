@@ -596,5 +596,5 @@ The zero-weight latency spreads by 1.44 ps over the seeds, so the offsets reach 
   308 s, and 234 s for the alternating run). A stage costs about 35 s for 32 bits at ss, and the rows
   need 480 TCK 111 edges (eight seeds, fifteen codes, two lines, two directions) of about five bits
   each, so no packing of the same circuit reaches 600 s. Changing the codes inside one run would save
-  the warm-up bits, about a third. The first alternating run took 1441 s until the deck set
-  `abstol=1e-11`, as the lane does for the kit buffers, after which it took 234 s.
+  the warm-up bits, about a third. The first alternating run, on the stage as it was and without
+  `abstol=1e-11`, took 1441 s. The decks now set it, as the lane does for the kit buffers.
