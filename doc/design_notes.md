@@ -539,6 +539,11 @@ part's own 2:1 stage run, which stopped on the stage as it was, completed.
 The stretch row eye_width_wires_doubled (0.30 UI) is met in this run. The stage as it was had given
 44 errors in 188 bits and 0.235 UI on hand-set codes with zero weights.
 
+`make lane CORNER=ss` at nominal wires on the same stage gave 0 errors in 189 bits, 0.734 UI and
+100.8 mVppd, 16.7 ps of DDJ and 0.332 pJ/bit on the codes 71, 71, 5, 2, 1, 5, with the model at
+0.726 UI (1.1% apart) and 1743 s of CPU (312 s model part). The stage as it was gave 0.769 UI and
+112.2 mVppd at ss on (4, 2, 0). The lane was not run again at tt or ff on the mended stage.
+
 ## Weight bench over mismatch seeds
 
 `make pw CORNER=ss` runs `signoff sim signoff/dhape.toml pw --corner ss`. Each deck holds eight copies
