@@ -856,3 +856,148 @@ whole driver. Figures here are from the schematic at tt unless a line says other
   (about 2,400 transistors at 30 ms a Newton iteration) and by the comparator's decisions, each of
   which needs hundreds of iterations. Standalone strongarm runs with a 1 ps step cost 3 s a decision,
   and the offset bisection now uses a 20 ps limit.
+
+## 2:1 stage with full reach and doubled wires
+
+Figures in this section are from the schematic (transistors with junction areas, ideal resistors and
+capacitors, estimated wire loads). Scratch decks are copies of the pe2to1 run folder with internal
+nodes saved, and they check main only.
+
+- **Launch pulse formed from the wrong ck8 phase.** The pulse generator of each line is a NAND of lck
+  and lck delayed and inverted by a chain. The five 1-fin inverters of that chain are loaded mostly by
+  their wires, and took 70 ps at ss and 92 to 97 ps at ss with doubled wires, against a ck8 high time
+  of 60 to 63 ps. The NAND then overlapped lck with the chain's copy of the previous low phase, so at
+  ss the pulse started 10 ps after lck and ended with lck, and with doubled wires it started 34 ps late
+  and lasted 25 ps. The select latch then did not always flip (23 errors at zero weights in
+  `make pe2to1-quick CORNER=ss AT=cwire=0.30e-15`). The nine-inverter attempt worked at zero weights
+  only because its chain wrapped past a whole period. The chain is now three 2-fin inverters, and a
+  scratch deck gives 16 ps at ff, 23 ps at tt, 33 ps at ss and 41 ps at ss with doubled wires.
+- **Bits lost after a delayed edge at full weights, also at nominal wires.** In 000100 the falling
+  edge of the even bit leaves 18 ps late at ss, and the odd bit after it was read from the odd select
+  latch before that latch had taken it. The latch opens on the even select and closes on the odd
+  select, so it is open for a UI less the reach, and the 2-fin latch did not flip within that time at
+  ss. Its keeper then restored the old bit. The stage as it was gave 18 errors and 52 post errors at
+  full weights in `make pe2to1-quick CORNER=ss`, and the pw bench's alternating-code run found the same
+  bits. The lane passed at ss only because the trained weights were far from full.
+- **Fix.** The chain above, 4-fin set-reset NANDs, select buffers of 4 and 8 fins, and 4-fin clocked
+  and output stages in the four select latches (pe_latch now takes nd and no). The reach is unchanged
+  (000010 fall 18.1 ps and 111010 rise 18.6 ps at ss).
+
+The attempts, in scratch decks at ss with doubled wires and full weights (7, 3, 3), 132 bits of the
+pe2to1 pattern on main:
+
+| Attempt | Change | Errors | Misplaced edges |
+|---|---|---|---|
+| Stage as it was | none (zero weights) | 23 in the bench | |
+| A | chain of three 2-fin inverters, 4-fin set-reset NANDs | 5 (0 at zero weights) | 10 |
+| B | A, select latch outputs 4 fins | 5 | 10 |
+| C | B, select latch clocked stage 4 fins | 7 | 14 |
+| D | A, select buffers 4 and 8 fins | 5 | 10 |
+| E | D and C together | 0 | 0 |
+
+Attempt E also gave no error in the same scratch deck at ss, tt and ff with nominal wires and full
+weights. Attempt C lost more bits because the larger latches slowed the 5-fin select buffers, so the
+latches and their select had to grow together.
+
+| Run | Corner | Errors, post errors (zero / full weights) | r1_delta_ps | CPU s |
+|---|---|---|---|---|
+| `make pe2to1-quick CORNER=ss`, stage as it was | ss | 0, 0 / 18, 52 | 2.00 | 391 |
+| `make pe2to1-quick CORNER=ss`, attempt E | ss | 0, 0 / 0, 0 | 0.48 | 328 |
+| `make pe2to1-quick CORNER=ss AT=cwire=0.30e-15`, stage as it was | ss, doubled wires | 23, 32 / failed | | 392 |
+| `make pe2to1-quick CORNER=ss AT=cwire=0.30e-15`, attempt E | ss, doubled wires | 0, 0 / 0, 16 | 1.20 | 355 |
+| `make pe2to1-quick CORNER=ff`, attempt E | ff | 0, 0 / 0, 0 | 0.10 | 378 |
+| `make pe2to1-quick CORNER=tt`, attempt E | tt | 0, 0 / 0, 0 | 0.13 | 339 |
+
+The full reach (000010 fall and 111010 rise, full against zero weights) is 13.4 and 13.6 ps at tt,
+10.8 and 11.6 ps at ff, 18.1 and 18.6 ps at ss and 21.0 and 22.1 ps at ss with doubled wires.
+
+- **Post errors at full weights with doubled wires (open).** With attempt E, main and mainb keep every
+  bit at ss with doubled wires, but post and postb miss 8 bits each at full weights, every one the
+  single bit after a run of six or more (1111110 and its complement). Post shows D[-1] from the same
+  select edges as main, so the single bit sits on post between the delayed edge that follows it on
+  main and the next undelayed one, a UI less the full reach (about 41 ps). The post mux and its output
+  inverter do not reach the rail in that time into the bench's stand-in load, which is 26 + 26 fins
+  against the 14 + 12 fins of the driver's input inverter. The lane with doubled wires is the test on
+  the real load.
+
+`make lane CORNER=ss AT=cwire=0.30e-15` on attempt E (schematic, ss with every wire load doubled)
+ran the model part and then the transistor lane on the codes that the logic found there. The model
+part's own 2:1 stage run, which stopped on the stage as it was, completed.
+
+| Figure | ss, doubled wires |
+|---|---|
+| Errors in bits checked | 0 in 189 (first checked bit 91) |
+| Far-end eye width and height | 0.617 UI, 72.1 mVppd |
+| DDJ at the far end | 23.9 ps |
+| Codes found by the logic (zp, zn, w0, w1, w2, deemph) | 71, 71, 6, 2, 0, 5 |
+| Model eye width and height, agreement | 0.687 UI, 116.6 mVppd, 11.4% |
+| Energy | 0.347 pJ/bit |
+| CPU, model part and transistors | 322 s and 1259 s, 1581 s in all |
+
+The stretch row eye_width_wires_doubled (0.30 UI) is met in this run. The stage as it was had given
+44 errors in 188 bits and 0.235 UI on hand-set codes with zero weights.
+
+`make lane CORNER=ss` at nominal wires on the same stage gave 0 errors in 189 bits, 0.734 UI and
+100.8 mVppd, 16.7 ps of DDJ and 0.332 pJ/bit on the codes 71, 71, 5, 2, 1, 5, with the model at
+0.726 UI (1.1% apart) and 1743 s of CPU (312 s model part). The stage as it was gave 0.769 UI and
+112.2 mVppd at ss on (4, 2, 0). The lane was not run again at tt or ff on the mended stage.
+
+## Weight bench over mismatch seeds
+
+`make pw CORNER=ss` runs `signoff sim signoff/dhape.toml pw --corner ss`. Each deck holds eight copies
+of the 2:1 stage, each fed like the pe2to1 bench (ck8 and ck8b through 50 Ω and two inverters, even
+and odd through 50 Ω and a kit buffer, 20 ps source ramps) and each loaded on all four outputs by the
+driver's own input inverter (14 + 12 fins). That inverter carries its own fan-out, the sixteen 5 + 4
+fin segment buffers merged into one inverter of 80 + 64 fins, with the wire loads of the nets it
+stands for. The whole driver was not used, because its 2216 devices would cost more than the eight
+stages together, and past the segment buffers nothing loads the stage's outputs.
+
+Every device of each stage copy (ser2to1_pe and its pe_* and inv cells, copied into the run folder
+under new names) carries `delvtrand={agauss(0,0.01,1)}`, so each expanded device draws its own
+10 mV offset. The eight copies in one deck are the eight seeds. The deck sets `.options seed=7`, and
+the same deck text with only the weight nets changed gives the same draws, so each seed keeps its
+offsets over the fifteen weight codes. ngspice keeps the first seed option it reads and ignores later
+ones, so the bench's own seed line must come ahead of the corner header's `.option seed=1`. It was
+checked on a three-inverter deck: with the header first, seeds 5 and 6 both gave the header's draw.
+
+A seed's shift at one code is the mean delay of its TCK 111 edges less that of its TCK 000 edges, for
+each line (even, odd) and direction, in one run of 32 bits. Steps are taken between successive codes
+of one weight with the others at zero, on each line and direction, and the span is the full code
+against zero, the least over lines and directions. The bench uses a 2 ps time-step limit. On one
+stage at ss and zero weights it moved each shift by at most 0.06 ps against 1 ps and cut the CPU by
+22%.
+
+The alternating-code run has four stages on nominal devices, their weight lines driven from a source
+through 50 Ω and a kit buffer for each line, changing 10 ps after the source's ck8 falling edge, in
+the even line's idle half. Two stages alternate (0, 0, 0) and (7, 3, 3) on successive even periods in
+the two phases, and two hold each code. Every even edge with a nonzero TCK is compared with the same
+edge at its own code held constant.
+
+`make pw CORNER=ss` on the mended stage (schematic, ss) met the three weight rows. Each seed's
+figures are the worst over both lines and both directions.
+
+| Seed | Largest step (ps) | Smallest step (ps) | Span (ps) |
+|---|---|---|---|
+| 1 | 1.817 | 1.066 | 17.23 |
+| 2 | 1.841 | 1.058 | 16.82 |
+| 3 | 1.833 | 1.033 | 17.05 |
+| 4 | 1.667 | 0.972 | 16.91 |
+| 5 | 1.850 | 1.079 | 17.74 |
+| 6 | 1.842 | 1.058 | 17.69 |
+| 7 | 1.793 | 1.039 | 17.39 |
+| 8 | 1.889 | 1.023 | 17.20 |
+| Over the seeds | 1.889 | 0.972 | 16.82 |
+
+The zero-weight latency spreads by 1.44 ps over the seeds, so the offsets reach the stage.
+
+- **Alternating codes (open).** The alternating-code run gave r3_delta_ps = 2.71 ps over 20 even
+  edges, against 0.3 ps. The cause has not been looked into yet. The code lines change 25 to 30 ps
+  after ck8 falls at the stage, while the odd line's pulse runs and about 35 ps before the next even
+  launch, so a load that recharges more slowly than the plan's 10 ps would show here. On the stage as
+  it was, the same run stopped on bit errors at full weights (see above).
+- **Run time over budget.** The bench took 4159 s of CPU against the plan's 600 s (15 decks of 214 to
+  308 s, and 234 s for the alternating run). A stage costs about 35 s for 32 bits at ss, and the rows
+  need 480 TCK 111 edges (eight seeds, fifteen codes, two lines, two directions) of about five bits
+  each, so no packing of the same circuit reaches 600 s. Changing the codes inside one run would save
+  the warm-up bits, about a third. The first alternating run, on the stage as it was and without
+  `abstol=1e-11`, took 1441 s. The decks now set it, as the lane does for the kit buffers.
