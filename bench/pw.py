@@ -19,6 +19,7 @@ from pe2to1_measure import (EDGE_KINDS, TOPS, UI, alternation_delta, best_offset
 DECK_SEED = 7               # .options seed of every mismatch deck
 SEEDS = 8                   # stage instances in that deck, each its own mismatch draw
 SIGMA_VT = 0.01             # delvtrand sigma, V
+WORKERS = 4                 # decks run at once, each in its own folder with one ngspice thread
 STEP_BLOCK = "0000100001011110111101"  # TCK 111 and TCK 000 edges, both lines, both directions
 ALTERNATION = "1110" * 3 + "0001" * 3 + "1010" + "0101" + "11010010"
 TAIL = "00"
@@ -141,16 +142,36 @@ def write_deck(rundir, bits, instances, seed, timestep):
     return stop
 
 
-def simulate(rundir, tag, count, stop):
-    result = subprocess.run(["ngspice", "-b", "pw.sp"], cwd=rundir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    path = os.path.join(rundir, f"ngspice_{tag}.log")
-    open(path, "w").write(log)
+def launch(folder, tag):
+    log = open(os.path.join(folder, f"ngspice_{tag}.log"), "w")
+    return subprocess.Popen(["ngspice", "-b", "pw.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def run_decks(jobs, workers=WORKERS):
+    """Runs each (folder, tag) deck, at most workers at once. Returns {tag: (exit code, CPU seconds)}."""
+    waiting, running, done = list(jobs), {}, {}
+    while waiting or running:
+        while waiting and len(running) < workers:
+            folder, tag = waiting.pop(0)
+            process = launch(folder, tag)
+            running[process.pid] = (process, tag)
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        process, tag = running.pop(pid)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        done[tag] = (process.returncode, usage.ru_utime + usage.ru_stime)
+    return done
+
+
+def read_waves(folder, tag, count, stop, returncode):
+    path = os.path.join(folder, f"ngspice_{tag}.log")
+    log = open(path).read()
     for word in ("Error", "error:", "aborted", "too small", "singular"):
         if word in log:
             raise SystemExit(f"ngspice failed ({word}) in {tag}, see {path}")
-    data = np.loadtxt(os.path.join(rundir, "waves.txt"))
-    if result.returncode != 0 or data.ndim != 2 or data.shape[1] != 4 * count or data[-1, 0] < 0.999 * stop:
+    data = np.loadtxt(os.path.join(folder, "waves.txt"))
+    if returncode != 0 or data.ndim != 2 or data.shape[1] != 4 * count or data[-1, 0] < 0.999 * stop:
         raise SystemExit(f"ngspice stopped early in {tag}, see {path}")
     return data[:, 0], [(data[:, 4 * i + 1], data[:, 4 * i + 3]) for i in range(count)]
 
@@ -175,14 +196,18 @@ def static_nets(codes):
 
 
 # ALTERNATING CODES
-def alternation_run(rundir, vdd, timestep):
-    """Constant zero, constant full, and codes alternating by even period in both phases, on nominal devices."""
-    bits = WARM + ALTERNATION + TAIL
+def alternation_schedules(bits):
     periods = len(bits) // 2 + LATENCY + 1
     start = len(WARM) // 2
-    schedules = {"zero": [0] * periods, "full": [1] * periods,
-                 "alternating_a": [int(m - LATENCY >= start and (m - LATENCY) % 2 == 0) for m in range(periods)],
-                 "alternating_b": [int(m - LATENCY >= start and (m - LATENCY) % 2 == 1) for m in range(periods)]}
+    return {"zero": [0] * periods, "full": [1] * periods,
+            "alternating_a": [int(m - LATENCY >= start and (m - LATENCY) % 2 == 0) for m in range(periods)],
+            "alternating_b": [int(m - LATENCY >= start and (m - LATENCY) % 2 == 1) for m in range(periods)]}
+
+
+def write_alternation(folder, timestep):
+    """Constant zero, constant full, and codes alternating by even period in both phases, on nominal devices."""
+    bits = WARM + ALTERNATION + TAIL
+    schedules = alternation_schedules(bits)
     instances, drivers = [], []
     for i, (name, schedule) in enumerate(schedules.items()):
         drivers.append(f"Vw{i} wsrc{i} 0 pwl({pwl(schedule, CODE_SHIFT)})")
@@ -194,10 +219,16 @@ def alternation_run(rundir, vdd, timestep):
                         f"Cw_w{i}_{line} w{i}_{line} vss {{cwire*cfac}}"]
             nets.append(f"w{i}_{line}")
         instances.append(("ser2to1_pe", nets))
-    stop = write_deck(rundir, bits, instances, DECK_SEED, timestep)
-    with open(os.path.join(rundir, "instances.spice"), "a") as handle:
+    stop = write_deck(folder, bits, instances, DECK_SEED, timestep)
+    with open(os.path.join(folder, "instances.spice"), "a") as handle:
         handle.write("\n".join(drivers) + "\n")
-    time, waves = simulate(rundir, "alternation", len(instances), stop)
+    return stop
+
+
+def read_alternation(folder, vdd, stop, returncode):
+    bits = WARM + ALTERNATION + TAIL
+    schedules = alternation_schedules(bits)
+    time, waves = read_waves(folder, "alternation", len(schedules), stop, returncode)
     delays = {name: delays_of(time, ck8, main, bits, vdd, f"alternation {name}")
               for name, (ck8, main) in zip(schedules, waves)}
     stream = [int(b) for b in bits]
@@ -219,21 +250,35 @@ def main():
     timestep = args.timestep * 1e-12
     figures = {}
     try:
-        prepare(rundir)
-
-        # WEIGHT STEPS
+        # DECKS
+        # one folder a deck, so the decks can run side by side
         codes = [single_code(n, c) for n, top in enumerate(TOPS) for c in range(top + 1)]
         codes = list(dict.fromkeys(codes + [FULL]))
         nets = static_nets(codes)
         bits = WARM + STEP_BLOCK + TAIL
+        jobs, stops = [], {}
+        for code in codes:
+            tag = "weights_" + "_".join(map(str, code))
+            folder = os.path.join(rundir, tag)
+            os.makedirs(folder, exist_ok=True)
+            prepare(folder)
+            stops[tag] = write_deck(folder, bits, [("ser2to1_pe_mismatch", nets[code])] * SEEDS, DECK_SEED, timestep)
+            jobs.append((folder, tag))
+        folder = os.path.join(rundir, "alternation")
+        os.makedirs(folder, exist_ok=True)
+        prepare(folder)
+        stops["alternation"] = write_alternation(folder, timestep)
+        jobs.append((folder, "alternation"))
+        done = run_decks(jobs)
+        for tag, (_, cpu) in done.items():
+            figures[f"cpu_{tag}_s"] = cpu
+
+        # WEIGHT STEPS
         shifts = [dict() for _ in range(SEEDS)]
         latency = []
         for code in codes:
-            before = children_cpu()
-            stop = write_deck(rundir, bits, [("ser2to1_pe_mismatch", nets[code])] * SEEDS, DECK_SEED, timestep)
             tag = "weights_" + "_".join(map(str, code))
-            time, waves = simulate(rundir, tag, SEEDS, stop)
-            figures[f"cpu_{tag}_s"] = children_cpu() - before
+            time, waves = read_waves(os.path.join(rundir, tag), tag, SEEDS, stops[tag], done[tag][0])
             for seed, (ck8, main) in enumerate(waves):
                 delays = delays_of(time, ck8, main, bits, vdd, f"{tag} seed {seed + 1}")
                 shifts[seed][code] = line_shifts(delays, bits, len(WARM))
@@ -252,9 +297,8 @@ def main():
             figures[f"span_{label}_min_ps"] = min(s[FULL][kind] - s[ZERO][kind] for s in shifts) * 1e12
 
         # ALTERNATING CODES
-        before = children_cpu()
-        delta, compared = alternation_run(rundir, vdd, timestep)
-        figures["cpu_alternation_s"] = children_cpu() - before
+        folder = os.path.join(rundir, "alternation")
+        delta, compared = read_alternation(folder, vdd, stops["alternation"], done["alternation"][0])
         figures["r3_delta_ps"] = delta * 1e12
         figures["r3_edges"] = compared
 
