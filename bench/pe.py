@@ -20,11 +20,13 @@ UI = pe_measure.UI
 # The line starts idle and the channel's tail is long. At zero weights the far-end crossings ahead of
 # bits 6 to 31 differed from the same bits one period later by up to 2.5 ps (1 ps at bit 28).
 SETTLE_BITS = 32
-DATA_AFTER_CLOCK = 25e-12   # data change after its ck8 source edge
+# Even and odd cross mid-rail about 26 ps after ck8 leaves the clock buffer, inside the 22 to 29 ps
+# after ck8 at which the 8:2 serialiser changes them at tt.
+DATA_AFTER_CLOCK = 42e-12   # data change after its ck8 source edge
 SENT_BITS = SETTLE_BITS + prbs.PERIOD + 1
 FIRST_SAMPLE = 1.5e-9       # before the first bit can reach the far end
 FLIGHT = 2.1e-9             # stage, driver and channel delay, with room for the last decision
-LEVELS = ["spice/ser2to1_pe.sp", "spice/sst_driver.sp", "channel/channel.sp"]
+LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp", "channel/channel.sp"]
 R2_PATTERNS = ("000010", "111010", "111101", "000101")
 
 
@@ -113,7 +115,7 @@ def run(rundir, start):
     figures["cpu_model_s"] = cpu_seconds() - start
 
     # TRANSISTOR RUNS
-    # Edge delays of main are from the ck8 source edge, so they hold the clock inverters' delay.
+    # Edge delays of main are from the ck8 source edge, so they hold the clock buffer's delay.
     bits = prbs.bits(SENT_BITS)
     results = {}
     for name, codes in (("zero", zero), ("trained", trained)):

@@ -7,20 +7,25 @@ Dhape phase emphasis: PRBS7 through the 2:1 stage, driver, pads, channel and ben
 * SUPPLIES
 * ramped from zero, because the stage's latch loops give no operating point
 Vbench vdd_bench 0 pwl(0 0 50p {vdd})
+Vclk vdd_clk 0 pwl(0 0 50p {vdd})
+Vser vdd_ser 0 pwl(0 0 50p {vdd})
 Vpe vdd_pe 0 pwl(0 0 50p {vdd})
 Vdrv vdd_drv 0 pwl(0 0 50p {vdd})
 
 * BENCH CLOCKS
-* 20 ps linear ramps give 12 ps from 20 to 80%, and both sources cross mid-rail at 100 ps
+* 20 ps linear ramps give 12 ps from 20 to 80%, and every source crosses mid-rail at 100 ps
 Vck8 ck8_src 0 pulse(0 {vdd} 90p 20p 20p 42.5p 125p)
-Vck8b ck8b_src 0 pulse({vdd} 0 90p 20p 20p 42.5p 125p)
+Vck4 ck4_src 0 pulse(0 {vdd} 90p 20p 20p 105p 250p)
+Vck2 ck2_src 0 pulse(0 {vdd} 90p 20p 20p 230p 500p)
 Rck8 ck8_src ck8_in 50
-Rck8b ck8b_src ck8b_in 50
-* 3 + 2 fins keep the 50 ohm source's load small, and 8 + 6 fins drive the stage's clock inputs
-Xck8a ck8_in ck8_mid vdd_bench 0 inv np=3 nn=2
-Xck8b ck8_mid ck8 vdd_bench 0 inv np=8 nn=6
-Xck8ba ck8b_in ck8b_mid vdd_bench 0 inv np=3 nn=2
-Xck8bb ck8b_mid ck8b vdd_bench 0 inv np=8 nn=6
+Rck4 ck4_src ck4_in 50
+Rck2 ck2_src ck2_in 50
+Xclk ck8_in ck4_in ck2_in ck8 ck8b ck4 ck4b ck2 ck2b vdd_clk 0 clkbuf
+
+* 8:2 SERIALISER AS CLOCK LOAD
+* The serialiser loads ck4 and ck2 as in the lane, with its inputs held low. Its outputs go nowhere,
+* because the stage takes its data from the sources below.
+Xser 0 0 0 0 0 0 0 0 ck2 ck2b ck4 ck4b ser_even ser_odd vdd_ser 0 ser8to2
 
 * DATA
 * kit buffers stand in for the 8:2 serialiser's output stage
@@ -45,11 +50,16 @@ Crxn rxn 0 150f
 
 * WIRE LOADS
 Cw_ck8_in ck8_in 0 {cwire*cfac}
-Cw_ck8_mid ck8_mid 0 {cwire*cfac}
+Cw_ck4_in ck4_in 0 {cwire*cfac}
+Cw_ck2_in ck2_in 0 {cwire*cfac}
 Cw_ck8 ck8 0 {cwire*cfac}
-Cw_ck8b_in ck8b_in 0 {cwire*cfac}
-Cw_ck8b_mid ck8b_mid 0 {cwire*cfac}
 Cw_ck8b ck8b 0 {cwire*cfac}
+Cw_ck4 ck4 0 {cwire*cfac}
+Cw_ck4b ck4b 0 {cwire*cfac}
+Cw_ck2 ck2 0 {cwire*cfac}
+Cw_ck2b ck2b 0 {cwire*cfac}
+Cw_ser_even ser_even 0 {cwire*cfac}
+Cw_ser_odd ser_odd 0 {cwire*cfac}
 Cw_even_in even_in 0 {cwire*cfac}
 Cw_odd_in odd_in 0 {cwire*cfac}
 Cw_even even 0 {cwire*cfac}
@@ -63,7 +73,7 @@ Cw_padn padn 0 {cwire*cfac}
 
 * SOLVER AND OUTPUT
 .option abstol=1e-11 klu
-.save v(rxp) v(rxn) v(main) v(post)
+.save v(rxp) v(rxn) v(main) v(post) v(ck8) v(ck8b) v(even) v(odd)
 .include stop.spice
 .control
 set wr_vecnames
@@ -71,6 +81,6 @@ set wr_singlescale
 run
 rusage all
 let vdiff = v(rxp) - v(rxn)
-wrdata pe.txt vdiff v(main) v(post)
+wrdata pe.txt vdiff v(main) v(post) v(ck8) v(ck8b) v(even) v(odd)
 .endc
 .end
