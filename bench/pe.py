@@ -64,7 +64,8 @@ def simulate(folder, stop):
     problems = log_problems(open(log).read())
     if result.returncode != 0 or problems:
         raise SystemExit(f"ngspice failed in {folder} ({'; '.join(problems[:3]) or result.returncode})")
-    wave = measure.read_wrdata(os.path.join(folder, "pe.txt"), ["vdiff", "v(main)", "v(post)"])
+    wave = measure.read_wrdata(os.path.join(folder, "pe.txt"), ["vdiff", "v(main)", "v(post)", "v(ck8)", "v(ck8b)",
+                                                                "v(even)", "v(odd)"])
     if wave["time"][-1] < 0.999 * stop:
         raise SystemExit(f"ngspice stopped at {wave['time'][-1]:.4g} s of {stop:.4g} s in {folder}")
     return wave
