@@ -467,10 +467,11 @@ runs two transients on the schematic, one at zero weights and one at the trained
 deemph at its register code 5 and the code lines from the RTL decoder. Each sends 160 PRBS7 bits
 through the 2:1 stage, driver, pads, channel and bench receiver. The far end is compared from bit 32
 on, and DDJ is the crossing spread over the 127 crossings ahead of bits 32 to 158, one pattern
-period. The 2:1 stage takes its data from PWL sources through 50 Ω and kit buffers, and ck8 and ck8b
-through 50 Ω with 12 ps edges and two inverters each.
+period. The 2:1 stage takes its data from PWL sources through 50 Ω and kit buffers. In the first
+run, ck8 and ck8b came through 50 Ω with 12 ps edges and two inverters each. The bench now clocks the
+stage through the clock buffer, as the lane does (second run, below).
 
-| Figure at tt (schematic) | Zero weights | Trained weights |
+| Figure at tt (schematic), first run | Zero weights | Trained weights |
 |---|---|---|
 | Weights w0, w1, w2 | 0, 0, 0 | 3, 1, 0 |
 | Far-end DDJ, peak to peak (ps) | 7.03 | 7.81 |
@@ -560,3 +561,48 @@ table names move, and w0 = 3 with w1 = 1 gives the falling edge of 000010 its fu
   no error, with 6,535 time points instead of 7,731 and 713 s of CPU instead of 1003 s (the machine
   was shared, so part of that gap is load). The trained run has not been checked at that cap, so
   the bench keeps 2 ps.
+- **Clocks through the clock buffer (second run).** The three bench clocks ck8, ck4 and ck2 now come
+  from 50 Ω sources with 12 ps edges into spice/clkbuf.sp, as in the lane, and ck8 and ck8b of the
+  buffer clock the 2:1 stage. The 8:2 serialiser is placed with its data inputs held low, so that ck4
+  and ck2 carry their real load. Its outputs only carry their wire load, since the stage still takes
+  its data from the PWL sources. The ck8 branch takes 36.9 ps for rising and 37.5 ps for falling
+  edges from the source's mid-rail crossing, and the data sources now change 42 ps after their ck8
+  source edge instead of 25 ps. Even and odd then cross mid-rail 25.4 to 26.9 ps after ck8 rises at
+  the buffer's output, inside the 22.3 to 28.9 ps at which the 8:2 serialiser changes them
+  (`make ser8to2 CORNER=tt`, schematic). The edges of main on the review patterns now leave 121.3 to
+  125.2 ps after the ck8 source edge at zero weights, about 20 ps later than in the first run.
+
+  | Figure at tt (schematic) | First run, zero | First run, trained | Second run, zero | Second run, trained |
+  |---|---|---|---|---|
+  | Weights w0, w1, w2 | 0, 0, 0 | 3, 1, 0 | 0, 0, 0 | 3, 1, 0 |
+  | Far-end DDJ, peak to peak (ps) | 7.03 | 7.81 | 7.15 | 9.32 |
+  | Bits compared, errors | 128, 0 | 128, 0 | 128, 0 | 128, 0 |
+  | Wrong bits of main | 0 | 0 | 0 | 0 |
+  | CPU s | 1003 | 924 | 1056 | 1193 |
+  | Cut of DDJ | | −11.1% | | −30.4% |
+
+  The second run is `signoff sim signoff/dhape.toml pe --corner tt` at commit b33c2ec. Its model part
+  found the same codes as the first (zp 41, zn 43, deemph 5, weights 3, 1, 0) in 362 s of CPU, and
+  its zero-weight transient completed, but the bench then stopped (next entry). The zero figures above
+  come from that run's waveform, read with the bench's own measurement functions. The trained
+  transient was then run alone in the same run folder by a scratch script that calls the bench's
+  transient function with those codes. The fixed bench has not yet run whole under signoff.
+- **Bench stopped after its first transient.** The deck now writes ck8, ck8b, even and odd beside
+  the far end, main and post, and the waveform reader still named three vectors, so it refused the
+  file. The reader names all seven now.
+- **Phase offset with the clock buffer.** A least-squares fit over the 64 edges of main from bit 32
+  on at zero weights, with a latency for each direction and TCK pattern and ±φ/2 by parity, as the
+  model's stage run fits it, gives φ = 1.34 ps with 0.05 ps rms left over. The delays are taken from
+  the ideal ck8 source edges, so the buffer's duty error is part of φ. The model's parameter file at
+  tt carries 1.32 ps from its own stage run on the buffer's ck8 branch, so the bench and the model now
+  agree on the phase offset. At the stage, ck8b falls 35.1 ps after the ck8 source edge, 1.8 ps ahead
+  of ck8 rising.
+- **Trained weights still raise DDJ (open).** With the clock buffer in place, the zero-weight far end
+  moved from 7.03 to 7.15 ps and the trained weights (3, 1, 0) take it to 9.32 ps, a cut of −30.4%
+  against the 20% asked for. The edges of main on the review patterns that the TCK table names leave
+  2.9 to 4.1 ps later at the trained weights than at zero weights, as in the first run. Adding the phase offset to the bench moved the transistor far
+  end by only 0.12 ps, so it does not explain the model's 12.0 ps at zero weights. The driver levels
+  and the order of the coordinate search, both in the model and the logic, remain the proposed fix.
+  The hand-set (1, 2, 1) has not been run with the clock buffer.
+- **Step cap.** The 2.5 ps cap was checked only on the zero-weight run of the first set-up, so the
+  bench keeps 2 ps. The two transients of the second run took 7,908 time points each.
