@@ -20,11 +20,13 @@ UI = pe_measure.UI
 # The line starts idle and the channel's tail is long. At zero weights the far-end crossings ahead of
 # bits 6 to 31 differed from the same bits one period later by up to 2.5 ps (1 ps at bit 28).
 SETTLE_BITS = 32
-DATA_AFTER_CLOCK = 25e-12   # data change after its ck8 source edge
+# Even and odd cross mid-rail about 26 ps after ck8 leaves the clock buffer, inside the 22 to 29 ps
+# after ck8 at which the 8:2 serialiser changes them at tt.
+DATA_AFTER_CLOCK = 42e-12   # data change after its ck8 source edge
 SENT_BITS = SETTLE_BITS + prbs.PERIOD + 1
 FIRST_SAMPLE = 1.5e-9       # before the first bit can reach the far end
 FLIGHT = 2.1e-9             # stage, driver and channel delay, with room for the last decision
-LEVELS = ["spice/ser2to1_pe.sp", "spice/sst_driver.sp", "channel/channel.sp"]
+LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp", "channel/channel.sp"]
 R2_PATTERNS = ("000010", "111010", "111101", "000101")
 
 
@@ -62,7 +64,8 @@ def simulate(folder, stop):
     problems = log_problems(open(log).read())
     if result.returncode != 0 or problems:
         raise SystemExit(f"ngspice failed in {folder} ({'; '.join(problems[:3]) or result.returncode})")
-    wave = measure.read_wrdata(os.path.join(folder, "pe.txt"), ["vdiff", "v(main)", "v(post)"])
+    wave = measure.read_wrdata(os.path.join(folder, "pe.txt"), ["vdiff", "v(main)", "v(post)", "v(ck8)", "v(ck8b)",
+                                                                "v(even)", "v(odd)"])
     if wave["time"][-1] < 0.999 * stop:
         raise SystemExit(f"ngspice stopped at {wave['time'][-1]:.4g} s of {stop:.4g} s in {folder}")
     return wave
@@ -113,7 +116,7 @@ def run(rundir, start):
     figures["cpu_model_s"] = cpu_seconds() - start
 
     # TRANSISTOR RUNS
-    # Edge delays of main are from the ck8 source edge, so they hold the clock inverters' delay.
+    # Edge delays of main are from the ck8 source edge, so they hold the clock buffer's delay.
     bits = prbs.bits(SENT_BITS)
     results = {}
     for name, codes in (("zero", zero), ("trained", trained)):
