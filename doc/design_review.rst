@@ -31,7 +31,8 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
      - Each line carries only its own launch edge, and a set-reset stage forms the select.
      - ``make pe2to1``: rising and falling edges of 000010 and 111010 and complements, zero and full
        weights. At tt with full weights 000010 rises at 67.0 ps (TCK 000) and falls at 79.0 ps
-       (TCK 111). The pw bench is not built yet.
+       (TCK 111). The pe bench prints the rising and falling delays of main on the same four patterns
+       at zero and trained weights (``make pe``).
    * - R3
      - Loaded nodes with a 43 ps time constant at ss do not settle in the idle half, so an edge after a
        full-code edge leaves early.
@@ -39,7 +40,9 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
      - Three loaded nodes per line with time constants under 10 ps, enables changed only while the line
        rests.
      - ``make pe2to1``: within one TCK class, full-weight delays spread by at most 0.3 ps at ss whatever
-       the previous edge. The alternating-code run of the pw bench is not built yet.
+       the previous edge. ``make pw CORNER=ss``: the alternating-code run, (0,0,0) and (7,3,3) on
+       successive even edges against each code held, differs by 2.71 ps over 20 edges against 0.3 ps.
+       Open (weight_alternation on signoff/pending), cause not analysed.
    * - R4
      - A trim range that puts code 0 near 56 Ω at ff pins one swapped search at a rail on most seeds.
      - breaks leg_impedance rows and prbs_all at ff
@@ -47,14 +50,19 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        tt, reference resistor not scaled, a rail code sets cal_error.
      - ``signoff sim signoff/dhape.toml driver_dc --corner C``: with K = 60 (R14) the 50 Ω codes are
        42/43 (tt), 71/71 (ss) and 18/21 (ff), the largest step 1.73%, and the rail code sets cal_error
-       in the logic bench (rail_0_error, rail_127_error, rail_on_swapped_search). The zcal bench and
-       its seeds are not built yet.
+       in the logic bench (rail_0_error, rail_127_error, rail_on_swapped_search). ``make zcal
+       CORNER=tt`` (the zcal_loop bench, real logic by d_cosim on the transistor zcal block): the 30 mV
+       seed searched 15 and 63 on the pull-up and 63 and 15 on the pull-down, with the bridge at
+       -79.7 mV (code 0) and +64.6 mV (code 127), so neither search reached a rail. The other seeds and
+       ss and ff are not run, because a seed costs about 1900 CPU s (open, on signoff/pending).
    * - R5
      - The arithmetic mean of the swapped codes reads up to 5% low on the pull-down at a 30 mV offset.
      - degrades margin on leg_impedance_low
      - Geometric mean in conductance, c = round(√((K + c0)(K + c1))) − K.
      - ``signoff sim signoff/dhape.toml logic``: the case swap_pair_20_60 keeps 38 with K = 60, not
-       the arithmetic 40; rtl/cal_mean.sv holds the mean.
+       the arithmetic 40; rtl/cal_mean.sv holds the mean. On transistors (``make zcal CORNER=tt``, 30 mV
+       seed) the mean of 15 and 63 kept 36, 8 to 9 mV of bridge signal below balance, about 53 Ω by
+       the driver's code table; the per-seed impedance is not printed yet.
    * - R6
      - Units spread evenly make some segments heavier, and the non-transition level wanders with the code.
      - degrades margin (eye at ss, model agreement)
@@ -67,14 +75,16 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
      - breaks return_loss
      - Resistors on the rail side, transistors on the pad side, 60 fF budget per pad at ss.
      - ``signoff sim signoff/dhape.toml driver_tran --corner ss``: 45.9 fF per pad without junction
-       areas, 108.9 fF with them (code 71), against the 60 fF budget. Open with return loss (R11, R18);
-       the rl bench is not built yet.
+       areas, 108.9 fF with them (code 71), against the 60 fF budget. ``make rl CORNER=ss``: 111.1 fF
+       by .ac. Two attempts with fewer pad-side fins reached 77.4 fF and 54.6 fF, but return loss fell
+       (R18). Open with return loss.
    * - R8
      - A weight unit on an ideal capacitor grows past 2 ps at ss.
      - breaks weight_step
      - Units are switched MOS gate loads.
-     - ``make pe2to1 CORNER=ss``: largest step 1.65 ps, smallest 1.14 ps, span 17.5 ps, nominal devices
-       only. The pw bench over mismatch seeds is not built yet.
+     - ``make pw CORNER=ss`` (eight seeds of 10 mV delvtrand on every device of the stage, on the
+       stage mended for full reach): largest step 1.889 ps, smallest 0.972 ps, span 16.82 ps, all three
+       weight rows met.
    * - R9
      - The run-time table left out the faults and priced zcal at the word clock divided by eight.
      - breaks CI's limit on a two-core machine
@@ -95,8 +105,9 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        on the edge of the row. The first unit (2520 Ω, 3 fins) gave 8.2 and 7.0 kΩ, about 43 Ω.
      - breaks leg_impedance_low at ss
      - Calibrate and judge the legs at the driver's operating drop (about vdd/4), on the driver's own legs.
-     - One-unit DC sweep of the pad voltage at ss, run by hand in a scratch deck. zcal is not built
-       yet; the rule is in the calibration note.
+     - One-unit DC sweep of the pad voltage at ss, in a scratch deck. The zcal replica is the driver
+       itself between the rails and the 100 Ω reference, so its legs carry the driver's drop, and the
+       zcal bench judges the driver's own legs at the kept codes (not run over seeds yet, R4).
    * - S2
      - The plan's logic section ends in ERROR at code 112, while the driver section makes 0 and 127 the
        rails. A reference stuck low then passes, and a slow part with offset that needs 112 fails.
@@ -114,8 +125,9 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        latch on the comparator. The zcal bench runs from the logic's own cmp_clk.
      - ``signoff sim signoff/dhape.toml logic``: dhape_ctrl reads cmp_out and changes the code on the
        word-clock edge that lowers cmp_clk, with cmp_clk the word clock divided by eight (cases
-       comparator_clock and comparator_read_edge). The transistor zcal bench that would run from this
-       cmp_clk is not built yet.
+       comparator_clock and comparator_read_edge). The transistor zcal bench runs from the logic's own
+       cmp_clk by d_cosim (divide-by-two, or eight by ``make zcal-div8``), and the strongarm's output
+       latch holds each decision until the next.
    * - R11
      - No device carried junction areas, so drains were nearly free; the driver's pad capacitance and
        every internal node of the serialisers would grow once they are added.
@@ -125,9 +137,10 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        exposed a slow tap mux in each driver segment (41 ps edges, runt pulses), now followed by a
        two-stage repeater.
      - ``make lane CORNER=C`` at tt, ss and ff (results in the README). With doubled wires at ss the
-       2:1 stage loses bits (open, stage_wires_doubled on signoff/pending).
-       ``signoff sim signoff/dhape.toml driver_tran --corner ss``: 108.9 fF per pad against the 60 fF
-       budget, open with return loss. The pw bench at ss is not built yet.
+       2:1 stage lost bits until its launch pulse chain, set-reset NANDs, select buffers and select
+       latches were resized; ``make lane CORNER=ss AT=cwire=0.30e-15`` now gives 0 errors in 189 bits
+       and 0.617 UI. ``make rl CORNER=ss``: 111.1 fF per pad against the 60 fF budget, open with return
+       loss. ``make pw CORNER=ss`` meets the weight rows on the mended stage (R8).
    * - R12
      - The link budget chose deemph on ideal levels while the driver's steady level misses
        (16 − 2·deemph)/16 by up to 1.37 dB.
@@ -153,7 +166,9 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
      - breaks leg_impedance rows and calibration at ff
      - K = 60: base legs of 3.75 units.
      - ``signoff sim signoff/dhape.toml driver_dc --corner C``: 50 Ω codes 18/21 (ff), 42/43 (tt) and
-       71/71 (ss), largest step 1.73%. The zcal bench with seeds and a 30 mV offset is not built yet.
+       71/71 (ss), largest step 1.73%. The zcal block's bridge in scratch decks (design notes,
+       impedance calibration block) leaves 36.4 mV to code 127 at ss and 41.8 mV to code 0 at ff, so a
+       30 mV seed keeps 6.4 mV at the worst rail. The zcal bench over seeds has run one seed at tt (R4).
    * - R15
      - The lane cost 1,100 to 1,500 CPU s a corner against 370 s planned, and faults aimed at it would
        rerun it at every corner.
@@ -167,22 +182,32 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
      - A divider that lifts the CAL_DOWN pair's common mode shrinks the bridge signal below a 30 mV offset.
      - breaks leg_impedance rows at ss and ff
      - No attenuation; complementary input pairs behind the swap switch, and K = 60.
-     - Not built yet (zcal, strongarm on signoff/pending). The model's comparator takes the bridge
-       voltages directly.
+     - Built: cells/strongarm (nmos and pmos input pairs on one latch, each input device four 4-fin
+       units), a leg mux and the swap gates ahead of it, no divider on the signal path (spice/zcal.sp).
+       Scratch decks decide right on ±1 mV at both common modes at tt, ss and ff, with offsets of 5.0
+       and 6.4 mV rms at tt. The seeds in the zcal bench are not run (R4).
    * - R17
      - Run-time table near 170 CPU minutes before faults; the zcal bench at the divide-by-eight
        comparator clock would be far past its budget.
      - breaks CI's limit on two cores
      - Budgets restated; the lane's CPU cut by solver settings; the logic bench keeps divide-by-eight.
-     - CI's CPU table. The lane still exceeds 1200 s a corner on this machine (R15). The two-worker
-       run is not recorded yet.
+     - CI's CPU table. The lane still exceeds 1200 s a corner on this machine (R15). The new benches
+       also exceed their budgets: pw 4159 s against 600 s (its decks now run four at a time), pe about
+       2300 s against 900 s, and the zcal bench about 1900 s a seed, so it runs only by ``make zcal``
+       (CMP_DIV = 2; ``make zcal-div8`` runs divide-by-eight) and its rows stay open. The two-worker run
+       is not recorded yet.
    * - R18
      - At deemph 5 the steady legs carry more than the calibration drop, so the source is above 50 Ω,
        and with the pad capacitance return loss falls near 9 dB.
      - breaks return_loss
      - rl bench about the four (D[0], D[−1]) states at the register code, with calibrated legs and at
        45 and 55 Ω.
-     - Not built yet (return_loss on signoff/pending, with the 108.9 fF pad).
+     - ``make rl CORNER=ss``: 7.14 dB in the steady states and 8.98 dB in transitions at the
+       calibrated codes (71/71), 7.69 dB at 45 Ω and 6.63 dB at 55 Ω. The steady source is 76.4 Ω a
+       side, not 52.8 Ω: each post leg's rail-side resistor takes the gate drive from its pad-side
+       transistor at the 0.59·vdd drop, so the post legs add almost no small-signal conductance. Fewer
+       pad-side fins made it worse (design notes, return loss); reversing the leg reached 9.57 dB but
+       undoes R7's order and needs its own review. Open (return_loss on signoff/pending).
    * - R19
      - Gating CK2 into ser16to8 in IDLE would stop the word clock and dhape_ctrl, so wake would never
        happen; a model with a free-running word clock would hide it.

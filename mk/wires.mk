@@ -1,10 +1,14 @@
 # WIRE LOADS DOUBLED
 # Every row bench at its own corners with cwire doubled, one after another; each run's log is kept in
-# build/wires, failures too. The table compares them with the last whole sign-off run.
+# build/wires, failures too. The table compares them with the logs of a whole sign-off run, or with
+# logs of the same benches at nominal wire load put in NOMINAL_DIR by hand (NOMINAL_RUN names them).
+# The calibration bench is left out for its cost (about 1900 CPU s a seed); add zcal_loop:C to run it.
 .PHONY: wires wires-table
-WIRES_RUNS ?= lane:tt lane:ss lane:ff pe:tt pw:ss zcal:tt zcal:ss zcal:ff rl:ss
+WIRES_RUNS ?= lane:tt lane:ss lane:ff pe:tt pw:ss rl:ss
 WIRES_DIR ?= build/wires
 NOMINAL_SPEC ?= build/signoff/dhape/spec
+NOMINAL_DIR ?= build/nominal
+NOMINAL_RUN ?= signoff run signoff/dhape.toml
 
 wires: all
 	@mkdir -p $(WIRES_DIR)
@@ -21,4 +25,9 @@ wires: all
 	done
 
 wires-table:
-	$(PYTHON) tools/wires_table.py $(NOMINAL_SPEC) $(WIRES_DIR) doc/wire_loads.md
+	@mkdir -p $(NOMINAL_DIR)
+	@for log in $(NOMINAL_SPEC)/*/tt/command.log $(NOMINAL_SPEC)/*/ss/command.log $(NOMINAL_SPEC)/*/ff/command.log; do \
+	  if [ -f $$log ]; then corner=$$(basename $$(dirname $$log)); bench=$$(basename $$(dirname $$(dirname $$log))); \
+	    cp $$log $(NOMINAL_DIR)/$${bench}_$${corner}.log; fi; \
+	done
+	$(PYTHON) tools/wires_table.py $(NOMINAL_DIR) $(WIRES_DIR) doc/wire_loads.md --nominal-run "$(NOMINAL_RUN)"

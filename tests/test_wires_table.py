@@ -27,7 +27,7 @@ def test_garbled_figure_fails():
 
 def test_nominal_and_doubled_kept_apart(tmp_path):
     nominal, wires = tmp_path / "spec", tmp_path / "wires"
-    write(str(nominal / "lane" / "ss" / "command.log"), "eye_width_ui = 0.769\neye_height_mv = 112.2\n")
+    write(str(nominal / "lane_ss.log"), "eye_width_ui = 0.769\neye_height_mv = 112.2\n")
     write(str(wires / "lane_ss.log"), "eye_width_ui = 0.235\neye_height_mv = 20.5\n")
     rows = wires_table.table(str(nominal), str(wires))
     width = next(row for row in rows if "eye_width_ui" in row and "| ss |" in row)
@@ -48,7 +48,7 @@ def test_failed_and_missing_runs_are_written_down(tmp_path):
 
 def test_figure_missing_from_a_run(tmp_path):
     nominal, wires = tmp_path / "spec", tmp_path / "wires"
-    write(str(nominal / "rl" / "ss" / "command.log"), "sdd11_db = 9.1\n")
+    write(str(nominal / "rl_ss.log"), "sdd11_db = 9.1\n")
     rows = wires_table.table(str(nominal), str(wires))
     cap = next(row for row in rows if "pad_cap_ff" in row)
     assert "| not printed |" in cap

@@ -17,39 +17,53 @@ TCK[n] = D[0] XNOR D[−(n+2)], n = 0 to 2, to cancel the data-dependent jitter 
 ## Results
 
 Figures from `make lane CORNER=C` (that is `signoff sim signoff/dhape.toml lane --corner C`), each
-run in its own copy of the tree. The lane first runs the model part: short block benches on the
-schematic at the corner, then `dhape_ctrl` calibrating the legs and training the weights on the
-real-number model in Icarus. The transistor lane then runs on the schematic (transistors with
-junction areas, ideal resistors and capacitors, estimated wire loads, no layout) with the codes the
-logic found, over 280 simulated bits. A run this short proves no low error rate: zero errors means
-none in the bits checked.
+run in its own copy of the tree on the 2:1 stage as mended for full reach. The lane first runs the
+model part: short block benches on the schematic at the corner, then `dhape_ctrl` calibrating the
+legs and training the weights on the real-number model in Icarus. The transistor lane then runs on
+the schematic (transistors with junction areas, ideal resistors and capacitors, estimated wire
+loads, no layout) with the codes the logic found, over 280 simulated bits. A run this short proves
+no low error rate: zero errors means none in the bits checked.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | PRBS7 errors on transistors (prbs_tt, prbs_all) | 0 | 0 | 0 | 0 | met |
 | Bits checked after settling (prbs_bits_tt, prbs_bits_all) | ≥ 127 | 190 | 189 | 191 | met |
-| Far-end eye width (eye_width, at ss) | ≥ 0.35 UI | 0.799 | 0.769 | 0.843 | met |
-| Far-end eye height (eye_height, at ss) | ≥ 50 mVppd | 140.6 | 112.2 | 159.9 | met |
-| Energy per bit (energy, at tt) | ≤ 0.6 pJ | 0.347 | 0.329 | 0.381 | met |
-| Model eye width against the transistors (model_agreement) | ≤ 20% | 7.8 | 3.6 | 4.5 | met |
-| Eye width with wire loads doubled (stretch, at ss) | ≥ 0.30 UI | | fails | | open |
+| Far-end eye width (eye_width, at ss) | ≥ 0.35 UI | 0.789 | 0.734 | 0.828 | met |
+| Far-end eye height (eye_height, at ss) | ≥ 50 mVppd | 140.7 | 100.8 | 155.5 | met |
+| Energy per bit (energy, at tt) | ≤ 0.6 pJ | 0.350 | 0.332 | 0.384 | met |
+| Model eye width against the transistors (model_agreement) | ≤ 20% | 6.8 | 1.1 | 10.5 | met |
+| Eye width with every wire load doubled (stretch, at ss) | ≥ 0.30 UI | 0.798 | 0.617 | 0.806 | met |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| DDJ at the far end, transistors (ps) | 12.6 | 14.4 | 9.8 |
-| Model eye width (UI) and height (mVppd) | 0.861, 144.8 | 0.797, 129.1 | 0.881, 161.0 |
+| DDJ at the far end, transistors (ps) | 13.2 | 16.7 | 10.8 |
+| Model eye width (UI) and height (mVppd) | 0.843, 146.5 | 0.726, 120.6 | 0.915, 162.8 |
 | Trim codes found by calibration, pull-up / pull-down | 41 / 43 | 71 / 71 | 18 / 21 |
-| Weights found by training, w0, w1, w2 | 3, 1, 0 | 4, 2, 0 | 1, 2, 2 |
+| Weights found by training, w0, w1, w2 | 3, 1, 0 | 5, 2, 1 | 0.828T |
 | De-emphasis code (register, and the link budget's on measured levels) | 5 | 5 | 5 |
-| CPU seconds: model part, transistor lane, total | 239, 1480, 1719 | 283, 1297, 1580 | 326, 1800, 2126 |
+| CPU seconds: model part, transistor lane, total | 353, 1546, 1899 | 312, 1431, 1743 | 425, 1842, 2267 |
 
-The three lanes ran together with other simulations on an eight-core machine, so the CPU figures
-are above those of a quiet machine; the aim of 1200 s a corner is not reached. With every wire load
-doubled at ss the 2:1 stage loses bits (doc/design_notes.md, "Lane on trained codes"); the row is a
-stretch row and stands on signoff/pending. The model bench, the logic bench and the model's own
-figures are in model/README.md. Every other row of the specification not built yet (phase-emphasis
-and weight benches, calibration block, return loss, flow) is listed with its reason on
-signoff/pending, as are the blocks and faults not built yet.
+The block rows come from their own benches on the schematic:
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| Largest weight step over eight mismatch seeds (weight_step) | ≤ 2 ps | 1.889 ps | `make pw CORNER=ss` | met |
+| Smallest weight step (weight_monotonic) | ≥ 0 ps | 0.972 ps | `make pw CORNER=ss` | met |
+| Weight span, least over seeds (weight_span) | ≥ 10 ps | 16.82 ps | `make pw CORNER=ss` | met |
+| DDJ cut at trained weights (ddj_cut) | ≥ 20% | −30.4% (7.15 to 9.32 ps, trained run repeated alone) | `make pe CORNER=tt` | open |
+| Return loss at 8 GHz, worst state (return_loss) | ≥ 10 dB | 7.14 dB | `make rl CORNER=ss` | open |
+| Leg impedance after calibration, trim step and reach | 45 to 55 Ω, ≤ 2%, ≥ 30% | one seed at tt | `make zcal CORNER=tt` | open |
+
+The weight rows hold on the 2:1 stage mended for full reach and doubled wires. The phase-emphasis
+bench shows that the weights trained on the model raise far-end DDJ on transistors, while hand-set
+weights (1, 2, 1) cut it by 25.7%, so the training, not the stage, misses. Return loss misses
+because the post legs' rail-side resistors starve their transistors in a de-emphasised steady bit,
+so the pad sees 76 Ω a side. The calibration bench runs the real logic by d_cosim on the transistor
+zcal block, but at about 1900 CPU s a seed it is run only by `make zcal`, outside sign-off. Each of
+these stands on signoff/pending with its figures and attempts, and doc/design_notes.md holds the
+analysis. Every margin with the wire loads doubled is in doc/wire_loads.md (`make wires`), and the
+crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in the
+design notes. The model bench, the logic bench and the model's own figures are in model/README.md.
 
 ![far-end eye at tt](doc/plots/eye_tt.png)
 ![weight training at tt](doc/plots/training_tt.png)
@@ -72,6 +86,9 @@ reason.
 | Command | What it does |
 |---|---|
 | `make lane CORNER=tt` | the model part and then the whole lane on transistors at one corner, with its figures (`AT=cwire=0.30e-15` for doubled wires) |
+| `make pw CORNER=ss`, `make pe CORNER=tt`, `make rl CORNER=ss` | the weight bench over mismatch seeds, the phase-emphasis DDJ bench, the return-loss bench |
+| `make zcal CORNER=tt` | the real logic calibrating the transistor zcal block over nine comparator seeds (about 1900 CPU s a seed; `make zcal-div8` with the logic's own comparator clock) |
+| `make wires`, `make wires-table` | every row bench with doubled wire loads, and the table of margins in doc/wire_loads.md |
 | `make model CORNER=tt` | the model bench: block benches at the corner, then calibration, training, eye, error-rate estimate and wake on the model |
 | `make test` | builds everything, runs the unit tests and the channel check, then `signoff run signoff/dhape.toml`, the open items, each bench's CPU seconds and the plots (the command of .ci/run) |
 

@@ -1048,3 +1048,44 @@ The zero-weight latency spreads by 1.44 ps over the seeds, so the offsets reach 
   The hand-set (1, 2, 1) has not been run with the clock buffer.
 - **Step cap.** The 2.5 ps cap was checked only on the zero-weight run of the first set-up, so the
   bench keeps 2 ps. The two transients of the second run took 7,908 time points each.
+
+## Crossed corners
+
+Each block's shortest bench was run once outside CI, through `signoff sim signoff/dhape.toml BENCH
+--corner C --at ...`, at the crossings that the specification's ranges allow: slow process cold (ss,
+−40 °C, 0.665 V), fast process hot at low supply (ff, 125 °C, 0.665 V), and the passives against the
+transistors (ss with rfac and cfac at 0.8, ff with both at 1.2). The locked corners stay as they
+are. Figures are from the schematic.
+
+| Block, bench | ss −40 °C | ff 125 °C 0.665 V | ss, rfac = cfac = 0.8 | ff, rfac = cfac = 1.2 |
+|---|---|---|---|---|
+| Clock buffer and 8:2 serialiser, `ser8to2` (88 bits) | 0 errors after the bench fix below, outputs 27.8 to 35.9 ps | 0 errors, 21.4 to 27.7 ps | 0 errors, 30.2 to 40.3 ps | 0 errors, 17.2 to 21.8 ps |
+| 2:1 stage, `pe2to1_quick` (zero and full weights, mended stage) | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors |
+| Driver, `driver_tran` (code of the process corner, deemph 3, 64 bits) | 647/477 mVppd, 112.7 fF a pad | 603/418 mVppd, 104.1 fF | 733/520 mVppd, 104.4 fF | log lost |
+| Driver and pads, `rl` (return loss at 8 GHz, calibrated codes) | 6.68 dB, codes 60/62 | 8.90 dB, codes 26/29 | 8.06 dB, codes 41/41 | 7.58 dB, codes 48/51 |
+
+- **8:2 serialiser at ss and −40 °C.** The first run gave 48 wrong bits in 88 with outputs up to
+  160.9 ps late. The circuit was on time. The bench took a power-up crossing of ck8 (0.503·vdd while
+  the supply ramps, at high thresholds) for its first rising edge, and so sampled every slot one ck8
+  period early. The deck now counts clock edges from 80 ps (section "8:2 serialiser bench at ss and
+  −40 °C").
+- **Return loss** misses at every crossing as at ss (section "Return loss"). The calibrated codes
+  stay inside the trim range at every crossing (26 to 62), so calibration has room to either rail.
+- **Not run at the crossings.** The zcal bench (about 1900 CPU s a seed), the pw bench (4300 s), the
+  pe bench (about 2600 s) and the lane. The `driver_tran` run at ff with rfac = cfac = 1.2 ran, but its
+  output was removed before it was read, and it was not repeated because `rl` covers the
+  driver's pad side there.
+
+## Wire loads doubled
+
+`make wires` ran the lane at tt, ss and ff, the pw bench and the rl bench with every wire load
+doubled (cwire = 0.30 fF), and doc/wire_loads.md sets each margin beside the same bench at the
+corner's own wire load. The pe bench was not run with doubled wires, and the zcal bench is left out
+for its cost.
+
+- The eye at ss gives up the most: 0.734 to 0.617 UI and 100.8 to 72.1 mVppd, with DDJ up from 16.7
+  to 23.9 ps. At tt and ff the eye moves by under 0.03 UI.
+- The largest weight step at ss grows from 1.889 ps to 2.203 ps, past the 2 ps of weight_step, and
+  the smallest falls from 0.972 to 0.592 ps. The row holds at the specification's own wire load, so
+  this is a margin figure, but a drawn stage would need its weight nodes' wiring kept short.
+- Energy rises by 3 to 4%, and return loss falls from 7.14 to 7.07 dB as the pad side gains 6.7 fF.
