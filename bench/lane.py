@@ -25,12 +25,7 @@ SUPPLIES = ["i(vclk)", "i(vbuf)", "i(vser)", "i(vpe)", "i(vdrv)"]
 
 
 def prepare(rundir, codes):
-    with open(os.path.join(rundir, "levels.spice"), "w") as handle:
-        for level in LEVELS:
-            path = os.path.join(ROOT, level)
-            if not os.path.exists(path):
-                raise SystemExit(f"missing level: {level}")
-            handle.write(f'.include "{path}"\n')
+    rundir_setup.write_levels(rundir, LEVELS, ROOT)
     with open(os.path.join(rundir, "codes.spice"), "w") as handle:
         handle.write(code_nets.wrappers(**codes))
     sources = [os.path.join(ROOT, "rtl", name) for name in ("prbs7_gen.sv", "ser16to8.sv", "lane_source.sv")]

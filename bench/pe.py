@@ -38,12 +38,7 @@ def cpu_seconds():
 def prepare(folder, codes, bits):
     os.makedirs(folder, exist_ok=True)
     rundir_setup.prepare(folder)
-    with open(os.path.join(folder, "levels.spice"), "w") as handle:
-        for level in LEVELS:
-            path = os.path.join(ROOT, level)
-            if not os.path.exists(path):
-                raise SystemExit(f"missing level: {level}")
-            handle.write(f'.include "{path}"\n')
+    rundir_setup.write_levels(folder, LEVELS, ROOT)
     with open(os.path.join(folder, "codes.spice"), "w") as handle:
         handle.write(code_nets.wrappers(**codes))
     with open(os.path.join(folder, "pattern.spice"), "w") as handle:

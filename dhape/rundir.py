@@ -12,3 +12,13 @@ def prepare(rundir):
     with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
         handle.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+def write_levels(folder, levels, root):
+    """levels.spice in folder, including each level (a path below root); a missing level stops the bench."""
+    with open(os.path.join(folder, "levels.spice"), "w") as handle:
+        for level in levels:
+            path = os.path.join(root, level)
+            if not os.path.exists(path):
+                raise SystemExit(f"missing level: {level}")
+            handle.write(f'.include "{path}"\n')

@@ -26,3 +26,18 @@ def test_prepare_needs_the_corner(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(KeyError):
         rundir.prepare(str(tmp_path))
+
+
+def test_levels_are_included_in_order(tmp_path):
+    root = tmp_path / "root"
+    (root / "spice").mkdir(parents=True)
+    for name in ("b.sp", "a.sp"):
+        (root / "spice" / name).write_text("* level\n")
+    rundir.write_levels(str(tmp_path), ["spice/b.sp", "spice/a.sp"], str(root))
+    lines = (tmp_path / "levels.spice").read_text().splitlines()
+    assert lines == [f'.include "{root}/spice/b.sp"', f'.include "{root}/spice/a.sp"']
+
+
+def test_a_missing_level_stops(tmp_path):
+    with pytest.raises(SystemExit):
+        rundir.write_levels(str(tmp_path), ["spice/none.sp"], str(tmp_path))
