@@ -14,12 +14,13 @@ sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
 import driver_dc  # noqa: E402
 import driver_measure  # noqa: E402
 import zcal_measure  # noqa: E402
+from dhape import model_params  # noqa: E402
 from dhape import rundir as rundir_setup  # noqa: E402
 
 RTL = ["rtl/thermometer.sv", "rtl/post_select.sv", "rtl/cal_mean.sv", "rtl/prbs7_check.sv", "rtl/prbs7_gen.sv",
        "rtl/dhape_ctrl.sv", "bench/zcal_ctrl.sv"]
-LEVELS = [os.path.join(ROOT, "spice", name) for name in ("sst_driver.sp", "zcal.sp")]
-LEVEL = LEVELS[-1]
+LEVELS = ["spice/sst_driver.sp", "spice/zcal.sp"]
+LEVEL = os.path.join(ROOT, LEVELS[-1])
 DECK = os.path.join(ROOT, "bench", "zcal.sp")
 CMP_DIV = 2
 
@@ -30,22 +31,43 @@ OFFSET_SEED = 1               # the offset seed carries this seed's values as we
 OFFSET_SHIFT_V = 0.030        # added to the inp device of each input pair
 
 # LINES FROM THE LOGIC
+# d_cosim holds back every output change by its delay, 1 ns by default, which is a whole word clock: the
+# logic then read each decision as cmp_clk rose for the next one and so took the one before it. 20 ps
+# stands for the clock-to-output time of the logic's flip-flops.
 LINE_OHM = 1000               # about the output resistance of a small standard cell
+OUTPUT_DELAY = "20p"
 RESET_NS = 2.5
 START_NS = 6.0                # start written two word clocks after the reset
 MEAN_CLOCKS = 24              # product, root and rounding of cal_mean, with the state change
 MARGIN_NS = 8.0
 
-# TRANSIENT STEP LIMITS
-# A 50 ps limit lost Newton in the comparator's first decision, and the run aborted with no other
-# message. 10 ps gets through most decisions at about three times the CPU of 50 ps, and a run that
-# still stops with a time step too small runs again at 4 ps.
-STEP_LIMITS = ("10p", "4p")
+# TRANSIENT STEPS
+# With a 50 ps limit alone the runs stopped about 45 ps after a word-clock edge, as the logic's lines
+# moved, with a time step too small and no cause named. A breakpoint every 10 ps through the first 300 ps
+# after each rising edge keeps the steps short while the lines and the comparator move, and lets them
+# grow to 50 ps in between. Windows of 150 ps stopped at ff while the supplies ramped and at ss and
+# -40 C 180 ps after an edge, so the ramp has a breakpoint every 5 ps and the windows are 300 ps long.
+# A run that still stops runs again with a 4 ps limit throughout.
+PACE_PS = 10
+PACE_SPAN_PS = 300
+RAMP_PACE_PS = 5
+RAMP_SPAN_PS = 200
+PACED_LIMIT = "50p"
+STEP_LIMITS = ("paced", "4p")
 FAILED_RUNS = []
+
+# LOOPS ON TRANSISTORS AND ON THE MODEL
+# The co-simulated loop costs about 800 CPU s a seed, so it runs the offset seed alone unless loop_seeds
+# asks for more. Every seed also calibrates the model's zcal by the same logic in Icarus, with the replica
+# impedance measured at this corner and the seed's offsets measured on its transistors.
+LOOP_SEEDS = 1
+TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+MODEL_RTL = ["model/model_file.sv", "model/zcal.sv", *RTL, "bench/zcal_model_tb.sv"]
 
 # OFFSET BISECTION
 OFFSET_RANGE_V = 0.064
 OFFSET_STEPS = 7              # 1 mV resolution
+DECIDED_NS = 0.83             # 330 ps after the clock edge, over twice the slowest decision
 
 SUPPLY = "vdd_zcal"           # not vdd: ngspice renames a node that shares a parameter's name on a long line
 
@@ -170,13 +192,11 @@ def stop_ns(cmp_div):
 
 
 def write_transient(rundir, cmp_div):
-    with open(os.path.join(rundir, "zcal_levels.spice"), "w") as handle:
-        handle.writelines(f'.include "{level}"\n' for level in LEVELS)
     order = control_lines()
     names = [net for net in order if net]
     digital = [f"d_{net}" if net else f"d_unused{index}" for index, net in enumerate(order)]
     lines = ["* lines from the logic, written by bench/zcal.py",
-             '.model ctrl d_cosim simulation="ivlng" sim_args=["zcal_ctrl.vvp"]',
+             f'.model ctrl d_cosim simulation="ivlng" sim_args=["zcal_ctrl.vvp"] delay={OUTPUT_DELAY}',
              "Actrl [rst_d clk_d cmp_d] [" + " ".join(digital) + "] ctrl"]
     for net in names:
         lines += [f"Adac_{net} [d_{net}] [s_{net}] to_analog", f"Rline_{net} s_{net} {net} {LINE_OHM}",
@@ -189,10 +209,30 @@ def write_transient(rundir, cmp_div):
                     f"zcal_ctrl.CMP_DIV={cmp_div}", *sources], check=True)
 
 
+def pace_source(stop):
+    """A source whose corners put a breakpoint every RAMP_PACE_PS while the supplies ramp and every
+    PACE_PS through the first PACE_SPAN_PS after each rising edge of the bench's word clock (0.5 ns,
+    then every 1 ns), up to stop in ns."""
+    points = [f"{at}p {index % 2}m" for index, at in enumerate(range(RAMP_PACE_PS, RAMP_SPAN_PS + 1, RAMP_PACE_PS))]
+    edge = 500
+    while edge < stop * 1000:
+        for index, at in enumerate(range(edge, edge + PACE_SPAN_PS + 1, PACE_PS)):
+            points.append(f"{at}p {index % 2}m")
+        edge += 1000
+    return ["* breakpoints after each word-clock edge, no load on the design",
+            "Vpace pace 0 pwl(0 0 " + " ".join(points) + ")", "Rpace pace 0 1k"]
+
+
 def write_run(rundir, cmp_div, step):
+    stop = stop_ns(cmp_div)
+    lines = ["* run, written by bench/zcal.py", ".save v(cmp_out)"]
+    if step == "paced":
+        lines += pace_source(stop) + [f".tran 1p {stop:g}n 0 {PACED_LIMIT}"]
+    else:
+        lines.append(f".tran 1p {stop:g}n 0 {step}")
+    lines += [".control", "run", "rusage all", ".endc"]
     with open(os.path.join(rundir, "zcal_run.spice"), "w") as handle:
-        handle.write("* run, written by bench/zcal.py\n.save v(cmp_out)\n"
-                     f".tran 1p {stop_ns(cmp_div):g}n 0 {step}\n.control\nrun\nrusage all\n.endc\n")
+        handle.write("\n".join(lines) + "\n")
 
 
 def calibrate(rundir, name, cmp_div):
@@ -218,7 +258,7 @@ def calibrate(rundir, name, cmp_div):
 def bridge_deck(vdd, points, inputs):
     """Operating points of the zcal block on static control lines. points: (mark, leg, up code, down code)."""
     lines = ["* zcal bridge at static codes, written by bench/zcal.py", ".include header.spice",
-             ".include cells.spice", ".include zcal_levels.spice", ".options klu rshunt=1e12", "",
+             ".include cells.spice", ".include levels.spice", ".options klu rshunt=1e12", "",
              f"Vsupply {SUPPLY} 0 {{vdd}}", "Rref rref_a rref_b 100", "Xpada rref_a 0 pad", "Xpadb rref_b 0 pad",
              "Rcmp cmp_out 0 1g"]
     first = points[0]
@@ -248,27 +288,25 @@ def comparator_inputs():
     raise SystemExit("spice/zcal.sp has no strongarm instance")
 
 
-def bridge(rundir, vdd, kept_by_seed):
-    """Comparator input (v(inp) - v(inn), cal_swap = 0) with the searched leg on each rail code, and the
-    common mode at the first seed's kept codes, for each leg."""
+def bridge(rundir, vdd, points, name):
+    """Comparator input (v(inp), v(inn)) with cal_swap = 0 at each point (mark, leg, up code, down code)."""
     inputs = comparator_inputs()
-    first = kept_by_seed[0]
-    points = [("up_0", 0, 0, 64), ("up_127", 0, 127, 64), ("up_kept", 0, first[0], 64)]
-    for up in sorted({kept[0] for kept in kept_by_seed}):
-        points += [(f"down_0_{up}", 1, up, 0), (f"down_127_{up}", 1, up, 127)]
-    points.append(("down_kept", 1, first[0], first[1]))
-    with open(os.path.join(rundir, "zcal_bridge.sp"), "w") as handle:
+    with open(os.path.join(rundir, f"{name}.sp"), "w") as handle:
         handle.write(bridge_deck(vdd, points, inputs))
-    text = run_ngspice(rundir, "zcal_bridge.sp", "zcal_bridge.log")
+    text = run_ngspice(rundir, f"{name}.sp", f"{name}.log")
     found = {}
     for point in driver_measure.parse_points(text):
         positive, negative = (point.get(f"v(xzcal.{net})") for net in inputs)
         if positive is None or negative is None:
-            raise SystemExit(f"zcal_bridge.log: no comparator inputs at point {point.get('point')}")
+            raise SystemExit(f"{name}.log: no comparator inputs at point {point.get('point')}")
         found[point["point"]] = (positive, negative)
     if set(found) != {mark for mark, *_ in points}:
-        raise SystemExit("zcal_bridge.log: operating points missing")
+        raise SystemExit(f"{name}.log: operating points missing")
     return found
+
+
+def nearest_code(table, ohms=50.0):
+    return min(range(len(table)), key=lambda code: abs(table[code] - ohms))
 
 
 # INPUT OFFSET
@@ -277,7 +315,7 @@ def offset_deck(vdd, common, levels):
     """One evaluation of each seeded strongarm at a static differential input. levels: (instance, leg, volts)."""
     lines = ["* strongarm offset step, written by bench/zcal.py", ".include header.spice",
              ".include cells.spice", ".include zcal_strongarms.spice", ".options klu", "",
-             "Vsupply vdd_cmp 0 {vdd}", "Vclk clk_src 0 pulse(0 {vdd} 500p 20p 20p 980p 2n)",
+             "Vsupply vdd_cmp 0 pwl(0 0 50p {vdd})", "Vclk clk_src 0 pulse(0 {vdd} 500p 20p 20p 980p 2n)",
              f"Rclk clk_src clk {LINE_OHM}", "Cw_clk clk 0 {cwire*cfac}"]
     measures = []
     for index, (instance, leg, volts) in enumerate(levels):
@@ -288,8 +326,11 @@ def offset_deck(vdd, common, levels):
                   f"X{index} p{index} n{index} clk l{index} o{index} ob{index} vdd_cmp 0 strongarm_{instance}",
                   f"Xo{index} o{index} r{index} vdd_cmp 0 inv", f"Xob{index} ob{index} rb{index} vdd_cmp 0 inv"]
         lines += [f"Cw{net}{index} {net}{index} 0 {{cwire*cfac}}" for net in ("p", "n", "o", "ob")]
-        measures += [f"meas tran o{index} find v(o{index}) at=1.45n", f"meas tran ob{index} find v(ob{index}) at=1.45n"]
-    lines += [".control", "tran 1p 1.45n 0 20p", *measures, ".endc", ".end"]
+        measures += [f"meas tran o{index} find v(o{index}) at={DECIDED_NS:g}n",
+                     f"meas tran ob{index} find v(ob{index}) at={DECIDED_NS:g}n"]
+    # The supply ramps from zero, so the run starts from zero volts and not from an operating point, which
+    # took over half the run. A 20 ps limit stopped before the first clock edge, and 5 ps gets through.
+    lines += [".control", f"tran 1p {DECIDED_NS + 0.02:g}n 0 5p uic", *measures, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -333,6 +374,40 @@ def offsets(rundir, vdd, common, runs):
     return {pair: (low + high) / 2 for pair, (low, high) in zip(pairs, intervals)}
 
 
+# CALIBRATION ON THE MODEL
+
+def model_params_text(vdd, z_up, z_down):
+    lines = [f"# generated by bench/zcal.py at corner {os.environ.get('SIGNOFF_CORNER', '?')} from the driver DC bench",
+             f"vdd {vdd:.6g}"]
+    lines += [f"z {code} {z_up[code]:.5f} {z_down[code]:.5f}" for code in range(len(z_up))]
+    return "\n".join(lines) + "\n"
+
+
+def model_loop(rundir, vdd, cmp_div, z_up, z_down, runs, trip):
+    """Searched and kept codes of the model's zcal under the real logic in Icarus, for each seed at the
+    trip points its transistors gave. The model adds its offset to inp, so it takes the trip point negated."""
+    with open(os.path.join(rundir, "zcal_model.txt"), "w") as handle:
+        handle.write(model_params_text(vdd, z_up, z_down))
+    program = os.path.join(rundir, "zcal_model.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", program, "-P", f"zcal_model_tb.CMP_DIV={cmp_div}",
+                    "-P", f"zcal_model_tb.STOP_PS={round(stop_ns(cmp_div) * 1000)}",
+                    *[os.path.join(ROOT, name) for name in MODEL_RTL]], check=True)
+    found = {}
+    for name, _, _ in runs:
+        result = subprocess.run(["vvp", "-n", program, "+params=zcal_model.txt",
+                                 f"+cmp_offset_v={-trip[name, 0]:.6g}", f"+cmp_offset_down_v={-trip[name, 1]:.6g}"],
+                                cwd=rundir, capture_output=True, text=True)
+        with open(os.path.join(rundir, f"zcal_model_{name}.log"), "w") as handle:
+            handle.write(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise SystemExit(f"seed {name}: the model's calibration run failed (zcal_model_{name}.log)")
+        try:
+            found[name] = zcal_measure.parse_calibration(result.stdout)
+        except zcal_measure.CalibrationError as error:
+            raise SystemExit(f"seed {name}: calibration on the model failed: {error} (zcal_model_{name}.log)")
+    return found
+
+
 # LEG IMPEDANCE ON THE DRIVER
 
 def driver_codes(kept_by_seed):
@@ -346,16 +421,19 @@ def cpu_seconds():
 
 def main():
     parser = argparse.ArgumentParser(description="zcal bench: dhape_ctrl calibrating the transistor zcal block "
-                                     "over the strongarm's mismatch seeds, then the driver's legs at the kept codes.")
+                                     "and the model's zcal over the strongarm's mismatch seeds, then the driver's "
+                                     "legs at the kept codes.")
     parser.parse_args()
     rundir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     cmp_div = int(float(os.environ.get("SIGNOFF_CMP_DIV", CMP_DIV)))
     count = int(float(os.environ["SIGNOFF_SEEDS"])) if "SIGNOFF_SEEDS" in os.environ else None
+    loops = int(float(os.environ.get("SIGNOFF_LOOP_SEEDS", LOOP_SEEDS)))
     rundir_setup.prepare(rundir)
+    rundir_setup.write_levels(rundir, LEVELS, ROOT)
     start = cpu_seconds()
     try:
-        figures = run(rundir, vdd, cmp_div, seeds(count), start)
+        figures = run(rundir, vdd, cmp_div, seeds(count), loops, start)
     except BaseException:
         print(f"cpu_s = {cpu_seconds() - start:.6g}", flush=True)
         raise
@@ -363,35 +441,68 @@ def main():
         print(f"{name} = {value:.6g}")
 
 
-def run(rundir, vdd, cmp_div, runs, start):
-    figures = {"cmp_div": cmp_div, "seeds": len(runs)}
+def run(rundir, vdd, cmp_div, runs, loops, start):
+    if not 1 <= loops <= len(runs):
+        raise SystemExit(f"loop_seeds = {loops}: between 1 and the {len(runs)} seeds of the run")
+    figures = {"cmp_div": cmp_div, "seeds": len(runs), "loop_seeds": loops}
 
-    # CALIBRATION OVER THE SEEDS
+    # CALIBRATION ON TRANSISTORS
+    # It runs first, so that a loop that ends on a rail stops the bench before the other runs.
     write_transient(rundir, cmp_div)
     source = strongarm_source(rundir)
-    found = {}
-    for name, seed, shift in runs:
+    on_transistors = {}
+    for name, seed, shift in runs[:loops]:
         seeded = os.path.join(rundir, f"strongarm_{name}.sp")
         with open(seeded, "w") as handle:
             handle.write(seeded_strongarm(source, seed, shift))
         with open(os.path.join(rundir, "zcal_cells.spice"), "w") as handle:
             handle.write(cells_with(rundir, seeded))
-        found[name] = calibrate(rundir, name, cmp_div)
-        codes = found[name]
-        print(f"seed {name}: pull-up c0 {codes['c0'][0]} c1 {codes['c1'][0]} kept {codes['kept'][0]}, "
-              f"pull-down c0 {codes['c0'][1]} c1 {codes['c1'][1]} kept {codes['kept'][1]}", flush=True)
+        on_transistors[name] = calibrate(rundir, name, cmp_div)
     after_transient = cpu_seconds()
+
+    # REPLICA IMPEDANCE FOR THE MODEL
+    measured = driver_dc.measure(rundir, vdd, list(TABLE_CODES), [0])
+    table_up = model_params.impedance_table(measured["z_up"])
+    table_down = model_params.impedance_table(measured["z_down"])
+    middle = (nearest_code(table_up), nearest_code(table_down))
+    after_table = cpu_seconds()
+
+    # COMMON MODES AND PULL-UP RAILS
+    first = bridge(rundir, vdd, [("cm_up", 0, middle[0], 64), ("cm_down", 1, middle[0], middle[1]),
+                                 ("up_0", 0, 0, 64), ("up_127", 0, 127, 64)], "zcal_bridge")
+    common = {0: sum(first["cm_up"]) / 2, 1: sum(first["cm_down"]) / 2}
+
+    # OFFSETS OF THE SEEDED STRONGARMS
+    trip = offsets(rundir, vdd, common, runs)
+    after_comparator = cpu_seconds()
+
+    # CALIBRATION ON THE MODEL
+    on_model = model_loop(rundir, vdd, cmp_div, table_up, table_down, runs, trip)
+
+    found, disagreement = {}, []
+    for name, _, _ in runs:
+        found[name] = on_transistors.get(name, on_model[name])
+        source_name = "transistors" if name in on_transistors else "model"
+        for label, leg in (("up", 0), ("down", 1)):
+            codes = found[name]
+            print(f"seed {name} {label} ({source_name}): c0 {codes['c0'][leg]} c1 {codes['c1'][leg]} "
+                  f"kept {codes['kept'][leg]}", flush=True)
+            if name in on_transistors:
+                model_codes = on_model[name]
+                print(f"seed {name} {label} (model): c0 {model_codes['c0'][leg]} c1 {model_codes['c1'][leg]} "
+                      f"kept {model_codes['kept'][leg]}", flush=True)
+                disagreement.append(abs(model_codes["kept"][leg] - codes["kept"][leg]))
+    figures["model_kept_error_codes"] = zcal_measure.greatest(disagreement)
     kept_by_seed = [found[name]["kept"] for name, _, _ in runs]
 
     # ROOM TO THE RAILS
-    at = bridge(rundir, vdd, kept_by_seed)
-    common = {0: sum(at["up_kept"]) / 2, 1: sum(at["down_kept"]) / 2}
-    trip = offsets(rundir, vdd, common, runs)
-    after_comparator = cpu_seconds()
+    ups = sorted({kept[0] for kept in kept_by_seed})
+    second = bridge(rundir, vdd, [point for up in ups for point in
+                                  ((f"down_0_{up}", 1, up, 0), (f"down_127_{up}", 1, up, 127))], "zcal_rails")
     rooms = []
     for name, _, _ in runs:
         up = found[name]["kept"][0]
-        signal = {0: (at["up_0"], at["up_127"]), 1: (at[f"down_0_{up}"], at[f"down_127_{up}"])}
+        signal = {0: (first["up_0"], first["up_127"]), 1: (second[f"down_0_{up}"], second[f"down_127_{up}"])}
         for leg in zcal_measure.LEGS:
             low, high = (p - n for p, n in signal[leg])
             room = zcal_measure.room_to_rails(low, high, trip[name, leg])
@@ -432,7 +543,8 @@ def run(rundir, vdd, cmp_div, runs, start):
     figures["transient_failed_runs"] = len(FAILED_RUNS)
 
     figures["cpu_transient_s"] = after_transient - start
-    figures["cpu_comparator_s"] = after_comparator - after_transient
+    figures["cpu_table_s"] = after_table - after_transient
+    figures["cpu_comparator_s"] = after_comparator - after_table
     figures["cpu_driver_s"] = cpu_seconds() - after_comparator
     figures["cpu_s"] = cpu_seconds() - start
     return figures

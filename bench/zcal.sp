@@ -1,7 +1,7 @@
 Dhape zcal: dhape_ctrl calibrating the replica legs of the transistor zcal block
 .include header.spice
 .include zcal_cells.spice
-.include zcal_levels.spice
+.include levels.spice
 .include zcal_lines.spice
 .include zcal_run.spice
 

@@ -2,9 +2,8 @@
 # Every row bench at its own corners with cwire doubled, one after another; each run's log is kept in
 # build/wires, failures too. The table compares them with the logs of a whole sign-off run, or with
 # logs of the same benches at nominal wire load put in NOMINAL_DIR by hand (NOMINAL_RUN names them).
-# The calibration bench is left out for its cost (about 1900 CPU s a seed); add zcal_loop:C to run it.
 .PHONY: wires wires-table
-WIRES_RUNS ?= lane:tt lane:ss lane:ff pe:tt pw:ss rl:ss
+WIRES_RUNS ?= lane:tt lane:ss lane:ff pe:tt pw:ss rl:ss zcal:tt zcal:ss zcal:ff
 WIRES_DIR ?= build/wires
 NOMINAL_SPEC ?= build/signoff/dhape/spec
 NOMINAL_DIR ?= build/nominal

@@ -1,10 +1,14 @@
 # IMPEDANCE CALIBRATION
-# zcal-div8 runs the bench with the logic's own divide-by-eight comparator clock, about four times the
-# transient of the signed-off bench.
-.PHONY: zcal zcal-div8
+# zcal runs the bench as sign-off does, with the co-simulated loop on the offset seed and every seed on the
+# model. zcal-all runs the co-simulated loop on all nine seeds (about 800 CPU s each), and zcal-div8 runs
+# it with the logic's own divide-by-eight comparator clock, about four times the transient.
+.PHONY: zcal zcal-all zcal-div8
 
 zcal: cells kit
-	signoff sim signoff/dhape.toml zcal_loop --corner $(CORNER)
+	signoff sim signoff/dhape.toml zcal --corner $(CORNER)
+
+zcal-all: cells kit
+	signoff sim signoff/dhape.toml zcal --corner $(CORNER) --at loop_seeds=9
 
 zcal-div8: cells kit
-	signoff sim signoff/dhape.toml zcal_loop --corner $(CORNER) --at cmp_div=8
+	signoff sim signoff/dhape.toml zcal --corner $(CORNER) --at cmp_div=8

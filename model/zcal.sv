@@ -76,12 +76,13 @@ module zcal #(
   end
 
   strongarm #(.OFFSET_V(OFFSET_V), .STUCK(STUCK)) comparator (
-    .inp(inp), .inn(inn), .clk(cmp_clk & cal_en), .outp(cmp_out), .outn(outn)
+    .inp(inp), .inn(inn), .clk(cmp_clk & cal_en), .leg(cal_leg), .outp(cmp_out), .outn(outn)
   );
 
 endmodule
 
 // StrongARM comparator with an output latch: decides on clk rising, holds while clk is high.
+// leg picks the input pair (0 nmos for CAL_UP, 1 pmos for CAL_DOWN), and each pair has its own offset.
 module strongarm #(
   parameter real OFFSET_V = 0.0,  // input-referred, added to inp
   parameter int  STUCK = -1       // -1 working, 0 or 1 stuck at that value
@@ -89,15 +90,18 @@ module strongarm #(
   input  real  inp,
   input  real  inn,
   input  logic clk,
+  input  logic leg,
   output logic outp,
   output logic outn
 );
 
-  real offset;
+  real offset_up, offset_down, offset;
   int stuck;
 
+  // The pmos pair takes +cmp_offset_down_v when it is given, and +cmp_offset_v otherwise
   initial begin
-    offset = model_file::setting("cmp_offset_v", OFFSET_V);
+    offset_up = model_file::setting("cmp_offset_v", OFFSET_V);
+    offset_down = model_file::setting("cmp_offset_down_v", offset_up);
     stuck = $rtoi(model_file::setting("cmp_stuck", STUCK));
     outp = 1'bx;
     outn = 1'bx;
@@ -105,6 +109,7 @@ module strongarm #(
 
   // The output is unknown while clk is low, so a reader that samples at the wrong time sees x.
   always @(posedge clk) begin
+    offset = leg ? offset_down : offset_up;
     if (stuck == 0 || stuck == 1) outp = stuck[0];
     else outp = inp + offset - inn > 0.0;
     outn = !outp;

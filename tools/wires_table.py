@@ -19,8 +19,8 @@ MARGINS = [
     ("Largest weight step", "ps", "pw", "step_max_ps", ("ss",)),
     ("Smallest weight step", "ps", "pw", "step_min_ps", ("ss",)),
     ("Weight span", "ps", "pw", "span_ps", ("ss",)),
-    ("Lowest calibrated leg impedance", "ohm", "zcal_loop", "z_min_ohm", ("tt", "ss", "ff")),
-    ("Highest calibrated leg impedance", "ohm", "zcal_loop", "z_max_ohm", ("tt", "ss", "ff")),
+    ("Lowest calibrated leg impedance", "ohm", "zcal", "z_min_ohm", ("tt", "ss", "ff")),
+    ("Highest calibrated leg impedance", "ohm", "zcal", "z_max_ohm", ("tt", "ss", "ff")),
     ("Return loss at 8 GHz", "dB", "rl", "sdd11_db", ("ss",)),
     ("Driver pad-side capacitance", "fF", "rl", "pad_cap_ff", ("ss",)),
 ]

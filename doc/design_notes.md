@@ -835,23 +835,24 @@ whole driver. Figures here are from the schematic at tt unless a line says other
   limit, so the quiet stretches ran at 1 ps. The bench now gives the limit itself.
 - **First decision lost at a 50 ps limit.** The comparator's first decision aborted the run with only
   "run simulation(s) aborted" in the log. A 10 ps limit gets through it.
-- **Time step too small in CAL_DOWN, and 10 ps too coarse (open).** With 10 ps the offset seed at tt
+- **Time step too small in CAL_DOWN, and 10 ps too coarse (fixed, next section).** With 10 ps the offset seed at tt
   stopped at 73.56 ns with a time step too small, twice. The 4 ps rerun finished (pull-up searches 15
   and 63, kept 36; pull-down searches 63 and 15, kept 36; end in TRAIN), but its first pull-up search
   ended on 15 where the 10 ps run had ended on 7, so 10 ps also moved decisions. The step limit must
   come down to 4 ps or below, and the 10 ps attempt should go. The standalone strongarm at the same
   common modes and at inputs down to 0.3 mV decided cleanly at 10 ps.
-- **Offset bisection stopped (open).** In the same run the standalone strongarm deck (offset seed, both
+- **Offset bisection stopped (fixed, next section).** In the same run the standalone strongarm deck (offset seed, both
   pairs at the ends of the range, 20 ps limit) stopped at 160 ps with a time step too small on clk,
   before the first clock edge, so the run gave no offset, room or impedance figure.
 - **Bridge signal at the rail codes.** The same run's operating points (tt, cal_swap = 0) give at the
   comparator inputs -79.7 mV at code 0 and +64.6 mV at code 127 for the pull-up search, and -76.4 mV
   and +58.7 mV for the pull-down search with the pull-up at 36. At the kept code 36 they read -8.4 mV
-  and -9.4 mV, so the kept codes sit below balance.
+  and -9.4 mV, so the kept codes sit below balance. The cause was the bench's one-clock lag of the
+  logic's outputs (next section).
 - **Good runs read as failed.** The logic printed its end state with `cal_error=0`, and the log check,
   which fails on any line holding the word error, took every finished run for a failed one. The line
   now says `rail=0`, and a test keeps the word out of a good log.
-- **Run time far over budget (open).** One seed cost 2561 s of CPU at tt (a 10 ps transient that
+- **Run time far over budget (cut, next section).** One seed cost 2561 s of CPU at tt (a 10 ps transient that
   stopped after about 650 s, the 4 ps transient, the bridge operating points), so nine seeds at 4 ps
   would take about 17,000 s against a budget of 400 s. The transient is dominated by the driver replica
   (about 2,400 transistors at 30 ms a Newton iteration) and by the comparator's decisions, each of

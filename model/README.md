@@ -46,6 +46,7 @@ The far-end differential voltage is a sum of step responses, v(t) = Σ Δa_k·s(
 | Parameter file | | `+params=FILE` | required |
 | Reference resistor | `RREF_OHM` | `+rref_ohm=` | 100 |
 | Comparator offset (volts, added to its positive input) | `CMP_OFFSET_V` | `+cmp_offset_v=` | 0 |
+| Offset of the pmos pair (CAL_DOWN) when it differs | | `+cmp_offset_down_v=` | `+cmp_offset_v` |
 | Stuck comparator (−1 working, 0 or 1 stuck) | `CMP_STUCK` | `+cmp_stuck=` | −1 |
 | Dump of the pad level steps (time in ps, step in volts) | | `+steps=FILE` | none |
 
