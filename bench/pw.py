@@ -12,19 +12,32 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
 import code_nets  # noqa: E402
 from dhape import rundir as rundir_setup  # noqa: E402
-from pe2to1 import LATENCY, PERIOD, T_SOURCE, WARM, pwl  # noqa: E402
+from pe2to1 import LATENCY, PERIOD, T_SOURCE, pwl  # noqa: E402
 from pe2to1_measure import (EDGE_KINDS, TOPS, UI, alternation_delta, best_offset, crossings, edge_delays,  # noqa: E402
-                            line_shifts, seed_extremes, single_code, tck, weight_figures)
+                            line_shifts, seed_extremes, tck, weight_figures)
 
 DECK_SEED = 7               # .options seed of every mismatch deck
 SEEDS = 8                   # stage instances in that deck, each its own mismatch draw
 SIGMA_VT = 0.01             # delvtrand sigma, V
-WORKERS = 4                 # decks run at once, each in its own folder with one ngspice thread
-STEP_BLOCK = "0000100001011110111101"  # TCK 111 and TCK 000 edges, both lines, both directions
-ALTERNATION = "1110" * 3 + "0001" * 3 + "1010" + "0101" + "11010010"
-TAIL = "00"
+WORKERS = 2                 # decks run at once, each in its own folder with one ngspice thread
 ZERO, FULL = (0, 0, 0), TOPS
-CODE_SHIFT = -UI / 2 + 10e-12  # code lines change 10 ps after the source's ck8 falling edge
+
+# BIT PATTERNS
+# The warm-up enables every unit once (even TCK 111 at bit 8, odd at bit 13) and ends on the last
+# eight bits of a step block, so the first block has the same history as the others.
+WARM = "00001110111101"
+STEP_BLOCK = "0000100001011110111101"  # TCK 111 and TCK 000 edges, both lines, both directions
+TAIL = "00"
+# Every odd transition has TCK 000, so the odd line never loads while the codes alternate.
+ALTERNATION = "00000" + "10" + "0110" * 3 + "0" + "11111" + "01" + "1001" * 3 + "1"
+ALTERNATION_TAIL = "11"
+
+# CODES
+# Codes only fall within a deck and no unit rests longer than one block, because the load of a
+# disabled unit floats and leaks away from its idle level.
+STEP_GROUPS = ([(7, 0, 0), (6, 0, 0), (5, 0, 0), (4, 0, 0), (3, 0, 0), (2, 0, 0), (1, 0, 0), ZERO],
+               [FULL, (0, 3, 0), (0, 0, 3), (0, 2, 0), (0, 0, 2), (0, 1, 0), (0, 0, 1)])
+CODE_SHIFT = -UI / 2 - 5e-12  # code lines reach the stage in the middle of the even line's idle half
 MISMATCH_CELLS = ("inv", "pe_aoi22", "pe_cmux", "pe_ff", "pe_latch", "pe_nand2", "pe_nor2", "pe_unitn", "pe_unitp")
 WEIGHT_LINES = [f"w{n}e{k}" for n, top in enumerate((7, 3, 3)) for k in range(top)]
 LOADED = ("main", "mainb", "post", "postb")
@@ -123,21 +136,45 @@ def sources(bits):
             T_SOURCE + (len(even) + LATENCY + 1) * PERIOD)
 
 
-def write_deck(rundir, bits, instances, seed, timestep):
-    """instances: list of (stage, weight nets); the first seed option read wins, so it goes ahead of the header."""
+def periods_of(bits):
+    return (len(bits) + 1) // 2 + LATENCY + 1
+
+
+def line_drivers(prefix, levels):
+    """Weight lines from a PWL source each, through 50 ohm and a kit buffer; levels maps a line to 0 or 1 per period."""
+    lines = []
+    for line, values in levels.items():
+        source, driven, net = f"ws{prefix}_{line}", f"wr{prefix}_{line}", f"w{prefix}_{line}"
+        lines += [f"Vw{prefix}_{line} {source} 0 pwl({pwl(values, CODE_SHIFT)})",
+                  f"Rw{prefix}_{line} {source} {driven} 50",
+                  f"xbw{prefix}_{line} vss vdd {driven} {net} BUFx2_ASAP7_75t_R",
+                  f"Cw_{driven} {driven} vss {{cwire*cfac}}",
+                  f"Cw_{net} {net} vss {{cwire*cfac}}"]
+    return lines, [f"w{prefix}_{line}" for line in levels]
+
+
+def write_deck(rundir, bits, instances, seed, timestep, drivers=()):
+    """instances: list of (stage, weight nets); the first seed option read wins, so it goes ahead of the header.
+
+    Drivers follow the stages, so the mismatch draws of the stages do not depend on them.
+    """
     pattern, stop = sources(bits)
     body = [pattern]
     for i, (stage, nets) in enumerate(instances):
         body.append(f"xs{i} ck8_src ck8b_src even_src odd_src {' '.join(nets)} ck8_{i} main_{i} vdd vss "
                     f"pw_slice_{stage}")
         body.append(f"Cw_ck8_{i} ck8_{i} vss {{cwire*cfac}}")
+    body += drivers
     with open(os.path.join(rundir, "instances.spice"), "w") as handle:
         handle.write("\n".join(body) + "\n")
     with open(os.path.join(rundir, "seed.spice"), "w") as handle:
         handle.write(f".options seed={seed}\n")
     vectors = " ".join(f"v(ck8_{i}) v(main_{i})" for i in range(len(instances)))
     with open(os.path.join(rundir, "stop.spice"), "w") as handle:
-        handle.write(f".option klu abstol=1e-11\n.tran {timestep * 1e12:g}p {stop * 1e12:.1f}p uic\n"
+        # The looser reltol and vntol save about 7% of the iterations. Each moved no shift of a one-stage
+        # run by more than 1 fs.
+        handle.write(".option klu abstol=1e-11 reltol=2e-3 vntol=1e-5\n")
+        handle.write(f".tran {timestep * 1e12:g}p {stop * 1e12:.1f}p uic\n"
                      f".control\nsave {vectors}\nrun\nwrdata waves.txt {vectors}\nrusage all\n.endc\n")
     return stop
 
@@ -189,55 +226,95 @@ def delays_of(time, ck8, main, bits, vdd, tag):
     return delays
 
 
-def static_nets(codes):
+def code_levels(codes):
+    """Level (0 or 1) of each weight line for each code, from the RTL decoder."""
     decoded = code_nets.decode([dict(deemph=0, w0=c[0], w1=c[1], w2=c[2], zp=64, zn=64) for c in codes])
-    return {code: ["vdd" if bit else "vss" for name in ("w0e", "w1e", "w2e") for bit in lines[name]]
-            for code, lines in zip(codes, decoded)}
+    return {code: [bit for name in ("w0e", "w1e", "w2e") for bit in lines[name]] for code, lines in zip(codes, decoded)}
+
+
+# WEIGHT STEPS
+def block_starts(count):
+    return [len(WARM) + k * len(STEP_BLOCK) for k in range(count)]
+
+
+def code_schedule(count):
+    """Index of the step block whose code holds in each ck8 period of a run of count blocks.
+
+    A block opens on a run of four equal bits. Its code takes over in the period after its first bit,
+    where neither line launches a transition, so no load is switched during a launch.
+    """
+    changes = [0] + [start // 2 + 1 + LATENCY for start in block_starts(count)[1:]]
+    bits = WARM + STEP_BLOCK * count + TAIL
+    return [sum(m >= change for change in changes) - 1 for m in range(periods_of(bits))]
+
+
+def write_steps(folder, codes, levels, timestep):
+    """Eight mismatch seeds running one step block at each code in turn."""
+    bits = WARM + STEP_BLOCK * len(codes) + TAIL
+    schedule = code_schedule(len(codes))
+    lines = {line: [levels[codes[k]][n] for k in schedule] for n, line in enumerate(WEIGHT_LINES)}
+    drivers, nets = line_drivers("", lines)
+    return write_deck(folder, bits, [("ser2to1_pe_mismatch", nets)] * SEEDS, DECK_SEED, timestep, drivers)
+
+
+def block_shifts(delays, bits, codes):
+    """line_shifts of each code's block in a run of step blocks."""
+    shifts = {}
+    for code, start in zip(codes, block_starts(len(codes))):
+        inside = {j: delay for j, delay in delays.items() if start <= j < start + len(STEP_BLOCK)}
+        shifts[code] = line_shifts(inside, bits, start)
+    return shifts
 
 
 # ALTERNATING CODES
 def alternation_schedules(bits):
-    periods = len(bits) // 2 + LATENCY + 1
-    start = len(WARM) // 2
-    return {"zero": [0] * periods, "full": [1] * periods,
-            "alternating_a": [int(m - LATENCY >= start and (m - LATENCY) % 2 == 0) for m in range(periods)],
-            "alternating_b": [int(m - LATENCY >= start and (m - LATENCY) % 2 == 1) for m in range(periods)]}
+    """Code of each stage in each ck8 period, 1 for full and 0 for zero. Every stage runs the warm-up at full.
+
+    The codes part one period after the warm-up, as a step block's code takes over.
+    """
+    periods = periods_of(bits)
+    start = len(WARM) // 2 + 1 + LATENCY
+    warm = [1] * start
+    return {"zero": warm + [0] * (periods - start), "full": [1] * periods,
+            "alternating_a": warm + [int((m - start) % 2 == 0) for m in range(start, periods)],
+            "alternating_b": warm + [int((m - start) % 2 == 1) for m in range(start, periods)]}
 
 
 def write_alternation(folder, timestep):
-    """Constant zero, constant full, and codes alternating by even period in both phases, on nominal devices."""
-    bits = WARM + ALTERNATION + TAIL
-    schedules = alternation_schedules(bits)
+    """Constant zero, constant full, and codes alternating by period in both phases, on nominal devices.
+
+    Every odd transition of the pattern has TCK 000, so the odd line never loads and the code may
+    change while it runs. The even edges then differ from the constant runs only through the even line.
+    """
+    bits = WARM + ALTERNATION + ALTERNATION_TAIL
     instances, drivers = [], []
-    for i, (name, schedule) in enumerate(schedules.items()):
-        drivers.append(f"Vw{i} wsrc{i} 0 pwl({pwl(schedule, CODE_SHIFT)})")
-        nets = []
-        for line in WEIGHT_LINES:
-            drivers += [f"Rw{i}_{line} wsrc{i} wr{i}_{line} 50",
-                        f"xbw{i}_{line} vss vdd wr{i}_{line} w{i}_{line} BUFx2_ASAP7_75t_R",
-                        f"Cw_wr{i}_{line} wr{i}_{line} vss {{cwire*cfac}}",
-                        f"Cw_w{i}_{line} w{i}_{line} vss {{cwire*cfac}}"]
-            nets.append(f"w{i}_{line}")
+    for i, schedule in enumerate(alternation_schedules(bits).values()):
+        lines, nets = line_drivers(str(i), {line: schedule for line in WEIGHT_LINES})
+        drivers += lines
         instances.append(("ser2to1_pe", nets))
-    stop = write_deck(folder, bits, instances, DECK_SEED, timestep)
-    with open(os.path.join(folder, "instances.spice"), "a") as handle:
-        handle.write("\n".join(drivers) + "\n")
-    return stop
+    return write_deck(folder, bits, instances, DECK_SEED, timestep, drivers)
+
+
+def alternation_edges(bits, schedules):
+    """Even edges with a nonzero TCK launched while the two alternating stages hold opposite codes."""
+    stream = [int(b) for b in bits]
+    split = [m for m, (a, b) in enumerate(zip(schedules["alternating_a"], schedules["alternating_b"])) if a != b]
+    return [j for j in range(1, len(stream)) if j % 2 == 0 and stream[j] != stream[j - 1] and j >= 4
+            and tck(stream, j) != (0, 0, 0) and j // 2 + LATENCY in split]
 
 
 def read_alternation(folder, vdd, stop, returncode):
-    bits = WARM + ALTERNATION + TAIL
+    bits = WARM + ALTERNATION + ALTERNATION_TAIL
     schedules = alternation_schedules(bits)
     time, waves = read_waves(folder, "alternation", len(schedules), stop, returncode)
     delays = {name: delays_of(time, ck8, main, bits, vdd, f"alternation {name}")
               for name, (ck8, main) in zip(schedules, waves)}
-    stream = [int(b) for b in bits]
     worst, compared = 0.0, 0
+    edges = alternation_edges(bits, schedules)
     for name in ("alternating_a", "alternating_b"):
-        edges = {j: ("full" if schedules[name][j // 2 + LATENCY] else "zero")
-                 for j in delays[name] if j % 2 == 0 and j >= len(WARM) and tck(stream, j) != (0, 0, 0)}
-        worst = max(worst, alternation_delta(delays[name], delays, edges))
-        compared += len(edges)
+        codes = {j: ("full" if schedules[name][j // 2 + LATENCY] else "zero") for j in edges}
+        worst = max(worst, alternation_delta(delays[name], delays, codes))
+        compared += len(codes)
     return worst, compared
 
 
@@ -252,17 +329,14 @@ def main():
     try:
         # DECKS
         # one folder a deck, so the decks can run side by side
-        codes = [single_code(n, c) for n, top in enumerate(TOPS) for c in range(top + 1)]
-        codes = list(dict.fromkeys(codes + [FULL]))
-        nets = static_nets(codes)
-        bits = WARM + STEP_BLOCK + TAIL
+        levels = code_levels([code for group in STEP_GROUPS for code in group])
         jobs, stops = [], {}
-        for code in codes:
-            tag = "weights_" + "_".join(map(str, code))
+        for number, group in enumerate(STEP_GROUPS, 1):
+            tag = f"steps_{number}"
             folder = os.path.join(rundir, tag)
             os.makedirs(folder, exist_ok=True)
             prepare(folder)
-            stops[tag] = write_deck(folder, bits, [("ser2to1_pe_mismatch", nets[code])] * SEEDS, DECK_SEED, timestep)
+            stops[tag] = write_steps(folder, group, levels, timestep)
             jobs.append((folder, tag))
         folder = os.path.join(rundir, "alternation")
         os.makedirs(folder, exist_ok=True)
@@ -276,15 +350,18 @@ def main():
         # WEIGHT STEPS
         shifts = [dict() for _ in range(SEEDS)]
         latency = []
-        for code in codes:
-            tag = "weights_" + "_".join(map(str, code))
+        for number, group in enumerate(STEP_GROUPS, 1):
+            tag = f"steps_{number}"
+            bits = WARM + STEP_BLOCK * len(group) + TAIL
+            stream = [int(b) for b in bits]
             time, waves = read_waves(os.path.join(rundir, tag), tag, SEEDS, stops[tag], done[tag][0])
             for seed, (ck8, main) in enumerate(waves):
                 delays = delays_of(time, ck8, main, bits, vdd, f"{tag} seed {seed + 1}")
-                shifts[seed][code] = line_shifts(delays, bits, len(WARM))
-                if code == ZERO:
-                    stream = [int(b) for b in bits]
-                    latency.append(np.mean([d for j, d in delays.items() if tck(stream, j) == (0, 0, 0)]))
+                shifts[seed].update(block_shifts(delays, bits, group))
+                if ZERO in group:
+                    start = block_starts(len(group))[group.index(ZERO)]
+                    latency.append(np.mean([d for j, d in delays.items()
+                                            if start <= j < start + len(STEP_BLOCK) and tck(stream, j) == (0, 0, 0)]))
         per_seed = [weight_figures(table) for table in shifts]
         for seed, result in enumerate(per_seed, 1):
             for name, value in result.items():
