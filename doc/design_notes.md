@@ -1089,3 +1089,135 @@ for its cost.
   the smallest falls from 0.972 to 0.592 ps. The row holds at the specification's own wire load, so
   this is a margin figure, but a drawn stage would need its weight nodes' wiring kept short.
 - Energy rises by 3 to 4%, and return loss falls from 7.14 to 7.07 dB as the pad side gains 6.7 fF.
+
+## Weight bench, alternating codes and run time
+
+Figures in this section are from the schematic at ss (transistors with junction areas, ideal
+resistors and capacitors, estimated wire loads). Scratch runs took the bench's own decks, written by
+its functions in a scratch folder with the ss header and netlist of
+`signoff sim signoff/dhape.toml pw --corner ss`, and ran each deck alone in ngspice.
+
+### Alternating codes
+
+The alternating-code run gave 2.71 ps against the 0.3 ps of R3 because it did not compare like with
+like. Three faults of the deck added up, and none of them is an alternation effect.
+
+- **Units never enabled before.** A unit's load floats while the unit is off. The run starts with
+  `uic`, and the loads of units that were never enabled sat at about 0.2 V, where the p-type units
+  on en0 and en2 should idle at vdd. The constant-full stage had used every unit in the warm-up. The
+  alternating stages enabled their w0 units first on a compared edge, and the load then charged only
+  to 0.59 V in the 35 ps before the launch. Those edges left up to 2.71 ps early (bit 12 of the
+  first phase, bit 34 of the second at 2.4 ps, the first w1 and w2 use at 1.93 ps).
+- **Odd line loaded.** The odd transitions of the pattern had TCK 001 and 011, and the codes changed
+  while the odd line's pulse ran. The odd edge before a compared even edge then left up to 7.6 ps
+  apart from the constant run, and moved the even edge by up to 0.63 ps through the output.
+- **Codes late in the idle half.** The code lines crossed mid-rail at the stage 16 ps before ck8
+  rose there and 46 ps before the even launch. The 1-fin NAND and NOR that enable each unit cross
+  mid-rail 18 to 24 ps after the code line and come within 5% of the rail only 50 to 60 ps after
+  it. The enables were still moving at the launch, and every full-code edge after a zero-code edge
+  left about 0.5 ps early.
+
+The deck now runs a 14-bit warm-up at full code in all four stages, with a TCK 111 edge on each
+line, so every unit has been enabled before the codes part. The pattern keeps every odd transition
+at TCK 000 and puts even edges in adjacent periods (TCK 010 and 011), with a TCK 111 edge of each
+direction after a long run. The code lines change 15 ps earlier and reach the stage in the middle
+of the even line's ck8 low phase, about 60 ps before the launch. Fifteen even edges are compared in
+each of the two phases.
+
+| Attempt | Run | Change | Alternation figure |
+|---|---|---|---|
+| As it was | `make pw CORNER=ss` | none | 2.71 ps over 20 edges |
+| 1 | scratch alternation deck, ss | new pattern, loads started at their idle level by `.ic` | 0.87 ps over 30 edges |
+| 2 | scratch alternation deck, ss | new pattern, warm-up at full code, codes 15 ps earlier | 0.22 ps over 30 edges |
+| 3 | `make pw CORNER=ss` | attempt 2 with the final warm-up | 0.218 ps over 30 edges |
+
+The `.ic` of attempt 1 did not hold. The start-up of the surrounding nodes kicked the loads to
+0.62 V and 0.22 V before the first step, and the full-code edges still left 0.5 ps early because the
+codes arrived late.
+
+- **Enable time of the units (open).** The stage meets R3 with the code reaching it in the middle
+  of the even line's idle half (0.22 ps), but not near its end (about 0.5 ps), because the unit
+  enables need 50 to 60 ps at ss. The loads on en2 also take about 40 ps to follow their node (0.20 V
+  to 0.52 V in 20 ps and 0.64 V in 40 ps after en2 rises), so a code that turns a unit off early in
+  the idle half leaves its load at about 0.62 V. In the chip the codes change on the word clock,
+  whose edges come with ck8 rising, so a change can also land in a launch. Faster enables (2-fin
+  gates in pe_unitp and pe_unitn) and wider switches on en2 would widen the window, but they move
+  every weight figure and the lane, model and pe benches, so they were not made.
+- **Floating loads leak.** While a unit is off its load drifts, most likely by gate leakage, since
+  the model cards turn on igcmod. After 1.25 ns off, the thirteen units of the even line left 0.1 ps
+  early on their next use. A unit left off for long may leave its first launch earlier still. The
+  first use in attempt 1, with loads at 0.62 V and 0.22 V, left 0.87 ps early with all thirteen
+  units. This happens once after a code change.
+
+### Run time
+
+The bench took 4159 to 4493 CPU s in sixteen decks: one for each of the fifteen codes (eight seeds,
+32 bits) and the alternation deck. Each seed now runs every code in turn. A step deck holds the eight
+seeds, a 14-bit warm-up and one 22-bit step block for each code. The weight lines come from a PWL
+source each through 50 Ω and a kit buffer, and a block's code takes over in the period after its
+first bit, where neither line launches a transition. Codes only fall within a deck, and no unit
+rests for more than one block, because a disabled unit's load leaks.
+
+| Deck | Codes in turn | Bits |
+|---|---|---|
+| steps_1 | w0 from 7 down to 0 | 192 |
+| steps_2 | full, then w1 and w2 from 3 down to 1, interleaved | 170 |
+| alternation | zero, full and two alternating phases on nominal devices | 50 |
+
+Two decks run at once, and the alternation deck follows the shorter step deck. A one-stage deck
+draws the same offsets as the first stage of the eight-stage deck, so seed 1 was checked alone
+against one-stage runs of the bench as it was, which give the design-notes row of seed 1 exactly.
+
+| Seed 1, scratch one-stage runs at ss | step_max (ps) | step_min (ps) | span (ps) |
+|---|---|---|---|
+| Bench as it was, one deck a code | 1.8170 | 1.0667 | 17.232 |
+| Codes in turn, 2 ps step, reltol 2e-3, vntol 1e-5 | 1.8196 | 1.0690 | 17.253 |
+| Codes in turn, 2.5 ps step | 1.8059 | 1.0518 | 17.217 |
+
+- The falling odd edge after a block's start leaves 0.10 to 0.14 ps later than in the bench as it
+  was, in every block alike. The block's own first edge comes five bits before it, where the bench
+  as it was had six quiet bits, which is the likely cause. The offset cancels in the steps and the
+  span. The warm-up ends on a block's last eight bits so that the first block carries it too. An
+  earlier warm-up without that tail cost the step from w0 6 to 7 on that edge 0.14 ps.
+- The 2.5 ps step moved step_min by 1.4%, so the bench keeps 2 ps. Steps of 3 and 4 ps moved single
+  shifts by 0.09 and 0.33 ps, and Gear integration moved edges by 0.6 ps. The looser reltol and vntol
+  each moved no shift by more than 1 fs and save about 7% of the iterations.
+- A one-stage bit costs about 41 time points and 130 Newton iterations at ss with the 2 ps step,
+  0.6 to 0.8 CPU s. The rows need fifteen codes of 22 bits for each of eight seeds, so the bench
+  cannot reach the plan's 600 s without a longer step or fewer seeds.
+
+`make pw CORNER=ss` on the bench as changed (schematic, ss) met the three weight rows and R3. It
+took 2740 CPU s against 4159 to 4493 s before (steps_1 1313 s, steps_2 1171 s, alternation 256 s),
+and 23.9 minutes of wall time with two workers on a shared machine.
+
+| Figure | Bench as it was | Bench as changed | Change |
+|---|---|---|---|
+| step_max (weight_step) | 1.889 ps | 1.890 ps | +0.05% |
+| step_min (weight_monotonic) | 0.972 ps | 1.025 ps | +5.5% |
+| span (weight_span) | 16.82 ps | 16.83 ps | +0.06% |
+| Alternating codes (R3) | 2.71 ps | 0.218 ps | |
+| CPU | 4493 s | 2740 s | −39% |
+
+| Seed | Largest step (ps) | Smallest step (ps) | Span (ps) |
+|---|---|---|---|
+| 1 | 1.819 | 1.067 | 17.25 |
+| 2 | 1.843 | 1.059 | 16.83 |
+| 3 | 1.840 | 1.029 | 17.06 |
+| 4 | 1.669 | 1.121 | 17.47 |
+| 5 | 1.855 | 1.080 | 17.76 |
+| 6 | 1.841 | 1.060 | 17.71 |
+| 7 | 1.802 | 1.036 | 17.43 |
+| 8 | 1.890 | 1.025 | 17.23 |
+
+Seven seeds agree with the bench as it was within 0.5%. Seed 4 does not, and the bench as it was
+measured it wrongly.
+
+- **Seed 4 started with idle w1 units (bench as it was).** With `uic`, seed 4's history registers
+  came up so that the even line's first edge had TCK 101 instead of 111. Its w1 units were then first
+  enabled on the measured falling edge at bit 18, with their loads at 0.21 V, and that edge left
+  early: 0.19 ps at code (0, 1, 0) and 0.57 ps at full code, against the bench as changed. In seed 1
+  the same loads stood at 0.63 V from the start. The old smallest step, 0.972 ps, was seed 4's w1
+  step from 0 to 1 on that edge (0.971 ps in a four-stage scratch run of the bench as it was), and
+  seed 4's span was 16.91 ps on the same edge. The warm-up now enables every unit on both lines after
+  the history registers have filled, and seed 4 gives 1.121 ps and 17.47 ps. The limits are met
+  either way.
