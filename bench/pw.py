@@ -303,12 +303,8 @@ def alternation_edges(bits, schedules):
             and tck(stream, j) != (0, 0, 0) and j // 2 + LATENCY in split]
 
 
-def read_alternation(folder, vdd, stop, returncode):
-    bits = WARM + ALTERNATION + ALTERNATION_TAIL
-    schedules = alternation_schedules(bits)
-    time, waves = read_waves(folder, "alternation", len(schedules), stop, returncode)
-    delays = {name: delays_of(time, ck8, main, bits, vdd, f"alternation {name}")
-              for name, (ck8, main) in zip(schedules, waves)}
+def alternation_worst(delays, bits, schedules):
+    """Largest gap of an alternating edge from its constant-code run over both phases, and the edges compared."""
     worst, compared = 0.0, 0
     edges = alternation_edges(bits, schedules)
     for name in ("alternating_a", "alternating_b"):
@@ -316,6 +312,15 @@ def read_alternation(folder, vdd, stop, returncode):
         worst = max(worst, alternation_delta(delays[name], delays, codes))
         compared += len(codes)
     return worst, compared
+
+
+def read_alternation(folder, vdd, stop, returncode):
+    bits = WARM + ALTERNATION + ALTERNATION_TAIL
+    schedules = alternation_schedules(bits)
+    time, waves = read_waves(folder, "alternation", len(schedules), stop, returncode)
+    delays = {name: delays_of(time, ck8, main, bits, vdd, f"alternation {name}")
+              for name, (ck8, main) in zip(schedules, waves)}
+    return alternation_worst(delays, bits, schedules)
 
 
 def main():

@@ -143,3 +143,44 @@ def test_step_groups_cover_every_code_and_rest_no_unit_longer_than_a_block():
         for k in range(1, len(group)):
             for n in range(3):
                 assert group[k][n] <= max(code[n] for code in group[max(k - 2, 0):k]), (group, k, n)
+
+
+def alternation_delays(late_phase, late_edge, late_by):
+    """Delays of the four alternation stages; one edge of one alternating phase leaves late_by later."""
+    bits = pw.WARM + pw.ALTERNATION + pw.ALTERNATION_TAIL
+    schedules = pw.alternation_schedules(bits)
+    stream, edges = transitions(bits)
+    constant = {"zero": 65 * PS, "full": 78 * PS}
+    delays = {name: {} for name in schedules}
+    for j in edges:
+        for name in ("zero", "full"):
+            delays[name][j] = constant[name] + 0.01 * PS * j
+        for name in ("alternating_a", "alternating_b"):
+            code = "full" if schedules[name][j // 2 + pw.LATENCY] else "zero"
+            late = late_by if (name, j) == (late_phase, late_edge) else 0.0
+            delays[name][j] = constant[code] + 0.01 * PS * j + late
+    return delays, bits, schedules
+
+
+def test_alternation_worst_known_answer_in_both_phases():
+    bits = pw.WARM + pw.ALTERNATION + pw.ALTERNATION_TAIL
+    compared = pw.alternation_edges(bits, pw.alternation_schedules(bits))
+    for phase in ("alternating_a", "alternating_b"):
+        for sign in (1, -1):
+            worst, count = pw.alternation_worst(*alternation_delays(phase, compared[3], sign * 0.4 * PS))
+            assert worst / PS == pytest.approx(0.4, abs=1e-9)
+            assert count == 2 * len(compared)
+    worst, _ = pw.alternation_worst(*alternation_delays("alternating_a", compared[0], 0.0))
+    assert worst / PS == pytest.approx(0.0, abs=1e-9)
+
+
+def test_alternation_worst_fails_on_a_missing_edge():
+    delays, bits, schedules = alternation_delays("alternating_a", 0, 0.0)
+    compared = pw.alternation_edges(bits, schedules)
+    del delays["alternating_b"][compared[-1]]
+    with pytest.raises(ValueError):
+        pw.alternation_worst(delays, bits, schedules)
+    delays, bits, schedules = alternation_delays("alternating_a", 0, 0.0)
+    delays["full"] = {}
+    with pytest.raises(ValueError):
+        pw.alternation_worst(delays, bits, schedules)
