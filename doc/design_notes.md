@@ -1187,8 +1187,9 @@ against one-stage runs of the bench as it was, which give the design-notes row o
   cannot reach the plan's 600 s without a longer step or fewer seeds.
 
 `make pw CORNER=ss` on the bench as changed (schematic, ss) met the three weight rows and R3. It
-took 2740 CPU s against 4159 to 4493 s before (steps_1 1313 s, steps_2 1171 s, alternation 256 s),
-and 23.9 minutes of wall time with two workers on a shared machine.
+took 2739 CPU s against 4159 to 4493 s before (steps_1 1311 s, steps_2 1128 s, alternation 300 s),
+and 24.1 minutes of wall time with two workers on a shared machine. An earlier run of the same decks
+gave the same figures in 2740 CPU s.
 
 | Figure | Bench as it was | Bench as changed | Change |
 |---|---|---|---|
@@ -1196,7 +1197,7 @@ and 23.9 minutes of wall time with two workers on a shared machine.
 | step_min (weight_monotonic) | 0.972 ps | 1.025 ps | +5.5% |
 | span (weight_span) | 16.82 ps | 16.83 ps | +0.06% |
 | Alternating codes (R3) | 2.71 ps | 0.218 ps | |
-| CPU | 4493 s | 2740 s | −39% |
+| CPU | 4493 s | 2739 s | −39% |
 
 | Seed | Largest step (ps) | Smallest step (ps) | Span (ps) |
 |---|---|---|---|
