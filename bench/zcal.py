@@ -74,7 +74,7 @@ SUPPLY = "vdd_zcal"           # not vdd: ngspice renames a node that shares a pa
 
 def control_lines():
     """Analog nets of the logic's outputs in the order of its ports, each port listed MSB first."""
-    words = [[None] * 28 + ["cmp_clk", "cal_en", "cal_leg", "cal_swap"]]
+    words = [[None] * 27 + ["cal_ended", "cmp_clk", "cal_en", "cal_leg", "cal_swap"]]
     for bus in ("cal_pu", "cal_pd"):
         words += [[f"{bus}{32 * word + bit}" for bit in range(31, -1, -1)] for word in range(4)]
     return [net for word in words for net in word]
@@ -86,12 +86,31 @@ def zcal_instance(name, prefix, clock):
     return f"{name} " + " ".join(pins) + " zcal"
 
 
-def run_ngspice(rundir, deck, log):
+def run_ngspice(rundir, deck, log, check=driver_measure.check_log):
     with open(os.path.join(rundir, log), "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=handle, stderr=subprocess.STDOUT)
     text = open(os.path.join(rundir, log)).read()
-    driver_measure.check_log(text, result.returncode, os.path.join(rundir, log))
+    check(text, result.returncode, os.path.join(rundir, log))
     return text
+
+
+STOP_LINES = ("doAnalyses: pause requested", "run simulation interrupted")
+
+
+def check_stopped_log(text, returncode, name="ngspice"):
+    """check_log for a run that may end on its stop at cal_ended: after the stop's own line, the pause
+    and the interruption that the stop prints are each taken out once."""
+    remaining, expected, seen = [], [], False
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not seen and re.search(r"condition met: stop\s+when v\(cal_ended\)", stripped):
+            seen, expected = True, list(STOP_LINES)
+            continue
+        if stripped in expected:
+            expected.remove(stripped)
+            continue
+        remaining.append(line)
+    driver_measure.check_log("\n".join(remaining), returncode, name)
 
 
 # SEEDED STRONGARM
@@ -223,24 +242,25 @@ def pace_source(stop):
             "Vpace pace 0 pwl(0 0 " + " ".join(points) + ")", "Rpace pace 0 1k"]
 
 
-def write_run(rundir, cmp_div, step):
+def write_run(rundir, cmp_div, step, vdd):
     stop = stop_ns(cmp_div)
     lines = ["* run, written by bench/zcal.py", ".save v(cmp_out)"]
     if step == "paced":
         lines += pace_source(stop) + [f".tran 1p {stop:g}n 0 {PACED_LIMIT}"]
     else:
         lines.append(f".tran 1p {stop:g}n 0 {step}")
-    lines += [".control", "run", "rusage all", ".endc"]
+    # The run stops once the logic has reported the end of calibration, which after a rail is early.
+    lines += [".control", f"stop when v(cal_ended) > {vdd / 2:g}", "run", "rusage all", ".endc"]
     with open(os.path.join(rundir, "zcal_run.spice"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
-def calibrate(rundir, name, cmp_div):
+def calibrate(rundir, name, cmp_div, vdd):
     """Searched and kept codes of one seed. A run that loses Newton runs again with the next step limit."""
     for attempt, step in enumerate(STEP_LIMITS):
-        write_run(rundir, cmp_div, step)
+        write_run(rundir, cmp_div, step, vdd)
         try:
-            text = run_ngspice(rundir, DECK, f"zcal_{name}.log")
+            text = run_ngspice(rundir, DECK, f"zcal_{name}.log", check_stopped_log)
         except RuntimeError as error:
             os.replace(os.path.join(rundir, f"zcal_{name}.log"), os.path.join(rundir, f"zcal_{name}.failed{attempt}.log"))
             FAILED_RUNS.append(str(error))
@@ -248,8 +268,7 @@ def calibrate(rundir, name, cmp_div):
         try:
             return zcal_measure.parse_calibration(text)
         except zcal_measure.CalibrationError as error:
-            raise SystemExit(f"seed {name}: wrong comparator decision or calibration failure: {error} "
-                             f"(zcal_{name}.log)")
+            raise SystemExit(f"seed {name}: calibration run not readable: {error} (zcal_{name}.log)")
     raise SystemExit(f"seed {name}: every step limit failed: " + "; ".join(FAILED_RUNS[-len(STEP_LIMITS):]))
 
 
@@ -410,8 +429,21 @@ def model_loop(rundir, vdd, cmp_div, z_up, z_down, runs, trip):
 
 # LEG IMPEDANCE ON THE DRIVER
 
-def driver_codes(kept_by_seed):
-    return sorted({0, 1, 127} | {kept[leg] for kept in kept_by_seed for leg in zcal_measure.LEGS})
+def driver_codes(codes_by_seed):
+    return sorted({0, 1, 127} | {code for codes in codes_by_seed for code in codes.values()})
+
+
+def describe(result):
+    parts = []
+    for leg in zcal_measure.LEGS:
+        label = "up" if leg == 0 else "down"
+        searched = [str(result[key][leg]) for key in ("c0", "c1") if leg in result[key]]
+        if leg in result["kept"]:
+            parts.append(f"{label} c0 {searched[0]} c1 {searched[1]} kept {result['kept'][leg]}")
+        elif result["rail"] is not None and result["rail"]["leg"] == leg:
+            parts.append(f"{label} searches {' '.join(searched) or 'none'} then rail {result['rail']['code']} "
+                         f"(cal_swap {result['rail']['swap']})")
+    return ", ".join(parts)
 
 
 def cpu_seconds():
@@ -457,7 +489,7 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
             handle.write(seeded_strongarm(source, seed, shift))
         with open(os.path.join(rundir, "zcal_cells.spice"), "w") as handle:
             handle.write(cells_with(rundir, seeded))
-        on_transistors[name] = calibrate(rundir, name, cmp_div)
+        on_transistors[name] = calibrate(rundir, name, cmp_div, vdd)
     after_transient = cpu_seconds()
 
     # REPLICA IMPEDANCE FOR THE MODEL
@@ -483,25 +515,22 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
     for name, _, _ in runs:
         found[name] = on_transistors.get(name, on_model[name])
         source_name = "transistors" if name in on_transistors else "model"
-        for label, leg in (("up", 0), ("down", 1)):
-            codes = found[name]
-            print(f"seed {name} {label} ({source_name}): c0 {codes['c0'][leg]} c1 {codes['c1'][leg]} "
-                  f"kept {codes['kept'][leg]}", flush=True)
-            if name in on_transistors:
-                model_codes = on_model[name]
-                print(f"seed {name} {label} (model): c0 {model_codes['c0'][leg]} c1 {model_codes['c1'][leg]} "
-                      f"kept {model_codes['kept'][leg]}", flush=True)
-                disagreement.append(abs(model_codes["kept"][leg] - codes["kept"][leg]))
+        print(f"seed {name} ({source_name}): {describe(found[name])}", flush=True)
+        if name in on_transistors:
+            print(f"seed {name} (model): {describe(on_model[name])}", flush=True)
+            ours, theirs = zcal_measure.final_codes(found[name]), zcal_measure.final_codes(on_model[name])
+            disagreement += [abs(ours[leg] - theirs[leg]) for leg in ours if leg in theirs]
     figures["model_kept_error_codes"] = zcal_measure.greatest(disagreement)
-    kept_by_seed = [found[name]["kept"] for name, _, _ in runs]
+    figures["calibration_errors"] = sum(found[name]["rail"] is not None for name, _, _ in runs)
+    codes_by_seed = [zcal_measure.final_codes(found[name]) for name, _, _ in runs]
 
     # ROOM TO THE RAILS
-    ups = sorted({kept[0] for kept in kept_by_seed})
+    ups = sorted({codes[0] for codes in codes_by_seed})
     second = bridge(rundir, vdd, [point for up in ups for point in
                                   ((f"down_0_{up}", 1, up, 0), (f"down_127_{up}", 1, up, 127))], "zcal_rails")
     rooms = []
-    for name, _, _ in runs:
-        up = found[name]["kept"][0]
+    for (name, _, _), codes in zip(runs, codes_by_seed):
+        up = codes[0]
         signal = {0: (first["up_0"], first["up_127"]), 1: (second[f"down_0_{up}"], second[f"down_127_{up}"])}
         for leg in zcal_measure.LEGS:
             low, high = (p - n for p, n in signal[leg])
@@ -510,30 +539,35 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
             label = "up" if leg == 0 else "down"
             print(f"seed {name} {label}: offset {trip[name, leg] * 1e3:.2f} mV, signal at code 0 {low * 1e3:.2f} mV, "
                   f"at code 127 {high * 1e3:.2f} mV, room {room[0] * 1e3:.2f} / {room[1] * 1e3:.2f} mV", flush=True)
-            figures[f"{name}_{label}_c0"] = found[name]["c0"][leg]
-            figures[f"{name}_{label}_c1"] = found[name]["c1"][leg]
-            figures[f"{name}_{label}_kept"] = found[name]["kept"][leg]
+            for key in ("c0", "c1", "kept"):
+                if leg in found[name][key]:
+                    figures[f"{name}_{label}_{key}"] = found[name][key][leg]
+            if leg in codes:
+                figures[f"{name}_{label}_final"] = codes[leg]
             figures[f"{name}_{label}_offset_mv"] = trip[name, leg] * 1e3
             figures[f"{name}_{label}_room0_mv"] = room[0] * 1e3
             figures[f"{name}_{label}_room127_mv"] = room[1] * 1e3
+    # A room below zero shows as a search on a rail and so in the impedance rows.
     figures["room_min_mv"] = zcal_measure.least(rooms) * 1e3
     figures["common_mode_up_v"] = common[0]
     figures["common_mode_down_v"] = common[1]
-    if figures["room_min_mv"] <= 0:
-        raise SystemExit(f"a seed's offset exceeds the bridge signal to a rail by {-figures['room_min_mv']:.2f} mV")
 
-    # LEG IMPEDANCE AT THE KEPT CODES
-    codes = driver_codes(kept_by_seed)
+    # LEG IMPEDANCE AT THE FINAL CODES
+    # A leg whose search ended on a rail counts at that rail code, and a leg never searched is left out.
+    # The trim reach is taken from kept codes only.
+    codes = driver_codes(codes_by_seed)
     legs = driver_dc.measure(rundir, vdd, codes, [0])
     z_up, z_down = legs["z_up"], legs["z_down"]
-    figures["z_min_ohm"], figures["z_max_ohm"] = zcal_measure.impedance_extremes(kept_by_seed, z_up, z_down)
+    figures["z_min_ohm"], figures["z_max_ohm"] = zcal_measure.impedance_extremes(codes_by_seed, z_up, z_down)
     steps, downs, ups = [], [], []
     for leg, table in enumerate((z_up, z_down)):
         steps.append(driver_measure.max_step_pct([table[0], table[1]]))
-        for kept in kept_by_seed:
-            reach_up, reach_down = driver_measure.trim_reach_pct([table[0], table[kept[leg]], table[127]], 1)
-            ups.append(reach_up)
-            downs.append(reach_down)
+        for name, _, _ in runs:
+            if leg in found[name]["kept"]:
+                reach_up, reach_down = driver_measure.trim_reach_pct(
+                    [table[0], table[found[name]["kept"][leg]], table[127]], 1)
+                ups.append(reach_up)
+                downs.append(reach_down)
     figures["trim_step_max_pct"] = zcal_measure.greatest(steps)
     figures["trim_down_pct"] = zcal_measure.least(downs)
     figures["trim_up_pct"] = zcal_measure.least(ups)

@@ -7,7 +7,7 @@ module zcal_ctrl #(
   parameter int CMP_DIV = 2
 ) (
   input  logic [2:0]  in,     // {rst_n, clk, cmp_out}
-  output logic [31:0] out0,   // {28 zeros, cmp_clk, cal_en, cal_leg, cal_swap}
+  output logic [31:0] out0,   // {27 zeros, ended, cmp_clk, cal_en, cal_leg, cal_swap}
   output logic [31:0] out1,   // cal_pu[31:0]
   output logic [31:0] out2,   // cal_pu[63:32]
   output logic [31:0] out3,   // cal_pu[95:64]
@@ -27,6 +27,7 @@ module zcal_ctrl #(
   logic [3:0]   paddr;
   logic [15:0]  pwdata, prdata, word;
   logic         cmp_clk, cal_en, cal_leg, cal_swap, lane_en;
+  logic         leaving, ended;
   logic [127:0] cal_pu, cal_pd, pu, pd;
   logic [15:0]  ps;
   logic [6:0]   w0e;
@@ -36,7 +37,7 @@ module zcal_ctrl #(
   // No port is wider than 32 bits, because d_cosim in ngspice 45 passes only the low 32 bits of a wider
   // port and hangs when a bit above them changes. vlnggen reorders ports, so their names sort in the
   // order of declaration.
-  assign out0 = {28'd0, cmp_clk, cal_en, cal_leg, cal_swap};
+  assign out0 = {27'd0, ended, cmp_clk, cal_en, cal_leg, cal_swap};
   assign {out4, out3, out2, out1} = cal_pu;
   assign {out8, out7, out6, out5} = cal_pd;
 
@@ -72,8 +73,9 @@ module zcal_ctrl #(
   // SEARCH REPORT
   // The bench reads these lines: each search, each kept code, then the end state with ZCODE and STATUS
   // one word clock after calibration ends, once the registers hold the result. cal_error is printed as
-  // rail, because the bench fails any ngspice log that holds the word error.
-  logic leaving;
+  // rail, because the bench fails any ngspice log that holds the word error. ended rises with the end
+  // line, and the bench stops the transient on it.
+  initial ended = 1'b0;
 
   always @(posedge clk) begin
     if (ctrl.search_end && !ctrl.rail)
@@ -87,6 +89,7 @@ module zcal_ctrl #(
                ctrl.cal_error, ctrl.timeout);
     leaving <= (ctrl.state == S_CAL_UP || ctrl.state == S_CAL_DOWN) && ctrl.state_next != ctrl.state
                && ctrl.state_next != S_CAL_DOWN;
+    if (leaving) ended <= 1'b1;
   end
 
 endmodule

@@ -16,12 +16,17 @@ class CalibrationError(RuntimeError):
     pass
 
 
+STATE_ERROR = 6
+
+
 def parse_calibration(text):
     """Searched and kept codes from the logic's report lines in an ngspice log.
 
-    Returns {"c0": {leg: code}, "c1": {leg: code}, "kept": {leg: code}}. A search on a rail, cal_error,
-    a time-out, an end state other than TRAIN, a missing or garbled line raise CalibrationError."""
-    c0, c1, kept, ends = {}, {}, {}, []
+    Returns {"c0": {leg: code}, "c1": {leg: code}, "kept": {leg: code}, "rail": None or
+    {"leg", "swap", "code"}}. A search that ends on a rail stops the calibration in ERROR with cal_error,
+    and then only the legs before it are kept. A time-out, an end state that does not fit the lines
+    before it, a missing or garbled line raise CalibrationError."""
+    c0, c1, kept, ends, rails = {}, {}, {}, [], []
     for raw in text.splitlines():
         line = raw.strip()
         if not line.startswith("zcal "):
@@ -34,7 +39,7 @@ def parse_calibration(text):
             found[leg] = code
         elif match := RAIL.match(line):
             leg, swap, code = map(int, match.groups())
-            raise CalibrationError(f"{leg_name(leg)} search with cal_swap = {swap} ended on rail code {code}")
+            rails.append({"leg": leg, "swap": swap, "code": code})
         elif match := KEPT.match(line):
             leg, code = map(int, match.groups())
             kept[leg] = code
@@ -46,9 +51,23 @@ def parse_calibration(text):
     if not ends:
         raise CalibrationError("calibration did not end within the run")
     state, zp, zn, cal_error, timeout = ends[-1]
-    if cal_error or timeout or state != STATE_TRAIN:
-        raise CalibrationError(f"calibration ended in state {state} with cal_error {cal_error}, timeout {timeout}")
-    for leg in LEGS:
+    if timeout:
+        raise CalibrationError(f"calibration timed out in state {state}")
+    if len(rails) > 1:
+        raise CalibrationError(f"{len(rails)} searches ended on a rail in one calibration")
+    rail = rails[0] if rails else None
+    if rail is not None:
+        if rail["code"] not in RAIL_CODES:
+            raise CalibrationError(f"rail line with code {rail['code']}")
+        if state != STATE_ERROR or not cal_error:
+            raise CalibrationError(f"{leg_name(rail['leg'])} search with cal_swap = {rail['swap']} ended on rail code "
+                                   f"{rail['code']} but the run ended in state {state} with cal_error {cal_error}")
+        done = [leg for leg in LEGS if leg < rail["leg"]]
+    else:
+        if cal_error or state != STATE_TRAIN:
+            raise CalibrationError(f"calibration ended in state {state} with cal_error {cal_error}, timeout {timeout}")
+        done = list(LEGS)
+    for leg in done:
         for name, table in (("c0", c0), ("c1", c1), ("kept", kept)):
             if leg not in table:
                 raise CalibrationError(f"no {name} code for the {leg_name(leg)} leg")
@@ -57,9 +76,20 @@ def parse_calibration(text):
         for name, table in (("c0", c0), ("c1", c1)):
             if table[leg] in RAIL_CODES:
                 raise CalibrationError(f"{leg_name(leg)} search {name} ended on rail code {table[leg]}")
-    if (zp, zn) != (kept[0], kept[1]):
+    if any(leg not in done for leg in kept):
+        raise CalibrationError("a kept code for a leg after the rail")
+    if rail is None and (zp, zn) != (kept[0], kept[1]):
         raise CalibrationError(f"ZCODE holds {zp}, {zn} against kept codes {kept[0]}, {kept[1]}")
-    return {"c0": c0, "c1": c1, "kept": kept}
+    return {"c0": c0, "c1": c1, "kept": kept, "rail": rail}
+
+
+def final_codes(result):
+    """Code of each leg after a calibration: the kept code, or for the leg whose search ended on a rail,
+    that rail code. A leg that was never searched has none."""
+    codes = dict(result["kept"])
+    if result["rail"] is not None:
+        codes[result["rail"]["leg"]] = result["rail"]["code"]
+    return codes
 
 
 def leg_name(leg):
@@ -130,10 +160,12 @@ def greatest(values):
 # LEG IMPEDANCE AT THE KEPT CODES
 
 def impedance_extremes(kept_by_seed, z_up, z_down):
-    """Least and greatest leg impedance over the seeds, pull-up at its kept code and pull-down at its."""
+    """Least and greatest leg impedance over the seeds, each leg at its final code ({leg: code} a seed)."""
     if not kept_by_seed:
         raise ValueError("no seeds")
     values = []
     for kept in kept_by_seed:
-        values += [z_up[kept[0]], z_down[kept[1]]]
+        values += [(z_down if leg else z_up)[code] for leg, code in sorted(kept.items())]
+    if not values:
+        raise ValueError("no leg codes")
     return min(values), max(values)

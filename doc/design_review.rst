@@ -41,8 +41,10 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        rests.
      - ``make pe2to1``: within one TCK class, full-weight delays spread by at most 0.3 ps at ss whatever
        the previous edge. ``make pw CORNER=ss``: the alternating-code run, (0,0,0) and (7,3,3) on
-       successive even edges against each code held, differs by 2.71 ps over 20 edges against 0.3 ps.
-       Open (weight_alternation on signoff/pending), cause not analysed.
+       successive even edges against each code held, differs by at most 0.218 ps over 30 edges. The
+       deck first gives every unit one use at full code and changes the code in the middle of the even
+       line's idle half; the 2.71 ps of the first deck came from units used for the first time at a
+       compared edge, a loaded odd line and codes arriving late in the idle half (design notes).
    * - R4
      - A trim range that puts code 0 near 56 Ω at ff pins one swapped search at a rail on most seeds.
      - breaks leg_impedance rows and prbs_all at ff
@@ -51,18 +53,23 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
      - ``signoff sim signoff/dhape.toml driver_dc --corner C``: with K = 60 (R14) the 50 Ω codes are
        42/43 (tt), 71/71 (ss) and 18/21 (ff), the largest step 1.73%, and the rail code sets cal_error
        in the logic bench (rail_0_error, rail_127_error, rail_on_swapped_search). ``make zcal
-       CORNER=tt`` (the zcal_loop bench, real logic by d_cosim on the transistor zcal block): the 30 mV
-       seed searched 15 and 63 on the pull-up and 63 and 15 on the pull-down, with the bridge at
-       -79.7 mV (code 0) and +64.6 mV (code 127), so neither search reached a rail. The other seeds and
-       ss and ff are not run, because a seed costs about 1900 CPU s (open, on signoff/pending).
+       CORNER=C`` (real logic by d_cosim on the transistor zcal block for the offset seed, the same
+       logic on the model's zcal for all nine seeds at their transistor offsets): at tt the offset seed
+       searches 18 and 80 on the pull-up and 71 and 25 on the pull-down, and the least room to a rail
+       over the nine seeds is 29.1 mV. At ff the offset seed's pull-up search ends on code 1 (6.3 mV of
+       room), and at ff hot at low supply 15.7 mV remain. At ss the offset seed's swapped pull-up
+       search ends on code 127: the bridge gives +36.4 mV there against the seed's −35.5 mV, so the
+       case stands open on signoff/pending (leg_impedance rows). The eight random seeds (offsets up to
+       13.5 mV) keep 41/43 at tt, 71 or 72 at ss and 17 to 21 at ff, far from the rails.
    * - R5
      - The arithmetic mean of the swapped codes reads up to 5% low on the pull-down at a 30 mV offset.
      - degrades margin on leg_impedance_low
      - Geometric mean in conductance, c = round(√((K + c0)(K + c1))) − K.
      - ``signoff sim signoff/dhape.toml logic``: the case swap_pair_20_60 keeps 38 with K = 60, not
-       the arithmetic 40; rtl/cal_mean.sv holds the mean. On transistors (``make zcal CORNER=tt``, 30 mV
-       seed) the mean of 15 and 63 kept 36, 8 to 9 mV of bridge signal below balance, about 53 Ω by
-       the driver's code table; the per-seed impedance is not printed yet.
+       the arithmetic 40; rtl/cal_mean.sv holds the mean. On transistors (``make zcal CORNER=tt``, offset
+       seed at −35.5 mV) the means of 18 and 80 and of 71 and 25 keep 44 and 46, 48.8 and 49.7 Ω on
+       the driver's legs, where the model keeps 43 and 44. Over all nine seeds the legs lie at 48.76 to
+       50.35 Ω at tt and 48.89 to 50.90 Ω at ff.
    * - R6
      - Units spread evenly make some segments heavier, and the non-transition level wanders with the code.
      - degrades margin (eye at ss, model agreement)
@@ -127,7 +134,10 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        word-clock edge that lowers cmp_clk, with cmp_clk the word clock divided by eight (cases
        comparator_clock and comparator_read_edge). The transistor zcal bench runs from the logic's own
        cmp_clk by d_cosim (divide-by-two, or eight by ``make zcal-div8``), and the strongarm's output
-       latch holds each decision until the next.
+       latch holds each decision until the next. d_cosim's default output delay of 1 ns had put every
+       read on the edge that raises cmp_clk in the deck, one decision late, which is this case exactly.
+       The bench now sets 20 ps, and the co-simulated searches agree with the model's within three
+       codes.
    * - R11
      - No device carried junction areas, so drains were nearly free; the driver's pad capacitance and
        every internal node of the serialisers would grow once they are added.
@@ -168,7 +178,8 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
      - ``signoff sim signoff/dhape.toml driver_dc --corner C``: 50 Ω codes 18/21 (ff), 42/43 (tt) and
        71/71 (ss), largest step 1.73%. The zcal block's bridge in scratch decks (design notes,
        impedance calibration block) leaves 36.4 mV to code 127 at ss and 41.8 mV to code 0 at ff, so a
-       30 mV seed keeps 6.4 mV at the worst rail. The zcal bench over seeds has run one seed at tt (R4).
+       30 mV seed keeps 6.4 mV at the worst rail. The zcal bench (R4) finds the rooms: 0.9 mV at code 127 at ss for a −35.5 mV seed, 6.3 mV at
+       code 0 at ff, and a reach of 29.25% above the kept code at ff (trim_range_up, open).
    * - R15
      - The lane cost 1,100 to 1,500 CPU s a corner against 370 s planned, and faults aimed at it would
        rerun it at every corner.
@@ -185,17 +196,20 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
      - Built: cells/strongarm (nmos and pmos input pairs on one latch, each input device four 4-fin
        units), a leg mux and the swap gates ahead of it, no divider on the signal path (spice/zcal.sp).
        Scratch decks decide right on ±1 mV at both common modes at tt, ss and ff, with offsets of 5.0
-       and 6.4 mV rms at tt. The seeds in the zcal bench are not run (R4).
+       and 6.4 mV rms at tt. The zcal bench measures every seed's offsets at both common modes (−13.5
+       to +12.5 mV on the random seeds at tt) and closes the loop on them (R4).
    * - R17
      - Run-time table near 170 CPU minutes before faults; the zcal bench at the divide-by-eight
        comparator clock would be far past its budget.
      - breaks CI's limit on two cores
      - Budgets restated; the lane's CPU cut by solver settings; the logic bench keeps divide-by-eight.
      - CI's CPU table. The lane still exceeds 1200 s a corner on this machine (R15). The new benches
-       also exceed their budgets: pw 4159 s against 600 s (its decks now run four at a time), pe about
-       2300 s against 900 s, and the zcal bench about 1900 s a seed, so it runs only by ``make zcal``
-       (CMP_DIV = 2; ``make zcal-div8`` runs divide-by-eight) and its rows stay open. The two-worker run
-       is not recorded yet.
+       also exceed their budgets: pw 2739 s against 600 s (two decks of eight seeds each, two at a
+       time), pe about 2300 s against 900 s (its two transients in parallel), and the zcal bench 1083 to
+       1112 s a corner against 400 s with paced time steps (2685 s at ff, where the paced run stopped
+       and the 4 ps fallback ran). The zcal bench co-simulates the offset seed only and runs all nine
+       seeds on the model; ``make zcal-all`` co-simulates every seed (CMP_DIV = 2, ``make zcal-div8``
+       divide-by-eight). The two-worker run is not recorded yet.
    * - R18
      - At deemph 5 the steady legs carry more than the calibration drop, so the source is above 50 Ω,
        and with the pad capacitance return loss falls near 9 dB.

@@ -60,12 +60,12 @@ def test_seeded_strongarm_needs_both_pairs():
 def test_control_lines_follow_the_logic_ports():
     order = zcal.control_lines()
     assert len(order) == 9 * 32
-    assert order[28:32] == ["cmp_clk", "cal_en", "cal_leg", "cal_swap"]
+    assert order[27:32] == ["cal_ended", "cmp_clk", "cal_en", "cal_leg", "cal_swap"]
     assert order[32] == "cal_pu31" and order[63] == "cal_pu0"
     assert order[64] == "cal_pu63" and order[159] == "cal_pu96"
     assert order[160] == "cal_pd31" and order[-1] == "cal_pd96"
     named = [net for net in order if net]
-    assert len(named) == len(set(named)) == 260
+    assert len(named) == len(set(named)) == 261
 
 
 def test_cells_with_replaces_the_strongarm(tmp_path):
@@ -95,12 +95,37 @@ def test_pace_source_breakpoints_on_the_ramp_and_after_each_clock_edge():
 
 
 def test_write_run_paced_and_plain(tmp_path):
-    zcal.write_run(str(tmp_path), 2, "paced")
+    zcal.write_run(str(tmp_path), 2, "paced", 0.7)
     text = (tmp_path / "zcal_run.spice").read_text()
     assert "Vpace pace 0 pwl(" in text and f".tran 1p {zcal.stop_ns(2):g}n 0 50p" in text
-    zcal.write_run(str(tmp_path), 2, "4p")
+    assert "stop when v(cal_ended) > 0.35\nrun\n" in text
+    zcal.write_run(str(tmp_path), 2, "4p", 0.665)
     text = (tmp_path / "zcal_run.spice").read_text()
     assert "Vpace" not in text and f".tran 1p {zcal.stop_ns(2):g}n 0 4p" in text
+    assert "stop when v(cal_ended) > 0.3325" in text
+
+
+STOPPED = """Circuit: dhape zcal
+1 : condition met: stop  when v(cal_ended) > 0.35
+doAnalyses: pause requested
+run simulation interrupted
+zcal end state=3 zp=42 zn=43 rail=0 timeout=0
+"""
+
+
+def test_stopped_log_passes_only_after_its_stop():
+    zcal.check_stopped_log(STOPPED, 0)
+    zcal.check_stopped_log("Circuit: dhape zcal\nzcal end state=3\n", 0)
+    with pytest.raises(RuntimeError):
+        zcal.check_stopped_log(STOPPED.replace("1 : condition met: stop  when v(cal_ended) > 0.35\n", ""), 0)
+    with pytest.raises(RuntimeError):
+        zcal.check_stopped_log(STOPPED.replace("v(cal_ended)", "v(cmp_out)"), 0)
+    with pytest.raises(RuntimeError):
+        zcal.check_stopped_log(STOPPED + "run simulation interrupted\n", 0)
+    with pytest.raises(RuntimeError):
+        zcal.check_stopped_log(STOPPED + "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", 0)
+    with pytest.raises(RuntimeError):
+        zcal.check_stopped_log(STOPPED, 1)
 
 
 def test_nearest_code_to_fifty_ohm():
@@ -136,8 +161,26 @@ def test_model_loop_known_answer_and_offset_sign(tmp_path):
     assert found["plus"]["c0"][0] > found["plus"]["c1"][0]
 
 
-def test_model_loop_fails_on_a_table_that_pins_a_search(tmp_path):
+def test_model_loop_reports_a_search_pinned_on_a_rail(tmp_path):
     strong = [1.0] * 128
     runs = [("offset", 1, 0.0)]
+    found = zcal.model_loop(str(tmp_path), 0.7, 2, strong, strong, runs, {("offset", 0): 0.0, ("offset", 1): 0.0})
+    assert found["offset"]["rail"] == {"leg": 0, "swap": 0, "code": 0}
+    assert found["offset"]["kept"] == {}
+    assert zcal.describe(found["offset"]) == "up searches none then rail 0 (cal_swap 0)"
+
+
+def test_model_loop_fails_on_a_missing_table_row(tmp_path):
+    runs = [("offset", 1, 0.0)]
     with pytest.raises(SystemExit):
-        zcal.model_loop(str(tmp_path), 0.7, 2, strong, strong, runs, {("offset", 0): 0.0, ("offset", 1): 0.0})
+        zcal.model_loop(str(tmp_path), 0.7, 2, model_table()[:100], model_table(), runs,
+                        {("offset", 0): 0.0, ("offset", 1): 0.0})
+
+
+def test_describe_a_full_calibration():
+    result = {"c0": {0: 39, 1: 47}, "c1": {0: 46, 1: 40}, "kept": {0: 42, 1: 43}, "rail": None}
+    assert zcal.describe(result) == "up c0 39 c1 46 kept 42, down c0 47 c1 40 kept 43"
+
+
+def test_driver_codes_cover_rails_and_final_codes():
+    assert zcal.driver_codes([{0: 42, 1: 43}, {0: 127}]) == [0, 1, 42, 43, 127]

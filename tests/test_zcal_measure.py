@@ -131,3 +131,51 @@ def test_impedance_extremes_missing_code():
         measure.impedance_extremes([{0: 45, 1: 43}], {42: 50.0}, {43: 49.5})
     with pytest.raises(ValueError):
         measure.impedance_extremes([], {}, {})
+
+
+RAIL_LOG = """zcal search leg=0 swap=0 code=38
+zcal rail leg=0 swap=1 code=127
+zcal end state=6 zp=64 zn=64 rail=1 timeout=0
+"""
+
+LATE_RAIL_LOG = """zcal search leg=0 swap=0 code=39
+zcal search leg=0 swap=1 code=46
+zcal kept leg=0 code=42
+zcal rail leg=1 swap=0 code=0
+zcal end state=6 zp=42 zn=64 rail=1 timeout=0
+"""
+
+
+def test_parse_rail_keeps_what_ran():
+    found = measure.parse_calibration(RAIL_LOG)
+    assert found["rail"] == {"leg": 0, "swap": 1, "code": 127}
+    assert found["c0"] == {0: 38} and found["c1"] == {} and found["kept"] == {}
+    assert measure.final_codes(found) == {0: 127}
+    late = measure.parse_calibration(LATE_RAIL_LOG)
+    assert late["kept"] == {0: 42} and late["rail"]["leg"] == 1
+    assert measure.final_codes(late) == {0: 42, 1: 0}
+    assert measure.final_codes(measure.parse_calibration(GOOD_LOG)) == {0: 42, 1: 43}
+
+
+@pytest.mark.parametrize("text, message", [
+    (RAIL_LOG.replace("state=6", "state=3"), "ended in state 3"),
+    (RAIL_LOG.replace("rail=1 timeout=0", "rail=0 timeout=0"), "cal_error 0"),
+    (RAIL_LOG.replace("timeout=0", "timeout=1"), "timed out"),
+    (RAIL_LOG.replace("code=127", "code=126"), "rail line with code 126"),
+    (LATE_RAIL_LOG.replace("zcal kept leg=0 code=42\n", ""), "no kept code"),
+    (RAIL_LOG + "zcal rail leg=1 swap=0 code=0\n", "2 searches"),
+    (RAIL_LOG.replace("zcal end", "zcal kept leg=1 code=40\nzcal end"), "after the rail"),
+])
+def test_parse_rail_fails_on_inconsistent_runs(text, message):
+    with pytest.raises(measure.CalibrationError, match=message):
+        measure.parse_calibration(text)
+
+
+def test_impedance_extremes_with_a_rail_leg():
+    z_up = {42: 50.0, 127: 34.7}
+    z_down = {43: 49.5, 0: 113.6}
+    assert measure.impedance_extremes([{0: 42, 1: 43}, {0: 127}], z_up, z_down) == (34.7, 50.0)
+    assert measure.impedance_extremes([{0: 127}, {0: 42, 1: 43}], z_up, z_down) == (34.7, 50.0)
+    assert measure.impedance_extremes([{0: 42, 1: 0}], z_up, z_down) == (50.0, 113.6)
+    with pytest.raises(ValueError):
+        measure.impedance_extremes([{}], z_up, z_down)

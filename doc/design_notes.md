@@ -859,6 +859,72 @@ whole driver. Figures here are from the schematic at tt unless a line says other
   which needs hundreds of iterations. Standalone strongarm runs with a 1 ps step cost 3 s a decision,
   and the offset bisection now uses a 20 ps limit.
 
+## Calibration bench at every corner
+
+`make zcal CORNER=C` (that is `signoff sim signoff/dhape.toml zcal --corner C`) runs dhape_ctrl by
+d_cosim around the transistor zcal block on the offset seed, then the same logic in Icarus around the
+model's zcal on all nine seeds, then the driver's legs at the kept codes. Figures are from the
+schematic unless a line names the model.
+
+- **Decisions read one comparator period late.** On the offset seed at tt the co-simulated loop gave
+  pull-up searches of 15 and 63 (kept 36), where the same logic on the model, at the offset that the
+  seed's own transistors gave (−35.5 mV), gave 18 and 77 (kept 43). A run that printed the logic's
+  search state showed every code and cmp_clk reaching the deck one word clock after the logic set
+  them. d_cosim holds each output change back by its `delay` parameter, 1 ns by default. cmp_clk so
+  rose in the deck at the very edge where the logic read cmp_out, and the logic took the decision
+  before the current one each time (at code 16 it read the 1 of code 32 and went down to 8). With the
+  delay at 20 ps, for the logic's clock to output, the same seed gives 18 and 80 (kept 44) and 71 and
+  25 (kept 46), within three codes of the model. Every co-simulated figure before this one, kept 36 and
+  the 8 to 9 mV below balance of the section above among them, came from the lagging bench and is void.
+  The lane keeps the default, because a fixed 1 ns shift of ser16to8's words changes nothing it
+  measures.
+- **Matched source impedance, tried and taken back.** Before the lag was found, the error was taken
+  for comparator kickback left on the 10.7 kΩ taps while X and Z, held by the legs, shed theirs at
+  once. In a copy of zcal_bridge, X and Z reached the leg switches through the taps' 10.7 kΩ in
+  parallel with 600 fF. The offset seed at tt gave the same searches (15, 63, kept 36), so the change
+  was reverted.
+- **Paced time steps.** With a 50 ps limit alone the loop stopped about 45 ps after a word-clock edge
+  with a time step too small and no cause named (at 9.55, 11.55 and 13.60 ns in three runs). The bench
+  now adds a source with corners every 10 ps through the first 300 ps after each rising edge and
+  every 5 ps over the supply ramp, and keeps a 50 ps limit between. At tt the transient took 865 s of
+  CPU against about 1900 s at a 4 ps limit, with the same decisions as the 4 ps run. Windows of
+  150 ps had stopped at ff during the ramp (33 ps) and at ss and −40 °C 180 ps after an edge
+  ("trouble with node cmp_clk"), and those two runs fell back to 4 ps (2219 s of transient at ff).
+- **Offset bisection.** At a 20 ps limit the deck of 36 seeded comparators stopped at 200 ps
+  ("trouble with node clk"), and its operating point took 23 of its 41 s. Started from zero on a
+  supply ramp with a 5 ps limit, read at 0.83 ns, it took 20 s and gave the same 72 decisions.
+  The offset seed's pairs hardly move with common mode: −35.25 to −35.75 mV from 0.44 to 0.56 V for
+  nmos, 27.75 to 25.25 mV from 0.12 to 0.21 V for pmos (tt, scratch deck).
+- **Seeds on the model.** The co-simulated loop costs 865 to 915 s a seed, so nine seeds would take
+  about 8,000 s a corner, and the fault reruns the bench at every corner. The bench runs the loop on
+  transistors for the offset seed, the case of R4 and R5, and on the model for all nine, each at the
+  nmos and pmos offsets its own transistors gave and on the replica impedance that the driver DC
+  bench measures at the corner (nine codes, interpolated in conductance). The model's comparator
+  gained an offset of its own for the pmos pair for this. `model_kept_error_codes` is the largest
+  difference of kept codes between the two loops on the offset seed (2 at tt, ff and ff hot at low
+  supply). `make zcal-all` runs the co-simulated loop on every seed.
+
+| Corner | Offset seed on transistors, pull-up c0, c1, kept / pull-down | Same on the model | Eight seeds on the model, kept up / down | Leg impedance, min to max (Ω) | Trim step, reach down, reach up (%) | Least room (mV) | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 18, 80, 44 / 71, 25, 46 | 18, 77, 43 / 70, 23, 44 | 41 / 43 | 48.76 to 50.35 | 1.71, 44.1, 71.9 | 29.1 | 1112 |
+| ss | 38, then 127 (rail) | 38, 125, 75 / 109, 44, 73 | 71 or 72 / 70 or 71 | not measured | not measured | 0.9 at DC | 808 in the transient |
+| ff | 1, 46, 20 / 42, 7, 23 | 1, 43, 19 / 40, 6, 21 | 17 or 18 / 20 or 21 | 48.89 to 50.90 | 1.69, 56.2, 29.25 | 6.3 | 2685 (4 ps fallback) |
+
+- **Offset seed at ss ends on a rail (open).** The swapped pull-up search ends on code 127, the logic
+  sets cal_error and goes to ERROR, and the bench stops without figures. At ss the bridge gives
+  +36.4 mV at code 127 (34.7 Ω) against the seed's −35.5 mV nmos offset, so the room is 0.9 mV at DC,
+  and the model's swapped search ends on 125. The eight random seeds (offsets up to 13.5 mV) are far
+  from it.
+- **Trim reach above the kept code at ff (open).** At ff the pull-up's code 0 is 65.8 Ω and the
+  search keeps code 17 (50.9 Ω, the code below balance) on the random seeds, a reach of 29.25%
+  against 30%. From code 18 (50.2 Ω) it would be 31.0%, as the driver DC bench gives.
+- **Why both.** The trim spans G = u(K + c) with K = 60 and c from 0 to 127, 3.12 to 1 in
+  conductance, and the process moves the 50 Ω code from about 18 at ff to 71 to 75 at ss. That
+  leaves 29% toward the weak rail at ff and 41% toward the strong rail at ss, and a 35 mV offset
+  needs about 16 Ω of leg on either side. Centring alone (units 4% smaller) would give about 35% a
+  side. K = 52 with units 5% larger would give about 41% a side with a step of 1.92% at code 0, at
+  the cost of pad-side fins that the return loss cannot spare today. Neither has been tried.
+
 ## 2:1 stage with full reach and doubled wires
 
 Figures in this section are from the schematic (transistors with junction areas, ideal resistors and
