@@ -68,6 +68,9 @@ MODEL_RTL = ["model/model_file.sv", "model/zcal.sv", *RTL, "bench/zcal_model_tb.
 OFFSET_RANGE_V = 0.064
 OFFSET_STEPS = 7              # 1 mV resolution
 DECIDED_NS = 0.83             # 330 ps after the clock edge, over twice the slowest decision
+# A 20 ps limit stopped before the first clock edge at tt, and 5 ps stopped at the clock edge at ff with
+# rfac and cfac at 1.2, so a deck that stops runs again at 1 ps.
+OFFSET_STEP_LIMITS = ("5p", "1p")
 
 SUPPLY = "vdd_zcal"           # not vdd: ngspice renames a node that shares a parameter's name on a long line
 
@@ -244,7 +247,7 @@ def pace_source(stop):
 
 def write_run(rundir, cmp_div, step, vdd):
     stop = stop_ns(cmp_div)
-    lines = ["* run, written by bench/zcal.py", ".save v(cmp_out)"]
+    lines = ["* run, written by bench/zcal.py", ".save v(cmp_out) v(cal_ended)"]
     if step == "paced":
         lines += pace_source(stop) + [f".tran 1p {stop:g}n 0 {PACED_LIMIT}"]
     else:
@@ -330,7 +333,7 @@ def nearest_code(table, ohms=50.0):
 
 # INPUT OFFSET
 
-def offset_deck(vdd, common, levels):
+def offset_deck(vdd, common, levels, limit="5p"):
     """One evaluation of each seeded strongarm at a static differential input. levels: (instance, leg, volts)."""
     lines = ["* strongarm offset step, written by bench/zcal.py", ".include header.spice",
              ".include cells.spice", ".include zcal_strongarms.spice", ".options klu", "",
@@ -348,15 +351,24 @@ def offset_deck(vdd, common, levels):
         measures += [f"meas tran o{index} find v(o{index}) at={DECIDED_NS:g}n",
                      f"meas tran ob{index} find v(ob{index}) at={DECIDED_NS:g}n"]
     # The supply ramps from zero, so the run starts from zero volts and not from an operating point, which
-    # took over half the run. A 20 ps limit stopped before the first clock edge, and 5 ps gets through.
-    lines += [".control", f"tran 1p {DECIDED_NS + 0.02:g}n 0 5p uic", *measures, ".endc", ".end"]
+    # took over half the run.
+    lines += [".control", f"tran 1p {DECIDED_NS + 0.02:g}n 0 {limit} uic", *measures, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def decisions(rundir, vdd, common, levels, step):
-    with open(os.path.join(rundir, "strongarm_trip.sp"), "w") as handle:
-        handle.write(offset_deck(vdd, common, levels))
-    text = run_ngspice(rundir, "strongarm_trip.sp", f"strongarm_trip{step}.log")
+    for attempt, limit in enumerate(OFFSET_STEP_LIMITS):
+        with open(os.path.join(rundir, "strongarm_trip.sp"), "w") as handle:
+            handle.write(offset_deck(vdd, common, levels, limit))
+        try:
+            text = run_ngspice(rundir, "strongarm_trip.sp", f"strongarm_trip{step}.log")
+            break
+        except RuntimeError as error:
+            os.replace(os.path.join(rundir, f"strongarm_trip{step}.log"),
+                       os.path.join(rundir, f"strongarm_trip{step}.failed{attempt}.log"))
+            FAILED_RUNS.append(str(error))
+    else:
+        raise SystemExit(f"strongarm_trip{step}: every step limit failed: " + "; ".join(FAILED_RUNS[-2:]))
     values = {}
     for line in text.splitlines():
         match = re.match(r"^(ob?\d+)\s*=\s*(\S+)", line.strip())
@@ -574,7 +586,7 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
     for code in codes:
         print(f"code {code}: pull-up {z_up[code]:.3f} ohm, pull-down {z_down[code]:.3f} ohm", flush=True)
     figures["driver_failed_runs"] = len(driver_dc.FAILED_RUNS)
-    figures["transient_failed_runs"] = len(FAILED_RUNS)
+    figures["rerun_after_stop"] = len(FAILED_RUNS)
 
     figures["cpu_transient_s"] = after_transient - start
     figures["cpu_table_s"] = after_table - after_transient

@@ -99,6 +99,8 @@ def test_write_run_paced_and_plain(tmp_path):
     text = (tmp_path / "zcal_run.spice").read_text()
     assert "Vpace pace 0 pwl(" in text and f".tran 1p {zcal.stop_ns(2):g}n 0 50p" in text
     assert "stop when v(cal_ended) > 0.35\nrun\n" in text
+    # the stop reads a saved vector only
+    assert ".save v(cmp_out) v(cal_ended)" in text
     zcal.write_run(str(tmp_path), 2, "4p", 0.665)
     text = (tmp_path / "zcal_run.spice").read_text()
     assert "Vpace" not in text and f".tran 1p {zcal.stop_ns(2):g}n 0 4p" in text

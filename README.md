@@ -39,7 +39,7 @@ no low error rate: zero errors means none in the bits checked.
 | DDJ at the far end, transistors (ps) | 13.2 | 16.7 | 10.8 |
 | Model eye width (UI) and height (mVppd) | 0.843, 146.5 | 0.726, 120.6 | 0.915, 162.8 |
 | Trim codes found by calibration, pull-up / pull-down | 41 / 43 | 71 / 71 | 18 / 21 |
-| Weights found by training, w0, w1, w2 | 3, 1, 0 | 5, 2, 1 | 0.828T |
+| Weights found by training, w0, w1, w2 | 3, 1, 0 | 5, 2, 1 | 2, 3, 1 |
 | De-emphasis code (register, and the link budget's on measured levels) | 5 | 5 | 5 |
 | CPU seconds: model part, transistor lane, total | 353, 1546, 1899 | 312, 1431, 1743 | 425, 1842, 2267 |
 
@@ -47,19 +47,23 @@ The block rows come from their own benches on the schematic:
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| Largest weight step over eight mismatch seeds (weight_step) | ≤ 2 ps | 1.889 ps | `make pw CORNER=ss` | met |
-| Smallest weight step (weight_monotonic) | ≥ 0 ps | 0.972 ps | `make pw CORNER=ss` | met |
-| Weight span, least over seeds (weight_span) | ≥ 10 ps | 16.82 ps | `make pw CORNER=ss` | met |
+| Largest weight step over eight mismatch seeds (weight_step) | ≤ 2 ps | 1.890 ps | `make pw CORNER=ss` | met |
+| Smallest weight step (weight_monotonic) | ≥ 0 ps | 1.025 ps | `make pw CORNER=ss` | met |
+| Weight span, least over seeds (weight_span) | ≥ 10 ps | 16.83 ps | `make pw CORNER=ss` | met |
 | DDJ cut at trained weights (ddj_cut) | ≥ 20% | −30.4% (7.15 to 9.32 ps, trained run repeated alone) | `make pe CORNER=tt` | open |
 | Return loss at 8 GHz, worst state (return_loss) | ≥ 10 dB | 7.14 dB | `make rl CORNER=ss` | open |
-| Leg impedance after calibration, trim step and reach | 45 to 55 Ω, ≤ 2%, ≥ 30% | one seed at tt | `make zcal CORNER=tt` | open |
+| Leg impedance after calibration over nine comparator seeds (leg_impedance_low, leg_impedance_high) | 45 to 55 Ω | 48.76 to 50.35 Ω (tt), 48.89 to 50.90 Ω (ff); at ss the offset seed's swapped search ends on code 127 | `make zcal CORNER=C` | open at ss |
+| Trim step, reach below and above the kept code (trim_step, trim_range_down, trim_range_up) | ≤ 2%, ≥ 30%, ≥ 30% | tt 1.71, 44.1, 71.9; ff 1.69, 56.2, 29.25 | `make zcal CORNER=C` | reach above open at ff |
 
 The weight rows hold on the 2:1 stage mended for full reach and doubled wires. The phase-emphasis
 bench shows that the weights trained on the model raise far-end DDJ on transistors, while hand-set
 weights (1, 2, 1) cut it by 25.7%, so the training, not the stage, misses. Return loss misses
 because the post legs' rail-side resistors starve their transistors in a de-emphasised steady bit,
 so the pad sees 76 Ω a side. The calibration bench runs the real logic by d_cosim on the transistor
-zcal block, but at about 1900 CPU s a seed it is run only by `make zcal`, outside sign-off. Each of
+zcal block for the seed with about 30 mV of comparator offset, and the same logic on the model's
+zcal for all nine seeds at the offsets their transistors give. At ss that seed's swapped pull-up search
+ends on code 127, where the bridge leaves 0.9 mV beyond its offset, and at ff the pull-up's reach
+above its kept code is 29.25%. The trim range is the limit in both. Each of
 these stands on signoff/pending with its figures and attempts, and doc/design_notes.md holds the
 analysis. Every margin with the wire loads doubled is in doc/wire_loads.md (`make wires`), and the
 crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in the
@@ -87,7 +91,7 @@ reason.
 |---|---|
 | `make lane CORNER=tt` | the model part and then the whole lane on transistors at one corner, with its figures (`AT=cwire=0.30e-15` for doubled wires) |
 | `make pw CORNER=ss`, `make pe CORNER=tt`, `make rl CORNER=ss` | the weight bench over mismatch seeds, the phase-emphasis DDJ bench, the return-loss bench |
-| `make zcal CORNER=tt` | the real logic calibrating the transistor zcal block over nine comparator seeds (about 1900 CPU s a seed; `make zcal-div8` with the logic's own comparator clock) |
+| `make zcal CORNER=tt` | the real logic calibrating the transistor zcal block on the offset seed and the model's zcal on all nine comparator seeds, then the driver's legs at the kept codes (about 1100 CPU s; `make zcal-all` co-simulates every seed, `make zcal-div8` uses the logic's own comparator clock) |
 | `make wires`, `make wires-table` | every row bench with doubled wire loads, and the table of margins in doc/wire_loads.md |
 | `make model CORNER=tt` | the model bench: block benches at the corner, then calibration, training, eye, error-rate estimate and wake on the model |
 | `make test` | builds everything, runs the unit tests and the channel check, then `signoff run signoff/dhape.toml`, the open items, each bench's CPU seconds and the plots (the command of .ci/run) |

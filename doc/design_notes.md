@@ -907,14 +907,27 @@ schematic unless a line names the model.
 | Corner | Offset seed on transistors, pull-up c0, c1, kept / pull-down | Same on the model | Eight seeds on the model, kept up / down | Leg impedance, min to max (Ω) | Trim step, reach down, reach up (%) | Least room (mV) | CPU s |
 |---|---|---|---|---|---|---|---|
 | tt | 18, 80, 44 / 71, 25, 46 | 18, 77, 43 / 70, 23, 44 | 41 / 43 | 48.76 to 50.35 | 1.71, 44.1, 71.9 | 29.1 | 1112 |
-| ss | 38, then 127 (rail) | 38, 125, 75 / 109, 44, 73 | 71 or 72 / 70 or 71 | not measured | not measured | 0.9 at DC | 808 in the transient |
+| ss | 38, then 127 (rail), pull-down not searched | 38, 125, 75 / 109, 44, 73 | 71 or 72 / 70 or 71 | 34.67 (rail) to 50.48 | 1.73, 30.3, 125.0 | 0.86 | 651 |
 | ff | 1, 46, 20 / 42, 7, 23 | 1, 43, 19 / 40, 6, 21 | 17 or 18 / 20 or 21 | 48.89 to 50.90 | 1.69, 56.2, 29.25 | 6.3 | 2685 (4 ps fallback) |
 
-- **Offset seed at ss ends on a rail (open).** The swapped pull-up search ends on code 127, the logic
-  sets cal_error and goes to ERROR, and the bench stops without figures. At ss the bridge gives
-  +36.4 mV at code 127 (34.7 Ω) against the seed's −35.5 mV nmos offset, so the room is 0.9 mV at DC,
-  and the model's swapped search ends on 125. The eight random seeds (offsets up to 13.5 mV) are far
-  from it.
+- **Offset seed at ss ends on a rail (open).** The swapped pull-up search ends on code 127, and the
+  logic sets cal_error and goes to ERROR. At ss the bridge gives +36.4 mV at code 127 (34.7 Ω)
+  against the seed's −35.5 mV nmos offset, so the room is 0.86 mV at DC, and the model's swapped
+  search ends on 125. The eight random seeds (offsets up to 13.5 mV) are far from it.
+- **A rail is a figure, not a stop.** The first version stopped the bench on a rail, which left every
+  row at that corner without a figure, and a fault that only crashes the bench is not caught. A leg
+  whose search ends on a rail now counts at that rail code (34.67 Ω at ss), a leg never searched
+  is left out, the trim reach is taken from kept codes only, and `calibration_errors` counts the
+  seeds that ended in ERROR. zcal_ctrl raises a line when the end of calibration is reported, and the
+  transient stops on it, so a run that ends on a rail early costs less (651 s at ss, 486 s for the
+  fault at tt).
+- **Swap-polarity fault.** With the bridge's swap pair crossed (tests/faults/zcal_swap_polarity.patch)
+  the offset seed's first pull-up search runs to code 0 at tt and the bench gives 86.58 Ω, so
+  leg_impedance_high misses, as the fault entry expects. The fault was run at tt only. At ff, where
+  code 64 already reads 55.7 mV too strong at DC, the same search should run to code 127 instead, so
+  that leg_impedance_low misses there and leg_impedance_high may not.
+- **Offset deck at ff with the passives at 1.2.** The 5 ps deck stopped at the clock edge (547 ps,
+  "trouble with node clk"), so a deck that stops runs again at 1 ps.
 - **Trim reach above the kept code at ff (open).** At ff the pull-up's code 0 is 65.8 Ω and the
   search keeps code 17 (50.9 Ω, the code below balance) on the random seeds, a reach of 29.25%
   against 30%. From code 18 (50.2 Ω) it would be 31.0%, as the driver DC bench gives.
@@ -1128,7 +1141,8 @@ are. Figures are from the schematic.
 |---|---|---|---|---|
 | Clock buffer and 8:2 serialiser, `ser8to2` (88 bits) | 0 errors after the bench fix below, outputs 27.8 to 35.9 ps | 0 errors, 21.4 to 27.7 ps | 0 errors, 30.2 to 40.3 ps | 0 errors, 17.2 to 21.8 ps |
 | 2:1 stage, `pe2to1_quick` (zero and full weights, mended stage) | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors |
-| Driver, `driver_tran` (code of the process corner, deemph 3, 64 bits) | 647/477 mVppd, 112.7 fF a pad | 603/418 mVppd, 104.1 fF | 733/520 mVppd, 104.4 fF | log lost |
+| Driver, `driver_tran` (code of the process corner, deemph 3, 64 bits) | 647/477 mVppd, 112.7 fF a pad | 603/418 mVppd, 104.1 fF | 733/520 mVppd, 104.4 fF | 559/405 mVppd, 110.0 fF (rerun, 490 s) |
+| Impedance calibration, `zcal` (offset seed co-simulated, nine seeds on the model) | met: 48.91 to 50.63 Ω, offset seed kept 63/64, room 9.4 mV | met: 48.12 to 50.59 Ω, kept 29/31, room 15.7 mV | met: 48.47 to 50.51 Ω, reach down 45.9% | met: 48.78 to 50.53 Ω, kept 51/52, room 24.5 mV, one offset deck rerun at 1 ps |
 | Driver and pads, `rl` (return loss at 8 GHz, calibrated codes) | 6.68 dB, codes 60/62 | 8.90 dB, codes 26/29 | 8.06 dB, codes 41/41 | 7.58 dB, codes 48/51 |
 
 - **8:2 serialiser at ss and −40 °C.** The first run gave 48 wrong bits in 88 with outputs up to
@@ -1138,10 +1152,13 @@ are. Figures are from the schematic.
   −40 °C").
 - **Return loss** misses at every crossing as at ss (section "Return loss"). The calibrated codes
   stay inside the trim range at every crossing (26 to 62), so calibration has room to either rail.
-- **Not run at the crossings.** The zcal bench (about 1900 CPU s a seed), the pw bench (4300 s), the
-  pe bench (about 2600 s) and the lane. The `driver_tran` run at ff with rfac = cfac = 1.2 ran, but its
-  output was removed before it was read, and it was not repeated because `rl` covers the
-  driver's pad side there.
+- **Not run at the crossings.** The pw bench (2739 s), the pe bench (about 2600 s) and the lane. The
+  2:1 stage is covered there by `pe2to1_quick`. The first `driver_tran` run at ff with rfac = cfac =
+  1.2 lost its log, and the rerun above replaces it.
+- **Calibration at the crossings** (`make zcal` with the same `--at` arguments, the bench of the
+  section "Calibration bench at every corner"). The offset seed's searches stay clear of the rails at
+  every crossing, while at the ss corner itself (125 °C, 0.665 V, passives at 1.2, so the rail-side
+  resistors are weakest) its swapped pull-up search ends on code 127.
 
 ## Wire loads doubled
 
