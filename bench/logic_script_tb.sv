@@ -160,15 +160,19 @@ module logic_script_tb;
 
   // SCRIPTED RECEIVER
   // A margin reports the window before last, so the first margin after a weight change is stale.
+  // w0 and w2 share one tail here, so w0's best code moves once w2 is set.
   bit receiver_on = 1'b0;
+  bit log_weights = 1'b0;
   int window_count = 0;
   int previous_weights = 0, current_weights = 0;
+  int weights_seen[0:63];  // each new weight set at a window start, w0 + 8 w1 + 32 w2
+  int seen_count = 0;
 
   function automatic int margin_of(input int weights);
-    int m0[8] = '{10, 20, 30, 50, 50, 40, 30, 20};
+    int m0[11] = '{10, 20, 30, 50, 50, 40, 30, 20, 10, 5, 0};
     int m1[4] = '{0, 7, 7, 3};
-    int m2[4] = '{5, 5, 2, 9};
-    return 100 + m0[weights % 8] + m1[(weights / 8) % 4] + m2[weights / 32];
+    int m2[4] = '{0, 30, 35, 36};
+    return 100 + m0[weights % 8 + weights / 32] + m1[(weights / 8) % 4] + m2[weights / 32];
   endfunction
 
   always @(negedge clk) begin
@@ -177,6 +181,10 @@ module logic_script_tb;
       if (window_count == 0) begin
         previous_weights = current_weights;
         current_weights  = ones({121'd0, w0e}, 7) + 8 * ones({125'd0, w1e}, 3) + 32 * ones({125'd0, w2e}, 3);
+        if (log_weights && seen_count < 64 && (seen_count == 0 || weights_seen[seen_count - 1] != current_weights)) begin
+          weights_seen[seen_count] = current_weights;
+          seen_count++;
+        end
       end
       if (window_count == 7) begin
         margin_valid <= 1'b1;
@@ -431,24 +439,46 @@ module logic_script_tb;
           $sformatf("state %0d, cal_error %b", status_state(status), status[4]));
   endtask
 
+  // Weight sets of the search in order: w0 alone, w1 and w2 at the first w0, then w0 again.
+  function automatic string set_text(input int set);
+    return $sformatf(" %0d%0d%0d", set % 8, (set / 8) % 4, set / 32);
+  endfunction
+
   task automatic training_test();
     int final_state;
     logic [15:0] status, weights;
     int cycles = 0;
+    int expected[0:24];
+    string seen_text, expected_text;
+    for (int code = 0; code < 8; code++) expected[code] = code;
+    for (int code = 0; code < 4; code++) expected[8 + code] = 3 + 8 * code;
+    for (int code = 0; code < 4; code++) expected[12 + code] = 3 + 8 + 32 * code;
+    for (int code = 0; code < 8; code++) expected[16 + code] = code + 8 + 32;
+    expected[24] = 2 + 8 + 32;
     calibrate(40.3, 40.3, 0.0, final_state, status);
     receiver_on = 1;
+    log_weights = 1;
+    seen_count = 0;
     paddr = STATUS;
     while (status_state(prdata) == S_TRAIN && cycles < 2000) begin
       @(negedge clk);
       #1 cycles++;
     end
+    repeat (16) @(negedge clk);
+    log_weights = 0;
     read_reg(STATUS, status);
     read_reg(WEIGHT, weights);
     check(status_state(status) == S_RUN && status[5] && lane_en, "training_done",
           $sformatf("state %0d, train_done %b after %0d clocks", status_state(status), status[5], cycles));
-    check(weights == {9'd0, 2'd3, 2'd1, 3'd3}, "training_weights",
-          $sformatf("w0 %0d w1 %0d w2 %0d, expected 3 1 3 (ties to the smaller code, first margin dropped)",
+    check(weights == {9'd0, 2'd1, 2'd1, 3'd2}, "training_weights",
+          $sformatf("w0 %0d w1 %0d w2 %0d, expected 2 1 1 (ties to the smaller code, first margin dropped)",
                     weights[2:0], weights[4:3], weights[6:5]));
+    seen_text = "";
+    expected_text = "";
+    for (int k = 0; k < seen_count; k++) seen_text = {seen_text, set_text(weights_seen[k])};
+    for (int k = 0; k < 25; k++) expected_text = {expected_text, set_text(expected[k])};
+    check(seen_text == expected_text, "training_order",
+          $sformatf("w0 w1 w2 tried:%s, expected:%s", seen_text, expected_text));
 
     // a receiver that never reports a margin
     calibrate(40.3, 40.3, 0.0, final_state, status);

@@ -5,7 +5,7 @@ import numpy as np
 
 import code_nets
 from dhape import channel as channel_check
-from dhape import measure, model_params
+from dhape import measure, model_params, prbs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UI = model_params.UI
@@ -171,12 +171,22 @@ def stage_deck(bits, blocks):
               "* 0.4 ps together, the weight delays by under 0.1 ps.",
               f".tran 0.5p {stop * 1e12:.1f}p 0 2p uic",
               ".control", "set wr_vecnames", "set wr_singlescale", "run",
-              "wrdata stage.txt v(ck8) v(main) v(post)", ".endc", ".end"]
+              "wrdata stage.txt v(ck8) v(main) v(mainb) v(post) v(postb)", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 
 
-def stage_figures(time, ck8, main, post, vdd, bits, survey, blocks):
-    """Latency table and per-code weight delays from the waveforms of the stage run."""
+def pair_crossings(time, true, complement):
+    """Times where a complementary pair crosses, true less complement through zero, and true's directions.
+
+    The driver takes each tap as a pair, one rail's legs from each line, so its timing follows the
+    pair's crossing rather than one line's, and the two lines of the stage can part by a few ps.
+    """
+    return measure.crossings(time, np.asarray(true, dtype=float) - np.asarray(complement, dtype=float), 0.0)
+
+
+def stage_figures(time, ck8, main, mainb, post, postb, vdd, bits, survey, blocks):
+    """Latency table and per-code weight delays from the waveforms of the stage run, each edge timed
+    where its pair crosses."""
     level = vdd / 2
     clock_times, clock_directions = measure.crossings(time, ck8, level)
     rises = clock_times[(clock_directions > 0) & (clock_times > CLOCK_EDGE - UI)]
@@ -187,7 +197,7 @@ def stage_figures(time, ck8, main, post, vdd, bits, survey, blocks):
         raise ValueError("ck8 has fewer edges than the run needs")
     falls = np.array([falls[falls > rise][0] for rise in rises[:need]])
     launches = [rises[j // 2 + PIPELINE] if j % 2 == 0 else falls[j // 2 + PIPELINE] for j in range(len(stream))]
-    times, directions = measure.crossings(time, main, level)
+    times, directions = pair_crossings(time, main, mainb)
     delays = model_params.match_edges(launches, stream, times, directions, first=len(WARM))
     latency, tables, additivity, phase = model_params.stage_delays(delays, stream, survey, blocks)
     # The model's ck8 is high for exactly one UI, so the duty error of this ck8 joins the phase offset:
@@ -198,7 +208,7 @@ def stage_figures(time, ck8, main, post, vdd, bits, survey, blocks):
     # POST
     # post carries D[-1] from the same select edge. Where it leaves with a main edge, its lag behind
     # that edge is averaged by post's own direction; the largest lag either way is the skew figure.
-    post_times, post_directions = measure.crossings(time, post, level)
+    post_times, post_directions = pair_crossings(time, post, postb)
     post_delays = model_params.match_edges(launches[1:], stream[:-1], post_times, post_directions, first=len(WARM))
     lags = {0: [], 1: []}
     for j in delays:
@@ -259,7 +269,7 @@ def step_deck(vdd, zp, zn):
               ".option abstol=1e-11 klu",
               f".tran 0.5p {STEP_STOP * 1e12:.1f}p 0 1p",
               ".control", "set wr_vecnames", "set wr_singlescale", "run",
-              "wrdata window.txt v(main) v(padp) v(padn) i(vsensep) i(vsensen)", ".endc", ".end"]
+              "wrdata window.txt v(main) v(mainb) v(padp) v(padn) i(vsensep) i(vsensen)", ".endc", ".end"]
     return "\n".join(lines) + "\n", wrapper
 
 
@@ -293,7 +303,8 @@ def decimate(time, value, step=2e-12):
 
 
 def read_window(path):
-    time, columns = channel_check.read_table(path, ["v(main)", "v(padp)", "v(padn)", "i(vsensep)", "i(vsensen)"])
+    time, columns = channel_check.read_table(path, ["v(main)", "v(mainb)", "v(padp)", "v(padn)", "i(vsensep)",
+                                                    "i(vsensen)"])
     return time, columns
 
 
@@ -315,13 +326,13 @@ def driver_step(rundir, vdd, zp, zn, z_up, z_down, level, length, cfac, cwire):
     if os.path.exists(table):
         os.remove(table)
     log = ngspice(rundir, "step_window.sp")
-    time, (main, padp, padn, current_p, current_n) = read_window(table)
+    time, (main, mainb, padp, padn, current_p, current_n) = read_window(table)
     if time[-1] < 0.999 * STEP_STOP:
         raise SystemExit(f"driver step window stopped at {time[-1]:.4g} s, see {log}")
 
-    # each edge's time zero is main at vdd/2
-    origins = {"rise": model_params.crossing_time(time, main, vdd / 2, +1),
-               "fall": model_params.crossing_time(time, main, vdd / 2, -1)}
+    # each edge's time zero is the crossing of main and mainb
+    origins = {"rise": model_params.crossing_time(time, main - mainb, 0.0, +1),
+               "fall": model_params.crossing_time(time, main - mainb, 0.0, -1)}
     window_level = float(np.interp(STEP_FALL - HOLD, time, padp - padn))
     changes = thevenin_changes(time, padp, padn, current_p, current_n,
                                {"rise": (z_up, z_down), "fall": (z_down, z_up)})
@@ -339,3 +350,167 @@ def driver_step(rundir, vdd, zp, zn, z_up, z_down, level, length, cfac, cwire):
     mismatch = responses["rise"][-1] / responses["fall"][-1] - 1
     rise, fall = model_params.common_final(responses["rise"], responses["fall"])
     return grid, rise, fall, window_level, mismatch
+
+
+# DE-EMPHASIS WINDOW
+# The driver at the register deemph code, main and post both driven with post one UI behind, over a
+# stretch of PRBS7 between steady runs. Its Thevenin change is replayed into pads, channel and
+# receiver like the step, and the model's sum of level steps is fitted to that far end for one
+# transition and one steady level.
+LEVEL_START = 200e-12       # first bit boundary, after the operating point
+LEVEL_LEAD = "00"
+LEVEL_PRBS = (6, 30)        # PRBS7 bits from the end of its first run of zeros
+LEVEL_TAIL = "1111"
+LEVEL_SETTLE = 4e-9         # far-end record past the last source edge, for the steady level's tail
+LEVEL_MAX_STEP = 2e-12
+FIT_GRID = 1e-12
+
+
+def level_bits():
+    first, stop = LEVEL_PRBS
+    return [int(b) for b in LEVEL_LEAD] + prbs.bits(stop)[first:] + [int(b) for b in LEVEL_TAIL]
+
+
+def _bit_source(bits, first_edge, invert):
+    """PWL of an inverter's input that gives these bits at its output, bit j from first_edge + j UI."""
+    values = [1 - b if invert else b for b in bits]
+    points = [(0.0, values[0])]
+    for j in range(1, len(values)):
+        if values[j] != values[j - 1]:
+            t = first_edge + j * UI
+            points += [(t - RAMP / 2, values[j - 1]), (t + RAMP / 2, values[j])]
+    return _pwl(points)
+
+
+def level_deck(bits, stop):
+    post_bits = [bits[0]] + bits[:-1]
+    lines = ["de-emphasis window of the model bench: register deemph, calibrated trim codes",
+             ".include header.spice", ".include cells.spice",
+             f".include {os.path.join(ROOT, 'spice', 'sst_driver.sp')}",
+             f".include {os.path.join(ROOT, 'channel', 'channel.sp')}",
+             ".include level_codes.spice", "",
+             "* SUPPLIES",
+             "Vdrv vdrv 0 {vdd}", "Vin vin 0 {vdd}", "",
+             "* INPUTS",
+             "* post carries D[-1], so its sources repeat main's one UI later",
+             f"Vsmain smain 0 pwl({_bit_source(bits, LEVEL_START, True)})",
+             f"Vsmainb smainb 0 pwl({_bit_source(bits, LEVEL_START, False)})",
+             f"Vspost spost 0 pwl({_bit_source(post_bits, LEVEL_START, True)})",
+             f"Vspostb spostb 0 pwl({_bit_source(post_bits, LEVEL_START, False)})"]
+    for name in ("main", "mainb", "post", "postb"):
+        lines += [f"Rs{name} s{name} i{name} 50", f"Xd{name} i{name} {name} vin 0 inv np=4 nn=3",
+                  f"Cw_{name} {name} 0 {{cwire*cfac}}"]
+    lines += ["", "Xdrv main mainb post postb drvp drvn vdrv 0 sst_driver_coded",
+              "Vsensep drvp padp 0", "Vsensen drvn padn 0",
+              "Xpadp padp 0 pad", "Xpadn padn 0 pad",
+              "Cw_padp padp 0 {cwire*cfac}", "Cw_padn padn 0 {cwire*cfac}",
+              "Xch padp padn rxp rxn channel",
+              "Rterm rxp rxn 100", "Crxp rxp 0 150f", "Crxn rxn 0 150f", "",
+              ".option abstol=1e-11 klu",
+              "* A 2 ps limit on the time step moved the fitted levels by under 1% against 1 ps.",
+              f".tran 0.5p {stop * 1e12:.1f}p 0 {LEVEL_MAX_STEP * 1e12:g}p",
+              ".control", "set wr_vecnames", "set wr_singlescale", "run",
+              "wrdata level_window.txt v(main) v(mainb) v(post) v(postb) v(padp) v(padn) i(vsensep) i(vsensen)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def level_steps(main_times, main_directions, post_times, post_directions):
+    """Level steps of the model's driver on these input edges, as (times, transition part, steady
+    part, rising).
+
+    The pad level is +-transition when main and post differ and +-steady when they agree, so every
+    step is a sum of the two. Main and post start low, and no two edges meet.
+    """
+    events = sorted([(t, 0, d) for t, d in zip(main_times, main_directions)]
+                    + [(t, 1, d) for t, d in zip(post_times, post_directions)])
+    if not events:
+        raise ValueError("no input edge in the window")
+    state = [0, 0]
+
+    def parts(main, post):
+        sign = 1.0 if main else -1.0
+        return (sign, 0.0) if main != post else (0.0, sign)
+
+    times, transition, steady, rising = [], [], [], []
+    for t, line, direction in events:
+        if (direction > 0) == bool(state[line]):
+            raise ValueError(f"{'main' if line == 0 else 'post'} crosses twice the same way at {t:.4g} s")
+        before = parts(*state)
+        state[line] = 1 if direction > 0 else 0
+        after = parts(*state)
+        times.append(t)
+        transition.append(after[0] - before[0])
+        steady.append(after[1] - before[1])
+        # with de-emphasis the level falls on a post edge that follows main and rises on one against it
+        rising.append(direction > 0 if line == 0 else direction < 0)
+    return np.array(times), np.array(transition), np.array(steady), np.array(rising)
+
+
+def fit_levels(time, far, steps, response_time, rise, fall):
+    """Transition and steady levels whose sum of steps best matches the far end, and the rms left
+    over. far starts at rest on time, and steps is level_steps' result."""
+    step_times, transition, steady, rising = steps
+    time = np.asarray(time, dtype=float)
+    far = np.asarray(far, dtype=float)
+    if time.shape != far.shape or time.size < 3 or not np.all(np.isfinite(far)):
+        raise ValueError("far end needs one finite value a time point")
+    columns = np.zeros((time.size, 2))
+    for t, a, b, up in zip(step_times, transition, steady, rising):
+        response = rise if up else fall
+        shape = np.interp(time - t, response_time, response, left=0.0, right=response[-1])
+        columns[:, 0] += a * shape
+        columns[:, 1] += b * shape
+    if np.linalg.matrix_rank(columns) < 2:
+        raise ValueError("the window's steps do not separate the transition and steady levels")
+    solution, _, _, _ = np.linalg.lstsq(columns, far, rcond=None)
+    residual = float(np.sqrt(np.mean((columns @ solution - far) ** 2)))
+    return float(solution[0]), float(solution[1]), residual
+
+
+def deemph_window(rundir, vdd, deemph, zp, zn, z_up, z_down, response_time, rise, fall, cfac, cwire):
+    """Transition and steady pad levels at the register deemph code, fitted on the far end of the
+    driver's transient window, with the rms error of the fit and the far end's peak."""
+    bits = level_bits()
+    last_edge = LEVEL_START + (len(bits) - len(LEVEL_TAIL) + 1) * UI
+    stop = LEVEL_START + len(bits) * UI
+    with open(os.path.join(rundir, "level_codes.spice"), "w") as handle:
+        handle.write(code_nets.wrappers(deemph=deemph, w0=0, w1=0, w2=0, zp=zp, zn=zn))
+    with open(os.path.join(rundir, "level_window.sp"), "w") as handle:
+        handle.write(level_deck(bits, stop))
+    table = os.path.join(rundir, "level_window.txt")
+    if os.path.exists(table):
+        os.remove(table)
+    log = ngspice(rundir, "level_window.sp")
+    time, (main, mainb, post, postb, padp, padn, current_p, current_n) = channel_check.read_table(
+        table, ["v(main)", "v(mainb)", "v(post)", "v(postb)", "v(padp)", "v(padn)", "i(vsensep)", "i(vsensen)"])
+    if time[-1] < 0.999 * stop:
+        raise SystemExit(f"de-emphasis window stopped at {time[-1]:.4g} s, see {log}")
+
+    # REPLAY
+    # Both sides keep the mean leg, since at de-emphasis each pad has legs of both kinds switched on.
+    ohms = 0.5 * (z_up + z_down)
+    hold = LEVEL_START - HOLD
+    inside = time >= hold
+    source_p = model_params.thevenin(padp, current_p, ohms)
+    source_n = model_params.thevenin(padn, current_n, ohms)
+    start_p, start_n = np.interp(hold, time, source_p), np.interp(hold, time, source_n)
+    replay_stop = last_edge + LEVEL_SETTLE
+    replay = []
+    for source, start in ((source_p, start_p), (source_n, start_n)):
+        points = list(zip(*decimate(time[inside], source[inside] - start)))
+        replay.append([(0.0, 0.0)] + points + [(replay_stop, points[-1][1])])
+    far_time, far = passive_run(rundir, "level_far", *replay, ohms, ohms, replay_stop, cfac, cwire)
+
+    # FIT
+    main_times, main_directions = pair_crossings(time, main, mainb)
+    post_times, post_directions = pair_crossings(time, post, postb)
+    steps = level_steps(main_times, main_directions, post_times, post_directions)
+    expected = sum(1 for j in range(1, len(bits)) if bits[j] != bits[j - 1])
+    if main_times.size != expected or post_times.size != expected:
+        raise SystemExit(f"de-emphasis window: {main_times.size} main and {post_times.size} post edges, "
+                         f"{expected} sent, see {log}")
+    grid = np.arange(hold, replay_stop, FIT_GRID)
+    far = np.interp(grid, far_time, far)
+    transition, steady, residual = fit_levels(grid, far, steps, response_time, rise, fall)
+    return transition, steady, residual, float(np.max(np.abs(far)))

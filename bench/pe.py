@@ -3,6 +3,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
@@ -51,25 +52,34 @@ def prepare(folder, codes, bits):
     return stop
 
 
+def ngspice(folder, log):
+    """Runs the deck in folder and returns its exit code and CPU seconds, taken from this child alone
+    because the two runs overlap."""
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", os.path.join(ROOT, "bench", "pe.sp")], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def simulate(folder, stop):
     log = os.path.join(folder, "pe.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", os.path.join(ROOT, "bench", "pe.sp")], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
+    code, cpu = ngspice(folder, log)
     problems = log_problems(open(log).read())
-    if result.returncode != 0 or problems:
-        raise SystemExit(f"ngspice failed in {folder} ({'; '.join(problems[:3]) or result.returncode})")
+    if code != 0 or problems:
+        raise SystemExit(f"ngspice failed in {folder} ({'; '.join(problems[:3]) or code})")
     wave = measure.read_wrdata(os.path.join(folder, "pe.txt"), ["vdiff", "v(main)", "v(post)", "v(ck8)", "v(ck8b)",
                                                                 "v(even)", "v(odd)"])
     if wave["time"][-1] < 0.999 * stop:
         raise SystemExit(f"ngspice stopped at {wave['time'][-1]:.4g} s of {stop:.4g} s in {folder}")
-    return wave
+    return wave, cpu
 
 
 def transient(rundir, name, codes, bits, vdd):
     folder = os.path.join(rundir, name)
     stop = prepare(folder, codes, bits)
-    wave = simulate(folder, stop)
+    wave, cpu = simulate(folder, stop)
     try:
         far = pe_measure.far_end(wave["time"], wave["vdiff"], bits, FIRST_SAMPLE, SETTLE_BITS, range(prbs.PERIOD))
         delays, wrong = pe_measure.launch_delays(wave["time"], wave["v(main)"], bits, T_SOURCE + LATENCY * PERIOD,
@@ -77,7 +87,7 @@ def transient(rundir, name, codes, bits, vdd):
         edges = {pattern: pe_measure.pattern_delays(delays, bits, pattern) for pattern in R2_PATTERNS}
     except ValueError as error:
         raise SystemExit(f"{name} run: {error}") from None
-    return far, wrong, edges
+    return far, wrong, edges, cpu
 
 
 def main():
@@ -111,12 +121,15 @@ def run(rundir, start):
     figures["cpu_model_s"] = cpu_seconds() - start
 
     # TRANSISTOR RUNS
-    # Edge delays of main are from the ck8 source edge, so they hold the clock buffer's delay.
+    # The two runs share nothing, so each has its own folder and worker. Edge delays of main are from
+    # the ck8 source edge, so they hold the clock buffer's delay.
     bits = prbs.bits(SENT_BITS)
+    runs = {"zero": zero, "trained": trained}
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {name: pool.submit(transient, rundir, name, codes, bits, vdd) for name, codes in runs.items()}
+        outcomes = {name: future.result() for name, future in futures.items()}
     results = {}
-    for name, codes in (("zero", zero), ("trained", trained)):
-        before = cpu_seconds()
-        result, wrong, edges = transient(rundir, name, codes, bits, vdd)
+    for name, (result, wrong, edges, cpu) in outcomes.items():
         results[name] = result
         figures[f"ddj_pp_{name}_ps"] = result.ddj_pp_ps
         figures[f"bits_{name}"] = result.bits
@@ -125,7 +138,7 @@ def run(rundir, start):
         for pattern, delays in edges.items():
             for direction, delay in delays.items():
                 figures[f"r2_{pattern}_{direction}_{name}_ps"] = delay * 1e12
-        figures[f"cpu_{name}_s"] = cpu_seconds() - before
+        figures[f"cpu_{name}_s"] = cpu
 
     figures["ddj_cut_pct"] = measure.ddj_cut_pct(results["zero"].ddj_pp_ps, results["trained"].ddj_pp_ps)
     figures["cpu_s"] = cpu_seconds() - start

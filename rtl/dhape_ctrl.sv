@@ -111,10 +111,10 @@ module dhape_ctrl #(
   end
 
   // TRAINING DECISION
-  assign axis_last = axis == 2'd0 ? 3'd7 : 3'd3;
+  assign axis_last = axis == 2'd0 || axis == 2'd3 ? 3'd7 : 3'd3;
   assign better    = trial == 3'd0 || rx_margin > best_margin;
   assign chosen    = better ? trial : best_code;
-  assign train_end = state == TRAIN && margin_valid && !drop && axis == 2'd2 && trial == axis_last;
+  assign train_end = state == TRAIN && margin_valid && !drop && axis == 2'd3 && trial == axis_last;
 
   // TIME-OUT
   always_comb begin
@@ -271,6 +271,7 @@ module dhape_ctrl #(
       if (state == CAL_DOWN && state_next == TRAIN)  zn <= kept_code;
 
       // coordinate search of the phase weights
+      // w0 is searched again after w1 and w2, because its first pass takes up tail that they cancel better.
       if (enter && state_next == TRAIN) begin
         {w2, w1, w0} <= '0;
         axis         <= '0;
@@ -283,9 +284,12 @@ module dhape_ctrl #(
           drop <= 1'b0;
         end else if (trial == axis_last) begin
           case (axis)
-            2'd0:    w0 <= chosen;
-            2'd1:    w1 <= chosen[1:0];
-            default: w2 <= chosen[1:0];
+            2'd0: w0 <= chosen;
+            2'd1: w1 <= chosen[1:0];
+            default: begin
+              w2 <= chosen[1:0];
+              w0 <= '0;
+            end
           endcase
           axis        <= axis + 1'b1;
           trial       <= '0;
@@ -294,9 +298,9 @@ module dhape_ctrl #(
           drop        <= 1'b1;
         end else begin
           case (axis)
-            2'd0:    w0 <= trial + 1'b1;
             2'd1:    w1 <= 2'(trial + 1'b1);
-            default: w2 <= 2'(trial + 1'b1);
+            2'd2:    w2 <= 2'(trial + 1'b1);
+            default: w0 <= trial + 1'b1;
           endcase
           trial       <= trial + 1'b1;
           best_code   <= chosen;
@@ -304,7 +308,7 @@ module dhape_ctrl #(
           drop        <= 1'b1;
         end
       end else if (train_end && state_next == RUN) begin
-        w2 <= chosen[1:0];
+        w0 <= chosen;
       end
 
       // words to the serialiser

@@ -70,11 +70,14 @@ def waveform(edges, levels_before, step=0.5 * PS, stop=None, ramp=10 * PS):
     return time, np.interp(time, points_t + [stop], points_v + [points_v[-1]])
 
 
-@pytest.mark.parametrize("duty, parity, post_rise, post_fall", [(0.0, 0.0, 0.0, 0.0), (0.4, 1.0, 3.5, 1.2),
-                                                                 (-0.3, -0.8, -1.0, 2.5)])
-def test_stage_figures_recover_a_known_stage(duty, parity, post_rise, post_fall):
+@pytest.mark.parametrize("duty, parity, post_rise, post_fall, lag_rise, lag_fall",
+                         [(0.0, 0.0, 0.0, 0.0, 0.0, 0.0), (0.4, 1.0, 3.5, 1.2, 2.0, -1.0),
+                          (-0.3, -0.8, -1.0, 2.5, -1.0, 2.0)])
+def test_stage_figures_recover_a_known_stage(duty, parity, post_rise, post_fall, lag_rise, lag_fall):
     # ck8 is high for UI + duty; even bits leave parity later than odd bits after their own ck8 edge;
-    # a post edge that leaves with a main edge follows it by post_rise or post_fall (ps)
+    # a post edge that leaves with a main edge follows it by post_rise or post_fall (ps); the
+    # complement of each line crosses lag_rise or lag_fall (ps, by the true line's direction) after
+    # it, and the pair crosses halfway between them
     bits, survey, blocks = model_blocks.stage_bits()
     stream = [int(b) for b in bits]
     latency = {(d, p): (85 + 2 * d + 0.4 * p) * PS for d in (0, 1) for p in range(8)}
@@ -103,9 +106,16 @@ def test_stage_figures_recover_a_known_stage(duty, parity, post_rise, post_fall)
                 post_edges.append(launches[j] + 86 * PS)
             else:
                 post_edges.append(main_edge + (post_rise if stream[j - 1] else post_fall) * PS)
-    _, main = waveform(main_edges, stream[0], stop=stop)
-    _, post = waveform(post_edges, stream[0], stop=stop)
-    found = model_blocks.stage_figures(time, ck8, main, post, VDD, bits, survey, blocks)
+    def pair(edges):
+        true_edges = [t - (lag_rise if k % 2 == stream[0] else lag_fall) * PS / 2
+                      for k, t in enumerate(edges)]
+        complement_edges = [t + (lag_rise if k % 2 == stream[0] else lag_fall) * PS / 2
+                            for k, t in enumerate(edges)]
+        return waveform(true_edges, stream[0], stop=stop)[1], waveform(complement_edges, 1 - stream[0], stop=stop)[1]
+
+    main, mainb = pair(main_edges)
+    post, postb = pair(post_edges)
+    found = model_blocks.stage_figures(time, ck8, main, mainb, post, postb, VDD, bits, survey, blocks)
     for key, value in latency.items():
         assert found["latency"][key] / PS == pytest.approx(value / PS, abs=0.01)
     for table, exact in zip(found["weights"], weights):
@@ -154,3 +164,72 @@ def test_receiver_eye_must_match_the_rebuilt_eye_unless_both_fail_every_row(rece
             model.check_eye(receiver, rebuilt)
     else:
         model.check_eye(receiver, rebuilt)
+
+
+# DE-EMPHASIS WINDOW
+
+
+def window_edges(bits, start=200 * PS):
+    """Edge times and directions of main and of post one UI behind it."""
+    main_times, main_directions, post_times, post_directions = [], [], [], []
+    for j in range(1, len(bits)):
+        if bits[j] != bits[j - 1]:
+            direction = 1 if bits[j] else -1
+            main_times.append(start + j * UI)
+            main_directions.append(direction)
+            post_times.append(start + (j + 1) * UI + 1.5 * PS)
+            post_directions.append(direction)
+    return np.array(main_times), np.array(main_directions), np.array(post_times), np.array(post_directions)
+
+
+def ramp_responses():
+    response_time = np.arange(0, 3001) * PS
+    rise = 0.4 * np.clip((response_time - 500 * PS) / (30 * PS), 0, 1)
+    fall = 0.4 * np.clip((response_time - 505 * PS) / (60 * PS), 0, 1)
+    return response_time, rise, fall
+
+
+def test_level_steps_of_a_known_pattern():
+    times, transition, steady, rising = model_blocks.level_steps(*window_edges([0, 0, 1, 1, 1, 0, 1, 1]))
+    # main up, post up, main down, main up, post down, post up
+    assert transition.tolist() == [1, -1, -1, 1, 1, -1]
+    assert steady.tolist() == [1, 1, -1, 1, -1, 1]
+    assert rising.tolist() == [True, False, False, True, True, False]
+    assert np.all(np.diff(times) > 0)
+
+
+@pytest.mark.parametrize("transition, steady", [(0.35, 0.14), (0.30, 0.18)])
+def test_fit_levels_recovers_known_levels(transition, steady):
+    bits = model_blocks.level_bits()
+    steps = model_blocks.level_steps(*window_edges(bits))
+    response_time, rise, fall = ramp_responses()
+    time = np.arange(0, 4000) * PS
+    far = np.zeros_like(time)
+    for t, a, b, up in zip(*steps):
+        far += (a * transition + b * steady) * np.interp(time - t, response_time, rise if up else fall,
+                                                         left=0.0, right=0.4)
+    found_transition, found_steady, residual = model_blocks.fit_levels(time, far, steps, response_time, rise, fall)
+    assert found_transition == pytest.approx(transition, rel=1e-6)
+    assert found_steady == pytest.approx(steady, rel=1e-6)
+    assert residual < 1e-9
+
+
+def test_level_steps_refuse_a_line_that_crosses_twice_the_same_way():
+    main_times, main_directions, post_times, post_directions = window_edges([0, 0, 1, 0, 1, 1])
+    main_directions[1] = 1
+    with pytest.raises(ValueError, match="main crosses twice"):
+        model_blocks.level_steps(main_times, main_directions, post_times, post_directions)
+
+
+def test_fit_levels_needs_post_edges_and_a_clean_far_end():
+    main_times, main_directions, _, _ = window_edges([0, 0, 1, 0, 1, 1])
+    response_time, rise, fall = ramp_responses()
+    time = np.arange(0, 2000) * PS
+    steps = model_blocks.level_steps(main_times, main_directions, [], [])
+    with pytest.raises(ValueError, match="do not separate"):
+        model_blocks.fit_levels(time, np.ones_like(time), steps, response_time, rise, fall)
+    steps = model_blocks.level_steps(*window_edges([0, 0, 1, 0, 1, 1]))
+    far = np.ones_like(time)
+    far[100] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        model_blocks.fit_levels(time, far, steps, response_time, rise, fall)

@@ -189,3 +189,46 @@ def test_garbled_stage_output_fails():
     main[len(main) // 3] = np.nan
     with pytest.raises(ValueError):
         pe_measure.launch_delays(time, main, SENT, FIRST_LAUNCH, VDD / 2, SETTLE)
+
+
+# RUNS IN PARALLEL
+
+
+def test_each_run_keeps_its_own_figures(monkeypatch, tmp_path):
+    import pe
+
+    def transient(rundir, name, codes, bits, vdd):
+        ddj = 7.0 if codes["w0"] == 0 else 5.0
+        result = pe_measure.FarEnd(ddj, 128, 0 if name == "zero" else 1, 0, (0.0, 1.0))
+        return result, 0, {"000010": {"rise": 1e-10, "fall": 1.1e-10}}, 100.0 if name == "zero" else 200.0
+
+    codes = dict(zp=41, zn=43, w0=1, w1=2, w2=1, deemph=5)
+    monkeypatch.setattr(pe, "transient", transient)
+    monkeypatch.setattr(pe.model, "run", lambda *args: {"codes": codes, "figures": {"ddj_pp_ps": 8.0}})
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
+    monkeypatch.setenv("SIGNOFF_CWIRE", "1.5e-16")
+    figures = pe.run(str(tmp_path), pe.cpu_seconds())
+    assert (figures["ddj_pp_zero_ps"], figures["ddj_pp_trained_ps"]) == (7.0, 5.0)
+    assert (figures["errors_zero"], figures["errors_trained"]) == (0, 1)
+    assert (figures["cpu_zero_s"], figures["cpu_trained_s"]) == (100.0, 200.0)
+    assert figures["ddj_cut_pct"] == pytest.approx(100 * 2 / 7)
+    assert figures["r2_000010_fall_zero_ps"] == pytest.approx(110.0)
+
+
+def test_a_failed_run_stops_the_bench(monkeypatch, tmp_path):
+    import pe
+
+    def transient(rundir, name, codes, bits, vdd):
+        if name == "trained":
+            raise SystemExit("ngspice failed in trained")
+        return pe_measure.FarEnd(7.0, 128, 0, 0, (0.0, 1.0)), 0, {}, 100.0
+
+    monkeypatch.setattr(pe, "transient", transient)
+    monkeypatch.setattr(pe.model, "run", lambda *args: {"codes": dict(zp=41, zn=43, w0=1, w1=2, w2=1, deemph=5),
+                                                       "figures": {"ddj_pp_ps": 8.0}})
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
+    monkeypatch.setenv("SIGNOFF_CWIRE", "1.5e-16")
+    with pytest.raises(SystemExit, match="trained"):
+        pe.run(str(tmp_path), pe.cpu_seconds())
