@@ -45,6 +45,8 @@ NOMINAL = {
     "phase_offset": 0.0,
     "post_rise_offset": 0.0,
     "post_fall_offset": 0.0,
+    "post_hold_rise": 66.97e-12,
+    "post_hold_fall": 67.03e-12,
     "latency_rise": 66.97e-12,
     "latency_fall": 67.03e-12,
     "weight_span": (6.08e-12, 2.48e-12, 2.41e-12),
@@ -205,11 +207,14 @@ def run(rundir, vdd, cfac, cwire):
     figures["pe_phase_offset_ps"] = stage["phase_offset"] * 1e12
     figures["pe_post_rise_offset_ps"] = stage["post_rise_offset"] * 1e12
     figures["pe_post_fall_offset_ps"] = stage["post_fall_offset"] * 1e12
+    figures["pe_post_hold_rise_ps"] = stage["post_hold_rise"] * 1e12
+    figures["pe_post_hold_fall_ps"] = stage["post_hold_fall"] * 1e12
     cpu["stage"], mark = cpu_seconds() - mark, cpu_seconds()
 
     values = {"vdd": vdd, "clkbuf_delay": NOMINAL["clkbuf_delay"], "ser8to2_delay": NOMINAL["ser8to2_delay"],
               "phase_offset": stage["phase_offset"], "post_rise_offset": stage["post_rise_offset"],
               "post_fall_offset": stage["post_fall_offset"],
+              "post_hold_rise": stage["post_hold_rise"], "post_hold_fall": stage["post_hold_fall"],
               "latency": stage["latency"], "weights": stage["weights"], "z_up": z_up, "z_down": z_down,
               "levels": levels, "step_file": "step.txt"}
 
@@ -259,15 +264,14 @@ def run(rundir, vdd, cfac, cwire):
 
     # DE-EMPHASIS WINDOW
     # The register code's levels are fitted on the far end of the driver's transient window rather
-    # than taken from the DC bench, whose steady level the transient far end does not reach, and the
-    # weights are trained on this far end.
-    window_transition, window_steady, residual, peak = model_blocks.deemph_window(
+    # than taken from the DC bench, whose steady level the far end after short runs does not show.
+    window_transition, window_steady, spread = model_blocks.deemph_window(
         rundir, vdd, DEEMPH, zp, zn, z_up[zp], z_down[zn], grid, rise, fall, cfac, cwire)
     levels[DEEMPH] = ([v * window_transition / level for v in transition],
                       [v * window_steady / level for v in transition])
     figures["window_transition_mv"] = 1e3 * window_transition
     figures["window_steady_mv"] = 1e3 * window_steady
-    figures["window_fit_error_pct"] = 100 * residual / peak
+    figures["window_crossing_spread_ps"] = 1e12 * spread
     model_params.write_params(params, values, params_lines("its block benches"))
     cpu["driver_window"], mark = cpu_seconds() - mark, cpu_seconds()
 

@@ -217,8 +217,20 @@ def stage_figures(time, ck8, main, mainb, post, postb, vdd, bits, survey, blocks
     if not lags[0] or not lags[1]:
         raise ValueError("no post edge of each direction left with a main edge")
     skew = max(abs(lag) for lag in lags[0] + lags[1])
+
+    # A post edge while main holds leaves without a main edge to follow, about 2 ps earlier than a
+    # lag behind an untouched main edge would put it, so it has a latency of its own at zero weights.
+    zero_weights = lambda j: survey[0] <= j < survey[1] or blocks[0][0] <= j < blocks[0][1]
+    holds = {0: [], 1: []}
+    for i, delay in post_delays.items():
+        j = i + 1
+        if j < len(stream) and stream[j] == stream[i] and zero_weights(j):
+            holds[stream[i]].append(delay - (phase / 2 if j % 2 == 0 else -phase / 2))
+    if not holds[0] or not holds[1]:
+        raise ValueError("no post edge of each direction while main holds")
     return {"latency": latency, "weights": tables, "additivity": additivity, "post_skew": skew,
             "post_rise_offset": float(np.mean(lags[1])), "post_fall_offset": float(np.mean(lags[0])),
+            "post_hold_rise": float(np.mean(holds[1])), "post_hold_fall": float(np.mean(holds[0])),
             "phase_offset": phase_offset, "edges": len(delays)}
 
 
@@ -363,7 +375,9 @@ LEVEL_PRBS = (6, 30)        # PRBS7 bits from the end of its first run of zeros
 LEVEL_TAIL = "1111"
 LEVEL_SETTLE = 4e-9         # far-end record past the last source edge, for the steady level's tail
 LEVEL_MAX_STEP = 2e-12
-FIT_GRID = 1e-12
+FIT_GRID = 0.5e-12
+FLIGHT_MIN = 1.5e-9         # from the first input edge to the earliest far-end crossing it can cause
+FLIGHT_MAX = 3.0e-9         # from the last input edge to past its far-end crossing
 
 
 def level_bits():
@@ -410,7 +424,8 @@ def level_deck(bits, stop):
               "* A 2 ps limit on the time step moved the fitted levels by under 1% against 1 ps.",
               f".tran 0.5p {stop * 1e12:.1f}p 0 {LEVEL_MAX_STEP * 1e12:g}p",
               ".control", "set wr_vecnames", "set wr_singlescale", "run",
-              "wrdata level_window.txt v(main) v(mainb) v(post) v(postb) v(padp) v(padn) i(vsensep) i(vsensen)",
+              "let vfar = v(rxp) - v(rxn)",
+              "wrdata level_window.txt v(main) v(mainb) v(post) v(postb) v(padp) v(padn) i(vsensep) i(vsensen) vfar",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -447,30 +462,72 @@ def level_steps(main_times, main_directions, post_times, post_directions):
     return np.array(times), np.array(transition), np.array(steady), np.array(rising)
 
 
-def fit_levels(time, far, steps, response_time, rise, fall):
-    """Transition and steady levels whose sum of steps best matches the far end, and the rms left
-    over. far starts at rest on time, and steps is level_steps' result."""
+def level_columns(time, steps, response_time, rise, fall):
+    """Far end of the model's sum of steps, per volt of transition level (first column) and of
+    steady level (second), from rest on time. steps is level_steps' result."""
     step_times, transition, steady, rising = steps
     time = np.asarray(time, dtype=float)
-    far = np.asarray(far, dtype=float)
-    if time.shape != far.shape or time.size < 3 or not np.all(np.isfinite(far)):
-        raise ValueError("far end needs one finite value a time point")
     columns = np.zeros((time.size, 2))
     for t, a, b, up in zip(step_times, transition, steady, rising):
         response = rise if up else fall
         shape = np.interp(time - t, response_time, response, left=0.0, right=response[-1])
         columns[:, 0] += a * shape
         columns[:, 1] += b * shape
-    if np.linalg.matrix_rank(columns) < 2:
-        raise ValueError("the window's steps do not separate the transition and steady levels")
-    solution, _, _, _ = np.linalg.lstsq(columns, far, rcond=None)
-    residual = float(np.sqrt(np.mean((columns @ solution - far) ** 2)))
-    return float(solution[0]), float(solution[1]), residual
+    return columns
+
+
+def _far_end(time, far):
+    time = np.asarray(time, dtype=float)
+    far = np.asarray(far, dtype=float)
+    if time.shape != far.shape or time.size < 3 or not np.all(np.isfinite(far)):
+        raise ValueError("far end needs one finite value a time point")
+    return time, far
+
+
+RATIOS = np.arange(0.20, 0.80, 0.001)  # steady over transition level, searched
+
+
+def fit_crossings(time, far, start, steps, response_time, rise, fall, window):
+    """Steady-to-transition level ratio at which the model's far-end crossings best follow the
+    measured ones, as (ratio, spread of the crossing errors about their mean in seconds).
+
+    far is the measured far end's change from start, its value before the window, and the model
+    starts from its own steady level. Only crossings inside window (start, stop) count, and a ratio
+    whose far end crosses a different number of times there is not taken.
+    """
+    time, far = _far_end(time, far)
+    columns = level_columns(time, steps, response_time, rise, fall)
+    final = 0.5 * (rise[-1] + fall[-1])
+    inside = lambda times: times[(times >= window[0]) & (times <= window[1])]
+    measured, _ = measure.crossings(time, far + start, 0.0)
+    measured = inside(measured)
+    if measured.size < 4:
+        raise ValueError(f"{measured.size} far-end crossings in the window, too few to fit")
+    best = None
+    for ratio in RATIOS:
+        model_times, _ = measure.crossings(time, columns[:, 0] + ratio * (columns[:, 1] - final), 0.0)
+        model_times = inside(model_times)
+        if model_times.size != measured.size:
+            continue
+        spread = float(np.std(model_times - measured))
+        if best is None or spread < best[1]:
+            best = (float(ratio), spread)
+    if best is None:
+        raise ValueError("no level ratio gives the measured count of far-end crossings")
+    return best
+
+
+def fit_scale(time, far, steps, response_time, rise, fall, ratio):
+    """Transition level that best matches the far end's size with the steady level at ratio of it."""
+    time, far = _far_end(time, far)
+    columns = level_columns(time, steps, response_time, rise, fall)
+    shape = columns[:, 0] + ratio * columns[:, 1]
+    return float(shape @ far / (shape @ shape))
 
 
 def deemph_window(rundir, vdd, deemph, zp, zn, z_up, z_down, response_time, rise, fall, cfac, cwire):
     """Transition and steady pad levels at the register deemph code, fitted on the far end of the
-    driver's transient window, with the rms error of the fit and the far end's peak."""
+    driver's transient window, and the spread in seconds of the model's crossings about the measured ones."""
     bits = level_bits()
     last_edge = LEVEL_START + (len(bits) - len(LEVEL_TAIL) + 1) * UI
     stop = LEVEL_START + len(bits) * UI
@@ -482,8 +539,9 @@ def deemph_window(rundir, vdd, deemph, zp, zn, z_up, z_down, response_time, rise
     if os.path.exists(table):
         os.remove(table)
     log = ngspice(rundir, "level_window.sp")
-    time, (main, mainb, post, postb, padp, padn, current_p, current_n) = channel_check.read_table(
-        table, ["v(main)", "v(mainb)", "v(post)", "v(postb)", "v(padp)", "v(padn)", "i(vsensep)", "i(vsensen)"])
+    time, (main, mainb, post, postb, padp, padn, current_p, current_n, far_before) = channel_check.read_table(
+        table, ["v(main)", "v(mainb)", "v(post)", "v(postb)", "v(padp)", "v(padn)", "i(vsensep)", "i(vsensen)",
+                "vfar"])
     if time[-1] < 0.999 * stop:
         raise SystemExit(f"de-emphasis window stopped at {time[-1]:.4g} s, see {log}")
 
@@ -510,7 +568,13 @@ def deemph_window(rundir, vdd, deemph, zp, zn, z_up, z_down, response_time, rise
     if main_times.size != expected or post_times.size != expected:
         raise SystemExit(f"de-emphasis window: {main_times.size} main and {post_times.size} post edges, "
                          f"{expected} sent, see {log}")
+    # The ratio is fitted where the far end crosses, since DDJ and the training margin see only that,
+    # and the size of the levels by least squares at that ratio. A least-squares fit of both levels
+    # weights the settled stretches and leaves the crossings after short runs about 0.5 ps off.
     grid = np.arange(hold, replay_stop, FIT_GRID)
     far = np.interp(grid, far_time, far)
-    transition, steady, residual = fit_levels(grid, far, steps, response_time, rise, fall)
-    return transition, steady, residual, float(np.max(np.abs(far)))
+    start = float(np.interp(hold, time, far_before))
+    window = (main_times[0] + FLIGHT_MIN, last_edge + FLIGHT_MAX)
+    ratio, spread = fit_crossings(grid, far, start, steps, response_time, rise, fall, window)
+    transition = fit_scale(grid, far, steps, response_time, rise, fall, ratio)
+    return transition, ratio * transition, spread

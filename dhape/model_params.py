@@ -7,7 +7,8 @@ UI = 62.5e-12
 CODES = 128
 WEIGHT_CODES = (8, 4, 4)
 STEP_GRID = 1e-12
-SCALARS = ("vdd", "clkbuf_delay", "ser8to2_delay", "phase_offset", "post_rise_offset", "post_fall_offset")
+SCALARS = ("vdd", "clkbuf_delay", "ser8to2_delay", "phase_offset", "post_rise_offset", "post_fall_offset",
+           "post_hold_rise", "post_hold_fall")
 PATTERNS = 8  # TCK patterns, TCK[n] in bit n
 
 

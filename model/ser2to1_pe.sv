@@ -20,6 +20,7 @@ module ser2to1_pe (
   real shift2 [0:3];
   real phase;                       // even bits leave this much later than odd bits after their ck8 edge
   real post_rise, post_fall;        // lag of a post edge behind the main edge it leaves with, by post's direction
+  real hold_rise, hold_fall;        // ck8 edge to a post edge while main holds
   logic [1:0] pair0 = 2'b00, pair1 = 2'b00;  // {odd, even} taken at the last two ck8 falling edges
   logic [3:0] history = 4'b0000;             // D[-1] in bit 0 up to D[-4]
 
@@ -34,6 +35,8 @@ module ser2to1_pe (
     phase = model_file::value("phase_offset") * 1e12;
     post_rise = model_file::value("post_rise_offset") * 1e12;
     post_fall = model_file::value("post_fall_offset") * 1e12;
+    hold_rise = model_file::value("post_hold_rise") * 1e12;
+    hold_fall = model_file::value("post_hold_fall") * 1e12;
     fd = model_file::open();
     while (!$feof(fd)) begin
       line = "";
@@ -78,8 +81,12 @@ module ser2to1_pe (
            + (tck[2] ? shift2[$countones(w2e)] : 0.0);
     main  <= #(delay) d0;
     mainb <= #(delay) !d0;
-    post  <= #(delay + (history[0] ? post_rise : post_fall)) history[0];
-    postb <= #(delay + (history[0] ? post_rise : post_fall)) !history[0];
+    if (d0 == history[0])
+      delay = (history[0] ? hold_rise : hold_fall) + (even_bit ? phase / 2.0 : -phase / 2.0);
+    else
+      delay += history[0] ? post_rise : post_fall;
+    post  <= #(delay) history[0];
+    postb <= #(delay) !history[0];
     history = {history[2:0], d0};
   endtask
 

@@ -103,7 +103,8 @@ def test_stage_figures_recover_a_known_stage(duty, parity, post_rise, post_fall,
             main_edges.append(main_edge)
         if j >= 2 and stream[j - 1] != stream[j - 2]:
             if main_edge is None:
-                post_edges.append(launches[j] + 86 * PS)
+                hold = 86 if stream[j - 1] else 84
+                post_edges.append(launches[j] + (hold + (parity / 2 if j % 2 == 0 else -parity / 2)) * PS)
             else:
                 post_edges.append(main_edge + (post_rise if stream[j - 1] else post_fall) * PS)
     def pair(edges):
@@ -124,6 +125,8 @@ def test_stage_figures_recover_a_known_stage(duty, parity, post_rise, post_fall,
     assert found["phase_offset"] / PS == pytest.approx(parity - duty, abs=0.01)
     assert found["post_rise_offset"] / PS == pytest.approx(post_rise, abs=0.01)
     assert found["post_fall_offset"] / PS == pytest.approx(post_fall, abs=0.01)
+    assert found["post_hold_rise"] / PS == pytest.approx(86.0, abs=0.01)
+    assert found["post_hold_fall"] / PS == pytest.approx(84.0, abs=0.01)
 
 
 def test_thevenin_changes_of_a_known_source():
@@ -198,20 +201,38 @@ def test_level_steps_of_a_known_pattern():
     assert np.all(np.diff(times) > 0)
 
 
-@pytest.mark.parametrize("transition, steady", [(0.35, 0.14), (0.30, 0.18)])
-def test_fit_levels_recovers_known_levels(transition, steady):
-    bits = model_blocks.level_bits()
-    steps = model_blocks.level_steps(*window_edges(bits))
+def window_far_end(transition, steady, delay=0.0):
+    """Far end of the window's bits from rest, with ramp responses, and the steady start it holds."""
+    steps = model_blocks.level_steps(*window_edges(model_blocks.level_bits()))
     response_time, rise, fall = ramp_responses()
-    time = np.arange(0, 4000) * PS
+    time = np.arange(0, 5000) * 0.5 * PS
     far = np.zeros_like(time)
     for t, a, b, up in zip(*steps):
-        far += (a * transition + b * steady) * np.interp(time - t, response_time, rise if up else fall,
+        far += (a * transition + b * steady) * np.interp(time - t - delay, response_time, rise if up else fall,
                                                          left=0.0, right=0.4)
-    found_transition, found_steady, residual = model_blocks.fit_levels(time, far, steps, response_time, rise, fall)
-    assert found_transition == pytest.approx(transition, rel=1e-6)
-    assert found_steady == pytest.approx(steady, rel=1e-6)
-    assert residual < 1e-9
+    return time, far, -0.4 * steady, steps, (response_time, rise, fall)
+
+
+@pytest.mark.parametrize("transition, steady, delay", [(0.35, 0.14, 0.0), (0.30, 0.18, 0.0), (0.35, 0.14, 1.5 * PS)])
+def test_fit_crossings_recovers_a_known_ratio(transition, steady, delay):
+    time, far, start, steps, responses = window_far_end(transition, steady, delay)
+    window = (600 * PS, 2400 * PS)
+    ratio, spread = model_blocks.fit_crossings(time, far, start, steps, *responses, window)
+    assert ratio == pytest.approx(steady / transition, abs=0.0015)
+    assert spread < 0.02 * PS
+    scale = model_blocks.fit_scale(time, far, steps, *responses, ratio)
+    if delay == 0.0:
+        assert scale == pytest.approx(transition, rel=0.01)
+
+
+def test_fit_crossings_needs_crossings_the_model_can_make():
+    time, far, start, steps, responses = window_far_end(0.35, 0.14)
+    with pytest.raises(ValueError, match="too few"):
+        model_blocks.fit_crossings(time, far, start, steps, *responses, (2400 * PS, 2410 * PS))
+    # a far end that crosses on every bit cannot come from these steps
+    wobble = far + 0.5 * np.sin(np.pi * time / UI)
+    with pytest.raises(ValueError, match="no level ratio"):
+        model_blocks.fit_crossings(time, wobble, start, steps, *responses, (600 * PS, 2400 * PS))
 
 
 def test_level_steps_refuse_a_line_that_crosses_twice_the_same_way():
@@ -221,15 +242,13 @@ def test_level_steps_refuse_a_line_that_crosses_twice_the_same_way():
         model_blocks.level_steps(main_times, main_directions, post_times, post_directions)
 
 
-def test_fit_levels_needs_post_edges_and_a_clean_far_end():
-    main_times, main_directions, _, _ = window_edges([0, 0, 1, 0, 1, 1])
+def test_window_fits_refuse_a_garbled_far_end():
     response_time, rise, fall = ramp_responses()
     time = np.arange(0, 2000) * PS
-    steps = model_blocks.level_steps(main_times, main_directions, [], [])
-    with pytest.raises(ValueError, match="do not separate"):
-        model_blocks.fit_levels(time, np.ones_like(time), steps, response_time, rise, fall)
     steps = model_blocks.level_steps(*window_edges([0, 0, 1, 0, 1, 1]))
     far = np.ones_like(time)
     far[100] = np.nan
     with pytest.raises(ValueError, match="finite"):
-        model_blocks.fit_levels(time, far, steps, response_time, rise, fall)
+        model_blocks.fit_crossings(time, far, -0.05, steps, response_time, rise, fall, (0.0, 2000 * PS))
+    with pytest.raises(ValueError, match="finite"):
+        model_blocks.fit_scale(time, far, steps, response_time, rise, fall, 0.4)

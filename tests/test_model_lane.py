@@ -42,13 +42,15 @@ def codes_tb(tmp_path_factory):
     return build(tmp_path_factory.mktemp("build"), CODES_TB, "codes")
 
 
-def ramp_files(folder, latency_rise=70 * PS, latency_fall=70 * PS, w0_step=1 * PS, phase=0.0, post=(0.0, 0.0)):
+def ramp_files(folder, latency_rise=70 * PS, latency_fall=70 * PS, w0_step=1 * PS, phase=0.0, post=(0.0, 0.0),
+               hold=None):
     """Parameter and step files of a lane with a clean 20 ps ramp as its step response and 0.3 V levels."""
     time = np.arange(0, 5001) * PS
     ramp = np.clip((time - 1000 * PS) / (20 * PS), 0, 1)
     model_params.write_step(os.path.join(folder, "step.txt"), time, ramp, ramp)
     values = {"vdd": 0.7, "clkbuf_delay": 20 * PS, "ser8to2_delay": 25 * PS, "phase_offset": phase,
               "post_rise_offset": post[0], "post_fall_offset": post[1],
+              "post_hold_rise": hold[0] if hold else latency_rise, "post_hold_fall": hold[1] if hold else latency_fall,
               "step_file": "step.txt",
               "latency": {(d, p): latency_rise if d else latency_fall for d in (0, 1) for p in range(8)},
               "weights": [[c * w0_step for c in range(8)], [0.0] * 4, [0.0] * 4],
@@ -134,6 +136,26 @@ def test_post_lag_widens_the_crossing_spread(tmp_path, codes_tb, post, spread):
     params = ramp_files(str(tmp_path), post=(post[0] * PS, post[1] * PS))
     _, text = run(codes_tb, tmp_path, f"+params={params}", "+deemph=5", "+words=48")
     assert figures(text)["ddj_pp_ps"] == pytest.approx(spread, abs=0.01)
+
+
+@pytest.mark.parametrize("hold", [(80, 74), (74, 80)])
+def test_post_edge_while_main_holds_leaves_at_its_own_latency(tmp_path, codes_tb, hold):
+    # main leaves 70 ps after its clock edge; a post step with no main step near it is a repeat's
+    # de-emphasis (down after a rising post edge), and it must leave at the hold latency of its direction
+    steps = str(tmp_path / "steps.txt")
+    params = ramp_files(str(tmp_path), hold=(hold[0] * PS, hold[1] * PS))
+    code, text = run(codes_tb, tmp_path, f"+params={params}", "+deemph=5", "+words=16", f"+steps={steps}")
+    assert code == 0, text
+    times, sizes = model_eye.read_steps(steps)
+    settled = times > times[len(times) // 2]
+    times, sizes = times[settled], sizes[settled]
+    main = times[np.abs(sizes) > 0.3]
+    alone = [(t, size) for t, size in zip(times, sizes) if abs(size) < 0.3 and np.min(np.abs(main - t)) > 2 * PS]
+    assert len(alone) > 20
+    grid = main[len(main) // 2]
+    for t, size in alone:
+        late = ((t - grid) / PS) % (UI / PS)
+        assert late == pytest.approx((hold[0] if size < 0 else hold[1]) - 70, abs=0.01)
 
 
 # RECEIVER AGAINST THE REBUILT WAVEFORM

@@ -15,10 +15,17 @@ The far-end differential voltage is a sum of step responses, v(t) = Σ Δa_k·s(
   half the phase offset on even bits (ck8 rising) and less half on odd bits (ck8 falling). On a
   transition it adds w_n's per-code delay for every TCK[n] = D[0] XNOR D[−(n+2)] that is set:
   t_k = t_ck8 + L[rising][TCK] ± φ/2 + Σ w_n·TCK[n]·step_n. Post leaves on the same select edge and
-  follows main's edge by the lag the stage bench measured for post's direction.
+  follows main's edge by the lag the stage bench measured for post's direction. While main holds,
+  post leaves at a latency of its own, measured on those edges at zero weights. Every edge is timed
+  where a line and its complement cross (main and mainb, post and postb), because the driver takes
+  each tap from both lines, and at tt a single line's rising and falling edges part by 3.6 ps that
+  the pair does not show.
 - `sst_driver` turns (main, post) into the pad level: the transition level when they differ and the
   steady level when they agree, at the deemph code (count of post segments) and the trim codes in
-  use (mean of the pull-up and pull-down counts). The levels are the driver DC bench's.
+  use (mean of the pull-up and pull-down counts). Deemph 0 and the register code's neighbours take
+  the driver DC bench's levels. The register code takes the levels fitted on the far end of the
+  driver's de-emphasis window, because the DC bench's steady level is one the transient far end
+  never reaches.
 - `channel` records each change of the pad level as a step Δa_k at time t_k and evaluates v(t) at
   any instant the receiver asks for, with the rising or falling response s. Up to 1.6 ns past the
   response's 1% point every step is summed from the table. Older steps fold into eight exponential
@@ -59,15 +66,16 @@ Plain text, one item a line, `#` starts a comment. Times are in seconds, levels 
 | `clkbuf_delay S`, `ser8to2_delay S` | clock buffer delay, 8:2 output delay after its ck4 edge |
 | `phase_offset S` | φ: how much later an even bit (ck8 rising) leaves than an odd bit (ck8 falling), each after its own edge of an ideal ck8, the stage's even-odd mismatch and ck8's duty error together |
 | `post_rise_offset S`, `post_fall_offset S` | lag of a rising or falling post edge behind the main edge it leaves with |
-| `latency RISING TCK S` | ck8 edge to main at vdd/2 at zero weights, for rising (1) or falling (0) main and TCK = TCK[0] + 2·TCK[1] + 4·TCK[2] |
+| `post_hold_rise S`, `post_hold_fall S` | ck8 edge to a rising or falling post edge while main holds, at zero weights |
+| `latency RISING TCK S` | ck8 edge to the crossing of main and mainb at zero weights, for rising (1) or falling (0) main and TCK = TCK[0] + 2·TCK[1] + 4·TCK[2] |
 | `weight N CODE S` | added delay of an edge with TCK[N] set, at that code of wN against code 0 (8, 4 and 4 codes) |
 | `z CODE UP DOWN` | replica leg impedance at the operating drop, codes 0 to 127 |
 | `level DEEMPH CODE TRANSITION STEADY` | differential pad level into 100 Ω for D[0] = 1, codes 0 to 127 |
 | `step_file NAME` | step response file, beside the parameter file |
 
 The step response file has rows `time rise fall` from time zero in equal steps, time zero being
-main's crossing at the driver input. The values are far-end volts per volt of pad level step. It
-must run until the response has settled, because its last row is taken as the final value. A
+the crossing of main and mainb at the driver input. The values are far-end volts per volt of pad
+level step. It must run until the response has settled, because its last row is taken as the final value. A
 user's own channel (with driver and pads) is modelled by replacing this file.
 
 `python3 bench/model.py --nominal DIR` writes both files from typed-in tt figures and a passive
@@ -87,6 +95,7 @@ measures the parameters on transistors, then runs `dhape_ctrl` on `lane_model` i
 | Calibration | dhape_ctrl on the model up to the end of CAL_DOWN | zp and zn |
 | Levels | `measure()` at the calibrated code for the register deemph and its neighbours, then the link budget | steady levels of those codes, the budget's code on them |
 | Driver step | the driver on transistors for 1.1 ns at zp and zn, then its Thevenin change replayed into pads, channel and receiver for 40 ns | step.txt, rising and falling |
+| De-emphasis window | the driver on transistors at the register deemph, main and post driven over 24 bits of PRBS7, its Thevenin change replayed like the step | the register code's steady-to-transition ratio, at which the model's far-end crossings best follow the window's, and the level size by least squares at that ratio |
 | Logic on the model | calibration, training at the register deemph, 2560 bits of eye and error check, IDLE and wake | the figures below |
 
 The receiver's eye is checked against the far end rebuilt in Python from the dumped steps, and the
@@ -106,7 +115,9 @@ returns the codes (zp, zn, w0, w1, w2, deemph), the figures, the parameter file 
 | z_up_ohm, z_down_ohm, level_transition_mv, level_steady_mv | legs at the calibrated codes and the register code's levels, from the DC bench |
 | pe_latency_spread_ps, pe_additivity_ps, pe_post_skew_ps | 2:1 stage history spread at zero weights, the weights' miss of the sum on multi-TCK edges, post against main |
 | pe_phase_offset_ps, pe_post_rise_offset_ps, pe_post_fall_offset_ps | phase offset φ and post lags of the parameter file |
+| pe_post_hold_rise_ps, pe_post_hold_fall_ps | post latencies while main holds |
 | step_level_error_pct | driver window's pad level against the DC bench |
+| window_transition_mv, window_steady_mv, window_crossing_spread_ps | register code's levels fitted on the de-emphasis window, and the spread of the model's crossings about the window's there |
 | cpu_*_s, cpu_s | CPU seconds of each part and of the whole bench |
 
 ## Results
