@@ -484,7 +484,9 @@ def _far_end(time, far):
     return time, far
 
 
-RATIOS = np.arange(0.20, 0.80, 0.001)  # steady over transition level, searched
+# A miswired post tap puts the steady level above the transition level, and the model must still
+# run on it, so the search reaches past a ratio of one.
+RATIOS = np.arange(-0.9, 4.0, 0.001)  # steady over transition level
 
 
 def fit_crossings(time, far, start, steps, response_time, rise, fall, window):

@@ -213,7 +213,8 @@ def window_far_end(transition, steady, delay=0.0):
     return time, far, -0.4 * steady, steps, (response_time, rise, fall)
 
 
-@pytest.mark.parametrize("transition, steady, delay", [(0.35, 0.14, 0.0), (0.30, 0.18, 0.0), (0.35, 0.14, 1.5 * PS)])
+@pytest.mark.parametrize("transition, steady, delay", [(0.35, 0.14, 0.0), (0.30, 0.18, 0.0), (0.35, 0.14, 1.5 * PS),
+                                                      (0.13, 0.35, 0.0)])
 def test_fit_crossings_recovers_a_known_ratio(transition, steady, delay):
     time, far, start, steps, responses = window_far_end(transition, steady, delay)
     window = (600 * PS, 2400 * PS)
