@@ -367,8 +367,7 @@ def driver_step(rundir, vdd, zp, zn, z_up, z_down, level, length, cfac, cwire):
 # DE-EMPHASIS WINDOW
 # The driver at the register deemph code, main and post both driven with post one UI behind, over a
 # stretch of PRBS7 between steady runs. Its Thevenin change is replayed into pads, channel and
-# receiver like the step, and the model's sum of level steps is fitted to that far end for one
-# transition and one steady level.
+# receiver like the step, and the model's sum of level steps is fitted to that far end.
 LEVEL_START = 200e-12       # first bit boundary, after the operating point
 LEVEL_LEAD = "00"
 LEVEL_PRBS = (6, 30)        # PRBS7 bits from the end of its first run of zeros

@@ -1089,3 +1089,108 @@ for its cost.
   the smallest falls from 0.972 to 0.592 ps. The row holds at the specification's own wire load, so
   this is a margin figure, but a drawn stage would need its weight nodes' wiring kept short.
 - Energy rises by 3 to 4%, and return loss falls from 7.14 to 7.07 dB as the pad side gains 6.7 fF.
+
+## Phase emphasis training
+
+The weights that the logic trains on the model raised the far-end DDJ on transistors (section "Phase
+emphasis bench"). Figures in this section are at tt. Transistor figures come from the schematic in
+the pe bench, and model figures from the model part of the same commands. A coefficient in the
+cursor tables is the shift of a far-end crossing in ps per ±1 of "D[−k] equals D[0]", fitted over
+the 64 crossings of one PRBS7 period together with a term for the edge's direction, as in the
+earlier table. The model's rows come from its far end rebuilt from the dumped steps at fixed codes.
+The cursor fits, the predictions below and the window over a whole period are scratch scripts on the
+runs' waveforms and are not committed. The transistor run's pair crossings come from a scratch copy
+of the zero-weight transient that also wrote mainb and postb (7.122 ps, as in the bench).
+
+- **Edges timed on one line of a pair.** The model timed every edge of the 2:1 stage where main
+  alone crossed vdd/2, and so did its driver step. On one line the stage's rising edges leave
+  3.6 ps before its falling ones (the transistor bench shows the same on main, 113.9 against
+  117.5 ps), but mainb makes the opposite move, and the driver takes each tap from both lines. The
+  model therefore put rising far-end crossings about 1.3 ps early (direction term −1.30 ps against
+  +0.20 ps on transistors). The stage run, the driver step and the de-emphasis window now time each
+  edge where the line and its complement cross. The stage's latencies then agree by direction
+  within 0.2 ps, and post's lags fall from −2.3 and +4.4 ps to +1.9 and +0.3 ps.
+- **De-emphasis levels from the DC bench.** The register code's steady level came from the driver
+  DC bench (ratio 0.416 to the transition level), a level the far end reaches only after long runs.
+  The model part now runs the driver on transistors at the register code over 24 bits of PRBS7,
+  with main and post driven one UI apart, and replays the pads' Thevenin change into pads, channel
+  and receiver as it does for the step. A least-squares fit of both levels to that far end gave
+  356.1 and 144.2 mV (ratio 0.405), which still leaves the crossings after short runs about 0.5 ps
+  off. The bench now fits the ratio where the far end crosses and the size by least squares at that
+  ratio. That gives 365.3 and 143.9 mV (ratio 0.394) with 0.21 ps of crossing spread left. On a
+  scratch window over a whole PRBS7 period (440 s of CPU), the crossing fit gave 0.39 and the least
+  squares fit 0.408, and at 0.385 to 0.39 the model's far end matched the window's cursor 2 to 4
+  coefficients within 0.15 ps, where the least-squares ratio missed cursor 2 by 0.43 ps. A 2 ps step
+  limit in this window moved the fitted levels by 0.07% and 0.17% against 1 ps.
+- **Post edges while main holds.** The model placed a post edge that leaves without a main edge
+  (the de-emphasis step after a repeat) at main's latency plus post's lag behind main, and that lag
+  is measured behind the early TCK[0] edges that post leaves with. On the stage run those edges
+  leave 1.3 ps (rising) and 0.8 ps (falling) before an untouched main edge, where the model put them
+  1.9 and 0.3 ps after it. The stage run now measures them, and the parameter file carries them as
+  post_hold_rise and post_hold_fall. This moved the model's cursor 2 coefficient by 0.12 ps.
+- **Second pass over w0 (plan change).** The plan's coordinate search sets w0 while w1 and w2 are
+  zero, so w0 takes up part of the tail on cursors 3 and 4 that w1 and w2 cancel, and it is never
+  searched again. TRAIN now searches w0 a second time, from code 0, after w1 and w2, with the same
+  margin, the same dropped first margin and ties to the smaller code. Training takes 24 margins
+  instead of 16 (385 word clocks on the scripted receiver instead of 257), well inside the
+  time-out, which counts word clocks without a margin. The logic bench's scripted receiver now
+  couples w0 and w2, so that the second pass moves w0 from 3 to 2, and it checks the order of all 25
+  weight sets tried. The logic as it was fails both checks (3, 1, 1 and a sequence ending after w2).
+- **Run time of the pe bench.** The two transistor transients share nothing, so the bench runs them
+  at once, each in its own folder and worker, and takes each run's CPU from its own child. The
+  zero-weight far end came out at 7.122 ps both alone and beside the trained run, in both runs of
+  the bench below. The last run took 24.3 minutes of wall time instead of about 43, with 2455 s of
+  CPU (model part 426 s, transients 1020 and 1009 s). The model part grew by the de-emphasis window
+  (about 80 s at tt) and is now over its share of the plan's 900 s.
+
+| Run at tt | Model change | Weights trained | Model DDJ, zero / trained (ps) | Transistor DDJ, zero / trained (ps) | Cut |
+|---|---|---|---|---|---|
+| `make pe` before this work (CI) | none | 3, 1, 0 | not rerun | 7.15 / 9.32 | −30.4% |
+| `signoff sim signoff/dhape.toml model --corner tt` | second pass over w0 only | 3, 1, 0 | 13.88 / 9.82 | | |
+| `make pe` at f9731c5 | pair timing, window levels by least squares, second pass | 2, 2, 1 | 9.76 / 5.26 | 7.122 / 8.112 | −13.9% |
+| `signoff sim signoff/dhape.toml model --corner tt` | ratio fitted at the crossings | 1, 2, 1 | 8.90 / 5.00 | | |
+| `make pe` at 0d84143 | and post's latency while main holds | 1, 2, 1 | 8.63 / 5.24 | 7.122 / 6.985 | +1.9% |
+
+The model DDJ is the receiver's crossing spread over 2560 bits at the codes named (zero weights set
+by hand on `model_codes_tb`), and the transistor DDJ is the bench's over one period.
+
+| Far-end coefficient at zero weights (ps) | k = 2 | 3 | 4 | 5 | 7 | 9 | Direction |
+|---|---|---|---|---|---|---|---|
+| Transistors (pe bench) | −0.14 | −0.66 | −0.58 | −0.65 | −0.45 | −0.32 | +0.20 |
+| Model before this work | −1.14 | −1.28 | −1.05 | −0.80 | −0.55 | −0.33 | −1.30 |
+| Model with pair timing and least-squares levels | −0.88 | −1.18 | −1.04 | −0.77 | −0.54 | −0.33 | +0.10 |
+| Model with the ratio fitted at the crossings | −0.65 | −1.08 | −0.99 | −0.73 | −0.52 | −0.32 | +0.10 |
+| Model with post's latency while main holds (0d84143) | −0.52 | −1.11 | −0.99 | −0.73 | −0.51 | −0.32 | +0.23 |
+| Levels and steps of the crossing fit, on the transistor run's own pair edges | −0.34 | −0.73 | −0.73 | −0.64 | −0.37 | −0.39 | −0.93 |
+
+The weights act on the model as they do on the transistors. Between zero and (2, 2, 1) the model's
+coefficients on cursors 2, 3 and 4 moved by +1.09, +1.15 and +0.75 ps and the transistors' by +1.13,
++1.19 and +0.78 ps. Adding the model's shift of each crossing, found by its eight bits of history,
+to the crossings of the transistor run at zero weights predicts 8.06 ps at (2, 2, 1), where the
+bench measured 8.11 ps. Over all 128 codes that prediction gives:
+
+| Weights | Predicted transistor DDJ (ps) | Cut |
+|---|---|---|
+| 0, 1, 1 | 5.62 | 21.1% |
+| 0, 1, 0 | 5.86 | 17.7% |
+| 0, 1, 2 | 5.95 | 16.5% |
+| 0, 2, 0 | 6.07 | 14.8% |
+| 1, 2, 1 | 7.03 (6.985 measured) | 1.3% (1.9% measured) |
+| 2, 2, 1 | 8.06 (8.112 measured) | −13.2% (−13.9% measured) |
+
+- **Trained weights still miss the row (open).** With the clock buffer in the bench, only w0 = 0
+  cuts the transistor DDJ, and only (0, 1, 1) reaches 20%, by a little. The stage launches TCK[0]
+  edges 2.4 ps early on its own (pair crossings of the transistor run, 2.2 ps in the model's stage
+  run), which already cancels most of the late cursor 2 that de-emphasis leaves, so any w0 undoes
+  it. The model still has its TCK[0] edges early at the far end (−0.52 against −0.14 ps) and too
+  strong a tail on cursors 3 and 4, so it trains w0 = 1 or 2. Its main edges match the transistor
+  run's pair crossings on every cursor within 0.06 ps. Its post edges do not. Post leaves with a
+  main edge 1.9 ps (rising) and 0.3 ps (falling) behind it in the model's stage run and about 1.2 ps
+  either way in the pe bench, whose stage drives the whole driver instead of the stand-in load. Fed
+  with the transistor run's own edges, the model's levels and steps come within 0.2 ps on cursors 2
+  to 4 but put rising crossings 1.1 ps early against falling ones, which the model's own post lags
+  happen to offset. The row needs either a model within about 0.2 ps on cursor 2, which points at
+  taking the driver step and the de-emphasis window with the real 2:1 stage driving the driver, or
+  more margin in the circuit, for instance a stage whose TCK[0] edges are not early at zero weights
+  or a smaller first step of w1 and w2, because a code that barely reaches 20% leaves no room for
+  the training's own error.
