@@ -1194,3 +1194,19 @@ bench measured 8.11 ps. Over all 128 codes that prediction gives:
   more margin in the circuit, for instance a stage whose TCK[0] edges are not early at zero weights
   or a smaller first step of w1 and w2, because a code that barely reaches 20% leaves no room for
   the training's own error.
+
+The model bench at each corner on the final code (`signoff sim signoff/dhape.toml model --corner C`,
+each in its own copy of the tree, schematic block benches) keeps its rows.
+
+| Model figure | tt | ss | ff |
+|---|---|---|---|
+| Weights trained | 1, 2, 1 | 2, 2, 1 | 0, 1, 1 |
+| Eye width (UI), height (mVppd) | 0.916, 158.0 | 0.842, 131.4 | 0.889, 180.6 |
+| DDJ at the trained weights (ps) | 5.24 | 9.86 | 6.94 |
+| Wake (word clocks), error-rate estimate (log10) | 9, −1267 | 9, −827 | 9, −1479 |
+| CPU s | 342 | 412 | 447 |
+
+With the driver's post tap wired to post (tests/faults/driver_post_tap.patch in a copy of the tree,
+`signoff sim signoff/dhape.toml model --corner ss`), the de-emphasis window fits a steady level of
+331.8 mV above a transition level of 148.5 mV, and the model's eye closes to 0.099 UI, so the fault
+is still caught.

@@ -124,28 +124,29 @@ returns the codes (zp, zn, w0, w1, w2, deemph), the figures, the parameter file 
 
 Figures of the model, from `make model CORNER=C` (that is `signoff sim signoff/dhape.toml model
 --corner C`) at each corner, each run in its own copy of the tree, with the block benches on the
-schematic (junction areas, estimated wire loads, no layout). The lane's model part gave the same
-codes and eye at each corner.
+schematic (junction areas, estimated wire loads, no layout).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Eye width (UI) | 0.861 | 0.797 | 0.881 |
-| Eye height (mVppd) | 144.8 | 129.1 | 161.0 |
-| Crossing spread, DDJ (ps) | 8.69 | 12.67 | 7.45 |
+| Eye width (UI) | 0.916 | 0.842 | 0.889 |
+| Eye height (mVppd) | 158.0 | 131.4 | 180.6 |
+| Crossing spread, DDJ (ps) | 5.24 | 9.86 | 6.94 |
 | Wake (word clocks from the write that ends IDLE) | 9 | 9 | 9 |
-| Error-rate estimate (log10), 0.5 ps rms jitter and 1 mV rms noise | −1087 | −662 | −1214 |
+| Error-rate estimate (log10), 0.5 ps rms jitter and 1 mV rms noise | −1267 | −827 | −1479 |
 | Bits in the eye window, errors | 2560, 0 | 2560, 0 | 2560, 0 |
 | zp, zn | 41, 43 | 71, 71 | 18, 21 |
-| w0, w1, w2 (trained) | 3, 1, 0 | 4, 2, 0 | 1, 2, 2 |
+| w0, w1, w2 (trained) | 1, 2, 1 | 2, 2, 1 | 0, 1, 1 |
 | deemph (register), and the link budget's code on measured levels | 5, 5 | 5, 5 | 5, 5 |
-| Levels at deemph 5, transition and steady (mV) | 349.0, 145.1 | 332.1, 137.7 | 368.0, 154.0 |
-| 2:1 stage latency spread over TCK patterns at zero weights (ps) | 3.9 | 8.0 | 2.6 |
-| Phase offset φ, post lag rising and falling (ps) | 1.32, 1.32, 1.58 | 1.84, 1.15, 3.76 | 0.54, 0.96, 0.98 |
-| CPU seconds of the bench | 283 | 304 | 346 |
+| Levels at deemph 5 from the DC bench, transition and steady (mV) | 349.0, 145.1 | 332.1, 137.7 | 368.0, 154.0 |
+| Levels at deemph 5 from the de-emphasis window (mV), crossing spread left (ps) | 365.3, 143.9, 0.21 | 342.4, 137.0, 0.19 | 396.7, 146.0, 0.63 |
+| 2:1 stage latency spread over TCK patterns at zero weights (ps) | 2.5 | 4.4 | 1.8 |
+| Phase offset φ, post lag rising and falling (ps) | 1.03, 1.87, 0.33 | 2.36, 3.09, 0.41 | 0.40, 1.23, 0.23 |
+| CPU seconds of the bench | 342 | 412 | 447 |
 
 The error-rate estimate assumes Gaussian jitter and noise only, so its value far below 1e-12
 says that the eye holds many standard deviations of margin, not that such a rate is proven; 2560
 simulated bits prove none. With the driver's post tap wired to post (the fault
 tests/faults/driver_post_tap.patch, applied to a copy of the tree, then `make model CORNER=ss`) the
-receiver gives an eye of 0.162 UI and 2.1 mVppd, the rebuilt far end 0.069 UI, 421 wrong decisions
+de-emphasis window fits a steady level above the transition level (331.8 against 148.5 mV), and the
+receiver gives an eye of 0.099 UI and 2.2 mVppd, the rebuilt far end 0.098 UI, 412 wrong decisions
 in 2560 bits, and no wake within 1000 word clocks.
