@@ -1210,3 +1210,21 @@ With the driver's post tap wired to post (tests/faults/driver_post_tap.patch in 
 `signoff sim signoff/dhape.toml model --corner ss`), the de-emphasis window fits a steady level of
 331.8 mV above a transition level of 148.5 mV, and the model's eye closes to 0.099 UI, so the fault
 is still caught.
+
+`make lane CORNER=ss` on the final code ran the lane at ss and, for the stretch row, at ss with every
+wire load doubled, each with its own model part and the codes that the logic trained there
+(schematic, 280 simulated bits).
+
+| Lane figure | ss | ss, doubled wires |
+|---|---|---|
+| Codes (zp, zn, w0, w1, w2, deemph) | 71, 71, 2, 2, 1, 5 | 71, 71, 4, 2, 0, 5 |
+| Errors in bits checked (first checked bit) | 0 in 189 (91) | 0 in 189 (91) |
+| Far-end eye width (UI) and height (mVppd) | 0.771, 110.2 | 0.732, 96.9 |
+| DDJ at the far end (ps) | 14.3 | 16.8 |
+| Energy (pJ/bit) | 0.332 | 0.346 |
+| Model eye width (UI), agreement | 0.842, 9.2% | 0.821, 12.1% |
+| CPU s, model part and transistors | 343, 1318 | 352, 1208 |
+
+Against the lane at ss on the earlier model and codes (5, 2, 1), the eye grew from 0.734 to
+0.771 UI and the DDJ fell from 16.7 to 14.3 ps, and the model agreement went from 1.1% to 9.2%, still
+inside the row. The lane was not run again at tt or ff.
