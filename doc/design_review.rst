@@ -3,7 +3,8 @@ Design review
 
 Before design work, concrete cases were worked through the plan by hand, from the specification, the
 limits and the plan alone, without simulation. A second reading of the plan added three cases (S1 to
-S3), and a review of the revised plan added R11 to R19. The table keeps each finding, what was done
+S3), a review of the revised plan added R11 to R19, and the transistor benches led to one change of
+the plan (T1). The table keeps each finding, what was done
 about it and the run that covers it. Figures are from the schematic with junction areas unless a row
 says otherwise. A run named "not built yet" stands on signoff/pending.
 
@@ -232,3 +233,18 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
      - ``signoff sim signoff/dhape.toml logic`` (cases idle_keeps_codes, wake_loop) and
        ``signoff sim signoff/dhape.toml model --corner C`` (model.wake_cycles = 9 at every corner).
        The transistor clock gate is not built yet (clock_gate on signoff/pending).
+   * - T1
+     - TRAIN sets w0 while w1 and w2 are zero and never searches it again, so w0 takes part of the tail
+       on cursors 3 and 4 that w1 and w2 cancel better. Together with a model whose far end put TCK[0]
+       edges early, the trained weights (3, 1, 0) raised the far-end DDJ on transistors from 7.15 to
+       9.32 ps at tt.
+     - breaks ddj_cut
+     - TRAIN searches w0, then w1 and w2, then w0 again from code 0, with the same margin, dropped first
+       margin and ties to the smaller code (24 margins instead of 16). The model times each edge where
+       a line crosses its complement and takes the de-emphasis levels from a transistor window at the
+       register code, fitted where the far end crosses.
+     - ``signoff sim signoff/dhape.toml logic``: the scripted receiver couples w0 and w2, the second
+       pass moves w0 from 3 to 2, and the order of all 25 weight sets is checked (the logic as it was
+       fails both). ``make pe CORNER=tt``: trained (1, 2, 1), 7.122 to 6.985 ps, a cut of 1.9% against
+       20% (open, ddj_cut on signoff/pending). The model's cursor 2 is still 0.38 ps too strong, and
+       over all 128 codes only (0, 1, 1) is predicted to cut 20% on transistors.

@@ -50,14 +50,15 @@ The block rows come from their own benches on the schematic:
 | Largest weight step over eight mismatch seeds (weight_step) | ≤ 2 ps | 1.890 ps | `make pw CORNER=ss` | met |
 | Smallest weight step (weight_monotonic) | ≥ 0 ps | 1.025 ps | `make pw CORNER=ss` | met |
 | Weight span, least over seeds (weight_span) | ≥ 10 ps | 16.83 ps | `make pw CORNER=ss` | met |
-| DDJ cut at trained weights (ddj_cut) | ≥ 20% | −30.4% (7.15 to 9.32 ps, trained run repeated alone) | `make pe CORNER=tt` | open |
+| DDJ cut at trained weights (ddj_cut) | ≥ 20% | +1.9% (7.122 to 6.985 ps at the trained (1, 2, 1)) | `make pe CORNER=tt` | open |
 | Return loss at 8 GHz, worst state (return_loss) | ≥ 10 dB | 7.14 dB | `make rl CORNER=ss` | open |
 | Leg impedance after calibration over nine comparator seeds (leg_impedance_low, leg_impedance_high) | 45 to 55 Ω | 48.76 to 50.35 Ω (tt), 48.89 to 50.90 Ω (ff); at ss the offset seed's swapped search ends on code 127 | `make zcal CORNER=C` | open at ss |
 | Trim step, reach below and above the kept code (trim_step, trim_range_down, trim_range_up) | ≤ 2%, ≥ 30%, ≥ 30% | tt 1.71, 44.1, 71.9; ff 1.69, 56.2, 29.25 | `make zcal CORNER=C` | reach above open at ff |
 
 The weight rows hold on the 2:1 stage mended for full reach and doubled wires. The phase-emphasis
-bench shows that the weights trained on the model raise far-end DDJ on transistors, while hand-set
-weights (1, 2, 1) cut it by 25.7%, so the training, not the stage, misses. Return loss misses
+bench cuts far-end DDJ by only 1.9% at the weights trained on the model: the 2:1 stage launches
+TCK[0] edges early at zero weights, which already cancels most of the channel's late cursor-2
+crossing, and the model still places cursor 2 0.38 ps too strong. Return loss misses
 because the post legs' rail-side resistors starve their transistors in a de-emphasised steady bit,
 so the pad sees 76 Ω a side. The calibration bench runs the real logic by d_cosim on the transistor
 zcal block for the seed with about 30 mV of comparator offset, and the same logic on the model's
