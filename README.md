@@ -16,8 +16,8 @@ TCK[n] = D[0] XNOR D[−(n+2)], n = 0 to 2, to cancel the data-dependent jitter 
 
 ## Results
 
-Figures from `make lane CORNER=C` (that is `signoff sim signoff/dhape.toml lane --corner C`), each
-run in its own copy of the tree on the 2:1 stage as mended for full reach. The lane first runs the
+Figures from the sign-off run of .ci/run on a clean clone of commit 36022b3 (`signoff run
+signoff/dhape.toml`, whose lane bench is `make lane CORNER=C`). The lane first runs the
 model part: short block benches on the schematic at the corner, then `dhape_ctrl` calibrating the
 legs and training the weights on the real-number model in Icarus. The transistor lane then runs on
 the schematic (transistors with junction areas, ideal resistors and capacitors, estimated wire
@@ -28,20 +28,20 @@ no low error rate: zero errors means none in the bits checked.
 |---|---|---|---|---|---|
 | PRBS7 errors on transistors (prbs_tt, prbs_all) | 0 | 0 | 0 | 0 | met |
 | Bits checked after settling (prbs_bits_tt, prbs_bits_all) | ≥ 127 | 190 | 189 | 191 | met |
-| Far-end eye width (eye_width, at ss) | ≥ 0.35 UI | 0.789 | 0.734 | 0.828 | met |
-| Far-end eye height (eye_height, at ss) | ≥ 50 mVppd | 140.7 | 100.8 | 155.5 | met |
-| Energy per bit (energy, at tt) | ≤ 0.6 pJ | 0.350 | 0.332 | 0.384 | met |
-| Model eye width against the transistors (model_agreement) | ≤ 20% | 6.8 | 1.1 | 10.5 | met |
-| Eye width with every wire load doubled (stretch, at ss) | ≥ 0.30 UI | 0.798 | 0.617 | 0.806 | met |
+| Far-end eye width (eye_width, at ss) | ≥ 0.35 UI | 0.830 | 0.771 | 0.819 | met |
+| Far-end eye height (eye_height, at ss) | ≥ 50 mVppd | 144.2 | 110.2 | 155.0 | met |
+| Energy per bit (energy, at tt) | ≤ 0.6 pJ | 0.350 | 0.332 | 0.383 | met |
+| Model eye width against the transistors (model_agreement) | ≤ 20% | 10.4 | 9.2 | 8.5 | met |
+| Eye width with every wire load doubled (stretch, at ss) | ≥ 0.30 UI | | 0.732 | | met |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| DDJ at the far end, transistors (ps) | 13.2 | 16.7 | 10.8 |
-| Model eye width (UI) and height (mVppd) | 0.843, 146.5 | 0.726, 120.6 | 0.915, 162.8 |
+| DDJ at the far end, transistors (ps) | 10.7 | 14.3 | 11.3 |
+| Model eye width (UI) and height (mVppd) | 0.916, 158.0 | 0.842, 131.4 | 0.889, 180.6 |
 | Trim codes found by calibration, pull-up / pull-down | 41 / 43 | 71 / 71 | 18 / 21 |
-| Weights found by training, w0, w1, w2 | 3, 1, 0 | 5, 2, 1 | 2, 3, 1 |
+| Weights found by training, w0, w1, w2 | 1, 2, 1 | 2, 2, 1 | 0, 1, 1 |
 | De-emphasis code (register, and the link budget's on measured levels) | 5 | 5 | 5 |
-| CPU seconds: model part, transistor lane, total | 353, 1546, 1899 | 312, 1431, 1743 | 425, 1842, 2267 |
+| CPU seconds: model part, transistor lane, total | 404, 1514, 1918 | 431, 1343, 1774 | 490, 1781, 2271 |
 
 The block rows come from their own benches on the schematic:
 

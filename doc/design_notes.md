@@ -1164,8 +1164,7 @@ are. Figures are from the schematic.
 
 `make wires` ran the lane at tt, ss and ff, the pw bench and the rl bench with every wire load
 doubled (cwire = 0.30 fF), and doc/wire_loads.md sets each margin beside the same bench at the
-corner's own wire load. The pe bench was not run with doubled wires, and the zcal bench is left out
-for its cost.
+corner's own wire load. The pe bench was not run with doubled wires.
 
 - The eye at ss gives up the most: 0.734 to 0.617 UI and 100.8 to 72.1 mVppd, with DDJ up from 16.7
   to 23.9 ps. At tt and ff the eye moves by under 0.03 UI.
@@ -1173,6 +1172,12 @@ for its cost.
   the smallest falls from 0.972 to 0.592 ps. The row holds at the specification's own wire load, so
   this is a margin figure, but a drawn stage would need its weight nodes' wiring kept short.
 - Energy rises by 3 to 4%, and return loss falls from 7.14 to 7.07 dB as the pad side gains 6.7 fF.
+- The zcal bench ran at tt with doubled wires later (`signoff sim signoff/dhape.toml zcal --corner tt
+  --at cwire=0.30e-15`, 1415 s of CPU): 48.85 to 50.35 Ω over the nine seeds against 48.76 to 50.35 Ω,
+  the offset seed's searches 18 and 80 and 70 and 25, the reach above the kept code 71.9%. It was not
+  run at ss and ff with doubled wires. The lane and pw rows of the table predate the change of the
+  training order and the pw bench's warm-up; the lane at ss with doubled wires on the new training
+  gave 0 errors and 0.732 UI (section "Phase emphasis training").
 
 ## Weight bench, alternating codes and run time
 
