@@ -1,6 +1,10 @@
+import bisect
 import re
 
 TRIAL = re.compile(r"^train w0 (\d+) w1 (\d+) w2 (\d+) margin (\d+)$")
+PASSES = ("w0", "w1", "w2", "w0 again")
+STARTS = (0, 8, 12, 16)    # first code of each pass
+CODES = 24
 
 
 def read_trials(text):
@@ -27,15 +31,16 @@ def plot_trials(trials, kept, path, title):
 
     figure = Figure(figsize=(4.5, 3.2), dpi=100)
     axes = figure.subplots()
-    # The search tries 8 codes of w0, then 4 of w1 and 4 of w2, each code over the same count of windows.
-    if len(trials) % 16:
-        raise ValueError(f"{len(trials)} trials, not 16 codes over an equal count of windows")
-    windows = len(trials) // 16
-    searched = [0 if index < 8 * windows else 1 if index < 12 * windows else 2 for index in range(len(trials))]
-    for n, colour in enumerate(("tab:blue", "tab:orange", "tab:green")):
-        points = [(index, trial[3] / 256) for index, (trial, s) in enumerate(zip(trials, searched)) if s == n]
+    # The search tries 8 codes of w0, 4 of w1, 4 of w2 and then the 8 codes of w0 again, each code over
+    # the same count of windows.
+    if len(trials) % CODES:
+        raise ValueError(f"{len(trials)} trials, not {CODES} codes over an equal count of windows")
+    windows = len(trials) // CODES
+    searched = [PASSES[bisect.bisect_right(STARTS, index // windows) - 1] for index in range(len(trials))]
+    for label, colour in (("w0", "tab:blue"), ("w1", "tab:orange"), ("w2", "tab:green"), ("w0 again", "tab:purple")):
+        points = [(index, trial[3] / 256) for index, (trial, s) in enumerate(zip(trials, searched)) if s == label]
         if points:
-            axes.plot(*zip(*points), "o", color=colour, markersize=3, label=f"w{n} searched")
+            axes.plot(*zip(*points), "o", color=colour, markersize=3, label=f"{label} searched")
     best = [index for index, trial in enumerate(trials) if tuple(trial[:3]) == tuple(kept)]
     if best:
         axes.axvline(best[-1], color="grey", linewidth=0.8, linestyle="--")

@@ -52,8 +52,8 @@ The block rows come from their own benches on the schematic:
 | Weight span, least over seeds (weight_span) | ≥ 10 ps | 16.83 ps | `make pw CORNER=ss` | met |
 | DDJ cut at trained weights (ddj_cut) | ≥ 20% | +1.9% (7.122 to 6.985 ps at the trained (1, 2, 1)) | `make pe CORNER=tt` | open |
 | Return loss at 8 GHz, worst state (return_loss) | ≥ 10 dB | 7.14 dB | `make rl CORNER=ss` | open |
-| Leg impedance after calibration over nine comparator seeds (leg_impedance_low, leg_impedance_high) | 45 to 55 Ω | 48.76 to 50.35 Ω (tt), 48.89 to 50.90 Ω (ff); at ss the offset seed's swapped search ends on code 127 | `make zcal CORNER=C` | open at ss |
-| Trim step, reach below and above the kept code (trim_step, trim_range_down, trim_range_up) | ≤ 2%, ≥ 30%, ≥ 30% | tt 1.71, 44.1, 71.9; ff 1.69, 56.2, 29.25 | `make zcal CORNER=C` | reach above open at ff |
+| Leg impedance after calibration over nine comparator seeds (leg_impedance_low, leg_impedance_high) | 45 to 55 Ω | 48.76 to 50.35 Ω (tt), 34.67 to 50.48 Ω (ss), 48.89 to 50.90 Ω (ff) | `make zcal CORNER=C` | low open at ss, where the offset seed's swapped search ends on code 127 |
+| Trim step, reach below and above the kept code (trim_step, trim_range_down, trim_range_up) | ≤ 2%, ≥ 30%, ≥ 30% | tt 1.71, 44.1, 71.9; ss 1.73, 30.3, 125.0; ff 1.69, 56.2, 29.25 | `make zcal CORNER=C` | reach above open at ff |
 
 The weight rows hold on the 2:1 stage mended for full reach and doubled wires. The phase-emphasis
 bench cuts far-end DDJ by only 1.9% at the weights trained on the model: the 2:1 stage launches
