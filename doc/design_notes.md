@@ -932,7 +932,8 @@ schematic unless a line names the model.
   transient at ff stopped at 30.58 ns, 75 ps after a word-clock edge, with no cause named, and the
   4 ps fallback ran: 2492 s of CPU, the longest chain of that run (59 minutes of spec checks). A
   finer pace inside the window, or a paced second attempt before 4 ps, is the next step. The four
-  crossings and the ff run of this section's table ran paced to the end.
+  crossings ran paced to the end, and the ff run of this section's table fell back too, with the
+  earlier 150 ps windows.
 - **Trim reach above the kept code at ff (open).** At ff the pull-up's code 0 is 65.8 Ω and the
   search keeps code 17 (50.9 Ω, the code below balance) on the random seeds, a reach of 29.25%
   against 30%. From code 18 (50.2 Ω) it would be 31.0%, as the driver DC bench gives.
