@@ -245,6 +245,23 @@ STEP_STOP = 1100e-12
 HOLD = 100e-12              # the Thevenin change is taken from this long before each source edge
 
 
+def driver_to_receiver():
+    """Deck lines from the four sources' 50 ohm and inverters through the coded driver, pads and channel
+    into the bench receiver, shared by the step and the de-emphasis window."""
+    lines = []
+    for name in ("main", "mainb", "post", "postb"):
+        lines += [f"Rs{name} s{name} i{name} 50", f"Xd{name} i{name} {name} vin 0 inv np=4 nn=3",
+                  f"Cw_{name} {name} 0 {{cwire*cfac}}"]
+    return lines + ["", "Xdrv main mainb post postb drvp drvn vdrv 0 sst_driver_coded",
+                    "* zero-volt sources carry the port current into pad and channel",
+                    "Vsensep drvp padp 0", "Vsensen drvn padn 0",
+                    "Xpadp padp 0 pad", "Xpadn padn 0 pad",
+                    "Cw_padp padp 0 {cwire*cfac}", "Cw_padn padn 0 {cwire*cfac}",
+                    "Xch padp padn rxp rxn channel",
+                    "Rterm rxp rxn 100", "Crxp rxp 0 150f", "Crxn rxn 0 150f", "",
+                    ".option abstol=1e-11 klu"]
+
+
 def step_deck(vdd, zp, zn):
     wrapper = code_nets.wrappers(deemph=0, w0=0, w1=0, w2=0, zp=zp, zn=zn)
     high = "{vdd}"
@@ -268,18 +285,8 @@ def step_deck(vdd, zp, zn):
              "* sources carry the complement through 50 ohm into inverters sized as the 2:1 stage's outputs",
              f"Vsmain smain 0 {source(True)}", f"Vsmainb smainb 0 {source(False)}",
              f"Vspost spost 0 {high}", "Vspostb spostb 0 0"]
-    for name in ("main", "mainb", "post", "postb"):
-        lines += [f"Rs{name} s{name} i{name} 50", f"Xd{name} i{name} {name} vin 0 inv np=4 nn=3",
-                  f"Cw_{name} {name} 0 {{cwire*cfac}}"]
-    lines += ["", "Xdrv main mainb post postb drvp drvn vdrv 0 sst_driver_coded",
-              "* zero-volt sources carry the port current into pad and channel",
-              "Vsensep drvp padp 0", "Vsensen drvn padn 0",
-              "Xpadp padp 0 pad", "Xpadn padn 0 pad",
-              "Cw_padp padp 0 {cwire*cfac}", "Cw_padn padn 0 {cwire*cfac}",
-              "Xch padp padn rxp rxn channel",
-              "Rterm rxp rxn 100", "Crxp rxp 0 150f", "Crxn rxn 0 150f", "",
-              ".option abstol=1e-11 klu",
-              f".tran 0.5p {STEP_STOP * 1e12:.1f}p 0 1p",
+    lines += driver_to_receiver()
+    lines += [f".tran 0.5p {STEP_STOP * 1e12:.1f}p 0 1p",
               ".control", "set wr_vecnames", "set wr_singlescale", "run",
               "wrdata window.txt v(main) v(mainb) v(padp) v(padn) i(vsensep) i(vsensen)", ".endc", ".end"]
     return "\n".join(lines) + "\n", wrapper
@@ -410,17 +417,8 @@ def level_deck(bits, stop):
              f"Vsmainb smainb 0 pwl({_bit_source(bits, LEVEL_START, False)})",
              f"Vspost spost 0 pwl({_bit_source(post_bits, LEVEL_START, True)})",
              f"Vspostb spostb 0 pwl({_bit_source(post_bits, LEVEL_START, False)})"]
-    for name in ("main", "mainb", "post", "postb"):
-        lines += [f"Rs{name} s{name} i{name} 50", f"Xd{name} i{name} {name} vin 0 inv np=4 nn=3",
-                  f"Cw_{name} {name} 0 {{cwire*cfac}}"]
-    lines += ["", "Xdrv main mainb post postb drvp drvn vdrv 0 sst_driver_coded",
-              "Vsensep drvp padp 0", "Vsensen drvn padn 0",
-              "Xpadp padp 0 pad", "Xpadn padn 0 pad",
-              "Cw_padp padp 0 {cwire*cfac}", "Cw_padn padn 0 {cwire*cfac}",
-              "Xch padp padn rxp rxn channel",
-              "Rterm rxp rxn 100", "Crxp rxp 0 150f", "Crxn rxn 0 150f", "",
-              ".option abstol=1e-11 klu",
-              "* A 2 ps limit on the time step moved the fitted levels by under 1% against 1 ps.",
+    lines += driver_to_receiver()
+    lines += ["* A 2 ps limit on the time step moved the fitted levels by under 1% against 1 ps.",
               f".tran 0.5p {stop * 1e12:.1f}p 0 {LEVEL_MAX_STEP * 1e12:g}p",
               ".control", "set wr_vecnames", "set wr_singlescale", "run",
               "let vfar = v(rxp) - v(rxn)",
