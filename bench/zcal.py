@@ -3,7 +3,6 @@ import argparse
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 
@@ -491,7 +490,6 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
     figures = {"cmp_div": cmp_div, "seeds": len(runs), "loop_seeds": loops}
 
     # CALIBRATION ON TRANSISTORS
-    # It runs first, so that a loop that ends on a rail stops the bench before the other runs.
     write_transient(rundir, cmp_div)
     source = strongarm_source(rundir)
     on_transistors = {}
