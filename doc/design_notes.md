@@ -921,6 +921,8 @@ schematic unless a line names the model.
   seeds that ended in ERROR. zcal_ctrl raises a line when the end of calibration is reported, and the
   transient stops on it, so a run that ends on a rail early costs less (651 s at ss, 486 s for the
   fault at tt).
+  The first version of the stop never fired, because the deck saved only v(cmp_out) and a stop
+  condition reads saved vectors only. The deck now saves v(cal_ended) too, and a test checks it.
 - **Swap-polarity fault.** With the bridge's swap pair crossed (tests/faults/zcal_swap_polarity.patch)
   the offset seed's first pull-up search runs to code 0 at tt and the bench gives 86.58 Ω, so
   leg_impedance_high misses, as the fault entry expects. The fault was run at tt only. At ff, where
