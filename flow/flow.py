@@ -161,7 +161,7 @@ def main():
     os.makedirs(work, exist_ok=True)
     # Sign-off starts the flow after the simulation benches, when most cores are free. One, two and six
     # threads gave the same routed figures.
-    cores = os.environ.get("NUM_CORES", str(os.cpu_count() or 1))
+    cores = os.environ.get("NUM_CORES", str(len(os.sched_getaffinity(0))))
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
