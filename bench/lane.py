@@ -27,7 +27,7 @@ SUPPLIES = ["i(vclk)", "i(vbuf)", "i(vser)", "i(vpe)", "i(vdrv)"]
 def prepare(rundir, codes):
     rundir_setup.write_levels(rundir, LEVELS, ROOT)
     with open(os.path.join(rundir, "codes.spice"), "w") as handle:
-        handle.write(code_nets.wrappers(**codes))
+        handle.write(code_nets.wrappers(**codes, cells=os.path.join(rundir, "cells.spice")))
     sources = [os.path.join(ROOT, "rtl", name) for name in ("prbs7_gen.sv", "ser16to8.sv", "lane_source.sv")]
     subprocess.run(["iverilog", "-g2012", "-o", os.path.join(rundir, "lane_source.vvp"), *sources], check=True)
 

@@ -273,8 +273,8 @@ def driver_to_receiver():
                     ".option abstol=1e-11 klu"]
 
 
-def step_deck(vdd, zp, zn):
-    wrapper = code_nets.wrappers(deemph=0, w0=0, w1=0, w2=0, zp=zp, zn=zn)
+def step_deck(vdd, zp, zn, cells=None):
+    wrapper = code_nets.wrappers(deemph=0, w0=0, w1=0, w2=0, zp=zp, zn=zn, cells=cells)
     high = "{vdd}"
 
     def source(rising):
@@ -347,7 +347,7 @@ def driver_step(rundir, vdd, zp, zn, z_up, z_down, level, length, cfac, cwire):
     were scaled to their mean. The replay holds one source resistance for each edge, the new state's,
     so the settled values differ by a few tenths of a percent where the pull-up and pull-down legs do.
     """
-    deck, wrapper = step_deck(vdd, zp, zn)
+    deck, wrapper = step_deck(vdd, zp, zn, cells=os.path.join(rundir, "cells.spice"))
     with open(os.path.join(rundir, "step_codes.spice"), "w") as handle:
         handle.write(wrapper)
     with open(os.path.join(rundir, "step_window.sp"), "w") as handle:
@@ -542,7 +542,8 @@ def deemph_window(rundir, vdd, deemph, zp, zn, z_up, z_down, response_time, rise
     last_edge = LEVEL_START + (len(bits) - len(LEVEL_TAIL) + 1) * UI
     stop = LEVEL_START + len(bits) * UI
     with open(os.path.join(rundir, "level_codes.spice"), "w") as handle:
-        handle.write(code_nets.wrappers(deemph=deemph, w0=0, w1=0, w2=0, zp=zp, zn=zn))
+        handle.write(code_nets.wrappers(deemph=deemph, w0=0, w1=0, w2=0, zp=zp, zn=zn,
+                                         cells=os.path.join(rundir, "cells.spice")))
     with open(os.path.join(rundir, "level_window.sp"), "w") as handle:
         handle.write(level_deck(bits, stop))
     table = os.path.join(rundir, "level_window.txt")

@@ -41,7 +41,7 @@ def prepare(folder, codes, bits):
     rundir_setup.prepare(folder)
     rundir_setup.write_levels(folder, LEVELS, ROOT)
     with open(os.path.join(folder, "codes.spice"), "w") as handle:
-        handle.write(code_nets.wrappers(**codes))
+        handle.write(code_nets.wrappers(**codes, cells=os.path.join(folder, "cells.spice")))
     with open(os.path.join(folder, "pattern.spice"), "w") as handle:
         handle.write(f"Veven even_src 0 pwl({pwl(bits[0::2], DATA_AFTER_CLOCK)})\n")
         handle.write(f"Vodd odd_src 0 pwl({pwl(bits[1::2], DATA_AFTER_CLOCK)})\n")

@@ -88,3 +88,67 @@ def test_missing_simulator_fails(monkeypatch):
     monkeypatch.setenv("PATH", "/nonexistent")
     with pytest.raises(FileNotFoundError):
         code_nets.wrappers(**SET)
+
+
+def cells_file(tmp_path, names=("inv", "drv_tap", "drv_trim")):
+    path = tmp_path / "cells.spice"
+    path.write_text("".join(f'.include "{code_nets.ROOT}/build/cells/{name}.sp"\n' for name in names))
+    return str(path)
+
+
+def merged_weights(text):
+    """Cell to list of (nodes, m) of the merged driver's instances."""
+    body = text[text.index(".subckt sst_driver_coded"):].splitlines()[1:-1]
+    weights = {}
+    for line in body:
+        words = line.split()
+        if words[0][0] == "X":
+            cell = next(word for word in words[1:] if word.startswith(("inv", "drv_")))
+            cell, m = (cell.split("_m")[0], int(cell.split("_m")[1])) if "_m" in cell else (cell, 1)
+        else:
+            cell, m = words[0][0], next((int(word[2:]) for word in words if word.startswith("m=")), 1)
+        weights.setdefault(cell, []).append((words[1:], m))
+    return weights
+
+
+@pytest.mark.parametrize("values", [dict(deemph=5, w0=0, w1=0, w2=0, zp=42, zn=44),
+                                    dict(deemph=0, w0=0, w1=0, w2=0, zp=0, zn=0),
+                                    dict(deemph=7, w0=0, w1=0, w2=0, zp=127, zn=3)])
+def test_merged_driver_keeps_every_unit_and_code(tmp_path, values):
+    weights = merged_weights(code_nets.wrappers(**values, cells=cells_file(tmp_path)))
+    taps, units = weights["drv_tap"], weights["drv_trim"]
+    assert sum(m for _, m in taps) == 16 and sum(m for _, m in units) == 128
+    assert sum(m for nodes, m in taps if nodes[4] == "rail_hi") == sum(codes.post_segments(values["deemph"]))
+    assert sum(m for nodes, m in units if nodes[2] == "rail_hi") == values["zp"]
+    assert sum(m for nodes, m in units if nodes[3] == "rail_hi") == values["zn"]
+    assert sum(m for _, m in weights["inv"]) == 4
+    assert sum(m for _, m in weights["C"]) == 4 + 32
+
+
+def test_merged_driver_is_smaller_and_names_no_parameter(tmp_path):
+    text = code_nets.wrappers(deemph=5, w0=0, w1=0, w2=0, zp=42, zn=44, cells=cells_file(tmp_path))
+    body = text[text.index(".subckt sst_driver_coded"):]
+    assert sum(line.startswith("X") for line in body.splitlines()) < 40
+    assert not {"vdd", "rfac", "cfac", "cwire"} & set(" ".join(body.splitlines()[1:]).split())
+
+
+def test_scaled_cell_multiplies_every_device(tmp_path):
+    cell = tmp_path / "leaf.sp"
+    cell.write_text(".subckt leaf a b vdd\nN1 a b vdd vdd pmos_lvt l=20n nfin=2\nR1 a b 100 m=2\n"
+                    "C1 a vdd 1f\n.ends\n")
+    lines = code_nets.scaled_cell(str(cell), "leaf", 3)
+    assert lines[0].startswith(".subckt leaf_m3 a b vdd")
+    assert lines[1].endswith("nfin=2 m=3") and lines[2].endswith("100 m=6") and lines[3].endswith("1f m=3")
+
+
+@pytest.mark.parametrize("body", ["X1 a b inner\n", "N1 a b vdd vdd pmos_lvt l=20n nfin=2\n"])
+def test_scaled_cell_refuses_a_hierarchy_or_a_missing_end(tmp_path, body):
+    cell = tmp_path / "leaf.sp"
+    cell.write_text(".subckt leaf a b vdd\n" + body)
+    with pytest.raises(RuntimeError):
+        code_nets.scaled_cell(str(cell), "leaf", 2)
+
+
+def test_merged_driver_without_a_cell_netlist_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="drv_trim|Xunit"):
+        code_nets.wrappers(**SET, cells=cells_file(tmp_path, names=("inv", "drv_tap")))

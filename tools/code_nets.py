@@ -72,7 +72,128 @@ def tie(bits):
     return " ".join("rail_hi" if bit else "rail_lo" for bit in bits)
 
 
-def wrappers(deemph, w0, w1, w2, zp, zn):
+def subckt_body(path, name):
+    """Port names and element lines (continuations joined, comments dropped) of .subckt name in path."""
+    text = open(path).read().replace("\n+", " ")
+    ports, body, inside = None, [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = [word for word in words[2:] if "=" not in word], True
+        elif inside and words[0].lower() == ".ends":
+            return ports, body
+        elif inside:
+            body.append(words)
+    raise RuntimeError(f"no .subckt {name} in {path}")
+
+
+def scaled_cell(path, name, factor):
+    """A copy of leaf cell name with every device multiplied by factor (ngspice hands an X line's m to
+    R and C but not to the kit's OSDI devices, so a merged instance needs the m on each device)."""
+    text = open(path).read().replace("\n+", " ")
+    out, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1] == name:
+            inside = True
+            out.append(line.replace(f".subckt {name} ", f".subckt {name}_m{factor} ", 1))
+        elif inside and words and words[0].lower() == ".ends":
+            out.append(".ends")
+            return out
+        elif inside and words and not words[0].startswith("*"):
+            if words[0][0].upper() not in "NMRC":
+                raise RuntimeError(f"{name} is not a leaf cell: {line[:60]}")
+            multiple = [word for word in words if word.lower().startswith("m=")]
+            if multiple:
+                words[words.index(multiple[0])] = f"m={int(multiple[0][2:]) * factor}"
+            else:
+                words.append(f"m={factor}")
+            out.append(" ".join(words))
+    raise RuntimeError(f"no .subckt {name} in {path}")
+
+
+def cell_files(cells):
+    """Cell name to netlist path, from the .include lines of a run folder's cells.spice."""
+    files = {}
+    for line in open(cells):
+        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line)
+        if match:
+            files[os.path.splitext(os.path.basename(match.group(1)))[0]] = match.group(1)
+    return files
+
+
+def merged_driver(lines, cells):
+    """sst_driver_coded as one flat level of the driver's own netlist, its code ports tied to the rails.
+    Elements on the same nodes are one element with m, and segments whose tap, units and wires are
+    alike are one segment with m: parallel copies of identical devices on identical nodes, so the
+    circuit and its solution are unchanged and the simulator evaluates each class once."""
+    ports, body = subckt_body(os.path.join(ROOT, "spice", "sst_driver.sp"), "sst_driver")
+    ties = {**{f"ps{i}": bit for i, bit in enumerate(lines["ps"])},
+            **{f"pu{i}": bit for i, bit in enumerate(lines["pu"])},
+            **{f"pd{i}": bit for i, bit in enumerate(lines["pd"])}}
+    if set(ports) - set(ties) != {"main", "mainb", "post", "postb", "padp", "padn", "vdd", "vss"}:
+        raise RuntimeError(f"sst_driver ports are not the ones the wrapper ties: {ports}")
+    rename = {"vdd": "rail_hi", "vss": "rail_lo",
+              **{port: "rail_hi" if bit else "rail_lo" for port, bit in ties.items()}}
+    files = cell_files(cells)
+    elements = []  # (kind, nodes, tail)
+    for words in body:
+        kind = words[0][0].upper()
+        if kind == "X":
+            end = next((i for i, word in enumerate(words) if word in files), None)
+            if end is None:
+                raise RuntimeError(f"the cell of {words[0]} is not in {cells}")
+            nodes, tail = words[1:end], words[end:]
+        elif kind in "RC":
+            nodes, tail = words[1:3], words[3:]
+        else:
+            raise RuntimeError(f"unexpected element in sst_driver: {words[0]}")
+        elements.append((kind, tuple(rename.get(node, node) for node in nodes), tuple(tail)))
+    segments = [e for e in elements if e[0] == "X" and e[2][0] == "drv_tap"]
+    shared = {"main", "mainb", "post", "postb", "padp", "padn", "rail_hi", "rail_lo"}
+    seg_nets = [{node for node in seg[1] if node not in shared and all(node not in other[1] for other in segments
+                                                                          if other is not seg)}
+                for seg in segments]
+    clusters, owned = [], set()
+    for seg, private in zip(segments, seg_nets):
+        members = [e for e in elements if e is seg or (set(e[1]) & private)]
+        owned.update(id(e) for e in members)
+        order = {node: f"@{i}" for i, node in enumerate(n for n in seg[1] if n in private)}
+        signature = tuple(sorted((k, tuple(order.get(n, n) for n in nodes), tail) for k, nodes, tail in members))
+        clusters.append((signature, members))
+    groups = {}
+    for signature, members in clusters:
+        groups.setdefault(signature, []).append(members)
+    emitted = []  # (kind, nodes, tail, m)
+    merged = {}
+    for element in elements:
+        if id(element) not in owned:
+            key = (element[0], element[1], element[2])
+            merged[key] = merged.get(key, 0) + 1
+    for same in groups.values():
+        for element in same[0]:
+            key = (element[0], element[1], element[2])
+            merged[key] = merged.get(key, 0) + len(same)
+    text, copies, count = [], set(), {}
+    for (kind, nodes, tail), m in merged.items():
+        count[kind] = count.get(kind, 0) + 1
+        name = f"{kind}{count[kind]}"
+        if kind == "X" and m > 1:
+            copies.add((tail[0], m))
+            text.append(" ".join([name, *nodes, f"{tail[0]}_m{m}", *tail[1:]]))
+        else:
+            text.append(" ".join([name, *nodes, *tail] + ([f"m={m}"] if m > 1 else [])))
+    cells_text = []
+    for cell, m in sorted(copies):
+        cells_text += scaled_cell(files[cell], cell, m)
+    return cells_text + [".subckt sst_driver_coded main mainb post postb padp padn rail_hi rail_lo", *text, ".ends"]
+
+
+def wrappers(deemph, w0, w1, w2, zp, zn, cells=None):
+    """The 2:1 stage and the driver with their code ports tied to the rails. Given a run folder's
+    cells.spice, the driver is the merged flat form of merged_driver."""
     lines = decode([dict(deemph=deemph, w0=w0, w1=w1, w2=w2, zp=zp, zn=zn)])[0]
     text = [
         f"* generated by tools/code_nets.py from the decoders of dhape_ctrl: deemph={deemph} w0={w0} w1={w1} "
@@ -82,14 +203,19 @@ def wrappers(deemph, w0, w1, w2, zp, zn):
         "rail_hi rail_lo",
         "+ ser2to1_pe",
         ".ends",
-        ".subckt sst_driver_coded main mainb post postb padp padn rail_hi rail_lo",
-        "X1 main mainb post postb padp padn",
-        f"+ {tie(lines['ps'])}",
-        f"+ {tie(lines['pu'])}",
-        f"+ {tie(lines['pd'])}",
-        "+ rail_hi rail_lo sst_driver",
-        ".ends",
     ]
+    if cells:
+        text += merged_driver(lines, cells)
+    else:
+        text += [
+            ".subckt sst_driver_coded main mainb post postb padp padn rail_hi rail_lo",
+            "X1 main mainb post postb padp padn",
+            f"+ {tie(lines['ps'])}",
+            f"+ {tie(lines['pu'])}",
+            f"+ {tie(lines['pd'])}",
+            "+ rail_hi rail_lo sst_driver",
+            ".ends",
+        ]
     return "\n".join(text) + "\n"
 
 

@@ -1539,6 +1539,41 @@ them needs fewer points or iterations than the solver settings can give within 1
 candidates are a shorter model part, running its independent decks side by side, and fewer points
 after the clock corners without moving the bridges' breakpoints.
 
+## Driver merged by class in the coded benches
+
+In the lane, the phase-emphasis bench and the model part's step and de-emphasis windows, the driver
+runs at fixed codes, so most of its 128 trim units and 16 segments are parallel copies on the same
+nodes: every enabled unit of a segment sees the same dp, dn, pads and rails, and so does every
+disabled one, and segments with the same post select and the same mix of units are alike down to
+their wires. tools/code_nets.py now writes sst_driver_coded from spice/sst_driver.sp with the code
+ports tied, as one flat level in which elements on the same nodes are one element with m and alike
+segments are one segment with m (at deemph 5, zp 42, zn 44: 6 segments and 18 unit instances in
+place of 16 and 128). ngspice hands an X line's m to R and C lines but not to the kit's OSDI
+transistors: with m on the X lines alone the driver's steady differential level at tt fell from
+0.2344 to 0.2157 V. The generator therefore writes a copy of each merged cell with the m on every
+device (drv_trim_m21 and so on) in the run folder's codes file. The circuit and its solution are
+unchanged: on the driver transient deck at tt (4.5 ns, 32 crossings, deemph 3, codes 43/43) the
+merged form gave the pads within 22 nV and the crossings within 2e-7 ps of the full netlist, in 64
+CPU s against 570. tests/test_code_nets.py checks that every tap, unit, wire and code is kept in
+the merged form, that each device of a copied cell carries its m, and that a hierarchical or
+missing cell fails.
+
+| Run (schematic) | Eye width (UI) | Eye height (mVppd) | DDJ (ps) | Energy (pJ/bit) | Bits, errors | CPU s: model part, transistor lane, total |
+|---|---|---|---|---|---|---|
+| `make lane CORNER=tt`, full driver (CI at dc22d87) | 0.830 | 144.1 | 10.65 | 0.350 | 190, 0 | 557, 2052, 2609 |
+| `make lane CORNER=tt`, merged | 0.82962 | 144.08 | 10.649 | 0.35004 | 190, 0 | 372, 607, 979 |
+| `make lane CORNER=ss`, full driver (CI at dc22d87) | 0.771 | 110.2 | 14.31 | 0.332 | 189, 0 | 587, 1938, 2525 |
+| `make lane CORNER=ss`, merged | 0.77107 | 110.23 | 14.308 | 0.33151 | 189, 0 | 357, 578, 935 |
+
+The merged figures equal the solver-study rows above (same deck and tolerances, full driver) to the
+digits printed. `make pe CORNER=tt` with the merged driver trained the same (1, 2, 1) and gave
+7.12102 ps at zero and 6.99125 ps at trained weights (ddj_cut 1.82235%), the same figures as the
+full driver's run in the study above, in 1274 CPU s against 2853. The lane with doubled wires at tt
+(`signoff sim signoff/dhape.toml lane --corner tt`, which also starts that row's second lane) gave
+0.81775 UI, 144.3 mVppd, 11.39 ps and 0 errors in 190 bits in 1028 CPU s. The CPU figures were
+taken with up to eight other runs on the machine. The driver DC and transient benches, rl and the
+zcal bench change codes within a run and keep the full driver.
+
 ## Calibration block bench
 
 `make zcal-block` (that is `signoff sim signoff/dhape.toml zcal_block --corner tt`) drives the
