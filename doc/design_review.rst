@@ -261,12 +261,19 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        lost Newton, so the bench paces every 5 ps through each evaluation, only after the edges where
        cmp_clk rises. The calibration fault now fails zcal_decisions, a row of our own on the 147 s
        zcal block bench at tt. The flow uses every core, because sign-off starts it after the
-       simulation benches.
+       simulation benches. The lane, the phase-emphasis bench and the model part's driver windows
+       run the driver at fixed codes with its alike units and segments merged into parallel copies
+       with m on every device, which leaves the circuit and its solution unchanged (pads within
+       22 nV of the full netlist) and cuts those benches to about a third.
      - Clean-clone ``.ci/run`` at dc22d87: 4622 s of wall time (spec 3933 s, faults 585 s), CPU
        table printed by CI (lanes 2,389 to 2,859 s, pe 3,355, pw 3,277, zcal 954 to 2,136 with no
        fallback, zcal_block 147, flow 1,698). Under the two-hour stop, over the hour we aim at
        (ci_time on signoff/pending). Design notes, "Run time of the long benches" and "Calibration
-       bench at every corner".
+       bench at every corner". Clean-clone ``.ci/run`` at add3e8a, on six of eight cores while a
+       two-core run held the other two: 4239 s (spec 3523 s, faults 617 s), 17,146 CPU s of spec
+       benches, lanes 883 to 1,204 s with every figure as at dc22d87, pe 1,258, zcal 1,005 to
+       2,081, SIGNOFF OPEN. The landing CI of 86958bd passed in 2698 s. Design notes, "Driver
+       merged by class in the coded benches".
    * - R34
      - The run-time table priced pe at 900 s and pw at 600 s, where CI measured 3,409 and 3,461 s.
      - breaks the CI time target
@@ -277,4 +284,6 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
      - ``make pw CORNER=ss``: 2764 CPU s against 3339, step_max 1.893 ps, step_min 1.027 ps, span
        16.83 ps. ``make pe``: 2853 CPU s against 3391, DDJ 7.121 and 6.991 ps, same trained codes.
        In the clean-clone CI with eight benches sharing the machine, 3,277 and 3,355 s, above the
-       2,000 s targets (ci_time on signoff/pending).
+       2,000 s targets. With the merged driver, pe took 1,258 CPU s in the clean-clone CI at
+       add3e8a with both DDJs as before; pw, which has no driver, took 3,240 s and stays above its
+       target (ci_time on signoff/pending).

@@ -16,7 +16,7 @@ TCK[n] = D[0] XNOR D[−(n+2)], n = 0 to 2, to cancel the data-dependent jitter 
 
 ## Results
 
-Figures from the sign-off run of .ci/run on a clean clone of commit dc22d87 (`signoff run
+Figures from the sign-off run of .ci/run on a clean clone of commit add3e8a (`signoff run
 signoff/dhape.toml`, whose lane bench is `make lane CORNER=C`). The lane first runs the
 model part: short block benches on the schematic at the corner, then `dhape_ctrl` calibrating the
 legs and training the weights on the real-number model in Icarus. The transistor lane then runs on
@@ -41,7 +41,7 @@ no low error rate: zero errors means none in the bits checked.
 | Trim codes found by calibration, pull-up / pull-down | 41 / 43 | 71 / 71 | 18 / 21 |
 | Weights found by training, w0, w1, w2 | 1, 2, 1 | 2, 2, 1 | 0, 1, 1 |
 | De-emphasis code (register, and the link budget's on measured levels) | 5 | 5 | 5 |
-| CPU seconds: model part, transistor lane, total | 557, 2052, 2609 | 587, 1938, 2525 | 661, 2198, 2859 |
+| CPU seconds: model part, transistor lane, total | 373, 661, 1034 | 344, 593, 937 | 484, 720, 1204 |
 
 The block rows come from their own benches on the schematic:
 
@@ -77,15 +77,19 @@ design notes. The model bench, the logic bench and the model's own figures are i
 The flow rows come from the routed block with the flow's own OpenRCX parasitics, one corner loaded
 at a time.
 
-The clean-clone run of .ci/run at dc22d87, with an empty HOME on eight cores, took 4622 s of wall
-time: 3933 s of spec benches (25,922 CPU s, printed by CI bench by bench) and 585 s of faults. That
-is under CI's two-hour stop but over the hour we aim at, and the two-core case (`signoff run -j 2`)
-has not been run. The layout fault (replica pins crowded onto the driver's edge) was not caught in
-that run, because the slip stops the flow at pin placement and leaves no figure, so it stays as a
-listed miss. A flow fault added after that run (the low-threshold flavour dropped from the flow's
-cell list) gives −15.5 ps of setup slack at the slow corner in a copy of the tree, so
-flow_setup_slow fails with it (design notes, "Logic flow"). The run time and the missed fault stand
-on signoff/pending.
+The coded benches (the lane, the phase-emphasis bench and the model part's driver windows) run the
+driver with its alike units and segments merged into parallel copies with m, which leaves the circuit
+and every figure unchanged and cuts their CPU to about a third (design notes, "Driver merged by class
+in the coded benches"). The clean-clone run of .ci/run at add3e8a, with an empty HOME, took 4239 s
+of wall time on six of the machine's eight cores, while the two-core run below held the other two:
+3523 s of spec benches (17,146 CPU s against 25,922 at dc22d87, printed by CI bench by bench) and
+617 s of faults, ending in SIGNOFF OPEN. The landing CI of 86958bd, before the merge, passed in
+2698 s. The longest chain is now the calibration bench at ff (2081 CPU s), which starts after the
+first lane. The layout fault (replica pins crowded onto the driver's edge) is not caught, because
+the slip stops the flow at pin placement and leaves no figure, so it stays as a listed miss; the
+flow fault with the low-threshold flavour dropped from the flow's cell list is caught by
+flow_setup_slow (design notes, "Logic flow"). The run time and the missed fault stand on
+signoff/pending.
 
 ![far-end eye at tt](doc/plots/eye_tt.png)
 ![weight training at tt](doc/plots/training_tt.png)
@@ -111,7 +115,7 @@ reason.
 |---|---|
 | `make lane CORNER=tt` | the model part and then the whole lane on transistors at one corner, with its figures (`AT=cwire=0.30e-15` for doubled wires) |
 | `make pw CORNER=ss`, `make pe CORNER=tt`, `make rl CORNER=ss` | the weight bench over mismatch seeds, the phase-emphasis DDJ bench, the return-loss bench |
-| `make zcal CORNER=tt` | the real logic calibrating the transistor zcal block on the offset seed and the model's zcal on all nine comparator seeds, then the driver's legs at the kept codes (900 to 1700 CPU s; `make zcal-all` co-simulates every seed, `make zcal-div8` uses the logic's own comparator clock) |
+| `make zcal CORNER=tt` | the real logic calibrating the transistor zcal block on the offset seed and the model's zcal on all nine comparator seeds, then the driver's legs at the kept codes (1000 to 2100 CPU s; `make zcal-all` co-simulates every seed, `make zcal-div8` uses the logic's own comparator clock) |
 | `make wires`, `make wires-table` | every row bench with doubled wire loads, and the table of margins in doc/wire_loads.md |
 | `make zcal-block` | the transistor zcal block's comparator decisions either side of balance at tt, both legs, cal_swap 0 and 1 (about 130 CPU s) |
 | `make flow`, `make plots-flow` | dhape_ctrl through the kit's stock OpenROAD flow on asap7, timed at the slow and fast corners with a 5% derate (about 1400 CPU s on one core), and the picture of the routed block |

@@ -1536,8 +1536,9 @@ iteration counts are the better comparison.
 
 None of these reaches the run-time targets of the plan (lane 1200 s, pe and pw 2000 s). Reaching
 them needs fewer points or iterations than the solver settings can give within 1%, so the next
-candidates are a shorter model part, running its independent decks side by side, and fewer points
-after the clock corners without moving the bridges' breakpoints.
+candidates were a shorter model part, running its independent decks side by side, and fewer points
+after the clock corners without moving the bridges' breakpoints. The merged driver of the next
+section did more than any of these, without touching points or tolerances.
 
 ## Driver merged by class in the coded benches
 
@@ -1573,6 +1574,15 @@ full driver's run in the study above, in 1274 CPU s against 2853. The lane with 
 0.81775 UI, 144.3 mVppd, 11.39 ps and 0 errors in 190 bits in 1028 CPU s. The CPU figures were
 taken with up to eight other runs on the machine. The driver DC and transient benches, rl and the
 zcal bench change codes within a run and keep the full driver.
+
+The clean-clone .ci/run at add3e8a (six of the eight cores, the other two running `signoff run -j 2`)
+gave the same figures as the run at dc22d87 at every lane corner, with lanes of 1034 (tt), 937 (ss),
+883 (ss with doubled wires) and 1204 (ff) CPU s, pe 1258, the model bench 352 to 521, and 17,146
+CPU s of spec benches in all against 25,922. The weight bench (3240 s), which has no driver, and the
+calibration bench (1005 to 2081 s), whose replica changes codes through the run, are now the long
+ones; the ff calibration bench starts after the first lane and is the longest chain of CI. Running
+its paced transient beside its DC tables and comparator runs, as two processes, is the next
+candidate.
 
 ## Calibration block bench
 
