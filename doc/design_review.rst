@@ -272,7 +272,9 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        bench at every corner". Clean-clone ``.ci/run`` at add3e8a, on six of eight cores while a
        two-core run held the other two: 4239 s (spec 3523 s, faults 617 s), 17,146 CPU s of spec
        benches, lanes 883 to 1,204 s with every figure as at dc22d87, pe 1,258, zcal 1,005 to
-       2,081, SIGNOFF OPEN. The landing CI of 86958bd passed in 2698 s. Design notes, "Driver
+       2,081, SIGNOFF OPEN. The landing CI of 86958bd passed in 2698 s. ``signoff run -j 2`` on a
+       clone of add3e8a pinned to two cores: 9759 s with the build (spec 8448 s, faults 1304 s),
+       SIGNOFF OPEN on the same items, past the two-hour stop. Design notes, "Driver
        merged by class in the coded benches".
    * - R34
      - The run-time table priced pe at 900 s and pw at 600 s, where CI measured 3,409 and 3,461 s.

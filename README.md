@@ -81,10 +81,13 @@ The coded benches (the lane, the phase-emphasis bench and the model part's drive
 driver with its alike units and segments merged into parallel copies with m, which leaves the circuit
 and every figure unchanged and cuts their CPU to about a third (design notes, "Driver merged by class
 in the coded benches"). The clean-clone run of .ci/run at add3e8a, with an empty HOME, took 4239 s
-of wall time on six of the machine's eight cores, while the two-core run below held the other two:
+of wall time on six of the machine's eight cores, while the two-core run held the other two:
 3523 s of spec benches (17,146 CPU s against 25,922 at dc22d87, printed by CI bench by bench) and
 617 s of faults, ending in SIGNOFF OPEN. The landing CI of 86958bd, before the merge, passed in
-2698 s. The longest chain is now the calibration bench at ff (2081 CPU s), which starts after the
+2698 s. The two-core case, `signoff run -j 2 signoff/dhape.toml` on a clone of add3e8a pinned to
+two cores, took 9759 s with the build (spec 8448 s, faults 1304 s, 16,512 CPU s of spec benches)
+and ended in SIGNOFF OPEN on the same items, so on two cores CI would run past its two-hour stop.
+The longest chain is now the calibration bench at ff (2081 CPU s), which starts after the
 first lane. The layout fault (replica pins crowded onto the driver's edge) is not caught, because
 the slip stops the flow at pin placement and leaves no figure, so it stays as a listed miss; the
 flow fault with the low-threshold flavour dropped from the flow's cell list is caught by
