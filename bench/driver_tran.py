@@ -8,6 +8,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
+import code_nets  # noqa: E402
 import codes  # noqa: E402
 import driver_dc  # noqa: E402
 import driver_measure as measure  # noqa: E402
@@ -143,12 +144,9 @@ def figures(vdd, bits, wave):
 
 def driver_devices(rundir):
     texts = [open(NETLIST).read()]
-    with open(os.path.join(rundir, "cells.spice")) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) == 2 and words[0].lower() == ".include":
-                with open(words[1].strip('"')) as cell:
-                    texts.append(cell.read())
+    for path in code_nets.included(os.path.join(rundir, "cells.spice")):
+        with open(path) as cell:
+            texts.append(cell.read())
     return measure.device_count("\n".join(texts), "sst_driver")
 
 

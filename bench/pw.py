@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -51,11 +50,7 @@ def children_cpu():
 # RUN FOLDER
 def mismatch_copies(netlist_path):
     """Copies of the stage's leaf cells and of ser2to1_pe, renamed, with delvtrand drawn on every device."""
-    text, paths = [], []
-    for line in open(netlist_path):
-        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line)
-        if match:
-            paths.append(match.group(1))
+    text, paths = [], code_nets.included(netlist_path)
     cells = {}
     for path in paths:
         name = None

@@ -72,19 +72,19 @@ def tie(bits):
     return " ".join("rail_hi" if bit else "rail_lo" for bit in bits)
 
 
-def subckt_body(path, name):
-    """Port names and element lines (continuations joined, comments dropped) of .subckt name in path."""
-    text = open(path).read().replace("\n+", " ")
-    ports, body, inside = None, [], False
-    for line in text.splitlines():
+def subckt(path, name):
+    """Header words and element lines as words (continuations joined, comments dropped) of .subckt
+    name in path."""
+    header, body = None, []
+    for line in open(path).read().replace("\n+", " ").splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt" and words[1] == name:
-            ports, inside = [word for word in words[2:] if "=" not in word], True
-        elif inside and words[0].lower() == ".ends":
-            return ports, body
-        elif inside:
+            header = words
+        elif header and words[0].lower() == ".ends":
+            return header, body
+        elif header:
             body.append(words)
     raise RuntimeError(f"no .subckt {name} in {path}")
 
@@ -92,36 +92,28 @@ def subckt_body(path, name):
 def scaled_cell(path, name, factor):
     """A copy of leaf cell name with every device multiplied by factor (ngspice hands an X line's m to
     R and C but not to the kit's OSDI devices, so a merged instance needs the m on each device)."""
-    text = open(path).read().replace("\n+", " ")
-    out, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and words[1] == name:
-            inside = True
-            out.append(line.replace(f".subckt {name} ", f".subckt {name}_m{factor} ", 1))
-        elif inside and words and words[0].lower() == ".ends":
-            out.append(".ends")
-            return out
-        elif inside and words and not words[0].startswith("*"):
-            if words[0][0].upper() not in "NMRC":
-                raise RuntimeError(f"{name} is not a leaf cell: {line[:60]}")
-            multiple = [word for word in words if word.lower().startswith("m=")]
-            if multiple:
-                words[words.index(multiple[0])] = f"m={int(multiple[0][2:]) * factor}"
-            else:
-                words.append(f"m={factor}")
-            out.append(" ".join(words))
-    raise RuntimeError(f"no .subckt {name} in {path}")
+    header, body = subckt(path, name)
+    out = [" ".join([".subckt", f"{name}_m{factor}", *header[2:]])]
+    for words in body:
+        if words[0][0].upper() not in "NMRC":
+            raise RuntimeError(f"{name} is not a leaf cell: {' '.join(words)[:60]}")
+        multiple = [i for i, word in enumerate(words) if word.lower().startswith("m=")]
+        if multiple:
+            words[multiple[0]] = f"m={int(words[multiple[0]][2:]) * factor}"
+        else:
+            words.append(f"m={factor}")
+        out.append(" ".join(words))
+    return out + [".ends"]
 
 
-def cell_files(cells):
-    """Cell name to netlist path, from the .include lines of a run folder's cells.spice."""
-    files = {}
-    for line in open(cells):
+def included(netlist):
+    """Paths of the .include lines of a netlist, such as a run folder's cells.spice, in order."""
+    paths = []
+    for line in open(netlist):
         match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line)
         if match:
-            files[os.path.splitext(os.path.basename(match.group(1)))[0]] = match.group(1)
-    return files
+            paths.append(match.group(1))
+    return paths
 
 
 def merged_driver(lines, cells):
@@ -129,7 +121,8 @@ def merged_driver(lines, cells):
     Elements on the same nodes are one element with m, and segments whose tap, units and wires are
     alike are one segment with m: parallel copies of identical devices on identical nodes, so the
     circuit and its solution are unchanged and the simulator evaluates each class once."""
-    ports, body = subckt_body(os.path.join(ROOT, "spice", "sst_driver.sp"), "sst_driver")
+    header, body = subckt(os.path.join(ROOT, "spice", "sst_driver.sp"), "sst_driver")
+    ports = [word for word in header[2:] if "=" not in word]
     ties = {**{f"ps{i}": bit for i, bit in enumerate(lines["ps"])},
             **{f"pu{i}": bit for i, bit in enumerate(lines["pu"])},
             **{f"pd{i}": bit for i, bit in enumerate(lines["pd"])}}
@@ -137,7 +130,7 @@ def merged_driver(lines, cells):
         raise RuntimeError(f"sst_driver ports are not the ones the wrapper ties: {ports}")
     rename = {"vdd": "rail_hi", "vss": "rail_lo",
               **{port: "rail_hi" if bit else "rail_lo" for port, bit in ties.items()}}
-    files = cell_files(cells)
+    files = {os.path.splitext(os.path.basename(path))[0]: path for path in included(cells)}
     elements = []  # (kind, nodes, tail)
     for words in body:
         kind = words[0][0].upper()
@@ -151,31 +144,32 @@ def merged_driver(lines, cells):
         else:
             raise RuntimeError(f"unexpected element in sst_driver: {words[0]}")
         elements.append((kind, tuple(rename.get(node, node) for node in nodes), tuple(tail)))
+    # A segment owns its outputs (the nets on no other segment's line but its own, not ports) and every
+    # element on them; alike segments have the same owned elements once their outputs are renamed.
     segments = [e for e in elements if e[0] == "X" and e[2][0] == "drv_tap"]
-    shared = {"main", "mainb", "post", "postb", "padp", "padn", "rail_hi", "rail_lo"}
-    seg_nets = [{node for node in seg[1] if node not in shared and all(node not in other[1] for other in segments
-                                                                          if other is not seg)}
-                for seg in segments]
-    clusters, owned = [], set()
-    for seg, private in zip(segments, seg_nets):
-        members = [e for e in elements if e is seg or (set(e[1]) & private)]
+    on_segments = {}
+    for seg in segments:
+        for node in set(seg[1]):
+            on_segments[node] = on_segments.get(node, 0) + 1
+    ports_inside = {"main", "mainb", "post", "postb", "padp", "padn", "rail_hi", "rail_lo"}
+    groups, owned = {}, set()
+    for seg in segments:
+        outputs = [node for node in seg[1] if on_segments[node] == 1 and node not in ports_inside]
+        members = [e for e in elements if set(e[1]) & set(outputs)]
         owned.update(id(e) for e in members)
-        order = {node: f"@{i}" for i, node in enumerate(n for n in seg[1] if n in private)}
-        signature = tuple(sorted((k, tuple(order.get(n, n) for n in nodes), tail) for k, nodes, tail in members))
-        clusters.append((signature, members))
-    groups = {}
-    for signature, members in clusters:
+        rename_outputs = {node: f"@{i}" for i, node in enumerate(outputs)}
+        signature = tuple(sorted((kind, tuple(rename_outputs.get(n, n) for n in nodes), tail)
+                                 for kind, nodes, tail in members))
         groups.setdefault(signature, []).append(members)
-    emitted = []  # (kind, nodes, tail, m)
+    # Elements on the same nodes add up: once for each element outside the segments, and once for
+    # each alike segment for the elements of the first of them.
     merged = {}
     for element in elements:
         if id(element) not in owned:
-            key = (element[0], element[1], element[2])
-            merged[key] = merged.get(key, 0) + 1
-    for same in groups.values():
-        for element in same[0]:
-            key = (element[0], element[1], element[2])
-            merged[key] = merged.get(key, 0) + len(same)
+            merged[element] = merged.get(element, 0) + 1
+    for alike in groups.values():
+        for element in alike[0]:
+            merged[element] = merged.get(element, 0) + len(alike)
     text, copies, count = [], set(), {}
     for (kind, nodes, tail), m in merged.items():
         count[kind] = count.get(kind, 0) + 1
