@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -14,6 +14,7 @@ import codes  # noqa: E402
 import link_budget  # noqa: E402
 import model_blocks  # noqa: E402
 from dhape import channel as channel_check  # noqa: E402
+from dhape import cpu_time  # noqa: E402
 from dhape import model_eye, model_params  # noqa: E402
 from dhape import rundir as rundir_setup  # noqa: E402
 from model_blocks import RX_OHMS, passive_run  # noqa: E402
@@ -33,6 +34,7 @@ FIGURE_WORDS = 160          # 2560 bits, about twenty PRBS7 periods, for the eye
 EYE_CHECK_UI = 0.01         # receiver's eye against the one rebuilt from the dumped steps
 EYE_ROW_UI = 0.35           # the smallest eye width a row accepts
 LEVEL_CHECK = 0.05          # driver window level against the DC bench
+STAGE_SCALARS = ("phase_offset", "post_rise_offset", "post_fall_offset", "post_hold_rise", "post_hold_fall")
 
 # NOMINAL FIGURES
 # Typed in from the schematic benches at tt: 2:1 stage delays and weight spans from the 2:1 stage
@@ -157,13 +159,13 @@ def stage_run(rundir, vdd):
     table = os.path.join(rundir, "stage.txt")
     if os.path.exists(table):
         os.remove(table)
-    log = model_blocks.ngspice(rundir, "stage.sp")
+    log, seconds = model_blocks.ngspice_aside(rundir, "stage.sp")
     time, (ck8, main, mainb, post, postb) = channel_check.read_table(
         table, ["v(ck8)", "v(main)", "v(mainb)", "v(post)", "v(postb)"])
     if time[-1] < 0.999 * stop:
         raise SystemExit(f"2:1 stage run stopped at {time[-1]:.4g} s, see {log}")
     try:
-        return model_blocks.stage_figures(time, ck8, main, mainb, post, postb, vdd, bits, survey, blocks)
+        return model_blocks.stage_figures(time, ck8, main, mainb, post, postb, vdd, bits, survey, blocks), seconds
     except ValueError as error:
         raise SystemExit(f"2:1 stage run: {error}, see {log}") from None
 
@@ -177,9 +179,10 @@ def logic_run(rundir, params, plusargs, name):
     return figures
 
 
-def run(rundir, vdd, cfac, cwire):
+def run(rundir, vdd, cfac, cwire, on_codes=None):
     """The whole model part at one corner in rundir, which holds header.spice, cells.spice and
-    .spiceinit: block benches on transistors, then dhape_ctrl on lane_model in Icarus.
+    .spiceinit: block benches on transistors, then dhape_ctrl on lane_model in Icarus. on_codes, if
+    given, is called with zp and zn as soon as the calibration run has found them.
 
     Returns {"codes": {zp, zn, w0, w1, w2, deemph}, "figures": {...}, "params": parameter file,
     "steps": dumped pad level steps, "window": (start, stop) of the eye in seconds}.
@@ -188,19 +191,90 @@ def run(rundir, vdd, cfac, cwire):
 
     cpu = {}
     figures = {}
-    mark = cpu_seconds()
-
-    # DRIVER DC
-    # Leg impedances and the transition level over the trim codes first. The calibration run that
-    # follows has its data path gated, so ideal de-emphasis levels serve it until every deemph code
-    # is measured at the calibrated codes.
-    dc = driver_dc.measure(rundir, vdd, list(DC_CODES), [0])
-    z_up, z_down, transition = code_tables(dc)
-    levels = model_params.deemph_tables(transition, {d: link_budget.ideal_levels(d)[1] for d in range(8)})
-    cpu["driver_dc"], mark = cpu_seconds() - mark, cpu_seconds()
+    mark = cpu_time.own()
 
     # 2:1 STAGE
-    stage = stage_run(rundir, vdd)
+    # Its run needs nothing from the driver runs below, so it runs beside them, and its figures join
+    # the parameters before the logic trains.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        stage_future = pool.submit(stage_run, rundir, vdd)
+
+        # DRIVER DC
+        # Leg impedances and the transition level over the trim codes first. The calibration run that
+        # follows has its data path gated, so ideal de-emphasis levels serve it until every deemph code
+        # is measured at the calibrated codes.
+        dc = driver_dc.measure(rundir, vdd, list(DC_CODES), [0])
+        z_up, z_down, transition = code_tables(dc)
+        levels = model_params.deemph_tables(transition, {d: link_budget.ideal_levels(d)[1] for d in range(8)})
+        cpu["driver_dc"], mark = cpu_time.own() - mark, cpu_time.own()
+
+        # CALIBRATION
+        # The data path is gated while the legs are searched, so the nominal stage figures and the
+        # passive step of a 50 ohm source serve this first run; its codes set the driver step below.
+        # The logic calibrates again in the run that trains, on the stage's own figures, and must find
+        # the same codes.
+        nominal = nominal_values()
+        values = {"vdd": vdd, "clkbuf_delay": NOMINAL["clkbuf_delay"], "ser8to2_delay": NOMINAL["ser8to2_delay"],
+                  **{name: NOMINAL[name] for name in STAGE_SCALARS},
+                  "latency": nominal["latency"], "weights": nominal["weights"], "z_up": z_up, "z_down": z_down,
+                  "levels": levels, "step_file": "step.txt"}
+        passive_step(rundir, cfac, cwire)
+        params = os.path.join(rundir, "params.txt")
+        model_params.write_params(params, values, params_lines(
+            "its driver DC bench, nominal stage figures, a passive step and ideal levels"))
+        calibration = logic_run(rundir, params, ["+cal_only"], "calibration")
+        zp, zn = int(calibration["zp"]), int(calibration["zn"])
+        cpu["calibration"], mark = cpu_time.own() - mark, cpu_time.own()
+        if on_codes is not None:
+            on_codes(zp, zn)
+
+        # LEVELS AND THE LINK BUDGET
+        # The register code and its neighbours at the calibrated codes. The budget's eye has a single
+        # peak over the code, so the register code stands when it beats both neighbours on these levels.
+        code = int(round((zp + zn) / 2))
+        neighbours = [d for d in (DEEMPH - 1, DEEMPH, DEEMPH + 1) if 0 < d <= 7]
+        measured = driver_dc.measure(rundir, vdd, [code], neighbours)["levels"]
+        measured = {d: measured[d][code] for d in neighbours}
+        measured[0] = (measured[DEEMPH][0], measured[DEEMPH][0])
+        levels = model_params.deemph_tables(transition, {d: v[1] / v[0] for d, v in measured.items()})
+        values["levels"] = levels
+        with open(os.path.join(rundir, "levels.txt"), "w") as handle:
+            handle.write(f"# deemph transition_v steady_v, driver DC bench at trim code {code}\n")
+            handle.writelines(f"{d} {v[0]:.6f} {v[1]:.6f}\n" for d, v in sorted(measured.items()))
+        _, _, pulse_time, pulse = link_budget.channel_response(rundir)
+        figures["budget_deemph"], _ = link_budget.choose_deemph(link_budget.cursors(pulse_time, pulse), measured)
+        figures["z_up_ohm"] = z_up[zp]
+        figures["z_down_ohm"] = z_down[zn]
+        figures["level_transition_mv"] = 1e3 * measured[DEEMPH][0]
+        figures["level_steady_mv"] = 1e3 * measured[DEEMPH][1]
+        cpu["driver_levels"], mark = cpu_time.own() - mark, cpu_time.own()
+
+        # DRIVER STEP
+        level = 0.5 * (levels[0][0][zp] + levels[0][0][zn])
+        grid, rise, fall, window_level, mismatch = model_blocks.driver_step(
+            rundir, vdd, zp, zn, z_up[zp], z_down[zn], level, STEP_LENGTH, cfac, cwire)
+        figures["step_final_mismatch_pct"] = 100 * mismatch
+        figures["step_level_error_pct"] = 100 * (window_level / level - 1)
+        if abs(window_level / level - 1) > LEVEL_CHECK:
+            raise SystemExit(f"driver step window reached {window_level:.4f} V against {level:.4f} V from the DC bench")
+        lines = [f"generated by bench/model.py: driver step on transistors at zp={zp} zn={zn}, deemph 0, "
+                 "with pads, channel and bench receiver"]
+        model_params.write_step(os.path.join(rundir, "step.txt"), grid, rise, fall, lines)
+        cpu["driver_step"], mark = cpu_time.own() - mark, cpu_time.own()
+
+        # DE-EMPHASIS WINDOW
+        # The register code's levels are fitted on the far end of the driver's transient window rather
+        # than taken from the DC bench, whose steady level the far end after short runs does not show.
+        window_transition, window_steady, spread = model_blocks.deemph_window(
+            rundir, vdd, DEEMPH, zp, zn, z_up[zp], z_down[zn], grid, rise, fall, cfac, cwire)
+        levels[DEEMPH] = ([v * window_transition / level for v in transition],
+                          [v * window_steady / level for v in transition])
+        figures["window_transition_mv"] = 1e3 * window_transition
+        figures["window_steady_mv"] = 1e3 * window_steady
+        figures["window_crossing_spread_ps"] = 1e12 * spread
+        cpu["driver_window"], mark = cpu_time.own() - mark, cpu_time.own()
+
+        stage, cpu["stage"] = stage_future.result()
     figures["pe_additivity_ps"] = stage["additivity"] * 1e12
     figures["pe_post_skew_ps"] = stage["post_skew"] * 1e12
     figures["pe_latency_spread_ps"] = (max(stage["latency"].values()) - min(stage["latency"].values())) * 1e12
@@ -209,78 +283,15 @@ def run(rundir, vdd, cfac, cwire):
     figures["pe_post_fall_offset_ps"] = stage["post_fall_offset"] * 1e12
     figures["pe_post_hold_rise_ps"] = stage["post_hold_rise"] * 1e12
     figures["pe_post_hold_fall_ps"] = stage["post_hold_fall"] * 1e12
-    cpu["stage"], mark = cpu_seconds() - mark, cpu_seconds()
-
-    values = {"vdd": vdd, "clkbuf_delay": NOMINAL["clkbuf_delay"], "ser8to2_delay": NOMINAL["ser8to2_delay"],
-              "phase_offset": stage["phase_offset"], "post_rise_offset": stage["post_rise_offset"],
-              "post_fall_offset": stage["post_fall_offset"],
-              "post_hold_rise": stage["post_hold_rise"], "post_hold_fall": stage["post_hold_fall"],
-              "latency": stage["latency"], "weights": stage["weights"], "z_up": z_up, "z_down": z_down,
-              "levels": levels, "step_file": "step.txt"}
-
-    # CALIBRATION
-    # The data path is gated while the legs are searched, so the passive step of a 50 ohm source
-    # serves this first run; its codes set the driver step below.
-    passive_step(rundir, cfac, cwire)
-    params = os.path.join(rundir, "params.txt")
-    model_params.write_params(params, values, params_lines("its block benches, a passive step and ideal levels"))
-    calibration = logic_run(rundir, params, ["+cal_only"], "calibration")
-    zp, zn = int(calibration["zp"]), int(calibration["zn"])
-    cpu["calibration"], mark = cpu_seconds() - mark, cpu_seconds()
-
-    # LEVELS AND THE LINK BUDGET
-    # The register code and its neighbours at the calibrated codes. The budget's eye has a single
-    # peak over the code, so the register code stands when it beats both neighbours on these levels.
-    code = int(round((zp + zn) / 2))
-    neighbours = [d for d in (DEEMPH - 1, DEEMPH, DEEMPH + 1) if 0 < d <= 7]
-    measured = driver_dc.measure(rundir, vdd, [code], neighbours)["levels"]
-    measured = {d: measured[d][code] for d in neighbours}
-    measured[0] = (measured[DEEMPH][0], measured[DEEMPH][0])
-    levels = model_params.deemph_tables(transition, {d: v[1] / v[0] for d, v in measured.items()})
-    values["levels"] = levels
-    with open(os.path.join(rundir, "levels.txt"), "w") as handle:
-        handle.write(f"# deemph transition_v steady_v, driver DC bench at trim code {code}\n")
-        handle.writelines(f"{d} {v[0]:.6f} {v[1]:.6f}\n" for d, v in sorted(measured.items()))
-    _, _, pulse_time, pulse = link_budget.channel_response(rundir)
-    figures["budget_deemph"], _ = link_budget.choose_deemph(link_budget.cursors(pulse_time, pulse), measured)
-    figures["z_up_ohm"] = z_up[zp]
-    figures["z_down_ohm"] = z_down[zn]
-    figures["level_transition_mv"] = 1e3 * measured[DEEMPH][0]
-    figures["level_steady_mv"] = 1e3 * measured[DEEMPH][1]
-    cpu["driver_levels"], mark = cpu_seconds() - mark, cpu_seconds()
-
-    # DRIVER STEP
-    level = 0.5 * (levels[0][0][zp] + levels[0][0][zn])
-    grid, rise, fall, window_level, mismatch = model_blocks.driver_step(
-        rundir, vdd, zp, zn, z_up[zp], z_down[zn], level, STEP_LENGTH, cfac, cwire)
-    figures["step_final_mismatch_pct"] = 100 * mismatch
-    figures["step_level_error_pct"] = 100 * (window_level / level - 1)
-    if abs(window_level / level - 1) > LEVEL_CHECK:
-        raise SystemExit(f"driver step window reached {window_level:.4f} V against {level:.4f} V from the DC bench")
-    lines = [f"generated by bench/model.py: driver step on transistors at zp={zp} zn={zn}, deemph 0, "
-             "with pads, channel and bench receiver"]
-    model_params.write_step(os.path.join(rundir, "step.txt"), grid, rise, fall, lines)
-    cpu["driver_step"], mark = cpu_seconds() - mark, cpu_seconds()
-
-    # DE-EMPHASIS WINDOW
-    # The register code's levels are fitted on the far end of the driver's transient window rather
-    # than taken from the DC bench, whose steady level the far end after short runs does not show.
-    window_transition, window_steady, spread = model_blocks.deemph_window(
-        rundir, vdd, DEEMPH, zp, zn, z_up[zp], z_down[zn], grid, rise, fall, cfac, cwire)
-    levels[DEEMPH] = ([v * window_transition / level for v in transition],
-                      [v * window_steady / level for v in transition])
-    figures["window_transition_mv"] = 1e3 * window_transition
-    figures["window_steady_mv"] = 1e3 * window_steady
-    figures["window_crossing_spread_ps"] = 1e12 * spread
+    values.update({name: stage[name] for name in STAGE_SCALARS}, latency=stage["latency"], weights=stage["weights"])
     model_params.write_params(params, values, params_lines("its block benches"))
-    cpu["driver_window"], mark = cpu_seconds() - mark, cpu_seconds()
 
     # LOGIC ON THE MODEL
     steps = os.path.join(rundir, "steps.txt")
     result = logic_run(rundir, params, [f"+steps={steps}", f"+figure_words={FIGURE_WORDS}"], "model")
     if (int(result["zp"]), int(result["zn"])) != (zp, zn):
         raise SystemExit(f"calibration found {result['zp']:.0f}/{result['zn']:.0f}, the step was run at {zp}/{zn}")
-    cpu["icarus"], mark = cpu_seconds() - mark, cpu_seconds()
+    cpu["icarus"], mark = cpu_time.own() - mark, cpu_time.own()
 
     # EYE CHECK AND ERROR RATE
     window = (result["window_start_s"], result["window_stop_s"])
@@ -328,34 +339,29 @@ def check_eye(receiver_ui, rebuilt_ui):
         raise SystemExit(f"receiver eye {receiver_ui:.4f} UI against {rebuilt_ui:.4f} UI rebuilt")
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser(description="Lane model with its parameters from block benches at the corner")
     parser.add_argument("--nominal", metavar="DIR", help="write nominal parameter and step files into DIR only")
     args = parser.parse_args()
     if args.nominal:
-        before = cpu_seconds()
+        before = cpu_time.total()
         path = nominal(os.path.abspath(args.nominal))
         print(f"params = {path}")
-        print(f"cpu_s = {cpu_seconds() - before:.1f}")
+        print(f"cpu_s = {cpu_time.total() - before:.1f}")
         return
     rundir = os.environ["SIGNOFF_DIR"]
     rundir_setup.prepare(rundir)
-    before = cpu_seconds()
+    before = cpu_time.total()
     try:
         result = run(rundir, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_CFAC"]),
                      float(os.environ["SIGNOFF_CWIRE"]))
     except BaseException:
         # a run that stops still reports what it cost, so the CPU table has every run
-        print(f"cpu_s = {cpu_seconds() - before:.1f}", flush=True)
+        print(f"cpu_s = {cpu_time.total() - before:.1f}", flush=True)
         raise
     for name, value in result["figures"].items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu_seconds() - before:.1f}")
+    print(f"cpu_s = {cpu_time.total() - before:.1f}")
 
 
 if __name__ == "__main__":

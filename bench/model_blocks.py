@@ -5,6 +5,7 @@ import numpy as np
 
 import code_nets
 from dhape import channel as channel_check
+from dhape import cpu_time
 from dhape import measure, model_params, prbs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -76,10 +77,22 @@ def ngspice(rundir, deck):
     log = os.path.join(rundir, os.path.splitext(deck)[0] + ".log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=handle, stderr=subprocess.STDOUT)
-    problems = log_problems(open(log).read())
-    if result.returncode != 0 or problems:
-        raise SystemExit(f"ngspice failed on {deck} ({'; '.join(problems[:3]) or result.returncode}), see {log}")
+    check_run(deck, log, result.returncode)
     return log
+
+
+def ngspice_aside(rundir, deck):
+    """ngspice for a run on a thread of its own: returns the log and the run's CPU seconds (dhape.cpu_time)."""
+    log = os.path.join(rundir, os.path.splitext(deck)[0] + ".log")
+    code, seconds = cpu_time.run_aside(["ngspice", "-b", deck], rundir, log)
+    check_run(deck, log, code)
+    return log, seconds
+
+
+def check_run(deck, log, code):
+    problems = log_problems(open(log).read())
+    if code != 0 or problems:
+        raise SystemExit(f"ngspice failed on {deck} ({'; '.join(problems[:3]) or code}), see {log}")
 
 
 # 2:1 STAGE RUN

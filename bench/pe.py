@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import os
-import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -11,7 +9,7 @@ sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
 import code_nets  # noqa: E402
 import model  # noqa: E402
 import pe_measure  # noqa: E402
-from dhape import measure, prbs  # noqa: E402
+from dhape import cpu_time, measure, prbs  # noqa: E402
 from dhape import rundir as rundir_setup  # noqa: E402
 from model_blocks import log_problems  # noqa: E402
 from pe2to1 import LATENCY, PERIOD, T_SOURCE, pwl  # noqa: E402
@@ -29,11 +27,6 @@ FIRST_SAMPLE = 1.5e-9       # before the first bit can reach the far end
 FLIGHT = 2.1e-9             # stage, driver and channel delay, with room for the last decision
 LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp", "channel/channel.sp"]
 R2_PATTERNS = ("000010", "111010", "111101", "000101")
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def prepare(folder, codes, bits):
@@ -54,13 +47,8 @@ def prepare(folder, codes, bits):
 
 def ngspice(folder, log):
     """Runs the deck in folder and returns its exit code and CPU seconds, taken from this child alone
-    because the two runs overlap."""
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", os.path.join(ROOT, "bench", "pe.sp")], cwd=folder,
-                                   stdout=handle, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
+    because the runs overlap each other and the model part."""
+    return cpu_time.run_aside(["ngspice", "-b", os.path.join(ROOT, "bench", "pe.sp")], folder, log)
 
 
 def simulate(folder, stop):
@@ -93,12 +81,12 @@ def transient(rundir, name, codes, bits, vdd):
 def main():
     rundir = os.environ["SIGNOFF_DIR"]
     rundir_setup.prepare(rundir)
-    start = cpu_seconds()
+    start = cpu_time.total()
     try:
         figures = run(rundir, start)
     except BaseException:
         # a run that stops still reports what it cost, so the CPU table has every run
-        print(f"cpu_s = {cpu_seconds() - start:.6g}", flush=True)
+        print(f"cpu_s = {cpu_time.total() - start:.6g}", flush=True)
         raise
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -110,24 +98,35 @@ def main():
 
 def run(rundir, start):
     figures = {}
-
-    # MODEL PART
     vdd = float(os.environ["SIGNOFF_VDD"])
-    found = model.run(rundir, vdd, float(os.environ["SIGNOFF_CFAC"]), float(os.environ["SIGNOFF_CWIRE"]))
-    trained = found["codes"]
-    zero = dict(trained, w0=0, w1=0, w2=0)
-    figures.update(trained)
-    figures["model_ddj_pp_ps"] = found["figures"]["ddj_pp_ps"]
-    figures["cpu_model_s"] = cpu_seconds() - start
-
-    # TRANSISTOR RUNS
-    # The two runs share nothing, so each has its own folder and worker. Edge delays of main are from
-    # the ck8 source edge, so they hold the clock buffer's delay.
     bits = prbs.bits(SENT_BITS)
-    runs = {"zero": zero, "trained": trained}
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        futures = {name: pool.submit(transient, rundir, name, codes, bits, vdd) for name, codes in runs.items()}
-        outcomes = {name: future.result() for name, future in futures.items()}
+
+    # The two transistor runs share nothing, so each has its own folder and worker. The run at zero
+    # weights needs only the calibrated codes, so it starts as soon as the model part has found them,
+    # and the trained run once the logic has trained. Edge delays of main are from the ck8 source edge,
+    # so they hold the clock buffer's delay.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {}
+
+        def start_zero(zp, zn):
+            codes = {"zp": zp, "zn": zn, "w0": 0, "w1": 0, "w2": 0, "deemph": model.DEEMPH}
+            futures["zero"] = (codes, pool.submit(transient, rundir, "zero", codes, bits, vdd))
+
+        # MODEL PART
+        mark = cpu_time.own()
+        found = model.run(rundir, vdd, float(os.environ["SIGNOFF_CFAC"]), float(os.environ["SIGNOFF_CWIRE"]),
+                          on_codes=start_zero)
+        trained = found["codes"]
+        figures.update(trained)
+        figures["model_ddj_pp_ps"] = found["figures"]["ddj_pp_ps"]
+        figures["cpu_model_s"] = cpu_time.own() - mark + found["figures"]["cpu_stage_s"]
+
+        # TRANSISTOR RUNS
+        if "zero" not in futures or futures["zero"][0] != dict(trained, w0=0, w1=0, w2=0):
+            raise SystemExit(f"the zero-weight run started on {futures.get('zero', ({},))[0]}, "
+                             f"but the model part ended on {trained}")
+        futures["trained"] = (trained, pool.submit(transient, rundir, "trained", trained, bits, vdd))
+        outcomes = {name: future.result() for name, (_, future) in futures.items()}
     results = {}
     for name, (result, wrong, edges, cpu) in outcomes.items():
         results[name] = result
@@ -141,7 +140,7 @@ def run(rundir, start):
         figures[f"cpu_{name}_s"] = cpu
 
     figures["ddj_cut_pct"] = measure.ddj_cut_pct(results["zero"].ddj_pp_ps, results["trained"].ddj_pp_ps)
-    figures["cpu_s"] = cpu_seconds() - start
+    figures["cpu_s"] = cpu_time.total() - start
     return figures
 
 

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import math
 import os
 import re
 import resource
+import signal
 import subprocess
 import sys
 
@@ -65,8 +67,8 @@ STEP_LIMITS = ("paced", "4p")
 FAILED_RUNS = []
 
 # LOOPS ON TRANSISTORS AND ON THE MODEL
-# The co-simulated loop costs about 800 CPU s a seed, so it runs the offset seed alone unless loop_seeds
-# asks for more. Every seed also calibrates the model's zcal by the same logic in Icarus, with the replica
+# The co-simulated loop costs about 1,400 CPU s a seed at tt and ff, so it runs the offset seed alone
+# unless loop_seeds asks for more. Every seed also calibrates the model's zcal by the same logic in Icarus, with the replica
 # impedance measured at this corner and the seed's offsets measured on its transistors.
 LOOP_SEEDS = 1
 TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
@@ -319,6 +321,75 @@ def calibrate(rundir, name, cmp_div, vdd):
     raise SystemExit(f"seed {name}: every step limit failed: " + "; ".join(FAILED_RUNS[-len(STEP_LIMITS):]))
 
 
+# THE LOOP IN A PROCESS OF ITS OWN
+# The co-simulated loop takes most of the bench's CPU and needs nothing from the DC and comparator runs,
+# so it runs as a second process (this script with --transient) beside them, and only the driver's legs
+# at the final codes wait for it. Its seeds run one after another, as each writes zcal_cells.spice.
+TRANSIENT_LOG = "zcal_transient.log"
+TRANSIENT_REPORT = "zcal_transient.json"
+
+
+def transient_seeds(rundir, names, cmp_div, vdd):
+    """The co-simulated loop of each named seed in turn; the seeds and the failed runs go to TRANSIENT_REPORT."""
+    known = {name: (seed, shift) for name, seed, shift in seeds()}
+    if not names or any(name not in known for name in names):
+        raise SystemExit(f"--transient {','.join(names)}: seeds are named from {', '.join(known)}")
+    source = strongarm_source(rundir)
+    for name in names:
+        seeded = os.path.join(rundir, f"strongarm_{name}.sp")
+        with open(seeded, "w") as handle:
+            handle.write(seeded_strongarm(source, *known[name]))
+        with open(os.path.join(rundir, "zcal_cells.spice"), "w") as handle:
+            handle.write(cells_with(rundir, seeded))
+        calibrate(rundir, name, cmp_div, vdd)
+    with open(os.path.join(rundir, TRANSIENT_REPORT), "w") as handle:
+        json.dump({"seeds": names, "failed_runs": FAILED_RUNS}, handle)
+
+
+def start_transient(rundir, names):
+    with open(os.path.join(rundir, TRANSIENT_LOG), "w") as log:
+        return subprocess.Popen([sys.executable, os.path.abspath(__file__), "--transient", ",".join(names)],
+                                cwd=rundir, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
+
+
+def finish_transient(rundir, process, names):
+    """Waits for the loop's process. Returns each seed's codes, read from its ngspice log, and the CPU
+    seconds of the process with its ngspice runs."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        tail = open(os.path.join(rundir, TRANSIENT_LOG)).read().strip().splitlines()[-2:]
+        raise SystemExit(f"the loop on transistors failed with status {process.returncode} "
+                         f"({TRANSIENT_LOG}): {' / '.join(tail)}")
+    try:
+        with open(os.path.join(rundir, TRANSIENT_REPORT)) as handle:
+            report = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"the loop on transistors left no readable {TRANSIENT_REPORT}: {error}")
+    if report.get("seeds") != names or not isinstance(report.get("failed_runs"), list):
+        raise SystemExit(f"{TRANSIENT_REPORT} does not report the seeds {', '.join(names)}")
+    FAILED_RUNS.extend(report["failed_runs"])
+    found = {}
+    for name in names:
+        try:
+            found[name] = zcal_measure.parse_calibration(open(os.path.join(rundir, f"zcal_{name}.log")).read())
+        except (OSError, zcal_measure.CalibrationError) as error:
+            raise SystemExit(f"seed {name}: calibration run not readable: {error} (zcal_{name}.log)")
+    return found, cpu
+
+
+def stop_transient(process):
+    """Ends the loop's process group if the bench stops before waiting for it."""
+    if process.returncode is None:
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        os.wait4(process.pid, 0)
+        process.returncode = -signal.SIGKILL
+
+
 # BRIDGE SIGNAL AT THE RAIL CODES
 
 def bridge_deck(vdd, points, inputs):
@@ -511,10 +582,16 @@ def main():
     parser = argparse.ArgumentParser(description="zcal bench: dhape_ctrl calibrating the transistor zcal block "
                                      "and the model's zcal over the strongarm's mismatch seeds, then the driver's "
                                      "legs at the kept codes.")
-    parser.parse_args()
+    parser.add_argument("--transient", metavar="SEEDS",
+                        help="only the co-simulated loop of these seeds (comma-separated names), as the bench "
+                             "runs it beside its DC and comparator runs")
+    args = parser.parse_args()
     rundir = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     cmp_div = int(float(os.environ.get("SIGNOFF_CMP_DIV", CMP_DIV)))
+    if args.transient is not None:
+        transient_seeds(rundir, args.transient.split(","), cmp_div, vdd)
+        return
     count = int(float(os.environ["SIGNOFF_SEEDS"])) if "SIGNOFF_SEEDS" in os.environ else None
     loops = int(float(os.environ.get("SIGNOFF_LOOP_SEEDS", LOOP_SEEDS)))
     rundir_setup.prepare(rundir)
@@ -534,37 +611,45 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
         raise SystemExit(f"loop_seeds = {loops}: between 1 and the {len(runs)} seeds of the run")
     figures = {"cmp_div": cmp_div, "seeds": len(runs), "loop_seeds": loops}
 
-    # CALIBRATION ON TRANSISTORS
+    # CALIBRATION ON TRANSISTORS, beside the runs below
     write_transient(rundir, cmp_div)
-    source = strongarm_source(rundir)
-    on_transistors = {}
-    for name, seed, shift in runs[:loops]:
-        seeded = os.path.join(rundir, f"strongarm_{name}.sp")
-        with open(seeded, "w") as handle:
-            handle.write(seeded_strongarm(source, seed, shift))
-        with open(os.path.join(rundir, "zcal_cells.spice"), "w") as handle:
-            handle.write(cells_with(rundir, seeded))
-        on_transistors[name] = calibrate(rundir, name, cmp_div, vdd)
-    after_transient = cpu_seconds()
+    names = [name for name, _, _ in runs[:loops]]
+    process = start_transient(rundir, names)
+    try:
+        after_start = cpu_seconds()
 
-    # REPLICA IMPEDANCE FOR THE MODEL
-    measured = driver_dc.measure(rundir, vdd, list(TABLE_CODES), [0])
-    table_up = model_params.impedance_table(measured["z_up"])
-    table_down = model_params.impedance_table(measured["z_down"])
-    middle = (nearest_code(table_up), nearest_code(table_down))
-    after_table = cpu_seconds()
+        # REPLICA IMPEDANCE FOR THE MODEL
+        measured = driver_dc.measure(rundir, vdd, list(TABLE_CODES), [0])
+        table_up = model_params.impedance_table(measured["z_up"])
+        table_down = model_params.impedance_table(measured["z_down"])
+        middle = (nearest_code(table_up), nearest_code(table_down))
+        after_table = cpu_seconds()
 
-    # COMMON MODES AND PULL-UP RAILS
-    first = bridge(rundir, vdd, [("cm_up", 0, middle[0], 64), ("cm_down", 1, middle[0], middle[1]),
-                                 ("up_0", 0, 0, 64), ("up_127", 0, 127, 64)], "zcal_bridge")
-    common = {0: sum(first["cm_up"]) / 2, 1: sum(first["cm_down"]) / 2}
+        # COMMON MODES AND PULL-UP RAILS
+        first = bridge(rundir, vdd, [("cm_up", 0, middle[0], 64), ("cm_down", 1, middle[0], middle[1]),
+                                     ("up_0", 0, 0, 64), ("up_127", 0, 127, 64)], "zcal_bridge")
+        common = {0: sum(first["cm_up"]) / 2, 1: sum(first["cm_down"]) / 2}
 
-    # OFFSETS OF THE SEEDED STRONGARMS
-    trip = offsets(rundir, vdd, common, runs)
-    after_comparator = cpu_seconds()
+        # OFFSETS OF THE SEEDED STRONGARMS
+        trip = offsets(rundir, vdd, common, runs)
+        after_comparator = cpu_seconds()
 
-    # CALIBRATION ON THE MODEL
-    on_model = model_loop(rundir, vdd, cmp_div, table_up, table_down, runs, trip)
+        # CALIBRATION ON THE MODEL
+        on_model = model_loop(rundir, vdd, cmp_div, table_up, table_down, runs, trip)
+
+        # LEG IMPEDANCE AT THE CODES EXPECTED
+        # The model's codes, and one either side of them for the seeds on transistors, are measured while
+        # the loop runs; a final code outside these is measured once the loop has ended.
+        expected = driver_codes([zcal_measure.final_codes(on_model[name]) for name, _, _ in runs]
+                                + [{leg: code + step for leg, code in zcal_measure.final_codes(on_model[name]).items()}
+                                   for name in names for step in (-1, 1)])
+        expected = [code for code in expected if 0 <= code <= 127]
+        legs = driver_dc.measure(rundir, vdd, expected, [0])
+        before_wait = cpu_seconds()
+        on_transistors, transient_cpu = finish_transient(rundir, process, names)
+    finally:
+        stop_transient(process)
+    after_wait = cpu_seconds()
 
     found, disagreement = {}, []
     for name, _, _ in runs:
@@ -611,7 +696,12 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
     # A leg whose search ended on a rail counts at that rail code, and a leg never searched is left out.
     # The trim reach is taken from kept codes only.
     codes = driver_codes(codes_by_seed)
-    legs = driver_dc.measure(rundir, vdd, codes, [0])
+    missing = [code for code in codes if code not in expected]
+    if missing:
+        print(f"final codes {' '.join(map(str, missing))} were not expected from the model, measured now", flush=True)
+        more = driver_dc.measure(rundir, vdd, missing, [0])
+        for key in ("z_up", "z_down"):
+            legs[key].update(more[key])
     z_up, z_down = legs["z_up"], legs["z_down"]
     figures["z_min_ohm"], figures["z_max_ohm"] = zcal_measure.impedance_extremes(codes_by_seed, z_up, z_down)
     steps, downs, ups = [], [], []
@@ -631,10 +721,10 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
     figures["driver_failed_runs"] = len(driver_dc.FAILED_RUNS)
     figures["rerun_after_stop"] = len(FAILED_RUNS)
 
-    figures["cpu_transient_s"] = after_transient - start
-    figures["cpu_table_s"] = after_table - after_transient
+    figures["cpu_transient_s"] = after_start - start + transient_cpu
+    figures["cpu_table_s"] = after_table - after_start
     figures["cpu_comparator_s"] = after_comparator - after_table
-    figures["cpu_driver_s"] = cpu_seconds() - after_comparator
+    figures["cpu_driver_s"] = before_wait - after_comparator + cpu_seconds() - after_wait
     figures["cpu_s"] = cpu_seconds() - start
     return figures
 

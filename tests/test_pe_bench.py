@@ -194,41 +194,65 @@ def test_garbled_stage_output_fails():
 # RUNS IN PARALLEL
 
 
-def test_each_run_keeps_its_own_figures(monkeypatch, tmp_path):
+def fake_model(codes, zero_codes=None):
+    """A model part that reports the calibrated codes (zero_codes, default those of codes) on the way."""
+    def run(rundir, vdd, cfac, cwire, on_codes=None):
+        start = codes if zero_codes is None else zero_codes
+        if on_codes is not None and start is not False:
+            on_codes(start["zp"], start["zn"])
+        return {"codes": codes, "figures": {"ddj_pp_ps": 8.0, "cpu_stage_s": 30.0}}
+    return run
+
+
+def pe_environment(monkeypatch, transient, model_run):
     import pe
+    monkeypatch.setattr(pe, "transient", transient)
+    monkeypatch.setattr(pe.model, "run", model_run)
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
+    monkeypatch.setenv("SIGNOFF_CWIRE", "1.5e-16")
+    return pe
+
+
+def test_each_run_keeps_its_own_figures(monkeypatch, tmp_path):
+    started = []
 
     def transient(rundir, name, codes, bits, vdd):
+        started.append((name, codes))
         ddj = 7.0 if codes["w0"] == 0 else 5.0
         result = pe_measure.FarEnd(ddj, 128, 0 if name == "zero" else 1, 0, (0.0, 1.0))
         return result, 0, {"000010": {"rise": 1e-10, "fall": 1.1e-10}}, 100.0 if name == "zero" else 200.0
 
     codes = dict(zp=41, zn=43, w0=1, w1=2, w2=1, deemph=5)
-    monkeypatch.setattr(pe, "transient", transient)
-    monkeypatch.setattr(pe.model, "run", lambda *args: {"codes": codes, "figures": {"ddj_pp_ps": 8.0}})
-    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
-    monkeypatch.setenv("SIGNOFF_CWIRE", "1.5e-16")
-    figures = pe.run(str(tmp_path), pe.cpu_seconds())
+    pe = pe_environment(monkeypatch, transient, fake_model(codes))
+    figures = pe.run(str(tmp_path), pe.cpu_time.total())
     assert (figures["ddj_pp_zero_ps"], figures["ddj_pp_trained_ps"]) == (7.0, 5.0)
     assert (figures["errors_zero"], figures["errors_trained"]) == (0, 1)
     assert (figures["cpu_zero_s"], figures["cpu_trained_s"]) == (100.0, 200.0)
+    assert figures["cpu_model_s"] >= 30.0
     assert figures["ddj_cut_pct"] == pytest.approx(100 * 2 / 7)
     assert figures["r2_000010_fall_zero_ps"] == pytest.approx(110.0)
+    assert dict(started)["zero"] == dict(zp=41, zn=43, w0=0, w1=0, w2=0, deemph=5)
+    assert dict(started)["trained"] == codes
 
 
 def test_a_failed_run_stops_the_bench(monkeypatch, tmp_path):
-    import pe
-
     def transient(rundir, name, codes, bits, vdd):
         if name == "trained":
             raise SystemExit("ngspice failed in trained")
         return pe_measure.FarEnd(7.0, 128, 0, 0, (0.0, 1.0)), 0, {}, 100.0
 
-    monkeypatch.setattr(pe, "transient", transient)
-    monkeypatch.setattr(pe.model, "run", lambda *args: {"codes": dict(zp=41, zn=43, w0=1, w1=2, w2=1, deemph=5),
-                                                       "figures": {"ddj_pp_ps": 8.0}})
-    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
-    monkeypatch.setenv("SIGNOFF_CWIRE", "1.5e-16")
+    pe = pe_environment(monkeypatch, transient, fake_model(dict(zp=41, zn=43, w0=1, w1=2, w2=1, deemph=5)))
     with pytest.raises(SystemExit, match="trained"):
-        pe.run(str(tmp_path), pe.cpu_seconds())
+        pe.run(str(tmp_path), pe.cpu_time.total())
+
+
+@pytest.mark.parametrize("zero_codes", [dict(zp=42, zn=43), dict(zp=41, zn=44), False])
+def test_zero_run_on_other_codes_than_the_model_part_ended_on_fails(monkeypatch, tmp_path, zero_codes):
+    def transient(rundir, name, codes, bits, vdd):
+        return pe_measure.FarEnd(7.0, 128, 0, 0, (0.0, 1.0)), 0, {}, 100.0
+
+    codes = dict(zp=41, zn=43, w0=1, w1=2, w2=1, deemph=5)
+    pe = pe_environment(monkeypatch, transient, fake_model(codes, zero_codes))
+    with pytest.raises(SystemExit, match="zero-weight run"):
+        pe.run(str(tmp_path), pe.cpu_time.total())

@@ -5,6 +5,7 @@ import subprocess
 import pytest
 
 from bench import zcal
+from test_zcal_measure import GOOD_LOG
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -252,3 +253,58 @@ def test_describe_a_full_calibration():
 
 def test_driver_codes_cover_rails_and_final_codes():
     assert zcal.driver_codes([{0: 42, 1: 43}, {0: 127}]) == [0, 1, 42, 43, 127]
+
+
+LOOP_LOG = GOOD_LOG
+
+
+def loop_folder(tmp_path, report, logs):
+    if report is not None:
+        (tmp_path / zcal.TRANSIENT_REPORT).write_text(report)
+    for name, text in logs.items():
+        (tmp_path / f"zcal_{name}.log").write_text(text)
+    (tmp_path / zcal.TRANSIENT_LOG).write_text("SystemExit: seed offset: every step limit failed\n")
+
+
+def finished(tmp_path, status=0):
+    return zcal.finish_transient(str(tmp_path), subprocess.Popen(["sh", "-c", f"exit {status}"]), ["offset", "s2"])
+
+
+def test_loop_process_codes_come_from_each_seed_log(tmp_path):
+    loop_folder(tmp_path, '{"seeds": ["offset", "s2"], "failed_runs": ["stop at 30 ns"]}',
+                {"offset": LOOP_LOG, "s2": LOOP_LOG.replace("code=46", "code=50")})
+    before = list(zcal.FAILED_RUNS)
+    found, cpu = finished(tmp_path)
+    assert found["offset"]["c1"] == {0: 46, 1: 40} and found["s2"]["c1"] == {0: 50, 1: 40}
+    assert found["offset"]["kept"] == {0: 42, 1: 43}
+    assert cpu >= 0
+    assert zcal.FAILED_RUNS == before + ["stop at 30 ns"]
+    zcal.FAILED_RUNS[:] = before
+
+
+@pytest.mark.parametrize("report, logs, status", [
+    ('{"seeds": ["offset", "s2"], "failed_runs": []}', {"offset": LOOP_LOG, "s2": LOOP_LOG}, 1),
+    (None, {"offset": LOOP_LOG, "s2": LOOP_LOG}, 0),
+    ('{"seeds": ["offset", "s2"], "failed', {"offset": LOOP_LOG, "s2": LOOP_LOG}, 0),
+    ('{"seeds": ["s2", "offset"], "failed_runs": []}', {"offset": LOOP_LOG, "s2": LOOP_LOG}, 0),
+    ('{"seeds": ["offset", "s2"], "failed_runs": []}', {"offset": LOOP_LOG}, 0),
+    ('{"seeds": ["offset", "s2"], "failed_runs": []}', {"offset": LOOP_LOG, "s2": LOOP_LOG.replace("kept leg=1", "kept leg 1")}, 0),
+])
+def test_loop_process_that_failed_or_left_no_codes_fails(tmp_path, report, logs, status):
+    loop_folder(tmp_path, report, logs)
+    with pytest.raises(SystemExit):
+        finished(tmp_path, status)
+
+
+def test_loop_process_names_known_seeds_only(tmp_path):
+    with pytest.raises(SystemExit):
+        zcal.transient_seeds(str(tmp_path), ["offset", "s9"], 2, 0.7)
+    with pytest.raises(SystemExit):
+        zcal.transient_seeds(str(tmp_path), [], 2, 0.7)
+
+
+def test_loop_process_stopped_when_the_bench_stops(tmp_path):
+    process = subprocess.Popen(["sleep", "60"], start_new_session=True)
+    zcal.stop_transient(process)
+    assert process.returncode is not None
+    assert subprocess.run(["kill", "-0", str(process.pid)], capture_output=True).returncode != 0
