@@ -267,15 +267,18 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        22 nV of the full netlist) and cuts those benches to about a third.
      - Clean-clone ``.ci/run`` at dc22d87: 4622 s of wall time (spec 3933 s, faults 585 s), CPU
        table printed by CI (lanes 2,389 to 2,859 s, pe 3,355, pw 3,277, zcal 954 to 2,136 with no
-       fallback, zcal_block 147, flow 1,698). Under the two-hour stop, over the hour we aim at
-       (ci_time on signoff/pending). Design notes, "Run time of the long benches" and "Calibration
+       fallback, zcal_block 147, flow 1,698). Under the two-hour stop, over the hour we aim at. Design notes, "Run time of the long benches" and "Calibration
        bench at every corner". Clean-clone ``.ci/run`` at add3e8a, on six of eight cores while a
        two-core run held the other two: 4239 s (spec 3523 s, faults 617 s), 17,146 CPU s of spec
        benches, lanes 883 to 1,204 s with every figure as at dc22d87, pe 1,258, zcal 1,005 to
        2,081, SIGNOFF OPEN. The landing CI of 86958bd passed in 2698 s. ``signoff run -j 2`` on a
        clone of add3e8a pinned to two cores: 9759 s with the build (spec 8448 s, faults 1304 s),
        SIGNOFF OPEN on the same items, past the two-hour stop. Design notes, "Driver
-       merged by class in the coded benches".
+       merged by class in the coded benches". With the calibration loop, the model part's stage run
+       and the zero-weight pe run each beside the runs that do not need them, the clean-clone
+       ``.ci/run`` at 74713a7 on eight free cores took 2829 s (spec 2173 s, faults 537 s), 15,121
+       CPU s of spec benches, SIGNOFF OPEN on the same items; design notes, "Independent runs side
+       by side".
    * - R34
      - The run-time table priced pe at 900 s and pw at 600 s, where CI measured 3,409 and 3,461 s.
      - breaks the CI time target
@@ -287,5 +290,5 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        16.83 ps. ``make pe``: 2853 CPU s against 3391, DDJ 7.121 and 6.991 ps, same trained codes.
        In the clean-clone CI with eight benches sharing the machine, 3,277 and 3,355 s, above the
        2,000 s targets. With the merged driver, pe took 1,258 CPU s in the clean-clone CI at
-       add3e8a with both DDJs as before; pw, which has no driver, took 3,240 s and stays above its
-       target (ci_time on signoff/pending).
+       add3e8a with both DDJs as before, and 1,156 s at 74713a7; pw, which has no driver, took 3,240
+       s and then 2,853 s and stays above its target (bench_cpu_plan on signoff/pending).

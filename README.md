@@ -80,18 +80,20 @@ at a time.
 The coded benches (the lane, the phase-emphasis bench and the model part's driver windows) run the
 driver with its alike units and segments merged into parallel copies with m, which leaves the circuit
 and every figure unchanged and cuts their CPU to about a third (design notes, "Driver merged by class
-in the coded benches"). The clean-clone run of .ci/run at add3e8a, with an empty HOME, took 4239 s
-of wall time on six of the machine's eight cores, while the two-core run held the other two:
-3523 s of spec benches (17,146 CPU s against 25,922 at dc22d87, printed by CI bench by bench) and
-617 s of faults, ending in SIGNOFF OPEN. The landing CI of 86958bd, before the merge, passed in
-2698 s. The two-core case, `signoff run -j 2 signoff/dhape.toml` on a clone of add3e8a pinned to
-two cores, took 9759 s with the build (spec 8448 s, faults 1304 s, 16,512 CPU s of spec benches)
-and ended in SIGNOFF OPEN on the same items, so on two cores CI would run past its two-hour stop.
-The longest chain is now the calibration bench at ff (2081 CPU s), which starts after the
-first lane. The layout fault (replica pins crowded onto the driver's edge) is not caught, because
-the slip stops the flow at pin placement and leaves no figure, so it stays as a listed miss; the
-flow fault with the low-threshold flavour dropped from the flow's cell list is caught by
-flow_setup_slow (design notes, "Logic flow"). The run time and the missed fault stand on
+in the coded benches"). The calibration bench runs its co-simulated loop beside its DC, comparator
+and model runs, the model part runs its 2:1 stage beside its driver runs, and the phase-emphasis
+bench starts its zero-weight run once the codes are found, again with every figure unchanged (design
+notes, "Independent runs side by side"). The clean-clone run of .ci/run at 74713a7, with an empty
+HOME on the machine's eight free cores, took 2829 s of wall time: 2173 s of spec benches (15,121 CPU
+s, printed by CI bench by bench) and 537 s of faults, ending in SIGNOFF OPEN. The two-core case,
+`signoff run -j 2 signoff/dhape.toml` on a clone of add3e8a pinned to two cores, took 9759 s with
+the build (spec 8448 s, faults 1304 s, 16,512 CPU s of spec benches) and ended in SIGNOFF OPEN on the
+same items, so on two cores CI would run past its two-hour stop. The weight bench (2853 CPU s), the
+calibration bench at tt and ff (1602 and 1804 s) and the flow (1634 s) stay above their run-time
+plans (bench_cpu_plan on signoff/pending). The layout fault (replica pins crowded onto the driver's
+edge) is not caught, because the slip stops the flow at pin placement and leaves no figure, so it
+stays as a listed miss; the flow fault with the low-threshold flavour dropped from the flow's cell
+list is caught by flow_setup_slow (design notes, "Logic flow"). The missed fault stands on
 signoff/pending.
 
 ![far-end eye at tt](doc/plots/eye_tt.png)

@@ -1580,9 +1580,53 @@ gave the same figures as the run at dc22d87 at every lane corner, with lanes of 
 883 (ss with doubled wires) and 1204 (ff) CPU s, pe 1258, the model bench 352 to 521, and 17,146
 CPU s of spec benches in all against 25,922. The weight bench (3240 s), which has no driver, and the
 calibration bench (1005 to 2081 s), whose replica changes codes through the run, are now the long
-ones; the ff calibration bench starts after the first lane and is the longest chain of CI. Running
-its paced transient beside its DC tables and comparator runs, as two processes, is the next
-candidate.
+ones; the ff calibration bench starts after the first lane and is the longest chain of CI. Its
+loop now runs beside its other parts ("Independent runs side by side" below).
+
+## Independent runs side by side
+
+After the merge, the ff calibration bench was CI's longest chain: it starts only when the first bench
+ends (the phase-emphasis bench, after about 15 minutes) and then ran its parts one after another,
+the co-simulated loop (about 1,400 CPU s) first. The model part that opens every lane, pe and the
+model bench also ran its 2:1 stage run (about 170 CPU s) between driver runs that need nothing from
+it. Three benches now run such parts side by side, and every figure they print is unchanged:
+
+- **Calibration bench.** The loop runs as a second process (bench/zcal.py with `--transient`) while
+  the bench measures the replica table, the bridge, the comparator offsets and the model's loop,
+  and then the driver's legs at the model's codes and one code either side of the transistor
+  seeds' codes. Once the loop ends, only a final code outside those is measured (none at tt or ff).
+  The loop's CPU comes from its process alone (os.wait4), and a loop that fails, leaves no report
+  or leaves an unreadable log stops the bench.
+- **Model part.** The 2:1 stage run goes on a thread of its own beside the driver DC, calibration,
+  level, step and window runs, and its figures join the parameters before the logic trains. The
+  calibration run has its data path gated, so it now reads the nominal stage figures; the run that
+  trains calibrates again on the stage's own figures and must find the same codes, or the bench stops.
+- **Phase-emphasis bench.** The zero-weight transient needs only the calibrated codes, so it starts
+  as soon as the model part has found them, and the trained run when the logic has trained. The
+  bench stops if the model part ends on other codes than the zero-weight run started on.
+
+dhape/cpu_time.py reaps a program of a side thread apart, so that each part's CPU figure counts its
+own runs only. All runs below are on the schematic, taken with the other runs of the table on the
+machine at the same time.
+
+| Run | Figures against the run before | CPU s | Wall s |
+|---|---|---|---|
+| `signoff sim signoff/dhape.toml zcal --corner ff` | every printed figure the same as the serial bench run beside it (z 48.9397 to 50.8983 Ω, trim_up 29.2517%) | 2054 (serial 1880) | 1566 (serial 1907) |
+| `signoff sim signoff/dhape.toml zcal --corner tt` | every figure the same as the CI run of caf77cb (z 48.8463 to 50.3514 Ω) | 1791 | 1496 |
+| `signoff sim signoff/dhape.toml model --corner tt` | every figure and params.txt the same as the CI run of caf77cb | 395 | 236 |
+| `signoff sim signoff/dhape.toml pe --corner tt` | every figure the same (7.12102 and 6.99125 ps, ddj_cut 1.82235%) | 1306 | 693 |
+| `signoff sim signoff/dhape.toml lane --corner tt --at cwire=0.15e-15` | 0.829619 UI, 144.08 mVppd, 10.6488 ps, 0.350041 pJ/bit, 190 bits, 0 errors, as before | 1081 | 927 |
+
+The calibration bench at ff spends about 9% more CPU than before, on the four extra driver codes and
+on sharing the machine, for a fifth less wall time.
+
+The clean-clone .ci/run at 74713a7 (empty HOME, eight free cores) took 2829 s: 2173 s of spec benches
+and 537 s of faults, with SIGNOFF OPEN on the same items as before. Every figure of every spec
+bench equals that of the clean-clone run at caf77cb (the tree of add3e8a with documents), and the
+ff calibration bench, which that run did not finish, equals the serial run in the table above. The ff calibration bench started after 13 minutes, when the ss calibration
+bench ended, and ended 36 minutes in, last of the spec benches; the weight bench took 34 minutes.
+Its CPU table: lanes 789 to 1116 s, pe 1156, pw 2853, zcal 952 to 1804, the model bench 316 to 385,
+rl 195, zcal_block 119, logic 66, flow 1634, 15,121 s in all.
 
 ## Calibration block bench
 
