@@ -18,7 +18,7 @@ from pe2to1_measure import (EDGE_KINDS, TOPS, UI, alternation_delta, best_offset
 DECK_SEED = 7               # .options seed of every mismatch deck
 SEEDS = 8                   # stage instances in that deck, each its own mismatch draw
 SIGMA_VT = 0.01             # delvtrand sigma, V
-WORKERS = 2                 # decks run at once, each in its own folder with one ngspice thread
+WORKERS = 3                 # every deck at once, each in its own folder with one ngspice thread
 ZERO, FULL = (0, 0, 0), TOPS
 
 # BIT PATTERNS

@@ -1605,6 +1605,13 @@ it. Three benches now run such parts side by side, and every figure they print i
   as soon as the model part has found them, and the trained run when the logic has trained. The
   bench stops if the model part ends on other codes than the zero-weight run started on.
 
+- **Weight bench.** Its two step decks and the alternation deck run in folders of their own, and
+  the alternation deck now runs beside the step decks instead of after the first of them. At ss
+  (`signoff sim signoff/dhape.toml pw --corner ss`, with two other benches' runs on the machine)
+  every figure equals the clean-clone CI run at 74713a7 (step_max 1.893 ps, step_min 1.027 ps,
+  span 16.83 ps), in 26.5 minutes against 34 in that CI run (3343 CPU s against 2853, since three
+  decks share the machine's cores with the others).
+
 dhape/cpu_time.py reaps a program of a side thread apart, so that each part's CPU figure counts its
 own runs only. All runs below are on the schematic, taken with the other runs of the table on the
 machine at the same time.
