@@ -23,8 +23,11 @@ RTL = ["rtl/thermometer.sv", "rtl/post_select.sv", "rtl/cal_mean.sv", "rtl/prbs7
        "rtl/dhape_ctrl.sv", "bench/zcal_ctrl.sv"]
 LEVELS = ["spice/sst_driver.sp", "spice/zcal.sp"]
 LEVEL = os.path.join(ROOT, LEVELS[-1])
+LOGIC = os.path.join(ROOT, "rtl", "dhape_ctrl.sv")
 DECK = os.path.join(ROOT, "bench", "zcal.sp")
 CMP_DIV = 2
+UNITS = zcal_measure.TRIM_UNITS
+WORD_BITS = 32                # widest port that d_cosim passes whole
 
 # MISMATCH SEEDS
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
@@ -40,7 +43,7 @@ LINE_OHM = 1000               # about the output resistance of a small standard 
 OUTPUT_DELAY = "20p"
 RESET_NS = 2.5
 START_NS = 6.0                # start written two word clocks after the reset
-MEAN_CLOCKS = 24              # product, root and rounding of cal_mean, with the state change
+MEAN_CLOCKS = 26              # product, root and rounding of cal_mean, with the state change
 MARGIN_NS = 8.0
 
 # TRANSIENT STEPS
@@ -71,7 +74,7 @@ FAILED_RUNS = []
 # unless loop_seeds asks for more. Every seed also calibrates the model's zcal by the same logic in Icarus, with the replica
 # impedance measured at this corner and the seed's offsets measured on its transistors.
 LOOP_SEEDS = 1
-TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+TABLE_CODES = (*range(0, UNITS, 16), UNITS)
 MODEL_RTL = ["model/model_file.sv", "model/zcal.sv", *RTL, "bench/zcal_model_tb.sv"]
 
 # OFFSET BISECTION
@@ -85,16 +88,20 @@ OFFSET_STEP_LIMITS = ("5p", "1p")
 SUPPLY = "vdd_zcal"           # not vdd: ngspice renames a node that shares a parameter's name on a long line
 
 
+
 def control_lines():
-    """Analog nets of the logic's outputs in the order of its ports, each port listed MSB first."""
+    """Analog nets of the logic's outputs in the order of its ports, each port listed MSB first. Each bus
+    fills whole words from bit 0, and the bits above its last unit are left unconnected."""
     words = [[None] * 27 + ["cal_ended", "cmp_clk", "cal_en", "cal_leg", "cal_swap"]]
     for bus in ("cal_pu", "cal_pd"):
-        words += [[f"{bus}{32 * word + bit}" for bit in range(31, -1, -1)] for word in range(4)]
+        for word in range(-(-UNITS // WORD_BITS)):
+            bits = [WORD_BITS * word + bit for bit in range(WORD_BITS - 1, -1, -1)]
+            words.append([f"{bus}{bit}" if bit < UNITS else None for bit in bits])
     return [net for word in words for net in word]
 
 
 def zcal_instance(name, prefix, clock):
-    pins = ([f"{prefix}pu{u}" for u in range(128)] + [f"{prefix}pd{u}" for u in range(128)]
+    pins = ([f"{prefix}pu{u}" for u in range(UNITS)] + [f"{prefix}pd{u}" for u in range(UNITS)]
             + [f"{prefix}en", f"{prefix}leg", f"{prefix}swap", clock, "cmp_out", "rref_a", "rref_b", SUPPLY, "0"])
     return f"{name} " + " ".join(pins) + " zcal"
 
@@ -220,7 +227,7 @@ def seeds(count=None):
 # CALIBRATION TRANSIENT
 
 def stop_ns(cmp_div):
-    return START_NS + 2 * (2 * 7 * cmp_div + MEAN_CLOCKS) + MARGIN_NS
+    return START_NS + 2 * (DECISIONS * cmp_div + MEAN_CLOCKS) + MARGIN_NS
 
 
 def write_transient(rundir, cmp_div):
@@ -243,19 +250,19 @@ def write_transient(rundir, cmp_div):
 
 # EDGES OF THE LOGIC
 # The word clock rises at 0.5 ns and every 1 ns after. The logic leaves RESET on the edge after the start
-# write, and from there cmp_clk rises CMP_DIV / 2 edges into each of the 14 decisions of a leg and falls
-# at its end, when the codes change. cal_mean's product takes one word clock for each bit of K + code, so
-# the kept code and the next state come 17, 18 or 19 word clocks after a leg's last decision, depending on
-# the code found. Every edge that one of these can fall on is paced.
+# write, and from there cmp_clk rises CMP_DIV / 2 edges into each of the 16 decisions of a leg and falls
+# at its end, when the codes change. cal_mean's product takes one word clock for each bit of the
+# multiplier 2 (K + code) + 1, so the kept code and the next state come 19, 20 or 21 word clocks after a
+# leg's last decision, depending on the code found. Every edge that one of these can fall on is paced.
 FIRST_EDGE_PS = 500
 CLOCK_PS = 1000
-DECISIONS = 2 * 7             # two searches of seven bits a leg
-MEAN_FIXED_CLOCKS = 11        # start, load, eight root steps and rounding
+DECISIONS = 2 * zcal_measure.SEARCH_BITS  # two searches a leg
+MEAN_FIXED_CLOCKS = 12        # start, load, nine root steps and rounding
 
 
 def kept_after():
     """Word clocks from a leg's last decision to its kept code, for every code the search can end on."""
-    return sorted({MEAN_FIXED_CLOCKS + (zcal_measure.K + code).bit_length() for code in range(128)})
+    return sorted({MEAN_FIXED_CLOCKS + (2 * (zcal_measure.K + code) + 1).bit_length() for code in range(UNITS + 1)})
 
 
 def logic_edges(cmp_div):
@@ -399,18 +406,18 @@ def bridge_deck(vdd, points, inputs):
              f"Vsupply {SUPPLY} 0 {{vdd}}", "Rref rref_a rref_b 100", "Xpada rref_a 0 pad", "Xpadb rref_b 0 pad",
              "Rcmp cmp_out 0 1g"]
     first = points[0]
-    level = {f"l_pu{u}": vdd if u < first[2] else 0.0 for u in range(128)}
-    level.update({f"l_pd{u}": vdd if u < first[3] else 0.0 for u in range(128)})
+    level = {f"l_pu{u}": vdd if u < first[2] else 0.0 for u in range(UNITS)}
+    level.update({f"l_pd{u}": vdd if u < first[3] else 0.0 for u in range(UNITS)})
     level.update({"l_en": vdd, "l_leg": vdd * first[1], "l_swap": 0.0, "l_cmp_clk": 0.0})
     lines += [f"V{net} {net} 0 {volts:g}" for net, volts in level.items()]
     lines += [zcal_instance("Xzcal", "l_", "l_cmp_clk"), "", ".control"]
     for mark, leg, up, down in points:
-        target = {f"l_pu{u}": vdd if u < up else 0.0 for u in range(128)}
-        target.update({f"l_pd{u}": vdd if u < down else 0.0 for u in range(128)})
+        target = {f"l_pu{u}": vdd if u < up else 0.0 for u in range(UNITS)}
+        target.update({f"l_pd{u}": vdd if u < down else 0.0 for u in range(UNITS)})
         target.update({"l_en": vdd, "l_leg": vdd * leg, "l_swap": 0.0, "l_cmp_clk": 0.0})
         lines += [f"alter v{net} dc {volts:g}" for net, volts in target.items() if level[net] != volts]
         level = target
-        lines += ["op", f"echo @ point={mark}", f"print v(xzcal.{inputs[0]}) v(xzcal.{inputs[1]})"]
+        lines += ["op", f"echo @ point={mark}", f"print v(xzcal.{inputs[0]}) v(xzcal.{inputs[1]}) v(rref_a) v(rref_b)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -425,21 +432,94 @@ def comparator_inputs():
     raise SystemExit("spice/zcal.sp has no strongarm instance")
 
 
-def bridge(rundir, vdd, points, name):
-    """Comparator input (v(inp), v(inn)) with cal_swap = 0 at each point (mark, leg, up code, down code)."""
+def bridge(rundir, vdd, points, name, nodes=False):
+    """Comparator input (v(inp), v(inn)) with cal_swap = 0 at each point (mark, leg, up code, down code),
+    and with nodes the bridge's (v(rref_a), v(rref_b)) as well."""
     inputs = comparator_inputs()
     with open(os.path.join(rundir, f"{name}.sp"), "w") as handle:
         handle.write(bridge_deck(vdd, points, inputs))
     text = run_ngspice(rundir, f"{name}.sp", f"{name}.log")
     found = {}
     for point in driver_measure.parse_points(text):
-        positive, negative = (point.get(f"v(xzcal.{net})") for net in inputs)
-        if positive is None or negative is None:
-            raise SystemExit(f"{name}.log: no comparator inputs at point {point.get('point')}")
-        found[point["point"]] = (positive, negative)
+        names = [f"v(xzcal.{net})" for net in inputs] + (["v(rref_a)", "v(rref_b)"] if nodes else [])
+        values = tuple(point.get(key) for key in names)
+        if None in values:
+            raise SystemExit(f"{name}.log: no comparator inputs or bridge nodes at point {point.get('point')}")
+        found[point["point"]] = values
     if set(found) != {mark for mark, *_ in points}:
         raise SystemExit(f"{name}.log: operating points missing")
     return found
+
+
+# PULL-UP AT A HELD PAD VOLTAGE
+# The replica is the driver itself, wired as in zcal, so its pull-up is measured there with the pad held
+# by a source: once at the voltage that CAL_UP left on rref_a, and once at a drop of vdd/4.
+REPLICA_NETS = {"en": SUPPLY, "enb": "0", "vdrv": SUPPLY, "vss": "0", "rref_a": "x_pad", "rref_b": "z_pad"}
+
+
+def replica_nodes(text):
+    """Nets of the replica instance of the zcal level in the driver's port order, as in this deck: the
+    enables high, the code lines on sources l_pu and l_pd, rref_a on x_pad and rref_b on z_pad."""
+    for line in joined_lines(text):
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0].lower() == "xreplica":
+            if words[-1].lower() != "sst_driver":
+                raise SystemExit(f"the replica of the zcal level is a {words[-1]}, not the sst_driver")
+            nodes = []
+            for net in (word.lower() for word in words[1:-1]):
+                if net in REPLICA_NETS:
+                    nodes.append(REPLICA_NETS[net])
+                elif re.fullmatch(r"cal_p[ud]\d+", net):
+                    nodes.append("l_" + net[len("cal_"):])
+                else:
+                    raise SystemExit(f"the replica of the zcal level takes net {net}, which this bench does not drive")
+            return nodes
+    raise SystemExit("the zcal level has no replica instance")
+
+
+def drop_deck(vdd, points, nodes):
+    """Operating points of the replica at D = 1 with padp held at each point (mark, code, volts) and padn
+    at vdd/4, both legs at the code."""
+    lines = ["* driver pull-up at held pad voltages, written by bench/zcal.py", ".include header.spice",
+             ".include cells.spice", ".include levels.spice", ".options klu rshunt=1e12", "",
+             f"Vsupply {SUPPLY} 0 {{vdd}}", f"Vx x_pad 0 {points[0][2]:.9g}", f"Vz z_pad 0 {vdd / 4:.9g}"]
+    level = {f"l_p{side}{u}": vdd if u < points[0][1] else 0.0 for side in "ud" for u in range(UNITS)}
+    lines += [f"V{net} {net} 0 {volts:g}" for net, volts in level.items()]
+    lines += ["Xdriver " + " ".join(nodes) + " sst_driver", "", ".control"]
+    for mark, code, volts in points:
+        target = {f"l_p{side}{u}": vdd if u < code else 0.0 for side in "ud" for u in range(UNITS)}
+        lines += [f"alter v{net} dc {value:g}" for net, value in target.items() if level[net] != value]
+        level = target
+        lines += [f"alter vx dc {volts:.9g}", "op", f"echo @ point={mark}", "print v(x_pad) i(vx)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def held_impedances(text, vdd, marks):
+    """Pull-up impedance (vdd - v(x_pad)) / i(vx) at each marked point of a drop deck's log."""
+    found = {}
+    for point in driver_measure.parse_points(text):
+        volts = point.get("v(x_pad)")
+        current = point.get("i(vx)", point.get("vx#branch"))
+        if volts is None or current is None:
+            raise ValueError(f"no pad voltage or current at point {point.get('point')}")
+        if not current > 0:
+            raise ValueError(f"the pull-up sources {current:g} A at point {point.get('point')}")
+        found[point["point"]] = (vdd - volts) / current
+    if set(found) != set(marks):
+        raise ValueError("operating points missing")
+    return found
+
+
+def leg_at_drops(rundir, vdd, points):
+    """Pull-up impedance of the replica at each point (mark, code, volts on its pad)."""
+    with open(os.path.join(rundir, "zcal_drop.sp"), "w") as handle:
+        handle.write(drop_deck(vdd, points, replica_nodes(open(LEVEL).read())))
+    text = run_ngspice(rundir, "zcal_drop.sp", "zcal_drop.log")
+    try:
+        return held_impedances(text, vdd, [mark for mark, _, _ in points])
+    except ValueError as error:
+        raise SystemExit(f"zcal_drop.log: {error}")
 
 
 def nearest_code(table, ohms=50.0):
@@ -557,7 +637,7 @@ def model_loop(rundir, vdd, cmp_div, z_up, z_down, runs, trip):
 # LEG IMPEDANCE ON THE DRIVER
 
 def driver_codes(codes_by_seed):
-    return sorted({0, 1, 127} | {code for codes in codes_by_seed for code in codes.values()})
+    return sorted({0, 1, UNITS} | {code for codes in codes_by_seed for code in codes.values()})
 
 
 def describe(result):
@@ -609,7 +689,11 @@ def main():
 def run(rundir, vdd, cmp_div, runs, loops, start):
     if not 1 <= loops <= len(runs):
         raise SystemExit(f"loop_seeds = {loops}: between 1 and the {len(runs)} seeds of the run")
-    figures = {"cmp_div": cmp_div, "seeds": len(runs), "loop_seeds": loops}
+    try:
+        mid = zcal_measure.mid_code(open(LOGIC).read())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"{os.path.relpath(LOGIC, ROOT)}: {error}")
+    figures = {"cmp_div": cmp_div, "seeds": len(runs), "loop_seeds": loops, "mid_code": mid}
 
     # CALIBRATION ON TRANSISTORS, beside the runs below
     write_transient(rundir, cmp_div)
@@ -625,9 +709,9 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
         middle = (nearest_code(table_up), nearest_code(table_down))
         after_table = cpu_seconds()
 
-        # COMMON MODES AND PULL-UP RAILS
-        first = bridge(rundir, vdd, [("cm_up", 0, middle[0], 64), ("cm_down", 1, middle[0], middle[1]),
-                                     ("up_0", 0, 0, 64), ("up_127", 0, 127, 64)], "zcal_bridge")
+        # COMMON MODES AND PULL-UP ENDS
+        first = bridge(rundir, vdd, [("cm_up", 0, middle[0], mid), ("cm_down", 1, middle[0], middle[1]),
+                                     ("up_1", 0, 1, mid), ("up_top", 0, UNITS, mid)], "zcal_bridge")
         common = {0: sum(first["cm_up"]) / 2, 1: sum(first["cm_down"]) / 2}
 
         # OFFSETS OF THE SEEDED STRONGARMS
@@ -643,7 +727,7 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
         expected = driver_codes([zcal_measure.final_codes(on_model[name]) for name, _, _ in runs]
                                 + [{leg: code + step for leg, code in zcal_measure.final_codes(on_model[name]).items()}
                                    for name in names for step in (-1, 1)])
-        expected = [code for code in expected if 0 <= code <= 127]
+        expected = [code for code in expected if 0 <= code <= UNITS]
         legs = driver_dc.measure(rundir, vdd, expected, [0])
         before_wait = cpu_seconds()
         on_transistors, transient_cpu = finish_transient(rundir, process, names)
@@ -663,34 +747,70 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
     figures["model_kept_error_codes"] = zcal_measure.greatest(disagreement)
     figures["calibration_errors"] = sum(found[name]["rail"] is not None for name, _, _ in runs)
     codes_by_seed = [zcal_measure.final_codes(found[name]) for name, _, _ in runs]
+    kept_ups = sorted({found[name]["kept"][0] for name, _, _ in runs if 0 in found[name]["kept"]})
 
-    # ROOM TO THE RAILS
+    # PULL-DOWN ENDS AND THE PULL-UP IN CAL_UP
     ups = sorted({codes[0] for codes in codes_by_seed})
-    second = bridge(rundir, vdd, [point for up in ups for point in
-                                  ((f"down_0_{up}", 1, up, 0), (f"down_127_{up}", 1, up, 127))], "zcal_rails")
-    rooms = []
+    points = [point for up in ups for point in ((f"down_1_{up}", 1, up, 1), (f"down_top_{up}", 1, up, UNITS))]
+    points += [(f"calup_{up}", 0, up, mid) for up in kept_ups]
+    second = bridge(rundir, vdd, points, "zcal_rails", nodes=True)
+
+    # BRIDGE SIGNAL AND ROOM AT CODE 1 AND THE TOP CODE
+    rooms, signals = [], []
     for (name, _, _), codes in zip(runs, codes_by_seed):
         up = codes[0]
-        signal = {0: (first["up_0"], first["up_127"]), 1: (second[f"down_0_{up}"], second[f"down_127_{up}"])}
+        ends = {0: (first["up_1"], first["up_top"]), 1: (second[f"down_1_{up}"], second[f"down_top_{up}"])}
         for leg in zcal_measure.LEGS:
-            low, high = (p - n for p, n in signal[leg])
+            low, high = (values[0] - values[1] for values in ends[leg])
             room = zcal_measure.room_to_rails(low, high, trip[name, leg])
             rooms += room
+            signals += zcal_measure.rail_signals(low, high)
             label = "up" if leg == 0 else "down"
-            print(f"seed {name} {label}: offset {trip[name, leg] * 1e3:.2f} mV, signal at code 0 {low * 1e3:.2f} mV, "
-                  f"at code 127 {high * 1e3:.2f} mV, room {room[0] * 1e3:.2f} / {room[1] * 1e3:.2f} mV", flush=True)
+            print(f"seed {name} {label}: offset {trip[name, leg] * 1e3:.2f} mV, signal at code 1 {low * 1e3:.2f} mV, "
+                  f"at code {UNITS} {high * 1e3:.2f} mV, room {room[0] * 1e3:.2f} / {room[1] * 1e3:.2f} mV", flush=True)
             for key in ("c0", "c1", "kept"):
                 if leg in found[name][key]:
                     figures[f"{name}_{label}_{key}"] = found[name][key][leg]
+                if name in on_transistors and leg in on_model[name][key]:
+                    figures[f"{name}_{label}_model_{key}"] = on_model[name][key][leg]
             if leg in codes:
                 figures[f"{name}_{label}_final"] = codes[leg]
             figures[f"{name}_{label}_offset_mv"] = trip[name, leg] * 1e3
-            figures[f"{name}_{label}_room0_mv"] = room[0] * 1e3
-            figures[f"{name}_{label}_room127_mv"] = room[1] * 1e3
-    # A room below zero shows as a search on a rail and so in the impedance rows.
+            figures[f"{name}_{label}_signal1_mv"] = low * 1e3
+            figures[f"{name}_{label}_signal_top_mv"] = high * 1e3
+            figures[f"{name}_{label}_room1_mv"] = room[0] * 1e3
+            figures[f"{name}_{label}_room_top_mv"] = room[1] * 1e3
+    # The plan asks for more than 40 mV of signal at both ends. A room below zero shows as a search on a
+    # rail and so in the impedance rows.
+    figures["signal_min_mv"] = zcal_measure.least(signals) * 1e3
     figures["room_min_mv"] = zcal_measure.least(rooms) * 1e3
     figures["common_mode_up_v"] = common[0]
     figures["common_mode_down_v"] = common[1]
+
+    # PULL-UP AT ITS CAL_UP DROP AND AT VDD/4
+    if kept_ups:
+        held = [(f"cal_{up}", up, second[f"calup_{up}"][2]) for up in kept_ups]
+        held += [(f"quarter_{up}", up, 0.75 * vdd) for up in kept_ups]
+        pull_up = leg_at_drops(rundir, vdd, held)
+        errors = []
+        for name, _, _ in runs:
+            if 0 not in found[name]["kept"]:
+                continue
+            up = found[name]["kept"][0]
+            drop = vdd - second[f"calup_{up}"][2]
+            calibrated, quarter = pull_up[f"cal_{up}"], pull_up[f"quarter_{up}"]
+            error = zcal_measure.drop_error_pct(calibrated, quarter)
+            errors.append(error)
+            print(f"seed {name} up: kept code {up}, drop in CAL_UP {drop * 1e3:.1f} mV ({drop / vdd:.3f} vdd) "
+                  f"with the pull-down at {mid}, {calibrated:.3f} ohm there and {quarter:.3f} ohm at vdd/4, "
+                  f"{error:+.2f}%", flush=True)
+            figures[f"{name}_up_calup_drop_v"] = drop
+            figures[f"{name}_up_calup_ohm"] = calibrated
+            figures[f"{name}_up_quarter_ohm"] = quarter
+            figures[f"{name}_up_calup_error_pct"] = error
+        figures["calup_error_pct"] = zcal_measure.largest_magnitude(errors)
+    else:
+        print("no seed kept a pull-up code, so the pull-up's drop in CAL_UP is not measured", flush=True)
 
     # LEG IMPEDANCE AT THE FINAL CODES
     # A leg whose search ended on a rail counts at that rail code, and a leg never searched is left out.
@@ -704,18 +824,18 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
             legs[key].update(more[key])
     z_up, z_down = legs["z_up"], legs["z_down"]
     figures["z_min_ohm"], figures["z_max_ohm"] = zcal_measure.impedance_extremes(codes_by_seed, z_up, z_down)
-    steps, downs, ups = [], [], []
+    steps, downs, reaches = [], [], []
     for leg, table in enumerate((z_up, z_down)):
         steps.append(driver_measure.max_step_pct([table[0], table[1]]))
         for name, _, _ in runs:
             if leg in found[name]["kept"]:
                 reach_up, reach_down = driver_measure.trim_reach_pct(
-                    [table[0], table[found[name]["kept"][leg]], table[127]], 1)
-                ups.append(reach_up)
+                    [table[0], table[found[name]["kept"][leg]], table[UNITS]], 1)
+                reaches.append(reach_up)
                 downs.append(reach_down)
     figures["trim_step_max_pct"] = zcal_measure.greatest(steps)
     figures["trim_down_pct"] = zcal_measure.least(downs)
-    figures["trim_up_pct"] = zcal_measure.least(ups)
+    figures["trim_up_pct"] = zcal_measure.least(reaches)
     for code in codes:
         print(f"code {code}: pull-up {z_up[code]:.3f} ohm, pull-down {z_down[code]:.3f} ohm", flush=True)
     figures["driver_failed_runs"] = len(driver_dc.FAILED_RUNS)

@@ -16,15 +16,15 @@ LEVELS = ["spice/sst_driver.sp", "spice/zcal.sp"]
 DECK = os.path.join(ROOT, "bench", "zcal_block.sp")
 
 # CODES EITHER SIDE OF BALANCE
-# At tt the bridge balances the pull-up between codes 42 and 43 with the pull-down at 64, and the
-# pull-down between 42 and 43 with the pull-up at 42. Five or six codes away the comparator sees 5 to
-# 7 mV, several times any offset of the nominal comparator, which decided 1 mV right at every corner.
-# The balance moves by tens of codes with the corner, so the bench runs at tt only.
+# At tt the bridge balances the pull-up between codes 46 and 47 with the pull-down at the logic's mid
+# code, and the pull-down between 46 and 47 with the pull-up at 46. Five or six codes away the
+# comparator sees 5 to 7 mV, several times any offset of the nominal comparator, which decided 1 mV
+# right at every corner. The balance moves by tens of codes with the corner, so the bench runs at tt only.
 CORNER = "tt"
-MID_CODE = 64
-UP_BALANCE = 42               # highest pull-up code below balance
-DOWN_BALANCE = 42             # highest pull-down code below balance
+UP_BALANCE = 46               # highest pull-up code below balance
+DOWN_BALANCE = 46             # highest pull-down code below balance
 AWAY = 6
+UNITS = zcal_measure.TRIM_UNITS
 
 # TIMING
 # The codes and cal_swap change as cmp_clk falls, as the logic changes them, and the legs settle for
@@ -53,14 +53,22 @@ RAMP_SPAN_PS = 100
 STEP_LIMIT = "50p"
 
 
-def steps():
-    """(leg, pull-up code, pull-down code, cal_swap, too strong) of each decision in order."""
+def mid_code():
+    try:
+        return zcal_measure.mid_code(open(zcal.LOGIC).read())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"{os.path.relpath(zcal.LOGIC, ROOT)}: {error}")
+
+
+def steps(mid):
+    """(leg, pull-up code, pull-down code, cal_swap, too strong) of each decision in order, with the
+    pull-down at the logic's mid code mid through CAL_UP."""
     out = []
     for leg in zcal_measure.LEGS:
         balance = DOWN_BALANCE if leg else UP_BALANCE
         for code, strong in ((balance - AWAY + 1, False), (balance + AWAY, True)):
             for swap in (0, 1):
-                up, down = (UP_BALANCE, code) if leg else (code, MID_CODE)
+                up, down = (UP_BALANCE, code) if leg else (code, mid)
                 out.append((leg, up, down, swap, strong))
     return out
 
@@ -69,8 +77,8 @@ def levels(step):
     """Logic level of every control line of the zcal block during one step."""
     leg, up, down, swap, _ = step
     level = {"cal_en": 1, "cal_leg": leg, "cal_swap": swap}
-    level.update({f"cal_pu{u}": int(u < up) for u in range(128)})
-    level.update({f"cal_pd{u}": int(u < down) for u in range(128)})
+    level.update({f"cal_pu{u}": int(u < up) for u in range(UNITS)})
+    level.update({f"cal_pd{u}": int(u < down) for u in range(UNITS)})
     return level
 
 
@@ -178,7 +186,7 @@ def main():
 
 
 def run(rundir, vdd):
-    schedule = steps()
+    schedule = steps(mid_code())
     with open(os.path.join(rundir, "zcal_block_lines.spice"), "w") as handle:
         handle.write(lines_deck(vdd, schedule))
     with open(os.path.join(rundir, "zcal_block_run.spice"), "w") as handle:

@@ -1,8 +1,9 @@
 import math
 import re
 
-K = 60
-RAIL_CODES = (0, 127)
+TRIM_UNITS = 150             # N, the top code
+K = 56                       # base units of a side
+SEARCH_BITS = 8
 LEGS = (0, 1)  # 0 pull-up (CAL_UP), 1 pull-down (CAL_DOWN)
 STATE_TRAIN = 3
 
@@ -57,7 +58,7 @@ def parse_calibration(text):
         raise CalibrationError(f"{len(rails)} searches ended on a rail in one calibration")
     rail = rails[0] if rails else None
     if rail is not None:
-        if rail["code"] not in RAIL_CODES:
+        if not on_rail(rail["code"]) or rail["code"] >= 1 << SEARCH_BITS:
             raise CalibrationError(f"rail line with code {rail['code']}")
         if state != STATE_ERROR or not cal_error:
             raise CalibrationError(f"{leg_name(rail['leg'])} search with cal_swap = {rail['swap']} ended on rail code "
@@ -71,11 +72,14 @@ def parse_calibration(text):
         for name, table in (("c0", c0), ("c1", c1), ("kept", kept)):
             if leg not in table:
                 raise CalibrationError(f"no {name} code for the {leg_name(leg)} leg")
-            if not 0 <= table[leg] <= 127:
-                raise CalibrationError(f"{name} code {table[leg]} of the {leg_name(leg)} leg outside 0..127")
+            if not 0 <= table[leg] <= TRIM_UNITS:
+                raise CalibrationError(f"{name} code {table[leg]} of the {leg_name(leg)} leg outside 0..{TRIM_UNITS}")
         for name, table in (("c0", c0), ("c1", c1)):
-            if table[leg] in RAIL_CODES:
+            if on_rail(table[leg]):
                 raise CalibrationError(f"{leg_name(leg)} search {name} ended on rail code {table[leg]}")
+        if kept[leg] != kept_code(c0[leg], c1[leg]):
+            raise CalibrationError(f"kept code {kept[leg]} of the {leg_name(leg)} leg is not the midpoint mean "
+                                   f"{kept_code(c0[leg], c1[leg])} of {c0[leg]} and {c1[leg]}")
     if any(leg not in done for leg in kept):
         raise CalibrationError("a kept code for a leg after the rail")
     if rail is None and (zp, zn) != (kept[0], kept[1]):
@@ -83,12 +87,17 @@ def parse_calibration(text):
     return {"c0": c0, "c1": c1, "kept": kept, "rail": rail}
 
 
+def on_rail(code):
+    """A search that ends here sets cal_error. A search pinned high ends above N, where the legs sit at N."""
+    return code == 0 or code >= TRIM_UNITS
+
+
 def final_codes(result):
     """Code of each leg after a calibration: the kept code, or for the leg whose search ended on a rail,
-    that rail code. A leg that was never searched has none."""
+    that rail code, with codes above N held at N as the legs are. A leg that was never searched has none."""
     codes = dict(result["kept"])
     if result["rail"] is not None:
-        codes[result["rail"]["leg"]] = result["rail"]["code"]
+        codes[result["rail"]["leg"]] = min(result["rail"]["code"], TRIM_UNITS)
     return codes
 
 
@@ -96,9 +105,27 @@ def leg_name(leg):
     return "pull-down" if leg else "pull-up"
 
 
-def geometric_code(first, second, k=K):
-    """Kept code of two swapped searches: the geometric mean in conductance, rounded."""
-    return round(math.sqrt((k + first) * (k + second))) - k
+def kept_code(first, second, k=K):
+    """Kept code of two swapped searches: the geometric mean in conductance of their midpoints, since
+    each search ends on the code just below balance."""
+    root = math.isqrt((2 * (k + first) + 1) * (2 * (k + second) + 1))
+    return ((root + 1) >> 1) - k
+
+
+# MID CODE OF THE LOGIC
+# The pull-down replica sits at the logic's mid code through CAL_UP.
+MID_CODE = re.compile(r"\bMID_CODE\s*=\s*(?:\d+'[dD])?(\d+)\s*;")
+
+
+def mid_code(text):
+    """MID_CODE of dhape_ctrl's source. A source without exactly one, or one outside 1..N, raises ValueError."""
+    found = MID_CODE.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} MID_CODE definitions in the logic")
+    code = int(found[0])
+    if not 0 < code <= TRIM_UNITS:
+        raise ValueError(f"MID_CODE {code} outside 1..{TRIM_UNITS}")
+    return code
 
 
 # OFFSET BISECTION
@@ -136,13 +163,36 @@ def check_ends(low_decisions, high_decisions):
 
 
 # ROOM TO THE RAIL CODES
+# A search ends on code 0 when code 1 still reads too strong, so the weak side is read at code 1.
 
-def room_to_rails(signal_code0, signal_code127, offset):
-    """Bridge signal left beyond the input offset at each rail code, in volts.
+def room_to_rails(signal_code1, signal_top, offset):
+    """Bridge signal left beyond the input offset at code 1 and at the top code, in volts.
 
-    Signals are v(inp) - v(inn) with cal_swap = 0, positive when the leg is too strong, so code 0 must
-    read below -|offset| and code 127 above +|offset|."""
-    return -signal_code0 - abs(offset), signal_code127 - abs(offset)
+    Signals are v(inp) - v(inn) with cal_swap = 0, positive when the leg is too strong, so code 1 must
+    read below -|offset| and the top code above +|offset|."""
+    return -signal_code1 - abs(offset), signal_top - abs(offset)
+
+
+def rail_signals(signal_code1, signal_top):
+    """Bridge signal toward the side each end must read, in volts: negative where a rail code reads
+    on the wrong side of balance."""
+    return -signal_code1, signal_top
+
+
+# PULL-UP DROP IN CAL_UP
+
+def drop_error_pct(z_calibrated, z_quarter):
+    """Pull-up impedance at its CAL_UP drop against the same code at vdd/4, in percent."""
+    if not (z_calibrated > 0 and z_quarter > 0):
+        raise ValueError(f"leg impedances {z_calibrated}, {z_quarter} ohm")
+    return (z_calibrated / z_quarter - 1) * 100
+
+
+def largest_magnitude(values):
+    """The value farthest from zero, with its sign."""
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=abs)
 
 
 def least(values):

@@ -64,13 +64,15 @@ def test_seeded_strongarm_needs_both_pairs():
 
 def test_control_lines_follow_the_logic_ports():
     order = zcal.control_lines()
-    assert len(order) == 9 * 32
+    assert len(order) == 11 * 32
     assert order[27:32] == ["cal_ended", "cmp_clk", "cal_en", "cal_leg", "cal_swap"]
     assert order[32] == "cal_pu31" and order[63] == "cal_pu0"
     assert order[64] == "cal_pu63" and order[159] == "cal_pu96"
-    assert order[160] == "cal_pd31" and order[-1] == "cal_pd96"
+    # the fifth word holds units 128 to 149 in its low bits
+    assert order[160:170] == [None] * 10 and order[170] == "cal_pu149" and order[191] == "cal_pu128"
+    assert order[192] == "cal_pd31" and order[-1] == "cal_pd128" and order[-22] == "cal_pd149"
     named = [net for net in order if net]
-    assert len(named) == len(set(named)) == 261
+    assert len(named) == len(set(named)) == 305
 
 
 def test_cells_with_replaces_the_strongarm(tmp_path):
@@ -84,12 +86,17 @@ def test_cells_with_replaces_the_strongarm(tmp_path):
 
 
 def test_stop_time_covers_both_legs():
-    assert zcal.stop_ns(2) == pytest.approx(6 + 2 * (28 + 24) + 8)
-    assert zcal.stop_ns(8) > 2 * 2 * 7 * 8
+    assert zcal.stop_ns(2) == pytest.approx(6 + 2 * (32 + 26) + 8)
+    assert zcal.stop_ns(8) > 2 * 2 * 8 * 8
 
 
-def test_kept_code_seventeen_to_nineteen_clocks_after_the_last_decision():
-    assert zcal.kept_after() == [17, 18, 19]
+def test_kept_code_nineteen_to_twenty_one_clocks_after_the_last_decision():
+    assert zcal.kept_after() == [19, 20, 21]
+
+
+def test_table_codes_span_every_code():
+    assert zcal.TABLE_CODES[0] == 0 and zcal.TABLE_CODES[-1] == 150
+    assert max(b - a for a, b in zip(zcal.TABLE_CODES, zcal.TABLE_CODES[1:])) == 16
 
 
 def test_word_clock_edges_as_the_deck():
@@ -101,18 +108,18 @@ def test_word_clock_edges_as_the_deck():
 def test_logic_edges_at_the_bench_divide_ratio():
     rises, changes = zcal.logic_edges(2)
     # the pull-up leg starts at 7.5 ns, its lines change at the start and as cmp_clk falls
-    assert rises[:14] == list(range(8, 35, 2))
-    assert changes[:15] == [7] + list(range(9, 36, 2))
-    assert not [edge for edge in rises + changes if 35 < edge < 52]
+    assert rises[:16] == list(range(8, 39, 2))
+    assert changes[:17] == [7] + list(range(9, 40, 2))
+    assert not [edge for edge in rises + changes if 39 < edge < 58]
     # the kept pull-up code moves every later edge by up to two word clocks
-    assert changes[15:18] == [52, 53, 54] and rises[14] == 53
-    assert rises[-1] == 54 + 27 and changes[-5:] == [97, 98, 99, 100, 101]
+    assert changes[17:20] == [58, 59, 60] and rises[16] == 59
+    assert rises[-1] == 60 + 31 and changes[-5:] == [109, 110, 111, 112, 113]
 
 
 def test_logic_edges_divide_by_eight():
     rises, changes = zcal.logic_edges(8)
     assert rises[:3] == [11, 19, 27] and changes[:3] == [7, 15, 23]
-    assert 7 + 14 * 8 in changes and 7 + 14 * 8 + 17 in changes and 7 + 14 * 8 + 4 not in rises
+    assert 7 + 16 * 8 in changes and 7 + 16 * 8 + 19 in changes and 7 + 16 * 8 + 4 not in rises
 
 
 def logic_changes(tmp_path, cmp_div, first, second):
@@ -130,13 +137,13 @@ def logic_changes(tmp_path, cmp_div, first, second):
     return events, result.stdout
 
 
-@pytest.mark.parametrize("cmp_div, second", [(2, 2), (2, 40), (2, 100), (8, 70)])
+@pytest.mark.parametrize("cmp_div, second", [(2, 2), (2, 40), (2, 149), (8, 70)])
 def test_logic_edges_cover_every_change_of_the_logic(tmp_path, cmp_div, second):
     events, text = logic_changes(tmp_path, cmp_div, 50, second)
     assert text.count("zcal kept") == 2 and events["ended"]
     rises, changes = zcal.logic_edges(cmp_div)
     edge = {kind: sorted((at - zcal.FIRST_EDGE_PS) // zcal.CLOCK_PS for at in times) for kind, times in events.items()}
-    assert len(edge["rise"]) == 28 and set(edge["rise"]) <= set(rises)
+    assert len(edge["rise"]) == 32 and set(edge["rise"]) <= set(rises)
     assert set(edge["change"]) <= set(changes)
     assert max(edge["ended"]) < zcal.stop_ns(cmp_div)
 
@@ -155,7 +162,7 @@ def test_pace_source_breakpoints_on_the_ramp_and_after_each_logic_edge():
     assert [at for at in times if 8500 <= at < 9500] == list(range(8530, 8651, 5))
     assert [at for at in times if 9500 <= at < 10500] == list(range(9500, 9801, 10))
     # nothing through the mean of the pull-up leg
-    assert not [at for at in times if 35800 < at < 52500]
+    assert not [at for at in times if 39800 < at < 58500]
     assert times == sorted(times) and len(times) == len(set(times))
     assert lines[2] == "Rpace pace 0 1k"
     assert not [at for at in breakpoints(zcal.pace_source(9.0, 2)) if at >= 9000]
@@ -178,7 +185,7 @@ STOPPED = """Circuit: dhape zcal
 1 : condition met: stop  when v(cal_ended) > 0.35
 doAnalyses: pause requested
 run simulation interrupted
-zcal end state=3 zp=42 zn=43 rail=0 timeout=0
+zcal end state=3 zp=43 zn=44 rail=0 timeout=0
 """
 
 
@@ -203,7 +210,8 @@ def test_nearest_code_to_fifty_ohm():
 
 
 def model_table():
-    return [5100.0 / (60 + code) for code in range(128)]
+    # 50 ohm at code 46 and K = 56
+    return [5100.0 / (56 + code) for code in range(151)]
 
 
 def test_model_params_text_lines():
@@ -211,7 +219,8 @@ def test_model_params_text_lines():
     lines = text.splitlines()
     assert lines[0].startswith("# generated by bench/zcal.py")
     assert lines[1] == "vdd 0.7"
-    assert lines[2] == "z 0 85.00000 85.00000" and len(lines) == 130
+    assert lines[2] == "z 0 91.07143 91.07143" and len(lines) == 153
+    assert lines[-1] == "z 150 24.75728 24.75728"
 
 
 def test_model_loop_known_answer_and_offset_sign(tmp_path):
@@ -220,7 +229,7 @@ def test_model_loop_known_answer_and_offset_sign(tmp_path):
             ("minus", 0): -0.03, ("minus", 1): -0.03}
     found = zcal.model_loop(str(tmp_path), 0.7, 2, model_table(), model_table(), runs, trip)
     for leg in (0, 1):
-        assert found["zero"]["kept"][leg] in (41, 42)
+        assert found["zero"]["kept"][leg] in (45, 46)
         assert found["zero"]["c0"][leg] == pytest.approx(found["zero"]["c1"][leg], abs=1)
         # a trip point above zero makes the searches part in one order, below zero in the other
         assert found["plus"]["c0"][leg] == found["minus"]["c1"][leg]
@@ -231,7 +240,7 @@ def test_model_loop_known_answer_and_offset_sign(tmp_path):
 
 
 def test_model_loop_reports_a_search_pinned_on_a_rail(tmp_path):
-    strong = [1.0] * 128
+    strong = [1.0] * 151
     runs = [("offset", 1, 0.0)]
     found = zcal.model_loop(str(tmp_path), 0.7, 2, strong, strong, runs, {("offset", 0): 0.0, ("offset", 1): 0.0})
     assert found["offset"]["rail"] == {"leg": 0, "swap": 0, "code": 0}
@@ -242,17 +251,17 @@ def test_model_loop_reports_a_search_pinned_on_a_rail(tmp_path):
 def test_model_loop_fails_on_a_missing_table_row(tmp_path):
     runs = [("offset", 1, 0.0)]
     with pytest.raises(SystemExit):
-        zcal.model_loop(str(tmp_path), 0.7, 2, model_table()[:100], model_table(), runs,
+        zcal.model_loop(str(tmp_path), 0.7, 2, model_table()[:140], model_table(), runs,
                         {("offset", 0): 0.0, ("offset", 1): 0.0})
 
 
 def test_describe_a_full_calibration():
-    result = {"c0": {0: 39, 1: 47}, "c1": {0: 46, 1: 40}, "kept": {0: 42, 1: 43}, "rail": None}
-    assert zcal.describe(result) == "up c0 39 c1 46 kept 42, down c0 47 c1 40 kept 43"
+    result = {"c0": {0: 39, 1: 47}, "c1": {0: 46, 1: 40}, "kept": {0: 43, 1: 44}, "rail": None}
+    assert zcal.describe(result) == "up c0 39 c1 46 kept 43, down c0 47 c1 40 kept 44"
 
 
-def test_driver_codes_cover_rails_and_final_codes():
-    assert zcal.driver_codes([{0: 42, 1: 43}, {0: 127}]) == [0, 1, 42, 43, 127]
+def test_driver_codes_cover_code_one_the_top_code_and_final_codes():
+    assert zcal.driver_codes([{0: 42, 1: 43}, {0: 150}]) == [0, 1, 42, 43, 150]
 
 
 LOOP_LOG = GOOD_LOG
@@ -272,11 +281,12 @@ def finished(tmp_path, status=0):
 
 def test_loop_process_codes_come_from_each_seed_log(tmp_path):
     loop_folder(tmp_path, '{"seeds": ["offset", "s2"], "failed_runs": ["stop at 30 ns"]}',
-                {"offset": LOOP_LOG, "s2": LOOP_LOG.replace("code=46", "code=50")})
+                {"offset": LOOP_LOG, "s2": LOOP_LOG.replace("code=46", "code=50").replace("code=43", "code=45")
+                                   .replace("zp=43", "zp=45")})
     before = list(zcal.FAILED_RUNS)
     found, cpu = finished(tmp_path)
     assert found["offset"]["c1"] == {0: 46, 1: 40} and found["s2"]["c1"] == {0: 50, 1: 40}
-    assert found["offset"]["kept"] == {0: 42, 1: 43}
+    assert found["offset"]["kept"] == {0: 43, 1: 44}
     assert cpu >= 0
     assert zcal.FAILED_RUNS == before + ["stop at 30 ns"]
     zcal.FAILED_RUNS[:] = before
@@ -308,3 +318,82 @@ def test_loop_process_stopped_when_the_bench_stops(tmp_path):
     zcal.stop_transient(process)
     assert process.returncode is not None
     assert subprocess.run(["kill", "-0", str(process.pid)], capture_output=True).returncode != 0
+
+
+REPLICA = """.subckt zcal cal_pu0 cal_pu1 cal_pd0 cal_pd1 cal_en rref_a rref_b vdrv vss
+xreplica en vss vss vss rref_a rref_b vss cal_pu0
++ cal_pu1 cal_pd0 cal_pd1 vdrv vss sst_driver
+xbridge en enb rref_a rref_b inp inn vdrv vss zcal_bridge
+.ends zcal
+"""
+
+
+def test_replica_nodes_as_the_level_wires_them():
+    nodes = zcal.replica_nodes(REPLICA)
+    assert nodes == [zcal.SUPPLY, "0", "0", "0", "x_pad", "z_pad", "0", "l_pu0", "l_pu1", "l_pd0", "l_pd1",
+                     zcal.SUPPLY, "0"]
+    with pytest.raises(SystemExit, match="takes net tap"):
+        zcal.replica_nodes(REPLICA.replace("vss vss rref_a", "vss tap rref_a"))
+    with pytest.raises(SystemExit, match="not the sst_driver"):
+        zcal.replica_nodes(REPLICA.replace("vss sst_driver", "vss other_driver"))
+    with pytest.raises(SystemExit, match="no replica"):
+        zcal.replica_nodes(REPLICA.replace("xreplica", "xcopy"))
+
+
+def test_replica_nodes_of_the_level_as_built():
+    nodes = zcal.replica_nodes(open(zcal.LEVEL).read())
+    assert nodes.count("x_pad") == 1 and nodes.count("z_pad") == 1
+    assert nodes.index("x_pad") < nodes.index("z_pad")
+
+
+def test_drop_deck_holds_the_pads_and_walks_the_points():
+    nodes = zcal.replica_nodes(REPLICA)
+    text = zcal.drop_deck(0.7, [("cal_46", 46, 0.51), ("quarter_46", 46, 0.525), ("cal_48", 48, 0.512)], nodes)
+    lines = text.splitlines()
+    assert "Vx x_pad 0 0.51" in lines and "Vz z_pad 0 0.175" in lines
+    assert "Vl_pu45 l_pu45 0 0.7" in lines and "Vl_pu46 l_pu46 0 0" in lines and "Vl_pd149 l_pd149 0 0" in lines
+    assert "Xdriver " + " ".join(nodes) + " sst_driver" in lines
+    assert lines.count("op") == 3
+    # only the two units of each leg that the code adds are switched on before the third point
+    third = lines.index("echo @ point=quarter_46") + 2
+    assert lines[third:third + 6] == ["alter vl_pu46 dc 0.7", "alter vl_pu47 dc 0.7", "alter vl_pd46 dc 0.7",
+                                      "alter vl_pd47 dc 0.7", "alter vx dc 0.512", "op"]
+
+
+DROP_LOG = """@ point=cal_46
+v(x_pad) = 5.100000e-01
+i(vx) = 3.800000e-03
+@ point=quarter_46
+v(x_pad) = 5.250000e-01
+vx#branch = 3.500000e-03
+"""
+
+
+def test_held_impedances_known_answer():
+    found = zcal.held_impedances(DROP_LOG, 0.7, ["cal_46", "quarter_46"])
+    assert found["cal_46"] == pytest.approx(50.0)
+    assert found["quarter_46"] == pytest.approx(50.0)
+    assert zcal.held_impedances(DROP_LOG.replace("3.800000e-03", "3.900000e-03"), 0.7,
+                                ["cal_46", "quarter_46"])["cal_46"] == pytest.approx(48.718, abs=1e-3)
+
+
+@pytest.mark.parametrize("text, marks, message", [
+    (DROP_LOG.replace("3.800000e-03", "-3.800000e-03"), ["cal_46", "quarter_46"], "sources"),
+    (DROP_LOG.replace("i(vx) = 3.800000e-03\n", ""), ["cal_46", "quarter_46"], "no pad voltage"),
+    (DROP_LOG, ["cal_46", "quarter_46", "cal_48"], "missing"),
+])
+def test_held_impedances_fail_on_bad_logs(text, marks, message):
+    with pytest.raises(ValueError, match=message):
+        zcal.held_impedances(text, 0.7, marks)
+    with pytest.raises(ValueError):
+        zcal.held_impedances("", 0.7, ["cal_46"])
+
+
+def test_bridge_deck_reads_the_comparator_and_the_bridge_nodes():
+    text = zcal.bridge_deck(0.7, [("up_1", 0, 1, 128), ("up_top", 0, 150, 128)], ("inp", "inn"))
+    lines = text.splitlines()
+    assert "Vl_pu0 l_pu0 0 0.7" in lines and "Vl_pu1 l_pu1 0 0" in lines and "Vl_pd127 l_pd127 0 0.7" in lines
+    assert "Vl_pd128 l_pd128 0 0" in lines and "Vl_pu149 l_pu149 0 0" in lines
+    assert lines.count("print v(xzcal.inp) v(xzcal.inn) v(rref_a) v(rref_b)") == 2
+    top = lines.index("echo @ point=up_1") + 2
+    assert lines[top:top + 149] == [f"alter vl_pu{unit} dc 0.7" for unit in range(1, 150)]

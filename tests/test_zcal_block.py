@@ -4,6 +4,7 @@ from bench import zcal_block
 from bench import zcal_measure as measure
 
 VDD = 0.7
+MID = 128
 
 READS_LOG = """Circuit: dhape zcal block
 sense0              =  5.000000e-01 at=  1.180000e-09
@@ -83,7 +84,7 @@ def test_least_signal_both_orders_and_sign():
 
 
 def test_steps_straddle_balance_on_both_legs():
-    schedule = zcal_block.steps()
+    schedule = zcal_block.steps(MID)
     assert len(schedule) == 8
     assert {(leg, swap, strong) for leg, _, _, swap, strong in schedule} == {
         (leg, swap, strong) for leg in (0, 1) for swap in (0, 1) for strong in (False, True)}
@@ -94,22 +95,25 @@ def test_steps_straddle_balance_on_both_legs():
         if leg:
             assert up == zcal_block.UP_BALANCE
         else:
-            assert down == zcal_block.MID_CODE
+            assert down == MID
 
 
 def test_lines_follow_the_codes():
-    text = zcal_block.lines_deck(VDD, zcal_block.steps())
+    text = zcal_block.lines_deck(VDD, zcal_block.steps(MID))
     sources = {line.split()[1]: line for line in text.splitlines() if line.startswith("Vline_")}
     driven = {line.split()[0][len("Rline_"):]: line.split()[1] for line in text.splitlines()
               if line.startswith("Rline_")}
-    assert len(driven) == 128 + 128 + 4
+    assert len(driven) == 150 + 150 + 4
     assert all(f"{zcal_block.LINE_OHM}" == line.split()[3] for line in text.splitlines() if line.startswith("Rline_"))
-    # pull-up unit 45 is on at code 48 only, steps 2 and 3
-    starts = zcal_block.timeline(zcal_block.steps())
+    # the pull-up unit just above balance is on at the strong code only, steps 2 and 3
+    starts = zcal_block.timeline(zcal_block.steps(MID))
     on, off = starts[2] * 1000, starts[4] * 1000
-    assert sources[driven["cal_pu45"]].endswith(f"pwl(0 0 {on:g}p 0 {on + 15:g}p 0.7 {off:g}p 0.7 {off + 15:g}p 0)")
+    unit = f"cal_pu{zcal_block.UP_BALANCE + 1}"
+    assert sources[driven[unit]].endswith(f"pwl(0 0 {on:g}p 0 {on + 15:g}p 0.7 {off:g}p 0.7 {off + 15:g}p 0)")
     assert sources[driven["cal_pu0"]] == sources[driven["cal_en"]]
-    assert sources[driven["cal_pu127"]].endswith("pwl(0 0)")
+    assert sources[driven["cal_pu149"]].endswith("pwl(0 0)")
+    # the pull-down sits at the mid code through CAL_UP
+    assert sources[driven[f"cal_pd{MID - 1}"]] != sources[driven[f"cal_pd{MID}"]]
     assert "Xzcal " in text and text.count("cmp_clk") >= 3
 
 
@@ -119,7 +123,7 @@ def test_pwl_real_edges():
 
 
 def test_clock_and_reads_inside_each_step():
-    schedule = zcal_block.steps()
+    schedule = zcal_block.steps(MID)
     starts, rises = zcal_block.timeline(schedule), zcal_block.clock_rises(schedule)
     assert len(starts) == 9 and len(rises) == 8
     for index in range(8):
@@ -137,7 +141,7 @@ def test_clock_and_reads_inside_each_step():
 
 
 def test_pace_source_windows():
-    schedule = zcal_block.steps()
+    schedule = zcal_block.steps(MID)
     pace = zcal_block.pace_source(schedule)[1]
     times = [float(word[:-1]) for word in pace.split("pwl(")[1].rstrip(")").split()[2::2]]
     assert times == sorted(times) and len(set(times)) == len(times)
@@ -145,3 +149,7 @@ def test_pace_source_windows():
     assert [at for at in times if rise <= at < rise + 200] == list(range(rise + 40, rise + 106, 5))
     start = round(zcal_block.timeline(schedule)[1] * 1000)
     assert [at for at in times if start <= at < start + 200] == list(range(start, start + 81, 10))
+
+
+def test_mid_code_read_from_the_logic():
+    assert 0 < zcal_block.mid_code() <= measure.TRIM_UNITS

@@ -1,15 +1,19 @@
+import os
+
 import pytest
 
 from bench import zcal_measure as measure
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
 GOOD_LOG = """Circuit: dhape zcal
 zcal search leg=0 swap=0 code=39
 zcal search leg=0 swap=1 code=46
-zcal kept leg=0 code=42
+zcal kept leg=0 code=43
 zcal search leg=1 swap=0 code=47
 zcal search leg=1 swap=1 code=40
-zcal kept leg=1 code=43
-zcal end state=3 zp=42 zn=43 rail=0 timeout=0
+zcal kept leg=1 code=44
+zcal end state=3 zp=43 zn=44 rail=0 timeout=0
 Total analysis time (seconds) = 12.5
 """
 
@@ -19,20 +23,23 @@ def test_parse_known_codes():
     found = measure.parse_calibration(GOOD_LOG)
     assert found["c0"] == {0: 39, 1: 47}
     assert found["c1"] == {0: 46, 1: 40}
-    assert found["kept"] == {0: 42, 1: 43}
+    assert found["kept"] == {0: 43, 1: 44}
 
 
 @pytest.mark.parametrize("text, message", [
-    (GOOD_LOG.replace("zcal end state=3 zp=42 zn=43 rail=0 timeout=0\n", ""), "did not end"),
+    (GOOD_LOG.replace("zcal end state=3 zp=43 zn=44 rail=0 timeout=0\n", ""), "did not end"),
     (GOOD_LOG.replace("zcal search leg=1 swap=1 code=40\n", ""), "no c1 code"),
-    (GOOD_LOG.replace("zcal kept leg=0 code=42\n", ""), "no kept code"),
+    (GOOD_LOG.replace("zcal kept leg=0 code=43\n", ""), "no kept code"),
     (GOOD_LOG.replace("code=47", "code=4 7"), "unreadable"),
     (GOOD_LOG.replace("state=3", "state=6"), "state 6"),
     (GOOD_LOG.replace("rail=0", "rail=1"), "cal_error 1"),
-    (GOOD_LOG.replace("zn=43", "zn=44"), "ZCODE"),
-    (GOOD_LOG.replace("swap=1 code=46", "swap=1 code=127"), "rail code 127"),
+    (GOOD_LOG.replace("zn=44", "zn=43"), "ZCODE"),
+    (GOOD_LOG.replace("swap=1 code=46", "swap=1 code=150"), "rail code 150"),
+    (GOOD_LOG.replace("swap=1 code=46", "swap=1 code=255"), "outside"),
     (GOOD_LOG.replace("zcal search leg=0 swap=0 code=39", "zcal rail leg=0 swap=0 code=0"), "rail code 0"),
-    (GOOD_LOG.replace("code=39", "code=139"), "outside"),
+    (GOOD_LOG.replace("code=39", "code=151"), "outside"),
+    # the arithmetic mean of 39 and 46 is 42.5, where the midpoint mean gives 43
+    (GOOD_LOG.replace("kept leg=0 code=43", "kept leg=0 code=42").replace("zp=43", "zp=42"), "midpoint mean 43"),
     ("", "did not end"),
 ])
 def test_parse_fails_on_bad_runs(text, message):
@@ -40,10 +47,23 @@ def test_parse_fails_on_bad_runs(text, message):
         measure.parse_calibration(text)
 
 
-def test_geometric_code_not_arithmetic():
-    assert measure.geometric_code(20, 60, k=67) == 38
-    assert measure.geometric_code(60, 20, k=67) == 38
-    assert measure.geometric_code(42, 42) == 42
+def test_kept_code_midpoint_mean():
+    # isqrt(175 * 255) = 211, 106 - 67
+    assert measure.kept_code(20, 60, k=67) == 39
+    assert measure.kept_code(60, 20, k=67) == 39
+    # two searches just below the same balance keep the code above them
+    assert measure.kept_code(42, 42) == 43
+    assert measure.kept_code(149, 149) == 150
+    # the midpoint mean at K = 56: (2 * 76 + 1) * (2 * 146 + 1) = 153 * 293, isqrt 211, 106 - 56
+    assert measure.kept_code(20, 90) == 50
+
+
+def test_fixed_trim_numbers():
+    assert (measure.TRIM_UNITS, measure.K, measure.SEARCH_BITS) == (150, 56, 8)
+
+
+def test_rails_are_zero_and_the_top_code_and_above():
+    assert [measure.on_rail(code) for code in (0, 1, 149, 150, 255)] == [True, False, False, True, True]
 
 
 def test_bisect_finds_trip_point():
@@ -94,9 +114,15 @@ def test_check_ends():
 
 
 def test_room_to_rails_known_answer():
-    # 60 mV below and 45 mV above balance, 12 mV of offset of either sign
+    # 60 mV below balance at code 1 and 45 mV above it at the top code, 12 mV of offset of either sign
     assert [r * 1e3 for r in measure.room_to_rails(-0.060, 0.045, 0.012)] == pytest.approx([48.0, 33.0])
     assert [r * 1e3 for r in measure.room_to_rails(-0.060, 0.045, -0.012)] == pytest.approx([48.0, 33.0])
+    assert [r * 1e3 for r in measure.room_to_rails(-0.045, 0.060, 0.012)] == pytest.approx([33.0, 48.0])
+
+
+def test_rail_signals_toward_each_end():
+    assert [s * 1e3 for s in measure.rail_signals(-0.043, 0.051)] == pytest.approx([43.0, 51.0])
+    assert [s * 1e3 for s in measure.rail_signals(0.043, -0.051)] == pytest.approx([-43.0, -51.0])
 
 
 def test_room_to_rails_wrong_sign_is_negative():
@@ -134,35 +160,38 @@ def test_impedance_extremes_missing_code():
 
 
 RAIL_LOG = """zcal search leg=0 swap=0 code=38
-zcal rail leg=0 swap=1 code=127
-zcal end state=6 zp=64 zn=64 rail=1 timeout=0
+zcal rail leg=0 swap=1 code=255
+zcal end state=6 zp=128 zn=128 rail=1 timeout=0
 """
 
 LATE_RAIL_LOG = """zcal search leg=0 swap=0 code=39
 zcal search leg=0 swap=1 code=46
-zcal kept leg=0 code=42
+zcal kept leg=0 code=43
 zcal rail leg=1 swap=0 code=0
-zcal end state=6 zp=42 zn=64 rail=1 timeout=0
+zcal end state=6 zp=43 zn=128 rail=1 timeout=0
 """
 
 
 def test_parse_rail_keeps_what_ran():
     found = measure.parse_calibration(RAIL_LOG)
-    assert found["rail"] == {"leg": 0, "swap": 1, "code": 127}
+    assert found["rail"] == {"leg": 0, "swap": 1, "code": 255}
     assert found["c0"] == {0: 38} and found["c1"] == {} and found["kept"] == {}
-    assert measure.final_codes(found) == {0: 127}
+    # a search pinned high leaves the legs at the top code
+    assert measure.final_codes(found) == {0: 150}
+    assert measure.final_codes(measure.parse_calibration(RAIL_LOG.replace("code=255", "code=150"))) == {0: 150}
     late = measure.parse_calibration(LATE_RAIL_LOG)
-    assert late["kept"] == {0: 42} and late["rail"]["leg"] == 1
-    assert measure.final_codes(late) == {0: 42, 1: 0}
-    assert measure.final_codes(measure.parse_calibration(GOOD_LOG)) == {0: 42, 1: 43}
+    assert late["kept"] == {0: 43} and late["rail"]["leg"] == 1
+    assert measure.final_codes(late) == {0: 43, 1: 0}
+    assert measure.final_codes(measure.parse_calibration(GOOD_LOG)) == {0: 43, 1: 44}
 
 
 @pytest.mark.parametrize("text, message", [
     (RAIL_LOG.replace("state=6", "state=3"), "ended in state 3"),
     (RAIL_LOG.replace("rail=1 timeout=0", "rail=0 timeout=0"), "cal_error 0"),
     (RAIL_LOG.replace("timeout=0", "timeout=1"), "timed out"),
-    (RAIL_LOG.replace("code=127", "code=126"), "rail line with code 126"),
-    (LATE_RAIL_LOG.replace("zcal kept leg=0 code=42\n", ""), "no kept code"),
+    (RAIL_LOG.replace("code=255", "code=149"), "rail line with code 149"),
+    (RAIL_LOG.replace("code=255", "code=256"), "rail line with code 256"),
+    (LATE_RAIL_LOG.replace("zcal kept leg=0 code=43\n", ""), "no kept code"),
     (RAIL_LOG + "zcal rail leg=1 swap=0 code=0\n", "2 searches"),
     (RAIL_LOG.replace("zcal end", "zcal kept leg=1 code=40\nzcal end"), "after the rail"),
 ])
@@ -172,10 +201,52 @@ def test_parse_rail_fails_on_inconsistent_runs(text, message):
 
 
 def test_impedance_extremes_with_a_rail_leg():
-    z_up = {42: 50.0, 127: 34.7}
+    z_up = {42: 50.0, 150: 32.1}
     z_down = {43: 49.5, 0: 113.6}
-    assert measure.impedance_extremes([{0: 42, 1: 43}, {0: 127}], z_up, z_down) == (34.7, 50.0)
-    assert measure.impedance_extremes([{0: 127}, {0: 42, 1: 43}], z_up, z_down) == (34.7, 50.0)
+    assert measure.impedance_extremes([{0: 42, 1: 43}, {0: 150}], z_up, z_down) == (32.1, 50.0)
+    assert measure.impedance_extremes([{0: 150}, {0: 42, 1: 43}], z_up, z_down) == (32.1, 50.0)
     assert measure.impedance_extremes([{0: 42, 1: 0}], z_up, z_down) == (50.0, 113.6)
     with pytest.raises(ValueError):
         measure.impedance_extremes([{}], z_up, z_down)
+
+
+def test_drop_error_known_answer_and_sign():
+    # 49.5 ohm at the CAL_UP drop against 50.0 ohm at vdd/4 reads 1% low
+    assert measure.drop_error_pct(49.5, 50.0) == pytest.approx(-1.0)
+    assert measure.drop_error_pct(50.0, 49.5) == pytest.approx(1.0101, abs=1e-4)
+    with pytest.raises(ValueError):
+        measure.drop_error_pct(-49.5, 50.0)
+    with pytest.raises(ValueError):
+        measure.drop_error_pct(49.5, 0.0)
+
+
+def test_largest_magnitude_keeps_the_sign():
+    assert measure.largest_magnitude([0.3, -1.2, 0.9]) == -1.2
+    assert measure.largest_magnitude([0.9, -1.2, 0.3][::-1]) == -1.2
+    assert measure.largest_magnitude([-0.3, 1.2]) == 1.2
+    with pytest.raises(ValueError):
+        measure.largest_magnitude([])
+
+
+MID_RTL = """  localparam int WAIT_BITS  = $clog2(WAIT_LIMIT + 1);
+  localparam logic [7:0] MID_CODE = 8'd128;
+  localparam logic [7:0] TOP_CODE = 8'd150;
+"""
+
+
+def test_mid_code_from_the_logic():
+    assert measure.mid_code(MID_RTL) == 128
+    assert measure.mid_code(MID_RTL.replace("8'd128", "75")) == 75
+    with pytest.raises(ValueError, match="0 MID_CODE"):
+        measure.mid_code(MID_RTL.replace("MID_CODE", "MIDDLE"))
+    with pytest.raises(ValueError, match="2 MID_CODE"):
+        measure.mid_code(MID_RTL + MID_RTL)
+    with pytest.raises(ValueError, match="outside"):
+        measure.mid_code(MID_RTL.replace("8'd128", "8'd200"))
+    with pytest.raises(ValueError, match="outside"):
+        measure.mid_code(MID_RTL.replace("8'd128", "8'd0"))
+
+
+def test_mid_code_of_the_logic_as_built():
+    with open(os.path.join(ROOT, "rtl", "dhape_ctrl.sv")) as handle:
+        assert 0 < measure.mid_code(handle.read()) <= measure.TRIM_UNITS

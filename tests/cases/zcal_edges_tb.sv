@@ -5,7 +5,7 @@ module zcal_edges_tb #(
 );
 
   logic        clk, rst_n, cmp_out;
-  logic [31:0] out0, out1, out2, out3, out4, out5, out6, out7, out8;
+  logic [31:0] out0, out1, out2, out3, out4, out5, out6, out7, out8, out9, out10;
   int          first, second;
 
   initial begin
@@ -26,7 +26,7 @@ module zcal_edges_tb #(
   end
 
   zcal_ctrl #(.CMP_DIV(CMP_DIV)) ctrl (
-    .in({rst_n, clk, cmp_out}), .out0, .out1, .out2, .out3, .out4, .out5, .out6, .out7, .out8
+    .in({rst_n, clk, cmp_out}), .out0, .out1, .out2, .out3, .out4, .out5, .out6, .out7, .out8, .out9, .out10
   );
 
   // A code above the target is too strong.
@@ -35,7 +35,7 @@ module zcal_edges_tb #(
   // CHANGES OF THE LINES AFTER RESET
   always @(posedge out0[3]) if (rst_n) $display("rise %0d", $time);
   always @(negedge out0[3]) if (rst_n) $display("change %0d", $time);
-  always @(out0[2:0] or out1 or out2 or out3 or out4 or out5 or out6 or out7 or out8)
+  always @(out0[2:0] or out1 or out2 or out3 or out4 or out5 or out6 or out7 or out8 or out9 or out10)
     if (rst_n) $display("change %0d", $time);
 
   always @(posedge out0[4]) begin

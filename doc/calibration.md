@@ -1,37 +1,89 @@
 # Impedance calibration
 
-The logic (`dhape_ctrl` in rtl/) is built and closes the calibration loop on the real-number model's
-`zcal`, in the logic bench and the model bench. The transistor calibration block (`zcal` with its
-StrongARM) is not built yet. This note fixes the rules that the block must follow. Each rule came out
-of a review case worked through the plan by hand, and each stays on signoff/pending until the part
-that it governs is built and simulated.
+The logic (`dhape_ctrl` in rtl/) trims both sides of the driver against an off-chip 100 Ω reference
+through the transistor block `zcal`. Each side has N = 150 trim units on top of K = 56 base units, so
+a leg's conductance is u·(K + c) for a code c from 0 to 150, and code c enables units 0 to c − 1.
+Code N enables every unit. The ZCODE register holds the two 8-bit codes as {zn, zp}.
 
 ## Structure
 
-`zcal` holds three full-size replica legs, each the same segment leg and trim units as the driver
-(per unit 3750 Ω with a 6-fin pmos_slvt for pull-up, 3750 Ω with a 4-fin nmos_slvt for pull-down).
-The pull-up replica is compared with the off-chip 50 Ω reference resistor, which is precise and so
-is not scaled by rfac. The pull-down replica is then compared with a second pull-up replica at the
-code just found. A StrongARM comparator (lvt or slvt input pair) compares the divider node with a
-reference from an equal resistor pair, through an input swap switch. The logic runs a 7-step binary
-search with swap = 0 and again with swap = 1 (decision inverted), and keeps the geometric mean of the
-two codes in conductance, c = round(√((K + c0)(K + c1))) − K. The replica legs are disabled after
-calibration.
+`zcal` holds one copy of the driver at D = 1 and deemph 0. Its pull-up on padp is the pull-up
+replica and its pull-down on padn the pull-down replica, with the reference resistor between the two
+pads, as a leg, the 100 Ω load and the other leg sit in the lane. The reference is precise and is
+not scaled by rfac. With X on the pull-up side of the reference and Z on the pull-down side:
+
+- CAL_UP compares X with the tap of a 1:2 divider from vdd to Z. The pull-up is half of the
+  reference exactly when X = (2·vdd + Z)/3, whatever the pull-down code.
+- CAL_DOWN compares Z with the tap of a 2:1 divider from X to ground. The pull-down is half of the
+  reference exactly when Z = X/3.
+
+A StrongARM with an nmos input pair for CAL_UP (common mode about 0.5 V) and a pmos pair for
+CAL_DOWN (about 0.17 V), chosen by cal_leg, takes both levels with no divider in between, because
+the bridge gives only about 2.2 mV per ohm of leg. The swap switch sits ahead of both pairs, so the
+offset of the pair in use cancels over the two searches.
+
+## Search
+
+Each leg is searched twice by an 8-bit binary search, with cal_swap = 0 (code c0) and with
+cal_swap = 1 and the decision inverted (code c1). Trial codes above N are clamped to N, so a search
+pinned at the strong end finishes above N. During CAL_UP the pull-down replica sits at the logic's
+mid code (MID_CODE of `dhape_ctrl`), and during CAL_DOWN the pull-up sits at its kept code. A search
+returns the code just below balance, so the kept code is the geometric mean in conductance of the
+two midpoints:
+
+    r = isqrt((2(K + c0) + 1)(2(K + c1) + 1)),   c = ((r + 1) >> 1) − K
+
+For example c0 = 20 and c1 = 90 give r = 211 and c = 50. The replica legs are disabled once both
+codes are kept.
 
 ## Rules
 
-- **Measuring point.** A leg is calibrated and judged at the drop that it carries in the driver, about
-  vdd/4 (each leg carries about 3.5 mA into the 100 Ω load), not at vdd/2. At vdd/2 the transistor
-  part of the leg has less gate drive, so a leg set to 50 Ω there reads about 10% low in the driver at
-  ss (one trim unit: 7.3 kΩ at a vdd/2 drop, 6.6 kΩ at vdd/4). The reference divider of the comparator is therefore sized for a leg drop of vdd/4, and the leg
-  impedance rows are measured on the driver's own legs at that drop.
-- **Rail codes.** A search that ends on code 0 or code 127 sets cal_error and ends in ERROR. Code 112
-  is a valid result: with K = 60, 50 Ω needs K + c of about 102 at tt, and a slow part with a 30 mV
-  comparator offset needs about 176 on one of the two searches, which is code 112. The logic bench
-  holds a case with a reference too low to reach (it must end in ERROR) and a search that ends at 112
-  (it must pass).
-- **Comparator timing.** The StrongARM evaluates on the rising edge of cmp_clk and holds its decision
-  in an output latch while cmp_clk is high. The logic reads cmp_out, and then changes the code, on the
-  word-clock edge that lowers cmp_clk, so the legs settle for half a comparator period before the next
-  evaluation and the decision is read while it is held. The zcal bench is driven from the logic's own
-  cmp_clk (by d_cosim), with a smaller divide ratio than eight where the run time needs it.
+- **Measuring point.** A leg is calibrated and judged at the drop that it carries in the driver,
+  about vdd/4. The leg impedance rows are measured on the driver's own legs with the 100 Ω load.
+- **Rail codes.** A search that ends on code 0 or on N or above sets cal_error and ends in ERROR.
+  A search ends on 0 only when code 1 still reads too strong, so the room on the weak side is read at
+  code 1 and the room on the strong side at code N.
+- **Offset.** The comparator's input-referred offset sigma is about 10 mV on either pair, so the
+  design case is ±40 mV. The bridge signal at code 1 and at code N must exceed 40 mV at every
+  corner, on both legs.
+- **Pull-up drop in CAL_UP.** With the pull-down replica at the mid code rather than at 50 Ω, the
+  pull-up carries more than vdd/4 while it is searched. The zcal bench prints that drop and the
+  pull-up's impedance there against the same code at vdd/4. A second CAL_UP after CAL_DOWN is
+  needed only if the two differ by more than 1%.
+- **Comparator timing.** The StrongARM evaluates on the rising edge of cmp_clk and holds its
+  decision in an output latch while cmp_clk is high. The logic reads cmp_out, and changes the code,
+  on the word-clock edge that lowers cmp_clk, so the legs settle for half a comparator period
+  before the next evaluation. The zcal bench runs the logic at a comparator period of two word
+  clocks, and the logic bench keeps the divide-by-eight case.
+
+## Benches
+
+`make zcal CORNER=C` runs the real logic by d_cosim on the transistor `zcal` with the offset seed's
+comparator (about 30 mV on each input pair), and the same logic in Icarus on the model's `zcal` for
+that seed and eight mismatch seeds (delvtrand from a 10 mV sigma on every StrongARM device), each
+at the trip points that its transistors give. The model's replica table comes from a driver DC run
+at codes 0, 16, ..., 144 and 150 at the corner. The driver's legs are then measured at every final
+code. It prints:
+
+| Figure | Meaning |
+|---|---|
+| `NAME_up_c0`, `_c1`, `_kept` (and `_down_`) | searched and kept codes of each seed, from the transistors for the offset seed and from the model otherwise |
+| `offset_up_model_c0`, `_model_c1`, `_model_kept` | the same on the model for the offset seed |
+| `model_kept_error_codes` | largest difference of final codes between the transistors and the model |
+| `NAME_up_offset_mv` | trip point of the seed's input pair |
+| `NAME_up_signal1_mv`, `_signal_top_mv` | bridge signal at code 1 and code N, cal_swap 0, positive when the leg is too strong |
+| `NAME_up_room1_mv`, `_room_top_mv` | that signal beyond the seed's offset, toward the side each end must read |
+| `signal_min_mv`, `room_min_mv` | least of those over seeds, legs and ends |
+| `NAME_up_calup_drop_v`, `_calup_ohm`, `_quarter_ohm` | pull-up drop in CAL_UP at its kept code, and its impedance there and at vdd/4 |
+| `calup_error_pct` | difference of those two impedances farthest from zero over the seeds |
+| `z_min_ohm`, `z_max_ohm` | leg impedance rows, every leg at its final code |
+| `trim_step_max_pct`, `trim_down_pct`, `trim_up_pct` | step from code 0 to 1, and reach to codes 0 and N from the kept codes |
+| `cpu_s` | CPU seconds of the bench with both of its processes |
+
+The pull-up's impedance at a drop is measured on a copy of the replica wired as in `zcal`, with its
+pad held by a source at the voltage that CAL_UP leaves on X, and again at 0.75·vdd.
+
+`make zcal-block` runs the transistor `zcal` alone at tt on control lines from sources through
+1 kΩ. It makes eight decisions five or six codes either side of the tt balance, both legs, cal_swap
+0 and 1, and counts the wrong ones (row zcal_decisions). The pull-down sits at the logic's mid code
+during the CAL_UP decisions.
