@@ -23,7 +23,6 @@ RTL = ["rtl/thermometer.sv", "rtl/post_select.sv", "rtl/cal_mean.sv", "rtl/prbs7
        "rtl/dhape_ctrl.sv", "bench/zcal_ctrl.sv"]
 LEVELS = ["spice/sst_driver.sp", "spice/zcal.sp"]
 LEVEL = os.path.join(ROOT, LEVELS[-1])
-LOGIC = os.path.join(ROOT, "rtl", "dhape_ctrl.sv")
 DECK = os.path.join(ROOT, "bench", "zcal.sp")
 CMP_DIV = 2
 UNITS = zcal_measure.TRIM_UNITS
@@ -600,6 +599,35 @@ def offsets(rundir, vdd, common, runs):
     return {pair: (low + high) / 2 for pair, (low, high) in zip(pairs, intervals)}
 
 
+# MID CODE OF THE LOGIC
+
+MID_PROBE = """// dhape_ctrl's mid code, written by bench/zcal.py.
+module mid_probe;
+  dhape_ctrl ctrl ();
+  initial $display("mid_code %0d", ctrl.MID_CODE);
+endmodule
+"""
+
+
+def logic_mid_code(rundir):
+    """MID_CODE of dhape_ctrl, printed by the logic itself in Icarus."""
+    source, program = os.path.join(rundir, "mid_probe.sv"), os.path.join(rundir, "mid_probe.vvp")
+    with open(source, "w") as handle:
+        handle.write(MID_PROBE)
+    logic = [os.path.join(ROOT, name) for name in RTL if name.startswith("rtl/")]
+    built = subprocess.run(["iverilog", "-g2012", "-s", "mid_probe", "-o", program, *logic, source],
+                           capture_output=True, text=True)
+    if built.returncode != 0:
+        raise SystemExit(f"mid code probe does not compile: {built.stderr.strip()[:300]}")
+    result = subprocess.run(["vvp", "-n", program], capture_output=True, text=True)
+    try:
+        if result.returncode != 0:
+            raise ValueError(f"vvp exited with {result.returncode}")
+        return zcal_measure.parse_mid_code(result.stdout)
+    except ValueError as error:
+        raise SystemExit(f"mid code of the logic: {error}")
+
+
 # CALIBRATION ON THE MODEL
 
 def model_params_text(vdd, z_up, z_down):
@@ -689,10 +717,7 @@ def main():
 def run(rundir, vdd, cmp_div, runs, loops, start):
     if not 1 <= loops <= len(runs):
         raise SystemExit(f"loop_seeds = {loops}: between 1 and the {len(runs)} seeds of the run")
-    try:
-        mid = zcal_measure.mid_code(open(LOGIC).read())
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"{os.path.relpath(LOGIC, ROOT)}: {error}")
+    mid = logic_mid_code(rundir)
     figures = {"cmp_div": cmp_div, "seeds": len(runs), "loop_seeds": loops, "mid_code": mid}
 
     # CALIBRATION ON TRANSISTORS, beside the runs below

@@ -53,13 +53,6 @@ RAMP_SPAN_PS = 100
 STEP_LIMIT = "50p"
 
 
-def mid_code():
-    try:
-        return zcal_measure.mid_code(open(zcal.LOGIC).read())
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"{os.path.relpath(zcal.LOGIC, ROOT)}: {error}")
-
-
 def steps(mid):
     """(leg, pull-up code, pull-down code, cal_swap, too strong) of each decision in order, with the
     pull-down at the logic's mid code mid through CAL_UP."""
@@ -186,7 +179,7 @@ def main():
 
 
 def run(rundir, vdd):
-    schedule = steps(mid_code())
+    schedule = steps(zcal.logic_mid_code(rundir))
     with open(os.path.join(rundir, "zcal_block_lines.spice"), "w") as handle:
         handle.write(lines_deck(vdd, schedule))
     with open(os.path.join(rundir, "zcal_block_run.spice"), "w") as handle:

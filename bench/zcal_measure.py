@@ -114,18 +114,18 @@ def kept_code(first, second, k=K):
 
 # MID CODE OF THE LOGIC
 # The pull-down replica sits at the logic's mid code through CAL_UP.
-MID_CODE = re.compile(r"\bMID_CODE\s*=\s*(?:\d+'[dD])?(\d+)\s*;")
+MID_LINE = re.compile(r"^mid_code (\d+)$")
 
 
-def mid_code(text):
-    """MID_CODE of dhape_ctrl's source. A source without exactly one, or one outside 1..N, raises ValueError."""
-    found = MID_CODE.findall(text)
+def parse_mid_code(text):
+    """The mid code from the probe's output. Output without exactly one line, or a code outside 1..N,
+    raises ValueError."""
+    found = [int(match.group(1)) for line in text.splitlines() if (match := MID_LINE.match(line.strip()))]
     if len(found) != 1:
-        raise ValueError(f"{len(found)} MID_CODE definitions in the logic")
-    code = int(found[0])
-    if not 0 < code <= TRIM_UNITS:
-        raise ValueError(f"MID_CODE {code} outside 1..{TRIM_UNITS}")
-    return code
+        raise ValueError(f"{len(found)} mid code lines from the logic")
+    if not 0 < found[0] <= TRIM_UNITS:
+        raise ValueError(f"mid code {found[0]} outside 1..{TRIM_UNITS}")
+    return found[0]
 
 
 # OFFSET BISECTION

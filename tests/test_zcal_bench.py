@@ -397,3 +397,9 @@ def test_bridge_deck_reads_the_comparator_and_the_bridge_nodes():
     assert lines.count("print v(xzcal.inp) v(xzcal.inn) v(rref_a) v(rref_b)") == 2
     top = lines.index("echo @ point=up_1") + 2
     assert lines[top:top + 149] == [f"alter vl_pu{unit} dc 0.7" for unit in range(1, 150)]
+
+
+def test_mid_code_probe_fails_without_the_logic(tmp_path, monkeypatch):
+    monkeypatch.setattr(zcal, "RTL", [name for name in zcal.RTL if name != "rtl/cal_mean.sv"])
+    with pytest.raises(SystemExit, match="does not compile"):
+        zcal.logic_mid_code(str(tmp_path))

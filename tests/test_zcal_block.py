@@ -151,5 +151,5 @@ def test_pace_source_windows():
     assert [at for at in times if start <= at < start + 200] == list(range(start, start + 81, 10))
 
 
-def test_mid_code_read_from_the_logic():
-    assert 0 < zcal_block.mid_code() <= measure.TRIM_UNITS
+def test_mid_code_read_from_the_logic(tmp_path):
+    assert 0 < zcal_block.zcal.logic_mid_code(str(tmp_path)) <= measure.TRIM_UNITS

@@ -1,10 +1,6 @@
-import os
-
 import pytest
 
 from bench import zcal_measure as measure
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 GOOD_LOG = """Circuit: dhape zcal
 zcal search leg=0 swap=0 code=39
@@ -228,25 +224,13 @@ def test_largest_magnitude_keeps_the_sign():
         measure.largest_magnitude([])
 
 
-MID_RTL = """  localparam int WAIT_BITS  = $clog2(WAIT_LIMIT + 1);
-  localparam logic [7:0] MID_CODE = 8'd128;
-  localparam logic [7:0] TOP_CODE = 8'd150;
-"""
-
-
-def test_mid_code_from_the_logic():
-    assert measure.mid_code(MID_RTL) == 128
-    assert measure.mid_code(MID_RTL.replace("8'd128", "75")) == 75
-    with pytest.raises(ValueError, match="0 MID_CODE"):
-        measure.mid_code(MID_RTL.replace("MID_CODE", "MIDDLE"))
-    with pytest.raises(ValueError, match="2 MID_CODE"):
-        measure.mid_code(MID_RTL + MID_RTL)
+def test_mid_code_from_the_probe():
+    assert measure.parse_mid_code("VCD info: nothing\nmid_code 75\n") == 75
+    with pytest.raises(ValueError, match="0 mid code lines"):
+        measure.parse_mid_code("mid_code x\n")
+    with pytest.raises(ValueError, match="2 mid code lines"):
+        measure.parse_mid_code("mid_code 75\nmid_code 75\n")
     with pytest.raises(ValueError, match="outside"):
-        measure.mid_code(MID_RTL.replace("8'd128", "8'd200"))
+        measure.parse_mid_code("mid_code 151\n")
     with pytest.raises(ValueError, match="outside"):
-        measure.mid_code(MID_RTL.replace("8'd128", "8'd0"))
-
-
-def test_mid_code_of_the_logic_as_built():
-    with open(os.path.join(ROOT, "rtl", "dhape_ctrl.sv")) as handle:
-        assert 0 < measure.mid_code(handle.read()) <= measure.TRIM_UNITS
+        measure.parse_mid_code("mid_code 0\n")
