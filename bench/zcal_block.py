@@ -16,13 +16,14 @@ LEVELS = ["spice/sst_driver.sp", "spice/zcal.sp"]
 DECK = os.path.join(ROOT, "bench", "zcal_block.sp")
 
 # CODES EITHER SIDE OF BALANCE
-# At tt the bridge balances the pull-up between codes 46 and 47 with the pull-down at the logic's mid
-# code, and the pull-down between 46 and 47 with the pull-up at 46. Five or six codes away the
-# comparator sees 5 to 7 mV, several times any offset of the nominal comparator, which decided 1 mV
-# right at every corner. The balance moves by tens of codes with the corner, so the bench runs at tt only.
+# At tt the bridge balances the pull-up between codes 46 and 47 (-0.15 and +1.05 mV) with the pull-down
+# at the logic's mid code, and the pull-down between 49 and 50 (-0.17 and +0.94 mV) with the pull-up at
+# 46. Five or six codes away the comparator sees 5 to 8 mV, several times any offset of the nominal
+# comparator, which decided 1 mV right at every corner. The balance moves by tens of codes with the
+# corner, so the bench runs at tt only.
 CORNER = "tt"
 UP_BALANCE = 46               # highest pull-up code below balance
-DOWN_BALANCE = 46             # highest pull-down code below balance
+DOWN_BALANCE = 49             # highest pull-down code below balance
 AWAY = 6
 UNITS = zcal_measure.TRIM_UNITS
 
@@ -43,14 +44,16 @@ LINE_OHM = zcal.LINE_OHM
 # cal_en rose and after cmp_clk fell lost Newton. Through the comparator's evaluation the breakpoints
 # come every 5 ps, and since ngspice restarts at a tenth of the gap after each one and at most doubles
 # from there, no step is longer than about half the gap. The latch regenerates in a few picoseconds,
-# and at a 10 ps limit five of the eight decisions came out wrong.
+# and at a 10 ps limit five of the eight decisions came out wrong. With the swap pair crossed, the paced
+# run stopped on a time step too small as the latch regenerated in the first CAL_DOWN decision, so a run
+# that stops runs again at a 4 ps limit throughout.
 PACE_PS = 10
 PACE_SPAN_PS = 80
 REGEN_PACE_PS = 5
 REGEN_SPAN_PS = (40, 105)     # after the rising edge of cmp_clk at its source
 RAMP_PACE_PS = 10
 RAMP_SPAN_PS = 100
-STEP_LIMIT = "50p"
+STEP_LIMITS = ("50p", "4p")
 
 
 def steps(mid):
@@ -133,13 +136,13 @@ def pace_source(schedule):
             f"Vpace pace 0 pwl(0 0 {points})", "Rpace pace 0 1k"]
 
 
-def run_deck(schedule):
+def run_deck(schedule, limit=STEP_LIMITS[0]):
     """Transient and the reads of each step: cmp_out and outn just before cmp_clk falls, the bridge's
     sense and ref just before it rises."""
     starts, rises = timeline(schedule), clock_rises(schedule)
     lines = ["* run, written by bench/zcal_block.py",
              ".save v(cmp_out) v(xzcal.outn) v(xzcal.xbridge.sense) v(xzcal.xbridge.ref)",
-             *pace_source(schedule), ".control", f"tran 1p {starts[-1] + 0.05:g}n 0 {STEP_LIMIT}"]
+             *pace_source(schedule), ".control", f"tran 1p {starts[-1] + 0.05:g}n 0 {limit}"]
     for index in range(len(schedule)):
         rise = rises[index] * 1000 - READ_BEFORE_PS
         fall = starts[index + 1] * 1000 - READ_BEFORE_PS
@@ -182,13 +185,7 @@ def run(rundir, vdd):
     schedule = steps(zcal.logic_mid_code(rundir))
     with open(os.path.join(rundir, "zcal_block_lines.spice"), "w") as handle:
         handle.write(lines_deck(vdd, schedule))
-    with open(os.path.join(rundir, "zcal_block_run.spice"), "w") as handle:
-        handle.write(run_deck(schedule))
-    log = os.path.join(rundir, "zcal_block.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", DECK], cwd=rundir, stdout=handle, stderr=subprocess.STDOUT)
-    text = open(log).read()
-    driver_measure.check_log(text, result.returncode, log)
+    text, reruns = transient(rundir, schedule)
     try:
         reads = zcal_measure.parse_reads(text, len(schedule))
     except ValueError as error:
@@ -203,7 +200,28 @@ def run(rundir, vdd):
               f"expected cmp_out {int(expected[index])}", flush=True)
     return {"decisions": len(schedule),
             "wrong_decisions": zcal_measure.wrong_decisions(outputs, expected, vdd),
-            "signal_min_mv": zcal_measure.least_signal(signals, [step[4] for step in schedule]) * 1e3}
+            "signal_min_mv": zcal_measure.least_signal(signals, [step[4] for step in schedule]) * 1e3,
+            "rerun_after_stop": reruns}
+
+
+def transient(rundir, schedule):
+    """Log of the first run that completes, and the number of runs that stopped before it."""
+    failures = []
+    log = os.path.join(rundir, "zcal_block.log")
+    for attempt, limit in enumerate(STEP_LIMITS):
+        with open(os.path.join(rundir, "zcal_block_run.spice"), "w") as handle:
+            handle.write(run_deck(schedule, limit))
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", DECK], cwd=rundir, stdout=handle, stderr=subprocess.STDOUT)
+        text = open(log).read()
+        try:
+            driver_measure.check_log(text, result.returncode, log)
+        except RuntimeError as error:
+            failures.append(str(error))
+            os.replace(log, os.path.join(rundir, f"zcal_block.failed{attempt}.log"))
+            continue
+        return text, attempt
+    raise SystemExit("every step limit failed: " + "; ".join(failures))
 
 
 if __name__ == "__main__":

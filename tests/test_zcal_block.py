@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from bench import zcal_block
@@ -153,3 +155,39 @@ def test_pace_source_windows():
 
 def test_mid_code_read_from_the_logic(tmp_path):
     assert 0 < zcal_block.zcal.logic_mid_code(str(tmp_path)) <= measure.TRIM_UNITS
+
+
+class FakeNgspice:
+    """Stands in for ngspice: writes the next of the given logs into the handle, with its exit code."""
+
+    def __init__(self, logs):
+        self.logs, self.limits = list(logs), []
+
+    def __call__(self, command, cwd, stdout, stderr):
+        self.limits.append(open(f"{cwd}/zcal_block_run.spice").read().split("tran 1p ")[1].split()[2])
+        text, code = self.logs.pop(0)
+        stdout.write(text)
+        return subprocess.CompletedProcess(command, code)
+
+
+def test_transient_runs_again_at_four_picoseconds(tmp_path, monkeypatch):
+    fake = FakeNgspice([("doAnalyses: TRAN:  Timestep too small; time = 3.8e-09\n", 1), (READS_LOG, 0)])
+    monkeypatch.setattr(zcal_block.subprocess, "run", fake)
+    text, reruns = zcal_block.transient(str(tmp_path), zcal_block.steps(MID))
+    assert text == READS_LOG and reruns == 1
+    assert fake.limits == ["50p", "4p"]
+    assert "Timestep too small" in (tmp_path / "zcal_block.failed0.log").read_text()
+
+
+def test_transient_first_run_kept(tmp_path, monkeypatch):
+    fake = FakeNgspice([(READS_LOG, 0)])
+    monkeypatch.setattr(zcal_block.subprocess, "run", fake)
+    assert zcal_block.transient(str(tmp_path), zcal_block.steps(MID)) == (READS_LOG, 0)
+    assert fake.limits == ["50p"]
+
+
+def test_transient_fails_when_every_limit_stops(tmp_path, monkeypatch):
+    fake = FakeNgspice([("tran simulation(s) aborted\n", 0), (READS_LOG, 1)])
+    monkeypatch.setattr(zcal_block.subprocess, "run", fake)
+    with pytest.raises(SystemExit, match="every step limit failed"):
+        zcal_block.transient(str(tmp_path), zcal_block.steps(MID))
