@@ -24,6 +24,7 @@ BUILDS = {
 }
 
 # MODEL SETTINGS
+TOP_CODE = 150
 OFFSET_V = 0.008     # comparator offset that moves each search by a few codes
 UNREACHABLE = 0.8    # reference half as a fraction of the strongest leg
 
@@ -98,12 +99,12 @@ def read_impedances(path):
                 code, ohm_up, ohm_down = int(words[1]), float(words[2]), float(words[3])
             except (IndexError, ValueError):
                 raise BenchError(f"{path}: unreadable impedance line {line.strip()!r}") from None
-            if len(words) != 4 or not 0 <= code <= 127 or ohm_up <= 0 or ohm_down <= 0 or code in up:
+            if len(words) != 4 or not 0 <= code <= TOP_CODE or ohm_up <= 0 or ohm_down <= 0 or code in up:
                 raise BenchError(f"{path}: bad impedance line {line.strip()!r}")
             up[code], down[code] = ohm_up, ohm_down
-    if sorted(up) != list(range(128)):
-        raise BenchError(f"{path}: impedance lines missing for {128 - len(up)} codes")
-    return [up[c] for c in range(128)], [down[c] for c in range(128)]
+    if sorted(up) != list(range(TOP_CODE + 1)):
+        raise BenchError(f"{path}: impedance lines missing for {TOP_CODE + 1 - len(up)} codes")
+    return [up[c] for c in range(TOP_CODE + 1)], [down[c] for c in range(TOP_CODE + 1)]
 
 
 def references(up, down):
@@ -111,7 +112,7 @@ def references(up, down):
     for table in (up, down):
         if any(later >= earlier for earlier, later in zip(table, table[1:])):
             raise BenchError("replica impedance does not fall with code")
-    unreachable = 2 * UNREACHABLE * min(up[127], down[127])
+    unreachable = 2 * UNREACHABLE * min(up[TOP_CODE], down[TOP_CODE])
     # A search keeps the largest code whose leg is at least half the reference.
     code_112 = up[112] + up[113]
     return unreachable, code_112

@@ -7,7 +7,7 @@ module logic_codes;
   logic [3:0]   paddr = '0;
   logic [15:0]  pwdata = '0, prdata, word;
   logic         cmp_clk, cal_en, cal_leg, cal_swap, lane_en;
-  logic [127:0] cal_pu, cal_pd, pu, pd;
+  logic [149:0] cal_pu, cal_pd, pu, pd;
   logic [15:0]  ps;
   logic [6:0]   w0e;
   logic [2:0]   w1e, w2e;
@@ -55,7 +55,7 @@ module logic_codes;
       end
       write_reg(4'd1, 16'(deemph));
       write_reg(4'd2, 16'({w2[1:0], w1[1:0], w0[2:0]}));
-      write_reg(4'd3, 16'({zn[6:0], 1'b0, zp[6:0]}));
+      write_reg(4'd3, {zn[7:0], zp[7:0]});
       @(negedge clk);
       $display("codes %0d %0d %0d %0d %0d %0d ps=%b pu=%b pd=%b w0e=%b w1e=%b w2e=%b",
                deemph, w0, w1, w2, zp, zn, ps, pu, pd, w0e, w1e, w2e);

@@ -2,14 +2,17 @@
 `timescale 1ps/1ps
 module logic_script_tb;
 
-  parameter int K           = 60;
+  parameter int K           = 56;
   parameter int CMP_DIV     = 8;
   parameter int CAL_TIMEOUT = 256;
 
+  localparam int N             = 150;
+  localparam int FIRST_TRIAL   = 128;
+  localparam int MID_CODE      = N / 2;
   localparam int PERIOD        = 1000;
   localparam int HALF          = CMP_DIV / 2;
   localparam int TRAIN_TIMEOUT = 512;
-  localparam bit SHORT_CAL = CAL_TIMEOUT < 2 * 7 * CMP_DIV;  // a build whose calibration must time out
+  localparam bit SHORT_CAL = CAL_TIMEOUT < 2 * 8 * CMP_DIV;  // a build whose calibration must time out
 
   localparam logic [3:0] CTRL = 4'd0, DEEMPH = 4'd1, WEIGHT = 4'd2, ZCODE = 4'd3, STATUS = 4'd4;
   localparam logic [15:0] ENABLE = 16'h01, START = 16'h02, IDLE_BIT = 16'h04, PRBS = 16'h08, FORCE = 16'h10;
@@ -25,7 +28,7 @@ module logic_script_tb;
   logic [7:0]   rx_margin;
   logic         cmp_out;
   logic         cmp_clk, cal_en, cal_leg, cal_swap, lane_en;
-  logic [127:0] cal_pu, cal_pd, pu, pd;
+  logic [N-1:0] cal_pu, cal_pd, pu, pd;
   logic [15:0]  ps;
   logic [6:0]   w0e;
   logic [2:0]   w1e, w2e;
@@ -72,7 +75,7 @@ module logic_script_tb;
   endtask
 
   // Ones of a thermometer line, or -1 when the line is not a thermometer.
-  function automatic int ones(input logic [127:0] lines, input int width);
+  function automatic int ones(input logic [N-1:0] lines, input int width);
     int count = 0;
     for (int u = 0; u < width; u++) begin
       if (lines[u] !== 1'b0 && lines[u] !== 1'b1) return -1;
@@ -84,55 +87,80 @@ module logic_script_tb;
     return count;
   endfunction
 
+  function automatic int isqrt(input int value);
+    int root = int'($floor($sqrt(real'(value))));
+    while (root * root > value) root--;
+    while ((root + 1) * (root + 1) <= value) root++;
+    return root;
+  endfunction
+
+  // geometric mean of the midpoints c + 1/2, in half units
   function automatic int kept(input int first, input int second);
-    return int'($floor($sqrt(real'((K + first) * (K + second))) + 0.5)) - K;
+    return ((isqrt((2 * (K + first) + 1) * (2 * (K + second) + 1)) + 1) >> 1) - K;
+  endfunction
+
+  function automatic int clamped(input int code);
+    return code > N ? N : code;
   endfunction
 
   // SCRIPTED COMPARATOR
   // The decision is held while cmp_clk is high and unknown while it is low, so a read on any other
-  // edge than the falling one turns the code unknown.
+  // edge than the falling one turns the code unknown. The bench replays each search from the decisions
+  // it gives, so it knows every trial code, the result and the lines each trial must show.
   typedef enum {NORMAL, STUCK_LOW, STUCK_HIGH} comparator_t;
   comparator_t comparator = NORMAL;
   real centre[2];          // code where each leg meets its target, 0 pull-up, 1 pull-down
   real offset;             // input offset in codes
+  bit by_trial = 0;        // decide on the trial code instead of the lines, as noise could at the top
   logic decision;
   int evaluations[2][2];
+  int trial[2][2];         // code of the next trial by leg and swap
   int result[2][2];        // search result by leg and swap
   int replica_other[2];    // code of the other replica seen during each leg's search
   bit replica_other_bad;
   int last_leg = -1, last_swap = -1;
   time last_change = 0, last_rise = 0, last_fall = 0;
   int short_settle = 0, bad_high = 0, short_low = 0, unread = 0;
+  int wrong_lines = 0, clamped_trials = 0;
 
   always @(cal_pu or cal_pd or cal_swap or cal_leg) last_change = $time;
 
   always @(posedge cmp_clk) begin
-    int leg, swap, code;
+    int leg, swap, code, step;
     real difference;
     if ($time - last_change < HALF * PERIOD) short_settle++;
     if (last_fall != 0 && $time - last_fall < HALF * PERIOD) short_low++;
     last_rise = $time;
     leg  = cal_leg;
     swap = cal_swap;
-    code = ones(leg ? cal_pd : cal_pu, 128);
-    if (leg != last_leg || swap != last_swap || evaluations[leg][swap] == 7) evaluations[leg][swap] = 0;
+    code = ones(leg ? cal_pd : cal_pu, N);
+    if (leg != last_leg || swap != last_swap || evaluations[leg][swap] == 8) begin
+      evaluations[leg][swap] = 0;
+      trial[leg][swap] = FIRST_TRIAL;
+    end
     if (evaluations[leg][swap] == 0) begin
-      replica_other[leg] = ones(leg ? cal_pu : cal_pd, 128);
-      if (code != 64) replica_other_bad = 1;
-    end else if (ones(leg ? cal_pu : cal_pd, 128) != replica_other[leg]) begin
+      replica_other[leg] = ones(leg ? cal_pu : cal_pd, N);
+    end else if (ones(leg ? cal_pu : cal_pd, N) != replica_other[leg]) begin
       replica_other_bad = 1;
     end
+    if (code != clamped(trial[leg][swap])) wrong_lines++;
+    if (trial[leg][swap] > N) clamped_trials++;
     last_leg  = leg;
     last_swap = swap;
-    difference = real'(code) - centre[leg];
+    difference = real'(by_trial ? trial[leg][swap] : code) - centre[leg];
     case (comparator)
       STUCK_LOW:  decision = 1'b0;
       STUCK_HIGH: decision = 1'b1;
       default:    decision = ((swap ? -difference : difference) + offset) > 0.0;
     endcase
     cmp_out <= decision;
+
+    // a trial too strong clears its bit, and the next bit down is tried
+    step = FIRST_TRIAL >> evaluations[leg][swap];
+    if (decision ^ swap) trial[leg][swap] -= step;
+    if (step > 1) trial[leg][swap] += step / 2;
     evaluations[leg][swap]++;
-    if (evaluations[leg][swap] == 7) result[leg][swap] = (decision ^ swap) ? code & ~1 : code;
+    if (evaluations[leg][swap] == 8) result[leg][swap] = trial[leg][swap];
   end
 
   always @(negedge cmp_clk) begin
@@ -155,6 +183,7 @@ module logic_script_tb;
     replica_other_bad = 0;
     last_leg = -1;
     short_settle = 0; bad_high = 0; short_low = 0;
+    wrong_lines = 0; clamped_trials = 0;
     last_fall = 0;
   endfunction
 
@@ -180,7 +209,7 @@ module logic_script_tb;
     if (receiver_on && lane_en) begin
       if (window_count == 0) begin
         previous_weights = current_weights;
-        current_weights  = ones({121'd0, w0e}, 7) + 8 * ones({125'd0, w1e}, 3) + 32 * ones({125'd0, w2e}, 3);
+        current_weights  = ones(N'(w0e), 7) + 8 * ones(N'(w1e), 3) + 32 * ones(N'(w2e), 3);
         if (log_weights && seen_count < 64 && (seen_count == 0 || weights_seen[seen_count - 1] != current_weights)) begin
           weights_seen[seen_count] = current_weights;
           seen_count++;
@@ -284,7 +313,7 @@ module logic_script_tb;
     write_reg(CTRL, ENABLE | START);
     repeat (30) @(negedge clk);
     #300 rst_n = 1'b0;
-    #1 check(!cal_en && !lane_en && !cmp_clk && cal_pu == 0 && pu == {64'd0, {64{1'b1}}} && word == 0,
+    #1 check(!cal_en && !lane_en && !cmp_clk && cal_pu == 0 && ones(pu, N) == MID_CODE && word == 0,
              "reset_asynchronous", $sformatf("cal_en=%b lane_en=%b cmp_clk=%b before the next clock edge",
                                              cal_en, lane_en, cmp_clk));
     repeat (2) @(negedge clk);
@@ -298,7 +327,7 @@ module logic_script_tb;
     read_reg(CTRL, value);   check(value == 16'h0000, "register_reset_ctrl", $sformatf("CTRL %h", value));
     read_reg(DEEMPH, value); check(value == 16'h0000, "register_reset_deemph", $sformatf("DEEMPH %h", value));
     read_reg(WEIGHT, value); check(value == 16'h0000, "register_reset_weight", $sformatf("WEIGHT %h", value));
-    read_reg(ZCODE, value);  check(value == 16'h4040, "register_reset_zcode", $sformatf("ZCODE %h", value));
+    read_reg(ZCODE, value);  check(value == {8'(MID_CODE), 8'(MID_CODE)}, "register_reset_zcode", $sformatf("ZCODE %h", value));
     read_reg(STATUS, value); check(value == 16'h0000, "register_reset_status", $sformatf("STATUS %h", value));
 
     write_reg(DEEMPH, 16'hfffd);
@@ -307,10 +336,14 @@ module logic_script_tb;
     read_reg(WEIGHT, value); check(value == {9'd0, 2'd3, 2'd1, 3'd6}, "register_weight", $sformatf("WEIGHT %h", value));
     check(w0e == 7'b0111111 && w1e == 3'b001 && w2e == 3'b111, "register_weight_lines",
           $sformatf("w0e %b w1e %b w2e %b", w0e, w1e, w2e));
-    write_reg(ZCODE, {1'b1, 7'd100, 1'b1, 7'd17});
-    read_reg(ZCODE, value); check(value == {1'b0, 7'd100, 1'b0, 7'd17}, "register_zcode", $sformatf("ZCODE %h", value));
-    check(ones(pu, 128) == 17 && ones(pd, 128) == 100, "register_trim_lines",
-          $sformatf("pu %0d units, pd %0d units", ones(pu, 128), ones(pd, 128)));
+    write_reg(ZCODE, {8'd200, 8'd149});
+    read_reg(ZCODE, value); check(value == {8'd200, 8'd149}, "register_zcode_top", $sformatf("ZCODE %h", value));
+    check(ones(pu, N) == 149 && ones(pd, N) == N, "register_trim_lines_top",
+          $sformatf("pu %0d units, pd %0d units, codes above N enable every unit", ones(pu, N), ones(pd, N)));
+    write_reg(ZCODE, {8'd140, 8'd17});
+    read_reg(ZCODE, value); check(value == {8'd140, 8'd17}, "register_zcode", $sformatf("ZCODE %h", value));
+    check(ones(pu, N) == 17 && ones(pd, N) == 140, "register_trim_lines",
+          $sformatf("pu %0d units, pd %0d units", ones(pu, N), ones(pd, N)));
     write_reg(STATUS, 16'hffff);
     read_reg(STATUS, value); check(value == 16'h0000, "register_status_read_only", $sformatf("STATUS %h", value));
 
@@ -330,7 +363,7 @@ module logic_script_tb;
     paddr = ZCODE;
     #1 value = prdata;
     paddr = DEEMPH;
-    #1 check(value == {1'b0, 7'd100, 1'b0, 7'd17} && prdata == 16'h0005, "register_read_combinational",
+    #1 check(value == {8'd140, 8'd17} && prdata == 16'h0005, "register_read_combinational",
              $sformatf("ZCODE %h then DEEMPH %h in one clock", value, prdata));
 
     // start clears itself
@@ -339,8 +372,8 @@ module logic_script_tb;
     read_reg(STATUS, value);
     check(status_state(value) == S_RUN && lane_en && !cal_en, "force_codes_run",
           $sformatf("state %0d lane_en %b cal_en %b", status_state(value), lane_en, cal_en));
-    check(ones(pu, 128) == 17 && ones(pd, 128) == 100 && w0e == 7'b0111111 && ps == 16'b0010000110000110,
-          "force_codes_lines", $sformatf("pu %0d pd %0d w0e %b ps %b", ones(pu, 128), ones(pd, 128), w0e, ps));
+    check(ones(pu, N) == 17 && ones(pd, N) == 140 && w0e == 7'b0111111 && ps == 16'b0010000110000110,
+          "force_codes_lines", $sformatf("pu %0d pd %0d w0e %b ps %b", ones(pu, N), ones(pd, N), w0e, ps));
     write_reg(CTRL, PRBS);
     read_reg(STATUS, value);
     check(status_state(value) == S_RESET && !lane_en, "enable_low_resets", $sformatf("state %0d", status_state(value)));
@@ -372,9 +405,9 @@ module logic_script_tb;
     check(result[0][0] == first && result[0][1] == second && result[1][0] == first && result[1][1] == second,
           {name, "_searches"}, $sformatf("pull-up %0d, %0d and pull-down %0d, %0d", result[0][0], result[0][1],
                                         result[1][0], result[1][1]));
-    check(final_state == S_TRAIN && zcode[6:0] == 7'(kept(first, second)) && zcode[14:8] == 7'(kept(first, second)),
-          name, $sformatf("K=%0d kept zp %0d zn %0d (geometric %0d, arithmetic %0d)", K, zcode[6:0], zcode[14:8],
-                          kept(first, second), (first + second + 1) / 2));
+    check(final_state == S_TRAIN && zcode[7:0] == 8'(kept(first, second)) && zcode[15:8] == 8'(kept(first, second)),
+          name, $sformatf("K=%0d kept zp %0d zn %0d (midpoint geometric %0d, arithmetic %0d)", K, zcode[7:0],
+                          zcode[15:8], kept(first, second), (first + second + 1) / 2));
   endtask
 
   task automatic calibration_test();
@@ -386,38 +419,61 @@ module logic_script_tb;
     read_reg(ZCODE, zcode);
     check(final_state == S_TRAIN && status[3] && !status[4], "calibration_done",
           $sformatf("state %0d, STATUS %h", final_state, status));
-    check(zcode[6:0] == 7'(kept(result[0][0], result[0][1])) && zcode[14:8] == 7'(kept(result[1][0], result[1][1])),
+    check(zcode[7:0] == 8'(kept(result[0][0], result[0][1])) && zcode[15:8] == 8'(kept(result[1][0], result[1][1])),
           "calibration_kept_codes", $sformatf("searches %0d, %0d and %0d, %0d kept zp %0d zn %0d",
-          result[0][0], result[0][1], result[1][0], result[1][1], zcode[6:0], zcode[14:8]));
+          result[0][0], result[0][1], result[1][0], result[1][1], zcode[7:0], zcode[15:8]));
     check(result[0][0] < 42 && result[0][1] > 41 && result[1][0] < 46 && result[1][1] > 46, "swap_decision_inverted",
           $sformatf("offset searches straddle 41.7 and 46.2: %0d, %0d and %0d, %0d",
                     result[0][0], result[0][1], result[1][0], result[1][1]));
-    check(!replica_other_bad && replica_other[0] == 64 && replica_other[1] == int'(zcode[6:0]), "calibration_replicas",
-          $sformatf("pull-down replica %0d in CAL_UP, pull-up replica %0d in CAL_DOWN", replica_other[0], replica_other[1]));
+    check(!replica_other_bad && replica_other[0] == MID_CODE && replica_other[1] == int'(zcode[7:0]),
+          "calibration_replicas", $sformatf("pull-down replica %0d in CAL_UP, pull-up replica %0d in CAL_DOWN",
+                                            replica_other[0], replica_other[1]));
+    check(wrong_lines == 0, "trial_lines", $sformatf("%0d trials whose lines differ from the trial code", wrong_lines));
     check(short_settle == 0 && bad_high == 0 && short_low == 0, "comparator_clock",
           $sformatf("%0d short settles, %0d high phases not %0d clocks, %0d short low phases",
                     short_settle, bad_high, HALF, short_low));
     check(!$isunknown({pu, pd, cal_pu, cal_pd}), "comparator_read_edge", "no code line unknown after the searches");
 
-    // kept code by the geometric mean
+    // kept code by the geometric mean of the midpoints
+    // isqrt(175 * 255) = 211 at K = 67 and isqrt(153 * 233) = 188 at K = 56, where the arithmetic mean is 40
     search_pair(20, 60, "swap_pair_20_60");
+    read_reg(ZCODE, zcode);
+    check((K == 67 && zcode == {8'd39, 8'd39}) || (K == 56 && zcode == {8'd38, 8'd38}), "swap_pair_20_60_known",
+          $sformatf("K=%0d kept zp %0d zn %0d, known answer 39 at K=67 and 38 at K=56", K, zcode[7:0], zcode[15:8]));
     search_pair(33, 47, "swap_pair_33_47");
 
     // rail codes
-    calibrate(140.0, 40.0, 0.0, final_state, status);
-    check(final_state == S_ERROR && status[4] && !status[6], "rail_127_error",
-          $sformatf("reference out of reach: state %0d, cal_error %b, timeout %b", final_state, status[4], status[6]));
+    calibrate(170.0, 40.0, 0.0, final_state, status);
+    check(final_state == S_ERROR && status[4] && !status[6] && result[0][0] == 255, "rail_top_error",
+          $sformatf("reference out of reach: search %0d, state %0d, cal_error %b, timeout %b", result[0][0],
+                    final_state, status[4], status[6]));
     check(!cal_en && !lane_en && !cmp_clk, "error_quiet", $sformatf("cal_en %b lane_en %b cmp_clk %b", cal_en, lane_en, cmp_clk));
+    check(wrong_lines == 0 && clamped_trials == 7, "trial_clamped_to_top",
+          $sformatf("%0d trials above N, %0d of all trials not on min(trial, N) units", clamped_trials, wrong_lines));
     calibrate(-8.0, 40.0, 0.0, final_state, status);
-    check(final_state == S_ERROR && status[4], "rail_0_error", $sformatf("state %0d, cal_error %b", final_state, status[4]));
-    calibrate(40.0, 119.5, 9.0, final_state, status);
-    check(final_state == S_ERROR && status[4] && result[1][0] == 110 && result[1][1] == 127, "rail_on_swapped_search",
+    check(final_state == S_ERROR && status[4] && result[0][0] == 0, "rail_0_error",
+          $sformatf("search %0d, state %0d, cal_error %b", result[0][0], final_state, status[4]));
+    calibrate(40.0, 145.5, 9.0, final_state, status);
+    check(final_state == S_ERROR && status[4] && result[1][0] == 136 && result[1][1] == 255, "rail_on_swapped_search",
           $sformatf("pull-down searches %0d, %0d: state %0d, cal_error %b", result[1][0], result[1][1], final_state, status[4]));
+
+    // A noisy decision can read code N weak and the same lines strong at the trials above, so a search
+    // can end exactly on N, which is a rail as well.
+    by_trial = 1;
+    calibrate(150.5, 40.0, 0.0, final_state, status);
+    by_trial = 0;
+    check(final_state == S_ERROR && status[4] && !status[6] && result[0][0] == N, "rail_on_top_code",
+          $sformatf("search %0d: state %0d, cal_error %b, timeout %b", result[0][0], final_state, status[4], status[6]));
+    calibrate(149.5, 40.0, 0.0, final_state, status);
+    read_reg(ZCODE, zcode);
+    check(final_state == S_TRAIN && !status[4] && result[0][0] == 149 && result[0][1] == 149 && zcode[7:0] == N,
+          "code_149_valid", $sformatf("pull-up searches %0d, %0d kept %0d: state %0d, cal_error %b",
+                                      result[0][0], result[0][1], zcode[7:0], final_state, status[4]));
     calibrate(109.0, 40.0, 3.5, final_state, status);
     read_reg(ZCODE, zcode);
-    check(final_state == S_TRAIN && !status[4] && result[0][1] == 112 && zcode[6:0] == 7'(kept(105, 112)),
+    check(final_state == S_TRAIN && !status[4] && result[0][1] == 112 && zcode[7:0] == 8'(kept(105, 112)),
           "code_112_valid", $sformatf("pull-up searches %0d, %0d kept %0d: state %0d, cal_error %b",
-                                      result[0][0], result[0][1], zcode[6:0], final_state, status[4]));
+                                      result[0][0], result[0][1], zcode[7:0], final_state, status[4]));
 
     // a comparator that never toggles pins the first search on a rail
     comparator = STUCK_HIGH;
@@ -533,10 +589,10 @@ module logic_script_tb;
 
   task automatic idle_test();
     logic [15:0] status, zcode_run, zcode_idle;
-    logic [284:0] lines_before;
+    logic [328:0] lines_before;
     int cycles;
     reset_dut();
-    write_reg(ZCODE, {1'b0, 7'd45, 1'b0, 7'd39});
+    write_reg(ZCODE, {8'd45, 8'd39});
     write_reg(WEIGHT, {9'd0, 2'd2, 2'd1, 3'd4});
     write_reg(DEEMPH, 16'd5);
     write_reg(CTRL, ENABLE | START | FORCE | PRBS);
@@ -589,9 +645,9 @@ module logic_script_tb;
       calibration_timeout_test();
     end else begin
       reset_test();
-      if (K == 60) register_test();
+      if (K == 56) register_test();
       calibration_test();
-      if (K == 60) begin
+      if (K == 56) begin
         training_test();
         checker_test();
         idle_test();

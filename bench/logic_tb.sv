@@ -2,9 +2,11 @@
 `timescale 1ps/1ps
 module logic_tb;
 
-  localparam int CMP_DIV = 8;
-  localparam int HALF    = CMP_DIV / 2;
-  localparam int K       = 60;
+  localparam int CMP_DIV     = 8;
+  localparam int HALF        = CMP_DIV / 2;
+  localparam int K           = 56;
+  localparam int N           = 150;
+  localparam int FIRST_TRIAL = 128;
 
   localparam logic [3:0] CTRL = 4'd0, DEEMPH = 4'd1, WEIGHT = 4'd2, ZCODE = 4'd3, STATUS = 4'd4;
   localparam logic [15:0] ENABLE = 16'h01, START = 16'h02, IDLE_BIT = 16'h04, PRBS = 16'h08;
@@ -20,7 +22,7 @@ module logic_tb;
   logic         rx_valid, margin_valid, model_margin_valid;
   logic [7:0]   rx_margin;
   logic         cmp_out, cmp_clk, cal_en, cal_leg, cal_swap, lane_en;
-  logic [127:0] cal_pu, cal_pd, pu, pd;
+  logic [N-1:0] cal_pu, cal_pd, pu, pd;
   logic [15:0]  ps;
   logic [6:0]   w0e;
   logic [2:0]   w1e, w2e;
@@ -59,9 +61,9 @@ module logic_tb;
     paddr = STATUS;
   endtask
 
-  function automatic int ones(input logic [127:0] lines);
+  function automatic int ones(input logic [N-1:0] lines);
     int count = 0;
-    for (int u = 0; u < 128; u++) begin
+    for (int u = 0; u < N; u++) begin
       if (lines[u] !== 1'b0 && lines[u] !== 1'b1) return -1;
       if (lines[u]) begin
         if (count != u) return -1;
@@ -75,8 +77,16 @@ module logic_tb;
     return code >= right - 1 && code <= right + 1;
   endfunction
 
+  function automatic int isqrt(input int value);
+    int root = int'($floor($sqrt(real'(value))));
+    while (root * root > value) root--;
+    while ((root + 1) * (root + 1) <= value) root++;
+    return root;
+  endfunction
+
+  // geometric mean of the midpoints c + 1/2, in half units
   function automatic int kept(input int first, input int second);
-    return int'($floor($sqrt(real'((K + first) * (K + second))) + 0.5)) - K;
+    return ((isqrt((2 * (K + first) + 1) * (2 * (K + second) + 1)) + 1) >> 1) - K;
   endfunction
 
   function automatic int unknown_outputs();
@@ -90,10 +100,13 @@ module logic_tb;
   endfunction
 
   // SEARCH WATCH
-  // The decision that the logic reads is cmp_out just before the clk edge that lowers cmp_clk.
+  // The decision that the logic reads is cmp_out just before the clk edge that lowers cmp_clk. The
+  // search is replayed from those decisions, because trials above N show only N units.
   int   result[2][2] = '{'{-1, -1}, '{-1, -1}};
   int   steps[2][2];
-  int   code_seen, leg_seen, swap_seen;
+  int   trial[2][2];
+  int   code_seen, leg_seen, swap_seen, last_leg = -1, last_swap = -1;
+  int   wrong_lines = 0;
   logic decision_seen;
   time  last_change = 0, last_rise = 0, last_fall = 0;
   int   short_settle = 0, bad_high = 0, short_low = 0, unknown_reads = 0;
@@ -117,16 +130,25 @@ module logic_tb;
 
   // the step from unknown at time zero is not a comparator cycle
   always @(negedge cmp_clk) begin
-    int leg, swap;
+    int leg, swap, step;
     if (last_rise != 0) begin
       if ($time - last_rise != HALF * 1000) bad_high++;
       last_fall = $time;
       leg  = leg_seen;
       swap = swap_seen;
       if ($isunknown(decision_seen)) unknown_reads++;
-      if (code_seen == 64) steps[leg][swap] = 0;
+      if (leg != last_leg || swap != last_swap || steps[leg][swap] == 8) begin
+        steps[leg][swap] = 0;
+        trial[leg][swap] = FIRST_TRIAL;
+      end
+      last_leg  = leg;
+      last_swap = swap;
+      if (code_seen != (trial[leg][swap] > N ? N : trial[leg][swap])) wrong_lines++;
+      step = FIRST_TRIAL >> steps[leg][swap];
+      if (decision_seen ^ swap) trial[leg][swap] -= step;
+      if (step > 1) trial[leg][swap] += step / 2;
       steps[leg][swap]++;
-      if (steps[leg][swap] == 7) result[leg][swap] = (decision_seen ^ swap) ? code_seen & ~1 : code_seen;
+      if (steps[leg][swap] == 8) result[leg][swap] = trial[leg][swap];
     end
   end
 
@@ -154,11 +176,12 @@ module logic_tb;
                     short_settle, bad_high, HALF, short_low, HALF));
     check(unknown_reads == 0, "comparator_read_edge",
           $sformatf("%0d decisions unknown on the edge that lowers cmp_clk", unknown_reads));
+    check(wrong_lines == 0, "trial_lines", $sformatf("%0d trials whose lines differ from min(trial, N)", wrong_lines));
   endtask
 
   task automatic normal_case();
     logic [15:0] status, zcode, weights, zcode_idle, weights_idle;
-    logic [284:0] lines_run;
+    logic [328:0] lines_run;
     int cycles, words;
 
     start_and_wait(4000, status);
@@ -166,13 +189,13 @@ module logic_tb;
     read_reg(WEIGHT, weights);
     search_checks();
     check(status[2:0] == S_RUN && status[3] && status[5] && !status[4] && !status[6], "calibrated_and_trained",
-          $sformatf("STATUS %h, zp %0d zn %0d, w0 %0d w1 %0d w2 %0d", status, zcode[6:0], zcode[14:8],
+          $sformatf("STATUS %h, zp %0d zn %0d, w0 %0d w1 %0d w2 %0d", status, zcode[7:0], zcode[15:8],
                     weights[2:0], weights[4:3], weights[6:5]));
-    check(zcode[6:0] == 7'(kept(result[0][0], result[0][1])) && zcode[14:8] == 7'(kept(result[1][0], result[1][1])),
+    check(zcode[7:0] == 8'(kept(result[0][0], result[0][1])) && zcode[15:8] == 8'(kept(result[1][0], result[1][1])),
           "kept_codes", $sformatf("pull-up searches %0d, %0d kept %0d; pull-down searches %0d, %0d kept %0d",
-                                  result[0][0], result[0][1], zcode[6:0], result[1][0], result[1][1], zcode[14:8]));
-    $display("figure zp = %0d", zcode[6:0]);
-    $display("figure zn = %0d", zcode[14:8]);
+                                  result[0][0], result[0][1], zcode[7:0], result[1][0], result[1][1], zcode[15:8]));
+    $display("figure zp = %0d", zcode[7:0]);
+    $display("figure zn = %0d", zcode[15:8]);
 
     // error-free words in RUN
     repeat (200) @(negedge clk);
@@ -222,7 +245,8 @@ module logic_tb;
     logic [15:0] status;
     start_and_wait(4000, status);
     search_checks();
-    check(status[2:0] == S_ERROR && status[4] && !status[6], name,
+    // a reference out of reach pins the first search above the top code
+    check(status[2:0] == S_ERROR && status[4] && !status[6] && (name != "rref_low_error" || result[0][0] >= N), name,
           $sformatf("state %0d cal_error %b timeout %b, searches %0d, %0d and %0d, %0d", status[2:0], status[4],
                     status[6], result[0][0], result[0][1], result[1][0], result[1][1]));
     if (name == "rref_low_error") $display("figure cal_failure_flagged = %0d", status[2:0] == S_ERROR && status[4]);
@@ -237,7 +261,7 @@ module logic_tb;
           status[2:0] == S_RUN &&
           !status[4] && !status[6], "code_112_valid",
           $sformatf("searches %0d, %0d and %0d, %0d kept %0d, %0d: state %0d cal_error %b", result[0][0],
-                    result[0][1], result[1][0], result[1][1], zcode[6:0], zcode[14:8], status[2:0], status[4]));
+                    result[0][1], result[1][0], result[1][1], zcode[7:0], zcode[15:8], status[2:0], status[4]));
   endtask
 
   task automatic offset_case();
@@ -254,8 +278,8 @@ module logic_tb;
           (result[1][0] - right_zn) * (result[1][1] - right_zn) <= 0 && result[0][0] != result[0][1],
           "swap_decision_inverted", $sformatf("searches %0d, %0d about %0d and %0d, %0d about %0d", result[0][0],
                                               result[0][1], right_zp, result[1][0], result[1][1], right_zn));
-    check(status[2:0] == S_RUN && near(zcode[6:0], right_zp) && near(zcode[14:8], right_zn),
-          "offset_cancelled", $sformatf("kept %0d, %0d against %0d, %0d without offset", zcode[6:0], zcode[14:8],
+    check(status[2:0] == S_RUN && near(zcode[7:0], right_zp) && near(zcode[15:8], right_zn),
+          "offset_cancelled", $sformatf("kept %0d, %0d against %0d, %0d without offset", zcode[7:0], zcode[15:8],
                                         right_zp, right_zn));
   endtask
 

@@ -29,7 +29,7 @@ LOGIC_SOURCES = ["rtl/thermometer.sv", "rtl/post_select.sv", "rtl/cal_mean.sv", 
 # deemph is the register code chosen by the link budget for this channel; it is not trained, and the
 # model's driver holds levels for deemph 0, this code and its neighbours only.
 DEEMPH = 5
-DC_CODES = (0, 32, 64, 96, 127)
+DC_CODES = (0, 38, 75, 113, 150)
 FIGURE_WORDS = 160          # 2560 bits, about twenty PRBS7 periods, for the eye and error rate
 EYE_CHECK_UI = 0.01         # receiver's eye against the one rebuilt from the dumped steps
 EYE_ROW_UI = 0.35           # the smallest eye width a row accepts

@@ -143,7 +143,7 @@ def _launch_time(j):
 def stage_deck(bits, blocks):
     even = [int(b) for b in bits[0::2]]
     odd = [int(b) for b in bits[1::2]]
-    decoded = code_nets.decode([dict(deemph=0, w0=w[0], w1=w[1], w2=w[2], zp=64, zn=64) for _, _, w in blocks])
+    decoded = code_nets.decode([dict(deemph=0, w0=w[0], w1=w[1], w2=w[2], zp=75, zn=75) for _, _, w in blocks])
     enables = []
     for name, width in (("w0e", 7), ("w1e", 3), ("w2e", 3)):
         for unit in range(width):

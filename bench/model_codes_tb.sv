@@ -7,19 +7,19 @@ module model_codes_tb;
   logic rx_valid, margin_valid, cmp_out;
   logic [7:0] rx_margin;
   logic [15:0] ps;
-  logic [127:0] pu, pd;
+  logic [149:0] pu, pd;
   logic [6:0] w0e;
   logic [2:0] w1e, w2e;
   int zp, zn, deemph, w0, w1, w2, settle, words, margins, margin_sum;
 
   // CODE LINES
   // from the decoders of dhape_ctrl, so the bench holds no copy of the decode
-  logic [6:0] zp_code, zn_code;
+  logic [7:0] zp_code, zn_code;
   logic [2:0] deemph_code, w0_code;
   logic [1:0] w1_code, w2_code;
   post_select post (.deemph(deemph_code), .ps(ps));
-  thermometer #(.CODE_BITS(7), .UNITS(128)) pull_up (.code(zp_code), .units(pu));
-  thermometer #(.CODE_BITS(7), .UNITS(128)) pull_down (.code(zn_code), .units(pd));
+  thermometer #(.CODE_BITS(8), .UNITS(150)) pull_up (.code(zp_code), .units(pu));
+  thermometer #(.CODE_BITS(8), .UNITS(150)) pull_down (.code(zn_code), .units(pd));
   thermometer #(.CODE_BITS(3), .UNITS(7)) weight_zero (.code(w0_code), .units(w0e));
   thermometer #(.CODE_BITS(2), .UNITS(3)) weight_one (.code(w1_code), .units(w1e));
   thermometer #(.CODE_BITS(2), .UNITS(3)) weight_two (.code(w2_code), .units(w2e));
@@ -33,8 +33,8 @@ module model_codes_tb;
     if (!$value$plusargs("w2=%d", w2)) w2 = 0;
     if (!$value$plusargs("settle=%d", settle)) settle = 64;
     if (!$value$plusargs("words=%d", words)) words = 64;
-    zp_code = 7'(zp);
-    zn_code = 7'(zn);
+    zp_code = 8'(zp);
+    zn_code = 8'(zn);
     deemph_code = 3'(deemph);
     w0_code = 3'(w0);
     w1_code = 2'(w1);

@@ -6,16 +6,18 @@ module zcal_ctrl #(
   // picoseconds, and the bench fails on any decision that leaves a search on a rail.
   parameter int CMP_DIV = 2
 ) (
-  input  logic [2:0]  in,     // {rst_n, clk, cmp_out}
-  output logic [31:0] out0,   // {27 zeros, ended, cmp_clk, cal_en, cal_leg, cal_swap}
-  output logic [31:0] out1,   // cal_pu[31:0]
-  output logic [31:0] out2,   // cal_pu[63:32]
-  output logic [31:0] out3,   // cal_pu[95:64]
-  output logic [31:0] out4,   // cal_pu[127:96]
-  output logic [31:0] out5,   // cal_pd[31:0]
-  output logic [31:0] out6,   // cal_pd[63:32]
-  output logic [31:0] out7,   // cal_pd[95:64]
-  output logic [31:0] out8    // cal_pd[127:96]
+  input  logic [2:0]  in,      // {rst_n, clk, cmp_out}
+  output logic [31:0] out00,   // {27 zeros, ended, cmp_clk, cal_en, cal_leg, cal_swap}
+  output logic [31:0] out01,   // cal_pu[31:0]
+  output logic [31:0] out02,   // cal_pu[63:32]
+  output logic [31:0] out03,   // cal_pu[95:64]
+  output logic [31:0] out04,   // cal_pu[127:96]
+  output logic [31:0] out05,   // {10 zeros, cal_pu[149:128]}
+  output logic [31:0] out06,   // cal_pd[31:0]
+  output logic [31:0] out07,   // cal_pd[63:32]
+  output logic [31:0] out08,   // cal_pd[95:64]
+  output logic [31:0] out09,   // cal_pd[127:96]
+  output logic [31:0] out10    // {10 zeros, cal_pd[149:128]}
 );
 
   localparam logic [3:0]  CTRL = 4'd0, STATUS = 4'd4;
@@ -28,7 +30,7 @@ module zcal_ctrl #(
   logic [15:0]  pwdata, prdata, word;
   logic         cmp_clk, cal_en, cal_leg, cal_swap, lane_en;
   logic         leaving, ended;
-  logic [127:0] cal_pu, cal_pd, pu, pd;
+  logic [149:0] cal_pu, cal_pd, pu, pd;
   logic [15:0]  ps;
   logic [6:0]   w0e;
   logic [2:0]   w1e, w2e;
@@ -36,10 +38,10 @@ module zcal_ctrl #(
   assign {rst_n, clk, cmp_out} = in;
   // No port is wider than 32 bits, because d_cosim in ngspice 45 passes only the low 32 bits of a wider
   // port and hangs when a bit above them changes. vlnggen reorders ports, so their names sort in the
-  // order of declaration.
-  assign out0 = {27'd0, ended, cmp_clk, cal_en, cal_leg, cal_swap};
-  assign {out4, out3, out2, out1} = cal_pu;
-  assign {out8, out7, out6, out5} = cal_pd;
+  // order of declaration, two digits each.
+  assign out00 = {27'd0, ended, cmp_clk, cal_en, cal_leg, cal_swap};
+  assign {out05, out04, out03, out02, out01} = {10'd0, cal_pu};
+  assign {out10, out09, out08, out07, out06} = {10'd0, cal_pd};
 
   dhape_ctrl #(.CMP_DIV(CMP_DIV)) ctrl (
     .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .word,

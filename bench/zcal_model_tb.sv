@@ -6,7 +6,7 @@ module zcal_model_tb #(
 );
 
   logic        clk, rst_n, cmp_out;
-  logic [31:0] out0, out1, out2, out3, out4, out5, out6, out7, out8;
+  logic [31:0] out00, out01, out02, out03, out04, out05, out06, out07, out08, out09, out10;
   real         rref_a, rref_b;
 
   // WORD CLOCK AND RESET
@@ -29,13 +29,14 @@ module zcal_model_tb #(
 
   // LOGIC
   zcal_ctrl #(.CMP_DIV(CMP_DIV)) ctrl (
-    .in({rst_n, clk, cmp_out}), .out0, .out1, .out2, .out3, .out4, .out5, .out6, .out7, .out8
+    .in({rst_n, clk, cmp_out}), .out00, .out01, .out02, .out03, .out04, .out05, .out06, .out07, .out08, .out09,
+    .out10
   );
 
   // BRIDGE AND COMPARATOR
   zcal bridge (
-    .cal_pu({out4, out3, out2, out1}), .cal_pd({out8, out7, out6, out5}), .cal_en(out0[2]),
-    .cal_leg(out0[1]), .cal_swap(out0[0]), .cmp_clk(out0[3]), .cmp_out, .rref_a, .rref_b
+    .cal_pu({out05[21:0], out04, out03, out02, out01}), .cal_pd({out10[21:0], out09, out08, out07, out06}),
+    .cal_en(out00[2]), .cal_leg(out00[1]), .cal_swap(out00[0]), .cmp_clk(out00[3]), .cmp_out, .rref_a, .rref_b
   );
 
 endmodule

@@ -4,7 +4,7 @@ import os
 import numpy as np
 
 UI = 62.5e-12
-CODES = 128
+CODES = 151  # trim codes 0 to 150
 WEIGHT_CODES = (8, 4, 4)
 STEP_GRID = 1e-12
 SCALARS = ("vdd", "clkbuf_delay", "ser8to2_delay", "phase_offset", "post_rise_offset", "post_fall_offset",
@@ -78,8 +78,8 @@ def deemph_tables(transition, ratios):
     """Level tables of every deemph code from the transition level over the codes and each code's
     steady-to-transition ratio at one trim code.
 
-    The post segments are chosen so that the ratio holds within 0.3 dB at every trim code, so one
-    code's ratio serves them all. Returns {deemph: (transition[128], steady[128])}.
+    The post segments keep the post conductance within half a unit of deemph (K + c) / 16 at every
+    trim code, so one code's ratio serves them all. Returns {deemph: (transition[CODES], steady[CODES])}.
     """
     transition = _finite(transition, "transition level")
     if transition.size != CODES or np.any(transition <= 0):
@@ -322,8 +322,8 @@ def read_step(path):
 
 def write_params(path, values, lines=()):
     """Parameter file of lane_model. values holds the scalars, step_file, latency {(rising, TCK
-    pattern): seconds}, weights (three per-code lists), z_up and z_down (128 ohms each) and levels
-    {deemph: (transition[128], steady[128])}."""
+    pattern): seconds}, weights (three per-code lists), z_up and z_down (CODES ohms each) and levels
+    {deemph: (transition[CODES], steady[CODES])}."""
     for name in SCALARS:
         _finite([values[name]], name)
     latency = values["latency"]

@@ -3,7 +3,8 @@
 module lane_model #(
   parameter real RREF_OHM = 100.0,   // off-chip reference resistor
   parameter real CMP_OFFSET_V = 0.0, // StrongARM input offset
-  parameter int  CMP_STUCK = -1      // -1 working, 0 or 1 stuck at that value
+  parameter int  CMP_STUCK = -1,     // -1 working, 0 or 1 stuck at that value
+  parameter int  N = 150             // trim units, and the top code
 ) (
   output logic         clk,
   input  logic         rst_n,
@@ -17,11 +18,11 @@ module lane_model #(
   input  logic         cal_en,
   input  logic         cal_leg,
   input  logic         cal_swap,
-  input  logic [127:0] cal_pu,
-  input  logic [127:0] cal_pd,
+  input  logic [N-1:0] cal_pu,
+  input  logic [N-1:0] cal_pd,
   input  logic [15:0]  ps,
-  input  logic [127:0] pu,
-  input  logic [127:0] pd,
+  input  logic [N-1:0] pu,
+  input  logic [N-1:0] pd,
   input  logic [6:0]   w0e,
   input  logic [2:0]   w1e,
   input  logic [2:0]   w2e,
@@ -74,7 +75,7 @@ module lane_model #(
     .main(main), .mainb(mainb), .post(post), .postb(postb)
   );
 
-  sst_driver driver (
+  sst_driver #(.N(N)) driver (
     .main(main), .mainb(mainb), .post(post), .postb(postb), .ps(ps), .pu(pu), .pd(pd),
     .padp(padp), .padn(padn)
   );
@@ -89,7 +90,7 @@ module lane_model #(
   );
 
   // CALIBRATION
-  zcal #(.RREF_OHM(RREF_OHM), .OFFSET_V(CMP_OFFSET_V), .STUCK(CMP_STUCK)) calibration (
+  zcal #(.N(N), .RREF_OHM(RREF_OHM), .OFFSET_V(CMP_OFFSET_V), .STUCK(CMP_STUCK)) calibration (
     .cal_pu(cal_pu), .cal_pd(cal_pd), .cal_en(cal_en), .cal_leg(cal_leg), .cal_swap(cal_swap),
     .cmp_clk(cmp_clk), .cmp_out(cmp_out), .rref_a(rref_a), .rref_b(rref_b)
   );

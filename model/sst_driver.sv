@@ -1,21 +1,25 @@
 // SST driver: differential pad level from the measured transition and steady levels of its codes.
 `timescale 1ps/1fs
-module sst_driver (
+module sst_driver #(
+  parameter int N = 150  // trim units, and the top code
+) (
   input  logic         main,
   input  logic         mainb,
   input  logic         post,
   input  logic         postb,
   input  logic [15:0]  ps,
-  input  logic [127:0] pu,
-  input  logic [127:0] pd,
+  input  logic [N-1:0] pu,
+  input  logic [N-1:0] pd,
   output real          padp,
   output real          padn
 );
 
   real vdd;
-  real transition [0:1023];  // volts into 100 ohm at index 128 * deemph + code, D[0] = 1
-  real steady [0:1023];
-  bit  measured [0:1023];
+  localparam int ROW = N + 1;  // codes 0 to N of one deemph code
+
+  real transition [0:8*ROW-1];  // volts into 100 ohm at index ROW * deemph + code, D[0] = 1
+  real steady [0:8*ROW-1];
+  bit  measured [0:8*ROW-1];
   real level;
 
   // PARAMETERS
@@ -24,18 +28,18 @@ module sst_driver (
     string line, word;
     real v_transition, v_steady;
     vdd = model_file::value("vdd");
-    for (code = 0; code < 1024; code++) measured[code] = 1'b0;
+    for (code = 0; code < 8 * ROW; code++) measured[code] = 1'b0;
     fd = model_file::open();
     while (!$feof(fd)) begin
       line = "";
       if ($fgets(line, fd) > 0
           && $sscanf(line, "%s %d %d %f %f", word, deemph, code, v_transition, v_steady) == 5
           && word == "level") begin
-        if (deemph < 0 || deemph > 7 || code < 0 || code > 127)
+        if (deemph < 0 || deemph > 7 || code < 0 || code > N)
           $fatal(1, "sst_driver: level row out of range: %s", line);
-        transition[128 * deemph + code] = v_transition;
-        steady[128 * deemph + code] = v_steady;
-        measured[128 * deemph + code] = 1'b1;
+        transition[ROW * deemph + code] = v_transition;
+        steady[ROW * deemph + code] = v_steady;
+        measured[ROW * deemph + code] = 1'b1;
       end
     end
     $fclose(fd);
@@ -51,10 +55,10 @@ module sst_driver (
     real low_level, high_level;
     low = sum / 2;
     high = (sum + 1) / 2;
-    if (!measured[128 * deemph + low] || !measured[128 * deemph + high])
+    if (!measured[ROW * deemph + low] || !measured[ROW * deemph + high])
       $fatal(1, "sst_driver: no level for deemph %0d at code %0d", deemph, low);
-    low_level = transition_bit ? transition[128 * deemph + low] : steady[128 * deemph + low];
-    high_level = transition_bit ? transition[128 * deemph + high] : steady[128 * deemph + high];
+    low_level = transition_bit ? transition[ROW * deemph + low] : steady[ROW * deemph + low];
+    high_level = transition_bit ? transition[ROW * deemph + high] : steady[ROW * deemph + high];
     return 0.5 * (low_level + high_level);
   endfunction
 

@@ -1,12 +1,13 @@
 // Impedance calibration bridge: pull-up replica, reference resistor and pull-down replica, with a StrongARM.
 `timescale 1ps/1fs
 module zcal #(
+  parameter int  N        = 150,    // trim units, and the top code
   parameter real RREF_OHM = 100.0,
   parameter real OFFSET_V = 0.0,
-  parameter int  STUCK = -1
+  parameter int  STUCK    = -1
 ) (
-  input  logic [127:0] cal_pu,
-  input  logic [127:0] cal_pd,
+  input  logic [N-1:0] cal_pu,
+  input  logic [N-1:0] cal_pd,
   input  logic         cal_en,
   input  logic         cal_leg,
   input  logic         cal_swap,
@@ -17,8 +18,8 @@ module zcal #(
 );
 
   real vdd, rref;
-  real z_up [0:127];   // replica leg impedance at the driver's operating drop
-  real z_down [0:127];
+  real z_up [0:N];     // replica leg impedance at the driver's operating drop
+  real z_down [0:N];
   real inp, inn;
   logic outn;
 
@@ -27,7 +28,7 @@ module zcal #(
     int fd, code;
     string line, word;
     real up, down;
-    bit [127:0] seen;
+    bit [N:0] seen;
     seen = '0;
     vdd = model_file::value("vdd");
     rref = model_file::setting("rref_ohm", RREF_OHM);
@@ -35,7 +36,7 @@ module zcal #(
     while (!$feof(fd)) begin
       line = "";
       if ($fgets(line, fd) > 0 && $sscanf(line, "%s %d %f %f", word, code, up, down) == 4 && word == "z") begin
-        if (code < 0 || code > 127 || up <= 0.0 || down <= 0.0)
+        if (code < 0 || code > N || up <= 0.0 || down <= 0.0)
           $fatal(1, "zcal: impedance row out of range: %s", line);
         z_up[code] = up;
         z_down[code] = down;

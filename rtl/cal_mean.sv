@@ -1,17 +1,18 @@
-// Kept trim code from the two swapped searches, the geometric mean in conductance.
+// Kept trim code from the two swapped searches, the geometric mean of their midpoints in conductance.
 module cal_mean #(
-  parameter int K = 60
+  parameter int K = 56,
+  parameter int N = 150
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
-  input  logic [6:0] first,
-  input  logic [6:0] second,
+  input  logic [7:0] first,
+  input  logic [7:0] second,
   output logic       done,
-  output logic [6:0] code
+  output logic [7:0] code
 );
 
-  localparam int AW = $clog2(K + 128);  // bits of K + code
+  localparam int AW = $clog2(2 * (K + N) + 2);  // bits of 2 (K + code) + 1
   localparam int PW = 2 * AW;
 
   typedef enum logic [1:0] {WAIT, MULTIPLY, ROOT, ROUND} phase_t;
@@ -26,6 +27,8 @@ module cal_mean #(
   assign trial = root + shifted;
 
   // SHIFT-AND-ADD PRODUCT, THEN DIGIT-BY-DIGIT ROOT
+  // A search ends on the code just below balance, so each code c stands for its midpoint c + 1/2,
+  // and the product is taken in half units: (2 (K + c0) + 1) (2 (K + c1) + 1).
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase       <= WAIT;
@@ -39,8 +42,8 @@ module cal_mean #(
       done <= 1'b0;
       case (phase)
         WAIT: if (start) begin
-          shifted     <= PW'(K + first);
-          multiplier  <= AW'(K + second);
+          shifted     <= PW'(2 * (K + first) + 1);
+          multiplier  <= AW'(2 * (K + second) + 1);
           accumulator <= '0;
           phase       <= MULTIPLY;
         end
@@ -67,9 +70,9 @@ module cal_mean #(
           if (shifted == 1) phase <= ROUND;
         end
 
-        // The remainder P - r*r exceeds r exactly when sqrt(P) is above r + 0.5, so it rounds the root.
+        // root is in half units, so halving it with rounding gives K + c
         ROUND: begin
-          code  <= 7'(root + PW'(accumulator > root) - PW'(K));
+          code  <= 8'(((root + 1) >> 1) - PW'(K));
           done  <= 1'b1;
           phase <= WAIT;
         end

@@ -1,7 +1,8 @@
 // Calibration, weight training, PRBS and register control of the lane, on the word clock.
 module dhape_ctrl #(
   parameter int CMP_DIV       = 8,             // word clocks per comparator clock, even
-  parameter int K             = 60,            // base leg in trim units
+  parameter int K             = 56,            // base leg in trim units
+  parameter int N             = 150,           // trim units, and the top code
   parameter int CAL_TIMEOUT   = 32 * CMP_DIV,  // word clocks in CAL_UP or CAL_DOWN
   parameter int TRAIN_TIMEOUT = 512            // word clocks without a margin in TRAIN
 ) (
@@ -26,12 +27,12 @@ module dhape_ctrl #(
   output logic         cal_en,
   output logic         cal_leg,
   output logic         cal_swap,
-  output logic [127:0] cal_pu,
-  output logic [127:0] cal_pd,
+  output logic [N-1:0] cal_pu,
+  output logic [N-1:0] cal_pd,
 
   output logic [15:0]  ps,
-  output logic [127:0] pu,
-  output logic [127:0] pd,
+  output logic [N-1:0] pu,
+  output logic [N-1:0] pd,
   output logic [6:0]   w0e,
   output logic [2:0]   w1e,
   output logic [2:0]   w2e,
@@ -42,7 +43,8 @@ module dhape_ctrl #(
   localparam int DIV_BITS   = $clog2(CMP_DIV);
   localparam int WAIT_LIMIT = CAL_TIMEOUT > TRAIN_TIMEOUT ? CAL_TIMEOUT : TRAIN_TIMEOUT;
   localparam int WAIT_BITS  = $clog2(WAIT_LIMIT + 1);
-  localparam logic [6:0] MID_CODE = 7'd64;
+  localparam logic [7:0] FIRST_TRIAL = 8'd128;
+  localparam logic [7:0] MID_CODE    = 8'(N / 2);
 
   typedef enum logic [2:0] {
     RESET    = 3'd0,
@@ -70,7 +72,7 @@ module dhape_ctrl #(
   logic [2:0] deemph;
   logic [2:0] w0;
   logic [1:0] w1, w2;
-  logic [6:0] zp, zn;
+  logic [7:0] zp, zn;
   logic       cal_done, cal_error, train_done, timeout;
   logic       write;
 
@@ -82,9 +84,9 @@ module dhape_ctrl #(
 
   logic [DIV_BITS-1:0]    div_count;
   logic                   searching, tick, too_strong, search_end, rail;
-  logic [6:0]             search_code, trial_mask, decided, first_code;
+  logic [7:0]             search_code, trial_mask, decided, first_code;
   logic                   mean_start, mean_done, mean_pending, kept;
-  logic [6:0]             kept_code;
+  logic [7:0]             kept_code;
 
   logic [1:0]             axis;
   logic [2:0]             trial, best_code, axis_last, chosen;
@@ -94,7 +96,7 @@ module dhape_ctrl #(
   logic [15:0]            prbs_word;
   logic                   in_sync;
   logic [7:0]             rx_errors;
-  logic [6:0]             cal_up_code, cal_down_code;
+  logic [7:0]             cal_up_code, cal_down_code;
 
   assign write = psel & penable & pwrite;
 
@@ -103,7 +105,8 @@ module dhape_ctrl #(
   assign too_strong = cmp_out ^ cal_swap;
   assign search_end = tick && trial_mask[0];
   assign kept       = mean_done && mean_pending;
-  assign rail       = search_end && (decided == 7'd0 || decided == 7'd127);
+  // A search that pins high ends above N, because trials above N see N units.
+  assign rail       = search_end && (decided == 8'd0 || decided >= 8'(N));
 
   always_comb begin
     decided = search_code;
@@ -180,8 +183,8 @@ module dhape_ctrl #(
       cmp_clk      <= 1'b0;
       div_count    <= DIV_BITS'(HALF);
       searching    <= 1'b0;
-      search_code  <= MID_CODE;
-      trial_mask   <= MID_CODE;
+      search_code  <= FIRST_TRIAL;
+      trial_mask   <= FIRST_TRIAL;
       first_code   <= '0;
       mean_start   <= 1'b0;
       mean_pending <= 1'b0;
@@ -201,7 +204,7 @@ module dhape_ctrl #(
           4'd0: {force_codes, prbs_en, idle_request, start, enable} <= pwdata[4:0];
           4'd1: deemph <= pwdata[2:0];
           4'd2: if (state != TRAIN) {w2, w1, w0} <= pwdata[6:0];
-          4'd3: if (state != CAL_UP && state != CAL_DOWN) {zn, zp} <= {pwdata[14:8], pwdata[6:0]};
+          4'd3: if (state != CAL_UP && state != CAL_DOWN) {zn, zp} <= pwdata;
           default: ;
         endcase
       end
@@ -239,8 +242,8 @@ module dhape_ctrl #(
       // binary search, swapped and unswapped
       if (enter && (state_next == CAL_UP || state_next == CAL_DOWN)) begin
         searching   <= 1'b1;
-        search_code <= MID_CODE;
-        trial_mask  <= MID_CODE;
+        search_code <= FIRST_TRIAL;
+        trial_mask  <= FIRST_TRIAL;
         cal_swap    <= 1'b0;
         div_count   <= DIV_BITS'(HALF);
         cmp_clk     <= 1'b0;
@@ -253,8 +256,8 @@ module dhape_ctrl #(
           trial_mask  <= trial_mask >> 1;
         end else if (!cal_swap) begin
           first_code  <= decided;
-          search_code <= MID_CODE;
-          trial_mask  <= MID_CODE;
+          search_code <= FIRST_TRIAL;
+          trial_mask  <= FIRST_TRIAL;
           cal_swap    <= 1'b1;
         end else begin
           search_code  <= decided;
@@ -317,7 +320,7 @@ module dhape_ctrl #(
   end
 
   // KEPT CODE
-  cal_mean #(.K(K)) mean (
+  cal_mean #(.K(K), .N(N)) mean (
     .clk    (clk),
     .rst_n  (reset_n),
     .start  (mean_start),
@@ -350,7 +353,7 @@ module dhape_ctrl #(
       4'd0:    prdata = {11'd0, force_codes, prbs_en, idle_request, start, enable};
       4'd1:    prdata = {13'd0, deemph};
       4'd2:    prdata = {9'd0, w2, w1, w0};
-      4'd3:    prdata = {1'b0, zn, 1'b0, zp};
+      4'd3:    prdata = {zn, zp};
       4'd4:    prdata = {rx_errors, in_sync, timeout, train_done, cal_error, cal_done, state};
       default: prdata = '0;
     endcase
@@ -360,10 +363,11 @@ module dhape_ctrl #(
   assign cal_up_code   = state == CAL_UP ? search_code : zp;
   assign cal_down_code = state == CAL_UP ? MID_CODE : search_code;
 
-  thermometer #(.CODE_BITS(7), .UNITS(128)) pull_up       (.code(zp), .units(pu));
-  thermometer #(.CODE_BITS(7), .UNITS(128)) pull_down     (.code(zn), .units(pd));
-  thermometer #(.CODE_BITS(7), .UNITS(128)) replica_up    (.code(cal_en ? cal_up_code : 7'd0), .units(cal_pu));
-  thermometer #(.CODE_BITS(7), .UNITS(128)) replica_down  (.code(cal_en ? cal_down_code : 7'd0), .units(cal_pd));
+  // Codes above N enable every unit, so a trial above N is clamped to N here.
+  thermometer #(.CODE_BITS(8), .UNITS(N))   pull_up       (.code(zp), .units(pu));
+  thermometer #(.CODE_BITS(8), .UNITS(N))   pull_down     (.code(zn), .units(pd));
+  thermometer #(.CODE_BITS(8), .UNITS(N))   replica_up    (.code(cal_en ? cal_up_code : 8'd0), .units(cal_pu));
+  thermometer #(.CODE_BITS(8), .UNITS(N))   replica_down  (.code(cal_en ? cal_down_code : 8'd0), .units(cal_pd));
   thermometer #(.CODE_BITS(3), .UNITS(7))   weight_zero   (.code(w0), .units(w0e));
   thermometer #(.CODE_BITS(2), .UNITS(3))   weight_one    (.code(w1), .units(w1e));
   thermometer #(.CODE_BITS(2), .UNITS(3))   weight_two    (.code(w2), .units(w2e));

@@ -1,7 +1,7 @@
 // Thermometer decoder from a code to its unit enables.
 module thermometer #(
-  parameter int CODE_BITS = 7,
-  parameter int UNITS     = 128
+  parameter int CODE_BITS = 8,
+  parameter int UNITS     = 150
 ) (
   input  logic [CODE_BITS-1:0] code,
   output logic [UNITS-1:0]     units

@@ -10,7 +10,7 @@ spec.loader.exec_module(logic_bench)
 
 RUN = """figure reset_unknown_outputs = 0
 check pass reset: 0 outputs unknown
-check fail rail_127_error: state 3, cal_error 0
+check fail rail_top_error: state 3, cal_error 0
 check pass wake: in sync after 21 clocks
 figure wake_cycles = 21
 end of run
@@ -19,7 +19,7 @@ end of run
 
 def test_parse_counts_passes_and_failures():
     checks, figures, errors = logic_bench.parse_run(RUN)
-    assert [(name, passed) for name, passed, _ in checks] == [("reset", True), ("rail_127_error", False),
+    assert [(name, passed) for name, passed, _ in checks] == [("reset", True), ("rail_top_error", False),
                                                               ("wake", True)]
     assert figures == {"reset_unknown_outputs": 0.0, "wake_cycles": 21.0}
     assert errors == []
@@ -88,31 +88,36 @@ def table(tmp_path, lines):
 
 
 def falling(code):
-    return 100.0 * 102 / (60 + code)
+    return 100.0 * 102 / (56 + code)
 
 
 def test_impedances_read_and_references(tmp_path):
-    lines = [f"z {c} {falling(c):.5f} {1.1 * falling(c):.5f}\n" for c in range(128)]
+    lines = [f"z {c} {falling(c):.5f} {1.1 * falling(c):.5f}\n" for c in range(151)]
     up, down = logic_bench.read_impedances(table(tmp_path, lines))
-    assert up[0] == pytest.approx(170.0, rel=1e-6) and down[127] == pytest.approx(1.1 * 10200 / 187, rel=1e-6)
+    assert len(up) == len(down) == 151
+    assert up[0] == pytest.approx(10200 / 56, rel=1e-6) and down[150] == pytest.approx(1.1 * 10200 / 206, rel=1e-6)
     unreachable, code_112 = logic_bench.references(up, down)
-    assert unreachable == pytest.approx(2 * 0.8 * 10200 / 187, rel=1e-6)   # the lower of the two strongest legs sets it
+    assert unreachable == pytest.approx(2 * 0.8 * 10200 / 206, rel=1e-6)   # the lower of the two strongest legs sets it
     assert falling(113) < code_112 / 2 < falling(112)
     assert code_112 == pytest.approx(falling(112) + falling(113), rel=1e-6)
 
 
 def test_unreachable_reference_takes_the_lower_strongest_leg_in_either_order(tmp_path):
-    up = [falling(c) for c in range(128)]
+    up = [falling(c) for c in range(151)]
     down = [1.2 * value for value in up]
     assert logic_bench.references(up, down)[0] == logic_bench.references(down, up)[0] == \
-        pytest.approx(1.6 * up[127], rel=1e-9)
+        pytest.approx(1.6 * up[150], rel=1e-9)
 
 
-@pytest.mark.parametrize("change", ["missing", "garbled", "twice", "rising", "negative"])
+@pytest.mark.parametrize("change", ["missing", "missing_top", "beyond_top", "garbled", "twice", "rising", "negative"])
 def test_bad_impedance_table_fails(tmp_path, change):
-    lines = [f"z {c} {falling(c):.5f} {falling(c):.5f}\n" for c in range(128)]
+    lines = [f"z {c} {falling(c):.5f} {falling(c):.5f}\n" for c in range(151)]
     if change == "missing":
         del lines[40]
+    elif change == "missing_top":
+        del lines[150]
+    elif change == "beyond_top":
+        lines.append(f"z 151 {falling(151):.5f} {falling(151):.5f}\n")
     elif change == "garbled":
         lines[40] = "z 40 fifty 50.0\n"
     elif change == "twice":

@@ -26,7 +26,7 @@ def test_figures_of_reads_name_value_lines():
 
 def test_code_tables_interpolate_the_driver_bench():
     k = model.base_units()
-    z = {c: 50.0 * (k + 42) / (k + c) for c in (0, 64, 127)}
+    z = {c: 50.0 * (k + 42) / (k + c) for c in (0, 75, 150)}
     level = {c: 0.7 * 100 / (100 + 2 * z[c]) for c in z}
     dc = {"z_up": z, "z_down": {c: 1.1 * v for c, v in z.items()}, "levels": {0: {c: (level[c], level[c]) for c in z}}}
     up, down, transition = model.code_tables(dc)

@@ -14,6 +14,7 @@ import model  # noqa: E402
 
 PS = 1e-12
 UI = 62.5e-12
+CODES = model_params.CODES
 CASES = os.path.join(ROOT, "tests", "cases")
 CODES_TB = ["rtl/prbs7_gen.sv", "rtl/thermometer.sv", "rtl/post_select.sv", "bench/model_codes_tb.sv"]
 
@@ -54,8 +55,8 @@ def ramp_files(folder, latency_rise=70 * PS, latency_fall=70 * PS, w0_step=1 * P
               "step_file": "step.txt",
               "latency": {(d, p): latency_rise if d else latency_fall for d in (0, 1) for p in range(8)},
               "weights": [[c * w0_step for c in range(8)], [0.0] * 4, [0.0] * 4],
-              "z_up": [50.0] * 128, "z_down": [50.0] * 128,
-              "levels": {0: ([0.3] * 128, [0.3] * 128), 5: ([0.3] * 128, [0.1] * 128)}}
+              "z_up": [50.0] * CODES, "z_down": [50.0] * CODES,
+              "levels": {0: ([0.3] * CODES, [0.3] * CODES), 5: ([0.3] * CODES, [0.1] * CODES)}}
     model_params.write_params(os.path.join(folder, "params.txt"), values)
     return os.path.join(folder, "params.txt")
 
@@ -85,7 +86,7 @@ def test_comparator_senses_and_swaps(tmp_path, nominal):
     # nominal legs are 50 ohm at code 42: a higher code is stronger, and cmp_out is x while cmp_clk is low
     expected = {"up_weak": "0", "up_strong": "1", "up_weak_swapped": "1", "up_strong_swapped": "0",
                 "down_weak": "0", "down_strong": "1", "down_weak_swapped": "1", "down_strong_swapped": "0",
-                "up_balance_minus": "0", "up_balance_plus": "1", "disabled": "x"}
+                "up_balance_minus": "0", "up_balance_plus": "1", "up_top": "1", "down_top": "1", "disabled": "x"}
     assert {name: high for name, (high, _) in found.items()} == expected
     assert {low for _, low in found.values()} == {"x"}
 
@@ -119,6 +120,20 @@ def test_receiver_eye_of_known_edge_spreads(tmp_path, codes_tb, rise, fall, w0, 
     assert found["eye_height_mv"] == pytest.approx(600.0, abs=0.01)
     assert found["margin_mean"] == pytest.approx(min(255, round(width * 256)), abs=0.01)
     assert found["errors"] == 0 and found["bits"] == 48 * 16
+
+
+@pytest.mark.parametrize("zp, zn, height", [(150, 150, 800.0), (149, 150, 700.0), (150, 149, 700.0), (149, 149, 600.0)])
+def test_driver_takes_the_top_code(tmp_path, codes_tb, zp, zn, height):
+    # 0.3 V below the top code and 0.4 V at it; the driver takes the mean of the two codes
+    params = ramp_files(str(tmp_path))
+    values = model_params.read_params(params)
+    for deemph in values["levels"]:
+        for table in values["levels"][deemph]:
+            table[CODES - 1] = 0.4
+    model_params.write_params(params, values)
+    code, text = run(codes_tb, tmp_path, f"+params={params}", "+deemph=0", f"+zp={zp}", f"+zn={zn}", "+words=48")
+    assert code == 0, text
+    assert figures(text)["eye_height_mv"] == pytest.approx(height, abs=0.01)
 
 
 def test_receiver_sees_deemphasis_levels(tmp_path, codes_tb):

@@ -13,12 +13,13 @@ PS = 1e-12
 
 
 def test_impedance_table_is_straight_in_conductance():
-    # u * (60 + c) with 50 ohm at code 42
-    exact = {c: 50.0 * 102 / (60 + c) for c in range(128)}
-    table = model_params.impedance_table({c: exact[c] for c in (0, 32, 64, 96, 127)})
-    assert table[42] == pytest.approx(50.0, rel=1e-9)
-    assert table[0] == pytest.approx(85.0, rel=1e-9)
-    assert table[127] == pytest.approx(50.0 * 102 / 187, rel=1e-9)
+    # u * (56 + c) with 50 ohm at code 46
+    exact = {c: 50.0 * 102 / (56 + c) for c in range(151)}
+    table = model_params.impedance_table({c: exact[c] for c in (0, 38, 75, 113, 150)})
+    assert len(table) == 151
+    assert table[46] == pytest.approx(50.0, rel=1e-9)
+    assert table[0] == pytest.approx(50.0 * 102 / 56, rel=1e-9)
+    assert table[150] == pytest.approx(50.0 * 102 / 206, rel=1e-9)
 
 
 def test_impedance_table_extends_beyond_the_measured_codes():
@@ -31,19 +32,19 @@ def test_level_table_follows_the_sst_divider():
     # v = vdd * 100 / (100 + 2 z) with z = 5100 / (60 + c)
     def level(c):
         return 0.7 * 100 / (100 + 2 * 5100 / (60 + c))
-    table = model_params.level_table({c: level(c) for c in (0, 64, 127)}, 60)
-    for code in (10, 42, 71, 100):
+    table = model_params.level_table({c: level(c) for c in (0, 64, 150)}, 60)
+    for code in (10, 42, 71, 100, 149):
         assert table[code] == pytest.approx(level(code), rel=1e-9)
 
 
 def test_level_table_needs_the_right_base():
     def level(c):
         return 0.7 * 100 / (100 + 2 * 5100 / (60 + c))
-    table = model_params.level_table({c: level(c) for c in (0, 127)}, 30)
+    table = model_params.level_table({c: level(c) for c in (0, 150)}, 30)
     assert abs(table[42] / level(42) - 1) > 1e-3
 
 
-@pytest.mark.parametrize("points", [{}, {5: 50.0}, {5: 50.0, 9: -1.0}, {5: 50.0, 200: 40.0},
+@pytest.mark.parametrize("points", [{}, {5: 50.0}, {5: 50.0, 9: -1.0}, {5: 50.0, 151: 40.0},
                                     {5: 50.0, 9: float("nan")}])
 def test_bad_tables_raise(points):
     with pytest.raises(ValueError):
@@ -53,7 +54,7 @@ def test_bad_tables_raise(points):
 
 
 def test_deemph_tables_scale_the_transition_level():
-    transition = np.linspace(0.25, 0.45, 128)
+    transition = np.linspace(0.25, 0.45, 151)
     tables = model_params.deemph_tables(transition, {0: 1.0, 5: 0.41, 7: 0.15})
     assert sorted(tables) == [0, 5, 7]
     assert tables[5][0][64] == pytest.approx(transition[64])
@@ -234,8 +235,8 @@ def values():
             "post_hold_rise": 8.1e-11, "post_hold_fall": 8.2e-11, "step_file": "step.txt",
             "latency": {(d, p): (80 + d + p) * PS for d in (0, 1) for p in range(8)},
             "weights": [[c * PS for c in range(8)], [0.5 * c * PS for c in range(4)], [0.7 * c * PS for c in range(4)]],
-            "z_up": [90 - 0.4 * c for c in range(128)], "z_down": [88 - 0.4 * c for c in range(128)],
-            "levels": {0: ([0.3] * 128, [0.3] * 128), 5: ([0.3] * 128, [0.12] * 128)}}
+            "z_up": [90 - 0.4 * c for c in range(151)], "z_down": [88 - 0.4 * c for c in range(151)],
+            "levels": {0: ([0.3] * 151, [0.3] * 151), 5: ([0.3] * 151, [0.12] * 151)}}
 
 
 def test_parameter_file_round_trip(tmp_path):
@@ -245,7 +246,7 @@ def test_parameter_file_round_trip(tmp_path):
     assert read["vdd"] == pytest.approx(0.665)
     assert read["latency"][1, 7] / PS == pytest.approx(88)
     assert read["weights"][2][3] / PS == pytest.approx(2.1)
-    assert read["z_down"][127] == pytest.approx(88 - 0.4 * 127)
+    assert read["z_down"][150] == pytest.approx(88 - 0.4 * 150)
     assert read["levels"][5][1][64] == pytest.approx(0.12)
     assert read["step_path"] == os.path.join(str(tmp_path), "step.txt")
 

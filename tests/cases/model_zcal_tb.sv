@@ -3,7 +3,7 @@
 module model_zcal_tb;
 
   logic clk, rst_n, cmp_out, cmp_clk, cal_en, cal_leg, cal_swap;
-  logic [127:0] cal_pu, cal_pd;
+  logic [149:0] cal_pu, cal_pd;
   logic [15:0] rx_word;
   logic rx_valid, margin_valid;
   logic [7:0] rx_margin;
@@ -15,8 +15,8 @@ module model_zcal_tb;
     .w1e('0), .w2e('0), .lane_en(1'b0)
   );
 
-  function automatic logic [127:0] thermometer(input int code);
-    return (128'd1 << code) - 128'd1;
+  function automatic logic [149:0] thermometer(input int code);
+    return (150'd1 << code) - 150'd1;
   endfunction
 
   task automatic decide(input string name, input int up, input int down, input bit leg, input bit swap);
@@ -38,18 +38,20 @@ module model_zcal_tb;
     rst_n = 1'b0;
     cmp_clk = 1'b0;
     cal_en = 1'b1;
-    decide("up_weak", 30, 64, 1'b0, 1'b0);
-    decide("up_strong", 60, 64, 1'b0, 1'b0);
-    decide("up_weak_swapped", 30, 64, 1'b0, 1'b1);
-    decide("up_strong_swapped", 60, 64, 1'b0, 1'b1);
+    decide("up_weak", 30, 75, 1'b0, 1'b0);
+    decide("up_strong", 60, 75, 1'b0, 1'b0);
+    decide("up_weak_swapped", 30, 75, 1'b0, 1'b1);
+    decide("up_strong_swapped", 60, 75, 1'b0, 1'b1);
     decide("down_weak", 42, 30, 1'b1, 1'b0);
     decide("down_strong", 42, 60, 1'b1, 1'b0);
     decide("down_weak_swapped", 42, 30, 1'b1, 1'b1);
     decide("down_strong_swapped", 42, 60, 1'b1, 1'b1);
-    decide("up_balance_minus", 41, 64, 1'b0, 1'b0);
-    decide("up_balance_plus", 43, 64, 1'b0, 1'b0);
+    decide("up_balance_minus", 41, 75, 1'b0, 1'b0);
+    decide("up_balance_plus", 43, 75, 1'b0, 1'b0);
+    decide("up_top", 150, 75, 1'b0, 1'b0);
+    decide("down_top", 42, 150, 1'b1, 1'b0);
     cal_en = 1'b0;
-    decide("disabled", 60, 64, 1'b0, 1'b0);
+    decide("disabled", 60, 75, 1'b0, 1'b0);
     $finish;
   end
 

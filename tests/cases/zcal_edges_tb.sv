@@ -5,7 +5,7 @@ module zcal_edges_tb #(
 );
 
   logic        clk, rst_n, cmp_out;
-  logic [31:0] out0, out1, out2, out3, out4, out5, out6, out7, out8;
+  logic [31:0] out00, out01, out02, out03, out04, out05, out06, out07, out08, out09, out10;
   int          first, second;
 
   initial begin
@@ -26,19 +26,20 @@ module zcal_edges_tb #(
   end
 
   zcal_ctrl #(.CMP_DIV(CMP_DIV)) ctrl (
-    .in({rst_n, clk, cmp_out}), .out0, .out1, .out2, .out3, .out4, .out5, .out6, .out7, .out8
+    .in({rst_n, clk, cmp_out}), .out00, .out01, .out02, .out03, .out04, .out05, .out06, .out07, .out08, .out09,
+    .out10
   );
 
   // A code above the target is too strong.
-  assign cmp_out = (ctrl.ctrl.search_code > (out0[0] ? second : first)) ^ out0[0];
+  assign cmp_out = (ctrl.ctrl.search_code > (out00[0] ? second : first)) ^ out00[0];
 
   // CHANGES OF THE LINES AFTER RESET
-  always @(posedge out0[3]) if (rst_n) $display("rise %0d", $time);
-  always @(negedge out0[3]) if (rst_n) $display("change %0d", $time);
-  always @(out0[2:0] or out1 or out2 or out3 or out4 or out5 or out6 or out7 or out8)
+  always @(posedge out00[3]) if (rst_n) $display("rise %0d", $time);
+  always @(negedge out00[3]) if (rst_n) $display("change %0d", $time);
+  always @(out00[2:0] or out01 or out02 or out03 or out04 or out05 or out06 or out07 or out08 or out09 or out10)
     if (rst_n) $display("change %0d", $time);
 
-  always @(posedge out0[4]) begin
+  always @(posedge out00[4]) begin
     $display("ended %0d", $time);
     $finish;
   end
