@@ -29,7 +29,7 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # FLOORPLAN AND PINS
-# The die is sized for the pins, about 260 on each of the top and bottom edges, and the core is a third full.
+# The die is sized for the pins, about 300 on each of the top and bottom edges, and the core is a third full.
 export DIE_AREA       = 0 0 36 36
 export CORE_AREA      = 2.16 2.16 33.84 33.84
 export PLACE_DENSITY  = 0.40
