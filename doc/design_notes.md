@@ -1659,15 +1659,21 @@ late (flow/timing.tcl). The block sits in a 36 µm square die at a placement den
 the driver legs on the top edge, the replica on the bottom, the data path and receiver on the right
 and the register port on the left (flow/pins.tcl).
 
-| Figure (routed block, OpenRCX parasitics) | Value |
-|---|---|
-| Setup slack, slow corner | 44.4 ps |
-| Hold slack, slow corner | 54.7 ps |
-| Setup slack, fast corner | 371.9 ps |
-| Hold slack, fast corner | 19.6 ps |
-| Derate | 5% |
-| Detailed-route violations | 0 |
-| CPU s (one core) | 1398 (1698 in the clean-clone sign-off run of dc22d87, two threads) |
+| Figure (routed block, OpenRCX parasitics) | 7-bit trim | 8-bit trim |
+|---|---|---|
+| Setup slack, slow corner | 44.4 ps | 56.8 ps |
+| Hold slack, slow corner | 54.7 ps | 53.7 ps |
+| Setup slack, fast corner | 371.9 ps | 372.8 ps |
+| Hold slack, fast corner | 19.6 ps | 19.1 ps |
+| Derate | 5% | 5% |
+| Detailed-route violations | 0 | 0 |
+| CPU s | 1398 on one core (1698 in the clean-clone sign-off run of dc22d87, two threads) | 1624 on three threads |
+
+The 8-bit trim (N = 150, K = 56) adds 88 pins, 22 on each of pu, pd, cal_pu and cal_pd, so the top
+edge holds 300 pins and the bottom edge 305 of its 359 slots in the same 36 µm die. cal_mean's
+operands grow from 8 to 9 bits and its root from 8 to 9 steps. The block still routes without a
+violation in four passes (779, 82, 34, 0), and the slow setup slack is 12 ps larger than before.
+The figures come from `NUM_CORES=3 make flow` on the 8-bit RTL.
 
 - **Root step 290 ps short.** The kit's adder map turned cal_mean's trial sum, compare and subtract
   into three ripple chains, 1.24 ns at the slow corner. Adders now go to ABC, which maps them for the
@@ -1686,8 +1692,9 @@ and the register port on the left (flow/pins.tcl).
   16 minutes on one core. Cell padding cut the router's pin access from 102 to 37 s. The flow costs
   about 1400 CPU s against the plan's 900.
 - **Layout fault not caught (open).** tests/faults/flow_pins_one_edge.patch puts the replica and
-  comparator pins on the top edge with the driver legs, 517 pins on an edge of 359 slots. The pin
-  placer stops the flow (PPL-0111) after about 150 CPU s, so no routed block and no figure come out.
+  comparator pins on the top edge with the driver legs, 605 pins on an edge of 359 slots (517 on the
+  7-bit trim). The pin placer stops the flow (PPL-0111) after about 150 CPU s, so no routed block and
+  no figure come out.
   In the clean-clone sign-off run of dc22d87 signoff did not count that as a catch, because no flow
   row went from pass to fail, and a crash is no catch. The case stays as a listed miss on
   signoff/pending. A slip that still routes, with violations left or negative slack, is the next
@@ -1698,6 +1705,8 @@ and the register port on the left (flow/pins.tcl).
   108 endpoints short, worst at cal_mean's accumulator, and the routed block gave −15.5 ps of setup
   slack at the slow corner with the 5% derate (hold 52.0 ps slow and 18.0 ps fast, setup 376.6 ps
   fast, no route violation), so flow_setup_slow fails. It costs a whole flow in the faults phase.
+  That run was on the 7-bit trim and has not been repeated on the 8-bit RTL, whose slow setup slack
+  is 12 ps larger.
 - **Threads.** In sign-off the flow's rows come last, so it starts after the simulation benches,
   when most cores are free. It ran on two threads in 19 minutes of wall time there. One, two and six
   threads gave the same figures (six: 11.9 minutes, 1669 CPU s, `NUM_CORES=6 signoff sim

@@ -70,8 +70,8 @@ Plain text, one item a line, `#` starts a comment. Times are in seconds, levels 
 | `post_hold_rise S`, `post_hold_fall S` | ck8 edge to a rising or falling post edge while main holds, at zero weights |
 | `latency RISING TCK S` | ck8 edge to the crossing of main and mainb at zero weights, for rising (1) or falling (0) main and TCK = TCK[0] + 2·TCK[1] + 4·TCK[2] |
 | `weight N CODE S` | added delay of an edge with TCK[N] set, at that code of wN against code 0 (8, 4 and 4 codes) |
-| `z CODE UP DOWN` | replica leg impedance at the operating drop, codes 0 to 127 |
-| `level DEEMPH CODE TRANSITION STEADY` | differential pad level into 100 Ω for D[0] = 1, codes 0 to 127 |
+| `z CODE UP DOWN` | replica leg impedance at the operating drop, codes 0 to 150 |
+| `level DEEMPH CODE TRANSITION STEADY` | differential pad level into 100 Ω for D[0] = 1, codes 0 to 150 |
 | `step_file NAME` | step response file, beside the parameter file |
 
 The step response file has rows `time rise fall` from time zero in equal steps, time zero being
@@ -91,7 +91,7 @@ measures the parameters on transistors, then runs `dhape_ctrl` on `lane_model` i
 
 | Step | What runs | Gives |
 |---|---|---|
-| Driver DC | `measure()` of bench/driver_dc.py at codes 0, 32, 64, 96 and 127, deemph 0 | leg impedances and the transition level, interpolated over every code |
+| Driver DC | `measure()` of bench/driver_dc.py at codes 0, 38, 75, 113 and 150, deemph 0 | leg impedances and the transition level, interpolated over every code |
 | 2:1 stage | one transient of ser2to1_pe with the clock buffer's ck8 branch, loaded by the driver's input inverters and their segment fan-out | latency per direction and TCK pattern and the phase offset, fitted by least squares to every edge at zero weights; per-code weight delays; post's lag by direction |
 | Calibration | dhape_ctrl on the model up to the end of CAL_DOWN | zp and zn |
 | Levels | `measure()` at the calibrated code for the register deemph and its neighbours, then the link budget | steady levels of those codes, the budget's code on them |
