@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname rup=@rup rdn=@rdn"
-template="name=x1 rup=3750 rdn=3750"}
+format="@name @pinlist @symname"
+template="name=x1"}
 V {}
 S {}
 E {}
