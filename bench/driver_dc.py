@@ -15,7 +15,9 @@ from dhape import rundir as rundir_setup  # noqa: E402
 
 NETLIST = os.path.join(ROOT, "spice", "sst_driver.sp")
 LOAD = 100.0  # bench receiver, nominal
-R6_CODES = (0, 8, 56, 104, 127)
+R6_CODES = (0, 8, 56, 104, TRIM_UNITS)
+REGISTER_DEEMPH = 5
+LEVEL_FROM_CODE = 9  # the half-unit post rule holds the level within 0.3 dB from here up
 
 # NEWTON RECIPES
 # Every code line, post select and input is a plain voltage source, changed with alter between
@@ -33,7 +35,7 @@ INPUTS = ("main", "mainb", "post", "postb")
 
 def ports():
     return (["main", "mainb", "post", "postb", "padp", "padn"] + [f"ps{s}" for s in range(16)]
-            + [f"pu{u}" for u in range(128)] + [f"pd{u}" for u in range(128)] + ["vdrv", "vss"])
+            + [f"pu{u}" for u in range(TRIM_UNITS)] + [f"pd{u}" for u in range(TRIM_UNITS)] + ["vdrv", "vss"])
 
 
 def schedule(code_list, deemph_list):
@@ -128,7 +130,7 @@ def measure(rundir, vdd, codes, deemphs, recipes=RECIPES):
     "z_down": {code: ohm}, "levels": {deemph: {code: (v_transition, v_steady)}}} for D[0] = 1, where the
     transition level has D[-1] = 0 and the steady level D[-1] = 1. A run that fails is run again with
     the next of the Newton recipes, and when none completes this raises."""
-    code_list = whole_numbers(codes, 0, TRIM_UNITS - 1, "trim codes")
+    code_list = whole_numbers(codes, 0, TRIM_UNITS, "trim codes")
     deemph_list = whole_numbers(deemphs, 0, 7, "deemph codes")
     if not code_list:
         raise ValueError("no trim code to measure")
@@ -200,14 +202,14 @@ def impedance_figures(z_up, z_down):
     result = {}
     steps = []
     for name, table in (("up", z_up), ("down", z_down)):
-        values = [table[code] for code in range(codes.TRIM_UNITS)]
+        values = [table[code] for code in range(codes.TRIM_UNITS + 1)]
         centre = driver_measure.nearest_code(values, 50.0)
         reach_up, reach_down = driver_measure.trim_reach_pct(values, centre)
         step = driver_measure.max_step_pct(values)
         steps.append(step)
         result[f"code50_{name}"] = centre
         result[f"z_{name}_code50_ohm"] = values[centre]
-        for code in (0, 127):
+        for code in (0, 1, codes.TRIM_UNITS):
             result[f"z_{name}_code{code}_ohm"] = values[code]
         result[f"step_{name}_max_pct"] = step
         result[f"trim_{name}_reach_up_pct"] = reach_up
@@ -234,9 +236,13 @@ def r6_figures(levels):
         for code in R6_CODES:
             v_transition, v_steady = levels[deemph][code]
             errors[deemph, code] = driver_measure.level_error_db(v_steady, v_transition, deemph)
-    result = {f"r6_level_error_d{d}_db": driver_measure.worst([errors[d, c] for c in R6_CODES])
-              for d in sorted(levels)}
+    result = {f"level_error_d{d}_c{c}_db": errors[d, c] for d, c in sorted(errors)}
+    result.update({f"r6_level_error_d{d}_db": driver_measure.worst([errors[d, c] for c in R6_CODES])
+                   for d in sorted(levels)})
     result["r6_level_error_worst_db"] = driver_measure.worst(list(errors.values()))
+    if REGISTER_DEEMPH in levels:
+        result[f"level_error_d{REGISTER_DEEMPH}_from_c{LEVEL_FROM_CODE}_db"] = driver_measure.worst(
+            [errors[REGISTER_DEEMPH, c] for c in R6_CODES if c >= LEVEL_FROM_CODE])
     return result
 
 
@@ -250,9 +256,9 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # IMPEDANCE OVER EVERY CODE
-    sweep = measure(rundir, vdd, range(codes.TRIM_UNITS), [], RECIPES)
+    sweep = measure(rundir, vdd, range(codes.TRIM_UNITS + 1), [], RECIPES)
     figures = impedance_figures(sweep["z_up"], sweep["z_down"])
-    mean = [(sweep["z_up"][c] + sweep["z_down"][c]) / 2 for c in range(codes.TRIM_UNITS)]
+    mean = [(sweep["z_up"][c] + sweep["z_down"][c]) / 2 for c in range(codes.TRIM_UNITS + 1)]
     level_code = driver_measure.nearest_code(mean, 50.0)
     figures["level_code"] = level_code
 
@@ -266,7 +272,7 @@ def main():
     figures["cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     with open(os.path.join(rundir, "impedance.txt"), "w") as handle:
         handle.write("code z_up_ohm z_down_ohm\n")
-        handle.writelines(f"{c} {sweep['z_up'][c]:.3f} {sweep['z_down'][c]:.3f}\n" for c in range(codes.TRIM_UNITS))
+        handle.writelines(f"{c} {sweep['z_up'][c]:.3f} {sweep['z_down'][c]:.3f}\n" for c in range(codes.TRIM_UNITS + 1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -20,7 +20,7 @@ LOAD = 100.0  # bench receiver, nominal, as in the driver DC bench
 REFERENCE = 100.0  # differential port
 STATES = ((1, 0), (1, 1), (0, 1), (0, 0))  # (D[0], D[-1]), one input changes at a time
 TARGETS = {"cal": 50.0, "45": 45.0, "55": 55.0}
-COARSE_CODES = (24, 104)
+COARSE_CODES = (20, 120)
 WINDOW = 1
 
 
@@ -88,13 +88,13 @@ def predicted(table, target):
     slope = (1 / table[high] - 1 / table[low]) / (high - low)
     if slope <= 0:
         raise ValueError("conductance does not rise with the trim code")
-    return min(max(round(low + (1 / target - 1 / table[low]) / slope), 0), codes.TRIM_UNITS - 1)
+    return min(max(round(low + (1 / target - 1 / table[low]) / slope), 0), codes.TRIM_UNITS)
 
 
 def unmeasured_neighbours(table, target):
     """Neighbours of the nearest code that have not been measured, so that nearest is a true minimum."""
     code = nearest(table, target)
-    return {c for c in (code - 1, code + 1) if 0 <= c < codes.TRIM_UNITS and c not in table}
+    return {c for c in (code - 1, code + 1) if 0 <= c <= codes.TRIM_UNITS and c not in table}
 
 
 def trim_codes(rundir, vdd):
@@ -104,7 +104,7 @@ def trim_codes(rundir, vdd):
     for leg in ("z_up", "z_down"):
         for target in TARGETS.values():
             centre = predicted(coarse[leg], target)
-            wanted.update(c for c in range(centre - WINDOW, centre + WINDOW + 1) if 0 <= c < codes.TRIM_UNITS)
+            wanted.update(c for c in range(centre - WINDOW, centre + WINDOW + 1) if 0 <= c <= codes.TRIM_UNITS)
 
     # WIDEN UNTIL EACH PICK IS INSIDE
     tables = {"z_up": {}, "z_down": {}}

@@ -9,18 +9,23 @@
 + cal_pu96 cal_pu97 cal_pu98 cal_pu99 cal_pu100 cal_pu101 cal_pu102 cal_pu103 cal_pu104 cal_pu105 cal_pu106
 + cal_pu107 cal_pu108 cal_pu109 cal_pu110 cal_pu111 cal_pu112 cal_pu113 cal_pu114 cal_pu115 cal_pu116
 + cal_pu117 cal_pu118 cal_pu119 cal_pu120 cal_pu121 cal_pu122 cal_pu123 cal_pu124 cal_pu125 cal_pu126
-+ cal_pu127 cal_pd0 cal_pd1 cal_pd2 cal_pd3 cal_pd4 cal_pd5 cal_pd6 cal_pd7 cal_pd8 cal_pd9 cal_pd10 cal_pd11
-+ cal_pd12 cal_pd13 cal_pd14 cal_pd15 cal_pd16 cal_pd17 cal_pd18 cal_pd19 cal_pd20 cal_pd21 cal_pd22 cal_pd23
-+ cal_pd24 cal_pd25 cal_pd26 cal_pd27 cal_pd28 cal_pd29 cal_pd30 cal_pd31 cal_pd32 cal_pd33 cal_pd34 cal_pd35
-+ cal_pd36 cal_pd37 cal_pd38 cal_pd39 cal_pd40 cal_pd41 cal_pd42 cal_pd43 cal_pd44 cal_pd45 cal_pd46 cal_pd47
-+ cal_pd48 cal_pd49 cal_pd50 cal_pd51 cal_pd52 cal_pd53 cal_pd54 cal_pd55 cal_pd56 cal_pd57 cal_pd58 cal_pd59
-+ cal_pd60 cal_pd61 cal_pd62 cal_pd63 cal_pd64 cal_pd65 cal_pd66 cal_pd67 cal_pd68 cal_pd69 cal_pd70 cal_pd71
-+ cal_pd72 cal_pd73 cal_pd74 cal_pd75 cal_pd76 cal_pd77 cal_pd78 cal_pd79 cal_pd80 cal_pd81 cal_pd82 cal_pd83
-+ cal_pd84 cal_pd85 cal_pd86 cal_pd87 cal_pd88 cal_pd89 cal_pd90 cal_pd91 cal_pd92 cal_pd93 cal_pd94 cal_pd95
-+ cal_pd96 cal_pd97 cal_pd98 cal_pd99 cal_pd100 cal_pd101 cal_pd102 cal_pd103 cal_pd104 cal_pd105 cal_pd106
-+ cal_pd107 cal_pd108 cal_pd109 cal_pd110 cal_pd111 cal_pd112 cal_pd113 cal_pd114 cal_pd115 cal_pd116
-+ cal_pd117 cal_pd118 cal_pd119 cal_pd120 cal_pd121 cal_pd122 cal_pd123 cal_pd124 cal_pd125 cal_pd126
-+ cal_pd127 cal_en cal_leg cal_swap cmp_clk cmp_out rref_a rref_b vdrv vss
++ cal_pu127 cal_pu128 cal_pu129 cal_pu130 cal_pu131 cal_pu132 cal_pu133 cal_pu134 cal_pu135 cal_pu136
++ cal_pu137 cal_pu138 cal_pu139 cal_pu140 cal_pu141 cal_pu142 cal_pu143 cal_pu144 cal_pu145 cal_pu146
++ cal_pu147 cal_pu148 cal_pu149 cal_pd0 cal_pd1 cal_pd2 cal_pd3 cal_pd4 cal_pd5 cal_pd6 cal_pd7 cal_pd8
++ cal_pd9 cal_pd10 cal_pd11 cal_pd12 cal_pd13 cal_pd14 cal_pd15 cal_pd16 cal_pd17 cal_pd18 cal_pd19 cal_pd20
++ cal_pd21 cal_pd22 cal_pd23 cal_pd24 cal_pd25 cal_pd26 cal_pd27 cal_pd28 cal_pd29 cal_pd30 cal_pd31 cal_pd32
++ cal_pd33 cal_pd34 cal_pd35 cal_pd36 cal_pd37 cal_pd38 cal_pd39 cal_pd40 cal_pd41 cal_pd42 cal_pd43 cal_pd44
++ cal_pd45 cal_pd46 cal_pd47 cal_pd48 cal_pd49 cal_pd50 cal_pd51 cal_pd52 cal_pd53 cal_pd54 cal_pd55 cal_pd56
++ cal_pd57 cal_pd58 cal_pd59 cal_pd60 cal_pd61 cal_pd62 cal_pd63 cal_pd64 cal_pd65 cal_pd66 cal_pd67 cal_pd68
++ cal_pd69 cal_pd70 cal_pd71 cal_pd72 cal_pd73 cal_pd74 cal_pd75 cal_pd76 cal_pd77 cal_pd78 cal_pd79 cal_pd80
++ cal_pd81 cal_pd82 cal_pd83 cal_pd84 cal_pd85 cal_pd86 cal_pd87 cal_pd88 cal_pd89 cal_pd90 cal_pd91 cal_pd92
++ cal_pd93 cal_pd94 cal_pd95 cal_pd96 cal_pd97 cal_pd98 cal_pd99 cal_pd100 cal_pd101 cal_pd102 cal_pd103
++ cal_pd104 cal_pd105 cal_pd106 cal_pd107 cal_pd108 cal_pd109 cal_pd110 cal_pd111 cal_pd112 cal_pd113
++ cal_pd114 cal_pd115 cal_pd116 cal_pd117 cal_pd118 cal_pd119 cal_pd120 cal_pd121 cal_pd122 cal_pd123
++ cal_pd124 cal_pd125 cal_pd126 cal_pd127 cal_pd128 cal_pd129 cal_pd130 cal_pd131 cal_pd132 cal_pd133
++ cal_pd134 cal_pd135 cal_pd136 cal_pd137 cal_pd138 cal_pd139 cal_pd140 cal_pd141 cal_pd142 cal_pd143
++ cal_pd144 cal_pd145 cal_pd146 cal_pd147 cal_pd148 cal_pd149 cal_en cal_leg cal_swap cmp_clk cmp_out rref_a
++ rref_b vdrv vss
 
 * CONTROL
 xlogic cal_en cal_leg cal_swap cmp_clk en enb leg legb swap swapb clk vdrv vss zcal_logic
@@ -41,18 +46,23 @@ xreplica en vss vss vss rref_a rref_b vss vss vss vss vss vss vss vss vss vss vs
 + cal_pu86 cal_pu87 cal_pu88 cal_pu89 cal_pu90 cal_pu91 cal_pu92 cal_pu93 cal_pu94 cal_pu95 cal_pu96 cal_pu97
 + cal_pu98 cal_pu99 cal_pu100 cal_pu101 cal_pu102 cal_pu103 cal_pu104 cal_pu105 cal_pu106 cal_pu107 cal_pu108
 + cal_pu109 cal_pu110 cal_pu111 cal_pu112 cal_pu113 cal_pu114 cal_pu115 cal_pu116 cal_pu117 cal_pu118
-+ cal_pu119 cal_pu120 cal_pu121 cal_pu122 cal_pu123 cal_pu124 cal_pu125 cal_pu126 cal_pu127 cal_pd0 cal_pd1
-+ cal_pd2 cal_pd3 cal_pd4 cal_pd5 cal_pd6 cal_pd7 cal_pd8 cal_pd9 cal_pd10 cal_pd11 cal_pd12 cal_pd13 cal_pd14
-+ cal_pd15 cal_pd16 cal_pd17 cal_pd18 cal_pd19 cal_pd20 cal_pd21 cal_pd22 cal_pd23 cal_pd24 cal_pd25 cal_pd26
-+ cal_pd27 cal_pd28 cal_pd29 cal_pd30 cal_pd31 cal_pd32 cal_pd33 cal_pd34 cal_pd35 cal_pd36 cal_pd37 cal_pd38
-+ cal_pd39 cal_pd40 cal_pd41 cal_pd42 cal_pd43 cal_pd44 cal_pd45 cal_pd46 cal_pd47 cal_pd48 cal_pd49 cal_pd50
-+ cal_pd51 cal_pd52 cal_pd53 cal_pd54 cal_pd55 cal_pd56 cal_pd57 cal_pd58 cal_pd59 cal_pd60 cal_pd61 cal_pd62
-+ cal_pd63 cal_pd64 cal_pd65 cal_pd66 cal_pd67 cal_pd68 cal_pd69 cal_pd70 cal_pd71 cal_pd72 cal_pd73 cal_pd74
-+ cal_pd75 cal_pd76 cal_pd77 cal_pd78 cal_pd79 cal_pd80 cal_pd81 cal_pd82 cal_pd83 cal_pd84 cal_pd85 cal_pd86
-+ cal_pd87 cal_pd88 cal_pd89 cal_pd90 cal_pd91 cal_pd92 cal_pd93 cal_pd94 cal_pd95 cal_pd96 cal_pd97 cal_pd98
-+ cal_pd99 cal_pd100 cal_pd101 cal_pd102 cal_pd103 cal_pd104 cal_pd105 cal_pd106 cal_pd107 cal_pd108 cal_pd109
-+ cal_pd110 cal_pd111 cal_pd112 cal_pd113 cal_pd114 cal_pd115 cal_pd116 cal_pd117 cal_pd118 cal_pd119
-+ cal_pd120 cal_pd121 cal_pd122 cal_pd123 cal_pd124 cal_pd125 cal_pd126 cal_pd127 vdrv vss sst_driver
++ cal_pu119 cal_pu120 cal_pu121 cal_pu122 cal_pu123 cal_pu124 cal_pu125 cal_pu126 cal_pu127 cal_pu128
++ cal_pu129 cal_pu130 cal_pu131 cal_pu132 cal_pu133 cal_pu134 cal_pu135 cal_pu136 cal_pu137 cal_pu138
++ cal_pu139 cal_pu140 cal_pu141 cal_pu142 cal_pu143 cal_pu144 cal_pu145 cal_pu146 cal_pu147 cal_pu148
++ cal_pu149 cal_pd0 cal_pd1 cal_pd2 cal_pd3 cal_pd4 cal_pd5 cal_pd6 cal_pd7 cal_pd8 cal_pd9 cal_pd10 cal_pd11
++ cal_pd12 cal_pd13 cal_pd14 cal_pd15 cal_pd16 cal_pd17 cal_pd18 cal_pd19 cal_pd20 cal_pd21 cal_pd22 cal_pd23
++ cal_pd24 cal_pd25 cal_pd26 cal_pd27 cal_pd28 cal_pd29 cal_pd30 cal_pd31 cal_pd32 cal_pd33 cal_pd34 cal_pd35
++ cal_pd36 cal_pd37 cal_pd38 cal_pd39 cal_pd40 cal_pd41 cal_pd42 cal_pd43 cal_pd44 cal_pd45 cal_pd46 cal_pd47
++ cal_pd48 cal_pd49 cal_pd50 cal_pd51 cal_pd52 cal_pd53 cal_pd54 cal_pd55 cal_pd56 cal_pd57 cal_pd58 cal_pd59
++ cal_pd60 cal_pd61 cal_pd62 cal_pd63 cal_pd64 cal_pd65 cal_pd66 cal_pd67 cal_pd68 cal_pd69 cal_pd70 cal_pd71
++ cal_pd72 cal_pd73 cal_pd74 cal_pd75 cal_pd76 cal_pd77 cal_pd78 cal_pd79 cal_pd80 cal_pd81 cal_pd82 cal_pd83
++ cal_pd84 cal_pd85 cal_pd86 cal_pd87 cal_pd88 cal_pd89 cal_pd90 cal_pd91 cal_pd92 cal_pd93 cal_pd94 cal_pd95
++ cal_pd96 cal_pd97 cal_pd98 cal_pd99 cal_pd100 cal_pd101 cal_pd102 cal_pd103 cal_pd104 cal_pd105 cal_pd106
++ cal_pd107 cal_pd108 cal_pd109 cal_pd110 cal_pd111 cal_pd112 cal_pd113 cal_pd114 cal_pd115 cal_pd116
++ cal_pd117 cal_pd118 cal_pd119 cal_pd120 cal_pd121 cal_pd122 cal_pd123 cal_pd124 cal_pd125 cal_pd126
++ cal_pd127 cal_pd128 cal_pd129 cal_pd130 cal_pd131 cal_pd132 cal_pd133 cal_pd134 cal_pd135 cal_pd136
++ cal_pd137 cal_pd138 cal_pd139 cal_pd140 cal_pd141 cal_pd142 cal_pd143 cal_pd144 cal_pd145 cal_pd146
++ cal_pd147 cal_pd148 cal_pd149 vdrv vss sst_driver
 
 * BRIDGE AND COMPARATOR
 xbridge en enb leg legb swap swapb rref_a rref_b inp inn vdrv vss zcal_bridge

@@ -13,8 +13,8 @@ def wrapper_lines(**values):
 def test_driver_pins_follow_the_codes():
     words = wrapper_lines(deemph=5, w0=0, w1=0, w2=0, zp=39, zn=70)["sst_driver"]
     pins = words[7:-1]
-    assert len(pins) == 16 + 128 + 128 + 2
-    post, pull_up, pull_down = pins[:16], pins[16:144], pins[144:272]
+    assert len(pins) == 16 + 150 + 150 + 2
+    post, pull_up, pull_down = pins[:16], pins[16:166], pins[166:316]
     assert [pin == "rail_hi" for pin in post] == [bool(bit) for bit in codes.post_segments(5)]
     assert pull_up.count("rail_hi") == 39 and pull_up[38] == "rail_hi" and pull_up[39] == "rail_lo"
     assert pull_down.count("rail_hi") == 70 and pull_down[69] == "rail_hi" and pull_down[70] == "rail_lo"
@@ -30,7 +30,7 @@ def test_weights_are_thermometer_units():
 
 
 def test_every_code_through_the_wrappers_matches_the_reference():
-    sets = [dict(deemph=c % 8, w0=(c // 8) % 8, w1=c % 4, w2=(c // 4) % 4, zp=c, zn=127 - c) for c in range(128)]
+    sets = [dict(deemph=c % 8, w0=(c // 8) % 8, w1=c % 4, w2=(c // 4) % 4, zp=c, zn=150 - c) for c in range(151)]
     for values, lines in zip(sets, code_nets.decode(sets)):
         assert lines["pu"] == codes.trim_enables(values["zp"])
         assert lines["pd"] == codes.trim_enables(values["zn"])
@@ -40,13 +40,14 @@ def test_every_code_through_the_wrappers_matches_the_reference():
 
 
 def test_no_node_is_named_after_a_parameter():
-    text = code_nets.wrappers(deemph=7, w0=7, w1=3, w2=3, zp=127, zn=127)
+    text = code_nets.wrappers(deemph=7, w0=7, w1=3, w2=3, zp=150, zn=150)
     assert not {"vdd", "rfac", "cfac", "cwire"} & set(text.replace("\n", " ").split())
 
 
 @pytest.mark.parametrize("values", [dict(deemph=8, w0=0, w1=0, w2=0, zp=0, zn=0),
                                     dict(deemph=0, w0=0, w1=4, w2=0, zp=0, zn=0),
-                                    dict(deemph=0, w0=0, w1=0, w2=0, zp=128, zn=0),
+                                    dict(deemph=0, w0=0, w1=0, w2=0, zp=151, zn=0),
+                                    dict(deemph=0, w0=0, w1=0, w2=0, zp=0, zn=151),
                                     dict(deemph=0, w0=-1, w1=0, w2=0, zp=0, zn=0)])
 def test_code_out_of_range(values):
     with pytest.raises(ValueError):
@@ -54,7 +55,7 @@ def test_code_out_of_range(values):
 
 
 SET = dict(deemph=1, w0=2, w1=1, w2=0, zp=3, zn=4)
-GOOD = ("codes 1 2 1 0 3 4 ps=0000000000000010 pu=" + "0" * 125 + "111 pd=" + "0" * 124 + "1111"
+GOOD = ("codes 1 2 1 0 3 4 ps=0000000000000010 pu=" + "0" * 147 + "111 pd=" + "0" * 146 + "1111"
         " w0e=0000011 w1e=001 w2e=000\nend of codes\n")
 
 
@@ -69,6 +70,7 @@ def test_parse_reads_index_zero_last_on_the_line():
     GOOD.replace("end of codes\n", ""),                        # run cut short
     GOOD.replace("w1e=001", "w1e=0x1"),                        # unknown line
     GOOD.replace("ps=0000000000000010", "ps=000000000000010"),  # short field
+    GOOD.replace("pu=00", "pu=0"),                             # pull-up of 149 lines
     GOOD.replace("w2e=000", "w2e=000 extra"),                  # trailing garbage
     GOOD.replace("codes 1 2 1 0 3 4", "codes 1 2 1 0 3 5"),    # another code set
     "end of codes\n",                                          # no line at all
@@ -113,11 +115,12 @@ def merged_weights(text):
 
 @pytest.mark.parametrize("values", [dict(deemph=5, w0=0, w1=0, w2=0, zp=42, zn=44),
                                     dict(deemph=0, w0=0, w1=0, w2=0, zp=0, zn=0),
-                                    dict(deemph=7, w0=0, w1=0, w2=0, zp=127, zn=3)])
+                                    dict(deemph=7, w0=0, w1=0, w2=0, zp=150, zn=3),
+                                    dict(deemph=3, w0=0, w1=0, w2=0, zp=149, zn=150)])
 def test_merged_driver_keeps_every_unit_and_code(tmp_path, values):
     weights = merged_weights(code_nets.wrappers(**values, cells=cells_file(tmp_path)))
     taps, units = weights["drv_tap"], weights["drv_trim"]
-    assert sum(m for _, m in taps) == 16 and sum(m for _, m in units) == 128
+    assert sum(m for _, m in taps) == 16 and sum(m for _, m in units) == 150
     assert sum(m for nodes, m in taps if nodes[4] == "rail_hi") == sum(codes.post_segments(values["deemph"]))
     assert sum(m for nodes, m in units if nodes[2] == "rail_hi") == values["zp"]
     assert sum(m for nodes, m in units if nodes[3] == "rail_hi") == values["zn"]
@@ -152,3 +155,24 @@ def test_scaled_cell_refuses_a_hierarchy_or_a_missing_end(tmp_path, body):
 def test_merged_driver_without_a_cell_netlist_fails(tmp_path):
     with pytest.raises(RuntimeError, match="drv_trim|Xunit"):
         code_nets.wrappers(**SET, cells=cells_file(tmp_path, names=("inv", "drv_tap")))
+
+
+def test_merged_driver_has_one_copy_per_class_with_m_on_every_device(tmp_path):
+    # the decoder's lines for deemph 5 and codes 46 and 49, from the reference so that no RTL run is needed
+    lines = {"ps": codes.post_segments(5), "pu": codes.trim_enables(46), "pd": codes.trim_enables(49)}
+    text = "\n".join(code_nets.merged_driver(lines, cells_file(tmp_path)))
+    body = text[text.index(".subckt sst_driver_coded"):].splitlines()[1:-1]
+    units = [line.split() for line in body if line.split()[-1].startswith("drv_trim")]
+    nodes = [tuple(words[1:-1]) for words in units]
+    assert len(nodes) == len(set(nodes))
+    total = 0
+    for words in units:
+        cell = words[-1]
+        m = int(cell.split("_m")[1]) if "_m" in cell else 1
+        total += m
+        if m > 1:
+            copy = text[text.index(f".subckt {cell} "):]
+            devices = copy[:copy.index(".ends")].splitlines()[1:]
+            assert devices and all(line.split()[-1] == f"m={m}" for line in devices)
+    assert total == 150
+    assert sum(1 for words in units if words[3] == "rail_hi") < sum(1 for words in units)

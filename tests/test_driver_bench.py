@@ -13,12 +13,15 @@ def test_instance_ties_codes():
     post[4] = 1
     line = driver_tran.instance(2, post, driver_tran.INPUTS).split()
     assert line[1:5] == ["main", "mainb", "post", "postb"]
-    ties = line[7:7 + 16 + 256]
+    ties = line[7:7 + 16 + 300]
+    assert line[7 + 16 + 300:] == ["vdrv", "vss", "sst_driver"]
     assert ties[4] == "vdrv" and ties.count("vdrv") == 1 + 2 + 2
     assert ties[16:18] == ["vdrv", "vdrv"] and ties[18] == "vss"
-    assert ties[16 + 128:16 + 130] == ["vdrv", "vdrv"]
+    assert ties[16 + 150:16 + 152] == ["vdrv", "vdrv"] and ties[16 + 152] == "vss"
+    top = driver_tran.instance(150, post, driver_tran.INPUTS).split()[7:7 + 16 + 300]
+    assert top[16:].count("vdrv") == 300
     with pytest.raises(ValueError):
-        driver_tran.instance(128, post, driver_tran.INPUTS)
+        driver_tran.instance(151, post, driver_tran.INPUTS)
 
 
 def ac_log(one, zero, inputs=4):

@@ -11,11 +11,11 @@ VDD = 0.7
 
 
 # FAKE DRIVER
-# Legs of u (60 + c) and a 100 ohm load; the steady level follows the ideal (16 - 2 deemph)/16 less
+# Legs of u (56 + c) and a 100 ohm load; the steady level follows the ideal (16 - 2 deemph)/16 less
 # 0.01 a deemph step, so a swapped transition and steady bit shows in the levels.
 
 def pads(code, select, steady):
-    leg = 5100.0 / (60 + code)
+    leg = 5100.0 / (56 + code)
     current = VDD / (2 * leg + 100.0)
     high, low = VDD - leg * current, leg * current
     if steady and select:
@@ -42,8 +42,8 @@ def fake_ngspice(log_text="", driver=pads, fails=lambda deck: False, drop_points
             elif words[:1] == ["echo"]:
                 printed.append(line[5:] + "\n")
             elif words[:1] == ["print"]:
-                code = sum(1 for unit in range(128) if volts[f"vpu{unit}"] > 0)
-                assert code == sum(1 for unit in range(128) if volts[f"vpd{unit}"] > 0)
+                code = sum(1 for unit in range(150) if volts[f"vpu{unit}"] > 0)
+                assert code == sum(1 for unit in range(150) if volts[f"vpd{unit}"] > 0)
                 assert all(volts[f"vpu{unit}"] > 0 for unit in range(code))
                 on = [1 if volts[f"vps{segment}"] > 0 else 0 for segment in range(16)]
                 select = [d for d in range(8) if codes.post_segments(d) == on]
@@ -71,19 +71,20 @@ def rundir(tmp_path):
 
 def test_measure_sorts_levels_by_code_and_deemph(rundir, monkeypatch):
     monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice())
-    found = driver_dc.measure(rundir, VDD, [71, 18, 42], [5, 0, 3])
-    assert found["z_up"][42] == pytest.approx(50.0)
-    assert found["z_down"][18] == pytest.approx(5100 / 78)
-    assert found["z_up"][71] == pytest.approx(5100 / 131)
-    full = found["levels"][0][42][0]
-    assert found["levels"][0][42] == (full, full)
-    transition, steady = found["levels"][5][42]
+    found = driver_dc.measure(rundir, VDD, [71, 18, 46, 150], [5, 0, 3])
+    assert found["z_up"][46] == pytest.approx(50.0)
+    assert found["z_down"][18] == pytest.approx(5100 / 74)
+    assert found["z_up"][71] == pytest.approx(5100 / 127)
+    assert found["z_down"][150] == pytest.approx(5100 / 206)
+    full = found["levels"][0][46][0]
+    assert found["levels"][0][46] == (full, full)
+    transition, steady = found["levels"][5][46]
     assert transition == pytest.approx(full)
     assert steady / transition == pytest.approx(6 / 16 - 0.05)
     transition, steady = found["levels"][3][71]
     assert steady / transition == pytest.approx(10 / 16 - 0.03)
     assert sorted(found["levels"]) == [0, 3, 5]
-    assert sorted(found["levels"][3]) == [18, 42, 71]
+    assert sorted(found["levels"][3]) == [18, 46, 71, 150]
 
 
 def test_measure_shows_a_reversed_post_tap(rundir, monkeypatch):
@@ -91,10 +92,10 @@ def test_measure_shows_a_reversed_post_tap(rundir, monkeypatch):
     def reversed_tap(code, select, steady):
         return pads(code, select, not steady)
     monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice(driver=reversed_tap))
-    found = driver_dc.measure(rundir, VDD, [42], [0, 5])
-    transition, steady = found["levels"][5][42]
+    found = driver_dc.measure(rundir, VDD, [46], [0, 5])
+    transition, steady = found["levels"][5][46]
     assert transition / steady == pytest.approx(6 / 16 - 0.05)
-    assert found["z_up"][42] == pytest.approx(50.0)
+    assert found["z_up"][46] == pytest.approx(50.0)
 
 
 def test_measure_fails_on_a_failed_run(rundir, monkeypatch):
@@ -109,8 +110,8 @@ def test_measure_fails_on_a_failed_run(rundir, monkeypatch):
 def test_measure_runs_again_with_the_next_recipe(rundir, monkeypatch):
     driver_dc.FAILED_RUNS.clear()
     monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice(fails=lambda deck: "rshunt" in deck))
-    found = driver_dc.measure(rundir, VDD, [18, 42], [5])
-    assert found["z_up"][42] == pytest.approx(50.0)
+    found = driver_dc.measure(rundir, VDD, [18, 46], [5])
+    assert found["z_up"][46] == pytest.approx(50.0)
     assert found["levels"][5][18][1] / found["levels"][5][18][0] == pytest.approx(6 / 16 - 0.05)
     assert len(driver_dc.FAILED_RUNS) == 1
     assert os.path.exists(os.path.join(rundir, "driver_dc.failed0.log"))
@@ -129,7 +130,7 @@ def test_measure_needs_its_run_folder(rundir, tmp_path):
         driver_dc.measure(rundir, VDD, [42], [5])
 
 
-@pytest.mark.parametrize("codes, deemphs", [([], [0]), ([128], [0]), ([-1], [0]), ([4.5], [0]), (["42"], [0]),
+@pytest.mark.parametrize("codes, deemphs", [([], [0]), ([151], [0]), ([-1], [0]), ([4.5], [0]), (["42"], [0]),
                                             ([42], [8]), ([42], [-1]), ([42], [2.0])])
 def test_measure_refuses_bad_codes(rundir, codes, deemphs):
     with pytest.raises(ValueError):
@@ -158,8 +159,9 @@ def test_passes_need_steady_bits_only_with_post_segments():
 
 def test_deck_sets_every_code_line_and_marks_each_point():
     text = driver_dc.deck(VDD, [8, 42], [0, 5])
-    assert len(re.findall(r"^Vpu\d+ pu\d+ 0 ", text, re.M)) == 128
-    assert len(re.findall(r"^Vpd\d+ pd\d+ 0 ", text, re.M)) == 128
+    assert len(re.findall(r"^Vpu\d+ pu\d+ 0 ", text, re.M)) == 150
+    assert len(re.findall(r"^Vpd\d+ pd\d+ 0 ", text, re.M)) == 150
+    assert re.search(r"^X1 .* pu149 pd0 .* pd149 vdrv vss sst_driver$", text, re.M)
     assert len(re.findall(r"^Vps\d+ ps\d+ 0 ", text, re.M)) == 16
     assert re.search(r"^Vpu7 pu7 0 0.7$", text, re.M)
     assert re.search(r"^Vpu8 pu8 0 0$", text, re.M)
@@ -173,19 +175,22 @@ def test_deck_sets_every_code_line_and_marks_each_point():
 
 
 def synthetic_impedance():
-    up = {c: 5100.0 / (60 + c) for c in range(128)}
-    down = {c: 5000.0 / (60 + c) for c in range(128)}
+    up = {c: 5100.0 / (56 + c) for c in range(151)}
+    down = {c: 4800.0 / (56 + c) for c in range(151)}
     return up, down
 
 
 def test_impedance_figures_known_answer():
     up, down = synthetic_impedance()
     figures = driver_dc.impedance_figures(up, down)
-    assert figures["code50_up"] == 42
+    assert figures["code50_up"] == 46
     assert figures["code50_down"] == 40
-    assert figures["step_max_pct"] == pytest.approx(100 / 61)
-    assert figures["trim_up_reach_up_pct"] == pytest.approx(100 * (102 / 60 - 1))
-    assert figures["trim_up_reach_down_pct"] == pytest.approx(100 * (1 - 102 / 187))
+    assert figures["step_max_pct"] == pytest.approx(100 / 57)
+    assert figures["z_up_code1_ohm"] == pytest.approx(5100 / 57)
+    assert figures["z_down_code150_ohm"] == pytest.approx(4800 / 206)
+    assert figures["trim_up_reach_up_pct"] == pytest.approx(100 * (102 / 56 - 1))
+    assert figures["trim_up_reach_down_pct"] == pytest.approx(100 * (1 - 102 / 206))
+    assert figures["trim_down_reach_down_pct"] == pytest.approx(100 * (1 - 96 / 206))
 
 
 def test_level_figures_known_answer():
@@ -212,6 +217,22 @@ def test_r6_figures_pick_the_worst_in_both_orders():
         assert figures["r6_level_error_d4_db"] == pytest.approx(worst)
         assert figures["r6_level_error_worst_db"] == pytest.approx(worst)
         assert figures["r6_level_error_d0_db"] == pytest.approx(0.0, abs=1e-12)
+        assert figures["level_error_d4_c8_db"] == pytest.approx(errors[1])
+        assert figures["level_error_d4_c150_db"] == pytest.approx(errors[4])
+
+
+def test_register_code_level_leaves_out_the_codes_below_nine():
+    # codes 0 and 8 may miss 0.3 dB at deemph 5; the figure from code 9 up takes the worst of the rest
+    for errors, worst in (([0.9, -0.8, 0.1, -0.25, 0.2], -0.25), ([-0.9, 0.8, 0.28, -0.1, 0.2], 0.28)):
+        levels = {d: {c: (1.0, (16 - 2 * d) / 16 * 10 ** (e / 20)) for c, e in zip(driver_dc.R6_CODES, errors)}
+                  for d in (0, 5)}
+        figures = driver_dc.r6_figures(levels)
+        assert figures["level_error_d5_from_c9_db"] == pytest.approx(worst)
+        assert figures["r6_level_error_d5_db"] == pytest.approx(errors[0])
+
+
+def test_r6_codes_span_the_trim():
+    assert driver_dc.R6_CODES == (0, 8, 56, 104, 150)
 
 
 def test_measure_takes_any_iterable_of_codes(rundir, monkeypatch):

@@ -89,15 +89,22 @@ def test_worst_needs_states():
 
 # TRIM CODES
 
-def legs(codes, unit=5100.0, base=60):
+def legs(codes, unit=5100.0, base=56):
     return {code: unit / (base + code) for code in codes}
 
 
 def test_predicted_code_on_a_conductance_line():
-    table = legs([24, 104], unit=6550.0)
-    assert rl.predicted(table, 50.0) == 71
-    assert rl.predicted(table, 45.0) == 86
-    assert rl.predicted(table, 55.0) == 59
+    table = legs([20, 120], unit=6550.0)
+    assert rl.predicted(table, 50.0) == 75
+    assert rl.predicted(table, 45.0) == 90
+    assert rl.predicted(table, 55.0) == 63
+
+
+def test_predicted_code_stops_at_the_trim_ends():
+    table = legs([20, 120], unit=6550.0)
+    assert rl.predicted(table, 20.0) == 150
+    assert rl.predicted(table, 200.0) == 0
+    assert rl.unmeasured_neighbours(legs([150], unit=6550.0), 20.0) == {149}
 
 
 def test_predicted_code_refuses_falling_conductance():
@@ -108,11 +115,11 @@ def test_predicted_code_refuses_falling_conductance():
 
 
 def test_nearest_and_its_unmeasured_neighbours():
-    table = legs([70, 71, 72], unit=6550.0)
-    assert rl.nearest(table, 50.0) == 71
+    table = legs([74, 75, 76], unit=6550.0)
+    assert rl.nearest(table, 50.0) == 75
     assert rl.unmeasured_neighbours(table, 50.0) == set()
-    edge = legs([71, 72], unit=6550.0)
-    assert rl.unmeasured_neighbours(edge, 50.0) == {70}
+    edge = legs([75, 76], unit=6550.0)
+    assert rl.unmeasured_neighbours(edge, 50.0) == {74}
     with pytest.raises(ValueError):
         rl.nearest({}, 50.0)
 

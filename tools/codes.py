@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-import functools
-import itertools
 import math
+import numbers
 
 SEGMENTS = 16
-UNITS_PER_SEGMENT = 8
-TRIM_UNITS = SEGMENTS * UNITS_PER_SEGMENT
+TRIM_UNITS = 150
+TRIM_BASE = 56
+BASE_UNITS = TRIM_BASE / SEGMENTS  # base leg of one segment, in trim units
 
 
 def bitrev4(value):
@@ -13,14 +13,16 @@ def bitrev4(value):
 
 
 def unit_place(unit):
-    """Segment and slot of trim unit 0..127: units fill the segments in bit-reversed order."""
+    """Segment and slot of trim unit 0..149: units fill the segments in bit-reversed order."""
+    if not 0 <= unit < TRIM_UNITS:
+        raise ValueError(f"trim unit {unit} outside 0..{TRIM_UNITS - 1}")
     return bitrev4(unit % SEGMENTS), unit // SEGMENTS
 
 
 def trim_enables(code):
-    """Code c enables units 0..c-1."""
-    if not 0 <= code < TRIM_UNITS:
-        raise ValueError(f"trim code {code} outside 0..{TRIM_UNITS - 1}")
+    """Code c enables units 0..c-1, so code TRIM_UNITS enables every unit."""
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral) or not 0 <= code <= TRIM_UNITS:
+        raise ValueError(f"trim code {code!r} outside 0..{TRIM_UNITS}")
     return [1 if unit < code else 0 for unit in range(TRIM_UNITS)]
 
 
@@ -33,9 +35,6 @@ def thermometer(code, units):
 def weight_enables(w0, w1, w2):
     """w0 has seven units (3-bit code), w1 and w2 three units each (2-bit codes)."""
     return thermometer(w0, 7), thermometer(w1, 3), thermometer(w2, 3)
-
-
-BASE_UNITS = 3.75  # base leg of one segment, in trim units
 
 
 def segment_units(segment, code):
@@ -62,33 +61,20 @@ def level_error_db(post, code):
     return 20 * math.log10((total - 2 * tap) / total / deemph_level(sum(post)))
 
 
-@functools.lru_cache(maxsize=None)
-def _post_ranks(deemph):
-    # Segment conductance depends only on the fill rank bitrev4(segment), so the search runs over ranks.
-    # For one fill remainder m = c mod 16 the error is largest at the lowest code c = m.
-    ideal = deemph_level(deemph)
-    worst = {}
-    for remainder in range(1, SEGMENTS):
-        for below in range(deemph + 1):
-            errors = []
-            for code in range(remainder, TRIM_UNITS, SEGMENTS):
-                total = SEGMENTS * BASE_UNITS + code
-                tap = deemph * (BASE_UNITS + code // SEGMENTS) + below
-                ratio = (total - 2 * tap) / total / ideal
-                errors.append(abs(20 * math.log10(ratio)) if ratio > 0 else math.inf)
-            worst[remainder, below] = max(errors)
-    best, best_key = (), None
-    for ranks in itertools.combinations(range(SEGMENTS), deemph):
-        counts = [sum(1 for rank in ranks if rank < remainder) for remainder in range(SEGMENTS)]
-        costs = [worst[remainder, counts[remainder]] for remainder in range(1, SEGMENTS)]
-        key = (round(max(costs), 9), round(sum(costs), 9))
-        if best_key is None or key < best_key:
-            best, best_key = ranks, key
-    return best
+# Rows of rtl/post_select.sv, segment 0 first. Each row keeps the post conductance within half a unit
+# of deemph*(K + c)/16 at every trim code under the bit-reversed fill.
+POST_ROWS = ("0000000000000000", "0100000000000000", "0011000000000000", "0100100000010000",
+             "0000111100000000", "0110000110000100", "0011001111000000", "0101010110101000")
+
+
+def post_units_error(deemph, code):
+    """Post conductance less deemph*(K + c)/16, in trim units."""
+    post = post_segments(deemph)
+    tap = sum(BASE_UNITS + segment_units(segment, code) for segment in range(SEGMENTS) if post[segment])
+    return tap - deemph * (TRIM_BASE + code) / SEGMENTS
 
 
 def post_segments(deemph):
-    """Segments on the post tap for a de-emphasis code 0..7, chosen for the least level error over all trim codes."""
+    """Segments on the post tap for a de-emphasis code 0..7."""
     deemph_level(deemph)
-    segments = {bitrev4(rank) for rank in _post_ranks(deemph)}
-    return [1 if segment in segments else 0 for segment in range(SEGMENTS)]
+    return [int(bit) for bit in POST_ROWS[deemph]]
