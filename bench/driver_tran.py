@@ -22,7 +22,7 @@ RAMP = 20e-12  # 0 to 100 %, so 12 ps from 20 to 80 %
 BITS = 72
 SETTLE = 8  # bits left out of every figure
 DEEMPH = 3
-CODE = {"tt": 43, "ss": 71, "ff": 20}  # level codes of the driver DC bench
+CODE = {"tt": 47, "ss": 74, "ff": 25}  # level codes of the driver DC bench
 INPUTS = ("main", "mainb", "post", "postb")
 FREQUENCY = 8e9
 
