@@ -38,7 +38,7 @@ STAGE_SCALARS = ("phase_offset", "post_rise_offset", "post_fall_offset", "post_h
 
 # NOMINAL FIGURES
 # Typed in from the schematic benches at tt: 2:1 stage delays and weight spans from the 2:1 stage
-# bench (design notes), 50 ohm legs at code 42 where the trim range puts tt, ideal de-emphasis
+# bench (design notes), 50 ohm legs at code 42 a few codes below tt's, ideal de-emphasis
 # levels, and a driver delay and output edge that only set where the step starts.
 NOMINAL = {
     "vdd": 0.7,
