@@ -73,7 +73,9 @@ FAILED_RUNS = []
 # unless loop_seeds asks for more. Every seed also calibrates the model's zcal by the same logic in Icarus, with the replica
 # impedance measured at this corner and the seed's offsets measured on its transistors.
 LOOP_SEEDS = 1
-TABLE_CODES = (*range(0, UNITS, 16), UNITS)
+# Each driver operating point costs about 16 s of CPU. The leg conductance is straight in the code within
+# 0.03% between these codes at tt, a fortieth of a step, so the model's table needs no more.
+TABLE_CODES = (0, 50, 100, UNITS)
 MODEL_RTL = ["model/model_file.sv", "model/zcal.sv", *RTL, "bench/zcal_model_tb.sv"]
 
 # OFFSET BISECTION
@@ -668,6 +670,18 @@ def driver_codes(codes_by_seed):
     return sorted({0, 1, UNITS} | {code for codes in codes_by_seed for code in codes.values()})
 
 
+def legs_at(rundir, vdd, codes, known):
+    """Leg impedances at the codes, each taken from known ({"z_up": {code: ohm}, "z_down": ...}) where it
+    holds the code and measured on the driver otherwise."""
+    found = {key: {code: known[key][code] for code in codes if code in known[key]} for key in ("z_up", "z_down")}
+    wanted = [code for code in codes if code not in found["z_up"] or code not in found["z_down"]]
+    if wanted:
+        measured = driver_dc.measure(rundir, vdd, wanted, [0])
+        for key in ("z_up", "z_down"):
+            found[key].update({code: measured[key][code] for code in wanted})
+    return found
+
+
 def describe(result):
     parts = []
     for leg in zcal_measure.LEGS:
@@ -736,7 +750,7 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
 
         # COMMON MODES AND PULL-UP ENDS
         first = bridge(rundir, vdd, [("cm_up", 0, middle[0], mid), ("cm_down", 1, middle[0], middle[1]),
-                                     ("up_1", 0, 1, mid), ("up_top", 0, UNITS, mid)], "zcal_bridge")
+                                     ("up_1", 0, 1, mid), ("up_top", 0, UNITS, mid)], "zcal_bridge", nodes=True)
         common = {0: sum(first["cm_up"]) / 2, 1: sum(first["cm_down"]) / 2}
 
         # OFFSETS OF THE SEEDED STRONGARMS
@@ -753,7 +767,7 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
                                 + [{leg: code + step for leg, code in zcal_measure.final_codes(on_model[name]).items()}
                                    for name in names for step in (-1, 1)])
         expected = [code for code in expected if 0 <= code <= UNITS]
-        legs = driver_dc.measure(rundir, vdd, expected, [0])
+        legs = legs_at(rundir, vdd, expected, measured)
         before_wait = cpu_seconds()
         on_transistors, transient_cpu = finish_transient(rundir, process, names)
     finally:
@@ -777,8 +791,10 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
     # PULL-DOWN ENDS AND THE PULL-UP IN CAL_UP
     ups = sorted({codes[0] for codes in codes_by_seed})
     points = [point for up in ups for point in ((f"down_1_{up}", 1, up, 1), (f"down_top_{up}", 1, up, UNITS))]
-    points += [(f"calup_{up}", 0, up, mid) for up in kept_ups]
+    # CAL_UP at the 50 ohm code of the table is the common-mode point of the first run
+    points += [(f"calup_{up}", 0, up, mid) for up in kept_ups if up != middle[0]]
     second = bridge(rundir, vdd, points, "zcal_rails", nodes=True)
+    second[f"calup_{middle[0]}"] = first["cm_up"]
 
     # BRIDGE SIGNAL AND ROOM AT CODE 1 AND THE TOP CODE
     rooms, signals = [], []
@@ -844,7 +860,7 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
     missing = [code for code in codes if code not in expected]
     if missing:
         print(f"final codes {' '.join(map(str, missing))} were not expected from the model, measured now", flush=True)
-        more = driver_dc.measure(rundir, vdd, missing, [0])
+        more = legs_at(rundir, vdd, missing, legs)
         for key in ("z_up", "z_down"):
             legs[key].update(more[key])
     z_up, z_down = legs["z_up"], legs["z_down"]

@@ -96,7 +96,7 @@ def test_kept_code_nineteen_to_twenty_one_clocks_after_the_last_decision():
 
 def test_table_codes_span_every_code():
     assert zcal.TABLE_CODES[0] == 0 and zcal.TABLE_CODES[-1] == 150
-    assert max(b - a for a, b in zip(zcal.TABLE_CODES, zcal.TABLE_CODES[1:])) == 16
+    assert max(b - a for a, b in zip(zcal.TABLE_CODES, zcal.TABLE_CODES[1:])) == 50
 
 
 def test_word_clock_edges_as_the_deck():
@@ -404,3 +404,20 @@ def test_mid_code_probe_fails_without_the_logic(tmp_path, monkeypatch):
     monkeypatch.setattr(zcal, "RTL", [name for name in zcal.RTL if name != "rtl/cal_mean.sv"])
     with pytest.raises(SystemExit, match="does not compile"):
         zcal.logic_mid_code(str(tmp_path))
+
+
+def test_legs_at_measures_only_codes_not_known(monkeypatch):
+    asked = []
+
+    def measure(rundir, vdd, codes, deemphs):
+        asked.append(list(codes))
+        return {"z_up": {code: 5125.0 / (56 + code) for code in codes},
+                "z_down": {code: 5300.0 / (56 + code) for code in codes}, "levels": {}}
+
+    monkeypatch.setattr(zcal.driver_dc, "measure", measure)
+    known = {"z_up": {0: 91.5, 150: 24.9}, "z_down": {0: 94.6, 150: 25.7}}
+    found = zcal.legs_at("run", 0.7, [0, 46, 150], known)
+    assert asked == [[46]]
+    assert found["z_up"] == {0: 91.5, 46: pytest.approx(50.245, abs=1e-3), 150: 24.9}
+    assert found["z_down"][46] == pytest.approx(51.961, abs=1e-3) and found["z_down"][0] == 94.6
+    assert zcal.legs_at("run", 0.7, [0, 150], known) == known and asked == [[46]]

@@ -62,7 +62,7 @@ codes are kept.
 comparator (about 30 mV on each input pair), and the same logic in Icarus on the model's `zcal` for
 that seed and eight mismatch seeds (delvtrand from a 10 mV sigma on every StrongARM device), each
 at the trip points that its transistors give. The model's replica table comes from a driver DC run
-at codes 0, 16, ..., 144 and 150 at the corner. The driver's legs are then measured at every final
+at codes 0, 50, 100 and 150 at the corner. The driver's legs are then measured at every final
 code. It prints:
 
 | Figure | Meaning |
