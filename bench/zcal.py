@@ -433,23 +433,34 @@ def comparator_inputs():
     raise SystemExit("spice/zcal.sp has no strongarm instance")
 
 
-def bridge(rundir, vdd, points, name, nodes=False):
-    """Comparator input (v(inp), v(inn)) with cal_swap = 0 at each point (mark, leg, up code, down code),
-    and with nodes the bridge's (v(rref_a), v(rref_b)) as well."""
+def bridge(rundir, vdd, points, name):
+    """Comparator inputs and bridge nodes with cal_swap = 0 at each point (mark, leg, up code, down code),
+    as {mark: {"inp", "inn", "x", "z": volts}} with x on rref_a and z on rref_b."""
     inputs = comparator_inputs()
     with open(os.path.join(rundir, f"{name}.sp"), "w") as handle:
         handle.write(bridge_deck(vdd, points, inputs))
     text = run_ngspice(rundir, f"{name}.sp", f"{name}.log")
+    try:
+        return bridge_points(text, inputs, [mark for mark, *_ in points])
+    except ValueError as error:
+        raise SystemExit(f"{name}.log: {error}")
+
+
+def bridge_points(text, inputs, marks):
+    keys = {"inp": f"v(xzcal.{inputs[0]})", "inn": f"v(xzcal.{inputs[1]})", "x": "v(rref_a)", "z": "v(rref_b)"}
     found = {}
     for point in driver_measure.parse_points(text):
-        names = [f"v(xzcal.{net})" for net in inputs] + (["v(rref_a)", "v(rref_b)"] if nodes else [])
-        values = tuple(point.get(key) for key in names)
-        if None in values:
-            raise SystemExit(f"{name}.log: no comparator inputs or bridge nodes at point {point.get('point')}")
-        found[point["point"]] = values
-    if set(found) != {mark for mark, *_ in points}:
-        raise SystemExit(f"{name}.log: operating points missing")
+        if any(key not in point for key in keys.values()):
+            raise ValueError(f"no comparator inputs or bridge nodes at point {point.get('point')}")
+        found[point["point"]] = {name: point[key] for name, key in keys.items()}
+    if set(found) != set(marks):
+        raise ValueError("operating points missing")
     return found
+
+
+def bridge_signal(point):
+    """v(inp) - v(inn), positive when the searched leg is too strong."""
+    return point["inp"] - point["inn"]
 
 
 # PULL-UP AT A HELD PAD VOLTAGE
@@ -750,8 +761,8 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
 
         # COMMON MODES AND PULL-UP ENDS
         first = bridge(rundir, vdd, [("cm_up", 0, middle[0], mid), ("cm_down", 1, middle[0], middle[1]),
-                                     ("up_1", 0, 1, mid), ("up_top", 0, UNITS, mid)], "zcal_bridge", nodes=True)
-        common = {0: sum(first["cm_up"]) / 2, 1: sum(first["cm_down"]) / 2}
+                                     ("up_1", 0, 1, mid), ("up_top", 0, UNITS, mid)], "zcal_bridge")
+        common = {leg: (first[mark]["inp"] + first[mark]["inn"]) / 2 for leg, mark in ((0, "cm_up"), (1, "cm_down"))}
 
         # OFFSETS OF THE SEEDED STRONGARMS
         trip = offsets(rundir, vdd, common, runs)
@@ -793,7 +804,7 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
     points = [point for up in ups for point in ((f"down_1_{up}", 1, up, 1), (f"down_top_{up}", 1, up, UNITS))]
     # CAL_UP at the 50 ohm code of the table is the common-mode point of the first run
     points += [(f"calup_{up}", 0, up, mid) for up in kept_ups if up != middle[0]]
-    second = bridge(rundir, vdd, points, "zcal_rails", nodes=True)
+    second = bridge(rundir, vdd, points, "zcal_rails")
     second[f"calup_{middle[0]}"] = first["cm_up"]
 
     # BRIDGE SIGNAL AND ROOM AT CODE 1 AND THE TOP CODE
@@ -802,7 +813,7 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
         up = codes[0]
         ends = {0: (first["up_1"], first["up_top"]), 1: (second[f"down_1_{up}"], second[f"down_top_{up}"])}
         for leg in zcal_measure.LEGS:
-            low, high = (values[0] - values[1] for values in ends[leg])
+            low, high = (bridge_signal(point) for point in ends[leg])
             room = zcal_measure.room_to_rails(low, high, trip[name, leg])
             rooms += room
             signals += zcal_measure.rail_signals(low, high)
@@ -830,7 +841,7 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
 
     # PULL-UP AT ITS CAL_UP DROP AND AT VDD/4
     if kept_ups:
-        held = [(f"cal_{up}", up, second[f"calup_{up}"][2]) for up in kept_ups]
+        held = [(f"cal_{up}", up, second[f"calup_{up}"]["x"]) for up in kept_ups]
         held += [(f"quarter_{up}", up, 0.75 * vdd) for up in kept_ups]
         pull_up = leg_at_drops(rundir, vdd, held)
         errors = []
@@ -838,7 +849,7 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
             if 0 not in found[name]["kept"]:
                 continue
             up = found[name]["kept"][0]
-            drop = vdd - second[f"calup_{up}"][2]
+            drop = vdd - second[f"calup_{up}"]["x"]
             calibrated, quarter = pull_up[f"cal_{up}"], pull_up[f"quarter_{up}"]
             error = zcal_measure.drop_error_pct(calibrated, quarter)
             errors.append(error)

@@ -1,6 +1,6 @@
 # IMPEDANCE CALIBRATION
 # zcal runs the bench as sign-off does, with the co-simulated loop on the offset seed and every seed on the
-# model. zcal-all runs the co-simulated loop on all nine seeds (about 800 CPU s each), and zcal-div8 runs
+# model. zcal-all runs the co-simulated loop on all nine seeds (about 1,700 CPU s each at tt), and zcal-div8 runs
 # it with the logic's own divide-by-eight comparator clock, about four times the transient.
 # zcal-block runs the short bench of the zcal block alone, whose row holds at tt.
 .PHONY: zcal zcal-all zcal-div8 zcal-block

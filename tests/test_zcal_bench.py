@@ -421,3 +421,100 @@ def test_legs_at_measures_only_codes_not_known(monkeypatch):
     assert found["z_up"] == {0: 91.5, 46: pytest.approx(50.245, abs=1e-3), 150: 24.9}
     assert found["z_down"][46] == pytest.approx(51.961, abs=1e-3) and found["z_down"][0] == 94.6
     assert zcal.legs_at("run", 0.7, [0, 150], known) == known and asked == [[46]]
+
+
+BRIDGE_LOG = """@ point=cm_up
+v(xzcal.inp) = 5.156585e-01
+v(xzcal.inn) = 5.158119e-01
+v(rref_a) = 5.156586e-01
+v(rref_b) = 1.475476e-01
+@ point=up_top
+v(xzcal.inp) = 5.892000e-01
+v(xzcal.inn) = 5.246000e-01
+v(rref_a) = 5.892010e-01
+v(rref_b) = 1.736000e-01
+"""
+
+
+def test_bridge_points_named_and_signed():
+    found = zcal.bridge_points(BRIDGE_LOG, ("inp", "inn"), ["cm_up", "up_top"])
+    assert found["cm_up"] == {"inp": 0.5156585, "inn": 0.5158119, "x": 0.5156586, "z": 0.1475476}
+    assert zcal.bridge_signal(found["cm_up"]) * 1e3 == pytest.approx(-0.1534)
+    assert zcal.bridge_signal(found["up_top"]) * 1e3 == pytest.approx(64.6)
+
+
+@pytest.mark.parametrize("text, marks", [
+    (BRIDGE_LOG.replace("v(rref_b) = 1.736000e-01\n", ""), ["cm_up", "up_top"]),
+    (BRIDGE_LOG, ["cm_up", "up_top", "up_1"]),
+    ("", ["cm_up"]),
+])
+def test_bridge_points_fail_on_missing_values(text, marks):
+    with pytest.raises(ValueError):
+        zcal.bridge_points(text, ("inp", "inn"), marks)
+
+
+class Finished:
+    returncode = 0
+
+
+def fake_bench(monkeypatch, asked):
+    def measure(rundir, vdd, codes, deemphs):
+        asked.append(("dc", list(codes)))
+        return {"z_up": {c: 5125.0 / (56 + c) for c in codes}, "z_down": {c: 5300.0 / (56 + c) for c in codes}}
+
+    def bridge(rundir, vdd, points, name):
+        asked.append((name, [mark for mark, *_ in points]))
+        found = {}
+        for mark, leg, up, down in points:
+            code, balance = (down, 49.5) if leg else (up, 46.5)
+            signal = 0.0012 * (code - balance)
+            centre = 0.175 if leg else 0.515
+            found[mark] = {"inp": centre + signal / 2, "inn": centre - signal / 2, "x": 0.51 + 0.0001 * up, "z": 0.15}
+        return found
+
+    monkeypatch.setattr(zcal, "logic_mid_code", lambda rundir: 75)
+    monkeypatch.setattr(zcal, "write_transient", lambda rundir, cmp_div: None)
+    monkeypatch.setattr(zcal, "start_transient", lambda rundir, names: Finished())
+    monkeypatch.setattr(zcal, "finish_transient", lambda rundir, process, names:
+                        ({"offset": zcal.zcal_measure.parse_calibration(GOOD_LOG)}, 100.0))
+    monkeypatch.setattr(zcal.driver_dc, "measure", measure)
+    monkeypatch.setattr(zcal, "bridge", bridge)
+    monkeypatch.setattr(zcal, "offsets", lambda rundir, vdd, common, runs:
+                        {(name, leg): (-0.0355 if name == "offset" else 0.002) for name, _, _ in runs for leg in (0, 1)})
+    monkeypatch.setattr(zcal, "model_loop", lambda rundir, vdd, cmp_div, up, down, runs, trip:
+                        {name: zcal.zcal_measure.parse_calibration(GOOD_LOG) for name, _, _ in runs})
+    monkeypatch.setattr(zcal, "leg_at_drops", lambda rundir, vdd, points:
+                        {mark: (50.1 if mark.startswith("cal_") else 50.0) for mark, _, _ in points})
+
+
+def test_run_known_figures(monkeypatch):
+    asked = []
+    fake_bench(monkeypatch, asked)
+    figures = zcal.run("run", 0.7, 2, zcal.seeds(3), 1, 0.0)
+    assert figures["mid_code"] == 75 and figures["calibration_errors"] == 0
+    assert figures["offset_up_kept"] == 43 and figures["offset_down_kept"] == 44
+    assert figures["offset_up_model_kept"] == 43 and figures["model_kept_error_codes"] == 0
+    assert asked[0] == ("dc", [0, 50, 100, 150])
+    # common modes are the mean of the two comparator inputs
+    assert figures["common_mode_up_v"] == pytest.approx(0.515)
+    assert figures["common_mode_down_v"] == pytest.approx(0.175)
+    # signal at code 1 is 54.6 mV below the pull-up's balance and at 150 124.2 mV above it
+    assert figures["offset_up_signal1_mv"] == pytest.approx(-54.6)
+    assert figures["offset_up_signal_top_mv"] == pytest.approx(124.2)
+    assert figures["offset_up_room1_mv"] == pytest.approx(54.6 - 35.5)
+    assert figures["signal_min_mv"] == pytest.approx(min(54.6, 1.2 * 48.5, 124.2, 1.2 * 100.5))
+    assert figures["room_min_mv"] == pytest.approx(54.6 - 35.5)
+    assert figures["calup_error_pct"] == pytest.approx(0.2)
+    assert figures["offset_up_calup_drop_v"] == pytest.approx(0.7 - 0.5143)
+    assert figures["z_min_ohm"] == pytest.approx(5125.0 / 99) and figures["z_max_ohm"] == pytest.approx(5300.0 / 100)
+    # codes 0 and 150 come from the table, and the CAL_UP point at the table's 50 ohm code from the first run
+    dc_runs = [codes for kind, codes in asked if kind == "dc"]
+    assert all(0 not in codes and 150 not in codes for codes in dc_runs[1:])
+    # the table's 50 ohm pull-up code is 47 (49.76 ohm), the kept one 43
+    rails = dict(asked)["zcal_rails"]
+    assert "calup_43" in rails and "calup_47" not in rails
+    assert rails[:2] == ["down_1_43", "down_top_43"]
+    # reach from the kept pull-up code 43 to code 0, 99 / 56 of its impedance
+    assert figures["trim_up_pct"] == pytest.approx((99 / 56 - 1) * 100)
+    # and from the kept pull-down code 44 to code 150
+    assert figures["trim_down_pct"] == pytest.approx((1 - 100 / 206) * 100)
