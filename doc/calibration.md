@@ -87,3 +87,33 @@ pad held by a source at the voltage that CAL_UP leaves on X, and again at 0.75·
 1 kΩ. It makes eight decisions five or six codes either side of the tt balance, both legs, cal_swap
 0 and 1, and counts the wrong ones (row zcal_decisions). The pull-down sits at the logic's mid code
 during the CAL_UP decisions.
+
+## Results
+
+Schematic figures from `make zcal CORNER=C` (`signoff sim signoff/dhape.toml zcal --corner C`). The
+offset seed's codes come from the co-simulated loop on transistors, the other seeds' from the model's
+`zcal` at their transistor offsets. The mid code of the logic is 75.
+
+| Figure | tt | ss |
+|---|---|---|
+| Offset seed, pull-up c0, c1, kept (model) | 21, 85, 49 (21, 83, 48) | 39, 130, 77 (39, 127, 76) |
+| Offset seed, pull-down c0, c1, kept (model) | 77, 29, 51 (77, 28, 50) | 113, 49, 78 (114, 47, 77) |
+| Offset seed's trip points, nmos / pmos pair (mV) | −35.5 / +26.5 | −35.5 / +27.5 |
+| Eight seeds on the model, kept pull-up / pull-down | 45 or 46 / 48 or 49 | 73 or 74 / 75 |
+| Bridge signal at code 1 and code 150, pull-up (mV) | −80.9, +71.5 | −107.4, +45.2 |
+| Bridge signal at code 1 and code 150, pull-down (mV) | −82.7 to −82.0, +65.1 to +65.8 | −111.5 to −111.3, +44.5 to +44.9 |
+| Least room beyond the offset (mV) | 36.0 | 9.7 |
+| Pull-up drop in CAL_UP at the offset seed's kept code, and its impedance against vdd/4 | 0.258·vdd, +0.02% | 0.245·vdd, −0.02% |
+| Largest CAL_UP difference over the seeds | +0.04% | −0.02% |
+| Leg impedance, min to max (Ω) | 48.48 to 50.41 | 48.64 to 50.15 |
+| Trim step, reach down, reach up (%) | 1.76, 48.2, 80.7 | 1.78, 35.3, 130.0 |
+| Seeds ending in ERROR | 0 | 0 |
+| CPU s (of which the co-simulated loop) | 2417 (1755) | 2125 (1773) |
+
+The CAL_UP difference stays far below 1%, so CAL_UP runs once. Every bridge signal at code 1 and
+code 150 exceeds 40 mV at both corners. The least room is on the offset seed's swapped pull-up
+search toward code 150 at ss.
+
+`make zcal-block` at tt gave 0 wrong decisions of 8, with at least 3.8 mV of bridge signal on the
+side each step must read (171 CPU s). With the swap pair crossed (the zcal_swap_polarity fault) the
+first run stopped in the first CAL_DOWN decision, and the 4 ps rerun gave 8 wrong decisions of 8.
