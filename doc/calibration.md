@@ -101,7 +101,7 @@ offset seed's codes come from the co-simulated loop on transistors, the other se
 | Offset seed's trip points, nmos / pmos pair (mV) | −35.5 / +26.5 | −35.5 / +27.5 |
 | Eight seeds on the model, kept pull-up / pull-down | 45 or 46 / 48 or 49 | 73 or 74 / 75 |
 | Bridge signal at code 1 and code 150, pull-up (mV) | −80.9, +71.5 | −107.4, +45.2 |
-| Bridge signal at code 1 and code 150, pull-down (mV) | −82.7 to −82.0, +65.1 to +65.8 | −111.5 to −111.3, +44.5 to +44.9 |
+| Bridge signal at code 1 and code 150, pull-down (mV) | −82.7 to −82.0, +65.1 to +65.8 | −111.5 to −110.9, +44.5 to +44.9 |
 | Least room beyond the offset (mV) | 36.0 | 9.7 |
 | Pull-up drop in CAL_UP at the offset seed's kept code, and its impedance against vdd/4 | 0.258·vdd, +0.02% | 0.245·vdd, −0.02% |
 | Largest CAL_UP difference over the seeds | +0.04% | −0.02% |
