@@ -463,10 +463,14 @@ def bridge_signal(point):
     return point["inp"] - point["inn"]
 
 
-# PULL-UP AT A HELD PAD VOLTAGE
-# The replica is the driver itself, wired as in zcal, so its pull-up is measured there with the pad held
-# by a source: once at the voltage that CAL_UP left on rref_a, and once at a drop of vdd/4.
+# PULL-UP IN CAL_UP
+# The replica is the driver itself, so the pull-up's drop in CAL_UP is measured on the driver wired as in
+# zcal, with the reference between its pads, the pull-up at its kept code and the pull-down at the
+# logic's mid code. The bridge's dividers, which draw about 0.3% of the leg current, are left out. The
+# same code at vdd/4 is the driver DC bench's leg at that code, as the impedance rows measure it. Pads
+# held by ideal sources instead lost Newton at ff.
 REPLICA_NETS = {"en": SUPPLY, "enb": "0", "vdrv": SUPPLY, "vss": "0", "rref_a": "x_pad", "rref_b": "z_pad"}
+RREF_OHM = 100
 
 
 def replica_nodes(text):
@@ -489,49 +493,53 @@ def replica_nodes(text):
     raise SystemExit("the zcal level has no replica instance")
 
 
-def drop_deck(vdd, points, nodes):
-    """Operating points of the replica at D = 1 with padp held at each point (mark, code, volts) and padn
-    at vdd/4, both legs at the code."""
-    lines = ["* driver pull-up at held pad voltages, written by bench/zcal.py", ".include header.spice",
+def calup_deck(vdd, points, nodes):
+    """Operating points of the replica at D = 1 with the reference between its pads. points: (mark, up
+    code, down code)."""
+    lines = ["* driver pull-up in CAL_UP, written by bench/zcal.py", ".include header.spice",
              ".include cells.spice", ".include levels.spice", ".options klu rshunt=1e12", "",
-             f"Vsupply {SUPPLY} 0 {{vdd}}", f"Vx x_pad 0 {points[0][2]:.9g}", f"Vz z_pad 0 {vdd / 4:.9g}"]
-    level = {f"l_p{side}{u}": vdd if u < points[0][1] else 0.0 for side in "ud" for u in range(UNITS)}
+             f"Vsupply {SUPPLY} 0 {{vdd}}", f"Rref x_pad z_pad {RREF_OHM}"]
+    codes = {"u": points[0][1], "d": points[0][2]}
+    level = {f"l_p{side}{u}": vdd if u < codes[side] else 0.0 for side in "ud" for u in range(UNITS)}
     lines += [f"V{net} {net} 0 {volts:g}" for net, volts in level.items()]
     lines += ["Xdriver " + " ".join(nodes) + " sst_driver", "", ".control"]
-    for mark, code, volts in points:
-        target = {f"l_p{side}{u}": vdd if u < code else 0.0 for side in "ud" for u in range(UNITS)}
+    for mark, up, down in points:
+        codes = {"u": up, "d": down}
+        target = {f"l_p{side}{u}": vdd if u < codes[side] else 0.0 for side in "ud" for u in range(UNITS)}
         lines += [f"alter v{net} dc {value:g}" for net, value in target.items() if level[net] != value]
         level = target
-        lines += [f"alter vx dc {volts:.9g}", "op", f"echo @ point={mark}", "print v(x_pad) i(vx)"]
+        lines += ["op", f"echo @ point={mark}", "print v(x_pad) v(z_pad)"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def held_impedances(text, vdd, marks):
-    """Pull-up impedance (vdd - v(x_pad)) / i(vx) at each marked point of a drop deck's log."""
+def calup_points(text, vdd, marks):
+    """Pull-up drop vdd - v(x_pad) and impedance, the drop over the reference current, at each marked
+    point of a CAL_UP deck's log: {mark: (volts, ohm)}."""
     found = {}
     for point in driver_measure.parse_points(text):
-        volts = point.get("v(x_pad)")
-        current = point.get("i(vx)", point.get("vx#branch"))
-        if volts is None or current is None:
-            raise ValueError(f"no pad voltage or current at point {point.get('point')}")
-        if not current > 0:
-            raise ValueError(f"the pull-up sources {current:g} A at point {point.get('point')}")
-        found[point["point"]] = (vdd - volts) / current
+        x, z = point.get("v(x_pad)"), point.get("v(z_pad)")
+        if x is None or z is None:
+            raise ValueError(f"no pad voltages at point {point.get('point')}")
+        if not vdd > x > z:
+            raise ValueError(f"pads at {x:g} and {z:g} V at point {point.get('point')}")
+        found[point["point"]] = (vdd - x, (vdd - x) * RREF_OHM / (x - z))
     if set(found) != set(marks):
         raise ValueError("operating points missing")
     return found
 
 
-def leg_at_drops(rundir, vdd, points):
-    """Pull-up impedance of the replica at each point (mark, code, volts on its pad)."""
-    with open(os.path.join(rundir, "zcal_drop.sp"), "w") as handle:
-        handle.write(drop_deck(vdd, points, replica_nodes(open(LEVEL).read())))
-    text = run_ngspice(rundir, "zcal_drop.sp", "zcal_drop.log")
+def pull_up_in_calup(rundir, vdd, ups, mid):
+    """Drop and impedance of the pull-up at each code in ups in CAL_UP: {code: (volts, ohm)}."""
+    points = [(f"cal_{up}", up, mid) for up in ups]
+    with open(os.path.join(rundir, "zcal_calup.sp"), "w") as handle:
+        handle.write(calup_deck(vdd, points, replica_nodes(open(LEVEL).read())))
+    text = run_ngspice(rundir, "zcal_calup.sp", "zcal_calup.log")
     try:
-        return held_impedances(text, vdd, [mark for mark, _, _ in points])
+        found = calup_points(text, vdd, [mark for mark, _, _ in points])
     except ValueError as error:
-        raise SystemExit(f"zcal_drop.log: {error}")
+        raise SystemExit(f"zcal_calup.log: {error}")
+    return {up: found[f"cal_{up}"] for up in ups}
 
 
 def nearest_code(table, ohms=50.0):
@@ -799,13 +807,10 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
     codes_by_seed = [zcal_measure.final_codes(found[name]) for name, _, _ in runs]
     kept_ups = sorted({found[name]["kept"][0] for name, _, _ in runs if 0 in found[name]["kept"]})
 
-    # PULL-DOWN ENDS AND THE PULL-UP IN CAL_UP
+    # PULL-DOWN ENDS
     ups = sorted({codes[0] for codes in codes_by_seed})
     points = [point for up in ups for point in ((f"down_1_{up}", 1, up, 1), (f"down_top_{up}", 1, up, UNITS))]
-    # CAL_UP at the 50 ohm code of the table is the common-mode point of the first run
-    points += [(f"calup_{up}", 0, up, mid) for up in kept_ups if up != middle[0]]
     second = bridge(rundir, vdd, points, "zcal_rails")
-    second[f"calup_{middle[0]}"] = first["cm_up"]
 
     # BRIDGE SIGNAL AND ROOM AT CODE 1 AND THE TOP CODE
     rooms, signals = [], []
@@ -839,31 +844,6 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
     figures["common_mode_up_v"] = common[0]
     figures["common_mode_down_v"] = common[1]
 
-    # PULL-UP AT ITS CAL_UP DROP AND AT VDD/4
-    if kept_ups:
-        held = [(f"cal_{up}", up, second[f"calup_{up}"]["x"]) for up in kept_ups]
-        held += [(f"quarter_{up}", up, 0.75 * vdd) for up in kept_ups]
-        pull_up = leg_at_drops(rundir, vdd, held)
-        errors = []
-        for name, _, _ in runs:
-            if 0 not in found[name]["kept"]:
-                continue
-            up = found[name]["kept"][0]
-            drop = vdd - second[f"calup_{up}"]["x"]
-            calibrated, quarter = pull_up[f"cal_{up}"], pull_up[f"quarter_{up}"]
-            error = zcal_measure.drop_error_pct(calibrated, quarter)
-            errors.append(error)
-            print(f"seed {name} up: kept code {up}, drop in CAL_UP {drop * 1e3:.1f} mV ({drop / vdd:.3f} vdd) "
-                  f"with the pull-down at {mid}, {calibrated:.3f} ohm there and {quarter:.3f} ohm at vdd/4, "
-                  f"{error:+.2f}%", flush=True)
-            figures[f"{name}_up_calup_drop_v"] = drop
-            figures[f"{name}_up_calup_ohm"] = calibrated
-            figures[f"{name}_up_quarter_ohm"] = quarter
-            figures[f"{name}_up_calup_error_pct"] = error
-        figures["calup_error_pct"] = zcal_measure.largest_magnitude(errors)
-    else:
-        print("no seed kept a pull-up code, so the pull-up's drop in CAL_UP is not measured", flush=True)
-
     # LEG IMPEDANCE AT THE FINAL CODES
     # A leg whose search ended on a rail counts at that rail code, and a leg never searched is left out.
     # The trim reach is taken from kept codes only.
@@ -890,6 +870,28 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
     figures["trim_up_pct"] = zcal_measure.least(reaches)
     for code in codes:
         print(f"code {code}: pull-up {z_up[code]:.3f} ohm, pull-down {z_down[code]:.3f} ohm", flush=True)
+
+    # PULL-UP IN CAL_UP AGAINST VDD/4
+    if kept_ups:
+        calup = pull_up_in_calup(rundir, vdd, kept_ups, mid)
+        errors = []
+        for name, _, _ in runs:
+            if 0 not in found[name]["kept"]:
+                continue
+            up = found[name]["kept"][0]
+            drop, calibrated = calup[up]
+            error = zcal_measure.drop_error_pct(calibrated, z_up[up])
+            errors.append(error)
+            print(f"seed {name} up: kept code {up}, drop in CAL_UP {drop * 1e3:.1f} mV ({drop / vdd:.3f} vdd) "
+                  f"with the pull-down at {mid}, {calibrated:.3f} ohm there and {z_up[up]:.3f} ohm at vdd/4, "
+                  f"{error:+.2f}%", flush=True)
+            figures[f"{name}_up_calup_drop_v"] = drop
+            figures[f"{name}_up_calup_ohm"] = calibrated
+            figures[f"{name}_up_quarter_ohm"] = z_up[up]
+            figures[f"{name}_up_calup_error_pct"] = error
+        figures["calup_error_pct"] = zcal_measure.largest_magnitude(errors)
+    else:
+        print("no seed kept a pull-up code, so the pull-up in CAL_UP is not measured", flush=True)
     figures["driver_failed_runs"] = len(driver_dc.FAILED_RUNS)
     figures["rerun_after_stop"] = len(FAILED_RUNS)
 

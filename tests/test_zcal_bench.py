@@ -347,47 +347,47 @@ def test_replica_nodes_of_the_level_as_built():
     assert nodes.index("x_pad") < nodes.index("z_pad")
 
 
-def test_drop_deck_holds_the_pads_and_walks_the_points():
+def test_calup_deck_puts_the_reference_between_the_pads():
     nodes = zcal.replica_nodes(REPLICA)
-    text = zcal.drop_deck(0.7, [("cal_46", 46, 0.51), ("quarter_46", 46, 0.525), ("cal_48", 48, 0.512)], nodes)
+    text = zcal.calup_deck(0.7, [("cal_46", 46, 75), ("cal_48", 48, 75)], nodes)
     lines = text.splitlines()
-    assert "Vx x_pad 0 0.51" in lines and "Vz z_pad 0 0.175" in lines
-    assert "Vl_pu45 l_pu45 0 0.7" in lines and "Vl_pu46 l_pu46 0 0" in lines and "Vl_pd149 l_pd149 0 0" in lines
+    assert "Rref x_pad z_pad 100" in lines and not [line for line in lines if line.startswith(("Vx", "Vz"))]
+    assert "Vl_pu45 l_pu45 0 0.7" in lines and "Vl_pu46 l_pu46 0 0" in lines
+    assert "Vl_pd74 l_pd74 0 0.7" in lines and "Vl_pd75 l_pd75 0 0" in lines
     assert "Xdriver " + " ".join(nodes) + " sst_driver" in lines
-    assert lines.count("op") == 3
-    # only the two units of each leg that the code adds are switched on before the third point
-    third = lines.index("echo @ point=quarter_46") + 2
-    assert lines[third:third + 6] == ["alter vl_pu46 dc 0.7", "alter vl_pu47 dc 0.7", "alter vl_pd46 dc 0.7",
-                                      "alter vl_pd47 dc 0.7", "alter vx dc 0.512", "op"]
+    assert lines.count("op") == 2
+    # only the two pull-up units that the code adds are switched on before the second point
+    second = lines.index("echo @ point=cal_46") + 2
+    assert lines[second:second + 3] == ["alter vl_pu46 dc 0.7", "alter vl_pu47 dc 0.7", "op"]
 
 
-DROP_LOG = """@ point=cal_46
-v(x_pad) = 5.100000e-01
-i(vx) = 3.800000e-03
-@ point=quarter_46
-v(x_pad) = 5.250000e-01
-vx#branch = 3.500000e-03
+CALUP_LOG = """@ point=cal_46
+v(x_pad) = 5.150000e-01
+v(z_pad) = 1.450000e-01
+@ point=cal_48
+v(x_pad) = 5.180000e-01
+v(z_pad) = 1.460000e-01
 """
 
 
-def test_held_impedances_known_answer():
-    found = zcal.held_impedances(DROP_LOG, 0.7, ["cal_46", "quarter_46"])
-    assert found["cal_46"] == pytest.approx(50.0)
-    assert found["quarter_46"] == pytest.approx(50.0)
-    assert zcal.held_impedances(DROP_LOG.replace("3.800000e-03", "3.900000e-03"), 0.7,
-                                ["cal_46", "quarter_46"])["cal_46"] == pytest.approx(48.718, abs=1e-3)
+def test_calup_points_known_answer():
+    found = zcal.calup_points(CALUP_LOG, 0.7, ["cal_46", "cal_48"])
+    # 185 mV over 3.7 mA, and 182 mV over 3.72 mA
+    assert found["cal_46"] == (pytest.approx(0.185), pytest.approx(50.0))
+    assert found["cal_48"] == (pytest.approx(0.182), pytest.approx(48.925, abs=1e-3))
 
 
 @pytest.mark.parametrize("text, marks, message", [
-    (DROP_LOG.replace("3.800000e-03", "-3.800000e-03"), ["cal_46", "quarter_46"], "sources"),
-    (DROP_LOG.replace("i(vx) = 3.800000e-03\n", ""), ["cal_46", "quarter_46"], "no pad voltage"),
-    (DROP_LOG, ["cal_46", "quarter_46", "cal_48"], "missing"),
+    (CALUP_LOG.replace("v(z_pad) = 1.450000e-01\n", ""), ["cal_46", "cal_48"], "no pad voltages"),
+    (CALUP_LOG.replace("1.450000e-01", "5.250000e-01"), ["cal_46", "cal_48"], "pads at"),
+    (CALUP_LOG.replace("5.150000e-01", "7.100000e-01"), ["cal_46", "cal_48"], "pads at"),
+    (CALUP_LOG, ["cal_46", "cal_48", "cal_50"], "missing"),
 ])
-def test_held_impedances_fail_on_bad_logs(text, marks, message):
+def test_calup_points_fail_on_bad_logs(text, marks, message):
     with pytest.raises(ValueError, match=message):
-        zcal.held_impedances(text, 0.7, marks)
+        zcal.calup_points(text, 0.7, marks)
     with pytest.raises(ValueError):
-        zcal.held_impedances("", 0.7, ["cal_46"])
+        zcal.calup_points("", 0.7, ["cal_46"])
 
 
 def test_bridge_deck_reads_the_comparator_and_the_bridge_nodes():
@@ -483,8 +483,8 @@ def fake_bench(monkeypatch, asked):
                         {(name, leg): (-0.0355 if name == "offset" else 0.002) for name, _, _ in runs for leg in (0, 1)})
     monkeypatch.setattr(zcal, "model_loop", lambda rundir, vdd, cmp_div, up, down, runs, trip:
                         {name: zcal.zcal_measure.parse_calibration(GOOD_LOG) for name, _, _ in runs})
-    monkeypatch.setattr(zcal, "leg_at_drops", lambda rundir, vdd, points:
-                        {mark: (50.1 if mark.startswith("cal_") else 50.0) for mark, _, _ in points})
+    monkeypatch.setattr(zcal, "pull_up_in_calup", lambda rundir, vdd, ups, mid:
+                        {up: (0.186 - 0.0005 * up, 1.002 * 5125.0 / (56 + up)) for up in ups})
 
 
 def test_run_known_figures(monkeypatch):
@@ -505,15 +505,13 @@ def test_run_known_figures(monkeypatch):
     assert figures["signal_min_mv"] == pytest.approx(min(54.6, 1.2 * 48.5, 124.2, 1.2 * 100.5))
     assert figures["room_min_mv"] == pytest.approx(54.6 - 35.5)
     assert figures["calup_error_pct"] == pytest.approx(0.2)
-    assert figures["offset_up_calup_drop_v"] == pytest.approx(0.7 - 0.5143)
+    assert figures["offset_up_calup_drop_v"] == pytest.approx(0.186 - 0.0005 * 43)
+    assert figures["offset_up_quarter_ohm"] == pytest.approx(5125.0 / 99)
     assert figures["z_min_ohm"] == pytest.approx(5125.0 / 99) and figures["z_max_ohm"] == pytest.approx(5300.0 / 100)
-    # codes 0 and 150 come from the table, and the CAL_UP point at the table's 50 ohm code from the first run
+    # codes 0 and 150 come from the table
     dc_runs = [codes for kind, codes in asked if kind == "dc"]
     assert all(0 not in codes and 150 not in codes for codes in dc_runs[1:])
-    # the table's 50 ohm pull-up code is 47 (49.76 ohm), the kept one 43
-    rails = dict(asked)["zcal_rails"]
-    assert "calup_43" in rails and "calup_47" not in rails
-    assert rails[:2] == ["down_1_43", "down_top_43"]
+    assert dict(asked)["zcal_rails"] == ["down_1_43", "down_top_43"]
     # reach from the kept pull-up code 43 to code 0, 99 / 56 of its impedance
     assert figures["trim_up_pct"] == pytest.approx((99 / 56 - 1) * 100)
     # and from the kept pull-down code 44 to code 150

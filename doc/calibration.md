@@ -74,14 +74,16 @@ code. It prints:
 | `NAME_up_signal1_mv`, `_signal_top_mv` | bridge signal at code 1 and code N, cal_swap 0, positive when the leg is too strong |
 | `NAME_up_room1_mv`, `_room_top_mv` | that signal beyond the seed's offset, toward the side each end must read |
 | `signal_min_mv`, `room_min_mv` | least of those over seeds, legs and ends |
-| `NAME_up_calup_drop_v`, `_calup_ohm`, `_quarter_ohm` | pull-up drop in CAL_UP at its kept code, and its impedance there and at vdd/4 |
+| `NAME_up_calup_drop_v`, `_calup_ohm`, `_quarter_ohm` | pull-up drop in CAL_UP at its kept code, and its impedance there and in the driver at about vdd/4 |
 | `calup_error_pct` | difference of those two impedances farthest from zero over the seeds |
 | `z_min_ohm`, `z_max_ohm` | leg impedance rows, every leg at its final code |
 | `trim_step_max_pct`, `trim_down_pct`, `trim_up_pct` | step from code 0 to 1, and reach to codes 0 and N from the kept codes |
 | `cpu_s` | CPU seconds of the bench with both of its processes |
 
-The pull-up's impedance at a drop is measured on a copy of the replica wired as in `zcal`, with its
-pad held by a source at the voltage that CAL_UP leaves on X, and again at 0.75·vdd.
+The pull-up in CAL_UP is measured on a copy of the replica wired as in `zcal`, with the reference
+between its pads and the pull-down at the mid code, but without the bridge's dividers (about 0.3% of
+the leg current). Its impedance there is compared with the same code in the driver DC bench, which
+is the leg that the impedance rows measure, at a drop of about vdd/4.
 
 `make zcal-block` runs the transistor `zcal` alone at tt on control lines from sources through
 1 kΩ. It makes eight decisions five or six codes either side of the tt balance, both legs, cal_swap
