@@ -96,25 +96,26 @@ Schematic figures from `make zcal CORNER=C` (`signoff sim signoff/dhape.toml zca
 offset seed's codes come from the co-simulated loop on transistors, the other seeds' from the model's
 `zcal` at their transistor offsets. The mid code of the logic is 75.
 
-| Figure | tt | ss |
-|---|---|---|
-| Offset seed, pull-up c0, c1, kept (model) | 21, 85, 49 (21, 83, 48) | 39, 130, 77 (39, 127, 76) |
-| Offset seed, pull-down c0, c1, kept (model) | 77, 29, 51 (77, 28, 50) | 113, 49, 78 (114, 47, 77) |
-| Offset seed's trip points, nmos / pmos pair (mV) | −35.5 / +26.5 | −35.5 / +27.5 |
-| Eight seeds on the model, kept pull-up / pull-down | 45 or 46 / 48 or 49 | 73 or 74 / 75 |
-| Bridge signal at code 1 and code 150, pull-up (mV) | −80.9, +71.5 | −107.4, +45.2 |
-| Bridge signal at code 1 and code 150, pull-down (mV) | −82.7 to −82.0, +65.1 to +65.8 | −111.5 to −110.9, +44.5 to +44.9 |
-| Least room beyond the offset (mV) | 36.0 | 9.7 |
-| Pull-up drop in CAL_UP at the offset seed's kept code, and its impedance against vdd/4 | 0.258·vdd, +0.02% | 0.245·vdd, −0.02% |
-| Largest CAL_UP difference over the seeds | +0.04% | −0.02% |
-| Leg impedance, min to max (Ω) | 48.48 to 50.41 | 48.64 to 50.15 |
-| Trim step, reach down, reach up (%) | 1.76, 48.2, 80.7 | 1.78, 35.3, 130.0 |
-| Seeds ending in ERROR | 0 | 0 |
-| CPU s (of which the co-simulated loop) | 2417 (1755) | 2125 (1773) |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Offset seed, pull-up c0, c1, kept (model) | 21, 85, 49 (21, 83, 48) | 39, 130, 77 (39, 127, 76) | 5, 52, 26 (6, 49, 25) |
+| Offset seed, pull-down c0, c1, kept (model) | 77, 29, 51 (77, 28, 50) | 113, 49, 78 (114, 47, 77) | 49, 12, 29 (47, 12, 28) |
+| Offset seed's trip points, nmos / pmos pair (mV) | −35.5 / +26.5 | −35.5 / +27.5 | −35.5 / +25.5 |
+| Eight seeds on the model, kept pull-up / pull-down | 45 or 46 / 48 or 49 | 73 or 74 / 75 | 23 or 24 / 27 or 28 |
+| Bridge signal at code 1 and code 150, pull-up (mV) | −80.9, +71.5 | −107.4, +45.2 | −49.0, +99.3 |
+| Bridge signal at code 1 and code 150, pull-down (mV) | −82.7 to −82.0, +65.1 to +65.8 | −111.5 to −110.9, +44.5 to +44.9 | −51.5 to −51.1, +85.6 to +86.5 |
+| Least room beyond the offset (mV) | 36.0 | 9.7 | 13.5 |
+| Pull-up drop in CAL_UP at the offset seed's kept code | 0.257·vdd | 0.245·vdd | 0.269·vdd |
+| Largest CAL_UP difference from the leg at vdd/4, over the seeds | +0.04% | +0.00% | +0.05% |
+| Leg impedance, min to max (Ω) | 48.48 to 50.41 | 48.64 to 50.15 | 48.54 to 50.39 |
+| Trim step, reach down, reach up (%) | 1.76, 48.2, 80.7 | 1.78, 35.3, 130.0 | 1.76, 58.8, 41.2 |
+| Seeds ending in ERROR | 0 | 0 | 0 |
+| CPU s (of which the co-simulated loop) | 2253 (1665) | 1958 (1643) | 2317 (1589) |
 
 The CAL_UP difference stays far below 1%, so CAL_UP runs once. Every bridge signal at code 1 and
-code 150 exceeds 40 mV at both corners. The least room is on the offset seed's swapped pull-up
-search toward code 150 at ss.
+code 150 exceeds 40 mV, and the least is 44.5 mV (pull-down at code 150, ss). The least room is on
+the offset seed's swapped pull-up search toward code 150 at ss, and toward code 1 at ff. At ff two
+steps of the offset bisection stopped at 5 ps and ran again at 1 ps.
 
 `make zcal-block` at tt gave 0 wrong decisions of 8, with at least 3.8 mV of bridge signal on the
 side each step must read (171 CPU s). With the swap pair crossed (the zcal_swap_polarity fault) the
