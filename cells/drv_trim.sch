@@ -77,17 +77,17 @@ C {devices/lab_pin.sym} 1060 230 0 1 {name=l41 lab=xp}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l42 lab=gup}
 C {devices/lab_pin.sym} 1060 170 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1060 200 0 1 {name=l44 lab=vdd}
-T {6 fins: a fifth of the unit at the vdd/4 drop with full gate drive, so the leg stays linear at the steady drop; fewer fins widen the corner spread past the trim range} 1050 240 0 0 0.15 0.15 {}
+T {6 fins of slvt, about a fifth of the unit at tt. At the rail it keeps full gate drive, so the unit holds within 2% at the steady drop. Fewer fins widen the ss to ff spread past codes 1 and 150, more add junction to every disabled node} 1050 240 0 0 0.15 0.15 {}
 C {asap7_nfet.sym} 1300 200 0 0 {name=Ndnp model=nmos_slvt l=20n nfin=4}
 C {devices/lab_pin.sym} 1320 170 0 1 {name=l45 lab=xp}
 C {devices/lab_pin.sym} 1280 200 0 0 {name=l46 lab=gdp}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1320 200 0 1 {name=l48 lab=vss}
-T {4 fins match the pull-up within 3% of the unit at tt} 1310 240 0 0 0.15 0.15 {}
+T {4 fins, within 3% of the pull-up unit at tt} 1310 240 0 0 0.15 0.15 {}
 C {devices/res.sym} 0 400 0 0 {name=Rp value=\{3980*rfac\} m=1}
 C {devices/lab_pin.sym} 0 370 0 1 {name=l49 lab=xp}
 C {devices/lab_pin.sym} 0 430 0 1 {name=l50 lab=padp}
-T {3980 ohm: a 5100 ohm unit at tt, which puts the 50 ohm code near 46 at tt, 74 at ss and 25 at ff, with code 1 at ff and code 150 at ss just outside 69 and 32 ohm} 30 440 0 0 0.15 0.15 {}
+T {3980 ohm makes a unit of about 5100 ohm at tt, so the 50 ohm codes sit near 46 (tt), 74 (ss) and 25 (ff), and code 1 at ff and code 150 at ss reach 69 and 32 ohm} 30 440 0 0 0.15 0.15 {}
 C {asap7_pfet.sym} 260 400 0 0 {name=Nhun model=pmos_lvt l=20n nfin=4}
 C {devices/lab_pin.sym} 280 430 0 1 {name=l51 lab=gun}
 C {devices/lab_pin.sym} 240 400 0 0 {name=l52 lab=dn}

@@ -1702,3 +1702,87 @@ and the register port on the left (flow/pins.tcl).
   when most cores are free. It ran on two threads in 19 minutes of wall time there. One, two and six
   threads gave the same figures (six: 11.9 minutes, 1669 CPU s, `NUM_CORES=6 signoff sim
   signoff/dhape.toml flow`), so the script now takes every core unless NUM_CORES is set.
+
+## Standard SST unit on 150 trim units
+
+Every unit of the driver, base legs included, is now the standard SST unit: for each pad a pull-up
+pmos at vdd and a pull-down nmos at vss whose drains meet at an internal node, and one resistor from
+that node to the pad. The trim has N = 150 units a side and K = 56 base units (3.5 units a segment),
+so a leg is u·(56 + c) for codes 0 to 150. spice/sst_driver.sp is written by tools/driver_netlist.py.
+
+- **Design failure: R7's leg order.** R7 put each leg's resistor on the rail side, where it sits in
+  the transistor's source. In a de-emphasised steady bit the post legs carry about 0.59·vdd, the
+  resistor's drop lowers the transistor's Vgs from 0.55 to 0.44 V, and the post legs saturate. The
+  pad then saw 76 Ω a side, and return loss at ss was 7.14 dB. Its capacitance argument did not hold
+  either: a unit's resistor and channel are far below 1/(ωC) of its internal node at 8 GHz, so the
+  pad sees that node in either order.
+- **Fix: the standard unit.** Each rail transistor keeps its full gate drive at any drop, so a unit
+  at the steady drop is within 1 to 2% of its value at vdd/4 (R7's post legs were 2.65 times). An
+  enabled transistor ties the internal node to its rail, so only the disabled units' nodes
+  load the pad. Units enabled on one side load the pad only in their off state.
+- **Break-before-make.** The pull-up gate is raised by 4 fins and lowered by 2 fins behind the
+  3-fin enable inverter, and the pull-down gate is lowered by 3 fins and raised by 1 fin from the pd
+  line, so each rail device turns off before the other turns on. In a scratch deck at tt (not
+  committed) the turn-off edges led the turn-on edges by 3.8 and 4.9 ps and the charge through both
+  rail devices at once fell from 0.42 fC an edge pair with the old predriver sizes to at most
+  0.05 fC at every corner.
+  The base legs use two skewed inverters of 3.5 times those sizes, and the segment repeater grew from
+  14/12 to 20/17 fins for the tenth unit and the split base predriver.
+- **Sizes.** 6 and 4 fins of slvt with 3980 Ω, about a fifth of the unit in the transistor at tt.
+  A single-unit deck at the vdd/4 drop (not committed) put the unit at 5091/5240 Ω (tt),
+  6480/6515 Ω (ss) and 3980/4155 Ω (ff), pull-up/pull-down, so code 1 at ff and code 150 at ss land
+  near 69.8 and 31.6 Ω. Fewer fins widen the ss/ff spread past what codes 1 and 150 can cover (4/3
+  fins cannot reach both 69 Ω and 32 Ω for any resistor), and more fins add junction to every
+  disabled node (7/5 fins, which would reach both with more room, add a fifth). The base leg is
+  21/14 fins with 3980/3.5 Ω, exact multiples of the unit.
+
+Schematic figures of `make driver-dc CORNER=C` (that is `signoff sim signoff/dhape.toml driver_dc
+--corner C`). The ss run completed in 1847 CPU s. The tt and ff runs were stopped by the bench's
+60-minute time-out (now 120) while measuring the levels. Their impedance sweeps had completed, and
+their figures below are read from the runs' own logs: tt codes 0 to 145 of the sweep and the level
+states done, ff the impedances at the level run's six codes and codes 0 to 2 and 20 to 30 of the
+sweep.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| 50 Ω code, pull-up / pull-down | 46 / 49 | 73 / 75 | 24 / 27 |
+| Leg at the 50 Ω code (Ω) | 49.91 / 49.92 | 50.15 / 50.01 | 49.76 / 50.06 |
+| Code 0 (Ω) | 91.08 / 93.89 | 115.35 / 118.31 | 71.14 / 74.30 |
+| Code 1 (Ω) | 89.48 / 92.24 | 113.34 / 116.20 | 69.89 / 72.99 |
+| Code 150 (Ω) | 24.67 / 25.38 | 31.40 / 31.64 | 19.29 / 20.12 |
+| Largest step of one code (%) | 1.757 (codes 0 to 145) | 1.781 | not read |
+| Reach above / below, pull-up (%) | 82.5 / 50.6 | 130.0 / 37.4 | 43.0 / 61.2 |
+| Level code | 47 | 74 | 25 |
+
+Level error at deemph 5 (the register code) against 6/16, from the same runs:
+
+| Trim code | 0 | 8 | 56 | 104 | 150 | level code |
+|---|---|---|---|---|---|---|
+| tt (dB) | +0.03 | +0.39 | +0.26 | +0.22 | +0.06 | −0.09 |
+| ss (dB) | +0.03 | +0.39 | +0.27 | +0.23 | +0.08 | +0.12 |
+
+At ss the worst error over codes 0, 8, 56, 104 and 150 at each deemph code was +0.16, +0.05,
++0.24, +0.18, +0.39, +0.20 and +1.06 dB (deemph 1 to 7). The steady level sits 0.07 to 0.11 dB
+above what equal units would give, because the post legs carry the larger drop. With equal units the
+post rows alone give +0.30 dB at code 11 and +0.29 dB at code 24, which are not among the bench's
+codes, so those two codes may reach about +0.37 dB on the circuit.
+
+`make rl CORNER=ss` (schematic, 195 CPU s) found codes 73/75 and gave 11.15 dB in the transition
+states (49.6 Ω a side) and 10.97 dB in the steady states (51.2 Ω), 11.57 dB at 45 Ω (codes 88/89)
+and 10.30 dB at 55 Ω (codes 62/63), with 51.6 fF of driver on each pad. `make driver-tran` at
+deemph 3 gave the following.
+
+| Figure | tt (code 47) | ss (code 74) |
+|---|---|---|
+| Transition / steady swing (mVppd) | 671.0 / 439.3 | 631.2 / 420.7 |
+| De-emphasis (dB) | −3.68 | −3.52 |
+| Delay (ps) | 74.8 | 95.0 |
+| Rise / fall, 20 to 80% (ps) | 14.4 / 13.9 | 16.8 / 16.0 |
+| Energy (pJ/bit) | 0.311 | 0.289 |
+| Driver on each pad (fF) | 62.1 | 51.5 |
+| CPU (s) | 797 | 511 |
+
+- **DC bench slow on the new driver.** Every operating point still starts with a singular matrix at
+  an internal drain node and finishes in dynamic gmin stepping, as before, but the driver has 3616
+  transistors against 2216, and a point took 8 to 20 s with other runs on the machine. Skipping the
+  first Newton attempt (noopiter) did not help (46 s against 40 s for eight points).
