@@ -124,25 +124,28 @@ returns the codes (zp, zn, w0, w1, w2, deemph), the figures, the parameter file 
 ## Results
 
 Figures of the model, from `make model CORNER=C` (that is `signoff sim signoff/dhape.toml model
---corner C`) at each corner, each run in its own copy of the tree, with the block benches on the
-schematic (junction areas, estimated wire loads, no layout).
+--corner C`) at each corner, with the block benches on the schematic (junction areas, estimated wire
+loads, no layout). The first column is the 8-bit trim (N = 150, K = 56) on the standard SST unit at
+tt. The other three are the 7-bit trim on the previous driver, each run in its own copy of the tree,
+and have not been run again on the 8-bit trim.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Eye width (UI) | 0.916 | 0.842 | 0.889 |
-| Eye height (mVppd) | 158.0 | 131.4 | 180.6 |
-| Crossing spread, DDJ (ps) | 5.24 | 9.86 | 6.94 |
-| Wake (word clocks from the write that ends IDLE) | 9 | 9 | 9 |
-| Error-rate estimate (log10), 0.5 ps rms jitter and 1 mV rms noise | −1267 | −827 | −1479 |
-| Bits in the eye window, errors | 2560, 0 | 2560, 0 | 2560, 0 |
-| zp, zn | 41, 43 | 71, 71 | 18, 21 |
-| w0, w1, w2 (trained) | 1, 2, 1 | 2, 2, 1 | 0, 1, 1 |
-| deemph (register), and the link budget's code on measured levels | 5, 5 | 5, 5 | 5, 5 |
-| Levels at deemph 5 from the DC bench, transition and steady (mV) | 349.0, 145.1 | 332.1, 137.7 | 368.0, 154.0 |
-| Levels at deemph 5 from the de-emphasis window (mV), crossing spread left (ps) | 365.3, 143.9, 0.21 | 342.4, 137.0, 0.19 | 396.7, 146.0, 0.63 |
-| 2:1 stage latency spread over TCK patterns at zero weights (ps) | 2.5 | 4.4 | 1.8 |
-| Phase offset φ, post lag rising and falling (ps) | 1.03, 1.87, 0.33 | 2.36, 3.09, 0.41 | 0.40, 1.23, 0.23 |
-| CPU seconds of the bench | 342 | 412 | 447 |
+| Figure | tt, 8-bit trim | tt, 7-bit | ss, 7-bit | ff, 7-bit |
+|---|---|---|---|---|
+| Eye width (UI) | 0.912 | 0.916 | 0.842 | 0.889 |
+| Eye height (mVppd) | 156.9 | 158.0 | 131.4 | 180.6 |
+| Crossing spread, DDJ (ps) | 5.48 | 5.24 | 9.86 | 6.94 |
+| Wake (word clocks from the write that ends IDLE) | 9 | 9 | 9 | 9 |
+| Error-rate estimate (log10), 0.5 ps rms jitter and 1 mV rms noise | −1231 | −1267 | −827 | −1479 |
+| Bits in the eye window, errors | 2560, 0 | 2560, 0 | 2560, 0 | 2560, 0 |
+| zp, zn | 46, 49 | 41, 43 | 71, 71 | 18, 21 |
+| Legs at the kept codes, pull-up and pull-down (Ω) | 49.91, 49.92 | | | |
+| w0, w1, w2 (trained) | 0, 2, 1 | 1, 2, 1 | 2, 2, 1 | 0, 1, 1 |
+| deemph (register), and the link budget's code on measured levels | 5, 5 | 5, 5 | 5, 5 | 5, 5 |
+| Levels at deemph 5 from the DC bench, transition and steady (mV) | 351.1, 132.5 | 349.0, 145.1 | 332.1, 137.7 | 368.0, 154.0 |
+| Levels at deemph 5 from the de-emphasis window (mV), crossing spread left (ps) | 360.4, 134.4, 0.17 | 365.3, 143.9, 0.21 | 342.4, 137.0, 0.19 | 396.7, 146.0, 0.63 |
+| 2:1 stage latency spread over TCK patterns at zero weights (ps) | 2.5 | 2.5 | 4.4 | 1.8 |
+| Phase offset φ, post lag rising and falling (ps) | 1.03, 1.87, 0.33 | 1.03, 1.87, 0.33 | 2.36, 3.09, 0.41 | 0.40, 1.23, 0.23 |
+| CPU seconds of the bench | 447 | 342 | 412 | 447 |
 
 The error-rate estimate assumes Gaussian jitter and noise only, so its value far below 1e-12
 says that the eye holds many standard deviations of margin, not that such a rate is proven; 2560
