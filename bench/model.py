@@ -29,7 +29,7 @@ LOGIC_SOURCES = ["rtl/thermometer.sv", "rtl/post_select.sv", "rtl/cal_mean.sv", 
 # deemph is the register code chosen by the link budget for this channel; it is not trained, and the
 # model's driver holds levels for deemph 0, this code and its neighbours only.
 DEEMPH = 5
-DC_CODES = (0, 32, 64, 96, 127)
+DC_CODES = (0, 38, 75, 113, 150)
 FIGURE_WORDS = 160          # 2560 bits, about twenty PRBS7 periods, for the eye and error rate
 EYE_CHECK_UI = 0.01         # receiver's eye against the one rebuilt from the dumped steps
 EYE_ROW_UI = 0.35           # the smallest eye width a row accepts
@@ -38,7 +38,7 @@ STAGE_SCALARS = ("phase_offset", "post_rise_offset", "post_fall_offset", "post_h
 
 # NOMINAL FIGURES
 # Typed in from the schematic benches at tt: 2:1 stage delays and weight spans from the 2:1 stage
-# bench (design notes), 50 ohm legs at code 42 where the trim range puts tt, ideal de-emphasis
+# bench (design notes), 50 ohm legs at code 42 a few codes below tt's, ideal de-emphasis
 # levels, and a driver delay and output edge that only set where the step starts.
 NOMINAL = {
     "vdd": 0.7,
