@@ -1759,22 +1759,27 @@ sweep.
 | Code 0 (Ω) | 91.08 / 93.89 | 115.35 / 118.31 | 71.14 / 74.30 |
 | Code 1 (Ω) | 89.48 / 92.24 | 113.34 / 116.20 | 69.89 / 72.99 |
 | Code 150 (Ω) | 24.67 / 25.38 | 31.40 / 31.64 | 19.29 / 20.12 |
-| Largest step of one code (%) | 1.757 (codes 0 to 145) | 1.781 | not read |
+| Largest step of one code (%) | 1.757 (codes 0 to 145) | 1.781 | 1.763 (codes 0 to 2 and 20 to 30) |
 | Reach above / below, pull-up (%) | 82.5 / 50.6 | 130.0 / 37.4 | 43.0 / 61.2 |
 | Level code | 47 | 74 | 25 |
 
-Level error at deemph 5 (the register code) against 6/16, from the same runs:
+Level error at deemph 5 (the register code) against 6/16. Codes 0 to 150 at tt and ss come from the
+bench runs above. Codes 11 and 24, and every ff figure, come from the bench's own measure() on the
+same corner headers and cells, called from a scratch script (not committed) with deemph 0 and 5 only.
 
-| Trim code | 0 | 8 | 56 | 104 | 150 | level code |
-|---|---|---|---|---|---|---|
-| tt (dB) | +0.03 | +0.39 | +0.26 | +0.22 | +0.06 | −0.09 |
-| ss (dB) | +0.03 | +0.39 | +0.27 | +0.23 | +0.08 | +0.12 |
+| Trim code | 0 | 8 | 11 | 24 | 56 | 104 | 150 | level code |
+|---|---|---|---|---|---|---|---|---|
+| tt (dB) | +0.03 | +0.39 | +0.33 | +0.33 | +0.26 | +0.22 | +0.06 | −0.09 (47) |
+| ss (dB) | +0.03 | +0.39 | +0.33 | +0.33 | +0.27 | +0.23 | +0.08 | +0.12 (74) |
+| ff (dB) | | +0.39 | +0.33 | +0.32 | +0.26 | +0.21 | +0.05 | −0.07 (25) |
 
-At ss the worst error over codes 0, 8, 56, 104 and 150 at each deemph code was +0.16, +0.05,
-+0.24, +0.18, +0.39, +0.20 and +1.06 dB (deemph 1 to 7). The steady level sits 0.07 to 0.11 dB
-above what equal units would give, because the post legs carry the larger drop. With equal units the
-post rows alone give +0.30 dB at code 11 and +0.29 dB at code 24, which are not among the bench's
-codes, so those two codes may reach about +0.37 dB on the circuit.
+- **Level at the register code (open).** From code 9 up the level holds within 0.3 dB at the bench's
+  codes 56, 104 and 150 at every corner (worst +0.27 dB at ss), but codes 11 and 24 miss by up to
+  0.034 dB. With equal units the post rows alone give +0.297 dB at code 11 and +0.285 dB at code 24,
+  and the steady level sits another 0.03 to 0.11 dB high because the post legs carry the larger
+  drop. The half-unit rule of the post rows therefore leaves no room for any leg that is not
+  perfectly linear. At ss the worst error over codes 0, 8, 56, 104 and 150 at each deemph code was
+  +0.16, +0.05, +0.24, +0.18, +0.39, +0.20 and +1.06 dB (deemph 1 to 7).
 
 `make rl CORNER=ss` (schematic, 195 CPU s) found codes 73/75 and gave 11.15 dB in the transition
 states (49.6 Ω a side) and 10.97 dB in the steady states (51.2 Ω), 11.57 dB at 45 Ω (codes 88/89)
