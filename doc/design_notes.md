@@ -1786,17 +1786,22 @@ states (49.6 Ω a side) and 10.97 dB in the steady states (51.2 Ω), 11.57 dB at
 and 10.30 dB at 55 Ω (codes 62/63), with 51.6 fF of driver on each pad. `make driver-tran` at
 deemph 3 gave the following.
 
-| Figure | tt (code 47) | ss (code 74) |
-|---|---|---|
-| Transition / steady swing (mVppd) | 671.0 / 439.3 | 631.2 / 420.7 |
-| De-emphasis (dB) | −3.68 | −3.52 |
-| Delay (ps) | 74.8 | 95.0 |
-| Rise / fall, 20 to 80% (ps) | 14.4 / 13.9 | 16.8 / 16.0 |
-| Energy (pJ/bit) | 0.311 | 0.289 |
-| Driver on each pad (fF) | 62.1 | 51.5 |
-| CPU (s) | 797 | 511 |
+| Figure | tt (code 47) | ss (code 74) | ff (code 25) |
+|---|---|---|---|
+| Transition / steady swing (mVppd) | 671.0 / 439.3 | 631.2 / 420.7 | 710.0 / 456.7 |
+| De-emphasis (dB) | −3.68 | −3.52 | −3.83 |
+| Delay (ps) | 74.8 | 95.0 | 61.0 |
+| Rise / fall, 20 to 80% (ps) | 14.4 / 13.9 | 16.8 / 16.0 | 12.9 / 12.6 |
+| Energy (pJ/bit) | 0.311 | 0.289 | 0.340 |
+| Driver on each pad (fF) | 62.1 | 51.5 | 70.7 |
+| Largest input (fF) | 1.20 | 1.02 | 1.45 |
+| CPU (s) | 797 | 511 | 749 |
+
+At tt the driver takes 0.311 pJ/bit against 0.31 on the old driver, so the lane's energy budget is
+unchanged. The lane itself was not run on the new unit here.
 
 - **DC bench slow on the new driver.** Every operating point still starts with a singular matrix at
-  an internal drain node and finishes in dynamic gmin stepping, as before, but the driver has 3616
-  transistors against 2216, and a point took 8 to 20 s with other runs on the machine. Skipping the
-  first Newton attempt (noopiter) did not help (46 s against 40 s for eight points).
+  an internal drain node and finishes in dynamic gmin stepping, as before, but the driver now has
+  3616 transistors, and a point took 8 to 20 s with other runs on the machine (1847 CPU s at ss
+  against 136 s on the old driver). Skipping the first Newton attempt (noopiter) did not help (46 s
+  against 40 s for eight points at tt).
