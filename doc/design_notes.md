@@ -1797,8 +1797,8 @@ deemph 3 gave the following.
 | Largest input (fF) | 1.20 | 1.02 | 1.45 |
 | CPU (s) | 797 | 511 | 749 |
 
-At tt the driver takes 0.311 pJ/bit against 0.31 on the old driver, so the lane's energy budget is
-unchanged. The lane itself was not run on the new unit here.
+At tt the driver takes 0.311 pJ/bit, about what the old driver took, so the lane's energy row
+(0.6 pJ/bit at tt) should keep its margin. The lane itself was not run on the new unit here.
 
 - **DC bench slow on the new driver.** Every operating point still starts with a singular matrix at
   an internal drain node and finishes in dynamic gmin stepping, as before, but the driver now has
