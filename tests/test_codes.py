@@ -66,7 +66,7 @@ def test_post_segment_count(deemph):
 
 
 ROWS = {0: "0000000000000000", 1: "0100000000000000", 2: "0011000000000000", 3: "0100100000010000",
-        4: "0000111100000000", 5: "0110000110000100", 6: "0011001111000000", 7: "0101010110101000"}
+        4: "0000111100000000", 5: "0010000110000110", 6: "0011001111000000", 7: "0101010110101000"}
 
 
 @pytest.mark.parametrize("deemph", range(8))
@@ -153,3 +153,9 @@ def test_rtl_weight_decode_over_every_code(rtl):
     for values, lines in rtl:
         assert (lines["w0e"], lines["w1e"], lines["w2e"]) == codes.weight_enables(values["w0"], values["w1"],
                                                                                    values["w2"])
+
+
+def test_register_row_rounds_a_half_unit_toward_more_post():
+    assert [codes.post_units_error(5, code) for code in (8, 24, 56, 104)] == [0.5] * 4
+    assert codes.post_units_error(5, 11) == pytest.approx(-0.4375)
+

@@ -62,9 +62,11 @@ def level_error_db(post, code):
 
 
 # Rows of rtl/post_select.sv, segment 0 first. Each row keeps the post conductance within half a unit
-# of deemph*(K + c)/16 at every trim code under the bit-reversed fill.
+# of deemph*(K + c)/16 at every trim code under the bit-reversed fill. Where the register code's
+# post falls exactly half a unit between two counts (c = 8 mod 16), its row takes the heavier one,
+# because the post legs run a little weak on steady bits and would push the level up further.
 POST_ROWS = ("0000000000000000", "0100000000000000", "0011000000000000", "0100100000010000",
-             "0000111100000000", "0110000110000100", "0011001111000000", "0101010110101000")
+             "0000111100000000", "0010000110000110", "0011001111000000", "0101010110101000")
 
 
 def post_units_error(deemph, code):
