@@ -4,9 +4,10 @@ Design review
 Before design work, concrete cases were worked through the plan by hand, from the specification, the
 limits and the plan alone, without simulation. A second reading of the plan added three cases (S1 to
 S3), a review of the revised plan added R11 to R19, the transistor benches led to one change of
-the plan (T1), and a review of the corner work added R20 to R34, of which R30 and R34 are taken up
-here and the others come with the driver, calibration and phase-emphasis work they concern. The table keeps each finding, what was done
-about it and the run that covers it. Figures are from the schematic with junction areas unless a row
+the plan (T1), and a review of the corner work added R20 to R34. R20 to R24, R30 to R32 and R34 are
+taken up here, and R25 to R29 and R33 come with the phase-emphasis and lane work they concern. R20
+withdraws R7's leg order. The table keeps each finding, what was done about it and the run that
+covers it. Figures are from the schematic with junction areas unless a row
 says otherwise. A run named "not built yet" stands on signoff/pending.
 
 .. list-table::
@@ -86,7 +87,8 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
      - ``signoff sim signoff/dhape.toml driver_tran --corner ss``: 45.9 fF per pad without junction
        areas, 108.9 fF with them (code 71), against the 60 fF budget. ``make rl CORNER=ss``: 111.1 fF
        by .ac. Two attempts with fewer pad-side fins reached 77.4 fF and 54.6 fF, but return loss fell
-       (R18). Open with return loss.
+       (R18). The order is withdrawn by R20, whose standard unit puts 51.6 fF of driver on each pad
+       at ss.
    * - R8
      - A weight unit on an ideal capacitor grows past 2 ps at ss.
      - breaks weight_step
@@ -223,7 +225,8 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        side, not 52.8 Ω: each post leg's rail-side resistor takes the gate drive from its pad-side
        transistor at the 0.59·vdd drop, so the post legs add almost no small-signal conductance. Fewer
        pad-side fins made it worse (design notes, return loss); reversing the leg reached 9.57 dB but
-       undoes R7's order and needs its own review. Open (return_loss on signoff/pending).
+       undoes R7's order and needs its own review. Closed by R20's standard unit: 10.97 dB in the
+       steady states at ss.
    * - R19
      - Gating CK2 into ser16to8 in IDLE would stop the word clock and dhape_ctrl, so wake would never
        happen; a model with a free-running word clock would hide it.
@@ -249,6 +252,60 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        fails both). ``make pe CORNER=tt``: trained (1, 2, 1), 7.122 to 6.985 ps, a cut of 1.9% against
        20% (open, ddj_cut on signoff/pending). The model's cursor 2 is still 0.38 ps too strong, and
        over all 128 codes only (0, 1, 1) is predicted to cut 20% on transistors.
+   * - R20
+     - Return loss at ss was 7.14 dB in the de-emphasised steady states. R7's order put each leg's
+       resistor in its transistor's source, so at the 0.59·vdd steady drop Vgs fell from 0.55 to
+       0.44 V and the pad saw 76 Ω a side. A unit's resistor and channel are far below 1/(ωC) of its
+       internal node at 8 GHz, so R7's capacitance argument did not hold either.
+     - breaks return_loss, driver_level
+     - R7's order is withdrawn. Every unit, base legs included, is the standard SST unit: a 6-fin
+       pull-up and a 4-fin pull-down at the rails sharing one 3980 Ω resistor to the pad, with
+       break-before-make predrivers, so only disabled units' internal nodes load the pad.
+     - ``make rl CORNER=ss``: 10.97 dB in the steady states and 11.15 dB in transitions at the
+       calibrated codes (73/75), 11.57 dB at 45 Ω and 10.30 dB at 55 Ω, 51.6 fF of driver a pad.
+       ``make driver-tran CORNER=C``: 0.311 pJ/bit at tt. ``make lane CORNER=C`` in CI. Design notes,
+       "Standard SST unit on 150 trim units".
+   * - R21
+     - The post segments were one fixed row per deemph code, so the level at deemph 5 was +0.33 dB off
+       at code 8 with ideal legs.
+     - degrades margin, breaks driver_level
+     - The rows keep the post conductance within half a unit of deemph·(K + c)/16 at every code,
+       which whole units allow at best (R32). At the register code a tie of exactly half a unit
+       (c = 8 mod 16) goes to the heavier post, because the real post legs run a little weak on
+       steady bits.
+     - ``tests/test_codes.py`` and ``tests/test_logic_rtl.py``: every row within half a unit over
+       codes 0 to 150, in Python and in the RTL decoder. ``make driver-dc CORNER=C`` prints the level
+       error at codes 0, 8, 56, 104 and 150 for every deemph code (design notes). Open for the codes
+       11 and 24 (driver_level on signoff/pending).
+   * - R22
+     - The 30 mV seed's swapped pull-up search ended on code 127 at ss, and the real input-referred
+       offset σ is about 10 mV on either pair, so ±40 mV is the design case, which 128 codes could
+       not reach at both ss and ff with steps under 2%.
+     - breaks leg_impedance_low at ss
+     - 150 trim units on K = 56 base units (3.5 a segment), 8-bit codes 0 to 150, bit-reversed fill,
+       code 150 enabling every unit; rail codes 0 and 150 and above.
+     - ``make driver-dc CORNER=C``: steps at most 1.78%, code 1 at ff 69.9/73.0 Ω, code 150 at ss
+       31.4/31.6 Ω. ``make zcal CORNER=C``: every leg_impedance and trim row met at tt and ss;
+       at ss the offset seed's swapped searches end on 39 and 130 (pull-up) and keep 77, and the
+       least bridge signal at code 1 or code 150 is 44.5 mV.
+   * - R23
+     - The search returns the code just below balance, so the geometric mean of the two codes is
+       half a code low, which cost trim_range_up at ff.
+     - breaks trim_range_up at ff
+     - The mean takes each search's midpoint: r = isqrt((2(K + c0) + 1)(2(K + c1) + 1)) and
+       c = ((r + 1) >> 1) − K.
+     - ``signoff sim signoff/dhape.toml logic``: (20, 60) at K = 67 keeps 39, and every pair of codes
+       0 to 150 at K = 56 is checked against the formula (``tests/test_logic_rtl.py``). The
+       arithmetic-mean fault still fails the logic bench. ``make zcal CORNER=ff``: trim_range_up.
+   * - R24
+     - The bench read the weak-side room at code 0, which no search tests, and CAL_UP holds the
+       pull-down replica at mid code, so the pull-up is searched away from vdd/4.
+     - degrades margin
+     - Room and bridge signal are read at code 1 and at code 150. The bench prints the pull-up's
+       drop in CAL_UP and its impedance there against vdd/4; a second CAL_UP is built only if they
+       differ by more than 1%.
+     - ``make zcal CORNER=C``: the CAL_UP impedance differs from the vdd/4 value by at most 0.02% at
+       ss over the nine seeds, so no second CAL_UP is built.
    * - R30
      - A clean-clone CI took 1 h 41 min on eight cores against its two-hour stop: four lanes of 2,285
        to 3,069 CPU s, pe 3,409, pw 3,461, zcal 3,055 at ff after a 4 ps fallback, and 22 minutes of
@@ -292,3 +349,18 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        2,000 s targets. With the merged driver, pe took 1,258 CPU s in the clean-clone CI at
        add3e8a with both DDJs as before, and 1,156 s at 74713a7; pw, which has no driver, took 3,240
        s and then 2,853 s and stays above its target (bench_cpu_plan on signoff/pending).
+   * - R31
+     - With K = 58 the ff pull-down code 1 gave 38.1 mV of bridge signal in CAL_DOWN, so a 38 mV
+       pmos-pair offset would pin a search at code 0 at ff.
+     - degrades margin
+     - K = 56 and N = 150 (R22).
+     - ``make zcal CORNER=C``: the bridge signal at code 1 and at code 150, both legs, every corner
+       (design notes and doc/calibration.md).
+   * - R32
+     - No segment choice meets 0.3 dB at every code, because the post conductance is deemph·K/16
+       plus whole units.
+     - the plan's own check fails for any decoder
+     - The rows keep the post conductance within half a unit (R21). At the register code the level
+       holds within 0.3 dB from c = 9 up on linear legs.
+     - As R21. On our legs the codes 11 and 24 reached +0.33 dB with the earlier register row
+       (driver_level on signoff/pending).
