@@ -1805,3 +1805,51 @@ At tt the driver takes 0.311 pJ/bit, about what the old driver took, so the lane
   3616 transistors, and a point took 8 to 20 s with other runs on the machine (1847 CPU s at ss
   against 136 s on the old driver). Skipping the first Newton attempt (noopiter) did not help (46 s
   against 40 s for eight points at tt).
+
+## Calibration on the 8-bit trim
+
+The logic searches each leg with 8-bit codes from 128, clamps trial codes above N = 150 to N, and
+keeps the geometric mean of the two searches' midpoints (R23). The pull-down replica sits at the mid
+code 75 during CAL_UP. Schematic figures of `make zcal CORNER=C` (the offset seed co-simulated with
+the real logic, all nine seeds on the model's zcal at their transistor offsets) and of one crossing
+(`signoff sim signoff/dhape.toml zcal --corner ss --at rfac=0.8 --at cfac=0.8`):
+
+| Figure | tt | ss | ff | ss, rfac = cfac = 0.8 |
+|---|---|---|---|---|
+| Leg impedance over nine seeds (Ω) | 48.48 to 50.41 | 48.64 to 50.15 | 48.54 to 50.39 | 48.48 to 50.35 |
+| Largest step (%) | 1.76 | 1.78 | 1.76 | 1.79 |
+| Reach below / above the kept code (%) | 48.2 / 80.7 | 35.3 / 130.0 | 58.8 / 41.2 | 51.0 / 75.4 |
+| Offset seed, pull-up c0, c1, kept | 21, 85, 49 | 39, 130, 77 | 5, 52, 26 | 17, 81, 45 |
+| Offset seed, pull-down c0, c1, kept | 77, 29, 51 | 113, 49, 78 | 49, 12, 29 | 73, 24, 46 |
+| Least bridge signal at code 1 or 150 (mV) | 65.1 | 44.5 | 49.0 | 66.1 |
+| Least room beyond a seed's offset (mV) | 36.0 | 9.7 | 13.5 | 36.4 |
+| CAL_UP impedance against vdd/4 (%) | 0.04 | 0.02 | 0.05 | 0.14 |
+| CPU (s) | 2253 | 2125 | 2317 | 2002 |
+
+- Every leg_impedance and trim row is met at every corner, and the 30 mV seed's searches stay
+  inside the range. Its swapped pull-up search at ss ends on code 130, with 9.7 mV of bridge
+  signal left beyond its −35.5 mV nmos offset at code 150.
+- The bridge signal at code 1 and at code 150 exceeds 40 mV at every corner, on both legs, so a
+  ±40 mV offset (4σ) ends inside the range (R22, R31).
+- The pull-up's impedance at its CAL_UP drop is within 0.14% of its value at vdd/4 at every run, far
+  under the 1% at which the plan asks for a second CAL_UP, so none is built (R24). The standard unit's
+  drop dependence is what removed R24's 1.5%.
+- **Design failure: CAL_UP drop deck at ff.** The first bench read the pull-up's CAL_UP drop on the
+  driver with its pads held by ideal sources, and that deck lost Newton at ff. The bench now reads
+  the drop on the replica with the reference between its pads, as the block carries it, and compares
+  it with the driver DC bench's leg at the same code.
+- The model's zcal keeps a code one away from the transistor loop's on the offset seed at every
+  corner (77 against 76 at ss), because the model's comparator decision near balance is read from
+  the offset runs at 1 mV resolution.
+
+## Register de-emphasis row
+
+The post rows keep the post conductance within half a unit of deemph·(K + c)/16 (R21, R32). At
+codes 8 mod 16 the register code's ideal post falls exactly between two whole counts, and the first
+row took the lighter one, so the level sat +0.29 dB high with equal units and +0.33 dB with the real
+legs at code 24, the pull-up's 50 Ω code at ff. The post legs carry the larger drop on steady bits
+and run a little weak, which adds 0.03 to 0.11 dB of the same sign, so the row now takes the heavier
+count at that tie. `make driver-dc CORNER=tt` on the new row gave +0.03, −0.34, −0.15, −0.07 and
++0.06 dB at codes 0, 8, 56, 104 and 150 (against +0.03, +0.39, +0.26, +0.22 and +0.06 dB before) and
+−0.09 dB at the 50 Ω code 47. Code 11 still reads +0.33 dB, where whole units alone leave +0.297 dB,
+so driver_level stays open.
