@@ -1832,22 +1832,21 @@ the real logic, all nine seeds on the model's zcal at their transistor offsets) 
 - The bridge signal at code 1 and at code 150 exceeds 40 mV at every corner, on both legs, so a
   ±40 mV offset (4σ) ends inside the range (R22, R31).
 - The pull-up's impedance at its CAL_UP drop is within 0.14% of its value at vdd/4 at every run, far
-  under the 1% at which the plan asks for a second CAL_UP, so none is built (R24). The standard unit's
-  drop dependence is what removed R24's 1.5%.
+  under the 1% at which the plan asks for a second CAL_UP, so none is built (R24), as R24 expected
+  of the standard unit.
 - **Design failure: CAL_UP drop deck at ff.** The first bench read the pull-up's CAL_UP drop on the
   driver with its pads held by ideal sources, and that deck lost Newton at ff. The bench now reads
   the drop on the replica with the reference between its pads, as the block carries it, and compares
   it with the driver DC bench's leg at the same code.
-- The model's zcal keeps a code one away from the transistor loop's on the offset seed at every
-  corner (77 against 76 at ss), because the model's comparator decision near balance is read from
-  the offset runs at 1 mV resolution.
+- The model's zcal keeps a code at most one away from the transistor loop's on the offset seed at
+  every corner (76 against 77 on the ss pull-up). The cause of that one code was not looked into.
 
 ## Register de-emphasis row
 
 The post rows keep the post conductance within half a unit of deemph·(K + c)/16 (R21, R32). At
 codes 8 mod 16 the register code's ideal post falls exactly between two whole counts, and the first
-row took the lighter one, so the level sat +0.29 dB high with equal units and +0.33 dB with the real
-legs at code 24, the pull-up's 50 Ω code at ff. The post legs carry the larger drop on steady bits
+row took the lighter one, so the level sat +0.29 dB high with equal units and up to +0.33 dB with
+the real legs at code 24, the pull-up's 50 Ω code at ff. The post legs carry the larger drop on steady bits
 and run a little weak, which adds 0.03 to 0.11 dB of the same sign, so the row now takes the heavier
 count at that tie. `make driver-dc CORNER=tt` on the new row gave +0.03, −0.34, −0.15, −0.07 and
 +0.06 dB at codes 0, 8, 56, 104 and 150 (against +0.03, +0.39, +0.26, +0.22 and +0.06 dB before) and
