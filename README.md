@@ -3,7 +3,8 @@
 Dhape is a 16 Gb/s NRZ transmitter slice for the ASAP7 predictive FinFET kit, at 0.7 V ±5% from
 −40 to 125 °C. A 16-bit word at 1 GHz is serialised in three steps (16:8 in RTL, 8:2 in CMOS, 2:1
 with phase emphasis) and leaves through a 16-segment source-series-terminated driver with 2-tap
-de-emphasis and trimmed leg impedance. Phase emphasis moves each transition edge by weighted signals
+de-emphasis. Every leg of the driver is the standard SST unit, and each side's impedance is trimmed
+by an 8-bit code over 150 units on top of 56 base units. Phase emphasis moves each transition edge by weighted signals
 TCK[n] = D[0] XNOR D[−(n+2)], n = 0 to 2, to cancel the data-dependent jitter of the channel.
 
 ```
@@ -51,28 +52,32 @@ The block rows come from their own benches on the schematic:
 | Smallest weight step (weight_monotonic) | ≥ 0 ps | 1.027 ps | `make pw CORNER=ss` | met |
 | Weight span, least over seeds (weight_span) | ≥ 10 ps | 16.83 ps | `make pw CORNER=ss` | met |
 | DDJ cut at trained weights (ddj_cut) | ≥ 20% | +1.8% (7.121 to 6.991 ps at the trained (1, 2, 1)) | `make pe CORNER=tt` | open |
-| Return loss at 8 GHz, worst state (return_loss) | ≥ 10 dB | 7.14 dB | `make rl CORNER=ss` | open |
-| Leg impedance after calibration over nine comparator seeds (leg_impedance_low, leg_impedance_high) | 45 to 55 Ω | 48.85 to 50.35 Ω (tt), 34.67 to 50.48 Ω (ss), 48.94 to 50.90 Ω (ff) | `make zcal CORNER=C` | low open at ss, where the offset seed's swapped search ends on code 127 |
-| Trim step, reach below and above the kept code (trim_step, trim_range_down, trim_range_up) | ≤ 2%, ≥ 30%, ≥ 30% | tt 1.71, 44.7, 71.9; ss 1.73, 30.3, 125.0; ff 1.69, 56.8, 29.25 | `make zcal CORNER=C` | reach above open at ff |
+| Return loss at 8 GHz, worst state (return_loss) | ≥ 10 dB | 10.97 dB (11.57 dB at 45 Ω, 10.30 dB at 55 Ω) | `make rl CORNER=ss` | met |
+| Leg impedance after calibration over nine comparator seeds (leg_impedance_low, leg_impedance_high) | 45 to 55 Ω | 48.48 to 50.41 Ω (tt), 48.64 to 50.15 Ω (ss), 48.54 to 50.39 Ω (ff) | `make zcal CORNER=C` | met |
+| Trim step, reach below and above the kept code (trim_step, trim_range_down, trim_range_up) | ≤ 2%, ≥ 30%, ≥ 30% | tt 1.76, 48.2, 80.7; ss 1.78, 35.3, 130.0; ff 1.76, 58.8, 41.2 | `make zcal CORNER=C` | met |
 | Wrong comparator decisions of the zcal block either side of balance, both legs, cal_swap 0 and 1 (zcal_decisions, own row) | 0 | 0 of 8 (tt) | `make zcal-block` | met |
-| Routed logic, setup and hold slack at the slow corner, 5% derate (flow_setup_slow, flow_hold_slow) | ≥ 0 ps | 44.4 ps, 54.7 ps | `make flow` | met |
-| Routed logic, setup and hold slack at the fast corner, 5% derate (flow_setup_fast, flow_hold_fast) | ≥ 0 ps | 371.9 ps, 19.6 ps | `make flow` | met |
+| Routed logic, setup and hold slack at the slow corner, 5% derate (flow_setup_slow, flow_hold_slow) | ≥ 0 ps | 56.8 ps, 53.7 ps | `make flow` | met |
+| Routed logic, setup and hold slack at the fast corner, 5% derate (flow_setup_fast, flow_hold_fast) | ≥ 0 ps | 372.8 ps, 19.1 ps | `make flow` | met |
 | Derate, detailed-route violations (flow_derate, flow_route_violations) | ≥ 5%, 0 | 5%, 0 | `make flow` | met |
 
 The weight rows hold on the 2:1 stage mended for full reach and doubled wires. The phase-emphasis
 bench cuts far-end DDJ by only 1.8% at the weights trained on the model: the 2:1 stage launches
 TCK[0] edges early at zero weights, which already cancels most of the channel's late cursor-2
-crossing, and the model still places cursor 2 0.38 ps too strong. Return loss misses
-because the post legs' rail-side resistors starve their transistors in a de-emphasised steady bit,
-so the pad sees 76 Ω a side. The calibration bench runs the real logic by d_cosim on the transistor
-zcal block for the seed with about 30 mV of comparator offset, and the same logic on the model's
-zcal for all nine seeds at the offsets their transistors give. At ss that seed's swapped pull-up search
-ends on code 127, where the bridge leaves 0.9 mV beyond its offset, and at ff the pull-up's reach
-above its kept code is 29.25%. The trim range is the limit in both. Each of
-these stands on signoff/pending with its figures and attempts, and doc/design_notes.md holds the
-analysis. Every margin with the wire loads doubled is in doc/wire_loads.md (`make wires`), and the
-crossed corners (slow and cold, fast and hot at low supply, passives against transistors) are in the
-design notes. The model bench, the logic bench and the model's own figures are in model/README.md.
+crossing, and the model still places cursor 2 0.38 ps too strong. That row stands on
+signoff/pending with its figures and attempts, and doc/design_notes.md holds the analysis.
+
+Every leg, base legs included, is the standard SST unit: a 6-fin pull-up and a 4-fin pull-down at
+the rails sharing one 3980 Ω resistor to the pad, driven break-before-make, so a post leg stays
+linear in a de-emphasised steady bit and return loss holds at ss. The trim of 150 units and an
+8-bit code keeps every step under 1.8% and leaves the 30 mV comparator seed inside the range at
+every corner: the calibration bench runs the real logic by d_cosim on the transistor zcal block for
+that seed, and the same logic on the model's zcal for all nine seeds at the offsets their
+transistors give (design notes, "Standard SST unit on 150 trim units" and "Calibration on the 8-bit
+trim"). The de-emphasis level at the register code misses 0.3 dB at a few low trim codes
+(driver_level on signoff/pending). Every margin with the wire loads doubled is in
+doc/wire_loads.md (`make wires`), and the crossed corners (slow and cold, fast and hot at low
+supply, passives against transistors) are in the design notes. The model bench, the logic bench and
+the model's own figures are in model/README.md.
 
 The flow rows come from the routed block with the flow's own OpenRCX parasitics, one corner loaded
 at a time.
