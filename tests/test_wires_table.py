@@ -50,7 +50,7 @@ def test_figure_missing_from_a_run(tmp_path):
     nominal, wires = tmp_path / "spec", tmp_path / "wires"
     write(str(nominal / "rl_ss.log"), "sdd11_db = 9.1\n")
     rows = wires_table.table(str(nominal), str(wires))
-    cap = next(row for row in rows if "pad_cap_ff" in row)
+    cap = next(row for row in rows if "pad_cap_ff" in row and "| ss |" in row)
     assert "| not printed |" in cap
 
 
@@ -61,3 +61,55 @@ def test_figure_of_a_failed_run_is_marked(tmp_path):
     rows = wires_table.table(str(nominal), str(wires))
     width = next(row for row in rows if "eye_width_ui" in row and "| ss |" in row)
     assert width.endswith("| not run | 0.235 (run failed) |")
+
+
+def test_rows_at_every_corner_for_rl_and_zcal(tmp_path):
+    nominal, wires = tmp_path / "spec", tmp_path / "wires"
+    write(str(nominal / "rl_ff.log"), "sdd11_db = 12.5\npad_cap_ff = 70.7\n")
+    write(str(wires / "rl_ff.log"), "sdd11_db = 12.25\npad_cap_ff = 77.5\n")
+    write(str(wires / "zcal_ss.log"), "trim_step_max_pct = 1.78\ntrim_down_pct = 37.4\ntrim_up_pct = 130\n")
+    rows = wires_table.table(str(nominal), str(wires))
+    loss = next(row for row in rows if "rl.sdd11_db" in row and "| ff |" in row)
+    assert loss.endswith("| 12.5 | 12.25 |")
+    cap = next(row for row in rows if "rl.pad_cap_ff" in row and "| ff |" in row)
+    assert cap.endswith("| 70.7 | 77.5 |")
+    down = next(row for row in rows if "zcal.trim_down_pct" in row and "| ss |" in row)
+    assert down.endswith("| not run | 37.4 |")
+    up = next(row for row in rows if "zcal.trim_up_pct" in row and "| ss |" in row)
+    assert up.endswith("| not run | 130 |")
+    for figure in ("rl.sdd11_db", "rl.pad_cap_ff", "zcal.trim_step_max_pct", "zcal.trim_down_pct", "zcal.trim_up_pct"):
+        assert [row.split(" | ")[2] for row in rows if f"({figure})" in row] == ["tt", "ss", "ff"]
+
+
+def test_runs_made_named_in_order(tmp_path):
+    folder = tmp_path / "runs"
+    write(str(folder / "zcal_ff.log"), "z_min_ohm = 48.9\n")
+    write(str(folder / "rl_ss.out"), "rl ss: the command of bench rl exited with 1\n")
+    write(str(folder / "rl_ff.log"), "sdd11_db = 12.5\n")
+    write(str(folder / "zcal_tt.log"), "z_min_ohm = 48.8\n")
+    write(str(folder / "rl_tt.log"), "sdd11_db = 11.9\n")
+    assert wires_table.runs_made(str(folder)) == "zcal at tt and ff; rl at tt, ss and ff"
+    assert wires_table.runs_made(str(tmp_path)) == "no run"
+
+
+def test_first_line_names_the_runs(tmp_path):
+    nominal, wires, output = tmp_path / "nominal", tmp_path / "wires", tmp_path / "table.md"
+    write(str(nominal / "rl_tt.log"), "sdd11_db = 11.9\n")
+    write(str(wires / "rl_ss.log"), "sdd11_db = 10.8\n")
+    write(str(wires / "rl_ff.log"), "sdd11_db = 12.2\n")
+    sys.argv = ["wires_table.py", str(nominal), str(wires), str(output), "--nominal-run", "signoff sim A",
+                "--wires-run", "signoff sim B"]
+    wires_table.main()
+    first = output.read_text().splitlines()[0]
+    assert f"in {nominal} (signoff sim A, the corner's own wire load: rl at tt)" in first
+    assert f"and {wires} (signoff sim B: rl at ss and ff)" in first
+    assert "lane" not in first
+
+
+def test_missing_folder_fails(tmp_path):
+    (tmp_path / "wires").mkdir()
+    sys.argv = ["wires_table.py", str(tmp_path / "absent"), str(tmp_path / "wires"), str(tmp_path / "table.md")]
+    with pytest.raises(SystemExit) as stop:
+        wires_table.main()
+    assert "missing folder" in str(stop.value)
+    assert not (tmp_path / "table.md").exists()
