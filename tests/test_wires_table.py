@@ -113,3 +113,17 @@ def test_missing_folder_fails(tmp_path):
         wires_table.main()
     assert "missing folder" in str(stop.value)
     assert not (tmp_path / "table.md").exists()
+
+
+def test_failure_counts_in_the_summary_are_no_failure(tmp_path):
+    nominal, wires = tmp_path / "spec", tmp_path / "wires"
+    write(str(wires / "rl_tt.log"), "sdd11_db = 11.23\nfailed_runs = 0\n")
+    write(str(wires / "rl_tt.out"), "rl tt cwire=3e-16: sdd11_db=11.23, failed_runs=0, driver_failed_runs=0\n"
+                                    "row return_loss, met: 11.23 dB (at least 10) at tt cwire=3e-16\n")
+    write(str(wires / "rl_ff.log"), "sdd11_db = 12.2\n")
+    write(str(wires / "rl_ff.out"), "rl bench failed: every recipe failed\n")
+    rows = wires_table.table(str(nominal), str(wires))
+    tt = next(row for row in rows if "rl.sdd11_db" in row and "| tt |" in row)
+    assert tt.endswith("| not run | 11.23 |")
+    ff = next(row for row in rows if "rl.sdd11_db" in row and "| ff |" in row)
+    assert ff.endswith("| not run | 12.2 (run failed) |")

@@ -7,6 +7,8 @@ import sys
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 DOUBLED = "0.30e-15"
+# whole word, since figures such as failed_runs = 0 stand in the summary line of every run
+FAILURE = re.compile(r"exited with|\bfailed\b")
 
 # MARGINS
 # (what, unit, bench, figure, corners)
@@ -49,7 +51,7 @@ def read_run(log_path, out_path=None):
     """Figures of one run and its failure, if any: the line where the bench stopped, or a missing log."""
     failure = ""
     if out_path and os.path.exists(out_path):
-        failed = [line.strip() for line in open(out_path) if "exited with" in line or "failed" in line]
+        failed = [line.strip() for line in open(out_path) if FAILURE.search(line)]
         if failed:
             failure = "failed: " + failed[0][:160]
     if not os.path.exists(log_path):
