@@ -1,9 +1,10 @@
 # WIRE LOADS DOUBLED
-# Every row bench at its own corners with cwire doubled, one after another; each run's log is kept in
-# build/wires, failures too. The table compares them with the logs of a whole sign-off run, or with
-# logs of the same benches at nominal wire load put in NOMINAL_DIR by hand (NOMINAL_RUN names them).
+# Every row bench at its own corners, rl and zcal at tt, ss and ff, with cwire doubled, one after
+# another; each run's log is kept in build/wires, failures too. The table compares them with the logs
+# of a whole sign-off run, or with logs of the same benches at nominal wire load put in NOMINAL_DIR by
+# hand (NOMINAL_RUN names them).
 .PHONY: wires wires-table
-WIRES_RUNS ?= lane:tt lane:ss lane:ff pe:tt pw:ss rl:ss zcal:tt zcal:ss zcal:ff
+WIRES_RUNS ?= lane:tt lane:ss lane:ff pe:tt pw:ss rl:tt rl:ss rl:ff zcal:tt zcal:ss zcal:ff
 WIRES_DIR ?= build/wires
 NOMINAL_SPEC ?= build/signoff/dhape/spec
 NOMINAL_DIR ?= build/nominal
