@@ -1161,21 +1161,30 @@ Each block's shortest bench was run once outside CI, through `signoff sim signof
 transistors (ss with rfac and cfac at 0.8, ff with both at 1.2). The locked corners stay as they
 are. Figures are from the schematic.
 
+The rl row was run again on the standard SST unit on 150 trim units. The driver_tran row still comes
+from the old driver (the resistor at the rail and 128 codes) and was not run again. The ser8to2 and
+pe2to1_quick rows hold no driver and were not run again either.
+
 | Block, bench | ss −40 °C | ff 125 °C 0.665 V | ss, rfac = cfac = 0.8 | ff, rfac = cfac = 1.2 |
 |---|---|---|---|---|
 | Clock buffer and 8:2 serialiser, `ser8to2` (88 bits) | 0 errors after the bench fix below, outputs 27.8 to 35.9 ps | 0 errors, 21.4 to 27.7 ps | 0 errors, 30.2 to 40.3 ps | 0 errors, 17.2 to 21.8 ps |
 | 2:1 stage, `pe2to1_quick` (zero and full weights, mended stage) | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors |
 | Driver, `driver_tran` (code of the process corner, deemph 3, 64 bits) | 647/477 mVppd, 112.7 fF a pad | 603/418 mVppd, 104.1 fF | 733/520 mVppd, 104.4 fF | 559/405 mVppd, 110.0 fF (rerun, 490 s) |
 | Impedance calibration, `zcal` (offset seed co-simulated, nine seeds on the model) | met: 48.91 to 50.63 Ω, offset seed kept 63/64, room 9.4 mV | met: 48.12 to 50.59 Ω, kept 29/31, room 15.7 mV | met: 48.47 to 50.51 Ω, reach down 45.9% | met: 48.78 to 50.53 Ω, kept 51/52, room 24.5 mV, one offset deck rerun at 1 ps |
-| Driver and pads, `rl` (return loss at 8 GHz, calibrated codes) | 6.68 dB, codes 60/62 | 8.90 dB, codes 26/29 | 8.06 dB, codes 41/41 | 7.58 dB, codes 48/51 |
+| Driver and pads, `rl` (return loss at 8 GHz in the worst state, calibrated codes) | 10.94 dB steady, codes 64/67, 817 CPU s | 12.62 dB steady, codes 29/33, 255 CPU s | 12.42 dB steady, codes 42/44, 199 CPU s | 10.92 dB steady, codes 55/59, 690 CPU s |
 
 - **8:2 serialiser at ss and −40 °C.** The first run gave 48 wrong bits in 88 with outputs up to
   160.9 ps late. The circuit was on time. The bench took a power-up crossing of ck8 (0.503·vdd while
   the supply ramps, at high thresholds) for its first rising edge, and so sampled every slot one ck8
   period early. The deck now counts clock edges from 80 ps (section "8:2 serialiser bench at ss and
   −40 °C").
-- **Return loss** misses at every crossing as at ss (section "Return loss"). The calibrated codes
-  stay inside the trim range at every crossing (26 to 62), so calibration has room to either rail.
+- **Return loss** meets 10 dB at every crossing on the standard unit. As at the locked corners the
+  worst state is a steady one, (0, 0) or (1, 1), which give the same figure. The least is
+  10.92 dB at ff with the passives at 1.2 and 10.94 dB at ss and −40 °C, against 10.97 dB at ss
+  itself. With the passives at 0.8 the transistor takes a larger part of each unit, so the steady
+  source rises to 53.8 Ω a side against 50.1 Ω in transition, and the row still gives 12.42 dB. The
+  calibrated codes run from 29/33 to 64/67, inside the trim range at every crossing. The old driver
+  gave 6.68 to 8.90 dB at the same crossings.
 - **Not run at the crossings.** The pw bench (2739 s), the pe bench (about 2600 s) and the lane. The
   2:1 stage is covered there by `pe2to1_quick`. The first `driver_tran` run at ff with rfac = cfac =
   1.2 lost its log, and the rerun above replaces it.
