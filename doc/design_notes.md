@@ -1196,21 +1196,40 @@ pe2to1_quick rows hold no driver and were not run again either.
 ## Wire loads doubled
 
 `make wires` ran the lane at tt, ss and ff, the pw bench and the rl bench with every wire load
-doubled (cwire = 0.30 fF), and doc/wire_loads.md sets each margin beside the same bench at the
-corner's own wire load. The pe bench was not run with doubled wires.
+doubled (cwire = 0.30 fF) on the old driver, and the first three bullets below hold those figures.
+The pe bench was not run with doubled wires. The rl and zcal benches were run again on the standard
+SST unit on 150 trim units, at tt, ss and ff, and doc/wire_loads.md now sets those runs beside the
+same bench at the corner's own wire load. Its rows of the lane, pe and pw benches say "not run",
+because the table holds only runs on the standard unit and those benches were not run on it.
 
 - The eye at ss gives up the most: 0.734 to 0.617 UI and 100.8 to 72.1 mVppd, with DDJ up from 16.7
   to 23.9 ps. At tt and ff the eye moves by under 0.03 UI.
 - The largest weight step at ss grows from 1.889 ps to 2.203 ps, past the 2 ps of weight_step, and
   the smallest falls from 0.972 to 0.592 ps. The row holds at the specification's own wire load, so
   this is a margin figure, but a drawn stage would need its weight nodes' wiring kept short.
-- Energy rises by 3 to 4%, and return loss falls from 7.14 to 7.07 dB as the pad side gains 6.7 fF.
+- Energy rises by 3 to 4%, and return loss on the old driver falls from 7.14 to 7.07 dB as the pad
+  side gains 6.7 fF.
 - The zcal bench ran at tt with doubled wires later (`signoff sim signoff/dhape.toml zcal --corner tt
   --at cwire=0.30e-15`, 1415 s of CPU): 48.85 to 50.35 Ω over the nine seeds against 48.76 to 50.35 Ω,
   the offset seed's searches 18 and 80 and 70 and 25, the reach above the kept code 71.9%. It was not
   run at ss and ff with doubled wires. The lane and pw rows of the table predate the change of the
   training order and the pw bench's warm-up; the lane at ss with doubled wires on the new training
   gave 0 errors and 0.732 UI (section "Phase emphasis training").
+
+On the standard unit, return loss holds 10 dB with doubled wires at every corner (`signoff sim
+signoff/dhape.toml rl --corner C --at cwire=0.30e-15`, schematic). The wires carry no DC, so each run
+finds the codes of the corner's own wire load. The disabled units' inner nets load the pad, and the
+pad side gains about 15 fF at each corner.
+
+| Corner | Codes | Return loss, own / doubled wires (dB) | Driver on each pad, own / doubled (fF) | Doubled wires, legs at 45 / 55 Ω (dB) | CPU s, own / doubled |
+|---|---|---|---|---|---|
+| tt | 46/49 | 11.74 / 11.23 | 61.9 / 77.2 | 11.74 / 10.56 | 717 / 590 |
+| ss | 73/75 | 10.97 / 10.56 | 51.6 / 65.6 | 11.18 / 9.90 | 195 / 187 |
+| ff | 24/27 | 12.63 / 12.05 | 70.5 / 85.3 | 12.49 / 11.39 | 713 / 571 |
+
+The ss run at its own wire load is the one of the section "Standard SST unit on 150 trim units" and
+was not run again. At ss the row keeps 0.56 dB with doubled wires, and a leg calibrated to 55 Ω, the
+top of the impedance rows, would give 9.90 dB.
 
 ## Weight bench, alternating codes and run time
 
