@@ -1170,7 +1170,7 @@ pe2to1_quick rows hold no driver and were not run again either.
 | Clock buffer and 8:2 serialiser, `ser8to2` (88 bits) | 0 errors after the bench fix below, outputs 27.8 to 35.9 ps | 0 errors, 21.4 to 27.7 ps | 0 errors, 30.2 to 40.3 ps | 0 errors, 17.2 to 21.8 ps |
 | 2:1 stage, `pe2to1_quick` (zero and full weights, mended stage) | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors |
 | Driver, `driver_tran` (code of the process corner, deemph 3, 64 bits) | 647/477 mVppd, 112.7 fF a pad | 603/418 mVppd, 104.1 fF | 733/520 mVppd, 104.4 fF | 559/405 mVppd, 110.0 fF (rerun, 490 s) |
-| Impedance calibration, `zcal` (offset seed co-simulated, nine seeds on the model) | met: 48.91 to 50.63 Ω, offset seed kept 63/64, room 9.4 mV | met: 48.12 to 50.59 Ω, kept 29/31, room 15.7 mV | met: 48.47 to 50.51 Ω, reach down 45.9% | met: 48.78 to 50.53 Ω, kept 51/52, room 24.5 mV, one offset deck rerun at 1 ps |
+| Impedance calibration, `zcal` (offset seed co-simulated, nine seeds on the model; leg impedance, trim step, reach down and up, offset seed's kept codes, least bridge signal at code 1 and code 150) | met: 48.89 to 50.14 Ω, 1.76%, 39.4% and 114.8%, kept 67/69, 98.4 and 49.4 mV, 2270 CPU s | not run | not run | not run |
 | Driver and pads, `rl` (return loss at 8 GHz in the worst state, calibrated codes) | 10.94 dB steady, codes 64/67, 817 CPU s | 12.62 dB steady, codes 29/33, 255 CPU s | 12.42 dB steady, codes 42/44, 199 CPU s | 10.92 dB steady, codes 55/59, 690 CPU s |
 
 - **8:2 serialiser at ss and −40 °C.** The first run gave 48 wrong bits in 88 with outputs up to
@@ -1188,10 +1188,13 @@ pe2to1_quick rows hold no driver and were not run again either.
 - **Not run at the crossings.** The pw bench (2739 s), the pe bench (about 2600 s) and the lane. The
   2:1 stage is covered there by `pe2to1_quick`. The first `driver_tran` run at ff with rfac = cfac =
   1.2 lost its log, and the rerun above replaces it.
-- **Calibration at the crossings** (`make zcal` with the same `--at` arguments, the bench of the
-  section "Calibration bench at every corner"). The offset seed's searches stay clear of the rails at
-  every crossing, while at the ss corner itself (125 °C, 0.665 V, passives at 1.2, so the rail-side
-  resistors are weakest) its swapped pull-up search ends on code 127.
+- **Calibration at the crossings** (`signoff sim signoff/dhape.toml zcal --corner C --at ...`, the
+  calibration bench on the 8-bit trim of the calibration notes). At ss and −40 °C every row is met.
+  The offset seed on transistors searched 32 and 115 (kept 67) on the pull-up and 99 and 44 (kept 69)
+  on the pull-down, exactly as the model did but for the pull-up's searches (33 and 113), and the
+  eight random seeds kept 64 and 67 or 68. The least room beyond the offset is 16.7 mV, on the offset
+  seed's swapped pull-up search toward code 150, against 9.7 mV at ss itself. The pull-up's
+  impedance at its CAL_UP drop is within 0.01% of its value at vdd/4.
 
 ## Wire loads doubled
 
