@@ -1189,8 +1189,8 @@ pe2to1_quick rows hold no driver and were not run again either.
   2:1 stage is covered there by `pe2to1_quick`. The first `driver_tran` run at ff with rfac = cfac =
   1.2 lost its log, and the rerun above replaces it.
 - **Calibration at the crossings** (`signoff sim signoff/dhape.toml zcal --corner C --at ...`, the
-  calibration bench on the 8-bit trim of the calibration notes). At ss and −40 °C every row is met.
-  The offset seed on transistors searched 32 and 115 (kept 67) on the pull-up and 99 and 44 (kept 69)
+  calibration bench on the 8-bit trim, as in the impedance calibration note). At ss and −40 °C every
+  row is met. The offset seed on transistors searched 32 and 115 (kept 67) on the pull-up and 99 and 44 (kept 69)
   on the pull-down, exactly as the model did but for the pull-up's searches (33 and 113), and the
   eight random seeds kept 64 and 67 or 68. The least room beyond the offset is 16.7 mV, on the offset
   seed's swapped pull-up search toward code 150, against 9.7 mV at ss itself. The pull-up's
@@ -1199,7 +1199,7 @@ pe2to1_quick rows hold no driver and were not run again either.
 ## Wire loads doubled
 
 `make wires` ran the lane at tt, ss and ff, the pw bench and the rl bench with every wire load
-doubled (cwire = 0.30 fF) on the old driver, and the first three bullets below hold those figures.
+doubled (cwire = 0.30 fF) on the old driver, and the first four bullets below hold those figures.
 The pe bench was not run with doubled wires. The rl and zcal benches were run again on the standard
 SST unit on 150 trim units, at tt, ss and ff, and doc/wire_loads.md now sets those runs beside the
 same bench at the corner's own wire load. Its rows of the lane, pe and pw benches say "not run",
@@ -1212,12 +1212,12 @@ because the table holds only runs on the standard unit and those benches were no
   this is a margin figure, but a drawn stage would need its weight nodes' wiring kept short.
 - Energy rises by 3 to 4%, and return loss on the old driver falls from 7.14 to 7.07 dB as the pad
   side gains 6.7 fF.
-- The zcal bench ran at tt with doubled wires later (`signoff sim signoff/dhape.toml zcal --corner tt
-  --at cwire=0.30e-15`, 1415 s of CPU): 48.85 to 50.35 Ω over the nine seeds against 48.76 to 50.35 Ω,
-  the offset seed's searches 18 and 80 and 70 and 25, the reach above the kept code 71.9%. It was not
-  run at ss and ff with doubled wires. The lane and pw rows of the table predate the change of the
-  training order and the pw bench's warm-up; the lane at ss with doubled wires on the new training
-  gave 0 errors and 0.732 UI (section "Phase emphasis training").
+- On the old driver and its 128 codes, the zcal bench ran at tt with doubled wires later (`signoff
+  sim signoff/dhape.toml zcal --corner tt --at cwire=0.30e-15`, 1415 s of CPU): 48.85 to 50.35 Ω over
+  the nine seeds against 48.76 to 50.35 Ω, the offset seed's searches 18 and 80 and 70 and 25, the
+  reach above the kept code 71.9%. The lane and pw figures above predate the change of the training
+  order and the pw bench's warm-up. The lane at ss with doubled wires on the new training gave 0
+  errors and 0.732 UI (section "Phase emphasis training").
 
 On the standard unit, return loss holds 10 dB with doubled wires at every corner (`signoff sim
 signoff/dhape.toml rl --corner C --at cwire=0.30e-15`, schematic). The wires carry no DC, so each run
