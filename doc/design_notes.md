@@ -1161,16 +1161,17 @@ Each block's shortest bench was run once outside CI, through `signoff sim signof
 transistors (ss with rfac and cfac at 0.8, ff with both at 1.2). The locked corners stay as they
 are. Figures are from the schematic.
 
-The rl row was run again on the standard SST unit on 150 trim units. The driver_tran row still comes
-from the old driver (the resistor at the rail and 128 codes) and was not run again. The ser8to2 and
-pe2to1_quick rows hold no driver and were not run again either.
+The rl and zcal rows were run again on the standard SST unit on 150 trim units, zcal with the
+calibration bench on the 8-bit trim, and zcal only at the first two crossings. The driver_tran row
+still comes from the old driver (the resistor at the rail and 128 codes) and was not run again. The
+ser8to2 and pe2to1_quick rows hold no driver and were not run again either.
 
 | Block, bench | ss −40 °C | ff 125 °C 0.665 V | ss, rfac = cfac = 0.8 | ff, rfac = cfac = 1.2 |
 |---|---|---|---|---|
 | Clock buffer and 8:2 serialiser, `ser8to2` (88 bits) | 0 errors after the bench fix below, outputs 27.8 to 35.9 ps | 0 errors, 21.4 to 27.7 ps | 0 errors, 30.2 to 40.3 ps | 0 errors, 17.2 to 21.8 ps |
 | 2:1 stage, `pe2to1_quick` (zero and full weights, mended stage) | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors |
 | Driver, `driver_tran` (code of the process corner, deemph 3, 64 bits) | 647/477 mVppd, 112.7 fF a pad | 603/418 mVppd, 104.1 fF | 733/520 mVppd, 104.4 fF | 559/405 mVppd, 110.0 fF (rerun, 490 s) |
-| Impedance calibration, `zcal` (offset seed co-simulated, nine seeds on the model; leg impedance, trim step, reach down and up, offset seed's kept codes, least bridge signal at code 1 and code 150) | met: 48.89 to 50.14 Ω, 1.76%, 39.4% and 114.8%, kept 67/69, 98.4 and 49.4 mV, 2270 CPU s | not run | not run | not run |
+| Impedance calibration, `zcal` (offset seed co-simulated, nine seeds on the model; leg impedance, trim step, reach down and up, offset seed's kept codes, least bridge signal at code 1 and code 150) | met: 48.89 to 50.14 Ω, 1.76%, 39.4% and 114.8%, kept 67/69, 98.4 and 49.4 mV, 2270 CPU s | met: 48.37 to 50.21 Ω, 1.78%, 55.7% and 51.6%, kept 32/36, 52.9 and 73.1 mV, 2059 CPU s | not run | not run |
 | Driver and pads, `rl` (return loss at 8 GHz in the worst state, calibrated codes) | 10.94 dB steady, codes 64/67, 817 CPU s | 12.62 dB steady, codes 29/33, 255 CPU s | 12.42 dB steady, codes 42/44, 199 CPU s | 10.92 dB steady, codes 55/59, 690 CPU s |
 
 - **8:2 serialiser at ss and −40 °C.** The first run gave 48 wrong bits in 88 with outputs up to
@@ -1185,16 +1186,25 @@ pe2to1_quick rows hold no driver and were not run again either.
   source rises to 53.8 Ω a side against 50.1 Ω in transition, and the row still gives 12.42 dB. The
   calibrated codes run from 29/33 to 64/67, inside the trim range at every crossing. The old driver
   gave 6.68 to 8.90 dB at the same crossings.
-- **Not run at the crossings.** The pw bench (2739 s), the pe bench (about 2600 s) and the lane. The
+- **Not run at the crossings.** The pw bench (2739 s), the pe bench (about 2600 s), the lane, and
+  zcal with the passives crossed. The
   2:1 stage is covered there by `pe2to1_quick`. The first `driver_tran` run at ff with rfac = cfac =
   1.2 lost its log, and the rerun above replaces it.
 - **Calibration at the crossings** (`signoff sim signoff/dhape.toml zcal --corner C --at ...`, the
-  calibration bench on the 8-bit trim, as in the impedance calibration note). At ss and −40 °C every
-  row is met. The offset seed on transistors searched 32 and 115 (kept 67) on the pull-up and 99 and 44 (kept 69)
-  on the pull-down, exactly as the model did but for the pull-up's searches (33 and 113), and the
-  eight random seeds kept 64 and 67 or 68. The least room beyond the offset is 16.7 mV, on the offset
-  seed's swapped pull-up search toward code 150, against 9.7 mV at ss itself. The pull-up's
-  impedance at its CAL_UP drop is within 0.01% of its value at vdd/4.
+  calibration bench on the 8-bit trim, as in the impedance calibration note) meets every row at ss and
+  −40 °C and at ff, 125 °C and 0.665 V. The bridge signals in the table are the least over the seeds
+  and both legs, taken toward the side each end must read. The passives crossings were not run.
+
+| Crossing | Offset seed on transistors, pull-up c0, c1, kept / pull-down | Same on the model | Eight seeds on the model, kept up / down | Least room (mV) | CAL_UP against vdd/4 | CPU s (co-simulated loop) |
+|---|---|---|---|---|---|---|
+| ss, −40 °C | 32, 115, 67 / 99, 44, 69 | 33, 113, 67 / 99, 44, 69 | 64 / 67 or 68 | 16.7 | +0.01% | 2270 (1669) |
+| ff, 125 °C, 0.665 V | 8, 63, 32 / 61, 15, 36 | 8, 61, 31 / 62, 13, 35 | 29 / 33 or 34 | 17.4 | +0.08% | 2059 (1645) |
+
+At ss and −40 °C the least room is on the offset seed's swapped pull-up search toward code 150,
+against 9.7 mV at ss itself. At ff, 125 °C and 0.665 V it is on the same seed's pull-up search
+with cal_swap 0, which ended on code 8, because the bridge gives 52.9 mV at code 1 against the seed's
+−35.5 mV nmos offset. No seed ended
+in ERROR and no deck was run again after a stop.
 
 ## Wire loads doubled
 
