@@ -1187,9 +1187,8 @@ ser8to2 and pe2to1_quick rows hold no driver and were not run again either.
   calibrated codes run from 29/33 to 64/67, inside the trim range at every crossing. The old driver
   gave 6.68 to 8.90 dB at the same crossings.
 - **Not run at the crossings.** The pw bench (2739 s), the pe bench (about 2600 s), the lane, and
-  zcal with the passives crossed. The
-  2:1 stage is covered there by `pe2to1_quick`. The first `driver_tran` run at ff with rfac = cfac =
-  1.2 lost its log, and the rerun above replaces it.
+  zcal with the passives crossed. The 2:1 stage is covered there by `pe2to1_quick`. The first
+  `driver_tran` run at ff with rfac = cfac = 1.2 lost its log, and the rerun above replaces it.
 - **Calibration at the crossings** (`signoff sim signoff/dhape.toml zcal --corner C --at ...`, the
   calibration bench on the 8-bit trim, as in the impedance calibration note) meets every row at ss and
   −40 °C and at ff, 125 °C and 0.665 V. The bridge signals in the table are the least over the seeds
