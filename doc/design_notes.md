@@ -1194,16 +1194,19 @@ ser8to2 and pe2to1_quick rows hold no driver and were not run again either.
   −40 °C and at ff, 125 °C and 0.665 V. The bridge signals in the table are the least over the seeds
   and both legs, taken toward the side each end must read. The passives crossings were not run.
 
-| Crossing | Offset seed on transistors, pull-up c0, c1, kept / pull-down | Same on the model | Eight seeds on the model, kept up / down | Least room (mV) | CAL_UP against vdd/4 | CPU s (co-simulated loop) |
-|---|---|---|---|---|---|---|
-| ss, −40 °C | 32, 115, 67 / 99, 44, 69 | 33, 113, 67 / 99, 44, 69 | 64 / 67 or 68 | 16.7 | +0.01% | 2270 (1669) |
-| ff, 125 °C, 0.665 V | 8, 63, 32 / 61, 15, 36 | 8, 61, 31 / 62, 13, 35 | 29 / 33 or 34 | 17.4 | +0.08% | 2059 (1645) |
+| Crossing | Offset seed on transistors, pull-up c0, c1, kept / pull-down | Same on the model | Eight seeds on the model, kept up / down | Least room (mV) | CPU s (co-simulated loop) |
+|---|---|---|---|---|---|
+| ss, −40 °C | 32, 115, 67 / 99, 44, 69 | 33, 113, 67 / 99, 44, 69 | 64 / 67 or 68 | 16.7 | 2270 (1669) |
+| ff, 125 °C, 0.665 V | 8, 63, 32 / 61, 15, 36 | 8, 61, 31 / 62, 13, 35 | 29 / 33 or 34 | 17.4 | 2059 (1645) |
 
 At ss and −40 °C the least room is on the offset seed's swapped pull-up search toward code 150,
 against 9.7 mV at ss itself. At ff, 125 °C and 0.665 V it is on the same seed's pull-up search
 with cal_swap 0, which ended on code 8, because the bridge gives 52.9 mV at code 1 against the seed's
 −35.5 mV nmos offset. No seed ended
-in ERROR and no deck was run again after a stop.
+in ERROR and no deck was run again after a stop. These runs measured the pull-up at its CAL_UP drop
+with its pad held by a source, as the bench did before that point moved onto the replica with the
+reference between its pads, and found it within 0.01% (ss, −40 °C) and 0.08% (ff, 125 °C, 0.665 V)
+of the same code at vdd/4. The other figures do not depend on that point.
 
 ## Wire loads doubled
 
