@@ -1191,8 +1191,8 @@ ser8to2 and pe2to1_quick rows hold no driver and were not run again either.
   `driver_tran` run at ff with rfac = cfac = 1.2 lost its log, and the rerun above replaces it.
 - **Calibration at the crossings** (`signoff sim signoff/dhape.toml zcal --corner C --at ...`, the
   calibration bench on the 8-bit trim, as in the impedance calibration note) meets every row at ss and
-  −40 °C and at ff, 125 °C and 0.665 V. The bridge signals in the table are the least over the seeds
-  and both legs, taken toward the side each end must read. The passives crossings were not run.
+  −40 °C and at ff, 125 °C and 0.665 V. The bridge signals in the first table are the least over the
+  seeds and both legs, taken toward the side each end must read. The passives crossings were not run.
 
 | Crossing | Offset seed on transistors, pull-up c0, c1, kept / pull-down | Same on the model | Eight seeds on the model, kept up / down | Least room (mV) | CPU s (co-simulated loop) |
 |---|---|---|---|---|---|
@@ -1202,11 +1202,11 @@ ser8to2 and pe2to1_quick rows hold no driver and were not run again either.
 At ss and −40 °C the least room is on the offset seed's swapped pull-up search toward code 150,
 against 9.7 mV at ss itself. At ff, 125 °C and 0.665 V it is on the same seed's pull-up search
 with cal_swap 0, which ended on code 8, because the bridge gives 52.9 mV at code 1 against the seed's
-−35.5 mV nmos offset. No seed ended
-in ERROR and no deck was run again after a stop. These runs measured the pull-up at its CAL_UP drop
-with its pad held by a source, as the bench did before that point moved onto the replica with the
-reference between its pads, and found it within 0.01% (ss, −40 °C) and 0.08% (ff, 125 °C, 0.665 V)
-of the same code at vdd/4. The other figures do not depend on that point.
+−35.5 mV nmos offset. No seed ended in ERROR and no deck was run again after a stop. These runs
+measured the pull-up at its CAL_UP drop with its pad held by a source, as the bench did before that
+point moved onto the replica with the reference between its pads, and found it within 0.01% (ss,
+−40 °C) and 0.08% (ff, 125 °C, 0.665 V) of the same code at vdd/4. The other figures do not depend
+on that point.
 
 ## Wire loads doubled
 
