@@ -1161,47 +1161,90 @@ Each block's shortest bench was run once outside CI, through `signoff sim signof
 transistors (ss with rfac and cfac at 0.8, ff with both at 1.2). The locked corners stay as they
 are. Figures are from the schematic.
 
+The rl and zcal rows were run again on the standard SST unit on 150 trim units, zcal with the
+calibration bench on the 8-bit trim, and zcal only at the first two crossings. The driver_tran row
+still comes from the old driver (the resistor at the rail and 128 codes) and was not run again. The
+ser8to2 and pe2to1_quick rows hold no driver and were not run again either.
+
 | Block, bench | ss −40 °C | ff 125 °C 0.665 V | ss, rfac = cfac = 0.8 | ff, rfac = cfac = 1.2 |
 |---|---|---|---|---|
 | Clock buffer and 8:2 serialiser, `ser8to2` (88 bits) | 0 errors after the bench fix below, outputs 27.8 to 35.9 ps | 0 errors, 21.4 to 27.7 ps | 0 errors, 30.2 to 40.3 ps | 0 errors, 17.2 to 21.8 ps |
 | 2:1 stage, `pe2to1_quick` (zero and full weights, mended stage) | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors |
 | Driver, `driver_tran` (code of the process corner, deemph 3, 64 bits) | 647/477 mVppd, 112.7 fF a pad | 603/418 mVppd, 104.1 fF | 733/520 mVppd, 104.4 fF | 559/405 mVppd, 110.0 fF (rerun, 490 s) |
-| Impedance calibration, `zcal` (offset seed co-simulated, nine seeds on the model) | met: 48.91 to 50.63 Ω, offset seed kept 63/64, room 9.4 mV | met: 48.12 to 50.59 Ω, kept 29/31, room 15.7 mV | met: 48.47 to 50.51 Ω, reach down 45.9% | met: 48.78 to 50.53 Ω, kept 51/52, room 24.5 mV, one offset deck rerun at 1 ps |
-| Driver and pads, `rl` (return loss at 8 GHz, calibrated codes) | 6.68 dB, codes 60/62 | 8.90 dB, codes 26/29 | 8.06 dB, codes 41/41 | 7.58 dB, codes 48/51 |
+| Impedance calibration, `zcal` (offset seed co-simulated, nine seeds on the model; leg impedance, trim step, reach down and up, offset seed's kept codes, least bridge signal at code 1 and code 150) | met: 48.89 to 50.14 Ω, 1.76%, 39.4% and 114.8%, kept 67/69, 98.4 and 49.4 mV, 2270 CPU s | met: 48.37 to 50.21 Ω, 1.78%, 55.7% and 51.6%, kept 32/36, 52.9 and 73.1 mV, 2059 CPU s | not run | not run |
+| Driver and pads, `rl` (return loss at 8 GHz in the worst state, calibrated codes) | 10.94 dB steady, codes 64/67, 817 CPU s | 12.62 dB steady, codes 29/33, 255 CPU s | 12.42 dB steady, codes 42/44, 199 CPU s | 10.92 dB steady, codes 55/59, 690 CPU s |
 
 - **8:2 serialiser at ss and −40 °C.** The first run gave 48 wrong bits in 88 with outputs up to
   160.9 ps late. The circuit was on time. The bench took a power-up crossing of ck8 (0.503·vdd while
   the supply ramps, at high thresholds) for its first rising edge, and so sampled every slot one ck8
   period early. The deck now counts clock edges from 80 ps (section "8:2 serialiser bench at ss and
   −40 °C").
-- **Return loss** misses at every crossing as at ss (section "Return loss"). The calibrated codes
-  stay inside the trim range at every crossing (26 to 62), so calibration has room to either rail.
-- **Not run at the crossings.** The pw bench (2739 s), the pe bench (about 2600 s) and the lane. The
-  2:1 stage is covered there by `pe2to1_quick`. The first `driver_tran` run at ff with rfac = cfac =
-  1.2 lost its log, and the rerun above replaces it.
-- **Calibration at the crossings** (`make zcal` with the same `--at` arguments, the bench of the
-  section "Calibration bench at every corner"). The offset seed's searches stay clear of the rails at
-  every crossing, while at the ss corner itself (125 °C, 0.665 V, passives at 1.2, so the rail-side
-  resistors are weakest) its swapped pull-up search ends on code 127.
+- **Return loss** meets 10 dB at every crossing on the standard unit. As at the locked corners the
+  worst state is a steady one, (0, 0) or (1, 1), which give the same figure. The least is
+  10.92 dB at ff with the passives at 1.2 and 10.94 dB at ss and −40 °C, against 10.97 dB at ss
+  itself. With the passives at 0.8 the transistor takes a larger part of each unit, so the steady
+  source rises to 53.8 Ω a side against 50.1 Ω in transition, and the row still gives 12.42 dB. The
+  calibrated codes run from 29/33 to 64/67, inside the trim range at every crossing. The old driver
+  gave 6.68 to 8.90 dB at the same crossings.
+- **Not run at the crossings.** The pw bench (2739 s), the pe bench (about 2600 s), the lane, and
+  zcal with the passives crossed. The 2:1 stage is covered there by `pe2to1_quick`. The first
+  `driver_tran` run at ff with rfac = cfac = 1.2 lost its log, and the rerun above replaces it.
+- **Calibration at the crossings** (`signoff sim signoff/dhape.toml zcal --corner C --at ...`, the
+  calibration bench on the 8-bit trim, as in the impedance calibration note) meets every row at ss and
+  −40 °C and at ff, 125 °C and 0.665 V. The bridge signals in the first table are the least over the
+  seeds and both legs, taken toward the side each end must read. The passives crossings were not run.
+
+| Crossing | Offset seed on transistors, pull-up c0, c1, kept / pull-down | Same on the model | Eight seeds on the model, kept up / down | Least room (mV) | CPU s (co-simulated loop) |
+|---|---|---|---|---|---|
+| ss, −40 °C | 32, 115, 67 / 99, 44, 69 | 33, 113, 67 / 99, 44, 69 | 64 / 67 or 68 | 16.7 | 2270 (1669) |
+| ff, 125 °C, 0.665 V | 8, 63, 32 / 61, 15, 36 | 8, 61, 31 / 62, 13, 35 | 29 / 33 or 34 | 17.4 | 2059 (1645) |
+
+At ss and −40 °C the least room is on the offset seed's swapped pull-up search toward code 150,
+against 9.7 mV at ss itself. At ff, 125 °C and 0.665 V it is on the same seed's pull-up search
+with cal_swap 0, which ended on code 8, because the bridge gives 52.9 mV at code 1 against the seed's
+−35.5 mV nmos offset. No seed ended in ERROR and no deck was run again after a stop. These runs
+measured the pull-up at its CAL_UP drop with its pad held by a source, as the bench did before that
+point moved onto the replica with the reference between its pads, and found it within 0.01% (ss,
+−40 °C) and 0.08% (ff, 125 °C, 0.665 V) of the same code at vdd/4. The other figures do not depend
+on that point.
 
 ## Wire loads doubled
 
 `make wires` ran the lane at tt, ss and ff, the pw bench and the rl bench with every wire load
-doubled (cwire = 0.30 fF), and doc/wire_loads.md sets each margin beside the same bench at the
-corner's own wire load. The pe bench was not run with doubled wires.
+doubled (cwire = 0.30 fF) on the old driver, and the first four bullets below hold those figures.
+The pe bench was not run with doubled wires. The rl and zcal benches were run again on the standard
+SST unit on 150 trim units, at tt, ss and ff, and doc/wire_loads.md now sets those runs beside the
+same bench at the corner's own wire load. Its rows of the lane, pe and pw benches say "not run",
+because the table holds only runs on the standard unit and those benches were not run on it.
 
 - The eye at ss gives up the most: 0.734 to 0.617 UI and 100.8 to 72.1 mVppd, with DDJ up from 16.7
   to 23.9 ps. At tt and ff the eye moves by under 0.03 UI.
 - The largest weight step at ss grows from 1.889 ps to 2.203 ps, past the 2 ps of weight_step, and
   the smallest falls from 0.972 to 0.592 ps. The row holds at the specification's own wire load, so
   this is a margin figure, but a drawn stage would need its weight nodes' wiring kept short.
-- Energy rises by 3 to 4%, and return loss falls from 7.14 to 7.07 dB as the pad side gains 6.7 fF.
-- The zcal bench ran at tt with doubled wires later (`signoff sim signoff/dhape.toml zcal --corner tt
-  --at cwire=0.30e-15`, 1415 s of CPU): 48.85 to 50.35 Ω over the nine seeds against 48.76 to 50.35 Ω,
-  the offset seed's searches 18 and 80 and 70 and 25, the reach above the kept code 71.9%. It was not
-  run at ss and ff with doubled wires. The lane and pw rows of the table predate the change of the
-  training order and the pw bench's warm-up; the lane at ss with doubled wires on the new training
-  gave 0 errors and 0.732 UI (section "Phase emphasis training").
+- Energy rises by 3 to 4%, and return loss on the old driver falls from 7.14 to 7.07 dB as the pad
+  side gains 6.7 fF.
+- On the old driver and its 128 codes, the zcal bench ran at tt with doubled wires later (`signoff
+  sim signoff/dhape.toml zcal --corner tt --at cwire=0.30e-15`, 1415 s of CPU): 48.85 to 50.35 Ω over
+  the nine seeds against 48.76 to 50.35 Ω, the offset seed's searches 18 and 80 and 70 and 25, the
+  reach above the kept code 71.9%. The lane and pw figures above predate the change of the training
+  order and the pw bench's warm-up. The lane at ss with doubled wires on the new training gave 0
+  errors and 0.732 UI (section "Phase emphasis training").
+
+On the standard unit, return loss holds 10 dB with doubled wires at every corner (`signoff sim
+signoff/dhape.toml rl --corner C --at cwire=0.30e-15`, schematic). The wires carry no DC, so each run
+finds the codes of the corner's own wire load. The disabled units' inner nets load the pad, and the
+pad side gains about 15 fF at each corner.
+
+| Corner | Codes | Return loss, own / doubled wires (dB) | Driver on each pad, own / doubled (fF) | Doubled wires, legs at 45 / 55 Ω (dB) | CPU s, own / doubled |
+|---|---|---|---|---|---|
+| tt | 46/49 | 11.74 / 11.23 | 61.9 / 77.2 | 11.74 / 10.56 | 717 / 590 |
+| ss | 73/75 | 10.97 / 10.56 | 51.6 / 65.6 | 11.18 / 9.90 | 195 / 187 |
+| ff | 24/27 | 12.63 / 12.05 | 70.5 / 85.3 | 12.49 / 11.39 | 713 / 571 |
+
+The ss run at its own wire load is the one of the section "Standard SST unit on 150 trim units" and
+was not run again. At ss the row keeps 0.56 dB with doubled wires, and a leg calibrated to 55 Ω, the
+top of the impedance rows, would give 9.90 dB.
 
 ## Weight bench, alternating codes and run time
 
