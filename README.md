@@ -51,7 +51,7 @@ The block rows come from their own benches on the schematic:
 | Largest weight step over eight mismatch seeds (weight_step) | ≤ 2 ps | 1.893 ps | `make pw CORNER=ss` | met |
 | Smallest weight step (weight_monotonic) | ≥ 0 ps | 1.027 ps | `make pw CORNER=ss` | met |
 | Weight span, least over seeds (weight_span) | ≥ 10 ps | 16.83 ps | `make pw CORNER=ss` | met |
-| DDJ cut at trained weights (ddj_cut) | ≥ 20% | +1.8% (7.121 to 6.991 ps at the trained (1, 2, 1)) | `make pe CORNER=tt` | open |
+| DDJ cut at trained weights (ddj_cut) | ≥ 20% | 10.2% (6.942 to 6.232 ps at the trained (0, 2, 1)) | `make pe CORNER=tt` | open |
 | Return loss at 8 GHz, worst state (return_loss) | ≥ 10 dB | 10.97 dB (11.57 dB at 45 Ω, 10.30 dB at 55 Ω) | `make rl CORNER=ss` | met |
 | Leg impedance after calibration over nine comparator seeds (leg_impedance_low, leg_impedance_high) | 45 to 55 Ω | 48.48 to 50.41 Ω (tt), 48.64 to 50.15 Ω (ss), 48.54 to 50.39 Ω (ff) | `make zcal CORNER=C` | met |
 | Trim step, reach below and above the kept code (trim_step, trim_range_down, trim_range_up) | ≤ 2%, ≥ 30%, ≥ 30% | tt 1.76, 48.2, 80.7; ss 1.78, 35.3, 130.0; ff 1.76, 58.8, 41.2 | `make zcal CORNER=C` | met |
@@ -61,9 +61,10 @@ The block rows come from their own benches on the schematic:
 | Derate, detailed-route violations (flow_derate, flow_route_violations) | ≥ 5%, 0 | 5%, 0 | `make flow` | met |
 
 The weight rows hold on the 2:1 stage mended for full reach and doubled wires. The phase-emphasis
-bench cuts far-end DDJ by only 1.8% at the weights trained on the model: the 2:1 stage launches
-TCK[0] edges early at zero weights, which already cancels most of the channel's late cursor-2
-crossing, and the model still places cursor 2 0.38 ps too strong. That row stands on
+bench cuts far-end DDJ by 10.2% at the weights trained on the model, against 20% (1.8% on the
+earlier driver): the 2:1 stage launches TCK[0] edges early at zero weights, which already cancels
+most of the channel's late cursor-2 crossing, and the model's far end does not yet come from the
+real stage driving the real driver. That row stands on
 signoff/pending with its figures and attempts, and doc/design_notes.md holds the analysis.
 
 Every leg, base legs included, is the standard SST unit: a 6-fin pull-up and a 4-fin pull-down at
