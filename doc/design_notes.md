@@ -1162,7 +1162,7 @@ transistors (ss with rfac and cfac at 0.8, ff with both at 1.2). The locked corn
 are. Figures are from the schematic.
 
 The rl and zcal rows were run again on the standard SST unit on 150 trim units, zcal with the
-calibration bench on the 8-bit trim, and zcal only at the first two crossings. The driver_tran row
+calibration bench on the 8-bit trim, zcal at the first three crossings. The driver_tran row
 still comes from the old driver (the resistor at the rail and 128 codes) and was not run again. The
 ser8to2 and pe2to1_quick rows hold no driver and were not run again either.
 
@@ -1171,7 +1171,7 @@ ser8to2 and pe2to1_quick rows hold no driver and were not run again either.
 | Clock buffer and 8:2 serialiser, `ser8to2` (88 bits) | 0 errors after the bench fix below, outputs 27.8 to 35.9 ps | 0 errors, 21.4 to 27.7 ps | 0 errors, 30.2 to 40.3 ps | 0 errors, 17.2 to 21.8 ps |
 | 2:1 stage, `pe2to1_quick` (zero and full weights, mended stage) | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors |
 | Driver, `driver_tran` (code of the process corner, deemph 3, 64 bits) | 647/477 mVppd, 112.7 fF a pad | 603/418 mVppd, 104.1 fF | 733/520 mVppd, 104.4 fF | 559/405 mVppd, 110.0 fF (rerun, 490 s) |
-| Impedance calibration, `zcal` (offset seed co-simulated, nine seeds on the model; leg impedance, trim step, reach down and up, offset seed's kept codes, least bridge signal at code 1 and code 150) | met: 48.89 to 50.14 Ω, 1.76%, 39.4% and 114.8%, kept 67/69, 98.4 and 49.4 mV, 2270 CPU s | met: 48.37 to 50.21 Ω, 1.78%, 55.7% and 51.6%, kept 32/36, 52.9 and 73.1 mV, 2059 CPU s | not run | not run |
+| Impedance calibration, `zcal` (offset seed co-simulated, nine seeds on the model; leg impedance, trim step, reach down and up, offset seed's kept codes, least bridge signal at code 1 and code 150) | met: 48.89 to 50.14 Ω, 1.76%, 39.4% and 114.8%, kept 67/69, 98.4 and 49.4 mV, 2270 CPU s | met: 48.37 to 50.21 Ω, 1.78%, 55.7% and 51.6%, kept 32/36, 52.9 and 73.1 mV, 2059 CPU s | met: 48.48 to 50.35 Ω, 1.79%, 51.0% and 75.4%, kept 45/46, least bridge signal 66.1 mV, least room 36.4 mV, 2002 CPU s | not finished when this was written |
 | Driver and pads, `rl` (return loss at 8 GHz in the worst state, calibrated codes) | 10.94 dB steady, codes 64/67, 817 CPU s | 12.62 dB steady, codes 29/33, 255 CPU s | 12.42 dB steady, codes 42/44, 199 CPU s | 10.92 dB steady, codes 55/59, 690 CPU s |
 
 - **8:2 serialiser at ss and −40 °C.** The first run gave 48 wrong bits in 88 with outputs up to
@@ -1186,13 +1186,14 @@ ser8to2 and pe2to1_quick rows hold no driver and were not run again either.
   source rises to 53.8 Ω a side against 50.1 Ω in transition, and the row still gives 12.42 dB. The
   calibrated codes run from 29/33 to 64/67, inside the trim range at every crossing. The old driver
   gave 6.68 to 8.90 dB at the same crossings.
-- **Not run at the crossings.** The pw bench (2739 s), the pe bench (about 2600 s), the lane, and
-  zcal with the passives crossed. The 2:1 stage is covered there by `pe2to1_quick`. The first
+- **Not run at the crossings.** The pw bench (2739 s), the pe bench (about 2600 s) and the lane.
+  zcal at ff with the passives at 1.2 was started but had not finished when this was written. The 2:1 stage is covered there by `pe2to1_quick`. The first
   `driver_tran` run at ff with rfac = cfac = 1.2 lost its log, and the rerun above replaces it.
 - **Calibration at the crossings** (`signoff sim signoff/dhape.toml zcal --corner C --at ...`, the
   calibration bench on the 8-bit trim, as in the impedance calibration note) meets every row at ss and
-  −40 °C and at ff, 125 °C and 0.665 V. The bridge signals in the first table are the least over the
-  seeds and both legs, taken toward the side each end must read. The passives crossings were not run.
+  −40 °C, at ff, 125 °C and 0.665 V, and at ss with the passives at 0.8. The bridge signals in the first table are the least over the
+  seeds and both legs, taken toward the side each end must read. The ff crossing with the passives at 1.2 had not
+  finished when this was written.
 
 | Crossing | Offset seed on transistors, pull-up c0, c1, kept / pull-down | Same on the model | Eight seeds on the model, kept up / down | Least room (mV) | CPU s (co-simulated loop) |
 |---|---|---|---|---|---|
