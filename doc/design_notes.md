@@ -1212,9 +1212,9 @@ on that point.
 
 `make wires` ran the lane at tt, ss and ff, the pw bench and the rl bench with every wire load
 doubled (cwire = 0.30 fF) on the old driver, and the first four bullets below hold those figures.
-The pe bench was not run with doubled wires. The rl and zcal benches were run again on the standard
-SST unit on 150 trim units, at tt, ss and ff, and doc/wire_loads.md now sets those runs beside the
-same bench at the corner's own wire load. Its rows of the lane, pe and pw benches say "not run",
+The pe bench was not run with doubled wires. The rl bench was run again on the standard SST unit on
+150 trim units at tt, ss and ff, and the calibration bench on the 8-bit trim at ss, and
+doc/wire_loads.md now sets those runs beside the same bench at the corner's own wire load. Its rows of the lane, pe and pw benches say "not run",
 because the table holds only runs on the standard unit and those benches were not run on it.
 
 - The eye at ss gives up the most: 0.734 to 0.617 UI and 100.8 to 72.1 mVppd, with DDJ up from 16.7
@@ -1245,6 +1245,14 @@ pad side gains about 15 fF at each corner.
 The ss run at its own wire load is the one of the section "Standard SST unit on 150 trim units" and
 was not run again. At ss the row keeps 0.56 dB with doubled wires, and a leg calibrated to 55 Ω, the
 top of the impedance rows, would give 9.90 dB.
+
+The calibration bench at ss with doubled wires (`signoff sim signoff/dhape.toml zcal --corner ss --at
+cwire=0.30e-15`, 2093 CPU s of which 1722 s in the co-simulated loop) meets every row and gives the
+figures of the same bench at the corner's own wire load in the impedance calibration note. The offset
+seed on transistors searched 39, 130 and kept 77 on the pull-up and 113, 49 and kept 78 on the
+pull-down, the leg impedance is 48.64 to 50.15 Ω, the trim step 1.78% with reach of 35.3% and 130.0%,
+and the least room is 9.7 mV, so the doubled wire loads move no decision. The zcal bench was not run
+with doubled wires at tt and ff.
 
 ## Weight bench, alternating codes and run time
 
