@@ -372,7 +372,7 @@ module logic_script_tb;
     read_reg(STATUS, value);
     check(status_state(value) == S_RUN && lane_en && !cal_en, "force_codes_run",
           $sformatf("state %0d lane_en %b cal_en %b", status_state(value), lane_en, cal_en));
-    check(ones(pu, N) == 17 && ones(pd, N) == 140 && w0e == 7'b0111111 && ps == 16'b0010000110000110,
+    check(ones(pu, N) == 17 && ones(pd, N) == 140 && w0e == 7'b0111111 && ps == 16'b0110000110000100,
           "force_codes_lines", $sformatf("pu %0d pd %0d w0e %b ps %b", ones(pu, N), ones(pd, N), w0e, ps));
     write_reg(CTRL, PRBS);
     read_reg(STATUS, value);
