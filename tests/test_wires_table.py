@@ -25,14 +25,18 @@ def test_garbled_figure_fails():
         wires_table.figures("eye_width_ui = nan\n")
 
 
+def row_of(rows, figure, corner):
+    return next(row for row in rows if figure in row and f"| {corner} |" in row)
+
+
 def test_nominal_and_doubled_kept_apart(tmp_path):
     nominal, wires = tmp_path / "spec", tmp_path / "wires"
     write(str(nominal / "lane_ss.log"), "eye_width_ui = 0.769\neye_height_mv = 112.2\n")
     write(str(wires / "lane_ss.log"), "eye_width_ui = 0.235\neye_height_mv = 20.5\n")
     rows = wires_table.table(str(nominal), str(wires))
-    width = next(row for row in rows if "eye_width_ui" in row and "| ss |" in row)
+    width = row_of(rows, "eye_width_ui", "ss")
     assert width.endswith("| 0.769 | 0.235 |")
-    height = next(row for row in rows if "eye_height_mv" in row and "| ss |" in row)
+    height = row_of(rows, "eye_height_mv", "ss")
     assert height.endswith("| 112.2 | 20.5 |")
 
 
@@ -40,9 +44,9 @@ def test_failed_and_missing_runs_are_written_down(tmp_path):
     nominal, wires = tmp_path / "spec", tmp_path / "wires"
     write(str(wires / "lane_tt.out"), "lane tt: the command of bench lane exited with 1: 2:1 stage run failed\n")
     rows = wires_table.table(str(nominal), str(wires))
-    tt = next(row for row in rows if "eye_width_ui" in row and "| tt |" in row)
+    tt = row_of(rows, "eye_width_ui", "tt")
     assert "| not run | failed: lane tt: the command of bench lane exited with 1" in tt
-    ff = next(row for row in rows if "eye_width_ui" in row and "| ff |" in row)
+    ff = row_of(rows, "eye_width_ui", "ff")
     assert ff.endswith("| not run | not run |")
 
 
@@ -50,7 +54,7 @@ def test_figure_missing_from_a_run(tmp_path):
     nominal, wires = tmp_path / "spec", tmp_path / "wires"
     write(str(nominal / "rl_ss.log"), "sdd11_db = 9.1\n")
     rows = wires_table.table(str(nominal), str(wires))
-    cap = next(row for row in rows if "pad_cap_ff" in row and "| ss |" in row)
+    cap = row_of(rows, "pad_cap_ff", "ss")
     assert "| not printed |" in cap
 
 
@@ -59,7 +63,7 @@ def test_figure_of_a_failed_run_is_marked(tmp_path):
     write(str(wires / "lane_ss.log"), "errors = 44\neye_width_ui = 0.235\n")
     write(str(wires / "lane_ss.out"), "lane ss cwire=3e-16: the command of bench lane exited with 1: 44 errors\n")
     rows = wires_table.table(str(nominal), str(wires))
-    width = next(row for row in rows if "eye_width_ui" in row and "| ss |" in row)
+    width = row_of(rows, "eye_width_ui", "ss")
     assert width.endswith("| not run | 0.235 (run failed) |")
 
 
@@ -69,13 +73,13 @@ def test_rows_at_every_corner_for_rl_and_zcal(tmp_path):
     write(str(wires / "rl_ff.log"), "sdd11_db = 12.25\npad_cap_ff = 77.5\n")
     write(str(wires / "zcal_ss.log"), "trim_step_max_pct = 1.78\ntrim_down_pct = 37.4\ntrim_up_pct = 130\n")
     rows = wires_table.table(str(nominal), str(wires))
-    loss = next(row for row in rows if "rl.sdd11_db" in row and "| ff |" in row)
+    loss = row_of(rows, "rl.sdd11_db", "ff")
     assert loss.endswith("| 12.5 | 12.25 |")
-    cap = next(row for row in rows if "rl.pad_cap_ff" in row and "| ff |" in row)
+    cap = row_of(rows, "rl.pad_cap_ff", "ff")
     assert cap.endswith("| 70.7 | 77.5 |")
-    down = next(row for row in rows if "zcal.trim_down_pct" in row and "| ss |" in row)
+    down = row_of(rows, "zcal.trim_down_pct", "ss")
     assert down.endswith("| not run | 37.4 |")
-    up = next(row for row in rows if "zcal.trim_up_pct" in row and "| ss |" in row)
+    up = row_of(rows, "zcal.trim_up_pct", "ss")
     assert up.endswith("| not run | 130 |")
     for figure in ("rl.sdd11_db", "rl.pad_cap_ff", "zcal.trim_step_max_pct", "zcal.trim_down_pct", "zcal.trim_up_pct"):
         assert [row.split(" | ")[2] for row in rows if f"({figure})" in row] == ["tt", "ss", "ff"]
@@ -123,7 +127,7 @@ def test_failure_counts_in_the_summary_are_no_failure(tmp_path):
     write(str(wires / "rl_ff.log"), "sdd11_db = 12.2\n")
     write(str(wires / "rl_ff.out"), "rl bench failed: every recipe failed\n")
     rows = wires_table.table(str(nominal), str(wires))
-    tt = next(row for row in rows if "rl.sdd11_db" in row and "| tt |" in row)
+    tt = row_of(rows, "rl.sdd11_db", "tt")
     assert tt.endswith("| not run | 11.23 |")
-    ff = next(row for row in rows if "rl.sdd11_db" in row and "| ff |" in row)
+    ff = row_of(rows, "rl.sdd11_db", "ff")
     assert ff.endswith("| not run | 12.2 (run failed) |")
