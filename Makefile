@@ -48,7 +48,7 @@ model: all
 # TESTS AND SIGN-OFF
 # The open items, the CPU table and the plots follow sign-off even when it fails, so the log keeps them.
 test: all
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n auto
 	$(MAKE) channel
 	status=0; \
 	signoff run signoff/dhape.toml || status=1; \

@@ -118,7 +118,7 @@ with the inverse FFT of its S21 within 0.01% of the peak.
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, xschem, Icarus Verilog 13, Python 3.11 with numpy, pytest
+The project needs ngspice 45 with OSDI, xschem, Icarus Verilog 13, Python 3.11 with numpy, pytest, pytest-xdist
 and matplotlib, the ASAP7 kit under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD,
 Yosys and KLayout, and `signoff`, the project's sign-off tool. `signoff run signoff/dhape.toml`
 judges every row of the specification at the tt, ss and ff corners.
