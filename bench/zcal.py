@@ -400,10 +400,17 @@ def stop_transient(process):
 
 # BRIDGE SIGNAL AT THE RAIL CODES
 
-def bridge_deck(vdd, points, inputs):
+# At ff with the passives at 1.2 and -40 C, the operating point at pull-up code 58 and pull-down code 1
+# found a singular matrix at the off devices' inner drains, and gmin and source stepping both failed.
+# 10 Gohm from every node to ground converges there and moves the comparator inputs by under 5 uV, so
+# a deck that fails runs once more with it.
+BRIDGE_SHUNTS = ("1e12", "1e10")
+
+
+def bridge_deck(vdd, points, inputs, shunt=BRIDGE_SHUNTS[0]):
     """Operating points of the zcal block on static control lines. points: (mark, leg, up code, down code)."""
     lines = ["* zcal bridge at static codes, written by bench/zcal.py", ".include header.spice",
-             ".include cells.spice", ".include levels.spice", ".options klu rshunt=1e12", "",
+             ".include cells.spice", ".include levels.spice", f".options klu rshunt={shunt}", "",
              f"Vsupply {SUPPLY} 0 {{vdd}}", "Rref rref_a rref_b 100", "Xpada rref_a 0 pad", "Xpadb rref_b 0 pad",
              "Rcmp cmp_out 0 1g"]
     first = points[0]
@@ -437,9 +444,17 @@ def bridge(rundir, vdd, points, name):
     """Comparator inputs and bridge nodes with cal_swap = 0 at each point (mark, leg, up code, down code),
     as {mark: {"inp", "inn", "x", "z": volts}} with x on rref_a and z on rref_b."""
     inputs = comparator_inputs()
-    with open(os.path.join(rundir, f"{name}.sp"), "w") as handle:
-        handle.write(bridge_deck(vdd, points, inputs))
-    text = run_ngspice(rundir, f"{name}.sp", f"{name}.log")
+    for attempt, shunt in enumerate(BRIDGE_SHUNTS):
+        with open(os.path.join(rundir, f"{name}.sp"), "w") as handle:
+            handle.write(bridge_deck(vdd, points, inputs, shunt))
+        try:
+            text = run_ngspice(rundir, f"{name}.sp", f"{name}.log")
+            break
+        except RuntimeError as error:
+            os.replace(os.path.join(rundir, f"{name}.log"), os.path.join(rundir, f"{name}.failed{attempt}.log"))
+            FAILED_RUNS.append(str(error))
+    else:
+        raise SystemExit(f"{name}: every shunt failed: " + "; ".join(FAILED_RUNS[-len(BRIDGE_SHUNTS):]))
     try:
         return bridge_points(text, inputs, [mark for mark, *_ in points])
     except ValueError as error:

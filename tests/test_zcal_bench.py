@@ -400,6 +400,37 @@ def test_bridge_deck_reads_the_comparator_and_the_bridge_nodes():
     assert lines[top:top + 149] == [f"alter vl_pu{unit} dc 0.7" for unit in range(1, 150)]
 
 
+def test_bridge_runs_again_with_the_larger_shunt_only_after_a_failure(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(rundir, deck, log, check=None):
+        text = open(os.path.join(rundir, deck)).read()
+        decks.append(next(line for line in text.splitlines() if line.startswith(".options")))
+        open(os.path.join(rundir, log), "w").write("")
+        if len(decks) == 1:
+            raise RuntimeError("ngspice exited with 1")
+        return "\n".join(["@ point=down_1", "v(xzcal.inp) = 0.2", "v(xzcal.inn) = 0.3", "v(rref_a) = 0.59",
+                          "v(rref_b) = 0.3"])
+
+    monkeypatch.setattr(zcal, "run_ngspice", fake_run)
+    monkeypatch.setattr(zcal, "comparator_inputs", lambda: ("inp", "inn"))
+    found = zcal.bridge(str(tmp_path), 0.7, [("down_1", 1, 58, 1)], "rails")
+    assert decks == [".options klu rshunt=1e12", ".options klu rshunt=1e10"]
+    assert found["down_1"]["inn"] == pytest.approx(0.3)
+    assert (tmp_path / "rails.failed0.log").exists()
+
+
+def test_bridge_fails_when_every_shunt_fails(tmp_path, monkeypatch):
+    def fake_run(rundir, deck, log, check=None):
+        open(os.path.join(rundir, log), "w").write("")
+        raise RuntimeError("ngspice exited with 1")
+
+    monkeypatch.setattr(zcal, "run_ngspice", fake_run)
+    monkeypatch.setattr(zcal, "comparator_inputs", lambda: ("inp", "inn"))
+    with pytest.raises(SystemExit, match="every shunt failed"):
+        zcal.bridge(str(tmp_path), 0.7, [("down_1", 1, 58, 1)], "rails")
+
+
 def test_mid_code_probe_fails_without_the_logic(tmp_path, monkeypatch):
     monkeypatch.setattr(zcal, "RTL", [name for name in zcal.RTL if name != "rtl/cal_mean.sv"])
     with pytest.raises(SystemExit, match="does not compile"):
