@@ -1171,7 +1171,7 @@ ser8to2 and pe2to1_quick rows hold no driver and were not run again either.
 | Clock buffer and 8:2 serialiser, `ser8to2` (88 bits) | 0 errors after the bench fix below, outputs 27.8 to 35.9 ps | 0 errors, 21.4 to 27.7 ps | 0 errors, 30.2 to 40.3 ps | 0 errors, 17.2 to 21.8 ps |
 | 2:1 stage, `pe2to1_quick` (zero and full weights, mended stage) | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors | 0 bit and post errors |
 | Driver, `driver_tran` (code of the process corner, deemph 3, 64 bits) | 647/477 mVppd, 112.7 fF a pad | 603/418 mVppd, 104.1 fF | 733/520 mVppd, 104.4 fF | 559/405 mVppd, 110.0 fF (rerun, 490 s) |
-| Impedance calibration, `zcal` (offset seed co-simulated, nine seeds on the model; leg impedance, trim step, reach down and up, offset seed's kept codes, least bridge signal at code 1 and code 150) | met: 48.89 to 50.14 Ω, 1.76%, 39.4% and 114.8%, kept 67/69, 98.4 and 49.4 mV, 2270 CPU s | met: 48.37 to 50.21 Ω, 1.78%, 55.7% and 51.6%, kept 32/36, 52.9 and 73.1 mV, 2059 CPU s | met: 48.48 to 50.35 Ω, 1.79%, 51.0% and 75.4%, kept 45/46, least bridge signal 66.1 mV, least room 36.4 mV, 2002 CPU s | not finished when this was written |
+| Impedance calibration, `zcal` (offset seed co-simulated, nine seeds on the model; leg impedance, trim step, reach down and up, offset seed's kept codes, least bridge signal at code 1 and code 150) | met: 48.89 to 50.14 Ω, 1.76%, 39.4% and 114.8%, kept 67/69, 98.4 and 49.4 mV, 2270 CPU s | met: 48.37 to 50.21 Ω, 1.78%, 55.7% and 51.6%, kept 32/36, 52.9 and 73.1 mV, 2059 CPU s | met: 48.48 to 50.35 Ω, 1.79%, 51.0% and 75.4%, kept 45/46, least bridge signal 66.1 mV, least room 36.4 mV, 2002 CPU s | met after the bench fix below: 48.85 to 50.17 Ω, 1.76%, 43.2% and 98.3%, kept 58/61, least bridge signal 60.8 mV, least room 30.1 mV, 3179 CPU s |
 | Driver and pads, `rl` (return loss at 8 GHz in the worst state, calibrated codes) | 10.94 dB steady, codes 64/67, 817 CPU s | 12.62 dB steady, codes 29/33, 255 CPU s | 12.42 dB steady, codes 42/44, 199 CPU s | 10.92 dB steady, codes 55/59, 690 CPU s |
 
 - **8:2 serialiser at ss and −40 °C.** The first run gave 48 wrong bits in 88 with outputs up to
@@ -1187,23 +1187,30 @@ ser8to2 and pe2to1_quick rows hold no driver and were not run again either.
   calibrated codes run from 29/33 to 64/67, inside the trim range at every crossing. The old driver
   gave 6.68 to 8.90 dB at the same crossings.
 - **Not run at the crossings.** The pw bench (2739 s), the pe bench (about 2600 s) and the lane.
-  zcal at ff with the passives at 1.2 was started but had not finished when this was written. The 2:1 stage is covered there by `pe2to1_quick`. The first
+  The 2:1 stage is covered there by `pe2to1_quick`. The first
   `driver_tran` run at ff with rfac = cfac = 1.2 lost its log, and the rerun above replaces it.
 - **Calibration at the crossings** (`signoff sim signoff/dhape.toml zcal --corner C --at ...`, the
   calibration bench on the 8-bit trim, as in the impedance calibration note) meets every row at ss and
   −40 °C, at ff, 125 °C and 0.665 V, and at ss with the passives at 0.8. The bridge signals in the first table are the least over the
-  seeds and both legs, taken toward the side each end must read. The ff crossing with the passives at 1.2 had not
-  finished when this was written.
+  seeds and both legs, taken toward the side each end must read. At ff with the passives at 1.2 the
+  first run calibrated (kept 58/61 on transistors, 57/60 on the model), then stopped in the bridge
+  deck at the rail codes: the operating point at pull-up code 58 and pull-down code 1 found a singular
+  matrix at the off devices' inner drains at −40 °C, and gmin and source stepping failed. A bridge
+  deck that fails now runs once more with 10 Gohm from every node to ground instead of 1 Tohm, which
+  converged there and moved the comparator inputs by under 5 µV in a copy of that deck. The rerun
+  (`signoff sim signoff/dhape.toml zcal --corner ff --at rfac=1.2 --at cfac=1.2`) met every row.
 
 | Crossing | Offset seed on transistors, pull-up c0, c1, kept / pull-down | Same on the model | Eight seeds on the model, kept up / down | Least room (mV) | CPU s (co-simulated loop) |
 |---|---|---|---|---|---|
 | ss, −40 °C | 32, 115, 67 / 99, 44, 69 | 33, 113, 67 / 99, 44, 69 | 64 / 67 or 68 | 16.7 | 2270 (1669) |
 | ff, 125 °C, 0.665 V | 8, 63, 32 / 61, 15, 36 | 8, 61, 31 / 62, 13, 35 | 29 / 33 or 34 | 17.4 | 2059 (1645) |
+| ff, rfac = cfac = 1.2 | 28, 98, 58 / 88, 38, 61 | 29, 94, 57 / 86, 38, 60 | 55 or 56 / 59 | 30.1 | 3179 (1330) |
 
 At ss and −40 °C the least room is on the offset seed's swapped pull-up search toward code 150,
 against 9.7 mV at ss itself. At ff, 125 °C and 0.665 V it is on the same seed's pull-up search
 with cal_swap 0, which ended on code 8, because the bridge gives 52.9 mV at code 1 against the seed's
-−35.5 mV nmos offset. No seed ended in ERROR and no deck was run again after a stop. These runs
+−35.5 mV nmos offset. No seed ended in ERROR. At ff with the passives at 1.2 the bridge deck and one comparator offset deck
+(seed 5, on its own fallback step) ran again after a stop; at the other crossings no deck did. The first two of these runs
 measured the pull-up at its CAL_UP drop with its pad held by a source, as the bench did before that
 point moved onto the replica with the reference between its pads, and found it within 0.01% (ss,
 −40 °C) and 0.08% (ff, 125 °C, 0.665 V) of the same code at vdd/4. The other figures do not depend
