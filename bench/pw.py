@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -15,8 +16,9 @@ from pe2to1 import LATENCY, PERIOD, T_SOURCE, pwl  # noqa: E402
 from pe2to1_measure import (EDGE_KINDS, TOPS, UI, alternation_delta, best_offset, crossings, edge_delays,  # noqa: E402
                             line_shifts, seed_extremes, tck, weight_figures)
 
-DECK_SEED = 7               # .options seed of every mismatch deck
+DECK_SEED = 7               # .options seed of the drawing deck
 SEEDS = 8                   # stage instances in that deck, each its own mismatch draw
+SEEDS_PER_DECK = 2          # seeds of a step deck, each holding its instance's draws
 SIGMA_VT = 0.01             # delvtrand sigma, V
 WORKERS = 3                 # every deck at once, each in its own folder with one ngspice thread
 ZERO, FULL = (0, 0, 0), TOPS
@@ -48,11 +50,10 @@ def children_cpu():
 
 
 # RUN FOLDER
-def mismatch_copies(netlist_path):
-    """Copies of the stage's leaf cells and of ser2to1_pe, renamed, with delvtrand drawn on every device."""
-    text, paths = [], code_nets.included(netlist_path)
+def leaf_cells(netlist_path):
+    """Lines of each mismatch cell in the netlist, by name."""
     cells = {}
-    for path in paths:
+    for path in code_nets.included(netlist_path):
         name = None
         for line in open(path):
             words = line.split()
@@ -65,24 +66,91 @@ def mismatch_copies(netlist_path):
     missing = set(MISMATCH_CELLS) - set(cells)
     if missing:
         raise SystemExit(f"cells missing from the netlist: {', '.join(sorted(missing))}")
-    for name, lines in cells.items():
-        for line in lines:
-            if line.startswith(".subckt"):
-                line = line.replace(f".subckt {name} ", f".subckt {name}_mismatch ", 1)
-            elif line[:1] in "Nn" and not line.startswith("*"):
-                line += f" delvtrand={{agauss(0,{SIGMA_VT},1)}}"
-            text.append(line)
+    return cells
+
+
+def is_device(line):
+    return line[:1] in "Nn"
+
+
+def device_names(cells):
+    return {name: [line.split()[0].lower() for line in lines if is_device(line)] for name, lines in cells.items()}
+
+
+def stage_lines(name, suffix, cell_parameters=lambda instance, cell: ""):
+    """ser2to1_pe renamed, its mismatch cells taken from their copies named with suffix."""
+    text = []
     for line in open(os.path.join(ROOT, "spice", "ser2to1_pe.sp")):
         line = line.rstrip("\n")
         words = line.split(" $ ")[0].split()
         if words[:1] == [".subckt"]:
-            line = line.replace(".subckt ser2to1_pe ", ".subckt ser2to1_pe_mismatch ", 1)
+            line = line.replace(".subckt ser2to1_pe ", f".subckt {name} ", 1)
         elif words and words[0][0] in "xX":
             cell = [k for k, word in enumerate(words) if "=" not in word][-1]
             if words[cell] in MISMATCH_CELLS:
-                words[cell] += "_mismatch"
-                line = " ".join(words)
+                extra = cell_parameters(words[0].lower(), words[cell])
+                words[cell] += suffix
+                line = " ".join(words + ([extra] if extra else []))
         text.append(line)
+    return text
+
+
+def mismatch_copies(netlist_path):
+    """Copies of the stage's leaf cells and of ser2to1_pe, renamed, with delvtrand drawn on every device."""
+    text = []
+    for name, lines in leaf_cells(netlist_path).items():
+        for line in lines:
+            if line.startswith(".subckt"):
+                line = line.replace(f".subckt {name} ", f".subckt {name}_mismatch ", 1)
+            elif is_device(line):
+                line += f" delvtrand={{agauss(0,{SIGMA_VT},1)}}"
+            text.append(line)
+    return "\n".join(text + stage_lines("ser2to1_pe_mismatch", "_mismatch")) + "\n"
+
+
+def fixed_copies(netlist_path):
+    """Copies of the stage's leaf cells, renamed, whose devices take delvtrand from a parameter each."""
+    text = []
+    for name, lines in leaf_cells(netlist_path).items():
+        devices = device_names({name: lines})[name]
+        for line in lines:
+            if line.startswith(".subckt"):
+                line = line.replace(f".subckt {name} ", f".subckt {name}_fixed ", 1)
+                line += "".join(f" dv_{device}=0" for device in devices)
+            elif is_device(line):
+                line += f" delvtrand={{dv_{line.split()[0].lower()}}}"
+            text.append(line)
+    return "\n".join(text) + "\n"
+
+
+def read_draws(listing):
+    """delvtrand of every stage device in an expanded listing, as {instance: {(cell instance, device): text}}."""
+    draws = {}
+    for line in listing.splitlines():
+        found = re.match(r"\s*\d+ : n\.xs(\d+)\.xdut\.(\S+)\.(\S+) .*delvtrand=\s*(\S+)", line)
+        if found:
+            value = found.group(4)
+            if not np.isfinite(float(value)):
+                raise SystemExit(f"delvtrand not finite: {line.strip()}")
+            draws.setdefault(int(found.group(1)), {})[(found.group(2), found.group(3))] = value
+    return draws
+
+
+def seed_stage(seed, draws, devices):
+    """ser2to1_pe as ser2to1_pe_seed<seed>, every device holding its drawn delvtrand."""
+    used = set()
+
+    def values(instance, cell):
+        keys = [(instance, device) for device in devices[cell]]
+        missing = [key for key in keys if key not in draws]
+        if missing:
+            raise SystemExit(f"seed {seed}: no draw for {', '.join('.'.join(key) for key in missing)}")
+        used.update(keys)
+        return " ".join(f"dv_{device}={draws[instance, device]}" for device in devices[cell])
+
+    text = stage_lines(f"ser2to1_pe_seed{seed}", "_fixed", values)
+    if used != set(draws):
+        raise SystemExit(f"seed {seed}: draws for devices not in the stage")
     return "\n".join(text) + "\n"
 
 
@@ -111,14 +179,22 @@ def slice_subckt(stage):
     return "\n".join(lines + [".ends"]) + "\n"
 
 
-def prepare(rundir):
+def prepare(rundir, seeds=(), draws=None):
+    """Levels with the nominal stage and, without seeds, the drawing copy, else each seed's stage holding its draws."""
     rundir_setup.prepare(rundir)
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    if seeds:
+        devices = device_names(leaf_cells(netlist))
+        stages = [f"ser2to1_pe_seed{seed}" for seed in seeds]
+        text = fixed_copies(netlist) + "".join(seed_stage(seed, draws[seed], devices) for seed in seeds)
+    else:
+        stages, text = ["ser2to1_pe_mismatch"], mismatch_copies(netlist)
     with open(os.path.join(rundir, "stage_mismatch.spice"), "w") as handle:
-        handle.write(mismatch_copies(os.environ["SIGNOFF_NETLIST"]))
+        handle.write(text)
     with open(os.path.join(rundir, "levels.spice"), "w") as handle:
         handle.write(f'.include "{os.path.join(ROOT, "spice", "ser2to1_pe.sp")}"\n')
         handle.write('.include "stage_mismatch.spice"\n')
-        handle.write(slice_subckt("ser2to1_pe") + slice_subckt("ser2to1_pe_mismatch"))
+        handle.write(slice_subckt("ser2to1_pe") + "".join(slice_subckt(stage) for stage in stages))
     with open(os.path.join(ROOT, "bench", "pw.sp")) as source:
         open(os.path.join(rundir, "pw.sp"), "w").write(source.read())
 
@@ -148,10 +224,11 @@ def line_drivers(prefix, levels):
     return lines, [f"w{prefix}_{line}" for line in levels]
 
 
-def write_deck(rundir, bits, instances, seed, timestep, drivers=()):
+def write_deck(rundir, bits, instances, seed, timestep, drivers=(), run=True):
     """instances: list of (stage, weight nets); the first seed option read wins, so it goes ahead of the header.
 
-    Drivers follow the stages, so the mismatch draws of the stages do not depend on them.
+    Drivers follow the stages, so the mismatch draws of the stages do not depend on them. Every deck
+    writes its expanded netlist; without run it stops there.
     """
     pattern, stop = sources(bits)
     body = [pattern]
@@ -170,8 +247,9 @@ def write_deck(rundir, bits, instances, seed, timestep, drivers=()):
         # and vntol 1 mV another 8%. Each step moved a one-stage run's figures by at most 0.2%. A reltol of
         # 5e-3 moved its step_min by 3.5%.
         handle.write(".option klu abstol=1e-8 reltol=2e-3 vntol=1e-3\n")
-        handle.write(f".tran {timestep * 1e12:g}p {stop * 1e12:.1f}p uic\n"
-                     f".control\nsave {vectors}\nrun\nwrdata waves.txt {vectors}\nrusage all\n.endc\n")
+        handle.write(f".tran {timestep * 1e12:g}p {stop * 1e12:.1f}p uic\n.control\nlisting e > expanded.txt\n")
+        handle.write(f"save {vectors}\nrun\nwrdata waves.txt {vectors}\nrusage all\n" if run else "quit\n")
+        handle.write(".endc\n")
     return stop
 
 
@@ -197,12 +275,19 @@ def run_decks(jobs, workers=WORKERS):
     return done
 
 
-def read_waves(folder, tag, count, stop, returncode):
+def check_log(folder, tag, returncode):
     path = os.path.join(folder, f"ngspice_{tag}.log")
     log = open(path).read()
     for word in ("Error", "error:", "aborted", "too small", "singular"):
         if word in log:
             raise SystemExit(f"ngspice failed ({word}) in {tag}, see {path}")
+    if returncode != 0:
+        raise SystemExit(f"ngspice exited with {returncode} in {tag}, see {path}")
+    return path
+
+
+def read_waves(folder, tag, count, stop, returncode):
+    path = check_log(folder, tag, returncode)
     data = np.loadtxt(os.path.join(folder, "waves.txt"))
     if returncode != 0 or data.ndim != 2 or data.shape[1] != 4 * count or data[-1, 0] < 0.999 * stop:
         raise SystemExit(f"ngspice stopped early in {tag}, see {path}")
@@ -244,13 +329,31 @@ def code_schedule(count):
     return [sum(m >= change for change in changes) - 1 for m in range(periods_of(bits))]
 
 
-def write_steps(folder, codes, levels, timestep):
-    """Eight mismatch seeds running one step block at each code in turn."""
+def write_steps(folder, codes, levels, timestep, seeds=()):
+    """Stages running one step block at each code in turn: the given seeds, or without them the drawing deck.
+
+    The drawing deck holds all eight seeds as copies that draw their own offsets, and only writes its
+    expanded netlist, from which each seed's draws are read.
+    """
     bits = WARM + STEP_BLOCK * len(codes) + TAIL
     schedule = code_schedule(len(codes))
     lines = {line: [levels[codes[k]][n] for k in schedule] for n, line in enumerate(WEIGHT_LINES)}
     drivers, nets = line_drivers("", lines)
-    return write_deck(folder, bits, [("ser2to1_pe_mismatch", nets)] * SEEDS, DECK_SEED, timestep, drivers)
+    stages = [f"ser2to1_pe_seed{seed}" for seed in seeds] or ["ser2to1_pe_mismatch"] * SEEDS
+    return write_deck(folder, bits, [(stage, nets) for stage in stages], DECK_SEED, timestep, drivers, run=bool(seeds))
+
+
+def deck_seeds():
+    return [list(range(first, min(first + SEEDS_PER_DECK, SEEDS + 1))) for first in range(1, SEEDS + 1, SEEDS_PER_DECK)]
+
+
+def check_draws(expanded, seeds, draws):
+    """The stages of a step deck, in order, must hold exactly their seeds' draws."""
+    held = read_draws(expanded)
+    for instance, seed in enumerate(seeds):
+        got, wanted = held.get(instance, {}), draws[seed]
+        if set(got) != set(wanted) or any(abs(float(got[key]) - float(wanted[key])) > 1e-15 for key in wanted):
+            raise SystemExit(f"stage {instance} of the deck does not hold the draws of seed {seed}")
 
 
 def block_shifts(delays, bits, codes):
@@ -328,42 +431,64 @@ def main():
     timestep = args.timestep * 1e-12
     figures = {}
     try:
-        # DECKS
-        # one folder a deck, so the decks can run side by side
+        # MISMATCH DRAWS
+        # Each seed keeps the offsets its instance draws in the eight-seed deck of its group.
         levels = code_levels([code for group in STEP_GROUPS for code in group])
-        jobs, stops = [], {}
+        draws, jobs = {}, []
         for number, group in enumerate(STEP_GROUPS, 1):
-            tag = f"steps_{number}"
-            folder = os.path.join(rundir, tag)
+            folder = os.path.join(rundir, f"draws_{number}")
             os.makedirs(folder, exist_ok=True)
             prepare(folder)
-            stops[tag] = write_steps(folder, group, levels, timestep)
-            jobs.append((folder, tag))
+            write_steps(folder, group, levels, timestep)
+            jobs.append((folder, f"draws_{number}"))
+        for tag, (returncode, _) in run_decks(jobs).items():
+            check_log(os.path.join(rundir, tag), tag, returncode)
+            drawn = read_draws(open(os.path.join(rundir, tag, "expanded.txt")).read())
+            if sorted(drawn) != list(range(SEEDS)) or len({frozenset(seed) for seed in drawn.values()}) != 1:
+                raise SystemExit(f"{tag}: not every seed drew offsets for the same devices")
+            draws[tag] = {instance + 1: values for instance, values in drawn.items()}
+
+        # DECKS
+        # one folder a deck, so the decks can run side by side; the longest go first
+        jobs, stops, decks = [], {}, []
+        for number, group in enumerate(STEP_GROUPS, 1):
+            for seeds in deck_seeds():
+                tag = f"steps_{number}_seeds_{seeds[0]}_{seeds[-1]}"
+                folder = os.path.join(rundir, tag)
+                os.makedirs(folder, exist_ok=True)
+                prepare(folder, seeds, draws[f"draws_{number}"])
+                stops[tag] = write_steps(folder, group, levels, timestep, seeds)
+                jobs.append((folder, tag))
+                decks.append((tag, number, group, seeds))
         folder = os.path.join(rundir, "alternation")
         os.makedirs(folder, exist_ok=True)
         prepare(folder)
         stops["alternation"] = write_alternation(folder, timestep)
         jobs.append((folder, "alternation"))
         done = run_decks(jobs)
-        for tag, (_, cpu) in done.items():
-            figures[f"cpu_{tag}_s"] = cpu
+        for number in range(1, len(STEP_GROUPS) + 1):
+            figures[f"cpu_steps_{number}_s"] = sum(cpu for tag, (_, cpu) in done.items()
+                                                   if tag.startswith(f"steps_{number}_"))
+        figures["cpu_alternation_s"] = done["alternation"][1]
+        figures["cpu_longest_deck_s"] = max(cpu for _, cpu in done.values())
 
         # WEIGHT STEPS
-        shifts = [dict() for _ in range(SEEDS)]
+        shifts = {seed: {} for seed in range(1, SEEDS + 1)}
         latency = []
-        for number, group in enumerate(STEP_GROUPS, 1):
-            tag = f"steps_{number}"
+        for tag, number, group, seeds in decks:
             bits = WARM + STEP_BLOCK * len(group) + TAIL
             stream = [int(b) for b in bits]
-            time, waves = read_waves(os.path.join(rundir, tag), tag, SEEDS, stops[tag], done[tag][0])
-            for seed, (ck8, main) in enumerate(waves):
-                delays = delays_of(time, ck8, main, bits, vdd, f"{tag} seed {seed + 1}")
+            folder = os.path.join(rundir, tag)
+            time, waves = read_waves(folder, tag, len(seeds), stops[tag], done[tag][0])
+            check_draws(open(os.path.join(folder, "expanded.txt")).read(), seeds, draws[f"draws_{number}"])
+            for seed, (ck8, main) in zip(seeds, waves):
+                delays = delays_of(time, ck8, main, bits, vdd, f"{tag} seed {seed}")
                 shifts[seed].update(block_shifts(delays, bits, group))
                 if ZERO in group:
                     start = block_starts(len(group))[group.index(ZERO)]
                     latency.append(np.mean([d for j, d in delays.items()
                                             if start <= j < start + len(STEP_BLOCK) and tck(stream, j) == (0, 0, 0)]))
-        per_seed = [weight_figures(table) for table in shifts]
+        per_seed = [weight_figures(shifts[seed]) for seed in sorted(shifts)]
         for seed, result in enumerate(per_seed, 1):
             for name, value in result.items():
                 figures[f"seed{seed}_{name}_ps"] = value * 1e12
@@ -372,7 +497,7 @@ def main():
         figures["latency_spread_ps"] = (max(latency) - min(latency)) * 1e12
         for kind in EDGE_KINDS:
             label = f"{'even' if kind[0] == 0 else 'odd'}_{'rise' if kind[1] else 'fall'}"
-            figures[f"span_{label}_min_ps"] = min(s[FULL][kind] - s[ZERO][kind] for s in shifts) * 1e12
+            figures[f"span_{label}_min_ps"] = min(s[FULL][kind] - s[ZERO][kind] for s in shifts.values()) * 1e12
 
         # ALTERNATING CODES
         folder = os.path.join(rundir, "alternation")
