@@ -70,7 +70,7 @@ def leaf_cells(netlist_path):
 
 
 def is_device(line):
-    return line[:1] in "Nn"
+    return line.startswith(("N", "n"))
 
 
 def device_names(cells):

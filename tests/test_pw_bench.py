@@ -184,3 +184,115 @@ def test_alternation_worst_fails_on_a_missing_edge():
     delays["full"] = {}
     with pytest.raises(ValueError):
         pw.alternation_worst(delays, bits, schedules)
+
+
+# FIXED DRAWS
+
+def fake_cells(tmp_path):
+    cells = []
+    for name in pw.MISMATCH_CELLS:
+        path = tmp_path / f"{name}.sp"
+        path.write_text(f".subckt {name} a y vdd vss np=1\nNp y a vdd vdd pmos_rvt l=20n nfin={{np}}\n"
+                        f"Nn y a vss vss nmos_rvt l=20n nfin={{np}}\nCw_0 y vss {{cwire*cfac}}\n.ends\n")
+        cells.append(f'.include "{path}"')
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(cells) + "\n")
+    return str(netlist)
+
+
+def stage_instances():
+    """(instance, cell) of every mismatch cell placed in ser2to1_pe."""
+    placed = []
+    for line in open(os.path.join(ROOT, "spice", "ser2to1_pe.sp")):
+        words = line.split(" $ ")[0].split()
+        if words and words[0][0] in "xX":
+            cell = [word for word in words if "=" not in word][-1]
+            if cell in pw.MISMATCH_CELLS:
+                placed.append((words[0].lower(), cell))
+    return placed
+
+
+def fake_draws(offset=0.0):
+    return {(instance, device): f"{(k + offset) * 1e-4:.15e}"
+            for k, (instance, device) in enumerate((i, d) for i, _ in stage_instances() for d in ("np", "nn"))}
+
+
+def test_fixed_copies_take_each_device_offset_from_its_own_parameter(tmp_path):
+    text = pw.fixed_copies(fake_cells(tmp_path))
+    assert text.count(".subckt ") == len(pw.MISMATCH_CELLS)
+    assert text.count(" dv_np=0 dv_nn=0\n") == len(pw.MISMATCH_CELLS)
+    assert text.count("delvtrand={dv_np}") == text.count("delvtrand={dv_nn}") == len(pw.MISMATCH_CELLS)
+    assert "agauss" not in text and "Cw_0 y vss {cwire*cfac} delvtrand" not in text
+    assert all(line.split()[1].endswith("_fixed") for line in text.splitlines() if line.startswith(".subckt"))
+
+
+def test_seed_stage_gives_every_device_its_own_draw():
+    devices = {name: ["np", "nn"] for name in pw.MISMATCH_CELLS}
+    draws = fake_draws()
+    text = pw.seed_stage(3, draws, devices)
+    assert text.startswith(".subckt ser2to1_pe_seed3 ")
+    lines = {line.split()[0].lower(): line for line in text.splitlines() if line.startswith(("x", "X"))}
+    for instance, cell in stage_instances():
+        words = lines[instance].split()
+        assert f"{cell}_fixed" in words
+        assert f"dv_np={draws[instance, 'np']}" in words and f"dv_nn={draws[instance, 'nn']}" in words
+
+
+def test_seed_stage_fails_on_a_missing_or_a_stray_draw():
+    devices = {name: ["np", "nn"] for name in pw.MISMATCH_CELLS}
+    draws = fake_draws()
+    del draws[stage_instances()[5][0], "nn"]
+    with pytest.raises(SystemExit):
+        pw.seed_stage(1, draws, devices)
+    draws = fake_draws()
+    draws["xnowhere", "np"] = "1e-3"
+    with pytest.raises(SystemExit):
+        pw.seed_stage(1, draws, devices)
+
+
+def listing(instances):
+    lines = ["   12 : vdd vdd 0 0.665",
+             "  618 : n.xs0.xbeven.mn1 a b vss vss nmos_rvt l=20n nfin=    2.000000000000000e+00"]
+    for instance, draws in instances.items():
+        for (cell, device), value in draws.items():
+            lines.append(f"  618 : n.xs{instance}.xdut.{cell}.{device} a b vdd vdd pmos_rvt l=20n "
+                         f"nfin=    4.000000000000000e+00     delvtrand=   {value}   ")
+    return "\n".join(lines) + "\n"
+
+
+def test_read_draws_known_listing():
+    first, second = {("xckin", "np"): "-9.317204147435205e-03"}, {("xckin", "np"): "7.136465578207552e-03"}
+    assert pw.read_draws(listing({0: first, 1: second})) == {0: first, 1: second}
+    assert pw.read_draws(listing({})) == {}
+    with pytest.raises((SystemExit, ValueError)):
+        pw.read_draws(listing({0: {("xckin", "np"): "nan"}}))
+
+
+def test_check_draws_wants_each_stage_to_hold_its_own_seed():
+    draws = {3: fake_draws(), 4: fake_draws(0.5)}
+    pw.check_draws(listing({0: draws[3], 1: draws[4]}), [3, 4], draws)
+    for held in ({0: draws[4], 1: draws[3]}, {0: draws[3]}, {0: draws[3], 1: {**draws[4], ("xckin", "np"): "0"}}):
+        with pytest.raises(SystemExit):
+            pw.check_draws(listing(held), [3, 4], draws)
+
+
+def test_deck_seeds_cover_every_seed_once():
+    decks = pw.deck_seeds()
+    assert sorted(seed for seeds in decks for seed in seeds) == list(range(1, pw.SEEDS + 1))
+    assert max(len(seeds) for seeds in decks) == pw.SEEDS_PER_DECK
+
+
+def test_drawing_deck_holds_eight_drawing_copies_and_only_expands(tmp_path):
+    group = pw.STEP_GROUPS[0]
+    levels = {code: [0] * len(pw.WEIGHT_LINES) for code in group}
+    pw.write_steps(str(tmp_path), group, levels, 2e-12)
+    body = (tmp_path / "instances.spice").read_text()
+    control = (tmp_path / "stop.spice").read_text()
+    assert body.count("pw_slice_ser2to1_pe_mismatch") == pw.SEEDS
+    assert "listing e > expanded.txt\nquit\n" in control and "\nrun\n" not in control
+    pw.write_steps(str(tmp_path), group, levels, 2e-12, [3, 4])
+    body = (tmp_path / "instances.spice").read_text()
+    control = (tmp_path / "stop.spice").read_text()
+    stages = [line.split()[-1] for line in body.splitlines() if line.startswith("xs")]
+    assert stages == ["pw_slice_ser2to1_pe_seed3", "pw_slice_ser2to1_pe_seed4"]
+    assert "\nrun\n" in control and "wrdata waves.txt v(ck8_0) v(main_0) v(ck8_1) v(main_1)\n" in control
