@@ -20,13 +20,15 @@ DECK_SEED = 7               # .options seed of the drawing deck
 SEEDS = 8                   # stage instances in that deck, each its own mismatch draw
 SEEDS_PER_DECK = 2          # seeds of a step deck, each holding its instance's draws
 SIGMA_VT = 0.01             # delvtrand sigma, V
-WORKERS = 3                 # every deck at once, each in its own folder with one ngspice thread
+WORKERS = 3                 # decks at once, each in its own folder with one ngspice thread
 ZERO, FULL = (0, 0, 0), TOPS
 
 # BIT PATTERNS
 # The warm-up enables every unit once (even TCK 111 at bit 8, odd at bit 13) and ends on the last
 # eight bits of a step block, so the first block has the same history as the others.
 WARM = "00001110111101"
+# The step decks leave out the four leading zeros, which moved no step by more than 1 fs.
+STEP_WARM = WARM[4:]
 STEP_BLOCK = "0000100001011110111101"  # TCK 111 and TCK 000 edges, both lines, both directions
 TAIL = "00"
 # Every odd transition has TCK 000, so the odd line never loads while the codes alternate.
@@ -294,14 +296,14 @@ def read_waves(folder, tag, count, stop, returncode):
     return data[:, 0], [(data[:, 4 * i + 1], data[:, 4 * i + 3]) for i in range(count)]
 
 
-def delays_of(time, ck8, main, bits, vdd, tag):
+def delays_of(time, ck8, main, bits, vdd, tag, first):
     level = vdd / 2
     times, directions = crossings(time, ck8, level)
     first_rise = times[(directions == 1) & (times > T_SOURCE - UI / 2)][0]
     nominal = np.array([first_rise + (j // 2 + LATENCY) * PERIOD + (j % 2) * UI for j in range(len(bits))])
     stream = [int(b) for b in bits]
-    offset, errors = best_offset(time, main, stream, nominal, level, len(WARM))
-    delays, faults = edge_delays(time, main, stream, nominal, offset, level, len(WARM))
+    offset, errors = best_offset(time, main, stream, nominal, level, first)
+    delays, faults = edge_delays(time, main, stream, nominal, offset, level, first)
     if errors or faults:
         raise SystemExit(f"{tag}: {errors} bit errors and {faults} misplaced edges on main")
     return delays
@@ -315,7 +317,7 @@ def code_levels(codes):
 
 # WEIGHT STEPS
 def block_starts(count):
-    return [len(WARM) + k * len(STEP_BLOCK) for k in range(count)]
+    return [len(STEP_WARM) + k * len(STEP_BLOCK) for k in range(count)]
 
 
 def code_schedule(count):
@@ -325,7 +327,7 @@ def code_schedule(count):
     where neither line launches a transition, so no load is switched during a launch.
     """
     changes = [0] + [start // 2 + 1 + LATENCY for start in block_starts(count)[1:]]
-    bits = WARM + STEP_BLOCK * count + TAIL
+    bits = STEP_WARM + STEP_BLOCK * count + TAIL
     return [sum(m >= change for change in changes) - 1 for m in range(periods_of(bits))]
 
 
@@ -335,7 +337,7 @@ def write_steps(folder, codes, levels, timestep, seeds=()):
     The drawing deck holds all eight seeds as copies that draw their own offsets, and only writes its
     expanded netlist, from which each seed's draws are read.
     """
-    bits = WARM + STEP_BLOCK * len(codes) + TAIL
+    bits = STEP_WARM + STEP_BLOCK * len(codes) + TAIL
     schedule = code_schedule(len(codes))
     lines = {line: [levels[codes[k]][n] for k in schedule] for n, line in enumerate(WEIGHT_LINES)}
     drivers, nets = line_drivers("", lines)
@@ -417,7 +419,7 @@ def read_alternation(folder, vdd, stop, returncode):
     bits = WARM + ALTERNATION + ALTERNATION_TAIL
     schedules = alternation_schedules(bits)
     time, waves = read_waves(folder, "alternation", len(schedules), stop, returncode)
-    delays = {name: delays_of(time, ck8, main, bits, vdd, f"alternation {name}")
+    delays = {name: delays_of(time, ck8, main, bits, vdd, f"alternation {name}", len(WARM))
               for name, (ck8, main) in zip(schedules, waves)}
     return alternation_worst(delays, bits, schedules)
 
@@ -444,7 +446,7 @@ def main():
         for tag, (returncode, _) in run_decks(jobs).items():
             check_log(os.path.join(rundir, tag), tag, returncode)
             drawn = read_draws(open(os.path.join(rundir, tag, "expanded.txt")).read())
-            if sorted(drawn) != list(range(SEEDS)) or len({frozenset(seed) for seed in drawn.values()}) != 1:
+            if sorted(drawn) != list(range(SEEDS)) or len({frozenset(values) for values in drawn.values()}) != 1:
                 raise SystemExit(f"{tag}: not every seed drew offsets for the same devices")
             draws[tag] = {instance + 1: values for instance, values in drawn.items()}
 
@@ -476,13 +478,13 @@ def main():
         shifts = {seed: {} for seed in range(1, SEEDS + 1)}
         latency = []
         for tag, number, group, seeds in decks:
-            bits = WARM + STEP_BLOCK * len(group) + TAIL
+            bits = STEP_WARM + STEP_BLOCK * len(group) + TAIL
             stream = [int(b) for b in bits]
             folder = os.path.join(rundir, tag)
             time, waves = read_waves(folder, tag, len(seeds), stops[tag], done[tag][0])
             check_draws(open(os.path.join(folder, "expanded.txt")).read(), seeds, draws[f"draws_{number}"])
             for seed, (ck8, main) in zip(seeds, waves):
-                delays = delays_of(time, ck8, main, bits, vdd, f"{tag} seed {seed}")
+                delays = delays_of(time, ck8, main, bits, vdd, f"{tag} seed {seed}", len(STEP_WARM))
                 shifts[seed].update(block_shifts(delays, bits, group))
                 if ZERO in group:
                     start = block_starts(len(group))[group.index(ZERO)]

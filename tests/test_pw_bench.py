@@ -50,7 +50,7 @@ def transitions(bits):
 
 def test_code_schedule_holds_each_block_code_over_its_edges():
     count = 3
-    bits = pw.WARM + pw.STEP_BLOCK * count + pw.TAIL
+    bits = pw.STEP_WARM + pw.STEP_BLOCK * count + pw.TAIL
     schedule = pw.code_schedule(count)
     stream, edges = transitions(bits)
     assert len(schedule) == pw.periods_of(bits)
@@ -63,7 +63,7 @@ def test_code_schedule_holds_each_block_code_over_its_edges():
 
 def test_code_schedule_changes_only_between_unloaded_launches():
     count = 4
-    bits = pw.WARM + pw.STEP_BLOCK * count + pw.TAIL
+    bits = pw.STEP_WARM + pw.STEP_BLOCK * count + pw.TAIL
     schedule = pw.code_schedule(count)
     stream, edges = transitions(bits)
     changes = [m for m in range(1, len(schedule)) if schedule[m] != schedule[m - 1]]
@@ -77,7 +77,7 @@ def test_code_schedule_changes_only_between_unloaded_launches():
 
 def test_block_shifts_known_answer_per_code():
     codes = [(0, 0, 0), (1, 0, 0), (0, 0, 3)]
-    bits = pw.WARM + pw.STEP_BLOCK * len(codes) + pw.TAIL
+    bits = pw.STEP_WARM + pw.STEP_BLOCK * len(codes) + pw.TAIL
     stream, edges = transitions(bits)
     wanted = {code: {kind: (2.0 * k + 0.5 * n) * PS for n, kind in enumerate(pw.EDGE_KINDS)}
               for k, code in enumerate(codes)}
@@ -97,7 +97,7 @@ def test_block_shifts_known_answer_per_code():
 
 def test_block_shifts_fails_on_a_missing_block():
     codes = [(0, 0, 0), (1, 0, 0)]
-    bits = pw.WARM + pw.STEP_BLOCK * len(codes) + pw.TAIL
+    bits = pw.STEP_WARM + pw.STEP_BLOCK * len(codes) + pw.TAIL
     stream, edges = transitions(bits)
     delays = {j: 65 * PS for j in edges if j < pw.block_starts(2)[1]}
     with pytest.raises(ValueError):
@@ -120,9 +120,11 @@ def test_alternation_loads_only_the_even_line():
 
 
 def test_warm_up_enables_every_unit_of_both_lines():
-    stream, edges = transitions(pw.WARM)
-    full = {j % 2 for j in edges if j >= 4 and pw.tck(stream, j) == (1, 1, 1)}
-    assert full == {0, 1}
+    for warm in (pw.WARM, pw.STEP_WARM):
+        stream, edges = transitions(warm)
+        full = {j % 2 for j in edges if j >= 4 and pw.tck(stream, j) == (1, 1, 1)}
+        assert full == {0, 1}
+        assert len(warm) % 2 == 0 and warm[-8:] == pw.STEP_BLOCK[-8:]
     bits = pw.WARM + pw.ALTERNATION + pw.ALTERNATION_TAIL
     schedules = pw.alternation_schedules(bits)
     change = schedules["zero"].index(0)
