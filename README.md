@@ -89,8 +89,11 @@ and every figure unchanged and cuts their CPU to about a third (design notes, "D
 in the coded benches"). The calibration bench runs its co-simulated loop beside its DC, comparator
 and model runs, the model part runs its 2:1 stage beside its driver runs, and the phase-emphasis
 bench starts its zero-weight run once the codes are found, again with every figure unchanged (design
-notes, "Independent runs side by side"). The clean-clone run of .ci/run at 74713a7, with an empty
-HOME on the machine's eight free cores, took 2829 s of wall time: 2173 s of spec benches (15,121 CPU
+notes, "Independent runs side by side"). The weight bench runs its eight mismatch seeds in decks of
+two, each seed holding the offsets it draws in the eight-seed deck, which cuts its wall time at ss
+from 1138 to 790 s at about the same CPU (design notes, "Weight bench in shorter decks"). The
+clean-clone run of .ci/run at 74713a7, with an empty HOME on the machine's eight free cores, took
+2829 s of wall time: 2173 s of spec benches (15,121 CPU
 s, printed by CI bench by bench) and 537 s of faults, ending in SIGNOFF OPEN. The two-core case,
 `signoff run -j 2 signoff/dhape.toml` on a clone of add3e8a pinned to two cores, took 9759 s with
 the build (spec 8448 s, faults 1304 s, 16,512 CPU s of spec benches) and ended in SIGNOFF OPEN on the

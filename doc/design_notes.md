@@ -1904,3 +1904,78 @@ count at that tie. `make driver-dc CORNER=tt` on the new row gave +0.03, −0.34
 +0.06 dB at codes 0, 8, 56, 104 and 150 (against +0.03, +0.39, +0.26, +0.22 and +0.06 dB before) and
 −0.09 dB at the 50 Ω code 47. Code 11 still reads +0.33 dB, where whole units alone leave +0.297 dB,
 so driver_level stays open.
+
+## Weight bench in shorter decks
+
+The weight bench now runs its eight seeds in decks of two, so that its longest deck is a quarter of
+what it was. The stage, its loads, the sources through 50 Ω and the kit buffers are unchanged, and
+every seed keeps exactly the offsets it had.
+
+- **Drawing the offsets.** For each code group the bench writes the eight-seed step deck as before
+  (the same text, with `.options seed=7` ahead of the header) and has ngspice expand it without a
+  transient (`listing e`, under a second). The expanded listing gives each device's delvtrand to 16
+  digits. Both groups draw the same 4,928 offsets (616 devices a seed, 10.05 mV rms).
+- **Step decks.** A step deck holds two seeds and the group's thirteen code-line drivers. Each seed
+  has its own copy of ser2to1_pe (ser2to1_pe_seed1 to ser2to1_pe_seed8), whose leaf cells take
+  delvtrand from a parameter for each device, and each placed cell passes its devices' draws. Every
+  deck writes its own expanded listing, and the bench stops unless each stage holds exactly the draws
+  of its seed. A one-seed deck of seed 1 with the written offsets gave the same waveform, bit for bit,
+  as a one-seed deck that drew them itself.
+- **Warm-up.** The step decks leave out the four leading zeros of the warm-up, which saves two ck8
+  periods a deck. On seeds 3, 4, 7 and 8 no step moved by more than 0.01 fs and the span of seed 3
+  by 1.8 fs. The alternation deck keeps its 14-bit warm-up and is unchanged.
+- **Order.** The eight step decks (group 1 first) and then the alternation deck run three at a time.
+
+Figures from the schematic at ss, `signoff sim signoff/dhape.toml pw --corner ss --out
+build/signoff/pw_NAME`, with three decks at a time:
+
+| Run (NAME) | Decks | CPU s | Longest deck, CPU s | Wall s | step_max (ps) | step_min (ps) | span (ps) | r3_delta (ps) |
+|---|---|---|---|---|---|---|---|---|
+| Eight seeds a deck (before) | 3 | 2378 | 1135 (steps_1) | 1138 | 1.893 | 1.027 | 16.83 | 0.2197 |
+| Two seeds a deck, full warm-up (split2) | 9 | 2852 | 372 | 999 | 1.894 | 1.028 | 16.84 | 0.2197 |
+| Two seeds a deck, short warm-up (split2_warm10) | 9 | 2335 | 291 | 790 | 1.894 | 1.028 | 16.84 | 0.2197 |
+
+The split2 run shared the machine with other simulations (load average 6.5), and its alternation deck, the same
+deck with the same 7,691 iterations, took 235 s against 214 s and 208 s in the other two runs. The
+iteration counts are the better comparison. latency_spread (1.446 ps) and every span_*_min figure
+are the same in all three runs to the digits printed, except span_even_fall_min, which is the span.
+
+| Seed | step_max before, after (ps) | step_min before, after (ps) | span before, after (ps) | Largest change of a weight's step_max or step_min |
+|---|---|---|---|---|
+| 1 | 1.8225, 1.8232 | 1.0662, 1.0671 | 17.257, 17.261 | +0.13% (w0 step_min) |
+| 2 | 1.8455, 1.8461 | 1.0620, 1.0619 | 16.834, 16.838 | +0.28% (w1 step_min) |
+| 3 | 1.8403, 1.8413 | 1.0290, 1.0300 | 17.074, 17.081 | +0.10% |
+| 4 | 1.6713, 1.6715 | 1.1201, 1.1204 | 17.472, 17.472 | +0.07% |
+| 5 | 1.8568, 1.8578 | 1.0806, 1.0808 | 17.766, 17.763 | +0.25% (w1 step_min) |
+| 6 | 1.8420, 1.8424 | 1.0652, 1.0667 | 17.716, 17.718 | +0.22% (w2 step_min) |
+| 7 | 1.8017, 1.8022 | 1.0361, 1.0362 | 17.437, 17.439 | +0.32% (w0 step_min) |
+| 8 | 1.8931, 1.8938 | 1.0273, 1.0278 | 17.237, 17.237 | +0.29% (w2 step_min) |
+
+Every seed's step_max, step_min and span is within 0.15% of the bench as it was. Nine of the 48
+per-weight figures moved by 0.22 to 0.32%, and the largest change of any single step (a code pair
+on one line and direction) is 5.3 fs (0.44%). The offsets are the same, so these changes come from
+the solution. For seed 1, the w0 steps of a one-seed and a two-seed deck agree within 0.8 fs (0.02
+fs on average), while both lie 0.5 fs above the eight-seed deck on average and at most 2.2 fs away.
+In the eight-seed deck each code-line buffer drove the weight inputs of eight stages, where it now
+drives two, and Newton iterated until all eight stages converged. We did not separate the two.
+
+### Run time
+
+A deck's cost is set by its device evaluations, which take 88% of the time (`rusage all`, matrix
+load). Its time points are set by the 2 ps cap and the source corners alone: group 1 takes 7,848
+points with eight, two or one seed, and the iterations differ by under 2%. A seed's slice has 652
+devices and the code-line buffers 78 more a deck, so two seeds a deck cost 0.6% more device
+evaluations than eight (234.5 M against 233.1 M), after the shorter warm-up. The short warm-up saves
+2.0% in group 1 and 2.3% in group 2.
+
+- **Not reached: CPU and wall time.** The bench takes about 2,340 CPU s on this machine, against
+  2,378 before. With three decks at a time its wall time is about a third of that, 790 s, and no
+  split can do better, since every deck is needed. One seed a deck would cost about 10% more (160 s
+  against 142 s a seed in group 1, 8% more device evaluations). The targets of 2,000 CPU s and 700 s
+  were set against 3,031 CPU s in the clean-clone run. Measured here, where the bench as it was
+  took 2,378 s, they still need 10 to 15% fewer device evaluations.
+- **Nothing else to leave out.** Every one of the fifteen codes feeds a seed's steps or span, the
+  zero code also feeds latency_spread, and the alternation deck feeds r3_delta. The step block
+  already carries one TCK 111 and one TCK 000 edge of each line and direction in 22 bits. The tail
+  bits stay, because main crosses 102 to 120 ps after its ck8 edge, so a block's last edge crosses
+  after the next even launch, and the tail keeps that launch as it is inside a run of blocks.
