@@ -43,6 +43,9 @@ export SKIP_REPORT_METRICS                = 1
 export PWR_NETS_VOLTAGES                  =
 export GND_NETS_VOLTAGES                  =
 
+# The clean block routes in at most six passes, so a slip that leaves violations stops at ten instead of 64.
+export DETAILED_ROUTE_END_ITERATION       = 10
+
 # TIMING REPAIR
 # Port budgets count from the clock tree's mean arrival, so the flow repairs only once the tree is built.
 export HOLD_SLACK_MARGIN      = 20

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import os
 import re
 import resource
@@ -14,13 +15,16 @@ SDC = os.path.join(FLOW, "dhape_ctrl.sdc")
 TIMING = os.path.join(FLOW, "timing.tcl")
 DESIGN = "dhape_ctrl"
 DERATE_PCT = 5
+# The placer and router split their work by thread, so the routed block moves with the count. It is fixed,
+# not taken from the machine, to keep the figures repeatable.
+THREADS = 3
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 SDC_VARS = ["DHAPE_CMP_DIV"]
 OUTPUTS = ("results", "logs", "reports", "objects")
 
 UNITS = re.compile(r"^\s*time\s+1(\w*)s\s*$")
 WORST = re.compile(r"^worst slack (max|min) (\S+)$")
-DERATE = re.compile(r"^derate early (\S+) late (\S+)$")
+DERATE = re.compile(r"^derate (early|late) (\S+) from \S+ to \S+$")
 VIOLATION = re.compile(r"^\s*violation type:")
 ROUTE_COUNT = re.compile(r"Number of violations = (\d+)\.?\s*$")
 
@@ -53,15 +57,16 @@ def parse_make_vars(text, names):
 
 
 def derate_pct(early, late):
-    """The smaller of the early and late derates, in percent."""
+    """The smaller of the early and late derates read back, in percent to 0.01%."""
     if early <= 0 or late <= 0:
         raise FlowError(f"derate factors must be positive: early {early}, late {late}")
-    return round(min(100 * (1 - early), 100 * (late - 1)), 9)
+    # The timer keeps delays in single precision, so a ratio of sums is exact only to about 1e-6.
+    return round(min(100 * (1 - early), 100 * (late - 1)), 2)
 
 
 def parse_timing(text):
-    """Setup and hold slack in ps and the derate of one corner's timing log."""
-    unit, derate, slack = None, None, {}
+    """Setup and hold slack in ps and the derate read back from one corner's timing log."""
+    unit, factors, slack = None, {}, {}
     for line in text.splitlines():
         if match := UNITS.match(line):
             unit = match.group(1)
@@ -70,16 +75,23 @@ def parse_timing(text):
             if side in slack:
                 raise FlowError(f"{side} slack printed twice")
             slack[side] = number(match.group(2), f"{side} slack")
-        elif match := DERATE.match(line.strip()):
-            derate = derate_pct(number(match.group(1), "early derate"), number(match.group(2), "late derate"))
+        elif line.startswith("derate "):
+            match = DERATE.match(line.strip())
+            if not match:
+                raise FlowError(f"unreadable derate line: {line!r}")
+            name = match.group(1)
+            if name in factors:
+                raise FlowError(f"{name} derate printed twice")
+            factors[name] = number(match.group(2), f"{name} derate")
     if unit != "p":
         raise FlowError(f"time unit is not 1ps (read {unit!r})")
     for side in ("setup", "hold"):
         if side not in slack:
             raise FlowError(f"no {side} slack in the timing log")
-    if derate is None:
-        raise FlowError("no derate line in the timing log")
-    return {"setup": slack["setup"], "hold": slack["hold"], "derate_pct": derate}
+    for name in ("early", "late"):
+        if name not in factors:
+            raise FlowError(f"no {name} derate read back in the timing log")
+    return {"setup": slack["setup"], "hold": slack["hold"], "derate_pct": derate_pct(factors["early"], factors["late"])}
 
 
 def route_violations(report, log):
@@ -159,14 +171,13 @@ def main():
         sys.exit("no work folder: set SIGNOFF_DIR or give --rundir")
     work = os.path.abspath(work)
     os.makedirs(work, exist_ok=True)
-    # Sign-off starts the flow after the simulation benches, when most cores are free. One, two and six
-    # threads gave the same routed figures.
-    cores = os.environ.get("NUM_CORES", str(len(os.sched_getaffinity(0))))
-
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        settings = run_flow(work, cores)
-        timings = {corner: time_corner(work, corner, settings) for corner in CORNERS}
+        settings = run_flow(work, THREADS)
+        # The two corners are timed side by side, one thread each, once the flow's own threads are done.
+        with concurrent.futures.ThreadPoolExecutor(len(CORNERS)) as pool:
+            runs = {corner: pool.submit(time_corner, work, corner, settings) for corner in CORNERS}
+        timings = {corner: run.result() for corner, run in runs.items()}
         reports = os.path.join(work, "reports", "asap7", DESIGN, "base")
         logs = os.path.join(work, "logs", "asap7", DESIGN, "base")
         violations = route_violations(read(os.path.join(reports, "5_route_drc.rpt")),

@@ -8,15 +8,17 @@ spec = importlib.util.spec_from_file_location("flow_script", os.path.join(ROOT, 
 flow = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(flow)
 
+LATE = "derate late 1.049999577 from state[0]$_DFF_PN0_/QN to cal_pu[34]\n"
+EARLY = "derate early 0.949999784 from psel to start$_DFF_PN0_/D\n"
+
 TIMING = """[WARNING STA-1212] asap7sc7p5t_SIMPLE_RVT_SS_nldm_211120.lib.gz line 14, default_fanout_load is 0.0.
-derate early 0.95 late 1.05
  time 1ps
  capacitance 1fF
  resistance 1kohm
 worst slack max 212.481
 worst slack min -3.125
 Startpoint: mean.root[0]$_DFFE_PN0P_
-"""
+""" + LATE + EARLY
 
 REPORT = """violation type: Short
 	srcs: net_a net_b
@@ -42,7 +44,24 @@ def test_timing_keeps_the_sign_of_each_slack():
     assert flow.parse_timing(swapped) == {"setup": -212.481, "hold": 3.125, "derate_pct": pytest.approx(5.0)}
 
 
-@pytest.mark.parametrize("early, late, expected", [(0.95, 1.03, 3.0), (0.97, 1.05, 3.0), (0.9, 1.1, 10.0)])
+def test_timing_reads_early_and_late_in_either_order():
+    swapped = TIMING.replace(LATE + EARLY, EARLY + LATE)
+    assert flow.parse_timing(swapped)["derate_pct"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("early, late", [("0.970000000", "1.050000000"), ("0.950000000", "1.030000000")])
+def test_timing_takes_the_smaller_derate_read_back(early, late):
+    text = TIMING.replace("early 0.949999784", f"early {early}").replace("late 1.049999577", f"late {late}")
+    assert flow.parse_timing(text)["derate_pct"] == pytest.approx(3.0)
+
+
+def test_timing_derate_not_taken_reads_zero():
+    text = TIMING.replace("early 0.949999784", "early 1.000000000").replace("late 1.049999577", "late 1.000000000")
+    assert flow.parse_timing(text)["derate_pct"] == 0.0
+
+
+@pytest.mark.parametrize("early, late, expected", [(0.95, 1.03, 3.0), (0.97, 1.05, 3.0), (0.9, 1.1, 10.0),
+                                                   (0.949999784, 1.049999577, 5.0), (0.951, 1.05, 4.9)])
 def test_derate_takes_the_smaller_side_in_either_order(early, late, expected):
     assert flow.derate_pct(early, late) == pytest.approx(expected)
 
@@ -55,8 +74,15 @@ def test_derate_takes_the_smaller_side_in_either_order(early, late, expected):
     TIMING.replace("212.481", "abc"),                                   # garbled
     TIMING.replace("212.481", "nan"),                                   # not finite
     TIMING + "worst slack max 100.0\n",                                 # printed twice
-    TIMING.replace("derate early 0.95 late 1.05\n", ""),                # no derate
-    TIMING.replace("late 1.05", "late x"),                              # garbled derate
+    TIMING.replace(LATE, ""),                                           # no late derate
+    TIMING.replace(EARLY, ""),                                          # no early derate
+    TIMING.replace(LATE + EARLY, ""),                                   # no derate at all
+    TIMING.replace("late 1.049999577", "late x"),                       # garbled derate
+    TIMING.replace("late 1.049999577", "late inf"),                     # derate not finite
+    TIMING.replace("late 1.049999577", "late -1.05"),                   # derate not positive
+    TIMING.replace(" to cal_pu[34]", ""),                               # derate line cut short
+    TIMING.replace("derate late", "derate both"),                       # derate of no side
+    TIMING + EARLY,                                                     # derate printed twice
     "",
 ])
 def test_timing_garbled_or_missing_fails(text):
