@@ -6,7 +6,8 @@ limits and the plan alone, without simulation. A second reading of the plan adde
 S3), a review of the revised plan added R11 to R19, the transistor benches led to one change of
 the plan (T1), and a review of the corner work added R20 to R34. R20 to R24, R30 to R32 and R34 are
 taken up here, and R25 to R29 and R33 come with the phase-emphasis and lane work they concern. R20
-withdraws R7's leg order. The table keeps each finding, what was done about it and the run that
+withdraws R7's leg order. A review of the flow and run-time work added R40 and R41, and R41 is
+taken up here. The table keeps each finding, what was done about it and the run that
 covers it. Figures are from the schematic with junction areas unless a row
 says otherwise. A run named "not built yet" stands on signoff/pending.
 
@@ -364,3 +365,15 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        holds within 0.3 dB from c = 9 up on linear legs.
      - As R21. On our legs the codes 11 and 24 reached +0.33 dB with the earlier register row
        (driver_level on signoff/pending).
+   * - R41
+     - The layout fault crowds 517 pins (605 on the 8-bit trim) onto an edge of 359 slots, so the pin
+       placer stops the flow, no row gets a figure, and a crash is no catch.
+     - the specification's layout fault is missing
+     - A slip that still routes: flow_die_height types the die 360 µm tall with the core left as it
+       was, which leaves the driver-leg pins 326 µm above the rows. The crowded-pins case stays as a
+       listed miss. The flow now runs on a fixed three threads, so a fault's figure does not depend on
+       the machine.
+     - ``python3 flow/flow.py --rundir DIR`` on three threads in a copy patched with
+       tests/faults/flow_die_height.patch: slow setup slack −242.8 ps against +44.8 ps on the clean
+       tree, fast setup −53.8 ps, no route violation, so flow_setup_slow fails. Design notes,
+       "Logic flow".

@@ -36,14 +36,15 @@ export PLACE_DENSITY  = 0.40
 export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 
 # RUN TIME
-# A site of padding each side cuts the router's pin access from 102 s to 37 s. The flow's own metrics and
-# its IR drop analysis are never read, so they are skipped.
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# Two sites of padding each side in detailed placement leave the router fewer violations to clear, which
+# cuts its CPU by a quarter against one site and gives more slack. The flow's own metrics and its IR drop
+# analysis are never read, so they are skipped.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 export SKIP_REPORT_METRICS                = 1
 export PWR_NETS_VOLTAGES                  =
 export GND_NETS_VOLTAGES                  =
 
-# The clean block routes in at most six passes, so a slip that leaves violations stops at ten instead of 64.
+# The clean block routes in four to six passes, so a slip that leaves violations stops at ten instead of 64.
 export DETAILED_ROUTE_END_ITERATION       = 10
 
 # TIMING REPAIR
