@@ -37,8 +37,8 @@ export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 
 # RUN TIME
 # Two sites of padding each side in detailed placement leave the router fewer violations to clear, which
-# cuts its CPU by a quarter against one site and gives more slack. The flow's own metrics and its IR drop
-# analysis are never read, so they are skipped.
+# cuts its CPU by a quarter against one site and gives more slack at the slow corner. The flow's own
+# metrics and its IR drop analysis are never read, so they are skipped.
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 export SKIP_REPORT_METRICS                = 1
 export PWR_NETS_VOLTAGES                  =
