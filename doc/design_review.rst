@@ -374,6 +374,6 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        listed miss. The flow now runs on a fixed three threads, so a fault's figure does not depend on
        the machine.
      - ``python3 flow/flow.py --rundir DIR`` on three threads in a copy patched with
-       tests/faults/flow_die_height.patch: slow setup slack −242.8 ps against +44.8 ps on the clean
-       tree, fast setup −53.8 ps, no route violation, so flow_setup_slow fails. Design notes,
+       tests/faults/flow_die_height.patch: slow setup slack −257.0 ps against +58.3 ps on the clean
+       tree, fast setup −60.3 ps, no route violation, so flow_setup_slow fails. Design notes,
        "Logic flow".
