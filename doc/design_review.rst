@@ -318,8 +318,8 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        StrongARM regenerates with a 2 ps time constant at ff, and a step of 4.9 ps through a decision
        lost Newton, so the bench paces every 5 ps through each evaluation, only after the edges where
        cmp_clk rises. The calibration fault now fails zcal_decisions, a row of our own on the 147 s
-       zcal block bench at tt. The flow uses every core, because sign-off starts it after the
-       simulation benches. The lane, the phase-emphasis bench and the model part's driver windows
+       zcal block bench at tt. The flow runs on a fixed three threads, so that its figures
+       do not move with the machine (R41). The lane, the phase-emphasis bench and the model part's driver windows
        run the driver at fixed codes with its alike units and segments merged into parallel copies
        with m on every device, which leaves the circuit and its solution unchanged (pads within
        22 nV of the full netlist) and cuts those benches to about a third.

@@ -19,10 +19,17 @@ report_checks -path_delay min -format full_clock_expanded -digits 3
 
 # DERATE READ BACK
 # The worst setup and hold paths are timed again with the derate removed, so a derate the timer did not take
-# reads as 1. Only the data delay is compared, because input delays are not derated.
-proc data_delay {path_end} {
+# reads as 1. A path from a register is compared on its whole arrival, clock tree included, because a short
+# hold path's data delay alone is too small for the timer's single precision. A path from an input port
+# leaves out the port's arrival, because input delays are not derated.
+proc derated_delay {path_end} {
   set points [get_property $path_end points]
-  return [expr {[[lindex $points end] arrival] - [[lindex $points 0] arrival]}]
+  set start [lindex $points 0]
+  set delay [[lindex $points end] arrival]
+  if {[[get_property $start pin] is_top_level_port]} {
+    set delay [expr {$delay - [$start arrival]}]
+  }
+  return $delay
 }
 
 set worst {}
@@ -31,14 +38,14 @@ foreach {side name} {max late min early} {
   if {$path_end eq ""} { error "no $side path to read the derate from" }
   set points [get_property $path_end points]
   lappend worst $side $name [get_property [lindex $points 0] pin] [get_property [lindex $points end] pin] \
-    [data_delay $path_end]
+    [derated_delay $path_end]
 }
 
 unset_timing_derate
 foreach {side name from to derated} $worst {
   set path_end [lindex [find_timing_paths -path_delay $side -through $from -to $to] 0]
   if {$path_end eq ""} { error "the $side path is gone without the derate" }
-  set plain [data_delay $path_end]
-  if {$plain <= 0} { error "the $side path has no data delay to read the derate from" }
+  set plain [derated_delay $path_end]
+  if {$plain <= 0} { error "the $side path has no delay to read the derate from" }
   puts "derate $name [format %.9f [expr {$derated / $plain}]] from [get_full_name $from] to [get_full_name $to]"
 }

@@ -1709,23 +1709,31 @@ OpenROAD flow on asap7 (flow/config.mk), synthesised at the slow corner and repa
 fast corners, then times the routed block with one corner loaded at a time and a 5% derate early and
 late (flow/timing.tcl). The block sits in a 36 µm square die at a placement density of 0.40, with
 the driver legs on the top edge, the replica on the bottom, the data path and receiver on the right
-and the register port on the left (flow/pins.tcl).
+and the register port on the left (flow/pins.tcl). The flow runs on three threads, whatever the
+machine.
 
-| Figure (routed block, OpenRCX parasitics) | 7-bit trim | 8-bit trim |
-|---|---|---|
-| Setup slack, slow corner | 44.4 ps | 56.8 ps |
-| Hold slack, slow corner | 54.7 ps | 53.7 ps |
-| Setup slack, fast corner | 371.9 ps | 372.8 ps |
-| Hold slack, fast corner | 19.6 ps | 19.1 ps |
-| Derate | 5% | 5% |
-| Detailed-route violations | 0 | 0 |
-| CPU s | 1398 on one core (1698 in the clean-clone sign-off run of dc22d87, two threads) | 1624 on three threads |
+| Run (routed block, OpenRCX parasitics) | Threads | Setup slow | Hold slow | Setup fast | Hold fast | Derate | Violations | Wall | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| One site of padding, clean-clone CI of ca4b038 | 8 | 44.8 ps | 51.8 ps | 373.5 ps | 20.2 ps | 5% | 0 | | 1981 s |
+| One site, clean, first run | 3 | 44.8 ps | 51.8 ps | 373.5 ps | 20.2 ps | 5% | 0 | 890 s | 1654 s |
+| One site, clean, second run | 3 | 44.8 ps | 51.8 ps | 373.5 ps | 20.2 ps | 5% | 0 | 768 s | 1493 s |
+| One site, die typed 360 µm tall | 3 | −242.8 ps | 55.8 ps | −53.8 ps | 20.1 ps | 5% | 0 | 912 s | 1992 s |
+| Two sites, clean, first run | 3 | 58.3 ps | 59.0 ps | 375.5 ps | 19.9 ps | 5% | 0 | 657 s | 1266 s |
+| Two sites, clean, second run | 3 | R8_A | R8_B | R8_C | R8_D | R8_E | R8_F | R8_W | R8_CPU |
+| Two sites, die typed 360 µm tall (flow_die_height) | 3 | −257.0 ps | 55.8 ps | −60.3 ps | 20.7 ps | 5% | 0 | 774 s | 1666 s |
+| Two sites, regular-threshold cells only (flow_rvt_only) | 3 | RV_A | RV_B | RV_C | RV_D | RV_E | RV_F | RV_W | RV_CPU |
+
+The clean runs on three threads were `signoff sim signoff/dhape.toml flow`, except the first run with
+two sites, which was `python3 flow/flow.py --rundir DIR` in a clean copy. The faults were run the same
+way in a copy patched with the fault's patch. Wall time is that of the whole bench, and CPU time is the
+bench's own cpu_s, both with timing included, on a machine shared with other runs. Two sites of
+padding are the flow's setting now (below).
 
 The 8-bit trim (N = 150, K = 56) adds 88 pins, 22 on each of pu, pd, cal_pu and cal_pd, so the top
 edge holds 300 pins and the bottom edge 305 of its 359 slots in the same 36 µm die. cal_mean's
-operands grow from 8 to 9 bits and its root from 8 to 9 steps. The block still routes without a
-violation in four passes (779, 82, 34, 0), and the slow setup slack is 12 ps larger than before.
-The figures come from `NUM_CORES=3 make flow` on the 8-bit RTL.
+operands grow from 8 to 9 bits and its root from 8 to 9 steps. With two sites of padding the block
+routes without a violation in four passes (712, 60, 36, 0). The worst setup path at the slow corner
+runs inside cal_mean, from one bit of its root register to another.
 
 - **Root step 290 ps short.** The kit's adder map turned cal_mean's trial sum, compare and subtract
   into three ripple chains, 1.24 ns at the slow corner. Adders now go to ABC, which maps them for the
@@ -1738,31 +1746,83 @@ The figures come from `NUM_CORES=3 make flow` on the 8-bit RTL.
   blocks.
 - **Still 49 ps short on regular-threshold cells.** After global routing the path from cal_mean's
   shifted root to its accumulator missed, and repair could not close it. Low-threshold cells are now
-  offered as well, which gives +44 ps after routing. Writing the trial as `root | shifted`, whose
-  bits never overlap, would remove an adder from that path, and was not tried.
-- **Run time.** Detailed routing takes the block from 474 violations to none in four passes, about
-  16 minutes on one core. Cell padding cut the router's pin access from 102 to 37 s. The flow costs
-  about 1400 CPU s against the plan's 900.
-- **Layout fault not caught (open).** tests/faults/flow_pins_one_edge.patch puts the replica and
-  comparator pins on the top edge with the driver legs, 605 pins on an edge of 359 slots (517 on the
-  7-bit trim). The pin placer stops the flow (PPL-0111) after about 150 CPU s, so no routed block and
-  no figure come out.
-  In the clean-clone sign-off run of dc22d87 signoff did not count that as a catch, because no flow
-  row went from pass to fail, and a crash is no catch. The case stays as a listed miss on
-  signoff/pending. A slip that still routes, with violations left or negative slack, is the next
-  step, and it costs a whole flow in every CI run.
-- **Flow fault.** tests/faults/flow_rvt_only.patch drops the low-threshold flavour from the
-  flow's cell list, a slip in the flow's own inputs. In a copy of the tree with that line changed
-  (`python3 flow/flow.py --rundir DIR`, two threads, 1107 CPU s), repair after global routing left
-  108 endpoints short, worst at cal_mean's accumulator, and the routed block gave −15.5 ps of setup
-  slack at the slow corner with the 5% derate (hold 52.0 ps slow and 18.0 ps fast, setup 376.6 ps
-  fast, no route violation), so flow_setup_slow fails. It costs a whole flow in the faults phase.
-  That run was on the 7-bit trim and has not been repeated on the 8-bit RTL, whose slow setup slack
-  is 12 ps larger.
-- **Threads.** In sign-off the flow's rows come last, so it starts after the simulation benches,
-  when most cores are free. It ran on two threads in 19 minutes of wall time there. One, two and six
-  threads gave the same figures (six: 11.9 minutes, 1669 CPU s, `NUM_CORES=6 signoff sim
-  signoff/dhape.toml flow`), so the script now takes every core unless NUM_CORES is set.
+  offered as well. Writing the trial as `root | shifted`, whose bits never overlap, would remove an
+  adder from that path, and was not tried.
+
+### Thread count
+
+The placer and the detailed router divide their work among threads, so the routed block can move
+with the thread count. The patched tree of flow_rvt_only gave −16.1 ps of slow setup slack on two
+threads and +7.6 ps on eight, so a fault could be caught on one machine and missed on another. The
+script no longer takes the machine's cores. It passes a fixed count of three (THREADS in
+flow/flow.py) and ignores NUM_CORES in the environment. Each pair of clean runs on three threads
+gave the same six figures, and the router took the same passes with the same violation counts. With
+one site of padding the clean figures also equal those of the eight-thread CI run.
+
+We chose three threads for the wall time inside CI. Sign-off runs up to eight benches at once, and
+the faults phase holds two whole flows, so two flows on three threads leave two of the eight cores to
+the rest. Detailed routing is the only long stage that gains from threads (2.6 times on three), and
+the other stages are single-threaded or short. On eight threads the flow spent 1981 CPU s in CI and
+took about 13 minutes. On three it spends 1266 to 1654 CPU s on the clean tree, mostly because the
+placer spends about 60 CPU s instead of 430 s, and takes 11 to 15 minutes on a shared machine.
+
+### Run time
+
+Each stage's log gives its elapsed and CPU time. In the first clean run with one site of padding,
+detailed routing took 461 s of the 890 s and 1177 of the 1654 CPU s. Its first two passes took 376
+and 406 CPU s, and a last pass that cleared the final two violations took 183 s. Global placement
+took 48 s in two stages. Macro placement, with nothing to place on this block, took 19 s, which is
+about what each stage spends reading the libraries and the database.
+
+- **Two sites of padding in detailed placement** (CELL_PAD_IN_SITES_DETAIL_PLACEMENT, one site
+  before). The router started from 712 violations instead of 849, cleared them in four passes
+  without the last pass on stubborn tiles, and spent 884 CPU s instead of 1177. The slow setup slack
+  rose from 44.8 to 58.3 ps, the slow hold slack from 51.8 to 59.0 ps and the fast setup slack from
+  373.5 to 375.5 ps, while the fast hold slack fell from 20.2 to 19.9 ps. Kept.
+- **Detailed routing stops after ten passes** (DETAILED_ROUTE_END_ITERATION, 64 by default). The
+  clean block needs four to six, so its figures and run time are unchanged, but a slip that leaves
+  violations now stops after ten passes instead of running all 64.
+- **Both corners timed side by side.** The two timing runs take one thread each and start once the
+  flow's own threads are done, which saves about 15 s of wall time and leaves every figure as it was.
+- Nothing else was cut. Each stage is a separate OpenROAD run that reads the libraries again, and
+  macro placement and density fill do nothing on this block, but they are steps of the stock flow.
+  The picture of the routed block reads the GDS, and the fill cells are part of the layout.
+
+### Derate read back
+
+flow_derate reads the derate from the timer instead of printing the one that was asked for. Once the
+design, the parasitics and the derate are loaded and the slacks reported, timing.tcl takes the worst
+setup path and the worst hold path, removes the derate, and times each again between the same pins.
+The arrival with the derate over the arrival without it is the factor in force, late on the setup path
+and early on the hold path. A path from a register is compared on its whole arrival, clock tree
+included. A path from an input port leaves out the port's own arrival, because input delays are not
+derated. flow.py takes the smaller of 100 (1 − early) and 100 (late − 1), to 0.01%, so a derate that
+the timer did not take reads 0% and fails the row. A missing, repeated or unreadable derate line fails
+the bench (tests/test_flow.py).
+
+The timer keeps times in single precision. On the data delay alone, the first version read 0.9500013
+on the worst slow hold path of the flow_rvt_only block, which runs between the two reset synchroniser
+stages. That path has almost no data delay of its own, so the error was large enough to matter at a
+shorter one. On the whole arrival the same path reads 0.9500001. On the clean routed block (two sites
+of padding) the read-back factors are 1.0499997 and 0.9499999 at the slow corner and 1.0500001 and
+0.9500000 at the fast corner (`openroad -threads 1 flow/timing.tcl` on the saved block).
+
+### Faults
+
+- **Die typed 360 µm tall (flow_die_height, caught).** tests/faults/flow_die_height.patch leaves the
+  core where it is and makes the die 360 µm tall, a slip of one digit in the floorplan. The driver-leg
+  pins then sit on the top edge 326 µm above the last row, where no buffer can be placed. Repair after
+  global routing upsized the drivers and reported 8.3 ps on its own estimate, but the routed block
+  with OpenRCX parasitics gave −257.0 ps of setup slack at the slow corner and −60.3 ps at the fast
+  corner, and the last wire to pu[4] alone takes 548 ps at the slow corner. The block still routed
+  without a violation, in six passes, so flow_setup_slow fails on a routed block. It costs a whole
+  flow (774 s, 1666 CPU s) in every CI run.
+- **Replica pins on the driver edge (flow_pins_one_edge, listed miss).** This patch puts the replica
+  and comparator pins on the top edge with the driver legs, 605 pins on an edge of 359 slots. The pin
+  placer stops the flow (PPL-0111) after about 150 CPU s, so no routed block and no figure come out,
+  and a crash is no catch. It stays as a listed miss.
+- **Regular-threshold cells only (flow_rvt_only).** tests/faults/flow_rvt_only.patch drops the
+  low-threshold flavour from the flow's cell list, a slip in the flow's own inputs. RVT_TEXT
 
 ## Standard SST unit on 150 trim units
 
