@@ -1721,7 +1721,7 @@ machine.
 | Two sites, clean, first run | 3 | 58.3 ps | 59.0 ps | 375.5 ps | 19.9 ps | 5% | 0 | 657 s | 1266 s |
 | Two sites, clean, second run | 3 | R8_A | R8_B | R8_C | R8_D | R8_E | R8_F | R8_W | R8_CPU |
 | Two sites, die typed 360 µm tall (flow_die_height) | 3 | −257.0 ps | 55.8 ps | −60.3 ps | 20.7 ps | 5% | 0 | 774 s | 1666 s |
-| Two sites, regular-threshold cells only (flow_rvt_only) | 3 | RV_A | RV_B | RV_C | RV_D | RV_E | RV_F | RV_W | RV_CPU |
+| Two sites, regular-threshold cells only (flow_rvt_only) | 3 | −0.3 ps | 54.2 ps | 367.4 ps | 19.2 ps | 5% | 0 | 505 s | 1071 s |
 
 The clean runs on three threads were `signoff sim signoff/dhape.toml flow`, except the first run with
 two sites, which was `python3 flow/flow.py --rundir DIR` in a clean copy. The faults were run the same
@@ -1802,10 +1802,10 @@ the bench (tests/test_flow.py).
 
 The timer keeps times in single precision. On the data delay alone, the first version read 0.9500013
 on the worst slow hold path of the flow_rvt_only block, which runs between the two reset synchroniser
-stages. That path has almost no data delay of its own, so the error was large enough to matter at a
-shorter one. On the whole arrival the same path reads 0.9500001. On the clean routed block (two sites
-of padding) the read-back factors are 1.0499997 and 0.9499999 at the slow corner and 1.0500001 and
-0.9500000 at the fast corner (`openroad -threads 1 flow/timing.tcl` on the saved block).
+stages. That still rounds to 5.00%, but the error grows as a path's data delay shrinks. On the whole
+arrival the same path reads 0.9500001. On the clean routed block (two sites of padding) the read-back
+factors are 1.0499997 and 0.9499999 at the slow corner and 1.0500001 and 0.9500000 at the fast corner
+(`openroad -threads 1 flow/timing.tcl` on the saved block).
 
 ### Faults
 
@@ -1822,7 +1822,14 @@ of padding) the read-back factors are 1.0499997 and 0.9499999 at the slow corner
   placer stops the flow (PPL-0111) after about 150 CPU s, so no routed block and no figure come out,
   and a crash is no catch. It stays as a listed miss.
 - **Regular-threshold cells only (flow_rvt_only).** tests/faults/flow_rvt_only.patch drops the
-  low-threshold flavour from the flow's cell list, a slip in the flow's own inputs. RVT_TEXT
+  low-threshold flavour from the flow's cell list, a slip in the flow's own inputs. In a copy of the
+  tree with that line changed, on three threads with two sites of padding, repair after global
+  routing started from 103 failing endpoints and ended at −28.9 ps on its own estimate. The routed
+  block gave −0.3 ps of setup slack at the slow corner, from cal_mean's root register to its
+  accumulator (hold 54.2 ps slow and 19.2 ps fast, setup 367.4 ps fast, no route violation), so
+  flow_setup_slow fails and the fault is caught. The margin is
+  0.3 ps, so any change that gives the slow corner a little more slack can hide it again, and the
+  patch was left as it was. It costs a whole flow (505 s, 1071 CPU s) in the faults phase.
 
 ## Standard SST unit on 150 trim units
 
