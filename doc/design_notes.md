@@ -1719,7 +1719,7 @@ machine.
 | One site, clean, second run | 3 | 44.8 ps | 51.8 ps | 373.5 ps | 20.2 ps | 5% | 0 | 768 s | 1493 s |
 | One site, die typed 360 µm tall | 3 | −242.8 ps | 55.8 ps | −53.8 ps | 20.1 ps | 5% | 0 | 912 s | 1992 s |
 | Two sites, clean, first run | 3 | 58.3 ps | 59.0 ps | 375.5 ps | 19.9 ps | 5% | 0 | 657 s | 1266 s |
-| Two sites, clean, second run | 3 | R8_A | R8_B | R8_C | R8_D | R8_E | R8_F | R8_W | R8_CPU |
+| Two sites, clean, second run | 3 | 58.3 ps | 59.0 ps | 375.5 ps | 19.9 ps | 5% | 0 | 538 s | 993 s |
 | Two sites, die typed 360 µm tall (flow_die_height) | 3 | −257.0 ps | 55.8 ps | −60.3 ps | 20.7 ps | 5% | 0 | 774 s | 1666 s |
 | Two sites, regular-threshold cells only (flow_rvt_only) | 3 | −0.3 ps | 54.2 ps | 367.4 ps | 19.2 ps | 5% | 0 | 505 s | 1071 s |
 
@@ -1763,7 +1763,7 @@ We chose three threads for the wall time inside CI. Sign-off runs up to eight be
 the faults phase holds two whole flows, so two flows on three threads leave two of the eight cores to
 the rest. Detailed routing is the only long stage that gains from threads (2.6 times on three), and
 the other stages are single-threaded or short. On eight threads the flow spent 1981 CPU s in CI and
-took about 13 minutes. On three it spends 1266 to 1654 CPU s on the clean tree, mostly because the
+took about 13 minutes. On three it spends 993 to 1654 CPU s on the clean tree, mostly because the
 placer spends about 60 CPU s instead of 430 s, and takes 11 to 15 minutes on a shared machine.
 
 ### Run time
