@@ -1893,6 +1893,54 @@ the real logic, all nine seeds on the model's zcal at their transistor offsets) 
 - The model's zcal keeps a code at most one away from the transistor loop's on the offset seed at
   every corner (76 against 77 on the ss pull-up). The cause of that one code was not looked into.
 
+## Calibration bench run time
+
+The co-simulated loop takes most of the calibration bench's CPU. In the clean-clone sign-off run
+of ca4b038, the offset seed's transient at tt had 10,017 equations, 14,992 time points and 37,477
+transient iterations, and ran for 1734 s. Of that time, 1555 s went to matrix load. ss and ff are
+close to tt (14,986 and 14,835 points, 1792 and 1648 s). All of the figures below come from the
+schematic. We reran the deck directly with `ngspice -b bench/zcal.sp` in copies of that run's
+prepared folders. CPU seconds on this machine are not comparable with the CI run's, so we compare
+points and iterations.
+
+- **Where the points fall.** We stopped the committed deck at 12 ns at tt and read its time
+  points from a raw file. The run had 1231 points and 3069 iterations (2.5 a point). The supply
+  ramp took 184 points, and the 7.3 ns of idle time before the first search took 264. That idle
+  count is about 36 points a word clock, because each of the clock's four corners is a breakpoint.
+  An edge where the codes change took about 137 points in its 300 ps window of 10 ps breakpoints.
+  An edge where cmp_clk rises took about 108 points in its 120 ps evaluation window. After each
+  breakpoint, ngspice restarts at a tenth of the gap and doubles from there, so every breakpoint
+  gap costs four to five points whatever its length. The step is then at most about half the gap.
+- **Pull-down leg paced three times over.** The pull-down leg starts 19, 20 or 21 word clocks
+  after the pull-up leg's last decision, depending on the bit length of 2 (K + c1). The schedule
+  paces all three starts, so every edge of that leg carries both windows. By the counts above, that
+  leg holds a little over half of the run's points.
+- **Solver tolerances (tt only).** We added reltol = 2e-3, abstol = 1e-10 and vntol = 1e-4 to the
+  run, and the offset seed ended on the same lines at tt (pull-up 21, 85, kept 49; pull-down 77,
+  29, kept 51; ZCODE 49, 51). The run had 14,978 points and 36,469 iterations, 2.7% fewer
+  iterations. The change was not run at ss, ff or the crossed corners, so the bench does not
+  carry it.
+- **Uniform steps from a paced capacitor, tried.** We tried a sine and a cosine into 1 pF, gated
+  on in the windows, in place of the breakpoints. The truncation-error control then holds the step
+  near a fifteenth of the sine's period (28 ps in the evaluation windows, 56 ps after a code
+  change). In the first 12 ns the run accepted 1048 points against 1220. It also rejected 194
+  points where the gate switched, so it took 2988 iterations against 2973, which is no gain. A
+  gate that ramps on an offset sine keeps the tolerance from collapsing with the gate. On a small
+  deck this gave a mean step of about a sixteenth of the period and a largest step of about a ninth.
+  It was not run on the bench.
+- **Pacing the pull-down leg for its actual start (not built).** On a small deck, a run that
+  stopped on a condition, received `alter @vpace[pwl] = [ 0 0 1 0 ]` for one pace source and was
+  resumed after `delete all` hit none of that source's later corners. The bench could therefore
+  stop when cal_leg rises, keep only the pace source for the start that actually occurred, and
+  resume. This would remove about a third of the loop's points without changing any window that
+  the logic's actual edges see. It was not built or run.
+- **Offset decks at ff.** In that CI run at ff, two of the eight comparator decks (steps 4 and 5)
+  stopped at the 5 ps limit 22 to 32 ps after the clock edge ("trouble with node clk") and ran
+  again at 1 ps. As a result, the comparator part took 330 s at ff against 170 s at tt. Pacing the
+  evaluation as the loop does would avoid the rerun, but it was not tried.
+
+The committed bench is unchanged, and none of these runs reached the plan's 800 s for the loop.
+
 ## Register de-emphasis row
 
 The post rows keep the post conductance within half a unit of deemph·(K + c)/16 (R21, R32). At
