@@ -79,7 +79,7 @@ $(PLOTS)/eye_tt.png: bench/plot_lane_eye.py dhape/eyeplot.py $(LANE_TT_RUN)/lane
 
 $(PLOTS)/training_tt.png: bench/plot_training.py dhape/trainplot.py $(LANE_TT_RUN)/lane.txt
 	@mkdir -p $(@D)
-	$(PYTHON) bench/plot_training.py $(LANE_TT_RUN) $@ --corner tt
+	$(PYTHON) bench/plot_training.py $(LANE_TT_RUN)/model_part $@ --corner tt
 
 $(LANE_TT_RUN)/lane.txt:
 	@echo "no lane run at tt in $(LANE_TT_RUN): run signoff run signoff/dhape.toml first"; exit 1

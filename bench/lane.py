@@ -106,7 +106,8 @@ def main():
 def run_lane(rundir, vdd, start):
     # MODEL PART
     # The logic calibrates and trains on the model at this corner, and the transistors run its codes.
-    found = model.run(rundir, vdd, float(os.environ["SIGNOFF_CFAC"]), float(os.environ["SIGNOFF_CWIRE"]))
+    # Another bench of the sign-off run may have made the same part already.
+    found = model.part(rundir, vdd, float(os.environ["SIGNOFF_CFAC"]), float(os.environ["SIGNOFF_CWIRE"]))
     codes = found["codes"]
     model_width = found["figures"]["eye_width_ui"]
     middle = cpu_seconds()

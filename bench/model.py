@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,6 +19,7 @@ from dhape import channel as channel_check  # noqa: E402
 from dhape import cpu_time  # noqa: E402
 from dhape import model_eye, model_params  # noqa: E402
 from dhape import rundir as rundir_setup  # noqa: E402
+from dhape import shared_part  # noqa: E402
 from model_blocks import RX_OHMS, passive_run  # noqa: E402
 
 UI = 62.5e-12
@@ -35,6 +38,14 @@ EYE_CHECK_UI = 0.01         # receiver's eye against the one rebuilt from the du
 EYE_ROW_UI = 0.35           # the smallest eye width a row accepts
 LEVEL_CHECK = 0.05          # driver window level against the DC bench
 STAGE_SCALARS = ("phase_offset", "post_rise_offset", "post_fall_offset", "post_hold_rise", "post_hold_fall")
+
+# SHARED PART
+# The part's decks include only the model bench's cells and these levels, so every bench that needs
+# the part at a corner runs the same simulations and can take it from another.
+PART_CELLS = ["drv_tap", "drv_trim", "inv", "pad", "pe_aoi22", "pe_cmux", "pe_ff", "pe_latch", "pe_nand2", "pe_nor2",
+              "pe_unitn", "pe_unitp", "ser_tgate", "BUFx2_ASAP7_75t_R"]
+PART_LEVELS = ["spice/clkbuf.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp", "channel/channel.sp", "model/link_ac.sp"]
+PART_FOLDER = "model_part"  # in a bench's run folder, the part or a link to the shared one
 
 # NOMINAL FIGURES
 # Typed in from the schematic benches at tt: 2:1 stage delays and weight spans from the 2:1 stage
@@ -328,6 +339,88 @@ def run(rundir, vdd, cfac, cwire, on_codes=None):
     return {"codes": codes_found, "figures": figures, "params": params, "steps": steps, "window": window}
 
 
+# SHARED PART
+
+
+def part_inputs():
+    """Files the part reads besides the header and cells, as paths below the project's root."""
+    with open(MODEL_SOURCES) as handle:
+        sources = [line.strip() for line in handle if line.strip()]
+    return [*PART_LEVELS, os.path.relpath(MODEL_SOURCES, ROOT), *sources, *LOGIC_SOURCES, "bench/model_tb.sv"]
+
+
+def part_key(rundir, vdd, cfac, cwire):
+    """Key of the part for a bench in rundir, and the paths of the part's cells from its cells.spice."""
+    cells = shared_part.cell_files(os.path.join(rundir, "cells.spice"), PART_CELLS)
+    files = [(name, os.path.join(ROOT, name)) for name in part_inputs()]
+    key = shared_part.part_key(os.path.join(rundir, "header.spice"), list(zip(PART_CELLS, cells)), files,
+                               {"vdd": vdd, "cfac": cfac, "cwire": cwire})
+    return key, cells
+
+
+def make_part(folder, rundir, cells, vdd, cfac, cwire, on_codes):
+    shutil.copyfile(os.path.join(rundir, "header.spice"), os.path.join(folder, "header.spice"))
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        handle.write(f"* the cells of the model part, from {os.path.join(rundir, 'cells.spice')}\n")
+        handle.write(shared_part.cells_netlist(cells))
+    rundir_setup.write_init(folder)
+    mark = cpu_time.own()
+    result = run(folder, vdd, cfac, cwire, on_codes)
+    # the stage run is reaped apart from own(), and a bench's own side runs stay out of the part
+    result["cpu_s"] = cpu_time.own() - mark + result["figures"]["cpu_stage_s"]
+    result["made_by"] = os.path.abspath(rundir)
+    result["folder"] = os.path.abspath(folder)
+    return result
+
+
+def own_part(folder, make):
+    if os.path.islink(folder):
+        os.remove(folder)
+    os.makedirs(folder, exist_ok=True)
+    return json.loads(json.dumps(make(folder)))
+
+
+def part(rundir, vdd, cfac, cwire, on_codes=None):
+    """run()'s result for a bench in rundir, with the part made or read in a folder shared by the
+    benches of the sign-off run, or made in the bench's own folder where there is none or the shared
+    one failed. Adds "made_by" (the run folder of the bench that made it), "folder" and "cpu_s" (what
+    it cost there); a part read from another bench keeps no cpu_ figures. on_codes is called on a
+    part read too. Prints where the part came from."""
+    key, cells = part_key(rundir, vdd, cfac, cwire)
+
+    def make(folder):
+        return make_part(folder, rundir, cells, vdd, cfac, cwire, on_codes)
+
+    own = os.path.join(rundir, PART_FOLDER)
+    root = shared_part.shared_root(rundir)
+    if root is None:
+        print(f"model part: {rundir} is not a sign-off run folder (RUN/spec/BENCH/CORNER), so the part is made here")
+        result = own_part(own, make)
+    else:
+        shared = os.path.join(root, key)
+        try:
+            result, made = shared_part.obtain(shared, make)
+        except shared_part.PartFailed as failure:
+            print(f"model part: the shared part in {shared} failed ({failure}), so the part is made here")
+            result = own_part(own, make)
+        else:
+            if os.path.islink(own):
+                os.remove(own)
+            os.symlink(os.path.relpath(shared, rundir), own)
+            if not made:
+                result["figures"] = {name: value for name, value in result["figures"].items()
+                                     if not name.startswith("cpu_")}
+                if on_codes is not None:
+                    on_codes(result["codes"]["zp"], result["codes"]["zn"])
+    if result["made_by"] == os.path.abspath(rundir):
+        print(f"model part: made by this bench in {result['folder']} ({result['cpu_s']:.1f} CPU s)")
+    else:
+        print(f"model part: read from {result['folder']}, made by the bench in {result['made_by']} "
+              f"({result['cpu_s']:.1f} CPU s there)")
+    result["window"] = tuple(result["window"])
+    return result
+
+
 def check_eye(receiver_ui, rebuilt_ui):
     """Stop the bench when the receiver's eye width misses the one rebuilt from the dumped steps.
 
@@ -353,8 +446,8 @@ def main():
     rundir_setup.prepare(rundir)
     before = cpu_time.total()
     try:
-        result = run(rundir, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_CFAC"]),
-                     float(os.environ["SIGNOFF_CWIRE"]))
+        result = part(rundir, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_CFAC"]),
+                      float(os.environ["SIGNOFF_CWIRE"]))
     except BaseException:
         # a run that stops still reports what it cost, so the CPU table has every run
         print(f"cpu_s = {cpu_time.total() - before:.1f}", flush=True)

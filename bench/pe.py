@@ -114,12 +114,13 @@ def run(rundir, start):
 
         # MODEL PART
         mark = cpu_time.own()
-        found = model.run(rundir, vdd, float(os.environ["SIGNOFF_CFAC"]), float(os.environ["SIGNOFF_CWIRE"]),
-                          on_codes=start_zero)
+        found = model.part(rundir, vdd, float(os.environ["SIGNOFF_CFAC"]), float(os.environ["SIGNOFF_CWIRE"]),
+                           on_codes=start_zero)
         trained = found["codes"]
         figures.update(trained)
         figures["model_ddj_pp_ps"] = found["figures"]["ddj_pp_ps"]
-        figures["cpu_model_s"] = cpu_time.own() - mark + found["figures"]["cpu_stage_s"]
+        # a part read from another bench has no stage run of its own here
+        figures["cpu_model_s"] = cpu_time.own() - mark + found["figures"].get("cpu_stage_s", 0.0)
 
         # TRANSISTOR RUNS
         if "zero" not in futures or futures["zero"][0] != dict(trained, w0=0, w1=0, w2=0):

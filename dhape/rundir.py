@@ -8,8 +8,12 @@ def prepare(rundir):
         path = os.path.join(rundir, name)
         if not os.path.exists(path):
             os.symlink(os.environ[variable], path)
+    write_init(rundir)
+
+
+def write_init(folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
         handle.write(f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 

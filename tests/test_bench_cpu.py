@@ -73,3 +73,8 @@ def test_garbled_line_is_printed_and_fails(tmp_path, capsys):
 def test_missing_or_empty_folder_fails(tmp_path):
     assert bench_cpu.main([str(tmp_path / "none")]) == 1
     assert bench_cpu.main([str(tmp_path)]) == 1
+
+
+def test_shared_model_parts_are_no_bench(tmp_path):
+    write_runs(tmp_path, {("lane", "tt"): "cpu_s = 1100\n", ("model_parts", "0123abcd"): None})
+    assert bench_cpu.read_runs(str(tmp_path)) == [("lane", "tt", 1100.0)]

@@ -207,7 +207,7 @@ def fake_model(codes, zero_codes=None):
 def pe_environment(monkeypatch, transient, model_run):
     import pe
     monkeypatch.setattr(pe, "transient", transient)
-    monkeypatch.setattr(pe.model, "run", model_run)
+    monkeypatch.setattr(pe.model, "part", model_run)
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
     monkeypatch.setenv("SIGNOFF_CWIRE", "1.5e-16")

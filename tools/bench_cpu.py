@@ -5,6 +5,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from dhape.shared_part import PARTS  # noqa: E402
+
 LINE = re.compile(r"^cpu_s\b(.*)$")
 VALUE = re.compile(r"^\s*=\s*(\S+)\s*$")
 MISSING = "no cpu_s line"
@@ -29,12 +32,13 @@ def cpu_seconds(log):
 
 
 def read_runs(spec):
-    """(bench, corner, seconds or a reason) for every run folder under spec/BENCH/CORNER."""
+    """(bench, corner, seconds or a reason) for every run folder under spec/BENCH/CORNER. The model
+    parts shared by the benches are no bench, and their CPU is in the log of the bench that made each."""
     if not os.path.isdir(spec):
         raise FileNotFoundError(f"no sign-off spec folder {spec}")
     rows = []
     for bench in sorted(os.listdir(spec)):
-        if not os.path.isdir(os.path.join(spec, bench)):
+        if bench == PARTS or not os.path.isdir(os.path.join(spec, bench)):
             continue
         for corner in sorted(os.listdir(os.path.join(spec, bench))):
             folder = os.path.join(spec, bench, corner)
