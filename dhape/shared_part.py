@@ -28,6 +28,8 @@ def shared_root(rundir):
 def cell_files(netlist, names):
     """Paths of the named cells among the .include lines of a bench's cells netlist, in the order of
     names. A cell the netlist does not include, or whose file is missing, stops the bench."""
+    if not os.path.isfile(netlist):
+        raise SystemExit(f"no cells netlist {netlist}")
     found = {}
     for line in open(netlist):
         match = re.match(r'\s*\.include\s+"?([^"\s]+)"?', line, re.IGNORECASE)

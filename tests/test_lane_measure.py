@@ -91,7 +91,7 @@ def test_a_lane_that_stops_still_prints_its_cpu(tmp_path, monkeypatch, capsys):
                         ("SIGNOFF_CWIRE", "3e-16"), ("SIGNOFF_HEADER", str(tmp_path / "h")),
                         ("SIGNOFF_NETLIST", str(tmp_path / "n"))):
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(lane.model, "run", stop)
+    monkeypatch.setattr(lane.model, "part", stop)
     with pytest.raises(SystemExit):
         lane.main()
     printed = capsys.readouterr().out.splitlines()

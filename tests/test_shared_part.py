@@ -81,6 +81,13 @@ def test_cell_left_out_of_the_netlist_fails(tmp_path):
         key_of(folder)
 
 
+def test_missing_cells_netlist_fails(tmp_path):
+    folder = bench_folder(tmp_path)
+    os.remove(folder / "cells.spice")
+    with pytest.raises(SystemExit, match="cells.spice"):
+        key_of(folder)
+
+
 def test_cells_come_in_the_order_asked(tmp_path):
     folder = bench_folder(tmp_path)
     paths = shared_part.cell_files(str(folder / "cells.spice"), ["ser_tgate", "drv_tap"])

@@ -1687,6 +1687,59 @@ bench ended, and ended 36 minutes in, last of the spec benches; the weight bench
 Its CPU table: lanes 789 to 1116 s, pe 1156, pw 2853, zcal 952 to 1804, the model bench 316 to 385,
 rl 195, zcal_block 119, logic 66, flow 1634, 15,121 s in all.
 
+## Model part shared at a corner
+
+The model part (driver DC, calibration on the model, driver levels, driver step and window, the 2:1
+stage run and the logic training in Icarus) was computed eight times in a sign-off run: by the lanes
+at tt, ss, ff and ss with doubled wires, by the model bench at tt, ss and ff, and by the
+phase-emphasis bench at tt. At one corner with the same netlists and wire load these are the same
+simulations, so the benches of one run now share them.
+
+- **Folder.** A bench whose run folder has the form RUN/spec/BENCH/CORNER looks for the part in
+  RUN/spec/model_parts/KEY, and its own folder gets a link model_part to it. Every `signoff run`,
+  every fault's run (RUN is then faults/NAME/run) and every `signoff sim` therefore has parts of its
+  own, and a fault's patched copy never reads the clean tree's part. A bench in a folder of another
+  shape makes its part in its own model_part folder and says so.
+- **Key.** The key hashes the header without its comment lines (corner models, temperature,
+  params), the content of each cell netlist of the model bench's cell list, the levels and model
+  sources the part reads (clkbuf, ser2to1_pe, sst_driver, the channel, the link budget's .ac deck,
+  the lane model, dhape_ctrl and the model testbench), and vdd, cfac and cwire. A cell that the
+  bench's netlist does not include, or whose file is missing, stops the bench. The part writes its
+  own cells.spice with only those cells, so the lane and pe, which also list ser_latch and ser_mux,
+  run exactly the model bench's decks.
+- **Lock.** The first bench takes an exclusive flock on the folder's lock file and makes the part,
+  and the others wait on it and then read part.json. The result is written under a temporary name
+  and renamed when complete. A part that failed leaves failed.txt, and a bench that finds it makes
+  its own part in its own folder and prints both. A bench killed while making the part leaves
+  neither file, so the next one makes it.
+- **Reports.** Each bench prints a line naming the folder of the part and the bench run folder that
+  made it. A bench's cpu_s counts only its own programs, so the part's CPU stays with the bench that
+  made it, and a bench that read the part prints none of the part's cpu_ figures. pe hears the codes
+  of a part it read at once and starts both transistor runs then. tools/bench_cpu.py passes over
+  model_parts.
+
+Shared, a sign-off run computes four parts (tt, ss, ff and ss with doubled wires) in place of eight.
+With the model parts of the clean-clone CI at add3e8a (373, 344 and 484 CPU s at tt, ss and ff) that
+saves about 1,570 CPU s a run, two parts at tt and one each at ss and ff, or about a tenth of the
+15,121 CPU s of spec benches at 74713a7. Note that a bench waiting on the lock holds its sign-off job
+while it sleeps.
+
+We checked it on the schematic at tt without a whole sign-off. `signoff sim signoff/dhape.toml model
+--corner tt --out build/signoff/share_tt` made the part (264.5 CPU s), and the lane bench was then run
+by hand in build/signoff/share_tt/spec/lane/tt, with the model run's header, the cells.spice that
+sign-off writes for the lane and the SIGNOFF_ variables of that corner. It read the model bench's
+part and gave the same codes and figures as a lane that made its own part before this change
+(`signoff sim signoff/dhape.toml lane --corner tt --at cwire=0.15e-15` at a988168), and the part's
+params.txt, steps, step response, levels and Icarus logs equal that lane's apart from comment lines.
+
+| Run at tt (schematic) | Codes zp/zn, w0 w1 w2 | Eye width (UI) | Eye height (mVppd) | DDJ (ps) | Energy (pJ/bit) | Bits, errors | Model eye (UI, mVppd) | CPU s: model part, transistor lane, total |
+|---|---|---|---|---|---|---|---|---|
+| lane, own part (a988168) | 46/49, 0 2 1 | 0.839042 | 147.069 | 10.0599 | 0.386354 | 190, 0 | 0.912342, 156.858 | 395.9, 553.0, 948.9 |
+| lane, part read from the model bench | 46/49, 0 2 1 | 0.839042 | 147.069 | 10.0599 | 0.386354 | 190, 0 | 0.912342, 156.858 | 0, 524.4, 524.4 |
+
+The model bench that made the part printed the same model figures and 264.5 CPU s. The lane's own
+part ran on a busier machine than the shared one, so its 395.9 s is not the saving at tt.
+
 ## Calibration block bench
 
 `make zcal-block` (that is `signoff sim signoff/dhape.toml zcal_block --corner tt`) drives the
