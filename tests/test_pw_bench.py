@@ -16,16 +16,8 @@ def test_own_seed_is_read_before_the_header():
 
 
 def test_mismatch_copies_draw_on_every_stage_device(tmp_path):
-    cells = []
-    for name in pw.MISMATCH_CELLS:
-        path = tmp_path / f"{name}.sp"
-        path.write_text(f".subckt {name} a y vdd vss np=1\nNp y a vdd vdd pmos_rvt l=20n nfin={{np}}\n"
-                        f"Cw_0 y vss {{cwire*cfac}}\n.ends\n")
-        cells.append(f'.include "{path}"')
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("\n".join(cells) + "\n")
-    text = pw.mismatch_copies(str(netlist))
-    assert text.count("delvtrand={agauss(0,0.01,1)}") == len(pw.MISMATCH_CELLS)
+    text = pw.mismatch_copies(fake_cells(tmp_path))
+    assert text.count("delvtrand={agauss(0,0.01,1)}") == 2 * len(pw.MISMATCH_CELLS)
     assert "Cw_0 y vss {cwire*cfac} delvtrand" not in text
     stage = [line for line in text.splitlines() if line.startswith(("x", ".subckt ser2to1_pe"))]
     assert stage[0].startswith(".subckt ser2to1_pe_mismatch ")
