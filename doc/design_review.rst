@@ -337,6 +337,10 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        ``.ci/run`` at 74713a7 on eight free cores took 2829 s (spec 2173 s, faults 537 s), 15,121
        CPU s of spec benches, SIGNOFF OPEN on the same items; design notes, "Independent runs side
        by side".
+       Clean-clone ``.ci/run`` at 8a68c29 on this machine's eight idle cores, with the weight bench
+       in decks of two seeds and one model part a corner: 2083 s (spec 1552 s, faults 494 s), 8,551
+       CPU s of spec benches, SIGNOFF OPEN on ddj_cut and the listed layout fault. The landing CI of
+       the same commit took 3559 s.
    * - R34
      - The run-time table priced pe at 900 s and pw at 600 s, where CI measured 3,409 and 3,461 s.
      - breaks the CI time target
@@ -349,7 +353,8 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        In the clean-clone CI with eight benches sharing the machine, 3,277 and 3,355 s, above the
        2,000 s targets. With the merged driver, pe took 1,258 CPU s in the clean-clone CI at
        add3e8a with both DDJs as before, and 1,156 s at 74713a7; pw, which has no driver, took 3,240
-       s and then 2,853 s and stays above its target (bench_cpu_plan on signoff/pending).
+       s and then 2,853 s, and 1,594 s in decks of two seeds in the clean-clone CI at 8a68c29 on an
+       idle machine, still above its target.
    * - R31
      - With K = 58 the ff pull-down code 1 gave 38.1 mV of bridge signal in CAL_DOWN, so a 38 mV
        pmos-pair offset would pin a search at code 0 at ff.
@@ -375,5 +380,6 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        the machine.
      - ``python3 flow/flow.py --rundir DIR`` on three threads in a copy patched with
        tests/faults/flow_die_height.patch: slow setup slack −257.0 ps against +58.3 ps on the clean
-       tree, fast setup −60.3 ps, no route violation, so flow_setup_slow fails. Design notes,
-       "Logic flow".
+       tree, fast setup −60.3 ps, no route violation, so flow_setup_slow fails. In the faults check
+       of the clean-clone ``.ci/run`` at 8a68c29 it was caught by flow_setup_slow at −256.963 ps,
+       and flow_rvt_only at −0.318 ps. Design notes, "Logic flow".

@@ -91,24 +91,24 @@ and model runs, the model part runs its 2:1 stage beside its driver runs, and th
 bench starts its zero-weight run once the codes are found, again with every figure unchanged (design
 notes, "Independent runs side by side"). The weight bench runs its eight mismatch seeds in decks of
 two, each seed holding the offsets it draws in the eight-seed deck, which cuts its wall time at ss
-from 1138 to 790 s at about the same CPU (design notes, "Weight bench in shorter decks"). The
-clean-clone run of .ci/run at 74713a7, with an empty HOME on the machine's eight free cores, took
-2829 s of wall time: 2173 s of spec benches (15,121 CPU
-s, printed by CI bench by bench) and 537 s of faults, ending in SIGNOFF OPEN. The two-core case,
-`signoff run -j 2 signoff/dhape.toml` on a clone of add3e8a pinned to two cores, took 9759 s with
-the build (spec 8448 s, faults 1304 s, 16,512 CPU s of spec benches) and ended in SIGNOFF OPEN on the
-same items, so on two cores CI would run past its two-hour stop. The weight bench (2853 CPU s), the
-calibration bench at tt and ff (1602 and 1804 s) and the flow (1634 s) stay above their run-time
-plans (bench_cpu_plan on signoff/pending). The layout fault (replica pins crowded onto the driver's
-edge) is not caught, because the slip stops the flow at pin placement and leaves no figure, so it
-stays as a listed miss. A second layout fault, the die typed 360 µm tall, routes without a
-violation but leaves −257.0 ps of slow setup slack, so flow_setup_slow catches it. The flow now runs
-on three threads whatever the machine, because its routed figures moved with the thread count: the
-low-threshold flavour dropped from the flow's cell list gave −16.1 ps of slow setup slack on two
-threads, +7.6 ps on eight and −0.3 ps on three (design notes, "Logic flow"). The landing run of
-39518c8 passed in 3533 s, over the 40 minutes we aim at (bench_cpu_plan on signoff/pending). No
-clean-clone run of the flow on three threads, the new layout fault or the weight bench in decks of
-two seeds has been made yet.
+from 1138 to 790 s at about the same CPU (design notes, "Weight bench in shorter decks"). The layout fault (replica pins crowded onto the driver's edge) is not caught, because the slip
+stops the flow at pin placement and leaves no figure, so it stays as a listed miss. A second layout
+fault, the die typed 360 µm tall, routes without a violation but leaves −257.0 ps of slow setup
+slack, so flow_setup_slow catches it. The flow runs on three threads whatever the machine, because
+its routed figures moved with the thread count: the low-threshold flavour dropped from the flow's
+cell list gave −16.1 ps of slow setup slack on two threads, +7.6 ps on eight and −0.3 ps on three
+(design notes, "Logic flow"). The model part of a corner is made once in a sign-off run and read by
+the lane, model and phase-emphasis benches there (design notes, "Model part shared at a
+corner").
+
+The clean-clone run of .ci/run at 8a68c29, with an empty HOME on this machine's eight cores and
+nothing else running, took 2083 s of wall time and ended in SIGNOFF OPEN on ddj_cut and the listed
+layout fault: 1552 s of spec checks (8551 CPU s of spec benches, printed by CI bench by bench) and
+494 s of faults, all five other faults caught. The longest benches were the weight bench (1594 CPU
+s), the calibration bench (1009 to 1202 CPU s a corner) and the flow (683 CPU s). The landing run of
+the same commit took 3559 s on the landing machine, which may hold two runs at once. The two-core
+case was last run on add3e8a: `signoff run -j 2 signoff/dhape.toml` pinned to two cores took 9759 s
+with the build, so on two cores CI would run past its two-hour stop.
 
 ![far-end eye at tt](doc/plots/eye_tt.png)
 ![weight training at tt](doc/plots/training_tt.png)

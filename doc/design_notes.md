@@ -1747,6 +1747,12 @@ params.txt, steps, step response, levels and Icarus logs equal that lane's apart
 The model bench that made the part printed the same model figures and 264.5 CPU s. The lane's own
 part ran on a busier machine than the shared one, so its 395.9 s is not the saving at tt.
 
+The first whole sign-off run with shared parts was the clean-clone .ci/run at 8a68c29 (schematic,
+eight cores, 2083 s). The four lanes made the four parts, and the phase-emphasis bench at tt and the
+model benches at tt, ss and ff read them, so the model benches printed 0 CPU s and pe 473.8. Every
+row read from those benches was met as before, with ddj_cut at 10.227% (6.942 to 6.232 ps at
+(0, 2, 1)) as on the part that pe made itself at ca4b038.
+
 ## Calibration block bench
 
 `make zcal-block` (that is `signoff sim signoff/dhape.toml zcal_block --corner tt`) drives the
