@@ -11,7 +11,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
 import codes  # noqa: E402
 from dhape import rundir as rundir_setup  # noqa: E402
-from pe2to1_measure import UI, best_offset, bit_errors, crossings, edge_delays, step_extremes, tck  # noqa: E402
+from pe2to1_measure import (UI, best_offset, bit_errors, crossings, edge_delays, step_extremes, tck,  # noqa: E402
+                            tck0_split)
 
 PERIOD = 2 * UI
 T_SOURCE = 100e-12          # mid-rail of the first ck8 source edge
@@ -192,6 +193,15 @@ def main():
                 jb = [s for name, s in marks if name == b][pad] + 4
                 worst = max(worst, abs(delays.get(ja, np.inf) - delays.get(jb, -np.inf)))
     figures["r1_delta_ps"] = worst * 1e12
+
+    # LAUNCH BY TCK[0] AT ZERO WEIGHTS
+    # the output mux's charge sharing makes TCK[0] edges leave early with no weight set
+    try:
+        split = tck0_split(results["w0"]["delays"], bits, len(WARM))
+    except ValueError as error:
+        raise SystemExit(f"zero-weight launch by TCK[0]: {error}") from None
+    for direction, value in split.items():
+        figures[f"tck0_split_{direction}_w0_ps"] = value * 1e12
 
     # every edge at full weights against zero weights plus its own TCK weighting
     stream = [int(b) for b in bits]

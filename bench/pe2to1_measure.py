@@ -95,6 +95,30 @@ def step_extremes(rows):
     return float(np.max(step)), float(np.min(step))
 
 
+def tck0_split(delays, bits, first=4):
+    """Mean delay of the edges with TCK[0] set less that of the edges without it, for each direction.
+
+    Returns {"rise": seconds, "fall": seconds}. Edges before first (at least four bits of history) are
+    left out."""
+    stream = [int(b) for b in bits]
+    groups = {}
+    for j, delay in delays.items():
+        if j < max(first, 4) or j >= len(stream):
+            continue
+        if not np.isfinite(delay):
+            raise ValueError(f"delay of edge {j} is not finite")
+        if stream[j] == stream[j - 1]:
+            raise ValueError(f"edge {j} has no transition in the bits")
+        groups.setdefault((stream[j], tck(stream, j)[0]), []).append(delay)
+    split = {}
+    for bit, direction in ((1, "rise"), (0, "fall")):
+        marked, unmarked = groups.get((bit, 1)), groups.get((bit, 0))
+        if not marked or not unmarked:
+            raise ValueError(f"no {direction} edge with TCK[0] set or none without it")
+        split[direction] = float(np.mean(marked) - np.mean(unmarked))
+    return split
+
+
 # WEIGHT STEPS OVER MISMATCH SEEDS
 EDGE_KINDS = ((0, 1), (0, 0), (1, 1), (1, 0))  # (parity, bit after the edge), even and odd lines
 TOPS = (7, 3, 3)

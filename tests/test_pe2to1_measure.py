@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from bench.pe2to1_measure import (UI, best_offset, bit_errors, crossings, edge_delays, step_extremes, steps,
+                                  tck0_split,
                                   tck)
 
 VDD = 0.7
@@ -85,6 +86,49 @@ def test_tck_table():
     assert tck([1, 1, 1, 1, 1], 4) == (0, 0, 0)
     with pytest.raises(ValueError):
         tck([0, 1, 0], 2)
+
+
+# LAUNCH BY TCK[0]
+SPLIT_BITS = [int(b) for b in "0101110001000011110110100110010"]
+
+
+def split_delays(rise, fall):
+    """Edges of SPLIT_BITS at 100 ps, those with TCK[0] set moved by rise or fall."""
+    delays = {}
+    for j in range(4, len(SPLIT_BITS)):
+        if SPLIT_BITS[j] != SPLIT_BITS[j - 1]:
+            moved = tck(SPLIT_BITS, j)[0] * (rise if SPLIT_BITS[j] else fall)
+            delays[j] = 100e-12 + moved
+    return delays
+
+
+@pytest.mark.parametrize("rise, fall", [(-2.2e-12, -0.6e-12), (1.0e-12, -3.0e-12)])
+def test_tck0_split_known_answer_by_direction(rise, fall):
+    split = tck0_split(split_delays(rise, fall), SPLIT_BITS)
+    assert split["rise"] == pytest.approx(rise, abs=1e-16)
+    assert split["fall"] == pytest.approx(fall, abs=1e-16)
+
+
+def test_tck0_split_ignores_edges_before_first():
+    delays = split_delays(-2.0e-12, -1.0e-12)
+    early = min(delays)
+    delays[early] += 50e-12
+    split = tck0_split(delays, SPLIT_BITS, early + 1)
+    assert split == pytest.approx({"rise": -2.0e-12, "fall": -1.0e-12}, abs=1e-16)
+
+
+def test_tck0_split_rejects_missing_or_garbled_edges():
+    delays = split_delays(-2.0e-12, -1.0e-12)
+    no_marked_rise = {j: d for j, d in delays.items() if not (SPLIT_BITS[j] and tck(SPLIT_BITS, j)[0])}
+    with pytest.raises(ValueError):
+        tck0_split(no_marked_rise, SPLIT_BITS)
+    with pytest.raises(ValueError):
+        tck0_split({**delays, min(delays): np.nan}, SPLIT_BITS)
+    held = next(j for j in range(4, len(SPLIT_BITS)) if SPLIT_BITS[j] == SPLIT_BITS[j - 1])
+    with pytest.raises(ValueError):
+        tck0_split({**delays, held: 100e-12}, SPLIT_BITS)
+    with pytest.raises(ValueError):
+        tck0_split({}, SPLIT_BITS)
 
 
 def test_steps_sign_and_size():
