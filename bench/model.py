@@ -39,6 +39,30 @@ EYE_ROW_UI = 0.35           # the smallest eye width a row accepts
 LEVEL_CHECK = 0.05          # driver window level against the DC bench
 STAGE_SCALARS = ("phase_offset", "post_rise_offset", "post_fall_offset", "post_hold_rise", "post_hold_fall")
 
+# FIXED CODES
+CODES_WORDS = 10            # the receiver's window, with room for one PRBS7 period of crossings
+CODES_SOURCES = ["rtl/prbs7_gen.sv", "rtl/thermometer.sv", "rtl/post_select.sv"]
+
+
+def codes_run(folder, params, codes, words=CODES_WORDS):
+    """The model at fixed codes (zp, zn, w0, w1, w2, deemph) on model_codes_tb, in folder.
+
+    Returns the receiver's figures and the far end rebuilt from the dumped steps as (time, volts),
+    from two UI ahead of the receiver's window to two UI after it."""
+    os.makedirs(folder, exist_ok=True)
+    binary = compile_model(folder, os.path.join(ROOT, "bench", "model_codes_tb.sv"),
+                           [os.path.join(ROOT, source) for source in CODES_SOURCES])
+    steps = os.path.join(folder, "steps.txt")
+    plusargs = [f"+params={params}", f"+steps={steps}", f"+words={words}",
+                *(f"+{name}={int(codes[name])}" for name in ("zp", "zn", "w0", "w1", "w2", "deemph"))]
+    figures = simulate(folder, binary, plusargs, "codes")
+    step_times, step_sizes = model_eye.read_steps(steps)
+    response_time, rise, fall = model_params.read_step(model_params.read_params(params)["step_path"])
+    far = model_eye.far_end(step_times, step_sizes, response_time, rise, fall,
+                            figures["window_start_s"] - 2 * UI, figures["window_stop_s"] + 2 * UI)
+    return figures, far
+
+
 # SHARED PART
 # The part's decks include only the model bench's cells and these levels, so every bench that needs
 # the part at a corner runs the same simulations and can take it from another.

@@ -17,8 +17,9 @@ from pe2to1 import LATENCY, PERIOD, T_SOURCE, pwl  # noqa: E402
 UI = pe_measure.UI
 
 # The line starts idle and the channel's tail is long. At zero weights the far-end crossings ahead of
-# bits 6 to 31 differed from the same bits one period later by up to 2.5 ps (1 ps at bit 28).
-SETTLE_BITS = 32
+# bits 6 to 31 differed from the same bits one period later by up to 2.5 ps (1 ps at bit 28), and 32
+# settling bits still left about 0.3 ps of wander on the first crossings.
+SETTLE_BITS = 64
 # Even and odd cross mid-rail about 26 ps after ck8 leaves the clock buffer, inside the 22 to 29 ps
 # after ck8 at which the 8:2 serialiser changes them at tt.
 DATA_AFTER_CLOCK = 42e-12   # data change after its ck8 source edge
@@ -27,6 +28,7 @@ FIRST_SAMPLE = 1.5e-9       # before the first bit can reach the far end
 FLIGHT = 2.1e-9             # stage, driver and channel delay, with room for the last decision
 LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp", "channel/channel.sp"]
 R2_PATTERNS = ("000010", "111010", "111101", "000101")
+FIXED_WEIGHTS = {"zero": (0, 0, 0), "w100": (1, 0, 0), "w010": (0, 1, 0), "w001": (0, 0, 1)}
 
 
 def prepare(folder, codes, bits):
@@ -78,6 +80,15 @@ def transient(rundir, name, codes, bits, vdd):
     return far, wrong, edges, cpu
 
 
+def model_ddj(rundir, name, params, codes):
+    """DDJ of the model's far end at the codes, over one PRBS7 period of crossings, in ps."""
+    figures, (time, value) = model.codes_run(os.path.join(rundir, "model_codes", name), params, codes)
+    try:
+        return pe_measure.period_ddj(time, value, figures["window_start_s"])
+    except ValueError as error:
+        raise SystemExit(f"model at the {name} codes: {error}") from None
+
+
 def main():
     rundir = os.environ["SIGNOFF_DIR"]
     rundir_setup.prepare(rundir)
@@ -90,8 +101,7 @@ def main():
         raise
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    failed = [name for name in ("errors_zero", "errors_trained", "main_wrong_zero", "main_wrong_trained")
-              if figures[name]]
+    failed = [name for name, value in figures.items() if name.startswith(("errors_", "main_wrong_")) and value]
     if failed:
         raise SystemExit(f"wrong bits: {', '.join(failed)}")
 
@@ -101,21 +111,22 @@ def run(rundir, start):
     vdd = float(os.environ["SIGNOFF_VDD"])
     bits = prbs.bits(SENT_BITS)
 
-    # The two transistor runs share nothing, so each has its own folder and worker. The run at zero
-    # weights needs only the calibrated codes, so it starts as soon as the model part has found them,
-    # and the trained run once the logic has trained. Edge delays of main are from the ck8 source edge,
-    # so they hold the clock buffer's delay.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # The transistor runs share nothing, so each has its own folder and worker. The runs at fixed weights
+    # need only the calibrated codes, so they start as soon as the model part has found them, and the
+    # trained run once the logic has trained. Edge delays of main are from the ck8 source edge, so they
+    # hold the clock buffer's delay.
+    with ThreadPoolExecutor(max_workers=len(FIXED_WEIGHTS) + 1) as pool:
         futures = {}
 
-        def start_zero(zp, zn):
-            codes = {"zp": zp, "zn": zn, "w0": 0, "w1": 0, "w2": 0, "deemph": model.DEEMPH}
-            futures["zero"] = (codes, pool.submit(transient, rundir, "zero", codes, bits, vdd))
+        def start_fixed(zp, zn):
+            for name, (w0, w1, w2) in FIXED_WEIGHTS.items():
+                codes = {"zp": zp, "zn": zn, "w0": w0, "w1": w1, "w2": w2, "deemph": model.DEEMPH}
+                futures[name] = (codes, pool.submit(transient, rundir, name, codes, bits, vdd))
 
         # MODEL PART
         mark = cpu_time.own()
         found = model.part(rundir, vdd, float(os.environ["SIGNOFF_CFAC"]), float(os.environ["SIGNOFF_CWIRE"]),
-                           on_codes=start_zero)
+                           on_codes=start_fixed)
         trained = found["codes"]
         figures.update(trained)
         figures["model_ddj_pp_ps"] = found["figures"]["ddj_pp_ps"]
@@ -123,15 +134,23 @@ def run(rundir, start):
         figures["cpu_model_s"] = cpu_time.own() - mark + found["figures"].get("cpu_stage_s", 0.0)
 
         # TRANSISTOR RUNS
-        if "zero" not in futures or futures["zero"][0] != dict(trained, w0=0, w1=0, w2=0):
-            raise SystemExit(f"the zero-weight run started on {futures.get('zero', ({},))[0]}, "
-                             f"but the model part ended on {trained}")
+        for name, (w0, w1, w2) in FIXED_WEIGHTS.items():
+            if name not in futures or futures[name][0] != dict(trained, w0=w0, w1=w1, w2=w2):
+                raise SystemExit(f"the {name} run at fixed weights started on {futures.get(name, ({},))[0]}, "
+                                 f"but the model part ended on {trained}")
         futures["trained"] = (trained, pool.submit(transient, rundir, "trained", trained, bits, vdd))
+
+        # MODEL AT EACH RUN'S CODES
+        mark = cpu_time.own()
+        for name, (codes, _) in futures.items():
+            figures[f"model_ddj_pp_{name}_ps"] = model_ddj(rundir, name, found["params"], codes)
+        figures["cpu_model_codes_s"] = cpu_time.own() - mark
         outcomes = {name: future.result() for name, (_, future) in futures.items()}
     results = {}
     for name, (result, wrong, edges, cpu) in outcomes.items():
         results[name] = result
         figures[f"ddj_pp_{name}_ps"] = result.ddj_pp_ps
+        figures[f"even_odd_offset_{name}_ps"] = result.even_odd_offset_ps
         figures[f"bits_{name}"] = result.bits
         figures[f"errors_{name}"] = result.errors
         figures[f"main_wrong_{name}"] = wrong

@@ -15,6 +15,7 @@ class FarEnd(NamedTuple):
     errors: int
     lag: int  # far-end bit slots from the first decision to the first bit sent
     window: tuple  # seconds, one PRBS7 period of crossings
+    even_odd_offset_ps: float  # mean crossing of even bits less that of odd bits
 
 
 def far_end(time, vdiff, sent, first_sample, settle, lags):
@@ -22,7 +23,8 @@ def far_end(time, vdiff, sent, first_sample, settle, lags):
 
     Decisions are taken once a UI from first_sample on, at the eye centre of the waveform's last 100 UI,
     and aligned with the bits sent over the given lags. Bits from index settle on are compared, and
-    the DDJ window holds the crossings ahead of bits settle to settle + 126."""
+    the DDJ window holds the crossings ahead of bits settle to settle + 126. Even bits are those
+    launched on the even phase (sent[0::2])."""
     time = np.asarray(time, dtype=float)
     vdiff = np.asarray(vdiff, dtype=float)
     sent = np.asarray(sent)
@@ -48,7 +50,36 @@ def far_end(time, vdiff, sent, first_sample, settle, lags):
     # one crossing slot ahead of each bit of one period
     start = first_centre + (settle + lag) * UI - UI
     window = (start, start + prbs.PERIOD * UI)
-    return FarEnd(measure.ddj_pp(time, vdiff, UI, *window), compared, errors, lag, window)
+    offset = even_odd_offset(time, vdiff, start, settle, prbs.PERIOD)
+    return FarEnd(measure.ddj_pp(time, vdiff, UI, *window), compared, errors, lag, window, offset * 1e12)
+
+
+def even_odd_offset(time, vdiff, start, first_bit, slots):
+    """Mean crossing time of even bits less that of odd bits, in seconds, over slots UI from start.
+
+    start is an eye centre, and the crossing in slot k is the one ahead of bit first_bit + k. Each
+    crossing is timed from its own slot's start, so a slot may hold one crossing at most."""
+    time = np.asarray(time, dtype=float)
+    times, _ = measure.crossings(time, vdiff)
+    if not (time[0] <= start and start + slots * UI <= time[-1]):
+        raise ValueError("the crossing slots lie outside the waveform")
+    times = times[(times >= start) & (times < start + slots * UI)]
+    slot = np.floor((times - start) / UI).astype(int)
+    if np.any(np.diff(slot) == 0):
+        raise ValueError("a bit slot holds more than one crossing")
+    position = times - start - slot * UI
+    even = (first_bit + slot) % 2 == 0
+    if not even.any() or even.all():
+        raise ValueError(f"{int(even.sum())} even and {int((~even).sum())} odd crossings in the slots")
+    return float(position[even].mean() - position[~even].mean())
+
+
+def period_ddj(time, value, after):
+    """Peak-to-peak DDJ in ps over one PRBS7 period of crossing slots, the first starting at the
+    first eye centre from after on. The centre is taken over the same period."""
+    centre = measure.eye(time, value, UI, after, after + prbs.PERIOD * UI).centre
+    start = centre + math.ceil((after - centre) / UI - measure.GRID_TOLERANCE) * UI
+    return measure.ddj_pp(time, value, UI, start, start + prbs.PERIOD * UI)
 
 
 def launch_delays(time, main, bits, first_launch, level, first):

@@ -94,6 +94,66 @@ def test_inverted_stream_is_all_wrong():
     assert result.errors == result.bits
 
 
+# EVEN AND ODD PHASES
+
+
+@pytest.mark.parametrize("even, odd", [(1.5 * PS, -0.5 * PS), (-0.5 * PS, 1.5 * PS), (0.0, 0.0)])
+def test_even_odd_offset_known_answer(even, odd):
+    shifts = {j: even if j % 2 == 0 else odd for j in range(1, len(SENT))}
+    result = measure(*far_end(SENT, shifts))
+    assert result.even_odd_offset_ps == pytest.approx((even - odd) / PS, abs=0.02)
+    assert result.ddj_pp_ps == pytest.approx(abs(even - odd) / PS, abs=0.05)
+
+
+def test_even_odd_offset_counts_each_crossing_once():
+    # one late even crossing among the period's even crossings moves the mean by its share
+    even = [j for j in transitions(SENT, SETTLE, SETTLE + prbs.PERIOD) if j % 2 == 0]
+    result = measure(*far_end(SENT, {even[3]: 6 * PS}))
+    assert result.even_odd_offset_ps == pytest.approx(6.0 / len(even), abs=0.01)
+
+
+def test_even_odd_offset_needs_both_phases_and_one_crossing_a_slot():
+    bits = [1, 0] * 80
+    time, vdiff = far_end(bits)
+    start = ARRIVAL + 9.5 * UI
+    assert pe_measure.even_odd_offset(time, vdiff, start, 10, 40) == pytest.approx(0.0, abs=0.02 * PS)
+    with pytest.raises(ValueError, match="odd crossings"):
+        pe_measure.even_odd_offset(time, vdiff, start, 10, 1)
+    glitch = vdiff.copy()
+    near = (time > start + 20.6 * UI) & (time < start + 20.7 * UI)
+    glitch[near] = -glitch[near]
+    with pytest.raises(ValueError, match="more than one crossing"):
+        pe_measure.even_odd_offset(time, glitch, start, 10, 40)
+    with pytest.raises(ValueError, match="outside"):
+        pe_measure.even_odd_offset(time, vdiff, start, 10, 400)
+    vdiff[len(vdiff) // 2] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        pe_measure.even_odd_offset(time, vdiff, start, 10, 40)
+
+
+# ONE PERIOD OF A MODEL FAR END
+
+
+def test_period_ddj_takes_one_period_from_the_first_centre():
+    first = SETTLE + 1
+    inside = transitions(SENT, first, first + prbs.PERIOD)
+    shifts = {first - 1: -9 * PS, first + prbs.PERIOD: 9 * PS, inside[5]: 3 * PS, inside[-1]: -2 * PS}
+    assert all(SENT[j] != SENT[j - 1] for j in (first - 1, first + prbs.PERIOD))
+    time, vdiff = far_end(SENT, shifts)
+    # anywhere in the UI before the centre of bit first - 1, where the slot ahead of bit first starts
+    for after in (ARRIVAL + (first - 1.45) * UI, ARRIVAL + (first - 0.55) * UI):
+        assert pe_measure.period_ddj(time, vdiff, after) == pytest.approx(5.0, abs=0.05)
+
+
+def test_period_ddj_of_a_short_or_garbled_far_end_fails():
+    time, vdiff = far_end(SENT)
+    with pytest.raises(ValueError):
+        pe_measure.period_ddj(time, vdiff, ARRIVAL + (len(SENT) - 60) * UI)
+    vdiff[len(vdiff) // 2] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        pe_measure.period_ddj(time, vdiff, ARRIVAL + SETTLE * UI)
+
+
 # INPUTS THAT MUST FAIL
 
 
@@ -200,13 +260,18 @@ def fake_model(codes, zero_codes=None):
         start = codes if zero_codes is None else zero_codes
         if on_codes is not None and start is not False:
             on_codes(start["zp"], start["zn"])
-        return {"codes": codes, "figures": {"ddj_pp_ps": 8.0, "cpu_stage_s": 30.0}}
+        return {"codes": codes, "figures": {"ddj_pp_ps": 8.0, "cpu_stage_s": 30.0}, "params": "params.txt"}
     return run
+
+
+def model_ddj(rundir, name, params, codes):
+    return 8.0 - codes["w1"] + 0.5 * codes["w0"]
 
 
 def pe_environment(monkeypatch, transient, model_run):
     import pe
     monkeypatch.setattr(pe, "transient", transient)
+    monkeypatch.setattr(pe, "model_ddj", model_ddj)
     monkeypatch.setattr(pe.model, "part", model_run)
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
@@ -220,27 +285,36 @@ def test_each_run_keeps_its_own_figures(monkeypatch, tmp_path):
     def transient(rundir, name, codes, bits, vdd):
         started.append((name, codes))
         ddj = 7.0 if codes["w0"] == 0 else 5.0
-        result = pe_measure.FarEnd(ddj, 128, 0 if name == "zero" else 1, 0, (0.0, 1.0))
+        offset = 1.2 if name == "zero" else -0.4
+        result = pe_measure.FarEnd(ddj, 128, 0 if name == "zero" else 1, 0, (0.0, 1.0), offset)
         return result, 0, {"000010": {"rise": 1e-10, "fall": 1.1e-10}}, 100.0 if name == "zero" else 200.0
 
     codes = dict(zp=41, zn=43, w0=1, w1=2, w2=1, deemph=5)
     pe = pe_environment(monkeypatch, transient, fake_model(codes))
     figures = pe.run(str(tmp_path), pe.cpu_time.total())
     assert (figures["ddj_pp_zero_ps"], figures["ddj_pp_trained_ps"]) == (7.0, 5.0)
+    assert (figures["ddj_pp_w010_ps"], figures["ddj_pp_w100_ps"]) == (7.0, 5.0)
+    assert (figures["model_ddj_pp_zero_ps"], figures["model_ddj_pp_w010_ps"]) == (8.0, 7.0)
+    assert (figures["model_ddj_pp_w100_ps"], figures["model_ddj_pp_trained_ps"]) == (8.5, 6.5)
+    assert (figures["even_odd_offset_zero_ps"], figures["even_odd_offset_w001_ps"]) == (1.2, -0.4)
     assert (figures["errors_zero"], figures["errors_trained"]) == (0, 1)
-    assert (figures["cpu_zero_s"], figures["cpu_trained_s"]) == (100.0, 200.0)
+    assert (figures["cpu_zero_s"], figures["cpu_trained_s"], figures["cpu_w001_s"]) == (100.0, 200.0, 200.0)
     assert figures["cpu_model_s"] >= 30.0
     assert figures["ddj_cut_pct"] == pytest.approx(100 * 2 / 7)
     assert figures["r2_000010_fall_zero_ps"] == pytest.approx(110.0)
     assert dict(started)["zero"] == dict(zp=41, zn=43, w0=0, w1=0, w2=0, deemph=5)
+    assert dict(started)["w100"] == dict(zp=41, zn=43, w0=1, w1=0, w2=0, deemph=5)
+    assert dict(started)["w010"] == dict(zp=41, zn=43, w0=0, w1=1, w2=0, deemph=5)
+    assert dict(started)["w001"] == dict(zp=41, zn=43, w0=0, w1=0, w2=1, deemph=5)
     assert dict(started)["trained"] == codes
+    assert len(started) == 5
 
 
 def test_a_failed_run_stops_the_bench(monkeypatch, tmp_path):
     def transient(rundir, name, codes, bits, vdd):
         if name == "trained":
             raise SystemExit("ngspice failed in trained")
-        return pe_measure.FarEnd(7.0, 128, 0, 0, (0.0, 1.0)), 0, {}, 100.0
+        return pe_measure.FarEnd(7.0, 128, 0, 0, (0.0, 1.0), 0.0), 0, {}, 100.0
 
     pe = pe_environment(monkeypatch, transient, fake_model(dict(zp=41, zn=43, w0=1, w1=2, w2=1, deemph=5)))
     with pytest.raises(SystemExit, match="trained"):
@@ -250,9 +324,9 @@ def test_a_failed_run_stops_the_bench(monkeypatch, tmp_path):
 @pytest.mark.parametrize("zero_codes", [dict(zp=42, zn=43), dict(zp=41, zn=44), False])
 def test_zero_run_on_other_codes_than_the_model_part_ended_on_fails(monkeypatch, tmp_path, zero_codes):
     def transient(rundir, name, codes, bits, vdd):
-        return pe_measure.FarEnd(7.0, 128, 0, 0, (0.0, 1.0)), 0, {}, 100.0
+        return pe_measure.FarEnd(7.0, 128, 0, 0, (0.0, 1.0), 0.0), 0, {}, 100.0
 
     codes = dict(zp=41, zn=43, w0=1, w1=2, w2=1, deemph=5)
     pe = pe_environment(monkeypatch, transient, fake_model(codes, zero_codes))
-    with pytest.raises(SystemExit, match="zero-weight run"):
+    with pytest.raises(SystemExit, match="zero run at fixed weights"):
         pe.run(str(tmp_path), pe.cpu_time.total())
