@@ -2160,3 +2160,84 @@ evaluations than eight (234.5 M against 233.1 M), after the shorter warm-up. The
   already carries one TCK 111 and one TCK 000 edge of each line and direction in 22 bits. The tail
   bits stay, because main crosses 102 to 120 ps after its ck8 edge, so a block's last edge crosses
   after the next even launch, and the tail keeps that launch as it is inside a run of blocks.
+
+## Phase emphasis bench at single weights
+
+The pe bench now settles for 64 bits before its measured PRBS7 period (192 bits sent), and it runs
+five transients on the schematic side by side, each in its own folder and worker: zero weights,
+the three single-weight codes (1, 0, 0), (0, 1, 0) and (0, 0, 1), and the trained weights. The four
+runs at fixed weights start as soon as the model part has found zp and zn, and the trained run
+starts once the logic has trained. For every run the bench also prints the model's DDJ at the same
+codes. The model runs `model_codes_tb` at those codes on the part's parameter file, and its far end
+is rebuilt from the dumped steps. DDJ is then taken over one PRBS7 period of crossing slots from the
+first eye centre of the receiver's window, after 64 settling words. The even/odd offset is the mean
+far-end crossing time of bits launched on the even phase less that of bits launched on the odd
+phase, over the crossings of the measured period, each timed within its own bit slot. A positive
+offset means that the even phase arrives late.
+
+| Figure | Name |
+|---|---|
+| Transistor DDJ over one period (ps) | ddj_pp_RUN_ps |
+| Model DDJ at the run's codes over one period (ps) | model_ddj_pp_RUN_ps |
+| Even/odd offset of the far-end crossings (ps) | even_odd_offset_RUN_ps |
+| CPU of each transient, the model runs at fixed codes, the whole bench (s) | cpu_RUN_s, cpu_model_codes_s, cpu_s |
+
+RUN is zero, w100, w010, w001 or trained. ddj_cut_pct is still zero against trained weights on
+transistors.
+
+`signoff sim signoff/dhape.toml pe --corner tt --out /work/runs/pebench/pe_tt` (schematic, tt) made
+its own model part, which trained (0, 2, 1) at zp 46 and zn 49, and gave:
+
+| Run | Weights | Transistor DDJ (ps) | Model DDJ (ps) | Even/odd offset (ps) | Bits, errors | CPU s |
+|---|---|---|---|---|---|---|
+| zero | 0, 0, 0 | 5.842 | 8.322 | +0.69 | 128, 0 | 261 |
+| w100 | 1, 0, 0 | 6.491 | 8.090 | +0.85 | 128, 0 | 267 |
+| w010 | 0, 1, 0 | 4.978 | 6.711 | +0.90 | 128, 0 | 261 |
+| w001 | 0, 0, 1 | 5.338 | 6.727 | +0.92 | 128, 0 | 267 |
+| trained | 0, 2, 1 | 5.188 | 5.423 | +1.34 | 128, 0 | 267 |
+
+ddj_cut_pct came out at 11.19%, so the row (at least 20%) is still missed at tt. The bench took
+544 s of wall time and 1542.6 CPU s: 212.3 s for the model part, 7.5 s for the five model runs at
+fixed codes and 1322.8 s for the five transients. The machine held other runs at the same time
+(load 7 to 10 on eight cores).
+
+- **Model ranking.** The model ranks the codes differently from the transistors. On transistors
+  (1, 0, 0) is 0.65 ps worse than zero weights, (0, 1, 0) is the best code and the trained code is
+  second. The model puts (1, 0, 0) 0.23 ps below zero weights and the trained code first. Its DDJ at
+  zero weights is 2.48 ps above the transistors', where its trained DDJ is 0.23 ps above them, so the
+  model overstates what every weight gains, and most of all what w0 gains, as the design review
+  found.
+- **Even/odd offset.** The far-end crossings of the even phase are late by 0.69 ps at zero weights
+  and by 0.85 to 1.34 ps with any weight set. It grows with every weight and is largest at the
+  trained code (w1 at 2), so at the far end the weighted crossings move the two phases by different
+  amounts.
+- **Which period is measured (open).** A PRBS7 period holds an odd number of bits, so one period puts
+  each pattern on one phase only, and the DDJ moves with the period taken. A scratch script on the
+  waveforms of this run, with the bench's own far-end function, gave 6.94 ps at zero and 6.23 ps at
+  trained weights from bit 32 (the CI figures at 8a68c29, 10.2% cut), 6.88 and 5.19 ps from bit 48,
+  and 5.84 and 5.19 ps from bits 63 and 64. The move at zero weights from bit 48 to 63 (1.04 ps) is
+  larger than the ±0.3 ps of start-up wander found at 32 bits, so we take most of it to come from the
+  15 patterns that change phase, but the two were not separated. The model's
+  window starts at its receiver's first centre, not at the transistors' PRBS7 bit, and on this run's
+  model part at (1, 2, 1) its one-period DDJ ranged from 5.57 to 6.24 ps over eight starts (scratch
+  script). A window of two periods would hold every pattern on both phases, at twice the
+  transient's measured length.
+- **CI time.** The three single-weight transients add about 800 CPU s to the bench, which reads the
+  part in CI and took 473.8 CPU s there. The bench runs five ngspice processes at once where it ran
+  two, so in CI it holds more cores than its one slot. Its wall time stays set by the model part and
+  one transient. No CI run has been made with this bench yet.
+
+The 2:1 stage bench now prints the zero-weight launch split by TCK[0]: the mean delay of main's
+edges with TCK[0] set less that of edges without it, for each direction, over the review patterns and
+the PRBS stretch of its first run (tck0_split_rise_w0_ps, tck0_split_fall_w0_ps). The quick bench
+runs the same zero-weight deck as the full one, so it was used here.
+
+| `signoff sim signoff/dhape.toml pe2to1_quick --corner C --out /work/runs/pebench/p21_C` (schematic) | tt | ss | ff |
+|---|---|---|---|
+| TCK[0] rising edges against others (ps) | −2.89 | −5.32 | −1.86 |
+| TCK[0] falling edges against others (ps) | −1.85 | −3.40 | −1.18 |
+| Bit and post errors, zero and full weights | 0 | 0 | 0 |
+| CPU s (wall s) | 180.1 (181) | 171.1 (172) | 203.4 (204) |
+
+The early TCK[0] launch is timed on main alone, where rising and falling edges differ, and it is
+largest at ss. The full pe2to1 bench was not run at any corner.
