@@ -2196,7 +2196,10 @@ its own model part, which trained (0, 2, 1) at zp 46 and zn 49, and gave:
 | w001 | 0, 0, 1 | 5.338 | 6.727 | +0.92 | 128, 0 | 267 |
 | trained | 0, 2, 1 | 5.188 | 5.423 | +1.34 | 128, 0 | 267 |
 
-ddj_cut_pct came out at 11.19%, so the row (at least 20%) is still missed at tt. The bench took
+ddj_cut_pct came out at 11.19%, so the row (at least 20%) is still missed at tt. The causes are
+those below, a model that overstates the weights' gain and an even/odd offset that no weight removes,
+and the fixes stay as the design review sets them (the driver step taken with the real 2:1 stage
+driving the driver, and the ck8 pair within 0.3 ps out of the clock buffer). The bench took
 544 s of wall time and 1542.6 CPU s: 212.3 s for the model part, 7.5 s for the five model runs at
 fixed codes and 1322.8 s for the five transients. The machine held other runs at the same time
 (load 7 to 10 on eight cores).
