@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import json
-import math
 import os
 import re
 import resource
@@ -39,7 +38,7 @@ OFFSET_SHIFT_V = 0.030        # added to the inp device of each input pair
 # logic then read each decision as cmp_clk rose for the next one and so took the one before it. 20 ps
 # stands for the clock-to-output time of the logic's flip-flops.
 LINE_OHM = 1000               # about the output resistance of a small standard cell
-OUTPUT_DELAY = "20p"
+OUTPUT_DELAY_PS = 20
 RESET_NS = 2.5
 START_NS = 6.0                # start written two word clocks after the reset
 MEAN_CLOCKS = 26              # product, root and rounding of cal_mean, with the state change
@@ -58,10 +57,16 @@ MARGIN_NS = 8.0
 # after each one and at most doubles from there, no step is longer than about half the gap. Other edges
 # have no breakpoints, and the steps grow to 50 ps. A run that still stops runs again with a 4 ps limit
 # throughout.
+# The windows after the edges come from zcal_ctrl's pace line, which toggles only on the edges that the
+# logic takes. The pull-down leg starts 19, 20 or 21 word clocks after the pull-up leg's last decision,
+# depending on the code found, and a source of fixed corners had to pace all three. The pace bridge
+# ramps in 1 fs, so that it adds no breakpoint of its own. A 10 ps ramp cut the steps in the 5 ps windows
+# down to femtoseconds.
 PACE_PS = 10
 PACE_SPAN_PS = 300
 REGEN_PACE_PS = 5
 REGEN_SPAN_PS = (30, 150)
+PACE_NET = "pace"
 RAMP_PACE_PS = 5
 RAMP_SPAN_PS = 200
 PACED_LIMIT = "50p"
@@ -93,7 +98,7 @@ SUPPLY = "vdd_zcal"           # not vdd: ngspice renames a node that shares a pa
 def control_lines():
     """Analog nets of the logic's outputs in the order of its ports, each port listed MSB first. Each bus
     fills whole words from bit 0, and the bits above its last unit are left unconnected."""
-    words = [[None] * 27 + ["cal_ended", "cmp_clk", "cal_en", "cal_leg", "cal_swap"]]
+    words = [[None] * 26 + [PACE_NET, "cal_ended", "cmp_clk", "cal_en", "cal_leg", "cal_swap"]]
     for bus in ("cal_pu", "cal_pd"):
         for word in range(-(-UNITS // WORD_BITS)):
             bits = [WORD_BITS * word + bit for bit in range(WORD_BITS - 1, -1, -1)]
@@ -233,10 +238,10 @@ def stop_ns(cmp_div):
 
 def write_transient(rundir, cmp_div):
     order = control_lines()
-    names = [net for net in order if net]
+    names = [net for net in order if net and net != PACE_NET]
     digital = [f"d_{net}" if net else f"d_unused{index}" for index, net in enumerate(order)]
     lines = ["* lines from the logic, written by bench/zcal.py",
-             f'.model ctrl d_cosim simulation="ivlng" sim_args=["zcal_ctrl.vvp"] delay={OUTPUT_DELAY}',
+             f'.model ctrl d_cosim simulation="ivlng" sim_args=["zcal_ctrl.vvp"] delay={OUTPUT_DELAY_PS}p',
              "Actrl [rst_d clk_d cmp_d] [" + " ".join(digital) + "] ctrl"]
     for net in names:
         lines += [f"Adac_{net} [d_{net}] [s_{net}] to_analog", f"Rline_{net} s_{net} {net} {LINE_OHM}",
@@ -245,65 +250,41 @@ def write_transient(rundir, cmp_div):
     with open(os.path.join(rundir, "zcal_lines.spice"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     sources = [os.path.join(ROOT, name) for name in RTL]
-    subprocess.run(["iverilog", "-g2012", "-o", os.path.join(rundir, "zcal_ctrl.vvp"), "-P",
-                    f"zcal_ctrl.CMP_DIV={cmp_div}", *sources], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", os.path.join(rundir, "zcal_ctrl.vvp"),
+                    *[option for name, value in ctrl_parameters(cmp_div).items()
+                      for option in ("-P", f"zcal_ctrl.{name}={value}")], *sources], check=True)
 
 
-# EDGES OF THE LOGIC
+def ctrl_parameters(cmp_div):
+    return {"CMP_DIV": cmp_div, "FIRST_EDGE_PS": FIRST_EDGE_PS, "CLOCK_PS": CLOCK_PS, "LAG_PS": OUTPUT_DELAY_PS,
+            "PACE_PS": PACE_PS, "PACE_SPAN_PS": PACE_SPAN_PS, "REGEN_PACE_PS": REGEN_PACE_PS,
+            "REGEN_FROM_PS": REGEN_SPAN_PS[0], "REGEN_TO_PS": REGEN_SPAN_PS[1]}
+
+
+# WORD CLOCK
 # The word clock rises at 0.5 ns and every 1 ns after. The logic leaves RESET on the edge after the start
-# write, and from there cmp_clk rises CMP_DIV / 2 edges into each of the 16 decisions of a leg and falls
-# at its end, when the codes change. cal_mean's product takes one word clock for each bit of the
-# multiplier 2 (K + code) + 1, so the kept code and the next state come 19, 20 or 21 word clocks after a
-# leg's last decision, depending on the code found. Every edge that one of these can fall on is paced.
+# write, and from there cmp_clk rises CMP_DIV / 2 edges into each of the 16 decisions of a leg.
 FIRST_EDGE_PS = 500
 CLOCK_PS = 1000
 DECISIONS = 2 * zcal_measure.SEARCH_BITS  # two searches a leg
-MEAN_FIXED_CLOCKS = 12        # start, load, nine root steps and rounding
 
 
-def kept_after():
-    """Word clocks from a leg's last decision to its kept code, for every code the search can end on."""
-    return sorted({MEAN_FIXED_CLOCKS + (2 * (zcal_measure.K + code) + 1).bit_length() for code in range(UNITS + 1)})
-
-
-def logic_edges(cmp_div):
-    """Indices of the word-clock edges (0 at 0.5 ns) on which cmp_clk can rise, and of those on which the
-    codes, cal_swap, cal_leg or cal_en can change."""
-    enter = math.ceil((START_NS * 1000 - FIRST_EDGE_PS) / CLOCK_PS) + 1
-    rises, changes, starts = set(), {enter}, {enter}
-    for _ in zcal_measure.LEGS:
-        ends = set()
-        for first in starts:
-            rises.update(first + cmp_div // 2 + cmp_div * decision for decision in range(DECISIONS))
-            changes.update(first + cmp_div * (decision + 1) for decision in range(DECISIONS))
-            ends.update(first + cmp_div * DECISIONS + after for after in kept_after())
-        changes |= ends
-        starts = ends
-    return sorted(rises), sorted(changes)
-
-
-def pace_source(stop, cmp_div):
-    """A source whose corners put a breakpoint every RAMP_PACE_PS while the supplies ramp, every PACE_PS
-    through PACE_SPAN_PS after each edge where the logic can change the codes or the legs, and every
-    REGEN_PACE_PS through REGEN_SPAN_PS after each edge where cmp_clk can rise, up to stop in ns."""
-    times = set(range(RAMP_PACE_PS, RAMP_SPAN_PS + 1, RAMP_PACE_PS))
-    rises, changes = logic_edges(cmp_div)
-    for edge in changes:
-        at = FIRST_EDGE_PS + CLOCK_PS * edge
-        times.update(range(at, at + PACE_SPAN_PS + 1, PACE_PS))
-    for edge in rises:
-        at = FIRST_EDGE_PS + CLOCK_PS * edge
-        times.update(range(at + REGEN_SPAN_PS[0], at + REGEN_SPAN_PS[1] + 1, REGEN_PACE_PS))
-    points = [f"{at}p {index % 2}m" for index, at in enumerate(sorted(at for at in times if at < stop * 1000))]
-    return ["* breakpoints where the logic's lines or the comparator move, no load on the design",
-            "Vpace pace 0 pwl(0 0 " + " ".join(points) + ")", "Rpace pace 0 1k"]
+def pace_lines():
+    """The bridge of zcal_ctrl's pace line into a bare resistor, and a source with a corner every
+    RAMP_PACE_PS while the supplies ramp."""
+    ramp = " ".join(f"{at}p {index % 2}m"
+                    for index, at in enumerate(range(RAMP_PACE_PS, RAMP_SPAN_PS + 1, RAMP_PACE_PS)))
+    return ["* breakpoints where the supplies, the logic's lines or the comparator move, no load on the design",
+            ".model to_pace dac_bridge(out_low=0 out_high=1m t_rise=1f t_fall=1f)",
+            f"Apace [d_{PACE_NET}] [{PACE_NET}] to_pace", f"Rpace {PACE_NET} 0 1k",
+            f"Vramp ramp 0 pwl(0 0 {ramp})", "Rramp ramp 0 1k"]
 
 
 def write_run(rundir, cmp_div, step, vdd):
     stop = stop_ns(cmp_div)
     lines = ["* run, written by bench/zcal.py", ".save v(cmp_out) v(cal_ended)"]
     if step == "paced":
-        lines += pace_source(stop, cmp_div) + [f".tran 1p {stop:g}n 0 {PACED_LIMIT}"]
+        lines += pace_lines() + [f".tran 1p {stop:g}n 0 {PACED_LIMIT}"]
     else:
         lines.append(f".tran 1p {stop:g}n 0 {step}")
     # The run stops once the logic has reported the end of calibration, which after a rail is early.

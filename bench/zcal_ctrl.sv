@@ -4,10 +4,19 @@ module zcal_ctrl #(
   // At CMP_DIV = 2 cmp_clk is high for one word clock and low for one, so the replica and the reference
   // dividers have 1 ns to settle after each code change. Their slowest time constant is tens of
   // picoseconds, and the bench fails on any decision that leaves a search on a rail.
-  parameter int CMP_DIV = 2
+  parameter int CMP_DIV = 2,
+  // pace windows, in ps of the deck's time
+  parameter int FIRST_EDGE_PS = 500,
+  parameter int CLOCK_PS      = 1000,
+  parameter int LAG_PS        = 20,     // d_cosim's delay on every output
+  parameter int PACE_PS       = 10,
+  parameter int PACE_SPAN_PS  = 300,
+  parameter int REGEN_PACE_PS = 5,
+  parameter int REGEN_FROM_PS = 30,
+  parameter int REGEN_TO_PS   = 150
 ) (
   input  logic [2:0]  in,      // {rst_n, clk, cmp_out}
-  output logic [31:0] out00,   // {27 zeros, ended, cmp_clk, cal_en, cal_leg, cal_swap}
+  output logic [31:0] out00,   // {26 zeros, pace, ended, cmp_clk, cal_en, cal_leg, cal_swap}
   output logic [31:0] out01,   // cal_pu[31:0]
   output logic [31:0] out02,   // cal_pu[63:32]
   output logic [31:0] out03,   // cal_pu[95:64]
@@ -29,7 +38,7 @@ module zcal_ctrl #(
   logic [3:0]   paddr;
   logic [15:0]  pwdata, prdata, word;
   logic         cmp_clk, cal_en, cal_leg, cal_swap, lane_en;
-  logic         leaving, ended;
+  logic         leaving, ended, pace;
   logic [149:0] cal_pu, cal_pd, pu, pd;
   logic [15:0]  ps;
   logic [6:0]   w0e;
@@ -39,7 +48,7 @@ module zcal_ctrl #(
   // No port is wider than 32 bits, because d_cosim in ngspice 45 passes only the low 32 bits of a wider
   // port and hangs when a bit above them changes. vlnggen reorders ports, so their names sort in the
   // order of declaration, two digits each.
-  assign out00 = {27'd0, ended, cmp_clk, cal_en, cal_leg, cal_swap};
+  assign out00 = {26'd0, pace, ended, cmp_clk, cal_en, cal_leg, cal_swap};
   assign {out05, out04, out03, out02, out01} = {10'd0, cal_pu};
   assign {out10, out09, out08, out07, out06} = {10'd0, cal_pd};
 
@@ -92,6 +101,41 @@ module zcal_ctrl #(
     leaving <= (ctrl.state == S_CAL_UP || ctrl.state == S_CAL_DOWN) && ctrl.state_next != ctrl.state
                && ctrl.state_next != S_CAL_DOWN;
     if (leaving) ended <= 1'b1;
+  end
+
+  // PACE LINE
+  // Each toggle of pace reaches the deck LAG_PS later as an event, and so as a breakpoint of the analog
+  // solver. Every PACE_PS through PACE_SPAN_PS after an edge where the codes, cal_swap, cal_leg or cal_en
+  // change, and every REGEN_PACE_PS from REGEN_FROM_PS to REGEN_TO_PS after an edge where cmp_clk rises.
+  // The first of these come before the logic sees the edge, so each edge's windows are set at the falling
+  // clock before it, from the state that decides the edge. The edge's own corner and the clock's are
+  // breakpoints already, so a window starts one step after the edge.
+  logic change_next, rise_next;
+  int   next_edge;
+
+  initial pace = 1'b0;
+
+  assign change_next = ctrl.enter || ctrl.tick;
+  assign rise_next   = ctrl.searching && !ctrl.cmp_clk
+                       && !(ctrl.enter && (ctrl.state_next == S_CAL_UP || ctrl.state_next == S_CAL_DOWN))
+                       && (ctrl.div_count == CMP_DIV - 1 || ctrl.div_count < CMP_DIV / 2 - 1);
+
+  task automatic pace_edge(int at, bit change, bit rise);
+    for (int offset = REGEN_PACE_PS; offset <= PACE_SPAN_PS; offset += REGEN_PACE_PS)
+      if ((change && offset % PACE_PS == 0)
+          || (rise && offset >= REGEN_FROM_PS && offset <= REGEN_TO_PS)) begin
+        #(at + offset - LAG_PS - $time);
+        pace = !pace;
+      end
+  endtask
+
+  always @(negedge clk) begin
+    #1;
+    next_edge = FIRST_EDGE_PS + CLOCK_PS * (($time - FIRST_EDGE_PS) / CLOCK_PS + 1);
+    if (rst_n && (change_next || rise_next))
+      fork
+        pace_edge(next_edge, change_next, rise_next);
+      join_none
   end
 
 endmodule

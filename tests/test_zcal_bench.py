@@ -65,14 +65,14 @@ def test_seeded_strongarm_needs_both_pairs():
 def test_control_lines_follow_the_logic_ports():
     order = zcal.control_lines()
     assert len(order) == 11 * 32
-    assert order[27:32] == ["cal_ended", "cmp_clk", "cal_en", "cal_leg", "cal_swap"]
+    assert order[26:32] == ["pace", "cal_ended", "cmp_clk", "cal_en", "cal_leg", "cal_swap"]
     assert order[32] == "cal_pu31" and order[63] == "cal_pu0"
     assert order[64] == "cal_pu63" and order[159] == "cal_pu96"
     # the fifth word holds units 128 to 149 in its low bits
     assert order[160:170] == [None] * 10 and order[170] == "cal_pu149" and order[191] == "cal_pu128"
     assert order[192] == "cal_pd31" and order[-1] == "cal_pd128" and order[-22] == "cal_pd149"
     named = [net for net in order if net]
-    assert len(named) == len(set(named)) == 305
+    assert len(named) == len(set(named)) == 306
 
 
 def test_cells_with_replaces_the_strongarm(tmp_path):
@@ -90,10 +90,6 @@ def test_stop_time_covers_both_legs():
     assert zcal.stop_ns(8) > 2 * 2 * 8 * 8
 
 
-def test_kept_code_nineteen_to_twenty_one_clocks_after_the_last_decision():
-    assert zcal.kept_after() == [19, 20, 21]
-
-
 def test_table_codes_span_every_code():
     assert zcal.TABLE_CODES[0] == 0 and zcal.TABLE_CODES[-1] == 150
     assert max(b - a for a, b in zip(zcal.TABLE_CODES, zcal.TABLE_CODES[1:])) == 50
@@ -105,79 +101,116 @@ def test_word_clock_edges_as_the_deck():
     assert clock and int(clock.group(1)) == zcal.FIRST_EDGE_PS and int(clock.group(2)) * 1000 == zcal.CLOCK_PS
 
 
-def test_logic_edges_at_the_bench_divide_ratio():
-    rises, changes = zcal.logic_edges(2)
-    # the pull-up leg starts at 7.5 ns, its lines change at the start and as cmp_clk falls
-    assert rises[:16] == list(range(8, 39, 2))
-    assert changes[:17] == [7] + list(range(9, 40, 2))
-    assert not [edge for edge in rises + changes if 39 < edge < 58]
-    # the kept pull-up code moves every later edge by up to two word clocks
-    assert changes[17:20] == [58, 59, 60] and rises[16] == 59
-    assert rises[-1] == 60 + 31 and changes[-5:] == [109, 110, 111, 112, 113]
-
-
-def test_logic_edges_divide_by_eight():
-    rises, changes = zcal.logic_edges(8)
-    assert rises[:3] == [11, 19, 27] and changes[:3] == [7, 15, 23]
-    assert 7 + 16 * 8 in changes and 7 + 16 * 8 + 19 in changes and 7 + 16 * 8 + 4 not in rises
-
-
-def logic_changes(tmp_path, cmp_div, first, second):
+def logic_events(tmp_path, cmp_div, first, second, parameters=None):
+    """Times of the logic's line changes, cmp_clk rises, pace toggles and end in the edges testbench."""
     binary = str(tmp_path / f"edges{cmp_div}.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", binary, "-P", f"zcal_edges_tb.CMP_DIV={cmp_div}",
+    options = [option for name, value in (parameters or zcal.ctrl_parameters(cmp_div)).items()
+               for option in ("-P", f"zcal_edges_tb.{name}={value}")]
+    subprocess.run(["iverilog", "-g2012", "-o", binary, *options,
                     *[os.path.join(ROOT, name) for name in zcal.RTL], os.path.join(ROOT, "tests/cases/zcal_edges_tb.sv")],
                    check=True)
     result = subprocess.run(["vvp", "-n", binary, f"+first={first}", f"+second={second}"],
                             capture_output=True, text=True, check=True)
-    events = {"rise": set(), "change": set(), "ended": set()}
+    events = {"rise": set(), "change": set(), "ended": set(), "pace": []}
     for line in result.stdout.splitlines():
         words = line.split()
         if len(words) == 2 and words[0] in events:
-            events[words[0]].add(int(words[1]))
+            if words[0] == "pace":
+                events["pace"].append(int(words[1]))
+            else:
+                events[words[0]].add(int(words[1]))
     return events, result.stdout
 
 
-@pytest.mark.parametrize("cmp_div, second", [(2, 2), (2, 40), (2, 149), (8, 70)])
-def test_logic_edges_cover_every_change_of_the_logic(tmp_path, cmp_div, second):
-    events, text = logic_changes(tmp_path, cmp_div, 50, second)
-    assert text.count("zcal kept") == 2 and events["ended"]
-    rises, changes = zcal.logic_edges(cmp_div)
-    edge = {kind: sorted((at - zcal.FIRST_EDGE_PS) // zcal.CLOCK_PS for at in times) for kind, times in events.items()}
-    assert len(edge["rise"]) == 32 and set(edge["rise"]) <= set(rises)
-    assert set(edge["change"]) <= set(changes)
-    assert max(edge["ended"]) < zcal.stop_ns(cmp_div)
+def edge_of(at):
+    return (at - zcal.FIRST_EDGE_PS) // zcal.CLOCK_PS
 
 
-def breakpoints(lines):
-    return [int(word[:-1]) for word in lines[1].split("pwl(")[1].rstrip(")").split()[2::2]]
+def windows(rises, changes):
+    """Breakpoints in ps that the bench wants after the given word-clock edges."""
+    times = []
+    for edge in changes:
+        at = zcal.FIRST_EDGE_PS + zcal.CLOCK_PS * edge
+        times += range(at + zcal.PACE_PS, at + zcal.PACE_SPAN_PS + 1, zcal.PACE_PS)
+    for edge in rises:
+        at = zcal.FIRST_EDGE_PS + zcal.CLOCK_PS * edge
+        times += range(at + zcal.REGEN_SPAN_PS[0], at + zcal.REGEN_SPAN_PS[1] + 1, zcal.REGEN_PACE_PS)
+    return sorted(set(times))
 
 
-def test_pace_source_breakpoints_on_the_ramp_and_after_each_logic_edge():
-    lines = zcal.pace_source(zcal.stop_ns(2), 2)
-    times = breakpoints(lines)
-    assert times[:3] == [5, 10, 15] and 200 in times and 205 not in times
-    assert not [at for at in times if 200 < at < 7500]
-    # codes at 7.5 ns, cmp_clk rising at 8.5 ns, codes again at 9.5 ns
-    assert [at for at in times if 7500 <= at < 8500] == list(range(7500, 7801, 10))
-    assert [at for at in times if 8500 <= at < 9500] == list(range(8530, 8651, 5))
-    assert [at for at in times if 9500 <= at < 10500] == list(range(9500, 9801, 10))
-    # nothing through the mean of the pull-up leg
-    assert not [at for at in times if 39800 < at < 58500]
-    assert times == sorted(times) and len(times) == len(set(times))
-    assert lines[2] == "Rpace pace 0 1k"
-    assert not [at for at in breakpoints(zcal.pace_source(9.0, 2)) if at >= 9000]
+@pytest.mark.parametrize("cmp_div, first, second", [(2, 50, 2), (2, 50, 40), (2, 50, 149), (2, 0, 40), (8, 50, 70)])
+def test_pace_line_paces_exactly_the_edges_the_logic_takes(tmp_path, cmp_div, first, second):
+    events, text = logic_events(tmp_path, cmp_div, first, second)
+    assert events["ended"] and max(events["ended"]) < zcal.stop_ns(cmp_div) * 1000
+    rises = sorted({edge_of(at) for at in events["rise"]})
+    changes = sorted({edge_of(at) for at in events["change"]})
+    if first:
+        assert text.count("zcal kept") == 2 and len(rises) == 2 * zcal.DECISIONS
+    # every change and every rise of cmp_clk falls on the edge itself, before the window's first breakpoint
+    assert all((at - zcal.FIRST_EDGE_PS) % zcal.CLOCK_PS == 0 for at in events["rise"] | events["change"])
+    paced = [at + zcal.OUTPUT_DELAY_PS for at in events["pace"]]
+    assert len(paced) == len(set(paced))
+    assert sorted(paced) == windows(rises, changes)
+
+
+def test_pace_line_follows_the_start_of_the_pull_down_leg(tmp_path):
+    # the pull-up leg ends on codes 0 to 150, and the kept code moves the pull-down leg by up to two clocks
+    starts = {}
+    for first in (2, 40, 149):
+        events, _ = logic_events(tmp_path, 2, first, first)
+        starts[first] = min(edge_of(at) for at in events["rise"] if edge_of(at) > 40)
+        paced = {edge_of(at + zcal.OUTPUT_DELAY_PS) for at in events["pace"]}
+        # nothing paced through the mean, up to the start of the pull-down leg
+        assert not [edge for edge in paced if 39 < edge < starts[first] - 1]
+        assert starts[first] - 1 in paced
+    assert [starts[2], starts[40], starts[149]] == [59, 60, 61]
+
+
+def test_pace_line_takes_its_windows_from_the_bench(tmp_path):
+    parameters = dict(zcal.ctrl_parameters(2), PACE_PS=20, REGEN_FROM_PS=50)
+    events, _ = logic_events(tmp_path, 2, 50, 40, parameters)
+    paced = sorted(at + zcal.OUTPUT_DELAY_PS - zcal.FIRST_EDGE_PS - zcal.CLOCK_PS * 7 for at in events["pace"])
+    # the start edge, and then the first rise of cmp_clk one word clock later
+    assert paced[:15] == list(range(20, 301, 20))
+    assert paced[15:20] == [1050, 1055, 1060, 1065, 1070]
+
+
+def test_pace_lines_on_the_ramp_and_from_the_logic():
+    lines = zcal.pace_lines()
+    ramp = next(line for line in lines if line.startswith("Vramp "))
+    times = [int(word[:-1]) for word in ramp.split("pwl(")[1].rstrip(")").split()[2::2]]
+    assert times == list(range(5, 201, 5))
+    assert "Apace [d_pace] [pace] to_pace" in lines and "Rpace pace 0 1k" in lines
+    model = next(line for line in lines if line.startswith(".model to_pace"))
+    assert "t_rise=1f" in model and "t_fall=1f" in model
+
+
+def test_ctrl_parameters_follow_the_bench():
+    parameters = zcal.ctrl_parameters(8)
+    assert parameters["CMP_DIV"] == 8 and parameters["LAG_PS"] == 20
+    assert (parameters["REGEN_FROM_PS"], parameters["REGEN_TO_PS"]) == (30, 150)
+    assert (parameters["PACE_PS"], parameters["PACE_SPAN_PS"], parameters["REGEN_PACE_PS"]) == (10, 300, 5)
+
+
+def test_write_transient_leaves_the_pace_line_to_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(zcal.subprocess, "run", lambda *args, **kwargs: None)
+    zcal.write_transient(str(tmp_path), 2)
+    text = (tmp_path / "zcal_lines.spice").read_text()
+    assert "delay=20p" in text and " d_pace d_cal_ended " in text
+    assert "Adac_pace" not in text and "Rline_pace" not in text and "Adac_cal_ended" in text
 
 
 def test_write_run_paced_and_plain(tmp_path):
     zcal.write_run(str(tmp_path), 2, "paced", 0.7)
     text = (tmp_path / "zcal_run.spice").read_text()
-    assert "Vpace pace 0 pwl(" in text and f".tran 1p {zcal.stop_ns(2):g}n 0 50p" in text
+    assert "Apace [d_pace] [pace] to_pace" in text and "Vramp ramp 0 pwl(" in text
+    assert f".tran 1p {zcal.stop_ns(2):g}n 0 50p" in text
     assert "stop when v(cal_ended) > 0.35\nrun\n" in text
     # the stop reads a saved vector only
     assert ".save v(cmp_out) v(cal_ended)" in text
     zcal.write_run(str(tmp_path), 2, "4p", 0.665)
     text = (tmp_path / "zcal_run.spice").read_text()
-    assert "Vpace" not in text and f".tran 1p {zcal.stop_ns(2):g}n 0 4p" in text
+    assert "pace" not in text and "Vramp" not in text and f".tran 1p {zcal.stop_ns(2):g}n 0 4p" in text
     assert "stop when v(cal_ended) > 0.3325" in text
 
 
