@@ -60,8 +60,8 @@ MARGIN_NS = 8.0
 # The windows after the edges come from zcal_ctrl's pace line, which toggles only on the edges that the
 # logic takes. The pull-down leg starts 19, 20 or 21 word clocks after the pull-up leg's last decision,
 # depending on the code found, and a source of fixed corners had to pace all three. The pace bridge
-# ramps in 1 fs, so that it adds no breakpoint of its own. A 10 ps ramp cut the steps in the 5 ps windows
-# down to femtoseconds.
+# ramps in 1 fs, so that it adds no breakpoint of its own. On a small deck a 10 ps ramp cut the steps in
+# the 5 ps windows down to femtoseconds.
 PACE_PS = 10
 PACE_SPAN_PS = 300
 REGEN_PACE_PS = 5

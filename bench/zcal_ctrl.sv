@@ -104,12 +104,11 @@ module zcal_ctrl #(
   end
 
   // PACE LINE
-  // Each toggle of pace reaches the deck LAG_PS later as an event, and so as a breakpoint of the analog
-  // solver. Every PACE_PS through PACE_SPAN_PS after an edge where the codes, cal_swap, cal_leg or cal_en
-  // change, and every REGEN_PACE_PS from REGEN_FROM_PS to REGEN_TO_PS after an edge where cmp_clk rises.
-  // The first of these come before the logic sees the edge, so each edge's windows are set at the falling
-  // clock before it, from the state that decides the edge. The edge's own corner and the clock's are
-  // breakpoints already, so a window starts one step after the edge.
+  // Each toggle of pace reaches the deck LAG_PS later and puts a breakpoint in the analog solver. pace
+  // toggles every PACE_PS through PACE_SPAN_PS after each edge where the codes, cal_swap, cal_leg or cal_en
+  // change, and every REGEN_PACE_PS from REGEN_FROM_PS to REGEN_TO_PS after each edge where cmp_clk rises.
+  // The first toggles fall before the logic sees its edge, so each edge's windows are set at the falling
+  // clock before it, from the state that decides that edge. rise_next follows dhape_ctrl's divider.
   logic change_next, rise_next;
   int   next_edge;
 
@@ -129,6 +128,7 @@ module zcal_ctrl #(
       end
   endtask
 
+  // read after every update on the falling clock
   always @(negedge clk) begin
     #1;
     next_edge = FIRST_EDGE_PS + CLOCK_PS * (($time - FIRST_EDGE_PS) / CLOCK_PS + 1);
