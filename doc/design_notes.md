@@ -1591,7 +1591,8 @@ iteration counts are the better comparison.
   testbench (tests/cases/zcal_edges_tb.sv) steers zcal_ctrl's searches and checks that every change
   of its lines falls on a paced edge. The transient's points fell from 21,919 to 13,225 at ff and its
   CPU by 37 to 48% at the three corners, with every code and figure unchanged (1695, 1482 and 858
-  CPU s in all at ff, tt and ss).
+  CPU s in all at ff, tt and ss). The windows now come from a pace line of the logic and cover only
+  the edges it takes ("Calibration bench run time").
 
 None of these reaches the run-time targets of the plan (lane 1200 s, pe and pw 2000 s). Reaching
 them needs fewer points or iterations than the solver settings can give within 1%, so the next
@@ -2028,7 +2029,57 @@ the real logic, all nine seeds on the model's zcal at their transistor offsets) 
 
 ## Calibration bench run time
 
-The co-simulated loop takes most of the calibration bench's CPU. In the clean-clone sign-off run
+The co-simulated loop takes most of the calibration bench's CPU, and most of its points follow
+breakpoints placed after the logic's edges. These breakpoints now come from the logic itself.
+zcal_ctrl drives one more output, pace, through a dac_bridge of its own into a bare 1 kΩ resistor.
+d_cosim passes each toggle to the deck 20 ps later as an event, and ngspice places a time point
+on every event. pace toggles at the offsets that the fixed source used, but only after the edges
+that the logic actually takes:
+
+- every 10 ps from 10 to 300 ps after an edge where the codes, cal_swap, cal_leg or cal_en change,
+- every 5 ps from 30 to 150 ps after an edge where cmp_clk rises.
+
+The logic sees the clock about 11 ps after the edge (through the adc_bridge), so the toggles for 10
+and 30 ps must be made before it. Each edge's windows are therefore set at the falling clock before
+it, from dhape_ctrl's enter and tick and, for cmp_clk, from its divider. The corner at the edge itself
+is left to the clock source, which already has one there. The supply ramp keeps its PWL source with
+a corner every 5 ps, and a run that stops runs again with a 4 ps limit and no pace line, as before.
+The pace bridge ramps in 1 fs. With a 10 ps ramp each toggle in the 5 ps windows came halfway
+through the previous ramp, and on a small deck the steps there fell to femtoseconds.
+
+The fixed source paced all three possible starts of the pull-down leg (19, 20 or 21 word clocks
+after the pull-up leg's last decision, depending on the code found), so every edge of that leg
+carried both windows. It had 2,603 corners after time zero. In the edges testbench the pace line
+toggles 1,850 times on every run that calibrates both legs, which together with the ramp's 40
+corners leaves 1,890.
+
+- **Checks.** tests/cases/zcal_edges_tb.sv steers the searches to given codes (pull-up searches
+  ending on 2, 40 and 149, a search on a rail, and CMP_DIV = 8). The test requires the toggles,
+  shifted by the 20 ps delay, to be exactly the windows of the edges on which a line changed or
+  cmp_clk rose. It also checks that the pull-down leg's start moves over the three edges and that
+  the window parameters reach the wrapper. On a small deck (clock, adc_bridge, d_cosim with toggles
+  from Verilog delays, a diode load), ngspice landed on every event time, and a 300 ps window took
+  142 points against 144 for the same corners in a PWL source. The steps after each corner differ
+  slightly from the PWL's, because the restart after an event does not see the same previous step.
+- **Results.** All figures are from the schematic, with `signoff sim signoff/dhape.toml zcal
+  --corner C` against the clean-clone CI run of 8a68c29. Every line of the bench's log other than
+  the CPU lines equals that run at tt and ff (all seeds' codes on transistors and on the model,
+  every row figure, z 48.4825 to 50.4084 Ω at tt and 48.5444 to 50.3917 Ω at ff). The ss row is a
+  direct run of the loop (`bench/zcal.py --transient offset`) in a copy of the CI run's ss folder,
+  whose CPU is that of the loop's process. At ff both reruns are the comparator decks of steps 4 and
+  5, as before, and the loop ran paced at every corner. CPU seconds were taken with up to eight
+  other runs on the machine, so the point and iteration counts are the better comparison. The loop's
+  points fell by about 20% and its iterations by 18% at every corner.
+
+| Corner | Offset seed on transistors, pull-up c0, c1, kept / pull-down | Transient points, before, after | Transient iterations, before, after | cpu_transient_s, before, after | cpu_s, before, after | rerun_after_stop, before, after |
+|---|---|---|---|---|---|---|
+| tt | 21, 85, 49 / 77, 29, 51 (before and after) | 14,992, 11,936 | 37,477, 30,651 | 853, 668 | 1166, 947 | 0, 0 |
+| ff | 5, 52, 26 / 49, 12, 29 (before and after) | 14,835, 11,909 | 36,317, 29,832 | 830, 608 | 1202, 952 | 2, 2 |
+| ss, loop only | 39, 130, 77 / 113, 49, 78 (before and after) | 14,986, 11,916 | 37,533, 30,616 | 840, 640 | not run | 0, 0 (no loop rerun) |
+
+### Study of the loop's points
+
+In the clean-clone sign-off run
 of ca4b038, the offset seed's transient at tt had 10,017 equations, 14,992 time points and 37,477
 transient iterations, and ran for 1734 s. Of that time, 1555 s went to matrix load. ss and ff are
 close to tt (14,986 and 14,835 points, 1792 and 1648 s). All of the figures below come from the
@@ -2061,18 +2112,19 @@ points and iterations.
   gate that ramps on an offset sine keeps the tolerance from collapsing with the gate. On a small
   deck this gave a mean step of about a sixteenth of the period and a largest step of about a ninth.
   It was not run on the bench.
-- **Pacing the pull-down leg for its actual start (not built).** On a small deck, a run that
-  stopped on a condition, received `alter @vpace[pwl] = [ 0 0 1 0 ]` for one pace source and was
-  resumed after `delete all` hit none of that source's later corners. The bench could therefore
-  stop when cal_leg rises, keep only the pace source for the start that actually occurred, and
-  resume. This would remove about a third of the loop's points without changing any window that
-  the logic's actual edges see. It was not built or run.
+- **Pacing the pull-down leg for its actual start by a stop (not built).** On a small deck, a run
+  that stopped on a condition, received `alter @vpace[pwl] = [ 0 0 1 0 ]` for one pace source and was
+  resumed after `delete all` hit none of that source's later corners, apart from the one or two it
+  had already set. The bench could therefore stop when cal_leg rises and keep only the pace source for
+  the start that occurred. The pace line above does the same without a stop and also drops the
+  pull-down leg's untaken ends, so this was not built.
 - **Offset decks at ff.** In that CI run at ff, two of the eight comparator decks (steps 4 and 5)
   stopped at the 5 ps limit 22 to 32 ps after the clock edge ("trouble with node clk") and ran
   again at 1 ps. As a result, the comparator part took 330 s at ff against 170 s at tt. Pacing the
   evaluation as the loop does would avoid the rerun, but it was not tried.
 
-The committed bench is unchanged, and none of these runs reached the plan's 800 s for the loop.
+None of these changed the committed bench, and none reached the plan's 800 s for the loop. The
+pace line above brought the loop to 668 s at tt and 608 s at ff on this machine.
 
 ## Register de-emphasis row
 
