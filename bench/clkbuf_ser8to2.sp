@@ -51,16 +51,14 @@ Xbuf6 0 vdd_buf data6_in d6 BUFx2_ASAP7_75t_R
 Xbuf7 0 vdd_buf data7_in d7 BUFx2_ASAP7_75t_R
 
 * DEVICES UNDER TEST
-Xclkbuf ck8_in ck4_in ck2_in ck8 ck8b ck4 ck4b ck2 ck2b vdd_clk 0 clkbuf
+Xclkbuf ck8_in ck4_in ck2_in vdd_clk ck8 ck8b ck4 ck4b ck2 ck2b ck2_word vdd_clk 0 clkbuf
 Xser d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b even odd vdd_ser 0 ser8to2
 
 * LOADS
-* Inverter gates stand in for the 2:1 stage. One fin pair is about 0.11 fF at tt, so 74 pairs
-* make 8 fF on each ck8 phase and 28 pairs make 3 fF on even and odd.
-Xload_ck8 ck8 load_ck8 vdd_load 0 inv np=74 nn=74
-Xload_ck8b ck8b load_ck8b vdd_load 0 inv np=74 nn=74
-Xload_even even load_even vdd_load 0 inv np=28 nn=28
-Xload_odd odd load_odd vdd_load 0 inv np=28 nn=28
+* The 2:1 stage itself at zero weights loads ck8, ck8b, even and odd, so the ck8 pair is timed into
+* the gates it drives in the lane.
+Xload even odd ck8 ck8b 0 0 0 0 0 0 0 0 0 0 0 0 0 main mainb post postb vdd_load 0 ser2to1_pe
+Xload_word ck2_word load_word vdd_load 0 inv np=4 nn=4
 
 * WIRE LOADS
 Cw_ck8 ck8 0 {cwire*cfac}
@@ -69,6 +67,11 @@ Cw_ck4 ck4 0 {cwire*cfac}
 Cw_ck4b ck4b 0 {cwire*cfac}
 Cw_ck2 ck2 0 {cwire*cfac}
 Cw_ck2b ck2b 0 {cwire*cfac}
+Cw_ck2_word ck2_word 0 {cwire*cfac}
+Cw_main main 0 {cwire*cfac}
+Cw_mainb mainb 0 {cwire*cfac}
+Cw_post post 0 {cwire*cfac}
+Cw_postb postb 0 {cwire*cfac}
 Cw_even even 0 {cwire*cfac}
 Cw_odd odd 0 {cwire*cfac}
 Cw_d0 d0 0 {cwire*cfac}

@@ -23,7 +23,8 @@ Vck2 ck2_src 0 pulse(0 {vdd} 100p 20p 20p 230p 500p)
 Rck8 ck8_src ck8_in 50
 Rck4 ck4_src ck4_in 50
 Rck2 ck2_src ck2_in 50
-Xclk ck8_in ck4_in ck2_in ck8 ck8b ck4 ck4b ck2 ck2b vdd_clk 0 clkbuf
+* lane_en is held high through the clock supply
+Xclk ck8_in ck4_in ck2_in vdd_clk ck8 ck8b ck4 ck4b ck2 ck2b ck2_word vdd_clk 0 clkbuf
 
 * RTL SOURCE
 * d_cosim vectors are listed MSB first
@@ -31,7 +32,7 @@ Vrst rst 0 pwl(0 0 850p 0 870p {vdd})
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1p fall_delay=0.1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)
 .model rtl d_cosim simulation="ivlng" sim_args=["lane_source.vvp"]
-Aclk [rst ck2] [rst_d ck2_d] to_logic
+Aclk [rst ck2_word] [rst_d ck2_d] to_logic
 Artl [rst_d ck2_d] [q7 q6 q5 q4 q3 q2 q1 q0] rtl
 Adac [q0 q1 q2 q3 q4 q5 q6 q7] [r0 r1 r2 r3 r4 r5 r6 r7] to_analog
 Rq0 r0 a0 50
@@ -72,6 +73,7 @@ Cw_ck4 ck4 0 {cwire*cfac}
 Cw_ck4b ck4b 0 {cwire*cfac}
 Cw_ck2 ck2 0 {cwire*cfac}
 Cw_ck2b ck2b 0 {cwire*cfac}
+Cw_ck2_word ck2_word 0 {cwire*cfac}
 Cw_a0 a0 0 {cwire*cfac}
 Cw_a1 a1 0 {cwire*cfac}
 Cw_a2 a2 0 {cwire*cfac}

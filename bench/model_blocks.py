@@ -168,7 +168,7 @@ def stage_deck(bits, blocks):
              f"Bck8 ck8_src 0 v = {{vdd}}*trapezoid(time, {(CLOCK_EDGE - RAMP / 2) * 1e12:.1f}p, 20p, 20p, 42.5p, "
              "125p)",
              "Rck8 ck8_src ck8_in 50",
-             "Xck ck8_in ck8 ck8b vddd vss clkbuf_phases", "",
+             "Xck ck8_in vddd ck8 ck8b ck8_free vddd vss clkbuf_branch", "",
              "* DATA",
              f"Veven even_src 0 pwl({_data_source(even)})",
              f"Vodd odd_src 0 pwl({_data_source(odd)})",

@@ -20,7 +20,8 @@ Vck2 ck2_src 0 pulse(0 {vdd} 90p 20p 20p 230p 500p)
 Rck8 ck8_src ck8_in 50
 Rck4 ck4_src ck4_in 50
 Rck2 ck2_src ck2_in 50
-Xclk ck8_in ck4_in ck2_in ck8 ck8b ck4 ck4b ck2 ck2b vdd_clk 0 clkbuf
+* lane_en is held high through the clock supply
+Xclk ck8_in ck4_in ck2_in vdd_clk ck8 ck8b ck4 ck4b ck2 ck2b ck2_word vdd_clk 0 clkbuf
 
 * 8:2 SERIALISER AS CLOCK LOAD
 * The serialiser loads ck4 and ck2 as in the lane, with its inputs held low. Its outputs go nowhere,
@@ -58,6 +59,7 @@ Cw_ck4 ck4 0 {cwire*cfac}
 Cw_ck4b ck4b 0 {cwire*cfac}
 Cw_ck2 ck2 0 {cwire*cfac}
 Cw_ck2b ck2b 0 {cwire*cfac}
+Cw_ck2_word ck2_word 0 {cwire*cfac}
 Cw_ser_even ser_even 0 {cwire*cfac}
 Cw_ser_odd ser_odd 0 {cwire*cfac}
 Cw_even_in even_in 0 {cwire*cfac}

@@ -10,7 +10,7 @@ sys.path.insert(0, ROOT)
 from dhape import rundir as rundir_setup  # noqa: E402
 
 DECK = os.path.join(ROOT, "bench", "clkbuf_ser8to2.sp")
-LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp"]
+LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp"]
 BITS = 88                   # eleven checked words of eight bits
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
