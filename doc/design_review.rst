@@ -237,7 +237,7 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        register write.
      - ``signoff sim signoff/dhape.toml logic`` (cases idle_keeps_codes, wake_loop) and
        ``signoff sim signoff/dhape.toml model --corner C`` (model.wake_cycles = 9 at every corner).
-       The transistor clock gate is not built yet (clock_gate on signoff/pending).
+       The transistor gate: ``signoff sim signoff/dhape.toml clkbuf_idle --corner C`` (tt, ss, ff).
    * - T1
      - TRAIN sets w0 while w1 and w2 are zero and never searches it again, so w0 takes part of the tail
        on cursors 3 and 4 that w1 and w2 cancel better. Together with a model whose far end put TCK[0]

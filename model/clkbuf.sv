@@ -1,4 +1,4 @@
-// Clock buffer, with the idle gate that the transistor netlist does not have yet.
+// Clock buffer with the idle gate.
 `timescale 1ps/1fs
 module clkbuf (
   input  logic ck8_in,

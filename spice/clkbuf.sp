@@ -3,7 +3,7 @@
 * inverter, so both see two stages. The sizes below set the ck8 pair within 0.2 ps at tt, ss and ff
 * into the 2:1 stage's clock inverters.
 .subckt clkbuf_phases ck_in ck ckb vdd vss
-Xtrue1 ck_in true1 vdd vss inv np=6 nn=6
+Xtrue1 ck_in true1 vdd vss inv np=6 nn=6        $ as the pass gate, so the gate output sees both alike
 Xtrue2 true1 ck vdd vss inv np=12 nn=12       $ fanout 4 into the stage's clock inverters and wire
 Xpass ck_in comp1 vdd vss ser_tgate nf=4      $ 6 fins left ckb 1 ps late, 3 fins 1 ps early
 Xcomp2 comp1 ckb vdd vss inv np=12 nn=12      $ as true2
@@ -28,9 +28,9 @@ Xrx1 ck_in rx1 vdd vss inv np=2 nn=2          $ small load on the 50 ohm source
 Xrx2 rx1 ck_free vdd vss inv np=6 nn=6        $ gate, flop and latch clocks
 
 * retiming
-Xen en enb vdd vss inv np=1 nn=1
-Xsync enb ck_free syncb sync vdd vss pe_ff
-Xhold sync rx1 ck_free open openb vdd vss pe_latch
+Xen en enb vdd vss inv np=1 nn=1              $ static input, smallest
+Xsync enb ck_free syncb sync vdd vss pe_ff     $ the stage's own flop, 7 fins of clock load
+Xhold sync rx1 ck_free open openb vdd vss pe_latch   $ open while ck_free is low
 
 * gate
 * The clock is on the input nearer the output. The pmos is 10 fins, because 6 left the gate's
@@ -53,7 +53,7 @@ Xck2 ck2_in lane_en ck2 ck2b ck2_free vdd vss clkbuf_branch
 * WORD CLOCK
 * ck2_word is never gated. A gate held open and three small inverters put it within 4 ps of the
 * gated ck2 at every corner, so the words from ser16to8 keep the timing they had at ser8to2.
-Xword_gate ck2_free vdd word_gate vdd vss pe_nand2 np=2 nn=4
+Xword_gate ck2_free vdd word_gate vdd vss pe_nand2 np=2 nn=4   $ one RTL clock input to drive
 Xword1 word_gate word1 vdd vss inv np=2 nn=2
 Xword2 word1 word2 vdd vss inv np=2 nn=2
 Xword word2 ck2_word vdd vss inv np=4 nn=4

@@ -2160,3 +2160,90 @@ evaluations than eight (234.5 M against 233.1 M), after the shorter warm-up. The
   already carries one TCK 111 and one TCK 000 edge of each line and direction in 22 bits. The tail
   bits stay, because main crosses 102 to 120 ps after its ck8 edge, so a block's last edge crosses
   after the next even launch, and the tail keeps that launch as it is inside a run of blocks.
+
+## Clock buffer with the idle gate
+
+Each of the three clocks has its own branch in clkbuf. A two-inverter receiver gives the branch's
+free-running clock. lane_en is retimed by a flop on that clock's rising edge and passed on by a latch
+that is open while the clock is low, and a NAND gates the clock, so the gate input moves only while
+the clock is low. The NAND output feeds the phase split (two inverters on one side, a pass gate and
+an inverter on the other, and a cross-coupled pair at the outputs), so both phases are gated alike
+and a stopped branch rests with the true phase low and the complement high. ck2_word is taken from
+the ck2 receiver through a NAND held open and three small inverters and is never gated. The lane and
+the pe bench hold lane_en high through the clock supply, and the lane's RTL source now runs on
+ck2_word.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| ck8_in, ck4_in, ck2_in | in | bench clocks |
+| lane_en | in | from dhape_ctrl on the word clock, low in IDLE |
+| ck8, ck8b | out | to ser2to1_pe, gated |
+| ck4, ck4b, ck2, ck2b | out | to ser8to2, gated |
+| ck2_word | out | to ser16to8, never gated |
+
+The ser8to2 bench now loads ck8, ck8b, even and odd with the 2:1 stage itself at zero weights. The
+stand-in it replaces put 8 fF on each ck8 phase, several times the stage's clock inverters (12 fins
+a phase), and the dummy gates that matched ck4 and ck2 to that load are gone.
+
+Figures, schematic, `signoff sim signoff/dhape.toml ser8to2 --corner C`. Skews in ps (ck8 pair
+skew is ck8b against ck8, both edges, largest magnitude), energies in fJ/bit. The bench's CPU time
+went up because it now carries the 2:1 stage.
+
+| Corner | Circuit | ck8 pair skew | ck4 to ck8 rise, fall | Out delay | clkbuf | ser8to2 | Errors, misses | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | before | −1.564 | −0.31, 0.48 | 22.3 to 28.9 | 15.45 | 2.02 | 0, 0 | 38 |
+| ss | before | −2.319 | 0.98, 1.49 | 31.3 to 42.2 | 13.22 | 1.86 | 0, 0 | 37 |
+| ff | before | −1.166 | −0.38, 0.48 | 16.8 to 21.0 | 18.86 | 2.29 | 0, 0 | 42 |
+| tt | after | −0.175 | 0.99, −0.32 | 13.6 to 20.4 | 8.88 | 1.63 | 0, 0 | 141 |
+| ss | after | −0.183 | 1.46, 1.32 | 19.7 to 30.4 | 7.82 | 1.55 | 0, 0 | 127 |
+| ff | after | −0.197 | 0.77, −0.73 | 9.7 to 14.1 | 10.52 | 1.79 | 0, 0 | 147 |
+
+The before rows ran the old clkbuf with the 8 fF stand-ins. Out delay is from ck8 at the clkbuf
+output to the even and odd changes.
+
+### Idle and wake
+
+`make clkbuf-idle CORNER=C` (`signoff sim signoff/dhape.toml clkbuf_idle --corner C`) runs the
+clock buffer with the ser8to2 and 2:1 stage loads of the bench above. lane_en comes from a source
+through a kit buffer, 150 ps after a word-clock edge at the source (about 40 ps after ck2_word
+rises), falls at 2.25 ns and rises at 5.25 ns. The check fails on any pulse of a gated phase shorter
+than 0.9 of a half period, on a held level that strays by more than 0.2 vdd, on a phase that rests
+at the wrong level, on an edge missing outside the idle span, and on any gap in ck2_word. Cycles
+count the domain's own output edges after the lane_en change, 1 being the first.
+
+| Corner | First gated edge (ck8, ck4, ck2) | Last gated edge after wake | Resting levels | ck2_word edges | clkbuf running, idle (µW) | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 2, 2, 2 | 1, 1, 1 | under 0.3 mV, vdd within 0.1 mV | 16 of 16 | 144.2, 24.8 | 139 |
+| ss | 2, 2, 2 | 2, 1, 1 | under 0.3 mV, vdd within 0.1 mV | 16 of 16 | 128.4, 22.1 | 125 |
+| ff | 2, 2, 2 | 1, 1, 1 | under 0.4 mV, vdd within 0.1 mV | 16 of 16 | 169.4, 29.1 | 136 |
+
+At ss the ck8 output edge nearest the wake comes 2.5 ps after lane_en crosses mid-swing, because the
+buffer is slower there, so the count takes it as the first edge after the wake. The branch wakes on
+the same source edge at every corner. In idle the receivers, the retiming flops and ck2_word still
+run, which is the remaining 17% of the power.
+
+### Lane
+
+`signoff sim signoff/dhape.toml lane --corner tt`, schematic: 0 errors in 190 bits, eye width
+0.841 UI (0.839 before), eye height 146.2 mVppd (147 before), far-end DDJ 9.94 ps, 0.384 pJ/bit,
+trained weights (0, 2, 1), model eye 0.907 UI (7.9% off), 483 CPU s (169 s model part, 314 s
+transistors). The run with doubled wire loads that the same command starts was stopped and gave no
+figure. The lane was not run at ss or ff, nor the pe bench.
+
+### Failures met
+
+- **Every slot one word late with the gate in place.** The first gated branch took lane_en straight
+  into the flop, which powers up with its output low in the ramped supply, so each branch passed no
+  edge until the second and the bench gave 49 wrong bits. The flop now holds lane_en inverted. In the
+  lane, lane_en is low out of reset, so the power-up state does not matter there.
+- **ck4 fell 4.5 ps (tt) to 8.5 ps (ss) after ck8 rose.** The NAND replaced the receiver's second
+  inverter with a 6-fin pmos against two 12-fin nmos in series, so its rising edge was slow. The
+  pmos is now 10 fins (−0.3 to 1.3 ps).
+- **ck8b 1.0 to 1.5 ps late into the real stage.** With 6 fins the pass gate loaded the NAND and
+  delayed the complement. Scratch sweeps of the ck8 branch into the 2:1 stage gave, at tt, ss, ff:
+  pass gate 6 fins 1.0, 1.5, 0.8 ps; 4 fins 0.09, 0.37, 0.12 ps; 3 fins −1.0, −1.5, −0.7 ps. With
+  4 fins the rising ck8 edge still led at ss, and a 5-fin cross-coupled pair (6 fins overshot to
+  −0.4 ps) brings every corner within 0.2 ps.
+- **ck2_word 10 to 14 ps ahead of ck2.** A NAND and one inverter were too fast, and three 1-fin
+  inverters with their wire loads were 4 to 13 ps late. Two 2-fin inverters and a 4-fin one put it
+  0.1 to 3.6 ps behind ck2.
