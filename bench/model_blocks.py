@@ -244,7 +244,8 @@ def stage_figures(time, ck8, main, mainb, post, postb, vdd, bits, survey, blocks
 
     # A post edge while main holds leaves without a main edge to follow, about 2 ps earlier than a
     # lag behind an untouched main edge would put it, so it has a latency of its own at zero weights.
-    zero_weights = lambda j: survey[0] <= j < survey[1] or blocks[0][0] <= j < blocks[0][1]
+    zero_weights = lambda j: survey[0] <= j < survey[1] or any(start <= j < stop for start, stop, weights in blocks
+                                                              if tuple(weights) == (0, 0, 0))
     holds = {0: [], 1: []}
     for i, delay in post_delays.items():
         j = i + 1
@@ -602,3 +603,103 @@ def deemph_window(rundir, vdd, deemph, zp, zn, z_up, z_down, response_time, rise
     ratio, spread = fit_crossings(grid, far, start, steps, response_time, rise, fall, window)
     transition = fit_scale(grid, far, steps, response_time, rise, fall, ratio)
     return transition, ratio * transition, spread
+
+
+# REAL STAGE RUN
+# One transient of the real 2:1 stage, clocked by the ck8 branch of the clock buffer, driving the coded
+# driver at the register deemph into pads, channel and bench receiver. It starts from the operating
+# point, so the channel's common mode is settled before the first bit. A survey at zero weights meets
+# every TCK pattern both ways on both phases, then blocks step the weight enables through their codes.
+# w0 codes 4 and 6 are interpolated, since a unit of w0 adds the same delay within 0.1 ps.
+REAL_WARM = "01011100"
+REAL_SURVEY = "001001100101011010100010110111010011000111101110000100001"
+REAL_BODY = "000100101"          # after REST, edges with TCK 001, 010 and 100
+REAL_W0_BODY = "0101"            # after REST, an edge with TCK 001
+REAL_CODES = [((1, 1, 1), REAL_BODY), ((2, 2, 2), REAL_BODY), ((3, 3, 3), REAL_BODY), ((5, 0, 0), REAL_W0_BODY),
+              ((7, 0, 0), REAL_W0_BODY)]
+REAL_MAX_STEP = 2e-12
+REAL_TAIL = 2.5e-9               # far-end record past the last source edge, for the last crossings
+
+
+def real_bits():
+    bits = REAL_WARM + REST
+    survey = (len(bits), len(bits) + len(REAL_SURVEY))
+    bits += REAL_SURVEY
+    blocks = []
+    for weights, body in REAL_CODES:
+        start = len(bits)
+        bits += REST + body
+        blocks.append((start, len(bits), weights))
+    return bits + TAIL, survey, blocks
+
+
+def clock_lines():
+    """ck8 and ck8b from the clock buffer's ck8 branch, from a 50 ohm source with 12 ps edges."""
+    return [TRAPEZOID,
+            f"Bck8 ck8_src 0 v = {{vdd}}*trapezoid(time, {(CLOCK_EDGE - RAMP / 2) * 1e12:.1f}p, 20p, 20p, 42.5p, "
+            "125p)",
+            "Rck8 ck8_src ck8_in 50",
+            "Xck ck8_in ck8 ck8b vddd vss clkbuf_phases",
+            "Cw_ck8_in ck8_in vss {cwire*cfac}", "Cw_ck8 ck8 vss {cwire*cfac}", "Cw_ck8b ck8b vss {cwire*cfac}"]
+
+
+def enable_sources(blocks):
+    """PWL lines of the weight enables, each code set in the rest ahead of its block."""
+    decoded = code_nets.decode([dict(deemph=0, w0=0, w1=0, w2=0, zp=75, zn=75)]
+                               + [dict(deemph=0, w0=w[0], w1=w[1], w2=w[2], zp=75, zn=75) for _, _, w in blocks])
+    enables = []
+    for name, width in (("w0e", 7), ("w1e", 3), ("w2e", 3)):
+        for unit in range(width):
+            points = [(0.0, decoded[0][name][unit])]
+            for (start, _, _), previous, lines in zip(blocks, decoded, decoded[1:]):
+                if lines[name][unit] != previous[name][unit]:
+                    # mid-rest, two bits after the previous block's last edge has left
+                    t = _launch_time(start + 1) + UI / 2
+                    points += [(t - RAMP / 2, previous[name][unit]), (t + RAMP / 2, lines[name][unit])]
+            enables.append((f"{name}{unit}", points))
+    return enables
+
+
+def real_deck(bits, blocks):
+    even = [int(b) for b in bits[0::2]]
+    odd = [int(b) for b in bits[1::2]]
+    enables = enable_sources(blocks)
+    stop = _launch_time(len(bits)) + 2 * PERIOD
+    lines = ["real 2:1 stage run of the model bench: clock branch, 2:1 stage, coded driver, pads and channel",
+             ".include header.spice", ".include cells.spice",
+             f".include {os.path.join(ROOT, 'spice', 'clkbuf.sp')}",
+             f".include {os.path.join(ROOT, 'spice', 'ser2to1_pe.sp')}",
+             f".include {os.path.join(ROOT, 'spice', 'sst_driver.sp')}",
+             f".include {os.path.join(ROOT, 'channel', 'channel.sp')}",
+             ".include real_codes.spice",
+             "Vdd vddd 0 {vdd}", "Vss vss 0 0", "",
+             "* CLOCK", *clock_lines(), "",
+             "* DATA",
+             f"Veven even_src 0 pwl({_data_source(even)})",
+             f"Vodd odd_src 0 pwl({_data_source(odd)})",
+             "Reven even_src even_in 50", "Rodd odd_src odd_in 50",
+             "Xbeven vss vddd even_in even BUFx2_ASAP7_75t_R",
+             "Xbodd vss vddd odd_in odd BUFx2_ASAP7_75t_R",
+             "Cw_even_in even_in vss {cwire*cfac}", "Cw_odd_in odd_in vss {cwire*cfac}",
+             "Cw_even even vss {cwire*cfac}", "Cw_odd odd vss {cwire*cfac}", "",
+             "* WEIGHT ENABLES",
+             *[f"V{name} {name} 0 pwl({_pwl(points)})" for name, points in enables], "",
+             "* STAGE AND DRIVER",
+             "Xdut even odd ck8 ck8b " + " ".join(name for name, _ in enables)
+             + " main mainb post postb vddd vss ser2to1_pe",
+             "Xdrv main mainb post postb drvp drvn vddd vss sst_driver_coded",
+             *[f"Cw_{name} {name} vss {{cwire*cfac}}" for name in ("main", "mainb", "post", "postb")], "",
+             "* PADS, CHANNEL AND BENCH RECEIVER",
+             "* zero-volt sources carry the port current into pad and channel",
+             "Vsensep drvp padp 0", "Vsensen drvn padn 0",
+             "Xpadp padp vss pad", "Xpadn padn vss pad",
+             "Cw_padp padp vss {cwire*cfac}", "Cw_padn padn vss {cwire*cfac}",
+             "Xch padp padn rxp rxn channel",
+             "Rterm rxp rxn 100", "Crxp rxp vss 150f", "Crxn rxn vss 150f", "",
+             ".option klu abstol=1e-10 reltol=2e-3",
+             f".tran 0.5p {stop * 1e12:.1f}p 0 {REAL_MAX_STEP * 1e12:g}p",
+             ".control", "set wr_vecnames", "set wr_singlescale", "run",
+             "let vfar = v(rxp) - v(rxn)",
+             "wrdata real_stage.txt v(ck8) v(main) v(mainb) v(post) v(postb) v(padp) v(padn) i(vsensep) "
+             "i(vsensen) vfar", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop

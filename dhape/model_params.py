@@ -149,35 +149,34 @@ def tck_index(pattern):
 
 
 def stage_delays(delays, bits, survey, blocks):
-    """Latency table and per-code weight delays from the edges of the 2:1 stage run.
+    """Latency table and per-code weight delays from the edges of a 2:1 stage run.
 
     survey is (first bit, last bit) of a stretch at zero weights whose edges cover every TCK pattern
     in both directions; they give the latency of each (direction, pattern), the stage's own history
-    dependence. blocks is a list of (first bit, last bit, (w0, w1, w2)) over equal bodies, the first
-    at zero weights. An edge with a single TCK bit n gives the delay of weight n at its code, as its
-    delay less that of the same edge in the first block. Returns the latency table
-    {(direction, pattern index): seconds}, the three per-code tables, the largest error of the
-    edges with several TCK bits set against the sum of their weights' delays, and the phase offset,
-    by which even bits (launched on ck8 rising) leave later than odd bits after their own clock edge.
+    dependence. blocks is a list of (first bit, last bit, (w0, w1, w2)). An edge with a single TCK bit
+    n gives the delay of weight n at its block's code, as its delay less the latency table's at zero
+    weights. Codes that no block sets are interpolated between their measured neighbours, and code 0
+    is zero unless a block measures it. Returns the latency table {(direction, pattern index):
+    seconds}, the three per-code tables, the largest error of the edges with several TCK bits set
+    against the sum of their weights' delays, and the phase offset, by which even bits (launched on
+    ck8 rising) leave later than odd bits after their own clock edge.
     """
     bits = [int(b) for b in bits]
     seen = {(bits[j], tck_index(tck(bits, j))) for j in delays if survey[0] <= j < survey[1]}
     missing = [(d, p) for d in (0, 1) for p in range(PATTERNS) if (d, p) not in seen]
     if missing:
         raise ValueError(f"survey has no edge of (direction, TCK) {missing}")
-    lengths = {stop - start for start, stop, _ in blocks}
-    if len(lengths) != 1 or tuple(blocks[0][2]) != (0, 0, 0) or lengths.pop() % 2:
-        raise ValueError("blocks must be equal, of an even count of bits, and the first at zero weights")
+    zero = [(start, stop) for start, stop, weights in blocks if tuple(weights) == (0, 0, 0)]
+    at_zero = lambda j: survey[0] <= j < survey[1] or any(start <= j < stop for start, stop in zero)
 
     # LATENCY AND PHASE
-    # Every edge at zero weights, the survey's and the first block's, is
+    # Every edge at zero weights is
     #   delay_j = L[direction, TCK] + phase / 2 (even j, ck8 rising) or - phase / 2 (odd j, ck8 falling),
-    # fitted by least squares. The survey meets each (direction, TCK) once, so the phase needs some
-    # pattern met at both parities.
+    # fitted by least squares, so the phase needs some pattern met at both parities.
     keys = [(d, p) for d in (0, 1) for p in range(PATTERNS)]
     rows, values = [], []
     for j in sorted(delays):
-        if survey[0] <= j < survey[1] or blocks[0][0] <= j < blocks[0][1]:
+        if at_zero(j):
             row = [0.0] * (len(keys) + 1)
             row[keys.index((bits[j], tck_index(tck(bits, j))))] = 1.0
             row[-1] = 0.5 if j % 2 == 0 else -0.5
@@ -189,15 +188,18 @@ def stage_delays(delays, bits, survey, blocks):
     solution = np.linalg.lstsq(matrix, np.array(values), rcond=None)[0]
     latency = {key: float(value) for key, value in zip(keys, solution)}
     phase = float(solution[-1])
-    reference = {j - blocks[0][0]: delays[j] for j in delays if blocks[0][0] <= j < blocks[0][1]}
+    predicted = lambda j: latency[bits[j], tck_index(tck(bits, j))] + (phase / 2 if j % 2 == 0 else -phase / 2)
+
+    # WEIGHTS
     shifts = [dict() for _ in WEIGHT_CODES]
     combined = []
     for start, stop, weights in blocks:
-        for offset, zero_delay in reference.items():
-            if start + offset not in delays:
-                raise ValueError(f"edge {start + offset} of the block at bit {start} was not measured")
-            pattern = tck(bits, start + offset)
-            shift = delays[start + offset] - zero_delay
+        edges = [j for j in range(start, stop) if bits[j] != bits[j - 1]]
+        if any(j not in delays for j in edges):
+            raise ValueError(f"an edge of the block at bit {start} was not measured")
+        for j in edges:
+            pattern = tck(bits, j)
+            shift = delays[j] - predicted(j)
             if sum(pattern) == 1:
                 n = pattern.index(1)
                 shifts[n].setdefault(weights[n], []).append(shift)
@@ -205,14 +207,16 @@ def stage_delays(delays, bits, survey, blocks):
                 combined.append((pattern, weights, shift))
     tables = []
     for n, count in enumerate(WEIGHT_CODES):
-        missing = [code for code in range(count) if code not in shifts[n]]
-        if missing:
-            raise ValueError(f"weight {n} codes {missing} not measured")
-        tables.append([float(np.mean(shifts[n][code])) for code in range(count)])
+        measured = {code: float(np.mean(values)) for code, values in shifts[n].items()}
+        measured.setdefault(0, 0.0)
+        if max(measured) != count - 1:
+            raise ValueError(f"weight {n} is not measured at its top code {count - 1}")
+        codes = sorted(measured)
+        tables.append([float(v) for v in np.interp(np.arange(count), codes, [measured[c] for c in codes])])
     additivity = 0.0
     for pattern, weights, shift in combined:
-        predicted = sum(tables[n][weights[n]] for n in range(3) if pattern[n])
-        additivity = max(additivity, abs(shift - predicted))
+        expected = sum(tables[n][weights[n]] for n in range(3) if pattern[n])
+        additivity = max(additivity, abs(shift - expected))
     return latency, tables, additivity, phase
 
 

@@ -173,8 +173,15 @@ def test_stage_delays_need_every_pattern_and_code():
         model_params.stage_delays(delays, stream, (survey[0], survey[0] + 10), blocks)
     with pytest.raises(ValueError):
         model_params.stage_delays(delays, stream, survey, blocks[:7])
-    with pytest.raises(ValueError):
-        model_params.stage_delays(delays, stream, survey, blocks[1:])
+
+
+def test_stage_delays_interpolate_a_code_no_block_sets():
+    latency = {(d, p): 70 * PS for d in (0, 1) for p in range(8)}
+    weights = [[c * 0.9 * PS for c in range(8)], [c * 0.8 * PS for c in range(4)], [c * 1.1 * PS for c in range(4)]]
+    delays, stream, survey, blocks = stage_case(latency, weights)
+    kept = [block for block in blocks if block[2][0] not in (4, 6)]
+    _, tables, _, _ = model_params.stage_delays(delays, stream, survey, kept)
+    assert np.array(tables[0]) / PS == pytest.approx(np.array(weights[0]) / PS, abs=1e-9)
 
 
 # STEP RESPONSE
