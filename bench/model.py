@@ -45,6 +45,8 @@ STAGE_SCALARS = ("phase_offset", "post_rise_offset", "post_fall_offset", "post_h
 PART_CELLS = ["drv_tap", "drv_trim", "inv", "pad", "pe_aoi22", "pe_cmux", "pe_ff", "pe_latch", "pe_nand2", "pe_nor2",
               "pe_unitn", "pe_unitp", "ser_tgate", "BUFx2_ASAP7_75t_R"]
 PART_LEVELS = ["spice/clkbuf.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp", "channel/channel.sp", "model/link_ac.sp"]
+# the programs that write the part's decks and code wrappers
+PART_DECKS = ["bench/model.py", "bench/model_blocks.py", "tools/code_nets.py", "bench/logic_codes.sv"]
 PART_FOLDER = "model_part"  # in a bench's run folder, the part or a link to the shared one
 
 # NOMINAL FIGURES
@@ -162,25 +164,6 @@ def code_tables(dc):
     return model_params.impedance_table(dc["z_up"]), model_params.impedance_table(dc["z_down"]), transition
 
 
-def stage_run(rundir, vdd):
-    bits, survey, blocks = model_blocks.stage_bits()
-    deck, stop = model_blocks.stage_deck(bits, blocks)
-    with open(os.path.join(rundir, "stage.sp"), "w") as handle:
-        handle.write(deck)
-    table = os.path.join(rundir, "stage.txt")
-    if os.path.exists(table):
-        os.remove(table)
-    log, seconds = model_blocks.ngspice_aside(rundir, "stage.sp")
-    time, (ck8, main, mainb, post, postb) = channel_check.read_table(
-        table, ["v(ck8)", "v(main)", "v(mainb)", "v(post)", "v(postb)"])
-    if time[-1] < 0.999 * stop:
-        raise SystemExit(f"2:1 stage run stopped at {time[-1]:.4g} s, see {log}")
-    try:
-        return model_blocks.stage_figures(time, ck8, main, mainb, post, postb, vdd, bits, survey, blocks), seconds
-    except ValueError as error:
-        raise SystemExit(f"2:1 stage run: {error}, see {log}") from None
-
-
 def logic_run(rundir, params, plusargs, name):
     binary = compile_model(rundir, os.path.join(ROOT, "bench", "model_tb.sv"),
                            [os.path.join(ROOT, source) for source in LOGIC_SOURCES])
@@ -204,40 +187,40 @@ def run(rundir, vdd, cfac, cwire, on_codes=None):
     figures = {}
     mark = cpu_time.own()
 
-    # 2:1 STAGE
-    # Its run needs nothing from the driver runs below, so it runs beside them, and its figures join
-    # the parameters before the logic trains.
+    # DRIVER DC
+    # Leg impedances and the transition level over the trim codes first. The calibration run that
+    # follows has its data path gated, so ideal de-emphasis levels serve it until every deemph code
+    # is measured at the calibrated codes.
+    dc = driver_dc.measure(rundir, vdd, list(DC_CODES), [0])
+    z_up, z_down, transition = code_tables(dc)
+    levels = model_params.deemph_tables(transition, {d: link_budget.ideal_levels(d)[1] for d in range(8)})
+    cpu["driver_dc"], mark = cpu_time.own() - mark, cpu_time.own()
+
+    # CALIBRATION
+    # The data path is gated while the legs are searched, so the nominal stage figures and the
+    # passive step of a 50 ohm source serve this first run; its codes set the real stage run below.
+    # The logic calibrates again in the run that trains, on the run's own figures, and must find
+    # the same codes.
+    nominal = nominal_values()
+    values = {"vdd": vdd, "clkbuf_delay": NOMINAL["clkbuf_delay"], "ser8to2_delay": NOMINAL["ser8to2_delay"],
+              **{name: NOMINAL[name] for name in STAGE_SCALARS},
+              "latency": nominal["latency"], "weights": nominal["weights"], "z_up": z_up, "z_down": z_down,
+              "levels": levels, "step_file": "step.txt"}
+    passive_step(rundir, cfac, cwire)
+    params = os.path.join(rundir, "params.txt")
+    model_params.write_params(params, values, params_lines(
+        "its driver DC bench, nominal stage figures, a passive step and ideal levels"))
+    calibration = logic_run(rundir, params, ["+cal_only"], "calibration")
+    zp, zn = int(calibration["zp"]), int(calibration["zn"])
+    cpu["calibration"], mark = cpu_time.own() - mark, cpu_time.own()
+    if on_codes is not None:
+        on_codes(zp, zn)
+
+    # REAL STAGE RUN
+    # The stage, driver and channel on transistors at the calibrated codes, beside the DC levels below.
     with ThreadPoolExecutor(max_workers=1) as pool:
-        stage_future = pool.submit(stage_run, rundir, vdd)
-
-        # DRIVER DC
-        # Leg impedances and the transition level over the trim codes first. The calibration run that
-        # follows has its data path gated, so ideal de-emphasis levels serve it until every deemph code
-        # is measured at the calibrated codes.
-        dc = driver_dc.measure(rundir, vdd, list(DC_CODES), [0])
-        z_up, z_down, transition = code_tables(dc)
-        levels = model_params.deemph_tables(transition, {d: link_budget.ideal_levels(d)[1] for d in range(8)})
-        cpu["driver_dc"], mark = cpu_time.own() - mark, cpu_time.own()
-
-        # CALIBRATION
-        # The data path is gated while the legs are searched, so the nominal stage figures and the
-        # passive step of a 50 ohm source serve this first run; its codes set the driver step below.
-        # The logic calibrates again in the run that trains, on the stage's own figures, and must find
-        # the same codes.
-        nominal = nominal_values()
-        values = {"vdd": vdd, "clkbuf_delay": NOMINAL["clkbuf_delay"], "ser8to2_delay": NOMINAL["ser8to2_delay"],
-                  **{name: NOMINAL[name] for name in STAGE_SCALARS},
-                  "latency": nominal["latency"], "weights": nominal["weights"], "z_up": z_up, "z_down": z_down,
-                  "levels": levels, "step_file": "step.txt"}
-        passive_step(rundir, cfac, cwire)
-        params = os.path.join(rundir, "params.txt")
-        model_params.write_params(params, values, params_lines(
-            "its driver DC bench, nominal stage figures, a passive step and ideal levels"))
-        calibration = logic_run(rundir, params, ["+cal_only"], "calibration")
-        zp, zn = int(calibration["zp"]), int(calibration["zn"])
-        cpu["calibration"], mark = cpu_time.own() - mark, cpu_time.own()
-        if on_codes is not None:
-            on_codes(zp, zn)
+        real_future = pool.submit(model_blocks.real_run, rundir, vdd, DEEMPH, zp, zn, z_up[zp], z_down[zn],
+                                  STEP_LENGTH, cfac, cwire)
 
         # LEVELS AND THE LINK BUDGET
         # The register code and its neighbours at the calibrated codes. The budget's eye has a single
@@ -259,33 +242,27 @@ def run(rundir, vdd, cfac, cwire, on_codes=None):
         figures["level_transition_mv"] = 1e3 * measured[DEEMPH][0]
         figures["level_steady_mv"] = 1e3 * measured[DEEMPH][1]
         cpu["driver_levels"], mark = cpu_time.own() - mark, cpu_time.own()
+        real = real_future.result()
+    cpu["real_stage"] = real["seconds"]
 
-        # DRIVER STEP
-        level = 0.5 * (levels[0][0][zp] + levels[0][0][zn])
-        grid, rise, fall, window_level, mismatch = model_blocks.driver_step(
-            rundir, vdd, zp, zn, z_up[zp], z_down[zn], level, STEP_LENGTH, cfac, cwire)
-        figures["step_final_mismatch_pct"] = 100 * mismatch
-        figures["step_level_error_pct"] = 100 * (window_level / level - 1)
-        if abs(window_level / level - 1) > LEVEL_CHECK:
-            raise SystemExit(f"driver step window reached {window_level:.4f} V against {level:.4f} V from the DC bench")
-        lines = [f"generated by bench/model.py: driver step on transistors at zp={zp} zn={zn}, deemph 0, "
-                 "with pads, channel and bench receiver"]
-        model_params.write_step(os.path.join(rundir, "step.txt"), grid, rise, fall, lines)
-        cpu["driver_step"], mark = cpu_time.own() - mark, cpu_time.own()
+    # STEP AND LEVELS OF THE REAL RUN
+    level = 0.5 * (levels[0][0][zp] + levels[0][0][zn])
+    lines = [f"generated by bench/model.py: driver edges of the real stage run at zp={zp} zn={zn} deemph={DEEMPH}, "
+             "replayed into pads, channel and bench receiver"]
+    model_params.write_step(os.path.join(rundir, "step.txt"), real["grid"], real["rise"], real["fall"], lines)
+    figures.update(real["figures"])
+    figures["window_transition_mv"] = 1e3 * real["transition"]
+    figures["window_steady_mv"] = 1e3 * real["steady"]
+    figures["window_crossing_spread_ps"] = 1e12 * real["spread"]
+    figures["level_error_pct"] = 100 * (real["transition"] / measured[DEEMPH][0] - 1)
+    if abs(real["transition"] / measured[DEEMPH][0] - 1) > LEVEL_CHECK:
+        raise SystemExit(f"real stage run fitted {real['transition']:.4f} V of transition level against "
+                         f"{measured[DEEMPH][0]:.4f} V from the DC bench")
+    levels[DEEMPH] = ([v * real["transition"] / level for v in transition],
+                      [v * real["steady"] / level for v in transition])
+    stage = real["stage"]
+    cpu["real_figures"], mark = cpu_time.own() - mark, cpu_time.own()
 
-        # DE-EMPHASIS WINDOW
-        # The register code's levels are fitted on the far end of the driver's transient window rather
-        # than taken from the DC bench, whose steady level the far end after short runs does not show.
-        window_transition, window_steady, spread = model_blocks.deemph_window(
-            rundir, vdd, DEEMPH, zp, zn, z_up[zp], z_down[zn], grid, rise, fall, cfac, cwire)
-        levels[DEEMPH] = ([v * window_transition / level for v in transition],
-                          [v * window_steady / level for v in transition])
-        figures["window_transition_mv"] = 1e3 * window_transition
-        figures["window_steady_mv"] = 1e3 * window_steady
-        figures["window_crossing_spread_ps"] = 1e12 * spread
-        cpu["driver_window"], mark = cpu_time.own() - mark, cpu_time.own()
-
-        stage, cpu["stage"] = stage_future.result()
     figures["pe_additivity_ps"] = stage["additivity"] * 1e12
     figures["pe_post_skew_ps"] = stage["post_skew"] * 1e12
     figures["pe_latency_spread_ps"] = (max(stage["latency"].values()) - min(stage["latency"].values())) * 1e12
@@ -346,7 +323,8 @@ def part_inputs():
     """Files the part reads besides the header and cells, as paths below the project's root."""
     with open(MODEL_SOURCES) as handle:
         sources = [line.strip() for line in handle if line.strip()]
-    return [*PART_LEVELS, os.path.relpath(MODEL_SOURCES, ROOT), *sources, *LOGIC_SOURCES, "bench/model_tb.sv"]
+    return [*PART_LEVELS, os.path.relpath(MODEL_SOURCES, ROOT), *sources, *LOGIC_SOURCES, "bench/model_tb.sv",
+            *PART_DECKS]
 
 
 def part_key(rundir, vdd, cfac, cwire):
@@ -366,8 +344,8 @@ def make_part(folder, rundir, cells, vdd, cfac, cwire, on_codes):
     rundir_setup.write_init(folder)
     mark = cpu_time.own()
     result = run(folder, vdd, cfac, cwire, on_codes)
-    # the stage run is reaped apart from own(), and a bench's own side runs stay out of the part
-    result["cpu_s"] = cpu_time.own() - mark + result["figures"]["cpu_stage_s"]
+    # the real stage run is reaped apart from own(), and a bench's own side runs stay out of the part
+    result["cpu_s"] = cpu_time.own() - mark + result["figures"]["cpu_real_stage_s"]
     result["made_by"] = os.path.abspath(rundir)
     result["folder"] = os.path.abspath(folder)
     return result

@@ -6,7 +6,7 @@ import numpy as np
 import code_nets
 from dhape import channel as channel_check
 from dhape import cpu_time
-from dhape import measure, model_params, prbs
+from dhape import cursors, measure, model_params, prbs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UI = model_params.UI
@@ -452,18 +452,19 @@ def level_deck(bits, stop):
     return "\n".join(lines) + "\n"
 
 
-def level_steps(main_times, main_directions, post_times, post_directions):
+def level_steps(main_times, main_directions, post_times, post_directions, initial=(0, 0)):
     """Level steps of the model's driver on these input edges, as (times, transition part, steady
     part, rising).
 
     The pad level is +-transition when main and post differ and +-steady when they agree, so every
-    step is a sum of the two. Main and post start low, and no two edges meet.
+    step is a sum of the two. Main and post start in the initial state (low unless given), and no two
+    edges meet.
     """
     events = sorted([(t, 0, d) for t, d in zip(main_times, main_directions)]
                     + [(t, 1, d) for t, d in zip(post_times, post_directions)])
     if not events:
         raise ValueError("no input edge in the window")
-    state = [0, 0]
+    state = [int(initial[0]), int(initial[1])]
 
     def parts(main, post):
         sign = 1.0 if main else -1.0
@@ -511,12 +512,12 @@ def _far_end(time, far):
 RATIOS = np.arange(-0.9, 4.0, 0.001)  # steady over transition level
 
 
-def fit_crossings(time, far, start, steps, response_time, rise, fall, window):
+def fit_crossings(time, far, start, steps, response_time, rise, fall, window, initial=-1.0):
     """Steady-to-transition level ratio at which the model's far-end crossings best follow the
     measured ones, as (ratio, spread of the crossing errors about their mean in seconds).
 
     far is the measured far end's change from start, its value before the window, and the model
-    starts from its own steady level. Only crossings inside window (start, stop) count, and a ratio
+    starts from its own steady level, low unless initial is +1. Only crossings inside window (start, stop) count, and a ratio
     whose far end crosses a different number of times there is not taken.
     """
     time, far = _far_end(time, far)
@@ -529,7 +530,7 @@ def fit_crossings(time, far, start, steps, response_time, rise, fall, window):
         raise ValueError(f"{measured.size} far-end crossings in the window, too few to fit")
     best = None
     for ratio in RATIOS:
-        model_times, _ = measure.crossings(time, columns[:, 0] + ratio * (columns[:, 1] - final), 0.0)
+        model_times, _ = measure.crossings(time, columns[:, 0] + ratio * (columns[:, 1] + initial * final), 0.0)
         model_times = inside(model_times)
         if model_times.size != measured.size:
             continue
@@ -703,3 +704,235 @@ def real_deck(bits, blocks):
              "wrdata real_stage.txt v(ck8) v(main) v(mainb) v(post) v(postb) v(padp) v(padn) i(vsensep) "
              "i(vsensen) vfar", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
+
+
+# DRIVER EDGES OF THE REAL RUN
+# The pads' Thevenin source is fitted as a sum of one edge shape a direction of the level, scaled
+# by main's and post's share of the level: main's edges step it by +-2M and post's by -+2 ratio M,
+# so that the transition level is M (1 + ratio) and the steady level M (1 - ratio).
+SHAPE_SPAN = (-10e-12, 200e-12)  # from the pair crossing of the line that moves; the driver takes about 50 ps
+SHAPE_GRID = 1e-12
+SAMPLE_GRID = 0.5e-12
+
+
+def _shape_columns(samples, events, count):
+    """Columns (up shape, then down shape) of each line's edges, linear between shape grid points."""
+    columns = {0: np.zeros((samples.size, 2 * count)), 1: np.zeros((samples.size, 2 * count))}
+    for t, line, direction in events:
+        level_up = direction > 0 if line == 0 else direction < 0
+        sign = 1.0 if level_up else -1.0
+        base = 0 if level_up else count
+        begin, end = np.searchsorted(samples, [t + SHAPE_SPAN[0], t + SHAPE_SPAN[1]])
+        position = (samples[begin:end] - t - SHAPE_SPAN[0]) / SHAPE_GRID
+        index = np.minimum(np.floor(position).astype(int), count - 2)
+        part = position - index
+        rows = np.arange(begin, end)
+        columns[line][rows, base + index] += 2 * sign * (1 - part)
+        columns[line][rows, base + index + 1] += 2 * sign * part
+        columns[line][end:, base + count - 1] += 2 * sign
+    return columns[0], columns[1]
+
+
+def edge_shapes(time, source, events, ratios=(0.05, 0.95)):
+    """Edge shapes of the driver's Thevenin source from a run with main and post edges.
+
+    events are (time, line, direction) with line 0 for main and 1 for post. Returns the shape grid
+    (seconds from the pair crossing), the rising and falling shapes of the level (0 before, 1 at the
+    end), M (volts of source), the ratio of post's share to main's and the rms error of the fit.
+    """
+    time, source = _far_end(time, source)
+    if not events:
+        raise ValueError("no edge to fit")
+    count = int(round((SHAPE_SPAN[1] - SHAPE_SPAN[0]) / SHAPE_GRID)) + 1
+    first = min(t for t, _, _ in events)
+    samples = np.arange(max(time[0], first + SHAPE_SPAN[0] - 20e-12), time[-1], SAMPLE_GRID)
+    values = np.interp(samples, time, source)
+    main, post = _shape_columns(samples, events, count)
+
+    # normal equations, so that each ratio costs one small solve
+    ones = np.ones((samples.size, 1))
+    main, post = np.hstack([main, ones]), np.hstack([post, 0 * ones])
+    products = (main.T @ main, main.T @ post + post.T @ main, post.T @ post)
+    targets = (main.T @ values, post.T @ values)
+    power = float(values @ values)
+
+    def solve(ratio):
+        normal = products[0] + ratio * products[1] + ratio ** 2 * products[2]
+        target = targets[0] + ratio * targets[1]
+        solution = np.linalg.solve(normal, target)
+        square = power - 2 * solution @ target + solution @ normal @ solution
+        return float(np.sqrt(max(square, 0.0) / samples.size)), solution
+
+    # golden section over the ratio, whose error has one minimum
+    low, high = ratios
+    golden = (np.sqrt(5) - 1) / 2
+    a, b = high - golden * (high - low), low + golden * (high - low)
+    error_a, error_b = solve(a)[0], solve(b)[0]
+    while high - low > 1e-4:
+        if error_a < error_b:
+            high, b, error_b = b, a, error_a
+            a = high - golden * (high - low)
+            error_a = solve(a)[0]
+        else:
+            low, a, error_a = a, b, error_b
+            b = low + golden * (high - low)
+            error_b = solve(b)[0]
+    ratio = 0.5 * (low + high)
+    error, solution = solve(ratio)
+    up, down = solution[:count], solution[count:2 * count]
+    if up[-1] <= 0 or down[-1] <= 0:
+        raise ValueError("fitted edge shapes do not settle above zero")
+    grid = SHAPE_SPAN[0] + SHAPE_GRID * np.arange(count)
+    return grid, up / up[-1], down / down[-1], float(0.5 * (up[-1] + down[-1])), ratio, error
+
+
+# REAL RUN FIGURES
+REAL_CURSORS = (2, 3, 4, 5, 6, 7)
+REAL_FLIGHT = (1.0e-9, 3.5e-9)  # ideal launch to far-end crossing
+
+
+def model_edges(bits, first, rises, stage, codes):
+    """Main and post edges (times, directions) that ser2to1_pe of the lane model makes of bits from
+    first on, with the stage figures, ck8 rising edges (even bits launch on them, odd bits one UI
+    later) and each bit's weight codes."""
+    main, post = ([], []), ([], [])
+    for j in range(first, len(bits)):
+        even = j % 2 == 0
+        launch = rises[j // 2 + PIPELINE] + (0.0 if even else UI)
+        half = stage["phase_offset"] / 2 if even else -stage["phase_offset"] / 2
+        if bits[j] != bits[j - 1]:
+            pattern = model_params.tck(bits, j)
+            delay = stage["latency"][bits[j], model_params.tck_index(pattern)] + half
+            delay += sum(stage["weights"][n][codes[j][n]] for n in range(3) if pattern[n])
+            main[0].append(launch + delay)
+            main[1].append(1 if bits[j] else -1)
+            delay += stage["post_rise_offset"] if bits[j - 1] else stage["post_fall_offset"]
+        else:
+            delay = (stage["post_hold_rise"] if bits[j - 1] else stage["post_hold_fall"]) + half
+        if bits[j - 1] != bits[j - 2]:
+            post[0].append(launch + delay)
+            post[1].append(1 if bits[j - 1] else -1)
+    return tuple(np.array(v) for v in main), tuple(np.array(v) for v in post)
+
+
+def far_crossings(time, far, bits, first):
+    """Delay from the ideal launch of every transition from bit first on to its far-end crossing."""
+    times, directions = measure.crossings(time, far, 0.0)
+    launches = [_launch_time(j) for j in range(len(bits))]
+    return model_params.match_edges(launches, bits, times, directions, first=first, span=REAL_FLIGHT, step=1e-12)
+
+
+def unit_step(rundir, name, grid, shape, ohms, length, cfac, cwire):
+    """Far end per volt of pad level of a Thevenin source step of this shape behind ohms on each side."""
+    origin = 200e-12
+    points = [(0.0, 0.0)] + [(origin + t, 0.5 * v) for t, v in zip(grid, shape)]
+    stop = origin + length + 50e-12
+    points.append((stop, points[-1][1]))
+    far_time, far = passive_run(rundir, name, points, [(t, -v) for t, v in points], ohms, ohms, stop, cfac, cwire)
+    # 1 V of source makes 100 / (100 + 2 ohms) V of pad level into the 100 ohm receiver
+    return model_params.normalise_step(far_time, far, origin, RX_OHMS / (RX_OHMS + 2 * ohms), length)
+
+
+def real_run(rundir, vdd, deemph, zp, zn, z_up, z_down, length, cfac, cwire):
+    """The real stage run at the calibrated trim codes and register deemph, and what the model takes
+    from it: stage figures, step response, the register code's levels and the cursor check."""
+    bits, survey, blocks = real_bits()
+    stream = [int(b) for b in bits]
+    with open(os.path.join(rundir, "real_codes.spice"), "w") as handle:
+        handle.write(code_nets.wrappers(deemph=deemph, w0=0, w1=0, w2=0, zp=zp, zn=zn,
+                                         cells=os.path.join(rundir, "cells.spice")))
+    deck, stop = real_deck(bits, blocks)
+    with open(os.path.join(rundir, "real_stage.sp"), "w") as handle:
+        handle.write(deck)
+    table = os.path.join(rundir, "real_stage.txt")
+    if os.path.exists(table):
+        os.remove(table)
+    log, seconds = ngspice_aside(rundir, "real_stage.sp")
+    time, (ck8, main, mainb, post, postb, padp, padn, current_p, current_n, far_run) = channel_check.read_table(
+        table, ["v(ck8)", "v(main)", "v(mainb)", "v(post)", "v(postb)", "v(padp)", "v(padn)", "i(vsensep)",
+                "i(vsensen)", "vfar"])
+    if time[-1] < 0.999 * stop:
+        raise SystemExit(f"real stage run stopped at {time[-1]:.4g} s, see {log}")
+    try:
+        stage = stage_figures(time, ck8, main, mainb, post, postb, vdd, bits, survey, blocks)
+    except ValueError as error:
+        raise SystemExit(f"real stage run: {error}, see {log}") from None
+    figures = {}
+
+    # DRIVER EDGES AND STEP
+    ohms = 0.5 * (z_up + z_down)
+    source = model_params.thevenin(padp, current_p, ohms) - model_params.thevenin(padn, current_n, ohms)
+    main_times, main_directions = pair_crossings(time, main, mainb)
+    post_times, post_directions = pair_crossings(time, post, postb)
+    events = [(t, 0, d) for t, d in zip(main_times, main_directions)]
+    events += [(t, 1, d) for t, d in zip(post_times, post_directions)]
+    grid, up, down, _, source_ratio, shape_error = edge_shapes(time, source, events)
+    step_time, rise = unit_step(rundir, "real_step_rise", grid, up, ohms, length, cfac, cwire)
+    _, fall = unit_step(rundir, "real_step_fall", grid, down, ohms, length, cfac, cwire)
+    figures["step_final_mismatch_pct"] = 100 * (rise[-1] / fall[-1] - 1)
+    rise, fall = model_params.common_final(rise, fall)
+    figures["source_level_ratio"] = (1 - source_ratio) / (1 + source_ratio)
+    figures["source_fit_rms_mv"] = 1e3 * shape_error
+
+    # FAR END
+    # The pads' Thevenin change from the operating point is replayed into pads, channel and receiver,
+    # which carries the far end past the run's end and is checked against the run's own far end.
+    replay_stop = time[-1] + REAL_TAIL
+    replay = []
+    for pad, current in ((padp, current_p), (padn, current_n)):
+        change = model_params.thevenin(pad, current, ohms)
+        points = list(zip(*decimate(time, change - change[0])))
+        replay.append(points + [(replay_stop, points[-1][1])])
+    far_time, far = passive_run(rundir, "real_far", *replay, ohms, ohms, replay_stop, cfac, cwire)
+    far = far + far_run[0]
+    figures["replay_error_mv"] = 1e3 * float(np.max(np.abs(np.interp(time, far_time, far) - far_run)))
+
+    # LEVELS
+    initial = (int(main[0] > mainb[0]), int(post[0] > postb[0]))
+    if initial[0] != initial[1]:
+        raise SystemExit(f"real stage run starts with main and post apart, see {log}")
+    steps = level_steps(main_times, main_directions, post_times, post_directions, initial)
+    fit_time = np.arange(0.0, replay_stop, FIT_GRID)
+    fit_far = np.interp(fit_time, far_time, far)
+    window = (main_times[0] + FLIGHT_MIN, main_times[-1] + FLIGHT_MAX)
+    sign = 1.0 if initial[0] else -1.0
+    ratio, spread = fit_crossings(fit_time, fit_far - far_run[0], far_run[0], steps, step_time, rise, fall, window,
+                                  sign)
+    transition = fit_scale(fit_time, fit_far - far_run[0], steps, step_time, rise, fall, ratio)
+    steady = ratio * transition
+
+    # CURSORS
+    # The model's far end is rebuilt on the same bits from the figures above, and both are fitted on
+    # the crossings of the zero-weight survey with the same regressors.
+    first = len(REAL_WARM)
+    rises = measure.crossings(time, ck8, vdd / 2)
+    rises = rises[0][(rises[1] > 0) & (rises[0] > CLOCK_EDGE - UI)]
+    codes = [next((tuple(w) for start, end, w in blocks if start <= j < end), (0, 0, 0)) for j in range(len(bits))]
+    # The edges ahead of bit first are the run's own, so both far ends carry the same start-up tail.
+    (model_main, model_main_dir), (model_post, model_post_dir) = model_edges(stream, first, rises, stage, codes)
+    early = rises[first // 2 + PIPELINE] + (first % 2) * UI + min(stage["latency"].values()) - UI / 2
+    model_main = np.concatenate([main_times[main_times < early], model_main])
+    model_main_dir = np.concatenate([main_directions[main_times < early], model_main_dir])
+    model_post = np.concatenate([post_times[post_times < early], model_post])
+    model_post_dir = np.concatenate([post_directions[post_times < early], model_post_dir])
+    model_steps = level_steps(model_main, model_main_dir, model_post, model_post_dir, initial)
+    columns = level_columns(fit_time, model_steps, step_time, rise, fall)
+    final = 0.5 * (rise[-1] + fall[-1])
+    model_far = transition * columns[:, 0] + steady * (columns[:, 1] + sign * final)
+    fits = {}
+    for name, values in (("real", fit_far), ("model", model_far)):
+        try:
+            delays = far_crossings(fit_time, values, stream, first)
+        except ValueError as error:
+            raise SystemExit(f"real stage run, far end of the {name}: {error}") from None
+        chosen = sorted(j for j in delays if survey[0] <= j < survey[1])
+        fits[name] = cursors.cursor_fit(stream, chosen, [delays[j] for j in chosen], REAL_CURSORS)
+    for name, fit in fits.items():
+        for k in (2, 3, 4, 5):
+            figures[f"cursor{k}_{name}_ps"] = 1e12 * fit["cursors"][k]
+        figures[f"cursor_direction_{name}_ps"] = 1e12 * fit["direction"]
+        figures[f"cursor_parity_{name}_ps"] = 1e12 * fit["parity"]
+    figures["model_cursor_error_ps"] = 1e12 * max(abs(fits["model"]["cursors"][k] - fits["real"]["cursors"][k])
+                                                 for k in (2, 3, 4, 5))
+    return {"stage": stage, "grid": step_time, "rise": rise, "fall": fall, "transition": transition,
+            "steady": steady, "spread": spread, "figures": figures, "seconds": seconds}

@@ -119,8 +119,8 @@ def run(rundir, start):
         trained = found["codes"]
         figures.update(trained)
         figures["model_ddj_pp_ps"] = found["figures"]["ddj_pp_ps"]
-        # a part read from another bench has no stage run of its own here
-        figures["cpu_model_s"] = cpu_time.own() - mark + found["figures"].get("cpu_stage_s", 0.0)
+        # a part read from another bench has no real stage run of its own here
+        figures["cpu_model_s"] = cpu_time.own() - mark + found["figures"].get("cpu_real_stage_s", 0.0)
 
         # TRANSISTOR RUNS
         if "zero" not in futures or futures["zero"][0] != dict(trained, w0=0, w1=0, w2=0):

@@ -200,7 +200,7 @@ def fake_model(codes, zero_codes=None):
         start = codes if zero_codes is None else zero_codes
         if on_codes is not None and start is not False:
             on_codes(start["zp"], start["zn"])
-        return {"codes": codes, "figures": {"ddj_pp_ps": 8.0, "cpu_stage_s": 30.0}}
+        return {"codes": codes, "figures": {"ddj_pp_ps": 8.0, "cpu_real_stage_s": 30.0}}
     return run
 
 

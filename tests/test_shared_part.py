@@ -188,7 +188,7 @@ def stand_in_run(calls):
         assert "ser_mux" not in included and "ser_tgate" in included
         if on_codes is not None:
             on_codes(CODES["zp"], CODES["zn"])
-        return {"codes": dict(CODES), "figures": {"eye_width_ui": 0.9, "cpu_stage_s": 150.0, "cpu_icarus_s": 20.0},
+        return {"codes": dict(CODES), "figures": {"eye_width_ui": 0.9, "cpu_real_stage_s": 150.0, "cpu_icarus_s": 20.0},
                 "params": os.path.join(folder, "params.txt"), "steps": os.path.join(folder, "steps.txt"),
                 "window": (1e-9, 2e-9)}
     return run
@@ -205,7 +205,7 @@ def test_second_bench_reads_the_part_and_hears_the_codes(tmp_path, monkeypatch, 
     assert len(calls) == 1
     assert heard == [(41, 43)]
     assert read["codes"] == made["codes"] and read["window"] == made["window"] == (1e-9, 2e-9)
-    assert made["figures"]["cpu_stage_s"] == 150.0
+    assert made["figures"]["cpu_real_stage_s"] == 150.0
     assert read["figures"] == {"eye_width_ui": 0.9}
     assert read["made_by"] == str(lane)
     shared = os.path.join(str(tmp_path), "spec", "model_parts", key_of(lane))
@@ -230,7 +230,7 @@ def test_folder_of_another_shape_makes_its_own(tmp_path, monkeypatch, capsys):
     os.rename(folder, other)
     result = model.part(str(other), 0.7, 1.0, 0.15e-15)
     assert calls == [str(other / model.PART_FOLDER)]
-    assert result["figures"]["cpu_stage_s"] == 150.0
+    assert result["figures"]["cpu_real_stage_s"] == 150.0
     assert "not a sign-off run folder" in capsys.readouterr().out
     assert not os.path.exists(tmp_path / "spec" / "model_parts")
 
