@@ -37,7 +37,8 @@ FIGURE_WORDS = 160          # 2560 bits, about twenty PRBS7 periods, for the eye
 EYE_CHECK_UI = 0.01         # receiver's eye against the one rebuilt from the dumped steps
 EYE_ROW_UI = 0.35           # the smallest eye width a row accepts
 LEVEL_CHECK = 0.05          # driver window level against the DC bench
-STAGE_SCALARS = ("phase_offset", "post_rise_offset", "post_fall_offset", "post_hold_rise", "post_hold_fall")
+STAGE_SCALARS = ("phase_offset", "post_rise_offset", "post_fall_offset", "post_hold_rise", "post_hold_fall",
+                 "post_same_shift")
 
 # SHARED PART
 # The part's decks include only the model bench's cells and these levels, so every bench that needs
@@ -62,6 +63,7 @@ NOMINAL = {
     "post_fall_offset": 0.0,
     "post_hold_rise": 66.97e-12,
     "post_hold_fall": 67.03e-12,
+    "post_same_shift": 0.0,
     "latency_rise": 66.97e-12,
     "latency_fall": 67.03e-12,
     "weight_span": (6.08e-12, 2.48e-12, 2.41e-12),
@@ -271,6 +273,7 @@ def run(rundir, vdd, cfac, cwire, on_codes=None):
     figures["pe_post_fall_offset_ps"] = stage["post_fall_offset"] * 1e12
     figures["pe_post_hold_rise_ps"] = stage["post_hold_rise"] * 1e12
     figures["pe_post_hold_fall_ps"] = stage["post_hold_fall"] * 1e12
+    figures["pe_post_same_shift_ps"] = stage["post_same_shift"] * 1e12
     values.update({name: stage[name] for name in STAGE_SCALARS}, latency=stage["latency"], weights=stage["weights"])
     model_params.write_params(params, values, params_lines("its block benches"))
 

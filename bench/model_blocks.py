@@ -231,32 +231,36 @@ def stage_figures(time, ck8, main, mainb, post, postb, vdd, bits, survey, blocks
 
     # POST
     # post carries D[-1] from the same select edge. Where it leaves with a main edge, its lag behind
-    # that edge is averaged by post's own direction; the largest lag either way is the skew figure.
+    # that edge is fitted by post's own direction; the largest lag either way is the skew figure.
     post_times, post_directions = pair_crossings(time, post, postb)
     post_delays = model_params.match_edges(launches[1:], stream[:-1], post_times, post_directions, first=len(WARM))
-    lags = {0: [], 1: []}
-    for j in delays:
-        if j - 1 in post_delays and j < len(stream) - 1:
-            lags[stream[j - 1]].append(post_delays[j - 1] - delays[j])
-    if not lags[0] or not lags[1]:
-        raise ValueError("no post edge of each direction left with a main edge")
-    skew = max(abs(lag) for lag in lags[0] + lags[1])
-
-    # A post edge while main holds leaves without a main edge to follow, about 2 ps earlier than a
-    # lag behind an untouched main edge would put it, so it has a latency of its own at zero weights.
+    # A post edge while main holds leaves without a main edge to follow, so it has a latency of its own
+    # at zero weights. Either kind leaves about 2 ps earlier when its D[-1] equals D[-3], because post's
+    # mux shares charge by its own same-phase previous bit, so that is one shift common to all four.
     zero_weights = lambda j: survey[0] <= j < survey[1] or any(start <= j < stop for start, stop, weights in blocks
                                                               if tuple(weights) == (0, 0, 0))
-    holds = {0: [], 1: []}
+    rows, values, lags = [], [], []
     for i, delay in post_delays.items():
         j = i + 1
-        if j < len(stream) and stream[j] == stream[i] and zero_weights(j):
-            holds[stream[i]].append(delay - (phase / 2 if j % 2 == 0 else -phase / 2))
-    if not holds[0] or not holds[1]:
-        raise ValueError("no post edge of each direction while main holds")
+        if j >= len(stream) - 1 or i < 2:
+            continue
+        same = 1.0 if stream[i] == stream[i - 2] else 0.0
+        if j in delays:
+            lags.append(delay - delays[j])
+            rows.append([1.0 - stream[i], float(stream[i]), 0.0, 0.0, same])
+            values.append(delay - delays[j])
+        elif stream[j] == stream[i] and zero_weights(j):
+            rows.append([0.0, 0.0, 1.0 - stream[i], float(stream[i]), same])
+            values.append(delay - (phase / 2 if j % 2 == 0 else -phase / 2))
+    matrix = np.array(rows)
+    if matrix.size == 0 or np.linalg.matrix_rank(matrix) < 5:
+        raise ValueError("post edges of each kind and direction, with and without D[-1] equal to D[-3], are needed")
+    fall, rise, hold_fall, hold_rise, same_shift = np.linalg.lstsq(matrix, np.array(values), rcond=None)[0]
+    skew = max(abs(lag) for lag in lags)
     return {"latency": latency, "weights": tables, "additivity": additivity, "post_skew": skew,
-            "post_rise_offset": float(np.mean(lags[1])), "post_fall_offset": float(np.mean(lags[0])),
-            "post_hold_rise": float(np.mean(holds[1])), "post_hold_fall": float(np.mean(holds[0])),
-            "phase_offset": phase_offset, "edges": len(delays)}
+            "post_rise_offset": float(rise), "post_fall_offset": float(fall), "post_hold_rise": float(hold_rise),
+            "post_hold_fall": float(hold_fall), "post_same_shift": float(same_shift), "phase_offset": phase_offset,
+            "edges": len(delays)}
 
 
 # DRIVER STEP
@@ -809,6 +813,8 @@ def model_edges(bits, first, rises, stage, codes):
             delay += stage["post_rise_offset"] if bits[j - 1] else stage["post_fall_offset"]
         else:
             delay = (stage["post_hold_rise"] if bits[j - 1] else stage["post_hold_fall"]) + half
+        if bits[j - 1] == bits[j - 3]:
+            delay += stage["post_same_shift"]
         if bits[j - 1] != bits[j - 2]:
             post[0].append(launch + delay)
             post[1].append(1 if bits[j - 1] else -1)

@@ -8,7 +8,7 @@ CODES = 151  # trim codes 0 to 150
 WEIGHT_CODES = (8, 4, 4)
 STEP_GRID = 1e-12
 SCALARS = ("vdd", "clkbuf_delay", "ser8to2_delay", "phase_offset", "post_rise_offset", "post_fall_offset",
-           "post_hold_rise", "post_hold_fall")
+           "post_hold_rise", "post_hold_fall", "post_same_shift")
 PATTERNS = 8  # TCK patterns, TCK[n] in bit n
 
 

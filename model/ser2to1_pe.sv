@@ -21,6 +21,7 @@ module ser2to1_pe (
   real phase;                       // even bits leave this much later than odd bits after their ck8 edge
   real post_rise, post_fall;        // lag of a post edge behind the main edge it leaves with, by post's direction
   real hold_rise, hold_fall;        // ck8 edge to a post edge while main holds
+  real post_same;                   // added to a post edge whose D[-1] equals D[-3]
   logic [1:0] pair0 = 2'b00, pair1 = 2'b00;  // {odd, even} taken at the last two ck8 falling edges
   logic [3:0] history = 4'b0000;             // D[-1] in bit 0 up to D[-4]
 
@@ -37,6 +38,7 @@ module ser2to1_pe (
     post_fall = model_file::value("post_fall_offset") * 1e12;
     hold_rise = model_file::value("post_hold_rise") * 1e12;
     hold_fall = model_file::value("post_hold_fall") * 1e12;
+    post_same = model_file::value("post_same_shift") * 1e12;
     fd = model_file::open();
     while (!$feof(fd)) begin
       line = "";
@@ -85,6 +87,8 @@ module ser2to1_pe (
       delay = (history[0] ? hold_rise : hold_fall) + (even_bit ? phase / 2.0 : -phase / 2.0);
     else
       delay += history[0] ? post_rise : post_fall;
+    // post's mux shares charge by its own same-phase previous bit, as main's does on TCK[0]
+    if (history[0] == history[2]) delay += post_same;
     post  <= #(delay) history[0];
     postb <= #(delay) !history[0];
     history = {history[2:0], d0};

@@ -70,15 +70,16 @@ def waveform(edges, levels_before, step=0.5 * PS, stop=None, ramp=10 * PS):
     return time, np.interp(time, points_t + [stop], points_v + [points_v[-1]])
 
 
-@pytest.mark.parametrize("duty, parity, post_rise, post_fall, lag_rise, lag_fall",
-                         [(0.0, 0.0, 0.0, 0.0, 0.0, 0.0), (0.4, 1.0, 3.5, 1.2, 2.0, -1.0),
-                          (-0.3, -0.8, -1.0, 2.5, -1.0, 2.0)])
-def test_stage_figures_recover_a_known_stage(duty, parity, post_rise, post_fall, lag_rise, lag_fall):
+@pytest.mark.parametrize("duty, parity, post_rise, post_fall, lag_rise, lag_fall, same",
+                         [(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0), (0.4, 1.0, 3.5, 1.2, 2.0, -1.0, -2.3),
+                          (-0.3, -0.8, -1.0, 2.5, -1.0, 2.0, 1.5)])
+@pytest.mark.parametrize("maker", [model_blocks.stage_bits, model_blocks.real_bits])
+def test_stage_figures_recover_a_known_stage(duty, parity, post_rise, post_fall, lag_rise, lag_fall, same, maker):
     # ck8 is high for UI + duty; even bits leave parity later than odd bits after their own ck8 edge;
     # a post edge that leaves with a main edge follows it by post_rise or post_fall (ps); the
     # complement of each line crosses lag_rise or lag_fall (ps, by the true line's direction) after
-    # it, and the pair crosses halfway between them
-    bits, survey, blocks = model_blocks.stage_bits()
+    # it, and the pair crosses halfway between them; a post edge whose D[-1] equals D[-3] moves by same
+    bits, survey, blocks = maker()
     stream = [int(b) for b in bits]
     latency = {(d, p): (85 + 2 * d + 0.4 * p) * PS for d in (0, 1) for p in range(8)}
     weights = [[1.1 * c * PS for c in range(8)], [1.2 * c * PS for c in range(4)], [0.9 * c * PS for c in range(4)]]
@@ -107,6 +108,8 @@ def test_stage_figures_recover_a_known_stage(duty, parity, post_rise, post_fall,
                 post_edges.append(launches[j] + (hold + (parity / 2 if j % 2 == 0 else -parity / 2)) * PS)
             else:
                 post_edges.append(main_edge + (post_rise if stream[j - 1] else post_fall) * PS)
+            if j >= 3 and stream[j - 1] == stream[j - 3]:
+                post_edges[-1] += same * PS
     def pair(edges):
         true_edges = [t - (lag_rise if k % 2 == stream[0] else lag_fall) * PS / 2
                       for k, t in enumerate(edges)]
@@ -127,6 +130,7 @@ def test_stage_figures_recover_a_known_stage(duty, parity, post_rise, post_fall,
     assert found["post_fall_offset"] / PS == pytest.approx(post_fall, abs=0.01)
     assert found["post_hold_rise"] / PS == pytest.approx(86.0, abs=0.01)
     assert found["post_hold_fall"] / PS == pytest.approx(84.0, abs=0.01)
+    assert found["post_same_shift"] / PS == pytest.approx(same, abs=0.01)
 
 
 def test_thevenin_changes_of_a_known_source():

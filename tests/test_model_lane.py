@@ -44,7 +44,7 @@ def codes_tb(tmp_path_factory):
 
 
 def ramp_files(folder, latency_rise=70 * PS, latency_fall=70 * PS, w0_step=1 * PS, phase=0.0, post=(0.0, 0.0),
-               hold=None):
+               hold=None, same=0.0):
     """Parameter and step files of a lane with a clean 20 ps ramp as its step response and 0.3 V levels."""
     time = np.arange(0, 5001) * PS
     ramp = np.clip((time - 1000 * PS) / (20 * PS), 0, 1)
@@ -52,6 +52,7 @@ def ramp_files(folder, latency_rise=70 * PS, latency_fall=70 * PS, w0_step=1 * P
     values = {"vdd": 0.7, "clkbuf_delay": 20 * PS, "ser8to2_delay": 25 * PS, "phase_offset": phase,
               "post_rise_offset": post[0], "post_fall_offset": post[1],
               "post_hold_rise": hold[0] if hold else latency_rise, "post_hold_fall": hold[1] if hold else latency_fall,
+              "post_same_shift": same,
               "step_file": "step.txt",
               "latency": {(d, p): latency_rise if d else latency_fall for d in (0, 1) for p in range(8)},
               "weights": [[c * w0_step for c in range(8)], [0.0] * 4, [0.0] * 4],

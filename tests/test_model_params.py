@@ -239,7 +239,8 @@ def test_common_final_meets_in_the_middle():
 
 def values():
     return {"vdd": 0.665, "clkbuf_delay": 2e-11, "ser8to2_delay": 2.5e-11, "phase_offset": 1.9e-12, "post_rise_offset": 3.1e-12, "post_fall_offset": 1.2e-12,
-            "post_hold_rise": 8.1e-11, "post_hold_fall": 8.2e-11, "step_file": "step.txt",
+            "post_hold_rise": 8.1e-11, "post_hold_fall": 8.2e-11,
+            "post_same_shift": -2.3e-12, "step_file": "step.txt",
             "latency": {(d, p): (80 + d + p) * PS for d in (0, 1) for p in range(8)},
             "weights": [[c * PS for c in range(8)], [0.5 * c * PS for c in range(4)], [0.7 * c * PS for c in range(4)]],
             "z_up": [90 - 0.4 * c for c in range(151)], "z_down": [88 - 0.4 * c for c in range(151)],
