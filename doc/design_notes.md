@@ -2160,3 +2160,95 @@ evaluations than eight (234.5 M against 233.1 M), after the shorter warm-up. The
   already carries one TCK 111 and one TCK 000 edge of each line and direction in 22 bits. The tail
   bits stay, because main crosses 102 to 120 ps after its ck8 edge, so a block's last edge crosses
   after the next even launch, and the tail keeps that launch as it is inside a run of blocks.
+
+## Real 2:1 stage in the model part
+
+The model part now takes its stage figures, its driver step and the register code's levels from one
+transistor run of the real blocks, where a 2:1 stage run on a stand-in load and the driver driven
+from ideal sources gave them before. The run (real_stage.sp in the part's folder) has the ck8
+branch of the clock buffer (clkbuf_phases) fed from a 50 Ω source with 12 ps edges, even and odd
+data from PWL sources through 50 Ω and the kit's BUFx2_ASAP7_75t_R, the real ser2to1_pe with its
+weight enables on PWL sources, and the driver coded at the calibrated zp and zn and deemph 5, merged
+by class as in the coded benches. The driver drives the pads, the channel and the bench receiver.
+The clock branch sits in one function (clock_lines in bench/model_blocks.py), so that the clock
+buffer with lane_en can replace it in one place.
+
+- **Operating point.** Supplies and sources are constant from time zero, so ngspice finds an
+  operating point (with gmin stepping) in which main and post are both high and the channel's
+  common mode is settled. The stage's latches start in an arbitrary state and are flushed by eight
+  warm-up bits. Without that operating point the ground-referenced lines would need a round trip of
+  3.4 ns (54 UI) to settle.
+- **Bits.** 127 bits: 8 warm-up bits and a rest of four, a survey of 57 bits at zero weights whose
+  32 transitions meet every TCK pattern in both directions on both phases exactly once, blocks of
+  13 bits at weights (1, 1, 1), (2, 2, 2) and (3, 3, 3) with edges of TCK 001, 010 and 100, blocks of
+  8 bits at w0 = 5 and 7 with a TCK 001 edge, and three tail bits. The enables change in the rest
+  ahead of each block.
+- **Stage figures.** Latencies by pattern and phase, the phase offset, post's lags (with main and
+  while main holds) and the weight steps are measured as before, with each edge timed where its pair
+  crosses. A weight step is now an edge's delay less the latency table's at its pattern and parity,
+  since the run has no block at zero weights. w0 codes 4 and 6 are interpolated between codes 3, 5
+  and 7. On this run a unit of w0 adds 0.80 to 1.05 ps, and the interpolated codes can be off by
+  about 0.05 ps.
+- **Driver step.** Each pad becomes a Thevenin source behind the mean leg impedance. The
+  differential source is fitted by least squares as a sum of one edge shape per direction of the
+  level (from −10 to 200 ps after the pair crossing of the line that moves), scaled by main's and
+  post's share of the level, with that share searched by golden section. The two shapes, replayed as
+  a unit source into pads, channel and receiver for 40 ns, give the step response per volt of pad
+  level. The fit leaves 7.0 mV rms on a source swing of about 1 V. The driver takes about 50 ps from
+  the pair crossing to half its swing.
+- **Register levels.** The whole Thevenin change from the operating point is replayed into pads,
+  channel and receiver, which carries the far end 2.5 ns past the end of the run. The replay stays
+  within 0.40 mV of the run's own far end. The ratio of the steady to the transition level is fitted
+  where the far end crosses and the size by least squares at that ratio, as the de-emphasis window
+  did, on every edge of the run.
+- **Cursor check.** The model's far end is rebuilt on the run's own bits from the figures above
+  (main and post edges by the rules of the lane model's ser2to1_pe, levels and step response), with
+  the run's measured edges ahead of the survey so that both carry the same start-up tail. Each far
+  end's crossings of the survey's 32 transitions are fitted for cursors 2 to 7 with a direction and
+  a parity term (dhape/cursors.py), and the bench prints cursors 2 to 5 of both and their largest
+  difference as model_cursor_error_ps.
+
+Figures at tt below are from `signoff sim signoff/dhape.toml model --corner tt` (schematic block
+benches, model part made by the bench).
+
+| Model part at tt | Before (stand-in stage, driver window) | Real stage run |
+|---|---|---|
+| Weights trained | 0, 2, 1 | 0, 1, 1 |
+| Model eye width (UI), height (mVppd) | 0.912, 156.9 | 0.915, 153.9 |
+| Model DDJ at the trained weights (ps) | 5.48 | 5.31 |
+| Transition and steady level fitted (mV) | 360.4, 134.4 | 364.0, 134.3 |
+| Post lag with main, rise and fall (ps) | 1.87, 0.33 | 2.25, 2.30 |
+| Post shift when D[−1] equals D[−3] (ps) | none | −2.29 |
+| Phase offset (ps) | 1.03 | 1.02 |
+| CPU s of the part | 169.3 (stage run 65.3, step 7.2, window 11.8) | 204.5 (real stage run 111.9) |
+
+| Far-end coefficient on the survey at tt (ps) | k = 2 | 3 | 4 | 5 | Direction | Parity |
+|---|---|---|---|---|---|---|
+| Transistors (real stage run) | +0.311 | −0.533 | −0.760 | −0.483 | −1.472 | +0.643 |
+| Model, post at one lag a direction | +0.292 | −0.759 | −0.853 | −0.541 | −1.725 | +0.683 |
+| Model, run's own edges with the model's levels and step | +0.276 | −0.483 | −0.755 | −0.463 | −1.659 | +0.677 |
+| Model with post_same_shift (final) | +0.273 | −0.487 | −0.763 | −0.475 | −1.655 | +0.677 |
+
+The final largest difference on cursors 2 to 5 is 0.046 ps (aim 0.2 ps). The large direction term
+of both rows is the tail of the warm-up bits, which both far ends carry, so only the difference of
+the rows means anything. The survey meets each pattern once, so these coefficients are not the
+PRBS7 coefficients of the pe bench's tables, and they are not to be compared with them.
+
+- **Post launched by its own history (fixed).** With the first version of the run the model's
+  cursor 3 was 0.23 ps too strong and cursor 4 0.09 ps, while the run's own edges fed through the
+  model's levels and step came within 0.05 ps on every cursor. Main's edges in the model were within
+  0.07 ps rms of the run's, but post's were 1.15 ps rms off. Post's mux shares charge by its own
+  same-phase previous bit, as main's does on TCK[0], so a post edge whose D[−1] equals D[−3] leaves
+  about 2.3 ps earlier than one where they differ, whether it leaves with a main edge or while main
+  holds, in either direction and on either phase (the group means are within 0.3 ps of that). The
+  model had averaged both cases into one lag a direction. The parameter file now carries
+  post_same_shift, fitted with the four lags by least squares, and the lane model adds it to post
+  edges whose D[−1] equals D[−3]. The model then trained (0, 1, 1) instead of (0, 2, 1).
+- **Cursor regressors over two periods.** On a transition D[−1] differs from D[0], and the PRBS7
+  recurrence then makes D[−6] differ from D[−8], so the cursor 6 and 8 regressors are exact
+  negatives over any number of PRBS7 periods, not only over one. Fits on PRBS7 must leave one of them
+  out. The survey of the real run is not PRBS7, and cursors 2 to 7 are independent on it.
+- **Start-up tail in the check.** The first rebuild of the model started from a settled line at bit
+  8, while the run's far end still carried the tail of the warm-up bits, which showed as a direction
+  term 3 ps apart (+1.55 against −1.47 ps). Both far ends now carry the run's own edges ahead of the
+  survey.
