@@ -2187,8 +2187,9 @@ buffer with lane_en can replace it in one place.
   while main holds) and the weight steps are measured as before, with each edge timed where its pair
   crosses. A weight step is now an edge's delay less the latency table's at its pattern and parity,
   since the run has no block at zero weights. w0 codes 4 and 6 are interpolated between codes 3, 5
-  and 7. On this run a unit of w0 adds 0.80 to 1.05 ps, and the interpolated codes can be off by
-  about 0.05 ps.
+  and 7 (3.67 and 5.69 ps at tt, against 3.62 and 5.78 ps in the last stand-in stage run). In that
+  run, interpolation would have missed code 4 by 0.02 ps and code 6 by 0.22 ps. Only the lane at ss
+  with doubled wires has trained w0 above 3 so far (4).
 - **Driver step.** Each pad becomes a Thevenin source behind the mean leg impedance. The
   differential source is fitted by least squares as a sum of one edge shape per direction of the
   level (from −10 to 200 ps after the pair crossing of the line that moves), scaled by main's and
