@@ -174,6 +174,24 @@ def test_post_edge_while_main_holds_leaves_at_its_own_latency(tmp_path, codes_tb
         assert late == pytest.approx((hold[0] if size < 0 else hold[1]) - 70, abs=0.01)
 
 
+def test_post_edge_with_its_own_history_moves_by_the_same_shift(tmp_path, codes_tb):
+    # a post edge while main holds whose D[-1] equals D[-3] leaves 2 ps earlier than one where they differ
+    steps = str(tmp_path / "steps.txt")
+    params = ramp_files(str(tmp_path), hold=(80 * PS, 74 * PS), same=-2 * PS)
+    code, text = run(codes_tb, tmp_path, f"+params={params}", "+deemph=5", "+words=16", f"+steps={steps}")
+    assert code == 0, text
+    times, sizes = model_eye.read_steps(steps)
+    settled = times > times[len(times) // 2]
+    times, sizes = times[settled], sizes[settled]
+    main = times[np.abs(sizes) > 0.3]
+    grid = main[len(main) // 2]
+    late = {}
+    for t, size in zip(times, sizes):
+        if abs(size) < 0.3 and np.min(np.abs(main - t)) > 4 * PS:
+            late.setdefault(size < 0, set()).add(round(((t - grid) / PS) % (UI / PS), 2))
+    assert late == {True: {10.0, 8.0}, False: {4.0, 2.0}}
+
+
 # RECEIVER AGAINST THE REBUILT WAVEFORM
 
 
