@@ -15,8 +15,10 @@ The far-end differential voltage is a sum of step responses, v(t) = Σ Δa_k·s(
   half the phase offset on even bits (ck8 rising) and less half on odd bits (ck8 falling). On a
   transition it adds w_n's per-code delay for every TCK[n] = D[0] XNOR D[−(n+2)] that is set:
   t_k = t_ck8 + L[rising][TCK] ± φ/2 + Σ w_n·TCK[n]·step_n. Post leaves on the same select edge and
-  follows main's edge by the lag the stage bench measured for post's direction. While main holds,
-  post leaves at a latency of its own, measured on those edges at zero weights. Every edge is timed
+  follows main's edge by the lag the stage run measured for post's direction. While main holds,
+  post leaves at a latency of its own, measured on those edges at zero weights. Either kind of post
+  edge moves by post_same_shift when its D[−1] equals D[−3], because post's mux shares charge by
+  its own same-phase previous bit as main's does on TCK[0]. Every edge is timed
   where a line and its complement cross (main and mainb, post and postb), because the driver takes
   each tap from both lines, and at tt a single line's rising and falling edges part by 3.6 ps that
   the pair does not show.
@@ -24,8 +26,7 @@ The far-end differential voltage is a sum of step responses, v(t) = Σ Δa_k·s(
   steady level when they agree, at the deemph code (count of post segments) and the trim codes in
   use (mean of the pull-up and pull-down counts). Deemph 0 and the register code's neighbours take
   the driver DC bench's levels. The register code takes the levels fitted on the far end of the
-  driver's de-emphasis window, because the DC bench's steady level is one the transient far end
-  never reaches.
+  real stage run, because the DC bench's steady level is one the transient far end never reaches.
 - `channel` records each change of the pad level as a step Δa_k at time t_k and evaluates v(t) at
   any instant the receiver asks for, with the rising or falling response s. Up to 1.6 ns past the
   response's 1% point every step is summed from the table. Older steps fold into eight exponential
@@ -92,11 +93,9 @@ measures the parameters on transistors, then runs `dhape_ctrl` on `lane_model` i
 | Step | What runs | Gives |
 |---|---|---|
 | Driver DC | `measure()` of bench/driver_dc.py at codes 0, 38, 75, 113 and 150, deemph 0 | leg impedances and the transition level, interpolated over every code |
-| 2:1 stage | one transient of ser2to1_pe with the clock buffer's ck8 branch, loaded by the driver's input inverters and their segment fan-out | latency per direction and TCK pattern and the phase offset, fitted by least squares to every edge at zero weights; per-code weight delays; post's lag by direction |
 | Calibration | dhape_ctrl on the model up to the end of CAL_DOWN | zp and zn |
 | Levels | `measure()` at the calibrated code for the register deemph and its neighbours, then the link budget | steady levels of those codes, the budget's code on them |
-| Driver step | the driver on transistors for 1.1 ns at zp and zn, then its Thevenin change replayed into pads, channel and receiver for 40 ns | step.txt, rising and falling |
-| De-emphasis window | the driver on transistors at the register deemph, main and post driven over 24 bits of PRBS7, its Thevenin change replayed like the step | the register code's steady-to-transition ratio, at which the model's far-end crossings best follow the window's, and the level size by least squares at that ratio |
+| Real stage run | one transient of 127 bits: the clock buffer's ck8 branch, ser2to1_pe with its enables stepped through the weight codes, the driver at zp, zn and the register deemph, pads, channel and receiver, beside the levels step | latency per direction and TCK pattern and the phase offset (least squares on the zero-weight survey), per-code weight delays, post's lags and post_same_shift; the driver's edge shapes fitted on the pads' Thevenin source and replayed for 40 ns (step.txt); the register code's steady-to-transition ratio fitted at the far-end crossings and the level size by least squares; the cursor check |
 | Logic on the model | calibration, training at the register deemph, 2560 bits of eye and error check, IDLE and wake | the figures below |
 
 The receiver's eye is checked against the far end rebuilt in Python from the dumped steps, and the
@@ -117,8 +116,13 @@ returns the codes (zp, zn, w0, w1, w2, deemph), the figures, the parameter file 
 | pe_latency_spread_ps, pe_additivity_ps, pe_post_skew_ps | 2:1 stage history spread at zero weights, the weights' miss of the sum on multi-TCK edges, post against main |
 | pe_phase_offset_ps, pe_post_rise_offset_ps, pe_post_fall_offset_ps | phase offset φ and post lags of the parameter file |
 | pe_post_hold_rise_ps, pe_post_hold_fall_ps | post latencies while main holds |
-| step_level_error_pct | driver window's pad level against the DC bench |
-| window_transition_mv, window_steady_mv, window_crossing_spread_ps | register code's levels fitted on the de-emphasis window, and the spread of the model's crossings about the window's there |
+| pe_post_same_shift_ps | post_same_shift of the parameter file |
+| level_error_pct | transition level fitted on the real stage run against the DC bench's (the bench stops beyond 5%) |
+| window_transition_mv, window_steady_mv, window_crossing_spread_ps | register code's levels fitted on the real stage run, and the spread of the model's crossings about the run's there |
+| source_level_ratio, source_fit_rms_mv, step_final_mismatch_pct | steady-to-transition ratio of the pads' Thevenin source, the edge fit's rms error, and how far the two responses settled apart |
+| replay_error_mv | largest difference of the replayed far end from the run's own |
+| cursorK_real_ps, cursorK_model_ps (K = 2 to 5), cursor_direction_*, cursor_parity_* | far-end cursor coefficients on the run's zero-weight survey, of the transistors and of the model rebuilt on the same bits |
+| model_cursor_error_ps | largest difference of the two on cursors 2 to 5 (aim 0.2 ps at tt) |
 | cpu_*_s, cpu_s | CPU seconds of each part and of the whole bench |
 
 ## Results
@@ -126,8 +130,11 @@ returns the codes (zp, zn, w0, w1, w2, deemph), the figures, the parameter file 
 Figures of the model, from `make model CORNER=C` (that is `signoff sim signoff/dhape.toml model
 --corner C`) at each corner, with the block benches on the schematic (junction areas, estimated wire
 loads, no layout). The first column is the 8-bit trim (N = 150, K = 56) on the standard SST unit at
-tt. The other three are the 7-bit trim on the previous driver, each run in its own copy of the tree,
-and have not been run again on the 8-bit trim.
+tt, before the real stage run replaced the stage run and the driver windows. The other three are
+the 7-bit trim on the previous driver, each run in its own copy of the tree, and have not been run
+again on the 8-bit trim. With the real stage run the part at tt trains (0, 1, 1) and gives an eye of
+0.915 UI and 153.9 mVppd and 5.31 ps of DDJ in 204.5 CPU s (design notes, section "Real 2:1 stage in
+the model part"). ss and ff have not been run on it.
 
 | Figure | tt, 8-bit trim | tt, 7-bit | ss, 7-bit | ff, 7-bit |
 |---|---|---|---|---|
