@@ -95,31 +95,14 @@ def check_run(deck, log, code):
         raise SystemExit(f"ngspice failed on {deck} ({'; '.join(problems[:3]) or code}), see {log}")
 
 
-# 2:1 STAGE RUN
-# One transient of ser2to1_pe with the driver's inputs as its load. Each block holds a rest of four
-# equal bits, while the weight enables change, and a body whose edges have TCK 000 both ways and
-# each single TCK bit once, so a block measures the latencies and one code of every weight.
+# 2:1 STAGE EDGES
+# Each weight block starts with a rest of four equal bits, in which the weight enables change.
 CLOCK_EDGE = 100e-12        # mid-rail of the first ck8 source edge
 DATA_AFTER_CLOCK = 25e-12   # data change after its ck8 source edge
 PIPELINE = 2                # ck8 periods from a data pair's own edge to its launching edge
 WARM = "01011100"
 REST = "1111"
-SURVEY = "011100110101100010100100001"  # every TCK pattern in both directions after REST
-BODY = "000010110001"
-BLOCK_CODES = [(k, k % 4, k % 4) for k in range(8)]
 TAIL = "111"
-
-
-def stage_bits():
-    bits = WARM + REST
-    survey = (len(bits), len(bits) + len(SURVEY))
-    bits += SURVEY
-    blocks = []
-    for weights in BLOCK_CODES:
-        start = len(bits)
-        bits += REST + BODY
-        blocks.append((start, len(bits), weights))
-    return bits + TAIL, survey, blocks
 
 
 def _pwl(points, scale="vdd"):
@@ -138,65 +121,6 @@ def _data_source(values):
 def _launch_time(j):
     """Nominal launch edge of bit j at the ck8 source, even bits on rising and odd on falling edges."""
     return CLOCK_EDGE + (j // 2 + PIPELINE) * PERIOD + (j % 2) * UI
-
-
-def stage_deck(bits, blocks):
-    even = [int(b) for b in bits[0::2]]
-    odd = [int(b) for b in bits[1::2]]
-    decoded = code_nets.decode([dict(deemph=0, w0=w[0], w1=w[1], w2=w[2], zp=75, zn=75) for _, _, w in blocks])
-    enables = []
-    for name, width in (("w0e", 7), ("w1e", 3), ("w2e", 3)):
-        for unit in range(width):
-            points = [(0.0, decoded[0][name][unit])]
-            for (start, _, _), previous, lines in zip(blocks[1:], decoded, decoded[1:]):
-                if lines[name][unit] != previous[name][unit]:
-                    # mid-rest, two bits after the previous block's last edge has left
-                    t = _launch_time(start + 1) + UI / 2
-                    points += [(t - RAMP / 2, previous[name][unit]), (t + RAMP / 2, lines[name][unit])]
-            enables.append((f"{name}{unit}", points))
-    stop = _launch_time(len(bits)) + 2 * PERIOD
-    lines = ["2:1 stage run of the model bench: latencies and weight delays",
-             ".include header.spice", ".include cells.spice",
-             f".include {os.path.join(ROOT, 'spice', 'clkbuf.sp')}",
-             f".include {os.path.join(ROOT, 'spice', 'ser2to1_pe.sp')}",
-             "Vdd vddd 0 {vdd}", "Vss vss 0 0", "",
-             "* CLOCK",
-             "* the ck8 branch of the clock buffer, from a 50 ohm source with 12 ps edges. The ramps come from",
-             "* a B source of time, because each corner of a pulse source is a breakpoint that cuts the next",
-             "* step tenfold. The lane stopped on such ramps at its XSPICE bridges, which this run has none of.",
-             TRAPEZOID,
-             f"Bck8 ck8_src 0 v = {{vdd}}*trapezoid(time, {(CLOCK_EDGE - RAMP / 2) * 1e12:.1f}p, 20p, 20p, 42.5p, "
-             "125p)",
-             "Rck8 ck8_src ck8_in 50",
-             "Xck ck8_in ck8 ck8b vddd vss clkbuf_phases", "",
-             "* DATA",
-             f"Veven even_src 0 pwl({_data_source(even)})",
-             f"Vodd odd_src 0 pwl({_data_source(odd)})",
-             "Reven even_src even_in 50", "Rodd odd_src odd_in 50",
-             "Xbeven vss vddd even_in even BUFx2_ASAP7_75t_R",
-             "Xbodd vss vddd odd_in odd BUFx2_ASAP7_75t_R", "",
-             "* WEIGHT ENABLES",
-             *[f"V{name} {name} 0 pwl({_pwl(points)})" for name, points in enables], "",
-             "Xdut even odd ck8 ck8b " + " ".join(name for name, _ in enables)
-             + " main mainb post postb vddd vss ser2to1_pe", "",
-             "* DRIVER INPUTS AS THE LOAD",
-             "* each input inverter of sst_driver, and the 16 segment buffers it drives (5 + 4 fins each)"]
-    for name in ("main", "mainb", "post", "postb"):
-        lines += [f"Xin_{name} {name} g{name} vddd vss inv np=14 nn=12",
-                  f"Xfan_{name} g{name} f{name} vddd vss inv np=80 nn=64",
-                  f"Cw_{name} {name} vss {{cwire*cfac}}", f"Cw_g{name} g{name} vss {{cwire*cfac}}"]
-    lines += ["Cw_ck8_in ck8_in vss {cwire*cfac}", "Cw_ck8 ck8 vss {cwire*cfac}", "Cw_ck8b ck8b vss {cwire*cfac}",
-              "Cw_even_in even_in vss {cwire*cfac}", "Cw_odd_in odd_in vss {cwire*cfac}",
-              "Cw_even even vss {cwire*cfac}", "Cw_odd odd vss {cwire*cfac}", "",
-              "* With the B source, reltol=2e-3 and abstol=1e-10 take 15% off the points and 13% off the Newton",
-              "* iterations at tt, and move the delays and weight steps by under 0.1 ps.",
-              ".option klu abstol=1e-10 reltol=2e-3",
-              "* A 2 ps limit on the time step costs 40% less than 1 ps at ff and moves the delays by 0.2 to",
-              "* 0.4 ps together, the weight delays by under 0.1 ps.",
-              f".tran 0.5p {stop * 1e12:.1f}p 0 2p uic",
-              ".control", "set wr_vecnames", "set wr_singlescale", "run",
-              "wrdata stage.txt v(ck8) v(main) v(mainb) v(post) v(postb)", ".endc", ".end"]
-    return "\n".join(lines) + "\n", stop
 
 
 def pair_crossings(time, true, complement):
@@ -263,81 +187,7 @@ def stage_figures(time, ck8, main, mainb, post, postb, vdd, bits, survey, blocks
             "edges": len(delays)}
 
 
-# DRIVER STEP
-# The driver on transistors, with pads, channel and bench receiver, is run for a short window with a
-# rising and a falling input edge. Each pad is turned into a Thevenin source behind the leg
-# impedance of its new state; the change of that source from just before the edge is replayed into
-# the linear pads, channel and receiver for the long settling tail.
-STEP_RISE = 300e-12         # source edges, complement of main at the inverter input
-STEP_FALL = 700e-12
-STEP_STOP = 1100e-12
-HOLD = 100e-12              # the Thevenin change is taken from this long before each source edge
-
-
-def driver_to_receiver():
-    """Deck lines from the four sources' 50 ohm and inverters through the coded driver, pads and channel
-    into the bench receiver, shared by the step and the de-emphasis window."""
-    lines = []
-    for name in ("main", "mainb", "post", "postb"):
-        lines += [f"Rs{name} s{name} i{name} 50", f"Xd{name} i{name} {name} vin 0 inv np=4 nn=3",
-                  f"Cw_{name} {name} 0 {{cwire*cfac}}"]
-    return lines + ["", "Xdrv main mainb post postb drvp drvn vdrv 0 sst_driver_coded",
-                    "* zero-volt sources carry the port current into pad and channel",
-                    "Vsensep drvp padp 0", "Vsensen drvn padn 0",
-                    "Xpadp padp 0 pad", "Xpadn padn 0 pad",
-                    "Cw_padp padp 0 {cwire*cfac}", "Cw_padn padn 0 {cwire*cfac}",
-                    "Xch padp padn rxp rxn channel",
-                    "Rterm rxp rxn 100", "Crxp rxp 0 150f", "Crxn rxn 0 150f", "",
-                    ".option abstol=1e-11 klu"]
-
-
-def step_deck(vdd, zp, zn, cells=None):
-    wrapper = code_nets.wrappers(deemph=0, w0=0, w1=0, w2=0, zp=zp, zn=zn, cells=cells)
-    high = "{vdd}"
-
-    def source(rising):
-        first, second = ("{vdd}", "0") if rising else ("0", "{vdd}")
-        return (f"pwl(0 {first} {(STEP_RISE - RAMP / 2) * 1e12:.1f}p {first} {(STEP_RISE + RAMP / 2) * 1e12:.1f}p "
-                f"{second} {(STEP_FALL - RAMP / 2) * 1e12:.1f}p {second} {(STEP_FALL + RAMP / 2) * 1e12:.1f}p {first})")
-
-    lines = ["driver step window of the model bench: deemph 0, calibrated trim codes",
-             ".include header.spice", ".include cells.spice",
-             f".include {os.path.join(ROOT, 'spice', 'sst_driver.sp')}",
-             f".include {os.path.join(ROOT, 'channel', 'channel.sp')}",
-             ".include step_codes.spice", "",
-             "* SUPPLIES",
-             "* The run starts from the operating point, so the pads' common mode is already settled through",
-             "* the channel and the first edge launches the level of a running lane. A ramp from zero would",
-             "* leave the ground-referenced lines at 0 V for a round trip, and the pull-up legs at twice their drop.",
-             "Vdrv vdrv 0 {vdd}", "Vin vin 0 {vdd}", "",
-             "* INPUTS",
-             "* sources carry the complement through 50 ohm into inverters sized as the 2:1 stage's outputs",
-             f"Vsmain smain 0 {source(True)}", f"Vsmainb smainb 0 {source(False)}",
-             f"Vspost spost 0 {high}", "Vspostb spostb 0 0"]
-    lines += driver_to_receiver()
-    lines += [f".tran 0.5p {STEP_STOP * 1e12:.1f}p 0 1p",
-              ".control", "set wr_vecnames", "set wr_singlescale", "run",
-              "wrdata window.txt v(main) v(mainb) v(padp) v(padn) i(vsensep) i(vsensen)", ".endc", ".end"]
-    return "\n".join(lines) + "\n", wrapper
-
-
-def thevenin_changes(time, padp, padn, current_p, current_n, ohms):
-    """Per-side Thevenin source changes of the two edges, each from HOLD before its source edge.
-
-    ohms maps 'rise' and 'fall' to the (p, n) source resistances of the state after that edge.
-    Returns {edge: (times, delta_p, delta_n)} on the record's own times from the hold point on.
-    """
-    changes = {}
-    for edge, source_edge, end in (("rise", STEP_RISE, STEP_FALL - HOLD), ("fall", STEP_FALL, STEP_STOP)):
-        ohms_p, ohms_n = ohms[edge]
-        hold = source_edge - HOLD
-        inside = (time >= hold) & (time <= end)
-        source_p = model_params.thevenin(padp[inside], current_p[inside], ohms_p)
-        source_n = model_params.thevenin(padn[inside], current_n[inside], ohms_n)
-        start_p = np.interp(hold, time, model_params.thevenin(padp, current_p, ohms_p))
-        start_n = np.interp(hold, time, model_params.thevenin(padn, current_n, ohms_n))
-        changes[edge] = (time[inside], source_p - start_p, source_n - start_n)
-    return changes
+# THEVENIN REPLAY
 
 
 def decimate(time, value, step=2e-12):
@@ -350,110 +200,11 @@ def decimate(time, value, step=2e-12):
     return time[kept], value[kept]
 
 
-def read_window(path):
-    time, columns = channel_check.read_table(path, ["v(main)", "v(mainb)", "v(padp)", "v(padn)", "i(vsensep)",
-                                                    "i(vsensen)"])
-    return time, columns
-
-
-def driver_step(rundir, vdd, zp, zn, z_up, z_down, level, length, cfac, cwire):
-    """Rising and falling step responses per volt of pad level at the trim codes zp and zn.
-
-    z_up and z_down are the leg impedances at those codes and level the deemph 0 pad level into
-    100 ohm, all from the driver DC bench. Returns the grid, both responses, the pad level that the
-    window reached before its falling edge, and how far apart the two responses settled before they
-    were scaled to their mean. The replay holds one source resistance for each edge, the new state's,
-    so the settled values differ by a few tenths of a percent where the pull-up and pull-down legs do.
-    """
-    deck, wrapper = step_deck(vdd, zp, zn, cells=os.path.join(rundir, "cells.spice"))
-    with open(os.path.join(rundir, "step_codes.spice"), "w") as handle:
-        handle.write(wrapper)
-    with open(os.path.join(rundir, "step_window.sp"), "w") as handle:
-        handle.write(deck)
-    table = os.path.join(rundir, "window.txt")
-    if os.path.exists(table):
-        os.remove(table)
-    log = ngspice(rundir, "step_window.sp")
-    time, (main, mainb, padp, padn, current_p, current_n) = read_window(table)
-    if time[-1] < 0.999 * STEP_STOP:
-        raise SystemExit(f"driver step window stopped at {time[-1]:.4g} s, see {log}")
-
-    # each edge's time zero is the crossing of main and mainb
-    origins = {"rise": model_params.crossing_time(time, main - mainb, 0.0, +1),
-               "fall": model_params.crossing_time(time, main - mainb, 0.0, -1)}
-    window_level = float(np.interp(STEP_FALL - HOLD, time, padp - padn))
-    changes = thevenin_changes(time, padp, padn, current_p, current_n,
-                               {"rise": (z_up, z_down), "fall": (z_down, z_up)})
-    responses = {}
-    for edge, sign in (("rise", 1.0), ("fall", -1.0)):
-        change_time, delta_p, delta_n = changes[edge]
-        stop = origins[edge] + length + 50e-12
-        source_p = list(zip(*decimate(change_time, delta_p)))
-        source_n = list(zip(*decimate(change_time, delta_n)))
-        source_p = [(0.0, 0.0)] + source_p + [(stop, source_p[-1][1])]
-        source_n = [(0.0, 0.0)] + source_n + [(stop, source_n[-1][1])]
-        far_time, far = passive_run(rundir, f"step_{edge}", source_p, source_n, *(
-            (z_up, z_down) if edge == "rise" else (z_down, z_up)), stop, cfac, cwire)
-        grid, responses[edge] = model_params.normalise_step(far_time, far, origins[edge], sign * 2 * level, length)
-    mismatch = responses["rise"][-1] / responses["fall"][-1] - 1
-    rise, fall = model_params.common_final(responses["rise"], responses["fall"])
-    return grid, rise, fall, window_level, mismatch
-
-
-# DE-EMPHASIS WINDOW
-# The driver at the register deemph code, main and post both driven with post one UI behind, over a
-# stretch of PRBS7 between steady runs. Its Thevenin change is replayed into pads, channel and
-# receiver like the step, and the model's sum of level steps is fitted to that far end.
-LEVEL_START = 200e-12       # first bit boundary, after the operating point
-LEVEL_LEAD = "00"
-LEVEL_PRBS = (6, 30)        # PRBS7 bits from the end of its first run of zeros
-LEVEL_TAIL = "1111"
-LEVEL_SETTLE = 4e-9         # far-end record past the last source edge, for the steady level's tail
-LEVEL_MAX_STEP = 2e-12
+# LEVEL FIT
+# The model's sum of level steps on the measured input edges is fitted to a far end.
 FIT_GRID = 0.5e-12
 FLIGHT_MIN = 1.5e-9         # from the first input edge to the earliest far-end crossing it can cause
 FLIGHT_MAX = 3.0e-9         # from the last input edge to past its far-end crossing
-
-
-def level_bits():
-    first, stop = LEVEL_PRBS
-    return [int(b) for b in LEVEL_LEAD] + prbs.bits(stop)[first:] + [int(b) for b in LEVEL_TAIL]
-
-
-def _bit_source(bits, first_edge, invert):
-    """PWL of an inverter's input that gives these bits at its output, bit j from first_edge + j UI."""
-    values = [1 - b if invert else b for b in bits]
-    points = [(0.0, values[0])]
-    for j in range(1, len(values)):
-        if values[j] != values[j - 1]:
-            t = first_edge + j * UI
-            points += [(t - RAMP / 2, values[j - 1]), (t + RAMP / 2, values[j])]
-    return _pwl(points)
-
-
-def level_deck(bits, stop):
-    post_bits = [bits[0]] + bits[:-1]
-    lines = ["de-emphasis window of the model bench: register deemph, calibrated trim codes",
-             ".include header.spice", ".include cells.spice",
-             f".include {os.path.join(ROOT, 'spice', 'sst_driver.sp')}",
-             f".include {os.path.join(ROOT, 'channel', 'channel.sp')}",
-             ".include level_codes.spice", "",
-             "* SUPPLIES",
-             "Vdrv vdrv 0 {vdd}", "Vin vin 0 {vdd}", "",
-             "* INPUTS",
-             "* post carries D[-1], so its sources repeat main's one UI later",
-             f"Vsmain smain 0 pwl({_bit_source(bits, LEVEL_START, True)})",
-             f"Vsmainb smainb 0 pwl({_bit_source(bits, LEVEL_START, False)})",
-             f"Vspost spost 0 pwl({_bit_source(post_bits, LEVEL_START, True)})",
-             f"Vspostb spostb 0 pwl({_bit_source(post_bits, LEVEL_START, False)})"]
-    lines += driver_to_receiver()
-    lines += ["* A 2 ps limit on the time step moved the fitted levels by under 1% against 1 ps.",
-              f".tran 0.5p {stop * 1e12:.1f}p 0 {LEVEL_MAX_STEP * 1e12:g}p",
-              ".control", "set wr_vecnames", "set wr_singlescale", "run",
-              "let vfar = v(rxp) - v(rxn)",
-              "wrdata level_window.txt v(main) v(mainb) v(post) v(postb) v(padp) v(padn) i(vsensep) i(vsensen) vfar",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def level_steps(main_times, main_directions, post_times, post_directions, initial=(0, 0)):
@@ -554,68 +305,12 @@ def fit_scale(time, far, steps, response_time, rise, fall, ratio):
     return float(shape @ far / (shape @ shape))
 
 
-def deemph_window(rundir, vdd, deemph, zp, zn, z_up, z_down, response_time, rise, fall, cfac, cwire):
-    """Transition and steady pad levels at the register deemph code, fitted on the far end of the
-    driver's transient window, and the spread in seconds of the model's crossings about the measured ones."""
-    bits = level_bits()
-    last_edge = LEVEL_START + (len(bits) - len(LEVEL_TAIL) + 1) * UI
-    stop = LEVEL_START + len(bits) * UI
-    with open(os.path.join(rundir, "level_codes.spice"), "w") as handle:
-        handle.write(code_nets.wrappers(deemph=deemph, w0=0, w1=0, w2=0, zp=zp, zn=zn,
-                                         cells=os.path.join(rundir, "cells.spice")))
-    with open(os.path.join(rundir, "level_window.sp"), "w") as handle:
-        handle.write(level_deck(bits, stop))
-    table = os.path.join(rundir, "level_window.txt")
-    if os.path.exists(table):
-        os.remove(table)
-    log = ngspice(rundir, "level_window.sp")
-    time, (main, mainb, post, postb, padp, padn, current_p, current_n, far_before) = channel_check.read_table(
-        table, ["v(main)", "v(mainb)", "v(post)", "v(postb)", "v(padp)", "v(padn)", "i(vsensep)", "i(vsensen)",
-                "vfar"])
-    if time[-1] < 0.999 * stop:
-        raise SystemExit(f"de-emphasis window stopped at {time[-1]:.4g} s, see {log}")
-
-    # REPLAY
-    # Both sides keep the mean leg, since at de-emphasis each pad has legs of both kinds switched on.
-    ohms = 0.5 * (z_up + z_down)
-    hold = LEVEL_START - HOLD
-    inside = time >= hold
-    source_p = model_params.thevenin(padp, current_p, ohms)
-    source_n = model_params.thevenin(padn, current_n, ohms)
-    start_p, start_n = np.interp(hold, time, source_p), np.interp(hold, time, source_n)
-    replay_stop = last_edge + LEVEL_SETTLE
-    replay = []
-    for source, start in ((source_p, start_p), (source_n, start_n)):
-        points = list(zip(*decimate(time[inside], source[inside] - start)))
-        replay.append([(0.0, 0.0)] + points + [(replay_stop, points[-1][1])])
-    far_time, far = passive_run(rundir, "level_far", *replay, ohms, ohms, replay_stop, cfac, cwire)
-
-    # FIT
-    main_times, main_directions = pair_crossings(time, main, mainb)
-    post_times, post_directions = pair_crossings(time, post, postb)
-    steps = level_steps(main_times, main_directions, post_times, post_directions)
-    expected = sum(1 for j in range(1, len(bits)) if bits[j] != bits[j - 1])
-    if main_times.size != expected or post_times.size != expected:
-        raise SystemExit(f"de-emphasis window: {main_times.size} main and {post_times.size} post edges, "
-                         f"{expected} sent, see {log}")
-    # The ratio is fitted where the far end crosses, since DDJ and the training margin see only that,
-    # and the size of the levels by least squares at that ratio. A least-squares fit of both levels
-    # weights the settled stretches and leaves the crossings after short runs about 0.5 ps off.
-    grid = np.arange(hold, replay_stop, FIT_GRID)
-    far = np.interp(grid, far_time, far)
-    start = float(np.interp(hold, time, far_before))
-    window = (main_times[0] + FLIGHT_MIN, last_edge + FLIGHT_MAX)
-    ratio, spread = fit_crossings(grid, far, start, steps, response_time, rise, fall, window)
-    transition = fit_scale(grid, far, steps, response_time, rise, fall, ratio)
-    return transition, ratio * transition, spread
-
-
 # REAL STAGE RUN
 # One transient of the real 2:1 stage, clocked by the ck8 branch of the clock buffer, driving the coded
 # driver at the register deemph into pads, channel and bench receiver. It starts from the operating
 # point, so the channel's common mode is settled before the first bit. A survey at zero weights meets
 # every TCK pattern both ways on both phases, then blocks step the weight enables through their codes.
-# w0 codes 4 and 6 are interpolated, since a unit of w0 adds the same delay within 0.1 ps.
+# w0 codes 4 and 6 are interpolated between their neighbours, which keeps the run to 127 bits.
 REAL_WARM = "01011100"
 REAL_SURVEY = "001001100101011010100010110111010011000111101110000100001"
 REAL_BODY = "000100101"          # after REST, edges with TCK 001, 010 and 100

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from dhape import model_params
+from dhape import model_params, prbs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
@@ -47,15 +47,20 @@ def test_nominal_files(tmp_path):
     assert np.array_equal(rise, fall)
 
 
-def test_stage_bits_cover_every_pattern_and_code():
-    bits, survey, blocks = model_blocks.stage_bits()
+def test_real_bits_cover_every_pattern_on_both_phases_and_the_codes():
+    bits, survey, blocks = model_blocks.real_bits()
     stream = [int(b) for b in bits]
-    seen = {(stream[j], model_params.tck(stream, j)) for j in range(*survey) if stream[j] != stream[j - 1]}
-    assert len(seen) == 16
-    assert len({stop - start for start, stop, _ in blocks}) == 1
-    assert (blocks[0][1] - blocks[0][0]) % 2 == 0
-    assert [w[0] for _, _, w in blocks] == list(range(8))
-    assert {w[1] for _, _, w in blocks} == {0, 1, 2, 3} == {w[2] for _, _, w in blocks}
+    seen = {(stream[j], model_params.tck(stream, j), j % 2) for j in range(*survey) if stream[j] != stream[j - 1]}
+    assert len(seen) == 32
+    measured = [set(), set(), set()]
+    for start, stop, weights in blocks:
+        assert bits[start:start + 4] == model_blocks.REST
+        for j in range(start, stop):
+            pattern = model_params.tck(stream, j)
+            if stream[j] != stream[j - 1] and sum(pattern) == 1:
+                measured[pattern.index(1)].add(weights[pattern.index(1)])
+    assert measured == [{1, 2, 3, 5, 7}, {1, 2, 3}, {1, 2, 3}]
+    assert len(bits) == 127
 
 
 def waveform(edges, levels_before, step=0.5 * PS, stop=None, ramp=10 * PS):
@@ -73,13 +78,12 @@ def waveform(edges, levels_before, step=0.5 * PS, stop=None, ramp=10 * PS):
 @pytest.mark.parametrize("duty, parity, post_rise, post_fall, lag_rise, lag_fall, same",
                          [(0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0), (0.4, 1.0, 3.5, 1.2, 2.0, -1.0, -2.3),
                           (-0.3, -0.8, -1.0, 2.5, -1.0, 2.0, 1.5)])
-@pytest.mark.parametrize("maker", [model_blocks.stage_bits, model_blocks.real_bits])
-def test_stage_figures_recover_a_known_stage(duty, parity, post_rise, post_fall, lag_rise, lag_fall, same, maker):
+def test_stage_figures_recover_a_known_stage(duty, parity, post_rise, post_fall, lag_rise, lag_fall, same):
     # ck8 is high for UI + duty; even bits leave parity later than odd bits after their own ck8 edge;
     # a post edge that leaves with a main edge follows it by post_rise or post_fall (ps); the
     # complement of each line crosses lag_rise or lag_fall (ps, by the true line's direction) after
     # it, and the pair crosses halfway between them; a post edge whose D[-1] equals D[-3] moves by same
-    bits, survey, blocks = maker()
+    bits, survey, blocks = model_blocks.real_bits()
     stream = [int(b) for b in bits]
     latency = {(d, p): (85 + 2 * d + 0.4 * p) * PS for d in (0, 1) for p in range(8)}
     weights = [[1.1 * c * PS for c in range(8)], [1.2 * c * PS for c in range(4)], [0.9 * c * PS for c in range(4)]]
@@ -133,20 +137,6 @@ def test_stage_figures_recover_a_known_stage(duty, parity, post_rise, post_fall,
     assert found["post_same_shift"] / PS == pytest.approx(same, abs=0.01)
 
 
-def test_thevenin_changes_of_a_known_source():
-    time = np.arange(0, 1101) * PS
-    step = np.clip((time - 320 * PS) / (20 * PS), 0, 1) - np.clip((time - 720 * PS) / (20 * PS), 0, 1)
-    source_p = 0.35 * (2 * step - 1)
-    # a 50 ohm source into 50 ohm: the pad sees half the source and carries source / 100
-    changes = model_blocks.thevenin_changes(time, source_p / 2, -source_p / 2, source_p / 100, -source_p / 100,
-                                            {"rise": (50.0, 50.0), "fall": (50.0, 50.0)})
-    change_time, delta_p, delta_n = changes["rise"]
-    assert change_time[0] / PS == pytest.approx(200)
-    assert delta_p[-1] == pytest.approx(0.7) and delta_n[-1] == pytest.approx(-0.7)
-    _, delta_p, _ = changes["fall"]
-    assert delta_p[0] == pytest.approx(0.0) and delta_p[-1] == pytest.approx(-0.7)
-
-
 def test_decimate_keeps_the_ends():
     time = np.arange(0, 11) * PS
     kept_time, kept = model_blocks.decimate(time, time * 2, step=3 * PS)
@@ -173,7 +163,8 @@ def test_receiver_eye_must_match_the_rebuilt_eye_unless_both_fail_every_row(rece
         model.check_eye(receiver, rebuilt)
 
 
-# DE-EMPHASIS WINDOW
+# LEVEL FIT
+WINDOW_BITS = [0, 0] + prbs.bits(30)[6:] + [1, 1, 1, 1]
 
 
 def window_edges(bits, start=200 * PS):
@@ -207,7 +198,7 @@ def test_level_steps_of_a_known_pattern():
 
 def window_far_end(transition, steady, delay=0.0):
     """Far end of the window's bits from rest, with ramp responses, and the steady start it holds."""
-    steps = model_blocks.level_steps(*window_edges(model_blocks.level_bits()))
+    steps = model_blocks.level_steps(*window_edges(WINDOW_BITS))
     response_time, rise, fall = ramp_responses()
     time = np.arange(0, 5000) * 0.5 * PS
     far = np.zeros_like(time)
@@ -257,3 +248,46 @@ def test_window_fits_refuse_a_garbled_far_end():
         model_blocks.fit_crossings(time, far, -0.05, steps, response_time, rise, fall, (0.0, 2000 * PS))
     with pytest.raises(ValueError, match="finite"):
         model_blocks.fit_scale(time, far, steps, response_time, rise, fall, 0.4)
+
+
+# DRIVER EDGES OF THE REAL RUN
+
+
+def edge_source(ratio, size, shift=0.0):
+    """Thevenin source of WINDOW_BITS with known edge shapes: a 20 ps ramp up 45 ps after the pair
+    crossing, and a 30 ps ramp down 50 ps after it."""
+    main_times, main_directions, post_times, post_directions = window_edges(WINDOW_BITS)
+    events = [(t, 0, d) for t, d in zip(main_times, main_directions)]
+    events += [(t, 1, d) for t, d in zip(post_times, post_directions)]
+    time = np.arange(0, 3000) * 0.5 * PS
+    source = np.full(time.size, -size * (1 - ratio))
+    for t, line, direction in events:
+        up = direction > 0 if line == 0 else direction < 0
+        shape = np.clip((time - t - shift - (45 * PS if up else 50 * PS)) / ((20 if up else 30) * PS), 0, 1)
+        source += (1 if up else -1) * (1 if line == 0 else ratio) * 2 * size * shape
+    return time, source, events
+
+
+@pytest.mark.parametrize("ratio, size", [(0.45, 0.5), (0.3, 0.6)])
+def test_edge_shapes_recover_known_shapes(ratio, size):
+    time, source, events = edge_source(ratio, size)
+    grid, up, down, found_size, found_ratio, error = model_blocks.edge_shapes(time, source, events)
+    assert found_ratio == pytest.approx(ratio, abs=1e-3)
+    assert found_size == pytest.approx(size, rel=1e-3)
+    assert error < 1e-4
+    assert np.interp(55 * PS, grid, up) == pytest.approx(0.5, abs=0.01)
+    assert np.interp(65 * PS, grid, down) == pytest.approx(0.5, abs=0.01)
+    # a later edge shows as a later half point
+    grid, up, _, _, _, _ = model_blocks.edge_shapes(time, edge_source(ratio, size, 3 * PS)[1], events)
+    assert np.interp(58 * PS, grid, up) == pytest.approx(0.5, abs=0.01)
+
+
+def test_edge_shapes_refuse_a_garbled_source():
+    time, source, events = edge_source(0.45, 0.5)
+    source[100] = np.nan
+    with pytest.raises(ValueError):
+        model_blocks.edge_shapes(time, source, events)
+    with pytest.raises(ValueError):
+        model_blocks.edge_shapes(time, source[:-1], events)
+    with pytest.raises(ValueError):
+        model_blocks.edge_shapes(time, edge_source(0.45, 0.5)[1], [])
