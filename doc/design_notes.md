@@ -2253,3 +2253,27 @@ PRBS7 coefficients of the pe bench's tables, and they are not to be compared wit
   8, while the run's far end still carried the tail of the warm-up bits, which showed as a direction
   term 3 ps apart (+1.55 against −1.47 ps). Both far ends now carry the run's own edges ahead of the
   survey.
+
+The phase emphasis bench on this part (`signoff sim signoff/dhape.toml pe --corner tt`, schematic,
+part made by the bench) meets ddj_cut. Its decks and measurement are unchanged.
+
+| pe bench at tt | Before (clean-clone CI at 8a68c29) | Real stage run |
+|---|---|---|
+| Weights trained | 0, 2, 1 | 0, 1, 1 |
+| Model DDJ at the trained weights (ps) | 5.48 | 5.31 |
+| Transistor DDJ, zero and trained weights (ps) | 6.942, 6.232 | 6.942, 5.177 |
+| ddj_cut | 10.2% | 25.4% |
+| Bits compared, errors (zero, trained) | 128, 0 and 128, 0 | 128, 0 and 128, 0 |
+| CPU s: model part, zero run, trained run, bench | part read from a lane | 200.6, 200.0, 196.2, 596.9 |
+
+The cut of 25.4% matches the 21% that (0, 1, 1) was predicted to give in section "Phase emphasis
+training", and it leaves about 5 points of margin to the row. The model part's CPU at tt is 204.5 s
+in the model bench, against 169.3 s before on the same machine. The real stage run itself takes
+112 s of it, and the edge fit a few seconds. The run's 2 ps limit on the time step was not checked
+against 1 ps.
+
+- **BLAS threads on a loaded machine.** The edge fit solves about twenty systems of 421 unknowns.
+  With OpenBLAS's default threads on the shared machine each solve took 0.5 s, and a unit test of
+  the fit 37 s. The model bench and the tests now set one BLAS thread before numpy is imported, and
+  the test takes under a second. The model part at tt above ran before that change, so its
+  figures are the same but its CPU may be a little lower now.
