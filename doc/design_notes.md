@@ -2266,8 +2266,9 @@ part made by the bench) meets ddj_cut. Its decks and measurement are unchanged.
 | Bits compared, errors (zero, trained) | 128, 0 and 128, 0 | 128, 0 and 128, 0 |
 | CPU s: model part, zero run, trained run, bench | part read from a lane | 200.6, 200.0, 196.2, 596.9 |
 
-The cut of 25.4% matches the 21% that (0, 1, 1) was predicted to give in section "Phase emphasis
-training", and it leaves about 5 points of margin to the row. The model part's CPU at tt is 204.5 s
+Section "Phase emphasis training" predicted 5.62 ps (21%) at (0, 1, 1) from the zero-weight
+transistor run and the older model's edge shifts, and the bench measured 5.18 ps (25.4%), about 5
+points above the row. The model part's CPU at tt is 204.5 s
 in the model bench, against 169.3 s before on the same machine. The real stage run itself takes
 112 s of it, and the edge fit a few seconds. The run's 2 ps limit on the time step was not checked
 against 1 ps.
