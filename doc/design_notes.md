@@ -2278,3 +2278,11 @@ against 1 ps.
   the fit 37 s. The model bench and the tests now set one BLAS thread before numpy is imported, and
   the test takes under a second. The model part at tt above ran before that change, so its
   figures are the same but its CPU may be a little lower now.
+- **No operating point at ss (fixed).** At ss the first version of the real stage run stopped at
+  its operating point ("timestep too small", trouble at a node of main's mux), and gmin stepping,
+  source stepping, more iterations, node sets on the stage's outputs and shunt resistors did not
+  help. A supply ramp on the stage alone converged, but then the driver starts with all four inputs
+  low and the channel's common mode is not settled. The run now holds main, mainb, post and postb
+  with .ic in the state that tt finds by itself (main and post high) while the operating point is
+  solved, which source stepping then completes at ss. The tt figures above are from the run before
+  this change, whose operating point was already in that state.
