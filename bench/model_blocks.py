@@ -570,12 +570,13 @@ def real_run(rundir, vdd, deemph, zp, zn, z_up, z_down, length, cfac, cwire):
     post_times, post_directions = pair_crossings(time, post, postb)
     events = [(t, 0, d) for t, d in zip(main_times, main_directions)]
     events += [(t, 1, d) for t, d in zip(post_times, post_directions)]
-    grid, up, down, _, source_ratio, shape_error = edge_shapes(time, source, events)
+    grid, up, down, size, source_ratio, shape_error = edge_shapes(time, source, events)
     step_time, rise = unit_step(rundir, "real_step_rise", grid, up, ohms, length, cfac, cwire)
     _, fall = unit_step(rundir, "real_step_fall", grid, down, ohms, length, cfac, cwire)
     figures["step_final_mismatch_pct"] = 100 * (rise[-1] / fall[-1] - 1)
     rise, fall = model_params.common_final(rise, fall)
     figures["source_level_ratio"] = (1 - source_ratio) / (1 + source_ratio)
+    source_transition = size * (1 + source_ratio) * RX_OHMS / (RX_OHMS + 2 * ohms)
     figures["source_fit_rms_mv"] = 1e3 * shape_error
 
     # FAR END
@@ -639,4 +640,5 @@ def real_run(rundir, vdd, deemph, zp, zn, z_up, z_down, length, cfac, cwire):
     figures["model_cursor_error_ps"] = 1e12 * max(abs(fits["model"]["cursors"][k] - fits["real"]["cursors"][k])
                                                  for k in (2, 3, 4, 5))
     return {"stage": stage, "grid": step_time, "rise": rise, "fall": fall, "transition": transition,
-            "steady": steady, "spread": spread, "figures": figures, "seconds": seconds}
+            "steady": steady, "spread": spread, "source_transition": source_transition, "figures": figures,
+            "seconds": seconds}

@@ -117,7 +117,7 @@ returns the codes (zp, zn, w0, w1, w2, deemph), the figures, the parameter file 
 | pe_phase_offset_ps, pe_post_rise_offset_ps, pe_post_fall_offset_ps | phase offset φ and post lags of the parameter file |
 | pe_post_hold_rise_ps, pe_post_hold_fall_ps | post latencies while main holds |
 | pe_post_same_shift_ps | post_same_shift of the parameter file |
-| level_error_pct | transition level fitted on the real stage run against the DC bench's (the bench stops beyond 5%) |
+| source_transition_mv, level_error_pct | transition level of the pads' Thevenin source into 100 Ω on the real stage run, and its difference from the DC bench's (the bench stops beyond 5%) |
 | window_transition_mv, window_steady_mv, window_crossing_spread_ps | register code's levels fitted on the real stage run, and the spread of the model's crossings about the run's there |
 | source_level_ratio, source_fit_rms_mv, step_final_mismatch_pct | steady-to-transition ratio of the pads' Thevenin source, the edge fit's rms error, and how far the two responses settled apart |
 | replay_error_mv | largest difference of the replayed far end from the run's own |
