@@ -2286,3 +2286,8 @@ against 1 ps.
   with .ic in the state that tt finds by itself (main and post high) while the operating point is
   solved, which source stepping then completes at ss. The tt figures above are from the run before
   this change, whose operating point was already in that state.
+- **Level check at ss (fixed).** The bench first checked the transition level fitted at the far-end
+  crossings against the DC bench's, which is not the same quantity (3.6% apart at tt and 5.5% at ss,
+  351.7 against 333.5 mV), and so stopped at ss. It now checks the transition level of the pads'
+  Thevenin source into 100 Ω from the edge fit (356.5 against 351.1 mV at tt, 1.5%) within the same
+  5%, and prints the crossing-fitted level beside it.
