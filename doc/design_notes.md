@@ -2289,5 +2289,20 @@ against 1 ps.
 - **Level check at ss (fixed).** The bench first checked the transition level fitted at the far-end
   crossings against the DC bench's, which is not the same quantity (3.6% apart at tt and 5.5% at ss,
   351.7 against 333.5 mV), and so stopped at ss. It now checks the transition level of the pads'
-  Thevenin source into 100 Ω from the edge fit (356.5 against 351.1 mV at tt, 1.5%) within the same
-  5%, and prints the crossing-fitted level beside it.
+  Thevenin source into 100 Ω from the edge fit (356.5 against 351.1 mV at tt, 1.5%, and 346.2
+  against 333.5 mV at ss, 3.8%) within the same 5%, and prints the crossing-fitted level beside it.
+
+At ss on the final code (`signoff sim signoff/dhape.toml model --corner ss`, schematic block benches)
+the model rows are met. The fault tests/faults/driver_post_tap.patch was not run again on this part,
+and ff was not run.
+
+| Model part at ss | Real stage run |
+|---|---|
+| zp, zn, weights trained | 74, 76, and 1, 1, 0 |
+| Eye width (UI), height (mVppd), DDJ (ps) | 0.855, 125.5, 9.06 |
+| Wake (word clocks), error-rate estimate (log10) | 9, −786 |
+| Cursors 2 to 5, transistors (ps) | −0.469, −0.521, −0.840, −0.564 |
+| Cursors 2 to 5, model (ps) | −0.480, −0.451, −0.852, −0.581 |
+| model_cursor_error_ps | 0.070 |
+| post_same_shift (ps) | −4.01 |
+| CPU s of the part (real stage run) | 196.8 (136.1) |
