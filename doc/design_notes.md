@@ -2285,7 +2285,9 @@ against 1 ps.
   low and the channel's common mode is not settled. The run now holds main, mainb, post and postb
   with .ic in the state that tt finds by itself (main and post high) while the operating point is
   solved, which source stepping then completes at ss. The tt figures above are from the run before
-  this change, whose operating point was already in that state.
+  this change, whose operating point was already in that state. The model bench at tt on the final
+  code gave the same codes, cursors and eye to the last printed digit (254.5 CPU s on a busier
+  machine, of which 148.0 s is the real stage run).
 - **Level check at ss (fixed).** The bench first checked the transition level fitted at the far-end
   crossings against the DC bench's, which is not the same quantity (3.6% apart at tt and 5.5% at ss,
   351.7 against 333.5 mV), and so stopped at ss. It now checks the transition level of the pads'
