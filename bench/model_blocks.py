@@ -6,7 +6,7 @@ import numpy as np
 import code_nets
 from dhape import channel as channel_check
 from dhape import cpu_time
-from dhape import measure, model_params, prbs
+from dhape import cursors, measure, model_params, prbs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UI = model_params.UI
@@ -95,31 +95,14 @@ def check_run(deck, log, code):
         raise SystemExit(f"ngspice failed on {deck} ({'; '.join(problems[:3]) or code}), see {log}")
 
 
-# 2:1 STAGE RUN
-# One transient of ser2to1_pe with the driver's inputs as its load. Each block holds a rest of four
-# equal bits, while the weight enables change, and a body whose edges have TCK 000 both ways and
-# each single TCK bit once, so a block measures the latencies and one code of every weight.
+# 2:1 STAGE EDGES
+# Each weight block starts with a rest of four equal bits, in which the weight enables change.
 CLOCK_EDGE = 100e-12        # mid-rail of the first ck8 source edge
 DATA_AFTER_CLOCK = 25e-12   # data change after its ck8 source edge
 PIPELINE = 2                # ck8 periods from a data pair's own edge to its launching edge
 WARM = "01011100"
 REST = "1111"
-SURVEY = "011100110101100010100100001"  # every TCK pattern in both directions after REST
-BODY = "000010110001"
-BLOCK_CODES = [(k, k % 4, k % 4) for k in range(8)]
 TAIL = "111"
-
-
-def stage_bits():
-    bits = WARM + REST
-    survey = (len(bits), len(bits) + len(SURVEY))
-    bits += SURVEY
-    blocks = []
-    for weights in BLOCK_CODES:
-        start = len(bits)
-        bits += REST + BODY
-        blocks.append((start, len(bits), weights))
-    return bits + TAIL, survey, blocks
 
 
 def _pwl(points, scale="vdd"):
@@ -138,65 +121,6 @@ def _data_source(values):
 def _launch_time(j):
     """Nominal launch edge of bit j at the ck8 source, even bits on rising and odd on falling edges."""
     return CLOCK_EDGE + (j // 2 + PIPELINE) * PERIOD + (j % 2) * UI
-
-
-def stage_deck(bits, blocks):
-    even = [int(b) for b in bits[0::2]]
-    odd = [int(b) for b in bits[1::2]]
-    decoded = code_nets.decode([dict(deemph=0, w0=w[0], w1=w[1], w2=w[2], zp=75, zn=75) for _, _, w in blocks])
-    enables = []
-    for name, width in (("w0e", 7), ("w1e", 3), ("w2e", 3)):
-        for unit in range(width):
-            points = [(0.0, decoded[0][name][unit])]
-            for (start, _, _), previous, lines in zip(blocks[1:], decoded, decoded[1:]):
-                if lines[name][unit] != previous[name][unit]:
-                    # mid-rest, two bits after the previous block's last edge has left
-                    t = _launch_time(start + 1) + UI / 2
-                    points += [(t - RAMP / 2, previous[name][unit]), (t + RAMP / 2, lines[name][unit])]
-            enables.append((f"{name}{unit}", points))
-    stop = _launch_time(len(bits)) + 2 * PERIOD
-    lines = ["2:1 stage run of the model bench: latencies and weight delays",
-             ".include header.spice", ".include cells.spice",
-             f".include {os.path.join(ROOT, 'spice', 'clkbuf.sp')}",
-             f".include {os.path.join(ROOT, 'spice', 'ser2to1_pe.sp')}",
-             "Vdd vddd 0 {vdd}", "Vss vss 0 0", "",
-             "* CLOCK",
-             "* the ck8 branch of the clock buffer, from a 50 ohm source with 12 ps edges. The ramps come from",
-             "* a B source of time, because each corner of a pulse source is a breakpoint that cuts the next",
-             "* step tenfold. The lane stopped on such ramps at its XSPICE bridges, which this run has none of.",
-             TRAPEZOID,
-             f"Bck8 ck8_src 0 v = {{vdd}}*trapezoid(time, {(CLOCK_EDGE - RAMP / 2) * 1e12:.1f}p, 20p, 20p, 42.5p, "
-             "125p)",
-             "Rck8 ck8_src ck8_in 50",
-             "Xck ck8_in vddd ck8 ck8b ck8_free vddd vss clkbuf_branch", "",
-             "* DATA",
-             f"Veven even_src 0 pwl({_data_source(even)})",
-             f"Vodd odd_src 0 pwl({_data_source(odd)})",
-             "Reven even_src even_in 50", "Rodd odd_src odd_in 50",
-             "Xbeven vss vddd even_in even BUFx2_ASAP7_75t_R",
-             "Xbodd vss vddd odd_in odd BUFx2_ASAP7_75t_R", "",
-             "* WEIGHT ENABLES",
-             *[f"V{name} {name} 0 pwl({_pwl(points)})" for name, points in enables], "",
-             "Xdut even odd ck8 ck8b " + " ".join(name for name, _ in enables)
-             + " main mainb post postb vddd vss ser2to1_pe", "",
-             "* DRIVER INPUTS AS THE LOAD",
-             "* each input inverter of sst_driver, and the 16 segment buffers it drives (5 + 4 fins each)"]
-    for name in ("main", "mainb", "post", "postb"):
-        lines += [f"Xin_{name} {name} g{name} vddd vss inv np=14 nn=12",
-                  f"Xfan_{name} g{name} f{name} vddd vss inv np=80 nn=64",
-                  f"Cw_{name} {name} vss {{cwire*cfac}}", f"Cw_g{name} g{name} vss {{cwire*cfac}}"]
-    lines += ["Cw_ck8_in ck8_in vss {cwire*cfac}", "Cw_ck8 ck8 vss {cwire*cfac}", "Cw_ck8b ck8b vss {cwire*cfac}",
-              "Cw_even_in even_in vss {cwire*cfac}", "Cw_odd_in odd_in vss {cwire*cfac}",
-              "Cw_even even vss {cwire*cfac}", "Cw_odd odd vss {cwire*cfac}", "",
-              "* With the B source, reltol=2e-3 and abstol=1e-10 take 15% off the points and 13% off the Newton",
-              "* iterations at tt, and move the delays and weight steps by under 0.1 ps.",
-              ".option klu abstol=1e-10 reltol=2e-3",
-              "* A 2 ps limit on the time step costs 40% less than 1 ps at ff and moves the delays by 0.2 to",
-              "* 0.4 ps together, the weight delays by under 0.1 ps.",
-              f".tran 0.5p {stop * 1e12:.1f}p 0 2p uic",
-              ".control", "set wr_vecnames", "set wr_singlescale", "run",
-              "wrdata stage.txt v(ck8) v(main) v(mainb) v(post) v(postb)", ".endc", ".end"]
-    return "\n".join(lines) + "\n", stop
 
 
 def pair_crossings(time, true, complement):
@@ -231,108 +155,39 @@ def stage_figures(time, ck8, main, mainb, post, postb, vdd, bits, survey, blocks
 
     # POST
     # post carries D[-1] from the same select edge. Where it leaves with a main edge, its lag behind
-    # that edge is averaged by post's own direction; the largest lag either way is the skew figure.
+    # that edge is fitted by post's own direction; the largest lag either way is the skew figure.
     post_times, post_directions = pair_crossings(time, post, postb)
     post_delays = model_params.match_edges(launches[1:], stream[:-1], post_times, post_directions, first=len(WARM))
-    lags = {0: [], 1: []}
-    for j in delays:
-        if j - 1 in post_delays and j < len(stream) - 1:
-            lags[stream[j - 1]].append(post_delays[j - 1] - delays[j])
-    if not lags[0] or not lags[1]:
-        raise ValueError("no post edge of each direction left with a main edge")
-    skew = max(abs(lag) for lag in lags[0] + lags[1])
-
-    # A post edge while main holds leaves without a main edge to follow, about 2 ps earlier than a
-    # lag behind an untouched main edge would put it, so it has a latency of its own at zero weights.
-    zero_weights = lambda j: survey[0] <= j < survey[1] or blocks[0][0] <= j < blocks[0][1]
-    holds = {0: [], 1: []}
+    # A post edge while main holds leaves without a main edge to follow, so it has a latency of its own
+    # at zero weights. Either kind leaves about 2 ps earlier when its D[-1] equals D[-3], because post's
+    # mux shares charge by its own same-phase previous bit, so that is one shift common to all four.
+    zero_weights = lambda j: survey[0] <= j < survey[1] or any(start <= j < stop for start, stop, weights in blocks
+                                                              if tuple(weights) == (0, 0, 0))
+    rows, values, lags = [], [], []
     for i, delay in post_delays.items():
         j = i + 1
-        if j < len(stream) and stream[j] == stream[i] and zero_weights(j):
-            holds[stream[i]].append(delay - (phase / 2 if j % 2 == 0 else -phase / 2))
-    if not holds[0] or not holds[1]:
-        raise ValueError("no post edge of each direction while main holds")
+        if j >= len(stream) - 1 or i < 2:
+            continue
+        same = 1.0 if stream[i] == stream[i - 2] else 0.0
+        if j in delays:
+            lags.append(delay - delays[j])
+            rows.append([1.0 - stream[i], float(stream[i]), 0.0, 0.0, same])
+            values.append(delay - delays[j])
+        elif stream[j] == stream[i] and zero_weights(j):
+            rows.append([0.0, 0.0, 1.0 - stream[i], float(stream[i]), same])
+            values.append(delay - (phase / 2 if j % 2 == 0 else -phase / 2))
+    matrix = np.array(rows)
+    if matrix.size == 0 or np.linalg.matrix_rank(matrix) < 5:
+        raise ValueError("post edges of each kind and direction, with and without D[-1] equal to D[-3], are needed")
+    fall, rise, hold_fall, hold_rise, same_shift = np.linalg.lstsq(matrix, np.array(values), rcond=None)[0]
+    skew = max(abs(lag) for lag in lags)
     return {"latency": latency, "weights": tables, "additivity": additivity, "post_skew": skew,
-            "post_rise_offset": float(np.mean(lags[1])), "post_fall_offset": float(np.mean(lags[0])),
-            "post_hold_rise": float(np.mean(holds[1])), "post_hold_fall": float(np.mean(holds[0])),
-            "phase_offset": phase_offset, "edges": len(delays)}
+            "post_rise_offset": float(rise), "post_fall_offset": float(fall), "post_hold_rise": float(hold_rise),
+            "post_hold_fall": float(hold_fall), "post_same_shift": float(same_shift), "phase_offset": phase_offset,
+            "edges": len(delays)}
 
 
-# DRIVER STEP
-# The driver on transistors, with pads, channel and bench receiver, is run for a short window with a
-# rising and a falling input edge. Each pad is turned into a Thevenin source behind the leg
-# impedance of its new state; the change of that source from just before the edge is replayed into
-# the linear pads, channel and receiver for the long settling tail.
-STEP_RISE = 300e-12         # source edges, complement of main at the inverter input
-STEP_FALL = 700e-12
-STEP_STOP = 1100e-12
-HOLD = 100e-12              # the Thevenin change is taken from this long before each source edge
-
-
-def driver_to_receiver():
-    """Deck lines from the four sources' 50 ohm and inverters through the coded driver, pads and channel
-    into the bench receiver, shared by the step and the de-emphasis window."""
-    lines = []
-    for name in ("main", "mainb", "post", "postb"):
-        lines += [f"Rs{name} s{name} i{name} 50", f"Xd{name} i{name} {name} vin 0 inv np=4 nn=3",
-                  f"Cw_{name} {name} 0 {{cwire*cfac}}"]
-    return lines + ["", "Xdrv main mainb post postb drvp drvn vdrv 0 sst_driver_coded",
-                    "* zero-volt sources carry the port current into pad and channel",
-                    "Vsensep drvp padp 0", "Vsensen drvn padn 0",
-                    "Xpadp padp 0 pad", "Xpadn padn 0 pad",
-                    "Cw_padp padp 0 {cwire*cfac}", "Cw_padn padn 0 {cwire*cfac}",
-                    "Xch padp padn rxp rxn channel",
-                    "Rterm rxp rxn 100", "Crxp rxp 0 150f", "Crxn rxn 0 150f", "",
-                    ".option abstol=1e-11 klu"]
-
-
-def step_deck(vdd, zp, zn, cells=None):
-    wrapper = code_nets.wrappers(deemph=0, w0=0, w1=0, w2=0, zp=zp, zn=zn, cells=cells)
-    high = "{vdd}"
-
-    def source(rising):
-        first, second = ("{vdd}", "0") if rising else ("0", "{vdd}")
-        return (f"pwl(0 {first} {(STEP_RISE - RAMP / 2) * 1e12:.1f}p {first} {(STEP_RISE + RAMP / 2) * 1e12:.1f}p "
-                f"{second} {(STEP_FALL - RAMP / 2) * 1e12:.1f}p {second} {(STEP_FALL + RAMP / 2) * 1e12:.1f}p {first})")
-
-    lines = ["driver step window of the model bench: deemph 0, calibrated trim codes",
-             ".include header.spice", ".include cells.spice",
-             f".include {os.path.join(ROOT, 'spice', 'sst_driver.sp')}",
-             f".include {os.path.join(ROOT, 'channel', 'channel.sp')}",
-             ".include step_codes.spice", "",
-             "* SUPPLIES",
-             "* The run starts from the operating point, so the pads' common mode is already settled through",
-             "* the channel and the first edge launches the level of a running lane. A ramp from zero would",
-             "* leave the ground-referenced lines at 0 V for a round trip, and the pull-up legs at twice their drop.",
-             "Vdrv vdrv 0 {vdd}", "Vin vin 0 {vdd}", "",
-             "* INPUTS",
-             "* sources carry the complement through 50 ohm into inverters sized as the 2:1 stage's outputs",
-             f"Vsmain smain 0 {source(True)}", f"Vsmainb smainb 0 {source(False)}",
-             f"Vspost spost 0 {high}", "Vspostb spostb 0 0"]
-    lines += driver_to_receiver()
-    lines += [f".tran 0.5p {STEP_STOP * 1e12:.1f}p 0 1p",
-              ".control", "set wr_vecnames", "set wr_singlescale", "run",
-              "wrdata window.txt v(main) v(mainb) v(padp) v(padn) i(vsensep) i(vsensen)", ".endc", ".end"]
-    return "\n".join(lines) + "\n", wrapper
-
-
-def thevenin_changes(time, padp, padn, current_p, current_n, ohms):
-    """Per-side Thevenin source changes of the two edges, each from HOLD before its source edge.
-
-    ohms maps 'rise' and 'fall' to the (p, n) source resistances of the state after that edge.
-    Returns {edge: (times, delta_p, delta_n)} on the record's own times from the hold point on.
-    """
-    changes = {}
-    for edge, source_edge, end in (("rise", STEP_RISE, STEP_FALL - HOLD), ("fall", STEP_FALL, STEP_STOP)):
-        ohms_p, ohms_n = ohms[edge]
-        hold = source_edge - HOLD
-        inside = (time >= hold) & (time <= end)
-        source_p = model_params.thevenin(padp[inside], current_p[inside], ohms_p)
-        source_n = model_params.thevenin(padn[inside], current_n[inside], ohms_n)
-        start_p = np.interp(hold, time, model_params.thevenin(padp, current_p, ohms_p))
-        start_n = np.interp(hold, time, model_params.thevenin(padn, current_n, ohms_n))
-        changes[edge] = (time[inside], source_p - start_p, source_n - start_n)
-    return changes
+# THEVENIN REPLAY
 
 
 def decimate(time, value, step=2e-12):
@@ -345,124 +200,26 @@ def decimate(time, value, step=2e-12):
     return time[kept], value[kept]
 
 
-def read_window(path):
-    time, columns = channel_check.read_table(path, ["v(main)", "v(mainb)", "v(padp)", "v(padn)", "i(vsensep)",
-                                                    "i(vsensen)"])
-    return time, columns
-
-
-def driver_step(rundir, vdd, zp, zn, z_up, z_down, level, length, cfac, cwire):
-    """Rising and falling step responses per volt of pad level at the trim codes zp and zn.
-
-    z_up and z_down are the leg impedances at those codes and level the deemph 0 pad level into
-    100 ohm, all from the driver DC bench. Returns the grid, both responses, the pad level that the
-    window reached before its falling edge, and how far apart the two responses settled before they
-    were scaled to their mean. The replay holds one source resistance for each edge, the new state's,
-    so the settled values differ by a few tenths of a percent where the pull-up and pull-down legs do.
-    """
-    deck, wrapper = step_deck(vdd, zp, zn, cells=os.path.join(rundir, "cells.spice"))
-    with open(os.path.join(rundir, "step_codes.spice"), "w") as handle:
-        handle.write(wrapper)
-    with open(os.path.join(rundir, "step_window.sp"), "w") as handle:
-        handle.write(deck)
-    table = os.path.join(rundir, "window.txt")
-    if os.path.exists(table):
-        os.remove(table)
-    log = ngspice(rundir, "step_window.sp")
-    time, (main, mainb, padp, padn, current_p, current_n) = read_window(table)
-    if time[-1] < 0.999 * STEP_STOP:
-        raise SystemExit(f"driver step window stopped at {time[-1]:.4g} s, see {log}")
-
-    # each edge's time zero is the crossing of main and mainb
-    origins = {"rise": model_params.crossing_time(time, main - mainb, 0.0, +1),
-               "fall": model_params.crossing_time(time, main - mainb, 0.0, -1)}
-    window_level = float(np.interp(STEP_FALL - HOLD, time, padp - padn))
-    changes = thevenin_changes(time, padp, padn, current_p, current_n,
-                               {"rise": (z_up, z_down), "fall": (z_down, z_up)})
-    responses = {}
-    for edge, sign in (("rise", 1.0), ("fall", -1.0)):
-        change_time, delta_p, delta_n = changes[edge]
-        stop = origins[edge] + length + 50e-12
-        source_p = list(zip(*decimate(change_time, delta_p)))
-        source_n = list(zip(*decimate(change_time, delta_n)))
-        source_p = [(0.0, 0.0)] + source_p + [(stop, source_p[-1][1])]
-        source_n = [(0.0, 0.0)] + source_n + [(stop, source_n[-1][1])]
-        far_time, far = passive_run(rundir, f"step_{edge}", source_p, source_n, *(
-            (z_up, z_down) if edge == "rise" else (z_down, z_up)), stop, cfac, cwire)
-        grid, responses[edge] = model_params.normalise_step(far_time, far, origins[edge], sign * 2 * level, length)
-    mismatch = responses["rise"][-1] / responses["fall"][-1] - 1
-    rise, fall = model_params.common_final(responses["rise"], responses["fall"])
-    return grid, rise, fall, window_level, mismatch
-
-
-# DE-EMPHASIS WINDOW
-# The driver at the register deemph code, main and post both driven with post one UI behind, over a
-# stretch of PRBS7 between steady runs. Its Thevenin change is replayed into pads, channel and
-# receiver like the step, and the model's sum of level steps is fitted to that far end.
-LEVEL_START = 200e-12       # first bit boundary, after the operating point
-LEVEL_LEAD = "00"
-LEVEL_PRBS = (6, 30)        # PRBS7 bits from the end of its first run of zeros
-LEVEL_TAIL = "1111"
-LEVEL_SETTLE = 4e-9         # far-end record past the last source edge, for the steady level's tail
-LEVEL_MAX_STEP = 2e-12
+# LEVEL FIT
+# The model's sum of level steps on the measured input edges is fitted to a far end.
 FIT_GRID = 0.5e-12
 FLIGHT_MIN = 1.5e-9         # from the first input edge to the earliest far-end crossing it can cause
 FLIGHT_MAX = 3.0e-9         # from the last input edge to past its far-end crossing
 
 
-def level_bits():
-    first, stop = LEVEL_PRBS
-    return [int(b) for b in LEVEL_LEAD] + prbs.bits(stop)[first:] + [int(b) for b in LEVEL_TAIL]
-
-
-def _bit_source(bits, first_edge, invert):
-    """PWL of an inverter's input that gives these bits at its output, bit j from first_edge + j UI."""
-    values = [1 - b if invert else b for b in bits]
-    points = [(0.0, values[0])]
-    for j in range(1, len(values)):
-        if values[j] != values[j - 1]:
-            t = first_edge + j * UI
-            points += [(t - RAMP / 2, values[j - 1]), (t + RAMP / 2, values[j])]
-    return _pwl(points)
-
-
-def level_deck(bits, stop):
-    post_bits = [bits[0]] + bits[:-1]
-    lines = ["de-emphasis window of the model bench: register deemph, calibrated trim codes",
-             ".include header.spice", ".include cells.spice",
-             f".include {os.path.join(ROOT, 'spice', 'sst_driver.sp')}",
-             f".include {os.path.join(ROOT, 'channel', 'channel.sp')}",
-             ".include level_codes.spice", "",
-             "* SUPPLIES",
-             "Vdrv vdrv 0 {vdd}", "Vin vin 0 {vdd}", "",
-             "* INPUTS",
-             "* post carries D[-1], so its sources repeat main's one UI later",
-             f"Vsmain smain 0 pwl({_bit_source(bits, LEVEL_START, True)})",
-             f"Vsmainb smainb 0 pwl({_bit_source(bits, LEVEL_START, False)})",
-             f"Vspost spost 0 pwl({_bit_source(post_bits, LEVEL_START, True)})",
-             f"Vspostb spostb 0 pwl({_bit_source(post_bits, LEVEL_START, False)})"]
-    lines += driver_to_receiver()
-    lines += ["* A 2 ps limit on the time step moved the fitted levels by under 1% against 1 ps.",
-              f".tran 0.5p {stop * 1e12:.1f}p 0 {LEVEL_MAX_STEP * 1e12:g}p",
-              ".control", "set wr_vecnames", "set wr_singlescale", "run",
-              "let vfar = v(rxp) - v(rxn)",
-              "wrdata level_window.txt v(main) v(mainb) v(post) v(postb) v(padp) v(padn) i(vsensep) i(vsensen) vfar",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def level_steps(main_times, main_directions, post_times, post_directions):
+def level_steps(main_times, main_directions, post_times, post_directions, initial=(0, 0)):
     """Level steps of the model's driver on these input edges, as (times, transition part, steady
     part, rising).
 
     The pad level is +-transition when main and post differ and +-steady when they agree, so every
-    step is a sum of the two. Main and post start low, and no two edges meet.
+    step is a sum of the two. Main and post start in the initial state (low unless given), and no two
+    edges meet.
     """
     events = sorted([(t, 0, d) for t, d in zip(main_times, main_directions)]
                     + [(t, 1, d) for t, d in zip(post_times, post_directions)])
     if not events:
         raise ValueError("no input edge in the window")
-    state = [0, 0]
+    state = [int(initial[0]), int(initial[1])]
 
     def parts(main, post):
         sign = 1.0 if main else -1.0
@@ -510,12 +267,12 @@ def _far_end(time, far):
 RATIOS = np.arange(-0.9, 4.0, 0.001)  # steady over transition level
 
 
-def fit_crossings(time, far, start, steps, response_time, rise, fall, window):
+def fit_crossings(time, far, start, steps, response_time, rise, fall, window, initial=-1.0):
     """Steady-to-transition level ratio at which the model's far-end crossings best follow the
     measured ones, as (ratio, spread of the crossing errors about their mean in seconds).
 
     far is the measured far end's change from start, its value before the window, and the model
-    starts from its own steady level. Only crossings inside window (start, stop) count, and a ratio
+    starts from its own steady level, low unless initial is +1. Only crossings inside window (start, stop) count, and a ratio
     whose far end crosses a different number of times there is not taken.
     """
     time, far = _far_end(time, far)
@@ -528,7 +285,7 @@ def fit_crossings(time, far, start, steps, response_time, rise, fall, window):
         raise ValueError(f"{measured.size} far-end crossings in the window, too few to fit")
     best = None
     for ratio in RATIOS:
-        model_times, _ = measure.crossings(time, columns[:, 0] + ratio * (columns[:, 1] - final), 0.0)
+        model_times, _ = measure.crossings(time, columns[:, 0] + ratio * (columns[:, 1] + initial * final), 0.0)
         model_times = inside(model_times)
         if model_times.size != measured.size:
             continue
@@ -548,57 +305,340 @@ def fit_scale(time, far, steps, response_time, rise, fall, ratio):
     return float(shape @ far / (shape @ shape))
 
 
-def deemph_window(rundir, vdd, deemph, zp, zn, z_up, z_down, response_time, rise, fall, cfac, cwire):
-    """Transition and steady pad levels at the register deemph code, fitted on the far end of the
-    driver's transient window, and the spread in seconds of the model's crossings about the measured ones."""
-    bits = level_bits()
-    last_edge = LEVEL_START + (len(bits) - len(LEVEL_TAIL) + 1) * UI
-    stop = LEVEL_START + len(bits) * UI
-    with open(os.path.join(rundir, "level_codes.spice"), "w") as handle:
+# REAL STAGE RUN
+# One transient of the real 2:1 stage, clocked by the ck8 branch of the clock buffer, driving the coded
+# driver at the register deemph into pads, channel and bench receiver. It starts from the operating
+# point, so the channel's common mode is settled before the first bit. A survey at zero weights meets
+# every TCK pattern both ways on both phases, then blocks step the weight enables through their codes.
+# w0 codes 4 and 6 are interpolated between their neighbours, which keeps the run to 127 bits.
+REAL_WARM = "01011100"
+REAL_SURVEY = "001001100101011010100010110111010011000111101110000100001"
+REAL_BODY = "000100101"          # after REST, edges with TCK 001, 010 and 100
+REAL_W0_BODY = "0101"            # after REST, an edge with TCK 001
+REAL_CODES = [((1, 1, 1), REAL_BODY), ((2, 2, 2), REAL_BODY), ((3, 3, 3), REAL_BODY), ((5, 0, 0), REAL_W0_BODY),
+              ((7, 0, 0), REAL_W0_BODY)]
+REAL_MAX_STEP = 2e-12
+REAL_TAIL = 2.5e-9               # far-end record past the last source edge, for the last crossings
+
+
+def real_bits():
+    bits = REAL_WARM + REST
+    survey = (len(bits), len(bits) + len(REAL_SURVEY))
+    bits += REAL_SURVEY
+    blocks = []
+    for weights, body in REAL_CODES:
+        start = len(bits)
+        bits += REST + body
+        blocks.append((start, len(bits), weights))
+    return bits + TAIL, survey, blocks
+
+
+def clock_lines():
+    """ck8 and ck8b from the clock buffer's ck8 branch with its gate held open, from a 50 ohm source with 12 ps edges."""
+    return [TRAPEZOID,
+            f"Bck8 ck8_src 0 v = {{vdd}}*trapezoid(time, {(CLOCK_EDGE - RAMP / 2) * 1e12:.1f}p, 20p, 20p, 42.5p, "
+            "125p)",
+            "Rck8 ck8_src ck8_in 50",
+            "Xck ck8_in vddd ck8 ck8b ck8_free vddd vss clkbuf_branch",
+            "Cw_ck8_in ck8_in vss {cwire*cfac}", "Cw_ck8 ck8 vss {cwire*cfac}", "Cw_ck8b ck8b vss {cwire*cfac}"]
+
+
+def enable_sources(blocks):
+    """PWL lines of the weight enables, each code set in the rest ahead of its block."""
+    decoded = code_nets.decode([dict(deemph=0, w0=0, w1=0, w2=0, zp=75, zn=75)]
+                               + [dict(deemph=0, w0=w[0], w1=w[1], w2=w[2], zp=75, zn=75) for _, _, w in blocks])
+    enables = []
+    for name, width in (("w0e", 7), ("w1e", 3), ("w2e", 3)):
+        for unit in range(width):
+            points = [(0.0, decoded[0][name][unit])]
+            for (start, _, _), previous, lines in zip(blocks, decoded, decoded[1:]):
+                if lines[name][unit] != previous[name][unit]:
+                    # mid-rest, two bits after the previous block's last edge has left
+                    t = _launch_time(start + 1) + UI / 2
+                    points += [(t - RAMP / 2, previous[name][unit]), (t + RAMP / 2, lines[name][unit])]
+            enables.append((f"{name}{unit}", points))
+    return enables
+
+
+def real_deck(bits, blocks):
+    even = [int(b) for b in bits[0::2]]
+    odd = [int(b) for b in bits[1::2]]
+    enables = enable_sources(blocks)
+    stop = _launch_time(len(bits)) + 2 * PERIOD
+    lines = ["real 2:1 stage run of the model bench: clock branch, 2:1 stage, coded driver, pads and channel",
+             ".include header.spice", ".include cells.spice",
+             f".include {os.path.join(ROOT, 'spice', 'clkbuf.sp')}",
+             f".include {os.path.join(ROOT, 'spice', 'ser2to1_pe.sp')}",
+             f".include {os.path.join(ROOT, 'spice', 'sst_driver.sp')}",
+             f".include {os.path.join(ROOT, 'channel', 'channel.sp')}",
+             ".include real_codes.spice",
+             "Vdd vddd 0 {vdd}", "Vss vss 0 0", "",
+             "* CLOCK", *clock_lines(), "",
+             "* DATA",
+             f"Veven even_src 0 pwl({_data_source(even)})",
+             f"Vodd odd_src 0 pwl({_data_source(odd)})",
+             "Reven even_src even_in 50", "Rodd odd_src odd_in 50",
+             "Xbeven vss vddd even_in even BUFx2_ASAP7_75t_R",
+             "Xbodd vss vddd odd_in odd BUFx2_ASAP7_75t_R",
+             "Cw_even_in even_in vss {cwire*cfac}", "Cw_odd_in odd_in vss {cwire*cfac}",
+             "Cw_even even vss {cwire*cfac}", "Cw_odd odd vss {cwire*cfac}", "",
+             "* WEIGHT ENABLES",
+             *[f"V{name} {name} 0 pwl({_pwl(points)})" for name, points in enables], "",
+             "* STAGE AND DRIVER",
+             "Xdut even odd ck8 ck8b " + " ".join(name for name, _ in enables)
+             + " main mainb post postb vddd vss ser2to1_pe",
+             "Xdrv main mainb post postb drvp drvn vddd vss sst_driver_coded",
+             *[f"Cw_{name} {name} vss {{cwire*cfac}}" for name in ("main", "mainb", "post", "postb")], "",
+             "* PADS, CHANNEL AND BENCH RECEIVER",
+             "* zero-volt sources carry the port current into pad and channel",
+             "Vsensep drvp padp 0", "Vsensen drvn padn 0",
+             "Xpadp padp vss pad", "Xpadn padn vss pad",
+             "Cw_padp padp vss {cwire*cfac}", "Cw_padn padn vss {cwire*cfac}",
+             "Xch padp padn rxp rxn channel",
+             "Rterm rxp rxn 100", "Crxp rxp vss 150f", "Crxn rxn vss 150f", "",
+             "* At ss the stage's latches give no operating point on their own, so the outputs are held in the",
+             "* state that tt finds by itself (main and post high) while it is solved.",
+             ".ic v(main)={vdd} v(mainb)=0 v(post)={vdd} v(postb)=0",
+             ".option klu abstol=1e-10 reltol=2e-3",
+             f".tran 0.5p {stop * 1e12:.1f}p 0 {REAL_MAX_STEP * 1e12:g}p",
+             ".control", "set wr_vecnames", "set wr_singlescale", "run",
+             "let vfar = v(rxp) - v(rxn)",
+             "wrdata real_stage.txt v(ck8) v(main) v(mainb) v(post) v(postb) v(padp) v(padn) i(vsensep) "
+             "i(vsensen) vfar", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+# DRIVER EDGES OF THE REAL RUN
+# The pads' Thevenin source is fitted as a sum of one edge shape a direction of the level, scaled
+# by main's and post's share of the level: main's edges step it by +-2M and post's by -+2 ratio M,
+# so that the transition level is M (1 + ratio) and the steady level M (1 - ratio).
+SHAPE_SPAN = (-10e-12, 200e-12)  # from the pair crossing of the line that moves; the driver takes about 50 ps
+SHAPE_GRID = 1e-12
+SAMPLE_GRID = 0.5e-12
+
+
+def _shape_columns(samples, events, count):
+    """Columns (up shape, then down shape) of each line's edges, linear between shape grid points."""
+    columns = {0: np.zeros((samples.size, 2 * count)), 1: np.zeros((samples.size, 2 * count))}
+    for t, line, direction in events:
+        level_up = direction > 0 if line == 0 else direction < 0
+        sign = 1.0 if level_up else -1.0
+        base = 0 if level_up else count
+        begin, end = np.searchsorted(samples, [t + SHAPE_SPAN[0], t + SHAPE_SPAN[1]])
+        position = (samples[begin:end] - t - SHAPE_SPAN[0]) / SHAPE_GRID
+        index = np.minimum(np.floor(position).astype(int), count - 2)
+        part = position - index
+        rows = np.arange(begin, end)
+        columns[line][rows, base + index] += 2 * sign * (1 - part)
+        columns[line][rows, base + index + 1] += 2 * sign * part
+        columns[line][end:, base + count - 1] += 2 * sign
+    return columns[0], columns[1]
+
+
+def edge_shapes(time, source, events, ratios=(0.05, 0.95)):
+    """Edge shapes of the driver's Thevenin source from a run with main and post edges.
+
+    events are (time, line, direction) with line 0 for main and 1 for post. Returns the shape grid
+    (seconds from the pair crossing), the rising and falling shapes of the level (0 before, 1 at the
+    end), M (volts of source), the ratio of post's share to main's and the rms error of the fit.
+    """
+    time, source = _far_end(time, source)
+    if not events:
+        raise ValueError("no edge to fit")
+    count = int(round((SHAPE_SPAN[1] - SHAPE_SPAN[0]) / SHAPE_GRID)) + 1
+    first = min(t for t, _, _ in events)
+    samples = np.arange(max(time[0], first + SHAPE_SPAN[0] - 20e-12), time[-1], SAMPLE_GRID)
+    values = np.interp(samples, time, source)
+    main, post = _shape_columns(samples, events, count)
+
+    # normal equations, so that each ratio costs one small solve
+    ones = np.ones((samples.size, 1))
+    main, post = np.hstack([main, ones]), np.hstack([post, 0 * ones])
+    products = (main.T @ main, main.T @ post + post.T @ main, post.T @ post)
+    targets = (main.T @ values, post.T @ values)
+    power = float(values @ values)
+
+    def solve(ratio):
+        normal = products[0] + ratio * products[1] + ratio ** 2 * products[2]
+        target = targets[0] + ratio * targets[1]
+        solution = np.linalg.solve(normal, target)
+        square = power - 2 * solution @ target + solution @ normal @ solution
+        return float(np.sqrt(max(square, 0.0) / samples.size)), solution
+
+    # golden section over the ratio, whose error has one minimum
+    low, high = ratios
+    golden = (np.sqrt(5) - 1) / 2
+    a, b = high - golden * (high - low), low + golden * (high - low)
+    error_a, error_b = solve(a)[0], solve(b)[0]
+    while high - low > 1e-4:
+        if error_a < error_b:
+            high, b, error_b = b, a, error_a
+            a = high - golden * (high - low)
+            error_a = solve(a)[0]
+        else:
+            low, a, error_a = a, b, error_b
+            b = low + golden * (high - low)
+            error_b = solve(b)[0]
+    ratio = 0.5 * (low + high)
+    error, solution = solve(ratio)
+    up, down = solution[:count], solution[count:2 * count]
+    if up[-1] <= 0 or down[-1] <= 0:
+        raise ValueError("fitted edge shapes do not settle above zero")
+    grid = SHAPE_SPAN[0] + SHAPE_GRID * np.arange(count)
+    return grid, up / up[-1], down / down[-1], float(0.5 * (up[-1] + down[-1])), ratio, error
+
+
+# REAL RUN FIGURES
+REAL_CURSORS = (2, 3, 4, 5, 6, 7)
+REAL_FLIGHT = (1.0e-9, 3.5e-9)  # ideal launch to far-end crossing
+
+
+def model_edges(bits, first, rises, stage, codes):
+    """Main and post edges (times, directions) that ser2to1_pe of the lane model makes of bits from
+    first on, with the stage figures, ck8 rising edges (even bits launch on them, odd bits one UI
+    later) and each bit's weight codes."""
+    main, post = ([], []), ([], [])
+    for j in range(first, len(bits)):
+        even = j % 2 == 0
+        launch = rises[j // 2 + PIPELINE] + (0.0 if even else UI)
+        half = stage["phase_offset"] / 2 if even else -stage["phase_offset"] / 2
+        if bits[j] != bits[j - 1]:
+            pattern = model_params.tck(bits, j)
+            delay = stage["latency"][bits[j], model_params.tck_index(pattern)] + half
+            delay += sum(stage["weights"][n][codes[j][n]] for n in range(3) if pattern[n])
+            main[0].append(launch + delay)
+            main[1].append(1 if bits[j] else -1)
+            delay += stage["post_rise_offset"] if bits[j - 1] else stage["post_fall_offset"]
+        else:
+            delay = (stage["post_hold_rise"] if bits[j - 1] else stage["post_hold_fall"]) + half
+        if bits[j - 1] == bits[j - 3]:
+            delay += stage["post_same_shift"]
+        if bits[j - 1] != bits[j - 2]:
+            post[0].append(launch + delay)
+            post[1].append(1 if bits[j - 1] else -1)
+    return tuple(np.array(v) for v in main), tuple(np.array(v) for v in post)
+
+
+def far_crossings(time, far, bits, first):
+    """Delay from the ideal launch of every transition from bit first on to its far-end crossing."""
+    times, directions = measure.crossings(time, far, 0.0)
+    launches = [_launch_time(j) for j in range(len(bits))]
+    return model_params.match_edges(launches, bits, times, directions, first=first, span=REAL_FLIGHT, step=1e-12)
+
+
+def unit_step(rundir, name, grid, shape, ohms, length, cfac, cwire):
+    """Far end per volt of pad level of a Thevenin source step of this shape behind ohms on each side."""
+    origin = 200e-12
+    points = [(0.0, 0.0)] + [(origin + t, 0.5 * v) for t, v in zip(grid, shape)]
+    stop = origin + length + 50e-12
+    points.append((stop, points[-1][1]))
+    far_time, far = passive_run(rundir, name, points, [(t, -v) for t, v in points], ohms, ohms, stop, cfac, cwire)
+    # 1 V of source makes 100 / (100 + 2 ohms) V of pad level into the 100 ohm receiver
+    return model_params.normalise_step(far_time, far, origin, RX_OHMS / (RX_OHMS + 2 * ohms), length)
+
+
+def real_run(rundir, vdd, deemph, zp, zn, z_up, z_down, length, cfac, cwire):
+    """The real stage run at the calibrated trim codes and register deemph, and what the model takes
+    from it: stage figures, step response, the register code's levels and the cursor check."""
+    bits, survey, blocks = real_bits()
+    stream = [int(b) for b in bits]
+    with open(os.path.join(rundir, "real_codes.spice"), "w") as handle:
         handle.write(code_nets.wrappers(deemph=deemph, w0=0, w1=0, w2=0, zp=zp, zn=zn,
                                          cells=os.path.join(rundir, "cells.spice")))
-    with open(os.path.join(rundir, "level_window.sp"), "w") as handle:
-        handle.write(level_deck(bits, stop))
-    table = os.path.join(rundir, "level_window.txt")
+    deck, stop = real_deck(bits, blocks)
+    with open(os.path.join(rundir, "real_stage.sp"), "w") as handle:
+        handle.write(deck)
+    table = os.path.join(rundir, "real_stage.txt")
     if os.path.exists(table):
         os.remove(table)
-    log = ngspice(rundir, "level_window.sp")
-    time, (main, mainb, post, postb, padp, padn, current_p, current_n, far_before) = channel_check.read_table(
-        table, ["v(main)", "v(mainb)", "v(post)", "v(postb)", "v(padp)", "v(padn)", "i(vsensep)", "i(vsensen)",
-                "vfar"])
+    log, seconds = ngspice_aside(rundir, "real_stage.sp")
+    time, (ck8, main, mainb, post, postb, padp, padn, current_p, current_n, far_run) = channel_check.read_table(
+        table, ["v(ck8)", "v(main)", "v(mainb)", "v(post)", "v(postb)", "v(padp)", "v(padn)", "i(vsensep)",
+                "i(vsensen)", "vfar"])
     if time[-1] < 0.999 * stop:
-        raise SystemExit(f"de-emphasis window stopped at {time[-1]:.4g} s, see {log}")
+        raise SystemExit(f"real stage run stopped at {time[-1]:.4g} s, see {log}")
+    try:
+        stage = stage_figures(time, ck8, main, mainb, post, postb, vdd, bits, survey, blocks)
+    except ValueError as error:
+        raise SystemExit(f"real stage run: {error}, see {log}") from None
+    figures = {}
 
-    # REPLAY
-    # Both sides keep the mean leg, since at de-emphasis each pad has legs of both kinds switched on.
+    # DRIVER EDGES AND STEP
     ohms = 0.5 * (z_up + z_down)
-    hold = LEVEL_START - HOLD
-    inside = time >= hold
-    source_p = model_params.thevenin(padp, current_p, ohms)
-    source_n = model_params.thevenin(padn, current_n, ohms)
-    start_p, start_n = np.interp(hold, time, source_p), np.interp(hold, time, source_n)
-    replay_stop = last_edge + LEVEL_SETTLE
-    replay = []
-    for source, start in ((source_p, start_p), (source_n, start_n)):
-        points = list(zip(*decimate(time[inside], source[inside] - start)))
-        replay.append([(0.0, 0.0)] + points + [(replay_stop, points[-1][1])])
-    far_time, far = passive_run(rundir, "level_far", *replay, ohms, ohms, replay_stop, cfac, cwire)
-
-    # FIT
+    source = model_params.thevenin(padp, current_p, ohms) - model_params.thevenin(padn, current_n, ohms)
     main_times, main_directions = pair_crossings(time, main, mainb)
     post_times, post_directions = pair_crossings(time, post, postb)
-    steps = level_steps(main_times, main_directions, post_times, post_directions)
-    expected = sum(1 for j in range(1, len(bits)) if bits[j] != bits[j - 1])
-    if main_times.size != expected or post_times.size != expected:
-        raise SystemExit(f"de-emphasis window: {main_times.size} main and {post_times.size} post edges, "
-                         f"{expected} sent, see {log}")
-    # The ratio is fitted where the far end crosses, since DDJ and the training margin see only that,
-    # and the size of the levels by least squares at that ratio. A least-squares fit of both levels
-    # weights the settled stretches and leaves the crossings after short runs about 0.5 ps off.
-    grid = np.arange(hold, replay_stop, FIT_GRID)
-    far = np.interp(grid, far_time, far)
-    start = float(np.interp(hold, time, far_before))
-    window = (main_times[0] + FLIGHT_MIN, last_edge + FLIGHT_MAX)
-    ratio, spread = fit_crossings(grid, far, start, steps, response_time, rise, fall, window)
-    transition = fit_scale(grid, far, steps, response_time, rise, fall, ratio)
-    return transition, ratio * transition, spread
+    events = [(t, 0, d) for t, d in zip(main_times, main_directions)]
+    events += [(t, 1, d) for t, d in zip(post_times, post_directions)]
+    grid, up, down, size, source_ratio, shape_error = edge_shapes(time, source, events)
+    step_time, rise = unit_step(rundir, "real_step_rise", grid, up, ohms, length, cfac, cwire)
+    _, fall = unit_step(rundir, "real_step_fall", grid, down, ohms, length, cfac, cwire)
+    figures["step_final_mismatch_pct"] = 100 * (rise[-1] / fall[-1] - 1)
+    rise, fall = model_params.common_final(rise, fall)
+    figures["source_level_ratio"] = (1 - source_ratio) / (1 + source_ratio)
+    source_transition = size * (1 + source_ratio) * RX_OHMS / (RX_OHMS + 2 * ohms)
+    figures["source_fit_rms_mv"] = 1e3 * shape_error
+
+    # FAR END
+    # The pads' Thevenin change from the operating point is replayed into pads, channel and receiver,
+    # which carries the far end past the run's end and is checked against the run's own far end.
+    replay_stop = time[-1] + REAL_TAIL
+    replay = []
+    for pad, current in ((padp, current_p), (padn, current_n)):
+        change = model_params.thevenin(pad, current, ohms)
+        points = list(zip(*decimate(time, change - change[0])))
+        replay.append(points + [(replay_stop, points[-1][1])])
+    far_time, far = passive_run(rundir, "real_far", *replay, ohms, ohms, replay_stop, cfac, cwire)
+    far = far + far_run[0]
+    figures["replay_error_mv"] = 1e3 * float(np.max(np.abs(np.interp(time, far_time, far) - far_run)))
+
+    # LEVELS
+    initial = (int(main[0] > mainb[0]), int(post[0] > postb[0]))
+    if initial[0] != initial[1]:
+        raise SystemExit(f"real stage run starts with main and post apart, see {log}")
+    steps = level_steps(main_times, main_directions, post_times, post_directions, initial)
+    fit_time = np.arange(0.0, replay_stop, FIT_GRID)
+    fit_far = np.interp(fit_time, far_time, far)
+    window = (main_times[0] + FLIGHT_MIN, main_times[-1] + FLIGHT_MAX)
+    sign = 1.0 if initial[0] else -1.0
+    ratio, spread = fit_crossings(fit_time, fit_far - far_run[0], far_run[0], steps, step_time, rise, fall, window,
+                                  sign)
+    transition = fit_scale(fit_time, fit_far - far_run[0], steps, step_time, rise, fall, ratio)
+    steady = ratio * transition
+
+    # CURSORS
+    # The model's far end is rebuilt on the same bits from the figures above, and both are fitted on
+    # the crossings of the zero-weight survey with the same regressors.
+    first = len(REAL_WARM)
+    rises = measure.crossings(time, ck8, vdd / 2)
+    rises = rises[0][(rises[1] > 0) & (rises[0] > CLOCK_EDGE - UI)]
+    codes = [next((tuple(w) for start, end, w in blocks if start <= j < end), (0, 0, 0)) for j in range(len(bits))]
+    # The edges ahead of bit first are the run's own, so both far ends carry the same start-up tail.
+    (model_main, model_main_dir), (model_post, model_post_dir) = model_edges(stream, first, rises, stage, codes)
+    early = rises[first // 2 + PIPELINE] + (first % 2) * UI + min(stage["latency"].values()) - UI / 2
+    model_main = np.concatenate([main_times[main_times < early], model_main])
+    model_main_dir = np.concatenate([main_directions[main_times < early], model_main_dir])
+    model_post = np.concatenate([post_times[post_times < early], model_post])
+    model_post_dir = np.concatenate([post_directions[post_times < early], model_post_dir])
+    model_steps = level_steps(model_main, model_main_dir, model_post, model_post_dir, initial)
+    columns = level_columns(fit_time, model_steps, step_time, rise, fall)
+    final = 0.5 * (rise[-1] + fall[-1])
+    model_far = transition * columns[:, 0] + steady * (columns[:, 1] + sign * final)
+    fits = {}
+    for name, values in (("real", fit_far), ("model", model_far)):
+        try:
+            delays = far_crossings(fit_time, values, stream, first)
+        except ValueError as error:
+            raise SystemExit(f"real stage run, far end of the {name}: {error}") from None
+        chosen = sorted(j for j in delays if survey[0] <= j < survey[1])
+        fits[name] = cursors.cursor_fit(stream, chosen, [delays[j] for j in chosen], REAL_CURSORS)
+    for name, fit in fits.items():
+        for k in (2, 3, 4, 5):
+            figures[f"cursor{k}_{name}_ps"] = 1e12 * fit["cursors"][k]
+        figures[f"cursor_direction_{name}_ps"] = 1e12 * fit["direction"]
+        figures[f"cursor_parity_{name}_ps"] = 1e12 * fit["parity"]
+    figures["model_cursor_error_ps"] = 1e12 * max(abs(fits["model"]["cursors"][k] - fits["real"]["cursors"][k])
+                                                 for k in (2, 3, 4, 5))
+    return {"stage": stage, "grid": step_time, "rise": rise, "fall": fall, "transition": transition,
+            "steady": steady, "spread": spread, "source_transition": source_transition, "figures": figures,
+            "seconds": seconds}

@@ -130,8 +130,8 @@ def run(rundir, start):
         trained = found["codes"]
         figures.update(trained)
         figures["model_ddj_pp_ps"] = found["figures"]["ddj_pp_ps"]
-        # a part read from another bench has no stage run of its own here
-        figures["cpu_model_s"] = cpu_time.own() - mark + found["figures"].get("cpu_stage_s", 0.0)
+        # a part read from another bench has no real stage run of its own here
+        figures["cpu_model_s"] = cpu_time.own() - mark + found["figures"].get("cpu_real_stage_s", 0.0)
 
         # TRANSISTOR RUNS
         for name, (w0, w1, w2) in FIXED_WEIGHTS.items():

@@ -44,7 +44,7 @@ def codes_tb(tmp_path_factory):
 
 
 def ramp_files(folder, latency_rise=70 * PS, latency_fall=70 * PS, w0_step=1 * PS, phase=0.0, post=(0.0, 0.0),
-               hold=None):
+               hold=None, same=0.0):
     """Parameter and step files of a lane with a clean 20 ps ramp as its step response and 0.3 V levels."""
     time = np.arange(0, 5001) * PS
     ramp = np.clip((time - 1000 * PS) / (20 * PS), 0, 1)
@@ -52,6 +52,7 @@ def ramp_files(folder, latency_rise=70 * PS, latency_fall=70 * PS, w0_step=1 * P
     values = {"vdd": 0.7, "clkbuf_delay": 20 * PS, "ser8to2_delay": 25 * PS, "phase_offset": phase,
               "post_rise_offset": post[0], "post_fall_offset": post[1],
               "post_hold_rise": hold[0] if hold else latency_rise, "post_hold_fall": hold[1] if hold else latency_fall,
+              "post_same_shift": same,
               "step_file": "step.txt",
               "latency": {(d, p): latency_rise if d else latency_fall for d in (0, 1) for p in range(8)},
               "weights": [[c * w0_step for c in range(8)], [0.0] * 4, [0.0] * 4],
@@ -171,6 +172,24 @@ def test_post_edge_while_main_holds_leaves_at_its_own_latency(tmp_path, codes_tb
     for t, size in alone:
         late = ((t - grid) / PS) % (UI / PS)
         assert late == pytest.approx((hold[0] if size < 0 else hold[1]) - 70, abs=0.01)
+
+
+def test_post_edge_with_its_own_history_moves_by_the_same_shift(tmp_path, codes_tb):
+    # a post edge while main holds whose D[-1] equals D[-3] leaves 2 ps earlier than one where they differ
+    steps = str(tmp_path / "steps.txt")
+    params = ramp_files(str(tmp_path), hold=(80 * PS, 74 * PS), same=-2 * PS)
+    code, text = run(codes_tb, tmp_path, f"+params={params}", "+deemph=5", "+words=16", f"+steps={steps}")
+    assert code == 0, text
+    times, sizes = model_eye.read_steps(steps)
+    settled = times > times[len(times) // 2]
+    times, sizes = times[settled], sizes[settled]
+    main = times[np.abs(sizes) > 0.3]
+    grid = main[len(main) // 2]
+    late = {}
+    for t, size in zip(times, sizes):
+        if abs(size) < 0.3 and np.min(np.abs(main - t)) > 4 * PS:
+            late.setdefault(size < 0, set()).add(round(((t - grid) / PS) % (UI / PS), 2))
+    assert late == {True: {10.0, 8.0}, False: {4.0, 2.0}}
 
 
 # RECEIVER AGAINST THE REBUILT WAVEFORM

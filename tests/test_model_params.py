@@ -173,8 +173,15 @@ def test_stage_delays_need_every_pattern_and_code():
         model_params.stage_delays(delays, stream, (survey[0], survey[0] + 10), blocks)
     with pytest.raises(ValueError):
         model_params.stage_delays(delays, stream, survey, blocks[:7])
-    with pytest.raises(ValueError):
-        model_params.stage_delays(delays, stream, survey, blocks[1:])
+
+
+def test_stage_delays_interpolate_a_code_no_block_sets():
+    latency = {(d, p): 70 * PS for d in (0, 1) for p in range(8)}
+    weights = [[c * 0.9 * PS for c in range(8)], [c * 0.8 * PS for c in range(4)], [c * 1.1 * PS for c in range(4)]]
+    delays, stream, survey, blocks = stage_case(latency, weights)
+    kept = [block for block in blocks if block[2][0] not in (4, 6)]
+    _, tables, _, _ = model_params.stage_delays(delays, stream, survey, kept)
+    assert np.array(tables[0]) / PS == pytest.approx(np.array(weights[0]) / PS, abs=1e-9)
 
 
 # STEP RESPONSE
@@ -232,7 +239,8 @@ def test_common_final_meets_in_the_middle():
 
 def values():
     return {"vdd": 0.665, "clkbuf_delay": 2e-11, "ser8to2_delay": 2.5e-11, "phase_offset": 1.9e-12, "post_rise_offset": 3.1e-12, "post_fall_offset": 1.2e-12,
-            "post_hold_rise": 8.1e-11, "post_hold_fall": 8.2e-11, "step_file": "step.txt",
+            "post_hold_rise": 8.1e-11, "post_hold_fall": 8.2e-11,
+            "post_same_shift": -2.3e-12, "step_file": "step.txt",
             "latency": {(d, p): (80 + d + p) * PS for d in (0, 1) for p in range(8)},
             "weights": [[c * PS for c in range(8)], [0.5 * c * PS for c in range(4)], [0.7 * c * PS for c in range(4)]],
             "z_up": [90 - 0.4 * c for c in range(151)], "z_down": [88 - 0.4 * c for c in range(151)],
