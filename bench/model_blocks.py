@@ -334,7 +334,8 @@ def real_bits():
 
 
 def clock_lines():
-    """ck8 and ck8b from the clock buffer's ck8 branch with its gate held open, from a 50 ohm source with 12 ps edges."""
+    """ck8 and ck8b from the clock buffer's ck8 branch with its gate held open, from a 50 ohm source
+    with 12 ps edges."""
     return [TRAPEZOID,
             f"Bck8 ck8_src 0 v = {{vdd}}*trapezoid(time, {(CLOCK_EDGE - RAMP / 2) * 1e12:.1f}p, 20p, 20p, 42.5p, "
             "125p)",

@@ -25,7 +25,10 @@ Cw_comp1 comp1 vss {cwire*cfac}
 * power-up passes its first edge. lane_en is low out of reset in the lane, where this does not matter.
 .subckt clkbuf_branch ck_in en ck ckb ck_free vdd vss
 Xrx1 ck_in rx1 vdd vss inv np=2 nn=2          $ small load on the 50 ohm source
-Xrx2 rx1 ck_free vdd vss inv np=6 nn=6        $ gate, flop and latch clocks
+* The receiver sets the duty cycle, which becomes the spacing of the even and odd launches. With
+* 6/6 fins ck8 stayed high 1 ps short at tt and ff; 7/6 puts the stage's odd launch 62.6 ps after
+* the even one at tt, 63.9 at ss and 62.1 at ff.
+Xrx2 rx1 ck_free vdd vss inv np=7 nn=6        $ gate, flop and latch clocks, duty cycle
 
 * retiming
 Xen en enb vdd vss inv np=1 nn=1              $ static input, smallest
