@@ -340,7 +340,10 @@ def clock_lines():
             f"Bck8 ck8_src 0 v = {{vdd}}*trapezoid(time, {(CLOCK_EDGE - RAMP / 2) * 1e12:.1f}p, 20p, 20p, 42.5p, "
             "125p)",
             "Rck8 ck8_src ck8_in 50",
-            "Xck ck8_in vddd ck8 ck8b ck8_free vddd vss clkbuf_branch",
+            "* The branch's retiming flop and latch leave the operating point without a solution on the",
+            "* run's own supply, so the branch ramps up from zero over the warm-up bits, as the lane's does.",
+            "Vclk vdd_clk 0 pwl(0 0 50p {vdd})",
+            "Xck ck8_in vdd_clk ck8 ck8b ck8_free vdd_clk vss clkbuf_branch",
             "Cw_ck8_in ck8_in vss {cwire*cfac}", "Cw_ck8 ck8 vss {cwire*cfac}", "Cw_ck8b ck8b vss {cwire*cfac}"]
 
 
@@ -400,7 +403,9 @@ def real_deck(bits, blocks):
              "* At ss the stage's latches give no operating point on their own, so the outputs are held in the",
              "* state that tt finds by itself (main and post high) while it is solved.",
              ".ic v(main)={vdd} v(mainb)=0 v(post)={vdd} v(postb)=0",
-             ".option klu abstol=1e-10 reltol=2e-3",
+             "* With the gated clock branch the operating point failed at one corner or another under gmin and",
+             "* source stepping. 1 Gohm from every node to ground, under 1 nA at vdd, solves it at tt, ss and ff.",
+             ".option klu abstol=1e-10 reltol=2e-3 rshunt=1e9 itl1=300",
              f".tran 0.5p {stop * 1e12:.1f}p 0 {REAL_MAX_STEP * 1e12:g}p",
              ".control", "set wr_vecnames", "set wr_singlescale", "run",
              "let vfar = v(rxp) - v(rxn)",
