@@ -2383,6 +2383,30 @@ figure. The lane was not run at ss or ff, nor the pe bench.
 - **ck2_word 10 to 14 ps ahead of ck2.** A NAND and one inverter were too fast, and three 1-fin
   inverters with their wire loads were 4 to 13 ps late. Two 2-fin inverters and a 4-fin one put it
   0.1 to 3.6 ps behind ck2.
+- **Even and odd launches 1.1 ps apart from a half period.** With the pair skew fixed, the pe bench
+  at tt still gave a far-end even/odd offset of +0.85 ps at zero weights (−0.175 ps of pair skew).
+  The receiver set the duty cycle: ck8 stayed high 61.5 ps of 125, and the stage's odd launch clock
+  (lckb) rose 61.36 ps after the even one (lck). A scratch deck of the clock buffer into the 2:1
+  stage at zero weights, swept over the receiver's fins, gave the lck to lckb spacing below (ps,
+  ideal 62.5). The second receiver inverter is now 7/6 fins, the only choice within 0.3 ps at tt.
+  ss moves the other way with every choice tried, so it is left at +1.4 ps.
+
+  | Receiver fins (rx1 p/n, rx2 p/n) | tt | ss | ff |
+  |---|---|---|---|
+  | 2/2, 6/6 (before) | 61.36 | 62.10 | 61.27 |
+  | 2/2, 7/6 (kept) | 62.60 | 63.94 | 62.14 |
+  | 2/2, 8/7 | 62.54 | 64.05 | 62.02 |
+  | 3/3, 7/6 | 62.12 | 62.78 | 61.99 |
+  | 4/4, 7/6 | 61.87 | 62.22 | 61.94 |
+  | 3/3, 9/7 | 62.81 | 63.99 | 62.43 |
+
+- **No operating point for the real stage run with the gated branch.** The model part's real stage
+  run started from an operating point with the ungated phase split. With the whole ck8 branch, its
+  retiming flop and latch, gmin and source stepping failed at one corner or another (trouble at
+  ck8_in or in the receiver), with the branch's nodes held by .ic too. The branch now runs on its
+  own supply ramped from zero over the first 50 ps, as in the lane, and the run has 1 Gohm from
+  every node to ground (under 1 nA at vdd) with 300 operating-point iterations. That combination
+  solved the first 600 ps at tt, ss and ff in scratch copies of the run; 10 Gohm alone failed at tt.
 
 ## Real 2:1 stage in the model part
 
