@@ -24,10 +24,10 @@ Cw_comp1 comp1 vss {cwire*cfac}
 * The flop holds en inverted because it powers up with q low, so a branch whose en is high from
 * power-up passes its first edge. lane_en is low out of reset in the lane, where this does not matter.
 .subckt clkbuf_branch ck_in en ck ckb ck_free vdd vss
-Xrx1 ck_in rx1 vdd vss inv np=2 nn=2          $ small load on the 50 ohm source
+Xrx1 ck_in rx1 vdd vss inv np=3 nn=3          $ small load on the 50 ohm source, duty cycle with rx2
 * The receiver sets the duty cycle, which becomes the spacing of the even and odd launches. With
-* 6/6 fins ck8 stayed high 1 ps short at tt and ff; 7/6 puts the stage's odd launch 62.6 ps after
-* the even one at tt, 63.9 at ss and 62.1 at ff.
+* 2/2 and 6/6 fins ck8 stayed high 1 ps short at tt and ff; 3/3 and 7/6 put the stage's odd launch
+* 62.1 ps after the even one at tt, 62.8 at ss and 62.0 at ff.
 Xrx2 rx1 ck_free vdd vss inv np=7 nn=6        $ gate, flop and latch clocks, duty cycle
 
 * retiming

@@ -2388,15 +2388,17 @@ figure. The lane was not run at ss or ff, nor the pe bench.
   The receiver set the duty cycle: ck8 stayed high 61.5 ps of 125, and the stage's odd launch clock
   (lckb) rose 61.36 ps after the even one (lck). A scratch deck of the clock buffer into the 2:1
   stage at zero weights, swept over the receiver's fins, gave the lck to lckb spacing below (ps,
-  ideal 62.5). The second receiver inverter is now 7/6 fins, the only choice within 0.3 ps at tt.
-  ss moves the other way with every choice tried, so it is left at +1.4 ps.
+  ideal 62.5). ss moves the other way with every choice tried. With 2/2 and 7/6 fins the pe bench
+  at tt (`signoff sim signoff/dhape.toml pe --corner tt`, schematic) turned the offset to −0.86 ps
+  at zero weights, so the far end moves about 1.4 ps a ps of spacing there, and the receiver is now
+  3/3 and 7/6 fins, which also keeps ss and ff within 0.5 ps of the half period.
 
   | Receiver fins (rx1 p/n, rx2 p/n) | tt | ss | ff |
   |---|---|---|---|
   | 2/2, 6/6 (before) | 61.36 | 62.10 | 61.27 |
-  | 2/2, 7/6 (kept) | 62.60 | 63.94 | 62.14 |
+  | 2/2, 7/6 | 62.60 | 63.94 | 62.14 |
   | 2/2, 8/7 | 62.54 | 64.05 | 62.02 |
-  | 3/3, 7/6 | 62.12 | 62.78 | 61.99 |
+  | 3/3, 7/6 (kept) | 62.12 | 62.78 | 61.99 |
   | 4/4, 7/6 | 61.87 | 62.22 | 61.94 |
   | 3/3, 9/7 | 62.81 | 63.99 | 62.43 |
 
