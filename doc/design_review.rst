@@ -4,9 +4,9 @@ Design review
 Before design work, concrete cases were worked through the plan by hand, from the specification, the
 limits and the plan alone, without simulation. A second reading of the plan added three cases (S1 to
 S3), a review of the revised plan added R11 to R19, the transistor benches led to one change of
-the plan (T1), and a review of the corner work added R20 to R34. R20 to R24, R30 to R32 and R34 are
-taken up here, and R25 to R29 and R33 come with the phase-emphasis and lane work they concern. R20
-withdraws R7's leg order. A review of the flow and run-time work added R40 and R41, and R41 is
+the plan (T1), and a review of the corner work added R20 to R34. R20 to R28 and R30 to R34 are
+taken up here, and R29 comes with the lane work it concerns. R20
+withdraws R7's leg order. A review of the flow and run-time work added R40 and R41, and both are
 taken up here. The table keeps each finding, what was done about it and the run that
 covers it. Figures are from the schematic with junction areas unless a row
 says otherwise. A run named "not built yet" stands on signoff/pending.
@@ -307,6 +307,68 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        differ by more than 1%.
      - ``make zcal CORNER=C``: the CAL_UP impedance differs from the vdd/4 value by at most 0.02% at
        ss over the nine seeds, so no second CAL_UP is built.
+   * - R25
+     - The model trains on a far end whose cursors 3 and 4 are 0.4 ps too strong and whose post lag
+       comes from a stand-in load, so training picks (1, 2, 1), which cuts DDJ by 1.9% on transistors.
+     - breaks ddj_cut
+     - The model part takes the stage latencies by pattern and phase, post's lags, the weight steps,
+       the driver step and the register code's levels from one transistor run of the clock buffer's
+       gated ck8 branch, the real ser2to1_pe, the coded sst_driver, pads, channel and receiver (127
+       bits with eight of warm-up). That run showed a same-phase history effect on post's mux (post
+       edges 2.3 ps early at tt when D[−1] equals D[−3]), which the lane model now carries.
+     - ``signoff sim signoff/dhape.toml model --corner C``: cursors 2 to 5 of the model and of the
+       run, largest difference (model_cursor_error_ps) 0.046 ps at tt, 0.091 at ss and 0.072 at ff.
+       ``signoff sim signoff/dhape.toml pe --corner tt`` with the receiver at 2/2 and 7/6 fins:
+       trained (0, 1, 1), 6.023 to 4.208 ps, ddj_cut 30.1%. Design notes, "Real 2:1 stage in the
+       model part".
+   * - R26
+     - ck8b leads ck8 by 1.8 ps out of clkbuf, which leaves 1.0 to 1.3 ps of even/odd offset at the
+       far end that no weight removes.
+     - degrades margin on ddj_cut and the eye
+     - Both phases of each branch follow the same gate, a 4-fin pass gate and a 5-fin crossing
+       aligner match them into the stage, and the receiver is sized for the duty cycle, which sets
+       the spacing of the even and odd launches.
+     - ``signoff sim signoff/dhape.toml ser8to2 --corner C`` with the real 2:1 stage as the load: ck8
+       pair skew −0.175, −0.183 and −0.197 ps at tt, ss and ff. The pe bench prints the far-end
+       even/odd offset at every code it runs. Design notes, "Clock buffer with the idle gate".
+   * - R27
+     - The pe bench settles for 32 bits, and a cursor fit over a PRBS7 period is rank-deficient
+       because the cursor 6 and 8 regressors are exact negatives.
+     - degrades the figures the weights are judged on
+     - 64 settling bits before the measured period. The regressors stay negatives over any number of
+       periods, so the cursor fit (dhape/cursors.py) refuses a rank-deficient set and the benches fit
+       cursors 2 to 5 (or 2 to 7) with a direction and a parity term.
+     - ``signoff sim signoff/dhape.toml pe --corner tt`` (SETTLE_BITS = 64), and
+       tests/test_cursors.py (known cursors over two periods, and the rank-deficient PRBS7 case over
+       one and two periods).
+   * - R28
+     - pe_cmux's clocked inverters share the previous bit's charge at turn-on, so at zero weights
+       TCK[0] edges leave early; removing it makes the trained DDJ worse at tt.
+     - note (a pattern-dependent launch that no weight controls)
+     - Kept. The model carries the stage's latency by pattern at each corner from the real stage run.
+     - ``signoff sim signoff/dhape.toml pe2to1_quick --corner C`` (the zero-weight deck of the full
+       bench), launch with TCK[0] set less without, on main: rising −2.89, −5.32, −1.86 ps and
+       falling −1.85, −3.40, −1.18 ps at tt, ss and ff. Design notes, "Phase emphasis bench at
+       single weights".
+   * - R33
+     - The real stage run was priced at 40 to 80 s, where about 100 bits of it cost 400 to 780 s in
+       each model part of a CI run.
+     - breaks the CI time target if unpriced
+     - The run replaces the stage run and both driver windows and prints its CPU; the model part is
+       made once a corner in a sign-off run.
+     - cpu_real_stage_s 112 to 148 s at tt, 119 s at ss and 134 s at ff (``signoff sim
+       signoff/dhape.toml model --corner C``), and the CPU table that CI prints.
+   * - R40
+     - The codes' effects do not add at the far end, and the crossings carry an even/odd offset, so
+       the model's figures pick a w0 that the transistors punish.
+     - breaks ddj_cut
+     - R25 and R26 together. The pe bench runs (1, 0, 0), (0, 1, 0) and (0, 0, 1) beside zero and
+       trained weights and prints the model's DDJ and the transistors' at each, with the even/odd
+       offset.
+     - ``signoff sim signoff/dhape.toml pe --corner tt`` with the receiver at 2/2 and 7/6 fins,
+       transistor and model DDJ in ps: zero 6.02 and 5.67, (1, 0, 0) 6.71 and 6.07, (0, 1, 0) 5.11
+       and 4.73, (0, 0, 1) 5.10 and 4.73, trained (0, 1, 1) 4.21 and 3.79, so the model ranks the
+       codes as the transistors do.
    * - R30
      - A clean-clone CI took 1 h 41 min on eight cores against its two-hour stop: four lanes of 2,285
        to 3,069 CPU s, pe 3,409, pw 3,461, zcal 3,055 at ff after a 4 ps fallback, and 22 minutes of
