@@ -251,8 +251,9 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
      - ``signoff sim signoff/dhape.toml logic``: the scripted receiver couples w0 and w2, the second
        pass moves w0 from 3 to 2, and the order of all 25 weight sets is checked (the logic as it was
        fails both). ``make pe CORNER=tt``: trained (1, 2, 1), 7.122 to 6.985 ps, a cut of 1.9% against
-       20% (open, ddj_cut on signoff/pending). The model's cursor 2 is still 0.38 ps too strong, and
-       over all 128 codes only (0, 1, 1) is predicted to cut 20% on transistors.
+       20%. The model's cursor 2 was still 0.38 ps too strong, and over all 128 codes only (0, 1, 1)
+       was predicted to cut 20% on transistors. With R25 and R26 training picks (0, 1, 1) and the
+       cut is 28.6%.
    * - R20
      - Return loss at ss was 7.14 dB in the de-emphasised steady states. R7's order put each leg's
        resistor in its transistor's source, so at the 0.59·vdd steady drop Vgs fell from 0.55 to
@@ -318,9 +319,9 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        edges 2.3 ps early at tt when D[−1] equals D[−3]), which the lane model now carries.
      - ``signoff sim signoff/dhape.toml model --corner C``: cursors 2 to 5 of the model and of the
        run, largest difference (model_cursor_error_ps) 0.046 ps at tt, 0.091 at ss and 0.072 at ff.
-       ``signoff sim signoff/dhape.toml pe --corner tt`` with the receiver at 2/2 and 7/6 fins:
-       trained (0, 1, 1), 6.023 to 4.208 ps, ddj_cut 30.1%. Design notes, "Real 2:1 stage in the
-       model part".
+       ``signoff sim signoff/dhape.toml pe --corner tt`` on the final clock buffer: trained (0, 1, 1),
+       5.868 to 4.187 ps, ddj_cut 28.6% (30.1% with the receiver at 2/2 and 7/6 fins), and 33.5% with
+       every wire load doubled. Design notes, "Real 2:1 stage in the model part".
    * - R26
      - ck8b leads ck8 by 1.8 ps out of clkbuf, which leaves 1.0 to 1.3 ps of even/odd offset at the
        far end that no weight removes.
@@ -329,8 +330,10 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        aligner match them into the stage, and the receiver is sized for the duty cycle, which sets
        the spacing of the even and odd launches.
      - ``signoff sim signoff/dhape.toml ser8to2 --corner C`` with the real 2:1 stage as the load: ck8
-       pair skew −0.175, −0.183 and −0.197 ps at tt, ss and ff. The pe bench prints the far-end
-       even/odd offset at every code it runs. Design notes, "Clock buffer with the idle gate".
+       pair skew −0.175, −0.183 and −0.197 ps at tt, ss and ff. ``signoff sim signoff/dhape.toml pe
+       --corner tt``: far-end even/odd offset −0.235 ps at zero weights (+0.85 ps with the pair
+       matched but the duty cycle not), −0.04 to +0.23 ps at the other codes. Design notes, "Clock
+       buffer with the idle gate".
    * - R27
      - The pe bench settles for 32 bits, and a cursor fit over a PRBS7 period is rank-deficient
        because the cursor 6 and 8 regressors are exact negatives.
@@ -365,10 +368,10 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
      - R25 and R26 together. The pe bench runs (1, 0, 0), (0, 1, 0) and (0, 0, 1) beside zero and
        trained weights and prints the model's DDJ and the transistors' at each, with the even/odd
        offset.
-     - ``signoff sim signoff/dhape.toml pe --corner tt`` with the receiver at 2/2 and 7/6 fins,
-       transistor and model DDJ in ps: zero 6.02 and 5.67, (1, 0, 0) 6.71 and 6.07, (0, 1, 0) 5.11
-       and 4.73, (0, 0, 1) 5.10 and 4.73, trained (0, 1, 1) 4.21 and 3.79, so the model ranks the
-       codes as the transistors do.
+     - ``signoff sim signoff/dhape.toml pe --corner tt``, transistor and model DDJ in ps: zero 5.87 and
+       5.82, (1, 0, 0) 6.27 and 6.47, (0, 1, 0) 5.05 and 4.87, (0, 0, 1) 5.04 and 5.00, trained
+       (0, 1, 1) 4.19 and 4.06. The model puts the codes in the transistors' order, except (0, 1, 0)
+       and (0, 0, 1), which are 0.02 ps apart on transistors.
    * - R30
      - A clean-clone CI took 1 h 41 min on eight cores against its two-hour stop: four lanes of 2,285
        to 3,069 CPU s, pe 3,409, pw 3,461, zcal 3,055 at ff after a 4 ps fallback, and 22 minutes of
