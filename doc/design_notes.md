@@ -2557,3 +2557,34 @@ and ff was not run.
 | model_cursor_error_ps | 0.070 |
 | post_same_shift (ps) | −4.01 |
 | CPU s of the part (real stage run) | 196.8 (136.1) |
+
+## DDJ cut with the real-stage model and the matched clocks
+
+With the model part on the real stage run and the clock buffer's ck8 pair and duty cycle matched,
+the weights that the logic trains cut the far-end DDJ by well over the row. Figures are from
+`signoff sim signoff/dhape.toml pe --corner tt` (schematic, model part made by the bench, 64
+settling bits, one PRBS7 period of 128 compared bits a run, 0 errors in each).
+
+| Code (w0, w1, w2) | Transistor DDJ (ps) | Model DDJ (ps) | Even/odd offset (ps) |
+|---|---|---|---|
+| 0, 0, 0 | 5.868 | 5.823 | −0.235 |
+| 1, 0, 0 | 6.272 | 6.475 | −0.039 |
+| 0, 1, 0 | 5.053 | 4.867 | −0.003 |
+| 0, 0, 1 | 5.037 | 5.004 | +0.015 |
+| 0, 1, 1 (trained) | 4.187 | 4.061 | +0.232 |
+
+ddj_cut is 28.6% (5.868 to 4.187 ps). The bench took 1695 CPU s (model part 251 s, five transients
+of about 290 s each side by side). The steps that got there, each on the bench at tt:
+
+| Change | Trained code | Zero, trained DDJ (ps) | Cut | Even/odd offset at zero weights (ps) |
+|---|---|---|---|---|
+| Clean-clone CI at 8a68c29 (stand-in stage run, 32 settling bits) | 0, 2, 1 | 6.942, 6.232 | 10.2% | not printed |
+| 64 settling bits, single-weight runs | 0, 2, 1 | 5.842, 5.188 | 11.2% | +0.69 |
+| and the ck8 pair matched (−0.175 ps) | 0, 2, 1 | 6.021, 5.429 | 9.8% | +0.85 |
+| Real stage run in the model part (32 settling bits, old clocks) | 0, 1, 1 | 6.942, 5.177 | 25.4% | not printed |
+| Both, receiver 2/2 and 7/6 fins | 0, 1, 1 | 6.023, 4.208 | 30.1% | −0.86 |
+| Both, receiver 3/3 and 7/6 fins (final) | 0, 1, 1 | 5.868, 4.187 | 28.6% | −0.24 |
+
+With every wire load doubled (`make wires`, pe at tt with cwire = 0.30e-15) the cut is 33.5%. The
+clocks alone did not move the cut, and the model alone took it to 25%. The model then picks the code
+that the transistors rank best among those run, within 0.02 ps.
