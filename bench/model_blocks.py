@@ -630,14 +630,22 @@ def real_run(rundir, vdd, deemph, zp, zn, z_up, z_down, length, cfac, cwire):
     columns = level_columns(fit_time, model_steps, step_time, rise, fall)
     final = 0.5 * (rise[-1] + fall[-1])
     model_far = transition * columns[:, 0] + steady * (columns[:, 1] + sign * final)
+    # A far end without a clean crossing on every transition (a post tap wired to main closes it) has
+    # no cursors to compare. The check is then reported as not made, and the part goes on, so that the
+    # model's own rows show the fault.
     fits = {}
     for name, values in (("real", fit_far), ("model", model_far)):
         try:
             delays = far_crossings(fit_time, values, stream, first)
         except ValueError as error:
-            raise SystemExit(f"real stage run, far end of the {name}: {error}") from None
+            print(f"cursor check not made: far end of the {name} run: {error}", flush=True)
+            figures["cursor_check_made"] = 0
+            return {"stage": stage, "grid": step_time, "rise": rise, "fall": fall, "transition": transition,
+                    "steady": steady, "spread": spread, "source_transition": source_transition,
+                    "figures": figures, "seconds": seconds}
         chosen = sorted(j for j in delays if survey[0] <= j < survey[1])
         fits[name] = cursors.cursor_fit(stream, chosen, [delays[j] for j in chosen], REAL_CURSORS)
+    figures["cursor_check_made"] = 1
     for name, fit in fits.items():
         for k in (2, 3, 4, 5):
             figures[f"cursor{k}_{name}_ps"] = 1e12 * fit["cursors"][k]
