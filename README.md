@@ -17,11 +17,12 @@ TCK[n] = D[0] XNOR D[−(n+2)], n = 0 to 2, to cancel the data-dependent jitter 
 
 ## Results
 
-Figures from the sign-off run of .ci/run on a clean clone of commit add3e8a (`signoff run
+Figures from the sign-off run of .ci/run on a clean clone of commit 71f7a9a (`signoff run
 signoff/dhape.toml`, whose lane bench is `make lane CORNER=C`). The lane first runs the
-model part: short block benches on the schematic at the corner, then `dhape_ctrl` calibrating the
-legs and training the weights on the real-number model in Icarus. The transistor lane then runs on
-the schematic (transistors with junction areas, ideal resistors and capacitors, estimated wire
+model part: short block benches on the schematic at the corner and one transistor run of the clock
+buffer's ck8 branch, the 2:1 stage and the driver into the channel, then `dhape_ctrl` calibrating
+the legs and training the weights on the real-number model in Icarus. The transistor lane then runs
+on the schematic (transistors with junction areas, ideal resistors and capacitors, estimated wire
 loads, no layout) with the codes the logic found, over 280 simulated bits. A run this short proves
 no low error rate: zero errors means none in the bits checked.
 
@@ -29,43 +30,46 @@ no low error rate: zero errors means none in the bits checked.
 |---|---|---|---|---|---|
 | PRBS7 errors on transistors (prbs_tt, prbs_all) | 0 | 0 | 0 | 0 | met |
 | Bits checked after settling (prbs_bits_tt, prbs_bits_all) | ≥ 127 | 190 | 189 | 191 | met |
-| Far-end eye width (eye_width, at ss) | ≥ 0.35 UI | 0.830 | 0.771 | 0.818 | met |
-| Far-end eye height (eye_height, at ss) | ≥ 50 mVppd | 144.1 | 110.2 | 154.9 | met |
-| Energy per bit (energy, at tt) | ≤ 0.6 pJ | 0.350 | 0.332 | 0.383 | met |
-| Model eye width against the transistors (model_agreement) | ≤ 20% | 10.5 | 9.3 | 8.6 | met |
-| Eye width with every wire load doubled (stretch, at ss) | ≥ 0.30 UI | | 0.732 | | met |
+| Far-end eye width (eye_width, at ss) | ≥ 0.35 UI | 0.827 | 0.824 | 0.839 | met |
+| Far-end eye height (eye_height, at ss) | ≥ 50 mVppd | 146.8 | 132.4 | 160.8 | met |
+| Energy per bit (energy, at tt) | ≤ 0.6 pJ | 0.383 | 0.357 | 0.424 | met |
+| Model eye width against the transistors (model_agreement) | ≤ 20% | 12.8 | 11.5 | 9.1 | met |
+| Eye width with every wire load doubled (stretch, at ss) | ≥ 0.30 UI | | STRETCH_SS | | STRETCH_STATUS |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| DDJ at the far end, transistors (ps) | 10.6 | 14.3 | 11.4 |
-| Model eye width (UI) and height (mVppd) | 0.917, 157.9 | 0.843, 131.5 | 0.888, 180.6 |
-| Trim codes found by calibration, pull-up / pull-down | 41 / 43 | 71 / 71 | 18 / 21 |
-| Weights found by training, w0, w1, w2 | 1, 2, 1 | 2, 2, 1 | 0, 1, 1 |
+| DDJ at the far end, transistors (ps) | 10.8 | 11.0 | 10.1 |
+| Model eye width (UI) and height (mVppd) | 0.932, 158.1 | 0.919, 143.1 | 0.916, 167.8 |
+| Model far-end cursors 2 to 5 against the real stage run, largest difference (ps) | 0.054 | 0.093 | 0.072 |
+| Trim codes found by calibration, pull-up / pull-down | 46 / 49 | 74 / 76 | 24 / 28 |
+| Weights found by training, w0, w1, w2 | 0, 1, 1 | 1, 0, 1 | 0, 1, 1 |
 | De-emphasis code (register, and the link budget's on measured levels) | 5 | 5 | 5 |
-| CPU seconds: model part, transistor lane, total | 373, 661, 1034 | 344, 593, 937 | 484, 720, 1204 |
 
 The block rows come from their own benches on the schematic:
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| Largest weight step over eight mismatch seeds (weight_step) | ≤ 2 ps | 1.893 ps | `make pw CORNER=ss` | met |
-| Smallest weight step (weight_monotonic) | ≥ 0 ps | 1.027 ps | `make pw CORNER=ss` | met |
-| Weight span, least over seeds (weight_span) | ≥ 10 ps | 16.83 ps | `make pw CORNER=ss` | met |
-| DDJ cut at trained weights (ddj_cut) | ≥ 20% | 10.2% (6.942 to 6.232 ps at the trained (0, 2, 1)) | `make pe CORNER=tt` | open |
-| Return loss at 8 GHz, worst state (return_loss) | ≥ 10 dB | 10.97 dB (11.57 dB at 45 Ω, 10.30 dB at 55 Ω) | `make rl CORNER=ss` | met |
+| Largest weight step over eight mismatch seeds (weight_step) | ≤ 2 ps | 1.894 ps | `make pw CORNER=ss` | met |
+| Smallest weight step (weight_monotonic) | ≥ 0 ps | 1.028 ps | `make pw CORNER=ss` | met |
+| Weight span, least over seeds (weight_span) | ≥ 10 ps | 16.84 ps | `make pw CORNER=ss` | met |
+| DDJ cut at trained weights (ddj_cut) | ≥ 20% | 28.6% (5.868 to 4.187 ps at the trained (0, 1, 1)) | `make pe CORNER=tt` | met |
+| Return loss at 8 GHz, worst state (return_loss) | ≥ 10 dB | 10.97 dB | `make rl CORNER=ss` | met |
 | Leg impedance after calibration over nine comparator seeds (leg_impedance_low, leg_impedance_high) | 45 to 55 Ω | 48.48 to 50.41 Ω (tt), 48.64 to 50.15 Ω (ss), 48.54 to 50.39 Ω (ff) | `make zcal CORNER=C` | met |
 | Trim step, reach below and above the kept code (trim_step, trim_range_down, trim_range_up) | ≤ 2%, ≥ 30%, ≥ 30% | tt 1.76, 48.2, 80.7; ss 1.78, 35.3, 130.0; ff 1.76, 58.8, 41.2 | `make zcal CORNER=C` | met |
 | Wrong comparator decisions of the zcal block either side of balance, both legs, cal_swap 0 and 1 (zcal_decisions, own row) | 0 | 0 of 8 (tt) | `make zcal-block` | met |
-| Routed logic, setup and hold slack at the slow corner, 5% derate (flow_setup_slow, flow_hold_slow) | ≥ 0 ps | 56.8 ps, 53.7 ps | `make flow` | met |
-| Routed logic, setup and hold slack at the fast corner, 5% derate (flow_setup_fast, flow_hold_fast) | ≥ 0 ps | 372.8 ps, 19.1 ps | `make flow` | met |
-| Derate, detailed-route violations (flow_derate, flow_route_violations) | ≥ 5%, 0 | 5%, 0 | `make flow` | met |
+| Routed logic, setup and hold slack at the slow corner, 5% derate (flow_setup_slow, flow_hold_slow) | ≥ 0 ps | 58.3 ps, 59.0 ps | `make flow` | met |
+| Routed logic, setup and hold slack at the fast corner, 5% derate (flow_setup_fast, flow_hold_fast) | ≥ 0 ps | 375.5 ps, 19.9 ps | `make flow` | met |
+| Derate read back from the timer, detailed-route violations (flow_derate, flow_route_violations) | ≥ 5%, 0 | 5%, 0 | `make flow` | met |
 
-The weight rows hold on the 2:1 stage mended for full reach and doubled wires. The phase-emphasis
-bench cuts far-end DDJ by 10.2% at the weights trained on the model, against 20% (1.8% on the
-earlier driver): the 2:1 stage launches TCK[0] edges early at zero weights, which already cancels
-most of the channel's late cursor-2 crossing, and the model's far end does not yet come from the
-real stage driving the real driver. That row stands on
-signoff/pending with its figures and attempts, and doc/design_notes.md holds the analysis.
+The phase-emphasis bench cuts far-end DDJ at tt by 28.6% at the weights trained on the model (33.5%
+with every wire load doubled, doc/wire_loads.md). Two changes got it there from 10.2%: the model
+part takes its stage, driver and level figures from one transistor run of the real clock branch,
+2:1 stage and driver, so its far-end cursors 2 to 5 agree with the transistors' within 0.1 ps, and
+the clock buffer delivers the ck8 pair within 0.2 ps of each other with a duty cycle that leaves a
+far-end even/odd offset of −0.24 ps at zero weights (design notes, "DDJ cut with the real-stage
+model and the matched clocks"). The bench also runs the three single-weight codes and prints the
+model's DDJ beside the transistors' at each. The clock buffer gates its branches to ser8to2 and the
+2:1 stage in IDLE and keeps ck2_word running (`make clkbuf-idle CORNER=C`).
 
 Every leg, base legs included, is the standard SST unit: a 6-fin pull-up and a 4-fin pull-down at
 the rails sharing one 3980 Ω resistor to the pad, driven break-before-make, so a post leg stays
@@ -91,7 +95,11 @@ and model runs, the model part runs its 2:1 stage beside its driver runs, and th
 bench starts its zero-weight run once the codes are found, again with every figure unchanged (design
 notes, "Independent runs side by side"). The weight bench runs its eight mismatch seeds in decks of
 two, each seed holding the offsets it draws in the eight-seed deck, which cuts its wall time at ss
-from 1138 to 790 s at about the same CPU (design notes, "Weight bench in shorter decks"). The layout fault (replica pins crowded onto the driver's edge) is not caught, because the slip
+from 1138 to 790 s at about the same CPU (design notes, "Weight bench in shorter decks"). The calibration bench paces its co-simulated loop only on the
+edges the logic takes, from a pace line of its co-simulated wrapper, which cuts the loop's time
+points by a fifth with every code unchanged (design notes, "Calibration bench run time").
+
+The layout fault (replica pins crowded onto the driver's edge) is not caught, because the slip
 stops the flow at pin placement and leaves no figure, so it stays as a listed miss. A second layout
 fault, the die typed 360 µm tall, routes without a violation but leaves −257.0 ps of slow setup
 slack, so flow_setup_slow catches it. The flow runs on three threads whatever the machine, because

@@ -2547,6 +2547,12 @@ against 1 ps.
   nominal wire load gave 3.9% and tt and ff 1.5 to 1.8% in the same run. The source level grows
   with the wire load at ss, so the check now allows 8%, which still stops a fit that is off by a
   factor or a sign.
+- **Post-tap fault not caught (fixed).** In the same CI run, the model bench at ss in the copy
+  patched with tests/faults/driver_post_tap.patch stopped in the cursor check: the real run's far end
+  had 39 transitions without a clean crossing, so the bench printed no eye and model_eye_width went
+  from pass to no value, which is no catch. A far end that closed leaves no cursors to compare, so
+  the part now prints that the cursor check was not made, with the reason, sets cursor_check_made to
+  0, and goes on to the model's own rows. Clean runs print cursor_check_made = 1.
 
 At ss on the final code (`signoff sim signoff/dhape.toml model --corner ss`, schematic block benches)
 the model rows are met. The fault tests/faults/driver_post_tap.patch was not run again on this part,
