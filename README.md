@@ -18,7 +18,8 @@ TCK[n] = D[0] XNOR D[−(n+2)], n = 0 to 2, to cancel the data-dependent jitter 
 ## Results
 
 Figures from the sign-off run of .ci/run on a clean clone of commit 71f7a9a (`signoff run
-signoff/dhape.toml`, whose lane bench is `make lane CORNER=C`). The lane first runs the
+signoff/dhape.toml`; the stretch row from the run at 99b90a1, where the lane at ss with doubled wires
+no longer stops on the model part's level check), whose lane bench is `make lane CORNER=C`). The lane first runs the
 model part: short block benches on the schematic at the corner and one transistor run of the clock
 buffer's ck8 branch, the 2:1 stage and the driver into the channel, then `dhape_ctrl` calibrating
 the legs and training the weights on the real-number model in Icarus. The transistor lane then runs
@@ -34,7 +35,7 @@ no low error rate: zero errors means none in the bits checked.
 | Far-end eye height (eye_height, at ss) | ≥ 50 mVppd | 146.8 | 132.4 | 160.8 | met |
 | Energy per bit (energy, at tt) | ≤ 0.6 pJ | 0.383 | 0.357 | 0.424 | met |
 | Model eye width against the transistors (model_agreement) | ≤ 20% | 12.8 | 11.5 | 9.1 | met |
-| Eye width with every wire load doubled (stretch, at ss) | ≥ 0.30 UI | | STRETCH_SS | | STRETCH_STATUS |
+| Eye width with every wire load doubled (stretch, at ss) | ≥ 0.30 UI | | 0.815 | | met |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -109,12 +110,13 @@ cell list gave −16.1 ps of slow setup slack on two threads, +7.6 ps on eight a
 the lane, model and phase-emphasis benches there (design notes, "Model part shared at a
 corner").
 
-The clean-clone run of .ci/run at 8a68c29, with an empty HOME on this machine's eight cores and
-nothing else running, took 2083 s of wall time and ended in SIGNOFF OPEN on ddj_cut and the listed
-layout fault: 1552 s of spec checks (8551 CPU s of spec benches, printed by CI bench by bench) and
-494 s of faults, all five other faults caught. The longest benches were the weight bench (1594 CPU
-s), the calibration bench (1009 to 1202 CPU s a corner) and the flow (683 CPU s). The landing run of
-the same commit took 3559 s on the landing machine, which may hold two runs at once. The two-core
+The clean-clone run of .ci/run at 99b90a1, with an empty HOME on this machine's eight cores and
+nothing else running, took 2214 s of wall time: 1654 s of spec checks, all 30 rows met (the CPU of
+each bench is printed by CI), and 518 s of faults. It ended in SIGNOFF FAIL on one fault: the
+post-tap fault stopped the model bench on the model part's level check instead of closing the
+model's eye, so that fault now stands as a listed miss on signoff/pending with its reason, and the
+other planted faults but the crowded-pins layout fault were caught. The run at 8a68c29 took 2083 s,
+and its landing run 3559 s on the landing machine, which may hold two runs at once. The two-core
 case was last run on add3e8a: `signoff run -j 2 signoff/dhape.toml` pinned to two cores took 9759 s
 with the build, so on two cores CI would run past its two-hour stop.
 
