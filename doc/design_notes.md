@@ -2553,6 +2553,11 @@ against 1 ps.
   from pass to no value, which is no catch. A far end that closed leaves no cursors to compare, so
   the part now prints that the cursor check was not made, with the reason, sets cursor_check_made to
   0, and goes on to the model's own rows. Clean runs print cursor_check_made = 1.
+- **Post-tap fault, second stop (open).** In the clean-clone .ci/run at 99b90a1 the same patched
+  copy passed the cursor check and then stopped on the part's level check: the real run's source gave
+  375.9 mV of transition level at ss, more than 8% over the DC bench's, so model_eye_width again had
+  no value. The level check must report and go on as the cursor check does. Until then the fault is
+  a listed miss on signoff/pending.
 
 At ss on the final code (`signoff sim signoff/dhape.toml model --corner ss`, schematic block benches)
 the model rows are met. The fault tests/faults/driver_post_tap.patch was not run again on this part,
