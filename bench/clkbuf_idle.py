@@ -10,6 +10,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from dhape import clock_gate, rundir as rundir_setup  # noqa: E402
+from ser8to2 import report  # noqa: E402
 
 DECK = os.path.join(ROOT, "bench", "clkbuf_idle.sp")
 LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp"]
@@ -89,15 +90,7 @@ def main():
         failures += found
     except (OSError, ValueError) as error:
         failures.append(str(error))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    if failures:
-        for failure in failures:
-            print(failure, file=sys.stderr)
-        print(f"clkbuf idle check failed at {os.environ['SIGNOFF_CORNER']}, see {log_path}", file=sys.stderr)
-        return 1
-    return 0
+    return report(figures, failures, usage.ru_utime + usage.ru_stime, "clkbuf idle", log_path)
 
 
 if __name__ == "__main__":

@@ -66,13 +66,18 @@ def main():
         result = subprocess.run(["ngspice", "-b", DECK], cwd=rundir, stdout=log, stderr=subprocess.STDOUT)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures, failures = judge(open(log_path).read(), result.returncode)
+    return report(figures, failures, usage.ru_utime + usage.ru_stime, "ser8to2", log_path)
+
+
+def report(figures, failures, cpu, what, log_path):
+    """Prints the figures and the CPU, and the failures to stderr; returns the exit code."""
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
     if failures:
         for failure in failures:
             print(failure, file=sys.stderr)
-        print(f"ser8to2 check failed at {os.environ['SIGNOFF_CORNER']}, see {log_path}", file=sys.stderr)
+        print(f"{what} check failed at {os.environ['SIGNOFF_CORNER']}, see {log_path}", file=sys.stderr)
         return 1
     return 0
 
