@@ -60,11 +60,17 @@ def passes(deemph_list):
     return [False, True] if any(deemph_list) else [False]
 
 
+def sides(code):
+    """Pull-up and pull-down trim codes of a code given as one code for both or as a pair."""
+    return (code, code) if isinstance(code, numbers.Integral) else tuple(code)
+
+
 def lines_at(vdd, code, select):
     """Voltage of every code line and post select in a state."""
+    up, down = sides(code)
     on = codes.post_segments(select)
-    volts = {f"vpu{unit}": vdd if unit < code else 0.0 for unit in range(TRIM_UNITS)}
-    volts.update({f"vpd{unit}": vdd if unit < code else 0.0 for unit in range(TRIM_UNITS)})
+    volts = {f"vpu{unit}": vdd if unit < up else 0.0 for unit in range(TRIM_UNITS)}
+    volts.update({f"vpd{unit}": vdd if unit < down else 0.0 for unit in range(TRIM_UNITS)})
     volts.update({f"vps{segment}": vdd if on[segment] else 0.0 for segment in range(codes.SEGMENTS)})
     return volts
 
@@ -123,14 +129,27 @@ def whole_numbers(values, low, high, name):
     return sorted({int(value) for value in values})
 
 
+def trim_codes(values):
+    """Sorted distinct trim codes, each one code for both sides or a (pull-up, pull-down) pair of codes
+    in 0..TRIM_UNITS; anything else raises."""
+    values = list(values)
+    found = set()
+    for value in values:
+        pair = value if isinstance(value, tuple) and len(value) == 2 else (value, value)
+        whole_numbers(pair, 0, TRIM_UNITS, "trim codes")
+        found.add(value)
+    return sorted(found, key=sides)
+
+
 def measure(rundir, vdd, codes, deemphs, recipes=RECIPES):
-    """Leg impedances and differential pad levels at the trim codes and deemph codes given.
+    """Leg impedances and differential pad levels at the trim codes and deemph codes given. A code is
+    one code for both sides or a (pull-up, pull-down) pair, and keys the result as given.
 
     rundir must hold header.spice, cells.spice and .spiceinit. Returns {"z_up": {code: ohm},
     "z_down": {code: ohm}, "levels": {deemph: {code: (v_transition, v_steady)}}} for D[0] = 1, where the
     transition level has D[-1] = 0 and the steady level D[-1] = 1. A run that fails is run again with
     the next of the Newton recipes, and when none completes this raises."""
-    code_list = whole_numbers(codes, 0, TRIM_UNITS, "trim codes")
+    code_list = trim_codes(codes)
     deemph_list = whole_numbers(deemphs, 0, 7, "deemph codes")
     if not code_list:
         raise ValueError("no trim code to measure")

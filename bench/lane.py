@@ -106,7 +106,6 @@ def main():
 def run_lane(rundir, vdd, start):
     # MODEL PART
     # The logic calibrates and trains on the model at this corner, and the transistors run its codes.
-    # Another bench of the sign-off run may have made the same part already.
     found = model.part(rundir, vdd, float(os.environ["SIGNOFF_CFAC"]), float(os.environ["SIGNOFF_CWIRE"]))
     codes = found["codes"]
     model_width = found["figures"]["eye_width_ui"]
@@ -121,6 +120,7 @@ def run_lane(rundir, vdd, start):
     figures["model_eye_width_ui"] = model_width
     figures["model_eye_height_mv"] = found["figures"]["eye_height_mv"]
     figures["model_eye_width_error_pct"] = measure.relative_error_pct(model_width, figures["eye_width_ui"])
+    figures.update(model.part_checks(found["figures"]))
     figures["cpu_model_s"] = middle - start
     figures["cpu_transistor_s"] = cpu_seconds() - middle
     figures["cpu_s"] = cpu_seconds() - start

@@ -116,8 +116,7 @@ module logic_script_tb;
   int evaluations[2][2];
   int trial[2][2];         // code of the next trial by leg and swap
   int result[2][2];        // search result by leg and swap
-  int replica_other[2];    // code of the other replica seen during each leg's search
-  bit replica_other_bad;
+  int replicas_apart;      // evaluations where the two replicas show different codes
   int last_leg = -1, last_swap = -1;
   time last_change = 0, last_rise = 0, last_fall = 0;
   int short_settle = 0, bad_high = 0, short_low = 0, unread = 0;
@@ -138,11 +137,7 @@ module logic_script_tb;
       evaluations[leg][swap] = 0;
       trial[leg][swap] = FIRST_TRIAL;
     end
-    if (evaluations[leg][swap] == 0) begin
-      replica_other[leg] = ones(leg ? cal_pu : cal_pd, N);
-    end else if (ones(leg ? cal_pu : cal_pd, N) != replica_other[leg]) begin
-      replica_other_bad = 1;
-    end
+    if (ones(leg ? cal_pu : cal_pd, N) != code) replicas_apart++;
     if (code != clamped(trial[leg][swap])) wrong_lines++;
     if (trial[leg][swap] > N) clamped_trials++;
     last_leg  = leg;
@@ -180,7 +175,7 @@ module logic_script_tb;
         result[leg][swap] = -1;
         evaluations[leg][swap] = 0;
       end
-    replica_other_bad = 0;
+    replicas_apart = 0;
     last_leg = -1;
     short_settle = 0; bad_high = 0; short_low = 0;
     wrong_lines = 0; clamped_trials = 0;
@@ -425,9 +420,8 @@ module logic_script_tb;
     check(result[0][0] < 42 && result[0][1] > 41 && result[1][0] < 46 && result[1][1] > 46, "swap_decision_inverted",
           $sformatf("offset searches straddle 41.7 and 46.2: %0d, %0d and %0d, %0d",
                     result[0][0], result[0][1], result[1][0], result[1][1]));
-    check(!replica_other_bad && replica_other[0] == MID_CODE && replica_other[1] == int'(zcode[7:0]),
-          "calibration_replicas", $sformatf("pull-down replica %0d in CAL_UP, pull-up replica %0d in CAL_DOWN",
-                                            replica_other[0], replica_other[1]));
+    check(replicas_apart == 0, "calibration_replicas",
+          $sformatf("%0d evaluations with the other replica off the trial code", replicas_apart));
     check(wrong_lines == 0, "trial_lines", $sformatf("%0d trials whose lines differ from the trial code", wrong_lines));
     check(short_settle == 0 && bad_high == 0 && short_low == 0, "comparator_clock",
           $sformatf("%0d short settles, %0d high phases not %0d clocks, %0d short low phases",

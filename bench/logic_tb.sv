@@ -124,7 +124,7 @@ module logic_tb;
       decision_seen = cmp_out;
       leg_seen      = cal_leg;
       swap_seen     = cal_swap;
-      code_seen     = ones(cal_leg ? cal_pd : cal_pu);
+      code_seen     = cal_pu === cal_pd ? ones(cal_pu) : -1;
     end
   end
 
@@ -176,7 +176,8 @@ module logic_tb;
                     short_settle, bad_high, HALF, short_low, HALF));
     check(unknown_reads == 0, "comparator_read_edge",
           $sformatf("%0d decisions unknown on the edge that lowers cmp_clk", unknown_reads));
-    check(wrong_lines == 0, "trial_lines", $sformatf("%0d trials whose lines differ from min(trial, N)", wrong_lines));
+    check(wrong_lines == 0, "trial_lines",
+          $sformatf("%0d trials whose replica lines differ from min(trial, N) on either replica", wrong_lines));
   endtask
 
   task automatic normal_case();

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import json
 import os
 import shutil
 import subprocess
@@ -23,7 +22,6 @@ from dhape import channel as channel_check  # noqa: E402
 from dhape import cpu_time  # noqa: E402
 from dhape import model_eye, model_params  # noqa: E402
 from dhape import rundir as rundir_setup  # noqa: E402
-from dhape import shared_part  # noqa: E402
 from model_blocks import RX_OHMS, passive_run  # noqa: E402
 
 UI = 62.5e-12
@@ -40,9 +38,6 @@ DC_CODES = (0, 38, 75, 113, 150)
 FIGURE_WORDS = 160          # 2560 bits, about twenty PRBS7 periods, for the eye and error rate
 EYE_CHECK_UI = 0.01         # receiver's eye against the one rebuilt from the dumped steps
 EYE_ROW_UI = 0.35           # the smallest eye width a row accepts
-# The real stage run's Thevenin source sits 1.5 to 1.8% above the DC bench's transition level at tt and
-# ff, 3.9 to 4.1% at ss and 5.4% at ss with every wire load doubled, where a 5% check stopped the lane.
-LEVEL_CHECK = 0.08          # real run's source level against the DC bench
 STAGE_SCALARS = ("phase_offset", "post_rise_offset", "post_fall_offset", "post_hold_rise", "post_hold_fall",
                  "post_same_shift")
 
@@ -70,15 +65,9 @@ def codes_run(folder, params, codes, words=CODES_WORDS):
     return figures, far
 
 
-# SHARED PART
-# The part's decks include only the model bench's cells and these levels, so every bench that needs
-# the part at a corner runs the same simulations and can take it from another.
-PART_CELLS = ["drv_tap", "drv_trim", "inv", "pad", "pe_aoi22", "pe_cmux", "pe_ff", "pe_latch", "pe_nand2", "pe_nor2",
-              "pe_unitn", "pe_unitp", "ser_tgate", "BUFx2_ASAP7_75t_R"]
-PART_LEVELS = ["spice/clkbuf.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp", "channel/channel.sp", "model/link_ac.sp"]
-# the programs that write the part's decks and code wrappers
-PART_DECKS = ["bench/model.py", "bench/model_blocks.py", "tools/code_nets.py", "bench/logic_codes.sv"]
-PART_FOLDER = "model_part"  # in a bench's run folder, the part or a link to the shared one
+PART_FOLDER = "model_part"  # the part's own folder in a bench's run folder
+# consistency checks of the part, each read by a row of every bench that runs the part
+PART_CHECKS = ("model_cursor_error_ps", "steady_level_error_pct")
 
 # NOMINAL FIGURES
 # Typed in from the schematic benches at tt: 2:1 stage delays and weight spans from the 2:1 stage
@@ -255,9 +244,10 @@ def run(rundir, vdd, cfac, cwire, on_codes=None):
                                   STEP_LENGTH, cfac, cwire)
 
         # LEVELS AND THE LINK BUDGET
-        # The register code and its neighbours at the calibrated codes. The budget's eye has a single
-        # peak over the code, so the register code stands when it beats both neighbours on these levels.
-        code = int(round((zp + zn) / 2))
+        # The register code and its neighbours at the calibrated codes, each side at its own. The
+        # budget's eye has a single peak over the code, so the register code stands when it beats both
+        # neighbours on these levels.
+        code = (zp, zn)
         neighbours = [d for d in (DEEMPH - 1, DEEMPH, DEEMPH + 1) if 0 < d <= 7]
         measured = driver_dc.measure(rundir, vdd, [code], neighbours)["levels"]
         measured = {d: measured[d][code] for d in neighbours}
@@ -265,7 +255,7 @@ def run(rundir, vdd, cfac, cwire, on_codes=None):
         levels = model_params.deemph_tables(transition, {d: v[1] / v[0] for d, v in measured.items()})
         values["levels"] = levels
         with open(os.path.join(rundir, "levels.txt"), "w") as handle:
-            handle.write(f"# deemph transition_v steady_v, driver DC bench at trim code {code}\n")
+            handle.write(f"# deemph transition_v steady_v, driver DC bench at trim codes {zp}/{zn}\n")
             handle.writelines(f"{d} {v[0]:.6f} {v[1]:.6f}\n" for d, v in sorted(measured.items()))
         _, _, pulse_time, pulse = link_budget.channel_response(rundir)
         figures["budget_deemph"], _ = link_budget.choose_deemph(link_budget.cursors(pulse_time, pulse), measured)
@@ -286,13 +276,14 @@ def run(rundir, vdd, cfac, cwire, on_codes=None):
     figures["window_transition_mv"] = 1e3 * real["transition"]
     figures["window_steady_mv"] = 1e3 * real["steady"]
     figures["window_crossing_spread_ps"] = 1e12 * real["spread"]
-    # The pads' Thevenin source gives a level into 100 ohm like the DC bench's, and the crossing fit
-    # may differ from both by a few percent.
+    # LEVEL CHECK
+    # The run holds the steady level at the end of every run of equal bits, but never the transition
+    # level, since post's edge follows each main edge one UI later and the driver takes about 50 ps to
+    # half its swing. So the steady level of the pads' Thevenin source is held against the DC bench's at
+    # the same codes. The transition level is printed beside it, and has no limit.
     figures["source_transition_mv"] = 1e3 * real["source_transition"]
-    figures["level_error_pct"] = 100 * (real["source_transition"] / measured[DEEMPH][0] - 1)
-    if abs(real["source_transition"] / measured[DEEMPH][0] - 1) > LEVEL_CHECK:
-        raise SystemExit(f"real stage run's source gives {real['source_transition']:.4f} V of transition level "
-                         f"against {measured[DEEMPH][0]:.4f} V from the DC bench")
+    figures["source_steady_mv"] = 1e3 * real["source_steady"]
+    figures["steady_level_error_pct"] = 100 * (real["source_steady"] / measured[DEEMPH][1] - 1)
     levels[DEEMPH] = ([v * real["transition"] / level for v in transition],
                       [v * real["steady"] / level for v in transition])
     stage = real["stage"]
@@ -352,87 +343,29 @@ def run(rundir, vdd, cfac, cwire, on_codes=None):
     return {"codes": codes_found, "figures": figures, "params": params, "steps": steps, "window": window}
 
 
-# SHARED PART
-
-
-def part_inputs():
-    """Files the part reads besides the header and cells, as paths below the project's root."""
-    with open(MODEL_SOURCES) as handle:
-        sources = [line.strip() for line in handle if line.strip()]
-    return [*PART_LEVELS, os.path.relpath(MODEL_SOURCES, ROOT), *sources, *LOGIC_SOURCES, "bench/model_tb.sv",
-            *PART_DECKS]
-
-
-def part_key(rundir, vdd, cfac, cwire):
-    """Key of the part for a bench in rundir, and the paths of the part's cells from its cells.spice."""
-    cells = shared_part.cell_files(os.path.join(rundir, "cells.spice"), PART_CELLS)
-    files = [(name, os.path.join(ROOT, name)) for name in part_inputs()]
-    key = shared_part.part_key(os.path.join(rundir, "header.spice"), list(zip(PART_CELLS, cells)), files,
-                               {"vdd": vdd, "cfac": cfac, "cwire": cwire})
-    return key, cells
-
-
-def make_part(folder, rundir, cells, vdd, cfac, cwire, on_codes):
-    shutil.copyfile(os.path.join(rundir, "header.spice"), os.path.join(folder, "header.spice"))
-    with open(os.path.join(folder, "cells.spice"), "w") as handle:
-        handle.write(f"* the cells of the model part, from {os.path.join(rundir, 'cells.spice')}\n")
-        handle.write(shared_part.cells_netlist(cells))
-    rundir_setup.write_init(folder)
-    mark = cpu_time.own()
-    result = run(folder, vdd, cfac, cwire, on_codes)
-    # the real stage run is reaped apart from own(), and a bench's own side runs stay out of the part
-    result["cpu_s"] = cpu_time.own() - mark + result["figures"]["cpu_real_stage_s"]
-    result["made_by"] = os.path.abspath(rundir)
-    result["folder"] = os.path.abspath(folder)
-    return result
-
-
-def own_part(folder, make):
-    if os.path.islink(folder):
-        os.remove(folder)
-    os.makedirs(folder, exist_ok=True)
-    return json.loads(json.dumps(make(folder)))
+# PART OF A BENCH
 
 
 def part(rundir, vdd, cfac, cwire, on_codes=None):
-    """run()'s result for a bench in rundir, with the part made or read in a folder shared by the
-    benches of the sign-off run, or made in the bench's own folder where there is none or the shared
-    one failed. Adds "made_by" (the run folder of the bench that made it), "folder" and "cpu_s" (what
-    it cost there); a part read from another bench keeps no cpu_ figures. on_codes is called on a
-    part read too. Prints where the part came from."""
-    key, cells = part_key(rundir, vdd, cfac, cwire)
-
-    def make(folder):
-        return make_part(folder, rundir, cells, vdd, cfac, cwire, on_codes)
-
-    own = os.path.join(rundir, PART_FOLDER)
-    root = shared_part.shared_root(rundir)
-    if root is None:
-        print(f"model part: {rundir} is not a sign-off run folder (RUN/spec/BENCH/CORNER), so the part is made here")
-        result = own_part(own, make)
-    else:
-        shared = os.path.join(root, key)
-        try:
-            result, made = shared_part.obtain(shared, make)
-        except shared_part.PartFailed as failure:
-            print(f"model part: the shared part in {shared} failed ({failure}), so the part is made here")
-            result = own_part(own, make)
-        else:
-            if os.path.islink(own):
-                os.remove(own)
-            os.symlink(os.path.relpath(shared, rundir), own)
-            if not made:
-                result["figures"] = {name: value for name, value in result["figures"].items()
-                                     if not name.startswith("cpu_")}
-                if on_codes is not None:
-                    on_codes(result["codes"]["zp"], result["codes"]["zn"])
-    if result["made_by"] == os.path.abspath(rundir):
-        print(f"model part: made by this bench in {result['folder']} ({result['cpu_s']:.1f} CPU s)")
-    else:
-        print(f"model part: read from {result['folder']}, made by the bench in {result['made_by']} "
-              f"({result['cpu_s']:.1f} CPU s there)")
-    result["window"] = tuple(result["window"])
+    """run()'s result for a bench in rundir, made in the folder model_part of rundir with the bench's
+    own header and cells. Adds "folder" and "cpu_s", the part's CPU including its real stage run."""
+    folder = os.path.join(rundir, PART_FOLDER)
+    os.makedirs(folder, exist_ok=True)
+    for name in ("header.spice", "cells.spice"):
+        shutil.copyfile(os.path.join(rundir, name), os.path.join(folder, name))
+    rundir_setup.write_init(folder)
+    mark = cpu_time.own()
+    result = run(folder, vdd, cfac, cwire, on_codes)
+    # the real stage run is reaped apart from own()
+    result["cpu_s"] = cpu_time.own() - mark + result["figures"]["cpu_real_stage_s"]
+    result["folder"] = folder
+    print(f"model part: made in {folder} ({result['cpu_s']:.1f} CPU s)", flush=True)
     return result
+
+
+def part_checks(figures):
+    """The part's check figures among figures; a check that was not made has none."""
+    return {name: figures[name] for name in PART_CHECKS if name in figures}
 
 
 def check_eye(receiver_ui, rebuilt_ui):
@@ -468,6 +401,7 @@ def main():
         raise
     for name, value in result["figures"].items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_model_s = {result['cpu_s']:.1f}")
     print(f"cpu_s = {cpu_time.total() - before:.1f}")
 
 

@@ -583,6 +583,7 @@ def real_run(rundir, vdd, deemph, zp, zn, z_up, z_down, length, cfac, cwire):
     rise, fall = model_params.common_final(rise, fall)
     figures["source_level_ratio"] = (1 - source_ratio) / (1 + source_ratio)
     source_transition = size * (1 + source_ratio) * RX_OHMS / (RX_OHMS + 2 * ohms)
+    source_steady = size * (1 - source_ratio) * RX_OHMS / (RX_OHMS + 2 * ohms)
     figures["source_fit_rms_mv"] = 1e3 * shape_error
 
     # FAR END
@@ -631,21 +632,27 @@ def real_run(rundir, vdd, deemph, zp, zn, z_up, z_down, length, cfac, cwire):
     final = 0.5 * (rise[-1] + fall[-1])
     model_far = transition * columns[:, 0] + steady * (columns[:, 1] + sign * final)
     # A far end without a clean crossing on every transition (a post tap wired to main closes it) has
-    # no cursors to compare. The check is then reported as not made, and the part goes on, so that the
-    # model's own rows show the fault.
+    # no cursors to compare. The check then prints why and gives no figure, so its row fails, and the
+    # part goes on to the model's eye.
+    figures.update(cursor_figures(fit_time, fit_far, model_far, stream, first, survey))
+    return {"stage": stage, "grid": step_time, "rise": rise, "fall": fall, "transition": transition,
+            "steady": steady, "spread": spread, "source_transition": source_transition,
+            "source_steady": source_steady, "figures": figures, "seconds": seconds}
+
+
+def cursor_figures(time, real_far, model_far, bits, first, survey):
+    """Cursors 2 to 5, direction and parity of both far ends on the survey's crossings, and their
+    largest cursor difference as model_cursor_error_ps; no figure when a far end misses a crossing."""
     fits = {}
-    for name, values in (("real", fit_far), ("model", model_far)):
+    for name, values in (("real", real_far), ("model", model_far)):
         try:
-            delays = far_crossings(fit_time, values, stream, first)
+            delays = far_crossings(time, values, bits, first)
         except ValueError as error:
             print(f"cursor check not made: far end of the {name} run: {error}", flush=True)
-            figures["cursor_check_made"] = 0
-            return {"stage": stage, "grid": step_time, "rise": rise, "fall": fall, "transition": transition,
-                    "steady": steady, "spread": spread, "source_transition": source_transition,
-                    "figures": figures, "seconds": seconds}
+            return {}
         chosen = sorted(j for j in delays if survey[0] <= j < survey[1])
-        fits[name] = cursors.cursor_fit(stream, chosen, [delays[j] for j in chosen], REAL_CURSORS)
-    figures["cursor_check_made"] = 1
+        fits[name] = cursors.cursor_fit(bits, chosen, [delays[j] for j in chosen], REAL_CURSORS)
+    figures = {}
     for name, fit in fits.items():
         for k in (2, 3, 4, 5):
             figures[f"cursor{k}_{name}_ps"] = 1e12 * fit["cursors"][k]
@@ -653,6 +660,4 @@ def real_run(rundir, vdd, deemph, zp, zn, z_up, z_down, length, cfac, cwire):
         figures[f"cursor_parity_{name}_ps"] = 1e12 * fit["parity"]
     figures["model_cursor_error_ps"] = 1e12 * max(abs(fits["model"]["cursors"][k] - fits["real"]["cursors"][k])
                                                  for k in (2, 3, 4, 5))
-    return {"stage": stage, "grid": step_time, "rise": rise, "fall": fall, "transition": transition,
-            "steady": steady, "spread": spread, "source_transition": source_transition, "figures": figures,
-            "seconds": seconds}
+    return figures

@@ -28,7 +28,9 @@ FIRST_SAMPLE = 1.5e-9       # before the first bit can reach the far end
 FLIGHT = 2.1e-9             # stage, driver and channel delay, with room for the last decision
 LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp", "channel/channel.sp"]
 R2_PATTERNS = ("000010", "111010", "111101", "000101")
-FIXED_WEIGHTS = {"zero": (0, 0, 0), "w100": (1, 0, 0), "w010": (0, 1, 0), "w001": (0, 0, 1)}
+ZERO_WEIGHTS = {"zero": (0, 0, 0)}
+# make pe-single runs these beside the zero and trained runs (single_weights = 1)
+SINGLE_WEIGHTS = {"w100": (1, 0, 0), "w010": (0, 1, 0), "w001": (0, 0, 1)}
 
 
 def prepare(folder, codes, bits):
@@ -106,20 +108,29 @@ def main():
         raise SystemExit(f"wrong bits: {', '.join(failed)}")
 
 
+def fixed_weights():
+    """Codes run at fixed weights: zero, and the single-weight codes where SIGNOFF_SINGLE_WEIGHTS is 1."""
+    single = os.environ.get("SIGNOFF_SINGLE_WEIGHTS", "0")
+    if single not in ("0", "1", "0.0", "1.0"):
+        raise SystemExit(f"single_weights is {single!r}, not 0 or 1")
+    return {**ZERO_WEIGHTS, **(SINGLE_WEIGHTS if float(single) else {})}
+
+
 def run(rundir, start):
     figures = {}
     vdd = float(os.environ["SIGNOFF_VDD"])
     bits = prbs.bits(SENT_BITS)
+    fixed = fixed_weights()
 
     # The transistor runs share nothing, so each has its own folder and worker. The runs at fixed weights
     # need only the calibrated codes, so they start as soon as the model part has found them, and the
     # trained run once the logic has trained. Edge delays of main are from the ck8 source edge, so they
     # hold the clock buffer's delay.
-    with ThreadPoolExecutor(max_workers=len(FIXED_WEIGHTS) + 1) as pool:
+    with ThreadPoolExecutor(max_workers=len(fixed) + 1) as pool:
         futures = {}
 
         def start_fixed(zp, zn):
-            for name, (w0, w1, w2) in FIXED_WEIGHTS.items():
+            for name, (w0, w1, w2) in fixed.items():
                 codes = {"zp": zp, "zn": zn, "w0": w0, "w1": w1, "w2": w2, "deemph": model.DEEMPH}
                 futures[name] = (codes, pool.submit(transient, rundir, name, codes, bits, vdd))
 
@@ -130,11 +141,11 @@ def run(rundir, start):
         trained = found["codes"]
         figures.update(trained)
         figures["model_ddj_pp_ps"] = found["figures"]["ddj_pp_ps"]
-        # a part read from another bench has no real stage run of its own here
-        figures["cpu_model_s"] = cpu_time.own() - mark + found["figures"].get("cpu_real_stage_s", 0.0)
+        figures.update(model.part_checks(found["figures"]))
+        figures["cpu_model_s"] = cpu_time.own() - mark + found["figures"]["cpu_real_stage_s"]
 
         # TRANSISTOR RUNS
-        for name, (w0, w1, w2) in FIXED_WEIGHTS.items():
+        for name, (w0, w1, w2) in fixed.items():
             if name not in futures or futures[name][0] != dict(trained, w0=w0, w1=w1, w2=w2):
                 raise SystemExit(f"the {name} run at fixed weights started on {futures.get(name, ({},))[0]}, "
                                  f"but the model part ended on {trained}")

@@ -83,6 +83,20 @@ LOOP_SEEDS = 1
 TABLE_CODES = (0, 50, 100, UNITS)
 MODEL_RTL = ["model/model_file.sv", "model/zcal.sv", *RTL, "bench/zcal_model_tb.sv"]
 
+# INPUT PAIRS
+# Input-referred offset sigma of the nmos pair (CAL_UP) and the pmos pair (CAL_DOWN), from a run with
+# 30 mV on one device at a time (R22). Code 1 and code N must still read on their side of balance with
+# four sigma on the pair in use.
+PAIR_SIGMA_V = (0.0095, 0.0103)
+
+# OFFSET-FREE SEARCH ON TRANSISTORS
+# A comparator without offset ends its search on the highest code whose bridge signal does not read too
+# strong. The bridge is read at the model's offset-free search end, one code below and two above, and a
+# window that holds no balance moves on by WINDOW_CODES codes at a time.
+WINDOW = (-1, 2)
+WINDOW_CODES = 3
+WINDOW_MOVES = 4
+
 # OFFSET BISECTION
 OFFSET_RANGE_V = 0.064
 OFFSET_STEPS = 7              # 1 mV resolution
@@ -379,7 +393,8 @@ def stop_transient(process):
         process.returncode = -signal.SIGKILL
 
 
-# BRIDGE SIGNAL AT THE RAIL CODES
+# BRIDGE SIGNAL AT THE RAIL CODES AND ABOUT BALANCE
+# Both replicas take the searched code, so each point holds the two replicas at one code.
 
 # At ff with the passives at 1.2 and -40 C, the operating point at pull-up code 58 and pull-down code 1
 # found a singular matrix at the off devices' inner drains, and gmin and source stepping both failed.
@@ -459,10 +474,56 @@ def bridge_signal(point):
     return point["inp"] - point["inn"]
 
 
+LABELS = ("up", "down")
+
+
+def rail_points():
+    """Code 1 and the top code of each leg, both replicas at the code."""
+    return [(f"{LABELS[leg]}_{end}", leg, code, code) for leg in zcal_measure.LEGS
+            for end, code in (("1", 1), ("top", UNITS))]
+
+
+def balance_points(codes):
+    """Both replicas at each code of each leg ({leg: codes})."""
+    return [(f"{LABELS[leg]}_at_{code}", leg, code, code) for leg in sorted(codes) for code in codes[leg]]
+
+
+def window(centre):
+    return list(range(centre + WINDOW[0], centre + WINDOW[1] + 1))
+
+
+def free_searches(rundir, vdd, found, guess):
+    """Search end of a comparator without offset on the transistor bridge, by leg. found holds the bridge
+    points of the first window about each leg's guess, and windows move on until each holds the balance."""
+    signals = {leg: {} for leg in zcal_measure.LEGS}
+    codes = {leg: window(guess[leg]) for leg in zcal_measure.LEGS}
+    for move in range(WINDOW_MOVES + 1):
+        for leg, wanted in codes.items():
+            signals[leg].update({code: bridge_signal(found[f"{LABELS[leg]}_at_{code}"]) for code in wanted})
+        codes = {}
+        for leg in zcal_measure.LEGS:
+            try:
+                end = zcal_measure.search_end(signals[leg])
+            except ValueError as error:
+                raise SystemExit(f"offset-free search of the {zcal_measure.leg_name(leg)}: {error}")
+            low, high = min(signals[leg]), max(signals[leg])
+            if end == high:
+                codes[leg] = list(range(high + 1, high + 1 + WINDOW_CODES))
+            elif end < low:
+                codes[leg] = list(range(low - WINDOW_CODES, low))
+        if not codes:
+            return {leg: zcal_measure.search_end(signals[leg]) for leg in zcal_measure.LEGS}
+        if any(code < 1 or code >= UNITS for wanted in codes.values() for code in wanted) or move == WINDOW_MOVES:
+            raise SystemExit("no balance of the transistor bridge within codes "
+                             + ", ".join(f"{min(signals[leg])} to {max(signals[leg])} ({zcal_measure.leg_name(leg)})"
+                                         for leg in codes))
+        found = bridge(rundir, vdd, balance_points(codes), f"zcal_window{move + 1}")
+
+
 # PULL-UP IN CAL_UP
 # The replica is the driver itself, so the pull-up's drop in CAL_UP is measured on the driver wired as in
-# zcal, with the reference between its pads, the pull-up at its kept code and the pull-down at the
-# logic's mid code. The bridge's dividers, which draw about 0.3% of the leg current, are left out. The
+# zcal, with the reference between its pads and both replicas at the pull-up's kept code, as the logic
+# holds them in CAL_UP. The bridge's dividers, which draw about 0.3% of the leg current, are left out. The
 # same code at vdd/4 is the driver DC bench's leg at that code, as the impedance rows measure it. Pads
 # held by ideal sources instead lost Newton at ff.
 REPLICA_NETS = {"en": SUPPLY, "enb": "0", "vdrv": SUPPLY, "vss": "0", "rref_a": "x_pad", "rref_b": "z_pad"}
@@ -525,9 +586,10 @@ def calup_points(text, vdd, marks):
     return found
 
 
-def pull_up_in_calup(rundir, vdd, ups, mid):
-    """Drop and impedance of the pull-up at each code in ups in CAL_UP: {code: (volts, ohm)}."""
-    points = [(f"cal_{up}", up, mid) for up in ups]
+def pull_up_in_calup(rundir, vdd, ups):
+    """Drop and impedance of the pull-up at each code in ups in CAL_UP, with the pull-down replica at the
+    same code: {code: (volts, ohm)}."""
+    points = [(f"cal_{up}", up, up) for up in ups]
     with open(os.path.join(rundir, "zcal_calup.sp"), "w") as handle:
         handle.write(calup_deck(vdd, points, replica_nodes(open(LEVEL).read())))
     text = run_ngspice(rundir, "zcal_calup.sp", "zcal_calup.log")
@@ -536,10 +598,6 @@ def pull_up_in_calup(rundir, vdd, ups, mid):
     except ValueError as error:
         raise SystemExit(f"zcal_calup.log: {error}")
     return {up: found[f"cal_{up}"] for up in ups}
-
-
-def nearest_code(table, ohms=50.0):
-    return min(range(len(table)), key=lambda code: abs(table[code] - ohms))
 
 
 # INPUT OFFSET
@@ -616,36 +674,10 @@ def offsets(rundir, vdd, common, runs):
     return {pair: (low + high) / 2 for pair, (low, high) in zip(pairs, intervals)}
 
 
-# MID CODE OF THE LOGIC
-
-MID_PROBE = """// dhape_ctrl's mid code, written by bench/zcal.py.
-module mid_probe;
-  dhape_ctrl ctrl ();
-  initial $display("mid_code %0d", ctrl.MID_CODE);
-endmodule
-"""
-
-
-def logic_mid_code(rundir):
-    """MID_CODE of dhape_ctrl, printed by the logic itself in Icarus."""
-    source, program = os.path.join(rundir, "mid_probe.sv"), os.path.join(rundir, "mid_probe.vvp")
-    with open(source, "w") as handle:
-        handle.write(MID_PROBE)
-    logic = [os.path.join(ROOT, name) for name in RTL if name.startswith("rtl/")]
-    built = subprocess.run(["iverilog", "-g2012", "-s", "mid_probe", "-o", program, *logic, source],
-                           capture_output=True, text=True)
-    if built.returncode != 0:
-        raise SystemExit(f"mid code probe does not compile: {built.stderr.strip()[:300]}")
-    result = subprocess.run(["vvp", "-n", program], capture_output=True, text=True)
-    try:
-        if result.returncode != 0:
-            raise ValueError(f"vvp exited with {result.returncode}")
-        return zcal_measure.parse_mid_code(result.stdout)
-    except ValueError as error:
-        raise SystemExit(f"mid code of the logic: {error}")
-
-
 # CALIBRATION ON THE MODEL
+# The offset-free run is the same logic on the model's zcal with no offset on either pair.
+FREE_RUN = "free"
+
 
 def model_params_text(vdd, z_up, z_down):
     lines = [f"# generated by bench/zcal.py at corner {os.environ.get('SIGNOFF_CORNER', '?')} from the driver DC bench",
@@ -746,8 +778,7 @@ def main():
 def run(rundir, vdd, cmp_div, runs, loops, start):
     if not 1 <= loops <= len(runs):
         raise SystemExit(f"loop_seeds = {loops}: between 1 and the {len(runs)} seeds of the run")
-    mid = logic_mid_code(rundir)
-    figures = {"cmp_div": cmp_div, "seeds": len(runs), "loop_seeds": loops, "mid_code": mid}
+    figures = {"cmp_div": cmp_div, "seeds": len(runs), "loop_seeds": loops}
 
     # CALIBRATION ON TRANSISTORS, beside the runs below
     write_transient(rundir, cmp_div)
@@ -760,13 +791,21 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
         measured = driver_dc.measure(rundir, vdd, list(TABLE_CODES), [0])
         table_up = model_params.impedance_table(measured["z_up"])
         table_down = model_params.impedance_table(measured["z_down"])
-        middle = (nearest_code(table_up), nearest_code(table_down))
         after_table = cpu_seconds()
 
-        # COMMON MODES AND PULL-UP ENDS
-        first = bridge(rundir, vdd, [("cm_up", 0, middle[0], mid), ("cm_down", 1, middle[0], middle[1]),
-                                     ("up_1", 0, 1, mid), ("up_top", 0, UNITS, mid)], "zcal_bridge")
-        common = {leg: (first[mark]["inp"] + first[mark]["inn"]) / 2 for leg, mark in ((0, "cm_up"), (1, "cm_down"))}
+        # OFFSET-FREE SEARCHES, ON THE MODEL AND ON THE TRANSISTOR BRIDGE
+        free_model = model_loop(rundir, vdd, cmp_div, table_up, table_down, [(FREE_RUN, 0, 0.0)],
+                                {(FREE_RUN, leg): 0.0 for leg in zcal_measure.LEGS})[FREE_RUN]
+        if free_model["rail"] is not None:
+            raise SystemExit(f"the offset-free search on the model ended on a rail: {describe(free_model)}")
+        guess = free_model["c0"]
+        first = bridge(rundir, vdd, rail_points() + balance_points({leg: window(guess[leg]) for leg in guess}),
+                       "zcal_bridge")
+        free_ends = free_searches(rundir, vdd, first, guess)
+        free = {"transistors": {leg: zcal_measure.kept_code(end, end) for leg, end in free_ends.items()},
+                "model": dict(free_model["kept"])}
+        common = {leg: (first[f"{LABELS[leg]}_at_{guess[leg]}"]["inp"] + first[f"{LABELS[leg]}_at_{guess[leg]}"]["inn"])
+                  / 2 for leg in zcal_measure.LEGS}
 
         # OFFSETS OF THE SEEDED STRONGARMS
         trip = offsets(rundir, vdd, common, runs)
@@ -777,10 +816,12 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
 
         # LEG IMPEDANCE AT THE CODES EXPECTED
         # The model's codes, and one either side of them for the seeds on transistors, are measured while
-        # the loop runs; a final code outside these is measured once the loop has ended.
+        # the loop runs, with the offset-free codes; a final code outside these is measured once the loop
+        # has ended.
         expected = driver_codes([zcal_measure.final_codes(on_model[name]) for name, _, _ in runs]
                                 + [{leg: code + step for leg, code in zcal_measure.final_codes(on_model[name]).items()}
-                                   for name in names for step in (-1, 1)])
+                                   for name in names for step in (-1, 1)]
+                                + list(free.values()))
         expected = [code for code in expected if 0 <= code <= UNITS]
         legs = legs_at(rundir, vdd, expected, measured)
         before_wait = cpu_seconds()
@@ -803,43 +844,6 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
     codes_by_seed = [zcal_measure.final_codes(found[name]) for name, _, _ in runs]
     kept_ups = sorted({found[name]["kept"][0] for name, _, _ in runs if 0 in found[name]["kept"]})
 
-    # PULL-DOWN ENDS
-    ups = sorted({codes[0] for codes in codes_by_seed})
-    points = [point for up in ups for point in ((f"down_1_{up}", 1, up, 1), (f"down_top_{up}", 1, up, UNITS))]
-    second = bridge(rundir, vdd, points, "zcal_rails")
-
-    # BRIDGE SIGNAL AND ROOM AT CODE 1 AND THE TOP CODE
-    rooms, signals = [], []
-    for (name, _, _), codes in zip(runs, codes_by_seed):
-        up = codes[0]
-        ends = {0: (first["up_1"], first["up_top"]), 1: (second[f"down_1_{up}"], second[f"down_top_{up}"])}
-        for leg in zcal_measure.LEGS:
-            low, high = (bridge_signal(point) for point in ends[leg])
-            room = zcal_measure.room_to_rails(low, high, trip[name, leg])
-            rooms += room
-            signals += zcal_measure.rail_signals(low, high)
-            label = "up" if leg == 0 else "down"
-            print(f"seed {name} {label}: offset {trip[name, leg] * 1e3:.2f} mV, signal at code 1 {low * 1e3:.2f} mV, "
-                  f"at code {UNITS} {high * 1e3:.2f} mV, room {room[0] * 1e3:.2f} / {room[1] * 1e3:.2f} mV", flush=True)
-            for key in ("c0", "c1", "kept"):
-                if leg in found[name][key]:
-                    figures[f"{name}_{label}_{key}"] = found[name][key][leg]
-                if name in on_transistors and leg in on_model[name][key]:
-                    figures[f"{name}_{label}_model_{key}"] = on_model[name][key][leg]
-            if leg in codes:
-                figures[f"{name}_{label}_final"] = codes[leg]
-            figures[f"{name}_{label}_offset_mv"] = trip[name, leg] * 1e3
-            figures[f"{name}_{label}_signal1_mv"] = low * 1e3
-            figures[f"{name}_{label}_signal_top_mv"] = high * 1e3
-            figures[f"{name}_{label}_room1_mv"] = room[0] * 1e3
-            figures[f"{name}_{label}_room_top_mv"] = room[1] * 1e3
-    # The plan asks for more than 40 mV of signal at both ends. A room below zero shows as a search on a
-    # rail and so in the impedance rows.
-    figures["signal_min_mv"] = zcal_measure.least(signals) * 1e3
-    figures["room_min_mv"] = zcal_measure.least(rooms) * 1e3
-    figures["common_mode_up_v"] = common[0]
-    figures["common_mode_down_v"] = common[1]
-
     # LEG IMPEDANCE AT THE FINAL CODES
     # A leg whose search ended on a rail counts at that rail code, and a leg never searched is left out.
     # The trim reach is taken from kept codes only.
@@ -850,10 +854,10 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
         more = legs_at(rundir, vdd, missing, legs)
         for key in ("z_up", "z_down"):
             legs[key].update(more[key])
-    z_up, z_down = legs["z_up"], legs["z_down"]
-    figures["z_min_ohm"], figures["z_max_ohm"] = zcal_measure.impedance_extremes(codes_by_seed, z_up, z_down)
+    tables = (legs["z_up"], legs["z_down"])
+    figures["z_min_ohm"], figures["z_max_ohm"] = zcal_measure.impedance_extremes(codes_by_seed, *tables)
     steps, downs, reaches = [], [], []
-    for leg, table in enumerate((z_up, z_down)):
+    for leg, table in enumerate(tables):
         steps.append(driver_measure.max_step_pct([table[0], table[1]]))
         for name, _, _ in runs:
             if leg in found[name]["kept"]:
@@ -865,25 +869,103 @@ def run(rundir, vdd, cmp_div, runs, loops, start):
     figures["trim_down_pct"] = zcal_measure.least(downs)
     figures["trim_up_pct"] = zcal_measure.least(reaches)
     for code in codes:
-        print(f"code {code}: pull-up {z_up[code]:.3f} ohm, pull-down {z_down[code]:.3f} ohm", flush=True)
+        print(f"code {code}: pull-up {tables[0][code]:.3f} ohm, pull-down {tables[1][code]:.3f} ohm", flush=True)
+
+    # KEPT LEGS AGAINST THE OFFSET-FREE LEGS
+    # A seed on transistors is held against the code that a comparator without offset keeps on the
+    # transistor bridge, and a seed on the model against the same on the model.
+    for leg in zcal_measure.LEGS:
+        label = LABELS[leg]
+        figures[f"free_{label}"] = free["transistors"][leg]
+        figures[f"free_{label}_ohm"] = tables[leg][free["transistors"][leg]]
+        figures[f"free_{label}_model"] = free["model"][leg]
+        figures[f"free_{label}_model_ohm"] = tables[leg][free["model"][leg]]
+        print(f"{label}: offset-free search end {free_ends[leg]} and kept code {free['transistors'][leg]} "
+              f"({tables[leg][free['transistors'][leg]]:.3f} ohm) on transistors, kept code {free['model'][leg]} "
+              f"({tables[leg][free['model'][leg]]:.3f} ohm) on the model", flush=True)
+    figures["free_model_error_codes"] = zcal_measure.largest_magnitude(
+        [free["model"][leg] - free["transistors"][leg] for leg in zcal_measure.LEGS])
+    errors_pct, errors_codes = [], []
+    for name, _, _ in runs:
+        results = [("transistors" if name in on_transistors else "model", found[name], "")]
+        if name in on_transistors:
+            results.append(("model", on_model[name], "_model"))
+        for bridge_name, result, suffix in results:
+            for leg in sorted(result["kept"]):
+                kept, reference = result["kept"][leg], free[bridge_name][leg]
+                error = zcal_measure.impedance_error_pct(tables[leg][kept], tables[leg][reference])
+                key = f"{name}_{LABELS[leg]}{suffix}"
+                figures[f"{key}_kept_ohm"] = tables[leg][kept]
+                figures[f"{key}_free"] = reference
+                figures[f"{key}_error_pct"] = error
+                figures[f"{key}_error_codes"] = kept - reference
+                if not suffix:
+                    errors_pct.append(error)
+                    errors_codes.append(kept - reference)
+                print(f"seed {name} {LABELS[leg]} ({bridge_name}): kept {kept} ({tables[leg][kept]:.3f} ohm), "
+                      f"offset-free {reference} ({tables[leg][reference]:.3f} ohm), error {error:+.2f}% "
+                      f"({kept - reference:+d} codes)", flush=True)
+    figures["kept_error_pct"] = zcal_measure.largest_magnitude(errors_pct)
+    figures["kept_error_codes"] = zcal_measure.largest_magnitude(errors_codes)
+
+    # BRIDGE SIGNAL AND ROOM AT CODE 1 AND THE TOP CODE
+    # The plan asks for more than four sigma of the pair in use at both ends. A room below zero shows as a
+    # search on a rail and so in the impedance rows.
+    signals, sigma_rooms, rooms = [], [], []
+    for leg in zcal_measure.LEGS:
+        label = LABELS[leg]
+        low, high = bridge_signal(first[f"{label}_1"]), bridge_signal(first[f"{label}_top"])
+        four_sigma = 4 * PAIR_SIGMA_V[leg]
+        signals += zcal_measure.rail_signals(low, high)
+        sigma_rooms += zcal_measure.room_to_rails(low, high, four_sigma)
+        figures[f"{label}_signal1_mv"] = low * 1e3
+        figures[f"{label}_signal_top_mv"] = high * 1e3
+        figures[f"{label}_four_sigma_mv"] = four_sigma * 1e3
+        print(f"{label}: signal at code 1 {low * 1e3:.2f} mV, at code {UNITS} {high * 1e3:.2f} mV, "
+              f"four sigma of the {'pmos' if leg else 'nmos'} pair {four_sigma * 1e3:.1f} mV", flush=True)
+        for name, _, _ in runs:
+            room = zcal_measure.room_to_rails(low, high, trip[name, leg])
+            rooms += room
+            figures[f"{name}_{label}_offset_mv"] = trip[name, leg] * 1e3
+            figures[f"{name}_{label}_room1_mv"] = room[0] * 1e3
+            figures[f"{name}_{label}_room_top_mv"] = room[1] * 1e3
+            print(f"seed {name} {label}: offset {trip[name, leg] * 1e3:.2f} mV, room {room[0] * 1e3:.2f} / "
+                  f"{room[1] * 1e3:.2f} mV", flush=True)
+    for name, _, _ in runs:
+        codes = zcal_measure.final_codes(found[name])
+        for leg in zcal_measure.LEGS:
+            label = LABELS[leg]
+            for key in ("c0", "c1", "kept"):
+                if leg in found[name][key]:
+                    figures[f"{name}_{label}_{key}"] = found[name][key][leg]
+                if name in on_transistors and leg in on_model[name][key]:
+                    figures[f"{name}_{label}_model_{key}"] = on_model[name][key][leg]
+            if leg in codes:
+                figures[f"{name}_{label}_final"] = codes[leg]
+    figures["signal_min_mv"] = zcal_measure.least(signals) * 1e3
+    figures["room_four_sigma_mv"] = zcal_measure.least(sigma_rooms) * 1e3
+    figures["room_min_mv"] = zcal_measure.least(rooms) * 1e3
+    figures["common_mode_up_v"] = common[0]
+    figures["common_mode_down_v"] = common[1]
 
     # PULL-UP IN CAL_UP AGAINST VDD/4
     if kept_ups:
-        calup = pull_up_in_calup(rundir, vdd, kept_ups, mid)
+        calup = pull_up_in_calup(rundir, vdd, kept_ups)
         errors = []
         for name, _, _ in runs:
             if 0 not in found[name]["kept"]:
                 continue
             up = found[name]["kept"][0]
             drop, calibrated = calup[up]
-            error = zcal_measure.drop_error_pct(calibrated, z_up[up])
+            error = zcal_measure.impedance_error_pct(calibrated, tables[0][up])
             errors.append(error)
             print(f"seed {name} up: kept code {up}, drop in CAL_UP {drop * 1e3:.1f} mV ({drop / vdd:.3f} vdd) "
-                  f"with the pull-down at {mid}, {calibrated:.3f} ohm there and {z_up[up]:.3f} ohm at vdd/4, "
-                  f"{error:+.2f}%", flush=True)
+                  f"with the pull-down at the same code, {calibrated:.3f} ohm there and {tables[0][up]:.3f} ohm "
+                  f"at vdd/4, {error:+.2f}%", flush=True)
             figures[f"{name}_up_calup_drop_v"] = drop
+            figures[f"{name}_up_calup_drop_vdd"] = drop / vdd
             figures[f"{name}_up_calup_ohm"] = calibrated
-            figures[f"{name}_up_quarter_ohm"] = z_up[up]
+            figures[f"{name}_up_quarter_ohm"] = tables[0][up]
             figures[f"{name}_up_calup_error_pct"] = error
         figures["calup_error_pct"] = zcal_measure.largest_magnitude(errors)
     else:

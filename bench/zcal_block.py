@@ -16,9 +16,9 @@ LEVELS = ["spice/sst_driver.sp", "spice/zcal.sp"]
 DECK = os.path.join(ROOT, "bench", "zcal_block.sp")
 
 # CODES EITHER SIDE OF BALANCE
-# At tt the bridge balances the pull-up between codes 46 and 47 (-0.15 and +1.05 mV) with the pull-down
-# at the logic's mid code, and the pull-down between 49 and 50 (-0.17 and +0.94 mV) with the pull-up at
-# 46. Five or six codes away the comparator sees 5 to 8 mV, several times any offset of the nominal
+# Both replicas take the searched code, as the logic drives them. At tt the bridge balances the pull-up
+# between codes 46 and 47 (-0.19 and +0.95 mV) and the pull-down between 49 and 50 (-0.17 and +0.95 mV).
+# Five or six codes away the comparator sees 3.7 to 8 mV, several times any offset of the nominal
 # comparator, which decided 1 mV right at every corner. The balance moves by tens of codes with the
 # corner, so the bench runs at tt only.
 CORNER = "tt"
@@ -56,16 +56,15 @@ RAMP_SPAN_PS = 100
 STEP_LIMITS = ("50p", "4p")
 
 
-def steps(mid):
-    """(leg, pull-up code, pull-down code, cal_swap, too strong) of each decision in order, with the
-    pull-down at the logic's mid code mid through CAL_UP."""
+def steps():
+    """(leg, pull-up code, pull-down code, cal_swap, too strong) of each decision in order, with both
+    replicas at the searched code."""
     out = []
     for leg in zcal_measure.LEGS:
         balance = DOWN_BALANCE if leg else UP_BALANCE
         for code, strong in ((balance - AWAY + 1, False), (balance + AWAY, True)):
             for swap in (0, 1):
-                up, down = (UP_BALANCE, code) if leg else (code, mid)
-                out.append((leg, up, down, swap, strong))
+                out.append((leg, code, code, swap, strong))
     return out
 
 
@@ -182,7 +181,7 @@ def main():
 
 
 def run(rundir, vdd):
-    schedule = steps(zcal.logic_mid_code(rundir))
+    schedule = steps()
     with open(os.path.join(rundir, "zcal_block_lines.spice"), "w") as handle:
         handle.write(lines_deck(vdd, schedule))
     text, reruns = transient(rundir, schedule)

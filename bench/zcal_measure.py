@@ -112,22 +112,6 @@ def kept_code(first, second, k=K):
     return ((root + 1) >> 1) - k
 
 
-# MID CODE OF THE LOGIC
-# The pull-down replica sits at the logic's mid code through CAL_UP.
-MID_LINE = re.compile(r"^mid_code (\d+)$")
-
-
-def parse_mid_code(text):
-    """The mid code from the probe's output. Output without exactly one line, or a code outside 1..N,
-    raises ValueError."""
-    found = [int(match.group(1)) for line in text.splitlines() if (match := MID_LINE.match(line.strip()))]
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} mid code lines from the logic")
-    if not 0 < found[0] <= TRIM_UNITS:
-        raise ValueError(f"mid code {found[0]} outside 1..{TRIM_UNITS}")
-    return found[0]
-
-
 # OFFSET BISECTION
 
 def bisect(intervals, decisions):
@@ -179,13 +163,34 @@ def rail_signals(signal_code1, signal_top):
     return -signal_code1, signal_top
 
 
-# PULL-UP DROP IN CAL_UP
+# SEARCH WITHOUT OFFSET
 
-def drop_error_pct(z_calibrated, z_quarter):
-    """Pull-up impedance at its CAL_UP drop against the same code at vdd/4, in percent."""
-    if not (z_calibrated > 0 and z_quarter > 0):
-        raise ValueError(f"leg impedances {z_calibrated}, {z_quarter} ohm")
-    return (z_calibrated / z_quarter - 1) * 100
+def search_end(signals):
+    """Code on which a search by a comparator without offset ends, from the bridge signal at consecutive
+    codes ({code: volts}, positive when the leg is too strong): the highest code that does not read too
+    strong, or one below the lowest code when every code does. Signals must rise with the code."""
+    if not signals:
+        raise ValueError("no bridge signals")
+    codes = sorted(signals)
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise ValueError(f"codes {codes} are not consecutive")
+    values = [signals[code] for code in codes]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError("bridge signal not a number")
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise ValueError(f"bridge signal does not rise with the code over {codes[0]} to {codes[-1]}")
+    weak = [code for code, value in zip(codes, values) if value <= 0]
+    return weak[-1] if weak else codes[0] - 1
+
+
+# LEG AGAINST A REFERENCE LEG
+
+def impedance_error_pct(z, z_reference):
+    """Leg impedance against a reference leg, in percent: the pull-up at its CAL_UP drop against the same
+    code at vdd/4, or a kept leg against the offset-free one."""
+    if not (z > 0 and z_reference > 0):
+        raise ValueError(f"leg impedances {z}, {z_reference} ohm")
+    return (z / z_reference - 1) * 100
 
 
 def largest_magnitude(values):

@@ -7,7 +7,8 @@ S3), a review of the revised plan added R11 to R19, the transistor benches led t
 the plan (T1), and a review of the corner work added R20 to R34. R20 to R28 and R30 to R34 are
 taken up here, and R29 comes with the lane work it concerns. R20
 withdraws R7's leg order. A review of the flow and run-time work added R40 and R41, and both are
-taken up here. The table keeps each finding, what was done about it and the run that
+taken up here. A review of the driver, calibration and phase-emphasis landings added R42 to R44,
+and all three are taken up here. The table keeps each finding, what was done about it and the run that
 covers it. Figures are from the schematic with junction areas unless a row
 says otherwise. A run named "not built yet" stands on signoff/pending.
 
@@ -448,3 +449,52 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        tree, fast setup −60.3 ps, no route violation, so flow_setup_slow fails. In the faults check
        of the clean-clone ``.ci/run`` at 8a68c29 it was caught by flow_setup_slow at −256.963 ps,
        and flow_rvt_only at −0.318 ps. Design notes, "Logic flow".
+   * - R42
+     - The geometric mean of the two swapped searches cancels the comparator offset only when the
+       other replica follows the searched one. With the pull-down replica at the mid code in CAL_UP
+       and the pull-up at its kept code in CAL_DOWN, the bridge signal followed the loop's
+       conductance and not the leg's, and the 30 mV seed's kept leg landed at 48.5 Ω at tt and
+       48.6 Ω at ss.
+     - degrades margin on leg_impedance_low and trim_range_down
+     - In both searches both replicas take the trial code (cal_pd follows cal_pu), so the loop is
+       Z(c) + R + Z(c), the signal is (vdd/3)(g − 1)/(g + 1) with g = R/2Z, and the mean is exact up
+       to the pull-up to pull-down unit mismatch. The CAL_UP drop is vdd/4 at balance. The model's
+       zcal solves the bridge from both codes and follows without change.
+     - ``make zcal CORNER=C`` at 7231abe (schematic, offset seed co-simulated, eight seeds on the
+       model): legs 49.43 to 50.41 Ω (tt), 50.01 to 50.15 Ω (ss) and 49.46 to 50.39 Ω (ff) over
+       nine seeds, every kept code the offset-free code of its bridge or one below it, largest error
+       +1.27% (ff). The offset seed keeps 49.43 and 49.92 Ω at tt, 50.15 and 50.01 Ω at ss, 49.76
+       and 49.46 Ω at ff. The least signal at code 1 or 150 is 40.76 mV (pull-up at code 1, ff),
+       against 38.0 mV of four sigma of the nmos pair, and the CAL_UP drop is 0.247 to 0.250·vdd.
+       ``signoff sim signoff/dhape.toml logic``: 0 failures, and 10 with the arithmetic-mean fault.
+       ``make zcal-block``: 0 wrong decisions of 8, and 8 of 8 with the swap fault. ``make flow`` at
+       acab30f: setup and hold slack 54.9 and 61.2 ps slow, 392.4 and 22.8 ps fast, no route
+       violation. Design notes, "Offset-exact calibration".
+   * - R43
+     - The model part was made once a corner and read by the lane, model and phase-emphasis benches
+       through a keyed folder under a lock, so a row's figure depended on which bench ran first, a
+       bench waiting on the lock held its sign-off job, and a bench run alone did not repeat the run
+       that was judged.
+     - breaks the project's run rules
+     - dhape/shared_part.py, its lock and its tests are removed, and every bench makes the part in its
+       own run folder. The phase-emphasis bench's three single-weight runs moved to ``make pe-single``.
+     - tools/bench_cpu.py prints each bench's model part (cpu_model_s) beside its total in CI's CPU
+       table. The clean-clone ``.ci/run`` at 84c4523 took 1841 s, with 8,575 CPU s of benches, of
+       which 1,758 s are the eight model parts. Design notes, "Every bench makes its own model part".
+   * - R44
+     - The model part's checks stopped or skipped instead of reporting. The level check had been
+       widened from 5% to 8% after ss with doubled wires reached 5.4%, the cursor check that found no
+       clean crossing printed "not made" with no row reading it, and with the post tap miswired the
+       level check stopped the model bench, so model_eye_width got no figure.
+     - breaks the specification's fault set
+     - Each check is a printed figure with rows of its own for the model bench, the lane and the
+       phase-emphasis bench (cursor difference at most 0.2 ps, level within ±5%), a check that cannot
+       be made gives no figure, and the part goes on to the model's eye. The drift was the transition
+       level, which the run never holds, so the fit trades main's step against post's as the edges
+       slow, and a DC reference taken at the mean code, 2% off the run's own codes at ss. The check
+       now holds the fit's steady level against the DC bench at the run's own codes.
+     - ``signoff sim signoff/dhape.toml model --corner C``: steady level −0.80%, −0.63% and −0.68% at
+       tt, ss and ff and −0.48% at ss with doubled wires, cursor difference 0.054 to 0.157 ps. With
+       tests/faults/driver_post_tap.patch in a copy, model_eye_width reads 0.1425 UI at ss (missed),
+       and the faults check of the clean-clone ``.ci/run`` at 84c4523 caught it there. Design notes,
+       "Checks of the model part".

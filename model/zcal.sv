@@ -18,7 +18,7 @@ module zcal #(
 );
 
   real vdd, rref;
-  real z_up [0:N];     // replica leg impedance at the driver's operating drop
+  real z_up [0:N];     // replica leg impedance at the driver's operating drop of about vdd/4
   real z_down [0:N];
   real inp, inn;
   logic outn;
@@ -53,7 +53,9 @@ module zcal #(
 
   // BRIDGE
   // The divider taps draw under 0.5% of the leg current and are left out. The swap switch sits
-  // ahead of the comparator, so its offset cancels over the two searches.
+  // ahead of the comparator, so its offset cancels over the two searches. The logic holds both
+  // replicas at the searched code, so near balance each carries about vdd/4, where the driver DC
+  // bench measures the impedances of the table.
   always @(cal_pu or cal_pd or cal_en or cal_leg or cal_swap) begin
     real current, x, z, sense, reference;
     if (cal_en === 1'b1 && ^{cal_pu, cal_pd, cal_leg, cal_swap} !== 1'bx) begin

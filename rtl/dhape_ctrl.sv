@@ -96,7 +96,6 @@ module dhape_ctrl #(
   logic [15:0]            prbs_word;
   logic                   in_sync;
   logic [7:0]             rx_errors;
-  logic [7:0]             cal_up_code, cal_down_code;
 
   assign write = psel & penable & pwrite;
 
@@ -360,17 +359,18 @@ module dhape_ctrl #(
   end
 
   // CODE DECODERS
-  assign cal_up_code   = state == CAL_UP ? search_code : zp;
-  assign cal_down_code = state == CAL_UP ? MID_CODE : search_code;
-
   // Codes above N enable every unit, so a trial above N is clamped to N here.
   thermometer #(.CODE_BITS(8), .UNITS(N))   pull_up       (.code(zp), .units(pu));
   thermometer #(.CODE_BITS(8), .UNITS(N))   pull_down     (.code(zn), .units(pd));
-  thermometer #(.CODE_BITS(8), .UNITS(N))   replica_up    (.code(cal_en ? cal_up_code : 8'd0), .units(cal_pu));
-  thermometer #(.CODE_BITS(8), .UNITS(N))   replica_down  (.code(cal_en ? cal_down_code : 8'd0), .units(cal_pd));
+  thermometer #(.CODE_BITS(8), .UNITS(N))   replica       (.code(cal_en ? search_code : 8'd0), .units(cal_pu));
   thermometer #(.CODE_BITS(3), .UNITS(7))   weight_zero   (.code(w0), .units(w0e));
   thermometer #(.CODE_BITS(2), .UNITS(3))   weight_one    (.code(w1), .units(w1e));
   thermometer #(.CODE_BITS(2), .UNITS(3))   weight_two    (.code(w2), .units(w2e));
   post_select post (.deemph(deemph), .ps(ps));
+
+  // REPLICA CODES
+  // Both replicas take the trial code in either search, so the bridge signal depends on the searched
+  // leg's conductance alone and the mean of the two swapped searches cancels the comparator offset.
+  assign cal_pd = cal_pu;
 
 endmodule

@@ -14,10 +14,11 @@ VDD = 0.7
 # Legs of u (56 + c) and a 100 ohm load; the steady level follows the ideal (16 - 2 deemph)/16 less
 # 0.01 a deemph step, so a swapped transition and steady bit shows in the levels.
 
-def pads(code, select, steady):
-    leg = 5100.0 / (56 + code)
-    current = VDD / (2 * leg + 100.0)
-    high, low = VDD - leg * current, leg * current
+def pads(code, select, steady, down=None):
+    leg_up = 5100.0 / (56 + code)
+    leg_down = 5100.0 / (56 + (code if down is None else down))
+    current = VDD / (leg_up + leg_down + 100.0)
+    high, low = VDD - leg_up * current, leg_down * current
     if steady and select:
         scale = (16 - 2 * select) / 16 - 0.01 * select
         middle = VDD / 2
@@ -43,14 +44,15 @@ def fake_ngspice(log_text="", driver=pads, fails=lambda deck: False, drop_points
                 printed.append(line[5:] + "\n")
             elif words[:1] == ["print"]:
                 code = sum(1 for unit in range(150) if volts[f"vpu{unit}"] > 0)
-                assert code == sum(1 for unit in range(150) if volts[f"vpd{unit}"] > 0)
+                down = sum(1 for unit in range(150) if volts[f"vpd{unit}"] > 0)
                 assert all(volts[f"vpu{unit}"] > 0 for unit in range(code))
+                assert all(volts[f"vpd{unit}"] > 0 for unit in range(down))
                 on = [1 if volts[f"vps{segment}"] > 0 else 0 for segment in range(16)]
                 select = [d for d in range(8) if codes.post_segments(d) == on]
                 assert len(select) == 1
                 assert volts["vspost"] + volts["vspostb"] == pytest.approx(VDD)
                 steady = (volts["vspost"] > 0) != inverted
-                high, low = driver(code, select[0], steady)
+                high, low = driver(code, select[0], steady, down)
                 printed.append(f"v(padp) = {high:.10e}\nv(padn) = {low:.10e}\n")
         if fails(deck):
             printed = printed[:3] + ["doAnalyses: op simulation(s) aborted\n"]
@@ -87,10 +89,30 @@ def test_measure_sorts_levels_by_code_and_deemph(rundir, monkeypatch):
     assert sorted(found["levels"][3]) == [18, 46, 71, 150]
 
 
+def test_measure_takes_a_code_for_each_side(rundir, monkeypatch):
+    monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice())
+    found = driver_dc.measure(rundir, VDD, [(74, 76), 46, (76, 74)], [5])
+    assert found["z_up"][74, 76] == pytest.approx(5100 / 130)
+    assert found["z_down"][74, 76] == pytest.approx(5100 / 132)
+    assert found["z_up"][76, 74] == pytest.approx(5100 / 132)
+    assert found["z_down"][76, 74] == pytest.approx(5100 / 130)
+    assert found["z_up"][46] == pytest.approx(50.0)
+    transition, steady = found["levels"][5][74, 76]
+    assert steady / transition == pytest.approx(6 / 16 - 0.05)
+    assert sorted(found["levels"][5], key=driver_dc.sides) == [46, (74, 76), (76, 74)]
+
+
+@pytest.mark.parametrize("code", [[74, 76], (74, 151), (74,), (74.5, 76), (-1, 3)])
+def test_a_garbled_code_pair_fails(rundir, monkeypatch, code):
+    monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice())
+    with pytest.raises(ValueError):
+        driver_dc.measure(rundir, VDD, [code], [5])
+
+
 def test_measure_shows_a_reversed_post_tap(rundir, monkeypatch):
     # post tap on the wrong phase: transition bits are cut and steady bits are full
-    def reversed_tap(code, select, steady):
-        return pads(code, select, not steady)
+    def reversed_tap(code, select, steady, down):
+        return pads(code, select, not steady, down)
     monkeypatch.setattr(driver_dc.subprocess, "run", fake_ngspice(driver=reversed_tap))
     found = driver_dc.measure(rundir, VDD, [46], [0, 5])
     transition, steady = found["levels"][5][46]

@@ -291,3 +291,75 @@ def test_edge_shapes_refuse_a_garbled_source():
         model_blocks.edge_shapes(time, source[:-1], events)
     with pytest.raises(ValueError):
         model_blocks.edge_shapes(time, edge_source(0.45, 0.5)[1], [])
+
+
+# CHECKS OF THE MODEL PART
+
+
+def survey_delays(bits, survey, shifts):
+    """Crossing delays of every survey transition, moved by shifts[k] for each +-1 of D[-k] equal to D[0]."""
+    delays = {}
+    for j in range(survey[0], survey[1]):
+        if bits[j] != bits[j - 1]:
+            delays[j] = 1.8e-9 + sum(shift * (1.0 if bits[j - k] == bits[j] else -1.0) for k, shift in shifts.items())
+    return delays
+
+
+@pytest.mark.parametrize("model_shifts, error_ps", [({2: 0.5 * PS, 4: -1.5 * PS}, 1.5), ({2: -1.5 * PS, 4: 0.5 * PS}, 1.5),
+                                                    ({3: 2.0 * PS}, 2.0), ({}, 0.0)])
+def test_cursor_check_gives_the_largest_cursor_difference(monkeypatch, model_shifts, error_ps):
+    bits, survey, _ = model_blocks.real_bits()
+    stream = [int(b) for b in bits]
+    far = {"real": survey_delays(stream, survey, {}), "model": survey_delays(stream, survey, model_shifts)}
+    monkeypatch.setattr(model_blocks, "far_crossings", lambda time, values, bits, first: far[values])
+    figures = model_blocks.cursor_figures(None, "real", "model", stream, len(model_blocks.REAL_WARM), survey)
+    assert figures["model_cursor_error_ps"] == pytest.approx(error_ps, abs=1e-6)
+    assert figures["cursor2_real_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["cursor2_model_ps"] == pytest.approx(1e12 * model_shifts.get(2, 0.0), abs=1e-6)
+
+
+def test_cursor_check_without_crossings_gives_no_figure(monkeypatch, capsys):
+    bits, survey, _ = model_blocks.real_bits()
+    stream = [int(b) for b in bits]
+
+    def crossings(time, values, bits, first):
+        if values == "model":
+            raise ValueError("no crossing for bit 40")
+        return survey_delays(bits, survey, {})
+
+    monkeypatch.setattr(model_blocks, "far_crossings", crossings)
+    assert model_blocks.cursor_figures(None, "real", "model", stream, 8, survey) == {}
+    assert "cursor check not made: far end of the model run: no crossing for bit 40" in capsys.readouterr().out
+
+
+def test_part_checks_pass_only_the_checks_that_were_made():
+    figures = {"model_cursor_error_ps": 0.05, "steady_level_error_pct": -0.8, "eye_width_ui": 0.9}
+    assert model.part_checks(figures) == {"model_cursor_error_ps": 0.05, "steady_level_error_pct": -0.8}
+    assert model.part_checks({"steady_level_error_pct": 1.2}) == {"steady_level_error_pct": 1.2}
+
+
+def test_part_is_made_in_the_bench_folder(tmp_path, monkeypatch, capsys):
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text('.include "cells/inv.sp"\n')
+    seen = []
+
+    def run(folder, vdd, cfac, cwire, on_codes=None):
+        seen.append((folder, open(os.path.join(folder, "header.spice")).read(), os.path.exists(
+            os.path.join(folder, ".spiceinit")), vdd, cfac, cwire))
+        on_codes(41, 43)
+        return {"codes": {"zp": 41}, "figures": {"cpu_real_stage_s": 100.0}, "window": (1e-9, 2e-9)}
+
+    monkeypatch.setattr(model, "run", run)
+    heard = []
+    result = model.part(str(tmp_path), 0.7, 1.0, 0.15e-15, on_codes=lambda zp, zn: heard.append((zp, zn)))
+    folder = str(tmp_path / model.PART_FOLDER)
+    assert seen == [(folder, "* tt\n", True, 0.7, 1.0, 0.15e-15)]
+    assert heard == [(41, 43)]
+    assert result["folder"] == folder and result["cpu_s"] >= 100.0
+    assert f"model part: made in {folder}" in capsys.readouterr().out
+
+
+def test_part_needs_the_bench_header(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "run", lambda *args, **kwargs: pytest.fail("run without a header"))
+    with pytest.raises(FileNotFoundError):
+        model.part(str(tmp_path), 0.7, 1.0, 0.15e-15)

@@ -280,6 +280,7 @@ def pe_environment(monkeypatch, transient, model_run):
 
 
 def test_each_run_keeps_its_own_figures(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_SINGLE_WEIGHTS", "1")
     started = []
 
     def transient(rundir, name, codes, bits, vdd):
@@ -308,6 +309,29 @@ def test_each_run_keeps_its_own_figures(monkeypatch, tmp_path):
     assert dict(started)["w001"] == dict(zp=41, zn=43, w0=0, w1=0, w2=1, deemph=5)
     assert dict(started)["trained"] == codes
     assert len(started) == 5
+
+
+def test_sign_off_runs_zero_and_trained_weights_only(monkeypatch, tmp_path):
+    started = []
+
+    def transient(rundir, name, codes, bits, vdd):
+        started.append(name)
+        return pe_measure.FarEnd(7.0 if name == "zero" else 5.0, 128, 0, 0, (0.0, 1.0), 0.0), 0, {}, 100.0
+
+    monkeypatch.delenv("SIGNOFF_SINGLE_WEIGHTS", raising=False)
+    pe = pe_environment(monkeypatch, transient, fake_model(dict(zp=41, zn=43, w0=1, w1=2, w2=1, deemph=5)))
+    figures = pe.run(str(tmp_path), pe.cpu_time.total())
+    assert sorted(started) == ["trained", "zero"]
+    assert "ddj_pp_w100_ps" not in figures and "model_ddj_pp_w001_ps" not in figures
+    assert figures["ddj_cut_pct"] == pytest.approx(100 * 2 / 7)
+
+
+@pytest.mark.parametrize("value", ["2", "yes", ""])
+def test_garbled_single_weights_setting_fails(monkeypatch, tmp_path, value):
+    monkeypatch.setenv("SIGNOFF_SINGLE_WEIGHTS", value)
+    pe = pe_environment(monkeypatch, lambda *args: None, fake_model(dict(zp=41, zn=43, w0=1, w1=2, w2=1, deemph=5)))
+    with pytest.raises(SystemExit, match="single_weights"):
+        pe.run(str(tmp_path), pe.cpu_time.total())
 
 
 def test_a_failed_run_stops_the_bench(monkeypatch, tmp_path):

@@ -237,11 +237,6 @@ def test_stopped_log_passes_only_after_its_stop():
         zcal.check_stopped_log(STOPPED, 1)
 
 
-def test_nearest_code_to_fifty_ohm():
-    assert zcal.nearest_code([80.0, 60.0, 51.0, 49.5, 40.0]) == 3
-    assert zcal.nearest_code([40.0, 49.5, 51.0, 60.0, 80.0]) == 1
-
-
 def model_table():
     # 50 ohm at code 46.5 and K = 56, so 46 reads too weak and 47 too strong
     return [5125.0 / (56 + code) for code in range(151)]
@@ -382,16 +377,17 @@ def test_replica_nodes_of_the_level_as_built():
 
 def test_calup_deck_puts_the_reference_between_the_pads():
     nodes = zcal.replica_nodes(REPLICA)
-    text = zcal.calup_deck(0.7, [("cal_46", 46, 75), ("cal_48", 48, 75)], nodes)
+    text = zcal.calup_deck(0.7, [("cal_46", 46, 46), ("cal_48", 48, 48)], nodes)
     lines = text.splitlines()
     assert "Rref x_pad z_pad 100" in lines and not [line for line in lines if line.startswith(("Vx", "Vz"))]
     assert "Vl_pu45 l_pu45 0 0.7" in lines and "Vl_pu46 l_pu46 0 0" in lines
-    assert "Vl_pd74 l_pd74 0 0.7" in lines and "Vl_pd75 l_pd75 0 0" in lines
+    assert "Vl_pd45 l_pd45 0 0.7" in lines and "Vl_pd46 l_pd46 0 0" in lines
     assert "Xdriver " + " ".join(nodes) + " sst_driver" in lines
     assert lines.count("op") == 2
-    # only the two pull-up units that the code adds are switched on before the second point
+    # only the units that the code adds are switched on before the second point, on both replicas
     second = lines.index("echo @ point=cal_46") + 2
-    assert lines[second:second + 3] == ["alter vl_pu46 dc 0.7", "alter vl_pu47 dc 0.7", "op"]
+    assert lines[second:second + 5] == ["alter vl_pu46 dc 0.7", "alter vl_pu47 dc 0.7", "alter vl_pd46 dc 0.7",
+                                        "alter vl_pd47 dc 0.7", "op"]
 
 
 CALUP_LOG = """@ point=cal_46
@@ -464,12 +460,6 @@ def test_bridge_fails_when_every_shunt_fails(tmp_path, monkeypatch):
         zcal.bridge(str(tmp_path), 0.7, [("down_1", 1, 58, 1)], "rails")
 
 
-def test_mid_code_probe_fails_without_the_logic(tmp_path, monkeypatch):
-    monkeypatch.setattr(zcal, "RTL", [name for name in zcal.RTL if name != "rtl/cal_mean.sv"])
-    with pytest.raises(SystemExit, match="does not compile"):
-        zcal.logic_mid_code(str(tmp_path))
-
-
 def test_legs_at_measures_only_codes_not_known(monkeypatch):
     asked = []
 
@@ -521,33 +511,51 @@ class Finished:
     returncode = 0
 
 
+# The fake bridge balances the pull-up between codes 46 and 47 and the pull-down between 49 and 50, with
+# 1.2 mV a code. The model's offset-free run ends four codes low on the pull-up.
+FREE_LOG = """zcal search leg=0 swap=0 code=42
+zcal search leg=0 swap=1 code=42
+zcal kept leg=0 code=43
+zcal search leg=1 swap=0 code=49
+zcal search leg=1 swap=1 code=49
+zcal kept leg=1 code=50
+zcal end state=3 zp=43 zn=50 rail=0 timeout=0
+"""
+
+
+def fake_point(leg, up, down):
+    code, balance = (down, 49.5) if leg else (up, 46.5)
+    signal = 0.0012 * (code - balance)
+    centre = 0.175 if leg else 0.515
+    return {"inp": centre + signal / 2, "inn": centre - signal / 2, "x": 0.51 + 0.0001 * up, "z": 0.15}
+
+
+def fake_bridge(asked):
+    def bridge(rundir, vdd, points, name):
+        asked.append((name, [mark for mark, *_ in points]))
+        return {mark: fake_point(leg, up, down) for mark, leg, up, down in points}
+    return bridge
+
+
 def fake_bench(monkeypatch, asked):
     def measure(rundir, vdd, codes, deemphs):
         asked.append(("dc", list(codes)))
         return {"z_up": {c: 5125.0 / (56 + c) for c in codes}, "z_down": {c: 5300.0 / (56 + c) for c in codes}}
 
-    def bridge(rundir, vdd, points, name):
-        asked.append((name, [mark for mark, *_ in points]))
-        found = {}
-        for mark, leg, up, down in points:
-            code, balance = (down, 49.5) if leg else (up, 46.5)
-            signal = 0.0012 * (code - balance)
-            centre = 0.175 if leg else 0.515
-            found[mark] = {"inp": centre + signal / 2, "inn": centre - signal / 2, "x": 0.51 + 0.0001 * up, "z": 0.15}
-        return found
+    def model_loop(rundir, vdd, cmp_div, up, down, runs, trip):
+        log = FREE_LOG if [name for name, _, _ in runs] == [zcal.FREE_RUN] else GOOD_LOG
+        return {name: zcal.zcal_measure.parse_calibration(log) for name, _, _ in runs}
 
-    monkeypatch.setattr(zcal, "logic_mid_code", lambda rundir: 75)
     monkeypatch.setattr(zcal, "write_transient", lambda rundir, cmp_div: None)
     monkeypatch.setattr(zcal, "start_transient", lambda rundir, names: Finished())
     monkeypatch.setattr(zcal, "finish_transient", lambda rundir, process, names:
                         ({"offset": zcal.zcal_measure.parse_calibration(GOOD_LOG)}, 100.0))
     monkeypatch.setattr(zcal.driver_dc, "measure", measure)
-    monkeypatch.setattr(zcal, "bridge", bridge)
+    monkeypatch.setattr(zcal, "bridge", fake_bridge(asked))
     monkeypatch.setattr(zcal, "offsets", lambda rundir, vdd, common, runs:
                         {(name, leg): (-0.0355 if name == "offset" else 0.002) for name, _, _ in runs for leg in (0, 1)})
-    monkeypatch.setattr(zcal, "model_loop", lambda rundir, vdd, cmp_div, up, down, runs, trip:
-                        {name: zcal.zcal_measure.parse_calibration(GOOD_LOG) for name, _, _ in runs})
-    monkeypatch.setattr(zcal, "pull_up_in_calup", lambda rundir, vdd, ups, mid:
+    monkeypatch.setattr(zcal, "model_loop", model_loop)
+    monkeypatch.setattr(zcal, "pull_up_in_calup", lambda rundir, vdd, ups:
                         {up: (0.186 - 0.0005 * up, 1.002 * 5125.0 / (56 + up)) for up in ups})
 
 
@@ -555,7 +563,7 @@ def test_run_known_figures(monkeypatch):
     asked = []
     fake_bench(monkeypatch, asked)
     figures = zcal.run("run", 0.7, 2, zcal.seeds(3), 1, 0.0)
-    assert figures["mid_code"] == 75 and figures["calibration_errors"] == 0
+    assert figures["calibration_errors"] == 0
     assert figures["offset_up_kept"] == 43 and figures["offset_down_kept"] == 44
     assert figures["offset_up_model_kept"] == 43 and figures["model_kept_error_codes"] == 0
     assert asked[0] == ("dc", [0, 50, 100, 150])
@@ -563,20 +571,99 @@ def test_run_known_figures(monkeypatch):
     assert figures["common_mode_up_v"] == pytest.approx(0.515)
     assert figures["common_mode_down_v"] == pytest.approx(0.175)
     # signal at code 1 is 54.6 mV below the pull-up's balance and at 150 124.2 mV above it
-    assert figures["offset_up_signal1_mv"] == pytest.approx(-54.6)
-    assert figures["offset_up_signal_top_mv"] == pytest.approx(124.2)
+    assert figures["up_signal1_mv"] == pytest.approx(-54.6)
+    assert figures["up_signal_top_mv"] == pytest.approx(124.2)
+    assert figures["down_signal1_mv"] == pytest.approx(-58.2)
     assert figures["offset_up_room1_mv"] == pytest.approx(54.6 - 35.5)
-    assert figures["signal_min_mv"] == pytest.approx(min(54.6, 1.2 * 48.5, 124.2, 1.2 * 100.5))
+    assert figures["signal_min_mv"] == pytest.approx(54.6)
     assert figures["room_min_mv"] == pytest.approx(54.6 - 35.5)
+    # four sigma is 38 mV on the nmos pair and 41.2 mV on the pmos pair
+    assert figures["up_four_sigma_mv"] == pytest.approx(38.0) and figures["down_four_sigma_mv"] == pytest.approx(41.2)
+    assert figures["room_four_sigma_mv"] == pytest.approx(54.6 - 38.0)
     assert figures["calup_error_pct"] == pytest.approx(0.2)
     assert figures["offset_up_calup_drop_v"] == pytest.approx(0.186 - 0.0005 * 43)
+    assert figures["offset_up_calup_drop_vdd"] == pytest.approx((0.186 - 0.0005 * 43) / 0.7)
     assert figures["offset_up_quarter_ohm"] == pytest.approx(5125.0 / 99)
     assert figures["z_min_ohm"] == pytest.approx(5125.0 / 99) and figures["z_max_ohm"] == pytest.approx(5300.0 / 100)
     # codes 0 and 150 come from the table
     dc_runs = [codes for kind, codes in asked if kind == "dc"]
     assert all(0 not in codes and 150 not in codes for codes in dc_runs[1:])
-    assert dict(asked)["zcal_rails"] == ["down_1_43", "down_top_43"]
     # reach from the kept pull-up code 43 to code 0, 99 / 56 of its impedance
     assert figures["trim_up_pct"] == pytest.approx((99 / 56 - 1) * 100)
     # and from the kept pull-down code 44 to code 150
     assert figures["trim_down_pct"] == pytest.approx((1 - 100 / 206) * 100)
+
+
+def test_run_offset_free_codes_and_errors(monkeypatch):
+    asked = []
+    fake_bench(monkeypatch, asked)
+    figures = zcal.run("run", 0.7, 2, zcal.seeds(3), 1, 0.0)
+    # one bridge run holds both ends of both legs and a window about each model search end
+    bridge_runs = [(name, marks) for name, marks in asked if name.startswith("zcal_")]
+    assert bridge_runs[0] == ("zcal_bridge", ["up_1", "up_top", "down_1", "down_top", "up_at_41", "up_at_42",
+                                              "up_at_43", "up_at_44", "down_at_48", "down_at_49", "down_at_50",
+                                              "down_at_51"])
+    # the pull-up window holds no balance, so it moves up by three codes
+    assert bridge_runs[1:] == [("zcal_window1", ["up_at_45", "up_at_46", "up_at_47"])]
+    assert figures["free_up"] == 47 and figures["free_down"] == 50
+    assert figures["free_up_model"] == 43 and figures["free_model_error_codes"] == -4
+    assert figures["free_up_ohm"] == pytest.approx(5125.0 / 103)
+    # the offset seed on transistors against the transistor bridge: 43 against 47 and 44 against 50
+    assert figures["offset_up_free"] == 47 and figures["offset_up_error_codes"] == -4
+    assert figures["offset_up_error_pct"] == pytest.approx((103 / 99 - 1) * 100)
+    assert figures["offset_up_kept_ohm"] == pytest.approx(5125.0 / 99)
+    assert figures["offset_down_error_pct"] == pytest.approx((106 / 100 - 1) * 100)
+    # its model run and the seeds on the model against the model's offset-free codes
+    assert figures["offset_up_model_free"] == 43 and figures["offset_up_model_error_pct"] == pytest.approx(0.0)
+    assert figures["s1_up_free"] == 43 and figures["s1_up_error_codes"] == 0
+    assert figures["s2_down_free"] == 50 and figures["s2_down_error_codes"] == -6
+    assert figures["kept_error_pct"] == pytest.approx(6.0) and figures["kept_error_codes"] == -6
+
+
+def test_rail_and_balance_points_hold_both_replicas_at_one_code():
+    assert zcal.rail_points() == [("up_1", 0, 1, 1), ("up_top", 0, 150, 150), ("down_1", 1, 1, 1),
+                                  ("down_top", 1, 150, 150)]
+    assert zcal.balance_points({1: [48, 49], 0: [3]}) == [("up_at_3", 0, 3, 3), ("down_at_48", 1, 48, 48),
+                                                          ("down_at_49", 1, 49, 49)]
+    assert zcal.window(46) == [45, 46, 47, 48]
+
+
+def free_ends(monkeypatch, guess, balance_up=46.5, balance_down=49.5):
+    asked = []
+
+    def point(leg, up, down):
+        code, balance = (down, balance_down) if leg else (up, balance_up)
+        return {"inp": 0.0012 * (code - balance), "inn": 0.0}
+
+    def bridge(rundir, vdd, points, name):
+        asked.append((name, [mark for mark, *_ in points]))
+        return {mark: point(leg, up, down) for mark, leg, up, down in points}
+
+    monkeypatch.setattr(zcal, "bridge", bridge)
+    first = bridge("run", 0.7, zcal.balance_points({leg: zcal.window(guess[leg]) for leg in guess}), "zcal_bridge")
+    return zcal.free_searches("run", 0.7, first, guess), asked[1:]
+
+
+def test_free_searches_inside_the_first_window(monkeypatch):
+    ends, more = free_ends(monkeypatch, {0: 46, 1: 49})
+    assert ends == {0: 46, 1: 49} and more == []
+    ends, more = free_ends(monkeypatch, {0: 47, 1: 48})
+    assert ends == {0: 46, 1: 49} and more == []
+
+
+def test_free_searches_move_the_window_either_way(monkeypatch):
+    # the pull-up balance lies above the window, the pull-down balance below it
+    ends, more = free_ends(monkeypatch, {0: 40, 1: 56})
+    assert ends == {0: 46, 1: 49}
+    assert more[0] == ("zcal_window1", ["up_at_43", "up_at_44", "up_at_45", "down_at_52", "down_at_53", "down_at_54"])
+    assert more[1] == ("zcal_window2", ["up_at_46", "up_at_47", "up_at_48", "down_at_49", "down_at_50", "down_at_51"])
+    assert len(more) == 2
+
+
+def test_free_searches_fail_without_a_balance(monkeypatch):
+    with pytest.raises(SystemExit, match="no balance"):
+        free_ends(monkeypatch, {0: 46, 1: 49}, balance_up=160.5)
+    with pytest.raises(SystemExit, match="no balance"):
+        free_ends(monkeypatch, {0: 46, 1: 49}, balance_down=-3.5)
+    with pytest.raises(SystemExit, match="no balance"):
+        free_ends(monkeypatch, {0: 10, 1: 49}, balance_up=40.5)

@@ -6,7 +6,6 @@ from bench import zcal_block
 from bench import zcal_measure as measure
 
 VDD = 0.7
-MID = 128
 
 READS_LOG = """Circuit: dhape zcal block
 sense0              =  5.000000e-01 at=  1.180000e-09
@@ -86,36 +85,34 @@ def test_least_signal_both_orders_and_sign():
 
 
 def test_steps_straddle_balance_on_both_legs():
-    schedule = zcal_block.steps(MID)
+    schedule = zcal_block.steps()
     assert len(schedule) == 8
     assert {(leg, swap, strong) for leg, _, _, swap, strong in schedule} == {
         (leg, swap, strong) for leg in (0, 1) for swap in (0, 1) for strong in (False, True)}
     for leg, up, down, _, strong in schedule:
-        searched, balance = (down, zcal_block.DOWN_BALANCE) if leg else (up, zcal_block.UP_BALANCE)
-        assert (searched > balance) == strong
-        assert abs(searched - balance - 0.5) >= 5
-        if leg:
-            assert up == zcal_block.UP_BALANCE
-        else:
-            assert down == MID
+        balance = zcal_block.DOWN_BALANCE if leg else zcal_block.UP_BALANCE
+        assert up == down
+        assert (up > balance) == strong
+        assert abs(up - balance - 0.5) >= 5
 
 
 def test_lines_follow_the_codes():
-    text = zcal_block.lines_deck(VDD, zcal_block.steps(MID))
+    text = zcal_block.lines_deck(VDD, zcal_block.steps())
     sources = {line.split()[1]: line for line in text.splitlines() if line.startswith("Vline_")}
     driven = {line.split()[0][len("Rline_"):]: line.split()[1] for line in text.splitlines()
               if line.startswith("Rline_")}
     assert len(driven) == 150 + 150 + 4
     assert all(f"{zcal_block.LINE_OHM}" == line.split()[3] for line in text.splitlines() if line.startswith("Rline_"))
-    # the pull-up unit just above balance is on at the strong code only, steps 2 and 3
-    starts = zcal_block.timeline(zcal_block.steps(MID))
-    on, off = starts[2] * 1000, starts[4] * 1000
+    # the pull-up unit just above balance is on at the strong codes only, steps 2 and 3 and then 6 and 7
+    starts = zcal_block.timeline(zcal_block.steps())
+    on, off, again = starts[2] * 1000, starts[4] * 1000, starts[6] * 1000
     unit = f"cal_pu{zcal_block.UP_BALANCE + 1}"
-    assert sources[driven[unit]].endswith(f"pwl(0 0 {on:g}p 0 {on + 15:g}p 0.7 {off:g}p 0.7 {off + 15:g}p 0)")
+    assert sources[driven[unit]].endswith(f"pwl(0 0 {on:g}p 0 {on + 15:g}p 0.7 {off:g}p 0.7 {off + 15:g}p 0 "
+                                          f"{again:g}p 0 {again + 15:g}p 0.7)")
     assert sources[driven["cal_pu0"]] == sources[driven["cal_en"]]
     assert sources[driven["cal_pu149"]].endswith("pwl(0 0)")
-    # the pull-down sits at the mid code through CAL_UP
-    assert sources[driven[f"cal_pd{MID - 1}"]] != sources[driven[f"cal_pd{MID}"]]
+    # both replicas take the searched code, so each pull-down line shares its pull-up line's source
+    assert all(driven[f"cal_pd{unit}"] == driven[f"cal_pu{unit}"] for unit in range(150))
     assert "Xzcal " in text and text.count("cmp_clk") >= 3
 
 
@@ -125,7 +122,7 @@ def test_pwl_real_edges():
 
 
 def test_clock_and_reads_inside_each_step():
-    schedule = zcal_block.steps(MID)
+    schedule = zcal_block.steps()
     starts, rises = zcal_block.timeline(schedule), zcal_block.clock_rises(schedule)
     assert len(starts) == 9 and len(rises) == 8
     for index in range(8):
@@ -143,7 +140,7 @@ def test_clock_and_reads_inside_each_step():
 
 
 def test_pace_source_windows():
-    schedule = zcal_block.steps(MID)
+    schedule = zcal_block.steps()
     pace = zcal_block.pace_source(schedule)[1]
     times = [float(word[:-1]) for word in pace.split("pwl(")[1].rstrip(")").split()[2::2]]
     assert times == sorted(times) and len(set(times)) == len(times)
@@ -151,10 +148,6 @@ def test_pace_source_windows():
     assert [at for at in times if rise <= at < rise + 200] == list(range(rise + 40, rise + 106, 5))
     start = round(zcal_block.timeline(schedule)[1] * 1000)
     assert [at for at in times if start <= at < start + 200] == list(range(start, start + 81, 10))
-
-
-def test_mid_code_read_from_the_logic(tmp_path):
-    assert 0 < zcal_block.zcal.logic_mid_code(str(tmp_path)) <= measure.TRIM_UNITS
 
 
 class FakeNgspice:
@@ -173,7 +166,7 @@ class FakeNgspice:
 def test_transient_runs_again_at_four_picoseconds(tmp_path, monkeypatch):
     fake = FakeNgspice([("doAnalyses: TRAN:  Timestep too small; time = 3.8e-09\n", 1), (READS_LOG, 0)])
     monkeypatch.setattr(zcal_block.subprocess, "run", fake)
-    text, reruns = zcal_block.transient(str(tmp_path), zcal_block.steps(MID))
+    text, reruns = zcal_block.transient(str(tmp_path), zcal_block.steps())
     assert text == READS_LOG and reruns == 1
     assert fake.limits == ["50p", "4p"]
     assert "Timestep too small" in (tmp_path / "zcal_block.failed0.log").read_text()
@@ -182,7 +175,7 @@ def test_transient_runs_again_at_four_picoseconds(tmp_path, monkeypatch):
 def test_transient_first_run_kept(tmp_path, monkeypatch):
     fake = FakeNgspice([(READS_LOG, 0)])
     monkeypatch.setattr(zcal_block.subprocess, "run", fake)
-    assert zcal_block.transient(str(tmp_path), zcal_block.steps(MID)) == (READS_LOG, 0)
+    assert zcal_block.transient(str(tmp_path), zcal_block.steps()) == (READS_LOG, 0)
     assert fake.limits == ["50p"]
 
 
@@ -190,4 +183,4 @@ def test_transient_fails_when_every_limit_stops(tmp_path, monkeypatch):
     fake = FakeNgspice([("tran simulation(s) aborted\n", 0), (READS_LOG, 1)])
     monkeypatch.setattr(zcal_block.subprocess, "run", fake)
     with pytest.raises(SystemExit, match="every step limit failed"):
-        zcal_block.transient(str(tmp_path), zcal_block.steps(MID))
+        zcal_block.transient(str(tmp_path), zcal_block.steps())

@@ -206,14 +206,43 @@ def test_impedance_extremes_with_a_rail_leg():
         measure.impedance_extremes([{}], z_up, z_down)
 
 
-def test_drop_error_known_answer_and_sign():
-    # 49.5 ohm at the CAL_UP drop against 50.0 ohm at vdd/4 reads 1% low
-    assert measure.drop_error_pct(49.5, 50.0) == pytest.approx(-1.0)
-    assert measure.drop_error_pct(50.0, 49.5) == pytest.approx(1.0101, abs=1e-4)
+def test_impedance_error_known_answer_and_sign():
+    # 49.5 ohm at the CAL_UP drop, or kept, against 50.0 ohm at vdd/4, or offset-free, reads 1% low
+    assert measure.impedance_error_pct(49.5, 50.0) == pytest.approx(-1.0)
+    assert measure.impedance_error_pct(50.0, 49.5) == pytest.approx(1.0101, abs=1e-4)
     with pytest.raises(ValueError):
-        measure.drop_error_pct(-49.5, 50.0)
+        measure.impedance_error_pct(-49.5, 50.0)
     with pytest.raises(ValueError):
-        measure.drop_error_pct(49.5, 0.0)
+        measure.impedance_error_pct(49.5, 0.0)
+    with pytest.raises(ValueError):
+        measure.impedance_error_pct(float("nan"), 50.0)
+
+
+def test_search_end_known_answer():
+    # balance between 46 and 47: a search without offset ends on 46, and the logic keeps 47
+    signals = {45: -0.0021, 46: -0.0003, 47: 0.0009, 48: 0.0021}
+    assert measure.search_end(signals) == 46
+    assert measure.kept_code(46, 46) == 47
+    # a code exactly at balance does not read too strong
+    assert measure.search_end({45: -0.001, 46: 0.0, 47: 0.001}) == 46
+    # every code on one side of balance
+    assert measure.search_end({45: -0.003, 46: -0.002}) == 46
+    assert measure.search_end({45: 0.002, 46: 0.003}) == 44
+    # the order of the dictionary does not matter
+    assert measure.search_end(dict(reversed(list(signals.items())))) == 46
+
+
+@pytest.mark.parametrize("signals, message", [
+    ({}, "no bridge signals"),
+    ({45: -0.002, 47: 0.001}, "not consecutive"),
+    ({45: -0.002, 46: 0.003, 47: 0.001}, "does not rise"),
+    ({45: 0.002, 46: -0.001}, "does not rise"),
+    ({45: -0.002, 46: -0.002}, "does not rise"),
+    ({45: -0.002, 46: float("nan")}, "not a number"),
+])
+def test_search_end_fails_on_garbled_signals(signals, message):
+    with pytest.raises(ValueError, match=message):
+        measure.search_end(signals)
 
 
 def test_largest_magnitude_keeps_the_sign():
@@ -224,13 +253,3 @@ def test_largest_magnitude_keeps_the_sign():
         measure.largest_magnitude([])
 
 
-def test_mid_code_from_the_probe():
-    assert measure.parse_mid_code("VCD info: nothing\nmid_code 75\n") == 75
-    with pytest.raises(ValueError, match="0 mid code lines"):
-        measure.parse_mid_code("mid_code x\n")
-    with pytest.raises(ValueError, match="2 mid code lines"):
-        measure.parse_mid_code("mid_code 75\nmid_code 75\n")
-    with pytest.raises(ValueError, match="outside"):
-        measure.parse_mid_code("mid_code 151\n")
-    with pytest.raises(ValueError, match="outside"):
-        measure.parse_mid_code("mid_code 0\n")

@@ -1,4 +1,4 @@
-// Calibration bridge and comparator of lane_model at fixed codes, one decision a case.
+// Calibration bridge and comparator of lane_model with both replicas at one code, one decision a case.
 `timescale 1ps/1fs
 module model_zcal_tb;
 
@@ -38,20 +38,20 @@ module model_zcal_tb;
     rst_n = 1'b0;
     cmp_clk = 1'b0;
     cal_en = 1'b1;
-    decide("up_weak", 30, 75, 1'b0, 1'b0);
-    decide("up_strong", 60, 75, 1'b0, 1'b0);
-    decide("up_weak_swapped", 30, 75, 1'b0, 1'b1);
-    decide("up_strong_swapped", 60, 75, 1'b0, 1'b1);
-    decide("down_weak", 42, 30, 1'b1, 1'b0);
-    decide("down_strong", 42, 60, 1'b1, 1'b0);
-    decide("down_weak_swapped", 42, 30, 1'b1, 1'b1);
-    decide("down_strong_swapped", 42, 60, 1'b1, 1'b1);
-    decide("up_balance_minus", 41, 75, 1'b0, 1'b0);
-    decide("up_balance_plus", 43, 75, 1'b0, 1'b0);
-    decide("up_top", 150, 75, 1'b0, 1'b0);
-    decide("down_top", 42, 150, 1'b1, 1'b0);
+    decide("up_weak", 30, 30, 1'b0, 1'b0);
+    decide("up_strong", 60, 60, 1'b0, 1'b0);
+    decide("up_weak_swapped", 30, 30, 1'b0, 1'b1);
+    decide("up_strong_swapped", 60, 60, 1'b0, 1'b1);
+    decide("down_weak", 30, 30, 1'b1, 1'b0);
+    decide("down_strong", 60, 60, 1'b1, 1'b0);
+    decide("down_weak_swapped", 30, 30, 1'b1, 1'b1);
+    decide("down_strong_swapped", 60, 60, 1'b1, 1'b1);
+    decide("up_balance_minus", 41, 41, 1'b0, 1'b0);
+    decide("up_balance_plus", 43, 43, 1'b0, 1'b0);
+    decide("up_top", 150, 150, 1'b0, 1'b0);
+    decide("down_top", 150, 150, 1'b1, 1'b0);
     cal_en = 1'b0;
-    decide("disabled", 60, 75, 1'b0, 1'b0);
+    decide("disabled", 60, 60, 1'b0, 1'b0);
     $finish;
   end
 

@@ -2604,3 +2604,194 @@ of about 290 s each side by side). The steps that got there, each on the bench a
 With every wire load doubled (`make wires`, pe at tt with cwire = 0.30e-15) the cut is 33.5%. The
 clocks alone did not move the cut, and the model alone took it to 25%. The model then picks the code
 that the transistors rank best among those run, within 0.02 ps.
+
+## Offset-exact calibration
+
+With the pull-down replica at the mid code during CAL_UP and the pull-up at its kept code during
+CAL_DOWN, the bridge signal followed the conductance of the whole loop and not that of the searched
+leg, so the geometric mean of the two swapped searches left part of the comparator's offset in the
+kept leg (R42). `dhape_ctrl` now drives both replicas from one decoder at the trial code in either
+search, so the loop is Z(c) + R + Z(c) and the mean is exact up to the mismatch of a pull-up and a
+pull-down unit at the same code. MID_CODE stays only as the reset value of ZCODE.
+
+- **Benches.** The logic bench checks that both replicas carry the trial code at every evaluation,
+  the block bench drives both replicas at the searched code, and the model's zcal needed no change
+  beyond its note, since it solves the bridge from both codes. The calibration bench no longer reads
+  the logic's mid code. It reads the transistor bridge at DC about the model's offset-free search
+  end to find where a comparator without offset ends its searches, and prints each seed's kept leg
+  against the offset-free leg on the same bridge, and the signal at code 1 and code 150 against
+  four sigma of the pair in use (9.5 mV nmos, 10.3 mV pmos, R22).
+- **Pull-up drop in CAL_UP.** At balance the pull-up now carries about vdd/4 (0.247·vdd at tt and
+  ff, 0.250·vdd at ss, against 0.245 to 0.269·vdd before), and its impedance there equals the
+  driver DC bench's leg at the same code, because both benches now hold the same state.
+- **Room at code 1 at ff.** The pull-up's signal at code 1 at ff fell from 49.0 to 40.76 mV, as R42
+  expected. The offset seed's unswapped pull-up search there ends on code 2 (code 5 before), and
+  code 1 reads 5.26 mV beyond its −35.5 mV offset at DC. The signal at code 150 at ss rose from 45.2 and 44.5 mV
+  to 50.46 and 49.69 mV.
+- **Model one code low on some offset-free searches.** On the model the offset-free kept code is
+  one below the transistors' on both legs at tt and on the pull-down at ss, and equal at ff. The
+  model leaves out the bridge's dividers, which draw about 0.3% of the leg current, about a third of
+  a code, and at tt the transistor balance lies 0.16 of a code above the pull-up's code 46. This
+  was not run apart. Each seed is therefore held against the offset-free code of its own bridge.
+
+Schematic figures from `signoff sim signoff/dhape.toml zcal --corner C` (the command of `make zcal
+CORNER=C`) at 7231abe. The offset seed was co-simulated with the real logic on transistors, and the
+eight other seeds ran on the model's zcal at their transistor offsets.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Leg impedance over nine seeds (Ω) | 49.43 to 50.41 | 50.01 to 50.15 | 49.46 to 50.39 |
+| Largest step, reach below, reach above the kept code (%) | 1.76, 49.2, 80.7 | 1.78, 36.7, 130.0 | 1.76, 59.3, 41.2 |
+| Offset seed, pull-up c0, c1, kept | 18, 85, 47 | 36, 124, 73 | 2, 53, 24 |
+| Offset seed, pull-down c0, c1, kept | 75, 28, 49 | 110, 47, 75 | 47, 11, 28 |
+| Offset-free kept code on transistors, pull-up / pull-down | 47 / 50 | 74 / 76 | 24 / 28 |
+| Offset seed's kept legs, pull-up and pull-down (Ω), and error against offset-free | 49.43 (+0.00%) and 49.92 (+0.96%) | 50.15 (+0.78%) and 50.01 (+0.77%) | 49.76 (+0.00%) and 49.46 (+0.00%) |
+| Largest error over the nine seeds | +0.99% (−1 code) | +0.78% (−1 code) | +1.27% (−1 code) |
+| Signal at code 1 and 150, pull-up (mV) | −65.95, +78.60 | −85.61, +50.46 | −40.76, +107.66 |
+| Signal at code 1 and 150, pull-down (mV) | −70.39, +76.31 | −89.37, +49.69 | −46.91, +104.73 |
+| Least signal beyond four sigma of the pair (mV) | 27.95 | 8.49 | 2.76 |
+| Least room beyond a seed's offset (mV) | 30.45 | 14.96 | 5.26 |
+| Pull-up drop in CAL_UP at the offset seed's kept code | 0.247·vdd | 0.250·vdd | 0.247·vdd |
+| Steps of the offset bisection run again at 1 ps | 0 | 0 | 3 |
+| CPU s (co-simulated loop) | 940 (667) | 806 (649) | 996 (620) |
+
+R42 put the offset seed's kept leg at 48.5 Ω at tt and 48.6 Ω at ss on the old bridge. It now lands
+at 49.43 and 49.92 Ω at tt and 50.15 and 50.01 Ω at ss, and every kept code of the nine seeds is the
+offset-free code or one below it, which is the rounding of two searches that each end on a whole
+code. The leg_impedance, trim_step and trim_range rows are met at every corner, and every leg is
+within 47.5 to 52.5 Ω.
+
+Other runs, at acab30f unless a line says otherwise. acab30f moves the replica code assignment of
+7231abe below the decoders and changes no logic.
+
+| Run | Figures |
+|---|---|
+| `signoff sim signoff/dhape.toml logic` | failures 0, cal_failure_flagged 1, reset_unknown_outputs 0, wake_cycles 9, 36 CPU s (28 s at 7231abe with the same figures) |
+| the same, tests/faults/logic_arithmetic_mean.patch applied to a copy of the tree | failures 10, so logic_bench fails |
+| the same, with the dhape_ctrl of 22c4839 in a copy of the tree | failures 9 (calibration_replicas and trial_lines), so the bench tells the old replica codes apart |
+| `signoff sim signoff/dhape.toml zcal_block --corner tt` (schematic, bench as at 7231abe) | 0 wrong decisions of 8, least signal 3.71 mV, 88 CPU s |
+| the same, tests/faults/zcal_swap_polarity.patch applied to a copy of the tree | 8 wrong decisions of 8, so zcal_decisions fails (78 CPU s) |
+| `signoff sim signoff/dhape.toml flow` (`make flow`) | setup and hold slack 54.9 and 61.2 ps slow, 392.4 and 22.8 ps fast, derate 5%, 0 route violations, 646 CPU s (the same figures at 7231abe in 634 s) |
+
+The README's flow figures, from before the change, are 58.3 and 59.0 ps slow and 375.5 and 19.9 ps
+fast. No run failed. The lane and model benches, whose calibration runs the same logic on the
+model's zcal, were not run again, so their trim codes are still those of the old bridge.
+
+## Checks of the model part
+
+The model part has two consistency checks, and each is now a printed figure with rows of its own in
+signoff/dhape.toml, in every bench that runs the part (the lane and the model bench at tt, ss and
+ff, the phase-emphasis bench at tt). A check that cannot be made prints why and gives no figure, so
+its row fails, and the part goes on to the model's eye on the figures it measured.
+
+| Check | Figure | Rows | Limit |
+|---|---|---|---|
+| Far-end cursors 2 to 5 of the model against the real stage run, largest difference | model_cursor_error_ps | part_cursor_model, part_cursor_lane, part_cursor_pe | at most 0.2 ps |
+| Steady level of the real stage run's Thevenin source against the driver DC bench at the same codes | steady_level_error_pct | part_level_model, part_level_lane, part_level_pe | within ±5% |
+
+The lane with every wire load doubled prints both beside its stretch row (part_cursor_lane_wires_doubled
+and part_level_lane_wires_doubled, stretch rows at ss).
+
+### Why the Thevenin level moved with the wire load
+
+The level check compared the transition level of the pads' Thevenin source, as the edge fit splits it
+between main's step and post's, with the DC bench's transition level at the mean of zp and zn. It read
++1.5 to +1.8% at tt and ff, +3.9% at ss and +5.4% at ss with doubled wires, and the limit had been
+widened to 8% for the last. Two causes added up.
+
+- **The run never holds the transition level.** Post's edge follows every main edge one UI later,
+  and the driver takes about 50 ps to half its swing, so the fit can trade main's step against post's
+  almost freely. On the tt run's waveform, the edge fit (edge_shapes of bench/model_blocks.py) with
+  post's share held at 0.450 instead of the free 0.456 left 6.918 mV rms against 6.894 mV, while its
+  transition level moved from 357.5 to 352.9 mV (1.3%) and its steady level from 133.5 to 133.9 mV
+  (0.3%). More wire load slows the edges, fits the single edge shape worse (6.9, 8.7 and 11.8 mV rms
+  at tt, ss and ss doubled) and moves that split. At ss the transition level went from 346.5 to
+  351.5 mV with doubled wires, while the steady level stayed at 125.1 and 125.3 mV.
+- **The DC bench ran at another code.** It measured the levels at round((zp + zn)/2), but the
+  register code's steady level moves by about 2% a code, because the trim units fill the segments in
+  bit-reversed order and the post segments are fixed, so each code adds its unit to a main or a post
+  segment (at ss code 75 adds one to a main segment and code 76 one to a post segment). At ss the DC
+  bench gave 128.42 mV of steady level at code 75 and 125.87 mV at the run's own 74/76. The run's
+  pads in held bits read 125.86 mV at ss, with the nominal and with doubled wire loads, and 134.53 mV
+  at tt against 134.54 mV from the DC bench at 46/49. The same deck with an ideal 100 Ω load in place
+  of the channel gave 125.87 mV at ss, so the channel's shunt conductance does not move it.
+
+So the check now holds the steady level of the edge fit, which every run of equal bits shows, against
+the DC bench's steady level at the run's own codes, each side at its own (driver_dc.measure takes a
+(pull-up, pull-down) pair), within the 5% it had first. The transition level of the fit is still
+printed (source_transition_mv), with no limit. The model part's DC level run for the link budget now
+runs at the same code pair instead of the mean code, so levels.txt and budget_deemph are also at the
+codes the lane runs.
+
+Figures from `signoff sim signoff/dhape.toml model --corner C` (schematic block benches, model part
+made by the bench), at the code of 9191369:
+
+| Corner | zp/zn | DC bench at zp/zn, transition and steady (mV) | Source fit, transition and steady (mV) | steady_level_error_pct | Transition against DC | Edge fit rms (mV) | model_cursor_error_ps |
+|---|---|---|---|---|---|---|---|
+| tt | 46/49 | 350.29, 134.54 | 357.47, 133.47 | −0.80 | +2.05% | 6.89 | 0.054 |
+| ss | 74/76 | 333.53, 125.87 | 346.49, 125.08 | −0.63 | +3.89% | 8.70 | 0.093 |
+| ff | 24/28 | 368.95, 135.63 | 374.38, 134.71 | −0.68 | +1.47% | 6.20 | 0.072 |
+| ss, wires doubled (`--at cwire=0.30e-15`) | 74/76 | 333.53, 125.87 | 351.50, 125.26 | −0.48 | +5.39% | 11.83 | 0.157 |
+
+Every model figure (eyes, wake, error-rate estimate, trained codes) equals the runs before the change
+at each corner, since the model takes the register code's levels from the real stage run and the
+other deemph codes' ratios only enter the link budget.
+
+### Post-tap fault
+
+With tests/faults/driver_post_tap.patch applied to a copy of the tree (`signoff sim
+signoff/dhape.toml model --corner ss` there, schematic), the bench now runs to the end: the cursor
+check is not made (no figure, so part_cursor_model fails), the steady levels agree (+1.95%, met,
+since the DC bench and the run see the same miswired tap), and the model gives an eye of 0.1425 UI
+and 3.6 mVppd with 626 wrong decisions, no wake within 1000 word clocks and an error-rate estimate
+of 10^−0.79. model_eye_width goes from 0.919 UI (met) to 0.1425 UI (missed), so the fault is caught,
+and it is off signoff/pending.
+
+## Every bench makes its own model part
+
+The model part was made once a corner and read by the lane, model and phase-emphasis benches of one
+sign-off run through a keyed folder under a lock. That made a row's figure depend on which bench ran
+first, and a bench waiting on the lock held its sign-off job. dhape/shared_part.py, its lock and its
+tests are removed. Every bench makes the part in its own run folder (model_part), from its own header
+and cells, and prints its CPU as cpu_model_s. tools/bench_cpu.py prints that column beside each
+bench's total, so CI's CPU table shows every part.
+
+To win the CPU back, the phase-emphasis bench runs only the zero-weight and trained transients in
+sign-off. The three single-weight codes, whose figures were recorded for the training work (section
+"DDJ cut with the real-stage model and the matched clocks"), run with `make pe-single` (the bench with
+`--at single_weights=1`), which no row reads. That removes three transients of about 290 CPU s each,
+against four more model parts of 160 to 300 CPU s (the model bench's parts in the runs above took
+242, 163, 299 and 184 CPU s at tt, ss, ff and ss doubled).
+
+`signoff sim signoff/dhape.toml pe --corner tt --at single_weights=1` (what `make pe-single` runs,
+schematic, at 9191369) gave the same figures as the recorded ones at every code, with its own model
+part (250 CPU s) and the part's checks met (0.054 ps, −0.80%):
+
+| Code (w0, w1, w2) | Transistor DDJ (ps) | Model DDJ (ps) | Even/odd offset (ps) | Bits, errors | CPU s |
+|---|---|---|---|---|---|
+| 0, 0, 0 | 5.868 | 5.823 | −0.235 | 128, 0 | 276 |
+| 1, 0, 0 | 6.272 | 6.475 | −0.039 | 128, 0 | 274 |
+| 0, 1, 0 | 5.053 | 4.867 | −0.003 | 128, 0 | 278 |
+| 0, 0, 1 | 5.037 | 5.004 | +0.015 | 128, 0 | 282 |
+| 0, 1, 1 (trained) | 4.187 | 4.061 | +0.232 | 128, 0 | 263 |
+
+ddj_cut is 28.65%, and the bench took 1634 CPU s, of which the three single-weight runs are 834 s
+that sign-off no longer spends.
+
+The clean-clone .ci/run at 84c4523 (empty HOME, eight idle cores) took 1841 s: 1329 s of spec checks
+with all 36 rows met, and 478 s of faults with every planted fault caught but the crowded-pins layout
+fault. Its CPU table, with each bench's own model part:
+
+| Bench | CPU s (model part) |
+|---|---|
+| lane tt, ss, ff, ss with doubled wires | 595 (241), 516 (182), 669 (285), 497 (176) |
+| model tt, ss, ff | 216, 164, 254 (all part) |
+| pe tt | 793 (240) |
+| pw ss | 1451 |
+| zcal tt, ss, ff | 932, 810, 957 |
+| flow, rl, zcal_block, logic | 533, 87, 74, 29 |
+| Total | 8,575 (1,758) |
+
+The sign-off configuration now lists the weight and calibration benches first, and the calibration
+bench is shorter on the offset-exact bridge (section "Offset-exact calibration"). Which of these
+moved the spec checks from 1,600 s (the clean-clone run of 22c4839) to 1,329 s was not run apart.

@@ -44,8 +44,8 @@ The far-end differential voltage is a sum of step responses, v(t) = Σ Δa_k·s(
   Its rst_n holds the receiver's rx_valid and margin_valid low.
 - `clkbuf` gates the branches to ser8to2 and ser2to1_pe with lane_en, retimed on each domain's own
   rising edge and passed by a latch open while that clock is low. CK2 into ser16to8 (and so the word
-  clock) is never gated. The transistor clock buffer has no gate yet, so this gate is the planned
-  one and exists only in the model.
+  clock) is never gated. The transistor clock buffer (spice/clkbuf.sp) has the same gate, and `make
+  clkbuf-idle CORNER=C` runs it on transistors.
 
 ## Bench settings
 
@@ -94,14 +94,23 @@ measures the parameters on transistors, then runs `dhape_ctrl` on `lane_model` i
 |---|---|---|
 | Driver DC | `measure()` of bench/driver_dc.py at codes 0, 38, 75, 113 and 150, deemph 0 | leg impedances and the transition level, interpolated over every code |
 | Calibration | dhape_ctrl on the model up to the end of CAL_DOWN | zp and zn |
-| Levels | `measure()` at the calibrated code for the register deemph and its neighbours, then the link budget | steady levels of those codes, the budget's code on them |
-| Real stage run | one transient of 127 bits: the clock buffer's ck8 branch, ser2to1_pe with its enables stepped through the weight codes, the driver at zp, zn and the register deemph, pads, channel and receiver, beside the levels step | latency per direction and TCK pattern and the phase offset (least squares on the zero-weight survey), per-code weight delays, post's lags and post_same_shift; the driver's edge shapes fitted on the pads' Thevenin source and replayed for 40 ns (step.txt); the register code's steady-to-transition ratio fitted at the far-end crossings and the level size by least squares; the cursor check |
+| Levels | `measure()` at the calibrated codes, each side at its own, for the register deemph and its neighbours, then the link budget | steady levels of those codes, the budget's code on them |
+| Real stage run | one transient of 127 bits: the clock buffer's ck8 branch, ser2to1_pe with its enables stepped through the weight codes, the driver at zp, zn and the register deemph, pads, channel and receiver, beside the levels step | latency per direction and TCK pattern and the phase offset (least squares on the zero-weight survey), per-code weight delays, post's lags and post_same_shift; the driver's edge shapes fitted on the pads' Thevenin source and replayed for 40 ns (step.txt); the register code's steady-to-transition ratio fitted at the far-end crossings and the level size by least squares; the cursor and level checks |
 | Logic on the model | calibration, training at the register deemph, 2560 bits of eye and error check, IDLE and wake | the figures below |
 
 The receiver's eye is checked against the far end rebuilt in Python from the dumped steps, and the
-error-rate estimate of model/link_budget.py runs on that rebuilt waveform. The lane bench can run
-the whole part in its own run folder with `run(rundir, vdd, cfac, cwire)` from bench/model.py, which
-returns the codes (zp, zn, w0, w1, w2, deemph), the figures, the parameter file and the eye window.
+error-rate estimate of model/link_budget.py runs on that rebuilt waveform. The lane and the
+phase-emphasis bench each make the whole part in their own run folder with `part(rundir, vdd, cfac,
+cwire)` from bench/model.py, in the folder model_part, and it returns the codes (zp, zn, w0, w1, w2,
+deemph), the figures, the parameter file and the eye window. No bench reads another's part.
+
+The part has two checks, and every bench that runs it prints both, each read by a row of its own.
+The cursor check rebuilds the model's far end on the real stage run's own bits and compares their
+cursors 2 to 5 (at most 0.2 ps apart). The level check holds the steady level of the real run's
+Thevenin source against the DC bench's at the same codes (within ±5%). The run never holds the
+transition level, because post's edge follows every main edge one UI later, so that level is printed
+with no limit. A check that cannot be made prints why and no figure, so its row fails, and the part
+goes on to the model's eye.
 
 | Figure | Meaning |
 |---|---|
@@ -117,47 +126,45 @@ returns the codes (zp, zn, w0, w1, w2, deemph), the figures, the parameter file 
 | pe_phase_offset_ps, pe_post_rise_offset_ps, pe_post_fall_offset_ps | phase offset φ and post lags of the parameter file |
 | pe_post_hold_rise_ps, pe_post_hold_fall_ps | post latencies while main holds |
 | pe_post_same_shift_ps | post_same_shift of the parameter file |
-| source_transition_mv, level_error_pct | transition level of the pads' Thevenin source into 100 Ω on the real stage run, and its difference from the DC bench's (the bench stops beyond 5%) |
+| source_transition_mv, source_steady_mv | transition and steady level of the pads' Thevenin source into 100 Ω on the real stage run, from the edge fit |
+| steady_level_error_pct | the level check: source_steady_mv against the DC bench's steady level at the same codes (rows part_level_*, within ±5%) |
 | window_transition_mv, window_steady_mv, window_crossing_spread_ps | register code's levels fitted on the real stage run, and the spread of the model's crossings about the run's there |
 | source_level_ratio, source_fit_rms_mv, step_final_mismatch_pct | steady-to-transition ratio of the pads' Thevenin source, the edge fit's rms error, and how far the two responses settled apart |
 | replay_error_mv | largest difference of the replayed far end from the run's own |
 | cursorK_real_ps, cursorK_model_ps (K = 2 to 5), cursor_direction_*, cursor_parity_* | far-end cursor coefficients on the run's zero-weight survey, of the transistors and of the model rebuilt on the same bits |
-| model_cursor_error_ps | largest difference of the two on cursors 2 to 5 (aim 0.2 ps at tt) |
-| cpu_*_s, cpu_s | CPU seconds of each part and of the whole bench |
+| model_cursor_error_ps | the cursor check: largest difference of the two on cursors 2 to 5 (rows part_cursor_*, at most 0.2 ps) |
+| cpu_*_s, cpu_model_s, cpu_s | CPU seconds of each step, of the model part and of the whole bench |
 
 ## Results
 
-Figures of the model, from `make model CORNER=C` (that is `signoff sim signoff/dhape.toml model
---corner C`) at each corner, with the block benches on the schematic (junction areas, estimated wire
-loads, no layout). The first column is the 8-bit trim (N = 150, K = 56) on the standard SST unit at
-tt, before the real stage run replaced the stage run and the driver windows. The other three are
-the 7-bit trim on the previous driver, each run in its own copy of the tree, and have not been run
-again on the 8-bit trim. With the real stage run the part at tt trains (0, 1, 1) and gives an eye of
-0.915 UI and 153.9 mVppd and 5.31 ps of DDJ in 204.5 CPU s (design notes, section "Real 2:1 stage in
-the model part"). ss and ff have not been run on it.
+Figures of the model from the model bench in the sign-off run of .ci/run on a clean clone of
+84c4523 (`make model CORNER=C` runs the same bench), with the block benches and the real stage run
+on the schematic (junction areas, estimated wire loads, no layout), on the 8-bit trim (N = 150,
+K = 56) and the offset-exact calibration.
 
-| Figure | tt, 8-bit trim | tt, 7-bit | ss, 7-bit | ff, 7-bit |
-|---|---|---|---|---|
-| Eye width (UI) | 0.912 | 0.916 | 0.842 | 0.889 |
-| Eye height (mVppd) | 156.9 | 158.0 | 131.4 | 180.6 |
-| Crossing spread, DDJ (ps) | 5.48 | 5.24 | 9.86 | 6.94 |
-| Wake (word clocks from the write that ends IDLE) | 9 | 9 | 9 | 9 |
-| Error-rate estimate (log10), 0.5 ps rms jitter and 1 mV rms noise | −1231 | −1267 | −827 | −1479 |
-| Bits in the eye window, errors | 2560, 0 | 2560, 0 | 2560, 0 | 2560, 0 |
-| zp, zn | 46, 49 | 41, 43 | 71, 71 | 18, 21 |
-| Legs at the kept codes, pull-up and pull-down (Ω) | 49.91, 49.92 | | | |
-| w0, w1, w2 (trained) | 0, 2, 1 | 1, 2, 1 | 2, 2, 1 | 0, 1, 1 |
-| deemph (register), and the link budget's code on measured levels | 5, 5 | 5, 5 | 5, 5 | 5, 5 |
-| Levels at deemph 5 from the DC bench, transition and steady (mV) | 351.1, 132.5 | 349.0, 145.1 | 332.1, 137.7 | 368.0, 154.0 |
-| Levels at deemph 5 from the de-emphasis window (mV), crossing spread left (ps) | 360.4, 134.4, 0.17 | 365.3, 143.9, 0.21 | 342.4, 137.0, 0.19 | 396.7, 146.0, 0.63 |
-| 2:1 stage latency spread over TCK patterns at zero weights (ps) | 2.5 | 2.5 | 4.4 | 1.8 |
-| Phase offset φ, post lag rising and falling (ps) | 1.03, 1.87, 0.33 | 1.03, 1.87, 0.33 | 2.36, 3.09, 0.41 | 0.40, 1.23, 0.23 |
-| CPU seconds of the bench | 447 | 342 | 412 | 447 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Eye width (UI) | 0.932 | 0.919 | 0.916 |
+| Eye height (mVppd) | 158.1 | 143.1 | 167.8 |
+| Crossing spread, DDJ (ps) | 4.22 | 5.06 | 5.26 |
+| Wake (word clocks from the write that ends IDLE) | 9 | 9 | 9 |
+| Error-rate estimate (log10), 0.5 ps rms jitter and 1 mV rms noise | −1265 | −1037 | −1413 |
+| Bits in the eye window, errors | 2560, 0 | 2560, 0 | 2560, 0 |
+| zp, zn | 46, 49 | 74, 76 | 24, 28 |
+| Legs at the kept codes, pull-up and pull-down (Ω) | 49.91, 49.92 | 49.76, 49.62 | 49.76, 49.45 |
+| w0, w1, w2 (trained) | 0, 1, 1 | 1, 0, 1 | 0, 1, 1 |
+| deemph (register), and the link budget's code on measured levels | 5, 5 | 5, 5 | 5, 5 |
+| Levels at deemph 5 from the DC bench at zp/zn, transition and steady (mV) | 350.3, 134.5 | 333.5, 125.9 | 368.9, 135.6 |
+| Levels at deemph 5 fitted on the real stage run (mV), crossing spread left (ps) | 363.4, 134.1, 0.11 | 353.7, 126.3, 0.39 | 375.5, 134.8, 0.18 |
+| Level check: the run's steady source level against the DC bench | −0.80% | −0.63% | −0.68% |
+| Cursor check: largest cursor 2 to 5 difference (ps) | 0.054 | 0.093 | 0.072 |
+| 2:1 stage latency spread over TCK patterns at zero weights (ps) | 2.5 | 4.2 | 1.7 |
+| Phase offset φ, post lag rising and falling, post_same_shift (ps) | 0.44, 2.24, 2.28, −2.28 | −0.30, 3.84, 3.92, −4.00 | 0.47, 1.45, 1.47, −1.47 |
+| CPU seconds of the bench | 216 | 164 | 254 |
 
 The error-rate estimate assumes Gaussian jitter and noise only, so its value far below 1e-12
 says that the eye holds many standard deviations of margin, not that such a rate is proven; 2560
 simulated bits prove none. With the driver's post tap wired to post (the fault
-tests/faults/driver_post_tap.patch, applied to a copy of the tree, then `make model CORNER=ss`) the
-de-emphasis window fits a steady level above the transition level (331.8 against 148.5 mV), and the
-receiver gives an eye of 0.099 UI and 2.2 mVppd, the rebuilt far end 0.098 UI, 412 wrong decisions
-in 2560 bits, and no wake within 1000 word clocks.
+tests/faults/driver_post_tap.patch, applied to a copy of the tree by the faults check of the same
+run), the model bench at ss runs to the end: the cursor check is not made, and the model gives an
+eye of 0.1425 UI, so model_eye_width fails and the fault is caught.
