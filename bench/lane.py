@@ -17,7 +17,9 @@ UI = 62.5e-12
 FIRST_EDGE = 100e-12        # first rising edge of the bench clocks
 SAMPLE_FROM = 1.0e-9        # decisions start once the reset is released
 RESET_BITS = 200            # reset zeros ahead of the PRBS, at least the lane's latency in UI
-EYE_SKIP = 8                # UI after the first PRBS bit before the eye window opens
+SETTLE_MIN_UI = 16          # eye window opens this many UI after the first far-end transition at the earliest
+SETTLE_TAIL_UI = 127        # last PRBS7 period, whose crossing range is the settled reference
+SETTLE_SLACK = 0.5e-12      # a settled crossing lies within that range widened by this
 
 LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp",
           "channel/channel.sp"]
@@ -66,18 +68,32 @@ def measure_lane(rundir, vdd):
     errors = int(sum(int(a) != b for a, b in zip(checked, prbs.bits(len(checked)))))
     first_sample = math.ceil((SAMPLE_FROM - centre) / UI - 1e-6)
 
-    # eye and energy over the PRBS
-    window_start = SAMPLE_FROM + (arrival + EYE_SKIP) * UI
+    # EYE WINDOW ON SETTLED BITS
+    # The far end carries the start-up for some ns after the idle line, so the eye, DDJ and energy
+    # window opens once every crossing stays within the last period's range; the error check keeps its own.
+    last_zero = centre + (first_sample + arrival - 1) * UI
+    times, _ = measure.crossings(time, vdiff)
+    later = times[times > last_zero]
+    if later.size == 0:
+        raise SystemExit("no data transition at the far end")
+    window_start, outside = measure.settled_start(time, vdiff, UI, float(later[0]), stop, SETTLE_TAIL_UI,
+                                                  SETTLE_MIN_UI, SETTLE_SLACK)
     opening = measure.eye(time, vdiff, UI, window_start, stop)
+    tail = measure.eye(time, vdiff, UI, stop - SETTLE_TAIL_UI * UI, stop)
     supply = sum(-wave[name] for name in SUPPLIES)
     energy = measure.energy_per_bit(time, supply, vdd, UI, window_start, stop)
     figures = {
         "errors": errors,
         "bits_checked": len(checked),
         "first_checked_bit": first_sample + arrival,
+        "eye_window_bits": opening.ones + opening.zeros,
+        "settle_ui": (window_start - later[0]) / UI,
+        "settle_crossings_out": outside,
         "eye_width_ui": opening.width_ui,
         "eye_height_mv": opening.height * 1e3,
         "ddj_pp_ps": opening.pp * 1e12,
+        "eye_width_last_period_ui": tail.width_ui,
+        "ddj_pp_last_period_ps": tail.pp * 1e12,
         "energy_pj_per_bit": energy * 1e12,
     }
     return figures, (time, vdiff, opening.centre, window_start, stop)

@@ -206,6 +206,41 @@ def eye(t, v, ui, t_start, t_stop):
                zeros=int(zeros.size))
 
 
+def settled_start(t, v, ui, first, t_stop, tail_ui, min_ui, slack):
+    """Start of a window on settled bits, the first transition at first, the window ending at t_stop.
+
+    The reference is the crossing range of the last tail_ui UI (one pattern period holds every
+    pattern), about its circular mean phase. The window opens half a UI after the last crossing that
+    lies more than slack outside that range, and no earlier than min_ui + 0.5 UI after first.
+    Returns the start time and the count of crossings left out after first for lying outside.
+    """
+    t, v = _waveform(t, v)
+    for name, number in (("first transition", first), ("slack", slack)):
+        if not math.isfinite(number):
+            raise ValueError(f"{name} {number} is not finite")
+    if not (tail_ui > 0 and min_ui >= 0 and slack >= 0):
+        raise ValueError(f"tail {tail_ui} UI, least settling {min_ui} UI and slack {slack} s must not be negative")
+    tail_start = t_stop - tail_ui * ui
+    if not first < tail_start:
+        raise ValueError(f"first transition at {first:.4g} s leaves no room before the last {tail_ui} UI")
+    _, _, tail = _window_crossings(t, v, ui, tail_start, t_stop)
+
+    angles = 2 * np.pi * tail / ui
+    reference = np.arctan2(np.sin(angles).mean(), np.cos(angles).mean()) * ui / (2 * np.pi)
+
+    def residual(times):
+        return np.mod(times - reference + ui / 2, ui) - ui / 2
+
+    low, high = residual(tail).min() - slack, residual(tail).max() + slack
+    times, _ = crossings(t, v)
+    before = times[(times >= first) & (times < tail_start)]
+    outside = before[(residual(before) < low) | (residual(before) > high)]
+    start = first + (min_ui + 0.5) * ui
+    if outside.size:
+        start = max(start, float(outside[-1]) + ui / 2)
+    return float(start), int(outside.size)
+
+
 def ddj_pp(t, v, ui, t_start, t_stop):
     """Peak-to-peak spread of the zero-crossing phases in the window, in ps."""
     _, _, times = _window_crossings(t, v, ui, t_start, t_stop)

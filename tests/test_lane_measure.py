@@ -14,6 +14,7 @@ UI = lane.UI
 PS = 1e-12
 ARRIVAL = 90            # UI index of the first PRBS bit at the far end
 OFFSET = 20 * PS        # bit boundaries sit this far after each multiple of the UI
+EDGE_MIDDLE = 5 * PS    # crossing of a 10 ps linear edge after its boundary
 CURRENTS = {"i(vclk)": 1e-3, "i(vbuf)": 0.5e-3, "i(vser)": 0.25e-3, "i(vpe)": 2e-3, "i(vdrv)": 4e-3}
 
 
@@ -96,3 +97,51 @@ def test_a_lane_that_stops_still_prints_its_cpu(tmp_path, monkeypatch, capsys):
         lane.main()
     printed = capsys.readouterr().out.splitlines()
     assert len(printed) == 1 and printed[0].startswith("cpu_s = ")
+
+
+def far_end_shifted(bits, shifts, step=0.5 * PS, stop=17.6e-9, swing=0.1, edge=10 * PS):
+    """As far_end, with the boundary before slot k moved by shifts[k]."""
+    time = np.arange(0.0, stop + step / 2, step)
+    boundaries = OFFSET + UI * np.arange(len(bits)) + np.asarray(shifts)
+    slots = np.clip(np.searchsorted(boundaries, time, side="right") - 1, 0, len(bits) - 1)
+    level = np.where(np.asarray(bits)[slots] > 0, swing, -swing)
+    kernel = np.ones(int(edge / step)) / int(edge / step)
+    return time, np.convolve(np.pad(level, (len(kernel), 0), mode="edge"), kernel, mode="valid")[:len(time)]
+
+
+def first_transition(bits):
+    return next(k for k in range(ARRIVAL, len(bits)) if bits[k] != bits[k - 1])
+
+
+@pytest.mark.parametrize("shift", [6 * PS, -6 * PS])
+def test_window_opens_after_the_start_up(tmp_path, shift):
+    bits = stream()
+    last_late = ARRIVAL + 40
+    shifts = np.zeros(len(bits))
+    shifts[ARRIVAL:last_late + 1] = shift
+    figures, view = lane.measure_lane(write_run(tmp_path, *far_end_shifted(bits, shifts)), 0.7)
+    last_out = max(k for k in range(ARRIVAL, last_late + 1) if bits[k] != bits[k - 1])
+    assert view[3] == pytest.approx(OFFSET + EDGE_MIDDLE + shift + (last_out + 0.5) * UI, abs=1 * PS)
+    assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
+    assert figures["eye_width_last_period_ui"] == pytest.approx(1.0, abs=0.01)
+    assert figures["settle_crossings_out"] >= 10
+    assert figures["errors"] == 0
+    assert figures["eye_window_bits"] >= 127
+
+
+def test_clean_stream_opens_sixteen_bits_after_the_first_transition(tmp_path):
+    bits = stream()
+    figures, view = lane.measure_lane(write_run(tmp_path, *far_end(bits)), 0.7)
+    first = first_transition(bits)
+    assert view[3] == pytest.approx(OFFSET + EDGE_MIDDLE + (first + 16.5) * UI, abs=1 * PS)
+    assert figures["settle_ui"] == pytest.approx(16.5, abs=0.05)
+    assert figures["settle_crossings_out"] == 0
+
+
+def test_a_start_up_up_to_the_last_period_leaves_that_period(tmp_path):
+    bits = stream()
+    shifts = np.zeros(len(bits))
+    shifts[ARRIVAL:150] = 6 * PS
+    figures, _ = lane.measure_lane(write_run(tmp_path, *far_end_shifted(bits, shifts)), 0.7)
+    assert 127 <= figures["eye_window_bits"] <= 135
+    assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.01)

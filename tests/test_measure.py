@@ -384,3 +384,30 @@ def test_relative_error_order_matters():
 def test_relative_error_refuses_bad_figures(value, reference):
     with pytest.raises(ValueError):
         measure.relative_error_pct(value, reference)
+
+
+def test_settled_start_known_answer_and_rejects():
+    ui, step = 62.5e-12, 0.25e-12
+    bits = [k % 2 for k in range(400)]
+    shifts = np.where(np.arange(400) < 100, 3e-12, 0.0)
+    boundaries = ui * np.arange(400) + shifts
+    time = np.arange(0.0, 400 * ui, step)
+    slots = np.clip(np.searchsorted(boundaries, time, side="right") - 1, 0, 399)
+    value = np.where(np.asarray(bits)[slots] > 0, 0.1, -0.1)
+    stop = 398 * ui
+
+    start, outside = measure.settled_start(time, value, ui, ui, stop, 127, 16, 0.5e-12)
+    assert start == pytest.approx(99.5 * ui + 3e-12, abs=0.5e-12)
+    assert outside == 99
+
+    # a shift inside the slack is settled
+    start, outside = measure.settled_start(time, value, ui, ui, stop, 127, 16, 4e-12)
+    assert start == pytest.approx(17.5 * ui, abs=0.5e-12)
+    assert outside == 0
+
+    with pytest.raises(ValueError):
+        measure.settled_start(time, value, ui, stop - 100 * ui, stop, 127, 16, 0.5e-12)
+    with pytest.raises(ValueError):
+        measure.settled_start(time, value, ui, float("nan"), stop, 127, 16, 0.5e-12)
+    with pytest.raises(ValueError):
+        measure.settled_start(time, np.zeros_like(value) - 0.1, ui, ui, stop, 127, 16, 0.5e-12)
