@@ -2795,3 +2795,67 @@ fault. Its CPU table, with each bench's own model part:
 The sign-off configuration now lists the weight and calibration benches first, and the calibration
 bench is shorter on the offset-exact bridge (section "Offset-exact calibration"). Which of these
 moved the spec checks from 1,600 s (the clean-clone run of 22c4839) to 1,329 s was not run apart.
+
+## Register level, third attempt
+
+We asked whether base legs of whole units, in place of 3.5 units a segment, would let a fixed
+register row hold the steady level at deemph 5 within 0.3 dB of 6/16 from code 9 up. Every figure
+in this section is ideal-unit arithmetic (equal units, no transistor) from `python3
+tools/level_rows.py`, which took 21 CPU s, unless it is marked as schematic. No cell, netlist, RTL
+or row was changed, and no bench was run for this attempt.
+
+With equal units the total conductance is K + c whatever the split, so a split enters a row's level
+only through the base units of its post segments. The tool tries every five-of-sixteen row (4368)
+at each post base, and for whole units every split of eight 3-unit and eight 4-unit segments, ranked
+first by the worst error at deemph 5 and then by the worst at the other deemph codes. The best split
+puts four units on segments 0 to 5, 7 and 8, which gives its register row a post base of 17 units.
+The row at a post base of 18 needs a split with four units on three of its segments.
+
+| Base, deemph 5 | Row | Worst, codes 9 to 150 (dB) | Code 11 | Code 16 | Code 24 | Row per trim code, worst (dB) |
+|---|---|---|---|---|---|---|
+| 3.5 units, best fixed row | 0110000110000100 | +0.297 (code 11) | +0.297 | 0.000 | +0.285 | +0.297 (code 11) |
+| 3.5 units, register row | 0010000110000110 | +0.297 (code 11) | +0.297 | 0.000 | −0.294 | |
+| 3 and 4 units, post base 17 | 1001001001001000 | +0.316 (code 16) | −0.043 | +0.316 | 0.000 | +0.316 (code 16) |
+| 3 and 4 units, post base 18 | 0001001001001001 | −0.328 (code 16) | −0.043 | −0.328 | 0.000 | |
+
+- **Whole units fail at code 16.** There the total is 72 units and the register post should be
+  22.5 units. Whole base units and whole trim units give a whole post, 22 units (+0.316 dB) or 23
+  (−0.328 dB), for any split and any row, fixed or chosen per trim code. The next worst codes of the
+  whole-unit rows are 13 (−0.299 dB) and 10 (−0.267 dB). Whole units fix code 11 (−0.043 dB) only by
+  moving the half-unit miss from codes 11 mod 16 to codes 0 mod 16.
+- **No base in half units does better.** The unit is 6 and 4 fins, so half a unit is the finest
+  base the fins allow. A row's post base is then whole or half-whole. Half-whole meets code 16 and
+  leaves code 11 at +0.297 dB, and whole meets code 11 and leaves code 16 at +0.316 or −0.328 dB.
+- **Nor does a free post base.** With the post base scanned from 17 to 18 units in steps of 1/512,
+  the best fixed row reaches 0.282 dB at 17.52 units, with code 21 at −0.282 dB. With the
+  bit-reversed fill, no base split gives 0.3 dB with room to spare at deemph 5.
+
+The trial on transistors was to run only if a whole-unit base with a fixed row left 0.12 dB under
+0.3 dB on ideal legs. It leaves −0.016 dB, so no trial netlist was made and the driver DC bench was
+not run. Its code list (9, 11, 24, 47, 56, 104 and 150) would not have seen codes 13 and 16, where
+the whole-unit rows are worst.
+
+The real legs move the level up on steady bits. The register row's schematic figures at tt
+(`make driver-dc CORNER=tt`, section "Register de-emphasis row") against its ideal figures give the
+size of that shift. The code 11 figure was measured with the earlier row, which has the same post at
+that code.
+
+| Code | 8 | 11 | 47 | 56 | 104 | 150 |
+|---|---|---|---|---|---|---|
+| Ideal (dB) | −0.370 | +0.297 | −0.142 | −0.209 | −0.146 | −0.028 |
+| Schematic, tt (dB) | −0.34 | +0.33 | −0.09 | −0.15 | −0.07 | +0.06 |
+| Shift (dB) | +0.03 | +0.03 | +0.05 | +0.06 | +0.08 | +0.09 |
+
+The shift helps the heavier whole-unit row at code 16, but with about 0.03 dB there, as at codes 8
+and 11, it would read about −0.30 dB. That figure is an estimate, not a run.
+
+For information, the best fixed row of each base at the other deemph codes, on the same 3 and 4
+split:
+
+| Deemph | 1 | 2 | 3 | 4 | 6 | 7 |
+|---|---|---|---|---|---|---|
+| 3.5 units, worst (dB) | −0.135 | +0.169 | +0.174 | +0.259 | +0.496 | −0.902 |
+| 3 and 4 units, worst (dB) | −0.159 | +0.169 | −0.205 | +0.259 | +0.496 | +0.915 |
+
+The odd deemph codes are worse on whole units for the same reason as the register code, and the
+even ones are unchanged. driver_level stays open.
