@@ -5,7 +5,7 @@ Before design work, concrete cases were worked through the plan by hand, from th
 limits and the plan alone, without simulation. A second reading of the plan added three cases (S1 to
 S3), a review of the revised plan added R11 to R19, the transistor benches led to one change of
 the plan (T1), and a review of the corner work added R20 to R34. R20 to R28 and R30 to R34 are
-taken up here, and R29 comes with the lane work it concerns. R20
+taken up here, and R29 with the lane's settled window. R20
 withdraws R7's leg order. A review of the flow and run-time work added R40 and R41, and both are
 taken up here. A review of the driver, calibration and phase-emphasis landings added R42 to R44,
 and all three are taken up here. The table keeps each finding, what was done about it and the run that
@@ -354,6 +354,23 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        bench), launch with TCK[0] set less without, on main: rising −2.89, −5.32, −1.86 ps and
        falling −1.85, −3.40, −1.18 ps at tt, ss and ff. Design notes, "Phase emphasis bench at
        single weights".
+   * - R29
+     - The lane's eye and DDJ window opened 8 UI after the first PRBS bit at the far end, where the
+       crossings still carry the start-up after the idle line (at ff ±6 ps between 6 and 7 ns), so
+       the lane's eye, its DDJ and the model agreement described start-up rather than the design.
+     - degrades margin figures and model agreement
+     - The window opens on settled bits, half a UI after the last crossing that lies more than 0.5 ps
+       outside the crossing range of the last PRBS7 period (which holds every pattern), and at least
+       16.5 UI after the first data transition there. The lane prints the bits left in the window
+       (row lane_window_bits, at least 127), where it opens, the crossings it left out and the eye
+       of the last period alone. The error check keeps its own window from the first PRBS bit.
+     - ``signoff sim signoff/dhape.toml lane --corner C --at cwire=0.15e-15``: the window opens
+       38.4, 32.3 and 38.5 UI after the first transition at tt, ss and ff and holds 146, 152 and 146
+       bits. The eye is 0.933, 0.927 and 0.921 UI against 0.933, 0.927 and 0.924 UI over the last
+       period alone (0.827, 0.824 and 0.839 UI on the old window), and model_agreement is 0.04, 0.86
+       and 0.52%. tests/test_lane_measure.py and tests/test_measure.py: start-up offsets of both
+       signs, a clean stream, a start-up up to the last period, and inputs that must fail. Design
+       notes, "Lane window on settled bits".
    * - R33
      - The real stage run was priced at 40 to 80 s, where about 100 bits of it cost 400 to 780 s in
        each model part of a CI run.
@@ -479,7 +496,7 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
      - dhape/shared_part.py, its lock and its tests are removed, and every bench makes the part in its
        own run folder. The phase-emphasis bench's three single-weight runs moved to ``make pe-single``.
      - tools/bench_cpu.py prints each bench's model part (cpu_model_s) beside its total in CI's CPU
-       table. The clean-clone ``.ci/run`` at 84c4523 took 1841 s, with 8,575 CPU s of benches, of
+       table. The clean-clone ``.ci/run`` of the tree committed as 52890df took 1841 s, with 8,575 CPU s of benches, of
        which 1,758 s are the eight model parts. Design notes, "Every bench makes its own model part".
    * - R44
      - The model part's checks stopped or skipped instead of reporting. The level check had been
@@ -496,5 +513,5 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
      - ``signoff sim signoff/dhape.toml model --corner C``: steady level −0.80%, −0.63% and −0.68% at
        tt, ss and ff and −0.48% at ss with doubled wires, cursor difference 0.054 to 0.157 ps. With
        tests/faults/driver_post_tap.patch in a copy, model_eye_width reads 0.1425 UI at ss (missed),
-       and the faults check of the clean-clone ``.ci/run`` at 84c4523 caught it there. Design notes,
+       and the faults check of the clean-clone ``.ci/run`` of the tree committed as 52890df caught it there. Design notes,
        "Checks of the model part".
