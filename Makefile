@@ -66,20 +66,48 @@ link-budget:
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) model/link_budget.py
 
 # PLOTS
-# By hand they go to doc/plots, in CI to build/plots. The eye and the training trace come from the
-# lane's sign-off run at tt, the routed logic from the flow's.
-.PHONY: plots
-LANE_TT_RUN ?= build/signoff/dhape/spec/lane/tt
+# By hand they go to doc/plots, in CI to build/plots. The eyes and the training trace come from the
+# lane's sign-off runs, the bathtub from the model bench's run at tt, the routed logic from the flow's.
+# LANE_RUN_DIR names the lane's run folder with % for the corner, and LANE_RUN the command that made
+# it, for the titles; LANE_RUN_DIR_tt and the like set one corner's folder alone.
+.PHONY: plots datasheet-plots
+EYE_CORNERS := tt ss ff
+# each corner's supply, as sign-off sets it
+VDD_tt := 0.7
+VDD_ss := 0.665
+VDD_ff := 0.735
+LANE_RUN_DIR ?= build/signoff/dhape/spec/lane/%
+LANE_RUN ?= signoff run signoff/dhape.toml
+$(foreach corner,$(EYE_CORNERS),$(eval LANE_RUN_DIR_$(corner) ?= $(subst %,$(corner),$(LANE_RUN_DIR))))
+MODEL_TT_RUN ?= build/signoff/dhape/spec/model/tt
+MODEL_RUN ?= signoff run signoff/dhape.toml
 
-plots: plots-channel plots-flow $(PLOTS)/eye_tt.png $(PLOTS)/training_tt.png
+plots: plots-channel plots-flow $(foreach corner,$(EYE_CORNERS),$(PLOTS)/eye_$(corner).png) \
+	$(PLOTS)/training_tt.png $(PLOTS)/bathtub_tt.png
 
-$(PLOTS)/eye_tt.png: bench/plot_lane_eye.py dhape/eyeplot.py $(LANE_TT_RUN)/lane.txt
+# The doubled wire loads are not run in CI, so their plot is made apart.
+datasheet-plots: plots plots-wires
+
+define EYE_PLOT
+$$(PLOTS)/eye_$(1).png: bench/plot_lane_eye.py bench/lane.py dhape/eyeplot.py $$(LANE_RUN_DIR_$(1))/lane.txt
+	@mkdir -p $$(@D)
+	$$(PYTHON) bench/plot_lane_eye.py $$(LANE_RUN_DIR_$(1)) $$@ --corner $(1) --vdd $$(VDD_$(1)) \
+		--run "$$(subst %,$(1),$$(LANE_RUN))"
+
+$$(LANE_RUN_DIR_$(1))/lane.txt:
+	@echo "no lane run at $(1) in $$(LANE_RUN_DIR_$(1)): run signoff run signoff/dhape.toml first"; exit 1
+endef
+$(foreach corner,$(EYE_CORNERS),$(eval $(call EYE_PLOT,$(corner))))
+
+$(PLOTS)/training_tt.png: bench/plot_training.py dhape/trainplot.py $(LANE_RUN_DIR_tt)/lane.txt
 	@mkdir -p $(@D)
-	$(PYTHON) bench/plot_lane_eye.py $(LANE_TT_RUN) $@ --corner tt
+	$(PYTHON) bench/plot_training.py $(LANE_RUN_DIR_tt)/model_part $@ --corner tt
 
-$(PLOTS)/training_tt.png: bench/plot_training.py dhape/trainplot.py $(LANE_TT_RUN)/lane.txt
+# The bathtub prints the jitter and the noise at which the model's best phase reaches 1e-12.
+$(PLOTS)/bathtub_tt.png: bench/plot_model_bathtub.py dhape/bathtubplot.py dhape/model_eye.py model/link_budget.py \
+		$(MODEL_TT_RUN)/model_part/model.log
 	@mkdir -p $(@D)
-	$(PYTHON) bench/plot_training.py $(LANE_TT_RUN)/model_part $@ --corner tt
+	$(PYTHON) bench/plot_model_bathtub.py $(MODEL_TT_RUN) $@ --corner tt --run "$(MODEL_RUN)"
 
-$(LANE_TT_RUN)/lane.txt:
-	@echo "no lane run at tt in $(LANE_TT_RUN): run signoff run signoff/dhape.toml first"; exit 1
+$(MODEL_TT_RUN)/model_part/model.log:
+	@echo "no model run at tt in $(MODEL_TT_RUN): run signoff run signoff/dhape.toml first"; exit 1

@@ -310,27 +310,17 @@ def run(rundir, vdd, cfac, cwire, on_codes=None):
 
     # EYE CHECK AND ERROR RATE
     window = (result["window_start_s"], result["window_stop_s"])
-    step_times, step_sizes = model_eye.read_steps(steps)
-    response_time, rise, fall = model_params.read_step(os.path.join(rundir, "step.txt"))
-    time, value = model_eye.far_end(step_times, step_sizes, response_time, rise, fall, window[0] - 2 * UI,
-                                    window[1] + 2 * UI)
-    rebuilt = model_eye.eye(step_times, step_sizes, response_time, rise, fall, UI, *window)
-    check_eye(result["eye_width_ui"], rebuilt.width_ui)
-    centres = rebuilt.centre + UI * np.arange(np.ceil((window[0] - rebuilt.centre) / UI),
-                                              np.floor((window[1] - rebuilt.centre) / UI) + 1)
-    decisions = np.where(np.interp(centres, time, value) > 0, 1.0, -1.0)
-    delay = model_eye.align_delay(step_times, step_sizes, centres, decisions,
-                                  model_eye.delay_of(response_time, rise), UI)
-    sent = model_eye.sent_signs(step_times, step_sizes, delay)
-    figures["decision_errors"] = int(np.sum(sent(centres) != decisions))
-    ber, _ = link_budget.error_rate(time, value, UI, *window, sent=sent)
+    far = model_eye.rebuild(steps, os.path.join(rundir, "step.txt"), UI, *window)
+    check_eye(result["eye_width_ui"], far.eye.width_ui)
+    figures["decision_errors"] = int(np.sum(far.sent(far.centres) != far.decisions))
+    ber, _ = link_budget.error_rate(far.time, far.value, UI, *window, sent=far.sent)
 
     codes_found = {name: int(result[name]) for name in ("zp", "zn", "w0", "w1", "w2", "deemph")}
     figures.update({
         "eye_width_ui": result["eye_width_ui"],
         "eye_height_mv": result["eye_height_mv"],
         "ddj_pp_ps": result["ddj_pp_ps"],
-        "eye_width_rebuilt_ui": rebuilt.width_ui,
+        "eye_width_rebuilt_ui": far.eye.width_ui,
         "wake_cycles": result["wake_cycles"],
         "ber_log10": ber,
         "rj_ps": link_budget.RJ * 1e12,

@@ -14,11 +14,12 @@ if __name__ == "__main__":
     parser.add_argument("png")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=0.7)
-    parser.add_argument("--run", default="signoff run", help="command that made the run, for the title")
+    parser.add_argument("--run", default="signoff run signoff/dhape.toml",
+                        help="command that made the run, for the title")
     args = parser.parse_args()
     if not os.path.exists(os.path.join(args.rundir, "lane.txt")):
         raise SystemExit(f"no lane.txt in {args.rundir}")
     figures, (time, vdiff, centre, start, stop) = lane.measure_lane(args.rundir, args.vdd)
     keep = (time >= start) & (time <= stop)
-    title = f"far-end eye at {args.corner}, schematic, lane bench\n({args.run})"
+    title = f"far-end eye at {args.corner}, {args.vdd:g} V, schematic, lane bench\n({args.run})"
     eyeplot.plot_eye(time[keep], vdiff[keep], lane.UI, centre, args.png, title)

@@ -1,6 +1,8 @@
+from collections import namedtuple
+
 import numpy as np
 
-from dhape import measure
+from dhape import measure, model_params
 
 GRID = 0.1e-12
 
@@ -127,3 +129,43 @@ def sent_signs(step_times, step_sizes, delay):
     def signs(times):
         return np.where(levels_at(step_times, step_sizes, np.asarray(times) - delay) > 0, 1.0, -1.0)
     return signs
+
+
+Rebuilt = namedtuple("Rebuilt", "time value eye centres decisions sent")
+
+
+def rebuild(steps_path, step_path, ui, start, stop):
+    """The far end of a model run rebuilt from its dumped steps and its step response file.
+
+    Returns the waveform from two UI ahead of the eye window to two UI after it, its eye over the
+    window, the bit centres at the eye's centre, the decisions there and sent(times), the sent bits
+    (+-1) lined up with those decisions.
+    """
+    step_times, step_sizes = read_steps(steps_path)
+    response_time, rise, fall = model_params.read_step(step_path)
+    time, value = far_end(step_times, step_sizes, response_time, rise, fall, start - 2 * ui, stop + 2 * ui)
+    opening = eye(step_times, step_sizes, response_time, rise, fall, ui, start, stop)
+    centres = opening.centre + ui * np.arange(np.ceil((start - opening.centre) / ui),
+                                              np.floor((stop - opening.centre) / ui) + 1)
+    decisions = np.where(np.interp(centres, time, value) > 0, 1.0, -1.0)
+    delay = align_delay(step_times, step_sizes, centres, decisions, delay_of(response_time, rise), ui)
+    return Rebuilt(time, value, opening, centres, decisions, sent_signs(step_times, step_sizes, delay))
+
+
+def read_window(path):
+    """Eye window (start, stop) in seconds that a logic run on the model prints in its log."""
+    found = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if len(words) == 3 and words[1] == "=" and words[0] in ("window_start_s", "window_stop_s"):
+                try:
+                    found[words[0]] = float(words[2])
+                except ValueError:
+                    raise ValueError(f"{path}:{number}: unreadable {line.strip()!r}") from None
+    if len(found) != 2:
+        raise ValueError(f"{path}: no window_start_s and window_stop_s")
+    start, stop = found["window_start_s"], found["window_stop_s"]
+    if not (np.isfinite(start) and np.isfinite(stop) and stop > start):
+        raise ValueError(f"{path}: window from {start} to {stop} is empty")
+    return start, stop

@@ -3,7 +3,7 @@
 # another; each run's log is kept in build/wires, failures too. The table compares them with the logs
 # of a whole sign-off run, or with logs of the same benches at nominal wire load put in NOMINAL_DIR by
 # hand (NOMINAL_RUN names them).
-.PHONY: wires wires-table
+.PHONY: wires wires-table wires-nominal plots-wires
 WIRES_RUNS ?= lane:tt lane:ss lane:ff pe:tt pw:ss rl:tt rl:ss rl:ff zcal:tt zcal:ss zcal:ff
 WIRES_DIR ?= build/wires
 NOMINAL_SPEC ?= build/signoff/dhape/spec
@@ -24,10 +24,18 @@ wires: all
 	  done; \
 	done
 
-wires-table:
+# The nominal logs of a whole sign-off run, copied into NOMINAL_DIR beside any put there by hand
+wires-nominal:
 	@mkdir -p $(NOMINAL_DIR)
 	@for log in $(NOMINAL_SPEC)/*/tt/command.log $(NOMINAL_SPEC)/*/ss/command.log $(NOMINAL_SPEC)/*/ff/command.log; do \
 	  if [ -f $$log ]; then corner=$$(basename $$(dirname $$log)); bench=$$(basename $$(dirname $$(dirname $$log))); \
 	    cp $$log $(NOMINAL_DIR)/$${bench}_$${corner}.log; fi; \
 	done
+
+wires-table: wires-nominal
 	$(PYTHON) tools/wires_table.py $(NOMINAL_DIR) $(WIRES_DIR) doc/wire_loads.md --nominal-run "$(NOMINAL_RUN)"
+
+# Each margin against its limit at both wire loads, for the rows with a figure at both
+plots-wires: wires-nominal
+	@mkdir -p $(PLOTS)
+	$(PYTHON) tools/plot_wires.py $(NOMINAL_DIR) $(WIRES_DIR) $(PLOTS)/wires_margins.png --nominal-run "$(NOMINAL_RUN)"

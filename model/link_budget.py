@@ -135,11 +135,21 @@ def _log10_mean(logs, axis):
 def error_rate(time, value, ui, start, stop, rj=RJ, noise=NOISE, phases=PHASES, sent=None):
     """Estimated bit error rate (log10) of a far-end waveform with random jitter and noise.
 
+    The estimate is the rate at the best phase of rate_against_phase. Returns log10 of the rate and
+    that phase in seconds from t = 0 modulo the UI.
+    """
+    offsets, rates, centre = rate_against_phase(time, value, ui, start, stop, rj, noise, phases, sent)
+    best = int(np.argmin(rates))
+    return float(rates[best]), float(np.mod(centre + offsets[best], ui))
+
+
+def rate_against_phase(time, value, ui, start, stop, rj=RJ, noise=NOISE, phases=PHASES, sent=None):
+    """Estimated bit error rate (log10) at each sampling phase over the UI, the bathtub.
+
     Each bit's sign is the sent bit, given by sent(centre times) as +-1, or without it its sign at the
-    eye centre. At each sampling phase over the UI the rate is the mean over the bits in the window
-    of Q(sign * v / noise), with the sampling instant spread by a Gaussian of rms rj; the estimate is
-    the rate at the best phase. Returns log10 of the rate and that phase in seconds from t = 0
-    modulo the UI.
+    eye centre. At each phase the rate is the mean over the bits in the window of Q(sign * v / noise),
+    with the sampling instant spread by a Gaussian of rms rj. Returns the phases as offsets in seconds
+    from the eye centre, from half a UI before it, their log10 rates, and the eye centre in seconds.
     """
     if not (rj >= 0 and noise > 0):
         raise ValueError(f"jitter {rj} and noise {noise} must be positive")
@@ -165,8 +175,37 @@ def error_rate(time, value, ui, start, stop, rj=RJ, noise=NOISE, phases=PHASES, 
         logs = log10_q(margin) + np.log10(weights)[None, :]
         per_bit = np.log10(np.sum(10 ** (logs - logs.max(axis=1, keepdims=True)), axis=1)) + logs.max(axis=1)
         rates.append(_log10_mean(per_bit, axis=0))
-    best = int(np.argmin(rates))
-    return float(rates[best]), float(np.mod(opening.centre + offsets[best], ui))
+    return offsets, np.array(rates, float), float(opening.centre)
+
+
+def solve_at_rate(time, value, ui, start, stop, vary, low, high, target=-12.0, rj=RJ, noise=NOISE,
+                  phases=PHASES, sent=None, tolerance=1e-3):
+    """The random jitter or the noise at which the best-phase rate of error_rate reaches target (log10).
+
+    vary is "rj" or "noise"; the other is held at its given value. Bisection on the log10 rate between
+    low and high until the bracket is narrower than tolerance times its top. The rate must be below
+    target at low and above it at high, else it raises.
+    """
+    if vary not in ("rj", "noise"):
+        raise ValueError(f"vary is rj or noise, not {vary!r}")
+    if not 0 <= low < high:
+        raise ValueError(f"bracket {low} to {high} is empty")
+
+    def rate(x):
+        held = {"rj": rj, "noise": noise, vary: x}
+        return error_rate(time, value, ui, start, stop, held["rj"], held["noise"], phases, sent)[0]
+
+    low_rate, high_rate = rate(low), rate(high)
+    if not (low_rate < target < high_rate):
+        raise ValueError(f"{vary} from {low:.4g} to {high:.4g} gives log10 rates {low_rate:.2f} to "
+                         f"{high_rate:.2f}, which do not bracket {target}")
+    while high - low > tolerance * high:
+        middle = 0.5 * (low + high)
+        if rate(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 def prbs_eye(time, pulse, code, ui=UI):

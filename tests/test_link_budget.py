@@ -178,3 +178,89 @@ def test_error_rate_rejects_bad_input():
     broken[1000] = np.nan
     with pytest.raises(ValueError):
         link_budget.error_rate(time, broken, UI, 4 * UI, 250 * UI)
+
+
+# BATHTUB AND THE SOLVE AT A TARGET RATE
+
+
+def q_inverse(rate):
+    low, high = 0.0, 40.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if 0.5 * math.erfc(middle / math.sqrt(2)) > rate:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def test_error_rate_is_the_best_point_of_the_bathtub():
+    time, value = square_wave(5e-3)
+    late = np.interp(time - 9e-12, time, value)
+    offsets, rates, centre = link_budget.rate_against_phase(time, late, UI, 4 * UI, 250 * UI, rj=0.5e-12, noise=1e-3)
+    rate, phase = link_budget.error_rate(time, late, UI, 4 * UI, 250 * UI, rj=0.5e-12, noise=1e-3)
+    assert offsets.size == rates.size == link_budget.PHASES
+    assert offsets[0] == pytest.approx(-UI / 2) and offsets[-1] < UI / 2
+    assert rate == rates.min()
+    assert phase == pytest.approx(np.mod(centre + offsets[rates.argmin()], UI))
+    # flat between the 20 ps edges at Q(5), up to about one in two errors at the crossing
+    inside = np.abs(offsets) < 15e-12
+    assert rates[inside] == pytest.approx(-6.5427, abs=0.01)
+    assert rates[0] > -1.0
+
+
+def test_noise_at_the_target_rate_of_a_flat_eye():
+    # a clean NRZ of 10 mV reaches 1e-12 where 10 mV / noise = Q^-1(1e-12)
+    time, value = square_wave(10e-3)
+    noise = link_budget.solve_at_rate(time, value, UI, 4 * UI, 250 * UI, "noise", 0.1e-3, 20e-3, rj=0.5e-12)
+    assert noise == pytest.approx(10e-3 / q_inverse(1e-12), rel=0.005)
+    deeper = link_budget.solve_at_rate(time, value, UI, 4 * UI, 250 * UI, "noise", 0.1e-3, 20e-3, target=-6,
+                                       rj=0.5e-12)
+    assert deeper == pytest.approx(10e-3 / q_inverse(1e-6), rel=0.005)
+
+
+def v_eye(peak, slope, step=0.25e-12, count=254):
+    # every bit peaks at its centre and falls by slope either side, so jitter j leaves a margin of
+    # peak - slope |j|, and the rate is 2 Q(peak / sqrt(noise^2 + (slope rj)^2)) while the noise
+    # and the jitter keep away from the bit's ends
+    from dhape import prbs
+    signs = 2 * np.array(prbs.bits(count)) - 1.0
+    time = np.arange(0.0, count * UI, step)
+    index = np.minimum((time / UI).astype(int), count - 1)
+    return time, signs[index] * (peak - slope * np.abs(time - (index + 0.5) * UI))
+
+
+@pytest.mark.parametrize("noise", [1e-3, 0.5e-3])
+def test_jitter_at_the_target_rate_of_a_v_shaped_eye(noise):
+    slope = 0.25e-3 / 1e-12
+    peak = 7.13 * math.hypot(1e-3, slope * 4e-12)
+    time, value = v_eye(peak, slope)
+    rj = link_budget.solve_at_rate(time, value, UI, 4 * UI, 250 * UI, "rj", 0.0, 8e-12, noise=noise)
+    combined = peak / q_inverse(0.5e-12)
+    assert rj == pytest.approx(math.sqrt(combined ** 2 - noise ** 2) / slope, rel=0.02)
+
+
+def test_solve_raises_when_the_bracket_does_not_hold():
+    time, value = square_wave(10e-3)
+    with pytest.raises(ValueError, match="do not bracket"):
+        link_budget.solve_at_rate(time, value, UI, 4 * UI, 250 * UI, "noise", 2e-3, 20e-3)
+    with pytest.raises(ValueError, match="do not bracket"):
+        link_budget.solve_at_rate(time, value, UI, 4 * UI, 250 * UI, "noise", 0.1e-3, 1e-3)
+    with pytest.raises(ValueError, match="do not bracket"):
+        link_budget.solve_at_rate(time, value, UI, 4 * UI, 250 * UI, "rj", 0.0, 1e-12)
+    with pytest.raises(ValueError):
+        link_budget.solve_at_rate(time, value, UI, 4 * UI, 250 * UI, "rj", 3e-12, 1e-12)
+    with pytest.raises(ValueError):
+        link_budget.solve_at_rate(time, value, UI, 4 * UI, 250 * UI, "swing", 0.0, 1e-12)
+
+
+def test_solve_refuses_garbled_input():
+    time, value = square_wave(10e-3)
+    broken = value.copy()
+    broken[2000] = np.nan
+    with pytest.raises(ValueError):
+        link_budget.solve_at_rate(time, broken, UI, 4 * UI, 250 * UI, "noise", 0.1e-3, 20e-3)
+    with pytest.raises(ValueError):
+        link_budget.rate_against_phase(time, value[:-5], UI, 4 * UI, 250 * UI)
+    with pytest.raises(ValueError):
+        link_budget.rate_against_phase(time, value, UI, 4 * UI, 250 * UI, sent=lambda centres: centres[:-1] * 0 + 1)

@@ -137,3 +137,54 @@ def test_align_delay_finds_the_lag_either_side_of_the_guess():
     for guess in (true_delay + 70 * PS, true_delay - 70 * PS):
         delay = model_eye.align_delay(step_times, step_sizes, centres, decisions, guess, UI)
         assert np.all(model_eye.sent_signs(step_times, step_sizes, delay)(centres) == decisions)
+
+
+# REBUILT RUN
+
+
+def write_run(folder, step_times, step_sizes):
+    from dhape import model_params
+    with open(folder / "steps.txt", "w") as handle:
+        handle.writelines(f"{t / PS:.6f} {size:.6e}\n" for t, size in zip(step_times, step_sizes))
+    response_time, rise = ramp_response()
+    model_params.write_step(str(folder / "step.txt"), response_time, rise, rise)
+
+
+def test_rebuild_lines_the_sent_bits_up_with_the_far_end(tmp_path):
+    step_times, sizes, count = prbs_steps()
+    write_run(tmp_path, step_times, sizes)
+    start, stop = 1000 * PS + 8 * UI, 1000 * PS + (count - 2) * UI
+    far = model_eye.rebuild(str(tmp_path / "steps.txt"), str(tmp_path / "step.txt"), UI, start, stop)
+    assert far.time[0] == pytest.approx(start - 2 * UI, abs=0.1 * PS)
+    assert far.time[-1] == pytest.approx(stop + 2 * UI, abs=0.1 * PS)
+    assert far.eye.width_ui == pytest.approx(1.0, abs=1e-6)
+    assert far.centres.size == count - 10
+    assert np.all(far.sent(far.centres) == far.decisions)
+    assert np.interp(far.centres, far.time, far.value) == pytest.approx(0.3 * far.decisions)
+    # the far end one bit late is no longer the sent bits
+    assert np.any(far.sent(far.centres + UI) != far.decisions)
+
+
+def test_rebuild_needs_its_files(tmp_path):
+    step_times, sizes, count = prbs_steps()
+    write_run(tmp_path, step_times, sizes)
+    (tmp_path / "step.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        model_eye.rebuild(str(tmp_path / "steps.txt"), str(tmp_path / "step.txt"), UI, 1200 * PS, 3000 * PS)
+
+
+def test_read_window(tmp_path):
+    path = tmp_path / "model.log"
+    path.write_text("calibrated zp 71 zn 71\nwindow_start_s = 7.216e-07\neye_width_ui = 0.93\n"
+                    "window_stop_s = 8.815e-07\n")
+    assert model_eye.read_window(str(path)) == (7.216e-07, 8.815e-07)
+
+
+@pytest.mark.parametrize("text", ["", "window_start_s = 7.2e-07\n", "window_start_s = 7.2e-07\nwindow_stop_s = x\n",
+                                  "window_start_s = 8e-07\nwindow_stop_s = 7e-07\n",
+                                  "window_start_s = nan\nwindow_stop_s = 7e-07\n"])
+def test_read_window_refuses_a_log_without_one(tmp_path, text):
+    path = tmp_path / "model.log"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        model_eye.read_window(str(path))

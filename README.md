@@ -156,7 +156,7 @@ reason.
 | `make pw CORNER=ss`, `make pe CORNER=tt`, `make rl CORNER=ss` | the weight bench over mismatch seeds, the phase-emphasis DDJ bench, the return-loss bench |
 | `make pe-single` | the phase-emphasis bench with the three single-weight codes beside the zero and trained runs (about 1,630 CPU s) |
 | `make zcal CORNER=tt` | the real logic calibrating the transistor zcal block on the offset seed and the model's zcal on all nine comparator seeds, then the driver's legs at the kept codes (800 to 1000 CPU s; `make zcal-all` co-simulates every seed, `make zcal-div8` uses the logic's own comparator clock) |
-| `make wires`, `make wires-table` | every row bench with doubled wire loads, and the table of margins in doc/wire_loads.md |
+| `make wires`, `make wires-table`, `make plots-wires` | every row bench with doubled wire loads, the table of margins in doc/wire_loads.md, and the plot of each margin against its limit at both wire loads |
 | `make zcal-block` | the transistor zcal block's comparator decisions either side of balance at tt, both legs, cal_swap 0 and 1 (about 130 CPU s) |
 | `make flow`, `make plots-flow` | dhape_ctrl through the kit's stock OpenROAD flow on asap7, timed at the slow and fast corners with a 5% derate (about 1400 CPU s on one core), and the picture of the routed block |
 | `make model CORNER=tt` | the model bench: block benches at the corner, then calibration, training, eye, error-rate estimate and wake on the model |
@@ -164,7 +164,9 @@ reason.
 
 Other targets: `make channel` (loss and pulse against FFT), `make ser8to2`, `make pe2to1`,
 `make driver-dc`, `make driver-tran` (block benches at `CORNER`), `make logic` (the logic bench),
-`make link-budget`, `make plots`.
+`make link-budget`, `make plots` (the channel loss, the routed logic, the lane's eyes at tt, ss and ff, its
+training trace and the model's bathtub at tt, from sign-off's run folders) and `make datasheet-plots` (those
+and plots-wires).
 
 ## Layout
 
