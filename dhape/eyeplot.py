@@ -39,7 +39,7 @@ def plot_eye(t, v, ui, phase, path, title):
     axes.set_xlim(-ui * 1e12, ui * 1e12)
     axes.set_xlabel("time from sampling phase (ps)")
     axes.set_ylabel("differential voltage (mV)")
-    axes.set_title(title, fontsize=8)
+    figure.suptitle(title, fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, format="png")

@@ -52,6 +52,7 @@ def test_pairs_drawn_and_left(tmp_path):
     write(str(nominal / "lane_tt.log"), "eye_width_ui = 0.8\n")
     write(str(wires / "lane_tt.log"), "eye_width_ui = 0.5\n")
     write(str(wires / "zcal_tt.log"), "z_min_ohm = 48.8\n")
+    write(str(nominal / "rl_tt.log"), "sdd11_db = 11.9\n")
     write(str(nominal / "pw_ss.log"), "step_min_ps = 0.3\nstep_max_ps = 1.2\n")
     write(str(wires / "pw_ss.log"), "step_min_ps = 0.2\nstep_max_ps = 1.6\n")
     write(str(wires / "pw_ss.out"), "pw ss cwire=3e-16: the command of bench pw exited with 1\n")
@@ -63,11 +64,15 @@ def test_pairs_drawn_and_left(tmp_path):
     assert found[("pw.step_max_ps", "ss")]["failed"]
     reasons = {(name, corner): why for name, corner, why in left}
     assert reasons[("lane.eye_width_ui", "tt")] == "no limit at the corner"
-    assert reasons[("zcal.z_min_ohm", "tt")] == "no pair of runs"
+    assert reasons[("zcal.z_min_ohm", "tt")] == "no figure at nominal wire load"
+    assert reasons[("rl.sdd11_db", "tt")] == "no figure with wires doubled"
+    assert reasons[("rl.sdd11_db", "ss")] == "no figure at either wire load"
     assert reasons[("pw.step_min_ps", "ss")] == "a limit of zero"
     lines = plot_wires.left_out(left)
-    assert lines[0].startswith("not drawn, no pair of runs: lane.eye_width_ui ff; ")
-    assert "zcal.z_min_ohm tt, ss, ff" in lines[0]
+    assert lines[0] == "not drawn, no figure at nominal wire load: zcal.z_min_ohm tt"
+    assert lines[1] == "not drawn, no figure with wires doubled: rl.sdd11_db tt"
+    assert lines[2].startswith("not drawn, no figure at either wire load: lane.eye_width_ui ff; ")
+    assert "zcal.z_min_ohm ss, ff" in lines[2]
 
 
 def test_garbled_log_fails(tmp_path):

@@ -52,8 +52,12 @@ def pairs(nominal_dir, wires_dir, limits):
             doubled = wires_table.read_run(os.path.join(wires_dir, f"{bench}_{corner}.log"),
                                            os.path.join(wires_dir, f"{bench}_{corner}.out"))
             bounds = bounds_at(limits, name, corner)
-            if figure not in nominal[0] or figure not in doubled[0]:
-                left.append((name, corner, "no pair of runs"))
+            if figure not in nominal[0] and figure not in doubled[0]:
+                left.append((name, corner, "no figure at either wire load"))
+            elif figure not in nominal[0]:
+                left.append((name, corner, "no figure at nominal wire load"))
+            elif figure not in doubled[0]:
+                left.append((name, corner, "no figure with wires doubled"))
             elif not bounds:
                 left.append((name, corner, "no limit at the corner"))
             elif fraction(nominal[0][figure], bounds) is None:
@@ -68,7 +72,8 @@ def pairs(nominal_dir, wires_dir, limits):
 def left_out(left):
     """Rows not drawn, grouped by reason, as lines of text."""
     lines = []
-    for reason in ("no pair of runs", "no limit at the corner", "a limit of zero"):
+    for reason in ("no figure at nominal wire load", "no figure with wires doubled", "no figure at either wire load",
+                   "no limit at the corner", "a limit of zero"):
         names = {}
         for name, corner, why in left:
             if why == reason:
@@ -82,7 +87,7 @@ def plot(drawn, left, path, title):
     from matplotlib.figure import Figure
     import textwrap
 
-    notes = [textwrap.fill(line, 110) for line in left_out(left)]
+    notes = [textwrap.fill(line, 130) for line in left_out(left)]
     note_lines = sum(note.count("\n") + 1 for note in notes)
     figure = Figure(figsize=(6.4, 1.4 + 0.28 * len(drawn) + 0.12 * note_lines), dpi=100)
     axes = figure.subplots()
