@@ -56,11 +56,11 @@ def main():
     print(f"noise_at_1e12_mv = {found['noise'] * 1e3:#.3g}")
     curves = [
         (f"RJ {rj_ps:g} ps, noise {noise_mv:g} mV rms, best {rates.min():.1f}", offsets / UI, rates),
-        (f"RJ {found['rj'] * 1e12:.2f} ps, noise {noise_mv:g} mV", found["at_rj"][0] / UI, found["at_rj"][1]),
-        (f"RJ {rj_ps:g} ps, noise {found['noise'] * 1e3:.2f} mV", found["at_noise"][0] / UI, found["at_noise"][1]),
+        (f"RJ {found['rj'] * 1e12:#.3g} ps, noise {noise_mv:g} mV", found["at_rj"][0] / UI, found["at_rj"][1]),
+        (f"RJ {rj_ps:g} ps, noise {found['noise'] * 1e3:#.3g} mV", found["at_noise"][0] / UI, found["at_noise"][1]),
     ]
     title = (f"estimated error rate at {args.corner}, model, model bench\n({args.run})\n"
-             f"best phase reaches 1e-12 at RJ {found['rj'] * 1e12:.2f} ps or noise {found['noise'] * 1e3:.2f} mV")
+             f"best phase reaches 1e-12 at RJ {found['rj'] * 1e12:#.3g} ps or noise {found['noise'] * 1e3:#.3g} mV")
     bathtubplot.plot_bathtub(curves, TARGET, args.png, title)
 
 
