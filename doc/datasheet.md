@@ -99,12 +99,190 @@ All registers are 16 bits at word-clock addresses 0 to 4. Unused bits read 0.
 
 ## Electrical characteristics
 
-FIGURES
+Every figure below is from `signoff run signoff/dhape.toml --release` on a clean clone of 2905b51
+(the release run), unless its row names another run. The make target named beside a group runs the
+same bench alone at a corner. Limits are those of the specification, and a limit held at one corner
+is marked there.
+
+### Lane on transistors (schematic, `make lane CORNER=C`)
+
+The lane runs the whole data path on transistors, from the 16:8 stage's RTL (co-simulated) through
+the 8:2 and 2:1 stages, the driver, pads and channel into the bench receiver, on the codes that the
+logic found on the model at the same corner. It simulates 280 bits. The error check covers every
+bit from the first PRBS bit at the far end, and the eye window opens once every far-end crossing
+stays within the last PRBS7 period's crossing range widened by 0.5 ps, at least 16.5 UI after the
+first transition. A run this short proves no low error rate: zero errors means none in the bits
+checked.
+
+| Parameter | Limit | tt | ss | ff | Unit |
+|---|---|---|---|---|---|
+| PRBS7 errors at 16 Gb/s | 0 | 0 | 0 | 0 | bits |
+| Bits checked | ≥ 127 | 190 | 189 | 191 | bits |
+| Bits in the eye window | ≥ 127 | 146 | 152 | 146 | bits |
+| Far-end eye width | ≥ 0.35 at ss | 0.933 | 0.927 | 0.921 | UI |
+| Far-end eye height | ≥ 50 at ss | 157.4 | 139.6 | 173.1 | mVppd |
+| Far-end DDJ, peak to peak | | 4.20 | 4.56 | 4.97 | ps |
+| Energy per bit, clock buffers included | ≤ 0.6 at tt | 0.381 | 0.356 | 0.422 | pJ/bit |
+| Model eye width on the same codes (model) | | 0.932 | 0.919 | 0.916 | UI |
+| Model eye width against the transistors | ≤ 20 | 0.04 | 0.86 | 0.52 | % |
+| Trim codes found, pull-up / pull-down (model) | | 46 / 49 | 74 / 76 | 24 / 28 | |
+| Weights found, w0, w1, w2 (model) | | 0, 1, 1 | 1, 0, 1 | 0, 1, 1 | |
+| De-emphasis code (register) | | 5 | 5 | 5 | |
+| CPU of the bench, of which the model part | | 681, 268 | 592, 201 | 747, 321 | s |
+
+### Phase emphasis (schematic, `make pe CORNER=tt`)
+
+The 2:1 stage, driver, pads and channel run PRBS7 after 64 settling bits at zero weights and at the
+weights trained on the model, with de-emphasis at its register code.
+
+| Parameter | Limit | tt | Unit |
+|---|---|---|---|
+| Far-end DDJ at zero weights | | 5.87 | ps |
+| Far-end DDJ at the trained weights (0, 1, 1) | | 4.19 | ps |
+| DDJ cut | ≥ 20 | 28.6 | % |
+
+### Phase weights (schematic, `make pw CORNER=ss`, eight mismatch seeds)
+
+| Parameter | Limit | ss | Unit |
+|---|---|---|---|
+| Largest step of one code of any weight | ≤ 2 | 1.894 | ps |
+| Smallest step of one code of any weight | ≥ 0 | 1.028 | ps |
+| Span of all three weights at full code, least over seeds | ≥ 10 | 16.84 | ps |
+
+### Impedance calibration (schematic, `make zcal CORNER=C`, nine comparator seeds)
+
+The real logic calibrates the transistor zcal block on the 30 mV seed by co-simulation, and the
+model's zcal on all nine seeds at the offsets their transistors give. The legs are then measured on
+the driver at the kept codes with the 100 Ω load.
+
+| Parameter | Limit | tt | ss | ff | Unit |
+|---|---|---|---|---|---|
+| Lowest leg impedance over seeds | ≥ 45 | 49.43 | 50.01 | 49.46 | Ω |
+| Highest leg impedance over seeds | ≤ 55 | 50.41 | 50.15 | 50.39 | Ω |
+| Largest trim step | ≤ 2 | 1.76 | 1.78 | 1.76 | % |
+| Trim reach below the kept code | ≥ 30 | 49.2 | 36.7 | 59.3 | % |
+| Trim reach above the kept code | ≥ 30 | 80.7 | 130.0 | 41.2 | % |
+| Wrong comparator decisions either side of balance, both legs, both swaps (`make zcal-block`) | 0 | 0 of 8 | | | |
+
+### Return loss (schematic, `make rl CORNER=ss`)
+
+| Parameter | Limit | ss | Unit |
+|---|---|---|---|
+| Differential return loss at 8 GHz with pads, worst data state | ≥ 10 | 10.97 | dB |
+| Driver capacitance on each pad | | 51.6 | fF |
+
+### Model (model, `make model CORNER=C`)
+
+The logic calibrates, trains, runs 2560 bits and wakes from idle on the real-number model, whose
+parameters come from block benches at the same corner.
+
+| Parameter | Limit | tt | ss | ff | Unit |
+|---|---|---|---|---|---|
+| Far-end eye width at the trained codes | ≥ 0.35 at ss | 0.932 | 0.919 | 0.916 | UI |
+| Far-end eye height | | 158.1 | 143.1 | 167.8 | mVppd |
+| Errors in 2560 bits | | 0 | 0 | 0 | bits |
+| Wake from IDLE to error-free words | ≤ 64 | 9 | 9 | 9 | word clocks |
+| Error-rate estimate, 0.5 ps rms random jitter and 1 mV rms noise | ≤ −12 (stretch) | −1265 | −1037 | −1413 | log10 |
+| Random jitter at which the estimate reaches 1e-12, noise 1 mV | | 4.38 | | | ps rms |
+| Noise at which the estimate reaches 1e-12, random jitter 0.5 ps | | 12.0 | | | mV rms |
+| Model far-end cursors 2 to 5 against the real stage run, largest difference | ≤ 0.2 | 0.054 | 0.093 | 0.072 | ps |
+| Steady level of the real stage run against the driver DC bench | within ±5 | −0.80 | −0.63 | −0.68 | % |
+
+The error-rate estimate assumes Gaussian random jitter and noise on the model's far end and no
+other impairment, so it says how many standard deviations of margin the eye holds, not that such a
+rate is proven. The random jitter and noise at 1e-12 come from the bathtub below
+(`make plots`, `bench/plot_model_bathtub.py` on the release run's model folder at tt), and are the
+margin a reader can use against a receiver's own jitter and noise.
+
+### Logic (RTL in Icarus, and routed on asap7)
+
+| Parameter | Limit | Figure | Unit |
+|---|---|---|---|
+| Failures of the self-checking logic bench around the model (`make logic`) | 0 | 0 | checks |
+| Calibration that cannot succeed ends in ERROR | flagged | flagged | |
+| Outputs unknown after reset | 0 | 0 | outputs |
+| Setup and hold slack, slow corner, 5% derate (`make flow`, routed, flow's own extraction) | ≥ 0 | 54.9, 61.2 | ps |
+| Setup and hold slack, fast corner, 5% derate | ≥ 0 | 392.4, 22.8 | ps |
+| Detailed-route violations | 0 | 0 | |
+
+### Wire loads doubled (schematic)
+
+The stretch row holds the eye at ss with every wire load doubled (0.30 fF a net) at 0.30 UI. The
+release run gives 0.872 UI there, and the eye height falls from 139.6 to 126.7 mVppd. The checks of
+the lane's model part read 0.157 ps and −0.48%. Every other margin at doubled wire load comes from
+`signoff sim signoff/dhape.toml BENCH --corner C --at cwire=0.30e-15` (`make wires`), tabled in
+doc/wire_loads.md and plotted below.
+
+| Parameter | Limit | Nominal | Doubled | Corner |
+|---|---|---|---|---|
+| Far-end eye width | ≥ 0.30 (stretch) | 0.933, 0.927, 0.921 | 0.932, 0.872, 0.920 | tt, ss, ff |
+| DDJ cut by phase emphasis | ≥ 20 | 28.6 | 33.5 | tt |
+| Largest weight step | ≤ 2 | 1.894 | 2.201 | ss |
+| Smallest weight step | ≥ 0 | 1.028 | −0.539 | ss |
+| Weight span | ≥ 10 | 16.84 | 11.20 | ss |
+| Return loss at 8 GHz | ≥ 10 | 10.97 | 10.56 | ss |
+| Leg impedance over seeds | 45 to 55 | 49.43 to 50.41 | 49.46 to 50.41 | tt, ss, ff |
+
+With every wire load doubled the weight bench misses two of its rows. Its largest step reaches
+2.20 ps and w0 has a step of −0.54 ps on the worst of the eight seeds (w0's smallest step is
+negative on seeds 1, 2, 3 and 6), so w0 is no longer monotonic there. The specification binds the weight
+rows at the corner's own wire load only, and the cause at doubled load has not been studied. Every
+other margin holds.
 
 ## Plots
 
-PLOTS
+All plots are made by `make plots` from a sign-off run's folders (the ones below from the release
+run: `make datasheet-plots PLOTS=doc/plots` with the lane, model and flow folders of that run, and
+the doubled-load logs of `make wires`).
+
+![channel loss](plots/channel_loss.png)
+
+The channel loses 14.0 dB at 8 GHz without pads (`make channel`, tt), and its transient pulse agrees
+with the inverse FFT of its S21 within 0.01% of the peak.
+
+![far-end eye at tt](plots/eye_tt.png)
+![far-end eye at ss](plots/eye_ss.png)
+![far-end eye at ff](plots/eye_ff.png)
+
+Far-end eyes of the lane on transistors over the settled window, at each corner's own supply
+(schematic).
+
+![bathtub at tt](plots/bathtub_tt.png)
+
+The model's error-rate estimate against sampling phase at tt, at the stated 0.5 ps and 1 mV, and at
+the random jitter (4.38 ps rms) and the noise (12.0 mV rms) at which the best phase reaches 1e-12
+(model).
+
+![training trace at tt](plots/training_tt.png)
+
+The far end's reported margin at each trial of the weight search at tt, on the model.
+
+![margins with wire loads doubled](plots/wires_margins.png)
+
+Each margin as a fraction of its limit at nominal and doubled wire load (schematic).
+
+![routed logic](plots/flow_routed.png)
+
+`dhape_ctrl` routed by the kit's stock OpenROAD flow on asap7.
 
 ## Sign-off
 
-RELEASE
+`signoff run signoff/dhape.toml --release` was run once, on a clean clone of 2905b51 with the cells
+built by `make all`, on this machine's eight cores with other benches running beside it (43 minutes
+of wall time). Its verdict was **SIGNOFF FAIL**.
+
+- **Spec rows.** 37 of 37 passed, every binding row at every corner it holds included.
+- **Planted faults.** 5 of 6 were caught. The circuit fault on the post tap took model_eye_width
+  from pass to fail, and the calibration, logic and two layout faults failed their rows.
+  flow_pins_one_edge, which crowds the replica pins onto the driver's edge of the logic block, was
+  not caught. The slip stops the flow at pin placement, so no flow row gets a figure, and a row with
+  no figure does not count as going from pass to fail. It stands on signoff/pending as a listed miss,
+  and a release run accepts nothing open, so the verdict is FAIL.
+- **Stretch rows.** The eye with wire loads doubled (0.872 UI at ss, at least 0.30) and the
+  error-rate estimate (−1037 at worst, at most −12) are met.
+
+One project row stands open on signoff/pending: the de-emphasis level at the register code from
+trim code 9 up misses 0.3 dB at code 11 (+0.33 dB at tt, schematic). Analysis and three recorded
+attempts put it out of reach on whole trim units (design notes, "Register level, third attempt").
+It is not a row of the specification and the sign-off does not judge it. Its effect on the link is
+part of every lane and model figure above, because both run at the calibrated codes.

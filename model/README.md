@@ -137,9 +137,10 @@ goes on to the model's eye.
 
 ## Results
 
-Figures of the model from the model bench in the sign-off run of .ci/run on a clean clone of
-84c4523 (`make model CORNER=C` runs the same bench), with the block benches and the real stage run
-on the schematic (junction areas, estimated wire loads, no layout), on the 8-bit trim (N = 150,
+Figures of the model from the model bench in the sign-off run of .ci/run on a clean clone of the
+tree committed as 52890df (`make model CORNER=C` runs the same bench; the release run on 2905b51
+gives the same eye, height, wake, error-rate estimate, codes and the two checks), with the block
+benches and the real stage run on the schematic (junction areas, estimated wire loads, no layout), on the 8-bit trim (N = 150,
 K = 56) and the offset-exact calibration.
 
 | Figure | tt | ss | ff |
