@@ -16,6 +16,7 @@ PASSIVE_MAX_STEP = 2e-12
 RX_PAD = 150e-15            # bench receiver, nominal at every corner
 RX_OHMS = 100.0
 PAD = 150e-15               # driver pad before cfac
+CHANNEL = os.path.join(ROOT, "channel", "channel.sp")  # ours, unless a bench names another
 
 # A trapezoid of time for B sources, pulse(0 1 delay rise fall width period) without its breakpoints
 TRAPEZOID = (".func trapezoid(t, delay, rise, fall, width, period) {u(t - delay)*max(0, min(1, min("
@@ -29,14 +30,15 @@ def _volts(points):
     return " ".join(f"{t * 1e12:.4f}p {v:.9e}" for t, v in points)
 
 
-def passive_run(rundir, name, source_p, source_n, ohms_p, ohms_n, stop, cfac=1.0, cwire=0.15e-15):
+def passive_run(rundir, name, source_p, source_n, ohms_p, ohms_n, stop, cfac=1.0, cwire=0.15e-15, channel=CHANNEL):
     """Far-end differential voltage of pads, channel and bench receiver driven from two Thevenin
-    sources (lists of time, volts) behind ohms_p and ohms_n, starting at rest."""
+    sources (lists of time, volts) behind ohms_p and ohms_n, starting at rest. channel is the
+    netlist of the channel."""
     deck = os.path.join(rundir, f"{name}.sp")
     table = os.path.join(rundir, f"{name}.txt")
     lines = [f"passive {name}: Thevenin sources into pads, channel and bench receiver",
              f".param cfac={cfac} cwire={cwire}",
-             f".include {os.path.join(ROOT, 'channel', 'channel.sp')}",
+             f".include {channel}",
              f"Vp srcp 0 pwl({_volts(source_p)})",
              f"Vn srcn 0 pwl({_volts(source_n)})",
              f"Rp srcp padp {ohms_p:.6g}",
@@ -364,7 +366,7 @@ def enable_sources(blocks):
     return enables
 
 
-def real_deck(bits, blocks):
+def real_deck(bits, blocks, channel=CHANNEL):
     even = [int(b) for b in bits[0::2]]
     odd = [int(b) for b in bits[1::2]]
     enables = enable_sources(blocks)
@@ -374,7 +376,7 @@ def real_deck(bits, blocks):
              f".include {os.path.join(ROOT, 'spice', 'clkbuf.sp')}",
              f".include {os.path.join(ROOT, 'spice', 'ser2to1_pe.sp')}",
              f".include {os.path.join(ROOT, 'spice', 'sst_driver.sp')}",
-             f".include {os.path.join(ROOT, 'channel', 'channel.sp')}",
+             f".include {channel}",
              ".include real_codes.spice",
              "Vdd vddd 0 {vdd}", "Vss vss 0 0", "",
              "* CLOCK", *clock_lines(), "",
@@ -532,26 +534,28 @@ def far_crossings(time, far, bits, first):
     return model_params.match_edges(launches, bits, times, directions, first=first, span=REAL_FLIGHT, step=1e-12)
 
 
-def unit_step(rundir, name, grid, shape, ohms, length, cfac, cwire):
+def unit_step(rundir, name, grid, shape, ohms, length, cfac, cwire, channel=CHANNEL):
     """Far end per volt of pad level of a Thevenin source step of this shape behind ohms on each side."""
     origin = 200e-12
     points = [(0.0, 0.0)] + [(origin + t, 0.5 * v) for t, v in zip(grid, shape)]
     stop = origin + length + 50e-12
     points.append((stop, points[-1][1]))
-    far_time, far = passive_run(rundir, name, points, [(t, -v) for t, v in points], ohms, ohms, stop, cfac, cwire)
+    far_time, far = passive_run(rundir, name, points, [(t, -v) for t, v in points], ohms, ohms, stop, cfac, cwire,
+                                channel)
     # 1 V of source makes 100 / (100 + 2 ohms) V of pad level into the 100 ohm receiver
     return model_params.normalise_step(far_time, far, origin, RX_OHMS / (RX_OHMS + 2 * ohms), length)
 
 
-def real_run(rundir, vdd, deemph, zp, zn, z_up, z_down, length, cfac, cwire):
+def real_run(rundir, vdd, deemph, zp, zn, z_up, z_down, length, cfac, cwire, channel=CHANNEL):
     """The real stage run at the calibrated trim codes and register deemph, and what the model takes
-    from it: stage figures, step response, the register code's levels and the cursor check."""
+    from it: stage figures, step response, the register code's levels and the cursor check, all on
+    the channel netlist given."""
     bits, survey, blocks = real_bits()
     stream = [int(b) for b in bits]
     with open(os.path.join(rundir, "real_codes.spice"), "w") as handle:
         handle.write(code_nets.wrappers(deemph=deemph, w0=0, w1=0, w2=0, zp=zp, zn=zn,
                                          cells=os.path.join(rundir, "cells.spice")))
-    deck, stop = real_deck(bits, blocks)
+    deck, stop = real_deck(bits, blocks, channel)
     with open(os.path.join(rundir, "real_stage.sp"), "w") as handle:
         handle.write(deck)
     table = os.path.join(rundir, "real_stage.txt")
@@ -577,8 +581,8 @@ def real_run(rundir, vdd, deemph, zp, zn, z_up, z_down, length, cfac, cwire):
     events = [(t, 0, d) for t, d in zip(main_times, main_directions)]
     events += [(t, 1, d) for t, d in zip(post_times, post_directions)]
     grid, up, down, size, source_ratio, shape_error = edge_shapes(time, source, events)
-    step_time, rise = unit_step(rundir, "real_step_rise", grid, up, ohms, length, cfac, cwire)
-    _, fall = unit_step(rundir, "real_step_fall", grid, down, ohms, length, cfac, cwire)
+    step_time, rise = unit_step(rundir, "real_step_rise", grid, up, ohms, length, cfac, cwire, channel)
+    _, fall = unit_step(rundir, "real_step_fall", grid, down, ohms, length, cfac, cwire, channel)
     figures["step_final_mismatch_pct"] = 100 * (rise[-1] / fall[-1] - 1)
     rise, fall = model_params.common_final(rise, fall)
     figures["source_level_ratio"] = (1 - source_ratio) / (1 + source_ratio)
@@ -595,7 +599,7 @@ def real_run(rundir, vdd, deemph, zp, zn, z_up, z_down, length, cfac, cwire):
         change = model_params.thevenin(pad, current, ohms)
         points = list(zip(*decimate(time, change - change[0])))
         replay.append(points + [(replay_stop, points[-1][1])])
-    far_time, far = passive_run(rundir, "real_far", *replay, ohms, ohms, replay_stop, cfac, cwire)
+    far_time, far = passive_run(rundir, "real_far", *replay, ohms, ohms, replay_stop, cfac, cwire, channel)
     far = far + far_run[0]
     figures["replay_error_mv"] = 1e3 * float(np.max(np.abs(np.interp(time, far_time, far) - far_run)))
 

@@ -26,6 +26,21 @@ NOISE = 1.0e-3
 JITTER_NODES = 16
 PHASES = 64
 
+# CHANNELS
+# ours is the 14 dB channel of the specification, and every bench runs it unless told otherwise
+CHANNELS = {"short": "channel_short.sp", "ours": "channel.sp", "long": "channel_long.sp"}
+DEFAULT_CHANNEL = "ours"
+
+
+def channel_file(name=DEFAULT_CHANNEL):
+    """Netlist of a channel of ours by its name; an unknown name or a missing file raises."""
+    if name not in CHANNELS:
+        raise ValueError(f"channel {name!r} is none of {', '.join(CHANNELS)}")
+    path = os.path.join(ROOT, "channel", CHANNELS[name])
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"channel {name} has no netlist {path}")
+    return path
+
 
 def nrz_pulse(ui=UI, edge=EDGE):
     """One-UI source pulse of unit height with linear edges."""
@@ -227,10 +242,11 @@ def prbs_eye(time, pulse, code, ui=UI):
     return measure.eye(wave_time, wave, ui, start, start + prbs.PERIOD * ui)
 
 
-def channel_response(folder=None):
-    """S21 of one line with both pads from a passive .ac run, and its one-UI pulse."""
+def channel_response(folder=None, netlist=None):
+    """S21 of one line with both pads from a passive .ac run, and its one-UI pulse, on the channel
+    netlist given (ours unless named)."""
     with tempfile.TemporaryDirectory(dir=folder) as run:
-        os.symlink(os.path.join(ROOT, "channel", "channel.sp"), os.path.join(run, "channel.sp"))
+        os.symlink(netlist or channel_file(), os.path.join(run, "channel.sp"))
         subprocess.run(["ngspice", "-b", os.path.join(ROOT, "model", "link_ac.sp")], cwd=run, check=True,
                        stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
         frequency, s21, _ = channel.read_s_parameters(os.path.join(run, "link_dc.txt"),
@@ -244,8 +260,9 @@ def main():
     parser = argparse.ArgumentParser(description="Link budget: loss with pads, cursors and the de-emphasis code")
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--levels", help="measured driver levels (deemph, transition and steady volts a row)")
+    parser.add_argument("--channel", choices=sorted(CHANNELS), default=DEFAULT_CHANNEL)
     args = parser.parse_args()
-    frequency, s21, time, pulse = channel_response()
+    frequency, s21, time, pulse = channel_response(netlist=channel_file(args.channel))
     taps = cursors(time, pulse)
     code, eyes = choose_deemph(taps)
     measured = read_levels(args.levels) if args.levels else None

@@ -6,7 +6,9 @@ module rx (
   output logic [15:0] rx_word,
   output logic        rx_valid,
   output logic [7:0]  rx_margin,
-  output logic        margin_valid
+  output logic        margin_valid,
+  output logic        report_valid,  // far end's report over the last REPORT_WORDS word clocks
+  output logic [7:0]  report_margin
 );
 
   localparam real UI = 62.5;
@@ -15,6 +17,8 @@ module rx (
   localparam int  LIMIT = 65536;         // crossings kept in a figure window
   localparam real RESOLUTION = 0.002;    // ps, crossing search
   localparam int  LOCK_RUN = 32;         // bits that must follow PRBS7 before the check locks
+  localparam int  REPORT_WORDS = 96;     // W of the back-channel, twelve margin windows
+  localparam int  REPORT_RING = 16;      // margin windows kept for the report
 
   // SLICER
   real sample_time, previous_time, previous_value;
@@ -38,6 +42,17 @@ module rx (
   logic [31:0] recent;
   bit  locked;
   int  run;
+
+  // REPORT
+  // Each margin window is kept with the word clock of its first and last bit and whether the check
+  // held its lock at every bit of it.
+  int  words;
+  int  window_first_word;
+  bit  window_unlocked;
+  logic [7:0] ring_margin [0:REPORT_RING-1];
+  int  ring_first [0:REPORT_RING-1];
+  bit  ring_unlocked [0:REPORT_RING-1];
+  int  ring_count;
 
   // FIGURES
   bit  figures_on;
@@ -66,6 +81,12 @@ module rx (
     figure_errors = 0;
     figure_count = 0;
     started = 1'b0;
+    words = 0;
+    window_first_word = 0;
+    window_unlocked = 1'b0;
+    ring_count = 0;
+    report_valid = 1'b0;
+    report_margin = '0;
   end
 
   function automatic real phase_of(input real t);
@@ -178,8 +199,43 @@ module rx (
       sample_time += shift;
     end else margin_next = 8'd0;
     margin_ready = 1'b1;
+    keep_window(margin_next);
     window_count = 0;
     window_bits = 0;
+  endtask
+
+  task automatic keep_window(input logic [7:0] margin);
+    int slot;
+    slot = ring_count % REPORT_RING;
+    ring_margin[slot] = margin;
+    ring_first[slot] = window_first_word;
+    ring_unlocked[slot] = window_unlocked;
+    ring_count++;
+    window_first_word = words;
+    window_unlocked = 1'b0;
+  endtask
+
+  // BACK-CHANNEL REPORT
+  // The report is the worst width of the margin windows that began within the last REPORT_WORDS word
+  // clocks and have closed, and it is valid only when the check was locked at every bit of them. The
+  // worst rather than the mean, because the far end's errors come from its narrowest eye, and a
+  // mean lets one window that closed hide behind ten open ones. A window begun before the report's
+  // own W word clocks may hold bits of the codes before a change, so it never counts.
+  task automatic report(output bit valid, output logic [7:0] margin);
+    int i, slot, counted;
+    valid = 1'b1;
+    margin = 8'd255;
+    counted = 0;
+    for (i = 0; i < REPORT_RING && i < ring_count; i++) begin
+      slot = (ring_count - 1 - i) % REPORT_RING;
+      if (ring_first[slot] >= words - REPORT_WORDS) begin
+        counted++;
+        if (ring_unlocked[slot]) valid = 1'b0;
+        if (ring_margin[slot] < margin) margin = ring_margin[slot];
+      end
+    end
+    if (counted < REPORT_WORDS / (WINDOW / 16) - 1) valid = 1'b0;
+    if (!valid) margin = 8'd0;
   endtask
 
   // PRBS7 CHECK
@@ -188,6 +244,7 @@ module rx (
   // as an error until a locked check finds it right, so a check that never locks reports every bit.
   task automatic check(input bit decision);
     bit error;
+    if (!locked) window_unlocked = 1'b1;
     if (!locked) begin
       if (received != '0 && decision == (received[6] ^ received[5])) run++;
       else run = 0;
@@ -212,11 +269,19 @@ module rx (
 
   // WORD CLOCK OUTPUTS
   always @(posedge clk or negedge rst_n) begin
+    bit valid;
+    logic [7:0] margin;
     if (rst_n !== 1'b1) begin
       rx_valid <= 1'b0;
       margin_valid <= 1'b0;
       margin_ready = 1'b0;
+      report_valid <= 1'b0;
+      report_margin <= '0;
     end else begin
+      words++;
+      report(valid, margin);
+      report_valid <= valid;
+      report_margin <= margin;
       if (queued >= 16) begin
         rx_word <= queue[15:0];
         rx_valid <= 1'b1;

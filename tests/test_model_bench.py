@@ -343,7 +343,7 @@ def test_part_is_made_in_the_bench_folder(tmp_path, monkeypatch, capsys):
     (tmp_path / "cells.spice").write_text('.include "cells/inv.sp"\n')
     seen = []
 
-    def run(folder, vdd, cfac, cwire, on_codes=None):
+    def run(folder, vdd, cfac, cwire, on_codes=None, channel=None, search=False):
         seen.append((folder, open(os.path.join(folder, "header.spice")).read(), os.path.exists(
             os.path.join(folder, ".spiceinit")), vdd, cfac, cwire))
         on_codes(41, 43)

@@ -1,0 +1,151 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path[:0] = [os.path.join(ROOT, "bench"), os.path.join(ROOT, "model")]
+
+import link_budget  # noqa: E402
+import search  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+# CHANNEL CHOICE
+
+
+def test_ours_is_the_default_channel_netlist():
+    assert link_budget.channel_file() == os.path.join(ROOT, "channel", "channel.sp")
+    assert link_budget.channel_file("ours") == os.path.join(ROOT, "channel", "channel.sp")
+
+
+def test_named_channels_map_to_their_netlists():
+    assert link_budget.CHANNELS == {"short": "channel_short.sp", "ours": "channel.sp", "long": "channel_long.sp"}
+
+
+@pytest.mark.parametrize("name", ["", "Ours", "medium", "channel.sp"])
+def test_unknown_channel_fails(name):
+    with pytest.raises(ValueError):
+        link_budget.channel_file(name)
+
+
+def test_missing_channel_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(link_budget, "ROOT", str(tmp_path))
+    with pytest.raises(FileNotFoundError):
+        link_budget.channel_file("long")
+
+
+def test_channel_of_the_run_comes_from_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CHANNEL", raising=False)
+    assert search.channel_name() == "ours"
+    monkeypatch.setenv("SIGNOFF_CHANNEL", "ours")
+    assert search.channel_name() == "ours"
+    monkeypatch.setenv("SIGNOFF_CHANNEL", "0.3")
+    with pytest.raises(ValueError):
+        search.channel_name()
+
+
+# SEARCH FIGURES
+
+
+def run_figures(state=4, mean=200.0, w=(1, 2, 3), deemph=5, found=6, found_valid=1):
+    figures = {"state": state, "found_valid": found_valid, "bc_timeout": 0, "bc_frame_errors": 0,
+               "search_cycles": 12000, "found_deemph": found, "register_deemph": deemph,
+               "w0": w[0], "w1": w[1], "w2": w[2]}
+    if mean is not None:
+        figures["margin_mean"] = mean
+    return figures
+
+
+def test_margins_in_ui_and_the_gain_of_the_search():
+    figures = search.search_figures(run_figures(mean=230.4), run_figures(mean=204.8, w=(0, 1, 1)), 5,
+                                    run_figures(mean=204.8, w=(0, 1, 1)))
+    assert figures["search_margin_ui"] == pytest.approx(0.9)
+    assert figures["register_margin_ui"] == pytest.approx(0.8)
+    assert figures["search_gain_ui"] == pytest.approx(0.1)
+    assert (figures["found_deemph"], figures["found_w0"], figures["found_w1"], figures["found_w2"]) == (6, 1, 2, 3)
+    assert (figures["register_w0"], figures["register_w1"], figures["register_w2"]) == (0, 1, 1)
+
+
+def test_a_search_worse_than_the_register_code_gives_a_negative_gain():
+    figures = search.search_figures(run_figures(mean=204.8), run_figures(mean=230.4), 4, run_figures(mean=128.0))
+    assert figures["search_gain_ui"] == pytest.approx(-0.1)
+    assert figures["budget_margin_ui"] == pytest.approx(0.5)
+    assert figures["search_gain_over_budget_ui"] == pytest.approx(0.3)
+    assert figures["budget_deemph"] == 4
+
+
+@pytest.mark.parametrize("searched, trained", [
+    (run_figures(state=6), run_figures()),
+    (run_figures(mean=None), run_figures()),
+    (run_figures(), run_figures(state=6)),
+    (run_figures(), run_figures(mean=None)),
+])
+def test_a_margin_that_was_not_measured_gives_no_gain(searched, trained):
+    figures = search.search_figures(searched, trained, 5, trained)
+    assert "search_gain_ui" not in figures
+
+
+def test_a_missing_run_figure_fails():
+    searched = run_figures()
+    del searched["found_valid"]
+    with pytest.raises(KeyError):
+        search.search_figures(searched, run_figures(), 5, run_figures())
+
+
+# RECEIVER REPORT
+
+
+@pytest.fixture(scope="module")
+def report_tb(tmp_path_factory):
+    binary = str(tmp_path_factory.mktemp("report") / "rx_report.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "model", "rx.sv"),
+                    os.path.join(CASES, "rx_report_tb.sv")], check=True, capture_output=True)
+    return binary
+
+
+def reports(binary, *plusargs):
+    result = subprocess.run(["vvp", "-n", binary, *plusargs], capture_output=True, text=True, check=True)
+    found = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 6 and words[0] == "report":
+            found[int(words[1])] = (int(words[3]), int(words[5]))
+    assert found, result.stdout
+    return found
+
+
+def test_clean_far_end_reports_a_full_eye(report_tb):
+    found = reports(report_tb)
+    assert found[300] == (1, 255)
+
+
+def test_report_waits_for_its_first_whole_window(report_tb):
+    found = reports(report_tb)
+    assert found[50] == (0, 0)
+
+
+def test_a_narrow_window_sets_the_report_while_it_is_within_w(report_tb):
+    # odd crossings 6.25 ps late make a crossing spread of 0.1 UI, an eye of 0.9 UI, 230 of 256
+    found = reports(report_tb, "+shift_a=6.25", "+from_a=150", "+to_a=160")
+    assert found[140] == (1, 255)
+    assert found[200] == (1, 230)
+    assert found[270] == (1, 255)
+
+
+@pytest.mark.parametrize("early, late", [(6.25, 12.5), (12.5, 6.25)])
+def test_the_worst_window_is_reported_in_either_order(report_tb, early, late):
+    # 12.5 ps gives 0.8 UI, 205 of 256
+    found = reports(report_tb, f"+shift_a={early}", "+from_a=210", "+to_a=220", f"+shift_b={late}",
+                    "+from_b=280", "+to_b=290")
+    assert found[300] == (1, 205)
+
+
+def test_a_lost_lock_clears_the_report(report_tb):
+    found = reports(report_tb, "+flip_from=200", "+flip_to=204")
+    assert found[190] == (1, 255)
+    assert found[210] == (0, 0)
+    assert found[290] == (0, 0)
+    assert found[330] == (1, 255)
