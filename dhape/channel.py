@@ -167,6 +167,7 @@ def main(argv=None):
     parser.add_argument("--loss-tolerance-db", type=float, default=0.5)
     parser.add_argument("--max-error-pct", type=float, default=2.0)
     parser.add_argument("--max-time-error-ps", type=float, default=1.0)
+    parser.add_argument("--suffix", default="", help="added to every figure name, _short for the short channel")
     args = parser.parse_args(argv)
 
     failures = []
@@ -194,9 +195,9 @@ def main(argv=None):
             figures["tran_cpu_s"] = analysis_seconds(handle.read())
     for name, value in figures.items():
         digits = 2 if name.endswith(("_db_8g", "_db_16g", "_cpu_s", "_window_ps")) else 4
-        print(f"{name} = {value:.{digits}f}")
+        print(f"{name}{args.suffix} = {value:.{digits}f}")
 
-    if abs(loss - args.loss_db) > args.loss_tolerance_db:
+    if not abs(loss - args.loss_db) <= args.loss_tolerance_db:
         failures.append(f"loss {loss:.2f} dB is not {args.loss_db} +- {args.loss_tolerance_db} dB")
     for name in ("pulse_peak_error_pct", "pulse_rms_error_pct"):
         if not abs(figures[name]) <= args.max_error_pct:
@@ -204,7 +205,7 @@ def main(argv=None):
     if not abs(figures["pulse_peak_time_error_ps"]) <= args.max_time_error_ps:
         failures.append(f"peak time error {figures['pulse_peak_time_error_ps']:.3g} ps beyond {args.max_time_error_ps} ps")
     for failure in failures:
-        print(f"channel check failed: {failure}", file=sys.stderr)
+        print(f"channel{args.suffix} check failed: {failure}", file=sys.stderr)
     return 1 if failures else 0
 
 
