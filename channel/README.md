@@ -15,6 +15,26 @@ It loses 14.0 dB at 8 GHz between 50 Ω ports, pads excluded.
 | Cable, thin foam twinax | 120 mm, 0.51 ns | 50 Ω | 1.05 dB |
 | Cable connector | 12 ps | 45 Ω | lossless |
 
+## Short and long channels
+
+Two more channels of the same construction show what the back-channel tap search is for. They are
+ours with the board route shortened or lengthened, on the same trace with the skin resistance solved
+for ours, since a route of another length on the same stackup keeps its copper. Connectors and cable
+are ours. Each file holds the same `.subckt channel inp inn outp outn`, so a bench takes whichever
+file it is given.
+
+| Channel | File | Board trace | Trace stages | Elements | Loss at 8 GHz | Loss at 16 GHz | Pulse peak (1 V source) |
+|---|---|---|---|---|---|---|---|
+| short | channel_short.sp | 95 mm, 0.60 ns | 2 | 180 | 7.98 dB | 12.83 dB | 0.303 V |
+| ours | channel.sp | 180 mm, 1.13 ns | 3 | 232 | 14.00 dB | 23.02 dB | 0.196 V |
+| long | channel_long.sp | 235 mm, 1.48 ns | 4 | 284 | 18.05 dB | 29.47 dB | 0.149 V |
+
+The losses and pulse peaks are the channel bench's (schematic, `make channel`, tt, which runs
+`signoff sim signoff/dhape.toml channel --corner tt`), and `make plots-channel` draws the three
+losses from that run into channel_loss.png. The trace keeps about one stage for each 4 dB
+of its loss, and its fit is within 0.12 dB of the RLGC target on the short channel and 0.28 dB on
+the long one.
+
 ## Realisation
 
 We start from the RLGC of each section. The series resistance is a DC part plus a skin part in
@@ -40,21 +60,26 @@ Board and cable values stay nominal at every corner, so the channel is the same 
 
 | File | Contents |
 |---|---|
-| make_channel.py | section table, fit and generator of channel.sp and cost.sp |
+| make_channel.py | section table, fit and generator of channel.sp and cost.sp, and with `--channel short` or `--channel long` of that channel's files |
 | channel.sp | generated subcircuit |
 | ac.sp | .op and .ac (10 MHz steps to 40 GHz) of one line between 50 Ω ports |
 | pulse.sp | transient of one line, 62.5 ps pulse with 12 ps (20 to 80%) edges through 50 Ω, 1 ps step |
 | cost.sp | generated transient, differential PRBS7 at 16 Gb/s on both lines for 18 ns |
-| plot_loss.py | loss plot, channel_loss.png of `make plots` |
+| channel_short.sp, channel_long.sp | generated subcircuits of the short and long channels |
+| ac_short.sp, pulse_short.sp, cost_short.sp | generated decks of the short channel, copies of ours on its subcircuit and output files |
+| ac_long.sp, pulse_long.sp, cost_long.sp | the same for the long channel |
+| plot_loss.py | loss plot of the three channels, channel_loss.png of `make plots` |
 
 ## Check
 
 `make channel` runs the channel bench, `signoff sim signoff/dhape.toml channel`, which runs the three
-decks in its run folder and then the check in dhape/channel.py. The check takes S21 from the .ac run,
+decks of each channel in its run folder and then the check in dhape/channel.py on each. The check takes S21 from the .ac run,
 multiplies it by the spectrum of the recorded source pulse and returns to time by an inverse FFT. The
 result is compared with the transient far-end voltage. The bench fails when the loss at 8 GHz is off
 by more than 0.5 dB, when the peak or the RMS difference over the pulse (relative to the peak)
-exceeds 2%, or when the peak time differs by more than 1 ps.
+exceeds 2%, or when the peak time differs by more than 1 ps. The short and long channels are held to
+8 and 18 dB by the same check, print the same figures with _short or _long added to each name, and
+have rows of their own in signoff/dhape.toml. A channel that fails does not stop the others.
 
 | Figure (schematic, `make channel`, any corner) | Value |
 |---|---|
@@ -66,7 +91,8 @@ exceeds 2%, or when the peak time differs by more than 1 ps.
 | channel.pulse_peak_time_error_ps | -0.02 ps |
 | channel.pulse_rms_error_pct | 0.006% |
 | channel.tran_cpu_s (18 ns, both lines) | about 1 s |
-| channel.cpu_s (all three decks) | about 1.5 s |
+| channel.tran_cpu_s_short, channel.tran_cpu_s_long | about 0.5 and 0.7 s |
+| channel.cpu_s (three decks of each channel) | about 3 s |
 
 The pulse peaks 1.71 ns after the source pulse. Its cursors at one UI spacing are 0.08 before the
 peak and 0.43, 0.21, 0.12 and 0.08 after it.
