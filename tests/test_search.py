@@ -149,3 +149,49 @@ def test_a_lost_lock_clears_the_report(report_tb):
     assert found[210] == (0, 0)
     assert found[290] == (0, 0)
     assert found[330] == (1, 255)
+
+
+# SEARCH BENCH
+
+
+def fake_part(budget_code, seen):
+    def part(rundir, vdd, cfac, cwire, on_codes=None, channel=None, search=False):
+        seen.append(("part", channel, search))
+        return {"folder": str(rundir), "search_params": "params_search.txt", "cpu_s": 10.0,
+                "codes": {"zp": 46, "zn": 49, "deemph": 5},
+                "figures": {"budget_deemph_search": budget_code, "budget_loss_db_8g": 18.3,
+                            "model_cursor_error_ps": 0.05, "steady_level_error_pct": -0.8}}
+    return part
+
+
+def fake_logic(seen, margins):
+    def logic_run(folder, params, deemph, searching, name):
+        seen.append((name, deemph, searching))
+        return run_figures(mean=margins[name], deemph=5)
+    return logic_run
+
+
+@pytest.mark.parametrize("channel", ["short", "long"])
+def test_search_runs_the_part_on_the_named_channel(monkeypatch, tmp_path, channel):
+    seen = []
+    netlist = str(tmp_path / f"{channel}.sp")
+    monkeypatch.setattr(search.link_budget, "channel_file", lambda name: netlist)
+    monkeypatch.setattr(search.model, "part", fake_part(6, seen))
+    monkeypatch.setattr(search, "logic_run", fake_logic(seen, {"search": 230.4, "train_register": 204.8,
+                                                               "train_budget": 217.6}))
+    figures, _, _ = search.search(str(tmp_path), 0.7, 1.0, 0.15e-15, channel)
+    assert seen == [("part", netlist, True), ("search", 5, True), ("train_register", 5, False),
+                    ("train_budget", 6, False)]
+    assert figures["budget_margin_ui"] == pytest.approx(0.85)
+    assert figures["search_gain_ui"] == pytest.approx(0.1)
+    assert figures["search_gain_over_budget_ui"] == pytest.approx(0.05)
+    assert figures["budget_loss_db_8g"] == 18.3 and figures["model_cursor_error_ps"] == 0.05
+
+
+def test_search_trains_once_when_the_budget_picks_the_register_code(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(search.model, "part", fake_part(5, seen))
+    monkeypatch.setattr(search, "logic_run", fake_logic(seen, {"search": 230.4, "train_register": 230.4}))
+    figures, _, _ = search.search(str(tmp_path), 0.7, 1.0, 0.15e-15, "ours")
+    assert [entry[0] for entry in seen] == ["part", "search", "train_register"]
+    assert figures["search_gain_ui"] == 0.0 and figures["budget_margin_ui"] == figures["register_margin_ui"]
