@@ -50,13 +50,13 @@ def search_figures(searched, trained, budget_code, budgeted):
     """Figures of a search against training at the register code and at the link budget's code.
 
     searched, trained and budgeted are the logic runs' figures (budgeted may be trained itself). A
-    margin that a run could not give is left out, and so is any difference that needs it."""
+    margin that a run could not give is left out, and so is any difference that needs it. The word
+    clocks of a search are given only for one that ended in RUN with a kept pair."""
     figures = {
         "search_state": searched["state"],
         "found_valid": searched["found_valid"],
         "bc_timeout": searched["bc_timeout"],
         "bc_frame_errors": searched["bc_frame_errors"],
-        "search_cycles": searched["search_cycles"],
         "found_deemph": searched["found_deemph"],
         "found_w0": searched["w0"],
         "found_w1": searched["w1"],
@@ -70,6 +70,8 @@ def search_figures(searched, trained, budget_code, budgeted):
         "budget_w1": budgeted["w1"],
         "budget_w2": budgeted["w2"],
     }
+    if searched["state"] == STATE_RUN and searched["found_valid"] == 1:
+        figures["search_cycles"] = searched["search_cycles"]
     found, register, budget = margin_ui(searched), margin_ui(trained), margin_ui(budgeted)
     if found is not None:
         figures["search_margin_ui"] = found

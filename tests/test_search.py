@@ -88,6 +88,14 @@ def test_a_margin_that_was_not_measured_gives_no_gain(searched, trained):
     assert "search_gain_ui" not in figures
 
 
+@pytest.mark.parametrize("state, found_valid", [(6, 1), (4, 0)])
+def test_word_clocks_of_a_search_that_kept_no_pair_are_not_given(state, found_valid):
+    figures = search.search_figures(run_figures(state=state, found_valid=found_valid), run_figures(), 5,
+                                    run_figures())
+    assert "search_cycles" not in figures
+    assert search.search_figures(run_figures(), run_figures(), 5, run_figures())["search_cycles"] == 12000
+
+
 def test_a_missing_run_figure_fails():
     searched = run_figures()
     del searched["found_valid"]
