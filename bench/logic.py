@@ -8,7 +8,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = ["rtl/thermometer.sv", "rtl/post_select.sv", "rtl/cal_mean.sv", "rtl/prbs7_check.sv", "rtl/prbs7_gen.sv",
-       "rtl/dhape_ctrl.sv"]
+       "rtl/bc_rx.sv", "rtl/dhape_ctrl.sv"]
 
 MODEL = ["-c", "model/lane_model.f"]
 
@@ -20,7 +20,26 @@ BUILDS = {
     "script_k67": (["bench/logic_script_tb.sv"], "logic_script_tb", {"K": 67}),
     "script_div2": (["bench/logic_script_tb.sv"], "logic_script_tb", {"CMP_DIV": 2}),
     "script_short_cal": (["bench/logic_script_tb.sv"], "logic_script_tb", {"CAL_TIMEOUT": 40}),
+    "search": (["model/bc_tx.sv", "bench/logic_search_tb.sv"], "logic_search_tb", {}),
     "model": (MODEL + ["bench/logic_tb.sv"], "logic_tb", {}),
+}
+
+# SEARCH CASES
+# SEARCH against a scripted far end, each case a run of the search build. The faults are the far end's
+# framer's own, and a glitch falls in every second window so that at most every other frame is lost.
+SEARCH_CASES = {
+    "search_register": ["+case=register"],
+    "search_other": ["+case=other"],
+    "search_none": ["+case=none"],
+    "search_retune_ties": ["+case=retune_ties"],
+    "search_top": ["+case=top"],
+    "search_no_valid": ["+case=no_valid"],
+    "search_glitch": ["+case=glitch", "+bc_glitch=2"],
+    "search_drop_start": ["+case=drop_start", "+bc_drop_start=3"],
+    "search_flip": ["+case=flip", "+bc_flip=3"],
+    "search_held_high": ["+case=held_high", "+bc_hold_high=90"],
+    "search_held_low": ["+case=held_low", "+bc_hold_low=90"],
+    "search_writes": ["+case=writes"],
 }
 
 # MODEL SETTINGS
@@ -84,6 +103,8 @@ def summarise(results):
         "cal_failure_flagged": figure("model_rref_low", "cal_failure_flagged"),
         "reset_unknown_outputs": unknown,
         "wake_cycles": figure("model_normal", "wake_cycles"),
+        "search_clocks_register": figure("search_register", "search_clocks_register"),
+        "search_clocks_retrained": figure("search_other", "search_clocks_retrained"),
     }
 
 
@@ -154,6 +175,8 @@ def main():
     try:
         binaries = {name: compile_build(rundir, name) for name in BUILDS}
         results = {name: run(rundir, binaries[name], name) for name in BUILDS if name.startswith("script")}
+        for name, plusargs in SEARCH_CASES.items():
+            results[name] = run(rundir, binaries["search"], name, plusargs)
 
         # model on nominal figures
         nominal = os.path.join(rundir, "nominal")

@@ -14,7 +14,7 @@ module logic_codes;
 
   dhape_ctrl dut (
     .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .word,
-    .rx_word (16'd0), .rx_valid (1'b0), .rx_margin (8'd0), .margin_valid (1'b0), .cmp_out (1'b0),
+    .rx_word (16'd0), .rx_valid (1'b0), .rx_margin (8'd0), .margin_valid (1'b0), .bc_in (1'b1), .cmp_out (1'b0),
     .cmp_clk, .cal_en, .cal_leg, .cal_swap, .cal_pu, .cal_pd, .ps, .pu, .pd, .w0e, .w1e, .w2e, .lane_en
   );
 

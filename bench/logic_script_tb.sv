@@ -33,7 +33,7 @@ module logic_script_tb;
   logic [6:0]   w0e;
   logic [2:0]   w1e, w2e;
 
-  dhape_ctrl #(.CMP_DIV(CMP_DIV), .K(K), .CAL_TIMEOUT(CAL_TIMEOUT), .TRAIN_TIMEOUT(TRAIN_TIMEOUT)) dut (.*);
+  dhape_ctrl #(.CMP_DIV(CMP_DIV), .K(K), .CAL_TIMEOUT(CAL_TIMEOUT), .TRAIN_TIMEOUT(TRAIN_TIMEOUT)) dut (.*, .bc_in (1'b1));
 
   always #(PERIOD / 2) clk = ~clk;
 

@@ -30,7 +30,7 @@ module logic_tb;
 
   assign margin_valid = model_margin_valid && !receiver_silent;
 
-  dhape_ctrl #(.CMP_DIV(CMP_DIV), .K(K)) dut (.*);
+  dhape_ctrl #(.CMP_DIV(CMP_DIV), .K(K)) dut (.*, .bc_in (1'b1));
 
   lane_model model (
     .clk, .rst_n, .word, .rx_word, .rx_valid, .rx_margin, .margin_valid (model_margin_valid), .cmp_out,

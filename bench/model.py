@@ -28,7 +28,7 @@ UI = 62.5e-12
 STEP_LENGTH = 40e-9         # step response record, long enough for the channel tail to settle
 MODEL_SOURCES = os.path.join(ROOT, "model", "lane_model.f")
 LOGIC_SOURCES = ["rtl/thermometer.sv", "rtl/post_select.sv", "rtl/cal_mean.sv", "rtl/prbs7_check.sv",
-                 "rtl/prbs7_gen.sv", "rtl/dhape_ctrl.sv"]
+                 "rtl/prbs7_gen.sv", "rtl/bc_rx.sv", "rtl/dhape_ctrl.sv"]
 
 # REGISTER AND BENCH SETTINGS
 # deemph is the register code chosen by the link budget for this channel; it is not trained, and the

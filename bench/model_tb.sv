@@ -20,8 +20,8 @@ module model_tb;
 
   dhape_ctrl logic_block (
     .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .word, .rx_word, .rx_valid,
-    .rx_margin, .margin_valid, .cmp_out, .cmp_clk, .cal_en, .cal_leg, .cal_swap, .cal_pu, .cal_pd,
-    .ps, .pu, .pd, .w0e, .w1e, .w2e, .lane_en
+    .rx_margin, .margin_valid, .bc_in (1'b1), .cmp_out, .cmp_clk, .cal_en, .cal_leg, .cal_swap, .cal_pu,
+    .cal_pd, .ps, .pu, .pd, .w0e, .w1e, .w2e, .lane_en
   );
 
   lane_model dut (

@@ -19,7 +19,7 @@ from dhape import model_params  # noqa: E402
 from dhape import rundir as rundir_setup  # noqa: E402
 
 RTL = ["rtl/thermometer.sv", "rtl/post_select.sv", "rtl/cal_mean.sv", "rtl/prbs7_check.sv", "rtl/prbs7_gen.sv",
-       "rtl/dhape_ctrl.sv", "bench/zcal_ctrl.sv"]
+       "rtl/bc_rx.sv", "rtl/dhape_ctrl.sv", "bench/zcal_ctrl.sv"]
 LEVELS = ["spice/sst_driver.sp", "spice/zcal.sp"]
 LEVEL = os.path.join(ROOT, LEVELS[-1])
 DECK = os.path.join(ROOT, "bench", "zcal.sp")

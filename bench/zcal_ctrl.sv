@@ -54,7 +54,7 @@ module zcal_ctrl #(
 
   dhape_ctrl #(.CMP_DIV(CMP_DIV)) ctrl (
     .clk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .word,
-    .rx_word ('0), .rx_valid (1'b0), .rx_margin ('0), .margin_valid (1'b0),
+    .rx_word ('0), .rx_valid (1'b0), .rx_margin ('0), .margin_valid (1'b0), .bc_in (1'b1),
     .cmp_out, .cmp_clk, .cal_en, .cal_leg, .cal_swap, .cal_pu, .cal_pd,
     .ps, .pu, .pd, .w0e, .w1e, .w2e, .lane_en
   );

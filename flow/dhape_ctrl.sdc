@@ -44,6 +44,10 @@ set half [expr {$::env(DHAPE_CMP_DIV) / 2}]
 set_multicycle_path -setup $half -from $replica_in
 set_multicycle_path -hold [expr {$half - 1}] -from $replica_in
 
+# BACK-CHANNEL LINE
+# bc_in is asynchronous to the word clock and meets only the first of two synchronising flops, so it is not timed.
+set_false_path -from [get_ports bc_in]
+
 # ASYNCHRONOUS RESET
 # rst_n clears the release synchroniser at any time, so it keeps a one-period bound and no hold check.
 set_max_delay $clk_period -ignore_clock_latency -from [get_ports rst_n]

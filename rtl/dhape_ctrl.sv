@@ -4,7 +4,10 @@ module dhape_ctrl #(
   parameter int K             = 56,            // base leg in trim units
   parameter int N             = 150,           // trim units, and the top code
   parameter int CAL_TIMEOUT   = 32 * CMP_DIV,  // word clocks in CAL_UP or CAL_DOWN
-  parameter int TRAIN_TIMEOUT = 512            // word clocks without a margin in TRAIN
+  parameter int TRAIN_TIMEOUT = 512,           // word clocks without a margin in TRAIN
+  parameter int WINDOW        = 96,            // word clocks of the far end's measurement window
+  parameter int FRAME         = 48,            // word clocks of a back-channel frame
+  parameter int SETTLE        = 8              // word clocks from a code change to the far end, and from a stop bit to a report
 ) (
   input  logic         clk,
   input  logic         rst_n,
@@ -21,6 +24,7 @@ module dhape_ctrl #(
   input  logic         rx_valid,
   input  logic [7:0]   rx_margin,
   input  logic         margin_valid,
+  input  logic         bc_in,
 
   input  logic         cmp_out,
   output logic         cmp_clk,
@@ -41,7 +45,11 @@ module dhape_ctrl #(
 
   localparam int HALF       = CMP_DIV / 2;
   localparam int DIV_BITS   = $clog2(CMP_DIV);
-  localparam int WAIT_LIMIT = CAL_TIMEOUT > TRAIN_TIMEOUT ? CAL_TIMEOUT : TRAIN_TIMEOUT;
+  localparam int SEARCH_COUNTS  = WINDOW + FRAME + SETTLE;       // a report that counts comes this late
+  localparam int SEARCH_TIMEOUT = 6 * WINDOW + FRAME + SETTLE;   // word clocks a SEARCH trial may take
+  localparam int WAIT_LIMIT = CAL_TIMEOUT > TRAIN_TIMEOUT ?
+                              (CAL_TIMEOUT > SEARCH_TIMEOUT ? CAL_TIMEOUT : SEARCH_TIMEOUT) :
+                              (TRAIN_TIMEOUT > SEARCH_TIMEOUT ? TRAIN_TIMEOUT : SEARCH_TIMEOUT);
   localparam int WAIT_BITS  = $clog2(WAIT_LIMIT + 1);
   localparam logic [7:0] FIRST_TRIAL = 8'd128;
   localparam logic [7:0] MID_CODE    = 8'(N / 2);
@@ -53,8 +61,11 @@ module dhape_ctrl #(
     TRAIN    = 3'd3,
     RUN      = 3'd4,
     IDLE     = 3'd5,
-    ERROR    = 3'd6
+    ERROR    = 3'd6,
+    SEARCH   = 3'd7
   } state_t;
+
+  localparam logic [2:0] DEEMPH_AXIS = 3'd4;  // SEARCH's sweep of the other deemph codes
 
   // RESET RELEASE
   logic [1:0] reset_sync;
@@ -68,12 +79,14 @@ module dhape_ctrl #(
   assign reset_n = reset_sync[1];
 
   // REGISTERS
-  logic       enable, start, idle_request, prbs_en, force_codes;  // CTRL
-  logic [2:0] deemph;
+  logic       enable, start, idle_request, prbs_en, force_codes, search;  // CTRL
+  logic [2:0] deemph, found;
   logic [2:0] w0;
   logic [1:0] w1, w2;
   logic [7:0] zp, zn;
   logic       cal_done, cal_error, train_done, timeout;
+  logic       search_mode, found_valid, report_timeout;
+  logic [7:0] dropped_frames;
   logic       write;
 
   // SEQUENCER AND LOOPS
@@ -88,10 +101,19 @@ module dhape_ctrl #(
   logic                   mean_start, mean_done, mean_pending, kept;
   logic [7:0]             kept_code;
 
-  logic [1:0]             axis;
-  logic [2:0]             trial, best_code, axis_last, chosen;
-  logic [7:0]             best_margin;
-  logic                   drop, better, train_end;
+  logic [2:0]             axis;
+  logic [2:0]             trial, best_code, axis_last, chosen, next_trial;
+  logic [7:0]             best_margin, measure, chosen_margin;
+  logic                   measured, step, drop, better, train_end, weights_end, sweep_end;
+
+  logic                   report, dropped, counts, second_report;
+  logic [7:0]             report_margin, first_report;
+  logic                   first_taken;
+  logic [8:0]             report_sum;
+  logic                   retune, keep_retuned, search_done, search_zero, search_kept, search_left;
+  logic [2:0]             tuned_deemph, incumbent_deemph, driver_deemph;
+  logic [6:0]             incumbent_weights, saved_weights;
+  logic [7:0]             incumbent_margin, final_margin;
 
   logic [15:0]            prbs_word;
   logic                   in_sync;
@@ -112,17 +134,47 @@ module dhape_ctrl #(
     if (too_strong) decided = decided & ~trial_mask;
   end
 
-  // TRAINING DECISION
-  assign axis_last = axis == 2'd0 || axis == 2'd3 ? 3'd7 : 3'd3;
-  assign better    = trial == 3'd0 || rx_margin > best_margin;
-  assign chosen    = better ? trial : best_code;
-  assign train_end = state == TRAIN && margin_valid && !drop && axis == 2'd3 && trial == axis_last;
+  // TRIAL MARGINS
+  // TRAIN takes the bench receiver's margins, SEARCH the mean of the first two back-channel reports that
+  // count, which are those that come late enough for their whole window to have been sent on the trial's codes.
+  assign counts        = state == SEARCH && report && wait_count >= WAIT_BITS'(SEARCH_COUNTS);
+  assign second_report = counts && first_taken;
+  assign report_sum    = first_report + report_margin;
+  assign measured      = state == TRAIN ? margin_valid : second_report;
+  assign measure       = state == TRAIN ? rx_margin : report_sum[8:1];
+  assign step          = measured && !drop;
+
+  // TRIAL DECISION
+  // The deemph sweep skips the incumbent's code and starts from its margin, so only a strictly larger margin wins.
+  always_comb begin
+    case (axis)
+      3'd1, 3'd2:  axis_last = 3'd3;
+      DEEMPH_AXIS: axis_last = incumbent_deemph == 3'd7 ? 3'd6 : 3'd7;
+      default:     axis_last = 3'd7;
+    endcase
+  end
+
+  assign better        = (trial == 3'd0 && axis != DEEMPH_AXIS) || measure > best_margin;
+  assign chosen        = better ? trial : best_code;
+  assign chosen_margin = better ? measure : best_margin;
+  assign next_trial    = 3'(trial + 1'b1) == incumbent_deemph && axis == DEEMPH_AXIS ? 3'(trial + 2'd2) : 3'(trial + 1'b1);
+  assign train_end     = state == TRAIN && step && axis == 3'd3 && trial == axis_last;
+  assign weights_end   = state == SEARCH && step && axis == 3'd3 && trial == axis_last;
+  assign sweep_end     = state == SEARCH && step && axis == DEEMPH_AXIS && trial == axis_last;
+
+  // SEARCH RESULT
+  // The retuned pair is kept only on a strictly larger margin, so ties go to the register code.
+  assign keep_retuned = retune && chosen_margin > incumbent_margin;
+  assign search_done  = (weights_end && retune) || (sweep_end && chosen == incumbent_deemph);
+  assign final_margin = keep_retuned ? chosen_margin : incumbent_margin;
+  assign search_zero  = search_done && final_margin == 8'd0;
 
   // TIME-OUT
   always_comb begin
     case (state)
       CAL_UP, CAL_DOWN: wait_over = wait_count >= WAIT_BITS'(CAL_TIMEOUT);
       TRAIN:            wait_over = wait_count >= WAIT_BITS'(TRAIN_TIMEOUT);
+      SEARCH:           wait_over = wait_count >= WAIT_BITS'(SEARCH_TIMEOUT);
       default:          wait_over = 1'b0;
     endcase
   end
@@ -142,10 +194,14 @@ module dhape_ctrl #(
           else if (kept)           state_next = CAL_DOWN;
         CAL_DOWN:
           if (rail || wait_over)   state_next = ERROR;
+          else if (kept && search_mode) state_next = SEARCH;
           else if (kept)           state_next = TRAIN;
         TRAIN:
           if (wait_over)           state_next = ERROR;
           else if (train_end)      state_next = RUN;
+        SEARCH:
+          if (wait_over || search_zero) state_next = ERROR;
+          else if (search_done)         state_next = RUN;
         RUN:  if (idle_request)    state_next = IDLE;
         IDLE: if (!idle_request)   state_next = RUN;
         default: ;
@@ -155,6 +211,10 @@ module dhape_ctrl #(
 
   assign enter = state_next != state || (enable && start);
 
+  // Leaving SEARCH any other way than at its end restores the weights in use before it.
+  assign search_left = state == SEARCH && state_next != SEARCH;
+  assign search_kept = search_left && state_next == RUN && !start;
+
   // CONTROL AND SEQUENCER
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -163,7 +223,9 @@ module dhape_ctrl #(
       idle_request <= 1'b0;
       prbs_en      <= 1'b0;
       force_codes  <= 1'b0;
+      search       <= 1'b0;
       deemph       <= '0;
+      found        <= '0;
       w0           <= '0;
       w1           <= '0;
       w2           <= '0;
@@ -173,6 +235,10 @@ module dhape_ctrl #(
       cal_error    <= 1'b0;
       train_done   <= 1'b0;
       timeout      <= 1'b0;
+      search_mode  <= 1'b0;
+      found_valid  <= 1'b0;
+      report_timeout <= 1'b0;
+      dropped_frames <= '0;
       state        <= RESET;
       wait_count   <= '0;
       lane_en      <= 1'b0;
@@ -192,6 +258,14 @@ module dhape_ctrl #(
       best_code    <= '0;
       best_margin  <= '0;
       drop         <= 1'b0;
+      first_taken  <= 1'b0;
+      first_report <= '0;
+      retune       <= 1'b0;
+      tuned_deemph <= '0;
+      incumbent_deemph  <= '0;
+      incumbent_weights <= '0;
+      incumbent_margin  <= '0;
+      saved_weights     <= '0;
       word         <= '0;
     end else begin
       start      <= 1'b0;
@@ -200,10 +274,10 @@ module dhape_ctrl #(
       // register writes
       if (write) begin
         case (paddr)
-          4'd0: {force_codes, prbs_en, idle_request, start, enable} <= pwdata[4:0];
+          4'd0: {search, force_codes, prbs_en, idle_request, start, enable} <= pwdata[5:0];
           4'd1: deemph <= pwdata[2:0];
-          4'd2: if (state != TRAIN) {w2, w1, w0} <= pwdata[6:0];
-          4'd3: if (state != CAL_UP && state != CAL_DOWN) {zn, zp} <= pwdata;
+          4'd2: if (state != TRAIN && state != SEARCH) {w2, w1, w0} <= pwdata[6:0];
+          4'd3: if (state != CAL_UP && state != CAL_DOWN && state != SEARCH) {zn, zp} <= pwdata;
           default: ;
         endcase
       end
@@ -215,17 +289,25 @@ module dhape_ctrl #(
         cal_error  <= 1'b0;
         train_done <= 1'b0;
         timeout    <= 1'b0;
+        search_mode    <= search;
+        found_valid    <= 1'b0;
+        report_timeout <= 1'b0;
+        dropped_frames <= '0;
       end else begin
         if (rail)                                     cal_error  <= 1'b1;
         if (wait_over && state_next == ERROR)         timeout    <= 1'b1;
-        if (state == CAL_DOWN && state_next == TRAIN) cal_done   <= 1'b1;
+        if (state == CAL_DOWN && (state_next == TRAIN || state_next == SEARCH)) cal_done <= 1'b1;
         if (state == TRAIN && state_next == RUN)      train_done <= 1'b1;
+        if (state == SEARCH && wait_over && state_next == ERROR) report_timeout <= 1'b1;
+        if (search_kept)                              found_valid <= 1'b1;
+        if (dropped && dropped_frames != 8'hff)       dropped_frames <= dropped_frames + 1'b1;
       end
 
-      if (enter || (state == TRAIN && margin_valid))                  wait_count <= '0;
-      else if ((state == CAL_UP || state == CAL_DOWN || state == TRAIN) && !wait_over) wait_count <= wait_count + 1'b1;
+      if (enter || (state == TRAIN && margin_valid) || (state == SEARCH && step)) wait_count <= '0;
+      else if ((state == CAL_UP || state == CAL_DOWN || state == TRAIN || state == SEARCH) && !wait_over)
+        wait_count <= wait_count + 1'b1;
 
-      lane_en <= state_next == TRAIN || state_next == RUN;
+      lane_en <= state_next == TRAIN || state_next == SEARCH || state_next == RUN;
       cal_en  <= state_next == CAL_UP || state_next == CAL_DOWN;
       cal_leg <= state_next == CAL_DOWN;
 
@@ -270,51 +352,94 @@ module dhape_ctrl #(
       // A restart during the mean leaves its result unclaimed, so only a pending mean is kept.
       if (enter || mean_done) mean_pending <= 1'b0;
       if (state == CAL_UP && state_next == CAL_DOWN) zp <= kept_code;
-      if (state == CAL_DOWN && state_next == TRAIN)  zn <= kept_code;
+      if (state == CAL_DOWN && (state_next == TRAIN || state_next == SEARCH)) zn <= kept_code;
 
-      // coordinate search of the phase weights
+      // back-channel reports of a trial
+      if (enter || step) first_taken <= 1'b0;
+      else if (counts) begin
+        first_taken  <= 1'b1;
+        first_report <= report_margin;
+      end
+
+      // coordinate search of the phase weights, and in SEARCH of deemph
       // w0 is searched again after w1 and w2, because its first pass takes up tail that they cancel better.
-      if (enter && state_next == TRAIN) begin
-        {w2, w1, w0} <= '0;
-        axis         <= '0;
-        trial        <= '0;
-        best_code    <= '0;
-        best_margin  <= '0;
-        drop         <= 1'b1;
-      end else if (state == TRAIN && state_next == TRAIN && margin_valid) begin
+      // TRAIN drops the first margin after each change, while SEARCH waits for reports that count instead.
+      if (enter && (state_next == TRAIN || state_next == SEARCH)) begin
+        {w2, w1, w0}     <= '0;
+        axis             <= '0;
+        trial            <= '0;
+        best_code        <= '0;
+        best_margin      <= '0;
+        drop             <= state_next == TRAIN;
+        retune           <= 1'b0;
+        saved_weights    <= {w2, w1, w0};
+        tuned_deemph     <= deemph;
+        incumbent_deemph <= deemph;
+      end else if (measured && state_next == state && (state == TRAIN || state == SEARCH)) begin
         if (drop) begin
           drop <= 1'b0;
         end else if (trial == axis_last) begin
           case (axis)
-            2'd0: w0 <= chosen;
-            2'd1: w1 <= chosen[1:0];
-            default: begin
+            3'd0: w0 <= chosen;
+            3'd1: w1 <= chosen[1:0];
+            3'd2: begin
               w2 <= chosen[1:0];
               w0 <= '0;
             end
+            3'd3: begin
+              w0                <= chosen;
+              incumbent_weights <= {w2, w1, chosen};
+              incumbent_margin  <= chosen_margin;
+            end
+            default: begin
+              {w2, w1, w0} <= '0;
+              tuned_deemph <= chosen;
+              retune       <= 1'b1;
+            end
           endcase
-          axis        <= axis + 1'b1;
-          trial       <= '0;
-          best_code   <= '0;
-          best_margin <= '0;
-          drop        <= 1'b1;
+          if (axis == 3'd3) begin
+            axis        <= DEEMPH_AXIS;
+            trial       <= incumbent_deemph == 3'd0 ? 3'd1 : 3'd0;
+            best_code   <= incumbent_deemph;
+            best_margin <= chosen_margin;
+          end else begin
+            axis        <= axis == DEEMPH_AXIS ? 3'd0 : axis + 1'b1;
+            trial       <= '0;
+            best_code   <= '0;
+            best_margin <= '0;
+          end
+          drop <= state == TRAIN;
         end else begin
           case (axis)
-            2'd1:    w1 <= 2'(trial + 1'b1);
-            2'd2:    w2 <= 2'(trial + 1'b1);
-            default: w0 <= trial + 1'b1;
+            3'd1:        w1 <= 2'(trial + 1'b1);
+            3'd2:        w2 <= 2'(trial + 1'b1);
+            DEEMPH_AXIS: ;
+            default:     w0 <= trial + 1'b1;
           endcase
-          trial       <= trial + 1'b1;
+          trial       <= next_trial;
           best_code   <= chosen;
-          best_margin <= better ? rx_margin : best_margin;
-          drop        <= 1'b1;
+          best_margin <= chosen_margin;
+          drop        <= state == TRAIN;
         end
       end else if (train_end && state_next == RUN) begin
         w0 <= chosen;
       end
 
+      // kept pair of SEARCH
+      if (search_kept) begin
+        if (keep_retuned) begin
+          w0    <= chosen;
+          found <= tuned_deemph;
+        end else begin
+          {w2, w1, w0} <= incumbent_weights;
+          found        <= incumbent_deemph;
+        end
+      end else if (search_left) begin
+        {w2, w1, w0} <= saved_weights;
+      end
+
       // words to the serialiser
-      word <= prbs_en || state_next == TRAIN ? prbs_word : '0;
+      word <= prbs_en || state_next == TRAIN || state_next == SEARCH ? prbs_word : '0;
     end
   end
 
@@ -327,6 +452,16 @@ module dhape_ctrl #(
     .second (search_code),
     .done   (mean_done),
     .code   (kept_code)
+  );
+
+  // BACK-CHANNEL REPORTS
+  bc_rx back_channel (
+    .clk     (clk),
+    .rst_n   (reset_n),
+    .line    (bc_in),
+    .report  (report),
+    .margin  (report_margin),
+    .dropped (dropped)
   );
 
   // PRBS7 SOURCE AND CHECKER
@@ -349,11 +484,12 @@ module dhape_ctrl #(
   // REGISTER READ
   always_comb begin
     case (paddr)
-      4'd0:    prdata = {11'd0, force_codes, prbs_en, idle_request, start, enable};
-      4'd1:    prdata = {13'd0, deemph};
+      4'd0:    prdata = {10'd0, search, force_codes, prbs_en, idle_request, start, enable};
+      4'd1:    prdata = {9'd0, found, 1'b0, deemph};
       4'd2:    prdata = {9'd0, w2, w1, w0};
       4'd3:    prdata = {zn, zp};
       4'd4:    prdata = {rx_errors, in_sync, timeout, train_done, cal_error, cal_done, state};
+      4'd5:    prdata = {dropped_frames, 6'd0, found_valid, report_timeout};
       default: prdata = '0;
     endcase
   end
@@ -366,7 +502,14 @@ module dhape_ctrl #(
   thermometer #(.CODE_BITS(3), .UNITS(7))   weight_zero   (.code(w0), .units(w0e));
   thermometer #(.CODE_BITS(2), .UNITS(3))   weight_one    (.code(w1), .units(w1e));
   thermometer #(.CODE_BITS(2), .UNITS(3))   weight_two    (.code(w2), .units(w2e));
-  post_select post (.deemph(deemph), .ps(ps));
+  post_select post (.deemph(driver_deemph), .ps(ps));
+
+  // The driver takes the trial code during SEARCH and the found one after it, under a latched search mode only.
+  always_comb begin
+    if (state == SEARCH)                 driver_deemph = axis == DEEMPH_AXIS ? trial : tuned_deemph;
+    else if (search_mode && found_valid) driver_deemph = found;
+    else                                 driver_deemph = deemph;
+  end
 
   // REPLICA CODES
   // Both replicas take the trial code in either search, so the bridge signal depends on the searched

@@ -55,12 +55,21 @@ def complete():
         "script_k67": result([("c", False)], {"reset_unknown_outputs": 2}),
         "model_rref_low": result([("d", True)], {"cal_failure_flagged": 1}, ["ERROR: x"]),
         "model_normal": result([("e", True)], {"wake_cycles": 23}),
+        "search_register": result([("f", True)], {"reset_unknown_outputs": 0, "search_clocks_register": 8922}),
+        "search_other": result([("g", False)], {"reset_unknown_outputs": 0, "search_clocks_retrained": 15834}),
     }
 
 
 def test_summary_adds_failures_and_errors_over_runs():
     figures = logic_bench.summarise(complete())
-    assert figures == {"failures": 3, "cal_failure_flagged": 1, "reset_unknown_outputs": 2, "wake_cycles": 23}
+    assert figures == {"failures": 4, "cal_failure_flagged": 1, "reset_unknown_outputs": 2, "wake_cycles": 23,
+                       "search_clocks_register": 8922, "search_clocks_retrained": 15834}
+
+
+def test_summary_takes_an_unknown_output_of_a_search_run():
+    results = complete()
+    results["search_other"][1]["reset_unknown_outputs"] = 3
+    assert logic_bench.summarise(results)["reset_unknown_outputs"] == 3
 
 
 def test_summary_takes_the_worst_reset_in_either_order():
@@ -70,7 +79,9 @@ def test_summary_takes_the_worst_reset_in_either_order():
 
 
 @pytest.mark.parametrize("run, figure", [("model_normal", "wake_cycles"), ("model_rref_low", "cal_failure_flagged"),
-                                         ("script", "reset_unknown_outputs")])
+                                         ("script", "reset_unknown_outputs"),
+                                         ("search_register", "search_clocks_register"),
+                                         ("search_other", "search_clocks_retrained")])
 def test_summary_missing_figure_fails(run, figure):
     results = complete()
     del results[run][1][figure]
@@ -135,6 +146,16 @@ def test_failed_compile_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(logic_bench, "RTL", logic_bench.RTL + ["rtl/nothing_here.sv"])
     with pytest.raises(logic_bench.BenchError, match="iverilog"):
         logic_bench.compile_build(str(tmp_path), "script")
+
+
+def test_search_build_compiles(tmp_path):
+    assert os.path.exists(logic_bench.compile_build(str(tmp_path), "search"))
+
+
+def test_search_case_without_a_name_fails(tmp_path):
+    binary = logic_bench.compile_build(str(tmp_path), "search")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.run(str(tmp_path), binary, "search_nameless")
 
 
 def test_failed_simulation_fails(tmp_path):

@@ -7,7 +7,8 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["rtl/thermometer.sv", "rtl/post_select.sv", "rtl/cal_mean.sv", "rtl/prbs7_check.sv",
-           "rtl/prbs7_gen.sv", "rtl/dhape_ctrl.sv", "bench/logic_codes.sv"]
+           "rtl/prbs7_gen.sv", "rtl/bc_rx.sv", "rtl/dhape_ctrl.sv",
+           "bench/logic_codes.sv"]
 NAMES = ("deemph", "w0", "w1", "w2", "zp", "zn")
 LIMITS = {"deemph": 7, "w0": 7, "w1": 3, "w2": 3, "zp": 150, "zn": 150}
 LINES = {"ps": 16, "pu": 150, "pd": 150, "w0e": 7, "w1e": 3, "w2e": 3}
