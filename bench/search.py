@@ -14,7 +14,7 @@ from dhape import cpu_time  # noqa: E402
 from dhape import rundir as rundir_setup  # noqa: E402
 
 SEARCH_TB = os.path.join(ROOT, "bench", "model_search_tb.sv")
-LOGIC_SOURCES = model.LOGIC_SOURCES + ["rtl/bc_rx.sv"]
+LOGIC_SOURCES = model.LOGIC_SOURCES
 STATE_RUN = 4
 SEARCH_LIMIT = 40000        # word clocks, above 56 trials that each wait out two dropped frames
 TRAIN_LIMIT = 3000          # word clocks, as the model bench allows calibration and training

@@ -6,5 +6,6 @@ model/sst_driver.sv
 model/zcal.sv
 model/channel.sv
 model/rx.sv
+model/bc_tx.sv
 model/lane_model.sv
 rtl/ser16to8.sv

@@ -13,6 +13,7 @@ module lane_model #(
   output logic         rx_valid,
   output logic [7:0]   rx_margin,
   output logic         margin_valid,
+  output logic         bc_out,         // far end's back-channel frames
   output logic         cmp_out,
   input  logic         cmp_clk,
   input  logic         cal_en,
@@ -84,9 +85,17 @@ module lane_model #(
   // The receiver reads the far end through link.far_end(t), because a real port carries one value at a time.
   channel link (.inp(padp), .inn(padn));
 
+  logic       report_valid;
+  logic [7:0] report_margin;
+
   rx receiver (
     .clk(clk), .rst_n(rst_n), .rx_word(rx_word), .rx_valid(rx_valid), .rx_margin(rx_margin),
-    .margin_valid(margin_valid)
+    .margin_valid(margin_valid), .report_valid(report_valid), .report_margin(report_margin)
+  );
+
+  // BACK-CHANNEL
+  bc_tx far_end (
+    .clk(clk), .rst_n(rst_n), .report_valid(report_valid), .report_margin(report_margin), .bc_out(bc_out)
   );
 
   // CALIBRATION
