@@ -23,8 +23,9 @@ MARGIN_UNIT = 256           # the report counts 1/256 UI
 
 
 def channel_name():
-    """The channel of the run, from the sign-off parameter channel (ours unless set)."""
-    name = os.environ.get("SIGNOFF_CHANNEL", link_budget.DEFAULT_CHANNEL)
+    """The channel of the run, from the sign-off parameter channel_db, its nominal loss (ours unless set)."""
+    loss = os.environ.get("SIGNOFF_CHANNEL_DB")
+    name = link_budget.DEFAULT_CHANNEL if loss is None else link_budget.channel_by_loss(loss)
     link_budget.channel_file(name)
     return name
 

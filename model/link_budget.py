@@ -30,6 +30,20 @@ PHASES = 64
 # ours is the 14 dB channel of the specification, and every bench runs it unless told otherwise
 CHANNELS = {"short": "channel_short.sp", "ours": "channel.sp", "long": "channel_long.sp"}
 DEFAULT_CHANNEL = "ours"
+# A sign-off parameter is a number in every deck's header, so a bench is told its channel by the
+# channel's nominal loss at 8 GHz.
+CHANNEL_LOSS_DB = {8: "short", 14: "ours", 18: "long"}
+
+
+def channel_by_loss(text):
+    """Name of the channel of ours whose nominal loss at 8 GHz is text (in dB); anything else raises."""
+    try:
+        loss = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"channel loss {text!r} is not a number") from None
+    if loss not in CHANNEL_LOSS_DB:
+        raise ValueError(f"no channel of ours loses {text} dB at 8 GHz, only {sorted(CHANNEL_LOSS_DB)}")
+    return CHANNEL_LOSS_DB[int(loss)]
 
 
 def channel_file(name=DEFAULT_CHANNEL):

@@ -38,11 +38,19 @@ def test_missing_channel_netlist_fails(monkeypatch, tmp_path):
 
 
 def test_channel_of_the_run_comes_from_signoff(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_CHANNEL", raising=False)
+    monkeypatch.delenv("SIGNOFF_CHANNEL_DB", raising=False)
     assert search.channel_name() == "ours"
-    monkeypatch.setenv("SIGNOFF_CHANNEL", "ours")
+    monkeypatch.setenv("SIGNOFF_CHANNEL_DB", "14")
     assert search.channel_name() == "ours"
-    monkeypatch.setenv("SIGNOFF_CHANNEL", "0.3")
+    monkeypatch.setenv("SIGNOFF_CHANNEL_DB", "18.0")
+    assert search.channel_name() == "long"
+    monkeypatch.setenv("SIGNOFF_CHANNEL_DB", "8")
+    assert search.channel_name() == "short"
+
+
+@pytest.mark.parametrize("text", ["", "ours", "14.2", "-14", "nan", "1.4e1x"])
+def test_a_channel_loss_of_no_channel_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_CHANNEL_DB", text)
     with pytest.raises(ValueError):
         search.channel_name()
 
