@@ -9,7 +9,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path[:0] = [ROOT, os.path.join(ROOT, "tools"), os.path.join(ROOT, "bench")]
 
 import code_nets  # noqa: E402
+import link_budget  # noqa: E402
 import model  # noqa: E402
+import search  # noqa: E402
 from dhape import measure, prbs  # noqa: E402
 from dhape import rundir as rundir_setup  # noqa: E402
 
@@ -21,13 +23,17 @@ SETTLE_MIN_UI = 16          # eye window opens this many UI after the first far-
 SETTLE_TAIL_UI = 127        # last PRBS7 period, whose crossing range is the settled reference
 SETTLE_SLACK = 0.5e-12      # a settled crossing lies within that range widened by this
 
-LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp",
-          "channel/channel.sp"]
+LEVELS = ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp", "spice/sst_driver.sp"]
 SUPPLIES = ["i(vclk)", "i(vbuf)", "i(vser)", "i(vpe)", "i(vdrv)"]
 
 
-def prepare(rundir, codes):
-    rundir_setup.write_levels(rundir, LEVELS, ROOT)
+def lane_levels(channel=link_budget.DEFAULT_CHANNEL):
+    """Levels of the lane deck, below the root, with the channel's netlist last."""
+    return LEVELS + [os.path.relpath(link_budget.channel_file(channel), ROOT)]
+
+
+def prepare(rundir, codes, channel=link_budget.DEFAULT_CHANNEL):
+    rundir_setup.write_levels(rundir, lane_levels(channel), ROOT)
     with open(os.path.join(rundir, "codes.spice"), "w") as handle:
         handle.write(code_nets.wrappers(**codes, cells=os.path.join(rundir, "cells.spice")))
     sources = [os.path.join(ROOT, "rtl", name) for name in ("prbs7_gen.sv", "ser16to8.sv", "lane_source.sv")]
@@ -122,13 +128,24 @@ def main():
 def run_lane(rundir, vdd, start):
     # MODEL PART
     # The logic calibrates and trains on the model at this corner, and the transistors run its codes.
-    found = model.part(rundir, vdd, float(os.environ["SIGNOFF_CFAC"]), float(os.environ["SIGNOFF_CWIRE"]))
-    codes = found["codes"]
+    # With the parameter search at 1 it searches deemph and the weights instead, on the channel whose
+    # nominal loss the parameter channel_db gives (ours unless set).
+    channel = search.channel_name()
+    cfac, cwire = float(os.environ["SIGNOFF_CFAC"]), float(os.environ["SIGNOFF_CWIRE"])
+    searched = {}
+    if float(os.environ.get("SIGNOFF_SEARCH", "0")):
+        searched, found = searched_codes(rundir, vdd, cfac, cwire, channel)
+        codes = found["codes"]
+    elif channel != link_budget.DEFAULT_CHANNEL:
+        raise SystemExit(f"the lane trains on our channel only, and runs channel {channel} with search=1")
+    else:
+        found = model.part(rundir, vdd, cfac, cwire)
+        codes = found["codes"]
     model_width = found["figures"]["eye_width_ui"]
     middle = cpu_seconds()
 
     # TRANSISTOR LANE
-    prepare(rundir, codes)
+    prepare(rundir, codes, channel)
     simulate(rundir)
     figures, _ = measure_lane(rundir, vdd)
 
@@ -137,10 +154,27 @@ def run_lane(rundir, vdd, start):
     figures["model_eye_height_mv"] = found["figures"]["eye_height_mv"]
     figures["model_eye_width_error_pct"] = measure.relative_error_pct(model_width, figures["eye_width_ui"])
     figures.update(model.part_checks(found["figures"]))
+    figures.update(searched)
     figures["cpu_model_s"] = middle - start
     figures["cpu_transistor_s"] = cpu_seconds() - middle
     figures["cpu_s"] = cpu_seconds() - start
     return figures
+
+
+def searched_codes(rundir, vdd, cfac, cwire, channel):
+    """SEARCH on the model part on the channel, and the model's eye at the codes it kept. Returns the
+    search's figures and the part with the kept codes and that eye among its figures."""
+    figures, found, searched = search.search(rundir, vdd, cfac, cwire, channel)
+    if searched["state"] != search.STATE_RUN or not searched["found_valid"]:
+        raise SystemExit(f"SEARCH on channel {channel} ended in state {searched['state']:.0f} without a kept pair")
+    codes = {"zp": found["codes"]["zp"], "zn": found["codes"]["zn"], "deemph": int(searched["found_deemph"]),
+             **{name: int(searched[name]) for name in ("w0", "w1", "w2")}}
+    eye, _ = model.codes_run(os.path.join(found["folder"], "searched_codes"), found["search_params"], codes,
+                             model.FIGURE_WORDS)
+    found["codes"] = codes
+    found["figures"].update(eye_width_ui=eye["eye_width_ui"], eye_height_mv=eye["eye_height_mv"])
+    return {f"search_{name}" if not name.startswith("search_") else name: value for name, value in figures.items()
+            if not name.startswith("cpu_") and name not in ("zp", "zn") and name not in model.PART_CHECKS}, found
 
 
 if __name__ == "__main__":

@@ -211,3 +211,65 @@ def test_search_trains_once_when_the_budget_picks_the_register_code(monkeypatch,
     figures, _, _ = search.search(str(tmp_path), 0.7, 1.0, 0.15e-15, "ours")
     assert [entry[0] for entry in seen] == ["part", "search", "train_register"]
     assert figures["search_gain_ui"] == 0.0 and figures["budget_margin_ui"] == figures["register_margin_ui"]
+
+
+# LANE AT SEARCHED CODES
+
+
+def lane_module():
+    import lane
+    return lane
+
+
+def test_lane_levels_end_with_the_channel():
+    lane = lane_module()
+    assert lane.lane_levels() == ["spice/clkbuf.sp", "spice/ser8to2.sp", "spice/ser2to1_pe.sp",
+                                  "spice/sst_driver.sp", "channel/channel.sp"]
+    assert lane.lane_levels("long")[-1] == "channel/channel_long.sp"
+    assert lane.lane_levels("short")[-1] == "channel/channel_short.sp"
+    with pytest.raises(ValueError):
+        lane.lane_levels("medium")
+
+
+def test_lane_trains_on_another_channel_only_through_search(monkeypatch, tmp_path):
+    lane = lane_module()
+    monkeypatch.setenv("SIGNOFF_CHANNEL_DB", "18")
+    monkeypatch.setenv("SIGNOFF_CFAC", "1.0")
+    monkeypatch.setenv("SIGNOFF_CWIRE", "0.15e-15")
+    monkeypatch.delenv("SIGNOFF_SEARCH", raising=False)
+    monkeypatch.setattr(lane.model, "part", lambda *args, **kwargs: pytest.fail("trained on our channel"))
+    with pytest.raises(SystemExit):
+        lane.run_lane(str(tmp_path), 0.7, 0.0)
+
+
+@pytest.mark.parametrize("state, found_valid", [(6, 0), (4, 0)])
+def test_lane_stops_when_search_keeps_no_pair(monkeypatch, tmp_path, state, found_valid):
+    lane = lane_module()
+    found = {"codes": {"zp": 46, "zn": 49, "deemph": 5}, "folder": str(tmp_path), "search_params": "p",
+             "figures": {}}
+    monkeypatch.setattr(lane.search, "search", lambda *args: ({}, found, run_figures(state=state,
+                                                                                   found_valid=found_valid)))
+    monkeypatch.setattr(lane.model, "codes_run", lambda *args: pytest.fail("eye run without a kept pair"))
+    with pytest.raises(SystemExit):
+        lane.searched_codes(str(tmp_path), 0.7, 1.0, 0.15e-15, "long")
+
+
+def test_lane_runs_the_kept_pair(monkeypatch, tmp_path):
+    lane = lane_module()
+    found = {"codes": {"zp": 46, "zn": 49, "deemph": 5}, "folder": str(tmp_path), "search_params": "p",
+             "figures": {"model_cursor_error_ps": 0.05}}
+    searched = run_figures(found=6, w=(5, 2, 2))
+    seen = []
+
+    def codes_run(folder, params, codes, words):
+        seen.append((params, dict(codes), words))
+        return {"eye_width_ui": 0.8, "eye_height_mv": 60.0}, None
+
+    monkeypatch.setattr(lane.search, "search", lambda *args: ({"found_valid": 1, "zp": 46, "cpu_search_s": 9.0,
+                                                               "model_cursor_error_ps": 0.05,
+                                                               "search_margin_ui": 0.86}, found, searched))
+    monkeypatch.setattr(lane.model, "codes_run", codes_run)
+    figures, part = lane.searched_codes(str(tmp_path), 0.7, 1.0, 0.15e-15, "long")
+    assert seen == [("p", {"zp": 46, "zn": 49, "deemph": 6, "w0": 5, "w1": 2, "w2": 2}, lane.model.FIGURE_WORDS)]
+    assert part["codes"]["deemph"] == 6 and part["figures"]["eye_width_ui"] == 0.8
+    assert figures == {"search_found_valid": 1, "search_margin_ui": 0.86}
