@@ -70,6 +70,12 @@ module model_search_tb;
       $display("codes cycle %0d deemph %0d w0 %0d w1 %0d w2 %0d", cycle, $countones(ps), $countones(w0e),
                $countones(w1e), $countones(w2e));
 
+  // REPORT LOG
+  // each report as the far end's framer latches it
+  always @(posedge clk)
+    if (rst_n === 1'b1 && logic_block.state == STATE_SEARCH && dut.far_end.position == WINDOW_WORDS - 1)
+      $display("report cycle %0d valid %0d margin %0d", cycle, dut.receiver.report_valid, dut.receiver.report_margin);
+
   // SEQUENCE
   initial begin
     logic [15:0] status, state_codes, weights, bc_status, codes;
