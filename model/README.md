@@ -27,6 +27,8 @@ The far-end differential voltage is a sum of step responses, v(t) = Σ Δa_k·s(
   use (mean of the pull-up and pull-down counts). Deemph 0 and the register code's neighbours take
   the driver DC bench's levels. The register code takes the levels fitted on the far end of the
   real stage run, because the DC bench's steady level is one the transient far end never reaches.
+  A search run holds all eight codes on the DC bench's levels, the register code's included,
+  because a search that compared codes on levels of two kinds would pick the kind, not the code.
 - `channel` records each change of the pad level as a step Δa_k at time t_k and evaluates v(t) at
   any instant the receiver asks for, with the rising or falling response s. Up to 1.6 ns past the
   response's 1% point every step is summed from the table. Older steps fold into eight exponential
@@ -36,12 +38,20 @@ The far-end differential voltage is a sum of step responses, v(t) = Σ Δa_k·s(
   window's eye width as `rx_margin` (1/256 UI), words of decided bits (first bit in bit 0), and bit
   errors against PRBS7 once its check has locked. Its figure window gives the eye as
   dhape/measure.py defines it: width (UI − crossing spread)/UI and height at the centre phase.
+  For the back-channel it also reports, on every word clock, the worst eye width of the eight-word
+  windows that began within the last W = 96 word clocks (`report_margin`), valid when there are at
+  least eleven of them and the check was locked at every bit of them (`report_valid`). The worst
+  rather than the mean, because the far end's errors come from its narrowest eye. A window begun
+  before those W word clocks may hold bits sent on the codes before a change, so it never counts.
+- `bc_tx` (the far end's framer, model/bc_tx.sv) frames the receiver's report at the end of every
+  window of W word clocks onto `lane_model`'s `bc_out`, which a bench connects to `dhape_ctrl`'s
+  `bc_in`. Its faults are chosen by plusargs, listed in the file, and are off by default.
 - `zcal` solves the bridge (pull-up replica, Rref, pull-down replica between the rails) and its
   `strongarm` compares X with (2·vdd + Z)/3 (cal_leg = 0) or X/3 with Z (cal_leg = 1). cmp_out = 1
   means the leg under search is too strong, inverted when cal_swap = 1. The decision is taken on
   cmp_clk rising and held while it is high; cmp_out is x while cmp_clk or cal_en is low.
 - `lane_model` resets `ser16to8` once at power-up, so the word clock runs through any later rst_n.
-  Its rst_n holds the receiver's rx_valid and margin_valid low.
+  Its rst_n holds the receiver's rx_valid, margin_valid and report_valid low.
 - `clkbuf` gates the branches to ser8to2 and ser2to1_pe with lane_en, retimed on each domain's own
   rising edge and passed by a latch open while that clock is low. CK2 into ser16to8 (and so the word
   clock) is never gated. The transistor clock buffer (spice/clkbuf.sp) has the same gate, and `make
@@ -102,7 +112,9 @@ The receiver's eye is checked against the far end rebuilt in Python from the dum
 error-rate estimate of model/link_budget.py runs on that rebuilt waveform. The lane and the
 phase-emphasis bench each make the whole part in their own run folder with `part(rundir, vdd, cfac,
 cwire)` from bench/model.py, in the folder model_part, and it returns the codes (zp, zn, w0, w1, w2,
-deemph), the figures, the parameter file and the eye window. No bench reads another's part.
+deemph), the figures, the parameter file and the eye window. No bench reads another's part. The
+part runs its passive channel runs, the real stage run and the link budget on the channel netlist it
+is given, ours unless a bench names channel/channel_short.sp or channel/channel_long.sp.
 
 The part has two checks, and every bench that runs it prints both, each read by a row of its own.
 The cursor check rebuilds the model's far end on the real stage run's own bits and compares their
@@ -169,3 +181,68 @@ simulated bits prove none. With the driver's post tap wired to post (the fault
 tests/faults/driver_post_tap.patch, applied to a copy of the tree by the faults check of the same
 run), the model bench at ss runs to the end: the cursor check is not made, and the model gives an
 eye of 0.1425 UI, so model_eye_width fails and the fault is caught.
+
+## Search bench
+
+`python3 bench/search.py` is the sign-off bench `search`, run at tt on our channel. It makes the
+model part in its run folder with the driver DC bench at every deemph code, and stops before the
+logic runs on the model. The part's second parameter file, params_search.txt, holds all eight codes
+at the calibrated trim codes on the DC bench's levels. Three logic runs on bench/model_search_tb.sv
+follow, each from reset through calibration, with `dhape_ctrl`'s bc_in on `lane_model`'s bc_out.
+
+| Run | What runs | Gives |
+|---|---|---|
+| search | SEARCH from the register deemph (5) | state, BCSTAT, the kept pair, word clocks in SEARCH, the margin at the kept pair |
+| train_register | TRAIN at the register deemph | its weights and the margin there |
+| train_budget | TRAIN at the link budget's code on the same levels, only where it is not the register code | its weights and the margin there |
+
+The margin of a run is the mean of four of the receiver's reports, the figure that `bc_tx` frames,
+read once every W word clocks from W + S word clocks after the sequencer reaches RUN. A run that
+does not reach RUN, or has a report that is not valid, gives no margin, and a search that keeps no
+pair gives no word count, so their rows fail. `make search CHANNEL=short|ours|long` runs the bench
+at tt on that channel through the sign-off parameter channel_db, the channel's nominal loss at
+8 GHz (8, 14 or 18), since a sign-off parameter is a number.
+
+| Figure | Meaning |
+|---|---|
+| search_state, found_valid, bc_timeout, bc_frame_errors | STATUS state after the search (RUN is 4) and BCSTAT |
+| found_deemph, found_w0, found_w1, found_w2 | the kept pair |
+| search_cycles | word clocks in SEARCH (row at most 19,300), given only when a pair was kept |
+| register_deemph, register_w0, register_w1, register_w2 | register code and the weights that TRAIN finds there |
+| budget_deemph, budget_w0, budget_w1, budget_w2 | link budget's code on the eight DC levels and the weights that TRAIN finds there |
+| search_margin_ui, register_margin_ui, budget_margin_ui | far end's margin at each pair |
+| search_gain_ui, search_gain_over_budget_ui | margin at the kept pair less that at the register pair (row at least 0) and at the budget's pair |
+| budget_loss_db_8g | loss of one line of the link with both pads between 50 Ω ends, at 8 GHz |
+| model_cursor_error_ps, steady_level_error_pct | the part's two checks (rows part_cursor_search and part_level_search) |
+| cpu_model_s, cpu_search_s, cpu_s | CPU seconds of the part, of the three logic runs and of the whole bench |
+
+## Search results
+
+Figures of the model (block benches and the real stage run on the schematic), from `make search
+CHANNEL=C` at tt, each run once on the tree of this section's commit. The margins are the far end's
+reports in UI, at 1/256 UI a count.
+
+| Figure | short | ours | long |
+|---|---|---|---|
+| Loss at 8 GHz, one line with both pads (dB) | 8.18 | 14.22 | 18.27 |
+| Kept pair: deemph, w0, w1, w2 | 4, 0, 1, 1 | 5, 0, 1, 1 | 5, 5, 2, 2 |
+| Margin at the kept pair (UI) | 0.953 | 0.925 | 0.863 |
+| Link budget's code, TRAIN's weights there | 3, 2, 1, 1 | 5, 0, 1, 1 | 6, 0, 0, 0 |
+| Margin at the budget's code with trained weights (UI) | 0.949 | 0.925 | 0.885 |
+| Register code (5), TRAIN's weights there | 5, 0, 0, 0 | 5, 0, 1, 1 | 5, 4, 1, 2 |
+| Margin at the register code with trained weights (UI) | 0.907 | 0.925 | 0.859 |
+| Kept pair less the register pair (UI) | +0.046 | 0 | +0.004 |
+| Kept pair less the budget's pair (UI) | +0.004 | 0 | −0.021 |
+| Word clocks in SEARCH, BCSTAT errors, timeout | 15,874, 0, 0 | 8,962, 0, 0 | 8,962, 0, 0 |
+| Part checks: cursor difference (ps), steady level (%) | 0.043, −0.79 | 0.054, −0.80 | 0.062, −0.78 |
+| CPU seconds of the bench (part, logic runs) | 563 (304, 259) | 453 (307, 146) | 466 (309, 156) |
+
+Every search ends in RUN with found_valid set, and keeps a pair at least as good as the register
+code with trained weights. On the short channel it moves to deemph 4 and retrains there (56 trials).
+On the long channel it misses the link budget's code by 0.021 UI. Its sweep holds the weights
+trained at the register code (w0 = 5, w1 = 2, w2 = 2), which add phase emphasis that deemph 6 no
+longer needs, so deemph 6 reports 186/256 there against the incumbent's 221/256 and is never
+retrained. TRAIN at deemph 6 keeps zero weights and reports 226/256 (0.885 UI). The search does what
+the architecture (Back-channel tap search) asks of it. A sweep at zero weights would have seen
+deemph 6 above the incumbent and retrained there.
+
