@@ -2895,3 +2895,12 @@ error check keeps its own window from the first PRBS bit, so it still counts the
 - **The criterion's blind spot.** A start-up that lasted into the last period would widen the
   reference range and pass unseen. The window's eye would then include it, so the figure would err
   on the low side.
+
+## Channel choice of the search benches
+
+The first `make search` named its channel with `--at channel=ours`. Sign-off writes every such
+parameter into the header of each deck as a `.param` line, and ngspice stopped on the driver DC
+deck at `.param channel=ours`, since a parameter must be a number. The benches now take the
+channel's nominal loss at 8 GHz instead (`--at channel_db=8`, 14 or 18), which `make search` and
+`make lane-search` set from `CHANNEL=short|ours|long`. A loss that names none of our channels stops
+the bench. Without the parameter every bench runs our channel, so the sign-off runs are unchanged.
