@@ -44,8 +44,8 @@ module rx (
   int  run;
 
   // REPORT
-  // Each margin window is kept with the word clock of its first and last bit and whether the check
-  // held its lock at every bit of it.
+  // Each margin window is kept with the word clock in which it began and whether the check held its
+  // lock at every bit of it.
   int  words;
   int  window_first_word;
   bit  window_unlocked;
@@ -244,8 +244,8 @@ module rx (
   // as an error until a locked check finds it right, so a check that never locks reports every bit.
   task automatic check(input bit decision);
     bit error;
-    if (!locked) window_unlocked = 1'b1;
     if (!locked) begin
+      window_unlocked = 1'b1;
       if (received != '0 && decision == (received[6] ^ received[5])) run++;
       else run = 0;
       received = {received[5:0], decision};
