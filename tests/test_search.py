@@ -273,3 +273,41 @@ def test_lane_runs_the_kept_pair(monkeypatch, tmp_path):
     assert seen == [("p", {"zp": 46, "zn": 49, "deemph": 6, "w0": 5, "w1": 2, "w2": 2}, lane.model.FIGURE_WORDS)]
     assert part["codes"]["deemph"] == 6 and part["figures"]["eye_width_ui"] == 0.8
     assert figures == {"search_found_valid": 1, "search_margin_ui": 0.86}
+
+
+# SEARCH PARAMETERS
+
+
+def dc_levels():
+    return {d: (0.35, 0.35 * (16 - 2 * d) / 16 + 0.001 * d) for d in range(8)}
+
+
+def test_search_part_holds_every_code_on_dc_levels(tmp_path):
+    import model
+    from dhape import model_params
+    transition = [0.30 + 0.0005 * code for code in range(model_params.CODES)]
+    figures, cpu = {}, {}
+    result = model.search_part(str(tmp_path), model.nominal_values(), transition, dc_levels(),
+                               {-1: 0.0, 0: 1.0, 1: 0.5, 2: 0.1}, figures, cpu, model.cpu_time.own(),
+                               {"zp": 46, "zn": 49})
+    levels = model_params.read_params(result["search_params"])["levels"]
+    assert sorted(levels) == list(range(8))
+    for d, (level, steady) in dc_levels().items():
+        assert levels[d][0][100] == pytest.approx(transition[100], abs=1e-6)
+        assert levels[d][1][100] == pytest.approx(transition[100] * steady / level, abs=1e-6)
+    assert levels[6][1][100] < levels[5][1][100] < levels[4][1][100]
+    assert result["codes"] == {"zp": 46, "zn": 49, "deemph": model.DEEMPH}
+    assert figures["budget_deemph_search"] == link_budget.choose_deemph({-1: 0.0, 0: 1.0, 1: 0.5, 2: 0.1},
+                                                                        dc_levels())[0]
+    assert "cpu_search_part_s" in figures
+
+
+@pytest.mark.parametrize("missing", [0, 5, 7])
+def test_search_part_without_a_code_fails(tmp_path, missing):
+    import model
+    from dhape import model_params
+    every = dc_levels()
+    del every[missing]
+    with pytest.raises(SystemExit):
+        model.search_part(str(tmp_path), model.nominal_values(), [0.3] * model_params.CODES, every,
+                          {0: 1.0, 1: 0.5}, {}, {}, 0.0, {"zp": 46, "zn": 49})
