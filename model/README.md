@@ -246,3 +246,24 @@ retrained. TRAIN at deemph 6 keeps zero weights and reports 226/256 (0.885 UI). 
 the architecture (Back-channel tap search) asks of it. A sweep at zero weights would have seen
 deemph 6 above the incumbent and retrained there.
 
+
+The lane on transistors (schematic) at the codes that SEARCH keeps on the long channel, from `make
+lane-search CHANNEL=long` at tt (`signoff sim signoff/dhape.toml lane --corner tt --at channel_db=18
+--at search=1 --at cwire=0.15e-15`), run once. Its model part is the search bench's on the long
+channel, and the lane deck includes channel/channel_long.sp.
+
+| Figure | Long channel, tt |
+|---|---|
+| Codes: zp, zn, deemph, w0, w1, w2 | 46, 49, 5, 5, 2, 2 |
+| Errors, bits checked | 0, 184 |
+| Bits in the eye window | 140 |
+| Eye width (UI), over the last PRBS7 period alone | 0.857, 0.863 |
+| Eye height (mVppd) | 86.8 |
+| DDJ (ps) | 8.92 |
+| Energy (pJ/bit) | 0.388 |
+| Model eye width (UI) at the same codes, difference | 0.864, 0.75% |
+| CPU seconds (model part and search, transistors, whole bench) | 432, 328, 760 |
+
+The eye on the long channel is open on transistors at the searched codes, 0.07 UI narrower and
+71 mVppd lower than the lane on our channel at its trained codes (0.933 UI, 157.4 mVppd), and the
+model agrees with it within 1%.
