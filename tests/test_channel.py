@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import subprocess
 from pathlib import Path
@@ -6,10 +7,21 @@ import numpy as np
 import pytest
 
 from bench import channel as channel_bench
-from channel import make_channel, plot_loss
 from dhape import channel
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def script(name):
+    """A script of channel/ by its path, since other tests put bench/, with its own channel.py, on the path."""
+    spec = importlib.util.spec_from_file_location(name, os.path.join(ROOT, "channel", f"{name}.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+make_channel = script("make_channel")
+plot_loss = script("plot_loss")
 
 # 62.5 ps at half height with 20 ps ramps, starting at 100 ps
 PULSE_TIME = np.array([0, 100, 120, 162.5, 182.5, 400]) * 1e-12
