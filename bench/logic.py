@@ -39,6 +39,7 @@ SEARCH_CASES = {
     "search_flip": ["+case=flip", "+bc_flip=3"],
     "search_held_high": ["+case=held_high", "+bc_hold_high=90"],
     "search_held_low": ["+case=held_low", "+bc_hold_low=90"],
+    "search_settling": ["+case=settling"],
     "search_writes": ["+case=writes"],
 }
 

@@ -242,13 +242,18 @@ module logic_search_tb;
   // REPORT WATCH
   // Every report the logic accepts must carry the last frame's margin, and every report it counts must come
   // from a window sent wholly on the codes still on the lines.
-  int accepted = 0, wrong_reports = 0, counted = 0, counted_mixed = 0, counted_stale = 0;
+  int accepted = 0, wrong_reports = 0, counted = 0, counted_mixed = 0, counted_stale = 0, passed_clean = 0;
+  int entered_at = -1;   // far end's clock, counted from its first window, at which SEARCH set its first codes
   int receiver_delay = -1;
   int trials[$];
   bit glitched[WINDOW];  // window clocks that had a glitch during SEARCH
   bit watch = 0;
 
   always @(negedge clk) begin
+    if (dut.state == S_SEARCH && entered_at < 0) entered_at = far_end.windows * WINDOW + far_end.position;
+    if (dut.state != S_SEARCH) entered_at = -1;
+    if (watch && dut.report && dut.state == S_SEARCH && !dut.counts && !framed_mixed && framed_pair == lines_pair())
+      passed_clean++;
     if (watch && dut.report) begin
       accepted++;
       if (dut.report_margin !== 8'(framed_margin)) wrong_reports++;
@@ -313,6 +318,16 @@ module logic_search_tb;
   endfunction
 
   int search_clocks;
+
+  // Waits for the negative edge before a trial's step, or gives up after a trial's time-out.
+  task automatic wait_step(output bit seen);
+    int waited = 0;
+    do begin
+      @(negedge clk);
+      waited++;
+    end while (!dut.step && waited <= TIMEOUT);
+    seen = dut.step;
+  endtask
 
   task automatic wait_state(input int state, input int limit, output int waited);
     waited = 0;
@@ -424,12 +439,47 @@ module logic_search_tb;
     check(unknown_clocks == 0, "no_valid_no_unknown", $sformatf("%0d clocks with an unknown output", unknown_clocks));
   endtask
 
+  // SEARCH starts at a chosen phase of the far end's windows, so that the first window wholly on its codes
+  // begins a few clocks either side of the far end's latency, and the first trial counts a report exactly
+  // when its window saw no change.
+  task automatic settling_case();
+    logic [15:0] status;
+    int from_start, started, waited, offset;
+    bit stepped;
+    write_reg(DEEMPH, 16'd5);
+    for (int target = LATENCY - 3; target <= LATENCY + 3; target++) begin
+      if (target == LATENCY - 3) begin
+        started = far_end.windows * WINDOW + far_end.position;
+        write_reg(CTRL, ENABLE | START | PRBS | SEARCH_BIT);
+        wait_state(S_SEARCH, 2000, waited);
+        from_start = entered_at - started;
+      end
+      write_reg(CTRL, 16'd0);
+      // The window after the one SEARCH starts in begins WINDOW - (entry position) clocks after the start.
+      while ((far_end.position + from_start + target) % WINDOW != 0) @(negedge clk);
+      started = far_end.windows * WINDOW + far_end.position;
+      counted = 0; counted_mixed = 0; counted_stale = 0; passed_clean = 0;
+      watch = 1;
+      write_reg(CTRL, ENABLE | START | PRBS | SEARCH_BIT);
+      wait_state(S_SEARCH, 2000, waited);
+      offset = WINDOW - entered_at % WINDOW;
+      wait_step(stepped);
+      #1 watch = 0;
+      check(stepped && offset == target && counted == 2 && counted_mixed == 0 && passed_clean == 0,
+            $sformatf("settling_offset_%0d", target),
+            $sformatf("first window on the new codes %0d clocks after them, far end %0d clocks late: %0d reports counted, %0d from windows that saw a change, %0d from clean windows passed over",
+                      offset, LATENCY, counted, counted_mixed, passed_clean));
+    end
+    check(unknown_clocks == 0, "settling_no_unknown", $sformatf("%0d clocks with an unknown output", unknown_clocks));
+  endtask
+
   // CTRL, WEIGHT and ZCODE writes during SEARCH, in RUN and in IDLE.
   task automatic writes_case();
     logic [15:0] status, weight_before, weight_after, zcode_before, zcode_after, value, bcstat;
     int lines_before, waited;
     logic [2*N-1:0] trim_before;
     int found_pair;
+    bit stepped;
     expected_search(5);
     write_reg(DEEMPH, 16'd5);
     write_reg(WEIGHT, 16'd0);
@@ -438,9 +488,7 @@ module logic_search_tb;
     wait_state(S_SEARCH, 2000, waited);
 
     // during SEARCH, just after a trial's step so that no other step falls among the writes
-    repeat (3) begin
-      do @(negedge clk); while (!dut.step);
-    end
+    repeat (3) wait_step(stepped);
     @(negedge clk);
     lines_before = lines_pair();
     trim_before = {pu, pd};
@@ -455,7 +503,7 @@ module logic_search_tb;
     read_reg(ZCODE, zcode_after);
     read_reg(STATUS, status);
     check(weight_after == weight_before && zcode_after == zcode_before && lines_pair() == lines_before && {pu, pd} == trim_before
-          && status[2:0] == S_SEARCH, "writes_during_search_held",
+          && status[2:0] == S_SEARCH && stepped, "writes_during_search_held",
           $sformatf("WEIGHT %h then %h, ZCODE %h then %h, lines %s then %s, state %0d", weight_before, weight_after,
                     zcode_before, zcode_after, pair_text(lines_before), pair_text(lines_pair()), status[2:0]));
     search_clocks = 0;
@@ -558,6 +606,9 @@ module logic_search_tb;
     end else if (name == "held_high" || name == "held_low") begin
       margins = OTHER_BEST;
       held_case(name);
+    end else if (name == "settling") begin
+      margins = REGISTER_BEST;
+      settling_case();
     end else if (name == "writes") begin
       margins = OTHER_BEST;
       writes_case();
