@@ -214,11 +214,14 @@ module logic_search_tb;
   bit valid_now = 0;
   int margin_now = 0;
 
+  int sent_pair = -1;    // pair that the lines carry, lane_en low as -1
+
+  always @(ps or w0e or w1e or w2e or lane_en) sent_pair = lane_en === 1'b1 ? lines_pair() : -1;
+
   always @(negedge clk) begin
-    int now, view;
+    int view;
     clocks++;
-    now = lane_en === 1'b1 ? lines_pair() : -1;
-    line_history.push_back(now);
+    line_history.push_back(sent_pair);
     if (line_history.size() > LATENCY) begin
       view = line_history.pop_front();
       seen_run = seen.size() > 0 && seen[$] == view ? seen_run + 1 : 1;
