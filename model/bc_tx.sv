@@ -49,7 +49,6 @@ module bc_tx (
       windows  <= 0;
       frame    <= '1;
       sending  <= 1'b0;
-      line     <= 1'b1;
     end else begin
       if (position == WINDOW - 1) begin
         position <= 0;
