@@ -106,14 +106,14 @@ module dhape_ctrl #(
   logic [7:0]             best_margin, measure, chosen_margin;
   logic                   measured, step, drop, better, train_end, weights_end, sweep_end;
 
-  logic                   report, dropped, counts, second_report;
-  logic [7:0]             report_margin, first_report;
-  logic                   first_taken;
+  logic                   report, dropped, counts;
+  logic [7:0]             report_margin, first_report, average;
+  logic                   first_taken, averaged;
   logic [8:0]             report_sum;
   logic                   retune, keep_retuned, search_done, search_zero, search_kept, search_left;
   logic [2:0]             tuned_deemph, incumbent_deemph, driver_deemph;
   logic [6:0]             incumbent_weights, saved_weights;
-  logic [7:0]             incumbent_margin, final_margin;
+  logic [7:0]             incumbent_margin;
 
   logic [15:0]            prbs_word;
   logic                   in_sync;
@@ -137,12 +137,12 @@ module dhape_ctrl #(
   // TRIAL MARGINS
   // TRAIN takes the bench receiver's margins, SEARCH the mean of the first two back-channel reports that
   // count, which are those that come late enough for their whole window to have been sent on the trial's codes.
-  assign counts        = state == SEARCH && report && wait_count >= WAIT_BITS'(SEARCH_COUNTS);
-  assign second_report = counts && first_taken;
-  assign report_sum    = first_report + report_margin;
-  assign measured      = state == TRAIN ? margin_valid : second_report;
-  assign measure       = state == TRAIN ? rx_margin : report_sum[8:1];
-  assign step          = measured && !drop;
+  // The mean is registered before the trial decision, which keeps the adder off the sequencer's paths.
+  assign counts     = state == SEARCH && report && wait_count >= WAIT_BITS'(SEARCH_COUNTS);
+  assign report_sum = first_report + report_margin;
+  assign measured   = state == TRAIN ? margin_valid : averaged;
+  assign measure    = state == TRAIN ? rx_margin : average;
+  assign step       = measured && !drop;
 
   // TRIAL DECISION
   // The deemph sweep skips the incumbent's code and starts from its margin, so only a strictly larger margin wins.
@@ -163,11 +163,11 @@ module dhape_ctrl #(
   assign sweep_end     = state == SEARCH && step && axis == DEEMPH_AXIS && trial == axis_last;
 
   // SEARCH RESULT
-  // The retuned pair is kept only on a strictly larger margin, so ties go to the register code.
+  // The retuned pair is kept only on a strictly larger margin, so ties go to the register code, and a kept
+  // retuned pair never has a zero margin.
   assign keep_retuned = retune && chosen_margin > incumbent_margin;
   assign search_done  = (weights_end && retune) || (sweep_end && chosen == incumbent_deemph);
-  assign final_margin = keep_retuned ? chosen_margin : incumbent_margin;
-  assign search_zero  = search_done && final_margin == 8'd0;
+  assign search_zero  = search_done && !keep_retuned && incumbent_margin == 8'd0;
 
   // TIME-OUT
   always_comb begin
@@ -260,6 +260,8 @@ module dhape_ctrl #(
       drop         <= 1'b0;
       first_taken  <= 1'b0;
       first_report <= '0;
+      averaged     <= 1'b0;
+      average      <= '0;
       retune       <= 1'b0;
       tuned_deemph <= '0;
       incumbent_deemph  <= '0;
@@ -355,8 +357,14 @@ module dhape_ctrl #(
       if (state == CAL_DOWN && (state_next == TRAIN || state_next == SEARCH)) zn <= kept_code;
 
       // back-channel reports of a trial
-      if (enter || step) first_taken <= 1'b0;
-      else if (counts) begin
+      averaged <= 1'b0;
+      if (enter || step) begin
+        first_taken <= 1'b0;
+      end else if (counts && first_taken) begin
+        first_taken <= 1'b0;
+        averaged    <= 1'b1;
+        average     <= report_sum[8:1];
+      end else if (counts) begin
         first_taken  <= 1'b1;
         first_report <= report_margin;
       end
