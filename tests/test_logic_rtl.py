@@ -98,3 +98,50 @@ def test_post_conductance_within_half_a_unit_at_every_code(lines):
             assert error <= 0.5 + 1e-12, (deemph, code, error)
             worst = max(worst, error)
     assert worst == pytest.approx(0.5)
+
+
+# BACK-CHANNEL RECEIVER
+@pytest.fixture(scope="module")
+def frames(tmp_path_factory):
+    text = simulate(tmp_path_factory.mktemp("bc_rx"), ["rtl/bc_rx.sv", "tests/cases/bc_rx_tb.sv"], "bc_rx_tb")
+    assert "end of frames" in text
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "frame":
+            valid, value, fault, where = int(words[1]), int(words[2]), words[3], int(words[4])
+            found[valid, value, fault, where] = (int(words[6]), int(words[8]), int(words[10]))
+    return found
+
+
+def test_clean_frames_give_their_report(frames):
+    clean = {key: result for key, result in frames.items() if key[2] == "clean"}
+    assert len(clean) == 512
+    for (valid, value, _, _), result in clean.items():
+        assert result == (1, value if valid else 0, 0), (valid, value, result)
+
+
+def test_dropped_start_bit_is_rejected_by_odd_parity(frames):
+    misframed = {key: result for key, result in frames.items() if key[2] == "drop_start"}
+    assert len(misframed) == 512
+    assert all(result == (0, -1, 1) for result in misframed.values())
+
+
+def test_flipped_bit_drops_the_frame(frames):
+    flipped = {key: result for key, result in frames.items() if key[2] == "flip"}
+    assert sorted({key[3] for key in flipped}) == list(range(1, 12))
+    assert all(result == (0, -1, 1) for result in flipped.values())
+
+
+def test_one_clock_glitch_at_every_position(frames):
+    glitched = {key: result for key, result in frames.items() if key[2] == "glitch"}
+    assert sorted({key[3] for key in glitched}) == list(range(96))
+    for (_, value, _, clock), result in glitched.items():
+        if clock >= 48:
+            assert result == (1, value, 0), (value, clock, result)      # in the frame, outvoted
+        elif clock >= 46:
+            assert result == (1, value, 0), (value, clock, result)      # a start two clocks early still frames
+        elif clock >= 8:
+            assert result == (0, -1, 1), (value, clock, result)         # false start dropped, too late to re-arm
+        else:
+            assert result == (1, value, 1), (value, clock, result)      # false start dropped, re-armed in time
