@@ -25,8 +25,7 @@ BUILDS = {
 }
 
 # SEARCH CASES
-# SEARCH against a scripted far end, each case a run of the search build. The faults are the far end's
-# framer's own, and a glitch falls in every second window so that at most every other frame is lost.
+# SEARCH against a scripted far end, each case a run of the search build, with the far end's framer's own faults.
 SEARCH_CASES = {
     "search_register": ["+case=register"],
     "search_other": ["+case=other"],
@@ -34,7 +33,7 @@ SEARCH_CASES = {
     "search_retune_ties": ["+case=retune_ties"],
     "search_top": ["+case=top"],
     "search_no_valid": ["+case=no_valid"],
-    "search_glitch": ["+case=glitch", "+bc_glitch=2"],
+    "search_glitch": ["+case=glitch", "+bc_glitch=1"],
     "search_drop_start": ["+case=drop_start", "+bc_drop_start=3"],
     "search_flip": ["+case=flip", "+bc_flip=3"],
     "search_held_high": ["+case=held_high", "+bc_hold_high=90"],

@@ -137,11 +137,7 @@ def test_one_clock_glitch_at_every_position(frames):
     glitched = {key: result for key, result in frames.items() if key[2] == "glitch"}
     assert sorted({key[3] for key in glitched}) == list(range(96))
     for (_, value, _, clock), result in glitched.items():
-        if clock >= 48:
-            assert result == (1, value, 0), (value, clock, result)      # in the frame, outvoted
-        elif clock >= 46:
-            assert result == (1, value, 0), (value, clock, result)      # a start two clocks early still frames
-        elif clock >= 8:
-            assert result == (0, -1, 1), (value, clock, result)         # false start dropped, too late to re-arm
+        if clock >= 46:
+            assert result == (1, value, 0), (value, clock, result)      # outvoted, or a start one or two clocks early
         else:
-            assert result == (1, value, 1), (value, clock, result)      # false start dropped, re-armed in time
+            assert result == (1, value, 1), (value, clock, result)      # a false start dropped, the detector still armed
