@@ -2895,3 +2895,16 @@ error check keeps its own window from the first PRBS bit, so it still counts the
 - **The criterion's blind spot.** A start-up that lasted into the last period would widen the
   reference range and pass unseen. The window's eye would then include it, so the figure would err
   on the low side.
+
+## Back-channel receiver
+
+- **A glitch in the gap cost the frame behind it.** The first receiver counted the high line that
+  arms its start detector on the raw samples. A one-clock glitch reset the count, so a glitch 8 to
+  45 clocks into the 48-clock gap left the detector unarmed when the real frame began, and that frame
+  was lost without being counted. With a glitch in every window, SEARCH timed out after 17 trials in
+  the logic bench's scripted-far-end run (`signoff sim signoff/dhape.toml logic`, RTL in Icarus). The
+  count now runs on the majority of the last three samples. A glitch in the gap still starts a false
+  frame, which is dropped and counted in BCSTAT.errors, but the detector stays armed and takes the real
+  frame. The receiver's known-answer test (tests/test_logic_rtl.py) gives the right report for a
+  glitch at each of the 96 clocks of a frame and its gap, and the glitch case of the logic bench puts
+  one glitch in the frame and one in the gap of every window.
