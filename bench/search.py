@@ -16,7 +16,7 @@ from dhape import rundir as rundir_setup  # noqa: E402
 SEARCH_TB = os.path.join(ROOT, "bench", "model_search_tb.sv")
 LOGIC_SOURCES = model.LOGIC_SOURCES
 STATE_RUN = 4
-SEARCH_LIMIT = 40000        # word clocks, above 56 trials that each wait out two dropped frames
+SEARCH_LIMIT = 40000        # word clocks, above 56 trials of 6W + L + S, the longest a trial may wait
 TRAIN_LIMIT = 3000          # word clocks, as the model bench allows calibration and training
 REPORTS = 4                 # far-end reports averaged for the margin of the codes in use
 MARGIN_UNIT = 256           # the report counts 1/256 UI
