@@ -61,9 +61,10 @@ signoff: all
 	signoff run signoff/dhape.toml
 
 # LINK BUDGET
+# on our channel unless CHANNEL names short or long
 .PHONY: link-budget
 link-budget:
-	OPENBLAS_NUM_THREADS=1 $(PYTHON) model/link_budget.py
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) model/link_budget.py --channel $(CHANNEL)
 
 # PLOTS
 # By hand they go to doc/plots, in CI to build/plots. The eyes and the training trace come from the
