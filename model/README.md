@@ -218,9 +218,10 @@ at tt on that channel through the sign-off parameter channel_db, the channel's n
 
 ## Search results
 
-Figures of the model (block benches and the real stage run on the schematic), from `make search
-CHANNEL=C` at tt, each run once on the tree of this section's commit. The margins are the far end's
-reports in UI, at 1/256 UI a count.
+Figures of the model (block benches and the real stage run on the schematic) at tt, from `make
+search CHANNEL=short` and `make search CHANNEL=long`, and for our channel from the bench as sign-off
+runs it, `signoff sim signoff/dhape.toml search --corner tt`, which gives the same figures as `make
+search CHANNEL=ours`. The margins are the far end's reports in UI, at 1/256 UI a count.
 
 | Figure | short | ours | long |
 |---|---|---|---|
@@ -233,9 +234,9 @@ reports in UI, at 1/256 UI a count.
 | Margin at the register code with trained weights (UI) | 0.907 | 0.925 | 0.859 |
 | Kept pair less the register pair (UI) | +0.046 | 0 | +0.004 |
 | Kept pair less the budget's pair (UI) | +0.004 | 0 | −0.021 |
-| Word clocks in SEARCH, BCSTAT errors, timeout | 15,874, 0, 0 | 8,962, 0, 0 | 8,962, 0, 0 |
+| Word clocks in SEARCH, BCSTAT errors, timeout | 15,875, 0, 0 | 8,963, 0, 0 | 8,963, 0, 0 |
 | Part checks: cursor difference (ps), steady level (%) | 0.043, −0.79 | 0.054, −0.80 | 0.062, −0.78 |
-| CPU seconds of the bench (part, logic runs) | 563 (304, 259) | 453 (307, 146) | 466 (309, 156) |
+| CPU seconds of the bench (part, logic runs) | 436 (219, 217) | 443 (308, 134) | 407 (258, 149) |
 
 Every search ends in RUN with found_valid set, and keeps a pair at least as good as the register
 code with trained weights. On the short channel it moves to deemph 4 and retrains there (56 trials).
@@ -250,7 +251,9 @@ deemph 6 above the incumbent and retrained there.
 The lane on transistors (schematic) at the codes that SEARCH keeps on the long channel, from `make
 lane-search CHANNEL=long` at tt (`signoff sim signoff/dhape.toml lane --corner tt --at channel_db=18
 --at search=1 --at cwire=0.15e-15`), run once. Its model part is the search bench's on the long
-channel, and the lane deck includes channel/channel_long.sp.
+channel, and the lane deck includes channel/channel_long.sp. It ran before the logic's last change to
+SEARCH (the trial's mean registered before its decision), which keeps the same pair there, as the
+table above shows.
 
 | Figure | Long channel, tt |
 |---|---|
