@@ -239,7 +239,7 @@ search CHANNEL=ours`. The margins are the far end's reports in UI, at 1/256 UI a
 | CPU seconds of the bench (part, logic runs) | 436 (219, 217) | 443 (308, 134) | 407 (258, 149) |
 
 Every search ends in RUN with found_valid set, and keeps a pair at least as good as the register
-code with trained weights. On the short channel it moves to deemph 4 and retrains there (56 trials).
+code with trained weights. On the short channel it moves to deemph 4 and retrains there (55 trials).
 On the long channel it misses the link budget's code by 0.021 UI. Its sweep holds the weights
 trained at the register code (w0 = 5, w1 = 2, w2 = 2), which add phase emphasis that deemph 6 no
 longer needs, so deemph 6 reports 186/256 there against the incumbent's 221/256 and is never
