@@ -56,7 +56,10 @@ make test                          # build, unit tests, channel check, sign-off,
 signoff run signoff/dhape.toml     # the sign-off alone (--release for the release bars)
 ```
 
-`make test` is the command of .ci/run.
+`make test` is the command of .ci/run. On a clean clone of ff1ea6a with an empty HOME, .ci/run
+passed (SIGNOFF OPEN, every failing item on signoff/pending) in 2467 s of wall time, with other
+simulations using three to four of the eight cores beside it. The sign-off's benches took 10,039 CPU
+seconds, and the spec stage 1780 s of wall time.
 
 ## Tools
 

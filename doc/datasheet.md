@@ -231,14 +231,17 @@ other margin holds.
 
 ## Plots
 
-All plots are made by `make plots` from a sign-off run's folders (the ones below from the release
-run: `make datasheet-plots PLOTS=doc/plots` with the lane, model and flow folders of that run, and
-the doubled-load logs of `make wires`).
+All plots are made by `make plots` from a sign-off run's folders. The ones below come from the
+release run (`make datasheet-plots PLOTS=doc/plots` with the lane, model and flow folders of that
+run, and the doubled-load logs of `make wires`), except the channel loss, which comes from
+`make channel` at tt after the short and long channels were added.
 
 ![channel loss](plots/channel_loss.png)
 
-The channel loses 14.0 dB at 8 GHz without pads (`make channel`, tt), and its transient pulse agrees
-with the inverse FFT of its S21 within 0.01% of the peak.
+Our channel loses 14.00 dB at 8 GHz without pads, and the short and long channels of the same
+construction (traces of 95 and 235 mm against our 180 mm) lose 7.98 and 18.05 dB (`make channel`,
+tt, schematic). Each channel's transient pulse agrees with the inverse FFT of its S21 within 0.09%
+of the peak. Only our channel carries the lane's figures above.
 
 ![far-end eye at tt](plots/eye_tt.png)
 ![far-end eye at ss](plots/eye_ss.png)
