@@ -11,3 +11,6 @@ set_io_pin_constraint -region right:$bottom-$top -pin_names [get_ports {word[*] 
 
 # CLOCK, RESET AND REGISTER PORT
 set_io_pin_constraint -region left:$bottom-$top -pin_names [get_ports {clk rst_n psel penable pwrite paddr[*] pwdata[*] prdata[*]}]
+
+# BACK-CHANNEL
+set_io_pin_constraint -region right:$bottom-$top -pin_names [get_ports {bc_in}]
