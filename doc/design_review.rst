@@ -8,7 +8,8 @@ the plan (T1), and a review of the corner work added R20 to R34. R20 to R28 and 
 taken up here, and R29 with the lane's settled window. R20
 withdraws R7's leg order. A review of the flow and run-time work added R40 and R41, and both are
 taken up here. A review of the driver, calibration and phase-emphasis landings added R42 to R44,
-and all three are taken up here. The table keeps each finding, what was done about it and the run that
+and all three are taken up here. A review of the back-channel plan added R35 to R39, all taken up
+with the tap search. The table keeps each finding, what was done about it and the run that
 covers it. Figures are from the schematic with junction areas unless a row
 says otherwise. A run named "not built yet" stands on signoff/pending.
 
@@ -515,3 +516,69 @@ says otherwise. A run named "not built yet" stands on signoff/pending.
        tests/faults/driver_post_tap.patch in a copy, model_eye_width reads 0.1425 UI at ss (missed),
        and the faults check of the clean-clone ``.ci/run`` of the tree committed as 52890df caught it there. Design notes,
        "Checks of the model part".
+   * - R35
+     - A receiver that starts on any falling edge, never checks its start bit and takes even parity
+       accepts wrong margins. A one-clock glitch 12.5 clocks before a frame of margin 102 gives
+       accepted reports of 53 and 95, and an idle line with a glitch reads valid with margin 255.
+       With W = 64 the 16-clock gap is shorter than the runs of ones inside a frame, so the receiver
+       keeps misframing.
+     - breaks the feature (a wrong code kept)
+     - rtl/bc_rx.sv takes the start sample low, odd parity and a stop bit, arms its start detector
+       after 40 clocks of high line (the longest run of ones in a frame is 36), and votes each bit
+       from three samples one clock apart about its middle. W = 96 leaves the stop bit and 48 clocks
+       of gap. The 40 clocks are counted on the voted line, because on raw samples a glitch 8 to 45
+       clocks into the gap disarmed the detector and cost the frame behind it.
+     - tests/cases/bc_rx_tb.sv (pytest): all 512 reports clean, a dropped start bit, each flipped
+       bit and a glitch at every one of the 96 clocks of a frame and its gap. ``signoff sim
+       signoff/dhape.toml logic``: the glitch (one in the frame and one in the gap of every window),
+       dropped-start and flipped-bit cases keep the codes of clean frames, 0 failures. With
+       tests/faults/bc_parity_even.patch in a copy, 68 failures. Design notes, "Back-channel
+       receiver".
+   * - R36
+     - The model's driver held levels for deemph 0, the register code and its neighbours only, so a
+       search reaching deemph 1 stopped the model, and code 5 stood on window-fitted levels while 4
+       and 6 stood on DC levels, a bias of 0.3 to 1.1 dB by corner.
+     - breaks the feature's verification
+     - For a search the model part measures every deemph code on the driver DC bench at the
+       calibrated trim codes and writes a parameter file of its own with all eight on DC levels. The
+       model bench's parameter file is unchanged.
+     - ``signoff sim signoff/dhape.toml search --corner tt`` (model): SEARCH ends in RUN with
+       found_valid, the kept pair 5, 0, 1, 1 at 0.925 UI, equal to the register pair. ``make search
+       CHANNEL=short`` and ``CHANNEL=long`` reach deemph 4 and 5 and keep pairs 0.046 and 0.004 UI
+       above the register pair. tests/test_search.py holds a missing code as a stop.
+   * - R37
+     - The plan tried only the codes beside the best code at zero weights, so the register code with
+       its trained weights was never a candidate. "One code either side" wraps at 0 and 7 in three
+       bits, and with every report invalid, ties sent the search to deemph 0 with no flag.
+     - degrades margin
+     - The register code with TRAIN's weights is the incumbent, every other code is tried at those
+       weights, a code that wins strictly is retrained, ties go to the register code, and a best
+       margin of zero ends in ERROR. That is 31 trials, or 55 when another code is retrained.
+     - ``signoff sim signoff/dhape.toml logic``: scripted tables that favour the register code,
+       another code and none, a retrain that only ties, register code 7 and no valid report, each
+       trial checked against the bench's own model of the search. On the model, ``make search
+       CHANNEL=long`` keeps a pair 0.021 UI below TRAIN at the link budget's code, because the sweep
+       holds weights that over-equalise deemph 6. The rule stands as the plan gives it.
+   * - R38
+     - CTRL.search and force_codes acted as live selects on a CTRL written as one word, so preparing
+       the next start in RUN moved the driver to an old found code, a wake write that cleared search
+       woke on an untrained pair, and a write in SEARCH changed the driver mid-trial. WEIGHT and ZCODE
+       writes were held only in TRAIN and calibration.
+     - breaks the feature, degrades margin
+     - The mode is latched at start, found_valid is set at the end of SEARCH, the driver takes found
+       only under a latched search mode with found_valid, and WEIGHT and ZCODE writes are held in
+       SEARCH.
+     - ``signoff sim signoff/dhape.toml logic``: CTRL, WEIGHT and ZCODE writes in RUN, in IDLE and
+       during SEARCH, with the driver's code lines checked after each.
+   * - R39
+     - The plan counted 26 trials, but TRAIN searches w0, w1, w2 and w0 again (24), so the search
+       needs 31 to 56 and costs 170 to 310 CPU s on the model, and fault cases on the model would
+       take about 700 s of the logic bench's 64.
+     - breaks the CI time target if unpriced
+     - Back-channel faults run against a scripted far end in the logic bench, and one SEARCH closes
+       around the model at tt. The search as built takes 31 or 55 trials, since a retrain repeats
+       all 24 of TRAIN's.
+     - ``signoff sim signoff/dhape.toml logic``: 8,923 word clocks for 31 trials and 15,835 for 55
+       on clean frames, and the bench went from 30.7 to 41.6 CPU s. The search bench takes 331 to
+       443 CPU s, of which the model part it makes for itself is 230 to 310 s. CI's CPU table prints
+       both.

@@ -7,7 +7,8 @@ de-emphasis. Phase emphasis moves each transition edge by weighted signals
 TCK[n] = D[0] XNOR D[−(n+2)], n = 0 to 2, to cancel the channel's data-dependent jitter. The legs
 are trimmed to 50 Ω by a StrongARM whose inputs are swapped between two searches, and on-chip logic
 calibrates the legs, trains the weights on the far end's margin and keeps every code through idle.
-The datasheet (doc/datasheet.md) gives the pins, registers, modes, every figure per corner and the
+On a channel that is not ours, the logic can instead search de-emphasis and weights on margins that
+the far end reports over a one-wire back-channel. The datasheet (doc/datasheet.md) gives the pins, registers, modes, every figure per corner and the
 plots.
 
 ```
@@ -16,7 +17,8 @@ plots.
  (RTL, d_cosim)                   ck2, ck4    ck8, w0..w2   deemph, zp, zn  150 fF  14 dB    100 ohm, 150 fF
                                      ^            ^             ^
  CK8 CK4 CK2 -> clkbuf --------------+------------+             |
- dhape_ctrl (calibration, training, PRBS7, registers) ---------+---- zcal (replica legs, StrongARM)
+ dhape_ctrl (calibration, training, search, PRBS7, registers) -+---- zcal (replica legs, StrongARM)
+   ^ bc_in (back-channel from the far end)
 ```
 
 ## Results
@@ -82,12 +84,14 @@ reason.
 | `make wires`, `make wires-table`, `make plots-wires` | every row bench with doubled wire loads, the table of margins in doc/wire_loads.md, and the plot of each margin against its limit at both wire loads |
 | `make zcal-block` | the transistor zcal block's comparator decisions either side of balance at tt, both legs, cal_swap 0 and 1 (about 130 CPU s) |
 | `make flow`, `make plots-flow` | dhape_ctrl through the kit's stock OpenROAD flow on asap7, timed at the slow and fast corners with a 5% derate (about 1400 CPU s on one core), and the picture of the routed block |
+| `make search CHANNEL=ours` | the back-channel SEARCH around the model at tt on the short, our or long channel, beside TRAIN at the register code and at the link budget's code (about 440 CPU s) |
+| `make lane-search CHANNEL=long` | the model part's SEARCH on that channel, then the whole lane on transistors at the kept pair (about 760 CPU s) |
 | `make model CORNER=tt` | the model bench: block benches at the corner, then calibration, training, eye, error-rate estimate and wake on the model |
 | `make test` | builds everything, runs the unit tests and the channel check, then `signoff run signoff/dhape.toml`, the open items, each bench's CPU seconds and the plots (the command of .ci/run) |
 
-Other targets: `make channel` (loss and pulse against FFT), `make ser8to2`, `make pe2to1`,
+Other targets: `make channel` (loss and pulse against FFT of the short, our and long channels), `make ser8to2`, `make pe2to1`,
 `make driver-dc`, `make driver-tran` (block benches at `CORNER`), `make logic` (the logic bench),
-`make link-budget`, `make plots` (the channel loss, the routed logic, the lane's eyes at tt, ss and ff, its
+`make link-budget CHANNEL=ours`, `make plots` (the channel loss, the routed logic, the lane's eyes at tt, ss and ff, its
 training trace and the model's bathtub at tt, from sign-off's run folders) and `make datasheet-plots` (those
 and plots-wires).
 

@@ -9,6 +9,8 @@ terminated (SST) driver adds 2-tap de-emphasis at a register code. Its legs are 
 against an off-chip reference by a StrongARM comparator whose inputs are swapped between two
 searches, so its offset cancels. On-chip logic calibrates the legs, trains the three phase weights on
 the far end's reported margin, runs a PRBS7 source and checker, and holds every code through idle.
+On a channel that is not ours it can instead search the de-emphasis code and the weights on margins
+that the far end reports over a one-wire back-channel.
 
 Every figure in this datasheet is from simulation. Figures marked schematic come from transistor
 netlists of the schematic with junction areas, ideal resistors and capacitors, and estimated wire
@@ -26,7 +28,7 @@ layout, and its timing is from the flow's own parasitic extraction.
  CK8 CK4 CK2 -> clkbuf --------------+------------+             |
                   ^ lane_en                                     |
  dhape_ctrl ------+---- w0e, w1e, w2e, ps, pu, pd --------------+
-   |  ^ cmp_out                                                 
+   |  ^ cmp_out       ^ bc_in (back-channel from the far end)
    v  |                                                         
  zcal (replica legs, StrongARM) <-- rref_a, rref_b (100 ohm off chip)
 ```
@@ -39,7 +41,7 @@ layout, and its timing is from the flow's own parasitic extraction.
 | `sst_driver` | CMOS, schematic | 16 segments of standard SST units, 56 base units and 150 trim units a side, post segments selected by deemph |
 | `clkbuf` | CMOS, schematic | clock buffers for both phases of CK8, CK4 and CK2, with the ser8to2 and 2:1 branches gated in IDLE |
 | `zcal` | CMOS, schematic | replica legs and reference bridge, StrongARM with an nmos and a pmos input pair, input swap switch |
-| `dhape_ctrl` | RTL, routed on asap7 | sequencer, calibration search and mean, weight training, PRBS7 source and checker, registers, code decoders |
+| `dhape_ctrl` | RTL, routed on asap7 | sequencer, calibration search and mean, weight training, back-channel receiver and tap search, PRBS7 source and checker, registers, code decoders |
 
 ## Pins
 
@@ -55,6 +57,7 @@ layout, and its timing is from the flow's own parasitic extraction.
 | prdata[15:0] | out | register read data, combinational on paddr |
 | rx_word[15:0], rx_valid | in | decided words from the far end's receiver, for the PRBS7 checker |
 | rx_margin[7:0], margin_valid | in | the far end's eye width in 1/256 UI, once per eight-word window, read in TRAIN |
+| bc_in | in | back-channel line from the far end, asynchronous, high when idle, read in SEARCH |
 
 The lane's internal code lines (pu[149:0], pd[149:0], ps[15:0], w0e[6:0], w1e[2:0], w2e[2:0],
 cal_pu, cal_pd, cal_en, cal_leg, cal_swap, cmp_clk, cmp_out and lane_en) run between `dhape_ctrl`
@@ -62,7 +65,7 @@ and the analog blocks and are not pins of the slice.
 
 ## Registers
 
-All registers are 16 bits at word-clock addresses 0 to 4. Unused bits read 0.
+All registers are 16 bits at word-clock addresses 0 to 5. Unused bits read 0.
 
 | Address | Name | Bits | Access | Reset | Description |
 |---|---|---|---|---|---|
@@ -71,10 +74,13 @@ All registers are 16 bits at word-clock addresses 0 to 4. Unused bits read 0.
 | | | 2 idle | RW | 0 | high enters IDLE from RUN, low wakes to RUN |
 | | | 3 prbs_en | RW | 0 | sends PRBS7 in RUN (zeros when low) |
 | | | 4 force_codes | RW | 0 | start goes to RUN on the ZCODE and WEIGHT contents |
+| | | 5 search | RW | 0 | SEARCH in place of TRAIN after calibration |
 | 1 | DEEMPH | 2:0 deemph | RW | 0 | de-emphasis code, 5 from the link budget for the 14 dB channel |
-| 2 | WEIGHT | 2:0 w0, 4:3 w1, 6:5 w2 | RW | 0 | phase weights, written by TRAIN, writes ignored during TRAIN |
-| 3 | ZCODE | 7:0 zp, 15:8 zn | RW | 75, 75 | pull-up and pull-down trim codes, written by calibration, writes ignored during CAL_UP and CAL_DOWN |
-| 4 | STATUS | 2:0 state, 3 cal_done, 4 cal_error, 5 train_done, 6 timeout, 7 in_sync, 15:8 errors | R | 0 | sequencer state (0 RESET, 1 CAL_UP, 2 CAL_DOWN, 3 TRAIN, 4 RUN, 5 IDLE, 6 ERROR), flags, PRBS7 checker lock and error count |
+| | | 6:4 found | R | 0 | de-emphasis code kept by SEARCH |
+| 2 | WEIGHT | 2:0 w0, 4:3 w1, 6:5 w2 | RW | 0 | phase weights, written by TRAIN and SEARCH, writes ignored during TRAIN and SEARCH |
+| 3 | ZCODE | 7:0 zp, 15:8 zn | RW | 75, 75 | pull-up and pull-down trim codes, written by calibration, writes ignored during CAL_UP, CAL_DOWN and SEARCH |
+| 4 | STATUS | 2:0 state, 3 cal_done, 4 cal_error, 5 train_done, 6 timeout, 7 in_sync, 15:8 errors | R | 0 | sequencer state (0 RESET, 1 CAL_UP, 2 CAL_DOWN, 3 TRAIN, 4 RUN, 5 IDLE, 6 ERROR, 7 SEARCH), flags, PRBS7 checker lock and error count |
+| 5 | BCSTAT | 0 timeout, 1 found_valid, 15:8 dropped | R | 0 | a SEARCH trial ran out of time, SEARCH kept a pair, frames dropped on bc_in (saturating), all cleared at start |
 
 ## Operating modes
 
@@ -95,6 +101,16 @@ All registers are 16 bits at word-clock addresses 0 to 4. Unused bits read 0.
   branches to ser8to2 and the 2:1 stage, and every code is kept. The word clock keeps running. A
   write that clears idle returns to RUN, and the far end sees error-free words within the wake time
   given below.
+- **Search.** With search set, the mode is latched at start, together with force_codes, and a CTRL
+  write at any other time acts only at the next start. SEARCH follows CAL_DOWN in place of TRAIN and
+  reads the far end's margin from bc_in. It runs TRAIN's weight search at the register deemph code,
+  whose pair and margin are the incumbent, then tries every other deemph code at those weights. A
+  code with a strictly larger margin is retrained, and the better pair is kept, ties going to the
+  register code. The kept code goes to DEEMPH.found and the weights to WEIGHT, and found_valid is
+  set. The driver takes found only while the latched mode is search and found_valid is set, IDLE
+  keeps it, and reset returns to the register code. A best margin of zero, or a trial with no two
+  counting reports within 632 word clocks (BCSTAT.timeout), ends in ERROR with the codes in use
+  before SEARCH. SEARCH never changes the calibration codes.
 - **Error.** ERROR holds the codes it had and leaves only by a new start or by clearing enable.
 
 ## Electrical characteristics
@@ -205,6 +221,15 @@ margin a reader can use against a receiver's own jitter and noise.
 | Setup and hold slack, fast corner, 5% derate | ≥ 0 | 392.4, 22.8 | ps |
 | Detailed-route violations | 0 | 0 | |
 
+The logic in the release run had no back-channel. With SEARCH and the frame receiver added, the
+logic bench runs 13 more cases against a scripted far end (clean frames, a one-clock glitch at every
+position of a frame and of the gap before it, dropped start bits, flipped bits, the line held high
+and low, tables that favour another code, none or no valid report, and register writes in RUN, IDLE
+and SEARCH). `signoff sim signoff/dhape.toml logic` gives 0 failures and no unknown output after
+reset in 41.6 CPU s, and 68 failures with the receiver's parity made even. The grown block routes
+with setup and hold slack of 18.2 and 46.4 ps at the slow corner and 381.2 and 18.1 ps at the fast
+corner, with no route violation (`signoff sim signoff/dhape.toml flow`).
+
 ### Wire loads doubled (schematic)
 
 The stretch row holds the eye at ss with every wire load doubled (0.30 fF a net) at 0.30 UI. The
@@ -228,6 +253,71 @@ With every wire load doubled the weight bench misses two of its rows. Its larges
 negative on seeds 1, 2, 3 and 6), so w0 is no longer monotonic there. The specification binds the weight
 rows at the corner's own wire load only, and the cause at doubled load has not been studied. Every
 other margin holds.
+
+## Back-channel tap search
+
+The register code suits our own channel. On another channel the far end reports its margin over a
+one-wire back-channel, and SEARCH chooses the de-emphasis code and the weights on those reports.
+
+### Frame
+
+At the end of every window of W = 96 word clocks the far end sends one frame on bc_in, least
+significant margin bit first, with the line high between frames.
+
+| Bit | Value |
+|---|---|
+| start | 0 |
+| valid | 1 when the far end's checker stayed locked and the margin was measured |
+| margin[7:0] | worst eye width of the window in 1/256 UI |
+| parity | odd over valid and margin |
+| stop | 1 |
+
+Each bit lasts B = 4 word clocks (250 Mb/s), so a frame takes L = 48. bc_in passes two
+synchronising flops, and each bit is the majority of three samples one clock apart about its middle,
+which rejects a glitch of one word clock. The start detector is armed once the voted line has been
+high for 40 word clocks, longer than the 36 clocks of the longest run of ones inside a frame. A frame
+whose start sample is high, or with a bad parity or stop bit, is dropped and counted in
+BCSTAT.dropped. A report with valid clear counts as a margin of zero.
+
+### Settling and time
+
+A report counts only when it arrives at least W + L + S = 152 word clocks after the last code
+change (S = 8 covers the far end's latency and the receiver's), so its whole window was sent on the
+new code. A trial averages the first two reports that count and waits at most 6W + L + S = 632 word
+clocks for them. SEARCH takes 31 trials when the register code stays best and 55 when another code
+is retrained.
+
+| Figure | Register code kept | Another code retrained | Unit |
+|---|---|---|---|
+| Trials | 31 | 55 | |
+| Word clocks in SEARCH, scripted far end on clean frames (RTL, `make logic`) | 8,923 | 15,835 | word clocks |
+| Word clocks in SEARCH around the model, our and short channel at tt (model, `make search`) | 8,963 | 15,875 | word clocks |
+
+### Search on three channels (model, `make search CHANNEL=C`, tt)
+
+The model holds all eight de-emphasis codes on the driver DC bench's levels at the calibrated trim
+codes, so the search compares codes on levels of one kind. Margins are the far end's reports in UI.
+The link budget's column is TRAIN run at the code that the link budget picks for the channel.
+
+| Figure | Short | Ours | Long | Unit |
+|---|---|---|---|---|
+| Channel loss at 8 GHz without pads (schematic, `make channel`) | 7.98 | 14.00 | 18.05 | dB |
+| Kept pair: deemph, w0, w1, w2 | 4, 0, 1, 1 | 5, 0, 1, 1 | 5, 5, 2, 2 | |
+| Margin at the kept pair | 0.953 | 0.925 | 0.863 | UI |
+| Register code 5 with trained weights | 0.907 | 0.925 | 0.859 | UI |
+| Link budget's code, its margin with trained weights | 3, 0.949 | 5, 0.925 | 6, 0.885 | , UI |
+| Dropped frames, time-outs | 0, 0 | 0, 0 | 0, 0 | |
+
+Every search ends in RUN with found_valid and keeps a pair at least as good as the register code.
+On the long channel it stays 0.021 UI below the link budget's code. The sweep holds the weights
+trained at the register code (w0 = 5), which over-equalise deemph 6, so deemph 6 reports 186/256
+against the incumbent's 221/256 and is never retrained. TRAIN at deemph 6 keeps zero weights and
+reaches 226/256.
+
+The lane on transistors at the pair kept on the long channel (`make lane-search CHANNEL=long`, tt,
+schematic, run once) checked 184 bits with no error, with 140 bits in the eye window. Its eye is
+0.857 UI wide and 86.8 mVppd high, with 8.92 ps of DDJ at 0.388 pJ/bit, and the model's eye at the
+same codes is within 0.75% of it. A run this short proves no low error rate.
 
 ## Plots
 
