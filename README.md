@@ -41,7 +41,7 @@ gives every row with its bench and run.
 | Return loss at 8 GHz with pads (schematic) | ≥ 10 dB | | 10.97 | |
 | Wake from IDLE (model) | ≤ 64 word clocks | 9 | 9 | 9 |
 | Error-rate estimate at 0.5 ps rms jitter, 1 mV rms noise (model) | ≤ 1e-12 (stretch) | 1e-1265 | 1e-1037 | 1e-1413 |
-| Eye with wire loads doubled (schematic) | ≥ 0.30 UI (stretch) | 0.932 | 0.872 | 0.920 |
+| Eye with wire loads doubled (schematic; tt and ff from `make wires`) | ≥ 0.30 UI (stretch, at ss) | 0.932 | 0.872 | 0.920 |
 | Routed logic, setup and hold slack at 5% derate | ≥ 0 ps | | 54.9, 61.2 (slow) | 392.4, 22.8 (fast) |
 
 The error-rate estimate assumes Gaussian jitter and noise on the model only; the bits simulated
@@ -51,6 +51,12 @@ layout fault of six (flow_pins_one_edge) stops the flow before any figure and st
 signoff/pending as a listed miss. signoff/pending also holds the project's own de-emphasis level
 row, out of reach on whole trim units by analysis and three recorded attempts.
 
+Since the release run the logic has gained the back-channel tap search. In the sign-off of the
+clean-clone .ci/run of f32908e every row above but the routed logic gave the same figure. The grown block routes with
+setup and hold slack of 18.2 and 46.4 ps (slow) and 381.2 and 18.1 ps (fast), and SEARCH around the
+model on our channel at tt keeps the register pair in 8,963 word clocks (model). The search on the
+short and long channels is in the datasheet.
+
 ## Build and sign-off
 
 ```
@@ -58,10 +64,10 @@ make test                          # build, unit tests, channel check, sign-off,
 signoff run signoff/dhape.toml     # the sign-off alone (--release for the release bars)
 ```
 
-`make test` is the command of .ci/run. On a clean clone of ff1ea6a with an empty HOME, .ci/run
-passed (SIGNOFF OPEN, every failing item on signoff/pending) in 2467 s of wall time, with other
-simulations using three to four of the eight cores beside it. The sign-off's benches took 10,039 CPU
-seconds, and the spec stage 1780 s of wall time.
+`make test` is the command of .ci/run. On a clean clone of f32908e with an empty HOME, on eight
+otherwise idle cores, .ci/run passed (SIGNOFF OPEN, every failing item on signoff/pending) in 2061 s
+of wall time. The sign-off's benches took 10,042 CPU seconds, the spec stage 1451 s of wall time and
+the faults stage 562 s.
 
 ## Tools
 

@@ -80,7 +80,7 @@ All registers are 16 bits at word-clock addresses 0 to 5. Unused bits read 0.
 | 2 | WEIGHT | 2:0 w0, 4:3 w1, 6:5 w2 | RW | 0 | phase weights, written by TRAIN and SEARCH, writes ignored during TRAIN and SEARCH |
 | 3 | ZCODE | 7:0 zp, 15:8 zn | RW | 75, 75 | pull-up and pull-down trim codes, written by calibration, writes ignored during CAL_UP, CAL_DOWN and SEARCH |
 | 4 | STATUS | 2:0 state, 3 cal_done, 4 cal_error, 5 train_done, 6 timeout, 7 in_sync, 15:8 errors | R | 0 | sequencer state (0 RESET, 1 CAL_UP, 2 CAL_DOWN, 3 TRAIN, 4 RUN, 5 IDLE, 6 ERROR, 7 SEARCH), flags, PRBS7 checker lock and error count |
-| 5 | BCSTAT | 0 timeout, 1 found_valid, 15:8 dropped | R | 0 | a SEARCH trial ran out of time, SEARCH kept a pair, frames dropped on bc_in (saturating), all cleared at start |
+| 5 | BCSTAT | 0 timeout, 1 found_valid, 15:8 errors | R | 0 | a SEARCH trial ran out of time, SEARCH kept a pair, frames dropped on bc_in (saturating), all cleared at start |
 
 ## Operating modes
 
@@ -228,7 +228,10 @@ and low, tables that favour another code, none or no valid report, and register 
 and SEARCH). `signoff sim signoff/dhape.toml logic` gives 0 failures and no unknown output after
 reset in 41.6 CPU s, and 68 failures with the receiver's parity made even. The grown block routes
 with setup and hold slack of 18.2 and 46.4 ps at the slow corner and 381.2 and 18.1 ps at the fast
-corner, with no route violation (`signoff sim signoff/dhape.toml flow`).
+corner, with no route violation (`signoff sim signoff/dhape.toml flow`). The sign-off of the
+clean-clone .ci/run of f32908e gave the same figures, caught the even-parity fault with the logic
+bench, and ran SEARCH around the model on our channel at tt to RUN with found_valid on the register
+pair in 8,963 word clocks (model, 429 CPU s).
 
 ### Wire loads doubled (schematic)
 
@@ -277,7 +280,7 @@ synchronising flops, and each bit is the majority of three samples one clock apa
 which rejects a glitch of one word clock. The start detector is armed once the voted line has been
 high for 40 word clocks, longer than the 36 clocks of the longest run of ones inside a frame. A frame
 whose start sample is high, or with a bad parity or stop bit, is dropped and counted in
-BCSTAT.dropped. A report with valid clear counts as a margin of zero.
+BCSTAT.errors. A report with valid clear counts as a margin of zero.
 
 ### Settling and time
 
