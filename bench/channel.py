@@ -10,7 +10,7 @@ os.environ.update(OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
 from dhape import channel  # noqa: E402
 from dhape import rundir as rundir_setup  # noqa: E402
 
-CHANNELS = {"ours": 14.0, "short": 8.0, "long": 18.0}  # loss target at 8 GHz, dB
+CHANNELS = {name: loss for name, (_, loss) in channel.OURS.items()}  # loss target at 8 GHz, dB
 DECKS = ["ac", "pulse", "cost"]
 MAX_ERROR_PCT = 2.0
 MAX_TIME_ERROR_PS = 1.0

@@ -16,7 +16,7 @@ PASSIVE_MAX_STEP = 2e-12
 RX_PAD = 150e-15            # bench receiver, nominal at every corner
 RX_OHMS = 100.0
 PAD = 150e-15               # driver pad before cfac
-CHANNEL = os.path.join(ROOT, "channel", "channel.sp")  # ours, unless a bench names another
+CHANNEL = os.path.join(ROOT, "channel", channel_check.OURS[channel_check.DEFAULT][0])  # unless a bench names another
 
 # A trapezoid of time for B sources, pulse(0 1 delay rise fall width period) without its breakpoints
 TRAPEZOID = (".func trapezoid(t, delay, rise, fall, width, period) {u(t - delay)*max(0, min(1, min("

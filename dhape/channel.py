@@ -5,6 +5,11 @@ import sys
 import numpy as np
 
 LOSS_FREQUENCY = 8e9
+
+# OUR CHANNELS
+# netlist under channel/ and nominal loss at 8 GHz without pads (dB); every bench runs ours unless told
+OURS = {"ours": ("channel.sp", 14.0), "short": ("channel_short.sp", 8.0), "long": ("channel_long.sp", 18.0)}
+DEFAULT = "ours"
 TIME_STEP = 1e-12
 WINDOW_FRACTION = 0.01
 

@@ -27,12 +27,11 @@ JITTER_NODES = 16
 PHASES = 64
 
 # CHANNELS
-# ours is the 14 dB channel of the specification, and every bench runs it unless told otherwise
-CHANNELS = {"short": "channel_short.sp", "ours": "channel.sp", "long": "channel_long.sp"}
-DEFAULT_CHANNEL = "ours"
 # A sign-off parameter is a number in every deck's header, so a bench is told its channel by the
 # channel's nominal loss at 8 GHz.
-CHANNEL_LOSS_DB = {8: "short", 14: "ours", 18: "long"}
+CHANNELS = {name: netlist for name, (netlist, _) in channel.OURS.items()}
+DEFAULT_CHANNEL = channel.DEFAULT
+CHANNEL_LOSS_DB = {int(loss): name for name, (_, loss) in channel.OURS.items()}
 
 
 def channel_by_loss(text):
