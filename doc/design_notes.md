@@ -2917,3 +2917,15 @@ deck at `.param channel=ours`, since a parameter must be a number. The benches n
 channel's nominal loss at 8 GHz instead (`--at channel_db=8`, 14 or 18), which `make search` and
 `make lane-search` set from `CHANNEL=short|ours|long`. A loss that names none of our channels stops
 the bench. Without the parameter every bench runs our channel, so the sign-off runs are unchanged.
+
+## Search on the long channel
+
+- **SEARCH keeps a pair below the link budget's code.** On the long channel (`make search
+  CHANNEL=long`, tt, model) SEARCH keeps deemph 5 with w0, w1, w2 = 5, 2, 2 at 0.863 UI, while TRAIN
+  at the link budget's code 6 reaches 0.885 UI. The sweep of the other codes holds the weights trained
+  at the register code, and at deemph 6 that phase emphasis over-equalises, so deemph 6 reports
+  186/256 against the incumbent's 221/256 and is never retrained. TRAIN at deemph 6 keeps zero
+  weights and reports 226/256. The search rule stands as the architecture (Back-channel tap search)
+  gives it, and the kept pair still beats the register code with trained weights by 0.004 UI. A
+  sweep at zero weights would have found deemph 6, and it is the change to try if the long channel
+  matters.
