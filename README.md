@@ -52,7 +52,7 @@ signoff/pending as a listed miss. signoff/pending also holds the project's own d
 row, out of reach on whole trim units by analysis and three recorded attempts.
 
 Since the release run the logic has gained the back-channel tap search. In the sign-off of the
-clean-clone .ci/run of f32908e every row above but the routed logic gave the same figure. The grown block routes with
+clean-clone .ci/run of f32908e (and of 37984a0) every row above but the routed logic gave the same figure. The grown block routes with
 setup and hold slack of 18.2 and 46.4 ps (slow) and 381.2 and 18.1 ps (fast), and SEARCH around the
 model on our channel at tt keeps the register pair in 8,963 word clocks (model). The search on the
 short and long channels is in the datasheet.
@@ -64,10 +64,13 @@ make test                          # build, unit tests, channel check, sign-off,
 signoff run signoff/dhape.toml     # the sign-off alone (--release for the release bars)
 ```
 
-`make test` is the command of .ci/run. On a clean clone of f32908e with an empty HOME, on eight
-otherwise idle cores, .ci/run passed (SIGNOFF OPEN, every failing item on signoff/pending) in 2061 s
-of wall time. The sign-off's benches took 10,042 CPU seconds, the spec stage 1451 s of wall time and
-the faults stage 562 s.
+`make test` is the command of .ci/run. On a clean clone of 37984a0 in a temporary folder with an
+empty HOME, on eight otherwise idle cores, .ci/run passed (SIGNOFF OPEN, every failing item on
+signoff/pending) in 1868 s of wall time. The sign-off's benches took 8,890 CPU seconds, the spec
+stage 1240 s of wall time and the faults stage 574 s. A clone outside the workspace has no locked
+copy of the limits beside it, so that run's lock stage was not applicable; signoff/dhape.limits.toml
+was compared with the locked copy by cmp and is equal, and the run of f32908e inside the workspace
+passed its lock stage (2 of 2).
 
 ## Tools
 
