@@ -52,7 +52,7 @@ signoff/pending as a listed miss. signoff/pending also holds the project's own d
 row, out of reach on whole trim units by analysis and three recorded attempts.
 
 Since the release run the logic has gained the back-channel tap search. In the sign-off of the
-clean-clone .ci/run of f32908e (and of 37984a0) every row above but the routed logic gave the same figure. The grown block routes with
+clean-clone .ci/run of f32908e (and of 37984a0) every row above but the routed logic gave the same figure to the digits shown. The grown block routes with
 setup and hold slack of 18.2 and 46.4 ps (slow) and 381.2 and 18.1 ps (fast), and SEARCH around the
 model on our channel at tt keeps the register pair in 8,963 word clocks (model). The search on the
 short and long channels is in the datasheet.
