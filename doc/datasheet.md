@@ -47,7 +47,7 @@ layout, and its timing is from the flow's own parasitic extraction.
 
 | Pin | Direction | Description |
 |---|---|---|
-| ck8_in, ck4_in, ck2_in | in | half-rate 8 GHz clock and its 4 and 2 GHz divisions, single-ended, from the clock source through its own impedance |
+| ck8_in, ck4_in, ck2_in | in | half-rate 8 GHz clock and its 4 and 2 GHz divisions, single-ended, from the clock source through its own impedance. Rising edges of ck8_in, ck4_in and ck2_in are aligned at their sources, each of 50 Ω with 20 ps edges, as in every bench that drives them. The tolerance of that alignment is not characterised, and ck4_in and ck2_in lagging ck8_in by less than half a ck8 period can fail at ss |
 | padp, padn | out | differential output, 150 fF of pad and ESD a side, 50 Ω a leg after calibration |
 | rref_a, rref_b | analog | 100 Ω precision reference resistor, off chip, used only during calibration |
 | vdd, vss | supply | 0.7 V ±5% |
