@@ -64,13 +64,11 @@ make test                          # build, unit tests, channel check, sign-off,
 signoff run signoff/dhape.toml     # the sign-off alone (--release for the release bars)
 ```
 
-`make test` is the command of .ci/run. On a clean clone of 37984a0 in a temporary folder with an
+`make test` is the command of .ci/run. On a clean clone of 4ed4497 in a folder of the workspace with an
 empty HOME, on eight otherwise idle cores, .ci/run passed (SIGNOFF OPEN, every failing item on
-signoff/pending) in 1868 s of wall time. The sign-off's benches took 8,890 CPU seconds, the spec
-stage 1240 s of wall time and the faults stage 574 s. A clone outside the workspace has no locked
-copy of the limits beside it, so that run's lock stage was not applicable; signoff/dhape.limits.toml
-was compared with the locked copy by cmp and is equal, and the run of f32908e inside the workspace
-passed its lock stage (2 of 2).
+signoff/pending) in 1235 s of wall time. The sign-off's benches took 5,485 CPU seconds, the spec
+stage 826 s of wall time and the faults stage 370 s, and the lock stage passed (2 of 2). After
+4ed4497 only README text changed.
 
 ## Tools
 
